@@ -14,7 +14,7 @@ DONE = "HUEDS_RUN_COMPLETE"
 
 # ngspice prints these on a failed or cut-short run, often with exit code 0
 FATAL = re.compile(
-    r"(^\s*error|fatal|timestep too small|aborted|singular matrix|"
+    r"(^[ \t]*error|fatal|timestep too small|aborted|singular matrix|"
     r"simulation\(s\) aborted|no such vector|cannot open|unknown subckt|"
     r"could not find|unable to find definition)",
     re.IGNORECASE | re.MULTILINE,

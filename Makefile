@@ -1,0 +1,35 @@
+PYTHON ?= python3
+CORNER ?= tt
+CONFIG := signoff/hueds.toml
+
+.PHONY: all test signoff check loop osc tables plots dev-loop clean
+
+all: test
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+check: test signoff
+
+loop:
+	$(PYTHON) -m benches.loop --corner $(CORNER)
+
+osc:
+	$(PYTHON) -m benches.osc --corner $(CORNER)
+
+tables:
+	$(PYTHON) -m benches.tables --corner all --out doc/tables
+
+plots:
+	$(PYTHON) -m benches.plot_tuning
+	$(PYTHON) -m benches.plot_lock
+
+# behavioural and transistor cells mixed, e.g. make dev-loop TRANSISTOR=ring_vco,pfd
+dev-loop:
+	$(PYTHON) -m benches.dev_loop --transistor "$(TRANSISTOR)"
+
+clean:
+	rm -rf build

@@ -1,0 +1,133 @@
+.subckt feedback_divider ck n_sel0 n_sel1 fb_reset r0 fb fbb qrst vdd vss
+
+* RELEASE RETIMED ON R0
+Nm1 s1 fb_reset vdd vdd pmos_lvt l=20n nfin=1
+Nm2 rx r0 s1 vdd pmos_lvt l=20n nfin=1
+Nm3 rx fb_reset vss vss nmos_lvt l=20n nfin=1
+Nm4 ry r0 vdd vdd pmos_lvt l=20n nfin=1
+Nm5 ry rx s2 vss nmos_lvt l=20n nfin=1
+Nm6 s2 r0 vss vss nmos_lvt l=20n nfin=1
+Nm7 run ry vdd vdd pmos_lvt l=20n nfin=1
+Nm8 run r0 s3 vss nmos_lvt l=20n nfin=1
+Nm9 s3 ry vss vss nmos_lvt l=20n nfin=1
+Nm10 qrst run vdd vdd pmos_lvt l=20n nfin=2
+Nm11 qrst run vss vss nmos_lvt l=20n nfin=2
+
+* MODE DECODE
+Nm12 sel1b n_sel1 vdd vdd pmos_lvt l=20n nfin=1
+Nm13 sel1b n_sel1 vss vss nmos_lvt l=20n nfin=1
+
+* FLOP A, NEXT A = NOR(BB.SEL1B, C.(SEL0 + SEL1))
+Nm14 p1 ck vdd vdd pmos_lvt l=20n nfin=3
+Nm15 p2 bb p1 vdd pmos_lvt l=20n nfin=3
+Nm16 p2 sel1b p1 vdd pmos_lvt l=20n nfin=3
+Nm17 xa c p2 vdd pmos_lvt l=20n nfin=3
+Nm18 p3 n_sel0 p2 vdd pmos_lvt l=20n nfin=3
+Nm19 xa n_sel1 p3 vdd pmos_lvt l=20n nfin=3
+Nm20 xa bb n1 vss nmos_lvt l=20n nfin=2
+Nm21 n1 sel1b vss vss nmos_lvt l=20n nfin=2
+Nm22 xa c n2 vss nmos_lvt l=20n nfin=2
+Nm23 n2 n_sel0 vss vss nmos_lvt l=20n nfin=2
+Nm24 n2 n_sel1 vss vss nmos_lvt l=20n nfin=2
+* Held low against the pmos stack, which is on only while ck is low.
+Nm25 xa qrst vss vss nmos_lvt l=20n nfin=3
+Nm26 ya ck vdd vdd pmos_lvt l=20n nfin=1
+Nm27 ya xa n3 vss nmos_lvt l=20n nfin=3     ; fast fall of ya keeps the glitch on a small
+Nm28 n3 ck vss vss nmos_lvt l=20n nfin=3
+Nm29 a ya vdd vdd pmos_lvt l=20n nfin=2
+Nm30 a ck n4 vss nmos_lvt l=20n nfin=1
+Nm31 n4 ya vss vss nmos_lvt l=20n nfin=1
+
+* FLOP B, NEXT B = NOT A
+Nm32 p4 a vdd vdd pmos_lvt l=20n nfin=2
+Nm33 xb ck p4 vdd pmos_lvt l=20n nfin=2
+Nm34 xb a vss vss nmos_lvt l=20n nfin=1
+Nm35 yb ck vdd vdd pmos_lvt l=20n nfin=1
+Nm36 yb xb n5 vss nmos_lvt l=20n nfin=2
+Nm37 n5 ck vss vss nmos_lvt l=20n nfin=2
+Nm38 b yb vdd vdd pmos_lvt l=20n nfin=1
+Nm39 b ck n6 vss nmos_lvt l=20n nfin=1
+Nm40 n6 yb vss vss nmos_lvt l=20n nfin=1
+Nm41 bb b vdd vdd pmos_lvt l=20n nfin=1
+Nm42 bb b vss vss nmos_lvt l=20n nfin=1
+
+* FLOP C, NEXT C = NOT B
+Nm43 p5 b vdd vdd pmos_lvt l=20n nfin=2
+Nm44 xc ck p5 vdd pmos_lvt l=20n nfin=2
+Nm45 xc b vss vss nmos_lvt l=20n nfin=1
+Nm46 yc ck vdd vdd pmos_lvt l=20n nfin=1
+Nm47 yc xc n7 vss nmos_lvt l=20n nfin=2
+Nm48 n7 ck vss vss nmos_lvt l=20n nfin=2
+Nm49 c yc vdd vdd pmos_lvt l=20n nfin=1
+Nm50 c ck n8 vss nmos_lvt l=20n nfin=1
+Nm51 n8 yc vss vss nmos_lvt l=20n nfin=1
+
+* TOGGLE ON A RISING
+Nm52 ab a vdd vdd pmos_lvt l=20n nfin=1
+Nm53 ab a vss vss nmos_lvt l=20n nfin=1
+Nm54 tb ub ta vss nmos_lvt l=20n nfin=3
+Nm55 t u ta vss nmos_lvt l=20n nfin=3
+Nm56 ta a vss vss nmos_lvt l=20n nfin=4
+Nm57 t tb vdd vdd pmos_lvt l=20n nfin=1
+Nm58 t tb vss vss nmos_lvt l=20n nfin=1
+Nm59 tb t vdd vdd pmos_lvt l=20n nfin=1
+Nm60 tb t vss vss nmos_lvt l=20n nfin=1
+Nm61 ub t tu vss nmos_lvt l=20n nfin=3
+Nm62 u tb tu vss nmos_lvt l=20n nfin=3
+Nm63 tu ab vss vss nmos_lvt l=20n nfin=4
+Nm64 u ub vdd vdd pmos_lvt l=20n nfin=1
+Nm65 u ub vss vss nmos_lvt l=20n nfin=1
+Nm66 ub u vdd vdd pmos_lvt l=20n nfin=1
+Nm67 ub u vss vss nmos_lvt l=20n nfin=1
+Nm68 t qrst vss vss nmos_lvt l=20n nfin=2
+
+* OUTPUT PAIR
+* The latch falls fast and rises late on either side; the cross-coupled pair
+* averages the two, which centres fb against fbb.
+Nm69 fb tb vdd vdd pmos_lvt l=20n nfin=4
+Nm70 fb tb vss vss nmos_lvt l=20n nfin=4
+Nm71 fbb t vdd vdd pmos_lvt l=20n nfin=4
+Nm72 fbb t vss vss nmos_lvt l=20n nfin=4
+Nm73 fb fbb vdd vdd pmos_lvt l=20n nfin=1
+Nm74 fb fbb vss vss nmos_lvt l=20n nfin=1
+Nm75 fbb fb vdd vdd pmos_lvt l=20n nfin=1
+Nm76 fbb fb vss vss nmos_lvt l=20n nfin=1
+
+Cw1 s1 vss {wire_cap}
+Cw2 rx vss {wire_cap}
+Cw3 ry vss {wire_cap}
+Cw4 s2 vss {wire_cap}
+Cw5 s3 vss {wire_cap}
+Cw6 run vss {wire_cap}
+Cw7 sel1b vss {wire_cap}
+Cw8 p1 vss {wire_cap}
+Cw9 p2 vss {wire_cap}
+Cw10 p3 vss {wire_cap}
+Cw11 xa vss {wire_cap}
+Cw12 n1 vss {wire_cap}
+Cw13 n2 vss {wire_cap}
+Cw14 ya vss {wire_cap}
+Cw15 n3 vss {wire_cap}
+Cw16 a vss {wire_cap}
+Cw17 n4 vss {wire_cap}
+Cw18 p4 vss {wire_cap}
+Cw19 xb vss {wire_cap}
+Cw20 yb vss {wire_cap}
+Cw21 n5 vss {wire_cap}
+Cw22 b vss {wire_cap}
+Cw23 n6 vss {wire_cap}
+Cw24 bb vss {wire_cap}
+Cw25 p5 vss {wire_cap}
+Cw26 xc vss {wire_cap}
+Cw27 yc vss {wire_cap}
+Cw28 n7 vss {wire_cap}
+Cw29 c vss {wire_cap}
+Cw30 n8 vss {wire_cap}
+Cw31 ab vss {wire_cap}
+Cw32 t vss {wire_cap}
+Cw33 tb vss {wire_cap}
+Cw34 ta vss {wire_cap}
+Cw35 u vss {wire_cap}
+Cw36 ub vss {wire_cap}
+Cw37 tu vss {wire_cap}
+.ends feedback_divider
