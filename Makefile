@@ -9,8 +9,11 @@ all: test
 test:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, after the open items it carries
 signoff:
-	signoff run $(CONFIG)
+	@echo "== signoff/pending"; cat signoff/pending
+	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    echo "== signoff run $$config"; signoff run $$config; done
 
 check: test signoff
 

@@ -1,44 +1,39 @@
-"""Development benches for the clock path: ref_buffer, quad_divider, feedback_divider, out_buffer."""
-
 import sys
 
 import numpy as np
 
-from model import ngspice
+from model import measure, ngspice
 
 CELLS = ["ref_buffer", "quad_divider", "feedback_divider", "out_buffer", "pfd"]
 
 REF_PERIOD = 2.5e-9
 N_SELECT = {8: (0, 0), 10: (1, 0), 12: (0, 1)}
-STEP = 0.5e-12
+STEP = 2e-12
+F_REQUIRED = 11e9
+F_SEARCH = (14e9, 17e9, 20e9)
 
 
 # WAVEFORM HELPERS
 
 def load_table(path, names):
-    """Columns of a wrdata file as a dict, time under 't'."""
+    """Columns of a wrdata file by node name, time under 't'."""
     try:
-        data = np.loadtxt(path)
-    except (OSError, ValueError) as error:
-        raise ngspice.SimulationError(f"cannot read {path}: {error}")
-    if data.ndim != 2 or data.shape[1] != 2 * len(names) or len(data) < 10:
-        raise ngspice.SimulationError(f"unexpected shape {data.shape} in {path}")
-    table = {"t": data[:, 0]}
-    for index, name in enumerate(names):
-        table[name] = data[:, 2 * index + 1]
+        data = measure.load_wrdata(path)
+    except ValueError as error:
+        raise ngspice.SimulationError(str(error))
+    table = {"t": data["time"]}
+    for name in names:
+        column = data.get(f"v({name})")
+        if column is None:
+            raise ngspice.SimulationError(f"{path} has no column v({name})")
+        table[name] = column
+    if len(table["t"]) < 10:
+        raise ngspice.SimulationError(f"{path} holds too few points")
     return table
 
 
 def crossings(time, wave, level, rising=True):
-    """Interpolated times where wave crosses level in one direction."""
-    above = wave > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = wave[index], wave[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return measure.crossings(time, wave, level, "rise" if rising else "fall")
 
 
 def window(times, start, stop):
@@ -81,7 +76,7 @@ def pair_skew(time, true_wave, comp_wave, level, start, stop):
 def quad_spacings(time, phases, level, start, stop, spacing):
     """Mean spacing of rising edges 0-90, 90-180, 180-270, 270-0 less the nominal."""
     edges = [crossings(time, wave, level, True) for wave in phases]
-    first = need(window(edges[0], start, stop), 3, "quadrature edges")
+    first = need(window(edges[0], start, stop), 2, "quadrature edges")
     result = []
     for k in range(4):
         here, there = edges[k], edges[(k + 1) % 4]
@@ -90,7 +85,7 @@ def quad_spacings(time, phases, level, start, stop, spacing):
             later = there[there > edge]
             if len(later):
                 gaps.append(later[0] - edge)
-        need(gaps, 2, "quadrature gaps")
+        need(gaps, 1, "quadrature gaps")
         result.append(float(np.mean(gaps) - spacing))
     return result
 
@@ -157,7 +152,7 @@ def header_lines():
 
 def tran_control(stop, names, data_file):
     vectors = " ".join(f"v({name})" for name in names)
-    return f"tran {STEP} {stop}\nwrdata {data_file} {vectors}\n"
+    return f"set wr_singlescale\nset wr_vecnames\ntran {STEP} {stop}\nwrdata {data_file} {vectors}\n"
 
 
 # RUNS
@@ -167,8 +162,8 @@ def run_release(ctx, n, ck_delay):
     vdd = ctx.vdd
     freq = n / REF_PERIOD
     sel0, sel1 = N_SELECT[n]
-    release = 12 * REF_PERIOD + REF_PERIOD / 2   # a clk_ref falling edge
-    stop = release + 10 * REF_PERIOD
+    release = 4 * REF_PERIOD + REF_PERIOD / 2   # a clk_ref falling edge
+    stop = release + 5 * REF_PERIOD + 0.5e-9
     body = header_lines() + ref_chain(vdd) + pfd_loads() + ck_driver("ck", freq, vdd, ck_delay)
     body += dc_pin("n_sel0", sel0, vdd) + dc_pin("n_sel1", sel1, vdd)
     body += f"""
@@ -191,10 +186,11 @@ def run_ratio(ctx, freq):
     vdd = ctx.vdd
     release = 1.5e-9
     slowest = 12 / freq
-    stop = release + 1e-9 + 7 * slowest
+    stop = release + 1.8e-9 + 6 * slowest
     body = header_lines()
+    # r0 runs at 1 GHz here only to retime the release sooner
     body += f"""
-Vr0 r0_src 0 PULSE(0 {vdd} 0 30p 30p {2 * REF_PERIOD / 2 - 30e-12} {2 * REF_PERIOD})
+Vr0 r0_src 0 PULSE(0 {vdd} 0.3n 30p 30p 470p 1n)
 Rr0 r0_src r0 200
 Vrst rst_src 0 PWL(0 {vdd} {release} {vdd} {release + 40e-12} 0)
 Rrst rst_src fb_reset 1k
@@ -227,6 +223,10 @@ def divider_figures(table, n, freq, start, stop, vdd):
     return ratio, duty, skew
 
 
+def ratio_keys(freq):
+    return [(f"ratio_n{n}_{freq / 1e9:.1f}".replace(".", "g"), n) for n in N_SELECT]
+
+
 def run_out_buffer(ctx):
     vdd = ctx.vdd
     freq = 4.8e9
@@ -254,20 +254,20 @@ def main(argv=None):
         table, release, stop = run_release(ctx, n, ck_delay=37e-12)
         time = table["t"]
         if n == 8:
-            start = 4 * REF_PERIOD
+            start = 1.5 * REF_PERIOD
             figures["ref_duty_error_ps"] = 1e12 * max(
-                duty_error(time, table["rclk"], level, start, release, REF_PERIOD),
-                duty_error(time, table["rclkb"], level, start, release, REF_PERIOD), key=abs)
-            figures["ref_skew_ps"] = 1e12 * pair_skew(time, table["rclk"], table["rclkb"], level, start, release)
+                duty_error(time, table["rclk"], level, start, stop, REF_PERIOD),
+                duty_error(time, table["rclkb"], level, start, stop, REF_PERIOD), key=abs)
+            figures["ref_skew_ps"] = 1e12 * pair_skew(time, table["rclk"], table["rclkb"], level, start, stop)
             phases = [table[p] for p in ("r0", "r90", "r180", "r270")]
-            spacing = quad_spacings(time, phases, level, start, release, REF_PERIOD / 2)
+            spacing = quad_spacings(time, phases, level, start, stop, REF_PERIOD / 2)
             for phase, value in zip(("0", "90", "180", "270"), spacing):
                 figures[f"ref_quad_spacing_{phase}_ps"] = 1e12 * value
             figures["ref_quad_skew_ps"] = 1e12 * max(map(abs, spacing))
-            figures["quad_function"] = int(quad_sequence_ok(time, table["r0"], table["r90"], level, start, release))
+            figures["quad_function"] = int(quad_sequence_ok(time, table["r0"], table["r90"], level, start, stop))
 
         # reset holds (v0, v90) low, and the first fb rise after qrst falls raises v0
-        held = (time > release - 4 * REF_PERIOD) & (time < release)
+        held = (time > release - 2 * REF_PERIOD) & (time < release)
         low_held = bool(np.all(table["v0"][held] < 0.2 * vdd) and np.all(table["v90"][held] < 0.2 * vdd))
         qrst_fall = need(window(crossings(time, table["qrst"], level, False), release, stop), 1, "qrst fall")[0]
         fb_first = need(window(crossings(time, table["fb"], level, True), qrst_fall, stop), 1, "fb rise")[0]
@@ -282,27 +282,35 @@ def main(argv=None):
         nearest = r0_rises[np.argmin(np.abs(r0_rises - v0_first))]
         figures[f"release_offset_n{n}_ps"] = 1e12 * (v0_first - nearest)
 
-        settle = v0_first + 2 * REF_PERIOD
         phases = [table[p] for p in ("v0", "v90", "v180", "v270")]
-        spacing = quad_spacings(time, phases, level, settle, stop, REF_PERIOD / 2)
+        spacing = quad_spacings(time, phases, level, v0_first - 1e-12, stop, REF_PERIOD / 2)
         figures[f"fb_quad_skew_n{n}_ps"] = 1e12 * max(map(abs, spacing))
 
     # DIVISION RATIO, DUTY AND SKEW
     duties, skews = [], []
-    for freq in (3.2e9, 4.8e9, 11e9):
+    for freq in (3.2e9, 4.8e9, F_REQUIRED):
         table, release, stop = run_ratio(ctx, freq)
         for n in N_SELECT:
-            ratio, duty, skew = divider_figures(table, n, freq, release + 1e-9, stop, vdd)
-            figures[f"ratio_n{n}_{freq / 1e9:.1f}ghz".replace(".", "g")] = ratio
+            ratio, duty, skew = divider_figures(table, n, freq, release + 1.8e-9, stop, vdd)
+            figures[f"ratio_n{n}_{freq / 1e9:.1f}".replace(".", "g")] = ratio
             duties.append(duty)
             skews.append(skew)
     figures["fb_duty_error_ps"] = 1e12 * max(duties, key=abs)
     figures["fb_skew_ps"] = 1e12 * max(skews, key=abs)
 
+    # highest clock at which every N still counts right, on a coarse grid
+    fmax = F_REQUIRED if all(figures[k] == n for k, n in ratio_keys(F_REQUIRED)) else 0.0
+    for freq in F_SEARCH if fmax else ():
+        table, release, stop = run_ratio(ctx, freq)
+        if not all(divider_figures(table, n, freq, release + 1.8e-9, stop, vdd)[0] == n for n in N_SELECT):
+            break
+        fmax = freq
+    figures["fmax_ghz"] = fmax / 1e9
+
     # OUTPUT BUFFER
     out, driver = run_out_buffer(ctx)
     figures["out_duty_error_pct"] = out
-    figures["out_driver_duty_error_pct"] = driver
+    figures["out_buffer_duty_shift_pct"] = out - driver
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

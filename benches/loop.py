@@ -16,16 +16,17 @@ N = 12
 TARGET = N * F_REF
 CODE_NOMINAL = 33        # 16.5 uA per pump at Kvco = 3 GHz/V and N = 10
 KVCO_NOMINAL = 3e9
-RELEASE = 8e-9           # fb_reset falls; retimed on R0 inside the divider
-ENABLE = 12e-9           # PFD enables rise; each retimed on its own R phase
-SETTLE = 100e-9
+RELEASE = 32e-9          # after the bias start-up (about 30 ns); retimed on R0 inside the divider
+ENABLE = 36e-9           # PFD enables rise; each retimed on its own R phase
+SETTLE = 80e-9
 STEP = 500e-12           # reference delay step, below 1.25 ns so only pump 1 acts
 SETTLE_STEP = 200e-9     # the slowest closed-loop pole (about 29 ns) needs this for a 30 ppm hold
 HOLD = 40e-9             # eight 200 MHz periods
 T_STEP = ENABLE + SETTLE
 T_STOP = T_STEP + SETTLE_STEP + HOLD
-MAX_STEP = 2e-12
+MAX_STEP = 4e-12        # 50 points a 4.8 GHz cycle
 LOAD = 40e-15
+RING_RUN = 12e-9         # 20 cycles of the slowest band after start-up
 
 PROBES = ["ref_in", "vctrl", "clk_out", "clk_fb",
           "xcore.r0", "xcore.r90", "xcore.r180", "xcore.r270",
@@ -128,7 +129,7 @@ def ring_sweep(ctx):
     """Frequency of every band at 0.5 VDD, and of the chosen band either side of it."""
     vdd = ctx.vdd
     body = [
-        "Vsupply vdd 0 {vdd}",
+        "Vsupply vdd 0 PWL(0 0 100p {vdd})",
         "Vctl vctl_src 0 {0.5*vdd}",
         "Rctl vctl_src vctrl 1k",
         f"Cctl vctrl 0 {{0.29p*cap_scale}}",
@@ -144,8 +145,9 @@ def ring_sweep(ctx):
     for band in range(16):
         for k, b in enumerate(bits(band, 4)):
             control.append(f"alter vband{k} = {vdd * b:.4f}")
-        control += ["tran 1p 6n 0 2p", f"meas tran b{band}_t1 when v(ck)={vdd / 2:.4f} rise=6",
-                    f"meas tran b{band}_t2 when v(ck)={vdd / 2:.4f} rise=16", "destroy all"]
+        control += [f"tran 1p {RING_RUN:.3e} 0 2p uic",
+                    f"meas tran b{band}_t1 when v(ck)={vdd / 2:.4f} rise=10",
+                    f"meas tran b{band}_t2 when v(ck)={vdd / 2:.4f} rise=20", "destroy all"]
     output = ngspice.run(ctx, "ring_bands", "\n".join(body), "\n".join(control))
     values = ngspice.measures(output, [f"b{b}_t{k}" for b in range(16) for k in (1, 2)])
     freq = np.array([10 / (values[f"b{b}_t2"] - values[f"b{b}_t1"]) for b in range(16)])
@@ -154,9 +156,9 @@ def ring_sweep(ctx):
     control = [f"alter vband{k} = {vdd * b:.4f}" for k, b in enumerate(bits(band, 4))]
     points = (0.40, 0.60)
     for index, share in enumerate(points):
-        control += [f"alter vctl = {share * vdd:.4f}", "tran 1p 6n 0 2p",
-                    f"meas tran p{index}_t1 when v(ck)={vdd / 2:.4f} rise=6",
-                    f"meas tran p{index}_t2 when v(ck)={vdd / 2:.4f} rise=16", "destroy all"]
+        control += [f"alter vctl = {share * vdd:.4f}", f"tran 1p {RING_RUN:.3e} 0 2p uic",
+                    f"meas tran p{index}_t1 when v(ck)={vdd / 2:.4f} rise=10",
+                    f"meas tran p{index}_t2 when v(ck)={vdd / 2:.4f} rise=20", "destroy all"]
     output = ngspice.run(ctx, "ring_gain", "\n".join(body), "\n".join(control))
     values = ngspice.measures(output, [f"p{i}_t{k}" for i in range(2) for k in (1, 2)])
     f_low, f_high = (10 / (values[f"p{i}_t2"] - values[f"p{i}_t1"]) for i in range(2))
@@ -164,6 +166,15 @@ def ring_sweep(ctx):
     if kvco <= 0:
         raise ngspice.SimulationError(f"ring gain not positive in band {band}: {kvco:.3e} Hz/V")
     vctrl = 0.5 * vdd + (TARGET - freq[band]) / kvco
+
+    # one secant step from the linear estimate, against the bend of the tuning curve
+    control = [f"alter vband{k} = {vdd * b:.4f}" for k, b in enumerate(bits(band, 4))]
+    control += [f"alter vctl = {vctrl:.5f}", f"tran 1p {RING_RUN:.3e} 0 2p uic",
+                f"meas tran q_t1 when v(ck)={vdd / 2:.4f} rise=10",
+                f"meas tran q_t2 when v(ck)={vdd / 2:.4f} rise=20"]
+    output = ngspice.run(ctx, "ring_point", "\n".join(body), "\n".join(control))
+    values = ngspice.measures(output, ["q_t1", "q_t2"])
+    vctrl += (TARGET - 10 / (values["q_t2"] - values["q_t1"])) / kvco
     return band, kvco, vctrl, freq
 
 

@@ -9,10 +9,15 @@ from model import ngspice
 CELLS = ["charge_pump", "bias_gen", "pump_logic"]
 CODES = (8, 33, 63)
 CODE_REFERENCE = 33
-RANGE = (0.35, 0.65)     # share of VDD
-POINTS = 13              # on the range, for the figures
-SWEEP = (0.33, 0.67, 0.005)
+RANGE = (0.35, 0.65)         # share of VDD
+POINTS = 13                  # figure grid on RANGE
+SWEEP = (0.33, 0.67, 0.02)   # share of VDD, staircase of the output source
 SOURCE_OHMS = 100
+RAMP = 20e-9                 # supply and inputs rise together from zero
+START = 400e-9               # bias_gen start-up and settling before the first step
+DWELL = 20e-9                # per staircase step, read at its end
+EDGE = 1e-9
+MAX_STEP = 50e-12             # 0.2 ns steps end in NaN during start-up at ff_cold
 
 # Pump 1 with x2 both ways, pump 2 with x2 tied low as in the loop
 PUMPS = (("p1", 0), ("p1", 1), ("p2", 0))
@@ -22,15 +27,53 @@ def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
-def body(vdd):
+def cases():
+    for code in CODES:
+        for x2 in (0, 1):
+            for direction in ("up", "dn"):
+                yield code, x2, direction
+
+
+def case_name(code, x2, direction):
+    return f"pump_match_c{code}_x{x2}_{direction}"
+
+
+def levels(vdd):
+    count = int(round((SWEEP[1] - SWEEP[0]) / SWEEP[2])) + 1
+    return np.linspace(SWEEP[0], SWEEP[1], count) * vdd
+
+
+def sample_times(vdd):
+    return START + DWELL * (np.arange(len(levels(vdd))) + 1) - EDGE
+
+
+def staircase(vdd):
+    points = ["0 0", f"{RAMP:.4e} {levels(vdd)[0]:.5f}"]
+    time = START
+    for level in levels(vdd):
+        points.append(f"{time:.4e} {level:.5f}")
+        time += DWELL
+        points.append(f"{time - EDGE:.4e} {level:.5f}")
+    return "PWL(" + " ".join(points) + ")"
+
+
+def ramp(level):
+    return f"PWL(0 0 {RAMP:.4e} {level:.5f})"
+
+
+def body(vdd, code, x2, direction):
+    # The supply and every input start at zero and rise together. A DC operating
+    # point with the supply up does not converge at ff_cold with both pumps in the deck.
     lines = []
 
     # LOGIC INPUTS AND CODES
-    # DC levels through 1 kOhm, as the logic's outputs drive them.
-    pins = ["up0", "up90", "up180", "up270", "dn0", "dn90", "dn180", "dn270",
-            "pump2_en", "x2"] + [f"code{k}" for k in range(6)]
-    for pin in pins:
-        lines.append(f"V{pin} {pin}_src 0 0")
+    pins = {"up0": 0, "up90": 0, "up180": 0, "up270": 0,
+            "dn0": 0, "dn90": 0, "dn180": 0, "dn270": 0, "pump2_en": 1, "x2": x2}
+    pins[f"{direction}0"] = 1
+    pins[f"{direction}90"] = 1
+    pins.update({f"code{k}": bit for k, bit in enumerate(bits(code, 6))})
+    for pin, level in pins.items():
+        lines.append(f"V{pin} {pin}_src 0 {ramp(level * vdd)}")
         lines.append(f"R{pin} {pin}_src {pin} 1k")
 
     # CELLS
@@ -41,17 +84,20 @@ def body(vdd):
     lines.append(f"Xcp2 up2 dn2 vss {codes} pb0 pb1 pb2 pb3 out2 vdd vss charge_pump")
     lines.append("Xbias pb0 pb1 pb2 pb3 vrb vp35 vp50 vp65 vdd vss bias_gen")
 
-    # OUTPUT SOURCES
-    # One swept source holds both pump outputs, each through its own resistor,
+    # OUTPUT SOURCE
+    # One staircase holds both pump outputs, each through its own resistor,
     # and each current is read against the voltage at its own pin.
-    lines.append("Vout out_src 0 0")
-    lines.append(f"Vsense1 out_src out1_s 0")
+    lines.append(f"Vout out_src 0 {staircase(vdd)}")
+    lines.append("Vsense1 out_src out1_s 0")
     lines.append(f"Rout1 out1_s out1 {SOURCE_OHMS}")
-    lines.append(f"Vsense2 out_src out2_s 0")
+    lines.append("Vsense2 out_src out2_s 0")
     lines.append(f"Rout2 out2_s out2 {SOURCE_OHMS}")
 
     # SUPPLY AND LOADS
-    lines.append(f"Vdd vdd 0 {vdd}")
+    # First-order integration: with trapezoidal steps the start-up at ff_cold
+    # ends in NaN node voltages and "timestep too small".
+    lines.append(".option maxord=1")
+    lines.append(f"Vdd vdd 0 {ramp(vdd)}")
     lines.append("Vss vss 0 0")
     lines.append("Cvrb vrb vss 2f")
     for net in ("pb0", "pb1", "pb2", "pb3", "up1", "dn1", "up2", "dn2", "overlap",
@@ -60,41 +106,22 @@ def body(vdd):
     return "\n".join(lines)
 
 
-def cases():
-    for code in CODES:
-        for x2 in (0, 1):
-            for direction in ("up", "dn"):
-                yield code, x2, direction
-
-
-def control(vdd):
-    lines = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
-    start, stop, step = (share * vdd for share in SWEEP)
-    for code, x2, direction in cases():
-        for k, bit in enumerate(bits(code, 6)):
-            lines.append(f"alter Vcode{k} dc={bit * vdd}")
-        lines.append(f"alter Vx2 dc={x2 * vdd}")
-        lines.append(f"alter Vpump2_en dc={vdd}")
-        for name in ("up0", "up90", "dn0", "dn90"):
-            level = vdd if name.startswith(direction) else 0
-            lines.append(f"alter V{name} dc={level}")
-        lines.append(f"dc Vout {start:.6f} {stop:.6f} {step:.6f}")
-        lines.append("let i1 = i(Vsense1)")
-        lines.append("let i2 = i(Vsense2)")
-        lines.append("let v1 = v(out1)")
-        lines.append("let v2 = v(out2)")
-        lines.append(f"wrdata {sweep_file(code, x2, direction)} i1 i2 v1 v2")
-    return "\n".join(lines)
-
-
-def sweep_file(code, x2, direction):
-    return f"sweep_c{code}_x{x2}_{direction}.txt"
+def control(vdd, name):
+    stop = sample_times(vdd)[-1] + EDGE
+    return "\n".join([
+        "set wr_singlescale", "set wr_vecnames",
+        f"tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
+        "let i1 = i(Vsense1)", "let i2 = i(Vsense2)",
+        "let v1 = v(out1)", "let v2 = v(out2)",
+        f"wrdata {name}.txt i1 i2 v1 v2",
+    ])
 
 
 def read_sweep(path, vdd):
-    """Pump output currents (A, positive into out) on the figure grid of one sweep file.
+    """Pump output currents (A, positive into out) on the figure grid.
 
-    Columns are the source voltage, then i1 i2 v1 v2. Returns {pump: current array}.
+    The file holds time, then i1 i2 v1 v2. Each is read at the end of every
+    staircase step. Returns the grid and {pump: current array}.
     """
     if not path.exists():
         raise ngspice.SimulationError(f"sweep output missing: {path}")
@@ -106,27 +133,32 @@ def read_sweep(path, vdd):
         for line in handle:
             rows.append([float(field) for field in line.split()])
     data = np.array(rows)
-    expected = int(round((SWEEP[1] - SWEEP[0]) / SWEEP[2])) + 1
-    if data.ndim != 2 or data.shape != (expected, 5) or not np.all(np.isfinite(data)):
+    if data.ndim != 2 or data.shape[1] != 5 or not np.all(np.isfinite(data)):
         raise ngspice.SimulationError(f"garbled sweep in {path}: shape {data.shape}")
+    times = sample_times(vdd)
+    if data[-1, 0] < times[-1]:
+        raise ngspice.SimulationError(f"sweep in {path} stops at {data[-1, 0]:.3e} s")
+    samples = [np.interp(times, data[:, 0], data[:, k]) for k in range(1, 5)]
+
     grid = np.linspace(RANGE[0], RANGE[1], POINTS) * vdd
     result = {}
-    for pump, current, voltage in (("p1", 1, 3), ("p2", 2, 4)):
-        order = np.argsort(data[:, voltage])
-        v = data[order, voltage]
+    for pump, current, voltage in (("p1", 0, 2), ("p2", 1, 3)):
+        order = np.argsort(samples[voltage])
+        v = samples[voltage][order]
         if v[0] > grid[0] or v[-1] < grid[-1]:
             raise ngspice.SimulationError(f"sweep in {path} does not cover the control range")
         # The source current flows out of the pin, so the pump's own current is the negative.
-        result[pump] = np.interp(grid, v, -data[order, current])
+        result[pump] = np.interp(grid, v, -samples[current][order])
     return grid, result
 
 
 def figures(currents):
-    """Mismatch and code error (both %) from {(pump, x2, code, direction): current array}.
+    """Worst mismatch per grid point and the code error (both %).
 
-    Currents are signed as delivered into out, so DN is negative.
+    currents maps (pump, x2, code, direction) to a current array, signed as
+    delivered into out, so DN is negative.
     """
-    mismatch = {}
+    mismatch = []
     code_error = 0.0
     for pump, x2 in PUMPS:
         for code in CODES:
@@ -134,29 +166,28 @@ def figures(currents):
             dn = -currents[(pump, x2, code, "dn")]
             if np.any(up <= 0) or np.any(dn <= 0):
                 raise ValueError(f"pump {pump} x2={x2} code {code} has a current of the wrong sign")
-            mismatch[(pump, x2, code)] = np.abs(up - dn) / ((up + dn) / 2) * 100
+            mismatch.append(np.abs(up - dn) / ((up + dn) / 2) * 100)
         for direction in ("up", "dn"):
             reference = np.abs(currents[(pump, x2, CODE_REFERENCE, direction)]) / CODE_REFERENCE
             for code in CODES:
                 per_code = np.abs(currents[(pump, x2, code, direction)]) / code
                 code_error = max(code_error, float(np.max(np.abs(per_code / reference - 1) * 100)))
-    worst = np.max(np.array(list(mismatch.values())), axis=0)
-    return worst, code_error
+    return np.max(np.array(mismatch), axis=0), code_error
 
 
 def main():
     ctx = ngspice.from_environment(CELLS, __file__)
     vdd = ctx.vdd
-    for code, x2, direction in cases():
-        (ctx.workdir / sweep_file(code, x2, direction)).unlink(missing_ok=True)
-    ngspice.run(ctx, "pump_match", body(vdd), control(vdd))
 
     currents = {}
     for code, x2, direction in cases():
-        grid, result = read_sweep(ctx.workdir / sweep_file(code, x2, direction), vdd)
-        for pump, pump_x2 in PUMPS:
-            if pump_x2 == x2 or pump == "p2":
-                currents.setdefault((pump, pump_x2, code, direction), result[pump])
+        name = case_name(code, x2, direction)
+        (ctx.workdir / f"{name}.txt").unlink(missing_ok=True)
+        ngspice.run(ctx, name, body(vdd, code, x2, direction), control(vdd, name))
+        _, result = read_sweep(ctx.workdir / f"{name}.txt", vdd)
+        currents[("p1", x2, code, direction)] = result["p1"]
+        if x2 == 0:
+            currents[("p2", 0, code, direction)] = result["p2"]
     worst, code_error = figures(currents)
 
     middle = POINTS // 2

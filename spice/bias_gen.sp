@@ -14,7 +14,7 @@ R6 vref vss {100k*res_scale}
 * 10 UA MASTER CURRENT, 0.5 VDD ACROSS RS
 Rs vs vss {35k*res_scale}
 Nm1 vs pg vdd vdd pmos_lvt l=40n nfin=4 ; 2.5 uA per fin
-Cc pg vdd {1p*cap_scale}
+Cc pg vdd {0.2p*cap_scale}
 
 * ERROR AMPLIFIER
 * The tail is a resistor, so the amplifier is never without current and the loop starts by itself.
@@ -30,7 +30,7 @@ Nm5 pg oa_p vdd vdd pmos_lvt l=40n nfin=2
 Nm6 pb0 pg vdd vdd pmos_lvt l=40n nfin=4
 Nm7 pb0 pb1 dac_c vss nmos_lvt l=20n nfin=20
 Nm8 dac_c pb0 dac_s vss nmos_lvt l=40n nfin=20 ; 0.5 uA per fin, the DAC unit
-Nm9 dac_s vdd vss vss nmos_rvt l=20n nfin=20
+Nm9 dac_s vdd vss vss nmos_lvt l=20n nfin=20
 
 * DAC CASCODE BIAS
 Nm10 pb1 pg vdd vdd pmos_lvt l=40n nfin=1

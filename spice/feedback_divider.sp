@@ -17,15 +17,20 @@ Nm11 qrst run vss vss nmos_lvt l=20n nfin=2
 Nm12 sel1b n_sel1 vdd vdd pmos_lvt l=20n nfin=1
 Nm13 sel1b n_sel1 vss vss nmos_lvt l=20n nfin=1
 
-* FLOP A, NEXT A = NOR(BB.SEL1B, C.(SEL0 + SEL1))
-Nm14 p1 ck vdd vdd pmos_lvt l=20n nfin=3
-Nm15 p2 bb p1 vdd pmos_lvt l=20n nfin=3
-Nm16 p2 sel1b p1 vdd pmos_lvt l=20n nfin=3
-Nm17 xa c p2 vdd pmos_lvt l=20n nfin=3
-Nm18 p3 n_sel0 p2 vdd pmos_lvt l=20n nfin=3
-Nm19 xa n_sel1 p3 vdd pmos_lvt l=20n nfin=3
+* FLOP A, NEXT A = NOR(BB.(SEL1B + AB), C.(SEL0 + SEL1))
+* The ab term removes the 2-cycle that a plain three-flop Johnson counter can
+* wake up in at N = 12. The ck device sits next to xa, so that the stack's
+* inner nodes cannot share charge onto xa while ck is high.
+Nm14 p1 bb vdd vdd pmos_lvt l=20n nfin=2
+Nm15 p4 sel1b vdd vdd pmos_lvt l=20n nfin=2
+Nm16 p1 ab p4 vdd pmos_lvt l=20n nfin=2
+Nm17 p2 c p1 vdd pmos_lvt l=20n nfin=2
+Nm18 p3 n_sel0 p1 vdd pmos_lvt l=20n nfin=2
+Nm19 p2 n_sel1 p3 vdd pmos_lvt l=20n nfin=2
+Nm77 xa ck p2 vdd pmos_lvt l=20n nfin=2
 Nm20 xa bb n1 vss nmos_lvt l=20n nfin=2
 Nm21 n1 sel1b vss vss nmos_lvt l=20n nfin=2
+Nm78 n1 ab vss vss nmos_lvt l=20n nfin=2
 Nm22 xa c n2 vss nmos_lvt l=20n nfin=2
 Nm23 n2 n_sel0 vss vss nmos_lvt l=20n nfin=2
 Nm24 n2 n_sel1 vss vss nmos_lvt l=20n nfin=2
@@ -39,8 +44,8 @@ Nm30 a ck n4 vss nmos_lvt l=20n nfin=1
 Nm31 n4 ya vss vss nmos_lvt l=20n nfin=1
 
 * FLOP B, NEXT B = NOT A
-Nm32 p4 a vdd vdd pmos_lvt l=20n nfin=2
-Nm33 xb ck p4 vdd pmos_lvt l=20n nfin=2
+Nm32 p5 a vdd vdd pmos_lvt l=20n nfin=2
+Nm33 xb ck p5 vdd pmos_lvt l=20n nfin=2
 Nm34 xb a vss vss nmos_lvt l=20n nfin=1
 Nm35 yb ck vdd vdd pmos_lvt l=20n nfin=1
 Nm36 yb xb n5 vss nmos_lvt l=20n nfin=2
@@ -52,8 +57,8 @@ Nm41 bb b vdd vdd pmos_lvt l=20n nfin=1
 Nm42 bb b vss vss nmos_lvt l=20n nfin=1
 
 * FLOP C, NEXT C = NOT B
-Nm43 p5 b vdd vdd pmos_lvt l=20n nfin=2
-Nm44 xc ck p5 vdd pmos_lvt l=20n nfin=2
+Nm43 p6 b vdd vdd pmos_lvt l=20n nfin=2
+Nm44 xc ck p6 vdd pmos_lvt l=20n nfin=2
 Nm45 xc b vss vss nmos_lvt l=20n nfin=1
 Nm46 yc ck vdd vdd pmos_lvt l=20n nfin=1
 Nm47 yc xc n7 vss nmos_lvt l=20n nfin=2
@@ -63,35 +68,35 @@ Nm50 c ck n8 vss nmos_lvt l=20n nfin=1
 Nm51 n8 yc vss vss nmos_lvt l=20n nfin=1
 
 * TOGGLE ON A RISING
-Nm52 ab a vdd vdd pmos_lvt l=20n nfin=1
-Nm53 ab a vss vss nmos_lvt l=20n nfin=1
-Nm54 tb ub ta vss nmos_lvt l=20n nfin=3
-Nm55 t u ta vss nmos_lvt l=20n nfin=3
-Nm56 ta a vss vss nmos_lvt l=20n nfin=4
-Nm57 t tb vdd vdd pmos_lvt l=20n nfin=1
-Nm58 t tb vss vss nmos_lvt l=20n nfin=1
-Nm59 tb t vdd vdd pmos_lvt l=20n nfin=1
-Nm60 tb t vss vss nmos_lvt l=20n nfin=1
-Nm61 ub t tu vss nmos_lvt l=20n nfin=3
-Nm62 u tb tu vss nmos_lvt l=20n nfin=3
-Nm63 tu ab vss vss nmos_lvt l=20n nfin=4
-Nm64 u ub vdd vdd pmos_lvt l=20n nfin=1
-Nm65 u ub vss vss nmos_lvt l=20n nfin=1
-Nm66 ub u vdd vdd pmos_lvt l=20n nfin=1
-Nm67 ub u vss vss nmos_lvt l=20n nfin=1
+Nm52 ab a vdd vdd pmos_lvt l=20n nfin=2
+Nm53 ab a vss vss nmos_lvt l=20n nfin=2
+Nm54 tb ub ta vss nmos_lvt l=20n nfin=4
+Nm55 t u ta vss nmos_lvt l=20n nfin=4
+Nm56 ta a vss vss nmos_lvt l=20n nfin=6
+Nm57 t tb vdd vdd pmos_lvt l=20n nfin=2
+Nm58 t tb vss vss nmos_lvt l=20n nfin=2
+Nm59 tb t vdd vdd pmos_lvt l=20n nfin=2
+Nm60 tb t vss vss nmos_lvt l=20n nfin=2
+Nm61 ub t tu vss nmos_lvt l=20n nfin=4
+Nm62 u tb tu vss nmos_lvt l=20n nfin=4
+Nm63 tu ab vss vss nmos_lvt l=20n nfin=6
+Nm64 u ub vdd vdd pmos_lvt l=20n nfin=2
+Nm65 u ub vss vss nmos_lvt l=20n nfin=2
+Nm66 ub u vdd vdd pmos_lvt l=20n nfin=2
+Nm67 ub u vss vss nmos_lvt l=20n nfin=2
 Nm68 t qrst vss vss nmos_lvt l=20n nfin=2
 
 * OUTPUT PAIR
 * The latch falls fast and rises late on either side; the cross-coupled pair
 * averages the two, which centres fb against fbb.
-Nm69 fb tb vdd vdd pmos_lvt l=20n nfin=4
-Nm70 fb tb vss vss nmos_lvt l=20n nfin=4
-Nm71 fbb t vdd vdd pmos_lvt l=20n nfin=4
-Nm72 fbb t vss vss nmos_lvt l=20n nfin=4
-Nm73 fb fbb vdd vdd pmos_lvt l=20n nfin=1
-Nm74 fb fbb vss vss nmos_lvt l=20n nfin=1
-Nm75 fbb fb vdd vdd pmos_lvt l=20n nfin=1
-Nm76 fbb fb vss vss nmos_lvt l=20n nfin=1
+Nm69 fb tb vdd vdd pmos_lvt l=20n nfin=6
+Nm70 fb tb vss vss nmos_lvt l=20n nfin=6
+Nm71 fbb t vdd vdd pmos_lvt l=20n nfin=6
+Nm72 fbb t vss vss nmos_lvt l=20n nfin=6
+Nm73 fb fbb vdd vdd pmos_lvt l=20n nfin=6
+Nm74 fb fbb vss vss nmos_lvt l=20n nfin=6
+Nm75 fbb fb vdd vdd pmos_lvt l=20n nfin=6
+Nm76 fbb fb vss vss nmos_lvt l=20n nfin=6
 
 Cw1 s1 vss {wire_cap}
 Cw2 rx vss {wire_cap}
@@ -117,7 +122,8 @@ Cw21 n5 vss {wire_cap}
 Cw22 b vss {wire_cap}
 Cw23 n6 vss {wire_cap}
 Cw24 bb vss {wire_cap}
-Cw25 p5 vss {wire_cap}
+Cw25 p6 vss {wire_cap}
+Cw38 p5 vss {wire_cap}
 Cw26 xc vss {wire_cap}
 Cw27 yc vss {wire_cap}
 Cw28 n7 vss {wire_cap}

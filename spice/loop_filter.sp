@@ -43,14 +43,14 @@ Nm28 g50 g50b vss vss nmos_lvt l=20n nfin=2
 
 * LEVEL SWITCHES ONTO CZ
 * 0.35 VDD passes an nmos alone and 0.65 VDD a pmos alone, each with 0.65 VDD of drive.
-Nm29 cz g35 vp35 vss nmos_lvt l=20n nfin=24 ; about 400 ohm at ss_hot
-Nm30 cz g65b vp65 vdd pmos_lvt l=20n nfin=24
-Nm31 cz g50 vp50 vss nmos_lvt l=20n nfin=24 ; gate pair, 0.5 VDD needs both halves
-Nm32 cz g50b vp50 vdd pmos_lvt l=20n nfin=24
+Nm29 cz g35 vp35 vss nmos_lvt l=20n nfin=48 ; about 250 ohm at ss_hot
+Nm30 cz g65b vp65 vdd pmos_lvt l=20n nfin=48
+Nm31 cz g50 vp50 vss nmos_lvt l=20n nfin=48 ; gate pair, 0.5 VDD needs both halves
+Nm32 cz g50b vp50 vdd pmos_lvt l=20n nfin=48
 
 * R BYPASS
-Nm33 vctrl preset_en cz vss nmos_lvt l=20n nfin=8
-Nm34 vctrl enb cz vdd pmos_lvt l=20n nfin=8
+Nm33 vctrl preset_en cz vss nmos_lvt l=20n nfin=16
+Nm34 vctrl enb cz vdd pmos_lvt l=20n nfin=16
 
 * WIRE LOAD
 Cw1 cz vss {wire_cap}

@@ -1,11 +1,16 @@
 .subckt out_buffer in out vdd vss
+* Four equal-ratio stages, so the rise and fall delays of each pair cancel
+* and the 40 fF load keeps its duty.
 Nm1 x1 in vdd vdd pmos_lvt l=20n nfin=2
 Nm2 x1 in vss vss nmos_lvt l=20n nfin=2
-Nm3 x2 x1 vdd vdd pmos_lvt l=20n nfin=6
-Nm4 x2 x1 vss vss nmos_lvt l=20n nfin=6
-Nm5 out x2 vdd vdd pmos_lvt l=20n nfin=20   ; 40 fF at about 20 ps per edge
-Nm6 out x2 vss vss nmos_lvt l=20n nfin=18
+Nm3 x2 x1 vdd vdd pmos_lvt l=20n nfin=5
+Nm4 x2 x1 vss vss nmos_lvt l=20n nfin=5
+Nm5 x3 x2 vdd vdd pmos_lvt l=20n nfin=12
+Nm6 x3 x2 vss vss nmos_lvt l=20n nfin=12
+Nm7 out x3 vdd vdd pmos_lvt l=20n nfin=30   ; 40 fF at about 20 ps per edge
+Nm8 out x3 vss vss nmos_lvt l=20n nfin=28
 
 Cw1 x1 vss {wire_cap}
 Cw2 x2 vss {wire_cap}
+Cw3 x3 vss {wire_cap}
 .ends out_buffer

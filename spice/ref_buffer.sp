@@ -1,8 +1,8 @@
 .subckt ref_buffer in clk clkb clk_ref vdd vss
 
 * INPUT STAGE
-Nm1 a in vdd vdd pmos_lvt l=20n nfin=2
-Nm2 a in vss vss nmos_lvt l=20n nfin=2
+Nm1 a in vdd vdd pmos_lvt l=20n nfin=5
+Nm2 a in vss vss nmos_lvt l=20n nfin=4
 
 * TRUE CHAIN
 Nm3 b a vdd vdd pmos_lvt l=20n nfin=2
@@ -15,8 +15,8 @@ Nm8 clk c vss vss nmos_lvt l=20n nfin=4
 * COMPLEMENT CHAIN
 * The always-on transmission gate stands in for the second inverter, so that
 * both chains carry the same number of delays.
-Nm9 a vdd bt vss nmos_lvt l=20n nfin=2
-Nm10 a vss bt vdd pmos_lvt l=20n nfin=2
+Nm9 a vdd bt vss nmos_lvt l=20n nfin=1
+Nm10 a vss bt vdd pmos_lvt l=20n nfin=1
 Nm11 ct bt vdd vdd pmos_lvt l=20n nfin=3
 Nm12 ct bt vss vss nmos_lvt l=20n nfin=3
 Nm13 clkb ct vdd vdd pmos_lvt l=20n nfin=4

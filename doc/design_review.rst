@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviews that saw only the
+specification, the limits and the plan. Each finding below is a concrete failing case.
+The fix is in the design, and the last column names the bench or run that covers it.
+"Later" marks a bench that comes with a part not built yet, and such a case stands on
+signoff/pending until then.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Binary band search stops one band off. At ss_hot, N = 10, the search keeps band 0
+       and 4.0 GHz needs vctrl at 0.19 VDD, so calibration fails where band 1 would hold
+       it at 0.51 VDD.
+     - high
+     - A fifth count of the neighbouring band keeps whichever count lies nearer the window
+       length (72 cycles more).
+     - Later: logic bench case with the target between two band centres. Now: the osc
+       bench band table.
+   * - DR2
+     - No margin at the slow end. 4.8 GHz at ss_hot sat at the very top of band 0, and the
+       bank follows cap_scale while the fixed node capacitance does not, so the largest
+       band at ff_cold missed 3.2 GHz.
+     - high
+     - Bands span about 2.2 to 7.0 GHz at tt with 10% to spare at each end at every corner
+       and crossing. The bank capacitors carry cap_scale in ring_vco.
+     - osc bench (range_low, range_high, band_overlap) at tt, ss_hot and ff_cold.
+   * - DR3
+     - Pump headroom. At ss_hot, vctrl at 0.7 VDD leaves under 0.2 V for the UP stack,
+       so UP sags and the 5% mismatch fails.
+     - high
+     - Control range 0.35 to 0.65 VDD, source-side switches and a cascode biased just
+       into saturation.
+     - pump_match bench, project row pump_match (at most 5%) at every corner.
+   * - DR4
+     - Bandwidth spread after trim exceeded 10 to 20 MHz once count error, slope and the RC
+       spread were added as a product.
+     - high
+     - Both clk_fb edges counted over 192 cycles, slope held to 10% of the mean, 6-bit code.
+     - Later: model bench rows bandwidth_min and bandwidth_max.
+   * - DR5
+     - Gain-fit presets settled for under one R Cz time constant, biasing the measured slope.
+     - medium
+     - Transmission gates under 500 Ohm preset both vctrl and the Cz node, with R bypassed.
+     - loop_filter as built. Later: model bench, trimmed code against the true slope at ss_hot.
+   * - DR6
+     - Second stable lock. With V0 half a 200 MHz period from R0 the four detectors balance
+       at a 2.5 ns offset with the right count.
+     - high
+     - Release of the feedback path retimed on R0, and pump_logic raises overlap when UP and
+       DN of pump 1 stay high together for over about 600 ps.
+     - false_lock bench, project rows false_lock_flag and false_lock_quiet. Later: logic
+       bench restart case.
+   * - DR7
+     - Reference buffer and divider duty targets used up the quadrature skew budget.
+     - high
+     - Input duty 4 ps, clk/clkb skew 2 ps and mismatch 4 ps at 3 sigma.
+     - clock_dev development bench (duty and skew). Later: quad_skew bench.
+   * - DR8
+     - The model-match metric failed a correct model on a static offset or a start off
+       frequency.
+     - high
+     - Settle first, then a 500 ps reference step, each response taken about its own
+       settled mean.
+     - Later: loop bench model_error_pct, once the model exists.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - R2-1
+     - A band chosen at 0.70 V with the target 6% above its centre has no room when the
+       supply falls to 0.665 V, because the ring slows by about 5% and the band ends 8%
+       from its centre.
+     - high
+     - Open. Drift after calibration must enter the span budget, through wider bands or a
+       compensated ring bias.
+     - Listed on signoff/pending until a bench calibrates at one extreme and moves to the other.
+   * - R2-2
+     - The eight ring nodes form one loop with a DC state in which both nodes of each stage
+       are equal, and only the cross-coupling drives the ring out of it.
+     - high
+     - The cross-coupling of every stage makes the equal-node state unstable.
+     - osc bench figure start_min, project row ring_start, at every corner.
+   * - R2-3
+     - Four equal 32-cycle windows declare lock with a 0.5% frequency error, and no later
+       window differs by two, so lock is never withdrawn below 3% error.
+     - high
+     - Not built yet. The lock detector carries the running count difference across windows
+       and drops lock when it moves by two (doc/logic.md).
+     - Later: logic bench case with a 0.5% error.
+   * - R2-4
+     - The gain fit ends at 0.65 VDD and the loop closes from there, so a ring 17% fast can
+       carry V0 past 2.5 ns before the last PFD enable and land in the second stable state.
+     - high
+     - Not built yet. vctrl and Cz return to 0.5 VDD before every release, and the delay from
+       release to the last enable is fixed (doc/logic.md).
+     - Later: logic bench targets at both band edges.
+   * - R2-5
+     - The static phase error is signed, so an 80 ps lead passes a 30 ps maximum.
+     - medium
+     - The loop bench prints the magnitude of the mean.
+     - tests/test_measure.py, a 45 ps lead that must fail the 30 ps check.
+   * - R2-6
+     - The plan settles 120 ns after the 500 ps step. The slowest closed-loop pole at tt is
+       near 5.4 MHz (29 ns), so the linear loop still drifts 11 ps over the 40 ns hold and a
+       correct loop reads unlocked against 30 ppm (1.2 ps).
+     - high
+     - The loop bench settles 200 ns after the step (0.9 ps of drift in the linear loop).
+     - loop bench, rows lock_typical and lock.

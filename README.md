@@ -1,0 +1,65 @@
+# HUEDS
+
+HUEDS is the clock PLL for the PHY of a wide stacked-memory interface. It is an integer-N
+charge-pump ring PLL that makes 3.2, 4.0 or 4.8 GHz from a 400 MHz reference (N = 8, 10, 12),
+on the ASAP7 predictive FinFET models at 0.7 V +-5% from -40 to 125 C. It is a pre-layout
+design: every analog block is a hand-written transistor netlist, and nothing is drawn.
+
+The loop is built around a double-sampling phase detector. The reference and the divided clock
+each pass through a master-slave divide-by-two that gives four quadrature phases at 200 MHz.
+Four enable-gated PFDs compare R0/V0 through R270/V270, so the loop sees a phase error on both
+edges of every reference cycle. The detector gain doubles against a plain PFD and the ripple
+moves to 800 MHz, which lets a wide loop (14 MHz) suppress ring noise without raising the
+reference spur. A conventional mode (R0/V0 and R180/V180 only, pump current doubled) is the
+fallback.
+
+```
+ref_in -> ref_buffer -> quad_divider -> R0 R90 R180 R270 --+
+                                                           +-> 4 x pfd -> pump_logic -> charge_pump 1 --+
+clk_fb -> quad_divider -> V0 V90 V180 V270 ----------------+                        -> charge_pump 2 --+
+   ^                                                                                                   |
+   |                                                                loop_filter (R, Cz, Cp, preset) <--+
+   |                                                                      | vctrl
+   +-- feedback_divider (TSPC /4-/6, toggle /2) <-- ring_vco (4 stages, 4-bit bank) --> out_buffer -> clk_out (40 fF)
+bias_gen feeds the pumps, the ring and the presets.
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+On a fresh machine of this kind (ngspice 45, the ASAP7 models under `$PDK_ROOT`, and the
+`signoff` command on the path):
+
+| what | command |
+|---|---|
+| Main job: the transistor loop at tt, printing its figures | `python3 -m pip install -r requirements.txt && make loop` |
+| Tests: pytest, then `signoff run signoff/hueds.toml` whole (what `.ci/run` calls) | `python3 -m pip install -r requirements.txt && make check` |
+
+`signoff` is the machine's sign-off tool, and the project needs it. It runs every bench of
+`signoff/hueds.toml` at the three corners and holds each figure to the specification's limits
+in `signoff/hueds.limits.toml`, a locked copy that is never edited here. Only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
+`signoff/pending`, which lists every row not met and every part not built yet, with its reason.
+
+Other targets: `make osc CORNER=ss_hot` (one bench at one corner), `make tables` (gm/ID and
+delay tables in doc/tables/), `make plots` (tuning curves and lock transient in doc/plots/),
+and `make dev-loop TRANSISTOR=pfd,pump_logic` (the development loop with behavioural blocks
+outside the named cells).
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| spice/ | one subcircuit per block, and hueds_core.sp joining them |
+| benches/ | bench scripts (osc, pump_match, false_lock, loop), the table generator, development benches and plots |
+| benches/dev/behavioural/ | XSPICE stand-ins with the cells' ports, for the development loop only |
+| model/ | ngspice runner and measurement code |
+| tests/ | pytest cases (tests/cases/ holds inputs written here), tests/faults/ the planted faults |
+| signoff/ | configuration, locked limits and the pending list |
+| doc/ | datasheet, design review, failures, tables and plots |
+
+Python needs numpy, scipy, matplotlib and pytest (requirements.txt). numba, named for the
+loop model, is not used yet because the model is not built.

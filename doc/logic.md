@@ -1,0 +1,23 @@
+# Control logic
+
+The control logic (rtl/hueds_ctrl.sv) is not built yet. It will hold the start-up sequencer,
+the band search, the gain fit and trim, lock and loss-of-lock detection and the register
+block, on clk_ref, with clk_fb counted in its own domain. Until it exists, the loop benches
+drive its outputs as DC levels at the pins of hueds_core.
+
+## Rules it must keep
+
+These rules come from cases worked through the plan. Each will be a case of the logic bench.
+
+- The lock detector carries the difference between the clk_fb count and the reference count
+  across windows without clearing it. Lock is dropped when that running difference moves by
+  two, so a 0.5% frequency error (one slip in 200 cycles) is seen within 400 cycles.
+- Lock is declared after four windows of 32 cycles in which the running difference does not
+  move and no overlap pulse arrives.
+- vctrl and the Cz node are preset to 0.5 VDD before every release of the feedback divider,
+  retries included, so that the loop never closes from the 0.35 or 0.65 VDD gain-fit points.
+- The delay from the release of fb_reset to the enable of the last PFD is fixed, and short
+  enough that the worst frequency error at release cannot carry V0 more than 2.5 ns from
+  R0 before every PFD is enabled.
+- An overlap pulse is treated as loss of lock. The logic disables the PFDs, presets the
+  filter and closes the loop again.
