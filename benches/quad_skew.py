@@ -48,17 +48,19 @@ def mismatched(text, new_name, rng):
 # DELVTRAND CHECK
 
 def check_delvtrand(ctx):
-    """Fails unless a 50 mV delvtrand moves the current of both device types by over 10%."""
+    """Fails unless a 50 mV delvtrand moves the current of both device types by over 20% at VDD/2."""
     body = f"""
 Vdd vdd 0 {{vdd}}
+Vg gn 0 {{vdd / 2}}
+Vgp gp 0 {{vdd / 2}}
 Vnn0 dn0 0 {{vdd}}
 Vnn1 dn1 0 {{vdd}}
-Nn0 dn0 vdd 0 0 nmos_lvt l=20n nfin=1
-Nn1 dn1 vdd 0 0 nmos_lvt l=20n nfin=1 delvtrand=0.05
+Nn0 dn0 gn 0 0 nmos_lvt l=20n nfin=1
+Nn1 dn1 gn 0 0 nmos_lvt l=20n nfin=1 delvtrand=0.05
 Vpp0 dp0 0 0
 Vpp1 dp1 0 0
-Np0 dp0 0 vdd vdd pmos_lvt l=20n nfin=1
-Np1 dp1 0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand=0.05
+Np0 dp0 gp vdd vdd pmos_lvt l=20n nfin=1
+Np1 dp1 gp vdd vdd pmos_lvt l=20n nfin=1 delvtrand=0.05
 """
     control = """op
 print i(vnn0) i(vnn1) i(vpp0) i(vpp1)
@@ -72,7 +74,7 @@ print i(vnn0) i(vnn1) i(vpp0) i(vpp1)
         values[name] = abs(float(found.group(1)))
     for kind in ("n", "p"):
         plain, shifted = values[f"{kind}{kind}0"], values[f"{kind}{kind}1"]
-        if not abs(shifted - plain) > 0.1 * plain:
+        if not abs(shifted - plain) > 0.2 * plain:
             raise ngspice.SimulationError(f"delvtrand does not move the {kind}mos current ({plain} -> {shifted})")
 
 

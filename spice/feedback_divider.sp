@@ -1,102 +1,102 @@
 .subckt feedback_divider ck n_sel0 n_sel1 fb_reset r0 fb fbb qrst vdd vss
 
 * RELEASE RETIMED ON R0
-Nm1 s1 fb_reset vdd vdd pmos_lvt l=20n nfin=1
-Nm2 rx r0 s1 vdd pmos_lvt l=20n nfin=1
-Nm3 rx fb_reset vss vss nmos_lvt l=20n nfin=1
-Nm4 ry r0 vdd vdd pmos_lvt l=20n nfin=1
-Nm5 ry rx s2 vss nmos_lvt l=20n nfin=1
-Nm6 s2 r0 vss vss nmos_lvt l=20n nfin=1
-Nm7 run ry vdd vdd pmos_lvt l=20n nfin=1
-Nm8 run r0 s3 vss nmos_lvt l=20n nfin=1
-Nm9 s3 ry vss vss nmos_lvt l=20n nfin=1
-Nm10 qrst run vdd vdd pmos_lvt l=20n nfin=2
-Nm11 qrst run vss vss nmos_lvt l=20n nfin=2
+Nm1 s1 fb_reset vdd vdd pmos_lvt l=20n nfin=1     ; minimum, r0 and fb_reset run at 200 MHz
+Nm2 rx r0 s1 vdd pmos_lvt l=20n nfin=1            ; r0 loads the reference q0 with 4 fins only
+Nm3 rx fb_reset vss vss nmos_lvt l=20n nfin=1     ; as Nm1
+Nm4 ry r0 vdd vdd pmos_lvt l=20n nfin=1           ; as Nm1
+Nm5 ry rx s2 vss nmos_lvt l=20n nfin=1            ; as Nm1
+Nm6 s2 r0 vss vss nmos_lvt l=20n nfin=1           ; as Nm1
+Nm7 run ry vdd vdd pmos_lvt l=20n nfin=1          ; as Nm1
+Nm8 run r0 s3 vss nmos_lvt l=20n nfin=1           ; as Nm1
+Nm9 s3 ry vss vss nmos_lvt l=20n nfin=1           ; as Nm1
+Nm10 qrst run vdd vdd pmos_lvt l=20n nfin=2       ; drives qrst, the divider resets and the quad_divider reset
+Nm11 qrst run vss vss nmos_lvt l=20n nfin=2       ; as Nm10
 
 * MODE DECODE
-Nm12 sel1b n_sel1 vdd vdd pmos_lvt l=20n nfin=1
-Nm13 sel1b n_sel1 vss vss nmos_lvt l=20n nfin=1
+Nm12 sel1b n_sel1 vdd vdd pmos_lvt l=20n nfin=1   ; static select, minimum
+Nm13 sel1b n_sel1 vss vss nmos_lvt l=20n nfin=1   ; as Nm12
 
 * FLOP A, NEXT A = NOR(BB.(SEL1B + AB), C.(SEL0 + SEL1))
 * The ab term removes the 2-cycle that a plain three-flop Johnson counter can
 * wake up in at N = 12. The ck device sits next to xa, so that the stack's
 * inner nodes cannot share charge onto xa while ck is high.
-Nm14 p1 bb vdd vdd pmos_lvt l=20n nfin=2
-Nm15 p4 sel1b vdd vdd pmos_lvt l=20n nfin=2
-Nm16 p1 ab p4 vdd pmos_lvt l=20n nfin=2
-Nm17 p2 c p1 vdd pmos_lvt l=20n nfin=2
-Nm18 p3 n_sel0 p1 vdd pmos_lvt l=20n nfin=2
-Nm19 p2 n_sel1 p3 vdd pmos_lvt l=20n nfin=2
-Nm77 xa ck p2 vdd pmos_lvt l=20n nfin=2
-Nm20 xa bb n1 vss nmos_lvt l=20n nfin=2
-Nm21 n1 sel1b vss vss nmos_lvt l=20n nfin=2
-Nm78 n1 ab vss vss nmos_lvt l=20n nfin=2
-Nm22 xa c n2 vss nmos_lvt l=20n nfin=2
-Nm23 n2 n_sel0 vss vss nmos_lvt l=20n nfin=2
-Nm24 n2 n_sel1 vss vss nmos_lvt l=20n nfin=2
+Nm14 p1 bb vdd vdd pmos_lvt l=20n nfin=2          ; 3 pmos in series, 2 fins each to settle xa in half of an 11 GHz cycle
+Nm15 p4 sel1b vdd vdd pmos_lvt l=20n nfin=2       ; as Nm14
+Nm16 p1 ab p4 vdd pmos_lvt l=20n nfin=2           ; as Nm14
+Nm17 p2 c p1 vdd pmos_lvt l=20n nfin=2            ; as Nm14
+Nm18 p3 n_sel0 p1 vdd pmos_lvt l=20n nfin=2       ; as Nm14
+Nm19 p2 n_sel1 p3 vdd pmos_lvt l=20n nfin=2       ; as Nm14
+Nm77 xa ck p2 vdd pmos_lvt l=20n nfin=2           ; as Nm14
+Nm20 xa bb n1 vss nmos_lvt l=20n nfin=2           ; 2 in series, as strong as one fin
+Nm21 n1 sel1b vss vss nmos_lvt l=20n nfin=2       ; as Nm20
+Nm78 n1 ab vss vss nmos_lvt l=20n nfin=2          ; as Nm20
+Nm22 xa c n2 vss nmos_lvt l=20n nfin=2            ; as Nm20
+Nm23 n2 n_sel0 vss vss nmos_lvt l=20n nfin=2      ; as Nm20
+Nm24 n2 n_sel1 vss vss nmos_lvt l=20n nfin=2      ; as Nm20
 * Held low against the pmos stack, which is on only while ck is low.
-Nm25 xa qrst vss vss nmos_lvt l=20n nfin=3
-Nm26 ya ck vdd vdd pmos_lvt l=20n nfin=1
+Nm25 xa qrst vss vss nmos_lvt l=20n nfin=3        ; 3 fins against 2-fin pmos in series, so a stays low in reset
+Nm26 ya ck vdd vdd pmos_lvt l=20n nfin=1          ; precharge, a whole half cycle to do it
 Nm27 ya xa n3 vss nmos_lvt l=20n nfin=3     ; fast fall of ya keeps the glitch on a small
-Nm28 n3 ck vss vss nmos_lvt l=20n nfin=3
-Nm29 a ya vdd vdd pmos_lvt l=20n nfin=2
-Nm30 a ck n4 vss nmos_lvt l=20n nfin=1
-Nm31 n4 ya vss vss nmos_lvt l=20n nfin=1
+Nm28 n3 ck vss vss nmos_lvt l=20n nfin=3          ; as Nm27
+Nm29 a ya vdd vdd pmos_lvt l=20n nfin=2           ; drives flop B, bb logic and the toggle tail
+Nm30 a ck n4 vss nmos_lvt l=20n nfin=1            ; weak pull-down limits the glitch on a when it stays high
+Nm31 n4 ya vss vss nmos_lvt l=20n nfin=1          ; as Nm30
 
 * FLOP B, NEXT B = NOT A
-Nm32 p5 a vdd vdd pmos_lvt l=20n nfin=2
-Nm33 xb ck p5 vdd pmos_lvt l=20n nfin=2
-Nm34 xb a vss vss nmos_lvt l=20n nfin=1
-Nm35 yb ck vdd vdd pmos_lvt l=20n nfin=1
-Nm36 yb xb n5 vss nmos_lvt l=20n nfin=2
-Nm37 n5 ck vss vss nmos_lvt l=20n nfin=2
-Nm38 b yb vdd vdd pmos_lvt l=20n nfin=1
-Nm39 b ck n6 vss nmos_lvt l=20n nfin=1
-Nm40 n6 yb vss vss nmos_lvt l=20n nfin=1
-Nm41 bb b vdd vdd pmos_lvt l=20n nfin=1
-Nm42 bb b vss vss nmos_lvt l=20n nfin=1
+Nm32 p5 a vdd vdd pmos_lvt l=20n nfin=2           ; 2 in series to rise inside half a cycle
+Nm33 xb ck p5 vdd pmos_lvt l=20n nfin=2           ; as Nm32
+Nm34 xb a vss vss nmos_lvt l=20n nfin=1           ; minimum
+Nm35 yb ck vdd vdd pmos_lvt l=20n nfin=1          ; as Nm26
+Nm36 yb xb n5 vss nmos_lvt l=20n nfin=2           ; fast evaluate
+Nm37 n5 ck vss vss nmos_lvt l=20n nfin=2          ; as Nm36
+Nm38 b yb vdd vdd pmos_lvt l=20n nfin=1           ; one flop and one inverter of load
+Nm39 b ck n6 vss nmos_lvt l=20n nfin=1            ; as Nm30
+Nm40 n6 yb vss vss nmos_lvt l=20n nfin=1          ; as Nm30
+Nm41 bb b vdd vdd pmos_lvt l=20n nfin=1           ; minimum
+Nm42 bb b vss vss nmos_lvt l=20n nfin=1           ; minimum
 
 * FLOP C, NEXT C = NOT B
-Nm43 p6 b vdd vdd pmos_lvt l=20n nfin=2
-Nm44 xc ck p6 vdd pmos_lvt l=20n nfin=2
-Nm45 xc b vss vss nmos_lvt l=20n nfin=1
-Nm46 yc ck vdd vdd pmos_lvt l=20n nfin=1
-Nm47 yc xc n7 vss nmos_lvt l=20n nfin=2
-Nm48 n7 ck vss vss nmos_lvt l=20n nfin=2
-Nm49 c yc vdd vdd pmos_lvt l=20n nfin=1
-Nm50 c ck n8 vss nmos_lvt l=20n nfin=1
-Nm51 n8 yc vss vss nmos_lvt l=20n nfin=1
+Nm43 p6 b vdd vdd pmos_lvt l=20n nfin=2           ; as Nm32
+Nm44 xc ck p6 vdd pmos_lvt l=20n nfin=2           ; as Nm32
+Nm45 xc b vss vss nmos_lvt l=20n nfin=1           ; as Nm34
+Nm46 yc ck vdd vdd pmos_lvt l=20n nfin=1          ; as Nm26
+Nm47 yc xc n7 vss nmos_lvt l=20n nfin=2           ; as Nm36
+Nm48 n7 ck vss vss nmos_lvt l=20n nfin=2          ; as Nm36
+Nm49 c yc vdd vdd pmos_lvt l=20n nfin=1           ; as Nm38
+Nm50 c ck n8 vss nmos_lvt l=20n nfin=1            ; as Nm30
+Nm51 n8 yc vss vss nmos_lvt l=20n nfin=1          ; as Nm30
 
 * TOGGLE ON A RISING
-Nm52 ab a vdd vdd pmos_lvt l=20n nfin=2
-Nm53 ab a vss vss nmos_lvt l=20n nfin=2
-Nm54 tb ub ta vss nmos_lvt l=20n nfin=4
-Nm55 t u ta vss nmos_lvt l=20n nfin=4
-Nm56 ta a vss vss nmos_lvt l=20n nfin=6
-Nm57 t tb vdd vdd pmos_lvt l=20n nfin=2
-Nm58 t tb vss vss nmos_lvt l=20n nfin=2
-Nm59 tb t vdd vdd pmos_lvt l=20n nfin=2
-Nm60 tb t vss vss nmos_lvt l=20n nfin=2
-Nm61 ub t tu vss nmos_lvt l=20n nfin=4
-Nm62 u tb tu vss nmos_lvt l=20n nfin=4
-Nm63 tu ab vss vss nmos_lvt l=20n nfin=6
-Nm64 u ub vdd vdd pmos_lvt l=20n nfin=2
-Nm65 u ub vss vss nmos_lvt l=20n nfin=2
-Nm66 ub u vdd vdd pmos_lvt l=20n nfin=2
-Nm67 ub u vss vss nmos_lvt l=20n nfin=2
-Nm68 t qrst vss vss nmos_lvt l=20n nfin=2
+Nm52 ab a vdd vdd pmos_lvt l=20n nfin=2           ; drives the second toggle tail and flop A
+Nm53 ab a vss vss nmos_lvt l=20n nfin=2           ; as Nm52
+Nm54 tb ub ta vss nmos_lvt l=20n nfin=4           ; with the tail, about 2:1 over the 2-fin keeper
+Nm55 t u ta vss nmos_lvt l=20n nfin=4             ; as Nm54
+Nm56 ta a vss vss nmos_lvt l=20n nfin=6           ; shared tail on a
+Nm57 t tb vdd vdd pmos_lvt l=20n nfin=2           ; keeper, sets the late edge the output pair averages
+Nm58 t tb vss vss nmos_lvt l=20n nfin=2           ; as Nm57
+Nm59 tb t vdd vdd pmos_lvt l=20n nfin=2           ; as Nm57
+Nm60 tb t vss vss nmos_lvt l=20n nfin=2           ; as Nm57
+Nm61 ub t tu vss nmos_lvt l=20n nfin=4            ; as Nm54
+Nm62 u tb tu vss nmos_lvt l=20n nfin=4            ; as Nm54
+Nm63 tu ab vss vss nmos_lvt l=20n nfin=6          ; as Nm56, on ab
+Nm64 u ub vdd vdd pmos_lvt l=20n nfin=2           ; as Nm57
+Nm65 u ub vss vss nmos_lvt l=20n nfin=2           ; as Nm57
+Nm66 ub u vdd vdd pmos_lvt l=20n nfin=2           ; as Nm57
+Nm67 ub u vss vss nmos_lvt l=20n nfin=2           ; as Nm57
+Nm68 t qrst vss vss nmos_lvt l=20n nfin=2         ; no fight, latch 1 is opaque while a is held low
 
 * OUTPUT PAIR
 * The latch falls fast and rises late on either side; the cross-coupled pair
 * averages the two, which centres fb against fbb.
-Nm69 fb tb vdd vdd pmos_lvt l=20n nfin=6
-Nm70 fb tb vss vss nmos_lvt l=20n nfin=6
-Nm71 fbb t vdd vdd pmos_lvt l=20n nfin=6
-Nm72 fbb t vss vss nmos_lvt l=20n nfin=6
-Nm73 fb fbb vdd vdd pmos_lvt l=20n nfin=6
-Nm74 fb fbb vss vss nmos_lvt l=20n nfin=6
-Nm75 fbb fb vdd vdd pmos_lvt l=20n nfin=6
-Nm76 fbb fb vss vss nmos_lvt l=20n nfin=6
+Nm69 fb tb vdd vdd pmos_lvt l=20n nfin=6          ; quad_divider tail and 1 fF of clk_fb at about 1 ps of skew
+Nm70 fb tb vss vss nmos_lvt l=20n nfin=6          ; as Nm69
+Nm71 fbb t vdd vdd pmos_lvt l=20n nfin=6          ; as Nm69
+Nm72 fbb t vss vss nmos_lvt l=20n nfin=6          ; as Nm69
+Nm73 fb fbb vdd vdd pmos_lvt l=20n nfin=6         ; equal to the drivers, for duty and skew under 1 ps
+Nm74 fb fbb vss vss nmos_lvt l=20n nfin=6         ; as Nm73
+Nm75 fbb fb vdd vdd pmos_lvt l=20n nfin=6         ; as Nm73
+Nm76 fbb fb vss vss nmos_lvt l=20n nfin=6         ; as Nm73
 
 Cw1 s1 vss {wire_cap}
 Cw2 rx vss {wire_cap}

@@ -49,8 +49,8 @@ Nm31 cz g50 vp50 vss nmos_lvt l=20n nfin=48 ; gate pair, 0.5 VDD needs both halv
 Nm32 cz g50b vp50 vdd pmos_lvt l=20n nfin=48
 
 * R BYPASS
-Nm33 vctrl preset_en cz vss nmos_lvt l=20n nfin=16
-Nm34 vctrl enb cz vdd pmos_lvt l=20n nfin=16
+Nm33 vctrl preset_en cz vss nmos_lvt l=20n nfin=32 ; 0.42 kohm at ss_hot
+Nm34 vctrl enb cz vdd pmos_lvt l=20n nfin=32
 
 * WIRE LOAD
 Cw1 cz vss {wire_cap}

@@ -7,7 +7,7 @@
 * STAGE 0 (ph0, ph4)
 Nh0 sp0 vss vdd vdd pmos_lvt l=20n nfin=3  ; sets band 0 near 7.7 GHz at tt
 Nc0 sn0 vctrl vss vss nmos_lvt l=40n nfin=4  ; control part, 40 nm for flicker, linear over 0.35..0.65 VDD
-Nf0 sn0 vdd vss vss nmos_lvt l=26n nfin=1  ; fixed part, sets the span to about 27%
+Nf0 sn0 vdd vss vss nmos_lvt l=26n nfin=1  ; fixed part, sets the span near 30% at tt
 Nmp0 ph0 ph3 sp0 vdd pmos_lvt l=20n nfin=2  ; 20 nm, since 40 nm holds band 0 near 5.5 GHz
 Nmn0 ph0 ph3 sn0 vss nmos_lvt l=20n nfin=2
 Nxp0 ph0 ph4 vdd vdd pmos_lvt l=20n nfin=1  ; half the inverter, enough to split an equal-node state
@@ -63,71 +63,72 @@ Ns0_0 bank0_0 band0 vss vss nmos_lvt l=20n nfin=1  ; fins follow the bit weight
 Ns0_1 bank0_1 band1 vss vss nmos_lvt l=20n nfin=2
 Ns0_2 bank0_2 band2 vss vss nmos_lvt l=20n nfin=4
 Ns0_3 bank0_3 band3 vss vss nmos_lvt l=20n nfin=8
-Cb0_0 ph0 bank0_0 {0.297f*cap_scale}
-Cb0_1 ph0 bank0_1 {0.513f*cap_scale}
-Cb0_2 ph0 bank0_2 {0.924f*cap_scale}
-Cb0_3 ph0 bank0_3 {1.728f*cap_scale}
+Cb0_0 ph0 bank0_0 {0.306f*cap_scale}
+Cb0_1 ph0 bank0_1 {0.528f*cap_scale}
+Cb0_2 ph0 bank0_2 {0.952f*cap_scale}
+Cb0_3 ph0 bank0_3 {1.78f*cap_scale}
 Ns1_0 bank1_0 band0 vss vss nmos_lvt l=20n nfin=1
 Ns1_1 bank1_1 band1 vss vss nmos_lvt l=20n nfin=2
 Ns1_2 bank1_2 band2 vss vss nmos_lvt l=20n nfin=4
 Ns1_3 bank1_3 band3 vss vss nmos_lvt l=20n nfin=8
-Cb1_0 ph1 bank1_0 {0.297f*cap_scale}
-Cb1_1 ph1 bank1_1 {0.513f*cap_scale}
-Cb1_2 ph1 bank1_2 {0.924f*cap_scale}
-Cb1_3 ph1 bank1_3 {1.728f*cap_scale}
+Cb1_0 ph1 bank1_0 {0.306f*cap_scale}
+Cb1_1 ph1 bank1_1 {0.528f*cap_scale}
+Cb1_2 ph1 bank1_2 {0.952f*cap_scale}
+Cb1_3 ph1 bank1_3 {1.78f*cap_scale}
 Ns2_0 bank2_0 band0 vss vss nmos_lvt l=20n nfin=1
 Ns2_1 bank2_1 band1 vss vss nmos_lvt l=20n nfin=2
 Ns2_2 bank2_2 band2 vss vss nmos_lvt l=20n nfin=4
 Ns2_3 bank2_3 band3 vss vss nmos_lvt l=20n nfin=8
-Cb2_0 ph2 bank2_0 {0.297f*cap_scale}
-Cb2_1 ph2 bank2_1 {0.513f*cap_scale}
-Cb2_2 ph2 bank2_2 {0.924f*cap_scale}
-Cb2_3 ph2 bank2_3 {1.728f*cap_scale}
+Cb2_0 ph2 bank2_0 {0.306f*cap_scale}
+Cb2_1 ph2 bank2_1 {0.528f*cap_scale}
+Cb2_2 ph2 bank2_2 {0.952f*cap_scale}
+Cb2_3 ph2 bank2_3 {1.78f*cap_scale}
 Ns3_0 bank3_0 band0 vss vss nmos_lvt l=20n nfin=1
 Ns3_1 bank3_1 band1 vss vss nmos_lvt l=20n nfin=2
 Ns3_2 bank3_2 band2 vss vss nmos_lvt l=20n nfin=4
 Ns3_3 bank3_3 band3 vss vss nmos_lvt l=20n nfin=8
-Cb3_0 ph3 bank3_0 {0.297f*cap_scale}
-Cb3_1 ph3 bank3_1 {0.513f*cap_scale}
-Cb3_2 ph3 bank3_2 {0.924f*cap_scale}
-Cb3_3 ph3 bank3_3 {1.728f*cap_scale}
+Cb3_0 ph3 bank3_0 {0.306f*cap_scale}
+Cb3_1 ph3 bank3_1 {0.528f*cap_scale}
+Cb3_2 ph3 bank3_2 {0.952f*cap_scale}
+Cb3_3 ph3 bank3_3 {1.78f*cap_scale}
 Ns4_0 bank4_0 band0 vss vss nmos_lvt l=20n nfin=1
 Ns4_1 bank4_1 band1 vss vss nmos_lvt l=20n nfin=2
 Ns4_2 bank4_2 band2 vss vss nmos_lvt l=20n nfin=4
 Ns4_3 bank4_3 band3 vss vss nmos_lvt l=20n nfin=8
-Cb4_0 ph4 bank4_0 {0.297f*cap_scale}
-Cb4_1 ph4 bank4_1 {0.513f*cap_scale}
-Cb4_2 ph4 bank4_2 {0.924f*cap_scale}
-Cb4_3 ph4 bank4_3 {1.728f*cap_scale}
+Cb4_0 ph4 bank4_0 {0.306f*cap_scale}
+Cb4_1 ph4 bank4_1 {0.528f*cap_scale}
+Cb4_2 ph4 bank4_2 {0.952f*cap_scale}
+Cb4_3 ph4 bank4_3 {1.78f*cap_scale}
 Ns5_0 bank5_0 band0 vss vss nmos_lvt l=20n nfin=1
 Ns5_1 bank5_1 band1 vss vss nmos_lvt l=20n nfin=2
 Ns5_2 bank5_2 band2 vss vss nmos_lvt l=20n nfin=4
 Ns5_3 bank5_3 band3 vss vss nmos_lvt l=20n nfin=8
-Cb5_0 ph5 bank5_0 {0.297f*cap_scale}
-Cb5_1 ph5 bank5_1 {0.513f*cap_scale}
-Cb5_2 ph5 bank5_2 {0.924f*cap_scale}
-Cb5_3 ph5 bank5_3 {1.728f*cap_scale}
+Cb5_0 ph5 bank5_0 {0.306f*cap_scale}
+Cb5_1 ph5 bank5_1 {0.528f*cap_scale}
+Cb5_2 ph5 bank5_2 {0.952f*cap_scale}
+Cb5_3 ph5 bank5_3 {1.78f*cap_scale}
 Ns6_0 bank6_0 band0 vss vss nmos_lvt l=20n nfin=1
 Ns6_1 bank6_1 band1 vss vss nmos_lvt l=20n nfin=2
 Ns6_2 bank6_2 band2 vss vss nmos_lvt l=20n nfin=4
 Ns6_3 bank6_3 band3 vss vss nmos_lvt l=20n nfin=8
-Cb6_0 ph6 bank6_0 {0.297f*cap_scale}
-Cb6_1 ph6 bank6_1 {0.513f*cap_scale}
-Cb6_2 ph6 bank6_2 {0.924f*cap_scale}
-Cb6_3 ph6 bank6_3 {1.728f*cap_scale}
+Cb6_0 ph6 bank6_0 {0.306f*cap_scale}
+Cb6_1 ph6 bank6_1 {0.528f*cap_scale}
+Cb6_2 ph6 bank6_2 {0.952f*cap_scale}
+Cb6_3 ph6 bank6_3 {1.78f*cap_scale}
 Ns7_0 bank7_0 band0 vss vss nmos_lvt l=20n nfin=1
 Ns7_1 bank7_1 band1 vss vss nmos_lvt l=20n nfin=2
 Ns7_2 bank7_2 band2 vss vss nmos_lvt l=20n nfin=4
 Ns7_3 bank7_3 band3 vss vss nmos_lvt l=20n nfin=8
-Cb7_0 ph7 bank7_0 {0.297f*cap_scale}
-Cb7_1 ph7 bank7_1 {0.513f*cap_scale}
-Cb7_2 ph7 bank7_2 {0.924f*cap_scale}
-Cb7_3 ph7 bank7_3 {1.728f*cap_scale}
+Cb7_0 ph7 bank7_0 {0.306f*cap_scale}
+Cb7_1 ph7 bank7_1 {0.528f*cap_scale}
+Cb7_2 ph7 bank7_2 {0.952f*cap_scale}
+Cb7_3 ph7 bank7_3 {1.78f*cap_scale}
 
 * CLOCK TAPS
+* ck and ckb tap the two nodes of stage 0, so that its load stays balanced.
 Ntck1p ck_mid ph0 vdd vdd pmos_lvt l=20n nfin=1  ; one fin each side keeps the tap load on the ring small
 Ntck1n ck_mid ph0 vss vss nmos_lvt l=20n nfin=1
-Ntck2p ck ck_mid vdd vdd pmos_lvt l=20n nfin=3  ; drives the divider and the output buffer
+Ntck2p ck ck_mid vdd vdd pmos_lvt l=20n nfin=3  ; 3 fins drive the divider input or the output buffer
 Ntck2n ck ck_mid vss vss nmos_lvt l=20n nfin=3
 Ntckb1p ckb_mid ph4 vdd vdd pmos_lvt l=20n nfin=1
 Ntckb1n ckb_mid ph4 vss vss nmos_lvt l=20n nfin=1

@@ -18,4 +18,8 @@ From an equal-node start at band 15, the transient stopped with a time step of 1
 
 ## Band 0 and band 1 overlap too little at ss_hot
 
-The first bank gave 23.9% spans at ss_hot and a 21% period step from band 0 to band 1, so that pair overlapped by only 19.8% of a span (osc, schematic, ss_hot). The bank step grows with cap_scale at ss_hot while the fixed node capacitance does not. The unit capacitor was cut by 10% and the fixed footer lengthened to widen the span.
+The first bank gave 23.9% spans at ss_hot and a 21% period step from band 0 to band 1, so that pair overlapped by only 19.8% of a span (osc, schematic, ss_hot). The bank step grows with cap_scale at ss_hot while the fixed node capacitance does not. The unit capacitor was cut by 10% and the fixed footer lengthened from 20 to 26 nm to widen the span, after which the pair overlapped by 35% (osc, schematic, ss_hot).
+
+## Low end at ff_cold short of its margin
+
+After that cut, the slowest band at ff_cold started at 2.92 GHz (osc, schematic, ff_cold), which leaves 3.2 GHz only 9.5% inside the range against the 10% we keep at both ends. The bank capacitors went up by 3%, which costs about 2 points of overlap at ss_hot and moves the low end at ff_cold down by about 2%.
