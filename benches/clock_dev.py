@@ -104,7 +104,7 @@ def quad_sequence_ok(time, q0, q90, level, start, stop):
 # DECK PARTS
 
 def ref_chain(vdd, delay=0.0):
-    """Reference source, ref_buffer, reference quad_divider and its four pfd loads."""
+    """Reference source behind 100 Ohm, ref_buffer with 2 fF on clk_ref, and the reference quad_divider."""
     high = REF_PERIOD / 2 - 40e-12
     return f"""
 Vref ref_src 0 PULSE(0 {vdd} {delay} 40p 40p {high} {REF_PERIOD})
