@@ -84,8 +84,7 @@ def loop_body(vdd, band, code, vctrl_start, step_time=T_STEP, step=STEP, stop=T_
     lines = [
         f".include {CORE}",
         "* SUPPLY",
-        f"Vsupply vdd_src 0 PWL(0 0 200p {vdd})",
-        "Rsupply vdd_src vdd 0.1",
+        f"Vsupply vdd 0 PWL(0 0 200p {vdd})",
         "* REFERENCE, 100 Ohm source",
         f"Vref ref_src 0 {pwl_clock(reference_edges(stop, step_time, step), vdd)}",
         "Rref ref_src ref_in 100",
