@@ -12,8 +12,10 @@ CELLS = ["ref_buffer", "quad_divider", "feedback_divider", "pfd"]
 SEEDS = range(1, 31)
 SIGMA_VTH = 0.015          # V, single fin
 FB_CLOCK = 3.2e9           # N = 8
-START = 1.2e-9
-STOP = 8.2e-9              # a full 200 MHz period of first edges, and the edge after
+# The feedback side runs from its power-up state, and its first 200 MHz period
+# can be short at ss_hot, so the window opens after it.
+START = 3.0e-9
+STOP = 10.0e-9             # a full 200 MHz period of first edges, and the edge after
 
 
 # MISMATCHED COPIES

@@ -1,0 +1,103 @@
+import numpy as np
+import pytest
+
+from benches import clock_dev, quad_skew
+from model import ngspice
+
+STEP = 1e-12
+
+
+def square(time, period, high, delay=0.0, edge=10e-12):
+    """Trapezoid clock with the given high time, 0 to 1 V."""
+    phase = np.mod(time - delay, period)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - high) / edge, 0, 1)
+    return rise - fall
+
+
+def test_duty_error_known_answer():
+    time = np.arange(0, 20e-9, STEP)
+    wave = square(time, 2.5e-9, 1.25e-9 + 6e-12)
+    error = clock_dev.duty_error(time, wave, 0.5, 2e-9, 18e-9, 2.5e-9)
+    assert error == pytest.approx(6e-12, abs=0.2e-12)
+
+
+def test_duty_error_sign_follows_short_high_time():
+    time = np.arange(0, 20e-9, STEP)
+    wave = square(time, 2.5e-9, 1.25e-9 - 9e-12)
+    assert clock_dev.duty_error(time, wave, 0.5, 2e-9, 18e-9, 2.5e-9) == pytest.approx(-9e-12, abs=0.2e-12)
+
+
+def test_pair_skew_picks_larger_of_rise_and_fall_offsets():
+    time = np.arange(0, 20e-9, STEP)
+    true = square(time, 2.5e-9, 1.25e-9)
+    # complement late by 3 ps on its falling edge and early by 1 ps on its rising edge
+    comp = 1 - square(time, 2.5e-9, 1.25e-9 - 4e-12, delay=3e-12)
+    skew = clock_dev.pair_skew(time, true, comp, 0.5, 2e-9, 18e-9)
+    assert abs(skew) == pytest.approx(3e-12, abs=0.2e-12)
+
+
+def test_pair_skew_worst_in_either_order():
+    time = np.arange(0, 20e-9, STEP)
+    true = square(time, 2.5e-9, 1.25e-9)
+    # offsets of 5 ps on the falling and 2 ps on the rising edge, then -2 ps and 4 ps
+    fall_worst = 1 - square(time, 2.5e-9, 1.25e-9 - 3e-12, delay=5e-12)
+    rise_worst = 1 - square(time, 2.5e-9, 1.25e-9 + 6e-12, delay=-2e-12)
+    assert abs(clock_dev.pair_skew(time, true, fall_worst, 0.5, 2e-9, 18e-9)) == pytest.approx(5e-12, abs=0.3e-12)
+    assert abs(clock_dev.pair_skew(time, true, rise_worst, 0.5, 2e-9, 18e-9)) == pytest.approx(4e-12, abs=0.3e-12)
+
+
+def quadrature(time, offsets):
+    return [square(time, 5e-9, 2.5e-9, delay=k * 1.25e-9 + offsets[k]) for k in range(4)]
+
+
+def test_quad_spacings_known_answer():
+    time = np.arange(0, 30e-9, STEP)
+    phases = quadrature(time, [0, 4e-12, 0, 0])
+    spacings = clock_dev.quad_spacings(time, phases, 0.5, 5e-9, 25e-9, 1.25e-9)
+    assert spacings[0] == pytest.approx(4e-12, abs=0.2e-12)
+    assert spacings[1] == pytest.approx(-4e-12, abs=0.2e-12)
+    assert spacings[2] == pytest.approx(0, abs=0.2e-12)
+
+
+def test_spacings_once_known_answer():
+    time = np.arange(0, 12e-9, STEP)
+    phases = quadrature(time, [0, 0, -7e-12, 0])
+    spacings = quad_skew.spacings_once(time, phases, 0.5)
+    assert spacings[1] == pytest.approx(-7e-12, abs=0.2e-12)
+    assert spacings[2] == pytest.approx(7e-12, abs=0.2e-12)
+
+
+def test_spacings_once_fails_without_edges():
+    time = np.arange(0, 12e-9, STEP)
+    phases = quadrature(time, [0, 0, 0, 0])
+    phases[3] = np.zeros_like(time)
+    with pytest.raises(ngspice.SimulationError):
+        quad_skew.spacings_once(time, phases, 0.5)
+
+
+def test_skew_3sigma_takes_worst_spacing_with_mean():
+    samples = np.array([[1e-12, 0, 0, 0], [3e-12, 0, 0, 0], [2e-12, 0, 0, 0]])
+    # mean 2 ps, sample sigma 1 ps
+    assert quad_skew.skew_3sigma(samples) == pytest.approx(5e-12)
+    swapped = samples[:, ::-1]
+    assert quad_skew.skew_3sigma(swapped) == pytest.approx(5e-12)
+
+
+def test_skew_3sigma_negative_mean_counts():
+    samples = np.array([[0, -4e-12, 0, 0], [0, -4e-12, 0, 0], [0, -4e-12, 0, 0]])
+    assert quad_skew.skew_3sigma(samples) == pytest.approx(4e-12)
+
+
+def test_mismatched_copy_shifts_every_device():
+    text = ".subckt quad_divider a b\nNm1 x a 0 0 nmos_lvt l=20n nfin=4 ; four\nNm2 y b 0 0 nmos_lvt l=20n nfin=1\n.ends"
+    copy, devices = quad_skew.mismatched(text, "quad_divider_ref", np.random.default_rng(1))
+    assert devices == 2
+    assert copy.startswith(".subckt quad_divider_ref")
+    assert copy.count("delvtrand=") == 2
+
+
+def test_mismatched_copy_refuses_device_without_fins():
+    text = ".subckt quad_divider a\nNm1 x a 0 0 nmos_lvt l=20n\n.ends"
+    with pytest.raises(ngspice.SimulationError):
+        quad_skew.mismatched(text, "copy", np.random.default_rng(1))
