@@ -16,8 +16,9 @@ N = 12
 TARGET = N * F_REF
 CODE_NOMINAL = 33        # 16.5 uA per pump at Kvco = 3 GHz/V and N = 10
 KVCO_NOMINAL = 3e9
-RELEASE = 32e-9          # after the bias start-up (about 30 ns); retimed on R0 inside the divider
-ENABLE = 36e-9           # PFD enables rise; each retimed on its own R phase
+RAMP = 5e-9              # supply and pins; BSIM-CMG at ff_cold stalls the time step on a 200 ps ramp
+RELEASE = 36e-9          # after the bias start-up (about 30 ns); retimed on R0 inside the divider
+ENABLE = 40e-9           # PFD enables rise; each retimed on its own R phase
 SETTLE = 80e-9
 STEP = 500e-12           # reference delay step, below 1.25 ns so only pump 1 acts
 SETTLE_STEP = 200e-9     # the slowest closed-loop pole (about 29 ns) needs this for a 30 ppm hold
@@ -26,7 +27,7 @@ T_STEP = ENABLE + SETTLE
 T_STOP = T_STEP + SETTLE_STEP + HOLD
 MAX_STEP = 4e-12        # 50 points a 4.8 GHz cycle
 LOAD = 40e-15
-RING_RUN = 12e-9         # 20 cycles of the slowest band after start-up
+RING_RUN = 12e-9         # ten cycles of the slowest band at ss_hot after start-up
 
 PROBES = ["ref_in", "vctrl", "clk_out", "clk_fb",
           "xcore.r0", "xcore.r90", "xcore.r180", "xcore.r270",
@@ -62,15 +63,17 @@ def pwl_clock(edges, vdd, transition=40e-12):
 
 
 def pwl_step(low_until, vdd, rising=True, transition=40e-12):
-    start, end = (0.0, vdd) if rising else (vdd, 0.0)
-    return f"PWL(0 {start} {low_until:.6e} {start} {low_until + transition:.6e} {end})"
+    if rising:
+        return f"PWL(0 0 {low_until:.6e} 0 {low_until + transition:.6e} {vdd})"
+    return f"PWL(0 0 {RAMP:.3e} {vdd} {low_until:.6e} {vdd} {low_until + transition:.6e} 0)"
 
 
-def pin_sources(pins, vdd):
-    """DC code pins through 1 kOhm, as the logic's outputs would drive them."""
+def pin_sources(pins, vdd, ramp=None):
+    """DC code pins through 1 kOhm, as the logic's outputs would drive them, rising with the supply."""
     lines = []
     for name, level in pins.items():
-        lines.append(f"V{name} {name}_src 0 {vdd * level:.4f}")
+        value = f"{vdd * level:.4f}" if ramp is None else f"PWL(0 0 {ramp:.3e} {vdd * level:.4f})"
+        lines.append(f"V{name} {name}_src 0 {value}")
         lines.append(f"R{name} {name}_src {name} 1k")
     return lines
 
@@ -84,12 +87,12 @@ def loop_body(vdd, band, code, vctrl_start, step_time=T_STEP, step=STEP, stop=T_
     lines = [
         f".include {CORE}",
         "* SUPPLY",
-        f"Vsupply vdd 0 PWL(0 0 200p {vdd})",
+        f"Vsupply vdd 0 PWL(0 0 {RAMP:.3e} {vdd})",
         "* REFERENCE, 100 Ohm source",
         f"Vref ref_src 0 {pwl_clock(reference_edges(stop, step_time, step), vdd)}",
         "Rref ref_src ref_in 100",
         "* CONTROL PINS",
-        *pin_sources(pins, vdd),
+        *pin_sources(pins, vdd, RAMP),
         f"Vfb_reset fb_reset_src 0 {pwl_step(RELEASE, vdd, rising=False)}",
         "Rfb_reset fb_reset_src fb_reset 1k",
     ]
@@ -145,11 +148,11 @@ def ring_sweep(ctx):
         for k, b in enumerate(bits(band, 4)):
             control.append(f"alter vband{k} = {vdd * b:.4f}")
         control += [f"tran 1p {RING_RUN:.3e} 0 2p uic",
-                    f"meas tran b{band}_t1 when v(ck)={vdd / 2:.4f} rise=10",
-                    f"meas tran b{band}_t2 when v(ck)={vdd / 2:.4f} rise=20", "destroy all"]
+                    f"meas tran b{band}_t1 when v(ck)={vdd / 2:.4f} rise=4",
+                    f"meas tran b{band}_t2 when v(ck)={vdd / 2:.4f} rise=9", "destroy all"]
     output = ngspice.run(ctx, "ring_bands", "\n".join(body), "\n".join(control))
     values = ngspice.measures(output, [f"b{b}_t{k}" for b in range(16) for k in (1, 2)])
-    freq = np.array([10 / (values[f"b{b}_t2"] - values[f"b{b}_t1"]) for b in range(16)])
+    freq = np.array([5 / (values[f"b{b}_t2"] - values[f"b{b}_t1"]) for b in range(16)])
     band = int(np.argmin(np.abs(freq - TARGET)))
 
     control = [f"alter vband{k} = {vdd * b:.4f}" for k, b in enumerate(bits(band, 4))]

@@ -92,8 +92,11 @@ Second review
        supply falls to 0.665 V, because the ring slows by about 5% and the band ends 8%
        from its centre.
      - high
-     - Open. Drift after calibration must enter the span budget, through wider bands or a
-       compensated ring bias.
+     - Open. A ring run at fixed vctrl (tt process, band 3, schematic, outside the benches)
+       moved -5.1% at 0.665 V, -7.6% at 0.665 V and 125 C, and +10.0% at 0.735 V and -40 C
+       against 0.70 V and 25 C. Bands span about 30% (15% either side of centre), so a target
+       6% off centre leaves the range after the cold, high-supply move. Drift must enter the
+       span budget, through a compensated ring bias or wider bands.
      - Listed on signoff/pending until a bench calibrates at one extreme and moves to the other.
    * - R2-2
      - The eight ring nodes form one loop with a DC state in which both nodes of each stage
