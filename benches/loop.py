@@ -25,7 +25,8 @@ SETTLE_STEP = 200e-9     # the slowest closed-loop pole (about 29 ns) needs this
 HOLD = 40e-9             # eight 200 MHz periods
 T_STEP = ENABLE + SETTLE
 T_STOP = T_STEP + SETTLE_STEP + HOLD
-MAX_STEP = 4e-12        # 50 points a 4.8 GHz cycle
+MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}
+# 50 points a 4.8 GHz cycle; at ff_cold a 4 ps step collapses once the pumps start switching
 LOAD = 40e-15
 RING_RUN = 12e-9         # ten cycles of the slowest band at ss_hot after start-up
 
@@ -116,11 +117,11 @@ def loop_body(vdd, band, code, vctrl_start, step_time=T_STEP, step=STEP, stop=T_
     return "\n".join(lines)
 
 
-def loop_control(stop=T_STOP):
+def loop_control(stop=T_STOP, process="tt"):
     vectors = " ".join(f"v({p})" for p in PROBES)
     return "\n".join([
         f"save {vectors} i(vsupply)",
-        f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e} uic",
+        f"tran 1p {stop:.6e} 0 {MAX_STEP[process]:.3e} uic",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata loop.dat {vectors} i(vsupply)",
@@ -215,7 +216,7 @@ def main():
     ctx = ngspice.from_environment(CELLS, __file__)
     band, kvco, vctrl, _ = ring_sweep(ctx)
     code = pump_code(kvco)
-    ngspice.run(ctx, "loop", loop_body(ctx.vdd, band, code, vctrl), loop_control())
+    ngspice.run(ctx, "loop", loop_body(ctx.vdd, band, code, vctrl), loop_control(process=ctx.corner["process"]))
     figures = analyse(ctx.workdir / "loop.dat", ctx.vdd)
     print(f"band = {band}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")

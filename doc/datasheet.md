@@ -1,0 +1,80 @@
+# HUEDS datasheet
+
+HUEDS is an integer-N charge-pump PLL with a four-stage ring oscillator. It makes 3.2, 4.0 or
+4.8 GHz from a 400 MHz reference (N = 8, 10, 12) on the ASAP7 predictive models at 0.7 V.
+Every figure here comes from schematic simulation in ngspice with ideal resistors and
+capacitors (spread by res_scale and cap_scale) and 0.15 fF on every local net. Nothing is
+drawn, so no figure comes from an extracted layout.
+
+## Operation
+
+The reference and the divided clock each drive a master-slave divide-by-two that gives four
+phases at 200 MHz, 1.25 ns apart. Four PFDs compare R0 with V0 through R270 with V270, one on
+each edge of the reference, so the loop sees a phase comparison every 1.25 ns. The OR of the
+four UP (and DN) outputs drives pump 1. Pump 2 takes the overlaps of adjacent detectors, so it
+adds current only for errors beyond 1.25 ns, where pump 1 saturates. The detector gain is
+2 Icp/(2 pi) and the ripple lies at 800 MHz.
+
+Each PFD takes its enable on the falling edge of its own R phase, so a comparison never
+starts half-way. The feedback divider is released from reset on an R0 edge, which puts the
+first V0 edge within 1.25 ns of an R0 edge and keeps the detector out of its second stable
+state (V0 half a 200 MHz period from R0). Should the loop land there anyway, UP and DN of
+pump 1 overlap for about 2.5 ns and pump_logic raises overlap.
+
+## Pins of hueds_core
+
+| Pin | Dir | Function |
+|---|---|---|
+| vdd, vss | supply | 0.7 V +-5% |
+| ref_in | in | 400 MHz reference, 50% duty |
+| clk_out | out | 3.2 to 4.8 GHz into 40 fF of clock tree |
+| clk_ref | out | buffered reference for the logic |
+| clk_fb | out | divided clock for the logic, 400 MHz in lock |
+| overlap | out | pulse when UP and DN of pump 1 overlap for more than about 0.6 ns |
+| band0..band3 | in | oscillator band, 0 fastest |
+| pump_code0..pump_code5 | in | pump current in 0.5 uA steps |
+| pump_x2 | in | doubles pump 1 (conventional mode) |
+| pfd_en0..pfd_en3 | in | enables of the four PFDs (0, 90, 180, 270) |
+| pump2_en | in | enables the compensation pump |
+| n_sel0, n_sel1 | in | 00 N = 8, 01 N = 10, 10 N = 12 |
+| fb_reset | in | holds the feedback divider, released on R0 |
+| preset_en, preset_sel0, preset_sel1 | in | presets vctrl and Cz to 0.5, 0.35 or 0.65 VDD |
+| vctrl | analog | control voltage, 0.35 to 0.65 VDD in lock |
+
+## Modes
+
+| mode | pfd_en (0, 90, 180, 270) | pump2_en | pump_x2 |
+|---|---|---|---|
+| off | 0000 | 0 | 0 |
+| conventional | 1010 | 0 | 1 |
+| double-sampling | 1111 | 1 | 0 |
+
+Only double-sampling mode has been simulated on transistors so far.
+
+## Blocks
+
+| Cell | Transistors | Design |
+|---|---|---|
+| ref_buffer | 20 | input inverter tripping at VDD/2, true and complement chains tied by a weak cross-coupled pair |
+| quad_divider (x2) | 16 | two ratioed differential latches, reset to (q0, q90) = (0, 0) |
+| pfd (x4) | 37 | dynamic TSPC PFD, enable retimed by a negative-edge TSPC flip-flop on r, reset delay 30 to 53 ps |
+| pump_logic | 62 | OR of each side for pump 1, (U0+U180)(U90+U270) for pump 2, RC overlap detector with pulse stretcher |
+| charge_pump (x2) | 42 | 6-bit binary DAC into cascoded mirrors, source-side switches with dummies in the references |
+| loop_filter | 34 | R 9.3 kOhm, Cz 5.5 pF, Cp 0.29 pF, preset gates under 0.5 kOhm onto vctrl and Cz |
+| ring_vco | 84 | four pseudo-differential stages with shared header and footer, 4-bit bank on all eight nodes |
+| feedback_divider | 78 | TSPC /4-/5-/6 Johnson counter, differential toggle, TSPC retiming of the release on R0 |
+| bias_gen | 13 | 0.5 VDD over a resistor for the pump unit, ring bias, preset ladder |
+| out_buffer | 8 | four tapered inverters into 40 fF |
+
+The whole loop deck holds RESULT_TRANSISTORS transistors.
+
+## Results
+
+RESULT_DETAIL
+
+## Not yet built
+
+The control logic, the loop model, the conventional-mode runs on transistors and the noise
+estimate are not built yet. Their rows stand on signoff/pending with their reasons, as do the
+cases of doc/design_review.rst that depend on them. The start-up sequence and register map
+are planned in doc/logic.md and will be given here with the logic.
