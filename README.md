@@ -26,7 +26,24 @@ bias_gen feeds the pumps, the ring and the presets.
 
 ## Results
 
-RESULTS_TABLE
+Schematic figures at the three corners. The transistor loop runs at N = 12 in double-sampling
+mode. Rows marked open stand on signoff/pending with their reasons.
+
+| Row | Limit | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| Loop locked (30 ppm over 40 ns) | 1 | 1 | open | open | loop bench |
+| Static phase error | 30 ps | 32.7 ps (open) | open | open | loop bench |
+| Largest spur at 200, 400, 800 MHz | -32 dBc | -70.9 dBc | open | open | loop bench |
+| Power at 4.8 GHz | 20 mW | 0.43 mW | | | loop bench |
+| Lowest band, 0.35 VDD | at most 3.2 GHz | 1.71 GHz | 1.05 GHz | 2.85 GHz | osc bench |
+| Highest band, 0.65 VDD | at least 4.8 GHz | 7.68 GHz | 5.41 GHz | 10.73 GHz | osc bench |
+| Least band overlap | 25% | 60.2% | 33.2% | 80.8% | osc bench |
+| Quadrature skew, 3 sigma | 10 ps | 2.80 ps | 3.93 ps | 2.03 ps | quad_skew bench |
+| Pump UP against DN (project row) | 5% | 2.76% | 3.39% | 2.68% | pump_match bench |
+| Overlap flag in the second state (project row) | 1 | 1 | 1 | 1 | false_lock bench |
+
+These figures come from single-bench runs during design, not yet from one whole sign-off run.
+The loop model, the logic and its flow are not built, so their rows are open.
 
 ## Running it
 
