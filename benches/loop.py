@@ -25,8 +25,9 @@ SETTLE_STEP = 200e-9     # the slowest closed-loop pole (about 29 ns) needs this
 HOLD = 40e-9             # eight 200 MHz periods
 T_STEP = ENABLE + SETTLE
 T_STOP = T_STEP + SETTLE_STEP + HOLD
-MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}
-# 50 points a 4.8 GHz cycle; at ff_cold a 4 ps step collapses once the pumps start switching
+MAX_STEP = {"tt": 2e-12, "ss": 2e-12, "ff": 2e-12}
+# 100 points a 4.8 GHz cycle; with 4 ps steps BSIM-CMG stalled the time step at tt after the
+# reference step and at ff_cold after the PFD enable
 LOAD = 40e-15
 RING_RUN = 12e-9         # ten cycles of the slowest band at ss_hot after start-up
 
