@@ -51,7 +51,7 @@ def main(argv=None):
     stop = args.stop
     t_step = min(loop.T_STEP, stop - loop.SETTLE_STEP - loop.HOLD)
     ngspice.run(ctx, "loop", loop.loop_body(ctx.vdd, band, code, vctrl, step_time=t_step, stop=stop),
-                loop.loop_control(stop, corner["process"]))
+                loop.loop_control(stop))
     figures = loop.analyse(workdir / "loop.dat", ctx.vdd, t_step=t_step, t_stop=stop)
     for key, value in figures.items():
         print(f"{key}: {value}")

@@ -25,9 +25,9 @@ SETTLE_STEP = 200e-9     # the slowest closed-loop pole (about 29 ns) needs this
 HOLD = 40e-9             # eight 200 MHz periods
 T_STEP = ENABLE + SETTLE
 T_STOP = T_STEP + SETTLE_STEP + HOLD
-MAX_STEP = {"tt": 2e-12, "ss": 2e-12, "ff": 2e-12}
 # 100 points a 4.8 GHz cycle; with 4 ps steps BSIM-CMG stalled the time step at tt after the
 # reference step and at ff_cold after the PFD enable
+MAX_STEP = 2e-12
 LOAD = 40e-15
 RING_RUN = 12e-9         # ten cycles of the slowest band at ss_hot after start-up
 
@@ -118,11 +118,11 @@ def loop_body(vdd, band, code, vctrl_start, step_time=T_STEP, step=STEP, stop=T_
     return "\n".join(lines)
 
 
-def loop_control(stop=T_STOP, process="tt"):
+def loop_control(stop=T_STOP):
     vectors = " ".join(f"v({p})" for p in PROBES)
     return "\n".join([
         f"save {vectors} i(vsupply)",
-        f"tran 1p {stop:.6e} 0 {MAX_STEP[process]:.3e} uic",
+        f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e} uic",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata loop.dat {vectors} i(vsupply)",
@@ -217,7 +217,7 @@ def main():
     ctx = ngspice.from_environment(CELLS, __file__)
     band, kvco, vctrl, _ = ring_sweep(ctx)
     code = pump_code(kvco)
-    ngspice.run(ctx, "loop", loop_body(ctx.vdd, band, code, vctrl), loop_control(process=ctx.corner["process"]))
+    ngspice.run(ctx, "loop", loop_body(ctx.vdd, band, code, vctrl), loop_control())
     figures = analyse(ctx.workdir / "loop.dat", ctx.vdd)
     print(f"band = {band}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")

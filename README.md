@@ -26,24 +26,34 @@ bias_gen feeds the pumps, the ring and the presets.
 
 ## Results
 
-Schematic figures at the three corners. The transistor loop runs at N = 12 in double-sampling
-mode. Rows marked open stand on signoff/pending with their reasons.
+All figures come from schematic simulation in ngspice; nothing is drawn or extracted. The
+block rows below come from one whole `signoff run signoff/hueds.toml` on a fresh clone
+(benches osc, quad_skew, pump_match, detector_offset and false_lock at each corner). Rows
+marked "(project)" are the project's own rows for the design review's cases.
 
-| Row | Limit | tt | ss_hot | ff_cold | Run |
+| Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| Loop locked (30 ppm over 40 ns) | 1 | 1 | open | open | loop bench |
-| Static phase error | 30 ps | 32.7 ps (open) | open | open | loop bench |
-| Largest spur at 200, 400, 800 MHz | -32 dBc | -70.9 dBc | open | open | loop bench |
-| Power at 4.8 GHz | 20 mW | 0.43 mW | | | loop bench |
-| Lowest band, 0.35 VDD | at most 3.2 GHz | 1.71 GHz | 1.05 GHz | 2.85 GHz | osc bench |
-| Highest band, 0.65 VDD | at least 4.8 GHz | 7.68 GHz | 5.41 GHz | 10.73 GHz | osc bench |
-| Least band overlap | 25% | 60.2% | 33.2% | 80.8% | osc bench |
-| Quadrature skew, 3 sigma | 10 ps | 2.80 ps | 3.93 ps | 2.03 ps | quad_skew bench |
-| Pump UP against DN (project row) | 5% | 2.76% | 3.39% | 2.68% | pump_match bench |
-| Overlap flag in the second state (project row) | 1 | 1 | 1 | 1 | false_lock bench |
+| Lowest band, 0.35 VDD | at most 3.2 GHz | 1.71 GHz | 1.05 GHz | 2.85 GHz | osc |
+| Highest band, 0.65 VDD | at least 4.8 GHz | 7.68 GHz | 5.41 GHz | 10.73 GHz | osc |
+| Least band overlap | 25% | 60.2% | 33.2% | 80.8% | osc |
+| Quadrature skew, 3 sigma | 10 ps | 2.80 ps | 3.93 ps | 2.03 ps | quad_skew |
+| Ring start from equal-node states (project) | 1 | 1 | 1 | 1 | osc |
+| Ring local gain against mean (project) | 10% | 0.8% | 4.9% | 4.2% | osc |
+| Pump UP against DN (project) | 5% | 2.76% | 3.39% | 2.68% | pump_match |
+| Pump current per code (project) | 5% | 1.67% | 2.98% | 1.51% | pump_match |
+| Detector and pump offset (project) | 10 ps | 29.1 ps | no crossing | 25.4 ps | detector_offset |
+| Overlap flag, second state (project) | 1 | 1 | 1 | 1 | false_lock |
+| Overlap flag silent in lock (project) | 1 | 1 | 1 | 1 | false_lock |
 
-These figures come from single-bench runs during design, not yet from one whole sign-off run.
-The loop model, the logic and its flow are not built, so their rows are open.
+The transistor loop (loop bench, N = 12, double-sampling mode, 563 transistors) locked at tt
+in its first whole run during design: phase drift 0.21 ps over the 40 ns hold (30 ppm allows
+1.2 ps), no missing cycle, static phase error 32.7 ps with V leading (over the specification's
+30 ps), largest spur -70.9 dBc and 0.43 mW. Its lock transient is doc/plots/lock_transient.png
+(that run released the divider at 8 ns, enabled the PFDs at 12 ns and stepped the reference at
+112 ns; the bench now waits 40 ns for the bias to start).
+The loop at ss_hot and ff_cold, the static phase error, the detector offset (no zero crossing
+within 20 ps at ss_hot), the loop model, the logic and its flow stand open on signoff/pending
+with their reasons.
 
 ## Running it
 

@@ -66,11 +66,33 @@ Only double-sampling mode has been simulated on transistors so far.
 | bias_gen | 13 | 0.5 VDD over a resistor for the pump unit, ring bias, preset ladder |
 | out_buffer | 8 | four tapered inverters into 40 fF |
 
-The whole loop deck holds RESULT_TRANSISTORS transistors.
+The whole loop deck holds 563 transistors.
 
 ## Results
 
-RESULT_DETAIL
+| Row | Limit | tt | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|
+| Lowest band, 0.35 VDD | at most 3.2 GHz | 1.71 GHz | 1.05 GHz | 2.85 GHz | osc |
+| Highest band, 0.65 VDD | at least 4.8 GHz | 7.68 GHz | 5.41 GHz | 10.73 GHz | osc |
+| Least band overlap | 25% | 60.2% | 33.2% | 80.8% | osc |
+| Quadrature skew, 3 sigma | 10 ps | 2.80 ps | 3.93 ps | 2.03 ps | quad_skew |
+| Ring start from equal-node states (project) | 1 | 1 | 1 | 1 | osc |
+| Ring local gain against mean (project) | 10% | 0.8% | 4.9% | 4.2% | osc |
+| Pump UP against DN (project) | 5% | 2.76% | 3.39% | 2.68% | pump_match |
+| Pump current per code (project) | 5% | 1.67% | 2.98% | 1.51% | pump_match |
+| Detector and pump offset (project) | 10 ps | 29.1 ps | no crossing | 25.4 ps | detector_offset |
+| Overlap flag, second state (project) | 1 | 1 | 1 | 1 | false_lock |
+| Overlap flag silent in lock (project) | 1 | 1 | 1 | 1 | false_lock |
+
+The transistor loop (loop bench, N = 12, double-sampling mode, 563 transistors) locked at tt
+in its first whole run during design: phase drift 0.21 ps over the 40 ns hold (30 ppm allows
+1.2 ps), no missing cycle, static phase error 32.7 ps with V leading (over the specification's
+30 ps), largest spur -70.9 dBc and 0.43 mW. Its lock transient is doc/plots/lock_transient.png
+(that run released the divider at 8 ns, enabled the PFDs at 12 ns and stepped the reference at
+112 ns; the bench now waits 40 ns for the bias to start).
+The loop at ss_hot and ff_cold, the static phase error, the detector offset (no zero crossing
+within 20 ps at ss_hot), the loop model, the logic and its flow stand open on signoff/pending
+with their reasons.
 
 ## Not yet built
 

@@ -33,6 +33,10 @@ The same run locked with all four detectors at -32.7 ps (V leading), against the
 
 With the supply behind 0.1 Ohm, a loop run at tt stopped with "timestep too small" on node vdd at 36 ns, just after the PFD enables. With the supply applied directly the same deck ran through (checked to 60 ns), and the loop bench now does so.
 
+### Time step collapse with 4 ps steps
+
+With the loop's time step capped at 4 ps to halve its run time, the whole run at tt stopped with "timestep too small" at 141 ns, just after the reference step, and a run at ff_cold stopped at 42.5 ns, just after the PFD enable (loop bench, schematic). A 2 ps cap ran through both points, so the loop bench takes 2 ps steps at every corner and a whole run takes about 40 minutes a corner.
+
 ## ring_vco
 
 ### Ring too slow at twice minimum length
