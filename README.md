@@ -51,7 +51,9 @@ in its first whole run during design: phase drift 0.21 ps over the 40 ns hold (3
 30 ps), largest spur -70.9 dBc and 0.43 mW. Its lock transient is doc/plots/lock_transient.png
 (that run released the divider at 8 ns, enabled the PFDs at 12 ns and stepped the reference at
 112 ns; the bench now waits 40 ns for the bias to start).
-The loop at ss_hot and ff_cold, the static phase error, the detector offset (no zero crossing
+In the whole sign-off run the loop bench had not finished after its 60 minutes at any corner
+(2 ps steps, eight simulations sharing the machine), and it now allows 90. The loop at ss_hot
+and ff_cold, the static phase error, the detector offset (no zero crossing
 within 20 ps at ss_hot), the loop model, the logic and its flow stand open on signoff/pending
 with their reasons.
 
