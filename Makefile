@@ -1,6 +1,5 @@
 PYTHON ?= python3
 CORNER ?= tt
-CONFIG := signoff/hueds.toml
 
 .PHONY: all test signoff check loop osc tables plots dev-loop clean
 
