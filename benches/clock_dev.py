@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from model import measure, ngspice
+from benches import measure, ngspice
 
 CELLS = ["ref_buffer", "quad_divider", "feedback_divider", "out_buffer", "pfd"]
 

@@ -3,7 +3,7 @@
 import math
 import sys
 
-from model import ngspice
+from benches import ngspice
 
 CELLS = ["ref_buffer", "quad_divider", "pfd", "pump_logic", "charge_pump", "bias_gen", "loop_filter"]
 

@@ -8,7 +8,7 @@ import argparse
 import sys
 
 from benches import loop
-from model import ngspice
+from benches import ngspice
 
 BEHAVIOURAL = ngspice.ROOT / "benches" / "dev" / "behavioural"
 

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from model import ngspice
+from benches import ngspice
 
 CELLS = ["ref_buffer", "quad_divider", "pfd", "pump_logic", "charge_pump", "bias_gen", "loop_filter"]
 

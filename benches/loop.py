@@ -4,8 +4,8 @@ import sys
 
 import numpy as np
 
-from model import measure
-from model import ngspice
+from benches import measure
+from benches import ngspice
 
 CELLS = ["ref_buffer", "quad_divider", "pfd", "pump_logic", "charge_pump",
          "loop_filter", "ring_vco", "feedback_divider", "bias_gen", "out_buffer"]

@@ -1,7 +1,7 @@
 import csv
 import sys
 
-from model import ngspice
+from benches import ngspice
 
 CELLS = ["ring_vco", "bias_gen", "feedback_divider", "out_buffer"]
 BANDS = range(16)

@@ -11,8 +11,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from benches import loop  # noqa: E402
-from model import measure  # noqa: E402
-from model import ngspice  # noqa: E402
+from benches import measure  # noqa: E402
+from benches import ngspice  # noqa: E402
 
 
 def phase_errors(time, data, vdd):

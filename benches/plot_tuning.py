@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from benches import osc  # noqa: E402
-from model import ngspice  # noqa: E402
+from benches import ngspice  # noqa: E402
 
 OUTPUT = ngspice.ROOT / "doc" / "plots" / "tuning_curves.png"
 

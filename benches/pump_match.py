@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from model import ngspice
+from benches import ngspice
 
 CELLS = ["charge_pump", "bias_gen", "pump_logic"]
 CODES = (8, 33, 63)

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from benches import clock_dev
-from model import ngspice
+from benches import ngspice
 
 CELLS = ["ref_buffer", "quad_divider", "feedback_divider", "pfd"]
 

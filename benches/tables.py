@@ -4,8 +4,8 @@ import sys
 
 import numpy as np
 
-from model import ngspice
-from model.measure import load_wrdata
+from benches import ngspice
+from benches.measure import load_wrdata
 
 DEVICES = ("nmos_lvt", "pmos_lvt")
 LENGTHS = (20, 40)

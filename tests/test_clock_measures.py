@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches import clock_dev, quad_skew
-from model import ngspice
+from benches import ngspice
 
 STEP = 1e-12
 

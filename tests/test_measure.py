@@ -4,7 +4,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from model import measure
+from benches import measure
 
 CASES = pathlib.Path(__file__).parent / "cases"
 PS = 1e-12

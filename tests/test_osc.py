@@ -1,7 +1,7 @@
 import pytest
 
 from benches import osc
-from model import ngspice
+from benches import ngspice
 
 VDD = 0.7
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches import pump_match
-from model import ngspice
+from benches import ngspice
 
 VDD = 0.7
 

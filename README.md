@@ -83,9 +83,9 @@ outside the named cells).
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit per block, and hueds_core.sp joining them |
-| benches/ | bench scripts (osc, pump_match, false_lock, loop), the table generator, development benches and plots |
+| benches/ | bench scripts (osc, pump_match, false_lock, loop), their ngspice runner and measurement code, the table generator, development benches and plots |
 | benches/dev/behavioural/ | XSPICE stand-ins with the cells' ports, for the development loop only |
-| model/ | ngspice runner and measurement code |
+| model/ | the loop model (not built yet) |
 | tests/ | pytest cases (tests/cases/ holds inputs written here), tests/faults/ the planted faults |
 | signoff/ | configuration, locked limits and the pending list |
 | doc/ | datasheet, design review, failures, tables and plots |

@@ -125,7 +125,7 @@ The switch-over from vp35 to vp65 stopped with "timestep too small" at tt when t
 
 ### Operating point of the reset loop
 
-The first deck with four PFDs and pump_logic stopped before the transient, with every node at NaN after gmin and source stepping failed. The reset loop has dynamic nodes and a mid-rail DC solution, so Newton has nothing to hold on to. The benches now ramp the supply from zero over 200 ps, so the operating point is the all-zero state. The false_lock bench also runs with uic, because its .ic on the loop filter put ngspice back into gmin stepping at ss_hot, whose recovered "singular matrix" warning model/ngspice.py counts as fatal.
+The first deck with four PFDs and pump_logic stopped before the transient, with every node at NaN after gmin and source stepping failed. The reset loop has dynamic nodes and a mid-rail DC solution, so Newton has nothing to hold on to. The benches now ramp the supply from zero over 200 ps, so the operating point is the all-zero state. The false_lock bench also runs with uic, because its .ic on the loop filter put ngspice back into gmin stepping at ss_hot, whose recovered "singular matrix" warning benches/ngspice.py counts as fatal.
 
 ### Reset delay too long
 
@@ -163,7 +163,7 @@ The release deck at tt stopped before the transient because gmin stepping, sourc
 
 ### Recovered gmin warnings stop the runner
 
-At ss_hot, ngspice prints "Warning: singular matrix" during dynamic gmin stepping even when the step completes, and model/ngspice.py treats any "singular matrix" line as fatal. The supply ramp above avoids gmin stepping altogether, so no warning is printed.
+At ss_hot, ngspice prints "Warning: singular matrix" during dynamic gmin stepping even when the step completes, and benches/ngspice.py treats any "singular matrix" line as fatal. The supply ramp above avoids gmin stepping altogether, so no warning is printed.
 
 ### delvtrand guard nearly tripped at full gate drive
 
