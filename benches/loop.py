@@ -1,11 +1,14 @@
-"""Whole transistor loop at N = 12, double-sampling mode: lock, static phase error, spur, power."""
+"""Loop at N = 12, double-sampling mode: a settling run with the ring and feedback divider fitted
+as behavioural blocks, then ten reference cycles with every block on transistors."""
 
+import re
 import sys
 
 import numpy as np
 
 from benches import measure
 from benches import ngspice
+from benches import osc
 
 CELLS = ["ref_buffer", "quad_divider", "pfd", "pump_logic", "charge_pump",
          "loop_filter", "ring_vco", "feedback_divider", "bias_gen", "out_buffer"]
@@ -16,31 +19,48 @@ N = 12
 TARGET = N * F_REF
 CODE_NOMINAL = 33        # 16.5 uA per pump at Kvco = 3 GHz/V and N = 10
 KVCO_NOMINAL = 3e9
-RAMP = 5e-9              # supply and pins; BSIM-CMG at ff_cold stalls the time step on a 200 ps ramp
-RELEASE = 36e-9          # after the bias start-up (about 30 ns); retimed on R0 inside the divider
-ENABLE = 40e-9           # PFD enables rise; each retimed on its own R phase
-SETTLE = 80e-9
-STEP = 500e-12           # reference delay step, below 1.25 ns so only pump 1 acts
-SETTLE_STEP = 200e-9     # the slowest closed-loop pole (about 29 ns) needs this for a 30 ppm hold
-HOLD = 40e-9             # eight 200 MHz periods
-T_STEP = ENABLE + SETTLE
-T_STOP = T_STEP + SETTLE_STEP + HOLD
-# 100 points a 4.8 GHz cycle; with 4 ps steps BSIM-CMG stalled the time step at tt after the
-# reference step and at ff_cold after the PFD enable
-MAX_STEP = 2e-12
 LOAD = 40e-15
-RING_RUN = 12e-9         # ten cycles of the slowest band at ss_hot after start-up
 
-PROBES = ["ref_in", "vctrl", "clk_out", "clk_fb",
+# RING FIT
+FIT_LEVELS = (0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70)   # shares of VDD
+FIT_NEAR = 0.01          # V either side of the first lock estimate
+FIT_PERIODS = 10
+
+# RUN PLAN
+# Both runs start with the supply up, the bias generator at its operating point and vctrl and Cz
+# at the ring's lock voltage, so the loop starts on frequency. The reference then steps once,
+# between the divider's release and the PFD enables, to set the phase error that the loop corrects.
+FIRST_EDGE = 1e-9
+RELEASE = 2.25e-9        # a falling reference edge, half a period from the R0 edge that retimes it
+STEP_TIME = 8e-9
+ENABLE = 12e-9           # each PFD takes it on its own R falling edge
+PRE_STOP = 15e-9         # the free-running phase is read from the last 5 ns of this run
+START_ERROR = 80e-12     # V late by this much at the enable
+STEP_LIMIT = 1.0e-9
+SETTLE = 210e-9          # the R Cz tail at ss_hot needs this for 30 ppm after a 150 ps error
+HOLD = 40e-9             # eight 200 MHz periods
+SETTLE_STOP = ENABLE + SETTLE + HOLD
+CYCLES = 10              # reference cycles of the transistor run after the enable
+TRANSISTOR_ERROR = 40e-12
+TRANSISTOR_STOP = ENABLE + 2.5e-9 + CYCLES / F_REF + 0.3e-9
+SETTLE_MAX_STEP = 5e-12
+SETTLE_OPTIONS = ""
+# 100 points a 4.8 GHz cycle; 4 ps steps stalled BSIM-CMG after the PFD enable at ff_cold
+TRANSISTOR_MAX_STEP = 2e-12
+
+PROBES = ["ref_in", "vctrl", "xcore.xfilter.cz", "clk_fb",
           "xcore.r0", "xcore.r90", "xcore.r180", "xcore.r270",
           "xcore.v0", "xcore.v90", "xcore.v180", "xcore.v270", "overlap"]
+PHASES = (0, 90, 180, 270)
 
+
+# STIMULUS
 
 def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
-def reference_edges(stop, step_time=None, step=0.0, period=1 / F_REF, first=1e-9):
+def reference_edges(stop, step_time=None, step=0.0, period=1 / F_REF, first=FIRST_EDGE):
     """Rising and falling edge times of the reference; edges at or after step_time move by step."""
     edges = []
     t = first
@@ -64,122 +84,18 @@ def pwl_clock(edges, vdd, transition=40e-12):
     return "PWL(" + " ".join(points) + ")"
 
 
-def pwl_step(low_until, vdd, rising=True, transition=40e-12):
-    if rising:
-        return f"PWL(0 0 {low_until:.6e} 0 {low_until + transition:.6e} {vdd})"
-    return f"PWL(0 0 {RAMP:.3e} {vdd} {low_until:.6e} {vdd} {low_until + transition:.6e} 0)"
+def pwl_step(at, vdd, rising=True, transition=40e-12):
+    start, end = (0, vdd) if rising else (vdd, 0)
+    return f"PWL(0 {start} {at:.6e} {start} {at + transition:.6e} {end})"
 
 
-def pin_sources(pins, vdd, ramp=None):
-    """DC code pins through 1 kOhm, as the logic's outputs would drive them, rising with the supply."""
+def pin_sources(pins, vdd):
+    """DC code pins through 1 kOhm, as the logic's outputs would drive them."""
     lines = []
     for name, level in pins.items():
-        value = f"{vdd * level:.4f}" if ramp is None else f"PWL(0 0 {ramp:.3e} {vdd * level:.4f})"
-        lines.append(f"V{name} {name}_src 0 {value}")
+        lines.append(f"V{name} {name}_src 0 {vdd * level:.4f}")
         lines.append(f"R{name} {name}_src {name} 1k")
     return lines
-
-
-def loop_body(vdd, band, code, vctrl_start, step_time=T_STEP, step=STEP, stop=T_STOP):
-    n_sel = {8: (0, 0), 10: (1, 0), 12: (0, 1)}[N]
-    pins = {f"band{k}": b for k, b in enumerate(bits(band, 4))}
-    pins.update({f"pump_code{k}": b for k, b in enumerate(bits(code, 6))})
-    pins.update({"pump_x2": 0, "pump2_en": 1, "n_sel0": n_sel[0], "n_sel1": n_sel[1],
-                 "preset_en": 0, "preset_sel0": 0, "preset_sel1": 0})
-    lines = [
-        f".include {CORE}",
-        "* SUPPLY",
-        f"Vsupply vdd 0 PWL(0 0 {RAMP:.3e} {vdd})",
-        "* REFERENCE, 100 Ohm source",
-        f"Vref ref_src 0 {pwl_clock(reference_edges(stop, step_time, step), vdd)}",
-        "Rref ref_src ref_in 100",
-        "* CONTROL PINS",
-        *pin_sources(pins, vdd, RAMP),
-        f"Vfb_reset fb_reset_src 0 {pwl_step(RELEASE, vdd, rising=False)}",
-        "Rfb_reset fb_reset_src fb_reset 1k",
-    ]
-    for k in range(4):
-        lines.append(f"Vpfd_en{k} pfd_en{k}_src 0 {pwl_step(ENABLE, vdd)}")
-        lines.append(f"Rpfd_en{k} pfd_en{k}_src pfd_en{k} 1k")
-    lines += [
-        "* CORE",
-        "Xcore vdd 0 ref_in clk_out clk_ref clk_fb overlap band0 band1 band2 band3",
-        "+ pump_code0 pump_code1 pump_code2 pump_code3 pump_code4 pump_code5 pump_x2",
-        "+ pfd_en0 pfd_en1 pfd_en2 pfd_en3 pump2_en n_sel0 n_sel1 fb_reset",
-        "+ preset_en preset_sel0 preset_sel1 vctrl hueds_core",
-        "* LOADS",
-        f"Cload clk_out 0 {LOAD}",
-        "Cref_logic clk_ref 0 2f",
-        "Cfb_logic clk_fb 0 2f",
-        "Coverlap_logic overlap 0 2f",
-        "* PRESET STATE",
-        f".ic v(vctrl)={vctrl_start:.5f} v(xcore.xfilter.cz)={vctrl_start:.5f}",
-    ]
-    return "\n".join(lines)
-
-
-def loop_control(stop=T_STOP):
-    vectors = " ".join(f"v({p})" for p in PROBES)
-    return "\n".join([
-        f"save {vectors} i(vsupply)",
-        f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e} uic",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata loop.dat {vectors} i(vsupply)",
-    ])
-
-
-def ring_sweep(ctx):
-    """Frequency of every band at 0.5 VDD, and of the chosen band either side of it."""
-    vdd = ctx.vdd
-    body = [
-        "Vsupply vdd 0 PWL(0 0 100p {vdd})",
-        "Vctl vctl_src 0 {0.5*vdd}",
-        "Rctl vctl_src vctrl 1k",
-        f"Cctl vctrl 0 {{0.29p*cap_scale}}",
-        *pin_sources({f"band{k}": 0 for k in range(4)}, vdd),
-        "Xbias pb0 pb1 pb2 pb3 vrb vp35 vp50 vp65 vdd 0 bias_gen",
-        "Xvco vctrl vrb band0 band1 band2 band3 ck ckb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring_vco",
-        "Xdiv ck 0 vdd 0 r0 fb fbb qrst vdd 0 feedback_divider",
-        "Vr0 r0 0 0",
-        "Xout ckb clk_out vdd 0 out_buffer",
-        f"Cload clk_out 0 {LOAD}",
-    ]
-    control = []
-    for band in range(16):
-        for k, b in enumerate(bits(band, 4)):
-            control.append(f"alter vband{k} = {vdd * b:.4f}")
-        control += [f"tran 1p {RING_RUN:.3e} 0 2p uic",
-                    f"meas tran b{band}_t1 when v(ck)={vdd / 2:.4f} rise=4",
-                    f"meas tran b{band}_t2 when v(ck)={vdd / 2:.4f} rise=9", "destroy all"]
-    output = ngspice.run(ctx, "ring_bands", "\n".join(body), "\n".join(control))
-    values = ngspice.measures(output, [f"b{b}_t{k}" for b in range(16) for k in (1, 2)])
-    freq = np.array([5 / (values[f"b{b}_t2"] - values[f"b{b}_t1"]) for b in range(16)])
-    band = int(np.argmin(np.abs(freq - TARGET)))
-
-    control = [f"alter vband{k} = {vdd * b:.4f}" for k, b in enumerate(bits(band, 4))]
-    points = (0.40, 0.60)
-    for index, share in enumerate(points):
-        control += [f"alter vctl = {share * vdd:.4f}", f"tran 1p {RING_RUN:.3e} 0 2p uic",
-                    f"meas tran p{index}_t1 when v(ck)={vdd / 2:.4f} rise=10",
-                    f"meas tran p{index}_t2 when v(ck)={vdd / 2:.4f} rise=20", "destroy all"]
-    output = ngspice.run(ctx, "ring_gain", "\n".join(body), "\n".join(control))
-    values = ngspice.measures(output, [f"p{i}_t{k}" for i in range(2) for k in (1, 2)])
-    f_low, f_high = (10 / (values[f"p{i}_t2"] - values[f"p{i}_t1"]) for i in range(2))
-    kvco = (f_high - f_low) / ((points[1] - points[0]) * vdd)
-    if kvco <= 0:
-        raise ngspice.SimulationError(f"ring gain not positive in band {band}: {kvco:.3e} Hz/V")
-    vctrl = 0.5 * vdd + (TARGET - freq[band]) / kvco
-
-    # one secant step from the linear estimate, against the bend of the tuning curve
-    control = [f"alter vband{k} = {vdd * b:.4f}" for k, b in enumerate(bits(band, 4))]
-    control += [f"alter vctl = {vctrl:.5f}", f"tran 1p {RING_RUN:.3e} 0 2p uic",
-                f"meas tran q_t1 when v(ck)={vdd / 2:.4f} rise=10",
-                f"meas tran q_t2 when v(ck)={vdd / 2:.4f} rise=20"]
-    output = ngspice.run(ctx, "ring_point", "\n".join(body), "\n".join(control))
-    values = ngspice.measures(output, ["q_t1", "q_t2"])
-    vctrl += (TARGET - 10 / (values["q_t2"] - values["q_t1"])) / kvco
-    return band, kvco, vctrl, freq
 
 
 def pump_code(kvco):
@@ -188,43 +104,386 @@ def pump_code(kvco):
     return int(min(63, max(8, code)))
 
 
-def analyse(data_path, vdd, t_step=T_STEP, t_stop=T_STOP):
-    data = measure.load_wrdata(data_path)
+def reference_step(free_error, target):
+    """Delay of the reference that turns the free-running phase error into the target."""
+    step = free_error - target
+    if abs(step) > STEP_LIMIT:
+        raise ngspice.SimulationError(f"free-running phase error {free_error * 1e12:.0f} ps needs a "
+                                      f"reference step of {step * 1e12:.0f} ps")
+    return step
+
+
+# RING FIT
+
+def ring_frequencies(ctx, name, points, periods):
+    """Frequency of the transistor ring, with its real loads, at each (band, control voltage)."""
+    vdd = ctx.vdd
+    snapshot = " ".join(f"v(ph{m})={vdd if m in (0, 5, 6, 7) else 0}" for m in range(8))
+    body = osc.circuit(ctx) + f".ic {snapshot}\n"
+    control = []
+    for index, (band, level) in enumerate(points):
+        period = osc.period_guess(ctx, band)
+        settle = 3 * period
+        stop = settle + (periods + 1.5) * period
+        control += osc.band_code(ctx, band)
+        control += [
+            f"alter vcontrol dc={level:.6f}",
+            f"alter cfilter ic={level:.6f}",
+            f"tran {osc.time_step(period):.4g} {stop:.4g} uic",
+            f"meas tran first_{index} when v(ph0)={vdd / 2} rise=1 td={settle:.4g}",
+            f"meas tran last_{index} when v(ph0)={vdd / 2} rise={periods + 1} td={settle:.4g}",
+        ]
+    log = ngspice.run(ctx, name, body, "\n".join(control))
+    found = ngspice.measures(log, [f"{edge}_{k}" for k in range(len(points)) for edge in ("first", "last")])
+    return np.array([periods / (found[f"last_{k}"] - found[f"first_{k}"]) for k in range(len(points))])
+
+
+def lock_voltage(volts, freqs, target=TARGET):
+    """Control voltage at which the piecewise-linear table reaches the target."""
+    volts, freqs = np.asarray(volts, dtype=float), np.asarray(freqs, dtype=float)
+    if volts.size < 2 or np.any(np.diff(volts) <= 0):
+        raise ValueError("table voltages must rise")
+    if np.any(np.diff(freqs) <= 0):
+        raise ValueError("ring frequency does not rise with vctrl over the table")
+    if not freqs[0] <= target <= freqs[-1]:
+        raise ValueError(f"{target / 1e9:.3f} GHz lies outside the table's "
+                         f"{freqs[0] / 1e9:.3f} to {freqs[-1] / 1e9:.3f} GHz")
+    return float(np.interp(target, freqs, volts))
+
+
+def ring_fit(ctx):
+    """Band, control table and lock voltage of the ring at this corner."""
+    vdd = ctx.vdd
+    at_middle = ring_frequencies(ctx, "ring_bands", [(band, 0.5 * vdd) for band in osc.BANDS], 4)
+    band = int(np.argmin(np.abs(at_middle - TARGET)))
+    volts = [share * vdd for share in FIT_LEVELS]
+    freqs = list(ring_frequencies(ctx, "ring_table", [(band, v) for v in volts], FIT_PERIODS))
+    first = lock_voltage(volts, freqs)
+    near = [first - FIT_NEAR, first + FIT_NEAR]
+    near_freqs = ring_frequencies(ctx, "ring_near", [(band, v) for v in near], FIT_PERIODS)
+    for volt, freq in zip(near, near_freqs):
+        if all(abs(volt - v) > 1e-3 for v in volts):
+            volts.append(volt)
+            freqs.append(freq)
+    order = np.argsort(volts)
+    volts, freqs = np.array(volts)[order], np.array(freqs)[order]
+    kvco = (near_freqs[1] - near_freqs[0]) / (near[1] - near[0])
+    if kvco <= 0:
+        raise ngspice.SimulationError(f"ring gain not positive in band {band}: {kvco:.3e} Hz/V")
+    return band, volts, freqs, lock_voltage(volts, freqs), kvco
+
+
+# BIAS OPERATING POINT
+
+def subckt_nodes(text, name):
+    """Internal nodes and ports of a subcircuit, from its device lines."""
+    match = re.search(rf"^\.subckt {name}\s+(.*?)$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise ngspice.SimulationError(f"no .subckt {name}")
+    ports = match.group(1).split()
+    nodes = set()
+    for line in match.group(2).splitlines():
+        fields = line.split(";")[0].split()
+        if not fields or line.startswith("*"):
+            continue
+        count = 4 if fields[0][0] in "Nn" else 2
+        nodes.update(fields[1:1 + count])
+    return ports, sorted(nodes - {"vdd", "vss", "0"})
+
+
+def bias_state(ctx):
+    """Node voltages of bias_gen at its operating point, from its own start-up run."""
+    ports, nodes = subckt_nodes(ctx.netlist.read_text(), "bias_gen")
+    vdd = ctx.vdd
+    body = "\n".join([
+        ".options method=gear",
+        f"Vsupply vdd 0 PWL(0 0 20n {vdd})",
+        "Xbias pb0 pb1 pb2 pb3 vrb vp35 vp50 vp65 vdd 0 bias_gen",
+        "Cpb0 pb0 0 20f",
+        "Cpb1 pb1 0 20f",
+    ])
+    names = {node: re.sub(r"\W", "_", f"op_{node}") for node in nodes}
+    control = [f"tran 50p 150n 0 50p uic"]
+    for node, name in names.items():
+        probe = node if node in ports else f"xbias.{node}"
+        control.append(f"meas tran {name} find v({probe}) at=150n")
+    log = ngspice.run(ctx, "bias_op", body, "\n".join(control))
+    found = ngspice.measures(log, list(names.values()))
+    core = {}
+    for node, name in names.items():
+        core[f"xcore.{node}" if node in ports else f"xcore.xbias.{node}"] = found[name]
+    return core
+
+
+# FITTED OSCILLATOR AND DIVIDER
+
+def fitted_blocks(volts, freqs, vdd, n=N):
+    """ring_vco and feedback_divider as XSPICE blocks with the ports of the cells."""
+    controls = " ".join(f"{v:.6f}" for v in volts)
+    frequencies = " ".join(f"{f:.6e}" for f in freqs)
+    outputs = "\n".join(f"R{node} {node} vss 1meg" for node in ["ckb"] + [f"ph{k}" for k in range(8)])
+    return f"""
+* FITTED OSCILLATOR
+* Its output ck stays digital, straight into the divider below, so no 4.8 GHz analog edge
+* sets the time step.
+.subckt ring_vco_fit vctrl vrb band0 band1 band2 band3 ck ckb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
+Aosc vctrl ck oscillator
+{outputs}
+.model oscillator d_osc(cntl_array=[{controls}] freq_array=[{frequencies}]
++ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
+.ends ring_vco_fit
+
+* DIVIDER OF EVENTS
+* The count starts on the first ring edge after fb_reset, sampled on R0 rising, has fallen.
+.subckt feedback_divider_fit ck n_sel0 n_sel1 fb_reset r0 fb fbb qrst vdd vss
+Ain [fb_reset r0] [reset_d r0_d] input_bridge
+Alow low pulldown
+Arun reset_d r0_d low low run_n run retime
+Agate [ck run] ck_run gate_and
+Adivide ck_run fb_d divider
+Ainv fb_d fbb_d gate_inv
+Aout [fb_d fbb_d run_n] [fb_drive fbb_drive qrst_drive] output_bridge
+Rfb fb_drive fb 100
+Rfbb fbb_drive fbb 100
+Rqrst qrst_drive qrst 100
+Rsel0 n_sel0 vss 1meg
+Rsel1 n_sel1 vss 1meg
+.model input_bridge adc_bridge(in_low={0.49 * vdd:.4f} in_high={0.51 * vdd:.4f} rise_delay=1e-12 fall_delay=1e-12)
+.model output_bridge dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={0.5 * vdd:.4f} t_rise=15e-12 t_fall=15e-12)
+.model pulldown d_pulldown
+.model retime d_dff(clk_delay=10e-12 set_delay=10e-12 reset_delay=10e-12 rise_delay=10e-12 fall_delay=10e-12)
+.model gate_and d_and(rise_delay=5e-12 fall_delay=5e-12)
+.model gate_inv d_inverter(rise_delay=5e-12 fall_delay=5e-12)
+.model divider d_fdiv(div_factor={n} high_cycles={n // 2} i_count=0 rise_delay=30e-12 fall_delay=30e-12)
+.ends feedback_divider_fit
+"""
+
+
+def settling_core():
+    """hueds_core with the fitted oscillator and divider, and without the output buffer."""
+    text = CORE.read_text()
+    text = text.replace(".subckt hueds_core ", ".subckt hueds_core_fit ")
+    text = text.replace(".ends hueds_core", ".ends hueds_core_fit")
+    text = re.sub(r"\bring_vco$", "ring_vco_fit", text, flags=re.MULTILINE)
+    text = re.sub(r"\bfeedback_divider$", "feedback_divider_fit", text, flags=re.MULTILINE)
+    kept = [line for line in text.splitlines()
+            if not re.match(r"^(Xout|Cw_ck|Cw_ckb|Cw_clk_out)\b", line)]
+    text = "\n".join(kept)
+    for cell in ("ring_vco_fit", "feedback_divider_fit"):
+        if cell not in text:
+            raise ngspice.SimulationError(f"hueds_core has no instance to replace with {cell}")
+    return text + "\n"
+
+
+# DECKS
+
+def loop_body(ctx, band, code, vctrl, bias, step, enable, stop, fitted=None):
+    vdd = ctx.vdd
+    n_sel = {8: (0, 0), 10: (1, 0), 12: (0, 1)}[N]
+    pins = {f"band{k}": b for k, b in enumerate(bits(band, 4))}
+    pins.update({f"pump_code{k}": b for k, b in enumerate(bits(code, 6))})
+    pins.update({"pump_x2": 0, "pump2_en": 1, "n_sel0": n_sel[0], "n_sel1": n_sel[1],
+                 "preset_en": 0, "preset_sel0": 0, "preset_sel1": 0})
+    core = "hueds_core_fit" if fitted else "hueds_core"
+    lines = [fitted + SETTLE_OPTIONS if fitted else f".include {CORE}",
+             "* SUPPLY",
+             f"Vsupply vdd 0 {vdd}",
+             "* REFERENCE, 100 Ohm source",
+             f"Vref ref_src 0 {pwl_clock(reference_edges(stop, STEP_TIME, step), vdd)}",
+             "Rref ref_src ref_in 100",
+             "* CONTROL PINS",
+             *pin_sources(pins, vdd),
+             f"Vfb_reset fb_reset_src 0 {pwl_step(RELEASE, vdd, rising=False)}",
+             "Rfb_reset fb_reset_src fb_reset 1k"]
+    for k in range(4):
+        level = pwl_step(enable, vdd) if enable else "0"
+        lines += [f"Vpfd_en{k} pfd_en{k}_src 0 {level}", f"Rpfd_en{k} pfd_en{k}_src pfd_en{k} 1k"]
+    lines += [
+        "* CORE",
+        "Xcore vdd 0 ref_in clk_out clk_ref clk_fb overlap band0 band1 band2 band3",
+        "+ pump_code0 pump_code1 pump_code2 pump_code3 pump_code4 pump_code5 pump_x2",
+        "+ pfd_en0 pfd_en1 pfd_en2 pfd_en3 pump2_en n_sel0 n_sel1 fb_reset",
+        f"+ preset_en preset_sel0 preset_sel1 vctrl {core}",
+        "* LOADS",
+        "Cref_logic clk_ref 0 2f",
+        "Cfb_logic clk_fb 0 2f",
+        "Coverlap_logic overlap 0 2f",
+    ]
+    lines.append("Rclk_out clk_out 0 1meg" if fitted else f"Cload clk_out 0 {LOAD}")
+    state = {"vctrl": vctrl, "xcore.xfilter.cz": vctrl, **bias}
+    if not fitted:
+        # a snapshot of a running ring, so it starts at once with the supply up
+        state.update({f"xcore.ph{m}": vdd if m in (0, 5, 6, 7) else 0.0 for m in range(8)})
+    lines.append("* START STATE")
+    lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in state.items()))
+    return "\n".join(lines)
+
+
+def loop_control(stop, max_step, data_file, extra=()):
+    probes = list(PROBES) + list(extra)
+    vectors = " ".join(f"v({p})" for p in probes)
+    return "\n".join([
+        f"save {vectors} i(vsupply)",
+        f"tran 1p {stop:.6e} 0 {max_step:.3e} uic",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {data_file} {vectors} i(vsupply)",
+    ])
+
+
+# MEASUREMENT
+
+def detector_edges(data, vdd):
     time = data["time"]
-    half = vdd / 2
-    ref = [measure.crossings(time, data[f"v(xcore.r{k})"], half, "rise") for k in (0, 90, 180, 270)]
-    fb = [measure.crossings(time, data[f"v(xcore.v{k})"], half, "rise") for k in (0, 90, 180, 270)]
-    start, stop = t_stop - HOLD, t_stop
-    ref_clock = measure.crossings(time, data["v(ref_in)"], half, "rise")
-    fb_clock = measure.crossings(time, data["v(clk_fb)"], half, "rise")
+    ref = [measure.crossings(time, data[f"v(xcore.r{k})"], vdd / 2, "rise") for k in PHASES]
+    fb = [measure.crossings(time, data[f"v(xcore.v{k})"], vdd / 2, "rise") for k in PHASES]
+    return ref, fb
+
+
+def free_error(data, vdd, start, stop):
+    """Mean phase error of the four detectors while the PFDs are off."""
+    ref, fb = detector_edges(data, vdd)
+    return measure.static_phase_error(ref, fb, start, stop)
+
+
+def oscillator_crossings(time, vctrl, volts, freqs):
+    """Rising-edge times of the fitted oscillator, its phase integrated over vctrl."""
+    frequency = np.interp(vctrl, volts, freqs)
+    cycles = np.concatenate([[0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(time))])
+    whole = np.arange(np.ceil(cycles[0]), np.floor(cycles[-1]) + 1)
+    return np.interp(whole, cycles, time)
+
+
+def settling_figures(data, vdd, volts, freqs):
+    time = data["time"]
+    start, stop = SETTLE_STOP - HOLD, SETTLE_STOP
+    ref, fb = detector_edges(data, vdd)
+    ref_clock = measure.crossings(time, data["v(ref_in)"], vdd / 2, "rise")
+    fb_clock = measure.crossings(time, data["v(clk_fb)"], vdd / 2, "rise")
     locked, drift, missing = measure.lock_check(ref_clock, fb_clock, start, stop)
     signed = measure.static_phase_error(ref, fb, start, stop)
-    out_edges = measure.crossings(time, data["v(clk_out)"], half, "rise")
-    worst, _ = measure.spur_dbc(out_edges, start, stop)
-    power = measure.mean_power(time, data["i(vsupply)"], vdd, start, stop)
+    edges = oscillator_crossings(time, data["v(vctrl)"], volts, freqs)
+    spur, _ = measure.spur_dbc(edges, start, stop)
+    window = (time >= start) & (time < stop)
     return {
-        "locked": int(bool(locked)),
-        "drift_ps": drift * 1e12,
-        "missing_cycles": missing,
-        "spe_ps": measure.spe_figure(signed) * 1e12,
-        "spe_signed_ps": signed * 1e12,
-        "spur_dbc": worst,
-        "power_mw": power * 1e3,
+        "locked": int(bool(locked)), "drift_ps": drift * 1e12, "missing_cycles": missing,
+        "spe_signed_ps": signed * 1e12, "spur_dbc": spur,
+        "vctrl": float(np.mean(data["v(vctrl)"][window])),
+        "cz": float(np.mean(data["v(xcore.xfilter.cz)"][window])),
     }
+
+
+def filter_charge(data, cap_scale):
+    """Charge on the loop filter, Cz at its node and Cp at vctrl."""
+    return cap_scale * (5.5e-12 * data["v(xcore.xfilter.cz)"] + 0.29e-12 * data["v(vctrl)"])
+
+
+def balance_point(errors, charges):
+    """Phase error at which the net pump charge per period crosses zero, and the fit's slope."""
+    errors, charges = np.asarray(errors, dtype=float), np.asarray(charges, dtype=float)
+    if errors.size < 3 or errors.shape != charges.shape:
+        raise ValueError("need three or more periods of phase error and charge")
+    if np.ptp(errors) <= 0:
+        raise ValueError("phase error did not move, so no balance point")
+    slope, offset = np.polyfit(errors, charges, 1)
+    if slope == 0:
+        raise ValueError("charge does not depend on the phase error")
+    return -offset / slope, slope
+
+
+def transistor_figures(data, vdd, cap_scale, settled_error):
+    """Count, sign of the correction, balance point, spur and power of the ten cycles."""
+    time = data["time"]
+    ref, fb = detector_edges(data, vdd)
+    period = 2 / F_REF
+    start = ENABLE + 2.5e-9          # every PFD has taken its enable
+    stop = TRANSISTOR_STOP
+    ref_clock = measure.crossings(time, data["v(ref_in)"], vdd / 2, "rise")
+    fb_clock = measure.crossings(time, data["v(clk_fb)"], vdd / 2, "rise")
+    counted = measure.in_window(fb_clock, start, stop).size
+    expected = measure.in_window(ref_clock, start, stop).size
+    long_periods = int(np.count_nonzero(np.diff(measure.in_window(fb_clock, start, stop)) > 1.5 / F_REF))
+
+    # one phase error and one filter charge per 200 MHz period, averaged over the four detectors
+    marks = np.arange(start, stop - period + 1e-15, period)
+    errors, charges = [], []
+    charge = filter_charge(data, cap_scale)
+    for mark in marks:
+        errors.append(measure.static_phase_error(ref, fb, mark, mark + period))
+        before, after = np.interp([mark, mark + period], time, charge)
+        charges.append((after - before) / period)
+    errors, charges = np.array(errors), np.array(charges)
+    balance, slope = balance_point(errors, charges)
+
+    # a late V must speed the ring up, so the filter gains charge and the error shrinks
+    first_error = errors[0] - settled_error
+    corrected = (slope > 0 and np.sign(charges[0]) == np.sign(first_error)
+                 and abs(errors[-1] - settled_error) < abs(first_error))
+
+    window = (marks[-1] - 3 * period, marks[-1] + period)
+    out = measure.crossings(time, data["v(clk_out)"], vdd / 2, "rise")
+    spur, _ = measure.spur_dbc(out, *window, trend=3)
+    power = measure.mean_power(time, data["i(vsupply)"], vdd, *window)
+    return {
+        "count_ok": int(counted == expected and long_periods == 0),
+        "corrected": int(bool(corrected)),
+        "spe_signed_ps": balance * 1e12,
+        "start_error_ps": errors[0] * 1e12, "end_error_ps": errors[-1] * 1e12,
+        "spur_dbc": spur, "power_mw": power * 1e3,
+    }
+
+
+# RUNS
+
+def run_loop(ctx, name, band, code, vctrl, bias, target, fitted=None):
+    """Free-running run to read the release phase, then the run from the stepped reference."""
+    pre = loop_body(ctx, band, code, vctrl, bias, 0.0, None, PRE_STOP, fitted)
+    max_step = SETTLE_MAX_STEP if fitted else TRANSISTOR_MAX_STEP
+    ngspice.run(ctx, f"{name}_free", pre, loop_control(PRE_STOP, max_step, f"{name}_free.dat"))
+    data = measure.load_wrdata(ctx.workdir / f"{name}_free.dat")
+    free = free_error(data, ctx.vdd, PRE_STOP - 5e-9, PRE_STOP)
+    step = reference_step(free, target)
+    stop = SETTLE_STOP if fitted else TRANSISTOR_STOP
+    extra = [] if fitted else ["clk_out"]
+    body = loop_body(ctx, band, code, vctrl, bias, step, ENABLE, stop, fitted)
+    ngspice.run(ctx, name, body, loop_control(stop, max_step, f"{name}.dat", extra))
+    return measure.load_wrdata(ctx.workdir / f"{name}.dat"), free, step
 
 
 def main():
     ctx = ngspice.from_environment(CELLS, __file__)
-    band, kvco, vctrl, _ = ring_sweep(ctx)
+    band, volts, freqs, vctrl, kvco = ring_fit(ctx)
     code = pump_code(kvco)
-    ngspice.run(ctx, "loop", loop_body(ctx.vdd, band, code, vctrl), loop_control())
-    figures = analyse(ctx.workdir / "loop.dat", ctx.vdd)
-    print(f"band = {band}")
-    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
-    print(f"vctrl_preset = {vctrl:.4f}")
-    print(f"pump_code = {code}")
-    for key in ("locked", "spe_ps", "spur_dbc", "power_mw", "drift_ps", "missing_cycles"):
-        print(f"{key} = {figures[key]:.4f}" if isinstance(figures[key], float) else f"{key} = {figures[key]}")
+    bias = bias_state(ctx)
+
+    fitted = fitted_blocks(volts, freqs, ctx.vdd) + settling_core()
+    data, free, step = run_loop(ctx, "settling", band, code, vctrl, bias, START_ERROR, fitted)
+    settling = settling_figures(data, ctx.vdd, volts, freqs)
+
+    target = settling["spe_signed_ps"] * 1e-12 + TRANSISTOR_ERROR
+    bias_tr = dict(bias, **{"xcore.xfilter.cz": settling["cz"]})
+    data, free_tr, step_tr = run_loop(ctx, "transistor", band, code, settling["vctrl"], bias_tr, target)
+    transistor = transistor_figures(data, ctx.vdd, ctx.param("cap_scale"), settling["spe_signed_ps"] * 1e-12)
+
+    locked = settling["locked"] and transistor["count_ok"] and transistor["corrected"]
+    spe = max(abs(settling["spe_signed_ps"]), abs(transistor["spe_signed_ps"]))
+    figures = {
+        "band": band, "kvco_ghz_per_v": kvco / 1e9, "vctrl_preset": vctrl, "pump_code": code,
+        "settling_free_error_ps": free * 1e12, "settling_step_ps": step * 1e12,
+        "settling_locked": settling["locked"], "settling_drift_ps": settling["drift_ps"],
+        "settling_missing_cycles": settling["missing_cycles"],
+        "settling_spe_ps": settling["spe_signed_ps"], "settling_spur_dbc": settling["spur_dbc"],
+        "transistor_step_ps": step_tr * 1e12,
+        "transistor_start_error_ps": transistor["start_error_ps"],
+        "transistor_end_error_ps": transistor["end_error_ps"],
+        "transistor_count_ok": transistor["count_ok"], "transistor_corrected": transistor["corrected"],
+        "transistor_spe_ps": transistor["spe_signed_ps"], "transistor_spur_dbc": transistor["spur_dbc"],
+        "locked": int(bool(locked)), "spe_ps": spe,
+        "spur_dbc": max(settling["spur_dbc"], transistor["spur_dbc"]),
+        "power_mw": transistor["power_mw"],
+    }
+    for key, value in figures.items():
+        print(f"{key} = {value:.4f}" if isinstance(value, float) else f"{key} = {value}")
     return 0
 
 

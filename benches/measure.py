@@ -151,9 +151,16 @@ def lock_check(ref_edges, fb_edges, start, stop, ppm=30):
 
 # SPURS
 
-def spur_dbc(crossing_times, start, stop, offsets=(200e6, 400e6, 800e6)):
+def spur_dbc(crossing_times, start, stop, offsets=(200e6, 400e6, 800e6), trend=1):
+    """Largest phase-modulation sideband in dBc, and each offset's level.
+
+    trend is the order of the polynomial in the cycle count that carries the carrier; above 1 it
+    also takes up a slow settling tail, which would otherwise leak into the lowest offset.
+    """
     # Leakage from other offsets is smallest when the window holds whole periods of the lowest offset
     check_window(start, stop)
+    if trend < 1:
+        raise ValueError("trend must be at least 1, the carrier's own line")
     times = in_window(crossing_times, start, stop)
     if times.size < 3:
         raise ValueError("fewer than two output cycles in the window")
@@ -166,7 +173,8 @@ def spur_dbc(crossing_times, start, stop, offsets=(200e6, 400e6, 800e6)):
             raise ValueError(f"offset {offset} Hz is outside (0, carrier / 2)")
 
     # Fit the carrier line and every offset together, since over a finite window they are not orthogonal
-    columns = [np.ones_like(count), count]
+    scaled = count / count[-1]
+    columns = [scaled ** order for order in range(trend + 1)]
     for offset in offsets:
         columns += [np.cos(2 * np.pi * offset * times), np.sin(2 * np.pi * offset * times)]
     design = np.column_stack(columns)
@@ -176,7 +184,7 @@ def spur_dbc(crossing_times, start, stop, offsets=(200e6, 400e6, 800e6)):
 
     levels = {}
     for index, offset in enumerate(offsets):
-        cosine, sine = solution[2 + 2 * index], solution[3 + 2 * index]
+        cosine, sine = solution[trend + 1 + 2 * index], solution[trend + 2 + 2 * index]
         beta = 2 * np.pi * math.hypot(cosine, sine) / period
         levels[offset] = 20 * math.log10(beta / 2) if beta > 0 else -math.inf
     return max(levels.values()), levels

@@ -33,13 +33,13 @@ def phase_errors(time, data, vdd):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", nargs="?", default=str(ngspice.ROOT / "build/dev/loop/tt"),
-                        help="run folder holding loop.dat")
+                        help="run folder holding settling.dat")
     parser.add_argument("--vdd", type=float, default=0.7)
-    parser.add_argument("--label", default="schematic, tt, loop bench")
+    parser.add_argument("--label", default="settling run, schematic, tt, loop bench")
     parser.add_argument("--out", default=str(ngspice.ROOT / "doc/plots/lock_transient.png"))
     args = parser.parse_args(argv)
 
-    data = measure.load_wrdata(pathlib.Path(args.run) / "loop.dat")
+    data = measure.load_wrdata(pathlib.Path(args.run) / "settling.dat")
     time = data["time"]
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
     top.plot(time * 1e9, data["v(vctrl)"], lw=0.6)
@@ -47,12 +47,12 @@ def main(argv=None):
     for (edges, error), k in zip(phase_errors(time, data, args.vdd), (0, 90, 180, 270)):
         bottom.plot(edges * 1e9, error * 1e12, ".", ms=1.5, label=f"V{k} - R{k}")
     for ax in (top, bottom):
-        ax.axvline(loop.T_STEP * 1e9, color="grey", lw=0.5, ls="--")
-        ax.axvspan((loop.T_STOP - loop.HOLD) * 1e9, loop.T_STOP * 1e9, color="0.9")
+        ax.axvline(loop.ENABLE * 1e9, color="grey", lw=0.5, ls="--")
+        ax.axvspan((loop.SETTLE_STOP - loop.HOLD) * 1e9, loop.SETTLE_STOP * 1e9, color="0.9")
         ax.grid(alpha=0.3)
     bottom.set_ylabel("phase error (ps)")
     bottom.set_xlabel("time (ns)")
-    bottom.set_ylim(-700, 700)
+    bottom.set_ylim(-300, 300)
     bottom.legend(fontsize=6, markerscale=4, loc="upper right")
     top.set_title(f"Lock transient, N = 12, double-sampling ({args.label})", fontsize=9)
     figure.tight_layout()

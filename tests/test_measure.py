@@ -322,6 +322,32 @@ def test_spur_custom_offsets():
     assert worst == pytest.approx(-45, abs=0.5)
 
 
+def settling_tail(times, amplitude, tau, start=SPUR_START):
+    """Phase of a loop still settling: a shift of the crossings that decays from start on."""
+    return amplitude * np.exp(-np.clip(times - start, 0, None) / tau)
+
+
+def test_spur_trend_takes_up_a_settling_tail():
+    plain = modulated_crossings({200e6: -60.0})
+    times = plain + settling_tail(plain, amplitude=40e-12, tau=12 * NS)
+    stop = SPUR_START + 20 * NS
+    _, with_line = measure.spur_dbc(times, SPUR_START, stop)
+    _, with_cubic = measure.spur_dbc(times, SPUR_START, stop, trend=3)
+    # through a straight carrier line the tail reads about 12 dB above the true sideband
+    assert with_line[200e6] > -52
+    assert with_cubic[200e6] == pytest.approx(-60, abs=1.5)
+
+
+def test_spur_trend_keeps_a_clean_sideband():
+    _, levels = measure.spur_dbc(modulated_crossings({400e6: -40.0}), SPUR_START, SPUR_STOP, trend=3)
+    assert levels[400e6] == pytest.approx(-40, abs=0.5)
+
+
+def test_spur_trend_needs_a_line():
+    with pytest.raises(ValueError):
+        measure.spur_dbc(modulated_crossings({}), SPUR_START, SPUR_STOP, trend=0)
+
+
 def test_spur_needs_two_cycles():
     times = modulated_crossings({400e6: -40.0})
     with pytest.raises(ValueError):
