@@ -1,0 +1,153 @@
+import math
+
+import numpy as np
+from scipy import optimize
+
+from model import loop
+from model.parameters import DIVIDE_RATIOS, MODES
+
+TRIM_ICP_KVCO_PER_N = 16.5e-6 * 3e9 / 10   # A Hz/V: code 33 of 0.5 uA at 3 GHz/V and N = 10
+CODE_MIN, CODE_MAX = 8, 63
+GAIN_FIT_SHARES = (0.35, 0.65)             # of the supply, as the logic's gain fit
+SEARCH_HZ = (1e3, 1e11)
+
+
+# BAND AND TRIM
+
+def lock_voltage_v(params, band, target_hz):
+    knots, intercepts, slopes = loop.band_curve(params, band)
+    if target_hz <= 0:
+        raise ValueError("target frequency must be positive")
+
+    # every segment above the stop knot rises, so exactly one segment holds the target
+    for segment in range(1, knots.size + 1):
+        voltage = (target_hz - intercepts[segment]) / slopes[segment]
+        low = knots[segment - 1]
+        high = knots[segment] if segment < knots.size else math.inf
+        if low <= voltage <= high:
+            return float(voltage)
+    raise ValueError(f"band {band} cannot reach {target_hz:.4e} Hz")
+
+
+def local_gain_hz_per_v(params, band, vctrl_v):
+    knots, _, slopes = loop.band_curve(params, band)
+    return float(slopes[np.searchsorted(knots, vctrl_v)])
+
+
+def gain_fit_hz_per_v(params, band):
+    low, high = (share * params.supply_v for share in GAIN_FIT_SHARES)
+    rise = loop.band_frequency_hz(params, band, high) - loop.band_frequency_hz(params, band, low)
+    return float(rise / (high - low))
+
+
+def choose_band(params, target_hz):
+    """Band whose lock point lies in the control range and nearest its middle."""
+    low, high = (share * params.supply_v for share in GAIN_FIT_SHARES)
+    middle = 0.5 * (low + high)
+    best, distance = None, math.inf
+    for band in range(len(params.band_frequencies_hz)):
+        voltage = lock_voltage_v(params, band, target_hz)
+        if low <= voltage <= high and abs(voltage - middle) < distance:
+            best, distance = band, abs(voltage - middle)
+    if best is None:
+        raise ValueError(f"no band reaches {target_hz:.4e} Hz inside the control range")
+    return best
+
+
+def trim_code(gain_hz_per_v, divide_ratio, unit_current_a, target=TRIM_ICP_KVCO_PER_N):
+    # bandwidth goes as Icp Kvco / N, so hold Icp Kvco / N at its nominal value
+    if not gain_hz_per_v > 0 or not unit_current_a > 0:
+        raise ValueError("oscillator gain and pump unit current must be positive")
+    code = round(target * divide_ratio / gain_hz_per_v / unit_current_a)
+    return int(min(CODE_MAX, max(CODE_MIN, code)))
+
+
+# DETECTOR
+
+def comparison_period_s(reference_hz, mode_code):
+    enables = MODES[mode_code][0]
+    if enables == (1, 1, 1, 1):
+        return 0.5 / reference_hz
+    if enables == (1, 0, 1, 0):
+        return 1.0 / reference_hz
+    raise ValueError(f"mode {mode_code} compares nothing")
+
+
+def pump1_current_a(params, code, mode_code):
+    current = 0.5 * (params.pump1_up_current_a[code] + params.pump1_dn_current_a[code])
+    return current * (params.pump1_x2_ratio if MODES[mode_code][2] else 1.0)
+
+
+def detector_gain_a_per_rad(params, code, mode_code):
+    """Mean pump current per radian of reference phase: 2 Icp / (2 pi) in both modes."""
+    comparisons = 1.0 / (comparison_period_s(params.reference_frequency_hz, mode_code) * params.reference_frequency_hz)
+    return comparisons * pump1_current_a(params, code, mode_code) / (2 * math.pi)
+
+
+# OPEN LOOP
+
+def filter_impedance_ohm(frequency_hz, r_ohm, cz_f, cp_f):
+    s = 2j * math.pi * np.asarray(frequency_hz, dtype=float)
+    return (1 + s * r_ohm * cz_f) / (s * (cz_f + cp_f) * (1 + s * r_ohm * cz_f * cp_f / (cz_f + cp_f)))
+
+
+def open_loop_gain(frequency_hz, detector_gain, gain_hz_per_v, divide_ratio, r_ohm, cz_f, cp_f, delay_s=0.0):
+    """Kd Z(s) 2 pi Kvco / (s N) exp(-s delay), delay being half a comparison period plus any feedback delay."""
+    s = 2j * math.pi * np.asarray(frequency_hz, dtype=float)
+    oscillator = 2 * math.pi * gain_hz_per_v / s
+    return detector_gain * filter_impedance_ohm(frequency_hz, r_ohm, cz_f, cp_f) * oscillator / divide_ratio * np.exp(-s * delay_s)
+
+
+def open_loop_phase_deg(frequency_hz, r_ohm, cz_f, cp_f, delay_s=0.0):
+    # unwrapped, so a margin beyond 180 degrees of total lag still reads right
+    omega = 2 * math.pi * np.asarray(frequency_hz, dtype=float)
+    lag = (-math.pi + np.arctan(omega * r_ohm * cz_f) - np.arctan(omega * r_ohm * cz_f * cp_f / (cz_f + cp_f))
+           - omega * delay_s)
+    return np.degrees(lag)
+
+
+def crossover_hz(detector_gain, gain_hz_per_v, divide_ratio, r_ohm, cz_f, cp_f):
+    def excess(log_frequency):
+        value = open_loop_gain(10 ** log_frequency, detector_gain, gain_hz_per_v, divide_ratio, r_ohm, cz_f, cp_f)
+        return math.log10(abs(value))
+
+    low, high = (math.log10(bound) for bound in SEARCH_HZ)
+    if excess(low) < 0 or excess(high) > 0:
+        raise ValueError("no crossover between 1 kHz and 100 GHz")
+    return 10 ** optimize.brentq(excess, low, high, xtol=1e-12)
+
+
+def phase_margin_deg(frequency_hz, r_ohm, cz_f, cp_f, delay_s=0.0):
+    return float(180.0 + open_loop_phase_deg(frequency_hz, r_ohm, cz_f, cp_f, delay_s))
+
+
+def loop_figures(params, divide_ratio=None, mode_code=None, feedback_delay_s=0.0):
+    """Band, trimmed code, crossover and phase margin of the sampled loop at one N and mode."""
+    ratio = params.divide_ratio if divide_ratio is None else divide_ratio
+    mode = params.mode_code if mode_code is None else mode_code
+    target = ratio * params.reference_frequency_hz
+    band = choose_band(params, target)
+    vctrl = lock_voltage_v(params, band, target)
+    code = trim_code(gain_fit_hz_per_v(params, band), ratio, params.pump_unit_current_a)
+    gain = local_gain_hz_per_v(params, band, vctrl)
+    detector = detector_gain_a_per_rad(params, code, mode)
+    delay = 0.5 * comparison_period_s(params.reference_frequency_hz, mode) + feedback_delay_s
+    bandwidth = crossover_hz(detector, gain, ratio, params.filter_r_ohm, params.filter_cz_f, params.filter_cp_f)
+    margin = phase_margin_deg(bandwidth, params.filter_r_ohm, params.filter_cz_f, params.filter_cp_f, delay)
+    return {"divide_ratio": ratio, "mode_code": mode, "band": band, "vctrl_v": vctrl, "pump_code": code,
+            "kvco_hz_per_v": gain, "bw_hz": bandwidth, "pm_deg": margin}
+
+
+def sweep(params, ratios=DIVIDE_RATIOS, modes=(2, 1)):
+    return [loop_figures(params, ratio, mode) for mode in modes for ratio in ratios]
+
+
+def worst(rows):
+    """Lowest and highest bandwidth and lowest phase margin over a sweep, with the row of each."""
+    if not rows:
+        raise ValueError("no rows to judge")
+    low = min(rows, key=lambda row: row["bw_hz"])
+    high = max(rows, key=lambda row: row["bw_hz"])
+    margin = min(rows, key=lambda row: row["pm_deg"])
+    return {"bw_min_hz": low["bw_hz"], "bw_max_hz": high["bw_hz"], "pm_min_deg": margin["pm_deg"],
+            "bw_min_row": low, "bw_max_row": high, "pm_min_row": margin}

@@ -1,0 +1,508 @@
+import dataclasses
+import math
+
+import numba
+import numpy as np
+
+from model import parameters
+from model.parameters import MODES
+
+OVERLAP_MIN_S = 600e-12     # pump 1 UP and DN high together this long raise overlap
+REFERENCE_START_S = 1.25e-9
+TOLERANCE_S = 1e-18
+TOLERANCE_CYCLES = 1e-12
+
+EDGE_R = 0                  # edge codes 0..3 are R0..R270 rising
+EDGE_V = 4                  # 4..7 are V0..V270 rising
+EDGE_FB_RISE = 8
+EDGE_FB_FALL = 9
+
+MODE_TABLE = np.array([[*MODES[code][0], MODES[code][1], MODES[code][2]] for code in range(4)], dtype=np.int64)
+
+
+# FILTER: R in series with Cz, Cp across, piecewise-constant current
+
+@numba.njit(cache=False)
+def filter_time_constant_s(r_ohm, cz_f, cp_f):
+    return r_ohm * cz_f * cp_f / (cz_f + cp_f)
+
+
+@numba.njit(cache=False)
+def filter_update(vctrl_v, vcz_v, current_a, s, r_ohm, cz_f, cp_f):
+    # charge Q = Cp vctrl + Cz vcz grows as I s; the difference d = vctrl - vcz relaxes with tau
+    total_f = cz_f + cp_f
+    tau = filter_time_constant_s(r_ohm, cz_f, cp_f)
+    charge = cp_f * vctrl_v + cz_f * vcz_v + current_a * s
+    settled = current_a * r_ohm * cz_f / total_f
+    difference = settled + (vctrl_v - vcz_v - settled) * math.exp(-s / tau)
+    return (charge + cz_f * difference) / total_f, (charge - cp_f * difference) / total_f
+
+
+@numba.njit(cache=False)
+def control_voltage_coefficients(vctrl_v, vcz_v, current_a, r_ohm, cz_f, cp_f):
+    # vctrl(s) = a + b s + c exp(-s / tau) until the next event
+    total_f = cz_f + cp_f
+    settled = current_a * r_ohm * cz_f / total_f
+    charge = cp_f * vctrl_v + cz_f * vcz_v
+    a = (charge + cz_f * settled) / total_f
+    b = current_a / total_f
+    c = cz_f * (vctrl_v - vcz_v - settled) / total_f
+    return a, b, c, filter_time_constant_s(r_ohm, cz_f, cp_f)
+
+
+@numba.njit(cache=False)
+def control_voltage(a, b, c, tau, s):
+    return a + b * s + c * math.exp(-s / tau)
+
+
+@numba.njit(cache=False)
+def control_voltage_integral(a, b, c, tau, s):
+    return a * s + 0.5 * b * s * s - c * tau * math.expm1(-s / tau)
+
+
+@numba.njit(cache=False)
+def control_voltage_extremum(b, c, tau):
+    # vctrl'(s) = b - c / tau exp(-s / tau) has at most one zero
+    if b == 0.0 or c == 0.0:
+        return -1.0
+    ratio = c / (b * tau)
+    if not ratio > 1.0:
+        return -1.0
+    return tau * math.log(ratio)
+
+
+@numba.njit(cache=False)
+def time_of_voltage(level, s_low, s_high, a, b, c, tau):
+    # vctrl is monotone on [s_low, s_high] and crosses level once
+    rising = control_voltage(a, b, c, tau, s_high) > control_voltage(a, b, c, tau, s_low)
+    s = 0.5 * (s_low + s_high)
+    for _ in range(200):
+        error = control_voltage(a, b, c, tau, s) - level
+        if (error < 0.0) == rising:
+            s_low = s
+        else:
+            s_high = s
+        slope = b - c / tau * math.exp(-s / tau)
+        trial = s - error / slope if slope != 0.0 else s_low
+        s_next = trial if s_low < trial < s_high else 0.5 * (s_low + s_high)
+        if abs(s_next - s) < TOLERANCE_S or s_high - s_low < TOLERANCE_S:
+            return s_next
+        s = s_next
+    return s
+
+
+# OSCILLATOR: frequency piecewise linear in vctrl, fitted per band
+
+@numba.njit(cache=False)
+def band_segment(vctrl_v, knots_v):
+    return np.searchsorted(knots_v, vctrl_v)
+
+
+@numba.njit(cache=False)
+def oscillator_frequency_hz(vctrl_v, knots_v, intercepts_hz, slopes_hz_per_v):
+    segment = band_segment(vctrl_v, knots_v)
+    return intercepts_hz[segment] + slopes_hz_per_v[segment] * vctrl_v
+
+
+@numba.njit(cache=False)
+def phase_accumulator(span_s, target_cycles, a, b, c, tau, knots_v, intercepts_hz, slopes_hz_per_v):
+    """Cycles gained over [0, span_s], or the time at which target_cycles is reached.
+
+    Returns (time or -1, cycles gained up to that time)."""
+    if target_cycles <= 0.0:
+        return 0.0, 0.0
+
+    # monotone pieces of vctrl(s), cut again at every knot it crosses
+    bounds = np.empty(2 * knots_v.size + 3)
+    count = 0
+    bounds[count] = 0.0
+    count += 1
+    turn = control_voltage_extremum(b, c, tau)
+    monotone_ends = np.array([turn, span_s]) if 0.0 < turn < span_s else np.array([span_s, span_s])
+    start = 0.0
+    for end in monotone_ends:
+        if end <= start:
+            continue
+        v_start = control_voltage(a, b, c, tau, start)
+        v_end = control_voltage(a, b, c, tau, end)
+        low, high = min(v_start, v_end), max(v_start, v_end)
+        crossings = np.empty(knots_v.size)
+        found = 0
+        for knot in knots_v:
+            if low < knot < high:
+                crossings[found] = time_of_voltage(knot, start, end, a, b, c, tau)
+                found += 1
+        for s in np.sort(crossings[:found]):
+            bounds[count] = s
+            count += 1
+        bounds[count] = end
+        count += 1
+        start = end
+
+    gained = 0.0
+    for index in range(count - 1):
+        s_low, s_high = bounds[index], bounds[index + 1]
+        if s_high <= s_low:
+            continue
+        middle = control_voltage(a, b, c, tau, 0.5 * (s_low + s_high))
+        segment = band_segment(middle, knots_v)
+        intercept, slope = intercepts_hz[segment], slopes_hz_per_v[segment]
+        base = control_voltage_integral(a, b, c, tau, s_low)
+        piece = intercept * (s_high - s_low) + slope * (control_voltage_integral(a, b, c, tau, s_high) - base)
+        if gained + piece < target_cycles:
+            gained += piece
+            continue
+
+        # target inside this piece: Newton on the exact integral, kept inside its bracket
+        low, high = s_low, s_high
+        s = s_low
+        for _ in range(200):
+            cycles = gained + intercept * (s - s_low) + slope * (control_voltage_integral(a, b, c, tau, s) - base)
+            error = cycles - target_cycles
+            if abs(error) < TOLERANCE_CYCLES:
+                break
+            if error < 0.0:
+                low = s
+            else:
+                high = s
+            frequency = intercept + slope * control_voltage(a, b, c, tau, s)
+            trial = s - error / frequency if frequency > 0.0 else -1.0
+            s = trial if low < trial < high else 0.5 * (low + high)
+            if high - low < TOLERANCE_S:
+                break
+        return s, target_cycles
+    return -1.0, gained
+
+
+# DETECTOR: four enable-gated PFDs with reset delay
+
+@numba.njit(cache=False)
+def pfd_reference_edge(k, time_s, up, dn, enabled, reset_at, reset_delay_s):
+    if enabled[k] and reset_at[k] == math.inf:
+        up[k] = 1
+        if dn[k]:
+            reset_at[k] = time_s + reset_delay_s
+
+
+@numba.njit(cache=False)
+def pfd_feedback_edge(k, time_s, up, dn, enabled, reset_at, reset_delay_s):
+    if enabled[k] and reset_at[k] == math.inf:
+        dn[k] = 1
+        if up[k]:
+            reset_at[k] = time_s + reset_delay_s
+
+
+@numba.njit(cache=False)
+def pfd_reset(k, up, dn, reset_at):
+    up[k] = 0
+    dn[k] = 0
+    reset_at[k] = math.inf
+
+
+@numba.njit(cache=False)
+def pfd_enable_retime(k, requested, up, dn, enabled, reset_at):
+    # taken on the falling edge of the PFD's own R phase; a disabled PFD is held clear
+    enabled[k] = requested
+    if not requested:
+        pfd_reset(k, up, dn, reset_at)
+
+
+# PUMPS: OR into pump 1, adjacent-phase overlaps into pump 2
+
+@numba.njit(cache=False)
+def pump1_switches(up, dn):
+    return (up[0] | up[1] | up[2] | up[3]), (dn[0] | dn[1] | dn[2] | dn[3])
+
+
+@numba.njit(cache=False)
+def pump2_switches(up, dn, pump2_enable):
+    up2 = (up[0] & up[1]) | (up[1] & up[2]) | (up[2] & up[3]) | (up[3] & up[0])
+    dn2 = (dn[0] & dn[1]) | (dn[1] & dn[2]) | (dn[2] & dn[3]) | (dn[3] & dn[0])
+    return up2 & pump2_enable, dn2 & pump2_enable
+
+
+@numba.njit(cache=False)
+def pump_charge_current_a(up, dn, pump2_enable, pump_x2, currents_a, x2_ratio, leakage_a):
+    up1, dn1 = pump1_switches(up, dn)
+    up2, dn2 = pump2_switches(up, dn, pump2_enable)
+    gain1 = x2_ratio if pump_x2 else 1.0
+    current = leakage_a
+    current += gain1 * (up1 * currents_a[0] - dn1 * currents_a[1])
+    current += up2 * currents_a[2] - dn2 * currents_a[3]
+    return current
+
+
+# EVENT LOOP
+
+@numba.njit(cache=False)
+def event_loop(stop_s, r_times_s, r_phases, feedback_delays_s, half_ratio,
+               knots_v, intercepts_hz, slopes_hz_per_v, r_ohm, cz_f, cp_f,
+               vctrl_v, vcz_v, phase_cycles, currents_a, x2_ratio, leakage_a, reset_delay_s,
+               overlap_min_s, mode_times_s, mode_codes, mode_table, capacity):
+    event_time = np.empty(capacity)
+    event_vctrl = np.empty(capacity)
+    event_vcz = np.empty(capacity)
+    edge_time = np.empty(capacity)
+    edge_code = np.empty(capacity, dtype=np.int64)
+    overlap_time = np.empty(capacity)
+    events = edges = overlaps = 0
+
+    up = np.zeros(4, dtype=np.int64)
+    dn = np.zeros(4, dtype=np.int64)
+    enabled = np.zeros(4, dtype=np.int64)
+    reset_at = np.full(4, math.inf)
+    pending_time = np.full(16, math.inf)
+    pending_phase = np.zeros(16, dtype=np.int64)
+
+    mode = mode_codes[0]
+    next_mode = 1
+    next_r = 0
+    fb_index = 0
+    fb_target = 0.0
+    overlap_start = math.inf
+    t = 0.0
+    current = pump_charge_current_a(up, dn, mode_table[mode, 4], mode_table[mode, 5], currents_a, x2_ratio, leakage_a)
+
+    while True:
+        # next known event
+        t_r = r_times_s[next_r] if next_r < r_times_s.size else math.inf
+        slot = np.argmin(pending_time)
+        t_v = pending_time[slot]
+        pfd = np.argmin(reset_at)
+        t_reset = reset_at[pfd]
+        t_mode = mode_times_s[next_mode] if next_mode < mode_times_s.size else math.inf
+        t_known = min(t_r, t_v, t_reset, t_mode, stop_s)
+
+        # divided clock edge before it?
+        a, b, c, tau = control_voltage_coefficients(vctrl_v, vcz_v, current, r_ohm, cz_f, cp_f)
+        span = t_known - t
+        hit, gained = phase_accumulator(span, fb_target - phase_cycles, a, b, c, tau,
+                                        knots_v, intercepts_hz, slopes_hz_per_v)
+        feedback = 0.0 <= hit < span
+        s = hit if feedback else span
+        vctrl_v, vcz_v = filter_update(vctrl_v, vcz_v, current, s, r_ohm, cz_f, cp_f)
+        phase_cycles = fb_target if feedback else phase_cycles + gained
+        t += s
+
+        if feedback:
+            # divide by N/2, toggle; the feedback quad divider moves V(j mod 4)
+            k = fb_index % 4
+            if edges < capacity:
+                edge_time[edges] = t
+                edge_code[edges] = EDGE_FB_RISE if fb_index % 2 == 0 else EDGE_FB_FALL
+                edges += 1
+            free = np.argmax(pending_time)
+            pending_time[free] = t + feedback_delays_s[k]
+            pending_phase[free] = k
+            fb_index += 1
+            fb_target += half_ratio
+        elif t_known == stop_s:
+            break
+        elif t_known == t_mode:
+            mode = mode_codes[next_mode]
+            next_mode += 1
+        elif t_known == t_reset:
+            pfd_reset(pfd, up, dn, reset_at)
+        elif t_known == t_r:
+            # R(k) rises as R(k + 180) falls, which retimes that PFD's enable
+            k = r_phases[next_r]
+            other = (k + 2) % 4
+            pfd_enable_retime(other, mode_table[mode, other], up, dn, enabled, reset_at)
+            pfd_reference_edge(k, t, up, dn, enabled, reset_at, reset_delay_s)
+            if edges < capacity:
+                edge_time[edges] = t
+                edge_code[edges] = EDGE_R + k
+                edges += 1
+            next_r += 1
+        else:
+            k = pending_phase[slot]
+            pending_time[slot] = math.inf
+            pfd_feedback_edge(k, t, up, dn, enabled, reset_at, reset_delay_s)
+            if edges < capacity:
+                edge_time[edges] = t
+                edge_code[edges] = EDGE_V + k
+                edges += 1
+
+        current = pump_charge_current_a(up, dn, mode_table[mode, 4], mode_table[mode, 5],
+                                        currents_a, x2_ratio, leakage_a)
+
+        # overlap flag
+        up1, dn1 = pump1_switches(up, dn)
+        if up1 and dn1:
+            if overlap_start == math.inf:
+                overlap_start = t
+        elif overlap_start != math.inf:
+            if t - overlap_start > overlap_min_s and overlaps < capacity:
+                overlap_time[overlaps] = overlap_start + overlap_min_s
+                overlaps += 1
+            overlap_start = math.inf
+
+        if events < capacity:
+            event_time[events] = t
+            event_vctrl[events] = vctrl_v
+            event_vcz[events] = vcz_v
+            events += 1
+
+    if overlap_start != math.inf and t - overlap_start > overlap_min_s and overlaps < capacity:
+        overlap_time[overlaps] = overlap_start + overlap_min_s
+        overlaps += 1
+    overflow = events >= capacity or edges >= capacity or overlaps >= capacity
+    return (event_time[:events], event_vctrl[:events], event_vcz[:events],
+            edge_time[:edges], edge_code[:edges], overlap_time[:overlaps], overflow)
+
+
+# BAND TABLE
+
+def band_curve(params, band):
+    """Knots, intercepts and slopes of one band, extended linearly past its ends and clipped at 0 Hz."""
+    if not 0 <= band < len(params.band_frequencies_hz):
+        raise ValueError(f"band {band} is not in the table (0..{len(params.band_frequencies_hz) - 1})")
+    points = np.array(params.band_control_points_v)
+    frequencies = np.array(params.band_frequencies_hz[band])
+    slopes = np.diff(frequencies) / np.diff(points)
+    intercepts = frequencies[:-1] - slopes * points[:-1]
+
+    # below the table the ring slows along the first segment until it stops
+    stop_v = points[0] - frequencies[0] / slopes[0]
+    knots = np.concatenate([[stop_v], points])
+    intercepts = np.concatenate([[0.0, intercepts[0]], intercepts, [intercepts[-1]]])
+    slopes = np.concatenate([[0.0, slopes[0]], slopes, [slopes[-1]]])
+    return knots, intercepts, slopes
+
+
+def band_frequency_hz(params, band, vctrl_v):
+    knots, intercepts, slopes = band_curve(params, band)
+    segment = np.searchsorted(knots, vctrl_v)
+    return intercepts[segment] + slopes[segment] * vctrl_v
+
+
+# CLOCK EDGES
+
+def quadrature_offsets_s(spacings_s):
+    """Delay of each phase against equal spacing, with a zero mean."""
+    spacings = np.asarray(spacings_s, dtype=float)
+    deviation = spacings - spacings.mean()
+    offsets = np.concatenate([[0.0], np.cumsum(deviation[:-1])])
+    return offsets - offsets.mean()
+
+
+def reference_edges_s(reference_hz, stop_s, step_time_s=None, step_s=0.0, start_s=REFERENCE_START_S):
+    """Both edges of the reference, 50% duty; edges due at or after step_time_s come step_s late."""
+    half = 0.5 / reference_hz
+    count = int(math.ceil((stop_s - start_s) / half)) + 2
+    nominal = start_s + half * np.arange(count)
+    delayed = nominal.copy()
+    if step_time_s is not None:
+        delayed[nominal >= step_time_s] += step_s
+    if np.any(np.diff(delayed) <= 0):
+        raise ValueError("the reference step reorders the reference edges")
+    return delayed
+
+
+# RUN
+
+@dataclasses.dataclass
+class Run:
+    time_s: np.ndarray            # at every event
+    vctrl_v: np.ndarray
+    vcz_v: np.ndarray
+    r_edges_s: list               # rising edges of R0, R90, R180, R270
+    v_edges_s: list               # rising edges of V0, V90, V180, V270
+    fb_rising_s: np.ndarray
+    fb_falling_s: np.ndarray
+    reference_rising_s: np.ndarray
+    overlap_s: np.ndarray         # times at which overlap rises
+    band: int
+    pump_code: int
+    mode_code: int
+    divide_ratio: int
+    step_time_s: float
+    step_s: float
+
+    def detector_errors(self):
+        """t(Vk) - t(Rk) at every V edge against its nearest R edge: (time of R, detector, error), by time."""
+        times, detectors, errors = [], [], []
+        for k in range(4):
+            reference = np.sort(self.r_edges_s[k])
+            feedback = np.asarray(self.v_edges_s[k])
+            if reference.size == 0 or feedback.size == 0:
+                continue
+            above = np.clip(np.searchsorted(reference, feedback), 0, reference.size - 1)
+            below = np.clip(above - 1, 0, reference.size - 1)
+            pick = np.where(np.abs(feedback - reference[below]) <= np.abs(reference[above] - feedback),
+                            reference[below], reference[above])
+            times.append(pick)
+            detectors.append(np.full(feedback.size, k))
+            errors.append(feedback - pick)
+        if not times:
+            return np.array([]), np.array([], dtype=int), np.array([])
+        times, detectors, errors = (np.concatenate(x) for x in (times, detectors, errors))
+        order = np.argsort(times, kind="stable")
+        return times[order], detectors[order], errors[order]
+
+
+def simulate(params, band, pump_code, stop_s, vctrl_v, vcz_v=None, phase_error_s=0.0,
+             step_time_s=None, step_s=0.0, mode_code=None, divide_ratio=None, mode_changes=()):
+    """Closed loop from a preset state, edge by edge.
+
+    vctrl_v and vcz_v are the preset filter voltages, phase_error_s the delay of the first divided
+    clock edge against the first reference edge, mode_changes a list of (time_s, mode_code)."""
+    if not 0 <= pump_code < parameters.CODES:
+        raise ValueError(f"pump code {pump_code} is not 0..63")
+    mode = params.mode_code if mode_code is None else mode_code
+    ratio = params.divide_ratio if divide_ratio is None else divide_ratio
+    if mode not in MODES or ratio not in parameters.DIVIDE_RATIOS:
+        raise ValueError(f"mode {mode} or divide ratio {ratio} not supported")
+    if not stop_s > 0:
+        raise ValueError("stop time must be positive")
+    vcz_v = vctrl_v if vcz_v is None else vcz_v
+
+    # quadrature dividers; a common delay keeps every phase at or after its input edge
+    r_offsets = quadrature_offsets_s(params.reference_quad_spacings_s)
+    v_offsets = quadrature_offsets_s(params.feedback_quad_spacings_s)
+    common = max(0.0, -min(r_offsets.min(), v_offsets.min()))
+    r_delays, v_delays = r_offsets + common, v_offsets + common
+
+    edges = reference_edges_s(params.reference_frequency_hz, stop_s, step_time_s, step_s)
+    phases = np.arange(edges.size) % 4
+    r_times = edges + r_delays[phases]
+    if np.any(np.diff(r_times) <= 0):
+        raise ValueError("reference_quad_spacings_s reorder the R phases")
+    keep = r_times < stop_s
+    r_times, phases = r_times[keep], phases[keep]
+
+    knots, intercepts, slopes = band_curve(params, band)
+    frequency = float(band_frequency_hz(params, band, vctrl_v))
+    phase = -frequency * (REFERENCE_START_S + phase_error_s)
+
+    currents = np.array([params.pump1_up_current_a[pump_code], params.pump1_dn_current_a[pump_code],
+                         params.pump2_up_current_a[pump_code], params.pump2_dn_current_a[pump_code]])
+    schedule = sorted(mode_changes)
+    mode_times = np.array([0.0] + [float(time) for time, _ in schedule])
+    mode_codes = np.array([mode] + [int(code) for _, code in schedule], dtype=np.int64)
+    if np.any(np.diff(mode_times) < 0) or np.any((mode_codes < 0) | (mode_codes > 3)):
+        raise ValueError("mode changes need times from 0 on and codes 0..3")
+
+    top_hz = max(max(row) for row in params.band_frequencies_hz)
+    capacity = int(stop_s * (12 * params.reference_frequency_hz + 8 * top_hz / ratio)) + 1024
+    while True:
+        result = event_loop(stop_s, r_times, phases.astype(np.int64), v_delays, ratio / 2,
+                            knots, intercepts, slopes, params.filter_r_ohm, params.filter_cz_f,
+                            params.filter_cp_f, float(vctrl_v), float(vcz_v), phase, currents,
+                            params.pump1_x2_ratio, params.vctrl_leakage_a, params.pfd_reset_delay_s,
+                            OVERLAP_MIN_S, mode_times, mode_codes, MODE_TABLE, capacity)
+        if not result[-1]:
+            break
+        capacity *= 4
+
+    time, vctrl, vcz, edge_time, edge_code, overlap, _ = result
+    return Run(
+        time_s=time, vctrl_v=vctrl, vcz_v=vcz,
+        r_edges_s=[edge_time[edge_code == EDGE_R + k] for k in range(4)],
+        v_edges_s=[edge_time[edge_code == EDGE_V + k] for k in range(4)],
+        fb_rising_s=edge_time[edge_code == EDGE_FB_RISE],
+        fb_falling_s=edge_time[edge_code == EDGE_FB_FALL],
+        reference_rising_s=edges[0::2][edges[0::2] < stop_s],
+        overlap_s=overlap, band=band, pump_code=pump_code, mode_code=mode, divide_ratio=ratio,
+        step_time_s=step_time_s, step_s=step_s,
+    )

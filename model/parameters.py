@@ -1,0 +1,174 @@
+import dataclasses
+import json
+import math
+import pathlib
+
+CODES = 64
+PHASES = 4
+DIVIDE_RATIOS = (8, 10, 12)
+
+# mode code: (pfd_en for 0, 90, 180, 270, pump2_en, pump_x2)
+MODES = {
+    0: ((0, 0, 0, 0), 0, 0),
+    1: ((1, 0, 1, 0), 0, 1),
+    2: ((1, 1, 1, 1), 1, 0),
+    3: ((0, 0, 0, 0), 0, 0),
+}
+MODE_NAMES = {"off": 0, "conv": 1, "ds": 2}
+
+
+class ParameterError(ValueError):
+    pass
+
+
+@dataclasses.dataclass
+class Parameters:
+    reference_frequency_hz: float
+    divide_ratio: int
+    mode_code: int
+    supply_v: float
+    band_control_points_v: list       # shared by every band
+    band_frequencies_hz: list         # one row a band, band 0 fastest
+    pump_unit_current_a: float
+    pump1_up_current_a: list          # indexed by pump code 0..63
+    pump1_dn_current_a: list
+    pump2_up_current_a: list
+    pump2_dn_current_a: list
+    pump1_x2_ratio: float
+    vctrl_leakage_a: float            # positive charges vctrl
+    pfd_reset_delay_s: float
+    filter_r_ohm: float
+    filter_cz_f: float
+    filter_cp_f: float
+    reference_quad_spacings_s: list   # R0-R90, R90-R180, R180-R270, R270-R0
+    feedback_quad_spacings_s: list    # V0-V90, V90-V180, V180-V270, V270-V0
+
+    def __post_init__(self):
+        check(self)
+
+    def replace(self, **changes):
+        return dataclasses.replace(self, **changes)
+
+    def to_dict(self):
+        return dataclasses.asdict(self)
+
+
+FIELDS = [field.name for field in dataclasses.fields(Parameters)]
+VECTORS = {
+    "band_control_points_v": None,
+    "pump1_up_current_a": CODES,
+    "pump1_dn_current_a": CODES,
+    "pump2_up_current_a": CODES,
+    "pump2_dn_current_a": CODES,
+    "reference_quad_spacings_s": PHASES,
+    "feedback_quad_spacings_s": PHASES,
+}
+TABLES = {"band_frequencies_hz"}
+INTEGERS = {"divide_ratio", "mode_code"}
+
+
+# FIELD CHECKS
+
+def number(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ParameterError(f"{name}: {value!r} is not a number")
+    if not math.isfinite(value):
+        raise ParameterError(f"{name}: {value!r} is not finite")
+    return float(value)
+
+
+def vector(name, value, length=None):
+    if not isinstance(value, (list, tuple)):
+        raise ParameterError(f"{name}: expected a list of numbers, got {value!r}")
+    if length is not None and len(value) != length:
+        raise ParameterError(f"{name}: expected {length} values, got {len(value)}")
+    return [number(f"{name}[{index}]", item) for index, item in enumerate(value)]
+
+
+def positive(name, value):
+    if not value > 0:
+        raise ParameterError(f"{name}: must be positive, got {value!r}")
+
+
+def check(params):
+    for name in FIELDS:
+        value = getattr(params, name)
+        if name in VECTORS:
+            setattr(params, name, vector(name, value, VECTORS[name]))
+        elif name in TABLES:
+            if not isinstance(value, (list, tuple)) or not value:
+                raise ParameterError(f"{name}: expected a list of bands")
+            setattr(params, name, [vector(f"{name}[{band}]", row) for band, row in enumerate(value)])
+        elif name in INTEGERS:
+            value = number(name, value)
+            if value != int(value):
+                raise ParameterError(f"{name}: {value!r} is not an integer")
+            setattr(params, name, int(value))
+        else:
+            setattr(params, name, number(name, value))
+
+    if params.divide_ratio not in DIVIDE_RATIOS:
+        raise ParameterError(f"divide_ratio: {params.divide_ratio} is not one of {DIVIDE_RATIOS}")
+    if params.mode_code not in MODES:
+        raise ParameterError(f"mode_code: {params.mode_code} is not 0..3")
+    for name in ("reference_frequency_hz", "supply_v", "pump_unit_current_a", "pump1_x2_ratio",
+                 "filter_r_ohm", "filter_cz_f", "filter_cp_f"):
+        positive(name, getattr(params, name))
+    if params.pfd_reset_delay_s < 0:
+        raise ParameterError("pfd_reset_delay_s: must not be negative")
+
+    points = params.band_control_points_v
+    if len(points) < 2 or any(b <= a for a, b in zip(points, points[1:])):
+        raise ParameterError("band_control_points_v: need two or more strictly increasing voltages")
+    for band, row in enumerate(params.band_frequencies_hz):
+        if len(row) != len(points):
+            raise ParameterError(f"band_frequencies_hz[{band}]: {len(row)} values for {len(points)} control points")
+        if row[0] <= 0 or any(b <= a for a, b in zip(row, row[1:])):
+            raise ParameterError(f"band_frequencies_hz[{band}]: must be positive and rise with the control voltage")
+
+    for name in ("pump1_up_current_a", "pump1_dn_current_a", "pump2_up_current_a", "pump2_dn_current_a"):
+        if any(current < 0 for current in getattr(params, name)):
+            raise ParameterError(f"{name}: a current is negative")
+    for name in ("reference_quad_spacings_s", "feedback_quad_spacings_s"):
+        if any(spacing <= 0 for spacing in getattr(params, name)):
+            raise ParameterError(f"{name}: every spacing must be positive")
+
+
+# JSON
+
+def from_dict(data):
+    if not isinstance(data, dict):
+        raise ParameterError("parameter file must hold one JSON object")
+    missing = [name for name in FIELDS if name not in data]
+    extra = sorted(set(data) - set(FIELDS))
+    if missing:
+        raise ParameterError(f"missing field(s): {', '.join(missing)}")
+    if extra:
+        raise ParameterError(f"unknown field(s): {', '.join(extra)}")
+    return Parameters(**data)
+
+
+def load(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ParameterError(f"no parameter file {path}")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ParameterError(f"{path}: not valid JSON ({error})") from None
+    try:
+        return from_dict(data)
+    except ParameterError as error:
+        raise ParameterError(f"{path}: {error}") from None
+
+
+def save(params, path):
+    check(params)
+    lines = [f' "{name}": {json.dumps(value)}' for name, value in params.to_dict().items()]
+    pathlib.Path(path).write_text("{\n" + ",\n".join(lines) + "\n}\n")
+
+
+def mode_code(name):
+    if name not in MODE_NAMES:
+        raise ParameterError(f"mode {name!r} is not one of {sorted(MODE_NAMES)}")
+    return MODE_NAMES[name]
