@@ -12,8 +12,7 @@ REFERENCE_START_S = 1.25e-9
 TOLERANCE_S = 1e-18
 TOLERANCE_CYCLES = 1e-12
 
-EDGE_R = 0                  # edge codes 0..3 are R0..R270 rising
-EDGE_V = 4                  # 4..7 are V0..V270 rising
+EDGE_V = 4                  # edge codes 4..7 are V0..V270 rising
 EDGE_FB_RISE = 8
 EDGE_FB_FALL = 9
 
@@ -309,10 +308,6 @@ def event_loop(stop_s, r_times_s, r_phases, feedback_delays_s, half_ratio,
             other = (k + 2) % 4
             pfd_enable_retime(other, mode_table[mode, other], up, dn, enabled, reset_at)
             pfd_reference_edge(k, t, up, dn, enabled, reset_at, reset_delay_s)
-            if edges < capacity:
-                edge_time[edges] = t
-                edge_code[edges] = EDGE_R + k
-                edges += 1
             next_r += 1
         else:
             k = pending_phase[slot]
@@ -406,11 +401,11 @@ class Run:
     time_s: np.ndarray            # at every event
     vctrl_v: np.ndarray
     vcz_v: np.ndarray
-    r_edges_s: list               # rising edges of R0, R90, R180, R270
+    r_edges_s: list               # rising edges of R0, R90, R180, R270, one period past the stop
     v_edges_s: list               # rising edges of V0, V90, V180, V270
     fb_rising_s: np.ndarray
     fb_falling_s: np.ndarray
-    reference_rising_s: np.ndarray
+    reference_rising_s: np.ndarray  # input to the reference quad divider, one period past the stop
     overlap_s: np.ndarray         # times at which overlap rises
     band: int
     pump_code: int
@@ -463,13 +458,13 @@ def simulate(params, band, pump_code, stop_s, vctrl_v, vcz_v=None, phase_error_s
     common = max(0.0, -min(r_offsets.min(), v_offsets.min()))
     r_delays, v_delays = r_offsets + common, v_offsets + common
 
-    edges = reference_edges_s(params.reference_frequency_hz, stop_s, step_time_s, step_s)
+    # one 200 MHz period past the stop, so that the last V edges find their R edges
+    margin = 2.0 / params.reference_frequency_hz
+    edges = reference_edges_s(params.reference_frequency_hz, stop_s + margin, step_time_s, step_s)
     phases = np.arange(edges.size) % 4
     r_times = edges + r_delays[phases]
     if np.any(np.diff(r_times) <= 0):
         raise ValueError("reference_quad_spacings_s reorder the R phases")
-    keep = r_times < stop_s
-    r_times, phases = r_times[keep], phases[keep]
 
     knots, intercepts, slopes = band_curve(params, band)
     frequency = float(band_frequency_hz(params, band, vctrl_v))
@@ -498,11 +493,11 @@ def simulate(params, band, pump_code, stop_s, vctrl_v, vcz_v=None, phase_error_s
     time, vctrl, vcz, edge_time, edge_code, overlap, _ = result
     return Run(
         time_s=time, vctrl_v=vctrl, vcz_v=vcz,
-        r_edges_s=[edge_time[edge_code == EDGE_R + k] for k in range(4)],
+        r_edges_s=[r_times[phases == k] for k in range(4)],
         v_edges_s=[edge_time[edge_code == EDGE_V + k] for k in range(4)],
         fb_rising_s=edge_time[edge_code == EDGE_FB_RISE],
         fb_falling_s=edge_time[edge_code == EDGE_FB_FALL],
-        reference_rising_s=edges[0::2][edges[0::2] < stop_s],
+        reference_rising_s=edges[0::2],
         overlap_s=overlap, band=band, pump_code=pump_code, mode_code=mode, divide_ratio=ratio,
         step_time_s=step_time_s, step_s=step_s,
     )
