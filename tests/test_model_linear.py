@@ -1,0 +1,195 @@
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from model import linear
+from model import loop
+from model import parameters
+
+TYPICAL = pathlib.Path(__file__).parent / "cases" / "model_typical.json"
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return parameters.load(TYPICAL)
+
+
+def linear_band(params, gain_hz_per_v, centre_hz=4.8e9):
+    return params.replace(band_control_points_v=[0.1, 0.6],
+                          band_frequencies_hz=[[centre_hz - 0.25 * gain_hz_per_v, centre_hz + 0.25 * gain_hz_per_v]])
+
+
+# OPEN LOOP IN CLOSED FORM
+
+def maximum_margin_loop(b=20.0, r_ohm=9.3e3, cz_f=5.5e-12, gain_hz_per_v=7e9, divide_ratio=12):
+    """A third-order loop gained so that it crosses over at 1/sqrt(tz tp), where its margin peaks."""
+    cp_f = cz_f / (b - 1)
+    tz = r_ohm * cz_f
+    tp = r_ohm * cz_f * cp_f / (cz_f + cp_f)
+    omega = 1 / math.sqrt(tz * tp)
+    # |L(j omega)| = Kd 2 pi Kvco sqrt(b) / (N (Cz + Cp) omega^2) = 1
+    detector_gain = divide_ratio * (cz_f + cp_f) * omega ** 2 / (2 * math.pi * gain_hz_per_v * math.sqrt(b))
+    return detector_gain, gain_hz_per_v, divide_ratio, r_ohm, cz_f, cp_f, omega / (2 * math.pi)
+
+
+@pytest.mark.parametrize("b", [4.0, 20.0, 100.0])
+def test_crossover_and_margin_at_the_peak(b):
+    *loop_args, expected_hz = maximum_margin_loop(b)
+    crossover = linear.crossover_hz(*loop_args)
+    assert crossover == pytest.approx(expected_hz, rel=1e-9)
+    r_ohm, cz_f, cp_f = loop_args[3:]
+    margin = linear.phase_margin_deg(crossover, r_ohm, cz_f, cp_f)
+    assert margin == pytest.approx(math.degrees(math.atan((b - 1) / (2 * math.sqrt(b)))), abs=1e-6)
+
+
+def test_margin_of_plan_ratio():
+    *loop_args, _ = maximum_margin_loop(20.0)
+    crossover = linear.crossover_hz(*loop_args)
+    assert linear.phase_margin_deg(crossover, *loop_args[3:]) == pytest.approx(64.79, abs=0.01)
+
+
+def test_gain_doubles_crossover_far_above_the_zero():
+    # well between zero and pole the gain falls as 1/f, so twice the current gives twice the crossover
+    *loop_args, _ = maximum_margin_loop(1e4)
+    detector_gain = loop_args[0] / 3
+    one = linear.crossover_hz(detector_gain, *loop_args[1:])
+    two = linear.crossover_hz(2 * detector_gain, *loop_args[1:])
+    assert two / one == pytest.approx(2.0, rel=0.01)
+
+
+def test_delay_takes_omega_t_from_the_margin():
+    *loop_args, _ = maximum_margin_loop(20.0)
+    crossover = linear.crossover_hz(*loop_args)
+    plain = linear.phase_margin_deg(crossover, *loop_args[3:])
+    delayed = linear.phase_margin_deg(crossover, *loop_args[3:], delay_s=625e-12)
+    assert plain - delayed == pytest.approx(360 * crossover * 625e-12, rel=1e-9)
+    assert plain - delayed == pytest.approx(3.16, abs=0.05)
+
+
+def test_open_loop_gain_against_its_terms():
+    detector_gain, gain, ratio, r_ohm, cz_f, cp_f, _ = maximum_margin_loop(20.0)
+    frequency = 3e6
+    s = 2j * math.pi * frequency
+    impedance = 1 / (s * cp_f + 1 / (r_ohm + 1 / (s * cz_f)))
+    expected = detector_gain * impedance * 2 * math.pi * gain / (s * ratio)
+    assert linear.open_loop_gain(frequency, detector_gain, gain, ratio, r_ohm, cz_f, cp_f) == pytest.approx(expected, rel=1e-12)
+
+
+def test_no_crossover_fails():
+    with pytest.raises(ValueError):
+        linear.crossover_hz(1e-30, 1.0, 12, 9.3e3, 5.5e-12, 0.29e-12)
+
+
+# DETECTOR GAIN AND SAMPLING DELAY
+
+def test_detector_gain_is_two_icp_over_two_pi_in_both_modes(typical):
+    icp = typical.pump1_up_current_a[20]
+    assert linear.detector_gain_a_per_rad(typical, 20, 2) == pytest.approx(2 * icp / (2 * math.pi), rel=1e-12)
+    assert linear.detector_gain_a_per_rad(typical, 20, 1) == pytest.approx(2 * icp / (2 * math.pi), rel=1e-12)
+    single = typical.replace(pump1_x2_ratio=1.0)
+    assert linear.detector_gain_a_per_rad(single, 20, 1) == pytest.approx(icp / (2 * math.pi), rel=1e-12)
+
+
+def test_detector_gain_uses_mean_of_up_and_down(typical):
+    up = np.array(typical.pump1_up_current_a)
+    skewed = typical.replace(pump1_up_current_a=list(up * 1.1), pump1_dn_current_a=list(up * 0.7))
+    assert linear.pump1_current_a(skewed, 20, 2) == pytest.approx(0.9 * up[20], rel=1e-12)
+
+
+def test_comparison_periods():
+    assert linear.comparison_period_s(400e6, 2) == pytest.approx(1.25e-9)
+    assert linear.comparison_period_s(400e6, 1) == pytest.approx(2.5e-9)
+    for mode in (0, 3):
+        with pytest.raises(ValueError):
+            linear.comparison_period_s(400e6, mode)
+
+
+def test_modes_differ_by_their_sampling_delay_alone(typical):
+    params = linear_band(typical, 7e9)
+    ds = linear.loop_figures(params, 12, 2)
+    conv = linear.loop_figures(params, 12, 1)
+    assert ds["pump_code"] == conv["pump_code"]
+    assert conv["bw_hz"] == pytest.approx(ds["bw_hz"], rel=1e-9)
+    assert ds["pm_deg"] - conv["pm_deg"] == pytest.approx(360 * ds["bw_hz"] * 0.625e-9, rel=1e-6)
+
+
+# BAND AND TRIM
+
+@pytest.mark.parametrize("gain, ratio, code", [
+    (3e9, 10, 33), (7e9, 12, 17), (7e9, 8, 11), (3.3e9, 10, 30), (1e9, 12, 63), (50e9, 8, 8)])
+def test_trim_rule(gain, ratio, code):
+    assert linear.trim_code(gain, ratio, 0.5e-6) == code
+
+
+def test_trim_holds_icp_kvco_over_n_to_half_a_code():
+    for gain in (4e9, 6e9, 9e9):
+        for ratio in (8, 10, 12):
+            code = linear.trim_code(gain, ratio, 0.5e-6)
+            assert abs(code * 0.5e-6 - linear.TRIM_ICP_KVCO_PER_N * ratio / gain) <= 0.25e-6
+
+
+def test_trim_needs_positive_gain():
+    with pytest.raises(ValueError):
+        linear.trim_code(-7e9, 12, 0.5e-6)
+
+
+def test_gain_fit_of_a_straight_band(typical):
+    params = linear_band(typical, 7e9)
+    assert linear.gain_fit_hz_per_v(params, 0) == pytest.approx(7e9, rel=1e-9)
+    assert linear.local_gain_hz_per_v(params, 0, 0.3) == pytest.approx(7e9, rel=1e-9)
+
+
+def test_lock_voltage_inverts_the_band(typical):
+    for band in (0, 5, 12):
+        for target in (3.3e9, 4.0e9, 4.8e9):
+            try:
+                voltage = linear.lock_voltage_v(typical, band, target)
+            except ValueError:
+                continue
+            assert loop.band_frequency_hz(typical, band, voltage) == pytest.approx(target, rel=1e-12)
+    params = linear_band(typical, 7e9)
+    assert linear.lock_voltage_v(params, 0, 4.8e9 + 0.7e9) == pytest.approx(0.45, rel=1e-12)
+
+
+def test_band_is_the_one_nearest_mid_range(typical):
+    params = typical.replace(band_control_points_v=[0.1, 0.6],
+                             band_frequencies_hz=[[4.2e9, 7.7e9], [3.4e9, 6.9e9], [2.9e9, 6.4e9]])
+    # lock points 0.186, 0.300, 0.371 V; the middle of the control range is 0.35 V
+    assert linear.choose_band(params, 4.8e9) == 2
+    swapped = params.replace(band_frequencies_hz=[[2.9e9, 6.4e9], [3.4e9, 6.9e9], [4.2e9, 7.7e9]])
+    assert linear.choose_band(swapped, 4.8e9) == 0
+
+
+def test_no_band_reaches_the_target(typical):
+    with pytest.raises(ValueError, match="no band"):
+        linear.choose_band(typical, 20e9)
+
+
+# SWEEP
+
+def test_typical_sweep_meets_the_rows(typical):
+    rows = linear.sweep(typical)
+    assert len(rows) == 6
+    figures = linear.worst(rows)
+    assert 10e6 <= figures["bw_min_hz"] <= figures["bw_max_hz"] <= 20e6
+    assert figures["pm_min_deg"] >= 50
+
+
+def row(bw, pm, name):
+    return {"bw_hz": bw, "pm_deg": pm, "name": name}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_picks_in_both_orders(order):
+    rows = [row(14e6, 58.0, "a"), row(11e6, 62.0, "b"), row(17e6, 55.0, "c")][::order]
+    figures = linear.worst(rows)
+    assert figures["bw_min_hz"] == 11e6 and figures["bw_min_row"]["name"] == "b"
+    assert figures["bw_max_hz"] == 17e6 and figures["bw_max_row"]["name"] == "c"
+    assert figures["pm_min_deg"] == 55.0 and figures["pm_min_row"]["name"] == "c"
+
+
+def test_worst_of_nothing():
+    with pytest.raises(ValueError):
+        linear.worst([])

@@ -1,0 +1,124 @@
+import json
+import pathlib
+
+import pytest
+
+from model import parameters
+
+TYPICAL = pathlib.Path(__file__).parent / "cases" / "model_typical.json"
+
+
+def typical_dict():
+    return json.loads(TYPICAL.read_text())
+
+
+def write(tmp_path, data, name="params.json"):
+    path = tmp_path / name
+    path.write_text(data if isinstance(data, str) else json.dumps(data))
+    return path
+
+
+def test_typical_file_reads():
+    params = parameters.load(TYPICAL)
+    assert params.divide_ratio == 12 and params.mode_code == 2
+    assert params.filter_r_ohm == pytest.approx(9.3e3)
+    assert params.filter_cz_f == pytest.approx(5.5e-12)
+    assert params.filter_cp_f == pytest.approx(0.29e-12)
+    assert params.pfd_reset_delay_s == pytest.approx(38e-12)
+    assert params.pump1_up_current_a[17] == pytest.approx(17 * 0.5e-6)
+    assert len(params.band_frequencies_hz) == 16
+
+
+def test_round_trip(tmp_path):
+    params = parameters.load(TYPICAL)
+    changed = params.replace(vctrl_leakage_a=-0.3e-6, reference_quad_spacings_s=[1.26e-9, 1.24e-9, 1.25e-9, 1.25e-9])
+    path = tmp_path / "out.json"
+    parameters.save(changed, path)
+    assert parameters.load(path) == changed
+    assert parameters.load(path) != params
+
+
+def test_integer_fields_accept_whole_floats(tmp_path):
+    data = typical_dict()
+    data["divide_ratio"] = 10.0
+    assert parameters.load(write(tmp_path, data)).divide_ratio == 10
+
+
+@pytest.mark.parametrize("name", ["filter_r_ohm", "band_frequencies_hz", "pump2_dn_current_a", "mode_code"])
+def test_missing_field(tmp_path, name):
+    data = typical_dict()
+    del data[name]
+    with pytest.raises(parameters.ParameterError, match=name):
+        parameters.load(write(tmp_path, data))
+
+
+def test_extra_field(tmp_path):
+    data = typical_dict()
+    data["filter_r"] = 9300.0
+    with pytest.raises(parameters.ParameterError, match="filter_r"):
+        parameters.load(write(tmp_path, data))
+
+
+@pytest.mark.parametrize("name, value", [
+    ("filter_cz_f", "5.5p"),
+    ("filter_cp_f", None),
+    ("pfd_reset_delay_s", True),
+    ("supply_v", [0.7]),
+    ("pump1_up_current_a", "none"),
+    ("band_control_points_v", [0.2, "0.3", 0.4, 0.5, 0.6]),
+    ("reference_quad_spacings_s", [1.25e-9, 1.25e-9, None, 1.25e-9]),
+], ids=["text", "null", "bool", "list for scalar", "text for list", "text in list", "null in list"])
+def test_non_numeric_field(tmp_path, name, value):
+    data = typical_dict()
+    data[name] = value
+    with pytest.raises(parameters.ParameterError, match=name):
+        parameters.load(write(tmp_path, data))
+
+
+@pytest.mark.parametrize("name, value", [
+    ("divide_ratio", 9),
+    ("divide_ratio", 12.5),
+    ("mode_code", 4),
+    ("filter_r_ohm", 0.0),
+    ("filter_cp_f", -1e-13),
+    ("pfd_reset_delay_s", -1e-12),
+    ("pump1_up_current_a", [1e-6] * 63),
+    ("feedback_quad_spacings_s", [1.25e-9] * 3),
+    ("feedback_quad_spacings_s", [1.25e-9, 0.0, 1.25e-9, 1.25e-9]),
+    ("band_control_points_v", [0.175, 0.35, 0.245, 0.455, 0.525]),
+    ("band_frequencies_hz", [[4.8e9, 4.7e9, 4.9e9, 5.0e9, 5.1e9]]),
+    ("band_frequencies_hz", [[4.8e9, 4.9e9, 5.0e9]]),
+    ("band_frequencies_hz", []),
+], ids=["odd ratio", "fraction", "mode", "zero R", "negative Cp", "negative delay", "63 codes",
+        "three spacings", "zero spacing", "points out of order", "falling band", "short band", "no band"])
+def test_out_of_range_field(tmp_path, name, value):
+    data = typical_dict()
+    data[name] = value
+    with pytest.raises(parameters.ParameterError, match=name):
+        parameters.load(write(tmp_path, data))
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"filter_r_ohm": 9300,}', "[1, 2, 3]", "null", '"params"'],
+                         ids=["empty", "open brace", "trailing comma", "list", "null", "string"])
+def test_garbled_file(tmp_path, text):
+    with pytest.raises(parameters.ParameterError):
+        parameters.load(write(tmp_path, text))
+
+
+def test_non_finite_value(tmp_path):
+    text = TYPICAL.read_text().replace('"vctrl_leakage_a": 0.0', '"vctrl_leakage_a": NaN')
+    assert "NaN" in text
+    with pytest.raises(parameters.ParameterError, match="vctrl_leakage_a"):
+        parameters.load(write(tmp_path, text))
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(parameters.ParameterError, match="no parameter file"):
+        parameters.load(tmp_path / "absent.json")
+
+
+def test_mode_names():
+    assert parameters.mode_code("ds") == 2
+    assert parameters.mode_code("conv") == 1
+    with pytest.raises(parameters.ParameterError):
+        parameters.mode_code("double")
