@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 from scipy import optimize
+from scipy import signal
 
 from model import loop
 from model.parameters import DIVIDE_RATIOS, MODES
@@ -119,6 +120,22 @@ def crossover_hz(detector_gain, gain_hz_per_v, divide_ratio, r_ohm, cz_f, cp_f):
 
 def phase_margin_deg(frequency_hz, r_ohm, cz_f, cp_f, delay_s=0.0):
     return float(180.0 + open_loop_phase_deg(frequency_hz, r_ohm, cz_f, cp_f, delay_s))
+
+
+def error_step_response(times_s, detector_gain, gain_hz_per_v, divide_ratio, r_ohm, cz_f, cp_f):
+    """Phase error after a unit reference phase step, 1 / (1 + L(s)) of the continuous loop without delay."""
+    times = np.asarray(times_s, dtype=float)
+    if times.ndim != 1 or times.size == 0 or np.any(times < 0):
+        raise ValueError("times must be a 1-D array from 0 on")
+    total_f = cz_f + cp_f
+    tau_z = r_ohm * cz_f
+    tau_p = r_ohm * cz_f * cp_f / total_f
+    forward = detector_gain * 2 * math.pi * gain_hz_per_v / divide_ratio * np.array([tau_z, 1.0])
+    denominator = np.array([total_f * tau_p, total_f, 0.0, 0.0])
+    error = signal.lti(denominator, np.polyadd(denominator, forward))
+    grid = np.linspace(0.0, max(times.max(), 1e-12), 20001)
+    _, response = signal.step(error, T=grid)
+    return np.interp(times, grid, response)
 
 
 def loop_figures(params, divide_ratio=None, mode_code=None, feedback_delay_s=0.0):

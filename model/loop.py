@@ -4,6 +4,7 @@ import math
 import numba
 import numpy as np
 
+from model import figures
 from model import parameters
 from model.parameters import MODES
 
@@ -434,6 +435,11 @@ class Run:
         times, detectors, errors = (np.concatenate(x) for x in (times, detectors, errors))
         order = np.argsort(times, kind="stable")
         return times[order], detectors[order], errors[order]
+
+
+    def step_response(self, start_s):
+        """Phase error averaged over the four detectors of each 200 MHz period from start_s: (times, errors)."""
+        return figures.period_response(*self.detector_errors(), start_s)
 
 
 def simulate(params, band, pump_code, stop_s, vctrl_v, vcz_v=None, phase_error_s=0.0,

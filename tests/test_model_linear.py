@@ -193,3 +193,25 @@ def test_worst_picks_in_both_orders(order):
 def test_worst_of_nothing():
     with pytest.raises(ValueError):
         linear.worst([])
+
+
+# CLOSED-LOOP STEP
+
+def test_error_step_response_of_the_second_order_loop():
+    # with Cp far below Cz the loop is second order: E(s) = s^2 / (s^2 + 2 zeta wn s + wn^2)
+    detector_gain, gain, ratio, r_ohm, cz_f = 2.7e-6, 7e9, 12, 2e3, 5.5e-12
+    cp_f = cz_f * 1e-7
+    k = detector_gain * 2 * math.pi * gain / ratio
+    omega_n = math.sqrt(k / cz_f)
+    zeta = 0.5 * r_ohm * cz_f * omega_n
+    assert 0.2 < zeta < 0.8
+    omega_d = omega_n * math.sqrt(1 - zeta ** 2)
+    times = np.linspace(0, 200e-9, 401)
+    expected = np.exp(-zeta * omega_n * times) * (np.cos(omega_d * times) - zeta * omega_n / omega_d * np.sin(omega_d * times))
+    got = linear.error_step_response(times, detector_gain, gain, ratio, r_ohm, cz_f, cp_f)
+    np.testing.assert_allclose(got, expected, atol=2e-3)
+
+
+def test_error_step_response_bad_times():
+    with pytest.raises(ValueError):
+        linear.error_step_response([-1e-9, 0.0], 1e-6, 7e9, 12, 9.3e3, 5.5e-12, 0.29e-12)

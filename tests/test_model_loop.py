@@ -289,3 +289,24 @@ def test_gardner_stability_limit(typical, mode, share, stable):
         # past the limit the error rings at half the comparison rate and never decays
         assert np.min(np.abs(errors)) > 10 * PS
         assert np.all(np.sign(errors[1:]) != np.sign(errors[:-1]))
+
+
+# AGAINST THE LINEAR LOOP
+
+@pytest.mark.parametrize("mode, share", [(2, 0.02), (1, 0.05)])
+def test_step_response_follows_the_linear_loop(typical, mode, share):
+    figures_mode = linear.loop_figures(typical, 12, mode)
+    band, code, vctrl = figures_mode["band"], figures_mode["pump_code"], figures_mode["vctrl_v"]
+    step_time, step = 100 * NS, 500 * PS
+    run = loop.simulate(typical, band, code, 400 * NS, vctrl, step_time_s=step_time, step_s=step, mode_code=mode)
+    times, errors = run.step_response(step_time)
+
+    detector = linear.detector_gain_a_per_rad(typical, code, mode)
+    expected = -step * linear.error_step_response(times - step_time, detector, figures_mode["kvco_hz_per_v"], 12,
+                                                  typical.filter_r_ohm, typical.filter_cz_f, typical.filter_cp_f)
+    # the sampled loop overshoots by as much as the continuous one, about 15% of the step
+    assert np.max(errors) == pytest.approx(np.max(expected), rel=0.02)
+    assert np.max(expected) == pytest.approx(0.149 * step, rel=0.02)
+    late = times > step_time + 5 * NS
+    mismatch = figures.step_mismatch(times[late], errors[late], expected[late], step, 300 * NS, 400 * NS)
+    assert mismatch < share
