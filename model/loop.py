@@ -207,6 +207,20 @@ def pfd_enable_retime(k, requested, up, dn, enabled, reset_at):
         pfd_reset(k, up, dn, reset_at)
 
 
+# DIVIDERS
+
+@numba.njit(cache=False)
+def divided_clock_edge(index):
+    # the counter divides by N/2 and the toggle halves it again, so clk_fb edges alternate
+    return index % 2 == 0, index % 4
+
+
+@numba.njit(cache=False)
+def quadrature_phases(index):
+    # on input edge m, phase m mod 4 rises and its complement, phase m + 2 mod 4, falls
+    return index % 4, (index + 2) % 4
+
+
 # PUMPS: OR into pump 1, adjacent-phase overlaps into pump 2
 
 @numba.njit(cache=False)
@@ -282,14 +296,14 @@ def event_loop(stop_s, r_times_s, r_phases, feedback_delays_s, half_ratio,
         s = hit if feedback else span
         vctrl_v, vcz_v = filter_update(vctrl_v, vcz_v, current, s, r_ohm, cz_f, cp_f)
         phase_cycles = fb_target if feedback else phase_cycles + gained
-        t += s
+        t = t + s if feedback else t_known
+        done = False
 
         if feedback:
-            # divide by N/2, toggle; the feedback quad divider moves V(j mod 4)
-            k = fb_index % 4
+            rising, k = divided_clock_edge(fb_index)
             if edges < capacity:
                 edge_time[edges] = t
-                edge_code[edges] = EDGE_FB_RISE if fb_index % 2 == 0 else EDGE_FB_FALL
+                edge_code[edges] = EDGE_FB_RISE if rising else EDGE_FB_FALL
                 edges += 1
             free = np.argmax(pending_time)
             pending_time[free] = t + feedback_delays_s[k]
@@ -297,16 +311,15 @@ def event_loop(stop_s, r_times_s, r_phases, feedback_delays_s, half_ratio,
             fb_index += 1
             fb_target += half_ratio
         elif t_known == stop_s:
-            break
+            done = True
         elif t_known == t_mode:
             mode = mode_codes[next_mode]
             next_mode += 1
         elif t_known == t_reset:
             pfd_reset(pfd, up, dn, reset_at)
         elif t_known == t_r:
-            # R(k) rises as R(k + 180) falls, which retimes that PFD's enable
-            k = r_phases[next_r]
-            other = (k + 2) % 4
+            # R(k + 180) falls as R(k) rises, which retimes that PFD's enable
+            k, other = quadrature_phases(r_phases[next_r])
             pfd_enable_retime(other, mode_table[mode, other], up, dn, enabled, reset_at)
             pfd_reference_edge(k, t, up, dn, enabled, reset_at, reset_delay_s)
             next_r += 1
@@ -338,6 +351,8 @@ def event_loop(stop_s, r_times_s, r_phases, feedback_delays_s, half_ratio,
             event_vctrl[events] = vctrl_v
             event_vcz[events] = vcz_v
             events += 1
+        if done:
+            break
 
     if overlap_start != math.inf and t - overlap_start > overlap_min_s and overlaps < capacity:
         overlap_time[overlaps] = overlap_start + overlap_min_s

@@ -66,6 +66,7 @@ On a fresh machine of this kind (ngspice 45, the ASAP7 models under `$PDK_ROOT`,
 |---|---|
 | Main job: the transistor loop at tt, printing its figures | `python3 -m pip install -r requirements.txt && make loop` |
 | Tests: pytest, then `signoff run signoff/hueds.toml` whole (what `.ci/run` calls) | `python3 -m pip install -r requirements.txt && make check` |
+| Loop model: a 500 ps reference step from the lock point, printing lock, static phase error, bandwidth and margin | `python3 -m model --params tests/cases/model_typical.json --mode ds --n 12` |
 
 `signoff` is the machine's sign-off tool, and the project needs it. It runs every bench of
 `signoff/hueds.toml` at the three corners and holds each figure to the specification's limits
@@ -85,10 +86,10 @@ outside the named cells).
 | spice/ | one subcircuit per block, and hueds_core.sp joining them |
 | benches/ | bench scripts (osc, pump_match, false_lock, loop), their ngspice runner and measurement code, the table generator, development benches and plots |
 | benches/dev/behavioural/ | XSPICE stand-ins with the cells' ports, for the development loop only |
-| model/ | the loop model (not built yet) |
+| model/ | the loop model, the integration model that ships (doc/model.md) |
 | tests/ | pytest cases (tests/cases/ holds inputs written here), tests/faults/ the planted faults |
 | signoff/ | configuration, locked limits and the pending list |
 | doc/ | datasheet, design review, failures, tables and plots |
 
-Python needs numpy, scipy, matplotlib and pytest (requirements.txt). numba, named for the
-loop model, is not used yet because the model is not built.
+Python needs numpy, scipy, numba, matplotlib and pytest (requirements.txt). numba compiles the
+loop model's event loop.

@@ -1,0 +1,135 @@
+# Loop model
+
+The loop model (model/) is the integration model of HUEDS. It advances the loop edge by edge, as the
+loop equations are written on paper, and it needs only numpy, scipy and numba. It takes its
+parameters from one JSON file, so the same model runs from a file written by hand or from the block
+measurements of a bench.
+
+## How it works
+
+Between two events the pump current is constant, so we solve the filter and the oscillator exactly
+instead of stepping them in time:
+
+- The filter (R in series with Cz, Cp across) keeps its total charge Cp vctrl + Cz vcz rising as I t,
+  while vctrl - vcz relaxes towards I R Cz / (Cz + Cp) with the time constant R Cz Cp / (Cz + Cp).
+  vctrl(t) is then a + b t + c exp(-t / tau).
+- The ring's frequency is piecewise linear in vctrl, interpolated in the band's table and extended
+  along its end segments (it stops at 0 Hz below the table). The phase accumulator integrates it over
+  vctrl(t) exactly, cutting the interval where vctrl turns or crosses a table point, and solves for
+  the time at which the next N/2 cycles are complete.
+- That time is an edge of the divided clock (divide by N/2, then toggle). Each clk_fb edge moves one
+  phase of the feedback quadrature divider: V0 on a rising edge, V90 on the next falling edge, and so
+  on. Reference edges move R0..R270 in the same way. Each divider's four spacings give every phase its
+  own delay (the skew), with a delay common to both dividers so that no phase leaves before its input.
+- Each of the four PFDs sets UP on its R edge and DN on its V edge and clears both one reset delay
+  after both are high. Its enable is taken on the falling edge of its own R phase, and a disabled PFD
+  is held clear.
+- The OR of the four UPs (and DNs) drives pump 1, at pump1_x2_ratio times its code current when the
+  mode sets pump_x2. Pump 2 is driven by U0.U90 + U90.U180 + U180.U270 + U270.U0 (and the same for DN)
+  when pump2_en is set. Each pump has its own UP and DN current at every code, and the leakage
+  current is added to vctrl at all times.
+- Overlap rises 600 ps after UP and DN of pump 1 become high together, when they stay high that long.
+
+The mode sets the enables, pump2_en and pump_x2 from the plan's truth table (0 off, 1 conventional,
+2 double-sampling, 3 reserved and treated as off). A mode change during a run acts at once on the
+pumps, while each PFD takes its new enable at its own retiming edge.
+
+Only the event loop and the equations that it calls are compiled with numba. It compiles in about
+8 s the first time that a process calls it, and a run of 600 ns then takes about 1 ms.
+
+The linear analysis uses the detector gain 2 Icp / (2 pi) in both modes, the filter impedance and the
+oscillator gain at the lock point, with the sampling delay of half a comparison period (0.625 ns in
+double-sampling mode, 1.25 ns in conventional mode). The bandwidth is the open-loop unity-gain
+frequency. An extra feedback delay can be given, which takes omega T from the margin as in the
+Appendix of "Phase-Locked Loop Design with Double Sampling Phase Detector".
+
+Until the logic runs against the model, the model chooses the band and trims the pump code itself.
+The band is the one whose lock point lies inside 0.35 to 0.65 VDD and nearest the middle. The code
+holds Icp Kvco / N at 16.5 uA x 3 GHz/V / 10, with Kvco fitted between 0.35 and 0.65 VDD, rounded and
+clipped to 8..63.
+
+## Parameter file
+
+Every field must be present, no other field may be, and every value must be a finite number (an
+integer where noted). A file that breaks this fails with the field's name.
+
+| Field | Unit | Meaning |
+|---|---|---|
+| reference_frequency_hz | Hz | reference, 50% duty |
+| divide_ratio | integer | N, one of 8, 10, 12 |
+| mode_code | integer | 0 off, 1 conventional, 2 double-sampling, 3 reserved (off) |
+| supply_v | V | sets the control range (0.35 to 0.65 of it) for the band choice and the gain fit |
+| band_control_points_v | V | control voltages of the band table, rising, shared by every band |
+| band_frequencies_hz | Hz | one row a band (band 0 fastest), one frequency a control point, rising |
+| pump_unit_current_a | A | current of one code step, used by the trim |
+| pump1_up_current_a, pump1_dn_current_a | A | 64 values, one a code |
+| pump2_up_current_a, pump2_dn_current_a | A | 64 values, one a code |
+| pump1_x2_ratio | ratio | pump 1 current with pump_x2 set, over its code current |
+| vctrl_leakage_a | A | constant current into vctrl, positive charging it |
+| pfd_reset_delay_s | s | from both UP and DN high to both cleared |
+| filter_r_ohm, filter_cz_f, filter_cp_f | Ohm, F | loop filter |
+| reference_quad_spacings_s | s | R0 to R90, R90 to R180, R180 to R270, R270 to R0 |
+| feedback_quad_spacings_s | s | the same for V0..V270 |
+
+The spacings count only as deviations from their mean, because the dividers run at whatever rate
+their inputs have. tests/cases/model_typical.json is a typical file from the plan's values: R =
+9.3 kOhm, Cz = 5.5 pF, Cp = 0.29 pF, 0.5 uA a code step with matched pumps, x2 exactly 2, no
+leakage, a 38 ps reset delay, no skew, and 16 bands whose gain is about 7 GHz/V near 4.8 GHz.
+
+## Interface
+
+| Function | Arguments (units) | Returns |
+|---|---|---|
+| model.parameters.load(path), save(params, path) | JSON file | Parameters, or ParameterError |
+| model.loop.simulate(params, band, pump_code, stop_s, vctrl_v, vcz_v=None, phase_error_s=0, step_time_s=None, step_s=0, mode_code=None, divide_ratio=None, mode_changes=()) | preset vctrl and vcz (V), delay of the first V0 edge against R0 (s), reference delay step (s) for edges due at or after step_time_s, list of (time_s, mode_code) | Run |
+| Run fields | time_s, vctrl_v, vcz_v at every event; r_edges_s and v_edges_s (four arrays of rising edges each), fb_rising_s, fb_falling_s, reference_rising_s, overlap_s (s) | |
+| Run.detector_errors() | | time of R, detector 0..3, t(Vk) - t(Rk) (s) for every comparison |
+| Run.step_response(start_s) | | mean error of the four detectors of each 200 MHz period (s) |
+| model.linear.loop_figures(params, divide_ratio, mode_code, feedback_delay_s=0) | | band, vctrl_v, pump_code, kvco_hz_per_v, bw_hz, pm_deg |
+| model.linear.sweep(params), worst(rows) | | every N in both modes; bw_min_hz, bw_max_hz, pm_min_deg |
+| model.linear.open_loop_gain, crossover_hz, phase_margin_deg, error_step_response | Hz, A/rad, Hz/V, Ohm, F, s | complex gain, Hz, degrees, error per unit step |
+| model.linear.trim_code(gain_hz_per_v, divide_ratio, unit_current_a) | | pump code 8..63 |
+| model.figures.lock_check, static_phase_error, period_response, about_settled_mean, step_mismatch, model_error_pct | edge times and windows (s) | lock (30 ppm drift and no missing cycle), mean t(Vk) - t(Rk), step comparison as a share of the step, the larger comparison in percent |
+| model.case.step_case(params, mode_code=None, divide_ratio=None) | | Run and the figures printed below |
+
+## Running it
+
+`python3 -m model --params FILE [--mode ds|conv] [--n 8|10|12]` presets band, code, vctrl and the Cz
+node to the lock point with V0 100 ps behind R0, settles for 200 ns, delays the reference by 500 ps,
+settles for 200 ns and holds for 40 ns. It prints `name = value` lines and exits 1 on a bad file.
+
+These figures come from the model, from that command on tests/cases/model_typical.json.
+
+| N | Mode | Band | Code | Kvco at lock (GHz/V) | Bandwidth (MHz) | Margin (deg) | Locked | Drift (ps) | Static phase error (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| 8 | double-sampling | 12 | 17 | 4.42 | 13.26 | 61.8 | 1 | 0.84 | 0.76 |
+| 10 | double-sampling | 8 | 17 | 6.08 | 14.47 | 61.5 | 1 | 0.84 | 0.81 |
+| 12 | double-sampling | 5 | 17 | 7.31 | 14.51 | 61.5 | 1 | 0.84 | 0.81 |
+| 8 | conventional | 12 | 17 | 4.42 | 13.26 | 58.8 | 1 | 0.87 | 0.78 |
+| 10 | conventional | 8 | 17 | 6.08 | 14.47 | 58.2 | 1 | 0.86 | 0.83 |
+| 12 | conventional | 5 | 17 | 7.31 | 14.51 | 58.2 | 1 | 0.86 | 0.83 |
+
+The typical file has no leakage, mismatch or skew, so its static phase error is the tail of the
+500 ps step that is still settling in the hold window. The band gains of that file are proportional
+to frequency, so the trim lands on the same code at every N.
+
+## Tests
+
+tests/test_model_*.py hold the cases of known answer: the filter against its state-space solution,
+the phase accumulator against numerical integration, the crossover and margin of a loop designed for
+the peak margin (64.79 degrees at a pole/zero ratio of 20), the second-order closed-loop step, the
+event loop's step against the linear loop's, Gardner's stability limit ("Charge-Pump Phase-Lock
+Loops", IEEE Transactions on Communications, 1980) in both modes, the zero settled error of the
+type-II loop, the leakage and pump-mismatch offsets, the per-detector skew pattern, the second stable
+state with its overlap pulses, the enable retiming, and bad parameter files.
+
+In the test's loop (R Cz a twentieth of the comparison period) a 10 ps error decays to nothing at
+0.9 of Gardner's limiting current, and from 1.1 of it on the error rings at half the comparison rate
+without decaying. The test checks 0.9 and 1.25.
+
+## Not in the model yet
+
+- Fits from the block benches at each corner, and the model bench in signoff/hueds.toml.
+- The phase-noise and random-jitter estimate (pump and R .noise, the ring's impulse sensitivity).
+- The spur at 3 sigma skew and pump mismatch.
+- The logic through cocotb, for the band search, trim, cold start and lock time.
