@@ -251,7 +251,7 @@ def pump_charge_current_a(up, dn, pump2_enable, pump_x2, currents_a, x2_ratio, l
 @numba.njit(cache=False)
 def event_loop(stop_s, r_times_s, r_phases, feedback_delays_s, half_ratio,
                knots_v, intercepts_hz, slopes_hz_per_v, r_ohm, cz_f, cp_f,
-               vctrl_v, vcz_v, phase_cycles, currents_a, x2_ratio, leakage_a, reset_delay_s,
+               vctrl_v, vcz_v, phase_cycles, first_edge, currents_a, x2_ratio, leakage_a, reset_delay_s,
                overlap_min_s, mode_times_s, mode_codes, mode_table, capacity):
     event_time = np.empty(capacity)
     event_vctrl = np.empty(capacity)
@@ -271,8 +271,8 @@ def event_loop(stop_s, r_times_s, r_phases, feedback_delays_s, half_ratio,
     mode = mode_codes[0]
     next_mode = 1
     next_r = 0
-    fb_index = 0
-    fb_target = 0.0
+    fb_index = first_edge
+    fb_target = first_edge * half_ratio
     overlap_start = math.inf
     t = 0.0
     current = pump_charge_current_a(up, dn, mode_table[mode, 4], mode_table[mode, 5], currents_a, x2_ratio, leakage_a)
@@ -432,25 +432,18 @@ class Run:
 
     def detector_errors(self):
         """t(Vk) - t(Rk) at every V edge against its nearest R edge: (time of R, detector, error), by time."""
-        times, detectors, errors = [], [], []
+        times, detectors, errors = [np.array([])], [np.array([], dtype=int)], [np.array([])]
         for k in range(4):
-            reference = np.sort(self.r_edges_s[k])
-            feedback = np.asarray(self.v_edges_s[k])
-            if reference.size == 0 or feedback.size == 0:
+            feedback = np.asarray(self.v_edges_s[k], dtype=float)
+            if feedback.size == 0 or len(self.r_edges_s[k]) == 0:
                 continue
-            above = np.clip(np.searchsorted(reference, feedback), 0, reference.size - 1)
-            below = np.clip(above - 1, 0, reference.size - 1)
-            pick = np.where(np.abs(feedback - reference[below]) <= np.abs(reference[above] - feedback),
-                            reference[below], reference[above])
-            times.append(pick)
+            reference = figures.nearest(self.r_edges_s[k], feedback)
+            times.append(reference)
             detectors.append(np.full(feedback.size, k))
-            errors.append(feedback - pick)
-        if not times:
-            return np.array([]), np.array([], dtype=int), np.array([])
+            errors.append(feedback - reference)
         times, detectors, errors = (np.concatenate(x) for x in (times, detectors, errors))
         order = np.argsort(times, kind="stable")
         return times[order], detectors[order], errors[order]
-
 
     def step_response(self, start_s):
         """Phase error averaged over the four detectors of each 200 MHz period from start_s: (times, errors)."""
@@ -491,6 +484,9 @@ def simulate(params, band, pump_code, stop_s, vctrl_v, vcz_v=None, phase_error_s
     frequency = float(band_frequency_hz(params, band, vctrl_v))
     phase = -frequency * (REFERENCE_START_S + phase_error_s)
 
+    # divided clock edges due before the start are skipped, keeping their count for the V phases
+    first_edge = 0 if phase < 0 else math.floor(phase / (ratio / 2)) + 1
+
     currents = np.array([params.pump1_up_current_a[pump_code], params.pump1_dn_current_a[pump_code],
                          params.pump2_up_current_a[pump_code], params.pump2_dn_current_a[pump_code]])
     schedule = sorted(mode_changes)
@@ -504,7 +500,7 @@ def simulate(params, band, pump_code, stop_s, vctrl_v, vcz_v=None, phase_error_s
     while True:
         result = event_loop(stop_s, r_times, phases.astype(np.int64), v_delays, ratio / 2,
                             knots, intercepts, slopes, params.filter_r_ohm, params.filter_cz_f,
-                            params.filter_cp_f, float(vctrl_v), float(vcz_v), phase, currents,
+                            params.filter_cp_f, float(vctrl_v), float(vcz_v), phase, first_edge, currents,
                             params.pump1_x2_ratio, params.vctrl_leakage_a, params.pfd_reset_delay_s,
                             OVERLAP_MIN_S, mode_times, mode_codes, MODE_TABLE, capacity)
         if not result[-1]:

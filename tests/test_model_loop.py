@@ -196,6 +196,40 @@ def test_skews_show_per_detector(typical, lock_point):
     assert np.mean(means) == pytest.approx(0.0, abs=0.01 * PS)
 
 
+# DETECTOR CHARACTERISTIC
+
+def charge_per_reference_period(params, mode, error_s, code=17):
+    # a ring of 1 MHz/V barely moves, so the phase error holds while the pumps are read
+    slow = params.replace(band_control_points_v=[0.1, 0.6], band_frequencies_hz=[[4.8e9 - 0.25e6, 4.8e9 + 0.25e6]])
+    run = loop.simulate(slow, 0, code, 60 * NS, 0.35, phase_error_s=error_s, mode_code=mode)
+    start = run.r_edges_s[0][run.r_edges_s[0] > 15 * NS][0]
+    stop = start + 40 * NS
+    charge = slow.filter_cp_f * run.vctrl_v + slow.filter_cz_f * run.vcz_v
+    first = np.nonzero(run.time_s == start)[0][-1]
+    last = np.nonzero(run.time_s == stop)[0][-1]
+    return (charge[last] - charge[first]) / 16, run
+
+
+@pytest.mark.parametrize("mode", [2, 1])
+@pytest.mark.parametrize("error_ps", [500, 2000, -500, -2000])
+def test_detector_stays_linear_beyond_pi(typical, mode, error_ps):
+    # mean current 2 Icp theta / (2 pi): pump 2 carries the overlaps past 1.25 ns in double sampling
+    charge, run = charge_per_reference_period(typical, mode, error_ps * PS)
+    icp = linear.pump1_current_a(typical, 17, 2)
+    assert charge == pytest.approx(2 * icp * error_ps * PS, rel=2e-3)
+    which, errors = settled_errors(run, 15 * NS, 55 * NS)
+    np.testing.assert_allclose(errors, error_ps * PS, atol=5 * PS)
+
+
+def test_without_pump2_the_detector_saturates(typical):
+    idle = typical.replace(pump2_up_current_a=[0.0] * 64, pump2_dn_current_a=[0.0] * 64)
+    icp = linear.pump1_current_a(typical, 17, 2)
+    charge, _ = charge_per_reference_period(idle, 2, 500 * PS)
+    assert charge == pytest.approx(2 * icp * 500 * PS, rel=2e-3)
+    charge, _ = charge_per_reference_period(idle, 2, 2000 * PS)
+    assert charge == pytest.approx(icp * 2.5 * NS, rel=2e-3)
+
+
 # SECOND STABLE STATE AND ENABLES
 
 @pytest.mark.parametrize("mode", [2, 1])
