@@ -120,8 +120,10 @@ the phase accumulator against numerical integration, the crossover and margin of
 the peak margin (64.79 degrees at a pole/zero ratio of 20), the second-order closed-loop step, the
 event loop's step against the linear loop's, Gardner's stability limit ("Charge-Pump Phase-Lock
 Loops", IEEE Transactions on Communications, 1980) in both modes, the zero settled error of the
-type-II loop, the leakage and pump-mismatch offsets, the per-detector skew pattern, the second stable
-state with its overlap pulses, the enable retiming, and bad parameter files.
+type-II loop, the leakage and pump-mismatch offsets, the per-detector skew pattern, the detector's
+mean current up to 2 ns of error with and without pump 2, the second stable state with its overlap
+pulses, the enable retiming, and bad parameter files. The whole set runs in about 12 s, most of it
+numba's compilation.
 
 In the test's loop (R Cz a twentieth of the comparison period) a 10 ps error decays to nothing at
 0.9 of Gardner's limiting current, and from 1.1 of it on the error rings at half the comparison rate
