@@ -7,7 +7,7 @@ from scipy import signal
 from model import loop
 from model.parameters import DIVIDE_RATIOS, MODES
 
-TRIM_ICP_KVCO_PER_N = 16.5e-6 * 3e9 / 10   # A Hz/V: code 33 of 0.5 uA at 3 GHz/V and N = 10
+TRIM_ICP_KVCO_PER_N = 16.5e-6 * 3e9 / 10   # A Hz/V, code 33 of 0.5 uA at 3 GHz/V and N = 10
 CODE_MIN, CODE_MAX = 8, 63
 GAIN_FIT_SHARES = (0.35, 0.65)             # of the supply, as the logic's gain fit
 SEARCH_HZ = (1e3, 1e11)

@@ -20,7 +20,7 @@ EDGE_FB_FALL = 9
 MODE_TABLE = np.array([[*MODES[code][0], MODES[code][1], MODES[code][2]] for code in range(4)], dtype=np.int64)
 
 
-# FILTER: R in series with Cz, Cp across, piecewise-constant current
+# FILTER
 
 @numba.njit(cache=False)
 def filter_time_constant_s(r_ohm, cz_f, cp_f):
@@ -29,7 +29,7 @@ def filter_time_constant_s(r_ohm, cz_f, cp_f):
 
 @numba.njit(cache=False)
 def filter_update(vctrl_v, vcz_v, current_a, s, r_ohm, cz_f, cp_f):
-    # charge Q = Cp vctrl + Cz vcz grows as I s; the difference d = vctrl - vcz relaxes with tau
+    # the charge Cp vctrl + Cz vcz grows as I s, while vctrl - vcz relaxes with tau
     total_f = cz_f + cp_f
     tau = filter_time_constant_s(r_ohm, cz_f, cp_f)
     charge = cp_f * vctrl_v + cz_f * vcz_v + current_a * s
@@ -91,7 +91,7 @@ def time_of_voltage(level, s_low, s_high, a, b, c, tau):
     return s
 
 
-# OSCILLATOR: frequency piecewise linear in vctrl, fitted per band
+# OSCILLATOR
 
 @numba.njit(cache=False)
 def band_segment(vctrl_v, knots_v):
@@ -174,7 +174,7 @@ def phase_accumulator(span_s, target_cycles, a, b, c, tau, knots_v, intercepts_h
     return -1.0, gained
 
 
-# DETECTOR: four enable-gated PFDs with reset delay
+# DETECTOR
 
 @numba.njit(cache=False)
 def pfd_reference_edge(k, time_s, up, dn, enabled, reset_at, reset_delay_s):
@@ -201,7 +201,7 @@ def pfd_reset(k, up, dn, reset_at):
 
 @numba.njit(cache=False)
 def pfd_enable_retime(k, requested, up, dn, enabled, reset_at):
-    # taken on the falling edge of the PFD's own R phase; a disabled PFD is held clear
+    # taken on the falling edge of the PFD's own R phase, and a disabled PFD is held clear
     enabled[k] = requested
     if not requested:
         pfd_reset(k, up, dn, reset_at)
@@ -221,7 +221,7 @@ def quadrature_phases(index):
     return index % 4, (index + 2) % 4
 
 
-# PUMPS: OR into pump 1, adjacent-phase overlaps into pump 2
+# PUMPS
 
 @numba.njit(cache=False)
 def pump1_switches(up, dn):
@@ -398,7 +398,7 @@ def quadrature_offsets_s(spacings_s):
 
 
 def reference_edges_s(reference_hz, stop_s, step_time_s=None, step_s=0.0, start_s=REFERENCE_START_S):
-    """Both edges of the reference, 50% duty; edges due at or after step_time_s come step_s late."""
+    """Both edges of a 50% duty reference, where edges due at or after step_time_s come step_s late."""
     half = 0.5 / reference_hz
     count = int(math.ceil((stop_s - start_s) / half)) + 2
     nominal = start_s + half * np.arange(count)
@@ -466,7 +466,7 @@ def simulate(params, band, pump_code, stop_s, vctrl_v, vcz_v=None, phase_error_s
         raise ValueError("stop time must be positive")
     vcz_v = vctrl_v if vcz_v is None else vcz_v
 
-    # quadrature dividers; a common delay keeps every phase at or after its input edge
+    # a delay common to both dividers keeps every phase at or after its input edge
     r_offsets = quadrature_offsets_s(params.reference_quad_spacings_s)
     v_offsets = quadrature_offsets_s(params.feedback_quad_spacings_s)
     common = max(0.0, -min(r_offsets.min(), v_offsets.min()))
