@@ -122,7 +122,7 @@ event loop's step against the linear loop's, Gardner's stability limit ("Charge-
 Loops", IEEE Transactions on Communications, 1980) in both modes, the zero settled error of the
 type-II loop, the leakage and pump-mismatch offsets, the per-detector skew pattern, the detector's
 mean current up to 2 ns of error with and without pump 2, the second stable state with its overlap
-pulses, the enable retiming, and bad parameter files. The whole set runs in about 12 s, most of it
+pulses, the enable retiming, and bad parameter files. The whole set runs in 10 to 16 s, most of it
 numba's compilation.
 
 In the test's loop (R Cz a twentieth of the comparison period) a 10 ps error decays to nothing at
