@@ -23,7 +23,8 @@ LOAD = 40e-15
 
 # RING FIT
 FIT_LEVELS = (0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70)   # shares of VDD
-FIT_NEAR = 0.01          # V either side of the first lock estimate
+FIT_STEPS = 2
+GAIN_SPAN = 0.2          # share of VDD about the lock voltage over which the trim's gain is taken
 FIT_PERIODS = 10
 
 # RUN PLAN
@@ -32,19 +33,21 @@ FIT_PERIODS = 10
 # between the divider's release and the PFD enables, to set the phase error that the loop corrects.
 FIRST_EDGE = 1e-9
 RELEASE = 2.25e-9        # a falling reference edge, half a period from the R0 edge that retimes it
-STEP_TIME = 8e-9
+STEP_TIME = 6.5e-9       # after the R0 edge that retimes the release, at 3.5 or 6 ns
+STEP_SPREAD = 4          # edges, so that no reference half-period shrinks below 1 ns
 ENABLE = 12e-9           # each PFD takes it on its own R falling edge
-PRE_STOP = 15e-9         # the free-running phase is read from the last 5 ns of this run
+PRE_STOP = 16e-9
+PRE_WINDOW = 7.5e-9      # every V phase has an edge between two R edges in it
 START_ERROR = 80e-12     # V late by this much at the enable
-STEP_LIMIT = 1.0e-9
-SETTLE = 210e-9          # the R Cz tail at ss_hot needs this for 30 ppm after a 150 ps error
+STEP_LIMIT = 1.25e-9
+SETTLE = 250e-9          # the R Cz tail at ss_hot needs this for 30 ppm after a 170 ps error
 HOLD = 40e-9             # eight 200 MHz periods
 SETTLE_STOP = ENABLE + SETTLE + HOLD
 CYCLES = 10              # reference cycles of the transistor run after the enable
 TRANSISTOR_ERROR = 40e-12
 TRANSISTOR_STOP = ENABLE + 2.5e-9 + CYCLES / F_REF + 0.3e-9
-SETTLE_MAX_STEP = 5e-12
-SETTLE_OPTIONS = ""
+# The fitted oscillator stalls the time step at 5 ps and above; 3 ps runs and gives the 2 ps figures
+SETTLE_MAX_STEP = 3e-12
 # 100 points a 4.8 GHz cycle; 4 ps steps stalled BSIM-CMG after the PFD enable at ff_cold
 TRANSISTOR_MAX_STEP = 2e-12
 
@@ -60,14 +63,19 @@ def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
-def reference_edges(stop, step_time=None, step=0.0, period=1 / F_REF, first=FIRST_EDGE):
-    """Rising and falling edge times of the reference; edges at or after step_time move by step."""
+def reference_edges(stop, step_time=None, step=0.0, period=1 / F_REF, first=FIRST_EDGE, spread=1):
+    """Rising and falling edge times of the reference; edges from step_time on move by step,
+    reached in equal parts over the first spread of them."""
+    if spread < 1:
+        raise ValueError("a step is spread over one edge or more")
     edges = []
     t = first
     level = 1
+    moved = 0
     while t < stop:
-        shifted = t + (step if step_time is not None and t >= step_time else 0.0)
-        edges.append((shifted, level))
+        if step_time is not None and t >= step_time:
+            moved += 1
+        edges.append((t + step * min(moved, spread) / spread, level))
         level ^= 1
         t += period / 2
     return edges
@@ -151,6 +159,12 @@ def lock_voltage(volts, freqs, target=TARGET):
     return float(np.interp(target, freqs, volts))
 
 
+def gain_about(volts, freqs, centre, span):
+    """Mean ring gain over centre +- span/2, from the table."""
+    low, high = np.interp([centre - span / 2, centre + span / 2], volts, freqs)
+    return float((high - low) / span)
+
+
 def ring_fit(ctx):
     """Band, control table and lock voltage of the ring at this corner."""
     vdd = ctx.vdd
@@ -158,19 +172,24 @@ def ring_fit(ctx):
     band = int(np.argmin(np.abs(at_middle - TARGET)))
     volts = [share * vdd for share in FIT_LEVELS]
     freqs = list(ring_frequencies(ctx, "ring_table", [(band, v) for v in volts], FIT_PERIODS))
-    first = lock_voltage(volts, freqs)
-    near = [first - FIT_NEAR, first + FIT_NEAR]
-    near_freqs = ring_frequencies(ctx, "ring_near", [(band, v) for v in near], FIT_PERIODS)
-    for volt, freq in zip(near, near_freqs):
-        if all(abs(volt - v) > 1e-3 for v in volts):
-            volts.append(volt)
-            freqs.append(freq)
-    order = np.argsort(volts)
-    volts, freqs = np.array(volts)[order], np.array(freqs)[order]
-    kvco = (near_freqs[1] - near_freqs[0]) / (near[1] - near[0])
-    if kvco <= 0:
-        raise ngspice.SimulationError(f"ring gain not positive in band {band}: {kvco:.3e} Hz/V")
-    return band, volts, freqs, lock_voltage(volts, freqs), kvco
+    # two secant steps from the coarse table, so that a measured point lies within a few
+    # hundredths of a percent of the target; the tuning curve bends too much for 35 mV spacing
+    guess = lock_voltage(volts, freqs)
+    slope = np.interp(guess, volts[1:], np.diff(freqs) / np.diff(volts))
+    for step in range(FIT_STEPS):
+        freq = ring_frequencies(ctx, f"ring_secant{step}", [(band, guess)], FIT_PERIODS)[0]
+        volts.append(guess)
+        freqs.append(freq)
+        order = np.argsort(volts)
+        volts, freqs = [volts[k] for k in order], [freqs[k] for k in order]
+        if step:
+            slope = (freq - last[1]) / (guess - last[0])
+        last = (guess, freq)
+        guess = guess + (TARGET - freq) / slope
+    if np.any(np.diff(volts) <= 0):
+        raise ngspice.SimulationError("secant points repeat a table voltage")
+    vctrl = lock_voltage(volts, freqs)
+    return band, np.array(volts), np.array(freqs), vctrl, gain_about(volts, freqs, vctrl, GAIN_SPAN * vdd)
 
 
 # BIAS OPERATING POINT
@@ -191,28 +210,37 @@ def subckt_nodes(text, name):
     return ports, sorted(nodes - {"vdd", "vss", "0"})
 
 
-def bias_state(ctx):
-    """Node voltages of bias_gen at its operating point, from its own start-up run."""
-    ports, nodes = subckt_nodes(ctx.netlist.read_text(), "bias_gen")
+def operating_state(ctx, code, vctrl):
+    """Inner node voltages of bias_gen and both pumps at their operating point, pumps idle.
+
+    The pump mirrors charge their large gates from half-microamp bits, so from zero they take
+    about 15 ns to conduct, which the loop runs would otherwise spend idle.
+    """
+    netlist = ctx.netlist.read_text()
     vdd = ctx.vdd
-    body = "\n".join([
-        ".options method=gear",
-        f"Vsupply vdd 0 PWL(0 0 20n {vdd})",
-        "Xbias pb0 pb1 pb2 pb3 vrb vp35 vp50 vp65 vdd 0 bias_gen",
-        "Cpb0 pb0 0 20f",
-        "Cpb1 pb1 0 20f",
-    ])
-    names = {node: re.sub(r"\W", "_", f"op_{node}") for node in nodes}
-    control = [f"tran 50p 150n 0 50p uic"]
-    for node, name in names.items():
-        probe = node if node in ports else f"xbias.{node}"
-        control.append(f"meas tran {name} find v({probe}) at=150n")
-    log = ngspice.run(ctx, "bias_op", body, "\n".join(control))
+    codes = " ".join(f"code{k}" for k in range(6))
+    lines = [".options method=gear",
+             f"Vsupply vdd 0 PWL(0 0 20n {vdd})",
+             "Xbias pb0 pb1 pb2 pb3 vrb vp35 vp50 vp65 vdd 0 bias_gen",
+             f"Xcp1 0 0 0 {codes} pb0 pb1 pb2 pb3 out vdd 0 charge_pump",
+             f"Xcp2 0 0 0 {codes} pb0 pb1 pb2 pb3 out vdd 0 charge_pump",
+             f"Vout out 0 {vctrl:.5f}"]
+    for k, bit in enumerate(bits(code, 6)):
+        lines.append(f"Vcode{k} code{k} 0 PWL(0 0 20n {vdd * bit:.4f})")
+    probes = {}
+    for instance, cell in (("xbias", "bias_gen"), ("xcp1", "charge_pump"), ("xcp2", "charge_pump")):
+        ports, nodes = subckt_nodes(netlist, cell)
+        for node in nodes:
+            if node not in ports:
+                probes[f"xcore.{instance}.{node}"] = f"{instance}.{node}"
+            elif cell == "bias_gen":
+                probes[f"xcore.{node}"] = node
+    names = {core: re.sub(r"\W", "_", f"op_{probe}") for core, probe in probes.items()}
+    control = ["tran 50p 150n 0 50p uic"]
+    control += [f"meas tran {names[core]} find v({probe}) at=150n" for core, probe in probes.items()]
+    log = ngspice.run(ctx, "operating_point", "\n".join(lines), "\n".join(control))
     found = ngspice.measures(log, list(names.values()))
-    core = {}
-    for node, name in names.items():
-        core[f"xcore.{node}" if node in ports else f"xcore.xbias.{node}"] = found[name]
-    return core
+    return {core: found[name] for core, name in names.items()}
 
 
 # FITTED OSCILLATOR AND DIVIDER
@@ -285,11 +313,11 @@ def loop_body(ctx, band, code, vctrl, bias, step, enable, stop, fitted=None):
     pins.update({"pump_x2": 0, "pump2_en": 1, "n_sel0": n_sel[0], "n_sel1": n_sel[1],
                  "preset_en": 0, "preset_sel0": 0, "preset_sel1": 0})
     core = "hueds_core_fit" if fitted else "hueds_core"
-    lines = [fitted + SETTLE_OPTIONS if fitted else f".include {CORE}",
+    lines = [fitted if fitted else f".include {CORE}",
              "* SUPPLY",
              f"Vsupply vdd 0 {vdd}",
              "* REFERENCE, 100 Ohm source",
-             f"Vref ref_src 0 {pwl_clock(reference_edges(stop, STEP_TIME, step), vdd)}",
+             f"Vref ref_src 0 {pwl_clock(reference_edges(stop, STEP_TIME, step, spread=STEP_SPREAD), vdd)}",
              "Rref ref_src ref_in 100",
              "* CONTROL PINS",
              *pin_sources(pins, vdd),
@@ -441,7 +469,7 @@ def run_loop(ctx, name, band, code, vctrl, bias, target, fitted=None):
     max_step = SETTLE_MAX_STEP if fitted else TRANSISTOR_MAX_STEP
     ngspice.run(ctx, f"{name}_free", pre, loop_control(PRE_STOP, max_step, f"{name}_free.dat"))
     data = measure.load_wrdata(ctx.workdir / f"{name}_free.dat")
-    free = free_error(data, ctx.vdd, PRE_STOP - 5e-9, PRE_STOP)
+    free = free_error(data, ctx.vdd, PRE_STOP - PRE_WINDOW, PRE_STOP)
     step = reference_step(free, target)
     stop = SETTLE_STOP if fitted else TRANSISTOR_STOP
     extra = [] if fitted else ["clk_out"]
@@ -454,7 +482,7 @@ def main():
     ctx = ngspice.from_environment(CELLS, __file__)
     band, volts, freqs, vctrl, kvco = ring_fit(ctx)
     code = pump_code(kvco)
-    bias = bias_state(ctx)
+    bias = operating_state(ctx, code, vctrl)
 
     fitted = fitted_blocks(volts, freqs, ctx.vdd) + settling_core()
     data, free, step = run_loop(ctx, "settling", band, code, vctrl, bias, START_ERROR, fitted)

@@ -110,11 +110,13 @@ def static_phase_error(ref_edges, fb_edges, start, stop):
     # Average each detector first, so an extra edge of one phase at the window end weighs no more
     means = []
     for phase, (reference, feedback) in enumerate(zip(ref_edges, fb_edges)):
-        edges = in_window(feedback, start, stop)
-        if edges.size == 0:
-            raise ValueError(f"feedback phase {phase * 90} has no edge in the window")
         if len(reference) == 0:
             raise ValueError(f"reference phase {phase * 90} has no edges")
+        # A V edge past the last R edge belongs to an R edge the data does not hold, and its
+        # nearest R would be a whole period early, so only edges between R edges count
+        edges = in_window(feedback, max(start, np.min(reference)), min(stop, np.max(reference)))
+        if edges.size == 0:
+            raise ValueError(f"feedback phase {phase * 90} has no edge in the window")
         means.append(np.mean(edges - nearest(reference, edges)))
     return float(np.mean(means))
 

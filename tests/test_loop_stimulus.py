@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -33,3 +35,130 @@ def test_pwl_clock_is_monotonic_and_swings_rail_to_rail():
 @pytest.mark.parametrize("kvco, expected", [(3e9, 40), (6e9, 20), (1e9, 63), (50e9, 8)])
 def test_pump_code_holds_loop_gain(kvco, expected):
     assert loop.pump_code(kvco) == expected
+
+
+# RUN PLAN
+
+def test_reference_step_delays_r_to_reach_the_target():
+    # V 128 ps late while free-running; an 80 ps target needs R 48 ps later
+    assert loop.reference_step(128e-12, 80e-12) == pytest.approx(48e-12)
+    assert loop.reference_step(-200e-12, 80e-12) == pytest.approx(-280e-12)
+
+
+def test_reference_step_refuses_a_step_beyond_its_limit():
+    with pytest.raises(loop.ngspice.SimulationError):
+        loop.reference_step(1.4e-9, 80e-12)
+    with pytest.raises(loop.ngspice.SimulationError):
+        loop.reference_step(-1.2e-9, 80e-12)
+
+
+# RING FIT
+
+def test_lock_voltage_inverts_the_table():
+    volts = [0.30, 0.35, 0.40]
+    freqs = [4.0e9, 4.6e9, 5.0e9]
+    assert loop.lock_voltage(volts, freqs, 4.8e9) == pytest.approx(0.375)
+    assert loop.lock_voltage(volts, freqs, 4.3e9) == pytest.approx(0.325)
+
+
+@pytest.mark.parametrize("volts, freqs", [
+    ([0.30, 0.35, 0.40], [4.0e9, 4.6e9, 4.7e9]),      # target above the table
+    ([0.30, 0.35, 0.40], [5.0e9, 4.9e9, 4.0e9]),      # frequency falls with vctrl
+    ([0.35, 0.30, 0.40], [4.0e9, 4.6e9, 5.0e9]),      # voltages out of order
+    ([0.30], [4.8e9]),                               # a single point
+])
+def test_lock_voltage_refuses_a_bad_table(volts, freqs):
+    with pytest.raises(ValueError):
+        loop.lock_voltage(volts, freqs, 4.8e9)
+
+
+def test_subckt_nodes_finds_ports_and_inner_nodes():
+    text = """.subckt cell a b vdd vss
+Nm1 x a vdd vdd pmos_lvt l=20n nfin=2 ; comment b
+R1 x y {10k*res_scale}
+* y z
+C1 y vss 1f
+.ends cell
+"""
+    ports, nodes = loop.subckt_nodes(text, "cell")
+    assert ports == ["a", "b", "vdd", "vss"]
+    assert nodes == ["a", "x", "y"]
+
+
+def test_subckt_nodes_needs_the_subckt():
+    with pytest.raises(loop.ngspice.SimulationError):
+        loop.subckt_nodes(".subckt other a\n.ends other\n", "cell")
+
+
+# FITTED BLOCKS
+
+def test_settling_core_swaps_ring_and_divider_and_drops_the_buffer():
+    text = loop.settling_core()
+    assert ".subckt hueds_core_fit " in text
+    assert re.search(r"^Xvco .* ring_vco_fit$", text, re.MULTILINE)
+    assert re.search(r"^Xfbdiv .* feedback_divider_fit$", text, re.MULTILINE)
+    assert not re.search(r"^(Xout|Cw_ck |Cw_ckb |Cw_clk_out )", text, re.MULTILINE)
+    assert re.search(r"^\+ .* vctrl vdd vss charge_pump$", text, re.MULTILINE)
+
+
+def test_fitted_blocks_carry_the_table_and_the_ratio():
+    text = loop.fitted_blocks([0.3, 0.4], [4.5e9, 5.1e9], 0.7, n=10)
+    assert "cntl_array=[0.300000 0.400000]" in text
+    assert "freq_array=[4.500000e+09 5.100000e+09]" in text
+    assert "div_factor=10 high_cycles=5" in text
+    # every gate and bridge names its delays, never the 1 ns default
+    for model in re.findall(r"^\.model \w+ (d_\w+|\w+_bridge)\((.*?)\)", text, re.MULTILINE | re.DOTALL):
+        if model[0] not in ("d_pulldown",):
+            assert "delay" in model[1] or "t_rise" in model[1]
+
+
+# MEASUREMENT
+
+def test_oscillator_crossings_follow_the_table():
+    time = np.linspace(0, 10e-9, 2001)
+    volts, freqs = [0.3, 0.4], [4.0e9, 5.0e9]
+    edges = loop.oscillator_crossings(time, np.full_like(time, 0.38), volts, freqs)
+    assert np.diff(edges) == pytest.approx(np.full(edges.size - 1, 1 / 4.8e9), rel=1e-6)
+    slower = loop.oscillator_crossings(time, np.full_like(time, 0.32), volts, freqs)
+    assert np.mean(np.diff(slower)) == pytest.approx(1 / 4.2e9, rel=1e-6)
+
+
+def test_balance_point_is_where_the_charge_crosses_zero():
+    errors = np.array([60e-12, 45e-12, 35e-12, 28e-12])
+    charges = 0.2e-3 * (errors - (-30e-12))       # 0.2 mA per second of error, offset -30 ps
+    balance, slope = loop.balance_point(errors, charges)
+    assert balance == pytest.approx(-30e-12)
+    assert slope == pytest.approx(0.2e-3)
+    balance, slope = loop.balance_point(errors, -charges)
+    assert balance == pytest.approx(-30e-12)
+    assert slope < 0
+
+
+@pytest.mark.parametrize("errors, charges", [
+    ([1e-12, 2e-12], [1.0, 2.0]),                   # too few periods
+    ([5e-12, 5e-12, 5e-12], [1.0, 2.0, 3.0]),       # the error never moved
+    ([1e-12, 2e-12, 3e-12], [1.0, 2.0]),            # lengths differ
+])
+def test_balance_point_refuses_too_little(errors, charges):
+    with pytest.raises(ValueError):
+        loop.balance_point(errors, charges)
+
+
+def test_gain_about_takes_the_mean_slope_over_the_span():
+    volts = [0.2, 0.3, 0.4, 0.5]
+    freqs = [3.0e9, 4.0e9, 4.6e9, 5.0e9]
+    assert loop.gain_about(volts, freqs, 0.35, 0.1) == pytest.approx(6e9)
+    assert loop.gain_about(volts, freqs, 0.3, 0.2) == pytest.approx(8e9)
+
+
+def test_spread_step_reaches_the_step_in_equal_parts():
+    plain = loop.reference_edges(20e-9, first=1e-9)
+    spread = loop.reference_edges(20e-9, step_time=6.5e-9, step=-800e-12, first=1e-9, spread=4)
+    moves = [t1 - t0 for (t0, _), (t1, _) in zip(plain, spread)]
+    later = [m for (t0, _), m in zip(plain, moves) if t0 >= 6.5e-9]
+    assert all(m == 0 for (t0, _), m in zip(plain, moves) if t0 < 6.5e-9)
+    assert later[:5] == pytest.approx([-200e-12, -400e-12, -600e-12, -800e-12, -800e-12])
+    halves = np.diff([t for t, _ in spread])
+    assert halves.min() == pytest.approx(1.05e-9)
+    with pytest.raises(ValueError):
+        loop.reference_edges(20e-9, step_time=6.5e-9, step=1e-10, spread=0)

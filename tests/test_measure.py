@@ -152,6 +152,16 @@ def test_spe_uses_only_the_window():
     assert signed == pytest.approx(12 * PS, abs=1e-6 * PS)
 
 
+def test_spe_drops_a_leading_v_edge_past_the_last_r_edge():
+    # the data ends between V and its R, so the nearest R in the data is a whole period early
+    reference, feedback = quadrature_edges(offsets=[-30 * PS] * 4)
+    stop = reference[1][-1] - 10 * PS
+    reference = [edges[edges < stop] for edges in reference]
+    feedback = [edges[edges < stop] for edges in feedback]
+    signed = measure.static_phase_error(reference, feedback, 10 * NS, stop)
+    assert signed == pytest.approx(-30 * PS, abs=1e-6 * PS)
+
+
 def test_spe_phase_without_edge():
     reference, feedback = quadrature_edges(offsets=[12 * PS] * 4)
     feedback[2] = feedback[2][feedback[2] < 10 * NS]

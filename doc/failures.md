@@ -37,6 +37,14 @@ With the supply behind 0.1 Ohm, a loop run at tt stopped with "timestep too smal
 
 With the loop's time step capped at 4 ps to halve its run time, the whole run at tt stopped with "timestep too small" at 141 ns, just after the reference step, and a run at ff_cold stopped at 42.5 ns, just after the PFD enable (loop bench, schematic). A 2 ps cap ran through both points, so the loop bench takes 2 ps steps at every corner and a whole run takes about 40 minutes a corner.
 
+### Whole transistor loop over its time in CI
+
+In the whole sign-off run the loop bench (563 transistors, 2 ps steps, 360 ns) had not finished after 60 minutes at any corner with eight simulations sharing the machine, so the loop rows had no figure. The bench now runs the specification's two runs in its place. The settling run has the ring and the feedback divider as XSPICE blocks fitted to the transistor ring measured in the same bench run (a d_osc table of 11 points over 0.3 to 0.7 VDD, two of them 10 mV either side of the lock voltage), with the other 401 transistors kept. Then ten reference cycles run on transistors alone, started from the settled vctrl, Cz and phase. Both runs start with the bias generator at its operating point and vctrl at the lock voltage, which removes the 36 ns bias start-up and the acquisition from the simulated time.
+
+### Fitted oscillator stalls the time step above 3 ps
+
+With the fitted d_osc in the settling run, a 5 ps step limit stopped with "timestep too small ... cause unrecorded" at 57.3 ns (loop bench, tt, schematic), during a falling reference ramp, and a 10 ps limit stopped at 1.06 ns. `.options minbreak=1e-14` did not move the failure. A 3 ps limit ran the 277 ns through in 10 minutes, against 15 minutes at 2 ps, and both gave the same figures (static phase error -33.1 and -33.5 ps, drift 0.26 and 0.31 ps over the hold), so the settling run takes 3 ps steps.
+
 ## ring_vco
 
 ### Ring too slow at twice minimum length
