@@ -17,6 +17,7 @@ CORE = ngspice.ROOT / "spice" / "hueds_core.sp"
 F_REF = 400e6
 N = 12
 TARGET = N * F_REF
+EDGE_GAIN = 40           # tanh gain on the unit oscillator state, about 20 ps clk_fb edges
 CODE_NOMINAL = 33        # 16.5 uA per pump at Kvco = 3 GHz/V and N = 10
 KVCO_NOMINAL = 3e9
 LOAD = 40e-15
@@ -46,8 +47,8 @@ SETTLE_STOP = ENABLE + SETTLE + HOLD
 CYCLES = 10              # reference cycles of the transistor run after the enable
 TRANSISTOR_ERROR = 40e-12
 TRANSISTOR_STOP = ENABLE + 2.5e-9 + CYCLES / F_REF + 0.3e-9
-# The fitted oscillator stalls the time step at 5 ps and above; 3 ps runs and gives the 2 ps figures
-SETTLE_MAX_STEP = 3e-12
+# BSIM-CMG stalls the time step at 5 ps after a reference edge at ff_cold
+SETTLE_MAX_STEP = {"ff": 3e-12, "tt": 5e-12, "ss": 5e-12}
 # 100 points a 4.8 GHz cycle; 4 ps steps stalled BSIM-CMG after the PFD enable at ff_cold
 TRANSISTOR_MAX_STEP = 2e-12
 
@@ -210,69 +211,90 @@ def subckt_nodes(text, name):
     return ports, sorted(nodes - {"vdd", "vss", "0"})
 
 
-def operating_state(ctx, code, vctrl):
-    """Inner node voltages of bias_gen and both pumps at their operating point, pumps idle.
+QUIET_CELLS = ("pfd", "pump_logic", "charge_pump", "loop_filter", "bias_gen")
 
-    The pump mirrors charge their large gates from half-microamp bits, so from zero they take
-    about 15 ns to conduct, which the loop runs would otherwise spend idle.
+
+def core_instances(cells):
+    """Instance lines of hueds_core (continuations joined) whose cell is in cells."""
+    text = re.sub(r"\n\+", " ", CORE.read_text())
+    lines = [line.split() for line in text.splitlines() if line.startswith("X")]
+    return [fields for fields in lines if fields[-1] in cells]
+
+
+def operating_state(ctx, code, vctrl, vcz=None):
+    """Node voltages of the detector, pumps, filter and bias at their operating point, idle.
+
+    The pump mirrors charge their large gates from half-microamp bits, and a start from zero
+    glitches UP and DN, so from zero they take 15 to 25 ns to conduct, which the loop runs
+    would otherwise spend idle or pumping wrong.
     """
     netlist = ctx.netlist.read_text()
     vdd = ctx.vdd
-    codes = " ".join(f"code{k}" for k in range(6))
-    lines = [".options method=gear",
-             f"Vsupply vdd 0 PWL(0 0 20n {vdd})",
-             "Xbias pb0 pb1 pb2 pb3 vrb vp35 vp50 vp65 vdd 0 bias_gen",
-             f"Xcp1 0 0 0 {codes} pb0 pb1 pb2 pb3 out vdd 0 charge_pump",
-             f"Xcp2 0 0 0 {codes} pb0 pb1 pb2 pb3 out vdd 0 charge_pump",
-             f"Vout out 0 {vctrl:.5f}"]
-    for k, bit in enumerate(bits(code, 6)):
-        lines.append(f"Vcode{k} code{k} 0 PWL(0 0 20n {vdd * bit:.4f})")
+    instances = core_instances(QUIET_CELLS)
+    driven = {"vss": 0.0, "pump_x2": 0.0, "pump2_en": vdd, "preset_en": 0.0, "preset_sel0": 0.0,
+              "preset_sel1": 0.0, "vctrl": vctrl}
+    driven.update({f"pfd_en{k}": 0.0 for k in range(4)})
+    driven.update({f"{side}{phase}": 0.0 for side in "rv" for phase in PHASES})
+    driven.update({f"pump_code{k}": vdd * bit for k, bit in enumerate(bits(code, 6))})
+    lines = [".options method=gear", f"Vsupply vdd 0 PWL(0 0 20n {vdd})"]
+    for net, level in driven.items():
+        ramp = f"PWL(0 0 20n {level:.5f})" if net != "vctrl" else f"{level:.5f}"
+        lines.append(f"V{net} {net} 0 {ramp}")
+    lines += [" ".join(fields) for fields in instances]
+
     probes = {}
-    for instance, cell in (("xbias", "bias_gen"), ("xcp1", "charge_pump"), ("xcp2", "charge_pump")):
-        ports, nodes = subckt_nodes(netlist, cell)
+    for fields in instances:
+        ports, nodes = subckt_nodes(netlist, fields[-1])
+        name = fields[0].lower()
         for node in nodes:
             if node not in ports:
-                probes[f"xcore.{instance}.{node}"] = f"{instance}.{node}"
-            elif cell == "bias_gen":
-                probes[f"xcore.{node}"] = node
+                probes[f"xcore.{name}.{node}"] = f"{name}.{node}"
+        for net in fields[1:-1]:
+            if net not in driven and net != "vdd":
+                probes[f"xcore.{net}"] = net
     names = {core: re.sub(r"\W", "_", f"op_{probe}") for core, probe in probes.items()}
     control = ["tran 50p 150n 0 50p uic"]
     control += [f"meas tran {names[core]} find v({probe}) at=150n" for core, probe in probes.items()]
     log = ngspice.run(ctx, "operating_point", "\n".join(lines), "\n".join(control))
     found = ngspice.measures(log, list(names.values()))
-    return {core: found[name] for core, name in names.items()}
+    state = {core: found[name] for core, name in names.items()}
+    state["xcore.xfilter.cz"] = vctrl if vcz is None else vcz
+    return state
 
 
 # FITTED OSCILLATOR AND DIVIDER
 
 def fitted_blocks(volts, freqs, vdd, n=N):
-    """ring_vco and feedback_divider as XSPICE blocks with the ports of the cells."""
-    controls = " ".join(f"{v:.6f}" for v in volts)
-    frequencies = " ".join(f"{f:.6e}" for f in freqs)
+    """ring_vco and feedback_divider as behavioural blocks with the ports of the cells.
+
+    The oscillator and the divide-by-N are one quadrature oscillator at the divided frequency,
+    whose phase integrates the fitted ring frequency over vctrl; ck carries its in-phase state.
+    """
+    table = ", ".join(f"{v:.6f}, {f:.6e}" for v, f in zip(volts, freqs))
+    omega = f"{2 * np.pi / n:.9f} * pwl(v(vctrl), {table})"
     outputs = "\n".join(f"R{node} {node} vss 1meg" for node in ["ckb"] + [f"ph{k}" for k in range(8)])
     return f"""
-* FITTED OSCILLATOR
-* Its output ck stays digital, straight into the divider below, so no 4.8 GHz analog edge
-* sets the time step.
+* FITTED OSCILLATOR AND DIVIDE-BY-{n}
+* dck/dt = -w quad and dquad/dt = w ck, with w = 2 pi f(vctrl) / {n}, on 1 pF each
 .subckt ring_vco_fit vctrl vrb band0 band1 band2 band3 ck ckb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
-Aosc vctrl ck oscillator
+Cck ck vss 1p
+Cquad quad vss 1p
+Bck vss ck I = -1p * {omega} * v(quad)
+Bquad vss quad I = 1p * {omega} * v(ck)
 {outputs}
-.model oscillator d_osc(cntl_array=[{controls}] freq_array=[{frequencies}]
-+ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
 .ends ring_vco_fit
 
-* DIVIDER OF EVENTS
-* The count starts on the first ring edge after fb_reset, sampled on R0 rising, has fallen.
+* DIVIDED CLOCK AND RELEASE
+* The quadrature divider leaves reset on the first R0 rising edge after fb_reset has fallen.
 .subckt feedback_divider_fit ck n_sel0 n_sel1 fb_reset r0 fb fbb qrst vdd vss
+Bfb fb_drive vss V = {vdd / 2:.4f} * (1 + tanh({EDGE_GAIN} * v(ck)))
+Bfbb fbb_drive vss V = {vdd / 2:.4f} * (1 - tanh({EDGE_GAIN} * v(ck)))
+Rfb fb_drive fb 100
+Rfbb fbb_drive fbb 100
 Ain [fb_reset r0] [reset_d r0_d] input_bridge
 Alow low pulldown
 Arun reset_d r0_d low low run_n run retime
-Agate [ck run] ck_run gate_and
-Adivide ck_run fb_d divider
-Ainv fb_d fbb_d gate_inv
-Aout [fb_d fbb_d run_n] [fb_drive fbb_drive qrst_drive] output_bridge
-Rfb fb_drive fb 100
-Rfbb fbb_drive fbb 100
+Aout [run_n] [qrst_drive] output_bridge
 Rqrst qrst_drive qrst 100
 Rsel0 n_sel0 vss 1meg
 Rsel1 n_sel1 vss 1meg
@@ -280,9 +302,6 @@ Rsel1 n_sel1 vss 1meg
 .model output_bridge dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={0.5 * vdd:.4f} t_rise=15e-12 t_fall=15e-12)
 .model pulldown d_pulldown
 .model retime d_dff(clk_delay=10e-12 set_delay=10e-12 reset_delay=10e-12 rise_delay=10e-12 fall_delay=10e-12)
-.model gate_and d_and(rise_delay=5e-12 fall_delay=5e-12)
-.model gate_inv d_inverter(rise_delay=5e-12 fall_delay=5e-12)
-.model divider d_fdiv(div_factor={n} high_cycles={n // 2} i_count=0 rise_delay=30e-12 fall_delay=30e-12)
 .ends feedback_divider_fit
 """
 
@@ -338,8 +357,13 @@ def loop_body(ctx, band, code, vctrl, bias, step, enable, stop, fitted=None):
         "Coverlap_logic overlap 0 2f",
     ]
     lines.append("Rclk_out clk_out 0 1meg" if fitted else f"Cload clk_out 0 {LOAD}")
-    state = {"vctrl": vctrl, "xcore.xfilter.cz": vctrl, **bias}
-    if not fitted:
+    # .ic holds these nodes in the operating point, so every device starts with its own charge;
+    # with uic the device charges of the OSDI models start at zero and the first step kicks the
+    # pump mirrors off their bias
+    state = {"vctrl": vctrl, **bias}
+    if fitted:
+        state.update({"xcore.ck": 1.0, "xcore.xvco.quad": 0.0})
+    else:
         # a snapshot of a running ring, so it starts at once with the supply up
         state.update({f"xcore.ph{m}": vdd if m in (0, 5, 6, 7) else 0.0 for m in range(8)})
     lines.append("* START STATE")
@@ -352,7 +376,7 @@ def loop_control(stop, max_step, data_file, extra=()):
     vectors = " ".join(f"v({p})" for p in probes)
     return "\n".join([
         f"save {vectors} i(vsupply)",
-        f"tran 1p {stop:.6e} 0 {max_step:.3e} uic",
+        f"tran 1p {stop:.6e} 0 {max_step:.3e}",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {data_file} {vectors} i(vsupply)",
@@ -466,7 +490,7 @@ def transistor_figures(data, vdd, cap_scale, settled_error):
 def run_loop(ctx, name, band, code, vctrl, bias, target, fitted=None):
     """Free-running run to read the release phase, then the run from the stepped reference."""
     pre = loop_body(ctx, band, code, vctrl, bias, 0.0, None, PRE_STOP, fitted)
-    max_step = SETTLE_MAX_STEP if fitted else TRANSISTOR_MAX_STEP
+    max_step = SETTLE_MAX_STEP[ctx.corner["process"]] if fitted else TRANSISTOR_MAX_STEP
     ngspice.run(ctx, f"{name}_free", pre, loop_control(PRE_STOP, max_step, f"{name}_free.dat"))
     data = measure.load_wrdata(ctx.workdir / f"{name}_free.dat")
     free = free_error(data, ctx.vdd, PRE_STOP - PRE_WINDOW, PRE_STOP)
@@ -489,7 +513,7 @@ def main():
     settling = settling_figures(data, ctx.vdd, volts, freqs)
 
     target = settling["spe_signed_ps"] * 1e-12 + TRANSISTOR_ERROR
-    bias_tr = dict(bias, **{"xcore.xfilter.cz": settling["cz"]})
+    bias_tr = operating_state(ctx, code, settling["vctrl"], settling["cz"])
     data, free_tr, step_tr = run_loop(ctx, "transistor", band, code, settling["vctrl"], bias_tr, target)
     transistor = transistor_figures(data, ctx.vdd, ctx.param("cap_scale"), settling["spe_signed_ps"] * 1e-12)
 

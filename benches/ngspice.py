@@ -19,6 +19,7 @@ FATAL = re.compile(
     r"could not find|unable to find definition)",
     re.IGNORECASE | re.MULTILINE,
 )
+RESOLVED = re.compile(r"^Note: Dynamic gmin stepping completed", re.MULTILINE)
 MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|failed)", re.MULTILINE)
 
 
@@ -139,13 +140,29 @@ def run(context, name, body, control):
     output = log.read_text(errors="replace")
     if proc.returncode != 0:
         raise SimulationError(f"ngspice exit {proc.returncode} on {deck}; see {log}")
-    bad = FATAL.search(output)
-    if bad:
-        line = output[bad.start():].splitlines()[0]
-        raise SimulationError(f"ngspice reported '{line.strip()}' in {log}")
+    line = fatal_line(output)
+    if line:
+        raise SimulationError(f"ngspice reported '{line}' in {log}")
     if DONE not in output:
         raise SimulationError(f"ngspice stopped before the end of {deck}; see {log}")
     return output
+
+
+def fatal_line(output):
+    """First line of a log that voids the run, or None.
+
+    A singular-matrix warning in the operating point is kept only when gmin stepping did not
+    then complete, since the BSIM-CMG thermal nodes give one on the first Newton attempt at
+    some corners and gmin stepping resolves it.
+    """
+    resolved = RESOLVED.search(output)
+    for bad in FATAL.finditer(output):
+        start = output.rfind("\n", 0, bad.start()) + 1
+        line = output[start:].splitlines()[0].strip()
+        if resolved and bad.start() < resolved.start() and line.startswith("Warning: singular matrix"):
+            continue
+        return line
+    return None
 
 
 def measures(output, names=None):

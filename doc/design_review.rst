@@ -130,3 +130,66 @@ Second review
      - high
      - The loop bench settles 200 ns after the step (0.9 ps of drift in the linear loop).
      - loop bench, rows lock_typical and lock.
+
+First-cut review
+----------------
+
+The ten first cuts, the benches and the first whole sign-off run were read as a designer would
+read them, and one more reading hunted the same design for faults. Each case below has a fix
+and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR9
+     - The whole transistor loop (563 transistors, 2 ps steps, 360 ns) took 40 to 60 minutes
+       a corner alone and did not finish within 60 minutes in the whole sign-off run, so lock
+       was shown at no corner.
+     - high
+     - The loop bench runs the specification's two runs. The settling run has the ring and
+       the feedback divider as XSPICE blocks fitted to the ring measured in the same bench
+       run, with every other block on transistors. Ten reference cycles then run on
+       transistors alone from the settled vctrl, Cz and phase. Both runs start with the bias
+       and pumps at their operating point and vctrl at the lock voltage.
+     - loop bench, rows lock_typical and lock, every corner.
+   * - DR10
+     - The ring draws about 57 uW at tt, so its phase noise alone is near the jitter limit.
+     - high
+     - Not done yet. The ring's power is to be set from the noise estimate by scaling every
+       ring device and bank capacitor.
+     - Later: model bench rj_ps and phase noise by source.
+   * - DR11
+     - The measured oscillator gain (6.4 to 9.2 GHz/V at tt) puts the trimmed pump code at
+       13 to 19, where the pumps' charge sharing reads as 25 to 29 ps of static phase error.
+     - high
+     - Not done yet. The nominal code moves to mid-range with a larger pump current and R
+       lowered, Cz and Cp raised in proportion, and the charge-sharing cause is removed.
+     - detector_offset and loop spe_ps, every corner (both on signoff/pending).
+   * - DR12
+     - The detector offset grows to about -80 ps at ss_hot from leakage into vctrl, and the
+       offset bench looks only at 0.5 VDD.
+     - high
+     - Not done yet. Low-leakage switches on vctrl and Cz, and the offset bench at 0.35, 0.5
+       and 0.65 VDD.
+     - detector_offset, every corner (on signoff/pending).
+   * - DR13
+     - fb_reset was launched and retimed on the same reference edge, so a marginal retiming
+       flop could start V0 2.5 ns off, in the second stable state.
+     - high
+     - The loop bench releases fb_reset on a falling reference edge, half a period from the
+       retiming R0 edge, as the logic will. The release sweep across the R0 edge is not
+       built yet.
+     - loop bench release at 2.25 ns; later a release bench at every corner.
+   * - DR14
+     - The spur was measured without mismatch, where the 200 and 400 MHz spurs vanish by
+       symmetry.
+     - medium
+     - Not done yet. The transistor run is to carry one fixed mismatch seed on the clock
+       path, and the model the spur at 3 sigma skew.
+     - Later: loop spur_dbc with a mismatch seed, model spur estimate.

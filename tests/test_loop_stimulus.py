@@ -103,12 +103,11 @@ def test_settling_core_swaps_ring_and_divider_and_drops_the_buffer():
 
 def test_fitted_blocks_carry_the_table_and_the_ratio():
     text = loop.fitted_blocks([0.3, 0.4], [4.5e9, 5.1e9], 0.7, n=10)
-    assert "cntl_array=[0.300000 0.400000]" in text
-    assert "freq_array=[4.500000e+09 5.100000e+09]" in text
-    assert "div_factor=10 high_cycles=5" in text
+    assert "pwl(v(vctrl), 0.300000, 4.500000e+09, 0.400000, 5.100000e+09)" in text
+    assert f"{2 * np.pi / 10:.9f} *" in text
     # every gate and bridge names its delays, never the 1 ns default
     for model in re.findall(r"^\.model \w+ (d_\w+|\w+_bridge)\((.*?)\)", text, re.MULTILINE | re.DOTALL):
-        if model[0] not in ("d_pulldown",):
+        if model[0] != "d_pulldown":
             assert "delay" in model[1] or "t_rise" in model[1]
 
 

@@ -162,6 +162,13 @@ def test_spe_drops_a_leading_v_edge_past_the_last_r_edge():
     assert signed == pytest.approx(-30 * PS, abs=1e-6 * PS)
 
 
+def test_spe_keeps_a_lagging_v_edge_past_the_last_r_edge():
+    reference, feedback = quadrature_edges(offsets=[200 * PS] * 4)
+    stop = reference[3][-1] + 300 * PS
+    signed = measure.static_phase_error(reference, feedback, 40 * NS, stop)
+    assert signed == pytest.approx(200 * PS, abs=1e-6 * PS)
+
+
 def test_spe_phase_without_edge():
     reference, feedback = quadrature_edges(offsets=[12 * PS] * 4)
     feedback[2] = feedback[2][feedback[2] < 10 * NS]

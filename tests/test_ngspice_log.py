@@ -1,0 +1,31 @@
+from benches import ngspice
+
+OP_WARNING = """Circuit: * settling
+Warning: singular matrix:  check nodes n.xcore.xpfd0.nm7#t and vsupply#branch
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+Initial Transient Solution
+"""
+
+
+def test_clean_log_passes():
+    assert ngspice.fatal_line("Circuit: * x\nNo. of Data Rows : 10\nHUEDS_RUN_COMPLETE\n") is None
+
+
+def test_singular_matrix_resolved_by_gmin_stepping_passes():
+    assert ngspice.fatal_line(OP_WARNING + "No. of Data Rows : 10\n") is None
+
+
+def test_singular_matrix_without_gmin_completion_fails():
+    log = OP_WARNING.replace("Note: Dynamic gmin stepping completed\n", "")
+    assert ngspice.fatal_line(log).startswith("Warning: singular matrix")
+
+
+def test_singular_matrix_after_the_operating_point_fails():
+    log = OP_WARNING + "Warning: singular matrix:  check nodes a and b\n"
+    assert ngspice.fatal_line(log) == "Warning: singular matrix:  check nodes a and b"
+
+
+def test_other_errors_still_fail_after_gmin_stepping():
+    log = OP_WARNING + "doAnalyses: TRAN:  Timestep too small; time = 1e-09\n"
+    assert "Timestep too small" in ngspice.fatal_line(log)
