@@ -4,18 +4,27 @@ import sys
 
 import numpy as np
 
-from benches import clock_dev
-from benches import ngspice
+from benches import clock_path, ngspice
 
 CELLS = ["ref_buffer", "quad_divider", "feedback_divider", "pfd"]
 
 SEEDS = range(1, 31)
 SIGMA_VTH = 0.015          # V, single fin
 FB_CLOCK = 3.2e9           # N = 8
+BATCH = 6                  # seeds side by side in one deck
+
 # The feedback side runs from its power-up state, and its first 200 MHz period
-# can be short at ss_hot, so the window opens after it.
+# can be short at ss_hot, so the window opens after it. It holds one 200 MHz
+# period of first edges, and the run stops 100 ps after the quarter period that
+# follows, the least that sees every spacing once whatever the feedback phase.
+NOMINAL = clock_path.REF_PERIOD / 2
 START = 3.0e-9
-STOP = 10.0e-9             # a full 200 MHz period of first edges, and the edge after
+LAST_EDGE = START + 2 * clock_path.REF_PERIOD
+STOP = LAST_EDGE + NOMINAL + 0.1e-9
+
+# Trap at 3 ps steps gave the spacings of the 2 ps run within 0.04 ps at tt.
+# With 4 ps and above the run stops with a timestep too small.
+MAX_STEP = 3e-12
 
 
 # MISMATCHED COPIES
@@ -31,6 +40,7 @@ def mismatched(text, new_name, rng):
     """Copy of a subckt with a random delvtrand on every device, sigma over sqrt(nfin)."""
     lines = text.splitlines()
     lines[0] = re.sub(r"^\.subckt\s+\S+", f".subckt {new_name}", lines[0], flags=re.IGNORECASE)
+    lines[-1] = re.sub(r"^\.ends\b.*$", f".ends {new_name}", lines[-1], flags=re.IGNORECASE)
     devices = 0
     for index, line in enumerate(lines):
         if not re.match(r"^N", line):
@@ -80,49 +90,63 @@ print i(vnn0) i(vnn1) i(vpp0) i(vpp1)
             raise ngspice.SimulationError(f"delvtrand does not move the {kind}mos current ({plain} -> {shifted})")
 
 
-# ONE SEED
+# MISMATCHED PATHS, SIDE BY SIDE
 
-def run_seed(ctx, seed, netlist):
-    vdd = ctx.vdd
+def path_copy(seed, original, vdd):
+    """Deck text of one seed's clock path: its own two mismatched dividers, drivers and loads."""
     rng = np.random.default_rng(seed)
-    original = subckt_text(netlist, "quad_divider")
-    ref_copy, _ = mismatched(original, "quad_divider_ref", rng)
-    fb_copy, _ = mismatched(original, "quad_divider_fb", rng)
+    s = f"_s{seed}"
+    ref_copy, _ = mismatched(original, f"quad_divider_ref{s}", rng)
+    fb_copy, _ = mismatched(original, f"quad_divider_fb{s}", rng)
 
-    body = ref_copy + fb_copy + clock_dev.header_lines()
-    body += clock_dev.ref_chain(vdd).replace("quad_divider", "quad_divider_ref")
-    body += clock_dev.pfd_loads() + clock_dev.ck_driver("ck", FB_CLOCK, vdd)
-    body += clock_dev.dc_pin("n_sel0", 0, vdd) + clock_dev.dc_pin("n_sel1", 0, vdd)
-    body += clock_dev.dc_pin("fb_reset", 0, vdd)
-    body += """
-Xfbdiv ck n_sel0 n_sel1 fb_reset r0 fb fbb qrst vdd 0 feedback_divider
-Cclk_fb fb 0 1f
-Xqfb fb fbb qrst v0 v90 v180 v270 vdd 0 quad_divider_fb
+    body = ref_copy + fb_copy
+    body += clock_path.ref_chain(vdd, suffix=s, divider=f"quad_divider_ref{s}")
+    body += clock_path.pfd_loads(s) + clock_path.ck_driver(f"ck{s}", FB_CLOCK, vdd)
+    body += clock_path.dc_pin(f"n_sel0{s}", 0, vdd) + clock_path.dc_pin(f"n_sel1{s}", 0, vdd)
+    body += clock_path.dc_pin(f"fb_reset{s}", 0, vdd)
+    body += f"""
+Xfbdiv{s} ck{s} n_sel0{s} n_sel1{s} fb_reset{s} r0{s} fb{s} fbb{s} qrst{s} vdd 0 feedback_divider
+Cclk_fb{s} fb{s} 0 1f
+Xqfb{s} fb{s} fbb{s} qrst{s} v0{s} v90{s} v180{s} v270{s} vdd 0 quad_divider_fb{s}
 """
-    names = ["r0", "r90", "r180", "r270", "v0", "v90", "v180", "v270"]
-    name = f"seed{seed}"
-    ngspice.run(ctx, name, body, clock_dev.tran_control(STOP, names, f"{name}.txt"))
-    table = clock_dev.load_table(ctx.workdir / f"{name}.txt", names)
+    names = [f"{phase}{s}" for phase in ("r0", "r90", "r180", "r270", "v0", "v90", "v180", "v270")]
+    return body, names
 
-    level = vdd / 2
-    ref = spacings_once(table["t"], [table[p] for p in names[:4]], level)
-    fb = spacings_once(table["t"], [table[p] for p in names[4:]], level)
-    return ref, fb
+
+def run_batch(ctx, seeds, netlist):
+    """One transient for several seeds; the spacings of each, reference and feedback."""
+    original = subckt_text(netlist, "quad_divider")
+    body = clock_path.header_lines()
+    names = {}
+    for seed in seeds:
+        text, names[seed] = path_copy(seed, original, ctx.vdd)
+        body += text
+
+    name = f"seeds_{seeds[0]:02d}_{seeds[-1]:02d}"
+    every = [node for seed in seeds for node in names[seed]]
+    ngspice.run(ctx, name, body, clock_path.tran_control(STOP, every, f"{name}.txt", MAX_STEP))
+    table = clock_path.load_table(ctx.workdir / f"{name}.txt", every)
+
+    level = ctx.vdd / 2
+    result = {}
+    for seed in seeds:
+        waves = [table[node] for node in names[seed]]
+        result[seed] = (spacings_once(table["t"], waves[:4], level), spacings_once(table["t"], waves[4:], level))
+    return result
 
 
 def spacings_once(time, phases, level):
     """Each spacing 0-90, 90-180, 180-270, 270-0 once, less the nominal 1.25 ns."""
-    nominal = clock_dev.REF_PERIOD / 2
-    edges = [clock_dev.crossings(time, wave, level, True) for wave in phases]
+    edges = [clock_path.crossings(time, wave, level, True) for wave in phases]
     result = []
     for k in range(4):
-        here = clock_dev.window(edges[k], START, STOP - 1.5 * nominal)
+        here = clock_path.window(edges[k], START, LAST_EDGE)
         if len(here) == 0:
             raise ngspice.SimulationError(f"phase {90 * k} has no rising edge in the window")
         later = edges[(k + 1) % 4][edges[(k + 1) % 4] > here[0]]
-        if len(later) == 0 or later[0] > here[0] + 1.5 * nominal:
+        if len(later) == 0 or later[0] > here[0] + 1.5 * NOMINAL:
             raise ngspice.SimulationError(f"phase {90 * (k + 1) % 360} does not follow phase {90 * k}")
-        result.append(float(later[0] - here[0] - nominal))
+        result.append(float(later[0] - here[0] - NOMINAL))
     return result
 
 
@@ -138,10 +162,10 @@ def main(argv=None):
     netlist = ctx.netlist.read_text()
 
     ref_samples, fb_samples = [], []
-    for seed in SEEDS:
-        ref, fb = run_seed(ctx, seed, netlist)
-        ref_samples.append(ref)
-        fb_samples.append(fb)
+    for first in range(0, len(SEEDS), BATCH):
+        for ref, fb in run_batch(ctx, SEEDS[first:first + BATCH], netlist).values():
+            ref_samples.append(ref)
+            fb_samples.append(fb)
 
     # identical seeds would mean the offsets never reached the devices
     if np.std(np.asarray(ref_samples)[:, 0]) == 0.0:

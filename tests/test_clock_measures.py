@@ -1,8 +1,10 @@
+import re
+
 import numpy as np
 import pytest
 
-from benches import clock_dev, quad_skew
-from benches import ngspice
+from benches import ngspice, quad_skew
+from benches.dev import clock_dev
 
 STEP = 1e-12
 
@@ -94,7 +96,57 @@ def test_mismatched_copy_shifts_every_device():
     copy, devices = quad_skew.mismatched(text, "quad_divider_ref", np.random.default_rng(1))
     assert devices == 2
     assert copy.startswith(".subckt quad_divider_ref")
+    assert copy.rstrip().endswith(".ends quad_divider_ref")
     assert copy.count("delvtrand=") == 2
+
+
+def shifts(fins, count=400):
+    lines = [".subckt quad_divider a"]
+    lines += [f"Nm{k} x{k} a 0 0 nmos_lvt l=20n nfin={fins}" for k in range(count)]
+    lines.append(".ends quad_divider")
+    copy, _ = quad_skew.mismatched("\n".join(lines), "copy", np.random.default_rng(7))
+    return np.array([float(v) for v in re.findall(r"delvtrand=(\S+)", copy)])
+
+
+def test_mismatch_sigma_falls_with_root_of_fins():
+    assert np.std(shifts(1)) == pytest.approx(0.015, rel=0.15)
+    assert np.std(shifts(4)) == pytest.approx(0.0075, rel=0.15)
+
+
+def top_level_cards(body):
+    cards, inside = [], False
+    for line in body.splitlines():
+        word = line.split()[0].lower() if line.strip() else ""
+        if word == ".subckt":
+            inside = True
+        elif word == ".ends":
+            inside = False
+        elif word and not inside:
+            cards.append(line.split())
+    return cards
+
+
+def card_nodes(card):
+    kind = card[0][0].upper()
+    if kind in "VRC":
+        return card[1:3]
+    if kind == "N":
+        return card[1:5]
+    return card[1:-1]
+
+
+def test_path_copies_share_only_supply_and_ground():
+    original = ".subckt quad_divider clk clkb rst q0 q90 q180 q270 vdd vss\nNm1 q0 clk vss vss nmos_lvt l=20n nfin=2\n.ends quad_divider"
+    decks = [quad_skew.path_copy(seed, original, 0.7) for seed in (3, 4)]
+    elements, nodes = [], []
+    for body, names in decks:
+        cards = top_level_cards(body)
+        elements.append({card[0].lower() for card in cards})
+        nodes.append({node.lower() for card in cards for node in card_nodes(card)})
+        assert len(names) == 8 and set(names) <= nodes[-1]
+    assert not elements[0] & elements[1]
+    assert nodes[0] & nodes[1] == {"vdd", "0"}
+    assert "quad_divider_ref_s3" in decks[0][0] and "quad_divider_fb_s4" in decks[1][0]
 
 
 def test_mismatched_copy_refuses_device_without_fins():

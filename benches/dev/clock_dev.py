@@ -2,43 +2,18 @@ import sys
 
 import numpy as np
 
-from benches import measure, ngspice
+from benches import ngspice
+from benches.clock_path import (REF_PERIOD, ck_driver, crossings, dc_pin, header_lines, load_table,
+                                 pfd_loads, ref_chain, tran_control, window)
 
 CELLS = ["ref_buffer", "quad_divider", "feedback_divider", "out_buffer", "pfd"]
 
-REF_PERIOD = 2.5e-9
 N_SELECT = {8: (0, 0), 10: (1, 0), 12: (0, 1)}
-STEP = 2e-12
 F_REQUIRED = 11e9
 F_SEARCH = (14e9, 17e9, 20e9)
 
 
 # WAVEFORM HELPERS
-
-def load_table(path, names):
-    """Columns of a wrdata file by node name, time under 't'."""
-    try:
-        data = measure.load_wrdata(path)
-    except ValueError as error:
-        raise ngspice.SimulationError(str(error))
-    table = {"t": data["time"]}
-    for name in names:
-        column = data.get(f"v({name})")
-        if column is None:
-            raise ngspice.SimulationError(f"{path} has no column v({name})")
-        table[name] = column
-    if len(table["t"]) < 10:
-        raise ngspice.SimulationError(f"{path} holds too few points")
-    return table
-
-
-def crossings(time, wave, level, rising=True):
-    return measure.crossings(time, wave, level, "rise" if rising else "fall")
-
-
-def window(times, start, stop):
-    return times[(times >= start) & (times <= stop)]
-
 
 def need(times, count, what):
     if len(times) < count:
@@ -99,60 +74,6 @@ def quad_sequence_ok(time, q0, q90, level, start, stop):
     if len(codes) < 8:
         return False
     return all((b - a) % 4 == 1 for a, b in zip(codes, codes[1:]))
-
-
-# DECK PARTS
-
-def ref_chain(vdd, delay=0.0):
-    """Reference source behind 100 Ohm, ref_buffer with 2 fF on clk_ref, and the reference quad_divider."""
-    high = REF_PERIOD / 2 - 40e-12
-    return f"""
-Vref ref_src 0 PULSE(0 {vdd} {delay} 40p 40p {high} {REF_PERIOD})
-Rref ref_src ref_in 100
-Xrefbuf ref_in rclk rclkb clk_ref vdd 0 ref_buffer
-Cclk_ref clk_ref 0 2f
-Xqref rclk rclkb 0 r0 r90 r180 r270 vdd 0 quad_divider
-"""
-
-
-def pfd_loads():
-    lines = ["Ven en_src 0 {vdd}", "Ren en_src en 1k"]
-    for k, phase in enumerate(("0", "90", "180", "270")):
-        lines.append(f"Xpfd{k} r{phase} v{phase} en up{k} dn{k} vdd 0 pfd")
-        lines.append(f"Cup{k} up{k} 0 1f")
-        lines.append(f"Cdn{k} dn{k} 0 1f")
-    return "\n".join(lines) + "\n"
-
-
-def ck_driver(name, freq, vdd, delay=0.0):
-    """Clock source with 20 ps edges through two inverters, like the ring's buffered tap."""
-    period = 1.0 / freq
-    high = period / 2 - 20e-12
-    return f"""
-V{name} {name}_src 0 PULSE(0 {vdd} {delay} 20p 20p {high} {period})
-R{name} {name}_src {name}_in 200
-Nm{name}p1 {name}_mid {name}_in vdd vdd pmos_lvt l=20n nfin=2
-Nm{name}n1 {name}_mid {name}_in 0 0 nmos_lvt l=20n nfin=2
-Nm{name}p2 {name} {name}_mid vdd vdd pmos_lvt l=20n nfin=4
-Nm{name}n2 {name} {name}_mid 0 0 nmos_lvt l=20n nfin=4
-C{name}w {name}_mid 0 {{wire_cap}}
-"""
-
-
-def dc_pin(name, value, vdd):
-    level = vdd if value else 0
-    return f"V{name} {name}_src 0 {level}\nR{name} {name}_src {name} 1k\n"
-
-
-def header_lines():
-    # The supply ramps from zero because the latches leave the operating point
-    # with several solutions, where Newton fails at some corners.
-    return "Vdd vdd 0 PWL(0 0 200p {vdd})\n"
-
-
-def tran_control(stop, names, data_file):
-    vectors = " ".join(f"v({name})" for name in names)
-    return f"set wr_singlescale\nset wr_vecnames\ntran {STEP} {stop}\nwrdata {data_file} {vectors}\n"
 
 
 # RUNS

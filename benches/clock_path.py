@@ -1,0 +1,89 @@
+from benches import measure, ngspice
+
+REF_PERIOD = 2.5e-9
+STEP = 2e-12
+
+
+# WAVEFORMS
+
+def load_table(path, names):
+    """Columns of a wrdata file by node name, time under 't'."""
+    try:
+        data = measure.load_wrdata(path)
+    except ValueError as error:
+        raise ngspice.SimulationError(str(error))
+    table = {"t": data["time"]}
+    for name in names:
+        column = data.get(f"v({name})")
+        if column is None:
+            raise ngspice.SimulationError(f"{path} has no column v({name})")
+        table[name] = column
+    if len(table["t"]) < 10:
+        raise ngspice.SimulationError(f"{path} holds too few points")
+    return table
+
+
+def crossings(time, wave, level, rising=True):
+    return measure.crossings(time, wave, level, "rise" if rising else "fall")
+
+
+def window(times, start, stop):
+    return times[(times >= start) & (times <= stop)]
+
+
+# DECK PARTS
+# A suffix names one copy of the path, so that several copies can share a deck.
+
+def ref_chain(vdd, delay=0.0, suffix="", divider="quad_divider"):
+    """Reference source behind 100 Ohm, ref_buffer with 2 fF on clk_ref, and the reference quad_divider."""
+    high = REF_PERIOD / 2 - 40e-12
+    s = suffix
+    return f"""
+Vref{s} ref_src{s} 0 PULSE(0 {vdd} {delay} 40p 40p {high} {REF_PERIOD})
+Rref{s} ref_src{s} ref_in{s} 100
+Xrefbuf{s} ref_in{s} rclk{s} rclkb{s} clk_ref{s} vdd 0 ref_buffer
+Cclk_ref{s} clk_ref{s} 0 2f
+Xqref{s} rclk{s} rclkb{s} 0 r0{s} r90{s} r180{s} r270{s} vdd 0 {divider}
+"""
+
+
+def pfd_loads(suffix=""):
+    s = suffix
+    lines = [f"Ven{s} en_src{s} 0 {{vdd}}", f"Ren{s} en_src{s} en{s} 1k"]
+    for k, phase in enumerate(("0", "90", "180", "270")):
+        lines.append(f"Xpfd{k}{s} r{phase}{s} v{phase}{s} en{s} up{k}{s} dn{k}{s} vdd 0 pfd")
+        lines.append(f"Cup{k}{s} up{k}{s} 0 1f")
+        lines.append(f"Cdn{k}{s} dn{k}{s} 0 1f")
+    return "\n".join(lines) + "\n"
+
+
+def ck_driver(name, freq, vdd, delay=0.0):
+    """Clock source with 20 ps edges through two inverters, like the ring's buffered tap."""
+    period = 1.0 / freq
+    high = period / 2 - 20e-12
+    return f"""
+V{name} {name}_src 0 PULSE(0 {vdd} {delay} 20p 20p {high} {period})
+R{name} {name}_src {name}_in 200
+Nm{name}p1 {name}_mid {name}_in vdd vdd pmos_lvt l=20n nfin=2
+Nm{name}n1 {name}_mid {name}_in 0 0 nmos_lvt l=20n nfin=2
+Nm{name}p2 {name} {name}_mid vdd vdd pmos_lvt l=20n nfin=4
+Nm{name}n2 {name} {name}_mid 0 0 nmos_lvt l=20n nfin=4
+C{name}w {name}_mid 0 {{wire_cap}}
+"""
+
+
+def dc_pin(name, value, vdd):
+    level = vdd if value else 0
+    return f"V{name} {name}_src 0 {level}\nR{name} {name}_src {name} 1k\n"
+
+
+def header_lines():
+    # The supply ramps from zero because the latches leave the operating point
+    # with several solutions, where Newton fails at some corners.
+    return "Vdd vdd 0 PWL(0 0 200p {vdd})\n"
+
+
+def tran_control(stop, names, data_file, max_step=None):
+    vectors = " ".join(f"v({name})" for name in names)
+    limit = "" if max_step is None else f" 0 {max_step}"
+    return f"set wr_singlescale\nset wr_vecnames\nsave {vectors}\ntran {STEP} {stop}{limit}\nwrdata {data_file} {vectors}\n"
