@@ -11,20 +11,26 @@ CELLS = ["ref_buffer", "quad_divider", "feedback_divider", "pfd"]
 SEEDS = range(1, 31)
 SIGMA_VTH = 0.015          # V, single fin
 FB_CLOCK = 3.2e9           # N = 8
-BATCH = 6                  # seeds side by side in one deck
+# Seeds can share a deck, but on this machine six seeds in one deck took 1.3
+# times as long per seed as six decks of one (tt, two runs side by side), and
+# three took 1.05 times, so each deck holds one seed.
+BATCH = 1
 
-# The feedback side runs from its power-up state, and its first 200 MHz period
-# can be short at ss_hot, so the window opens after it. It holds one 200 MHz
-# period of first edges, and the run stops 100 ps after the quarter period that
-# follows, the least that sees every spacing once whatever the feedback phase.
-NOMINAL = clock_path.REF_PERIOD / 2
+# The feedback side runs from its power-up state, and its edges are still a
+# picosecond or two off at 2.6 ns, so the window opens at 3 ns. The first four
+# edges after it give three spacings, and the fourth is closed on the first
+# edge one period later, which a divided clock from a periodic source keeps
+# exactly (within 0.03 ps of the measured edge at tt). The run stops 100 ps
+# after the latest that fourth edge can come.
+NOMINAL = clock_path.REF_PERIOD / 2          # quarter of the 200 MHz period
+PERIOD = 4 * NOMINAL
 START = 3.0e-9
-LAST_EDGE = START + 2 * clock_path.REF_PERIOD
-STOP = LAST_EDGE + NOMINAL + 0.1e-9
+STOP = START + 4 * NOMINAL + 0.1e-9
 
-# Trap at 3 ps steps gave the spacings of the 2 ps run within 0.04 ps at tt.
-# With 4 ps and above the run stops with a timestep too small.
-MAX_STEP = 3e-12
+# Steps of 3 ps stop with a timestep too small at ff_cold, and 4 ps at tt.
+# A deck that stops so at 2.5 ps is run once more at 2 ps.
+MAX_STEP = 2.5e-12
+FALLBACK_STEP = 2e-12
 
 
 # MISMATCHED COPIES
@@ -124,7 +130,14 @@ def run_batch(ctx, seeds, netlist):
 
     name = f"seeds_{seeds[0]:02d}_{seeds[-1]:02d}"
     every = [node for seed in seeds for node in names[seed]]
-    ngspice.run(ctx, name, body, clock_path.tran_control(STOP, every, f"{name}.txt", MAX_STEP))
+    try:
+        ngspice.run(ctx, name, body, clock_path.tran_control(STOP, every, f"{name}.txt", MAX_STEP))
+    except ngspice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"{name}: timestep too small at {MAX_STEP * 1e12:g} ps, run again at {FALLBACK_STEP * 1e12:g} ps",
+              file=sys.stderr)
+        ngspice.run(ctx, name, body, clock_path.tran_control(STOP, every, f"{name}.txt", FALLBACK_STEP))
     table = clock_path.load_table(ctx.workdir / f"{name}.txt", every)
 
     level = ctx.vdd / 2
@@ -136,17 +149,32 @@ def run_batch(ctx, seeds, netlist):
 
 
 def spacings_once(time, phases, level):
-    """Each spacing 0-90, 90-180, 180-270, 270-0 once, less the nominal 1.25 ns."""
+    """Spacings 0-90, 90-180, 180-270 and 270-0 less the nominal 1.25 ns, from the first four edges after START."""
     edges = [clock_path.crossings(time, wave, level, True) for wave in phases]
-    result = []
+    firsts = []
     for k in range(4):
-        here = clock_path.window(edges[k], START, LAST_EDGE)
+        here = edges[k][edges[k] >= START]
         if len(here) == 0:
             raise ngspice.SimulationError(f"phase {90 * k} has no rising edge in the window")
-        later = edges[(k + 1) % 4][edges[(k + 1) % 4] > here[0]]
-        if len(later) == 0 or later[0] > here[0] + 1.5 * NOMINAL:
-            raise ngspice.SimulationError(f"phase {90 * (k + 1) % 360} does not follow phase {90 * k}")
-        result.append(float(later[0] - here[0] - NOMINAL))
+        firsts.append(here[0])
+    lead = int(np.argmin(firsts))
+    if firsts[lead] > START + 1.5 * NOMINAL:
+        raise ngspice.SimulationError(f"no rising edge within a quarter period of {START * 1e9:g} ns")
+
+    chain = [firsts[lead]]
+    for step in range(1, 4):
+        k = (lead + step) % 4
+        later = edges[k][edges[k] > chain[-1]]
+        if len(later) == 0 or later[0] > chain[-1] + 1.5 * NOMINAL:
+            raise ngspice.SimulationError(f"phase {90 * k} does not follow phase {90 * ((k - 1) % 4)}")
+        chain.append(later[0])
+    chain.append(chain[0] + PERIOD)
+    if not chain[3] < chain[4] < chain[3] + 1.5 * NOMINAL:
+        raise ngspice.SimulationError(f"phase {90 * lead} does not follow phase {90 * ((lead + 3) % 4)}")
+
+    result = [0.0] * 4
+    for step in range(4):
+        result[(lead + step) % 4] = float(chain[step + 1] - chain[step] - NOMINAL)
     return result
 
 

@@ -70,6 +70,24 @@ def test_spacings_once_known_answer():
     assert spacings[2] == pytest.approx(7e-12, abs=0.2e-12)
 
 
+def test_spacings_once_closes_the_chain_a_period_later():
+    time = np.arange(0, 10e-9, STEP)
+    # phase 180 leads after 3 ns, so the 90-180 spacing is the one closed on the period
+    offsets = [2e-12, -3e-12, 5e-12, 1e-12]
+    phases = [square(time, 5e-9, 2.5e-9, delay=0.6e-9 + k * 1.25e-9 + offsets[k]) for k in range(4)]
+    spacings = quad_skew.spacings_once(time, phases, 0.5)
+    expected = [offsets[(k + 1) % 4] - offsets[k] for k in range(4)]
+    assert spacings == pytest.approx(expected, abs=0.2e-12)
+
+
+def test_spacings_once_fails_on_swapped_phases():
+    time = np.arange(0, 10e-9, STEP)
+    phases = quadrature(time, [0, 0, 0, 0])
+    phases[1], phases[3] = phases[3], phases[1]
+    with pytest.raises(ngspice.SimulationError):
+        quad_skew.spacings_once(time, phases, 0.5)
+
+
 def test_spacings_once_fails_without_edges():
     time = np.arange(0, 12e-9, STEP)
     phases = quadrature(time, [0, 0, 0, 0])
@@ -98,6 +116,12 @@ def test_mismatched_copy_shifts_every_device():
     assert copy.startswith(".subckt quad_divider_ref")
     assert copy.rstrip().endswith(".ends quad_divider_ref")
     assert copy.count("delvtrand=") == 2
+
+
+def test_mismatched_copy_refuses_device_without_fins():
+    text = ".subckt quad_divider a\nNm1 x a 0 0 nmos_lvt l=20n\n.ends"
+    with pytest.raises(ngspice.SimulationError):
+        quad_skew.mismatched(text, "copy", np.random.default_rng(1))
 
 
 def shifts(fins, count=400):
@@ -149,7 +173,51 @@ def test_path_copies_share_only_supply_and_ground():
     assert "quad_divider_ref_s3" in decks[0][0] and "quad_divider_fb_s4" in decks[1][0]
 
 
-def test_mismatched_copy_refuses_device_without_fins():
-    text = ".subckt quad_divider a\nNm1 x a 0 0 nmos_lvt l=20n\n.ends"
+
+class FakeContext:
+    vdd = 0.7
+
+    def __init__(self, folder):
+        self.workdir = folder
+
+
+def fake_runner(outcomes, calls):
+    """ngspice.run stand-in: raises or writes a clean quadrature table, in the order given."""
+    def run(ctx, name, body, control):
+        calls.append(control)
+        outcome = outcomes[len(calls) - 1]
+        if outcome != "ok":
+            raise ngspice.SimulationError(outcome)
+        names = re.search(r"^wrdata \S+ (.*)$", control, re.MULTILINE).group(1).split()
+        time = np.arange(0, quad_skew.STOP, STEP)
+        waves = [square(time, 5e-9, 2.5e-9, delay=(k % 4) * 1.25e-9) for k in range(len(names))]
+        rows = [" time " + " ".join(names)] + [" ".join(f"{v:.9e}" for v in row) for row in zip(time, *waves)]
+        (ctx.workdir / f"{name}.txt").write_text("\n".join(rows) + "\n")
+        return ""
+    return run
+
+
+NETLIST = ".subckt quad_divider clk clkb rst q0 q90 q180 q270 vdd vss\nNm1 q0 clk vss vss nmos_lvt l=20n nfin=2\n.ends quad_divider\n"
+
+
+def test_batch_runs_again_at_the_fallback_step(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(ngspice, "run", fake_runner(["Timestep too small; time = 2.5e-09", "ok"], calls))
+    result = quad_skew.run_batch(FakeContext(tmp_path), [5], NETLIST)
+    assert f"0 {quad_skew.MAX_STEP}" in calls[0] and f"0 {quad_skew.FALLBACK_STEP}" in calls[1]
+    assert result[5][0] == pytest.approx([0, 0, 0, 0], abs=0.2e-12)
+
+
+def test_batch_fails_when_the_fallback_fails_too(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(ngspice, "run", fake_runner(["Timestep too small", "Timestep too small"], calls))
     with pytest.raises(ngspice.SimulationError):
-        quad_skew.mismatched(text, "copy", np.random.default_rng(1))
+        quad_skew.run_batch(FakeContext(tmp_path), [5], NETLIST)
+
+
+def test_batch_does_not_retry_other_failures(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(ngspice, "run", fake_runner(["unknown subckt", "ok"], calls))
+    with pytest.raises(ngspice.SimulationError):
+        quad_skew.run_batch(FakeContext(tmp_path), [5], NETLIST)
+    assert len(calls) == 1
