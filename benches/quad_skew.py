@@ -27,10 +27,11 @@ PERIOD = 4 * NOMINAL
 START = 3.0e-9
 STOP = START + 4 * NOMINAL + 0.1e-9
 
-# Steps of 3 ps stop with a timestep too small at ff_cold, and 4 ps at tt.
-# A deck that stops so at 2.5 ps is run once more at 2 ps.
-MAX_STEP = 2.5e-12
-FALLBACK_STEP = 2e-12
+# Against a 1 ps run at ff_cold, 2 ps steps moved the spacings by at most
+# 0.06 ps and 2.5 ps steps by 0.25 ps, alternately up and down around the
+# quadrature, so the duty of the divider clocks is lost above 2 ps. Steps of
+# 3 ps stop with a timestep too small at ff_cold.
+MAX_STEP = 2e-12
 
 
 # MISMATCHED COPIES
@@ -130,14 +131,7 @@ def run_batch(ctx, seeds, netlist):
 
     name = f"seeds_{seeds[0]:02d}_{seeds[-1]:02d}"
     every = [node for seed in seeds for node in names[seed]]
-    try:
-        ngspice.run(ctx, name, body, clock_path.tran_control(STOP, every, f"{name}.txt", MAX_STEP))
-    except ngspice.SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        print(f"{name}: timestep too small at {MAX_STEP * 1e12:g} ps, run again at {FALLBACK_STEP * 1e12:g} ps",
-              file=sys.stderr)
-        ngspice.run(ctx, name, body, clock_path.tran_control(STOP, every, f"{name}.txt", FALLBACK_STEP))
+    ngspice.run(ctx, name, body, clock_path.tran_control(STOP, every, f"{name}.txt", MAX_STEP))
     table = clock_path.load_table(ctx.workdir / f"{name}.txt", every)
 
     level = ctx.vdd / 2
