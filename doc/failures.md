@@ -175,15 +175,15 @@ The first mismatch run at ss_hot gave 22 ps for the feedback divider while the r
 
 ### Mismatch bench over its time
 
-In the whole sign-off run the mismatch bench took 23, 23 and 22 minutes at tt, ss_hot and ff_cold (quad_skew, schematic, eight simulations sharing the machine), and a corner must finish within 15. It ran one 10 ns transient a seed at 2 ps steps. The run now stops at 8.1 ns, 100 ps after the latest the fourth edge after 3 ns can come, and the spacing that closes the chain of four edges is taken on the first edge one period later. This moves no spacing by more than 0.03 ps. With eight simulations on the machine the bench took 11.2 minutes at ff_cold against 13.6 minutes for the old one run beside it, which is still short of the margin the whole run needs.
+In the whole sign-off run the mismatch bench took 23, 23 and 22 minutes at tt, ss_hot and ff_cold (quad_skew, schematic, eight simulations sharing the machine), and a corner must finish within 15. It ran one 10 ns transient a seed at 2 ps steps. The run now stops at 8.1 ns, 100 ps after the latest the fourth edge after 3 ns can come, and the spacing that closes the chain of four edges is taken on the first edge one period later. This moves no spacing by more than 0.03 ps. With eight simulations on the machine the bench took 11.2 minutes at ff_cold against 13.6 minutes for the old one run beside it. Scaled to the whole run that is about 19 minutes a corner, still over 15. The figures of these runs (schematic, `signoff sim` at tt and ss_hot, the bench's own `--corner` at ff_cold) match the whole run to its printed digits, 2.80, 3.93 and 2.03 ps.
 
 We tried three more ways to shorten it, and none is in the bench:
 
 - Several seeds side by side in one deck, each with its own subckt names and nodes. Six seeds in one deck took 1.3 times as long per seed as six decks of one, and three took 1.05 times (tt, two runs side by side), so each deck still holds one seed.
 - Steps of 2.5 ps. Against a 1 ps run at ff_cold they moved the spacings by up to 0.25 ps, alternately up and down around the quadrature, where 2 ps steps stayed within 0.06 ps. The figure rose from 2.03 to 2.23 ps at ff_cold.
-- Steps of 3 ps. Five of six seeds at ff_cold stopped with "timestep too small" at a reference edge, and 4 ps steps stopped at tt. Tighter and looser tolerances, gear, KLU, a larger gmin and 50 fF on ref_in all stopped at the same time point.
+- Steps of 3 ps. Five of six seeds at ff_cold stopped with "timestep too small" at a reference edge, and 4 ps steps stopped at tt. Looser tolerances, KLU and a larger gmin stopped at the same time point, and gear at another reference edge. With 10 ps steps at tt, 50 fF on ref_in (the node ngspice names) did not help either.
 
-The feedback side settles for about 3 ns after power-up (its edges near 2.6 ns are still 1 to 2 ps off at tt and ss_hot), which is a third of the run and the next place to look.
+The feedback side settles for about 3 ns after power-up (its first edges near 2.6 ns are off by up to 1.9 ps at tt), which is over a third of the run and the next place to look.
 
 ## feedback_divider
 
