@@ -97,7 +97,7 @@ print i(vnn0) i(vnn1) i(vpp0) i(vpp1)
             raise ngspice.SimulationError(f"delvtrand does not move the {kind}mos current ({plain} -> {shifted})")
 
 
-# MISMATCHED PATHS, SIDE BY SIDE
+# MISMATCHED PATHS
 
 def path_copy(seed, original, vdd):
     """Deck text of one seed's clock path: its own two mismatched dividers, drivers and loads."""
