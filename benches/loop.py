@@ -19,6 +19,8 @@ N = 12
 TARGET = N * F_REF
 EDGE_GAIN = 40           # tanh gain on the unit oscillator state, about 20 ps clk_fb edges
 CODE_NOMINAL = 33        # 16.5 uA per pump at Kvco = 3 GHz/V and N = 10
+UNIT_CURRENT = 0.5e-6    # a code step at 0.7 V and nominal R; bias_gen sets it as 0.5 VDD over R
+GAIN_LOW, GAIN_HIGH = 0.5, 2.0   # measured detector and pump gain against four pulses of code x unit
 KVCO_NOMINAL = 3e9
 LOAD = 40e-15
 
@@ -29,8 +31,8 @@ GAIN_SPAN = 0.2          # share of VDD about the lock voltage over which the tr
 FIT_PERIODS = 10
 
 # RUN PLAN
-# Both runs start with the supply up, the bias generator at its operating point and vctrl and Cz
-# at the ring's lock voltage, so the loop starts on frequency. The reference then steps once,
+# Both runs start with the supply up, the detector, pumps, filter and bias at their operating point
+# and vctrl and Cz at the ring's lock voltage, so the loop starts on frequency. The reference then steps once,
 # between the divider's release and the PFD enables, to set the phase error that the loop corrects.
 FIRST_EDGE = 1e-9
 RELEASE = 2.25e-9        # a falling reference edge, half a period from the R0 edge that retimes it
@@ -105,6 +107,10 @@ def pin_sources(pins, vdd):
         lines.append(f"V{name} {name}_src 0 {vdd * level:.4f}")
         lines.append(f"R{name} {name}_src {name} 1k")
     return lines
+
+
+def unit_current(ctx):
+    return UNIT_CURRENT * (ctx.vdd / 0.7) / ctx.param("res_scale")
 
 
 def pump_code(kvco):
@@ -212,6 +218,7 @@ def subckt_nodes(text, name):
 
 
 QUIET_CELLS = ("pfd", "pump_logic", "charge_pump", "loop_filter", "bias_gen")
+RING_CELLS = ("ring_vco", "feedback_divider", "out_buffer")
 
 
 def core_instances(cells):
@@ -221,27 +228,43 @@ def core_instances(cells):
     return [fields for fields in lines if fields[-1] in cells]
 
 
-def operating_state(ctx, code, vctrl, vcz=None):
-    """Node voltages of the detector, pumps, filter and bias at their operating point, idle.
+def ring_snapshot(vdd):
+    """Node levels of a running ring, so that it starts at once with the supply up."""
+    return {f"ph{m}": vdd if m in (0, 5, 6, 7) else 0.0 for m in range(8)}
 
+
+def operating_state(ctx, code, vctrl, vcz=None, band=None):
+    """Node voltages of the core at its operating point, PFDs off and the feedback divider reset.
+
+    Without band, the detector, pumps, filter and bias, for the settling run. With band, also the
+    ring held at its start snapshot, the divider and the output buffer, for the transistor run.
     The pump mirrors charge their large gates from half-microamp bits, and a start from zero
     glitches UP and DN, so from zero they take 15 to 25 ns to conduct, which the loop runs
-    would otherwise spend idle or pumping wrong.
+    would otherwise spend idle or pumping wrong. The runs hold these values with .ic in their
+    own operating point, which at ff_cold does not converge for the whole core without them.
     """
     netlist = ctx.netlist.read_text()
     vdd = ctx.vdd
-    instances = core_instances(QUIET_CELLS)
+    instances = core_instances(QUIET_CELLS if band is None else QUIET_CELLS + RING_CELLS)
     driven = {"vss": 0.0, "pump_x2": 0.0, "pump2_en": vdd, "preset_en": 0.0, "preset_sel0": 0.0,
               "preset_sel1": 0.0, "vctrl": vctrl}
     driven.update({f"pfd_en{k}": 0.0 for k in range(4)})
-    driven.update({f"{side}{phase}": 0.0 for side in "rv" for phase in PHASES})
     driven.update({f"pump_code{k}": vdd * bit for k, bit in enumerate(bits(code, 6))})
+    driven.update({f"{side}{phase}": 0.0 for side in "rv" for phase in PHASES})
+    if band is not None:
+        n_sel = {8: (0, 0), 10: (1, 0), 12: (0, 1)}[N]
+        driven.update({"fb_reset": vdd, "n_sel0": vdd * n_sel[0], "n_sel1": vdd * n_sel[1]})
+        driven.update({f"band{k}": vdd * bit for k, bit in enumerate(bits(band, 4))})
+        driven.update(ring_snapshot(vdd))
     lines = [".options method=gear", f"Vsupply vdd 0 PWL(0 0 20n {vdd})"]
     for net, level in driven.items():
         ramp = f"PWL(0 0 20n {level:.5f})" if net != "vctrl" else f"{level:.5f}"
         lines.append(f"V{net} {net} 0 {ramp}")
     lines += [" ".join(fields) for fields in instances]
 
+    # a net that is a port of hueds_core is named as the deck's own net
+    core_ports = set(re.search(r"^\.subckt hueds_core (.*)$", re.sub(r"\n\+", " ", CORE.read_text()),
+                               re.MULTILINE).group(1).split())
     probes = {}
     for fields in instances:
         ports, nodes = subckt_nodes(netlist, fields[-1])
@@ -251,14 +274,16 @@ def operating_state(ctx, code, vctrl, vcz=None):
                 probes[f"xcore.{name}.{node}"] = f"{name}.{node}"
         for net in fields[1:-1]:
             if net not in driven and net != "vdd":
-                probes[f"xcore.{net}"] = net
+                probes[net if net in core_ports else f"xcore.{net}"] = net
     names = {core: re.sub(r"\W", "_", f"op_{probe}") for core, probe in probes.items()}
     control = ["tran 50p 150n 0 50p uic"]
     control += [f"meas tran {names[core]} find v({probe}) at=150n" for core, probe in probes.items()]
-    log = ngspice.run(ctx, "operating_point", "\n".join(lines), "\n".join(control))
+    name = "operating_point" if band is None else "operating_point_core"
+    log = ngspice.run(ctx, name, "\n".join(lines), "\n".join(control))
     found = ngspice.measures(log, list(names.values()))
     state = {core: found[name] for core, name in names.items()}
     state["xcore.xfilter.cz"] = vctrl if vcz is None else vcz
+    state["vctrl"] = vctrl
     return state
 
 
@@ -324,7 +349,7 @@ def settling_core():
 
 # DECKS
 
-def loop_body(ctx, band, code, vctrl, bias, step, enable, stop, fitted=None):
+def loop_body(ctx, band, code, vctrl, state, step, enable, stop, fitted=None):
     vdd = ctx.vdd
     n_sel = {8: (0, 0), 10: (1, 0), 12: (0, 1)}[N]
     pins = {f"band{k}": b for k, b in enumerate(bits(band, 4))}
@@ -360,12 +385,11 @@ def loop_body(ctx, band, code, vctrl, bias, step, enable, stop, fitted=None):
     # .ic holds these nodes in the operating point, so every device starts with its own charge;
     # with uic the device charges of the OSDI models start at zero and the first step kicks the
     # pump mirrors off their bias
-    state = {"vctrl": vctrl, **bias}
+    state = {"vctrl": vctrl, **state}
     if fitted:
         state.update({"xcore.ck": 1.0, "xcore.xvco.quad": 0.0})
     else:
-        # a snapshot of a running ring, so it starts at once with the supply up
-        state.update({f"xcore.ph{m}": vdd if m in (0, 5, 6, 7) else 0.0 for m in range(8)})
+        state.update({f"xcore.{node}": level for node, level in ring_snapshot(vdd).items()})
     lines.append("* START STATE")
     lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in state.items()))
     return "\n".join(lines)
@@ -443,8 +467,15 @@ def balance_point(errors, charges):
     return -offset / slope, slope
 
 
-def transistor_figures(data, vdd, cap_scale, settled_error):
-    """Count, sign of the correction, balance point, spur and power of the ten cycles."""
+def correction_ratio(slope, pump_current, period):
+    """Filter charge rate per second of phase error against four pump pulses a period."""
+    if pump_current <= 0 or period <= 0:
+        raise ValueError("pump current and period must be positive")
+    return slope / (len(PHASES) * pump_current / period)
+
+
+def transistor_figures(data, vdd, cap_scale, pump_current):
+    """Count, sign and size of the correction, balance point, spur and power of the ten cycles."""
     time = data["time"]
     ref, fb = detector_edges(data, vdd)
     period = 2 / F_REF
@@ -467,10 +498,11 @@ def transistor_figures(data, vdd, cap_scale, settled_error):
     errors, charges = np.array(errors), np.array(charges)
     balance, slope = balance_point(errors, charges)
 
-    # a late V must speed the ring up, so the filter gains charge and the error shrinks
-    first_error = errors[0] - settled_error
-    corrected = (slope > 0 and np.sign(charges[0]) == np.sign(first_error)
-                 and abs(errors[-1] - settled_error) < abs(first_error))
+    # A late V must speed the ring up, so the filter gains charge at four pump pulses a period.
+    # The slope is read against the phase error itself, so a small frequency error left between
+    # the fitted and the transistor ring does not hide it.
+    gain_ratio = correction_ratio(slope, pump_current, period)
+    corrected = GAIN_LOW < gain_ratio < GAIN_HIGH
 
     window = (marks[-1] - 3 * period, marks[-1] + period)
     out = measure.crossings(time, data["v(clk_out)"], vdd / 2, "rise")
@@ -478,7 +510,7 @@ def transistor_figures(data, vdd, cap_scale, settled_error):
     power = measure.mean_power(time, data["i(vsupply)"], vdd, *window)
     return {
         "count_ok": int(counted == expected and long_periods == 0),
-        "corrected": int(bool(corrected)),
+        "corrected": int(bool(corrected)), "gain_ratio": gain_ratio,
         "spe_signed_ps": balance * 1e12,
         "start_error_ps": errors[0] * 1e12, "end_error_ps": errors[-1] * 1e12,
         "spur_dbc": spur, "power_mw": power * 1e3,
@@ -487,9 +519,9 @@ def transistor_figures(data, vdd, cap_scale, settled_error):
 
 # RUNS
 
-def run_loop(ctx, name, band, code, vctrl, bias, target, fitted=None):
+def run_loop(ctx, name, band, code, vctrl, state, target, fitted=None):
     """Free-running run to read the release phase, then the run from the stepped reference."""
-    pre = loop_body(ctx, band, code, vctrl, bias, 0.0, None, PRE_STOP, fitted)
+    pre = loop_body(ctx, band, code, vctrl, state, 0.0, None, PRE_STOP, fitted)
     max_step = SETTLE_MAX_STEP[ctx.corner["process"]] if fitted else TRANSISTOR_MAX_STEP
     ngspice.run(ctx, f"{name}_free", pre, loop_control(PRE_STOP, max_step, f"{name}_free.dat"))
     data = measure.load_wrdata(ctx.workdir / f"{name}_free.dat")
@@ -497,7 +529,7 @@ def run_loop(ctx, name, band, code, vctrl, bias, target, fitted=None):
     step = reference_step(free, target)
     stop = SETTLE_STOP if fitted else TRANSISTOR_STOP
     extra = [] if fitted else ["clk_out"]
-    body = loop_body(ctx, band, code, vctrl, bias, step, ENABLE, stop, fitted)
+    body = loop_body(ctx, band, code, vctrl, state, step, ENABLE, stop, fitted)
     ngspice.run(ctx, name, body, loop_control(stop, max_step, f"{name}.dat", extra))
     return measure.load_wrdata(ctx.workdir / f"{name}.dat"), free, step
 
@@ -506,16 +538,16 @@ def main():
     ctx = ngspice.from_environment(CELLS, __file__)
     band, volts, freqs, vctrl, kvco = ring_fit(ctx)
     code = pump_code(kvco)
-    bias = operating_state(ctx, code, vctrl)
+    state = operating_state(ctx, code, vctrl)
 
     fitted = fitted_blocks(volts, freqs, ctx.vdd) + settling_core()
-    data, free, step = run_loop(ctx, "settling", band, code, vctrl, bias, START_ERROR, fitted)
+    data, free, step = run_loop(ctx, "settling", band, code, vctrl, state, START_ERROR, fitted)
     settling = settling_figures(data, ctx.vdd, volts, freqs)
 
     target = settling["spe_signed_ps"] * 1e-12 + TRANSISTOR_ERROR
-    bias_tr = operating_state(ctx, code, settling["vctrl"], settling["cz"])
-    data, free_tr, step_tr = run_loop(ctx, "transistor", band, code, settling["vctrl"], bias_tr, target)
-    transistor = transistor_figures(data, ctx.vdd, ctx.param("cap_scale"), settling["spe_signed_ps"] * 1e-12)
+    state = operating_state(ctx, code, settling["vctrl"], settling["cz"], band)
+    data, free_tr, step_tr = run_loop(ctx, "transistor", band, code, settling["vctrl"], state, target)
+    transistor = transistor_figures(data, ctx.vdd, ctx.param("cap_scale"), code * unit_current(ctx))
 
     locked = settling["locked"] and transistor["count_ok"] and transistor["corrected"]
     spe = max(abs(settling["spe_signed_ps"]), abs(transistor["spe_signed_ps"]))
@@ -525,10 +557,11 @@ def main():
         "settling_locked": settling["locked"], "settling_drift_ps": settling["drift_ps"],
         "settling_missing_cycles": settling["missing_cycles"],
         "settling_spe_ps": settling["spe_signed_ps"], "settling_spur_dbc": settling["spur_dbc"],
-        "transistor_step_ps": step_tr * 1e12,
+        "transistor_free_error_ps": free_tr * 1e12, "transistor_step_ps": step_tr * 1e12,
         "transistor_start_error_ps": transistor["start_error_ps"],
         "transistor_end_error_ps": transistor["end_error_ps"],
         "transistor_count_ok": transistor["count_ok"], "transistor_corrected": transistor["corrected"],
+        "transistor_gain_ratio": transistor["gain_ratio"],
         "transistor_spe_ps": transistor["spe_signed_ps"], "transistor_spur_dbc": transistor["spur_dbc"],
         "locked": int(bool(locked)), "spe_ps": spe,
         "spur_dbc": max(settling["spur_dbc"], transistor["spur_dbc"]),

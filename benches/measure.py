@@ -3,6 +3,9 @@ import pathlib
 
 import numpy as np
 
+from model.figures import (about_settled_mean, check_window, group_mean, in_window, lock_check,  # noqa: F401
+                           nearest, static_phase_error, step_mismatch)
+
 EDGES = ("rise", "fall")
 
 
@@ -73,83 +76,16 @@ def crossings(time, signal, level, edge):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def in_window(edges, start, stop):
-    edges = np.sort(np.asarray(edges, dtype=float))
-    return edges[(edges >= start) & (edges < stop)]
-
-
 def every_nth(edges, step, first=0):
     if step < 1 or first < 0:
         raise ValueError("step must be at least 1 and first must not be negative")
     return np.asarray(edges, dtype=float)[first::step]
 
 
-def nearest(reference, times):
-    reference = np.sort(np.asarray(reference, dtype=float))
-    if reference.size == 0:
-        raise ValueError("no reference edges")
-    times = np.asarray(times, dtype=float)
-    above = np.clip(np.searchsorted(reference, times), 0, reference.size - 1)
-    below = np.clip(above - 1, 0, reference.size - 1)
-    pick_below = np.abs(times - reference[below]) <= np.abs(reference[above] - times)
-    return np.where(pick_below, reference[below], reference[above])
-
-
-def check_window(start, stop):
-    if not stop > start:
-        raise ValueError(f"window [{start}, {stop}] is empty")
-
-
 # PHASE ERROR AND LOCK
-
-def static_phase_error(ref_edges, fb_edges, start, stop):
-    check_window(start, stop)
-    if len(ref_edges) != 4 or len(fb_edges) != 4:
-        raise ValueError("need four reference and four feedback phases")
-
-    # Average each detector first, so an extra edge of one phase at the window end weighs no more
-    means = []
-    for phase, (reference, feedback) in enumerate(zip(ref_edges, fb_edges)):
-        if len(reference) < 2:
-            raise ValueError(f"reference phase {phase * 90} has fewer than two edges")
-        # A V edge more than half a period past the last R edge (or before the first) belongs to
-        # an R edge the data does not hold, and would pair with one a whole period off
-        half = float(np.median(np.diff(np.sort(reference)))) / 2
-        edges = in_window(feedback, max(start, np.min(reference) - half), min(stop, np.max(reference) + half))
-        if edges.size == 0:
-            raise ValueError(f"feedback phase {phase * 90} has no edge in the window")
-        means.append(np.mean(edges - nearest(reference, edges)))
-    return float(np.mean(means))
-
 
 def spe_figure(signed):
     return abs(signed)
-
-
-def lock_check(ref_edges, fb_edges, start, stop, ppm=30):
-    check_window(start, stop)
-    reference = in_window(ref_edges, start, stop)
-    if reference.size < 2:
-        raise ValueError("fewer than two reference edges in the window")
-    period = float(np.median(np.diff(reference)))
-    feedback = in_window(fb_edges, start, stop)
-    if feedback.size < 2:
-        return False, math.inf, int(reference.size - feedback.size)
-
-    # Unwrap so that a frequency error shows as a ramp and not as a sawtooth
-    phase = feedback - nearest(ref_edges, feedback)
-    phase = np.unwrap(phase, period=period)
-    slope = np.polyfit(feedback, phase, 1)[0]
-    drift = abs(slope) * (stop - start)
-
-    # Shift the feedback window by the median phase, so a lagging edge at the window end still counts
-    offset = float(np.median(phase))
-    counted = in_window(fb_edges, start + offset, stop + offset)
-    long_periods = int(np.count_nonzero(np.diff(counted) > 1.5 * period))
-    missing = max(abs(int(reference.size - counted.size)), long_periods)
-
-    locked = missing == 0 and drift < ppm * 1e-6 * (stop - start)
-    return bool(locked), float(drift), missing
 
 
 # SPURS
@@ -209,33 +145,3 @@ def mean_power(time, supply_current, vdd, start, stop):
     values = np.interp(points, time, current)
     charge = np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2
     return abs(charge / (stop - start)) * vdd
-
-
-# STEP RESPONSE
-
-def group_mean(values, size):
-    values = np.asarray(values, dtype=float)
-    if size < 1 or values.size < size:
-        raise ValueError("need at least one whole group")
-    whole = values.size // size * size
-    return values[:whole].reshape(-1, size).mean(axis=1)
-
-
-def about_settled_mean(times, values, start, stop):
-    times = np.asarray(times, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if times.shape != values.shape:
-        raise ValueError("times and values must have equal length")
-    check_window(start, stop)
-    settled = values[(times >= start) & (times < stop)]
-    if settled.size == 0:
-        raise ValueError("no sample in the settled window")
-    return values - settled.mean()
-
-
-def step_mismatch(times, first, second, step, start, stop):
-    if step == 0:
-        raise ValueError("step must not be zero")
-    first = about_settled_mean(times, first, start, stop)
-    second = about_settled_mean(times, second, start, stop)
-    return float(np.max(np.abs(first - second)) / abs(step))

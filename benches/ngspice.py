@@ -19,7 +19,7 @@ FATAL = re.compile(
     r"could not find|unable to find definition)",
     re.IGNORECASE | re.MULTILINE,
 )
-RESOLVED = re.compile(r"^Note: Dynamic gmin stepping completed", re.MULTILINE)
+RESOLVED = re.compile(r"^Note: (Dynamic gmin|True gmin|Source) stepping completed", re.MULTILINE)
 MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|failed)", re.MULTILINE)
 
 
@@ -151,11 +151,13 @@ def run(context, name, body, control):
 def fatal_line(output):
     """First line of a log that voids the run, or None.
 
-    A singular-matrix warning in the operating point is kept only when gmin stepping did not
-    then complete, since the BSIM-CMG thermal nodes give one on the first Newton attempt at
-    some corners and gmin stepping resolves it.
+    A singular-matrix warning in the operating point is kept only when no gmin or source stepping
+    then completed, since the BSIM-CMG thermal nodes give one on the first Newton attempt at
+    some corners and the stepping resolves it.
     """
-    resolved = RESOLVED.search(output)
+    resolved = None
+    for resolved in RESOLVED.finditer(output):
+        pass
     for bad in FATAL.finditer(output):
         start = output.rfind("\n", 0, bad.start()) + 1
         line = output[start:].splitlines()[0].strip()

@@ -64,11 +64,14 @@ def static_phase_error(ref_edges, fb_edges, start, stop):
     # each detector is averaged first, so an extra edge of one phase at the window end weighs no more
     means = []
     for phase, (reference, feedback) in enumerate(zip(ref_edges, fb_edges)):
-        edges = in_window(feedback, start, stop)
+        if len(reference) < 2:
+            raise ValueError(f"reference phase {phase * 90} has fewer than two edges")
+        # a V edge more than half a period past the last R edge (or before the first) belongs to
+        # an R edge the data does not hold, and would pair with one a whole period off
+        half = float(np.median(np.diff(np.sort(reference)))) / 2
+        edges = in_window(feedback, max(start, np.min(reference) - half), min(stop, np.max(reference) + half))
         if edges.size == 0:
             raise ValueError(f"feedback phase {phase * 90} has no edge in the window")
-        if len(reference) == 0:
-            raise ValueError(f"reference phase {phase * 90} has no edges")
         means.append(np.mean(edges - nearest(reference, edges)))
     return float(np.mean(means))
 

@@ -161,3 +161,14 @@ def test_spread_step_reaches_the_step_in_equal_parts():
     assert halves.min() == pytest.approx(1.05e-9)
     with pytest.raises(ValueError):
         loop.reference_edges(20e-9, step_time=6.5e-9, step=1e-10, spread=0)
+
+
+def test_correction_ratio_reads_the_pump_gain_and_its_sign():
+    # four 8.5 uA pulses a 5 ns period give 6800 A/s of charge rate per second of phase error
+    assert loop.correction_ratio(6800.0, 8.5e-6, 5e-9) == pytest.approx(1.0)
+    assert loop.correction_ratio(3400.0, 8.5e-6, 5e-9) == pytest.approx(0.5)
+    assert loop.correction_ratio(-6800.0, 8.5e-6, 5e-9) == pytest.approx(-1.0)
+    assert not loop.GAIN_LOW < loop.correction_ratio(-6800.0, 8.5e-6, 5e-9) < loop.GAIN_HIGH
+    assert not loop.GAIN_LOW < loop.correction_ratio(2 * 6800.0 * 1.01, 8.5e-6, 5e-9) < loop.GAIN_HIGH
+    with pytest.raises(ValueError):
+        loop.correction_ratio(6800.0, 0.0, 5e-9)

@@ -29,3 +29,19 @@ def test_singular_matrix_after_the_operating_point_fails():
 def test_other_errors_still_fail_after_gmin_stepping():
     log = OP_WARNING + "doAnalyses: TRAN:  Timestep too small; time = 1e-09\n"
     assert "Timestep too small" in ngspice.fatal_line(log)
+
+
+def test_singular_matrix_resolved_by_source_stepping_passes():
+    log = """Warning: singular matrix:  check nodes n.xcore.xpfd0.nm7#t and xcore.xpfd0.en_b
+Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check nodes xcore.ckb and vsupply#branch
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: singular matrix:  check nodes n.xcore.xpfd0.nm7#t and xcore.xpfd0.en_b
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Note: Source stepping completed
+Initial Transient Solution
+"""
+    assert ngspice.fatal_line(log) is None
+    assert ngspice.fatal_line(log.replace("Note: Source stepping completed\n", "")) is not None

@@ -45,17 +45,21 @@ marked "(project)" are the project's own rows for the design review's cases.
 | Overlap flag, second state (project) | 1 | 1 | 1 | 1 | false_lock |
 | Overlap flag silent in lock (project) | 1 | 1 | 1 | 1 | false_lock |
 
-The transistor loop (loop bench, N = 12, double-sampling mode, 563 transistors) locked at tt
-in its first whole run during design: phase drift 0.21 ps over the 40 ns hold (30 ppm allows
-1.2 ps), no missing cycle, static phase error 32.7 ps with V leading (over the specification's
-30 ps), largest spur -70.9 dBc and 0.43 mW. Its lock transient is doc/plots/lock_transient.png
-(that run released the divider at 8 ns, enabled the PFDs at 12 ns and stepped the reference at
-112 ns; the bench now waits 40 ns for the bias to start).
-In the whole sign-off run the loop bench had not finished after its 60 minutes at any corner
-(2 ps steps, eight simulations sharing the machine), and it now allows 90. The loop at ss_hot
-and ff_cold, the static phase error, the detector offset (no zero crossing
-within 20 ps at ss_hot), the loop model, the logic and its flow stand open on signoff/pending
-with their reasons.
+The loop rows come from the loop bench, which runs the specification's two runs in place of
+the whole transistor loop (N = 12, double-sampling mode). The settling run has the ring and the
+feedback divider as behavioural blocks fitted to the transistor ring measured in the same bench
+run, with the other 401 transistors kept. It starts on frequency with an 80 ps phase error and
+settles for 250 ns, then holds for 40 ns. The transistor run then takes ten reference cycles
+with all 563 transistors, started from the settled vctrl, Cz and phase with a 40 ps error.
+Lock needs both runs (30 ppm of drift over the hold, the right count, and a correction of the
+right sign and size), the static phase error and the spur are the worse of the two runs, and
+the power comes from the transistor run. The lock transient of the settling run at tt is
+doc/plots/lock_transient.png.
+
+RESULTS_LOOP_TABLE
+
+The static phase error, the detector offset, the loop model's rows, the logic and its flow
+stand open on signoff/pending with their reasons.
 
 ## Running it
 
@@ -64,7 +68,7 @@ On a fresh machine of this kind (ngspice 45, the ASAP7 models under `$PDK_ROOT`,
 
 | what | command |
 |---|---|
-| Main job: the transistor loop at tt, printing its figures | `python3 -m pip install -r requirements.txt && make loop` |
+| Main job: the loop bench at tt (ring fit, settling run, ten transistor cycles; about 17 minutes alone), printing its figures | `python3 -m pip install -r requirements.txt && make loop` |
 | Tests: pytest, then `signoff run signoff/hueds.toml` whole (what `.ci/run` calls) | `python3 -m pip install -r requirements.txt && make check` |
 | Loop model: a 500 ps reference step from the lock point, printing lock, static phase error, bandwidth and margin | `python3 -m model --params tests/cases/model_typical.json --mode ds --n 12` |
 

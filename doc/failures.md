@@ -39,11 +39,23 @@ With the loop's time step capped at 4 ps to halve its run time, the whole run at
 
 ### Whole transistor loop over its time in CI
 
-In the whole sign-off run the loop bench (563 transistors, 2 ps steps, 360 ns) had not finished after 60 minutes at any corner with eight simulations sharing the machine, so the loop rows had no figure. The bench now runs the specification's two runs in its place. The settling run has the ring and the feedback divider as XSPICE blocks fitted to the transistor ring measured in the same bench run (a d_osc table of 11 points over 0.3 to 0.7 VDD, two of them 10 mV either side of the lock voltage), with the other 401 transistors kept. Then ten reference cycles run on transistors alone, started from the settled vctrl, Cz and phase. Both runs start with the bias generator at its operating point and vctrl at the lock voltage, which removes the 36 ns bias start-up and the acquisition from the simulated time.
+In the whole sign-off run the loop bench (563 transistors, 2 ps steps, 360 ns) had not finished after 60 minutes at any corner with eight simulations sharing the machine, so the loop rows had no figure. The bench now runs the specification's two runs in its place. The settling run has the ring and the feedback divider as behavioural blocks fitted to the transistor ring measured in the same bench run (11 points over 0.3 to 0.7 VDD, two of them from secant steps onto the lock voltage), with the other 401 transistors kept. Then ten reference cycles run on transistors alone, started from the settled vctrl, Cz and phase. Both runs start with the bias generator, the pumps, the PFDs, pump_logic and the filter's preset logic at their operating point and vctrl at the lock voltage, which removes the 36 ns bias start-up and the acquisition from the simulated time.
 
-### Fitted oscillator stalls the time step above 3 ps
+### Fitted d_osc stalls the time step
 
-With the fitted d_osc in the settling run, a 5 ps step limit stopped with "timestep too small ... cause unrecorded" at 57.3 ns (loop bench, tt, schematic), during a falling reference ramp, and a 10 ps limit stopped at 1.06 ns. `.options minbreak=1e-14` did not move the failure. A 3 ps limit ran the 277 ns through in 10 minutes, against 15 minutes at 2 ps, and both gave the same figures (static phase error -33.1 and -33.5 ps, drift 0.26 and 0.31 ps over the hold), so the settling run takes 3 ps steps.
+With the ring as an XSPICE d_osc, the settling run stopped with "timestep too small ... cause unrecorded" at 57.3 ns with a 5 ps step limit, at 1.06 ns with 10 ps and at 256 ns with 3 ps (loop bench, tt and ff_cold, schematic); `.options minbreak=1e-14` did not move it. At every analog time point d_osc predicts its next edge from the present frequency and queues it as an event, and only equal times are merged, so a control voltage that moves between points leaves queued edges a few yoctoseconds apart. The oscillator and the divide-by-12 are now one quadrature pair at the divided frequency (two 1 pF capacitors and two B-sources whose gain is 2 pi f(vctrl)/12 from the fitted table), with clk_fb taken through a tanh of its in-phase state. It has no events, and the trapezoidal rule's frequency error on it is below 5 ppm at 5 ps steps.
+
+### Pumps idle for 15 ns after a start with uic
+
+With uic and .ic on the pump and bias nodes, the settling run at tt still left the pumps idle for about 15 ns after the PFD enable, and in one run the loop never recovered (1.1 ns of phase error after 300 ns). At the first time point gp and gn were at 0.65 and 0.43 V, not at their .ic values of 0.48 and 0.22 V: with uic the OSDI devices start with zero charge, and the logic's outputs glitched UP and DN at the start, which kicked the high-impedance mirror gates. The runs now solve an operating point with the same .ic held (no uic), from a start-up run of the detector, pumps, filter and bias alone, and the pumps act from the first enabled comparison.
+
+### Singular matrix in the operating point at ss_hot and ff_cold
+
+That operating point printed "Warning: singular matrix" on the BSIM-CMG thermal node of a PFD device on its first Newton attempt at ss_hot and ff_cold, and dynamic gmin stepping then completed. benches/ngspice.py counted the warning as fatal. It now passes a singular-matrix warning that comes before a completed gmin stepping, and still fails on one anywhere else (tests/test_ngspice_log.py).
+
+### Settling run at ff_cold needs 3 ps steps
+
+With a 5 ps limit, the settling run at ff_cold stopped with "timestep too small" at 1.11 ns, on the first reference edge (loop bench, ff_cold, schematic). tt and ss_hot run at 5 ps, and ff_cold at 3 ps. At tt the two limits gave static phase errors of -30.1 and -30.9 ps and drifts of 0.05 and 0.06 ps over the hold.
 
 ## ring_vco
 
