@@ -27,6 +27,7 @@ LOAD = 40e-15
 # RING FIT
 FIT_LEVELS = (0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70)   # shares of VDD
 FIT_STEPS = 2
+FIT_RESOLUTION = 2e-6    # V; a secant step below this is within 0.005% of the target at 8 GHz/V
 GAIN_SPAN = 0.2          # share of VDD about the lock voltage over which the trim's gain is taken
 FIT_PERIODS = 10
 
@@ -43,9 +44,10 @@ PRE_STOP = 16e-9
 PRE_WINDOW = 7.5e-9      # every V phase has an edge between two R edges in it
 START_ERROR = 80e-12     # V late by this much at the enable
 STEP_LIMIT = 1.25e-9
-SETTLE = 250e-9          # the R Cz tail at ss_hot needs this for 30 ppm after a 170 ps error
+# The R Cz tail sets the settling: 3.6 time constants hold 30 ppm after a 170 ps error at ss_hot
+SETTLE_TAUS = 3.6
+SETTLE_MIN = 120e-9
 HOLD = 40e-9             # eight 200 MHz periods
-SETTLE_STOP = ENABLE + SETTLE + HOLD
 CYCLES = 10              # reference cycles of the transistor run after the enable
 TRANSISTOR_ERROR = 40e-12
 TRANSISTOR_STOP = ENABLE + 2.5e-9 + CYCLES / F_REF + 0.3e-9
@@ -193,6 +195,8 @@ def ring_fit(ctx):
             slope = (freq - last[1]) / (guess - last[0])
         last = (guess, freq)
         guess = guess + (TARGET - freq) / slope
+        if abs(guess - last[0]) < FIT_RESOLUTION:
+            break
     if np.any(np.diff(volts) <= 0):
         raise ngspice.SimulationError("secant points repeat a table voltage")
     vctrl = lock_voltage(volts, freqs)
@@ -432,7 +436,7 @@ def oscillator_crossings(time, vctrl, volts, freqs):
 
 def settling_figures(data, vdd, volts, freqs):
     time = data["time"]
-    start, stop = SETTLE_STOP - HOLD, SETTLE_STOP
+    start, stop = time[-1] - HOLD, time[-1]
     ref, fb = detector_edges(data, vdd)
     ref_clock = measure.crossings(time, data["v(ref_in)"], vdd / 2, "rise")
     fb_clock = measure.crossings(time, data["v(clk_fb)"], vdd / 2, "rise")
@@ -449,9 +453,29 @@ def settling_figures(data, vdd, volts, freqs):
     }
 
 
-def filter_charge(data, cap_scale):
-    """Charge on the loop filter, Cz at its node and Cp at vctrl."""
-    return cap_scale * (5.5e-12 * data["v(xcore.xfilter.cz)"] + 0.29e-12 * data["v(vctrl)"])
+def filter_values(netlist):
+    """Nominal R, Cz and Cp of loop_filter, before res_scale and cap_scale."""
+    units = {"": 1.0, "k": 1e3, "p": 1e-12, "f": 1e-15}
+    values = []
+    for pattern in (r"^R\w* vctrl cz \{([\d.]+)([kpf]?)\*res_scale\}",
+                    r"^C\w* cz vss \{([\d.]+)([kpf]?)\*cap_scale\}",
+                    r"^C\w* vctrl vss \{([\d.]+)([kpf]?)\*cap_scale\}"):
+        found = re.findall(pattern, netlist, re.MULTILINE)
+        if len(found) != 1:
+            raise ngspice.SimulationError(f"loop_filter has {len(found)} lines like {pattern}")
+        number, unit = found[0]
+        values.append(float(number) * units[unit])
+    return tuple(values)
+
+
+def settle_time(netlist, res_scale, cap_scale):
+    resistance, cz, _ = filter_values(netlist)
+    return max(SETTLE_MIN, SETTLE_TAUS * resistance * cz * res_scale * cap_scale)
+
+
+def filter_charge(data, cz, cp):
+    """Charge on the loop filter, Cz at its node and Cp at vctrl, with their scale applied."""
+    return cz * data["v(xcore.xfilter.cz)"] + cp * data["v(vctrl)"]
 
 
 def balance_point(errors, charges):
@@ -474,7 +498,7 @@ def correction_ratio(slope, pump_current, period):
     return slope / (len(PHASES) * pump_current / period)
 
 
-def transistor_figures(data, vdd, cap_scale, pump_current):
+def transistor_figures(data, vdd, capacitors, pump_current):
     """Count, sign and size of the correction, balance point, spur and power of the ten cycles."""
     time = data["time"]
     ref, fb = detector_edges(data, vdd)
@@ -490,7 +514,7 @@ def transistor_figures(data, vdd, cap_scale, pump_current):
     # one phase error and one filter charge per 200 MHz period, averaged over the four detectors
     marks = np.arange(start, stop - period + 1e-15, period)
     errors, charges = [], []
-    charge = filter_charge(data, cap_scale)
+    charge = filter_charge(data, *capacitors)
     for mark in marks:
         errors.append(measure.static_phase_error(ref, fb, mark, mark + period))
         before, after = np.interp([mark, mark + period], time, charge)
@@ -527,7 +551,8 @@ def run_loop(ctx, name, band, code, vctrl, state, target, fitted=None):
     data = measure.load_wrdata(ctx.workdir / f"{name}_free.dat")
     free = free_error(data, ctx.vdd, PRE_STOP - PRE_WINDOW, PRE_STOP)
     step = reference_step(free, target)
-    stop = SETTLE_STOP if fitted else TRANSISTOR_STOP
+    stop = ENABLE + settle_time(ctx.netlist.read_text(), ctx.param("res_scale"), ctx.param("cap_scale")) + HOLD \
+        if fitted else TRANSISTOR_STOP
     extra = [] if fitted else ["clk_out"]
     body = loop_body(ctx, band, code, vctrl, state, step, ENABLE, stop, fitted)
     ngspice.run(ctx, name, body, loop_control(stop, max_step, f"{name}.dat", extra))
@@ -547,7 +572,9 @@ def main():
     target = settling["spe_signed_ps"] * 1e-12 + TRANSISTOR_ERROR
     state = operating_state(ctx, code, settling["vctrl"], settling["cz"], band)
     data, free_tr, step_tr = run_loop(ctx, "transistor", band, code, settling["vctrl"], state, target)
-    transistor = transistor_figures(data, ctx.vdd, ctx.param("cap_scale"), code * unit_current(ctx))
+    _, cz, cp = filter_values(ctx.netlist.read_text())
+    capacitors = (cz * ctx.param("cap_scale"), cp * ctx.param("cap_scale"))
+    transistor = transistor_figures(data, ctx.vdd, capacitors, code * unit_current(ctx))
 
     locked = settling["locked"] and transistor["count_ok"] and transistor["corrected"]
     spe = max(abs(settling["spe_signed_ps"]), abs(transistor["spe_signed_ps"]))

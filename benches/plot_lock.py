@@ -48,7 +48,7 @@ def main(argv=None):
         bottom.plot(edges * 1e9, error * 1e12, ".", ms=1.5, label=f"V{k} - R{k}")
     for ax in (top, bottom):
         ax.axvline(loop.ENABLE * 1e9, color="grey", lw=0.5, ls="--")
-        ax.axvspan((loop.SETTLE_STOP - loop.HOLD) * 1e9, loop.SETTLE_STOP * 1e9, color="0.9")
+        ax.axvspan((time[-1] - loop.HOLD) * 1e9, time[-1] * 1e9, color="0.9")
         ax.grid(alpha=0.3)
     bottom.set_ylabel("phase error (ps)")
     bottom.set_xlabel("time (ns)")

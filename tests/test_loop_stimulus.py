@@ -172,3 +172,32 @@ def test_correction_ratio_reads_the_pump_gain_and_its_sign():
     assert not loop.GAIN_LOW < loop.correction_ratio(2 * 6800.0 * 1.01, 8.5e-6, 5e-9) < loop.GAIN_HIGH
     with pytest.raises(ValueError):
         loop.correction_ratio(6800.0, 0.0, 5e-9)
+
+
+FILTER = """.subckt loop_filter vctrl preset_en preset_sel0 preset_sel1 vp35 vp50 vp65 vdd vss
+R1 vctrl cz {9.3k*res_scale}
+C1 cz vss {5.5p*cap_scale}
+C2 vctrl vss {0.29p*cap_scale}
+.ends loop_filter
+"""
+
+
+def test_filter_values_read_the_cell():
+    resistance, cz, cp = loop.filter_values(FILTER)
+    assert resistance == pytest.approx(9.3e3)
+    assert cz == pytest.approx(5.5e-12)
+    assert cp == pytest.approx(0.29e-12)
+
+
+def test_filter_values_need_exactly_one_of_each():
+    with pytest.raises(loop.ngspice.SimulationError):
+        loop.filter_values(FILTER.replace("C2 vctrl", "* C2 vctrl"))
+    with pytest.raises(loop.ngspice.SimulationError):
+        loop.filter_values(FILTER + "R2 vctrl cz {1k*res_scale}\n")
+
+
+def test_settle_time_follows_r_cz_with_a_floor():
+    # 51.15 ns at nominal R and Cz
+    assert loop.settle_time(FILTER, 1.0, 1.0) == pytest.approx(3.6 * 51.15e-9)
+    assert loop.settle_time(FILTER, 1.2, 1.2) == pytest.approx(3.6 * 51.15e-9 * 1.44)
+    assert loop.settle_time(FILTER, 0.8, 0.8) == pytest.approx(loop.SETTLE_MIN)
