@@ -26,10 +26,11 @@ bias_gen feeds the pumps, the ring and the presets.
 
 ## Results
 
-All figures come from schematic simulation in ngspice; nothing is drawn or extracted. The
-block rows below come from one whole `signoff run signoff/hueds.toml` on a fresh clone
-(benches osc, quad_skew, pump_match, detector_offset and false_lock at each corner). Rows
-marked "(project)" are the project's own rows for the design review's cases.
+All figures come from schematic simulation in ngspice; nothing is drawn or extracted. Every
+figure below comes from one whole `signoff run signoff/hueds.toml` on a fresh clone (the `.ci/run`
+of the commit that added this table), which ended SIGNOFF OPEN with every miss on
+signoff/pending. Rows marked "(project)" are the project's own rows for the design review's
+cases.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -37,29 +38,45 @@ marked "(project)" are the project's own rows for the design review's cases.
 | Highest band, 0.65 VDD | at least 4.8 GHz | 7.68 GHz | 5.41 GHz | 10.73 GHz | osc |
 | Least band overlap | 25% | 60.2% | 33.2% | 80.8% | osc |
 | Quadrature skew, 3 sigma | 10 ps | 2.80 ps | 3.93 ps | 2.03 ps | quad_skew |
+| Lock (30 ppm over the hold, count, correction) | 1 | 1 | 1 | 1 | loop |
+| Static phase error | at most 30 ps | 31.1 ps (miss) | 79.5 ps (miss) | 29.8 ps | loop |
+| Largest spur at 200, 400 or 800 MHz | at most -32 dBc | -67.6 dBc | -54.8 dBc | -65.5 dBc | loop |
+| Power at 4.8 GHz | at most 20 mW | 0.45 mW | | | loop |
 | Ring start from equal-node states (project) | 1 | 1 | 1 | 1 | osc |
 | Ring local gain against mean (project) | 10% | 0.8% | 4.9% | 4.2% | osc |
 | Pump UP against DN (project) | 5% | 2.76% | 3.39% | 2.68% | pump_match |
 | Pump current per code (project) | 5% | 1.67% | 2.98% | 1.51% | pump_match |
-| Detector and pump offset (project) | 10 ps | 29.1 ps | no crossing | 25.4 ps | detector_offset |
+| Detector and pump offset (project) | 10 ps | 29.1 ps (miss) | no crossing within 20 ps (miss) | 25.4 ps (miss) | detector_offset |
 | Overlap flag, second state (project) | 1 | 1 | 1 | 1 | false_lock |
 | Overlap flag silent in lock (project) | 1 | 1 | 1 | 1 | false_lock |
 
 The loop rows come from the loop bench, which runs the specification's two runs in place of
 the whole transistor loop (N = 12, double-sampling mode). The settling run has the ring and the
 feedback divider as behavioural blocks fitted to the transistor ring measured in the same bench
-run, with the other 401 transistors kept. It starts on frequency with an 80 ps phase error and
-settles for 250 ns, then holds for 40 ns. The transistor run then takes ten reference cycles
-with all 563 transistors, started from the settled vctrl, Cz and phase with a 40 ps error.
-Lock needs both runs (30 ppm of drift over the hold, the right count, and a correction of the
-right sign and size), the static phase error and the spur are the worse of the two runs, and
-the power comes from the transistor run. The lock transient of the settling run at tt is
-doc/plots/lock_transient.png.
+run, with the other 401 transistors kept. It starts on frequency with V 80 ps late, settles for
+3.6 R Cz time constants (184, 265 and 120 ns at tt, ss_hot and ff_cold) and holds for 40 ns. The
+transistor run then takes ten reference cycles with all 563 transistors, started from the
+settled vctrl, Cz and phase with a 40 ps error. Lock needs both runs, the static phase error and
+the spur are the worse of the two, and the power comes from the transistor run. The lock
+transient of the settling run at tt is doc/plots/lock_transient.png.
 
-RESULTS_LOOP_TABLE
+| Loop bench, sign-off run | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Band, pump code, gain about the lock point | 3, 17, 7.17 GHz/V | 0, 18, 6.72 GHz/V | 8, 14, 8.40 GHz/V |
+| Settling run: drift over the hold (1.2 ps allowed) | 0.30 ps | 0.36 ps | 0.19 ps |
+| Settling run: static phase error, spur | -30.4 ps, -68.9 dBc | -78.1 ps, -58.4 dBc | -29.8 ps, -65.5 dBc |
+| Transistor run: count, gain of the correction against 4 pulses of the code current | right, 0.83 | right, 1.05 | right, 0.81 |
+| Transistor run: phase error at the first and last period | 0.6, -44.3 ps | -69.3, -102.6 ps | 0.8, -40.8 ps |
+| Transistor run: static phase error (charge balance), spur | -31.1 ps, -67.6 dBc | -79.5 ps, -54.8 dBc | -28.2 ps, -68.5 dBc |
+| Bench time in the sign-off run (8 cores shared) | 18 min | 21 min | 19 min |
 
-The static phase error, the detector offset, the loop model's rows, the logic and its flow
-stand open on signoff/pending with their reasons.
+At ss_hot the transistor ring runs about 0.2% faster in the loop than the fitted table gives at
+the settled vctrl, so its phase keeps moving over the ten cycles; the pumps' response to the
+error has the right sign and size there all the same (doc/datasheet.md).
+
+The static phase error (charge sharing in the pumps, and leakage of the pumps' off switches at
+ss_hot), the detector offset, the loop model's rows, the logic and its flow stand open on
+signoff/pending with their reasons.
 
 ## Running it
 

@@ -70,6 +70,9 @@ The whole loop deck holds 563 transistors.
 
 ## Results
 
+Every figure below comes from one whole `signoff run signoff/hueds.toml` on a fresh clone, the
+same run as the README's table, on the schematic at each corner.
+
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
 | Lowest band, 0.35 VDD | at most 3.2 GHz | 1.71 GHz | 1.05 GHz | 2.85 GHz | osc |
@@ -84,21 +87,58 @@ The whole loop deck holds 563 transistors.
 | Overlap flag, second state (project) | 1 | 1 | 1 | 1 | false_lock |
 | Overlap flag silent in lock (project) | 1 | 1 | 1 | 1 | false_lock |
 
-The transistor loop (loop bench, N = 12, double-sampling mode, 563 transistors) locked at tt
-in its first whole run during design: phase drift 0.21 ps over the 40 ns hold (30 ppm allows
-1.2 ps), no missing cycle, static phase error 32.7 ps with V leading (over the specification's
-30 ps), largest spur -70.9 dBc and 0.43 mW. Its lock transient is doc/plots/lock_transient.png
-(that run released the divider at 8 ns, enabled the PFDs at 12 ns and stepped the reference at
-112 ns; the bench now waits 40 ns for the bias to start).
-In the whole sign-off run the loop bench had not finished after its 60 minutes at any corner
-(2 ps steps, eight simulations sharing the machine), and it now allows 90. The loop at ss_hot
-and ff_cold, the static phase error, the detector offset (no zero crossing
-within 20 ps at ss_hot), the loop model, the logic and its flow stand open on signoff/pending
-with their reasons.
+### Closed loop
+
+The loop rows come from the loop bench, which runs the specification's two runs at every corner
+in place of the whole transistor loop, because that loop took 40 to 60 minutes a corner.
+
+- The ring is measured first on transistors with its real loads (16 bands at 0.5 VDD, then the
+  band nearest 4.8 GHz at nine control voltages and two secant points onto 4.8 GHz). The pump
+  code follows from the mean gain over 0.2 VDD about the lock voltage, by the plan's trim rule.
+- The settling run keeps the reference buffer, both quadrature dividers, the four PFDs,
+  pump_logic, both pumps, the filter and the bias generator on transistors (401 devices). The
+  ring and the divide-by-12 are one behavioural quadrature pair whose frequency is the fitted
+  table, and clk_fb leaves it through a 100 Ohm source with about 20 ps edges. It starts on
+  frequency at the operating point, steps the reference so that V lags by 80 ps at the PFD
+  enable, settles for 3.6 R Cz time constants (at least 120 ns) and holds for 40 ns.
+- The transistor run has all 563 devices. It starts from the settled vctrl and Cz, with the
+  reference stepped so that V lags the settled phase by 40 ps, and runs ten reference cycles.
+  It passes when the count is right and the filter's charge rate against the phase error is
+  positive and within a factor of two of four pump pulses of the code current a period; its
+  static phase error is the error at which that charge rate crosses zero.
+- Lock needs both runs. The static phase error and the spur are the worse of the two runs, and
+  the spur of the settling run is read from the fitted oscillator's phase integrated over vctrl.
+  The power is the transistor run's mean supply current over its last 20 ns, with the 40 fF
+  load.
+
+| Loop bench, sign-off run (schematic) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Lock, both runs | 1 | 1 | 1 |
+| Static phase error, worse run (limit 30 ps) | 31.1 ps (miss) | 79.5 ps (miss) | 29.8 ps |
+| Largest spur, worse run (limit -32 dBc) | -67.6 dBc | -54.8 dBc | -65.5 dBc |
+| Power at 4.8 GHz, transistor run (limit 20 mW) | 0.45 mW | | |
+| Band, pump code, gain about the lock point | 3, 17, 7.17 GHz/V | 0, 18, 6.72 GHz/V | 8, 14, 8.40 GHz/V |
+| Settling run: drift over the hold (1.2 ps allowed) | 0.30 ps | 0.36 ps | 0.19 ps |
+| Settling run: static phase error, spur | -30.4 ps, -68.9 dBc | -78.1 ps, -58.4 dBc | -29.8 ps, -65.5 dBc |
+| Transistor run: count, correction gain against 4 pulses of the code current | right, 0.83 | right, 1.05 | right, 0.81 |
+| Transistor run: phase error at the first and last period | 0.6, -44.3 ps | -69.3, -102.6 ps | 0.8, -40.8 ps |
+| Transistor run: static phase error (charge balance), spur | -31.1 ps, -67.6 dBc | -79.5 ps, -54.8 dBc | -28.2 ps, -68.5 dBc |
+
+At ss_hot the transistor ring runs about 0.2% faster in the loop than the fitted table gives at
+the settled vctrl, so the phase keeps moving over the ten cycles and the run starts 31 ps from
+its target. The pumps' response to the error still has the right sign and size there (1.05 of
+four pulses of the code current), and its charge balance agrees with the settling run within
+1.5 ps. The power is that of the first cuts, whose ring draws about 57 uW; the ring is to be
+scaled from the noise estimate (first-cut review DR10).
+
+The lock transient of the settling run at tt is doc/plots/lock_transient.png. The static phase
+error misses the specification's 30 ps at every corner (charge sharing in the pumps, and
+leakage at ss_hot), as does the project's detector offset row; both stand on signoff/pending.
 
 ## Not yet built
 
-The control logic, the loop model, the conventional-mode runs on transistors and the noise
-estimate are not built yet. Their rows stand on signoff/pending with their reasons, as do the
+The control logic, the model bench (the loop model in model/ is built, but not yet fitted from
+the block benches), the conventional-mode runs on transistors and the noise estimate are not
+built yet. Their rows stand on signoff/pending with their reasons, as do the
 cases of doc/design_review.rst that depend on them. The start-up sequence and register map
 are planned in doc/logic.md and will be given here with the logic.
