@@ -7,52 +7,52 @@
 * two halves of every transmission gate switch together.
 Nmup1 up_s1 up vdd vdd pmos_lvt l=20n nfin=4
 Nmup2 up_s1 up vss vss nmos_lvt l=20n nfin=4
-Nmup3 up_s2 up_s1 vdd vdd pmos_lvt l=20n nfin=4
-Nmup4 up_s2 up_s1 vss vss nmos_lvt l=20n nfin=4
-Nmup5 up_s3 up_s2 vdd vdd pmos_lvt l=20n nfin=1
-Nmup6 up_s3 up_s2 vss vss nmos_lvt l=20n nfin=1
-Nmup7 up_s4 up_s3 vdd vdd pmos_lvt l=20n nfin=2
-Nmup8 up_s4 up_s3 vss vss nmos_lvt l=20n nfin=2
+Nmup3 up_s2 up_s1 vdd vdd pmos_lvt l=20n nfin=8
+Nmup4 up_s2 up_s1 vss vss nmos_lvt l=20n nfin=8
+Nmup5 up_s3 up_s2 vdd vdd pmos_lvt l=20n nfin=2
+Nmup6 up_s3 up_s2 vss vss nmos_lvt l=20n nfin=2
+Nmup7 up_s4 up_s3 vdd vdd pmos_lvt l=20n nfin=8
+Nmup8 up_s4 up_s3 vss vss nmos_lvt l=20n nfin=8
 Nmup9 up_on_n up_s2 up_on_s vdd pmos_lvt l=20n nfin=8 ; nor of the two copies
 Nmup10 up_on_s up_s4 vdd vdd pmos_lvt l=20n nfin=8
 Nmup11 up_on_n up_s2 vss vss nmos_lvt l=20n nfin=4
 Nmup12 up_on_n up_s4 vss vss nmos_lvt l=20n nfin=4
-Nmup13 up_ot up_on_n vdd vdd pmos_lvt l=20n nfin=6
-Nmup14 up_ot up_on_n vss vss nmos_lvt l=20n nfin=6
-Nmup15 up_ob vdd up_on_n vss nmos_lvt l=20n nfin=3
-Nmup16 up_ob vss up_on_n vdd pmos_lvt l=20n nfin=3
+Nmup13 up_ot up_on_n vdd vdd pmos_lvt l=20n nfin=8
+Nmup14 up_ot up_on_n vss vss nmos_lvt l=20n nfin=8
+Nmup15 up_ob vdd up_on_n vss nmos_lvt l=20n nfin=4
+Nmup16 up_ob vss up_on_n vdd pmos_lvt l=20n nfin=4
 Nmup17 up_off_n up_s2 vdd vdd pmos_lvt l=20n nfin=4 ; nand of the two copies
 Nmup18 up_off_n up_s4 vdd vdd pmos_lvt l=20n nfin=4
 Nmup19 up_off_n up_s2 up_off_s vss nmos_lvt l=20n nfin=8
 Nmup20 up_off_s up_s4 vss vss nmos_lvt l=20n nfin=8
-Nmup21 up_db up_off_n vdd vdd pmos_lvt l=20n nfin=6
-Nmup22 up_db up_off_n vss vss nmos_lvt l=20n nfin=6
-Nmup23 up_dt vdd up_off_n vss nmos_lvt l=20n nfin=3
-Nmup24 up_dt vss up_off_n vdd pmos_lvt l=20n nfin=3
+Nmup21 up_db up_off_n vdd vdd pmos_lvt l=20n nfin=8
+Nmup22 up_db up_off_n vss vss nmos_lvt l=20n nfin=8
+Nmup23 up_dt vdd up_off_n vss nmos_lvt l=20n nfin=4
+Nmup24 up_dt vss up_off_n vdd pmos_lvt l=20n nfin=4
 Nmdn1 dn_s1 dn vdd vdd pmos_lvt l=20n nfin=4
 Nmdn2 dn_s1 dn vss vss nmos_lvt l=20n nfin=4
-Nmdn3 dn_s2 dn_s1 vdd vdd pmos_lvt l=20n nfin=4
-Nmdn4 dn_s2 dn_s1 vss vss nmos_lvt l=20n nfin=4
-Nmdn5 dn_s3 dn_s2 vdd vdd pmos_lvt l=20n nfin=1
-Nmdn6 dn_s3 dn_s2 vss vss nmos_lvt l=20n nfin=1
-Nmdn7 dn_s4 dn_s3 vdd vdd pmos_lvt l=20n nfin=2
-Nmdn8 dn_s4 dn_s3 vss vss nmos_lvt l=20n nfin=2
+Nmdn3 dn_s2 dn_s1 vdd vdd pmos_lvt l=20n nfin=8
+Nmdn4 dn_s2 dn_s1 vss vss nmos_lvt l=20n nfin=8
+Nmdn5 dn_s3 dn_s2 vdd vdd pmos_lvt l=20n nfin=2
+Nmdn6 dn_s3 dn_s2 vss vss nmos_lvt l=20n nfin=2
+Nmdn7 dn_s4 dn_s3 vdd vdd pmos_lvt l=20n nfin=8
+Nmdn8 dn_s4 dn_s3 vss vss nmos_lvt l=20n nfin=8
 Nmdn9 dn_on_n dn_s2 dn_on_s vdd pmos_lvt l=20n nfin=8 ; nor of the two copies
 Nmdn10 dn_on_s dn_s4 vdd vdd pmos_lvt l=20n nfin=8
 Nmdn11 dn_on_n dn_s2 vss vss nmos_lvt l=20n nfin=4
 Nmdn12 dn_on_n dn_s4 vss vss nmos_lvt l=20n nfin=4
-Nmdn13 dn_ot dn_on_n vdd vdd pmos_lvt l=20n nfin=6
-Nmdn14 dn_ot dn_on_n vss vss nmos_lvt l=20n nfin=6
-Nmdn15 dn_ob vdd dn_on_n vss nmos_lvt l=20n nfin=3
-Nmdn16 dn_ob vss dn_on_n vdd pmos_lvt l=20n nfin=3
+Nmdn13 dn_ot dn_on_n vdd vdd pmos_lvt l=20n nfin=8
+Nmdn14 dn_ot dn_on_n vss vss nmos_lvt l=20n nfin=8
+Nmdn15 dn_ob vdd dn_on_n vss nmos_lvt l=20n nfin=4
+Nmdn16 dn_ob vss dn_on_n vdd pmos_lvt l=20n nfin=4
 Nmdn17 dn_off_n dn_s2 vdd vdd pmos_lvt l=20n nfin=4 ; nand of the two copies
 Nmdn18 dn_off_n dn_s4 vdd vdd pmos_lvt l=20n nfin=4
 Nmdn19 dn_off_n dn_s2 dn_off_s vss nmos_lvt l=20n nfin=8
 Nmdn20 dn_off_s dn_s4 vss vss nmos_lvt l=20n nfin=8
-Nmdn21 dn_db dn_off_n vdd vdd pmos_lvt l=20n nfin=6
-Nmdn22 dn_db dn_off_n vss vss nmos_lvt l=20n nfin=6
-Nmdn23 dn_dt vdd dn_off_n vss nmos_lvt l=20n nfin=3
-Nmdn24 dn_dt vss dn_off_n vdd pmos_lvt l=20n nfin=3
+Nmdn21 dn_db dn_off_n vdd vdd pmos_lvt l=20n nfin=8
+Nmdn22 dn_db dn_off_n vss vss nmos_lvt l=20n nfin=8
+Nmdn23 dn_dt vdd dn_off_n vss nmos_lvt l=20n nfin=4
+Nmdn24 dn_dt vss dn_off_n vdd pmos_lvt l=20n nfin=4
 
 * CODE DAC, 0.5 UA PER FIN FROM PB0, CASCODED BY PB1
 Nm13 gp pb1 c0 vss nmos_lvt l=20n nfin=1 ; holds every bit drain still as gp moves with the code
@@ -115,12 +115,12 @@ Nm52 pcas pcas vdd vdd pmos_lvt l=40n nfin=1
 * Both sources run all the time. Each cascode drain goes to out during its pulse and to dump
 * otherwise, and dump follows out, so the drain never moves and holds no charge to share.
 Nm53 up_c up_ot out vss nmos_lvt l=20n nfin=24
-Nm54 up_c up_ob out vdd pmos_lvt l=20n nfin=24
+Nm54 up_c up_ob out vdd pmos_lvt l=20n nfin=96 ; about 0.2 kohm at 0.65 VDD, ss_hot
 Nm55 up_c up_dt dump vss nmos_lvt l=20n nfin=24
-Nm56 up_c up_db dump vdd pmos_lvt l=20n nfin=24
-Nm57 dn_c dn_ot out vss nmos_lvt l=20n nfin=24
+Nm56 up_c up_db dump vdd pmos_lvt l=20n nfin=96
+Nm57 dn_c dn_ot out vss nmos_lvt l=20n nfin=48 ; about 0.25 kohm at 0.35 VDD, ss_hot
 Nm58 dn_c dn_ob out vdd pmos_lvt l=20n nfin=24
-Nm59 dn_c dn_dt dump vss nmos_lvt l=20n nfin=24
+Nm59 dn_c dn_dt dump vss nmos_lvt l=20n nfin=48
 Nm60 dn_c dn_db dump vdd pmos_lvt l=20n nfin=24
 
 * DUMP BUFFER

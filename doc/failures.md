@@ -79,7 +79,7 @@ The DAC bit switches were tried as nmos_rvt to cut the off-bit leakage at 125 C.
 
 ### Switched source nodes give the pumps a net UP charge
 
-With R and V from identical paths and vctrl held at 0.5 VDD, pump 1 at code 15 delivered 0.68 fC of UP and 0.48 fC of DN charge per comparison at zero delay, against 0.29 fC for 7.5 uA over the 38 ps reset pulse (charge-balance run, tt, schematic). About three quarters of each comes after the pulse, because the open source switch leaves the mirror draining up_s and up_m (or charging dn_s and dn_m) through the cascode into out for the whole 1.25 ns, and the UP gate edge kicks up_s about 50 mV above VDD. The 0.19 fC difference is what the loop cancels by letting V lead R by 33 ps (loop, tt, N = 12, code 15, schematic). It is not fixed yet.
+With R and V from identical paths and vctrl held at 0.5 VDD, pump 1 at code 15 delivered 0.68 fC of UP and 0.48 fC of DN charge per comparison at zero delay, against 0.29 fC for 7.5 uA over the 38 ps reset pulse (charge-balance run, tt, schematic). About three quarters of each comes after the pulse, because the open source switch leaves the mirror draining up_s and up_m (or charging dn_s and dn_m) through the cascode into out for the whole 1.25 ns, and the UP gate edge kicks up_s about 50 mV above VDD. The 0.19 fC difference is what the loop cancels by letting V lead R by 33 ps (loop, tt, N = 12, code 15, schematic). The pump now steers both currents at the cascode drains, and no switched node is left to share charge (the steered entries below).
 
 ### DN switch gate driven without a buffer
 
@@ -92,6 +92,18 @@ With the mirror running all the time, an output switch at its drain and a dump s
 ### Output switch opening before the dump switch closed
 
 In the first steered version the UP output switch opened one inverter before its dump switch closed. The mirror had no path for a few picoseconds, and the gate edge kicked up_m to 0.75 V and sent a 37 uA spike into out (charge-balance run, tt, schematic). Driving each dump switch one inverter ahead of its output switch removed the spike.
+
+### Steered pump gave 0.5 fC of UP charge at every edge pair
+
+The first pump with both sources running all the time steered each cascode drain to out or to a dump node through transmission gates, with a one-stage buffer holding dump at out. It delivered +0.51, +0.61 and +0.51 fC of net UP charge per pulse pair at 0.35, 0.5 and 0.65 VDD (charge-balance run of one pump, code 15, 40 ps pulses, tt, schematic), and detector_offset read -46.1 ps at 0.35 VDD and -53.5 ps at 0.5 VDD (tt, schematic). Pulses of 40 and 80 ps showed the right current of 11.75 uA in both directions, with a fixed +0.3 fC added to each side. Both gates of each side were driven from one inverter and one pass gate, and they crossed near mid-rail, where all four gates of a side are off at a control voltage near 0.5 VDD. The pass gate also led by 5 ps, so the feedthrough of the late gate edge landed on the cascode drain after dump had let go and went to out at turn-on, with the same sign for UP and DN. Each side now opens its output gate on up or its copy two stages later and closes its dump gate only on both, so that every edge connects the new path before it breaks the old one. That left +0.17, +0.04 and -0.21 fC.
+
+### Dump buffer offset on the cascode drains
+
+The remaining charge followed the dump buffer's offset (+1.6, -0.3 and -5.4 mV at 0.35, 0.5 and 0.65 VDD), because each cascode drain with its four gates holds about 30 fF and moves by that offset at every edge. With dump held at out by an ideal source in the same run, the charge fell to +0.06 and +0.09 fC. The one-stage buffer's pair and load see different drain voltages over the range, and a longer load made it worse (-9.5 mV at 0.65 VDD). The buffer now has a second stage that runs at the density of the first-stage load, so the first-stage drains sit at the same voltage. The charge is now +0.029, +0.046 and +0.051 fC (2.6, 4.1 and 4.5 ps at code 15), and detector_offset reads -4.3, -5.3 and -6.0 ps at 0.35, 0.5 and 0.65 VDD (tt, schematic).
+
+### Switched cascode gates overload the cascode bias
+
+We also tried an output cascode and a dump cascode on the same mirror drain, with their gates moved between the cascode bias and the off rail, which needs no dump buffer. Every edge pulls one 96-fin cascode gate down to pcas and puts about 1.6 fC on it, about 2.5 uA on average at 800 MHz against a 0.5 uA bias diode at code 15. Decoupling pcas and ncas with 1 pF made the bias take microseconds to start, and the charge was +0.36 to -1.05 fC over the range (charge-balance run, tt, schematic). It was not kept.
 
 ## bias_gen
 
@@ -111,7 +123,7 @@ At ff_cold, start-up runs with both pumps loaded failed with "timestep too small
 
 ### Preset slower than 50 ns at ss_hot
 
-With 24-fin level switches, the preset from 0.35 to 0.65 VDD took 56.7 ns to bring Cz within 1 mV of its level at ss_hot (transient of bias_gen and loop_filter, schematic). The level switches were doubled to 48 fins, and the same step now takes 40.8 ns at ss_hot. The drift of Cz after release stays under 0.5 nA equivalent at every corner.
+With 24-fin level switches, the preset from 0.35 to 0.65 VDD took 56.7 ns to bring Cz within 1 mV of its level at ss_hot (transient of bias_gen and loop_filter, schematic). The level switches were doubled to 48 fins, and the same step now takes 40.8 ns at ss_hot. The drift of Cz after release stays under 0.5 nA equivalent at every corner. With Cz raised to 21.5 pF for the larger pump current, each level now has its own divider and larger switches, and the step takes 38.2 ns at ss_hot, 24.9 ns at tt and 15.2 ns at ff_cold (preset_dev, schematic).
 
 ### R bypass above 500 Ohm
 
@@ -120,6 +132,14 @@ With 16 fins a side the R bypass gate measured about 0.83 kOhm at 0.65 VDD at ss
 ### Preset transition fails at 50 ps steps
 
 The switch-over from vp35 to vp65 stopped with "timestep too small" at tt when the step limit was 50 ps. With a 10 ps limit (5 ps at ff_cold) the run completes. The loop runs at 2 ps steps and is not affected.
+
+### Gated ladder shorted the level pins
+
+A first gated preset put a 600 Ohm ladder with a pmos header and an nmos footer on the same level nets as a high-value ladder left in bias_gen, so that the weak ladder would hold the levels between presets. With the header and footer off, the strong ladder's middle resistors still tied vp35, vp50 and vp65 together, and the span between the outer levels collapsed to almost nothing after release (preset_dev, ss_hot, schematic). An idle tap near a rail would also bring one of its level switches to zero gate bias and let it leak onto Cz. Each level switch now has its own divider, which runs only while its level is selected and is gated at the rail that reverse-biases the switch, so an idle tap sits at vdd for the nmos switches and at vss for the pmos switches.
+
+### Divider gate resistance moved the preset levels
+
+The divider gates (640-fin nmos, 960-fin pmos) were taken as 6 Ohm and their resistors shortened by that much. They measured about 8 Ohm at tt and 11.6 Ohm at ss_hot, which narrowed the 0.35 to 0.65 VDD span by 1.4% at tt and 2.8% at ss_hot (preset_dev, schematic), an error that the gain fit would take as oscillator gain. The gates were doubled and the resistors shortened by 4 Ohm, and the span is now within -0.66%, +0.07% and +0.33% at ss_hot, tt and ff_cold.
 
 ## pfd
 
