@@ -15,6 +15,12 @@ four UP (and DN) outputs drives pump 1. Pump 2 takes the overlaps of adjacent de
 adds current only for errors beyond 1.25 ns, where pump 1 saturates. The detector gain is
 2 Icp/(2 pi) and the ripple lies at 800 MHz.
 
+The pump unit is 0.75 uA a code step, set by bias_gen as 0.5 VDD over a resistor of the same
+kind as R, so Icp R holds over the resistor spread and the supply. The filter is R = 2.38 kOhm,
+Cz = 21.5 pF and Cp = 1.13 pF (R Cz = 51 ns, pole/zero ratio 19). The trim holds Icp Kvco / N
+at its nominal value with code = 33 x (7.8 GHz/V / Kvco) x N / 10, which puts the code at 28
+to 40 at tt and N = 10 for the measured ring gain of 6.4 to 9.2 GHz/V.
+
 Each PFD takes its enable on the falling edge of its own R phase, so a comparison never
 starts half-way. The feedback divider is released from reset on an R0 edge, which puts the
 first V0 edge within 1.25 ns of an R0 edge and keeps the detector out of its second stable
@@ -32,7 +38,7 @@ pump 1 overlap for about 2.5 ns and pump_logic raises overlap.
 | clk_fb | out | divided clock for the logic, 400 MHz in lock |
 | overlap | out | pulse when UP and DN of pump 1 overlap for more than about 0.6 ns |
 | band0..band3 | in | oscillator band, 0 fastest |
-| pump_code0..pump_code5 | in | pump current in 0.5 uA steps |
+| pump_code0..pump_code5 | in | pump current in 0.75 uA steps |
 | pump_x2 | in | doubles pump 1 (conventional mode) |
 | pfd_en0..pfd_en3 | in | enables of the four PFDs (0, 90, 180, 270) |
 | pump2_en | in | enables the compensation pump |
@@ -59,14 +65,14 @@ Only double-sampling mode has been simulated on transistors so far.
 | quad_divider (x2) | 16 | two ratioed differential latches, reset to (q0, q90) = (0, 0) |
 | pfd (x4) | 37 | dynamic TSPC PFD, enable retimed by a negative-edge TSPC flip-flop on r, reset delay 30 to 53 ps |
 | pump_logic | 62 | OR of each side for pump 1, (U0+U180)(U90+U270) for pump 2, RC overlap detector with pulse stretcher |
-| charge_pump (x2) | 42 | 6-bit binary DAC into cascoded mirrors, source-side switches with dummies in the references |
-| loop_filter | 34 | R 9.3 kOhm, Cz 5.5 pF, Cp 0.29 pF, preset gates under 0.5 kOhm onto vctrl and Cz |
+| charge_pump (x2) | 101 | 6-bit binary DAC into cascoded mirrors at 1.5 times the DAC current, both sources running all the time, transmission gates steering each cascode drain to out or to a dump node, two-stage buffer holding dump at out |
+| loop_filter | 44 | R 2.38 kOhm, Cz 21.5 pF, Cp 1.13 pF, preset gates onto Cz, each level from its own divider that runs only while selected |
 | ring_vco | 84 | four pseudo-differential stages with shared header and footer, 4-bit bank on all eight nodes |
 | feedback_divider | 78 | TSPC /4-/5-/6 Johnson counter, differential toggle, TSPC retiming of the release on R0 |
-| bias_gen | 13 | 0.5 VDD over a resistor for the pump unit, ring bias, preset ladder |
+| bias_gen | 13 | 0.5 VDD over a resistor for the pump unit, ring bias, high-value taps on the preset level pins |
 | out_buffer | 8 | four tapered inverters into 40 fF |
 
-The whole loop deck holds 563 transistors.
+The whole loop deck holds 691 transistors.
 
 ## Results
 
@@ -89,7 +95,8 @@ in its first whole run during design: phase drift 0.21 ps over the 40 ns hold (3
 1.2 ps), no missing cycle, static phase error 32.7 ps with V leading (over the specification's
 30 ps), largest spur -70.9 dBc and 0.43 mW. Its lock transient is doc/plots/lock_transient.png
 (that run released the divider at 8 ns, enabled the PFDs at 12 ns and stepped the reference at
-112 ns; the bench now waits 40 ns for the bias to start).
+112 ns; the bench now waits 40 ns for the bias to start). That run had the first-cut pumps and
+filter, and the loop has not been run with the steered pumps yet.
 In the whole sign-off run the loop bench had not finished after its 60 minutes at any corner
 (2 ps steps, eight simulations sharing the machine), and it now allows 90. The loop at ss_hot
 and ff_cold, the static phase error, the detector offset (no zero crossing

@@ -93,6 +93,10 @@ With the mirror running all the time, an output switch at its drain and a dump s
 
 In the first steered version the UP output switch opened one inverter before its dump switch closed. The mirror had no path for a few picoseconds, and the gate edge kicked up_m to 0.75 V and sent a 37 uA spike into out (charge-balance run, tt, schematic). Driving each dump switch one inverter ahead of its output switch removed the spike.
 
+### Off source switches leaked into vctrl at 125 C
+
+detector_offset found no zero crossing within 20 ps at ss_hot with the first-cut pumps (schematic). An off source switch sits at zero gate bias with the mirror behind it, and at ss_hot it leaks 3.7 nA a fin (pmos) and 1.5 nA a fin (nmos) with 0.2 V across it (operating point of single devices, schematic), so the 64-fin switches put about 0.15 uA of net UP current into vctrl from each pump. The preset level switches on Cz are not a source of note, because their gates are reverse-biased by at least 0.35 VDD when off, which leaves under 0.006 nA a fin at ss_hot over the whole control range, so they stay single devices. In the steered pump the output gates that are off have a few millivolts across them and reverse gate bias, and detector_offset reads -8.3 ps at 0.35 VDD at ss_hot (schematic, before the steering gates on the tight side were enlarged).
+
 ### Steered pump gave 0.5 fC of UP charge at every edge pair
 
 The first pump with both sources running all the time steered each cascode drain to out or to a dump node through transmission gates, with a one-stage buffer holding dump at out. It delivered +0.51, +0.61 and +0.51 fC of net UP charge per pulse pair at 0.35, 0.5 and 0.65 VDD (charge-balance run of one pump, code 15, 40 ps pulses, tt, schematic), and detector_offset read -46.1 ps at 0.35 VDD and -53.5 ps at 0.5 VDD (tt, schematic). Pulses of 40 and 80 ps showed the right current of 11.75 uA in both directions, with a fixed +0.3 fC added to each side. Both gates of each side were driven from one inverter and one pass gate, and they crossed near mid-rail, where all four gates of a side are off at a control voltage near 0.5 VDD. The pass gate also led by 5 ps, so the feedthrough of the late gate edge landed on the cascode drain after dump had let go and went to out at turn-on, with the same sign for UP and DN. Each side now opens its output gate on up or its copy two stages later and closes its dump gate only on both, so that every edge connects the new path before it breaks the old one. That left +0.17, +0.04 and -0.21 fC.
@@ -100,6 +104,14 @@ The first pump with both sources running all the time steered each cascode drain
 ### Dump buffer offset on the cascode drains
 
 The remaining charge followed the dump buffer's offset (+1.6, -0.3 and -5.4 mV at 0.35, 0.5 and 0.65 VDD), because each cascode drain with its four gates holds about 30 fF and moves by that offset at every edge. With dump held at out by an ideal source in the same run, the charge fell to +0.06 and +0.09 fC. The one-stage buffer's pair and load see different drain voltages over the range, and a longer load made it worse (-9.5 mV at 0.65 VDD). The buffer now has a second stage that runs at the density of the first-stage load, so the first-stage drains sit at the same voltage. The charge is now +0.029, +0.046 and +0.051 fC (2.6, 4.1 and 4.5 ps at code 15), and detector_offset reads -4.3, -5.3 and -6.0 ps at 0.35, 0.5 and 0.65 VDD (tt, schematic).
+
+### Steering gates squeezed the UP stack at ss_hot
+
+With 24-fin gates on both sides, pump 1 at code 63 with x2 (about 78 uA at ss_hot) gave 73.5 uA of UP current at 0.65 VDD against 78.9 uA of DN, a mismatch of 7.1% and a code error of 6.7% (pump_match, ss_hot, schematic). The pmos half of the UP output gate has only 0.35 VDD of drive there and dropped about 60 mV of the 0.23 V that the UP stack has. The UP gates went to 96 pmos fins and the DN gates to 48 nmos fins, the half that carries the current where that side is short of headroom, which brought the same case to 4.1% (one-case run of the pump_match deck, ss_hot, schematic).
+
+### Current per code 6.7% high at code 8 at ss_hot
+
+With the steered pump, code 8 gave 6.7% more DN current per code step and 5.1% more UP current than code 33 at ss_hot (pump_match, schematic), against 1.5% and 2.9% for the first-cut pump in the same deck. At code 8 the mirrors run at about 0.05 uA a fin, in weak inversion, with a drain voltage of under 2 kT/q from the cascode bias at four times the cascode density. The DN output cascode sits with its drain at out instead of at gn, and its drain-induced shift gives the output mirror 4 mV more drain voltage than the reference mirror (62 against 58 mV), so the DN output ratio reads 3.075 instead of 3. The DAC current itself is also about 5% high per step at code 8 against code 33, of which the leakage of the 55 off bit fins explains about half. One more DAC unit into each cascode bias diode, to lift the mirror drains at low codes, made it worse (7.2% DN, 5.8% UP at code 8), so it was not kept. The row stays open at ss_hot.
 
 ### Switched cascode gates overload the cascode bias
 
@@ -214,6 +226,10 @@ The toggle latch pulls one side down quickly and lets its keeper pmos raise the 
 A three-stage inverting buffer (2, 6 and 20/18 fins) moved the duty of its 4.8 GHz input by 2.4% at ss_hot, because the odd stage leaves one rise-fall difference uncancelled and the pmos loses more strength than the nmos at 125 C (clock_dev, ss_hot, schematic). The buffer now has four stages, so the rise and fall differences cancel in pairs, and its last pmos is 30 fins against 28 for the nmos.
 
 ## Measurement code and tables
+
+### Offset windows opened during the bias start-up at ss_hot
+
+With the charge windows from 31.6 ns, the first run at ss_hot gave almost the same charge at all three delays (detector_offset, 0.35 VDD, schematic). The pump DAC bias pb0 was still 9 mV below its final value at 30 ns and the dump node 8 mV above out, so the current grew through the windows while the delay did. pb0 settles by 40 ns at ss_hot, so the first window now opens at 46.6 ns, and each window holds four comparisons (every detector once) to keep the bench near ten minutes a corner.
 
 ### Device vectors not found in the gm/ID deck
 
