@@ -29,7 +29,9 @@ bias_gen feeds the pumps, the ring and the presets.
 All figures come from schematic simulation in ngspice; nothing is drawn or extracted. The
 block rows below come from one whole `signoff run signoff/hueds.toml` on a fresh clone
 (benches osc, quad_skew, pump_match, detector_offset and false_lock at each corner). Rows
-marked "(project)" are the project's own rows for the design review's cases.
+marked "(project)" are the project's own rows for the design review's cases. The pump_match,
+detector_offset and false_lock rows come from single bench runs after the steered pumps and the
+gated presets went in (`python3 -m benches.NAME --corner CORNER`), not from a whole run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -39,9 +41,9 @@ marked "(project)" are the project's own rows for the design review's cases.
 | Quadrature skew, 3 sigma | 10 ps | 2.80 ps | 3.93 ps | 2.03 ps | quad_skew |
 | Ring start from equal-node states (project) | 1 | 1 | 1 | 1 | osc |
 | Ring local gain against mean (project) | 10% | 0.8% | 4.9% | 4.2% | osc |
-| Pump UP against DN (project) | 5% | 2.76% | 3.39% | 2.68% | pump_match |
-| Pump current per code (project) | 5% | 1.67% | 2.98% | 1.51% | pump_match |
-| Detector and pump offset (project) | 10 ps | 29.1 ps | no crossing | 25.4 ps | detector_offset |
+| Pump UP against DN (project) | 5% | 2.77% | 4.12% | 2.68% | pump_match |
+| Pump current per code (project) | 5% | 1.80% | 6.73% | 1.54% | pump_match |
+| Detector and pump offset, worst of 0.35, 0.5 and 0.65 VDD (project) | 10 ps | 3.33 ps | 9.49 ps | 3.30 ps | detector_offset |
 | Overlap flag, second state (project) | 1 | 1 | 1 | 1 | false_lock |
 | Overlap flag silent in lock (project) | 1 | 1 | 1 | 1 | false_lock |
 
@@ -53,9 +55,8 @@ in its first whole run during design: phase drift 0.21 ps over the 40 ns hold (3
 112 ns; the bench now waits 40 ns for the bias to start).
 In the whole sign-off run the loop bench had not finished after its 60 minutes at any corner
 (2 ps steps, eight simulations sharing the machine), and it now allows 90. The loop at ss_hot
-and ff_cold, the static phase error, the detector offset (no zero crossing
-within 20 ps at ss_hot), the loop model, the logic and its flow stand open on signoff/pending
-with their reasons.
+and ff_cold, the static phase error, the pump current per code at ss_hot, the loop model, the
+logic and its flow stand open on signoff/pending with their reasons.
 
 ## Running it
 

@@ -27,7 +27,7 @@ In the first transistor loop (loop bench, tt, schematic) vctrl stayed flat for a
 
 ### Static phase error of 33 ps
 
-The same run locked with all four detectors at -32.7 ps (V leading), against the specification's 30 ps. A charge-balance run of detector and pumps alone, with identical R and V paths, delivered 0.19 fC of net UP charge per comparison at zero phase error, so the loop let V lead until the DN pulses cancelled it. The cause is charge sharing at the pumps' switched source nodes (charge_pump below). It is not fixed yet, and the row stands on signoff/pending.
+The same run locked with all four detectors at -32.7 ps (V leading), against the specification's 30 ps. A charge-balance run of detector and pumps alone, with identical R and V paths, delivered 0.19 fC of net UP charge per comparison at zero phase error, so the loop let V lead until the DN pulses cancelled it. The cause is charge sharing at the pumps' switched source nodes (charge_pump below). The pumps now steer their currents at the cascode drains (charge_pump below), and detector_offset reads 3.3, 9.5 and 3.3 ps at tt, ss_hot and ff_cold (schematic). The loop has not been run with them yet, so the row stays on signoff/pending.
 
 ### Time step too small at the PFD enable
 
@@ -95,7 +95,7 @@ In the first steered version the UP output switch opened one inverter before its
 
 ### Off source switches leaked into vctrl at 125 C
 
-detector_offset found no zero crossing within 20 ps at ss_hot with the first-cut pumps (schematic). An off source switch sits at zero gate bias with the mirror behind it, and at ss_hot it leaks 3.7 nA a fin (pmos) and 1.5 nA a fin (nmos) with 0.2 V across it (operating point of single devices, schematic), so the 64-fin switches put about 0.15 uA of net UP current into vctrl from each pump. The preset level switches on Cz are not a source of note, because their gates are reverse-biased by at least 0.35 VDD when off, which leaves under 0.006 nA a fin at ss_hot over the whole control range, so they stay single devices. In the steered pump the output gates that are off have a few millivolts across them and reverse gate bias, and detector_offset reads -8.3 ps at 0.35 VDD at ss_hot (schematic, before the steering gates on the tight side were enlarged).
+detector_offset found no zero crossing within 20 ps at ss_hot with the first-cut pumps (schematic). An off source switch sits at zero gate bias with the mirror behind it, and at ss_hot it leaks 3.7 nA a fin (pmos) and 1.5 nA a fin (nmos) with 0.2 V across it (operating point of single devices, schematic), so the 64-fin switches put about 0.15 uA of net UP current into vctrl from each pump. The preset level switches on Cz are not a source of note, because their gates are reverse-biased by at least 0.35 VDD when off, which leaves under 0.006 nA a fin at ss_hot over the whole control range, so they stay single devices. In the steered pump the output gates that are off have a few millivolts across them and reverse gate bias, and detector_offset reads -9.5, +1.9 and +8.8 ps at 0.35, 0.5 and 0.65 VDD at ss_hot (schematic).
 
 ### Steered pump gave 0.5 fC of UP charge at every edge pair
 
@@ -107,11 +107,11 @@ The remaining charge followed the dump buffer's offset (+1.6, -0.3 and -5.4 mV a
 
 ### Steering gates squeezed the UP stack at ss_hot
 
-With 24-fin gates on both sides, pump 1 at code 63 with x2 (about 78 uA at ss_hot) gave 73.5 uA of UP current at 0.65 VDD against 78.9 uA of DN, a mismatch of 7.1% and a code error of 6.7% (pump_match, ss_hot, schematic). The pmos half of the UP output gate has only 0.35 VDD of drive there and dropped about 60 mV of the 0.23 V that the UP stack has. The UP gates went to 96 pmos fins and the DN gates to 48 nmos fins, the half that carries the current where that side is short of headroom, which brought the same case to 4.1% (one-case run of the pump_match deck, ss_hot, schematic).
+With 24-fin gates on both sides, pump 1 at code 63 with x2 (about 78 uA at ss_hot) gave 73.5 uA of UP current at 0.65 VDD against 78.9 uA of DN, a mismatch of 7.1% and a code error of 6.7% (pump_match, ss_hot, schematic). The pmos half of the UP output gate has only 0.35 VDD of drive there and dropped about 60 mV of the 0.23 V that the UP stack has. The UP gates went to 96 pmos fins and the DN gates to 48 nmos fins, the half that carries the current where that side is short of headroom, which brought the same case to 4.1% (one-case run of the pump_match deck, ss_hot, schematic). The whole bench then gave 2.77%, 4.12% and 2.68% at tt, ss_hot and ff_cold, and detector_offset gave -0.3, -3.3 and +1.0 ps at tt and +3.3, -3.1 and -0.7 ps at ff_cold at 0.35, 0.5 and 0.65 VDD (schematic).
 
 ### Current per code 6.7% high at code 8 at ss_hot
 
-With the steered pump, code 8 gave 6.7% more DN current per code step and 5.1% more UP current than code 33 at ss_hot (pump_match, schematic), against 1.5% and 2.9% for the first-cut pump in the same deck. At code 8 the mirrors run at about 0.05 uA a fin, in weak inversion, with a drain voltage of under 2 kT/q from the cascode bias at four times the cascode density. The DN output cascode sits with its drain at out instead of at gn, and its drain-induced shift gives the output mirror 4 mV more drain voltage than the reference mirror (62 against 58 mV), so the DN output ratio reads 3.075 instead of 3. The DAC current itself is also about 5% high per step at code 8 against code 33, of which the leakage of the 55 off bit fins explains about half. One more DAC unit into each cascode bias diode, to lift the mirror drains at low codes, made it worse (7.2% DN, 5.8% UP at code 8), so it was not kept. The row stays open at ss_hot.
+With the steered pump, code 8 gave 6.7% more DN current per code step and 5.1% more UP current than code 33 at ss_hot (pump_match, schematic), against 1.5% and 2.9% for the first-cut pump in the same deck. The mirrors themselves are no worse. Currents read from the devices at 0.5 VDD show that in the first-cut pump the transfer leg already carried 4.7% more than half the reference at code 8 (2.2% at code 33), and its DN output 2.5% more than twice the DN reference (1.2% at code 33). At code 8 the mirrors run at about 0.05 uA a fin in weak inversion, with under 2 kT/q of drain voltage from the cascode bias, and the cascodes whose drains sit at gn or at out instead of at gp shift their mirror's drain by a few millivolts. In the first-cut pump the off UP source switch leaked 0.23 uA through its mirror into out, which hid most of that error in the DN case. The steered pump has no such leakage, so the error shows. One more DAC unit into each cascode bias diode lifted the DN mirror drains from 58 to 100 mV at code 8 but made the transfer leg worse, and the DN code error rose to 7.2%, so it was not kept. Longer cascodes or a reference cascode drain held at the output level are the next things to try. The row stays open at ss_hot.
 
 ### Switched cascode gates overload the cascode bias
 
@@ -151,7 +151,7 @@ A first gated preset put a 600 Ohm ladder with a pmos header and an nmos footer 
 
 ### Divider gate resistance moved the preset levels
 
-The divider gates (640-fin nmos, 960-fin pmos) were taken as 6 Ohm and their resistors shortened by that much. They measured about 8 Ohm at tt and 11.6 Ohm at ss_hot, which narrowed the 0.35 to 0.65 VDD span by 1.4% at tt and 2.8% at ss_hot (preset_dev, schematic), an error that the gain fit would take as oscillator gain. The gates were doubled and the resistors shortened by 4 Ohm, and the span is now within -0.66%, +0.07% and +0.33% at ss_hot, tt and ff_cold.
+The divider gates (640-fin nmos, 960-fin pmos) were taken as 6 Ohm and their resistors shortened by that much. They measured about 8 Ohm at tt and 11.6 Ohm at ss_hot, which narrowed the 0.35 to 0.65 VDD span by 1.4% at tt and 2.8% at ss_hot (preset_dev, schematic), an error that the gain fit would take as oscillator gain. The gates were doubled and the resistors shortened by 4 Ohm, and the span is now within -0.66%, +0.07% and +0.33% at ss_hot, tt and ff_cold. A selected level draws 0.98, 1.25 and 1.64 mA at ss_hot, tt and ff_cold, and the idle gates leak about 15 uA from the supply at ss_hot and under 1 uA at tt, against 0.29 mA all the time for the first-cut ladder.
 
 ## pfd
 
