@@ -27,9 +27,9 @@ bias_gen feeds the pumps, the ring and the presets.
 ## Results
 
 All figures come from schematic simulation in ngspice; nothing is drawn or extracted. Every
-figure below comes from one whole `signoff run signoff/hueds.toml` on a fresh clone (the `.ci/run`
-of the commit that added this table), which ended SIGNOFF OPEN with every miss on
-signoff/pending. Rows marked "(project)" are the project's own rows for the design review's
+figure below comes from one whole `signoff run signoff/hueds.toml`, the `.ci/run` of commit 82e4d53
+on a fresh clone (23 minutes on 8 cores), which ended SIGNOFF OPEN with every miss on
+signoff/pending; the run of the commit before it gave the same figures. Rows marked "(project)" are the project's own rows for the design review's
 cases.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
@@ -68,7 +68,7 @@ transient of the settling run at tt is doc/plots/lock_transient.png.
 | Transistor run: count, gain of the correction against 4 pulses of the code current | right, 0.83 | right, 1.05 | right, 0.81 |
 | Transistor run: phase error at the first and last period | 0.6, -44.3 ps | -69.3, -102.6 ps | 0.8, -40.8 ps |
 | Transistor run: static phase error (charge balance), spur | -31.1 ps, -67.6 dBc | -79.5 ps, -54.8 dBc | -28.2 ps, -68.5 dBc |
-| Bench time in the sign-off run (8 cores shared) | 18 min | 21 min | 19 min |
+| Bench time in the sign-off run (8 cores shared) | 14 min | 16 min | 15 min |
 
 At ss_hot the transistor ring runs about 0.2% faster in the loop than the fitted table gives at
 the settled vctrl, so its phase keeps moving over the ten cycles; the pumps' response to the

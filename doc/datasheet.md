@@ -70,8 +70,8 @@ The whole loop deck holds 563 transistors.
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/hueds.toml` on a fresh clone, the
-same run as the README's table, on the schematic at each corner.
+Every figure below comes from one whole `signoff run signoff/hueds.toml`, the `.ci/run` of commit
+82e4d53 on a fresh clone, the same run as the README's table, on the schematic at each corner.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
