@@ -135,7 +135,7 @@ def reference_step(free_error, target):
 def ring_frequencies(ctx, name, points, periods):
     """Frequency of the transistor ring, with its real loads, at each (band, control voltage)."""
     vdd = ctx.vdd
-    snapshot = " ".join(f"v(ph{m})={vdd if m in (0, 5, 6, 7) else 0}" for m in range(8))
+    snapshot = " ".join(f"v({node})={level}" for node, level in ring_snapshot(vdd).items())
     body = osc.circuit(ctx) + f".ic {snapshot}\n"
     control = []
     for index, (band, level) in enumerate(points):
