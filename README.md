@@ -27,9 +27,9 @@ bias_gen feeds the pumps, the ring and the presets.
 ## Results
 
 All figures come from schematic simulation in ngspice; nothing is drawn or extracted. Every
-figure below comes from one whole `signoff run signoff/hueds.toml`, the `.ci/run` of commit 82e4d53
-on a fresh clone (23 minutes on 8 cores), which ended SIGNOFF OPEN with every miss on
-signoff/pending; the run of the commit before it gave the same figures. Rows marked "(project)" are the project's own rows for the design review's
+figure below comes from one whole `signoff run signoff/hueds.toml`, the `.ci/run` of commit 7bf93a3
+on a fresh clone (25 minutes on 8 cores), which ended SIGNOFF OPEN with every miss on
+signoff/pending; the runs of two earlier commits gave the same figures. Rows marked "(project)" are the project's own rows for the design review's
 cases.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |

@@ -71,7 +71,7 @@ The whole loop deck holds 563 transistors.
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/hueds.toml`, the `.ci/run` of commit
-82e4d53 on a fresh clone, the same run as the README's table, on the schematic at each corner.
+7bf93a3 on a fresh clone, the same run as the README's table, on the schematic at each corner.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
