@@ -1,132 +1,153 @@
-.subckt ring_vco vctrl vrb band0 band1 band2 band3 ck ckb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
+.subckt ring_vco vctrl vrb band0 band1 band2 band3 ck ckb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss scale=24
+
+* scale multiplies every ring device and bank capacitor, and so the ring's power, while the
+* frequencies hold. Its phase noise falls as 10 log(scale), and 24 (about 0.9 mW at 4.8 GHz, tt)
+* puts the thermal floor near -92 dBc/Hz at 1 MHz for a figure of merit of -165 dBc/Hz, against
+* the -82 dBc/Hz that the ring's share of the jitter budget allows, with room for flicker.
 
 * The two inverters of a stage share one header and one footer. With both nodes of a stage equal,
 * they split that current and lose to the cross-coupled pair, so the ring cannot rest in an
 * equal-node state. vrb is left unconnected.
 
 * STAGE 0 (ph0, ph4)
-Nh0 sp0 vss vdd vdd pmos_lvt l=20n nfin=3  ; sets band 0 near 7.7 GHz at tt
-Nc0 sn0 vctrl vss vss nmos_lvt l=40n nfin=4  ; control part, 40 nm for flicker, linear over 0.35..0.65 VDD
-Nf0 sn0 vdd vss vss nmos_lvt l=26n nfin=1  ; fixed part, sets the span near 30% at tt
-Nmp0 ph0 ph3 sp0 vdd pmos_lvt l=20n nfin=2  ; 20 nm, since 40 nm holds band 0 near 5.5 GHz
-Nmn0 ph0 ph3 sn0 vss nmos_lvt l=20n nfin=2
-Nxp0 ph0 ph4 vdd vdd pmos_lvt l=20n nfin=1  ; half the inverter, enough to split an equal-node state
-Nxn0 ph0 ph4 vss vss nmos_lvt l=20n nfin=1
-Nmp4 ph4 ph7 sp0 vdd pmos_lvt l=20n nfin=2
-Nmn4 ph4 ph7 sn0 vss nmos_lvt l=20n nfin=2
-Nxp4 ph4 ph0 vdd vdd pmos_lvt l=20n nfin=1
-Nxn4 ph4 ph0 vss vss nmos_lvt l=20n nfin=1
+Nh0 sp0 vss vdd vdd pmos_lvt l=20n nfin={3*scale}  ; sets the ring current, about 37 uA per unit of scale
+Nc0 sn0 vctrl vss vss nmos_lvt l=40n nfin={3*scale}  ; control part, 40 nm for flicker, linear over 0.35..0.65 VDD
+Nf0 sn0 vdd vss vss nmos_lvt l=40n nfin={7*scale/8}  ; fixed part, 40 nm for flicker, sets the span near 30% at tt
+Nmp0 ph0 ph3 sp0 vdd pmos_lvt l=40n nfin={2*scale}  ; 40 nm for flicker, and it holds band 0 near 7.9 GHz at tt
+Nmn0 ph0 ph3 sn0 vss nmos_lvt l=40n nfin={2*scale}
+Nxp0 ph0 ph4 vdd vdd pmos_lvt l=40n nfin={scale}  ; half the inverter, enough to split an equal-node state
+Nxn0 ph0 ph4 vss vss nmos_lvt l=40n nfin={scale}
+Nldn0 vss ph0 vss vss nmos_lvt l=40n nfin={scale}  ; fixed node load of a gate's kind, so that it does not follow cap_scale
+Nldp0 vdd ph0 vdd vdd pmos_lvt l=40n nfin={scale}
+Nmp4 ph4 ph7 sp0 vdd pmos_lvt l=40n nfin={2*scale}
+Nmn4 ph4 ph7 sn0 vss nmos_lvt l=40n nfin={2*scale}
+Nxp4 ph4 ph0 vdd vdd pmos_lvt l=40n nfin={scale}
+Nxn4 ph4 ph0 vss vss nmos_lvt l=40n nfin={scale}
+Nldn4 vss ph4 vss vss nmos_lvt l=40n nfin={scale}
+Nldp4 vdd ph4 vdd vdd pmos_lvt l=40n nfin={scale}
 
 * STAGE 1 (ph1, ph5)
-Nh1 sp1 vss vdd vdd pmos_lvt l=20n nfin=3
-Nc1 sn1 vctrl vss vss nmos_lvt l=40n nfin=4
-Nf1 sn1 vdd vss vss nmos_lvt l=26n nfin=1
-Nmp1 ph1 ph4 sp1 vdd pmos_lvt l=20n nfin=2
-Nmn1 ph1 ph4 sn1 vss nmos_lvt l=20n nfin=2
-Nxp1 ph1 ph5 vdd vdd pmos_lvt l=20n nfin=1
-Nxn1 ph1 ph5 vss vss nmos_lvt l=20n nfin=1
-Nmp5 ph5 ph0 sp1 vdd pmos_lvt l=20n nfin=2
-Nmn5 ph5 ph0 sn1 vss nmos_lvt l=20n nfin=2
-Nxp5 ph5 ph1 vdd vdd pmos_lvt l=20n nfin=1
-Nxn5 ph5 ph1 vss vss nmos_lvt l=20n nfin=1
+Nh1 sp1 vss vdd vdd pmos_lvt l=20n nfin={3*scale}
+Nc1 sn1 vctrl vss vss nmos_lvt l=40n nfin={3*scale}
+Nf1 sn1 vdd vss vss nmos_lvt l=40n nfin={7*scale/8}
+Nmp1 ph1 ph4 sp1 vdd pmos_lvt l=40n nfin={2*scale}
+Nmn1 ph1 ph4 sn1 vss nmos_lvt l=40n nfin={2*scale}
+Nxp1 ph1 ph5 vdd vdd pmos_lvt l=40n nfin={scale}
+Nxn1 ph1 ph5 vss vss nmos_lvt l=40n nfin={scale}
+Nldn1 vss ph1 vss vss nmos_lvt l=40n nfin={scale}
+Nldp1 vdd ph1 vdd vdd pmos_lvt l=40n nfin={scale}
+Nmp5 ph5 ph0 sp1 vdd pmos_lvt l=40n nfin={2*scale}
+Nmn5 ph5 ph0 sn1 vss nmos_lvt l=40n nfin={2*scale}
+Nxp5 ph5 ph1 vdd vdd pmos_lvt l=40n nfin={scale}
+Nxn5 ph5 ph1 vss vss nmos_lvt l=40n nfin={scale}
+Nldn5 vss ph5 vss vss nmos_lvt l=40n nfin={scale}
+Nldp5 vdd ph5 vdd vdd pmos_lvt l=40n nfin={scale}
 
 * STAGE 2 (ph2, ph6)
-Nh2 sp2 vss vdd vdd pmos_lvt l=20n nfin=3
-Nc2 sn2 vctrl vss vss nmos_lvt l=40n nfin=4
-Nf2 sn2 vdd vss vss nmos_lvt l=26n nfin=1
-Nmp2 ph2 ph5 sp2 vdd pmos_lvt l=20n nfin=2
-Nmn2 ph2 ph5 sn2 vss nmos_lvt l=20n nfin=2
-Nxp2 ph2 ph6 vdd vdd pmos_lvt l=20n nfin=1
-Nxn2 ph2 ph6 vss vss nmos_lvt l=20n nfin=1
-Nmp6 ph6 ph1 sp2 vdd pmos_lvt l=20n nfin=2
-Nmn6 ph6 ph1 sn2 vss nmos_lvt l=20n nfin=2
-Nxp6 ph6 ph2 vdd vdd pmos_lvt l=20n nfin=1
-Nxn6 ph6 ph2 vss vss nmos_lvt l=20n nfin=1
+Nh2 sp2 vss vdd vdd pmos_lvt l=20n nfin={3*scale}
+Nc2 sn2 vctrl vss vss nmos_lvt l=40n nfin={3*scale}
+Nf2 sn2 vdd vss vss nmos_lvt l=40n nfin={7*scale/8}
+Nmp2 ph2 ph5 sp2 vdd pmos_lvt l=40n nfin={2*scale}
+Nmn2 ph2 ph5 sn2 vss nmos_lvt l=40n nfin={2*scale}
+Nxp2 ph2 ph6 vdd vdd pmos_lvt l=40n nfin={scale}
+Nxn2 ph2 ph6 vss vss nmos_lvt l=40n nfin={scale}
+Nldn2 vss ph2 vss vss nmos_lvt l=40n nfin={scale}
+Nldp2 vdd ph2 vdd vdd pmos_lvt l=40n nfin={scale}
+Nmp6 ph6 ph1 sp2 vdd pmos_lvt l=40n nfin={2*scale}
+Nmn6 ph6 ph1 sn2 vss nmos_lvt l=40n nfin={2*scale}
+Nxp6 ph6 ph2 vdd vdd pmos_lvt l=40n nfin={scale}
+Nxn6 ph6 ph2 vss vss nmos_lvt l=40n nfin={scale}
+Nldn6 vss ph6 vss vss nmos_lvt l=40n nfin={scale}
+Nldp6 vdd ph6 vdd vdd pmos_lvt l=40n nfin={scale}
 
 * STAGE 3 (ph3, ph7)
-Nh3 sp3 vss vdd vdd pmos_lvt l=20n nfin=3
-Nc3 sn3 vctrl vss vss nmos_lvt l=40n nfin=4
-Nf3 sn3 vdd vss vss nmos_lvt l=26n nfin=1
-Nmp3 ph3 ph6 sp3 vdd pmos_lvt l=20n nfin=2
-Nmn3 ph3 ph6 sn3 vss nmos_lvt l=20n nfin=2
-Nxp3 ph3 ph7 vdd vdd pmos_lvt l=20n nfin=1
-Nxn3 ph3 ph7 vss vss nmos_lvt l=20n nfin=1
-Nmp7 ph7 ph2 sp3 vdd pmos_lvt l=20n nfin=2
-Nmn7 ph7 ph2 sn3 vss nmos_lvt l=20n nfin=2
-Nxp7 ph7 ph3 vdd vdd pmos_lvt l=20n nfin=1
-Nxn7 ph7 ph3 vss vss nmos_lvt l=20n nfin=1
+Nh3 sp3 vss vdd vdd pmos_lvt l=20n nfin={3*scale}
+Nc3 sn3 vctrl vss vss nmos_lvt l=40n nfin={3*scale}
+Nf3 sn3 vdd vss vss nmos_lvt l=40n nfin={7*scale/8}
+Nmp3 ph3 ph6 sp3 vdd pmos_lvt l=40n nfin={2*scale}
+Nmn3 ph3 ph6 sn3 vss nmos_lvt l=40n nfin={2*scale}
+Nxp3 ph3 ph7 vdd vdd pmos_lvt l=40n nfin={scale}
+Nxn3 ph3 ph7 vss vss nmos_lvt l=40n nfin={scale}
+Nldn3 vss ph3 vss vss nmos_lvt l=40n nfin={scale}
+Nldp3 vdd ph3 vdd vdd pmos_lvt l=40n nfin={scale}
+Nmp7 ph7 ph2 sp3 vdd pmos_lvt l=40n nfin={2*scale}
+Nmn7 ph7 ph2 sn3 vss nmos_lvt l=40n nfin={2*scale}
+Nxp7 ph7 ph3 vdd vdd pmos_lvt l=40n nfin={scale}
+Nxn7 ph7 ph3 vss vss nmos_lvt l=40n nfin={scale}
+Nldn7 vss ph7 vss vss nmos_lvt l=40n nfin={scale}
+Nldp7 vdd ph7 vdd vdd pmos_lvt l=40n nfin={scale}
 
 * BAND BANK
-* The switches add drain capacitance that does not scale with their fins, so the capacitors are
-* trimmed away from 1:2:4:8 until the period steps between adjacent bands are equal.
-Ns0_0 bank0_0 band0 vss vss nmos_lvt l=20n nfin=1  ; fins follow the bit weight
-Ns0_1 bank0_1 band1 vss vss nmos_lvt l=20n nfin=2
-Ns0_2 bank0_2 band2 vss vss nmos_lvt l=20n nfin=4
-Ns0_3 bank0_3 band3 vss vss nmos_lvt l=20n nfin=8
-Cb0_0 ph0 bank0_0 {0.306f*cap_scale}
-Cb0_1 ph0 bank0_1 {0.528f*cap_scale}
-Cb0_2 ph0 bank0_2 {0.952f*cap_scale}
-Cb0_3 ph0 bank0_3 {1.78f*cap_scale}
-Ns1_0 bank1_0 band0 vss vss nmos_lvt l=20n nfin=1
-Ns1_1 bank1_1 band1 vss vss nmos_lvt l=20n nfin=2
-Ns1_2 bank1_2 band2 vss vss nmos_lvt l=20n nfin=4
-Ns1_3 bank1_3 band3 vss vss nmos_lvt l=20n nfin=8
-Cb1_0 ph1 bank1_0 {0.306f*cap_scale}
-Cb1_1 ph1 bank1_1 {0.528f*cap_scale}
-Cb1_2 ph1 bank1_2 {0.952f*cap_scale}
-Cb1_3 ph1 bank1_3 {1.78f*cap_scale}
-Ns2_0 bank2_0 band0 vss vss nmos_lvt l=20n nfin=1
-Ns2_1 bank2_1 band1 vss vss nmos_lvt l=20n nfin=2
-Ns2_2 bank2_2 band2 vss vss nmos_lvt l=20n nfin=4
-Ns2_3 bank2_3 band3 vss vss nmos_lvt l=20n nfin=8
-Cb2_0 ph2 bank2_0 {0.306f*cap_scale}
-Cb2_1 ph2 bank2_1 {0.528f*cap_scale}
-Cb2_2 ph2 bank2_2 {0.952f*cap_scale}
-Cb2_3 ph2 bank2_3 {1.78f*cap_scale}
-Ns3_0 bank3_0 band0 vss vss nmos_lvt l=20n nfin=1
-Ns3_1 bank3_1 band1 vss vss nmos_lvt l=20n nfin=2
-Ns3_2 bank3_2 band2 vss vss nmos_lvt l=20n nfin=4
-Ns3_3 bank3_3 band3 vss vss nmos_lvt l=20n nfin=8
-Cb3_0 ph3 bank3_0 {0.306f*cap_scale}
-Cb3_1 ph3 bank3_1 {0.528f*cap_scale}
-Cb3_2 ph3 bank3_2 {0.952f*cap_scale}
-Cb3_3 ph3 bank3_3 {1.78f*cap_scale}
-Ns4_0 bank4_0 band0 vss vss nmos_lvt l=20n nfin=1
-Ns4_1 bank4_1 band1 vss vss nmos_lvt l=20n nfin=2
-Ns4_2 bank4_2 band2 vss vss nmos_lvt l=20n nfin=4
-Ns4_3 bank4_3 band3 vss vss nmos_lvt l=20n nfin=8
-Cb4_0 ph4 bank4_0 {0.306f*cap_scale}
-Cb4_1 ph4 bank4_1 {0.528f*cap_scale}
-Cb4_2 ph4 bank4_2 {0.952f*cap_scale}
-Cb4_3 ph4 bank4_3 {1.78f*cap_scale}
-Ns5_0 bank5_0 band0 vss vss nmos_lvt l=20n nfin=1
-Ns5_1 bank5_1 band1 vss vss nmos_lvt l=20n nfin=2
-Ns5_2 bank5_2 band2 vss vss nmos_lvt l=20n nfin=4
-Ns5_3 bank5_3 band3 vss vss nmos_lvt l=20n nfin=8
-Cb5_0 ph5 bank5_0 {0.306f*cap_scale}
-Cb5_1 ph5 bank5_1 {0.528f*cap_scale}
-Cb5_2 ph5 bank5_2 {0.952f*cap_scale}
-Cb5_3 ph5 bank5_3 {1.78f*cap_scale}
-Ns6_0 bank6_0 band0 vss vss nmos_lvt l=20n nfin=1
-Ns6_1 bank6_1 band1 vss vss nmos_lvt l=20n nfin=2
-Ns6_2 bank6_2 band2 vss vss nmos_lvt l=20n nfin=4
-Ns6_3 bank6_3 band3 vss vss nmos_lvt l=20n nfin=8
-Cb6_0 ph6 bank6_0 {0.306f*cap_scale}
-Cb6_1 ph6 bank6_1 {0.528f*cap_scale}
-Cb6_2 ph6 bank6_2 {0.952f*cap_scale}
-Cb6_3 ph6 bank6_3 {1.78f*cap_scale}
-Ns7_0 bank7_0 band0 vss vss nmos_lvt l=20n nfin=1
-Ns7_1 bank7_1 band1 vss vss nmos_lvt l=20n nfin=2
-Ns7_2 bank7_2 band2 vss vss nmos_lvt l=20n nfin=4
-Ns7_3 bank7_3 band3 vss vss nmos_lvt l=20n nfin=8
-Cb7_0 ph7 bank7_0 {0.306f*cap_scale}
-Cb7_1 ph7 bank7_1 {0.528f*cap_scale}
-Cb7_2 ph7 bank7_2 {0.952f*cap_scale}
-Cb7_3 ph7 bank7_3 {1.78f*cap_scale}
+* Binary capacitors on switches with fins in the same ratio. The 0.16 fF unit (times scale) sets
+* a band step near 16% of band 0's period, about half a band's span at tt.
+Ns0_0 bank0_0 band0 vss vss nmos_lvt l=20n nfin={scale}  ; fins follow the bit weight
+Ns0_1 bank0_1 band1 vss vss nmos_lvt l=20n nfin={2*scale}
+Ns0_2 bank0_2 band2 vss vss nmos_lvt l=20n nfin={4*scale}
+Ns0_3 bank0_3 band3 vss vss nmos_lvt l=20n nfin={8*scale}
+Cb0_0 ph0 bank0_0 {0.16f*cap_scale*scale}
+Cb0_1 ph0 bank0_1 {0.32f*cap_scale*scale}
+Cb0_2 ph0 bank0_2 {0.64f*cap_scale*scale}
+Cb0_3 ph0 bank0_3 {1.28f*cap_scale*scale}
+Ns1_0 bank1_0 band0 vss vss nmos_lvt l=20n nfin={scale}
+Ns1_1 bank1_1 band1 vss vss nmos_lvt l=20n nfin={2*scale}
+Ns1_2 bank1_2 band2 vss vss nmos_lvt l=20n nfin={4*scale}
+Ns1_3 bank1_3 band3 vss vss nmos_lvt l=20n nfin={8*scale}
+Cb1_0 ph1 bank1_0 {0.16f*cap_scale*scale}
+Cb1_1 ph1 bank1_1 {0.32f*cap_scale*scale}
+Cb1_2 ph1 bank1_2 {0.64f*cap_scale*scale}
+Cb1_3 ph1 bank1_3 {1.28f*cap_scale*scale}
+Ns2_0 bank2_0 band0 vss vss nmos_lvt l=20n nfin={scale}
+Ns2_1 bank2_1 band1 vss vss nmos_lvt l=20n nfin={2*scale}
+Ns2_2 bank2_2 band2 vss vss nmos_lvt l=20n nfin={4*scale}
+Ns2_3 bank2_3 band3 vss vss nmos_lvt l=20n nfin={8*scale}
+Cb2_0 ph2 bank2_0 {0.16f*cap_scale*scale}
+Cb2_1 ph2 bank2_1 {0.32f*cap_scale*scale}
+Cb2_2 ph2 bank2_2 {0.64f*cap_scale*scale}
+Cb2_3 ph2 bank2_3 {1.28f*cap_scale*scale}
+Ns3_0 bank3_0 band0 vss vss nmos_lvt l=20n nfin={scale}
+Ns3_1 bank3_1 band1 vss vss nmos_lvt l=20n nfin={2*scale}
+Ns3_2 bank3_2 band2 vss vss nmos_lvt l=20n nfin={4*scale}
+Ns3_3 bank3_3 band3 vss vss nmos_lvt l=20n nfin={8*scale}
+Cb3_0 ph3 bank3_0 {0.16f*cap_scale*scale}
+Cb3_1 ph3 bank3_1 {0.32f*cap_scale*scale}
+Cb3_2 ph3 bank3_2 {0.64f*cap_scale*scale}
+Cb3_3 ph3 bank3_3 {1.28f*cap_scale*scale}
+Ns4_0 bank4_0 band0 vss vss nmos_lvt l=20n nfin={scale}
+Ns4_1 bank4_1 band1 vss vss nmos_lvt l=20n nfin={2*scale}
+Ns4_2 bank4_2 band2 vss vss nmos_lvt l=20n nfin={4*scale}
+Ns4_3 bank4_3 band3 vss vss nmos_lvt l=20n nfin={8*scale}
+Cb4_0 ph4 bank4_0 {0.16f*cap_scale*scale}
+Cb4_1 ph4 bank4_1 {0.32f*cap_scale*scale}
+Cb4_2 ph4 bank4_2 {0.64f*cap_scale*scale}
+Cb4_3 ph4 bank4_3 {1.28f*cap_scale*scale}
+Ns5_0 bank5_0 band0 vss vss nmos_lvt l=20n nfin={scale}
+Ns5_1 bank5_1 band1 vss vss nmos_lvt l=20n nfin={2*scale}
+Ns5_2 bank5_2 band2 vss vss nmos_lvt l=20n nfin={4*scale}
+Ns5_3 bank5_3 band3 vss vss nmos_lvt l=20n nfin={8*scale}
+Cb5_0 ph5 bank5_0 {0.16f*cap_scale*scale}
+Cb5_1 ph5 bank5_1 {0.32f*cap_scale*scale}
+Cb5_2 ph5 bank5_2 {0.64f*cap_scale*scale}
+Cb5_3 ph5 bank5_3 {1.28f*cap_scale*scale}
+Ns6_0 bank6_0 band0 vss vss nmos_lvt l=20n nfin={scale}
+Ns6_1 bank6_1 band1 vss vss nmos_lvt l=20n nfin={2*scale}
+Ns6_2 bank6_2 band2 vss vss nmos_lvt l=20n nfin={4*scale}
+Ns6_3 bank6_3 band3 vss vss nmos_lvt l=20n nfin={8*scale}
+Cb6_0 ph6 bank6_0 {0.16f*cap_scale*scale}
+Cb6_1 ph6 bank6_1 {0.32f*cap_scale*scale}
+Cb6_2 ph6 bank6_2 {0.64f*cap_scale*scale}
+Cb6_3 ph6 bank6_3 {1.28f*cap_scale*scale}
+Ns7_0 bank7_0 band0 vss vss nmos_lvt l=20n nfin={scale}
+Ns7_1 bank7_1 band1 vss vss nmos_lvt l=20n nfin={2*scale}
+Ns7_2 bank7_2 band2 vss vss nmos_lvt l=20n nfin={4*scale}
+Ns7_3 bank7_3 band3 vss vss nmos_lvt l=20n nfin={8*scale}
+Cb7_0 ph7 bank7_0 {0.16f*cap_scale*scale}
+Cb7_1 ph7 bank7_1 {0.32f*cap_scale*scale}
+Cb7_2 ph7 bank7_2 {0.64f*cap_scale*scale}
+Cb7_3 ph7 bank7_3 {1.28f*cap_scale*scale}
 
 * CLOCK TAPS
 * ck and ckb tap the two nodes of stage 0, so that its load stays balanced.
-Ntck1p ck_mid ph0 vdd vdd pmos_lvt l=20n nfin=1  ; one fin each side keeps the tap load on the ring small
+Ntck1p ck_mid ph0 vdd vdd pmos_lvt l=20n nfin=1  ; one fin each side, not scaled, a small load on the ring
 Ntck1n ck_mid ph0 vss vss nmos_lvt l=20n nfin=1
 Ntck2p ck ck_mid vdd vdd pmos_lvt l=20n nfin=3  ; 3 fins drive the divider input or the output buffer
 Ntck2n ck ck_mid vss vss nmos_lvt l=20n nfin=3

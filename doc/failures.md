@@ -83,6 +83,14 @@ The first bank gave 23.9% spans at ss_hot and a 21% period step from band 0 to b
 
 After that cut, the slowest band at ff_cold started at 2.92 GHz (osc, schematic, ff_cold), which leaves 3.2 GHz only 9.5% inside the range against the 10% we keep at both ends. The bank capacitors went up by 3%, which costs about 2 points of overlap at ss_hot and moves the low end at ff_cold down by about 2%.
 
+### Scaled ring ran band 0 at 12.5 GHz
+
+With every ring device and bank capacitor scaled by 16 and the wire loads and taps left as they were, band 0 at 0.5 VDD rose from 6.72 to 12.46 GHz at tt (ring_dev, tt, schematic). The fixed 0.15 fF wire load had been about 46% of a node's capacitance in band 0, so the first cut's speed came from its wiring. The trimmed bank also lost its equal steps, since the trim had made up for the same wire load on the bank nodes (bit 0 gave 31 ps of period against 25 ps per unit for bit 3). The inverters and cross-coupled pairs went to 40 nm, which the speed now allows and which lowers their flicker noise, each node got a fixed load of one n and one p gate per unit of scale (a gate load, so that it does not follow cap_scale), and the bank went back to binary capacitors. Band 0 at 0.65 VDD then sat at 7.93 GHz and the period step per unit was within 6% over the four bits (ring_dev, tt, schematic).
+
+### Local gain off by 13% at ss_hot, and band 0 short of overlap
+
+With the control footer at 4 fins per unit of scale, the fixed footer at 1 fin and 40 nm, and a 0.17 fF unit, the tuning curves bent over at the top: the local gain was 12.8% off its mean at ss_hot and 10.9% at ff_cold, and bands 0 and 1 overlapped by 23.8% at ss_hot (osc, ss_hot and ff_cold, schematic). The control device was strong enough to hand the current limit to the header and the inverters at high vctrl. A stronger fixed footer (1.5 fins) made the bend worse (12.2% at ff_cold, ring_dev). The control footer went down to 3 fins per unit, which straightened the curves to within 3.5%, the fixed footer to 7/8 of a fin per unit, which widened the span at ss_hot from 25 to 29%, and the unit capacitor to 0.16 fF, which brought the band-0 step at ss_hot down to 20%.
+
 ## charge_pump
 
 ### UP current collapses at the top of the range at ss_hot
