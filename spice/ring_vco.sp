@@ -1,19 +1,19 @@
 .subckt ring_vco vctrl vrb band0 band1 band2 band3 ck ckb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss scale=24
 
 * scale multiplies every ring device and bank capacitor, and so the ring's power, while the
-* frequencies hold. Its phase noise falls as 10 log(scale), and 24 (about 0.9 mW at 4.8 GHz, tt)
-* puts the thermal floor near -92 dBc/Hz at 1 MHz for a figure of merit of -165 dBc/Hz, against
-* the -82 dBc/Hz that the ring's share of the jitter budget allows, with room for flicker.
+* frequencies hold. The phase noise falls as 10 log(scale). At 24 the ring draws 0.90 mW at
+* 4.8 GHz (tt), which puts its estimated thermal floor near -91 dBc/Hz at 1 MHz for a figure of merit of
+* -165 dBc/Hz and still near -82 dBc/Hz at -156, the ring's share of the jitter budget.
 
 * The two inverters of a stage share one header and one footer. With both nodes of a stage equal,
 * they split that current and lose to the cross-coupled pair, so the ring cannot rest in an
 * equal-node state. vrb is left unconnected.
 
 * STAGE 0 (ph0, ph4)
-Nh0 sp0 vss vdd vdd pmos_lvt l=20n nfin={3*scale}  ; sets the ring current, about 37 uA per unit of scale
-Nc0 sn0 vctrl vss vss nmos_lvt l=40n nfin={3*scale}  ; control part, 40 nm for flicker, linear over 0.35..0.65 VDD
-Nf0 sn0 vdd vss vss nmos_lvt l=40n nfin={7*scale/8}  ; fixed part, 40 nm for flicker, sets the span near 30% at tt
-Nmp0 ph0 ph3 sp0 vdd pmos_lvt l=40n nfin={2*scale}  ; 40 nm for flicker, and it holds band 0 near 7.9 GHz at tt
+Nh0 sp0 vss vdd vdd pmos_lvt l=20n nfin={3*scale}  ; sets the ring current, 53 uA per unit of scale at 4.8 GHz, tt
+Nc0 sn0 vctrl vss vss nmos_lvt l=40n nfin={3*scale}  ; control part, 40 nm for flicker, 3 fins keep the gain within 4% over 0.35..0.65 VDD
+Nf0 sn0 vdd vss vss nmos_lvt l=40n nfin={7*scale/8}  ; fixed part, 40 nm for flicker, sets the span near 30% at ss_hot
+Nmp0 ph0 ph3 sp0 vdd pmos_lvt l=40n nfin={2*scale}  ; 40 nm for flicker, which also holds band 0 near 7.6 GHz at tt
 Nmn0 ph0 ph3 sn0 vss nmos_lvt l=40n nfin={2*scale}
 Nxp0 ph0 ph4 vdd vdd pmos_lvt l=40n nfin={scale}  ; half the inverter, enough to split an equal-node state
 Nxn0 ph0 ph4 vss vss nmos_lvt l=40n nfin={scale}
@@ -79,7 +79,7 @@ Nldp7 vdd ph7 vdd vdd pmos_lvt l=40n nfin={scale}
 
 * BAND BANK
 * Binary capacitors on switches with fins in the same ratio. The 0.16 fF unit (times scale) sets
-* a band step near 16% of band 0's period, about half a band's span at tt.
+* a band step near 15% of band 0's period at tt and 20% at ss_hot, against spans of 34 and 29%.
 Ns0_0 bank0_0 band0 vss vss nmos_lvt l=20n nfin={scale}  ; fins follow the bit weight
 Ns0_1 bank0_1 band1 vss vss nmos_lvt l=20n nfin={2*scale}
 Ns0_2 bank0_2 band2 vss vss nmos_lvt l=20n nfin={4*scale}

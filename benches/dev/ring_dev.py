@@ -14,16 +14,27 @@ DIVIDER_SPARE = 1.2
 PERIODS = 6
 DIVIDED_PERIODS = 6
 STEP = 1e-12
+RELEASE = 1.5e-9
 
 
 # RING ON ITS OWN SUPPLY
 # The ring cell, its two taps included, runs from vring so that its current is read alone.
 
-def circuit(ctx, scale=None):
+def circuit(ctx, scale=None, release=None):
     text = osc.circuit(ctx)
     ring = " vdd 0 ring_vco"
     if ring not in text:
         raise ngspice.SimulationError("osc.circuit has no ring_vco instance on vdd")
+    if release:
+        # osc holds r0 and fb_reset low, which leaves the divider's retimed reset floating; here it
+        # is released on a 1 GHz r0, as in the clock development deck
+        vdd = ctx.vdd
+        held = ["Vr0 r0_drive 0 0", "Vfb_reset fb_reset_drive 0 0"]
+        if any(line not in text for line in held):
+            raise ngspice.SimulationError("osc.circuit no longer holds r0 and fb_reset low")
+        text = text.replace(held[0], f"Vr0 r0_drive 0 PULSE(0 {vdd} 0.3n 30p 30p 470p 1n)")
+        text = text.replace(held[1], f"Vfb_reset fb_reset_drive 0 PWL(0 {vdd} {release} {vdd} "
+                                     f"{release + 40e-12:.4g} 0)")
     override = f" scale={scale}" if scale else ""
     text = text.replace(ring, f" vring 0 ring_vco{override}")
     return text + f"Vring vring 0 {ctx.vdd}\n"
@@ -123,7 +134,8 @@ def ring_taps(ctx, band, share, n, name, scale=None):
     """The real ring at one point, with the divider at N and the buffer into 40 fF."""
     vdd = ctx.vdd
     period = osc.period_guess(ctx, band)
-    stop = 4 * period + (DIVIDED_PERIODS + 2) * n * period
+    start = RELEASE + 1.8e-9
+    stop = start + (DIVIDED_PERIODS + 2) * n * period
     sel0, sel1 = N_SELECT[n]
     control = osc.band_code(ctx, band) + [
         f"alter vcontrol dc={share * vdd:.6f}",
@@ -136,10 +148,9 @@ def ring_taps(ctx, band, share, n, name, scale=None):
         f"tran {STEP} {stop:.4g} 0 {min(osc.time_step(period), 2e-12):.4g} uic",
         f"wrdata {name}.txt v(ph0) v(ph4) v(ck) v(ckb) v(fb) v(clk_out)",
     ]
-    ngspice.run(ctx, name, circuit(ctx, scale) + snapshot(vdd), "\n".join(control))
+    ngspice.run(ctx, name, circuit(ctx, scale, RELEASE) + snapshot(vdd), "\n".join(control))
     table = load_table(ctx.workdir / f"{name}.txt", ["ph0", "ph4", "ck", "ckb", "fb", "clk_out"])
     time = table["t"]
-    start = 4 * period
     ratio = divider_ratio(time, table["ck"], table["fb"], vdd, start)
     duty, out_period = duty_error_pct(time, table["clk_out"], vdd, start, time[-1])
     tap_duty, _ = duty_error_pct(time, table["ckb"], vdd, start, time[-1])
@@ -197,6 +208,7 @@ def main(argv=None):
     parser.add_argument("--part", default="power,taps")
     parser.add_argument("--ring", help="another ring_vco netlist in place of spice/ring_vco.sp")
     parser.add_argument("--tag", default="")
+    parser.add_argument("--buffer", help="band:share points for the output buffer, e.g. 0:0.5,1:0.65")
     args = parser.parse_args(argv)
     workdir = ngspice.ROOT / "build" / "dev" / "ring_dev" / f"{args.corner}_k{args.scale or 'default'}{args.tag}"
     ctx = ngspice.from_environment(CELLS, __file__, ["--corner", args.corner, "--workdir", str(workdir)])
@@ -230,12 +242,12 @@ def main(argv=None):
         for n, ratio in spare.items():
             figures[f"spare_ratio_n{n}"] = ratio
         figures["spare_freq_ghz"] = DIVIDER_SPARE * top["freq_ghz"]
-    if "buffer" in parts:
-        band = int(parts[parts.index("buffer") + 1]) if len(parts) > parts.index("buffer") + 1 else 0
-        for share in (0.35, 0.65):
-            out = ring_taps(ctx, band, share, 12, f"buffer_b{band}_{round(100 * share)}", args.scale)
-            figures[f"buffer_b{band}_{share}"] = (round(out["freq_ghz"], 3), round(out["out_duty_error_pct"], 3),
-                                                  round(out["ckb_duty_error_pct"], 3))
+    for point in args.buffer.split(",") if args.buffer else ():
+        band, share = int(point.split(":")[0]), float(point.split(":")[1])
+        out = ring_taps(ctx, band, share, 8, f"buffer_b{band}_{round(100 * share)}", args.scale)
+        figures[f"buffer_b{band}_{share}"] = (f"{out['freq_ghz']:.3f} GHz",
+                                              f"clk_out duty {out['out_duty_error_pct']:+.3f}%",
+                                              f"ckb duty {out['ckb_duty_error_pct']:+.3f}%")
     for name, value in figures.items():
         print(f"{name} = {value}")
     return 0

@@ -61,12 +61,12 @@ Only double-sampling mode has been simulated on transistors so far.
 | pump_logic | 62 | OR of each side for pump 1, (U0+U180)(U90+U270) for pump 2, RC overlap detector with pulse stretcher |
 | charge_pump (x2) | 42 | 6-bit binary DAC into cascoded mirrors, source-side switches with dummies in the references |
 | loop_filter | 34 | R 9.3 kOhm, Cz 5.5 pF, Cp 0.29 pF, preset gates under 0.5 kOhm onto vctrl and Cz |
-| ring_vco | 84 | four pseudo-differential stages with shared header and footer, 4-bit bank on all eight nodes |
+| ring_vco | 100 | four pseudo-differential stages with shared header and footer, gate loads and a 4-bit binary bank on all eight nodes, every device and capacitor scaled by 24 for phase noise |
 | feedback_divider | 78 | TSPC /4-/5-/6 Johnson counter, differential toggle, TSPC retiming of the release on R0 |
 | bias_gen | 13 | 0.5 VDD over a resistor for the pump unit, ring bias, preset ladder |
 | out_buffer | 8 | four tapered inverters into 40 fF |
 
-The whole loop deck holds 563 transistors.
+The whole loop deck holds 579 transistors.
 
 ## Results
 
@@ -101,7 +101,7 @@ in place of the whole transistor loop, because that loop took 40 to 60 minutes a
   table, and clk_fb leaves it through a 100 Ohm source with about 20 ps edges. It starts on
   frequency at the operating point, steps the reference so that V lags by 80 ps at the PFD
   enable, settles for 3.6 R Cz time constants (at least 120 ns) and holds for 40 ns.
-- The transistor run has all 563 devices. It starts from the settled vctrl and Cz, with the
+- The transistor run has all 579 devices. It starts from the settled vctrl and Cz, with the
   reference stepped so that V lags the settled phase by 40 ps, and runs ten reference cycles.
   It passes when the count is right and the filter's charge rate against the phase error is
   positive and within a factor of two of four pump pulses of the code current a period; its
