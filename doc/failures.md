@@ -246,3 +246,7 @@ At ss_hot (0.665 V) and ff_cold (0.735 V) the supply is not a whole number of 25
 ### Gate capacitance read as intrinsic only
 
 The first tables labelled cgg as intrinsic plus overlap and listed the fringe separately as if it were extra. At VGS = 0 the reported cgg equals cgsext + cgdext to four digits, and in the operating point cgg is cggi + cgsext + cgdext, so cgg is already the total. The table comment now says so, and cg_fringe is kept as a separate column for reference only.
+
+### Divider still behind the ring at ff_cold
+
+The first ring development deck ran the ring with the divider as the osc bench does, with r0 and fb_reset held low. That leaves the divider's retimed reset (node run) floating, and at ff_cold it started with qrst high, so fb rose once and stopped while the ring ran at 9.66 GHz (ring_dev, ff_cold, schematic). At ss_hot the same node happened to start low and the divider counted. The deck now releases fb_reset on a 1 GHz r0, as the clock development deck does, and the divider then counts 8, 10 and 12 at ff_cold. The osc bench keeps its static divider, since only the ring's frequency is read there and the tap isolates the ring from the divider's state.
