@@ -128,8 +128,10 @@ At ss_hot the transistor ring runs about 0.2% faster in the loop than the fitted
 the settled vctrl, so the phase keeps moving over the ten cycles and the run starts 31 ps from
 its target. The pumps' response to the error still has the right sign and size there (1.05 of
 four pulses of the code current), and its charge balance agrees with the settling run within
-1.5 ps. The power is that of the first cuts, whose ring draws about 57 uW; the ring is to be
-scaled from the noise estimate (first-cut review DR10).
+1.5 ps. The power is that of the first cuts, whose ring drew about 57 uW. The ring has since
+been scaled by 24 against its phase noise (first-cut review DR10) and draws 0.90 mW at 4.8 GHz
+(ring development deck, tt, schematic), and a loop bench run at tt outside the sign-off run read
+1.29 mW for the whole loop.
 
 The lock transient of the settling run at tt is doc/plots/lock_transient.png. The static phase
 error misses the specification's 30 ps at every corner (charge sharing in the pumps, and
