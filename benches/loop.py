@@ -280,7 +280,10 @@ def operating_state(ctx, code, vctrl, vcz=None, band=None):
             if net not in driven and net != "vdd":
                 probes[net if net in core_ports else f"xcore.{net}"] = net
     names = {core: re.sub(r"\W", "_", f"op_{probe}") for core, probe in probes.items()}
-    control = ["tran 50p 150n 0 50p uic"]
+    # The scaled ring's start-up with its nodes held stalled the time step at ff_cold with 50 ps
+    # steps, so the run with the ring takes 20 ps steps.
+    step = "50p" if band is None else "20p"
+    control = [f"tran {step} 150n 0 {step} uic"]
     control += [f"meas tran {names[core]} find v({probe}) at=150n" for core, probe in probes.items()]
     name = "operating_point" if band is None else "operating_point_core"
     log = ngspice.run(ctx, name, "\n".join(lines), "\n".join(control))

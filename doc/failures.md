@@ -91,6 +91,10 @@ With every ring device and bank capacitor scaled by 16 and the wire loads and ta
 
 With the control footer at 4 fins per unit of scale, the fixed footer at 1 fin and 40 nm, and a 0.17 fF unit, the tuning curves bent over at the top: the local gain was 12.8% off its mean at ss_hot and 10.9% at ff_cold, and bands 0 and 1 overlapped by 23.8% at ss_hot (osc, ss_hot and ff_cold, schematic). The control device was strong enough to hand the current limit to the header and the inverters at high vctrl. A stronger fixed footer (1.5 fins) made the bend worse (12.2% at ff_cold, ring_dev). The control footer went down to 3 fins per unit, which straightened the curves to within 3.5%, the fixed footer to 7/8 of a fin per unit, which widened the span at ss_hot from 25 to 29%, and the unit capacitor to 0.16 fF, which brought the band-0 step at ss_hot down to 20%.
 
+### Core start-up run stalled at ff_cold with the scaled ring
+
+The loop bench's start-up run of the whole core, which ramps the supply over 20 ns with the ring's nodes held at its start snapshot, stopped with "timestep too small" on the feedback divider's node s1 at 8.4 ns with the scaled ring (loop, ff_cold, schematic). The first-cut ring had run through at 50 ps steps. With 20 ps steps the same deck ran through and held the divider in reset as it should, so that run now takes 20 ps steps; the start-up run without the ring keeps 50 ps.
+
 ## charge_pump
 
 ### UP current collapses at the top of the range at ss_hot
