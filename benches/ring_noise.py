@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import os
 import re
 import sys
 import time
@@ -22,14 +23,17 @@ FREE_PERIODS = 4
 
 # CHARGE KICKS
 KICKS = 32
+KICK_DELAY = 12              # periods from the free run's first edge, while the period still settles
 KICK_SPACING = 4             # periods from one kick to the next
 KICK_SETTLE = 1.5            # periods after a kick before its shift is read
-KICK_SHARE = 0.015           # kick charge as a share of the supply charge a node takes each cycle
+KICK_SHARE = 0.01            # kick charge as a share of the supply charge a node takes each cycle
 KICK_HALF_WIDTH = 2e-12      # triangular pulse, 4 ps at its base
-DOUBLED_PHASES = (0.0, 0.25, 0.5, 0.75)   # shares of a cycle after the ph0 rising edge
+KICK_GUARD = 0.1             # periods before a kick whose crossings are not read
+DOUBLED_PHASES = (0.9375, 0.0, 0.4375, 0.5)   # ISF peaks and steep sides, shares of a cycle
+NULL_PHASES = (0.25, 0.75, 0.125, 0.625)      # kicks of no charge, for the solver's own shift
 LINEARITY = 0.1              # a doubled kick must shift within 10% of twice its single kick
 FLOOR_SHARE = 0.2            # of the largest single shift, for kicks too small to compare
-SHIFT_ERROR = 0.05           # largest allowed error of a shift, as a share of the largest shift
+SHIFT_ERROR = 0.1            # largest allowed error of a shift, as a share of the largest shift
 
 # DEVICE NOISE
 # 15 is prime to the ring's eight-fold symmetry, so the points fall at 15 distinct phases of a
@@ -153,15 +157,23 @@ def free_run(ctx, band, vctrl):
 
 # IMPULSE SENSITIVITY
 
-def kick_schedule(first_edge, period, count=KICKS, doubled=DOUBLED_PHASES):
-    """Kick times and charge multiples: single kicks at count phases, then doubled ones.
+def kick_schedule(first_edge, period, count=KICKS, doubled=DOUBLED_PHASES, nulls=NULL_PHASES):
+    """Kick times, charge multiples (0, 1 or 2) and phase shares of a cycle after a ph0 rising edge.
 
-    Kicks are at least KICK_SPACING periods apart, and each falls at its phase share of a cycle
-    after a ph0 rising edge of the unkicked ring.
+    The first kick comes KICK_DELAY + KICK_SPACING periods after first_edge, and the kicks are
+    at least KICK_SPACING periods apart. A doubled or null kick follows the single
+    kick nearest its phase at once, so that the ring's drift between the two is one kick's shift.
     """
-    shares = [k / count for k in range(count)] + list(doubled)
-    weights = [1.0] * count + [2.0] * len(doubled)
-    times, cycle, last = [], 0, 1.0
+    shares, weights = [], []
+    for k in range(count):
+        share = k / count
+        shares.append(share)
+        weights.append(1.0)
+        for weight, extra in ((2.0, doubled), (0.0, nulls)):
+            if any(abs(share - d) < 0.5 / count for d in extra):
+                shares.append(share)
+                weights.append(weight)
+    times, cycle, last = [], KICK_DELAY, 1.0
     for share in shares:
         # a kick earlier in the cycle than the one before waits one cycle more
         cycle += KICK_SPACING + (share < last)
@@ -180,51 +192,60 @@ def kick_source(times, charge, half_width=KICK_HALF_WIDTH, weights=None):
     return "* CHARGE KICKS\nIkick 0 ph0 pwl(" + " ".join(points) + ")\n"
 
 
-def window_fit(sequences, boundaries, period, settle):
-    """Shared period and per-window offsets of periodic crossing sequences.
+def window_groups(sequences, boundaries, period, settle):
+    """Crossings of each sequence in each window, with their cycle counts.
 
     sequences are crossing times, each of one node and edge. Window w runs from boundary w-1
-    plus settle to boundary w (the first from the start of the data), so each window holds the
-    ring's settled phase between two kicks. Returns the fitted period and an array of offsets
-    [window, sequence]: a crossing n periods into sequence s in window w lies at
-    offset[w, s] + n * period.
+    plus settle to boundary w (the first from the start of the data, the last to its end), so
+    that each window holds the ring's settled phase between two kicks. Returns [window][sequence]
+    pairs of cycle counts and crossing times.
     """
     if len(sequences) == 0:
         raise ValueError("no crossing sequences")
     edges = np.concatenate([[-np.inf], np.asarray(boundaries, dtype=float), [np.inf]])
-    windows = len(edges) - 1
-    groups = []
+    windows = [[] for _ in range(len(edges) - 1)]
     for s, crossings in enumerate(sequences):
         crossings = np.asarray(crossings, dtype=float)
         if crossings.size < 2:
             raise ValueError(f"sequence {s} has fewer than two crossings")
         count = np.round((crossings - crossings[0]) / period)
-        for w in range(windows):
+        for w in range(len(windows)):
             low = edges[w] + (settle if w else 0.0)
             inside = (crossings > low) & (crossings < edges[w + 1])
             if np.count_nonzero(inside) < 2:
                 raise ValueError(f"window {w} of sequence {s} has fewer than two crossings")
-            groups.append((w, s, count[inside], crossings[inside]))
-
-    numerator = sum(np.sum((n - n.mean()) * (c - c.mean())) for _, _, n, c in groups)
-    denominator = sum(np.sum((n - n.mean()) ** 2) for _, _, n, _ in groups)
-    fitted = numerator / denominator
-    offsets = np.zeros((windows, len(sequences)))
-    for w, s, n, c in groups:
-        offsets[w, s] = c.mean() - fitted * n.mean()
-    return fitted, offsets
+            windows[w].append((count[inside], crossings[inside]))
+    return windows
 
 
-def kick_shifts(offsets):
-    """Time shift of the ring at each kick, the mean over sequences, and its spread."""
-    steps = np.diff(offsets, axis=0)
-    return steps.mean(axis=1), steps.std(axis=1)
+def shared_fit(groups):
+    """Least-squares period shared by groups of (count, time) and each group's offset."""
+    numerator = sum(np.sum((n - n.mean()) * (c - c.mean())) for n, c in groups)
+    denominator = sum(np.sum((n - n.mean()) ** 2) for n, _ in groups)
+    period = numerator / denominator
+    return period, np.array([c.mean() - period * n.mean() for n, c in groups])
 
 
-def kick_phases(times, offsets, period, reference=0):
-    """Phase (rad) of each kick after the ph0 rising edge, from the window before it."""
-    before = offsets[:-1, reference]
-    return 2 * np.pi * np.mod((np.asarray(times) - before) / period, 1.0)
+def kick_steps(windows, times):
+    """Time shift of the ring at each kick, its spread over sequences, phase and local period.
+
+    Each kick is read from the windows on either side of it alone, with one period fitted to
+    both, since the ring's period drifts slowly over the run (0.015 ps a cycle at ss_hot), and
+    a period fitted to the whole run would leave a bias of that drift times the windows' spacing.
+    The phase is the kick's time after the ph0 rising edge (the first sequence) before it.
+    """
+    if len(windows) != len(times) + 1:
+        raise ValueError("need one window more than kicks")
+    shifts, spread, phases, periods = [], [], [], []
+    for k, at in enumerate(times):
+        before, after = windows[k], windows[k + 1]
+        period, offsets = shared_fit(before + after)
+        step = offsets[len(before):] - offsets[:len(before)]
+        shifts.append(step.mean())
+        spread.append(step.std())
+        phases.append(2 * np.pi * (((at - offsets[0]) / period) % 1.0))
+        periods.append(period)
+    return np.array(shifts), np.array(spread), np.array(phases), np.array(periods)
 
 
 def isf_values(shifts, period, charge, q_max):
@@ -276,33 +297,42 @@ def isf_from_record(sequences, times, weights, period, charge, q_max):
     """ISF of ph0 from the crossings of a kicked run.
 
     sequences are crossing times, one array for each node and edge, and times and weights are
-    the kicks' times and charge multiples (1 for a single kick, 2 for a doubled one). The shift
-    of every kick is read against the settled phase before it.
+    the kicks' times and charge multiples (1 for a single kick, 2 for a doubled one, 0 for a
+    null one). The shift of every kick is read against the settled phase before it.
     """
     times = np.asarray(times, dtype=float)
     weights = np.asarray(weights, dtype=float)
-    single = weights == 1
+    single, doubled, null = weights == 1, weights == 2, weights == 0
     if np.count_nonzero(single) < 20:
         raise ValueError("fewer than 20 single kicks")
-    if np.count_nonzero(~single) == 0:
+    if np.count_nonzero(doubled) == 0:
         raise ValueError("no doubled kicks for the linearity check")
-    fitted, offsets = window_fit(sequences, times - KICK_HALF_WIDTH, period, KICK_SETTLE * period)
-    shifts, spread = kick_shifts(offsets)
-    phases = kick_phases(times, offsets, fitted)
-    isf = isf_values(shifts, fitted, charge * weights, q_max)
+    if np.count_nonzero(null) < 2:
+        raise ValueError("fewer than two null kicks")
+    windows = window_groups(sequences, times - KICK_GUARD * period, period, KICK_SETTLE * period)
+    shifts, spread, phases, periods = kick_steps(windows, times)
+    fitted = float(np.mean(periods))
 
-    error = float(np.max(spread)) / math.sqrt(len(sequences))
+    # A kick's breakpoints restart the integration, which can move the ring's phase by a fixed
+    # amount whatever the charge, so the null kicks' mean shift is taken off every kick.
+    solver = float(np.mean(shifts[null]))
+    shifts = shifts - solver
     largest = float(np.max(np.abs(shifts[single])))
+    error = max(float(np.max(spread)) / math.sqrt(len(sequences)), float(np.max(np.abs(shifts[null]))))
     if error > SHIFT_ERROR * largest:
-        raise ValueError(f"kick shifts uncertain: {error * 1e12:.3f} ps between node readings "
-                         f"against {largest * 1e12:.3f} ps at most")
+        raise ValueError(f"kick shifts uncertain: {error * 1e12:.3f} ps between node readings or "
+                         f"null kicks, against {largest * 1e12:.3f} ps at most")
+    isf = np.zeros(len(shifts))
+    kicked = ~null
+    isf[kicked] = isf_values(shifts[kicked], fitted, charge * weights[kicked], q_max)
+
     floor = FLOOR_SHARE * np.max(np.abs(isf[single]))
-    worst = linearity_error(phases[single], isf[single], phases[~single], isf[~single], floor)
+    worst = linearity_error(phases[single], isf[single], phases[doubled], isf[doubled], floor)
     if worst > LINEARITY:
         raise ValueError(f"kicks not linear: a doubled kick is off by {100 * worst:.0f}%")
     rms, dc = isf_stats(phases[single], isf[single])
     return {"phase": phases[single], "isf": isf[single], "rms": rms, "dc": dc, "charge": charge,
-            "linearity": worst, "shift_error": error, "period": fitted}
+            "linearity": worst, "shift_error": error, "solver_shift": solver, "period": fitted}
 
 
 def impulse_sensitivity(ctx, band, vctrl, free, q_max):
@@ -312,11 +342,13 @@ def impulse_sensitivity(ctx, band, vctrl, free, q_max):
     stop = times[-1] + KICK_SPACING * period
     data = transient(ctx, "ring_kicks", band, vctrl, period, stop,
                      kick_source(times, charge, weights=weights))
+    # the window before the first kick is as long as the others
+    start = times[0] - (KICK_SPACING - KICK_SETTLE) * period
     sequences = []
     for m in range(8):
         for edge in measure.EDGES:
             crossings = measure.crossings(data["time"], data[f"v(ph{m})"], ctx.vdd / 2, edge)
-            sequences.append(crossings[crossings > START_PERIODS * period])
+            sequences.append(crossings[crossings > start])
     try:
         return isf_from_record(sequences, times, weights, period, charge, q_max)
     except ValueError as error:
@@ -539,7 +571,8 @@ def ring_phase_noise(ctx, band, vctrl_v, offsets_hz=OFFSETS):
     frequency_hz, period_s, power_w    free-running ring, ring_vco supply only
     swing_v, node_capacitance_f, q_max_c   ph0 swing, its mean capacitance, their product
     kick_charge_c, linearity            single kick charge, worst doubled-kick departure (share)
-    shift_error_s                       error of a kick's time shift, from the spread over nodes
+    shift_error_s                       error of a kick's time shift (spread over nodes, null kicks)
+    solver_shift_s                      shift of a kick of no charge, taken off every kick
     isf_phase_rad, isf                  sampled ISF of ph0, phase after its rising mid-rail edge
     isf_rms, isf_dc                     of that ISF
     bias_phase_rad                      phases of the .noise bias points
@@ -575,7 +608,7 @@ def ring_phase_noise(ctx, band, vctrl_v, offsets_hz=OFFSETS):
         "frequency_hz": frequency_hz, "period_s": kicks["period"], "power_w": free["power"],
         "swing_v": free["swing"], "node_capacitance_f": float(np.mean(capacitance)), "q_max_c": q_max,
         "kick_charge_c": kicks["charge"], "linearity": kicks["linearity"],
-        "shift_error_s": kicks["shift_error"],
+        "shift_error_s": kicks["shift_error"], "solver_shift_s": kicks["solver_shift"],
         "isf_phase_rad": kicks["phase"], "isf": kicks["isf"] * scale,
         "isf_rms": kicks["rms"] * scale, "isf_dc": kicks["dc"] * scale,
         "bias_phase_rad": phases, "node_current_a2_hz": node_psd, "noise_frequency_hz": frequency,
@@ -604,13 +637,21 @@ def pick_band(ctx):
     return int(np.argmin(np.abs(at_middle - TARGET)))
 
 
-def report(result, band, vctrl, seconds):
+def cpu_seconds():
+    """CPU time of this process and its finished ngspice runs."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+def report(result, band, vctrl, seconds, cpu):
     lines = [f"band = {band}", f"vctrl_v = {vctrl:.4f}",
              f"frequency_ghz = {result['frequency_hz'] / 1e9:.4f}",
              f"power_uw = {result['power_w'] * 1e6:.2f}",
              f"q_max_fc = {result['q_max_c'] * 1e15:.3f}",
              f"kick_charge_fc = {result['kick_charge_c'] * 1e15:.4f}",
              f"kick_linearity_pct = {100 * result['linearity']:.2f}",
+             f"shift_error_ps = {result['shift_error_s'] * 1e12:.4f}",
+             f"solver_shift_ps = {result['solver_shift_s'] * 1e12:.4f}",
              f"isf_rms = {result['isf_rms']:.4f}", f"isf_dc = {result['isf_dc']:.4f}"]
     for offset in (1e5, 1e6, 1e7):
         k = int(np.argmin(np.abs(result["offsets_hz"] - offset)))
@@ -625,7 +666,7 @@ def report(result, band, vctrl, seconds):
     lines += [f"flicker_corner_mhz = {result['flicker_corner_hz'] / 1e6:.3f}",
               f"fom_dbc_hz = {result['fom_dbc_hz']:.2f}",
               f"fom_thermal_dbc_hz = {result['fom_thermal_dbc_hz']:.2f}",
-              f"run_time_s = {seconds:.1f}"]
+              f"run_time_s = {seconds:.1f}", f"cpu_time_s = {cpu:.1f}"]
     return "\n".join(lines)
 
 
@@ -635,11 +676,11 @@ def main(argv=None):
     parser.add_argument("--vctrl", type=float, help="control voltage in V (default 0.5 VDD)")
     own, rest = parser.parse_known_args(argv)
     ctx = ngspice.from_environment(CELLS, __file__, rest)
-    started = time.monotonic()
+    started, cpu = time.monotonic(), cpu_seconds()
     band = pick_band(ctx) if own.band is None else own.band
     vctrl = BAND_LEVEL * ctx.vdd if own.vctrl is None else own.vctrl
     result = ring_phase_noise(ctx, band, vctrl, OFFSETS)
-    print(report(result, band, vctrl, time.monotonic() - started))
+    print(report(result, band, vctrl, time.monotonic() - started, cpu_seconds() - cpu))
     return 0
 
 

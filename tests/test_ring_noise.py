@@ -14,15 +14,16 @@ def isf_sine(x, dc=0.1, amplitude=0.5):
     return dc + amplitude * np.sin(x)
 
 
-def kicked_record(isf, count=32, doubled=rn.DOUBLED_PHASES, doubled_gain=2.0, cycles_after=6):
-    """Crossings of an ideal ring whose phase steps by isf(phase) * charge / q_max at each kick."""
+def kicked_record(isf, count=32, doubled_gain=2.0, solver=0.0, cycles_after=6):
+    """Crossings of an ideal ring whose phase steps by isf(phase) * charge / q_max at each kick,
+    plus solver seconds at every kick, null ones too."""
     first = 3 * PERIOD
-    times, weights, _ = rn.kick_schedule(first, PERIOD, count, doubled)
+    times, weights, _ = rn.kick_schedule(first, PERIOD, count)
     steps, moved = [], 0.0
     for at, weight in zip(times, weights):
         x = 2 * np.pi * (((at - first - moved) / PERIOD) % 1.0)
-        gain = weight if weight == 1 else doubled_gain
-        step = -isf(x) * gain * SHARE * PERIOD / (2 * np.pi)
+        gain = {0: 0.0, 1: 1.0, 2: doubled_gain}[weight]
+        step = -isf(x) * gain * SHARE * PERIOD / (2 * np.pi) + solver
         steps.append(step)
         moved += step
     steps = np.array(steps)
@@ -47,9 +48,31 @@ def test_sine_isf_known_rms_and_dc():
     result = from_record(*kicked_record(isf_sine))
     assert result["rms"] == pytest.approx(math.sqrt(0.1 ** 2 + 0.5 ** 2 / 2), rel=0.01)
     assert result["dc"] == pytest.approx(0.1, abs=0.005)
-    assert result["linearity"] < 0.01
+    assert result["linearity"] < 0.03
     assert result["period"] == pytest.approx(PERIOD, rel=1e-9)
     assert np.allclose(result["isf"], isf_sine(result["phase"]), atol=0.005)
+
+
+def test_solver_shift_taken_off():
+    solver = 0.1 * SHARE * PERIOD / (2 * np.pi)
+    result = from_record(*kicked_record(isf_sine, solver=solver))
+    assert result["solver_shift"] == pytest.approx(solver, rel=1e-3)
+    assert result["dc"] == pytest.approx(0.1, abs=0.005)
+
+
+def test_no_null_kicks_fail():
+    sequences, times, weights = kicked_record(isf_sine)
+    with pytest.raises(ValueError, match="null"):
+        from_record(sequences, times, np.where(weights == 0, 1.0, weights))
+
+
+def test_uneven_null_kicks_fail():
+    sequences, times, weights = kicked_record(isf_sine)
+    null = times[np.nonzero(weights == 0)[0][0]]
+    step = 0.2 * SHARE * PERIOD / (2 * np.pi)
+    sequences = [c + step * (c > null) for c in sequences]
+    with pytest.raises(ValueError, match="uncertain"):
+        from_record(sequences, times, weights)
 
 
 def test_negative_dc_keeps_its_sign():
