@@ -219,31 +219,53 @@ def window_groups(sequences, boundaries, period, settle):
 
 
 def shared_fit(groups):
-    """Least-squares period shared by groups of (count, time) and each group's offset."""
-    numerator = sum(np.sum((n - n.mean()) * (c - c.mean())) for n, c in groups)
-    denominator = sum(np.sum((n - n.mean()) ** 2) for n, _ in groups)
-    period = numerator / denominator
-    return period, np.array([c.mean() - period * n.mean() for n, c in groups])
+    """Least-squares fit of groups of (count, time) to offset[g] + period n + curve n^2.
+
+    The period and its growth are shared by all groups and the offsets are each group's own,
+    with n counted from the mean count. Returns the period, the curve and the offsets.
+    """
+    counts = np.concatenate([n for n, _ in groups])
+    centre = counts.mean()
+    rows = sum(len(n) for n, _ in groups)
+    design = np.zeros((rows, len(groups) + 2))
+    row = 0
+    for g, (n, _) in enumerate(groups):
+        design[row:row + len(n), g] = 1.0
+        design[row:row + len(n), -2] = n - centre
+        design[row:row + len(n), -1] = (n - centre) ** 2
+        row += len(n)
+    times = np.concatenate([c for _, c in groups])
+    origin = times.mean()
+    solution = np.linalg.lstsq(design, times - origin, rcond=None)[0]
+    return solution[-2], solution[-1], solution[:-2] + origin, centre
 
 
 def kick_steps(windows, times):
     """Time shift of the ring at each kick, its spread over sequences, phase and local period.
 
-    Each kick is read from the windows on either side of it alone, with one period fitted to
-    both, since the ring's period drifts slowly over the run (0.015 ps a cycle at ss_hot), and
-    a period fitted to the whole run would leave a bias of that drift times the windows' spacing.
-    The phase is the kick's time after the ph0 rising edge (the first sequence) before it.
+    Each kick is read from the windows on either side of it alone, with a period and its
+    growth fitted to both, since the ring's period drifts slowly over the run (0.03 ps over the
+    first 50 cycles at ss_hot). A period fitted to the whole run would leave a bias of the
+    drift times the windows' spacing. The phase is the kick's time after the ph0 rising edge
+    (the first sequence) before it.
     """
     if len(windows) != len(times) + 1:
         raise ValueError("need one window more than kicks")
     shifts, spread, phases, periods = [], [], [], []
     for k, at in enumerate(times):
         before, after = windows[k], windows[k + 1]
-        period, offsets = shared_fit(before + after)
+        period, curve, offsets, centre = shared_fit(before + after)
         step = offsets[len(before):] - offsets[:len(before)]
         shifts.append(step.mean())
         spread.append(step.std())
-        phases.append(2 * np.pi * (((at - offsets[0]) / period) % 1.0))
+        # ph0 rising edges of the ring before the kick, about the kick
+        n, _ = before[0]
+        cycles = np.arange(n[0], n[-1] + 3 * KICK_SPACING) - centre
+        edges = offsets[0] + period * cycles + curve * cycles ** 2
+        last = np.searchsorted(edges, at) - 1
+        if last < 0 or last + 1 >= len(edges):
+            raise ValueError(f"kick {k} lies outside its windows")
+        phases.append(2 * np.pi * (at - edges[last]) / (edges[last + 1] - edges[last]))
         periods.append(period)
     return np.array(shifts), np.array(spread), np.array(phases), np.array(periods)
 
@@ -309,6 +331,9 @@ def isf_from_record(sequences, times, weights, period, charge, q_max):
         raise ValueError("no doubled kicks for the linearity check")
     if np.count_nonzero(null) < 2:
         raise ValueError("fewer than two null kicks")
+    # the window before the first kick is as long as the others
+    start = times[0] - (KICK_SPACING - KICK_SETTLE) * period
+    sequences = [np.asarray(crossings)[np.asarray(crossings) > start] for crossings in sequences]
     windows = window_groups(sequences, times - KICK_GUARD * period, period, KICK_SETTLE * period)
     shifts, spread, phases, periods = kick_steps(windows, times)
     fitted = float(np.mean(periods))
@@ -342,13 +367,10 @@ def impulse_sensitivity(ctx, band, vctrl, free, q_max):
     stop = times[-1] + KICK_SPACING * period
     data = transient(ctx, "ring_kicks", band, vctrl, period, stop,
                      kick_source(times, charge, weights=weights))
-    # the window before the first kick is as long as the others
-    start = times[0] - (KICK_SPACING - KICK_SETTLE) * period
     sequences = []
     for m in range(8):
         for edge in measure.EDGES:
-            crossings = measure.crossings(data["time"], data[f"v(ph{m})"], ctx.vdd / 2, edge)
-            sequences.append(crossings[crossings > start])
+            sequences.append(measure.crossings(data["time"], data[f"v(ph{m})"], ctx.vdd / 2, edge))
     try:
         return isf_from_record(sequences, times, weights, period, charge, q_max)
     except ValueError as error:

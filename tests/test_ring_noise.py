@@ -14,14 +14,16 @@ def isf_sine(x, dc=0.1, amplitude=0.5):
     return dc + amplitude * np.sin(x)
 
 
-def kicked_record(isf, count=32, doubled_gain=2.0, solver=0.0, cycles_after=6):
+def kicked_record(isf, count=32, doubled_gain=2.0, solver=0.0, drift=0.0, cycles_after=6):
     """Crossings of an ideal ring whose phase steps by isf(phase) * charge / q_max at each kick,
-    plus solver seconds at every kick, null ones too."""
+    plus solver seconds at every kick, null ones too, and whose period grows by drift a cycle."""
     first = 3 * PERIOD
     times, weights, _ = rn.kick_schedule(first, PERIOD, count)
     steps, moved = [], 0.0
     for at, weight in zip(times, weights):
-        x = 2 * np.pi * (((at - first - moved) / PERIOD) % 1.0)
+        elapsed = at - first - moved
+        cycles = elapsed / PERIOD if drift == 0 else (math.sqrt(PERIOD ** 2 + 2 * drift * elapsed) - PERIOD) / drift
+        x = 2 * np.pi * (cycles % 1.0)
         gain = {0: 0.0, 1: 1.0, 2: doubled_gain}[weight]
         step = -isf(x) * gain * SHARE * PERIOD / (2 * np.pi) + solver
         steps.append(step)
@@ -34,7 +36,8 @@ def kicked_record(isf, count=32, doubled_gain=2.0, solver=0.0, cycles_after=6):
             base = first + (node / 8 + edge / 2) * PERIOD
             ideal = base + PERIOD * np.arange(int((stop - base) / PERIOD))
             shift = np.array([steps[times < c].sum() for c in ideal])
-            sequences.append(ideal + shift)
+            cycles = (ideal - first) / PERIOD
+            sequences.append(ideal + shift + drift * cycles ** 2 / 2)
     return sequences, times, weights
 
 
@@ -73,6 +76,14 @@ def test_uneven_null_kicks_fail():
     sequences = [c + step * (c > null) for c in sequences]
     with pytest.raises(ValueError, match="uncertain"):
         from_record(sequences, times, weights)
+
+
+def test_drifting_period_does_not_bias():
+    # the period grows by 0.1 ps over the run, which would move the shifts of a whole-run fit
+    # by up to 0.15 ps, most of the largest shift
+    result = from_record(*kicked_record(isf_sine, drift=5e-16))
+    assert result["rms"] == pytest.approx(math.sqrt(0.1 ** 2 + 0.5 ** 2 / 2), rel=0.01)
+    assert result["dc"] == pytest.approx(0.1, abs=0.005)
 
 
 def test_negative_dc_keeps_its_sign():
