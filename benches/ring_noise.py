@@ -402,7 +402,8 @@ def noise_circuit(ctx):
 
     The divider, output buffer and bias generator sit behind the tap inverters and reach no
     held node at DC, and the divider's latches leave the operating point without a solution
-    (gmin and source stepping both fail), so the noise decks leave them out.
+    (gmin and source stepping both fail), so the noise decks leave them out. They keep
+    ngspice's default solver, since KLU breaks .noise.
     """
     vdd = ctx.vdd
     lines = [f"Vring vdd_ring 0 {vdd}", "",
@@ -592,7 +593,7 @@ def ring_phase_noise(ctx, band, vctrl_v, offsets_hz=OFFSETS):
 
     frequency_hz, period_s, power_w    free-running ring, ring_vco supply only
     swing_v, node_capacitance_f, q_max_c   ph0 swing, its mean capacitance, their product
-    kick_charge_c, linearity            single kick charge, worst doubled-kick departure (share)
+    kick_charge_c, kick_linearity       single kick charge, worst doubled-kick departure (share)
     shift_error_s                       error of a kick's time shift (spread over nodes, null kicks)
     solver_shift_s                      shift of a kick of no charge, taken off every kick
     isf_phase_rad, isf                  sampled ISF of ph0, phase after its rising mid-rail edge
@@ -600,7 +601,7 @@ def ring_phase_noise(ctx, band, vctrl_v, offsets_hz=OFFSETS):
     bias_phase_rad                      phases of the .noise bias points
     node_current_a2_hz                  short-circuit noise current into each node [point, node, frequency]
     noise_frequency_hz                  frequencies of that array
-    offsets_hz                          the offsets asked for
+    offsets_hz                          the offsets asked for, within 100 kHz to 1 GHz
     l_dbc_hz, l_thermal_dbc_hz, l_flicker_dbc_hz   ring total and its parts, dBc/Hz
     l_thermal_GROUP_dbc_hz, l_flicker_GROUP_dbc_hz for GROUP in GROUPS, dBc/Hz
     l_source_dbc_hz                     the bench's control resistor, not in the ring total
@@ -629,7 +630,7 @@ def ring_phase_noise(ctx, band, vctrl_v, offsets_hz=OFFSETS):
     result = {
         "frequency_hz": frequency_hz, "period_s": kicks["period"], "power_w": free["power"],
         "swing_v": free["swing"], "node_capacitance_f": float(np.mean(capacitance)), "q_max_c": q_max,
-        "kick_charge_c": kicks["charge"], "linearity": kicks["linearity"],
+        "kick_charge_c": kicks["charge"], "kick_linearity": kicks["linearity"],
         "shift_error_s": kicks["shift_error"], "solver_shift_s": kicks["solver_shift"],
         "isf_phase_rad": kicks["phase"], "isf": kicks["isf"] * scale,
         "isf_rms": kicks["rms"] * scale, "isf_dc": kicks["dc"] * scale,
@@ -671,7 +672,7 @@ def report(result, band, vctrl, seconds, cpu):
              f"power_uw = {result['power_w'] * 1e6:.2f}",
              f"q_max_fc = {result['q_max_c'] * 1e15:.3f}",
              f"kick_charge_fc = {result['kick_charge_c'] * 1e15:.4f}",
-             f"kick_linearity_pct = {100 * result['linearity']:.2f}",
+             f"kick_linearity_pct = {100 * result['kick_linearity']:.2f}",
              f"shift_error_ps = {result['shift_error_s'] * 1e12:.4f}",
              f"solver_shift_ps = {result['solver_shift_s'] * 1e12:.4f}",
              f"isf_rms = {result['isf_rms']:.4f}", f"isf_dc = {result['isf_dc']:.4f}"]

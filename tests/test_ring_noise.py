@@ -236,3 +236,27 @@ def test_ring_netlist_garbled_fails():
         rn.ring_devices(RING.replace(" ph7 vdd vss", " vdd vss"))
     with pytest.raises(ngspice.SimulationError, match="control"):
         rn.ring_devices(RING.replace("Nc0 sn0 vctrl", "Nc0 sn0 vdd"))
+
+
+def test_groups_combined_by_their_own_rules():
+    # a control footer with white 1e-24 and flicker 1e-19/f, a stage device with white 4e-24 only
+    frequency = np.logspace(5, 9, 41)
+    points = 15
+    weighted = []
+    for _ in range(points):
+        flicker = 1e-19 / frequency
+        weighted.append({"frequency": frequency,
+                         "onoise_n.xring.nc0": 1e-24 + flicker, "onoise_n.xring.nc0_1overf": flicker,
+                         "onoise_n.xring.nmn0": np.full(41, 4e-24),
+                         "onoise_n.xring.nmn0_1overf": np.zeros(41),
+                         "onoise_rcontrol": np.full(41, 1e-26)})
+    groups = {"nc0": "control", "nmn0": "stage"}
+    offsets = np.array([1e6])
+    parts = rn.combine(weighted, frequency, groups, 1e-15, offsets)
+    scale = 2 * 1e-30 * (2 * np.pi * 1e6) ** 2
+    assert parts["control"][0] == pytest.approx(1e-24 / scale)
+    assert parts["control"][1] == pytest.approx(1e-25 / scale)
+    assert parts["stage"][0] == pytest.approx(4e-24 / scale)
+    assert parts["stage"][1] == pytest.approx(0.0)
+    assert parts["source"][1] == pytest.approx(1e-26 / scale)
+    assert parts["bank"][0] == pytest.approx(0.0)
