@@ -14,7 +14,7 @@ from benches import measure, ngspice, osc
 CELLS = osc.CELLS
 TARGET = 4.8e9
 BAND_LEVEL = 0.5             # share of VDD at which the band is chosen
-GROUPS = ("stage", "supply", "control", "bank", "taps")
+GROUPS = ("stage", "supply", "control", "bank", "taps", "loads")
 
 # TRANSIENTS
 STEPS_PER_PERIOD = 100
@@ -56,8 +56,8 @@ def ring_devices(text, name="ring_vco"):
 
     The groups follow the topology, not the device names, so a scaled ring reads the same:
     control (gate on the control port), bank (gate on a band port), stage (a channel end on a
-    phase node), supply (headers and fixed footers, between a supply and an internal node) and
-    taps (the clock tap inverters).
+    phase node), supply (headers and fixed footers, between a supply and an internal node),
+    loads (gate loads, both channel ends on supplies) and taps (the clock tap inverters).
     """
     joined = re.sub(r"\n\+", " ", text)
     match = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", joined,
@@ -81,6 +81,8 @@ def ring_devices(text, name="ring_vco"):
             group = "bank"
         elif drain in phases or source in phases:
             group = "stage"
+        elif drain in supplies and source in supplies:
+            group = "loads"
         elif (drain in supplies) != (source in supplies) and gate in supplies:
             group = "supply"
         else:
@@ -654,10 +656,28 @@ def ring_phase_noise(ctx, band, vctrl_v, offsets_hz=OFFSETS):
 # STAND-ALONE
 
 def pick_band(ctx):
-    """Band whose frequency at 0.5 VDD is nearest the 4.8 GHz target."""
+    """Band whose frequency at 0.5 VDD is nearest the 4.8 GHz target, by bisection.
+
+    The frequency falls with the band code, so four or five short runs find the two bands about
+    the target, against sixteen for a whole sweep.
+    """
     from benches import loop
-    at_middle = loop.ring_frequencies(ctx, "ring_bands", [(band, BAND_LEVEL * ctx.vdd) for band in osc.BANDS], 4)
-    return int(np.argmin(np.abs(at_middle - TARGET)))
+    found = {}
+
+    def frequency(band):
+        if band not in found:
+            point = [(band, BAND_LEVEL * ctx.vdd)]
+            found[band] = loop.ring_frequencies(ctx, f"ring_band{band:02d}", point, 4)[0]
+        return found[band]
+
+    fast, slow = osc.BANDS[0], osc.BANDS[-1]
+    while slow - fast > 1:
+        middle = (fast + slow) // 2
+        if frequency(middle) >= TARGET:
+            fast = middle
+        else:
+            slow = middle
+    return min((fast, slow), key=lambda band: abs(frequency(band) - TARGET))
 
 
 def cpu_seconds():

@@ -215,6 +215,7 @@ Nf0 sn0 vdd vss vss nmos_lvt l=26n nfin={1*k}
 Nmp0 ph0 ph3 sp0 vdd pmos_lvt l=20n nfin={2*k}
 Nxn0 ph0 ph4 vss vss nmos_lvt l=20n nfin={k}
 Ns0_0 bank0_0 band0 vss vss nmos_lvt l=20n nfin={k}
+Nldn0 vss ph0 vss vss nmos_lvt l=40n nfin={k}
 Cb0_0 ph0 bank0_0 {0.306f*cap_scale*k}
 Ntck1p ck_mid ph0 vdd vdd pmos_lvt l=20n nfin=1
 Ntck2n ck ck_mid vss vss nmos_lvt l=20n nfin=3
@@ -226,7 +227,8 @@ def test_devices_grouped_by_topology():
     ring = rn.ring_devices(RING)
     assert ring["phases"] == [f"ph{m}" for m in range(8)]
     assert ring["groups"] == {"nh0": "supply", "nc0": "control", "nf0": "supply", "nmp0": "stage",
-                              "nxn0": "stage", "ns0_0": "bank", "ntck1p": "taps", "ntck2n": "taps"}
+                              "nxn0": "stage", "ns0_0": "bank", "nldn0": "loads", "ntck1p": "taps",
+                              "ntck2n": "taps"}
 
 
 def test_ring_netlist_garbled_fails():
@@ -260,3 +262,26 @@ def test_groups_combined_by_their_own_rules():
     assert parts["stage"][1] == pytest.approx(0.0)
     assert parts["source"][1] == pytest.approx(1e-26 / scale)
     assert parts["bank"][0] == pytest.approx(0.0)
+
+
+class FakeContext:
+    vdd = 0.7
+
+
+@pytest.mark.parametrize("table, band", [
+    ([8e9 * 0.88 ** b for b in range(16)], 4),     # 4.80 against 5.45 and 4.22 GHz
+    ([9e9 * 0.95 ** b for b in range(16)], 12),    # 4.86 against 4.62 GHz
+    ([4.7e9 * 0.9 ** b for b in range(16)], 0),    # no band reaches the target
+    ([20e9 * 0.95 ** b for b in range(16)], 15),   # every band above it
+])
+def test_band_nearest_target(monkeypatch, table, band):
+    from benches import loop
+    calls = []
+
+    def fake(ctx, name, points, periods):
+        calls.append(points[0][0])
+        return np.array([table[points[0][0]]])
+
+    monkeypatch.setattr(loop, "ring_frequencies", fake)
+    assert rn.pick_band(FakeContext()) == band
+    assert len(set(calls)) <= 6
