@@ -706,6 +706,10 @@ def report(result, band, vctrl, seconds, cpu):
             lines += [f"l_thermal_{group}_{tag}_dbc_hz = {result[f'l_thermal_{group}_dbc_hz'][k]:.2f}",
                       f"l_flicker_{group}_{tag}_dbc_hz = {result[f'l_flicker_{group}_dbc_hz'][k]:.2f}"]
         lines.append(f"l_source_{tag}_dbc_hz = {result['l_source_dbc_hz'][k]:.2f}")
+    # the nodes' own short-circuit noise, averaged over the cycle, shows how far the symmetry holds
+    for tag, column in (("white", -1), ("1mhz", int(np.argmin(np.abs(result["noise_frequency_hz"] - 1e6))))):
+        mean = result["node_current_a2_hz"][:, :, column].mean(axis=0)
+        lines.append(f"node_{tag}_spread_pct = {100 * np.ptp(mean) / mean.mean():.2f}")
     lines += [f"flicker_corner_mhz = {result['flicker_corner_hz'] / 1e6:.3f}",
               f"fom_dbc_hz = {result['fom_dbc_hz']:.2f}",
               f"fom_thermal_dbc_hz = {result['fom_thermal_dbc_hz']:.2f}",

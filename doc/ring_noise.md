@@ -1,0 +1,78 @@
+# Ring phase noise estimate
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the ring's phase
+noise is an estimate. We take the ring's impulse sensitivity function (ISF) from charge kicks in one
+transient and the device noise from .noise at bias points of one cycle, and combine them with the
+linear time-variant phase model (Hajimiri and Lee, "A General Theory of Phase Noise in Electrical
+Oscillators", IEEE JSSC, 1998). benches/ring_noise.py does this for the osc bench's ring with its
+real loads, at one band and control voltage, with vctrl held through 1 kOhm and 0.29 pF. The model
+bench calls `ring_phase_noise()`, and `python3 -m benches.ring_noise --corner tt` runs it alone at
+the band nearest 4.8 GHz at 0.5 VDD. One corner takes 2 to 3 minutes of one core.
+
+## Impulse sensitivity
+
+- One transient of the free-running ring carries 32 kicks into ph0, one at each 1/32 of the cycle,
+  at least four periods apart. Each is a 4 ps triangle of 1% of the charge that a node takes from
+  the supply each cycle (0.02 fC at tt), so the largest shift is about 0.4 ps.
+- The shift of a kick is read from the crossings of all eight nodes, both edges, in the windows
+  before and after it, from 1.5 periods after the kick on. The two windows are fitted together with
+  one period and its growth, because the ring's period still drifts slowly after the start.
+- Four kicks repeat their phase with twice the charge and must shift within 10% of twice the
+  single kick (6 to 9% in the runs below, at the steep sides of the ISF). Four kicks of no charge
+  measure the solver's own shift at each kick (-0.016 to -0.029 ps), which is taken off every kick.
+- The four stages are identical and each node of a stage is the other's complement, so every node
+  has ph0's ISF shifted by its own phase, measured in the free run. The clock taps load ph0 and ph4
+  by one fin each, which we neglect.
+
+## Device noise
+
+- At 15 points of one cycle (prime to the ring's eight-fold symmetry, so they fall at 15 phases of
+  a stage delay) the eight ring nodes are held by sources at their free-running values, and .noise
+  runs from 100 kHz to 1 GHz with flicker.
+- The output is the sum over nodes of each node's ISF at that instant times the short-circuit
+  current into the node, read through a current-controlled source on its holding source. A device
+  whose current reaches two nodes (a header feeds both nodes of its stage) then adds its two effects
+  coherently. Each node's own short-circuit current is also read. Averaged over the cycle, the
+  eight nodes' white currents agree within 1.1% and their currents at 1 MHz within 6%, ph0 and
+  ph4 (with the taps) the highest, which bears out the symmetry.
+- Every device's total and flicker contribution must be finite and not negative, or the run fails.
+- The divider, output buffer and bias generator are left out of the noise decks, since their
+  latches leave the operating point without a solution and they reach no held node at DC. The
+  decks use ngspice's default solver, since KLU breaks .noise.
+
+## Combination
+
+- White noise: L(f) is the cycle mean of the ISF-weighted white current, divided by
+  2 q_max^2 (2 pi f)^2. Its level is read at 1 GHz, the point nearest the harmonics of the ring
+  that the analysis reaches.
+- Flicker: for each device, the cycle mean of the ISF-weighted flicker amplitude, squared, over the
+  same denominator. The square root drops the sign of the weighted ISF, so a device that moves the
+  phase both ways over the cycle comes out as an upper bound. The headers and footers move it the
+  same way on every edge.
+- Results are split by device group: stage (inverters and cross-coupled pairs), supply (headers and
+  fixed footers), control (control footers), bank (band switches), taps and loads (gate loads).
+- The bench's 1 kOhm control resistor acts through vctrl like the loop filter's R, so it is
+  reported apart (l_source) and left out of the ring's total.
+
+## Results
+
+ring_noise bench on main's ring at 0.5 VDD, schematic, an estimate:
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Band, frequency | 3, 4.61 GHz | 0, 4.84 GHz | 8, 4.87 GHz |
+| Ring power | 55.5 uW | 37.3 uW | 85.7 uW |
+| q_max (ph0) | 1.32 fC | 0.82 fC | 1.89 fC |
+| ISF rms, DC | 0.318, -0.046 | 0.312, -0.034 | 0.317, -0.066 |
+| L(100 kHz) | -48.1 dBc/Hz | -46.6 dBc/Hz | -49.1 dBc/Hz |
+| L(1 MHz), thermal and flicker parts | -74.2 (-76.0, -78.9) dBc/Hz | -71.6 (-72.8, -77.9) dBc/Hz | -75.9 (-78.4, -79.6) dBc/Hz |
+| L(10 MHz) | -95.8 dBc/Hz | -92.6 dBc/Hz | -98.0 dBc/Hz |
+| Flicker corner | 0.52 MHz | 0.31 MHz | 0.74 MHz |
+| FoM at 1 MHz, total and thermal | -160.0, -161.8 dBc/Hz | -159.6, -160.8 dBc/Hz | -160.3, -162.8 dBc/Hz |
+| CPU time of the run | 128 s | 114 s | 165 s |
+
+The thermal part sits 2 to 4 dB above the -165 dBc/Hz floor of a ring. At tt, for example,
+-165 + 20 log(4.61 GHz / 1 MHz) - 10 log(55.5 uW / 1 mW) = -79.2 dBc/Hz against -76.0. The stage
+devices set most of both parts (-77.8 and -81.0 dBc/Hz at 1 MHz at tt), the headers and fixed
+footers follow (-82.7 and -83.4), and the control footers are far below (-85.0 and -95.5). The
+ring misses the -82 dBc/Hz that the jitter budget gives it by 8 to 10 dB, which sets its scale.
