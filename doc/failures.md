@@ -85,7 +85,7 @@ After that cut, the slowest band at ff_cold started at 2.92 GHz (osc, schematic,
 
 ### Phase noise above the ring's share of the jitter budget
 
-The first-cut ring gives L(1 MHz) of -74.2 dBc/Hz at tt (band 3, 0.5 VDD, 4.61 GHz, 55.5 uW) and -71.6 dBc/Hz at ss_hot (band 0, 4.84 GHz, 37.3 uW), against the -82 dBc/Hz that the jitter budget leaves the ring (ring_noise, tt and ss_hot, schematic, an estimate from the ISF and .noise). The thermal part alone is at a figure of merit of -161.8 and -160.8 dBc/Hz, within 3 to 4 dB of the -165 dBc/Hz floor for rings, and the flicker corner is 0.3 to 0.5 MHz, so the topology is sound and the power is what is missing. Scaling every ring device and bank capacitor by k lowers both parts by 10 log k, so k must be at least 6 at tt and 11 at ss_hot before any margin.
+The first-cut ring gives L(1 MHz) of -74.3 dBc/Hz at tt (band 3, 0.5 VDD, 4.61 GHz, 55.5 uW) and -71.6 dBc/Hz at ss_hot (band 0, 4.84 GHz, 37.3 uW), against the -82 dBc/Hz that the jitter budget leaves the ring (ring_noise, tt and ss_hot, schematic, an estimate from the ISF and .noise). The thermal part alone is at a figure of merit of -161.9 and -160.8 dBc/Hz, within 3 to 4 dB of the -165 dBc/Hz floor for rings, and the flicker corner is 0.3 to 0.8 MHz, so the topology is sound and the power is what is missing. Scaling every ring device and bank capacitor by k lowers both parts by 10 log k, so k must be at least 6 at tt and 11 at ss_hot before any margin.
 
 ## charge_pump
 
@@ -245,7 +245,7 @@ The first tables labelled cgg as intrinsic plus overlap and listed the fringe se
 
 ### Kick shifts biased by the ring's drifting period
 
-The first ISF runs failed their own linearity check, with doubled kicks 12 to 43% away from twice their single kicks and kicks of no charge moving the ring by 0.045 ps at ss_hot (ring_noise, tt, ss_hot and ff_cold, schematic). The ring's period still drifts by about 0.03 ps over the first 50 cycles after the start, and one period fitted to the whole run left each kick's shift biased by that drift times the spacing of its windows. Each kick is now read from the two windows beside it alone, with a period and its growth fitted to both, the first kick waits 12 periods, and the mean shift of four kicks of no charge is taken off every kick. The doubled kicks then agree within 6 to 8%, and the null kicks within 0.006 ps.
+The first ISF runs failed their own linearity check, with doubled kicks 12 to 43% away from twice their single kicks and kicks of no charge moving the ring by 0.045 ps at ss_hot (ring_noise, tt, ss_hot and ff_cold, schematic). The ring's period still drifts by about 0.03 ps over the first 50 cycles after the start, and one period fitted to the whole run left each kick's shift biased by that drift times the spacing of its windows. Each kick is now read from the two windows beside it alone, with a period and its growth fitted to both, the first kick waits 12 periods, and the mean shift of four kicks of no charge is taken off every kick. The null kicks still move by -0.01 to -0.03 ps, so the kicks carry 2% of a node's charge each cycle, which puts the largest shift near 0.9 ps. At 0.5% a doubled kick missed by 10% at tt, and at 2% the doubled kicks agree within 5 to 6% (ring_noise, tt, ss_hot and ff_cold, schematic).
 
 ### No operating point for the noise decks with the divider
 

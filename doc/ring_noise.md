@@ -12,14 +12,16 @@ the band nearest 4.8 GHz at 0.5 VDD. One corner takes 2 to 3 minutes of one core
 ## Impulse sensitivity
 
 - One transient of the free-running ring carries 32 kicks into ph0, one at each 1/32 of the cycle,
-  at least four periods apart. Each is a 4 ps triangle of 1% of the charge that a node takes from
-  the supply each cycle (0.02 fC at tt), so the largest shift is about 0.4 ps.
+  at least four periods apart. Each is a 4 ps triangle of 2% of the charge that a node takes from
+  the supply each cycle (0.04 fC at tt), so the largest shift is about 0.9 ps. The solver moves
+  the phase by about 0.02 ps at each kick whatever its charge, which sets this size: at 0.5% the
+  doubled kicks below missed their check.
 - The shift of a kick is read from the crossings of all eight nodes, both edges, in the windows
   before and after it, from 1.5 periods after the kick on. The two windows are fitted together with
   one period and its growth, because the ring's period still drifts slowly after the start.
 - Four kicks repeat their phase with twice the charge and must shift within 10% of twice the
-  single kick (6 to 9% in the runs below, at the steep sides of the ISF). Four kicks of no charge
-  measure the solver's own shift at each kick (-0.016 to -0.029 ps), which is taken off every kick.
+  single kick (5 to 6% in the runs below). Four kicks of no charge measure the solver's mean
+  shift (-0.011 to -0.026 ps), which is taken off every kick.
 - The four stages are identical and each node of a stage is the other's complement, so every node
   has ph0's ISF shifted by its own phase, measured in the free run. The clock taps load ph0 and ph4
   by one fin each, which we neglect.
@@ -63,16 +65,20 @@ ring_noise bench on main's ring at 0.5 VDD, schematic, an estimate:
 | Band, frequency | 3, 4.61 GHz | 0, 4.84 GHz | 8, 4.87 GHz |
 | Ring power | 55.5 uW | 37.3 uW | 85.7 uW |
 | q_max (ph0) | 1.32 fC | 0.82 fC | 1.89 fC |
-| ISF rms, DC | 0.318, -0.046 | 0.312, -0.034 | 0.317, -0.066 |
-| L(100 kHz) | -48.1 dBc/Hz | -46.6 dBc/Hz | -49.1 dBc/Hz |
-| L(1 MHz), thermal and flicker parts | -74.2 (-76.0, -78.9) dBc/Hz | -71.6 (-72.8, -77.9) dBc/Hz | -75.9 (-78.4, -79.6) dBc/Hz |
-| L(10 MHz) | -95.8 dBc/Hz | -92.6 dBc/Hz | -98.0 dBc/Hz |
-| Flicker corner | 0.52 MHz | 0.31 MHz | 0.74 MHz |
-| FoM at 1 MHz, total and thermal | -160.0, -161.8 dBc/Hz | -159.6, -160.8 dBc/Hz | -160.3, -162.8 dBc/Hz |
-| CPU time of the run | 128 s | 114 s | 165 s |
+| ISF rms, DC | 0.315, -0.025 | 0.310, -0.019 | 0.311, -0.039 |
+| L(100 kHz) | -48.1 dBc/Hz | -46.6 dBc/Hz | -49.2 dBc/Hz |
+| L(1 MHz), thermal and flicker parts | -74.3 (-76.1, -78.9) dBc/Hz | -71.6 (-72.8, -77.9) dBc/Hz | -76.1 (-78.5, -79.7) dBc/Hz |
+| L(10 MHz) | -95.9 dBc/Hz | -92.7 dBc/Hz | -98.2 dBc/Hz |
+| Flicker corner | 0.53 MHz | 0.31 MHz | 0.77 MHz |
+| FoM at 1 MHz, total and thermal | -160.1, -161.9 dBc/Hz | -159.6, -160.8 dBc/Hz | -160.5, -162.9 dBc/Hz |
+| CPU time of the run | 107 s | 111 s | 167 s |
 
 The thermal part sits 2 to 4 dB above the -165 dBc/Hz floor of a ring. At tt, for example,
--165 + 20 log(4.61 GHz / 1 MHz) - 10 log(55.5 uW / 1 mW) = -79.2 dBc/Hz against -76.0. The stage
-devices set most of both parts (-77.8 and -81.0 dBc/Hz at 1 MHz at tt), the headers and fixed
-footers follow (-82.7 and -83.4), and the control footers are far below (-85.0 and -95.5). The
+-165 + 20 log(4.61 GHz / 1 MHz) - 10 log(55.5 uW / 1 mW) = -79.2 dBc/Hz against -76.1. The stage
+devices set most of both parts (-77.9 and -80.9 dBc/Hz at 1 MHz at tt), the headers and fixed
+footers follow (-82.7 and -83.5), and the control footers are far below (-85.4 and -95.8). The
 ring misses the -82 dBc/Hz that the jitter budget gives it by 8 to 10 dB, which sets its scale.
+
+The ISF's DC value moves by up to 0.03 with the kick's size (a small mean of large samples), but
+L does not use it: kicks of 0.5 to 2% of the charge gave L(1 MHz) within 0.2 dB of each other
+at tt and ss_hot.
