@@ -9,7 +9,7 @@ import time
 
 import numpy as np
 
-from benches import measure, ngspice, osc
+from benches import loop, measure, ngspice, osc
 
 CELLS = osc.CELLS
 TARGET = 4.8e9
@@ -661,7 +661,6 @@ def pick_band(ctx):
     The frequency falls with the band code, so four or five short runs find the two bands about
     the target, against sixteen for a whole sweep.
     """
-    from benches import loop
     found = {}
 
     def frequency(band):
