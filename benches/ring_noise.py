@@ -1,6 +1,7 @@
 """Phase noise estimate of the free-running ring, from its impulse sensitivity and device noise."""
 
 import argparse
+import json
 import math
 import os
 import re
@@ -726,6 +727,9 @@ def main(argv=None):
     band = pick_band(ctx) if own.band is None else own.band
     vctrl = BAND_LEVEL * ctx.vdd if own.vctrl is None else own.vctrl
     result = ring_phase_noise(ctx, band, vctrl, OFFSETS)
+    # the loop noise estimate reads this file with its --ring option
+    plain = {key: value.tolist() if isinstance(value, np.ndarray) else value for key, value in result.items()}
+    (ctx.workdir / "ring_noise.json").write_text(json.dumps(plain, indent=1) + "\n")
     print(report(result, band, vctrl, time.monotonic() - started, cpu_seconds() - cpu))
     return 0
 

@@ -7,7 +7,9 @@ linear time-variant phase model (Hajimiri and Lee, "A General Theory of Phase No
 Oscillators", IEEE JSSC, 1998). benches/ring_noise.py does this for the osc bench's ring with its
 real loads, at one band and control voltage, with vctrl held through 1 kOhm and 0.29 pF. The model
 bench calls `ring_phase_noise()`, and `python3 -m benches.ring_noise --corner tt` runs it alone at
-the band nearest 4.8 GHz at 0.5 VDD. One corner takes 2 to 3 minutes of one core.
+the band nearest 4.8 GHz at 0.5 VDD (or at `--band` and `--vctrl`). The stand-alone run leaves its
+result in ring_noise.json in the run folder, which the loop noise estimate reads with `--ring`. One
+corner takes 2 to 3 minutes of one core.
 
 ## Impulse sensitivity
 
