@@ -9,6 +9,7 @@ import numpy as np
 from benches import measure
 from benches import ngspice
 from benches import osc
+from benches.blocks import filter_values, ring_frequencies, ring_snapshot
 
 CELLS = ["ref_buffer", "quad_divider", "pfd", "pump_logic", "charge_pump",
          "loop_filter", "ring_vco", "feedback_divider", "bias_gen", "out_buffer"]
@@ -132,29 +133,6 @@ def reference_step(free_error, target):
 
 # RING FIT
 
-def ring_frequencies(ctx, name, points, periods):
-    """Frequency of the transistor ring, with its real loads, at each (band, control voltage)."""
-    vdd = ctx.vdd
-    snapshot = " ".join(f"v({node})={level}" for node, level in ring_snapshot(vdd).items())
-    body = osc.circuit(ctx) + f".ic {snapshot}\n"
-    control = []
-    for index, (band, level) in enumerate(points):
-        period = osc.period_guess(ctx, band)
-        settle = 3 * period
-        stop = settle + (periods + 1.5) * period
-        control += osc.band_code(ctx, band)
-        control += [
-            f"alter vcontrol dc={level:.6f}",
-            f"alter cfilter ic={level:.6f}",
-            f"tran {osc.time_step(period):.4g} {stop:.4g} uic",
-            f"meas tran first_{index} when v(ph0)={vdd / 2} rise=1 td={settle:.4g}",
-            f"meas tran last_{index} when v(ph0)={vdd / 2} rise={periods + 1} td={settle:.4g}",
-        ]
-    log = ngspice.run(ctx, name, body, "\n".join(control))
-    found = ngspice.measures(log, [f"{edge}_{k}" for k in range(len(points)) for edge in ("first", "last")])
-    return np.array([periods / (found[f"last_{k}"] - found[f"first_{k}"]) for k in range(len(points))])
-
-
 def lock_voltage(volts, freqs, target=TARGET):
     """Control voltage at which the piecewise-linear table reaches the target."""
     volts, freqs = np.asarray(volts, dtype=float), np.asarray(freqs, dtype=float)
@@ -230,11 +208,6 @@ def core_instances(cells):
     text = re.sub(r"\n\+", " ", CORE.read_text())
     lines = [line.split() for line in text.splitlines() if line.startswith("X")]
     return [fields for fields in lines if fields[-1] in cells]
-
-
-def ring_snapshot(vdd):
-    """Node levels of a running ring, so that it starts at once with the supply up."""
-    return {f"ph{m}": vdd if m in (0, 5, 6, 7) else 0.0 for m in range(8)}
 
 
 def operating_state(ctx, code, vctrl, vcz=None, band=None):
@@ -451,21 +424,6 @@ def settling_figures(data, vdd, volts, freqs):
         "vctrl": float(np.mean(data["v(vctrl)"][window])),
         "cz": float(np.mean(data["v(xcore.xfilter.cz)"][window])),
     }
-
-
-def filter_values(netlist):
-    """Nominal R, Cz and Cp of loop_filter, before res_scale and cap_scale."""
-    units = {"": 1.0, "k": 1e3, "p": 1e-12, "f": 1e-15}
-    values = []
-    for pattern in (r"^R\w* vctrl cz \{([\d.]+)([kpf]?)\*res_scale\}",
-                    r"^C\w* cz vss \{([\d.]+)([kpf]?)\*cap_scale\}",
-                    r"^C\w* vctrl vss \{([\d.]+)([kpf]?)\*cap_scale\}"):
-        found = re.findall(pattern, netlist, re.MULTILINE)
-        if len(found) != 1:
-            raise ngspice.SimulationError(f"loop_filter has {len(found)} lines like {pattern}")
-        number, unit = found[0]
-        values.append(float(number) * units[unit])
-    return tuple(values)
 
 
 def settle_time(netlist, res_scale, cap_scale):

@@ -7,7 +7,8 @@ from scipy import signal
 from model import loop
 from model.parameters import DIVIDE_RATIOS, MODES
 
-TRIM_ICP_KVCO_PER_N = 16.5e-6 * 3e9 / 10   # A Hz/V, code 33 of 0.5 uA at 3 GHz/V and N = 10
+CODE_NOMINAL = 33                          # pump code at the nominal gain and N = 10
+KVCO_NOMINAL = 3e9                         # Hz/V
 CODE_MIN, CODE_MAX = 8, 63
 GAIN_FIT_SHARES = (0.35, 0.65)             # of the supply, as the logic's gain fit
 SEARCH_HZ = (1e3, 1e11)
@@ -55,11 +56,14 @@ def choose_band(params, target_hz):
     return best
 
 
-def trim_code(gain_hz_per_v, divide_ratio, unit_current_a, target=TRIM_ICP_KVCO_PER_N):
-    # bandwidth goes as Icp Kvco / N, so hold Icp Kvco / N at its nominal value
-    if not gain_hz_per_v > 0 or not unit_current_a > 0:
-        raise ValueError("oscillator gain and pump unit current must be positive")
-    code = round(target * divide_ratio / gain_hz_per_v / unit_current_a)
+def trim_code(gain_hz_per_v, divide_ratio):
+    """Pump code from the gain fit, as the logic sets it: a constant over the fit's count difference.
+
+    The count difference carries Kvco / N and nothing of the pump, so the pump's own unit current
+    never enters the trim, and bias_gen must hold it (and Icp R) over the corners."""
+    if not gain_hz_per_v > 0 or not divide_ratio > 0:
+        raise ValueError("oscillator gain and divide ratio must be positive")
+    code = round(CODE_NOMINAL * (KVCO_NOMINAL / gain_hz_per_v) * (divide_ratio / 10))
     return int(min(CODE_MAX, max(CODE_MIN, code)))
 
 
@@ -145,7 +149,7 @@ def loop_figures(params, divide_ratio=None, mode_code=None, feedback_delay_s=0.0
     target = ratio * params.reference_frequency_hz
     band = choose_band(params, target)
     vctrl = lock_voltage_v(params, band, target)
-    code = trim_code(gain_fit_hz_per_v(params, band), ratio, params.pump_unit_current_a)
+    code = trim_code(gain_fit_hz_per_v(params, band), ratio)
     gain = local_gain_hz_per_v(params, band, vctrl)
     detector = detector_gain_a_per_rad(params, code, mode)
     delay = 0.5 * comparison_period_s(params.reference_frequency_hz, mode) + feedback_delay_s

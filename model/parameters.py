@@ -42,6 +42,7 @@ class Parameters:
     filter_cp_f: float
     reference_quad_spacings_s: list   # R0-R90, R90-R180, R180-R270, R270-R0
     feedback_quad_spacings_s: list    # V0-V90, V90-V180, V180-V270, V270-V0
+    generator: str = ""               # what wrote the file, empty for one written by hand
 
     def __post_init__(self):
         check(self)
@@ -54,6 +55,7 @@ class Parameters:
 
 
 FIELDS = [field.name for field in dataclasses.fields(Parameters)]
+OPTIONAL = {"generator"}
 VECTORS = {
     "band_control_points_v": None,
     "pump1_up_current_a": CODES,
@@ -91,8 +93,12 @@ def positive(name, value):
 
 
 def check(params):
+    if not isinstance(params.generator, str):
+        raise ParameterError(f"generator: {params.generator!r} is not a string")
     for name in FIELDS:
         value = getattr(params, name)
+        if name in OPTIONAL:
+            continue
         if name in VECTORS:
             setattr(params, name, vector(name, value, VECTORS[name]))
         elif name in TABLES:
@@ -139,7 +145,7 @@ def check(params):
 def from_dict(data):
     if not isinstance(data, dict):
         raise ParameterError("parameter file must hold one JSON object")
-    missing = [name for name in FIELDS if name not in data]
+    missing = [name for name in FIELDS if name not in data and name not in OPTIONAL]
     extra = sorted(set(data) - set(FIELDS))
     if missing:
         raise ParameterError(f"missing field(s): {', '.join(missing)}")
@@ -164,7 +170,10 @@ def load(path):
 
 def save(params, path):
     check(params)
-    lines = [f' "{name}": {json.dumps(value)}' for name, value in params.to_dict().items()]
+    # the generator goes first, so that a generated file says so in its first lines
+    values = params.to_dict()
+    order = ["generator"] * bool(values["generator"]) + [name for name in FIELDS if name != "generator"]
+    lines = [f' "{name}": {json.dumps(values[name])}' for name in order]
     pathlib.Path(path).write_text("{\n" + ",\n".join(lines) + "\n}\n")
 
 

@@ -120,19 +120,36 @@ def test_modes_differ_by_their_sampling_delay_alone(typical):
 @pytest.mark.parametrize("gain, ratio, code", [
     (3e9, 10, 33), (7e9, 12, 17), (7e9, 8, 11), (3.3e9, 10, 30), (1e9, 12, 63), (50e9, 8, 8)])
 def test_trim_rule(gain, ratio, code):
-    assert linear.trim_code(gain, ratio, 0.5e-6) == code
+    assert linear.trim_code(gain, ratio) == code
 
 
-def test_trim_holds_icp_kvco_over_n_to_half_a_code():
+def test_trim_holds_kvco_over_n_to_half_a_code():
     for gain in (4e9, 6e9, 9e9):
         for ratio in (8, 10, 12):
-            code = linear.trim_code(gain, ratio, 0.5e-6)
-            assert abs(code * 0.5e-6 - linear.TRIM_ICP_KVCO_PER_N * ratio / gain) <= 0.25e-6
+            code = linear.trim_code(gain, ratio)
+            ideal = linear.CODE_NOMINAL * linear.KVCO_NOMINAL / gain * ratio / 10
+            assert abs(code - ideal) <= 0.5
 
 
 def test_trim_needs_positive_gain():
     with pytest.raises(ValueError):
-        linear.trim_code(-7e9, 12, 0.5e-6)
+        linear.trim_code(-7e9, 12)
+
+
+@pytest.mark.parametrize("unit_a", [0.25e-6, 1e-6])
+def test_trim_does_not_see_the_unit_current(typical, unit_a):
+    # half or twice the unit current leaves the code alone and moves the bandwidth with it
+    scale = unit_a / typical.pump_unit_current_a
+    scaled = typical.replace(pump_unit_current_a=unit_a,
+                             **{name: [scale * value for value in getattr(typical, name)]
+                                for name in ("pump1_up_current_a", "pump1_dn_current_a",
+                                             "pump2_up_current_a", "pump2_dn_current_a")})
+    for ratio in (8, 12):
+        plain = linear.loop_figures(typical, ratio, 2)
+        moved = linear.loop_figures(scaled, ratio, 2)
+        assert moved["pump_code"] == plain["pump_code"]
+        assert (moved["bw_hz"] > plain["bw_hz"]) == (scale > 1)
+        assert moved["bw_hz"] / plain["bw_hz"] == pytest.approx(scale, rel=0.35)
 
 
 def test_gain_fit_of_a_straight_band(typical):

@@ -1,0 +1,542 @@
+"""Block measurements at the bench's corner, and their fit into the loop model's parameters."""
+
+import re
+
+import numpy as np
+
+from benches import clock_path
+from benches import measure
+from benches import ngspice
+from benches import osc
+from benches import quad_skew
+from model import parameters
+
+CELLS = ["ref_buffer", "quad_divider", "pfd", "pump_logic", "charge_pump",
+         "loop_filter", "ring_vco", "feedback_divider", "bias_gen", "out_buffer"]
+
+F_REF = 400e6
+CONTROL_SHARES = (0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70)   # of VDD, every band
+RAMP_SHARES = (0.27, 0.73)       # of VDD, past the table at both ends
+RAMP_SETTLE_PERIODS = 2          # guessed periods at the start level
+RAMP_PERIODS = 16                # guessed periods of the ramp, 20 to 25 cycles of the ring
+
+# PUMP RUN
+# One transient steps the code bits, the direction and x2 with both pumps into held outputs.
+BITS = (1, 2, 4, 8, 16, 32)
+CHECK_CODES = (15, 33, 63)       # measured whole, against the sum of their bits
+X2_CODE = 33
+LEAKAGE_CODE = 33
+SUM_TOLERANCE = 0.05             # a code's current against the sum of its bits
+PUMP_START = 200e-9              # bias_gen starts in about 30 ns
+PUMP_LEAK_START = 400e-9
+PUMP_DWELL = 20e-9
+PUMP_EDGE = 1e-9                 # 100 ps code edges stopped the run with "timestep too small"
+PUMP_READ = 2e-9                 # before the end of a segment, averaged over this long
+PUMP_RAMP = 20e-9
+PUMP_MAX_STEP = 50e-12
+HOLD_OHMS = 100
+
+# DETECTOR RUN
+RESET_WINDOW = (10e-9, 20e-9)
+RESET_STOP = 20.2e-9
+RESET_MAX_STEP = 2e-12
+RESET_RANGE = (5e-12, 300e-12)   # a pulse outside this is no reset of this PFD
+
+
+class FitError(ValueError):
+    pass
+
+
+# RING
+
+def ring_snapshot(vdd):
+    """Node levels (V) of a running ring, so that it starts at once with the supply up."""
+    return {f"ph{m}": vdd if m in (0, 5, 6, 7) else 0.0 for m in range(8)}
+
+
+def ring_frequencies(ctx, name, points, periods):
+    """Frequency (Hz) of the transistor ring, with its real loads, at each (band, control voltage in V)."""
+    vdd = ctx.vdd
+    snapshot = " ".join(f"v({node})={level}" for node, level in ring_snapshot(vdd).items())
+    body = osc.circuit(ctx) + f".ic {snapshot}\n"
+    control = []
+    for index, (band, level) in enumerate(points):
+        period = osc.period_guess(ctx, band)
+        settle = 3 * period
+        stop = settle + (periods + 1.5) * period
+        control += osc.band_code(ctx, band)
+        control += [
+            f"alter vcontrol dc={level:.6f}",
+            f"alter cfilter ic={level:.6f}",
+            f"tran {osc.time_step(period):.4g} {stop:.4g} uic",
+            f"meas tran first_{index} when v(ph0)={vdd / 2} rise=1 td={settle:.4g}",
+            f"meas tran last_{index} when v(ph0)={vdd / 2} rise={periods + 1} td={settle:.4g}",
+        ]
+    log = ngspice.run(ctx, name, body, "\n".join(control))
+    found = ngspice.measures(log, [f"{edge}_{k}" for k in range(len(points)) for edge in ("first", "last")])
+    return np.array([periods / (found[f"last_{k}"] - found[f"first_{k}"]) for k in range(len(points))])
+
+
+def ramp_body(ctx):
+    """osc's ring deck with vctrl driven by a slow ramp, whose timing each band sets by altering DC sources."""
+    vdd = ctx.vdd
+    text = osc.circuit(ctx)
+    source = f"Vcontrol control_drive 0 {0.5 * vdd}"
+    if source not in text:
+        raise ngspice.SimulationError("osc.circuit no longer drives vctrl from Vcontrol")
+    low, high = (share * vdd for share in RAMP_SHARES)
+    ramp = "\n".join([
+        f"Vramp_low ramp_low 0 {low:.6f}",
+        f"Vramp_high ramp_high 0 {high:.6f}",
+        "Vramp_start ramp_start 0 1",
+        "Vramp_time ramp_time 0 1",
+        "* start and length in ns",
+        "Bcontrol control_drive 0 V = v(ramp_low) + (v(ramp_high) - v(ramp_low))"
+        " * min(max((time * 1e9 - v(ramp_start)) / v(ramp_time), 0), 1)",
+    ])
+    snapshot = " ".join(f"v({node})={level}" for node, level in ring_snapshot(vdd).items())
+    return text.replace(source, ramp) + f".ic {snapshot}\n"
+
+
+def ramp_control(ctx, bands):
+    low = RAMP_SHARES[0] * ctx.vdd
+    control = ["save v(ph0) v(vctrl)", "set wr_singlescale", "set wr_vecnames"]
+    for band in bands:
+        period = osc.period_guess(ctx, band)
+        settle = RAMP_SETTLE_PERIODS * period
+        ramp = RAMP_PERIODS * period
+        stop = settle + ramp + period
+        control += osc.band_code(ctx, band)
+        control += [
+            f"alter vramp_start dc={settle * 1e9:.6f}",
+            f"alter vramp_time dc={ramp * 1e9:.6f}",
+            f"alter cfilter ic={low:.6f}",
+            f"tran {osc.time_step(period):.4g} {stop:.4g} uic",
+            f"wrdata ring_band{band:02d}.txt v(ph0) v(vctrl)",
+        ]
+    return "\n".join(control)
+
+
+def cycle_frequencies(time, phase, vctrl, level):
+    """Frequency (Hz) of every whole cycle of phase, and the mean vctrl (V) over it."""
+    edges = measure.crossings(time, phase, level, "rise")
+    if edges.size < 3:
+        raise ngspice.SimulationError(f"the ring ran {max(edges.size - 1, 0)} cycles")
+    cumulative = np.concatenate([[0.0], np.cumsum((vctrl[1:] + vctrl[:-1]) / 2 * np.diff(time))])
+    area = np.interp(edges, time, cumulative)
+    periods = np.diff(edges)
+    return 1 / periods, np.diff(area) / periods
+
+
+def table_from_cycles(volts_cycle, freqs_cycle, volts, neighbours=6):
+    """Frequency (Hz) at each control voltage, from a parabola through the nearest cycles."""
+    volts_cycle = np.asarray(volts_cycle, dtype=float)
+    freqs_cycle = np.asarray(freqs_cycle, dtype=float)
+    if volts_cycle.size < neighbours or volts_cycle.shape != freqs_cycle.shape:
+        raise FitError(f"{volts_cycle.size} cycles, need {neighbours} or more")
+    if volts_cycle.min() > min(volts) or volts_cycle.max() < max(volts):
+        raise FitError(f"cycles cover {volts_cycle.min():.4f} to {volts_cycle.max():.4f} V, "
+                       f"not {min(volts):.4f} to {max(volts):.4f} V")
+    result = []
+    for volt in volts:
+        nearest_cycles = np.argsort(np.abs(volts_cycle - volt))[:neighbours]
+        curve = np.polyfit(volts_cycle[nearest_cycles] - volt, freqs_cycle[nearest_cycles], 2)
+        result.append(curve[-1])
+    return np.array(result)
+
+
+def read_band_ramp(path, vdd, volts):
+    try:
+        data = measure.load_wrdata(path)
+    except ValueError as error:
+        raise ngspice.SimulationError(str(error)) from None
+    for column in ("v(ph0)", "v(vctrl)"):
+        if column not in data:
+            raise ngspice.SimulationError(f"{path} has no column {column}")
+    freqs, levels = cycle_frequencies(data["time"], data["v(ph0)"], data["v(vctrl)"], vdd / 2)
+    return table_from_cycles(levels, freqs, volts)
+
+
+def band_table(ctx, shares=CONTROL_SHARES, bands=osc.BANDS):
+    """Control voltages (V) and the frequency (Hz) of every band at each, one row a band.
+
+    One transient a band ramps vctrl through the ring's own 1 kOhm and filter capacitor from
+    0.27 to 0.73 VDD over 20 to 25 cycles, and every cycle gives one point of the curve."""
+    volts = np.array([share * ctx.vdd for share in shares])
+    for band in bands:
+        (ctx.workdir / f"ring_band{band:02d}.txt").unlink(missing_ok=True)
+    ngspice.run(ctx, "ring_bands", ramp_body(ctx), ramp_control(ctx, bands))
+    table = np.array([read_band_ramp(ctx.workdir / f"ring_band{band:02d}.txt", ctx.vdd, volts) for band in bands])
+    check_band_table(volts, table, len(bands))
+    return volts, table
+
+
+def check_band_table(volts, table, bands=len(osc.BANDS)):
+    """Fails unless every band has a finite, positive frequency at every control voltage, rising with it."""
+    volts = np.asarray(volts, dtype=float)
+    table = np.asarray(table, dtype=float)
+    if volts.ndim != 1 or volts.size < 2 or np.any(np.diff(volts) <= 0):
+        raise FitError("control voltages must be two or more, rising")
+    if table.ndim != 2 or table.shape != (bands, volts.size):
+        raise FitError(f"band table is {table.shape}, expected {bands} bands of {volts.size} points")
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise FitError("band table holds a missing or non-positive frequency")
+    for band, row in enumerate(table):
+        if np.any(np.diff(row) <= 0):
+            raise FitError(f"band {band} does not rise with the control voltage")
+    for band in range(bands - 1):
+        if np.any(table[band + 1] >= table[band]):
+            raise FitError(f"band {band + 1} is not slower than band {band}")
+
+
+def mean_gain_hz_per_v(volts, row, low, high):
+    """Mean gain (Hz/V) of one band between two control voltages, from its table."""
+    if not high > low:
+        raise FitError("gain window is empty")
+    f_low, f_high = np.interp([low, high], volts, row)
+    return float((f_high - f_low) / (high - low))
+
+
+# FILTER
+
+def filter_values(netlist):
+    """Nominal R (Ohm), Cz and Cp (F) of loop_filter, before res_scale and cap_scale."""
+    units = {"": 1.0, "k": 1e3, "p": 1e-12, "f": 1e-15}
+    values = []
+    for pattern in (r"^R\w* vctrl cz \{([\d.]+)([kpf]?)\*res_scale\}",
+                    r"^C\w* cz vss \{([\d.]+)([kpf]?)\*cap_scale\}",
+                    r"^C\w* vctrl vss \{([\d.]+)([kpf]?)\*cap_scale\}"):
+        found = re.findall(pattern, netlist, re.MULTILINE)
+        if len(found) != 1:
+            raise ngspice.SimulationError(f"loop_filter has {len(found)} lines like {pattern}")
+        number, unit = found[0]
+        values.append(float(number) * units[unit])
+    return tuple(values)
+
+
+def scaled_filter(ctx):
+    """R (Ohm), Cz and Cp (F) at the corner, after res_scale and cap_scale."""
+    resistance, cz, cp = filter_values(ctx.netlist.read_text())
+    return resistance * ctx.param("res_scale"), cz * ctx.param("cap_scale"), cp * ctx.param("cap_scale")
+
+
+# PUMPS
+
+def bits(value, width=6):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+def pump_runs():
+    """(code, x2, direction) of each step of the three pump runs, direction up, dn or off.
+
+    Each run keeps its direction: a pump run that turned UP off in mid-run stopped with
+    "timestep too small" at that edge, at tt."""
+    runs = {}
+    for direction in ("up", "dn"):
+        runs[f"pump_{direction}"] = [(code, 0, direction) for code in BITS + CHECK_CODES]
+        runs[f"pump_{direction}"].append((X2_CODE, 1, direction))
+    runs["pump_off"] = [(LEAKAGE_CODE, 0, "off")]
+    return runs
+
+
+def segment_reads(count, start=PUMP_START):
+    """Start and end (s) of the averaging window at the end of each segment."""
+    ends = start + PUMP_DWELL * (np.arange(count) + 1)
+    return ends - PUMP_READ, ends
+
+
+def staircase(values, vdd, start=PUMP_START):
+    """PWL of a pin that takes level values[k] (0 or 1) in segment k, ramped with the supply first."""
+    points = ["0 0", f"{PUMP_RAMP:.4e} {vdd * values[0]:.5f}"]
+    for index in range(1, len(values)):
+        edge = start + PUMP_DWELL * index
+        points += [f"{edge:.5e} {vdd * values[index - 1]:.5f}",
+                   f"{edge + PUMP_EDGE:.5e} {vdd * values[index]:.5f}"]
+    return "PWL(" + " ".join(points) + ")"
+
+
+def pump_body(vdd, hold_v, segments, leakage=False):
+    """Both pumps, pump_logic and bias_gen into vctrl held at hold_v through HOLD_OHMS.
+
+    The leakage run adds loop_filter on pump 1's output, its Cz started at the held level, since
+    the preset switches on Cz leak into the loop as well."""
+    pins = {}
+    for phase in ("0", "90", "180", "270"):
+        for side in ("up", "dn"):
+            pins[f"{side}{phase}"] = [int(d == side and phase in ("0", "90")) for _, _, d in segments]
+    pins["x2"] = [x2 for _, x2, _ in segments]
+    for bit in range(6):
+        pins[f"code{bit}"] = [bits(code)[bit] for code, _, _ in segments]
+    pins["pump2_en"] = [1] * len(segments)
+    start = PUMP_LEAK_START if leakage else PUMP_START
+
+    ramp = f"PWL(0 0 {PUMP_RAMP:.4e} {{level}})"
+    hold = f"{hold_v:.5f}" if leakage else ramp.format(level=f"{hold_v:.5f}")
+    lines = [".option maxord=1",
+             "* SUPPLY",
+             f"Vdd vdd 0 {ramp.format(level=f'{vdd:.5f}')}",
+             "Vss vss 0 0",
+             "* LOGIC INPUTS AND CODES, 1 kOhm as the logic drives them"]
+    for pin, values in pins.items():
+        lines += [f"V{pin} {pin}_src 0 {staircase(values, vdd, start)}", f"R{pin} {pin}_src {pin} 1k"]
+    codes = " ".join(f"code{k}" for k in range(6))
+    lines += [
+        "* CELLS",
+        "Xlogic up0 up90 up180 up270 dn0 dn90 dn180 dn270 pump2_en up1 dn1 up2 dn2 overlap vdd vss pump_logic",
+        f"Xcp1 up1 dn1 x2 {codes} pb0 pb1 pb2 pb3 out1 vdd vss charge_pump",
+        f"Xcp2 up2 dn2 vss {codes} pb0 pb1 pb2 pb3 out2 vdd vss charge_pump",
+        "Xbias pb0 pb1 pb2 pb3 vrb vp35 vp50 vp65 vdd vss bias_gen",
+        "* HELD CONTROL VOLTAGE, each pump through its own sense source",
+        f"Vhold hold_src 0 {hold}",
+        "Vsense1 hold_src out1_s 0",
+        f"Rout1 out1_s out1 {HOLD_OHMS}",
+        "Vsense2 hold_src out2_s 0",
+        f"Rout2 out2_s out2 {HOLD_OHMS}",
+        "* LOADS",
+        "Cvrb vrb vss 2f",
+        "Coverlap overlap vss 2f",
+    ]
+    if leakage:
+        lines += ["Xfilter out1 vss vss vss vp35 vp50 vp65 vdd vss loop_filter",
+                  f".ic v(xfilter.cz)={hold_v:.5f} v(out1)={hold_v:.5f}"]
+    for net in ("pb0", "pb1", "pb2", "pb3", "up1", "dn1", "up2", "dn2", "out1", "out2", "vp35", "vp50", "vp65"):
+        lines.append(f"Cw_{net} {net} vss {{wire_cap}}")
+    return "\n".join(lines)
+
+
+def pump_control(name, segments, leakage=False):
+    start = PUMP_LEAK_START if leakage else PUMP_START
+    stop = start + PUMP_DWELL * len(segments)
+    columns = "i1 i2 v(out1) v(out2)" + (" v(xfilter.cz)" if leakage else "")
+    return "\n".join([
+        "set wr_singlescale", "set wr_vecnames",
+        f"tran {PUMP_MAX_STEP:.3e} {stop:.4e} 0 {PUMP_MAX_STEP:.3e}",
+        "let i1 = -i(Vsense1)", "let i2 = -i(Vsense2)",
+        f"wrdata {name}.txt {columns}",
+    ])
+
+
+def read_pump_run(path, hold_v, vdd, segments, start=PUMP_START, cz_f=None):
+    """Current (A, positive into vctrl) of pump 1 and pump 2 in each segment of one pump run.
+
+    Returns {(code, x2, direction): (pump 1, pump 2)}, each the mean over the segment's last PUMP_READ.
+    With cz_f (F) the file also holds v(xfilter.cz), and the current that still charges Cz is
+    added to pump 1's, so that only the devices' own current is left."""
+    try:
+        data = measure.load_wrdata(path)
+    except ValueError as error:
+        raise ngspice.SimulationError(str(error)) from None
+    columns = ["i1", "i2", "v(out1)", "v(out2)"] + (["v(xfilter.cz)"] if cz_f else [])
+    for column in columns:
+        if column not in data:
+            raise ngspice.SimulationError(f"{path} has no column {column}")
+    starts, ends = segment_reads(len(segments), start)
+    time = data["time"]
+    if time[-1] < ends[-1] * (1 - 1e-6):
+        raise ngspice.SimulationError(f"pump run in {path} stops at {time[-1]:.3e} s")
+    result = {}
+    for segment, low, high in zip(segments, starts, ends):
+        window = (time >= low) & (time <= high)
+        if np.count_nonzero(window) < 3:
+            raise ngspice.SimulationError(f"pump run in {path} has too few points in segment {segment}")
+        for column in ("v(out1)", "v(out2)"):
+            held = float(np.mean(data[column][window]))
+            if abs(held - hold_v) > 0.01 * vdd:
+                raise ngspice.SimulationError(f"{column} at {held:.4f} V, not held at {hold_v:.4f} V in {segment}")
+        first, second = (float(np.mean(data[column][window])) for column in ("i1", "i2"))
+        if cz_f:
+            first += cz_f * np.polyfit(time[window], data["v(xfilter.cz)"][window], 1)[0]
+        result[segment] = (first, second)
+    return result
+
+
+def pump_fit(reads):
+    """Per-code UP and DN currents (A, magnitudes) of both pumps from their bits, the x2 ratio and the leakage.
+
+    reads maps (code, x2, direction) to (pump 1, pump 2) currents into vctrl, so DN reads negative.
+    Every code's current is the sum of its bits; the codes in CHECK_CODES, measured whole, must agree
+    with their sums within SUM_TOLERANCE.
+    """
+    needed = [(code, 0, direction) for direction in ("up", "dn") for code in BITS + CHECK_CODES]
+    needed += [(X2_CODE, 1, "up"), (X2_CODE, 1, "dn"), (LEAKAGE_CODE, 0, "off")]
+    missing = [key for key in needed if key not in reads]
+    if missing:
+        raise FitError(f"pump reads missing {missing[0]}")
+
+    tables = {}
+    for direction, sign in (("up", 1.0), ("dn", -1.0)):
+        for pump in (0, 1):
+            unit = np.array([sign * reads[(bit, 0, direction)][pump] for bit in BITS])
+            if np.any(unit <= 0):
+                raise FitError(f"pump {pump + 1} {direction} has a bit of the wrong sign or none")
+            codes = np.array([sum(unit[k] for k in range(6) if code >> k & 1) for code in range(parameters.CODES)])
+            for code in CHECK_CODES:
+                whole = sign * reads[(code, 0, direction)][pump]
+                if abs(whole / codes[code] - 1) > SUM_TOLERANCE:
+                    raise FitError(f"pump {pump + 1} {direction} code {code}: {whole * 1e6:.3f} uA against "
+                                   f"{codes[code] * 1e6:.3f} uA from its bits")
+            tables[(pump, direction)] = codes
+
+    plain = reads[(X2_CODE, 0, "up")][0] - reads[(X2_CODE, 0, "dn")][0]
+    doubled = reads[(X2_CODE, 1, "up")][0] - reads[(X2_CODE, 1, "dn")][0]
+    if not plain > 0 or not doubled > 0:
+        raise FitError("pump 1 UP and DN have the wrong sign at the x2 code")
+    leakage = sum(reads[(LEAKAGE_CODE, 0, "off")])
+    return {
+        "pump1_up_current_a": list(tables[(0, "up")]), "pump1_dn_current_a": list(tables[(0, "dn")]),
+        "pump2_up_current_a": list(tables[(1, "up")]), "pump2_dn_current_a": list(tables[(1, "dn")]),
+        "pump1_x2_ratio": doubled / plain,
+        "vctrl_leakage_a": leakage,
+        "pump_unit_current_a": float(np.mean([tables[key][63] for key in tables]) / 63),
+    }
+
+
+def pump_currents(ctx, hold_v):
+    """Pump fit (see pump_fit) from three transients with vctrl held at hold_v (V)."""
+    reads = {}
+    _, cz_f, _ = scaled_filter(ctx)
+    for name, segments in pump_runs().items():
+        leakage = name == "pump_off"
+        (ctx.workdir / f"{name}.txt").unlink(missing_ok=True)
+        ngspice.run(ctx, name, pump_body(ctx.vdd, hold_v, segments, leakage),
+                    pump_control(name, segments, leakage))
+        start = PUMP_LEAK_START if leakage else PUMP_START
+        reads.update(read_pump_run(ctx.workdir / f"{name}.txt", hold_v, ctx.vdd, segments, start,
+                                   cz_f if leakage else None))
+    return pump_fit(reads)
+
+
+# DETECTOR RESET
+
+def reset_body(vdd, hold_v):
+    # Both clock paths are identical and driven alike, so every comparison has zero phase error.
+    lines = [clock_path.header_lines().strip(),
+             clock_path.ref_chain(vdd, suffix="_r").strip(),
+             clock_path.ref_chain(vdd, suffix="_v").strip(),
+             "* DETECTOR, DOUBLE-SAMPLING MODE",
+             "Ven en_src 0 {vdd}", "Ren en_src en 1k",
+             "Vpump2_en pump2_en_src 0 {vdd}", "Rpump2_en pump2_en_src pump2_en 1k"]
+    for k, phase in enumerate(("0", "90", "180", "270")):
+        lines.append(f"Xpfd{k} r{phase}_r r{phase}_v en up{k} dn{k} vdd 0 pfd")
+    lines += ["Xlogic up0 up1 up2 up3 dn0 dn1 dn2 dn3 pump2_en pu1 pd1 pu2 pd2 overlap vdd 0 pump_logic",
+              "Coverlap overlap 0 2f",
+              "* PUMPS AND BIAS, code 33"]
+    codes = []
+    for bit, level in enumerate(bits(33)):
+        lines += [f"Vcode{bit} code{bit}_src 0 {vdd * level:.4f}", f"Rcode{bit} code{bit}_src code{bit} 1k"]
+        codes.append(f"code{bit}")
+    codes = " ".join(codes)
+    lines += [f"Xcp1 pu1 pd1 0 {codes} pb0 pb1 pb2 pb3 out vdd 0 charge_pump",
+              f"Xcp2 pu2 pd2 0 {codes} pb0 pb1 pb2 pb3 out vdd 0 charge_pump",
+              "Xbias pb0 pb1 pb2 pb3 vrb vp35 vp50 vp65 vdd 0 bias_gen",
+              "Cvrb vrb 0 2f",
+              f"Vhold hold_src 0 {hold_v:.5f}",
+              f"Rhold hold_src out {HOLD_OHMS}"]
+    for net in [f"{side}{k}" for side in ("up", "dn") for k in range(4)] + ["pu1", "pd1", "pu2", "pd2"]:
+        lines.append(f"Cw_{net} {net} 0 {{wire_cap}}")
+    return "\n".join(lines)
+
+
+def pulse_widths(time, wave, level, start, stop):
+    """Widths (s) of the high pulses that start in [start, stop)."""
+    rises = measure.crossings(time, wave, level, "rise")
+    falls = measure.crossings(time, wave, level, "fall")
+    widths = []
+    for rise in rises[(rises >= start) & (rises < stop)]:
+        after = falls[falls > rise]
+        if after.size == 0:
+            raise ngspice.SimulationError(f"pulse at {rise:.4e} s never falls")
+        widths.append(after[0] - rise)
+    return np.array(widths)
+
+
+def reset_delay_from(data, vdd, window=RESET_WINDOW):
+    """Mean UP and DN pulse width (s) of the four PFDs at zero phase error."""
+    time = data["time"]
+    widths = []
+    for side in ("up", "dn"):
+        for k in range(4):
+            column = f"v({side}{k})"
+            if column not in data:
+                raise ngspice.SimulationError(f"detector run has no column {column}")
+            found = pulse_widths(time, data[column], vdd / 2, *window)
+            if found.size < 2:
+                raise ngspice.SimulationError(f"{side}{k} has {found.size} pulses in the window")
+            if np.any((found < RESET_RANGE[0]) | (found > RESET_RANGE[1])):
+                raise ngspice.SimulationError(f"{side}{k} pulse of {found.max() * 1e12:.1f} ps is no reset")
+            widths.append(found.mean())
+    return float(np.mean(widths))
+
+
+def reset_delay(ctx, hold_v):
+    """PFD reset delay (s): the UP and DN pulse width at zero phase error, pump_logic and pumps as the load."""
+    name = "reset_delay"
+    nodes = [f"{side}{k}" for side in ("up", "dn") for k in range(4)]
+    control = clock_path.tran_control(RESET_STOP, nodes, f"{name}.txt", RESET_MAX_STEP)
+    (ctx.workdir / f"{name}.txt").unlink(missing_ok=True)
+    ngspice.run(ctx, name, reset_body(ctx.vdd, hold_v), control)
+    try:
+        data = measure.load_wrdata(ctx.workdir / f"{name}.txt")
+    except ValueError as error:
+        raise ngspice.SimulationError(str(error)) from None
+    return reset_delay_from(data, ctx.vdd)
+
+
+# QUADRATURE SPACINGS
+
+def clock_body(vdd):
+    """Both clock paths without mismatch: reference chain, and the feedback divider from a ring-like tap."""
+    body = clock_path.header_lines()
+    body += clock_path.ref_chain(vdd)
+    body += clock_path.pfd_loads() + clock_path.ck_driver("ck", quad_skew.FB_CLOCK, vdd)
+    body += clock_path.dc_pin("n_sel0", 0, vdd) + clock_path.dc_pin("n_sel1", 0, vdd)
+    body += clock_path.dc_pin("fb_reset", 0, vdd)
+    body += """
+Xfbdiv ck n_sel0 n_sel1 fb_reset r0 fb fbb qrst vdd 0 feedback_divider
+Cclk_fb fb 0 1f
+Xqfb fb fbb qrst v0 v90 v180 v270 vdd 0 quad_divider
+"""
+    return body
+
+
+def quad_spacings(ctx):
+    """Nominal spacings (s) R0-R90 .. R270-R0 and V0-V90 .. V270-V0 at the corner."""
+    name = "clock_path"
+    nodes = ["r0", "r90", "r180", "r270", "v0", "v90", "v180", "v270"]
+    (ctx.workdir / f"{name}.txt").unlink(missing_ok=True)
+    ngspice.run(ctx, name, clock_body(ctx.vdd),
+                clock_path.tran_control(quad_skew.STOP, nodes, f"{name}.txt", quad_skew.MAX_STEP))
+    table = clock_path.load_table(ctx.workdir / f"{name}.txt", nodes)
+    waves = [table[node] for node in nodes]
+    level = ctx.vdd / 2
+    reference = quad_skew.spacings_once(table["t"], waves[:4], level)
+    feedback = quad_skew.spacings_once(table["t"], waves[4:], level)
+    return ([quad_skew.NOMINAL + value for value in reference],
+            [quad_skew.NOMINAL + value for value in feedback])
+
+
+# FIT
+
+def fit_parameters(vdd, volts, table, pumps, reset_delay_s, spacings, filter_rcc, generator=""):
+    """Parameters of the loop model from the block measurements.
+
+    volts (V) and table (Hz, one row a band) from band_table, pumps from pump_fit, reset_delay_s (s),
+    spacings (reference, feedback) in s, filter_rcc (R in Ohm, Cz and Cp in F) after their scales.
+    """
+    check_band_table(volts, table)
+    reference, feedback = (list(map(float, side)) for side in spacings)
+    resistance, cz, cp = filter_rcc
+    try:
+        return parameters.Parameters(
+            reference_frequency_hz=F_REF, divide_ratio=12, mode_code=2, supply_v=vdd,
+            band_control_points_v=[float(v) for v in volts],
+            band_frequencies_hz=[[float(f) for f in row] for row in table],
+            pump_unit_current_a=pumps["pump_unit_current_a"],
+            pump1_up_current_a=pumps["pump1_up_current_a"], pump1_dn_current_a=pumps["pump1_dn_current_a"],
+            pump2_up_current_a=pumps["pump2_up_current_a"], pump2_dn_current_a=pumps["pump2_dn_current_a"],
+            pump1_x2_ratio=pumps["pump1_x2_ratio"], vctrl_leakage_a=pumps["vctrl_leakage_a"],
+            pfd_reset_delay_s=reset_delay_s, filter_r_ohm=resistance, filter_cz_f=cz, filter_cp_f=cp,
+            reference_quad_spacings_s=reference, feedback_quad_spacings_s=feedback,
+            generator=generator)
+    except parameters.ParameterError as error:
+        raise FitError(f"fit gives bad parameters: {error}") from None
