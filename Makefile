@@ -1,7 +1,9 @@
 PYTHON ?= python3
 CORNER ?= tt
+MODE ?= ds
+N ?= 12
 
-.PHONY: all test signoff check loop osc tables plots dev-loop clean
+.PHONY: all test signoff check loop osc model fit model-loop tables plots dev-loop clean
 
 all: test
 
@@ -21,6 +23,17 @@ loop:
 
 osc:
 	$(PYTHON) -m benches.osc --corner $(CORNER)
+
+model:
+	$(PYTHON) -m benches.model_bench --corner $(CORNER)
+
+# the model bench's block runs and fit, kept as tests/cases/fitted_CORNER.json
+fit:
+	$(PYTHON) -m benches.model_bench --corner $(CORNER) --fit-out tests/cases/fitted_$(CORNER).json
+
+# the loop model alone on a fitted file: figures and the lock transient after the step
+model-loop:
+	$(PYTHON) -m model --params tests/cases/fitted_$(CORNER).json --mode $(MODE) --n $(N)
 
 tables:
 	$(PYTHON) -m benches.tables --corner all --out doc/tables

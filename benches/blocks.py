@@ -27,9 +27,9 @@ CHECK_CODES = (15, 33, 63)       # measured whole, against the sum of their bits
 X2_CODE = 33
 LEAKAGE_CODE = 33
 SUM_TOLERANCE = 0.05             # a code's current against the sum of its bits
-PUMP_START = 200e-9              # bias_gen starts in about 30 ns
-PUMP_LEAK_START = 400e-9
-PUMP_DWELL = 20e-9
+PUMP_START = 100e-9              # bias_gen starts in about 30 ns
+PUMP_LEAK_START = 200e-9
+PUMP_DWELL = 10e-9
 PUMP_EDGE = 1e-9                 # 100 ps code edges stopped the run with "timestep too small"
 PUMP_READ = 2e-9                 # before the end of a segment, averaged over this long
 PUMP_RAMP = 20e-9
@@ -37,8 +37,8 @@ PUMP_MAX_STEP = 50e-12
 HOLD_OHMS = 100
 
 # DETECTOR RUN
-RESET_WINDOW = (10e-9, 20e-9)
-RESET_STOP = 20.2e-9
+RESET_WINDOW = (5e-9, 15e-9)     # two comparisons of every PFD
+RESET_STOP = 15.2e-9
 RESET_MAX_STEP = 2e-12
 RESET_RANGE = (5e-12, 300e-12)   # a pulse outside this is no reset of this PFD
 

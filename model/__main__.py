@@ -16,13 +16,23 @@ def main(argv=None):
     try:
         params = parameters.load(args.params)
         mode = None if args.mode is None else parameters.mode_code(args.mode)
-        _, result = case.step_case(params, mode_code=mode, divide_ratio=args.n)
+        run, result = case.step_case(params, mode_code=mode, divide_ratio=args.n)
+        times, errors = run.step_response(run.step_time_s)
     except ValueError as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1
 
+    if params.generator:
+        print(f"# {params.generator}")
     for name, value in result.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+    # LOCK TRANSIENT
+    print(f"# phase error after the {1e12 * run.step_s:.0f} ps reference step, mean of the four detectors "
+          "of each 200 MHz period, positive with V lagging")
+    print("# period  time_ns  error_ps")
+    for period, (time_s, error_s) in enumerate(zip(times, errors)):
+        print(f"{period:4d}  {1e9 * time_s:8.2f}  {1e12 * error_s:9.2f}")
     return 0
 
 

@@ -1,5 +1,6 @@
 import pathlib
 
+import numpy as np
 import pytest
 
 from model import __main__ as command
@@ -10,6 +11,8 @@ TYPICAL = pathlib.Path(__file__).parent / "cases" / "model_typical.json"
 def figures_printed(text):
     values = {}
     for line in text.splitlines():
+        if line.startswith("#"):
+            break
         name, equals, value = line.partition(" = ")
         assert equals, f"unparsed line {line!r}"
         values[name] = float(value)
@@ -24,6 +27,25 @@ def test_typical_case_locks(capsys, mode, ratio):
     assert values["locked"] == 1 and values["missing_cycles"] == 0 and values["overlap_pulses"] == 0
     assert values["spe_ps"] < 2
     assert 10 <= values["bw_mhz"] <= 20 and values["pm_deg"] >= 50
+
+
+def transient_printed(text):
+    lines = text.splitlines()
+    start = lines.index("# period  time_ns  error_ps") + 1
+    rows = [[float(field) for field in line.split()] for line in lines[start:]]
+    return np.array(rows)
+
+
+def test_lock_transient_follows_the_step(capsys):
+    assert command.main(["--params", str(TYPICAL), "--mode", "ds", "--n", "12"]) == 0
+    rows = transient_printed(capsys.readouterr().out)
+    # one row a whole 200 MHz period from the first R0 after the step at 200 ns to the end at 440 ns
+    assert rows.shape == (47, 3)
+    assert np.allclose(np.diff(rows[:, 1]), 5.0, atol=0.01)
+    assert 200 <= rows[0, 1] < 205
+    # the reference comes 500 ps late, so V leads at first and the error then settles
+    assert -500 < rows[0, 2] < -300
+    assert abs(rows[-1, 2]) < 2
 
 
 def test_missing_parameter_file(capsys, tmp_path):

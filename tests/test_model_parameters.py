@@ -59,6 +59,26 @@ def test_extra_field(tmp_path):
         parameters.load(write(tmp_path, data))
 
 
+def test_generator_is_optional_and_kept(tmp_path):
+    data = typical_dict()
+    assert "generator" not in data
+    data["generator"] = "written by a bench"
+    params = parameters.load(write(tmp_path, data))
+    assert params.generator == "written by a bench"
+    parameters.save(params, tmp_path / "out.json")
+    lines = (tmp_path / "out.json").read_text().splitlines()
+    assert lines[1] == ' "generator": "written by a bench",'
+    assert parameters.load(tmp_path / "out.json") == params
+
+
+@pytest.mark.parametrize("value", [3, None, ["bench"]])
+def test_generator_must_be_text(tmp_path, value):
+    data = typical_dict()
+    data["generator"] = value
+    with pytest.raises(parameters.ParameterError, match="generator"):
+        parameters.load(write(tmp_path, data))
+
+
 @pytest.mark.parametrize("name, value", [
     ("filter_cz_f", "5.5p"),
     ("filter_cp_f", None),

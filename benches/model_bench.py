@@ -1,0 +1,265 @@
+"""Model bench: the blocks measured at the corner, the loop model fitted to them, and its figures after trim."""
+
+import argparse
+import itertools
+import math
+import sys
+import time
+
+import numpy as np
+
+from benches import blocks
+from benches import measure
+from benches import ngspice
+from model import case
+from model import linear
+from model import loop
+from model import parameters
+from model.parameters import DIVIDE_RATIOS
+
+MODES = ((2, "ds"), (1, "conv"))
+DS = 2
+
+# SPUR ESTIMATE
+# Each divider's spacings move by the quad_skew row's limit (10 ps, the 3 sigma skew) in every
+# zero-sum pattern, and both pumps take the pump_match row's 5% UP/DN mismatch of either sign.
+SKEW_S = 10e-12
+MISMATCH = 0.05
+SPUR_SETTLE_S = 300e-9     # ten of the slowest closed-loop time constant
+SPUR_HOLD_S = 40e-9        # eight 200 MHz periods, as the loop bench holds
+SUBSTEP_S = 1e-12
+
+
+# FIT
+
+def generator_note(corner):
+    return f"written by benches/model_bench.py from the block runs at corner {corner} (make fit CORNER={corner})"
+
+
+def hold_voltage(vdd, volts, table, reference_hz=blocks.F_REF):
+    """Mean lock voltage (V) over N = 8, 10, 12, each in the band nearest the middle of the control range."""
+    low, high = (share * vdd for share in linear.GAIN_FIT_SHARES)
+    middle = 0.5 * (low + high)
+    locks = []
+    for ratio in DIVIDE_RATIOS:
+        target = ratio * reference_hz
+        inside = [float(np.interp(target, row, volts)) for row in table if row[0] <= target <= row[-1]]
+        inside = [volt for volt in inside if low <= volt <= high]
+        if not inside:
+            raise blocks.FitError(f"no band holds {target / 1e9:.1f} GHz inside the control range")
+        locks.append(min(inside, key=lambda volt: abs(volt - middle)))
+    return float(np.mean(locks))
+
+
+def fit(ctx, log=print):
+    """Every block run at the corner and the fitted Parameters, with the time each step took."""
+    started = time.monotonic()
+    volts, table = blocks.band_table(ctx)
+    log(f"ring_seconds = {time.monotonic() - started:.1f}")
+    hold = hold_voltage(ctx.vdd, volts, table)
+
+    mark = time.monotonic()
+    pumps = blocks.pump_currents(ctx, hold)
+    log(f"pump_seconds = {time.monotonic() - mark:.1f}")
+
+    mark = time.monotonic()
+    reset = blocks.reset_delay(ctx, hold)
+    log(f"reset_seconds = {time.monotonic() - mark:.1f}")
+
+    mark = time.monotonic()
+    spacings = blocks.quad_spacings(ctx)
+    log(f"clock_seconds = {time.monotonic() - mark:.1f}")
+
+    params = blocks.fit_parameters(ctx.vdd, volts, table, pumps, reset, spacings, blocks.scaled_filter(ctx),
+                                   generator_note(ctx.name))
+    return params, hold
+
+
+# OUTPUT PHASE
+
+def control_voltage_between_events(run, params, start_s, stop_s, substep_s=SUBSTEP_S):
+    """vctrl (V) on a grid of at most substep_s that holds every event in [start_s, stop_s].
+
+    Between two events the pump current is constant, so it is the filter's charge change over the
+    interval, and vctrl follows the filter's exact solution from the earlier event's state."""
+    times, vctrl, vcz = run.time_s, run.vctrl_v, run.vcz_v
+    r_ohm, cz_f, cp_f = params.filter_r_ohm, params.filter_cz_f, params.filter_cp_f
+    charge = cp_f * vctrl + cz_f * vcz
+    inside = np.nonzero((times[1:] > start_s) & (times[:-1] < stop_s) & (np.diff(times) > 0))[0]
+    if inside.size == 0:
+        raise ValueError("no event interval in the window")
+
+    grid, values = [], []
+    for index in inside:
+        t0, t1 = times[index], times[index + 1]
+        current = (charge[index + 1] - charge[index]) / (t1 - t0)
+        a, b, c, tau = loop.control_voltage_coefficients(vctrl[index], vcz[index], current, r_ohm, cz_f, cp_f)
+        pieces = max(1, int(math.ceil((t1 - t0) / substep_s)))
+        s = np.linspace(0.0, t1 - t0, pieces + 1)[:-1]
+        grid.append(t0 + s)
+        values.append(a + b * s + c * np.exp(-s / tau))
+    last = inside[-1] + 1
+    grid.append([times[last]])
+    values.append([vctrl[last]])
+    return np.concatenate(grid), np.concatenate(values)
+
+
+def output_crossings(run, params, start_s, stop_s):
+    """Rising-edge times (s) of the ring output, its phase integrated over vctrl(t) in the run's band."""
+    grid, vctrl = control_voltage_between_events(run, params, start_s, stop_s)
+    frequency = loop.band_frequency_hz(params, run.band, vctrl)
+    cycles = np.concatenate([[0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(grid))])
+    whole = np.arange(1, math.floor(cycles[-1]) + 1)
+    return np.interp(whole, cycles, grid)
+
+
+# SPUR ESTIMATE
+
+def skew_patterns(skew_s=SKEW_S):
+    """Zero-sum moves of the four spacings by plus or minus skew_s, and no move."""
+    patterns = [np.zeros(4)]
+    for signs in itertools.product((1, -1), repeat=4):
+        if sum(signs) == 0:
+            patterns.append(skew_s * np.array(signs, dtype=float))
+    return patterns
+
+
+def mismatched(params, share):
+    """Both pumps with UP at (1 + share / 2) and DN at (1 - share / 2) of their mean, at every code."""
+    changes = {}
+    for pump in ("pump1", "pump2"):
+        up = np.array(getattr(params, f"{pump}_up_current_a"))
+        dn = np.array(getattr(params, f"{pump}_dn_current_a"))
+        mean = (up + dn) / 2
+        changes[f"{pump}_up_current_a"] = list(mean * (1 + share / 2))
+        changes[f"{pump}_dn_current_a"] = list(mean * (1 - share / 2))
+    return params.replace(**changes)
+
+
+def spur_in_lock(params, ratio, mode_code=DS):
+    """Largest reference spur (dBc) of the model held in lock, read from the output phase."""
+    figures = linear.loop_figures(params, ratio, mode_code)
+    stop = SPUR_SETTLE_S + SPUR_HOLD_S
+    run = loop.simulate(params, figures["band"], figures["pump_code"], stop, figures["vctrl_v"],
+                        mode_code=mode_code, divide_ratio=ratio)
+    start = stop - SPUR_HOLD_S
+    locked, _, _ = measure.lock_check(run.reference_rising_s, run.fb_rising_s, start, stop)
+    if not locked:
+        raise ValueError(f"model not in lock for the spur at N = {ratio}")
+    spur, _ = measure.spur_dbc(output_crossings(run, params, start, stop), start, stop)
+    return spur
+
+
+def spur_estimate(params, ratio, mode_code=DS, skew_s=SKEW_S, mismatch=MISMATCH):
+    """Worst spur (dBc) over the skew patterns of both dividers and both signs of pump mismatch."""
+    reference = np.array(params.reference_quad_spacings_s)
+    feedback = np.array(params.feedback_quad_spacings_s)
+    worst = (-math.inf, None)
+    for share in (mismatch, -mismatch):
+        pumped = mismatched(params, share)
+        for r_move, v_move in itertools.product(skew_patterns(skew_s), repeat=2):
+            trial = pumped.replace(reference_quad_spacings_s=list(reference + r_move),
+                                   feedback_quad_spacings_s=list(feedback + v_move))
+            spur = spur_in_lock(trial, ratio, mode_code)
+            if spur > worst[0]:
+                worst = (spur, (share, r_move, v_move))
+    return worst
+
+
+# FIGURES
+
+def loop_rows(params):
+    """Band, trim and linear figures at every N in both modes, with the code the true slope would give."""
+    rows = []
+    for mode, name in MODES:
+        for ratio in DIVIDE_RATIOS:
+            row = linear.loop_figures(params, ratio, mode)
+            row["mode_name"] = name
+            row["kvco_fit_hz_per_v"] = linear.gain_fit_hz_per_v(params, row["band"])
+            row["code_true"] = linear.trim_code(row["kvco_hz_per_v"], ratio)
+            rows.append(row)
+    return rows
+
+
+def report(params, hold, out=print):
+    out(f"supply_v = {params.supply_v:.4f}")
+    out(f"pump_hold_v = {hold:.4f}")
+    out(f"pump_unit_ua = {params.pump_unit_current_a * 1e6:.4f}")
+    out(f"pump1_code33_ua = {0.5 * (params.pump1_up_current_a[33] + params.pump1_dn_current_a[33]) * 1e6:.4f}")
+    out(f"pump1_x2_ratio = {params.pump1_x2_ratio:.4f}")
+    for pump in ("pump1", "pump2"):
+        up = np.array(getattr(params, f"{pump}_up_current_a")[8:])
+        dn = np.array(getattr(params, f"{pump}_dn_current_a")[8:])
+        out(f"{pump}_mismatch_max_pct = {100 * np.max(np.abs(up - dn) / ((up + dn) / 2)):.3f}")
+    out(f"leakage_na = {params.vctrl_leakage_a * 1e9:.4f}")
+    out(f"reset_delay_ps = {params.pfd_reset_delay_s * 1e12:.2f}")
+    for side in ("reference", "feedback"):
+        spacings = np.array(getattr(params, f"{side}_quad_spacings_s"))
+        out(f"{side}_skew_ps = {1e12 * np.max(np.abs(spacings - spacings.mean())):.3f}")
+    out(f"filter_r_kohm = {params.filter_r_ohm / 1e3:.4f}")
+    out(f"filter_cz_pf = {params.filter_cz_f * 1e12:.4f}")
+    out(f"filter_cp_pf = {params.filter_cp_f * 1e12:.4f}")
+
+    rows = loop_rows(params)
+    for row in rows:
+        tag = f"n{row['divide_ratio']}_{row['mode_name']}"
+        out(f"band_{tag} = {row['band']}")
+        out(f"vctrl_{tag} = {row['vctrl_v']:.4f}")
+        out(f"kvco_fit_ghz_per_v_{tag} = {row['kvco_fit_hz_per_v'] / 1e9:.4f}")
+        out(f"kvco_ghz_per_v_{tag} = {row['kvco_hz_per_v'] / 1e9:.4f}")
+        out(f"code_{tag} = {row['pump_code']}")
+        out(f"code_true_slope_{tag} = {row['code_true']}")
+        out(f"bw_mhz_{tag} = {row['bw_hz'] / 1e6:.4f}")
+        out(f"pm_deg_{tag} = {row['pm_deg']:.3f}")
+
+    locked_all = 1
+    for mode, name in MODES:
+        for ratio in DIVIDE_RATIOS:
+            _, result = case.step_case(params, mode_code=mode, divide_ratio=ratio)
+            tag = f"n{ratio}_{name}"
+            out(f"locked_{tag} = {result['locked']}")
+            out(f"step_spe_ps_{tag} = {result['spe_signed_ps']:.3f}")
+            locked_all = min(locked_all, result["locked"])
+    out(f"locked_all = {locked_all}")
+
+    spurs = {}
+    for ratio in DIVIDE_RATIOS:
+        spur, (share, r_move, v_move) = spur_estimate(params, ratio)
+        spurs[ratio] = spur
+        out(f"spur_3sigma_dbc_n{ratio} = {spur:.3f}")
+        out(f"# worst pattern at N = {ratio}: pump mismatch {share:+.2f}, "
+            f"reference moves {np.round(r_move * 1e12).astype(int).tolist()} ps, "
+            f"feedback moves {np.round(v_move * 1e12).astype(int).tolist()} ps")
+    out("# spur_3sigma_dbc is an estimate from the model at 3 sigma skew and 5% pump mismatch, "
+        "double-sampling mode")
+    out(f"spur_3sigma_dbc = {max(spurs.values()):.3f}")
+
+    worst = linear.worst(rows)
+    out(f"bw_min_mhz = {worst['bw_min_hz'] / 1e6:.4f}")
+    out(f"bw_max_mhz = {worst['bw_max_hz'] / 1e6:.4f}")
+    out(f"pm_min_deg = {worst['pm_min_deg']:.3f}")
+    return worst
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(add_help=False)
+    parser.add_argument("--fit-out", help="also write the fitted parameter file here")
+    args, rest = parser.parse_known_args(argv)
+    started = time.monotonic()
+    ctx = ngspice.from_environment(blocks.CELLS, __file__, rest)
+
+    params, hold = fit(ctx)
+    parameters.save(params, ctx.workdir / "fitted.json")
+    if args.fit_out:
+        parameters.save(params, args.fit_out)
+    report(params, hold)
+    print(f"bench_seconds = {time.monotonic() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,242 @@
+import numpy as np
+import pytest
+
+from benches import blocks
+from benches import ngspice
+from model import linear
+from model import parameters
+
+VDD = 0.7
+VOLTS = np.array(blocks.CONTROL_SHARES) * VDD
+UNIT = 0.5e-6
+
+
+# SYNTHETIC MEASUREMENTS
+
+def straight_table(gain=6e9, top=7.0e9, step=0.93):
+    """16 straight bands, band 0 fastest, each band's frequency at 0.5 VDD a fixed share of the last."""
+    centres = top * step ** np.arange(16)
+    return np.array([centre + gain * (VOLTS - 0.5 * VDD) * centre / top for centre in centres])
+
+
+def pump_reads(scale_up=1.0, scale_dn=1.0, code_error=0.0, leakage=2e-9, x2=2.0):
+    reads = {}
+    for direction, sign, scale in (("up", 1, scale_up), ("dn", -1, scale_dn)):
+        for code in blocks.BITS + blocks.CHECK_CODES:
+            value = sign * scale * UNIT * code
+            if code in blocks.CHECK_CODES:
+                value *= 1 + code_error
+            reads[(code, 0, direction)] = (value, value)
+        reads[(blocks.X2_CODE, 1, direction)] = (sign * scale * UNIT * blocks.X2_CODE * x2, 0.0)
+    reads[(blocks.LEAKAGE_CODE, 0, "off")] = (0.75 * leakage, 0.25 * leakage)
+    return reads
+
+
+def fitted(table=None, pumps=None):
+    table = straight_table() if table is None else table
+    pumps = blocks.pump_fit(pump_reads()) if pumps is None else pumps
+    spacings = ([1.25e-9] * 4, [1.26e-9, 1.24e-9, 1.25e-9, 1.25e-9])
+    return blocks.fit_parameters(VDD, VOLTS, table, pumps, 38e-12, spacings, (9.3e3, 5.5e-12, 0.29e-12), "test")
+
+
+# RING
+
+def test_straight_band_gives_its_slope_and_lock_voltage():
+    table = straight_table()
+    params = fitted(table)
+    for band in (0, 7, 15):
+        slope = 6e9 * table[band][4] / 7.0e9
+        assert linear.gain_fit_hz_per_v(params, band) == pytest.approx(slope, rel=1e-9)
+        target = table[band][4] + slope * 0.02
+        assert linear.lock_voltage_v(params, band, target) == pytest.approx(0.5 * VDD + 0.02, rel=1e-9)
+
+
+def test_missing_band_fails():
+    with pytest.raises(blocks.FitError, match="16 bands"):
+        blocks.check_band_table(VOLTS, straight_table()[:15])
+    table = straight_table()
+    table[4][3] = np.nan
+    with pytest.raises(blocks.FitError, match="missing"):
+        blocks.check_band_table(VOLTS, table)
+
+
+def test_non_monotonic_band_fails():
+    table = straight_table()
+    table[9][5] = table[9][4] * 0.999
+    with pytest.raises(blocks.FitError, match="band 9 does not rise"):
+        fitted(table)
+
+
+def test_bands_out_of_order_fail():
+    table = straight_table()
+    table[[3, 4]] = table[[4, 3]]
+    with pytest.raises(blocks.FitError, match="not slower"):
+        blocks.check_band_table(VOLTS, table)
+
+
+def test_cycles_of_a_ramped_ring():
+    # a ring whose frequency follows 4 GHz + 5 GHz/V (v - 0.35), with v ramped 0.2 to 0.5 V over 20 ns
+    time = np.linspace(0, 20e-9, 400001)
+    vctrl = 0.2 + 0.3 * time / 20e-9
+    frequency = 4e9 + 5e9 * (vctrl - 0.35)
+    phase = np.concatenate([[0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(time))])
+    wave = 0.35 - 0.35 * np.cos(2 * np.pi * phase)
+    freqs, levels = blocks.cycle_frequencies(time, wave, vctrl, 0.35)
+    assert np.allclose(freqs, 4e9 + 5e9 * (levels - 0.35), rtol=1e-4)
+    table = blocks.table_from_cycles(levels, freqs, [0.25, 0.35, 0.45])
+    assert np.allclose(table, [3.5e9, 4e9, 4.5e9], rtol=1e-4)
+
+
+def test_cycles_must_cover_the_table():
+    levels = np.linspace(0.22, 0.45, 20)
+    with pytest.raises(blocks.FitError, match="cover"):
+        blocks.table_from_cycles(levels, 4e9 + 5e9 * levels, [0.21, 0.35, 0.49])
+
+
+def test_a_ring_that_stops_fails():
+    time = np.linspace(0, 1e-9, 100)
+    with pytest.raises(ngspice.SimulationError, match="cycles"):
+        blocks.cycle_frequencies(time, np.zeros(100), np.full(100, 0.35), 0.35)
+
+
+def test_garbled_ring_file_fails(tmp_path):
+    path = tmp_path / "ring.txt"
+    path.write_text("time v(ph0)\n0 0\n1e-12 0.1\n")
+    with pytest.raises(ngspice.SimulationError, match="v\\(vctrl\\)"):
+        blocks.read_band_ramp(path, VDD, VOLTS)
+    path.write_text("time v(ph0) v(vctrl)\n0 0 0.2\n1e-12 zz 0.2\n")
+    with pytest.raises(ngspice.SimulationError, match="non-numeric"):
+        blocks.read_band_ramp(path, VDD, VOLTS)
+    with pytest.raises(ngspice.SimulationError, match="no waveform"):
+        blocks.read_band_ramp(tmp_path / "none.txt", VDD, VOLTS)
+
+
+# PUMPS
+
+def test_per_code_currents_add_up_from_bits():
+    pumps = blocks.pump_fit(pump_reads(scale_up=1.0, scale_dn=1.02))
+    assert pumps["pump1_up_current_a"][45] == pytest.approx(45 * UNIT, rel=1e-12)
+    assert pumps["pump2_dn_current_a"][45] == pytest.approx(45 * UNIT * 1.02, rel=1e-12)
+    assert pumps["pump1_up_current_a"][0] == 0.0
+    assert len(pumps["pump1_up_current_a"]) == parameters.CODES
+
+
+def test_x2_ratio_and_leakage():
+    pumps = blocks.pump_fit(pump_reads(x2=1.9, leakage=-3e-9))
+    assert pumps["pump1_x2_ratio"] == pytest.approx(1.9, rel=1e-12)
+    assert pumps["vctrl_leakage_a"] == pytest.approx(-3e-9, rel=1e-12)
+
+
+def test_code_that_disagrees_with_its_bits_fails():
+    blocks.pump_fit(pump_reads(code_error=0.04))
+    with pytest.raises(blocks.FitError, match="from its bits"):
+        blocks.pump_fit(pump_reads(code_error=0.08))
+
+
+def test_swapped_pump_direction_fails():
+    reads = pump_reads()
+    reads[(4, 0, "dn")] = (-reads[(4, 0, "dn")][0], -reads[(4, 0, "dn")][1])
+    with pytest.raises(blocks.FitError, match="wrong sign"):
+        blocks.pump_fit(reads)
+
+
+def test_missing_pump_read_fails():
+    reads = pump_reads()
+    del reads[(16, 0, "up")]
+    with pytest.raises(blocks.FitError, match="missing"):
+        blocks.pump_fit(reads)
+
+
+def write_pump_run(path, segments, currents, hold=0.35, columns="time i1 i2 v(out1) v(out2)"):
+    starts, ends = blocks.segment_reads(len(segments))
+    times = np.linspace(0, ends[-1], 20001)
+    lines = [columns]
+    for t in times:
+        # a point on a boundary belongs to the segment that ends there
+        index = min(max(int(np.ceil((t - blocks.PUMP_START) / blocks.PUMP_DWELL - 1e-9)) - 1, 0), len(segments) - 1)
+        lines.append(f"{t:.9e} {currents[index]:.6e} {-currents[index]:.6e} {hold} {hold}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_pump_run_reads_each_segment(tmp_path):
+    segments = blocks.pump_runs()["pump_up"]
+    currents = [1e-6 * (index + 1) for index in range(len(segments))]
+    write_pump_run(tmp_path / "run.txt", segments, currents)
+    reads = blocks.read_pump_run(tmp_path / "run.txt", 0.35, VDD, segments)
+    for segment, current in zip(segments, currents):
+        assert reads[segment] == pytest.approx((current, -current), rel=1e-9)
+
+
+def test_pump_run_not_held_or_garbled_fails(tmp_path):
+    segments = blocks.pump_runs()["pump_dn"]
+    write_pump_run(tmp_path / "run.txt", segments, [1e-6] * len(segments), hold=0.42)
+    with pytest.raises(ngspice.SimulationError, match="not held"):
+        blocks.read_pump_run(tmp_path / "run.txt", 0.35, VDD, segments)
+    write_pump_run(tmp_path / "run.txt", segments, [1e-6] * len(segments), columns="time i1 i2 v(out1) v(outx)")
+    with pytest.raises(ngspice.SimulationError, match="no column"):
+        blocks.read_pump_run(tmp_path / "run.txt", 0.35, VDD, segments)
+    write_pump_run(tmp_path / "run.txt", segments[:5], [1e-6] * 5)
+    with pytest.raises(ngspice.SimulationError, match="stops"):
+        blocks.read_pump_run(tmp_path / "run.txt", 0.35, VDD, segments)
+
+
+# DETECTOR RESET
+
+def pulses(width, period=5e-9, first=1e-9, stop=20e-9, edge=5e-12):
+    time = np.arange(0, stop, 1e-12)
+    wave = np.zeros_like(time)
+    for start in np.arange(first, stop - period / 2, period):
+        wave += np.clip((time - start) / edge, 0, 1) * np.clip((start + width + edge - time) / edge, 0, 1)
+    return time, 0.7 * wave
+
+
+def test_reset_delay_is_the_pulse_width():
+    time, short = pulses(38e-12)
+    _, long = pulses(76e-12)
+    data = {"time": time}
+    for k in range(4):
+        data[f"v(up{k})"] = short
+        data[f"v(dn{k})"] = long if k == 2 else short
+    # seven of eight at 38 ps and one at 76 ps
+    assert blocks.reset_delay_from(data, 0.7) == pytest.approx((7 * 38e-12 + 76e-12) / 8, abs=0.2e-12)
+
+
+def test_reset_without_pulses_fails():
+    time, wave = pulses(38e-12)
+    data = {"time": time, **{f"v({side}{k})": wave for side in ("up", "dn") for k in range(4)}}
+    data["v(dn3)"] = np.zeros_like(time)
+    with pytest.raises(ngspice.SimulationError, match="dn3 has 0 pulses"):
+        blocks.reset_delay_from(data, 0.7)
+    del data["v(up1)"]
+    with pytest.raises(ngspice.SimulationError, match="up1"):
+        blocks.reset_delay_from(data, 0.7)
+
+
+def test_stuck_pulse_is_no_reset():
+    time, wave = pulses(1e-9)
+    data = {"time": time, **{f"v({side}{k})": wave for side in ("up", "dn") for k in range(4)}}
+    with pytest.raises(ngspice.SimulationError, match="no reset"):
+        blocks.reset_delay_from(data, 0.7)
+
+
+# FILTER AND FILE
+
+def test_filter_after_its_scales():
+    class Corner:
+        netlist = ngspice.ROOT / "spice" / "loop_filter.sp"
+
+        @staticmethod
+        def param(key):
+            return {"res_scale": 1.2, "cap_scale": 0.8}[key]
+
+    resistance, cz, cp = blocks.filter_values(Corner.netlist.read_text())
+    assert blocks.scaled_filter(Corner) == pytest.approx((1.2 * resistance, 0.8 * cz, 0.8 * cp), rel=1e-12)
+
+
+def test_fitted_file_names_its_generator(tmp_path):
+    params = fitted()
+    parameters.save(params, tmp_path / "fit.json")
+    assert tmp_path.joinpath("fit.json").read_text().splitlines()[1].startswith(' "generator": "test"')
+    again = parameters.load(tmp_path / "fit.json")
+    assert again.generator == "test"
+    assert again.band_frequencies_hz == params.band_frequencies_hz

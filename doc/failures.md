@@ -83,6 +83,10 @@ The first bank gave 23.9% spans at ss_hot and a 21% period step from band 0 to b
 
 After that cut, the slowest band at ff_cold started at 2.92 GHz (osc, schematic, ff_cold), which leaves 3.2 GHz only 9.5% inside the range against the 10% we keep at both ends. The bank capacitors went up by 3%, which costs about 2 points of overlap at ss_hot and moves the low end at ff_cold down by about 2%.
 
+### Tuning curve steeper at mid-range than its mean
+
+The model bench's band table (nine control levels from one slow vctrl ramp a band, model bench, tt, schematic) shows each band's local gain running from 0.4 to 0.5 of its 0.35 to 0.65 VDD mean at the ends of that range to 1.3 times it at 0.5 VDD. Band 0 has 9.2 GHz/V as its mean and 12.1 GHz/V between 0.45 and 0.5 VDD. The osc bench's slope figure compares the two half-range means with the whole, and for a curve this symmetric they agree within its 10%, so it does not see the bend. The trim measures the mean while the loop locks near the middle, so the trimmed code is 17 where the slope at the lock point asks for 13, and the bandwidth comes out near 18 MHz at tt instead of 14. It is not fixed, and the model bench prints both codes at every N and mode.
+
 ## charge_pump
 
 ### UP current collapses at the top of the range at ss_hot
@@ -238,3 +242,7 @@ At ss_hot (0.665 V) and ff_cold (0.735 V) the supply is not a whole number of 25
 ### Gate capacitance read as intrinsic only
 
 The first tables labelled cgg as intrinsic plus overlap and listed the fringe separately as if it were extra. At VGS = 0 the reported cgg equals cgsext + cgdext to four digits, and in the operating point cgg is cggi + cgsext + cgdext, so cgg is already the total. The table comment now says so, and cg_fringe is kept as a separate column for reference only.
+
+### Pump run stopped when UP switched off
+
+The first pump run for the model fit stepped the code bits, the direction and x2 within one transient, with vctrl held through 100 Ohm. It stopped with "timestep too small" on node up0 wherever the code bits moved in 100 ps, and wherever UP turned off, even with 1 ns and 5 ns edges and with gear integration (model bench, tt, schematic). The code bits now move with 1 ns edges, and each direction has a transient of its own, with a third for the leakage with both pumps off.

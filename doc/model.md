@@ -44,13 +44,15 @@ frequency. An extra feedback delay can be given, which takes omega T from the ma
 Appendix of "Phase-Locked Loop Design with Double Sampling Phase Detector".
 
 Until the logic runs against the model, the model chooses the band and trims the pump code itself.
-The band is the one whose lock point lies inside 0.35 to 0.65 VDD and nearest the middle. The code
-holds Icp Kvco / N at 16.5 uA x 3 GHz/V / 10, with Kvco fitted between 0.35 and 0.65 VDD, rounded and
-clipped to 8..63.
+The band is the one whose lock point lies inside 0.35 to 0.65 VDD and nearest the middle. The code is
+CODE_NOMINAL x (KVCO_NOMINAL / Kvco) x (N / 10), rounded and clipped to 8..63, with Kvco the band's
+mean gain between 0.35 and 0.65 VDD. This is the logic's rule, a constant over the gain fit's count
+difference, so the trim sees the oscillator gain and N and never the pump's unit current. The two
+constants (33 and 3 GHz/V) are kept in model/linear.py and nowhere else.
 
 ## Parameter file
 
-Every field must be present, no other field may be, and every value must be a finite number (an
+Every field but generator must be present, no other field may be, and every value must be a finite number (an
 integer where noted). A file that breaks this fails with the field's name.
 
 | Field | Unit | Meaning |
@@ -61,7 +63,7 @@ integer where noted). A file that breaks this fails with the field's name.
 | supply_v | V | sets the control range (0.35 to 0.65 of it) for the band choice and the gain fit |
 | band_control_points_v | V | control voltages of the band table, rising, shared by every band |
 | band_frequencies_hz | Hz | one row a band (band 0 fastest), one frequency a control point, rising |
-| pump_unit_current_a | A | current of one code step, used by the trim |
+| pump_unit_current_a | A | current of one code step (in a fitted file, the mean code-63 current over 63); the trim does not use it |
 | pump1_up_current_a, pump1_dn_current_a | A | 64 values, one a code |
 | pump2_up_current_a, pump2_dn_current_a | A | 64 values, one a code |
 | pump1_x2_ratio | ratio | pump 1 current with pump_x2 set, over its code current |
@@ -70,6 +72,7 @@ integer where noted). A file that breaks this fails with the field's name.
 | filter_r_ohm, filter_cz_f, filter_cp_f | Ohm, F | loop filter |
 | reference_quad_spacings_s | s | R0 to R90, R90 to R180, R180 to R270, R270 to R0 |
 | feedback_quad_spacings_s | s | the same for V0..V270 |
+| generator | text | optional, what wrote the file; a bench writes it as the first field |
 
 The spacings count only as deviations from their mean, because the dividers run at whatever rate
 their inputs have. tests/cases/model_typical.json is a typical file from the plan's values: R =
@@ -88,7 +91,7 @@ leakage, a 38 ps reset delay, no skew, and 16 bands whose gain is about 7 GHz/V 
 | model.linear.loop_figures(params, divide_ratio, mode_code, feedback_delay_s=0) | | band, vctrl_v, pump_code, kvco_hz_per_v, bw_hz, pm_deg |
 | model.linear.sweep(params), worst(rows) | | every N in both modes; bw_min_hz, bw_max_hz, pm_min_deg |
 | model.linear.open_loop_gain, crossover_hz, phase_margin_deg, error_step_response | Hz, A/rad, Hz/V, Ohm, F, s | complex gain, Hz, degrees, error per unit step |
-| model.linear.trim_code(gain_hz_per_v, divide_ratio, unit_current_a) | | pump code 8..63 |
+| model.linear.trim_code(gain_hz_per_v, divide_ratio) | Hz/V | pump code 8..63 |
 | model.figures.lock_check, static_phase_error, period_response, about_settled_mean, step_mismatch, model_error_pct | edge times and windows (s) | lock (30 ppm drift and no missing cycle), mean t(Vk) - t(Rk), step comparison as a share of the step, the larger comparison in percent |
 | model.case.step_case(params, mode_code=None, divide_ratio=None) | | Run and the figures printed below |
 
@@ -96,7 +99,9 @@ leakage, a 38 ps reset delay, no skew, and 16 bands whose gain is about 7 GHz/V 
 
 `python3 -m model --params FILE [--mode ds|conv] [--n 8|10|12]` presets band, code, vctrl and the Cz
 node to the lock point with V0 100 ps behind R0, settles for 200 ns, delays the reference by 500 ps,
-settles for 200 ns and holds for 40 ns. It prints `name = value` lines and exits 1 on a bad file.
+settles for 200 ns and holds for 40 ns. It prints `name = value` lines, then the lock transient as a
+table of the phase error after the step (mean of the four detectors of each 200 MHz period), and exits
+1 on a bad file. `make model-loop CORNER=tt MODE=ds N=12` runs it on tests/cases/fitted_tt.json.
 
 These figures come from the model, from that command on tests/cases/model_typical.json.
 
@@ -129,9 +134,33 @@ In the test's loop (R Cz a twentieth of the comparison period) a 10 ps error dec
 0.9 of Gardner's limiting current, and from 1.1 of it on the error rings at half the comparison rate
 without decaying. The test checks 0.9 and 1.25.
 
+## Fit from the block benches
+
+The model bench (benches/model_bench.py, the bench `model` in signoff/hueds.toml) measures the blocks
+at its corner through benches/blocks.py and fits the parameter file from them:
+
+| Parameter | Measurement |
+|---|---|
+| band table | every band on the transistor ring with bias_gen, feedback_divider and out_buffer as its loads; one transient a band ramps vctrl through the deck's 1 kOhm and 0.29 pF from 0.27 to 0.73 VDD over 20 to 25 cycles, every cycle gives a frequency at its mean vctrl, and a parabola through the six nearest cycles gives each of nine levels from 0.30 to 0.70 VDD |
+| pump currents | both pumps with pump_logic and bias_gen into vctrl held through 100 Ohm at the mean lock voltage of N = 8, 10 and 12; one transient for UP and one for DN steps the code through its six bits and codes 15, 33 and 63, and a code's current is the sum of its bits, which must agree with the three whole codes within 5% |
+| pump1_x2_ratio | pump 1 at code 33 with x2, over its current without |
+| vctrl_leakage_a | both pumps off, with loop_filter on vctrl and its Cz started at the held level; the current still charging Cz is taken out |
+| pfd_reset_delay_s | the UP and DN pulse width of the four PFDs at zero phase error, two identical reference paths driving them, pump_logic and both pumps as the load |
+| quadrature spacings | the clock path of the quad_skew bench without mismatch, feedback divider at 3.2 GHz |
+| filter | loop_filter's R, Cz and Cp after res_scale and cap_scale |
+
+`make fit CORNER=tt` runs the same fit on its own and keeps it as tests/cases/fitted_tt.json, whose
+generator field names the bench.
+
+The bench then prints, at every N in both modes, the band, lock voltage, fitted and local gain, the
+trimmed code and the code that the local gain would give, bandwidth and margin, and whether the event
+model locks after a 500 ps step from the lock point. bw_min_mhz, bw_max_mhz and pm_min_deg are the
+worst over those six. spur_3sigma_dbc is an estimate: the model held in lock for 300 ns in
+double-sampling mode at each N, with both pumps' UP and DN 5% apart (either sign) and each divider's
+four spacings moved by 10 ps in every zero-sum pattern, the spur read from the output phase over the
+last 40 ns as the loop bench reads it, and the worst of those runs kept.
+
 ## Not in the model yet
 
-- Fits from the block benches at each corner, and the model bench in signoff/hueds.toml.
 - The phase-noise and random-jitter estimate (pump and R .noise, the ring's impulse sensitivity).
-- The spur at 3 sigma skew and pump mismatch.
 - The logic through cocotb, for the band search, trim, cold start and lock time.
