@@ -18,7 +18,10 @@ F_REF = 400e6
 CONTROL_SHARES = (0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70)   # of VDD, every band
 RAMP_SHARES = (0.27, 0.73)       # of VDD, past the table at both ends
 RAMP_SETTLE_PERIODS = 2          # guessed periods at the start level
-RAMP_PERIODS = 16                # guessed periods of the ramp, 20 to 25 cycles of the ring
+RAMP_PERIODS = 16                # guessed periods of the ramp, 20 to 30 cycles of the ring
+# vctrl lags its source by about 0.45 ns (ss_hot), which left band 0 at 0.713 VDD one period after
+# the ramp, so each band runs this much longer at the top
+RAMP_TAIL = 1.5e-9
 
 # PUMP RUN
 # One transient steps the code bits, the direction and x2 with both pumps into held outputs.
@@ -105,7 +108,7 @@ def ramp_control(ctx, bands):
         period = osc.period_guess(ctx, band)
         settle = RAMP_SETTLE_PERIODS * period
         ramp = RAMP_PERIODS * period
-        stop = settle + ramp + period
+        stop = settle + ramp + period + RAMP_TAIL
         control += osc.band_code(ctx, band)
         control += [
             f"alter vramp_start dc={settle * 1e9:.6f}",
@@ -161,7 +164,7 @@ def band_table(ctx, shares=CONTROL_SHARES, bands=osc.BANDS):
     """Control voltages (V) and the frequency (Hz) of every band at each, one row a band.
 
     One transient a band ramps vctrl through the ring's own 1 kOhm and filter capacitor from
-    0.27 to 0.73 VDD over 20 to 25 cycles, and every cycle gives one point of the curve."""
+    0.27 to 0.73 VDD over 20 to 30 cycles, and every cycle gives one point of the curve."""
     volts = np.array([share * ctx.vdd for share in shares])
     for band in bands:
         (ctx.workdir / f"ring_band{band:02d}.txt").unlink(missing_ok=True)
@@ -233,7 +236,7 @@ def pump_runs():
     "timestep too small" at that edge, at tt."""
     runs = {}
     for direction in ("up", "dn"):
-        runs[f"pump_{direction}"] = [(code, 0, direction) for code in BITS + CHECK_CODES]
+        runs[f"pump_{direction}"] = [(code, 0, direction) for code in (0,) + BITS + CHECK_CODES]
         runs[f"pump_{direction}"].append((X2_CODE, 1, direction))
     runs["pump_off"] = [(LEAKAGE_CODE, 0, "off")]
     return runs
@@ -354,10 +357,11 @@ def pump_fit(reads):
     """Per-code UP and DN currents (A, magnitudes) of both pumps from their bits, the x2 ratio and the leakage.
 
     reads maps (code, x2, direction) to (pump 1, pump 2) currents into vctrl, so DN reads negative.
-    Every code's current is the sum of its bits; the codes in CHECK_CODES, measured whole, must agree
-    with their sums within SUM_TOLERANCE.
+    A code's current is code 0's plus what each of its bits adds to code 0, which also carries the
+    leakage of the bits that are off (0.13 uA at ss_hot, 5.8% of code 15 if bits were simply added).
+    The codes in CHECK_CODES, measured whole, must agree with that within SUM_TOLERANCE.
     """
-    needed = [(code, 0, direction) for direction in ("up", "dn") for code in BITS + CHECK_CODES]
+    needed = [(code, 0, direction) for direction in ("up", "dn") for code in (0,) + BITS + CHECK_CODES]
     needed += [(X2_CODE, 1, "up"), (X2_CODE, 1, "dn"), (LEAKAGE_CODE, 0, "off")]
     missing = [key for key in needed if key not in reads]
     if missing:
@@ -366,10 +370,14 @@ def pump_fit(reads):
     tables = {}
     for direction, sign in (("up", 1.0), ("dn", -1.0)):
         for pump in (0, 1):
-            unit = np.array([sign * reads[(bit, 0, direction)][pump] for bit in BITS])
+            zero = sign * reads[(0, 0, direction)][pump]
+            unit = np.array([sign * reads[(bit, 0, direction)][pump] - zero for bit in BITS])
             if np.any(unit <= 0):
                 raise FitError(f"pump {pump + 1} {direction} has a bit of the wrong sign or none")
-            codes = np.array([sum(unit[k] for k in range(6) if code >> k & 1) for code in range(parameters.CODES)])
+            codes = np.array([zero + sum(unit[k] for k in range(6) if code >> k & 1)
+                              for code in range(parameters.CODES)])
+            # code 0 reads leakage alone, of either sign, which the model adds apart
+            codes[0] = max(codes[0], 0.0)
             for code in CHECK_CODES:
                 whole = sign * reads[(code, 0, direction)][pump]
                 if abs(whole / codes[code] - 1) > SUM_TOLERANCE:

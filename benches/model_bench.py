@@ -257,9 +257,13 @@ def main(argv=None):
     return 0
 
 
-if __name__ == "__main__":
+def guarded(argv=None):
     try:
-        sys.exit(main())
+        return main(argv)
     except (ngspice.SimulationError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(guarded())

@@ -19,11 +19,12 @@ def straight_table(gain=6e9, top=7.0e9, step=0.93):
     return np.array([centre + gain * (VOLTS - 0.5 * VDD) * centre / top for centre in centres])
 
 
-def pump_reads(scale_up=1.0, scale_dn=1.0, code_error=0.0, leakage=2e-9, x2=2.0):
+def pump_reads(scale_up=1.0, scale_dn=1.0, code_error=0.0, leakage=2e-9, x2=2.0, off_bit=0.0):
+    # off_bit is the current that each bit adds while it is off
     reads = {}
     for direction, sign, scale in (("up", 1, scale_up), ("dn", -1, scale_dn)):
-        for code in blocks.BITS + blocks.CHECK_CODES:
-            value = sign * scale * UNIT * code
+        for code in (0,) + blocks.BITS + blocks.CHECK_CODES:
+            value = sign * (scale * UNIT * code + off_bit * (6 - bin(code).count("1")))
             if code in blocks.CHECK_CODES:
                 value *= 1 + code_error
             reads[(code, 0, direction)] = (value, value)
@@ -119,6 +120,14 @@ def test_per_code_currents_add_up_from_bits():
     assert pumps["pump2_dn_current_a"][45] == pytest.approx(45 * UNIT * 1.02, rel=1e-12)
     assert pumps["pump1_up_current_a"][0] == 0.0
     assert len(pumps["pump1_up_current_a"]) == parameters.CODES
+
+
+def test_leakage_of_off_bits_is_not_added_once_a_bit():
+    # 20 nA a bit while off: simply added, the bits would put code 15 0.36 uA (5%) high
+    pumps = blocks.pump_fit(pump_reads(off_bit=20e-9))
+    assert pumps["pump1_up_current_a"][15] == pytest.approx(15 * UNIT + 2 * 20e-9, rel=1e-12)
+    assert pumps["pump2_dn_current_a"][63] == pytest.approx(63 * UNIT, rel=1e-12)
+    assert pumps["pump1_up_current_a"][0] == pytest.approx(6 * 20e-9, rel=1e-12)
 
 
 def test_x2_ratio_and_leakage():

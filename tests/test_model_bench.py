@@ -28,12 +28,15 @@ def straight_bands(centres, gain=6e9):
     return volts, np.array([centre + gain * (volts - 0.5 * VDD) for centre in centres])
 
 
-def test_hold_voltage_takes_the_band_nearest_mid_range():
-    # 3.2, 4.0 and 4.8 GHz sit 0.01 V above the middle in one band and 0.05 V below it in the next
-    centres = [4.8e9 - 0.06e9, 4.8e9 + 0.3e9, 4.0e9 - 0.06e9, 4.0e9 + 0.3e9, 3.2e9 - 0.06e9, 3.2e9 + 0.3e9]
-    centres = sorted(centres, reverse=True)
-    volts, table = straight_bands(centres)
-    assert model_bench.hold_voltage(VDD, volts, table) == pytest.approx(0.5 * VDD + 0.01, abs=1e-9)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_hold_voltage_takes_the_band_nearest_mid_range(sign):
+    # 3.2, 4.0 and 4.8 GHz sit 0.01 V from the middle in one band and 0.05 V the other way in the next,
+    # the nearer band being the slower one for sign 1 and the faster one for sign -1
+    centres = []
+    for target in (4.8e9, 4.0e9, 3.2e9):
+        centres += [target - sign * 0.06e9, target + sign * 0.3e9]
+    volts, table = straight_bands(sorted(centres, reverse=True))
+    assert model_bench.hold_voltage(VDD, volts, table) == pytest.approx(0.5 * VDD + sign * 0.01, abs=1e-9)
 
 
 def test_hold_voltage_needs_a_band_in_range():
@@ -112,3 +115,16 @@ def test_spur_of_the_typical_loop_rises_with_skew(typical):
     skewed = model_bench.spur_in_lock(moved, 12)
     assert clean < -90
     assert -80 < skewed < -30
+
+
+# FAILURES
+
+@pytest.mark.parametrize("error", [blocks.ngspice.SimulationError("ngspice reported 'timestep too small'"),
+                                   blocks.FitError("band 3 does not rise with the control voltage")])
+def test_bench_exits_non_zero_when_a_run_or_fit_fails(monkeypatch, capsys, tmp_path, error):
+    def failing(ctx):
+        raise error
+
+    monkeypatch.setattr(blocks, "band_table", failing)
+    assert model_bench.guarded(["--corner", "tt", "--workdir", str(tmp_path)]) == 1
+    assert str(error) in capsys.readouterr().err

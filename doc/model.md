@@ -141,7 +141,7 @@ at its corner through benches/blocks.py and fits the parameter file from them:
 
 | Parameter | Measurement |
 |---|---|
-| band table | every band on the transistor ring with bias_gen, feedback_divider and out_buffer as its loads; one transient a band ramps vctrl through the deck's 1 kOhm and 0.29 pF from 0.27 to 0.73 VDD over 20 to 25 cycles, every cycle gives a frequency at its mean vctrl, and a parabola through the six nearest cycles gives each of nine levels from 0.30 to 0.70 VDD |
+| band table | every band on the transistor ring with bias_gen, feedback_divider and out_buffer as its loads; one transient a band ramps vctrl through the deck's 1 kOhm and 0.29 pF from 0.27 to 0.73 VDD over 20 to 30 cycles and holds it there for 1.5 ns, every cycle gives a frequency at its mean vctrl, and a parabola through the six nearest cycles gives each of nine levels from 0.30 to 0.70 VDD |
 | pump currents | both pumps with pump_logic and bias_gen into vctrl held through 100 Ohm at the mean lock voltage of N = 8, 10 and 12; one transient for UP and one for DN steps the code through its six bits and codes 15, 33 and 63, and a code's current is the sum of its bits, which must agree with the three whole codes within 5% |
 | pump1_x2_ratio | pump 1 at code 33 with x2, over its current without |
 | vctrl_leakage_a | both pumps off, with loop_filter on vctrl and its Cz started at the held level; the current still charging Cz is taken out |
