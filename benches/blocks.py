@@ -17,19 +17,19 @@ CELLS = ["ref_buffer", "quad_divider", "pfd", "pump_logic", "charge_pump",
 F_REF = 400e6
 CONTROL_SHARES = (0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70)   # of VDD, every band
 RAMP_SHARES = (0.27, 0.73)       # of VDD, past the table at both ends
-RAMP_SETTLE_PERIODS = 2          # guessed periods at the start level
-RAMP_PERIODS = 16                # guessed periods of the ramp, 20 to 30 cycles of the ring
+RAMP_SETTLE_PERIODS = 1          # guessed periods at the start level
+RAMP_PERIODS = 12                # guessed periods of the ramp, 15 to 22 cycles of the ring
 # vctrl lags its source by about 0.45 ns (ss_hot), which left band 0 at 0.713 VDD one period after
 # the ramp, so each band runs this much longer at the top
-RAMP_TAIL = 1.5e-9
+RAMP_TAIL = 1e-9
 
-# PUMP RUN
-# One transient steps the code bits, the direction and x2 with both pumps into held outputs.
+# PUMP RUNS
+# Each transient steps the code with both pumps into held outputs, one direction a run.
 BITS = (1, 2, 4, 8, 16, 32)
-CHECK_CODES = (15, 33, 63)       # measured whole, against the sum of their bits
+CHECK_CODES = (15, 33, 63)       # measured whole, against code 0 plus their bits' steps
 X2_CODE = 33
 LEAKAGE_CODE = 33
-SUM_TOLERANCE = 0.05             # a code's current against the sum of its bits
+SUM_TOLERANCE = 0.05             # a whole code against its bits, the pump_code row's share
 PUMP_START = 100e-9              # bias_gen starts in about 30 ns
 PUMP_LEAK_START = 200e-9
 PUMP_DWELL = 10e-9
@@ -40,8 +40,8 @@ PUMP_MAX_STEP = 50e-12
 HOLD_OHMS = 100
 
 # DETECTOR RUN
-RESET_WINDOW = (5e-9, 15e-9)     # two comparisons of every PFD
-RESET_STOP = 15.2e-9
+RESET_WINDOW = (3e-9, 13e-9)     # two comparisons of every PFD
+RESET_STOP = 13.2e-9
 RESET_MAX_STEP = 2e-12
 RESET_RANGE = (5e-12, 300e-12)   # a pulse outside this is no reset of this PFD
 
@@ -164,7 +164,7 @@ def band_table(ctx, shares=CONTROL_SHARES, bands=osc.BANDS):
     """Control voltages (V) and the frequency (Hz) of every band at each, one row a band.
 
     One transient a band ramps vctrl through the ring's own 1 kOhm and filter capacitor from
-    0.27 to 0.73 VDD over 20 to 30 cycles, and every cycle gives one point of the curve."""
+    0.27 to 0.73 VDD over 15 to 22 cycles, and every cycle gives one point of the curve."""
     volts = np.array([share * ctx.vdd for share in shares])
     for band in bands:
         (ctx.workdir / f"ring_band{band:02d}.txt").unlink(missing_ok=True)
@@ -236,7 +236,9 @@ def pump_runs():
     "timestep too small" at that edge, at tt."""
     runs = {}
     for direction in ("up", "dn"):
-        runs[f"pump_{direction}"] = [(code, 0, direction) for code in (0,) + BITS + CHECK_CODES]
+        # falling codes, since from a small code the mirror gates slew for longer than a step
+        codes = sorted(BITS + CHECK_CODES, reverse=True)
+        runs[f"pump_{direction}"] = [(code, 0, direction) for code in codes]
         runs[f"pump_{direction}"].append((X2_CODE, 1, direction))
     runs["pump_off"] = [(LEAKAGE_CODE, 0, "off")]
     return runs
@@ -357,11 +359,12 @@ def pump_fit(reads):
     """Per-code UP and DN currents (A, magnitudes) of both pumps from their bits, the x2 ratio and the leakage.
 
     reads maps (code, x2, direction) to (pump 1, pump 2) currents into vctrl, so DN reads negative.
-    A code's current is code 0's plus what each of its bits adds to code 0, which also carries the
-    leakage of the bits that are off (0.13 uA at ss_hot, 5.8% of code 15 if bits were simply added).
-    The codes in CHECK_CODES, measured whole, must agree with that within SUM_TOLERANCE.
+    The bits that are off leak into the pump reference (0.13 uA at ss_hot, which put code 15 5.8%
+    high as a plain sum of bits), so a code's current is that common leakage plus each of its bits'
+    own step, the leakage taken from the six bits and code 63. Codes 15 and 33, measured whole, must
+    agree with that within SUM_TOLERANCE.
     """
-    needed = [(code, 0, direction) for direction in ("up", "dn") for code in (0,) + BITS + CHECK_CODES]
+    needed = [(code, 0, direction) for direction in ("up", "dn") for code in BITS + CHECK_CODES]
     needed += [(X2_CODE, 1, "up"), (X2_CODE, 1, "dn"), (LEAKAGE_CODE, 0, "off")]
     missing = [key for key in needed if key not in reads]
     if missing:
@@ -370,13 +373,15 @@ def pump_fit(reads):
     tables = {}
     for direction, sign in (("up", 1.0), ("dn", -1.0)):
         for pump in (0, 1):
-            zero = sign * reads[(0, 0, direction)][pump]
-            unit = np.array([sign * reads[(bit, 0, direction)][pump] - zero for bit in BITS])
-            if np.any(unit <= 0):
+            single = np.array([sign * reads[(bit, 0, direction)][pump] for bit in BITS])
+            full = sign * reads[(63, 0, direction)][pump]
+            common = (single.sum() - full) / (len(BITS) - 1)
+            steps = single - common
+            if np.any(steps <= 0):
                 raise FitError(f"pump {pump + 1} {direction} has a bit of the wrong sign or none")
-            codes = np.array([zero + sum(unit[k] for k in range(6) if code >> k & 1)
+            codes = np.array([common + sum(steps[k] for k in range(6) if code >> k & 1)
                               for code in range(parameters.CODES)])
-            # code 0 reads leakage alone, of either sign, which the model adds apart
+            # code 0 is the leakage alone, of either sign, which the model adds apart
             codes[0] = max(codes[0], 0.0)
             for code in CHECK_CODES:
                 whole = sign * reads[(code, 0, direction)][pump]

@@ -5,13 +5,21 @@ from model import loop
 SETTLE_S = 200e-9
 STEP_S = 500e-12           # below 1.25 ns, so only pump 1 acts
 SETTLE_STEP_S = 200e-9     # the slowest closed-loop pole is about 30 ns
+# The zero's own tail decays with R Cz (74 ns at ss_hot), which after 200 ns still drifted 1.7 ps
+# over the hold against 1.2 ps for 30 ppm, so the settling also lasts four of it.
+TAIL_TIME_CONSTANTS = 4
 HOLD_S = 40e-9             # eight 200 MHz periods
 START_ERROR_S = 100e-12    # first V0 edge after the first R0 edge
 
 
+def step_settling_s(params):
+    return max(SETTLE_STEP_S, TAIL_TIME_CONSTANTS * params.filter_r_ohm * params.filter_cz_f)
+
+
 def step_case(params, mode_code=None, divide_ratio=None, settle_s=SETTLE_S, step_s=STEP_S,
-              settle_step_s=SETTLE_STEP_S, hold_s=HOLD_S, start_error_s=START_ERROR_S):
+              settle_step_s=None, hold_s=HOLD_S, start_error_s=START_ERROR_S):
     """Preset to the lock point, settle, step the reference delay, settle and hold."""
+    settle_step_s = step_settling_s(params) if settle_step_s is None else settle_step_s
     ratio = params.divide_ratio if divide_ratio is None else divide_ratio
     mode = params.mode_code if mode_code is None else mode_code
     linear_figures = linear.loop_figures(params, ratio, mode)

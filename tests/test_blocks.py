@@ -25,7 +25,7 @@ def pump_reads(scale_up=1.0, scale_dn=1.0, code_error=0.0, leakage=2e-9, x2=2.0,
     for direction, sign, scale in (("up", 1, scale_up), ("dn", -1, scale_dn)):
         for code in (0,) + blocks.BITS + blocks.CHECK_CODES:
             value = sign * (scale * UNIT * code + off_bit * (6 - bin(code).count("1")))
-            if code in blocks.CHECK_CODES:
+            if code in (15, 33):
                 value *= 1 + code_error
             reads[(code, 0, direction)] = (value, value)
         reads[(blocks.X2_CODE, 1, direction)] = (sign * scale * UNIT * blocks.X2_CODE * x2, 0.0)
@@ -126,6 +126,7 @@ def test_leakage_of_off_bits_is_not_added_once_a_bit():
     # 20 nA a bit while off: simply added, the bits would put code 15 0.36 uA (5%) high
     pumps = blocks.pump_fit(pump_reads(off_bit=20e-9))
     assert pumps["pump1_up_current_a"][15] == pytest.approx(15 * UNIT + 2 * 20e-9, rel=1e-12)
+    assert pumps["pump1_up_current_a"][40] == pytest.approx(40 * UNIT + 4 * 20e-9, rel=1e-12)
     assert pumps["pump2_dn_current_a"][63] == pytest.approx(63 * UNIT, rel=1e-12)
     assert pumps["pump1_up_current_a"][0] == pytest.approx(6 * 20e-9, rel=1e-12)
 

@@ -39,8 +39,9 @@ def transient_printed(text):
 def test_lock_transient_follows_the_step(capsys):
     assert command.main(["--params", str(TYPICAL), "--mode", "ds", "--n", "12"]) == 0
     rows = transient_printed(capsys.readouterr().out)
-    # one row a whole 200 MHz period from the first R0 after the step at 200 ns to the end at 440 ns
-    assert rows.shape == (47, 3)
+    # one row a whole 200 MHz period from the first R0 after the step at 200 ns to the end, four R Cz
+    # (204.6 ns) and a 40 ns hold later
+    assert rows.shape == (48, 3)
     assert np.allclose(np.diff(rows[:, 1]), 5.0, atol=0.01)
     assert 200 <= rows[0, 1] < 205
     # the reference comes 500 ps late, so V leads at first and the error then settles

@@ -99,7 +99,7 @@ leakage, a 38 ps reset delay, no skew, and 16 bands whose gain is about 7 GHz/V 
 
 `python3 -m model --params FILE [--mode ds|conv] [--n 8|10|12]` presets band, code, vctrl and the Cz
 node to the lock point with V0 100 ps behind R0, settles for 200 ns, delays the reference by 500 ps,
-settles for 200 ns and holds for 40 ns. It prints `name = value` lines, then the lock transient as a
+settles for 200 ns or four R Cz, whichever is longer, and holds for 40 ns. It prints `name = value` lines, then the lock transient as a
 table of the phase error after the step (mean of the four detectors of each 200 MHz period), and exits
 1 on a bad file. `make model-loop CORNER=tt MODE=ds N=12` runs it on tests/cases/fitted_tt.json.
 
@@ -107,12 +107,12 @@ These figures come from the model, from that command on tests/cases/model_typica
 
 | N | Mode | Band | Code | Kvco at lock (GHz/V) | Bandwidth (MHz) | Margin (deg) | Locked | Drift (ps) | Static phase error (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| 8 | double-sampling | 12 | 17 | 4.42 | 13.26 | 61.8 | 1 | 0.84 | 0.76 |
-| 10 | double-sampling | 8 | 17 | 6.08 | 14.47 | 61.5 | 1 | 0.84 | 0.81 |
-| 12 | double-sampling | 5 | 17 | 7.31 | 14.51 | 61.5 | 1 | 0.84 | 0.81 |
-| 8 | conventional | 12 | 17 | 4.42 | 13.26 | 58.8 | 1 | 0.87 | 0.78 |
-| 10 | conventional | 8 | 17 | 6.08 | 14.47 | 58.2 | 1 | 0.86 | 0.83 |
-| 12 | conventional | 5 | 17 | 7.31 | 14.51 | 58.2 | 1 | 0.86 | 0.83 |
+| 8 | double-sampling | 12 | 17 | 4.42 | 13.26 | 61.8 | 1 | 0.73 | 0.66 |
+| 10 | double-sampling | 8 | 17 | 6.08 | 14.47 | 61.5 | 1 | 0.74 | 0.71 |
+| 12 | double-sampling | 5 | 17 | 7.31 | 14.51 | 61.5 | 1 | 0.74 | 0.71 |
+| 8 | conventional | 12 | 17 | 4.42 | 13.26 | 58.8 | 1 | 0.75 | 0.68 |
+| 10 | conventional | 8 | 17 | 6.08 | 14.47 | 58.2 | 1 | 0.76 | 0.72 |
+| 12 | conventional | 5 | 17 | 7.31 | 14.51 | 58.2 | 1 | 0.75 | 0.72 |
 
 The typical file has no leakage, mismatch or skew, so its static phase error is the tail of the
 500 ps step that is still settling in the hold window. The band gains of that file are proportional
@@ -141,7 +141,7 @@ at its corner through benches/blocks.py and fits the parameter file from them:
 
 | Parameter | Measurement |
 |---|---|
-| band table | every band on the transistor ring with bias_gen, feedback_divider and out_buffer as its loads; one transient a band ramps vctrl through the deck's 1 kOhm and 0.29 pF from 0.27 to 0.73 VDD over 20 to 30 cycles and holds it there for 1.5 ns, every cycle gives a frequency at its mean vctrl, and a parabola through the six nearest cycles gives each of nine levels from 0.30 to 0.70 VDD |
+| band table | every band on the transistor ring with bias_gen, feedback_divider and out_buffer as its loads; one transient a band ramps vctrl through the deck's 1 kOhm and 0.29 pF from 0.27 to 0.73 VDD over 15 to 22 cycles and holds it there for 1 ns, every cycle gives a frequency at its mean vctrl, and a parabola through the six nearest cycles gives each of nine levels from 0.30 to 0.70 VDD |
 | pump currents | both pumps with pump_logic and bias_gen into vctrl held through 100 Ohm at the mean lock voltage of N = 8, 10 and 12; one transient for UP and one for DN steps the code through its six bits and codes 15, 33 and 63, and a code's current is the sum of its bits, which must agree with the three whole codes within 5% |
 | pump1_x2_ratio | pump 1 at code 33 with x2, over its current without |
 | vctrl_leakage_a | both pumps off, with loop_filter on vctrl and its Cz started at the held level; the current still charging Cz is taken out |
