@@ -170,11 +170,12 @@ def load(path):
 
 def save(params, path):
     check(params)
-    # the generator goes first, so that a generated file says so in its first lines
+    # the generator goes first
     values = params.to_dict()
     order = ["generator"] * bool(values["generator"]) + [name for name in FIELDS if name != "generator"]
     lines = [f' "{name}": {json.dumps(values[name])}' for name in order]
-    pathlib.Path(path).write_text("{\n" + ",\n".join(lines) + "\n}\n")
+    # the first field shares the brace's line, so a generated file says so on its first line
+    pathlib.Path(path).write_text("{" + ",\n".join(lines) + "\n}\n")
 
 
 def mode_code(name):

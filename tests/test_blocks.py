@@ -246,7 +246,7 @@ def test_filter_after_its_scales():
 def test_fitted_file_names_its_generator(tmp_path):
     params = fitted()
     parameters.save(params, tmp_path / "fit.json")
-    assert tmp_path.joinpath("fit.json").read_text().splitlines()[1].startswith(' "generator": "test"')
+    assert tmp_path.joinpath("fit.json").read_text().splitlines()[0].startswith('{ "generator": "test"')
     again = parameters.load(tmp_path / "fit.json")
     assert again.generator == "test"
     assert again.band_frequencies_hz == params.band_frequencies_hz

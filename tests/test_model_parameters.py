@@ -67,7 +67,7 @@ def test_generator_is_optional_and_kept(tmp_path):
     assert params.generator == "written by a bench"
     parameters.save(params, tmp_path / "out.json")
     lines = (tmp_path / "out.json").read_text().splitlines()
-    assert lines[1] == ' "generator": "written by a bench",'
+    assert lines[0] == '{ "generator": "written by a bench",'
     assert parameters.load(tmp_path / "out.json") == params
 
 

@@ -88,7 +88,7 @@ On a fresh machine of this kind (ngspice 45, the ASAP7 models under `$PDK_ROOT`,
 | Main job: the loop bench at tt (ring fit, settling run, ten transistor cycles; about 17 minutes alone), printing its figures | `python3 -m pip install -r requirements.txt && make loop` |
 | Tests: pytest, then `signoff run signoff/hueds.toml` whole (what `.ci/run` calls) | `python3 -m pip install -r requirements.txt && make check` |
 | Loop model: a 500 ps reference step from the lock point, printing lock, static phase error, bandwidth, margin and the lock transient | `python3 -m model --params tests/cases/model_typical.json --mode ds --n 12` |
-| Model bench at one corner: the blocks measured, the model fitted, bandwidth, margin and lock after trim at every N and mode, and the spur estimate (about 5 minutes at tt) | `make model CORNER=tt` |
+| Model bench at one corner: the blocks measured, the model fitted, bandwidth, margin and lock after trim at every N and mode, and the spur estimate (about 6 minutes at tt) | `make model CORNER=tt` |
 | The model on the fit of one corner, kept in tests/cases/ by `make fit CORNER=tt` | `make model-loop CORNER=tt MODE=ds N=12` |
 
 `signoff` is the machine's sign-off tool, and the project needs it. It runs every bench of

@@ -85,7 +85,7 @@ After that cut, the slowest band at ff_cold started at 2.92 GHz (osc, schematic,
 
 ### Tuning curve steeper at mid-range than its mean
 
-The model bench's band table (nine control levels from one slow vctrl ramp a band, model bench, tt, schematic) shows each band's local gain running from 0.4 to 0.5 of its 0.35 to 0.65 VDD mean at the ends of that range to 1.3 times it at 0.5 VDD. Band 0 has 9.2 GHz/V as its mean and 12.1 GHz/V between 0.45 and 0.5 VDD. The osc bench's slope figure compares the two half-range means with the whole, and for a curve this symmetric they agree within its 10%, so it does not see the bend. The trim measures the mean while the loop locks near the middle, so the trimmed code is 17 where the slope at the lock point asks for 13, and the bandwidth comes out near 18 MHz at tt instead of 14. It is not fixed, and the model bench prints both codes at every N and mode.
+The model bench's band table (nine control levels from one slow vctrl ramp a band, model bench, tt, schematic) shows each band's local gain running from 0.4 to 0.5 of its 0.35 to 0.65 VDD mean at the ends of that range to 1.3 times it at 0.5 VDD. Band 0 has 9.2 GHz/V as its mean and 12.1 GHz/V between 0.45 and 0.5 VDD. The osc bench's slope figure compares the two half-range means with the whole, and for a curve this symmetric they agree within its 10%, so it does not see the bend. The trim measures the mean while the loop locks near the middle, so the trimmed code is 17 where the slope at the lock point asks for 13, and the bandwidth comes out near 18 MHz at tt instead of 14. At ff_cold the same bend gives codes 16 and 17 where the local slope asks for 11 to 13, and bandwidths of 20.1 to 22.0 MHz, above the specification's 20 MHz at every N and mode (model bench, ff_cold, model fitted to the schematic). It is not fixed, and the model bench prints both codes at every N and mode.
 
 ## charge_pump
 
@@ -246,3 +246,12 @@ The first tables labelled cgg as intrinsic plus overlap and listed the fringe se
 ### Pump run stopped when UP switched off
 
 The first pump run for the model fit stepped the code bits, the direction and x2 within one transient, with vctrl held through 100 Ohm. It stopped with "timestep too small" on node up0 wherever the code bits moved in 100 ps, and wherever UP turned off, even with 1 ns and 5 ns edges and with gear integration (model bench, tt, schematic). The code bits now move with 1 ns edges, and each direction has a transient of its own, with a third for the leakage with both pumps off.
+
+### Pump bits added up wrong at ss_hot and ff_cold
+
+With every code's current taken as the plain sum of its bits, code 15 came out 5.8% above its own reading at ss_hot, since each single-bit reading also carries the leakage of the five bits that are off (0.13 uA together). A code-0 reading to take that out then failed at ff_cold, where the code-1 step that followed had not settled in 10 ns (1.31 uA for 0.69 uA), because with no current the mirror gates had slewed to the rail. The runs now step the codes downwards, the common leakage is taken from the six bits and code 63, and codes 15 and 33 agree with it within 1.1% at ss_hot and 2.0% at ff_cold (model bench, schematic).
+
+### Step case not settled after 200 ns at ss_hot
+
+With the fitted leakage of 0.30 uA at ss_hot, the model's step case still drifted 1.75 ps over its 40 ns hold 200 ns after the step, against 1.2 ps for 30 ppm, so every N and mode read as unlocked. The drift is the tail of the filter zero, R Cz = 74 ns at ss_hot. The step case now settles for four R Cz when that is longer than 200 ns, and then drifts 0.39 ps (model bench, ss_hot, model).
+

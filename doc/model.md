@@ -160,6 +160,56 @@ double-sampling mode at each N, with both pumps' UP and DN 5% apart (either sign
 four spacings moved by 10 ps in every zero-sum pattern, the spur read from the output phase over the
 last 40 ns as the loop bench reads it, and the worst of those runs kept.
 
+### Figures at the three corners
+
+These figures come from the model fitted to the schematic block runs, from `signoff sim
+signoff/hueds.toml model` at each corner (the ss_hot row was also run by `make fit CORNER=ss_hot`
+with the same figures). The fitted blocks were:
+
+| Corner | Unit current (uA) | Pump 1 at code 33 (uA) | x2 ratio | Leakage into vctrl (nA) | Reset delay (ps) | Largest spacing offset, reference and feedback (ps) |
+|---|---|---|---|---|---|---|
+| tt | 0.520 | 17.18 | 1.988 | 0.95 | 38.9 | 0.89, 0.26 |
+| ss_hot | 0.418 | 13.85 | 1.976 | 302.5 | 53.2 | 1.56, 0.47 |
+| ff_cold | 0.680 | 22.50 | 1.990 | -0.29 | 29.8 | 0.48, 0.24 |
+
+After trim, at every N and mode (gains in GHz/V, the fitted gain taken between 0.35 and 0.65 VDD and
+the local gain at the lock point; "slope code" is the code that the local gain would give):
+
+| Corner | N | Mode | Band | vctrl (V) | Fitted gain | Local gain | Code | Slope code | Bandwidth (MHz) | Margin (deg) | Locks after the step |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 8 | double-sampling | 7 | 0.347 | 4.56 | 5.98 | 17 | 13 | 18.17 | 59.9 | 1 |
+| tt | 10 | double-sampling | 4 | 0.330 | 5.83 | 7.64 | 17 | 13 | 18.54 | 59.7 | 1 |
+| tt | 12 | double-sampling | 3 | 0.374 | 6.47 | 8.27 | 18 | 14 | 17.80 | 60.1 | 1 |
+| tt | 8 | conventional | 7 | 0.347 | 4.56 | 5.98 | 17 | 13 | 18.07 | 55.9 | 1 |
+| tt | 10 | conventional | 4 | 0.330 | 5.83 | 7.64 | 17 | 13 | 18.44 | 55.6 | 1 |
+| tt | 12 | conventional | 3 | 0.374 | 6.47 | 8.27 | 18 | 14 | 17.70 | 56.2 | 1 |
+| ss_hot | 8 | double-sampling | 3 | 0.368 | 3.94 | 3.79 | 20 | 21 | 13.08 | 60.8 | 1 |
+| ss_hot | 10 | double-sampling | 1 | 0.324 | 5.18 | 6.43 | 19 | 15 | 16.38 | 58.0 | 1 |
+| ss_hot | 12 | double-sampling | 0 | 0.328 | 6.03 | 7.59 | 20 | 16 | 16.88 | 57.5 | 1 |
+| ss_hot | 8 | conventional | 3 | 0.368 | 3.94 | 3.79 | 20 | 21 | 12.93 | 58.0 | 1 |
+| ss_hot | 10 | conventional | 1 | 0.324 | 5.18 | 6.43 | 19 | 15 | 16.21 | 54.5 | 1 |
+| ss_hot | 12 | conventional | 0 | 0.328 | 6.03 | 7.59 | 20 | 16 | 16.70 | 54.0 | 1 |
+| ff_cold | 8 | double-sampling | 15 | 0.335 | 5.06 | 7.05 | 16 | 11 | 21.79 | 59.9 | 1 |
+| ff_cold | 10 | double-sampling | 12 | 0.379 | 5.76 | 7.67 | 17 | 13 | 20.20 | 60.2 | 1 |
+| ff_cold | 12 | double-sampling | 8 | 0.362 | 7.10 | 10.12 | 17 | 12 | 22.01 | 59.8 | 1 |
+| ff_cold | 8 | conventional | 15 | 0.335 | 5.06 | 7.05 | 16 | 11 | 21.69 | 55.0 | 1 |
+| ff_cold | 10 | conventional | 12 | 0.379 | 5.76 | 7.67 | 17 | 13 | 20.10 | 55.7 | 1 |
+| ff_cold | 12 | conventional | 8 | 0.362 | 7.10 | 10.12 | 17 | 12 | 21.90 | 54.9 | 1 |
+
+| Corner | bw_min_mhz | bw_max_mhz | pm_min_deg | spur_3sigma_dbc (estimate) | Bench run time (min, wall) |
+|---|---|---|---|---|---|
+| tt | 17.70 | 18.54 | 55.6 | -41.4 | 6.0 |
+| ss_hot | 12.93 | 16.88 | 54.0 | -44.3 | 5.3 |
+| ff_cold | 20.10 | 22.01 | 54.9 | -36.2 | 5.2 |
+
+The specification's 20 MHz is missed at ff_cold at every N and mode. Near 0.5 VDD the ring's tuning
+curve is about 1.3 times steeper than its mean over 0.35 to 0.65 VDD, which is what the trim measures
+(doc/failures.md, ring_vco), so the trimmed codes sit 25 to 45% above the codes that the lock point's
+own slope asks for. Only N = 8 at ss_hot, whose lock point is at 0.55 VDD, is trimmed close to its
+slope. The spur estimate is worst at N = 12 with the reference spacings moved by (-10, -10, +10, +10)
+ps and the feedback spacings by (+10, +10, -10, -10) ps at every corner. At ss_hot the 0.30 uA of
+leakage holds V 44 to 46 ps ahead of R in the model.
+
 ## Not in the model yet
 
 - The phase-noise and random-jitter estimate (pump and R .noise, the ring's impulse sensitivity).
