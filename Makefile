@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all test signoff check loop osc tables plots dev-loop clean
+.PHONY: all test signoff check loop osc tables plots dev-loop crossings clean
 
 all: test
 
@@ -32,6 +32,10 @@ plots:
 # behavioural and transistor cells mixed, e.g. make dev-loop TRANSISTOR=ring_vco,pfd
 dev-loop:
 	$(PYTHON) -m benches.dev_loop --transistor "$(TRANSISTOR)"
+
+# shortest benches at the crossings, outside CI; a part: make crossings BENCHES=release CROSSINGS=slow_cold
+crossings:
+	$(PYTHON) -m benches.crossings $(if $(BENCHES),--benches $(BENCHES)) $(if $(CROSSINGS),--crossings $(CROSSINGS))
 
 clean:
 	rm -rf build
