@@ -12,9 +12,9 @@ N_SEL = (0, 1)
 R0_PERIOD = 2 * clock_path.REF_PERIOD
 LIMIT = 1.25e-9                      # first V0 edge against the nearest R0 edge
 
-# Release times at the fb_reset pin against the R0 edge nearest them, over one
-# reference period from the falling clk_ref edge where the logic launches.
-TARGETS = [-1.25e-9, -0.625e-9, -0.2e-9, -50e-12, -5e-12, 0.0, 5e-12, 50e-12, 0.625e-9]
+# Release times at the fb_reset pin against the R0 edge nearest them. With the
+# falling clk_ref edge where the logic launches, they span one reference period.
+TARGETS = [-0.625e-9, -0.2e-9, -50e-12, -5e-12, 0.0, 5e-12, 50e-12, 0.625e-9]
 # The retiming flop's own decision point lies between two of the targets, and
 # the bisection brings a release close to it, where the flop resolves slowest.
 BISECTIONS = 6
@@ -174,7 +174,7 @@ def calibrate(ctx):
 
 
 def measure_release(ctx, waves):
-    """Release time at the pin, first V0 edge, its offset from the nearest R0 edge and the qrst fall.
+    """Release at the pin and qrst fall against the R0 edge nearest the release, first V0 edge and its offset.
 
     The first V0 edge and its offset are None when V0 has not risen by the end of the run.
     """
@@ -190,14 +190,15 @@ def measure_release(ctx, waves):
     r0 = r0[1:]
     qrst = edges(waves["qrst"], time, level, rising=False)
     qrst = qrst[qrst > release[0]]
-    qrst = qrst[0] if qrst.size else math.nan
+    near = r0[np.argmin(np.abs(r0 - release[0]))]
+    qrst = qrst[0] - near if qrst.size else math.nan
     if v0.size == 0:
-        return release[0], None, None, qrst
+        return release[0] - near, None, None, qrst
     try:
         offset = release_offset(r0, v0, release[0])
     except ValueError as error:
         raise ngspice.SimulationError(str(error))
-    return release[0], v0[0], offset, qrst
+    return release[0] - near, v0[0], offset, qrst
 
 
 def run_release(ctx, retime, delay, target, name, edge):
@@ -229,7 +230,7 @@ def main(argv=None):
     # The first release leaves the driver's source on the falling clk_ref edge,
     # so that the driver's delay stands for the logic flop's clock to output.
     # Once one release has missed the nearest edge, the later ones run long from the start.
-    targets = [launch - retime + delay] + TARGETS[1:]
+    targets = [launch - retime + delay] + TARGETS
     results = {}
     edge = 0
     for index, target in enumerate(targets):
@@ -259,9 +260,10 @@ def main(argv=None):
     for index, target in enumerate(sorted(results)):
         pin, _, offset, qrst = results[target]
         offsets.append(offset)
-        print(f"release_{index:02d}_from_r0_ps = {(pin - retime) * 1e12:.4f}")
+        print(f"release_{index:02d}_from_r0_ps = {pin * 1e12:.4f}")
         print(f"release_{index:02d}_offset_ns = {offset * 1e9:.6g}")
-        print(f"release_{index:02d}_qrst_from_r0_ns = {(qrst - retime) * 1e9:.6g}")
+        if math.isfinite(qrst):
+            print(f"release_{index:02d}_qrst_from_r0_ns = {qrst * 1e9:.6g}")
     print(f"decision_from_r0_ps = {(low + high) / 2 * 1e12:.4f}")
     print(f"release_offset_max_ns = {worst_offset(offsets) * 1e9:.6g}")
     print(f"release_aligned = {aligned(offsets)}")

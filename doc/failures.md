@@ -219,6 +219,12 @@ Without a reset pulse the three-flop Johnson counter can start in its 2-cycle (a
 
 The toggle latch pulls one side down quickly and lets its keeper pmos raise the other side later, so fb = not tb rose early and fell late. A 1-fin cross-coupled pair behind 4-fin output inverters was too weak to average the two sides (clock_dev, tt, schematic). The latch keepers are now 2 fins and the output pair uses 6-fin drivers with a 6-fin cross-coupled pair, which gives 0.8 ps duty error and 1.0 ps skew with 1 fF of clk_fb load on fb only.
 
+### Marginal release leaves qrst high for up to 2.4 ns
+
+A release of fb_reset about 10 ps before the R0 edge, within about a picosecond of the retiming flop's decision point, held qrst at VDD for 1.69 ns in one run and 2.41 ns in another before it fell, and the first V0 edge then came 1.91 ns and 2.53 ns after R0, so the loop would start in the second stable state (release, ss_hot, schematic). At ff_cold a release within 0.7 ps of the decision point held qrst for 0.63 ns and put V0 0.85 ns from R0, and one within 0.18 ps of it held qrst for 1.43 ns and put V0 1.68 ns from R0 (release, ff_cold, schematic, the second from a longer bisection run on its own). At tt the release nearest the decision point, 2.8 ps from it, held qrst for 97 ps and V0 stayed 0.23 ns from R0. Every release in the sweep further than 5 ps from the decision point, including the one at the falling clk_ref edge, gave V0 0.22 to 0.24 ns after R0.
+
+The cause is the flop itself. It is a TSPC stage without a keeper, so a release that meets the R0 edge leaves its evaluated node ry part-discharged, and nothing regenerates it while R0 is high. The node then drifts through the threshold of the next stage at any time up to the R0 falling edge, which gives a window about a picosecond wide in which qrst leaves reset anywhere in that half period. The falling-edge launch keeps the logic's release 1.25 ns from this window, but it does not meet the test of a release swept across the R0 edge. The fix is a second retiming stage on R0, so that the first has a whole R0 period to settle before it is sampled, or a static retiming flop with regeneration. A second stage adds one R0 period (5 ns) to the release, so the loop bench's release timing and its behavioural divider must move with it. feedback_divider is unchanged and the row release_aligned fails at ss_hot.
+
 ## out_buffer
 
 ### Duty error of 2.9% at ss_hot
