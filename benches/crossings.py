@@ -82,14 +82,15 @@ def table_text(commit, results, tables, benches=BENCHES, crossings=CROSSINGS):
     """doc/crossings.md from {(bench, crossing): (exit code or None, {row: value})}."""
     lines = [GENERATED, "", "# Crossings", "",
              f"We run each block's shortest bench once at the crossings of the specification's ranges, "
-             f"outside CI, on the schematic (commit {commit}). A figure that is absent, unreadable or from a "
-             f"bench that failed is marked missing, and a bench not run at a crossing is marked not run.", "",
+             f"outside CI, on the schematic (commit {commit}), through signoff sim with the corner and settings below. "
+             f"A figure that signoff did not record or that does not read as a number is marked missing, and a "
+             f"bench not run at a crossing is marked not run.", "",
              "| Crossing | Corner | Settings |", "|---|---|---|"]
     for name, (corner, settings) in crossings.items():
         lines.append(f"| {name} | {corner} | {', '.join(f'{k} = {v}' for k, v in settings.items())} |")
 
     lines += ["", "| Bench | Row | Crossing | Figure | Limit | Result |", "|---|---|---|---|---|---|"]
-    misses = total = 0
+    counts = {"met": 0, "MISS": 0, "missing": 0, "not run": 0}
     for bench in benches:
         rows = rows_of(bench, tables)
         for crossing in crossings:
@@ -99,15 +100,13 @@ def table_text(commit, results, tables, benches=BENCHES, crossings=CROSSINGS):
                     figure, result = "", "not run"
                 else:
                     figure = values.get(row["name"], "")
-                    result = verdict(row, figure) if code == 0 else "missing"
-                    if result == "missing" and code not in (0, None):
-                        result = f"missing (exit {code})"
-                total += 1
-                if result != "met":
-                    misses += 1
-                lines.append(f"| {bench} | {row['name']} | {crossing} | {figure} | {limit_text(row)} | {result} |")
-    summary = f"{misses} of {total} results are not met." if misses else f"All {total} results are met."
-    lines += ["", summary, ""]
+                    result = verdict(row, figure)
+                counts[result] += 1
+                # signoff sim also exits non-zero on a missed row, so the code is shown only where no figure came
+                shown = f"{result} (exit {code})" if result == "missing" and code else result
+                lines.append(f"| {bench} | {row['name']} | {crossing} | {figure} | {limit_text(row)} | {shown} |")
+    lines += ["", "| Result | Count |", "|---|---|"] + [f"| {key} | {value} |" for key, value in counts.items()]
+    lines.append("")
     return "\n".join(lines)
 
 

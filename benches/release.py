@@ -20,7 +20,6 @@ TARGETS = [-0.625e-9, -0.2e-9, -50e-12, -5e-12, 0.0, 5e-12, 50e-12, 0.625e-9]
 BISECTIONS = 6
 
 HOLD_STOP = 6e-9                     # past the second R0 edge in reset
-TAIL = 0.1e-9                        # run past the latest aligned V0 edge
 EARLIEST_R0 = 3e-9                   # the retiming edge follows at least one R0 edge with fb_reset high
 MAX_STEP = 2e-12
 SETTLE = 0.5e-9                      # the first R0 edge comes with the supply ramp
@@ -127,10 +126,13 @@ def aligned(offsets, limit=LIMIT):
 # Two releases in one deck took 89 s against 46 s for one (tt), so a deck holds one.
 
 def run_deck(ctx, name, release, stop):
-    """One transient of one release; the waveforms of its probes."""
+    """One transient of one release, cut at the first V0 rising edge after it; the waveforms of its probes."""
     names = probes("_0")
     body = clock_path.header_lines() + path_copy("_0", release, ctx.vdd)
-    ngspice.run(ctx, name, body, clock_path.tran_control(stop, names, f"{name}.txt", MAX_STEP))
+    # the run ends on the first time point past the V0 edge, so the offset costs only the time it measures
+    control = f"stop when time > {release:.6e} when v(v0_0) > {ctx.vdd / 2:.4f}\n"
+    control += clock_path.tran_control(stop, names, f"{name}.txt", MAX_STEP)
+    ngspice.run(ctx, name, body, control)
     table = clock_path.load_table(ctx.workdir / f"{name}.txt", names)
     return {net: table[f"{net}_0"] for net in ("r0", "v0", "fb_reset", "qrst", "clk_ref")} | {"t": table["t"]}
 
@@ -201,17 +203,13 @@ def measure_release(ctx, waves):
     return release[0] - near, v0[0], offset, qrst
 
 
-def run_release(ctx, retime, delay, target, name, edge):
-    """One release, run to LIMIT past the R0 edge that should retime it, and a period longer while V0 has not risen."""
-    while True:
-        stop = retime + edge * R0_PERIOD + LIMIT + TAIL
-        waves = run_deck(ctx, name, retime + target - delay, stop)
-        result = measure_release(ctx, waves)
-        if result[2] is not None:
-            return result
-        if edge >= 2:
-            raise ngspice.SimulationError(f"{name}: no V0 rising edge two R0 periods after the retiming edge")
-        edge += 1
+def run_release(ctx, retime, delay, target, name):
+    """One release, with V0 allowed up to a whole R0 period after the edge after the nearest."""
+    waves = run_deck(ctx, name, retime + target - delay, retime + 2 * R0_PERIOD)
+    result = measure_release(ctx, waves)
+    if result[2] is None:
+        raise ngspice.SimulationError(f"{name}: no V0 rising edge two R0 periods after the release")
+    return result
 
 
 def retiming_edge(result, retime):
@@ -229,13 +227,10 @@ def main(argv=None):
     # SWEEP
     # The first release leaves the driver's source on the falling clk_ref edge,
     # so that the driver's delay stands for the logic flop's clock to output.
-    # Once one release has missed the nearest edge, the later ones run long from the start.
     targets = [launch - retime + delay] + TARGETS
     results = {}
-    edge = 0
     for index, target in enumerate(targets):
-        results[target] = run_release(ctx, retime, delay, target, f"sweep_{index:02d}", edge)
-        edge = max(edge, retiming_edge(results[target], retime))
+        results[target] = run_release(ctx, retime, delay, target, f"sweep_{index:02d}")
 
     # DECISION POINT
     # The flop lets qrst go on the nearest edge for early releases and one R0
@@ -249,7 +244,7 @@ def main(argv=None):
         raise ngspice.SimulationError("the retiming edge changes more than once across the sweep")
     for step in range(BISECTIONS):
         middle = (low + high) / 2
-        results[middle] = run_release(ctx, retime, delay, middle, f"bisect_{step:02d}", 0)
+        results[middle] = run_release(ctx, retime, delay, middle, f"bisect_{step:02d}")
         if retiming_edge(results[middle], retime) > 0:
             high = middle
         else:

@@ -28,7 +28,7 @@ def test_met_and_missed_rows():
                   ("quad_skew", "slow_cold"): (0, {"quad_skew": "12.5"})})
     assert result_line(text, "release:release_aligned")[-1] == "met"
     assert result_line(text, "quad_skew:quad_skew")[-1] == "MISS"
-    assert "1 of 2 results are not met." in text
+    assert "| MISS | 1 |" in text and "| met | 1 |" in text
 
 
 def test_min_row_below_its_limit_is_a_miss():
@@ -43,7 +43,7 @@ def test_missing_figure_is_missing_not_met():
     cells = result_line(text, "release:release_aligned")
     assert cells[-1] == "missing"
     assert cells[3] == ""
-    assert "are met." not in text
+    assert "| met | 1 |" in text and "| missing | 1 |" in text
 
 
 def test_garbled_figure_is_missing():
@@ -53,16 +53,21 @@ def test_garbled_figure_is_missing():
         assert result_line(text, "release:release_aligned")[-1] == "missing"
 
 
-def test_failed_bench_is_missing_even_with_a_figure():
-    text = write({("release", "slow_cold"): (1, {"release_aligned": "1"}),
-                  ("quad_skew", "slow_cold"): (0, {"quad_skew": "1"})})
+def test_failed_bench_without_a_figure_shows_its_exit_code():
+    text = write({("release", "slow_cold"): (1, {}), ("quad_skew", "slow_cold"): (0, {"quad_skew": "1"})})
     assert result_line(text, "release:release_aligned")[-1] == "missing (exit 1)"
+
+
+def test_missed_row_with_nonzero_exit_is_judged_on_its_figure():
+    text = write({("release", "slow_cold"): (1, {"release_aligned": "0.0"}),
+                  ("quad_skew", "slow_cold"): (0, {"quad_skew": "1"})})
+    assert result_line(text, "release:release_aligned")[-1] == "MISS"
 
 
 def test_bench_not_run_is_marked_not_run():
     text = write({("quad_skew", "slow_cold"): (0, {"quad_skew": "1"})})
     assert result_line(text, "release:release_aligned")[-1] == "not run"
-    assert "are met." not in text
+    assert "| met | 1 |" in text and "| not run | 1 |" in text
 
 
 def test_stretch_rows_are_left_out():
