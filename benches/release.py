@@ -41,7 +41,7 @@ Vrst{s} rst_src{s} 0 {wave}
 Rrst{s} rst_src{s} rst_in{s} 200
 Nmrst_p1{s} rst_mid{s} rst_in{s} vdd vdd pmos_rvt l=20n nfin=1
 Nmrst_n1{s} rst_mid{s} rst_in{s} 0 0 nmos_rvt l=20n nfin=1
-Nmrst_p2{s} {load}{s} rst_mid{s} vdd vdd pmos_rvt l=20n nfin=3
+Nmrst_p2{s} {load}{s} rst_mid{s} vdd vdd pmos_rvt l=20n nfin=3   ; as the output stage of the kit's DFFHQNx1
 Nmrst_n2{s} {load}{s} rst_mid{s} 0 0 nmos_rvt l=20n nfin=3
 Cw_rst_mid{s} rst_mid{s} 0 {{wire_cap}}
 Cw_{load}{s} {load}{s} 0 {{wire_cap}}
