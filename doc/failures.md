@@ -221,9 +221,9 @@ The toggle latch pulls one side down quickly and lets its keeper pmos raise the 
 
 ### Marginal release leaves qrst high for up to 2.4 ns
 
-A release of fb_reset about 10 ps before the R0 edge, within about a picosecond of the retiming flop's decision point, held qrst at VDD for 1.69 ns in one run and 2.41 ns in another before it fell, and the first V0 edge then came 1.91 ns and 2.53 ns after R0, so the loop would start in the second stable state (release, ss_hot, schematic). At ff_cold a release within 0.7 ps of the decision point held qrst for 0.63 ns and put V0 0.85 ns from R0, and one within 0.18 ps of it held qrst for 1.43 ns and put V0 1.68 ns from R0 (release, ff_cold, schematic, the second from a longer bisection run on its own). At tt the release nearest the decision point, 2.8 ps from it, held qrst for 97 ps and V0 stayed 0.23 ns from R0. Every release in the sweep further than 5 ps from the decision point, including the one at the falling clk_ref edge, gave V0 0.22 to 0.24 ns after R0.
+A release of fb_reset about 10 ps before the R0 edge, within about a picosecond of the retiming flop's decision point, held qrst at VDD for 1.69 ns in one run and 2.41 ns in another before it fell. The first V0 edge then came 1.91 ns and 2.53 ns after R0, so the loop would start in the second stable state (release, ss_hot, schematic). At tt a release 9.1 ps before R0 held qrst for 1.09 ns and put V0 1.27 ns after R0 (release, tt, schematic). At ff_cold a release within 0.18 ps of the decision point held qrst for 1.43 ns and put V0 1.68 ns after R0 (a longer bisection run of the release bench's decks, ff_cold, schematic), while the bench's own six bisections came no closer than 0.7 ps and gave 0.85 ns. At the slow and cold crossing V0 came 2.47 ns from R0 (release, ss_hot at -40 C, schematic). Every release in the sweep more than 5 ps from the decision point, including the one launched on the falling clk_ref edge, gave V0 0.22 to 0.24 ns after R0.
 
-The cause is the flop itself. It is a TSPC stage without a keeper, so a release that meets the R0 edge leaves its evaluated node ry part-discharged, and nothing regenerates it while R0 is high. The node then drifts through the threshold of the next stage at any time up to the R0 falling edge, which gives a window about a picosecond wide in which qrst leaves reset anywhere in that half period. The falling-edge launch keeps the logic's release 1.25 ns from this window, but it does not meet the test of a release swept across the R0 edge. The fix is a second retiming stage on R0, so that the first has a whole R0 period to settle before it is sampled, or a static retiming flop with regeneration. A second stage adds one R0 period (5 ns) to the release, so the loop bench's release timing and its behavioural divider must move with it. feedback_divider is unchanged and the row release_aligned fails at ss_hot.
+The cause is the flop itself, a TSPC stage without keepers. In the ss_hot run with qrst 2.41 ns late, the R0 edge cut off the first stage's pull-up while rx had reached only 0.09 V. rx then floated near 0.1 V, so the second stage's dynamic node ry discharged through a device in weak inversion, from 0.69 V to 0.31 V over 2.4 ns, and qrst fell when ry crossed the third stage's threshold. Nothing regenerates these nodes while R0 is high, so qrst can leave reset anywhere in the 2.5 ns high phase, from a window of release times about a picosecond wide. The falling-edge launch keeps the logic's release 1.25 ns from this window, but it does not meet the test of a release swept across the R0 edge. The fix is a second retiming stage on R0, so that the first has a whole R0 period to settle before it is sampled, or a static retiming flop with regeneration. A second stage adds one R0 period (5 ns) to the release, so the loop bench's release timing and its behavioural divider must move with it. feedback_divider is unchanged, and the row release_aligned fails at tt and ss_hot.
 
 ## out_buffer
 
