@@ -114,7 +114,7 @@ def table_text(commit, results, tables, benches=BENCHES, crossings=CROSSINGS):
 
 def command(bench, crossing, out):
     corner, settings = CROSSINGS[crossing]
-    args = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)]
+    args = ["signoff", "sim", CONFIG, bench, "-j", "1", "--corner", corner, "--out", str(out)]
     for key, value in settings.items():
         args += ["--at", f"{key}={value}"]
     return args

@@ -78,6 +78,7 @@ def test_every_crossing_sets_its_keys_as_separate_at_options():
     args = crossings.command("release", "fast_hot_low_supply", "out")
     assert args[:4] == ["signoff", "sim", crossings.CONFIG, "release"]
     assert args[args.index("--corner") + 1] == "ff_cold"
+    assert args[args.index("-j") + 1] == "1"
     pairs = [args[index + 1] for index, arg in enumerate(args) if arg == "--at"]
     assert pairs == ["temp=125", "vdd=0.665"]
 
