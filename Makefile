@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all test signoff check loop osc tables plots dev-loop clean
+.PHONY: all test signoff check loop osc noise tables plots dev-loop clean
 
 all: test
 
@@ -22,12 +22,17 @@ loop:
 osc:
 	$(PYTHON) -m benches.osc --corner $(CORNER)
 
+# noise estimate at the loop bench's lock point; RING names a JSON of the ring's L(f)
+noise:
+	$(PYTHON) -m benches.loop_noise --corner $(CORNER) $(if $(RING),--ring $(RING))
+
 tables:
 	$(PYTHON) -m benches.tables --corner all --out doc/tables
 
 plots:
 	$(PYTHON) -m benches.plot_tuning
 	$(PYTHON) -m benches.plot_lock
+	$(PYTHON) -m benches.plot_phase_noise
 
 # behavioural and transistor cells mixed, e.g. make dev-loop TRANSISTOR=ring_vco,pfd
 dev-loop:
