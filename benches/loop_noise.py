@@ -769,6 +769,10 @@ def main(argv=None):
     sources, details = noise_sources(ctx, code, vctrl)
     icp = 0.5 * (details["pump_up_current_a"] + details["pump_dn_current_a"])
     values = bench_loop(ctx, kvco, icp)
+    # R alone at the bottom of the band, so a value read wrong from the netlist shows
+    resistor = sources["filter_r"]
+    expected = filter_expected(BAND[0], values["r_ohm"], values["cz_f"], values["cp_f"], float(ctx.corner["temp"]))
+    details["filter_to_4ktr"] = float(on_grid(resistor["offsets_hz"], resistor["density"], BAND[0]) / expected)
     if args.ring:
         sources["ring"] = ring_file(args.ring)
     result = jitter_estimate(sources, values)
@@ -787,6 +791,7 @@ def main(argv=None):
     print(f"pump_current_ua = {icp * 1e6:.4f}")
     print(f"bandwidth_mhz = {bandwidth / 1e6:.4f}")
     print(f"reset_share = {details['reset_share']:.5f}")
+    print(f"filter_to_4ktr = {details['filter_to_4ktr']:.4f}")
     for block, value in details["clock_jitter_fs"].items():
         print(f"edge_{block}_fs = {value:.3f}")
     for name, value in result["by_source_ps"].items():

@@ -46,7 +46,8 @@ def main(argv=None):
     for name, level in data["l_dbc_hz_by_source"].items():
         label = f"{LABELS.get(name, name)}, {data['by_source_ps'][name]:.3f} ps"
         axes.semilogx(offsets, level, lw=0.9, label=label)
-    axes.semilogx(offsets, data["l_dbc_hz_total"], color="black", lw=1.6, label=f"total, {data['rj_ps']:.3f} ps")
+    total = "total" if data["ring_included"] else "sum of these"
+    axes.semilogx(offsets, data["l_dbc_hz_total"], color="black", lw=1.6, label=f"{total}, {data['rj_ps']:.3f} ps")
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) at the output (dBc/Hz)")
     axes.grid(alpha=0.3, which="both")

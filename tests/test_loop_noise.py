@@ -306,3 +306,13 @@ def test_ring_file_must_hold_both_arrays(tmp_path):
         loop_noise.ring_file(path)
     with pytest.raises(ValueError):
         loop_noise.ring_file(tmp_path / "missing.json")
+
+
+def test_plot_needs_a_whole_result(tmp_path):
+    from benches import plot_phase_noise
+    path = tmp_path / "loop_noise.json"
+    path.write_text('{"corner": "tt", "offsets_hz": [1e5, 2e8]}')
+    with pytest.raises(ValueError):
+        plot_phase_noise.load(path)
+    with pytest.raises(ValueError):
+        plot_phase_noise.load(tmp_path / "missing.json")

@@ -105,7 +105,7 @@ outside the named cells).
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit per block, and hueds_core.sp joining them |
-| benches/ | sign-off bench scripts (osc, quad_skew, pump_match, detector_offset, false_lock, loop), their ngspice runner and measurement code, the clock path decks that quad_skew shares with the development benches (clock_path.py), the table generator, the development loop and plots |
+| benches/ | sign-off bench scripts (osc, quad_skew, pump_match, detector_offset, false_lock, loop), their ngspice runner and measurement code, the clock path decks that quad_skew shares with the development benches (clock_path.py), the noise estimate of the pumps, filter and clock path (loop_noise), the table generator, the development loop and plots |
 | benches/dev/ | development benches of the clock path and the PFD (for example `python3 -m benches.dev.clock_dev --corner ss_hot`), which no sign-off bench imports |
 | benches/dev/behavioural/ | XSPICE stand-ins with the cells' ports, for the development loop only |
 | model/ | the loop model, the integration model that ships (doc/model.md) |

@@ -227,6 +227,18 @@ A three-stage inverting buffer (2, 6 and 20/18 fins) moved the duty of its 4.8 G
 
 ## Measurement code and tables
 
+### Clock path noise deck frozen whole had no operating point
+
+The first noise estimate of the clock path took the whole reference deck (both quad_dividers, four PFDs, pump_logic, pump 1 and bias_gen) with every source held at its level at one instant of the transient and every node set there, and its operating point failed through gmin stepping, source stepping and the transient operating point, with every node at NaN (loop_noise, tt, schematic). The latches and the PFDs' dynamic nodes have several DC solutions or none, as in the quad_divider and pfd notes. Each switching node now gets its own deck with only the channel-connected stage that drives it and the gates that it drives, every other net held at its transient level, and the node held at VDD/2 through an inductor. These small decks converge at tt and ss_hot.
+
+### Per-device noise totals of the OSDI devices
+
+ngspice's integrated noise plot lists a total for each device, but for the BSIM-CMG devices these did not add up to the output's total (3.4e6 V for one device of an inverter pair against 1.5e-2 V in all, in a two-inverter test at tt), so they cannot pick out one stage's own noise. The noise bench integrates the output spectrum itself, and a stage's own noise is isolated by holding its inputs at DC instead.
+
+### .noise without an AC input
+
+A .noise run whose input source had no AC value stopped with "ac input not found" (an inverter test deck at tt, schematic), though the output noise does not depend on the input source at all. The noise decks now name a detached source with ac 1 as their input.
+
 ### Device vectors not found in the gm/ID deck
 
 The first gm/ID run stopped with "no such vector" for every device. The instance names were built by putting N in front of a name that already started with the device letter, so the deck held Nnn_l20_f1 while the saved vectors asked for @nn_l20_f1. The device name is now the instance name itself, and the vector names are made from it.

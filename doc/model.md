@@ -113,6 +113,57 @@ The typical file has no leakage, mismatch or skew, so its static phase error is 
 500 ps step that is still settling in the hold window. The band gains of that file are proportional
 to frequency, so the trim lands on the same code at every N.
 
+## Noise estimate
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so random jitter is
+an estimate from .noise of the blocks and the loop's linear transfers. benches/loop_noise.py builds
+the sources at the loop bench's lock point (N = 12, double-sampling mode, the band and vctrl of its
+ring fit and the code of its trim rule) and takes each to the output phase through the open loop of
+model/linear.py, with the measured pump current, the filter as the netlist gives it after res_scale
+and cap_scale, the ring's gain about the lock point and the sampling delay. Each source is
+integrated from 100 kHz to 200 MHz on its own, and the total is their root sum of squares.
+
+| Source | How its noise is found | Transfer to the output phase |
+|---|---|---|
+| Ring | free-running L(f) of the ring | 1 / (1 + L) |
+| Pumps | .noise of the current into a held vctrl, UP and DN both on and both off | (N / Kd) L / (1 + L) |
+| Loop filter R | .noise at vctrl with the pump output open | (2 pi Kvco / s) / (1 + L) |
+| ref_buffer, quad_dividers, PFDs, feedback toggle | per-edge jitter, white at the 800 MHz comparison rate | N L / (1 + L) on the reference phase |
+| out_buffer | per-edge jitter, white at the output's rising edges | none |
+
+- The pumps conduct together only during the PFD reset pulse, so their noise is cyclostationary. We
+  take its average: the both-on density times the reset pulse's share of the 1.25 ns period, plus the
+  both-off density for the rest. The share is measured at pump_logic's outputs with both quad_dividers
+  fed from one reference, so that the PFDs see no phase error. This is exact for white noise and high
+  for flicker, which the pulse train passes only as the square of the share. Pump 2 is off in lock,
+  and its off-state noise is counted with pump 1's.
+- Each switching node on the way to a comparison (ref_buffer a, b, c, clk; the quad_divider's q180
+  and q0; the PFD's y_up, up, y_dn, dn; the toggle's tb and clk_fb; out_buffer's four stages) is found
+  in a transient with real drivers and loads. A small deck then holds the stage that drives the node
+  and the gates that it drives, every other net at its level at that instant, and the node at VDD/2
+  through an inductor. The rms of its .noise over 100 kHz to 10 THz divided by the edge's slew rate is
+  that stage's jitter. Holding the inputs keeps upstream noise out, so no stage is counted twice. The
+  DC bias keeps the node in its high-gain region for longer than a real edge does, so the figure errs
+  high. The feedback quad_divider is taken as a copy of the reference one.
+- The TSPC counter ahead of the toggle, the OR gates of pump_logic and the pump switch drivers are not
+  counted.
+
+These figures come from the model with schematic .noise, from `python3 -m benches.loop_noise
+--corner CORNER` in development runs (at tt with the lock point of a run before it, given by --vctrl
+and --kvco). The ring's L(f) is not yet measured, so the ring is not among them.
+
+| Corner | Band, vctrl, code | Pump current, reset share | Bandwidth | Pumps | Filter R | ref_buffer | quad_dividers | PFDs | Toggle | out_buffer | Without the ring |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3, 0.372 V, 17 | 8.92 uA, 2.33% | 14.9 MHz | 0.483 ps | 0.963 ps | 0.043 ps | 0.036 ps | 0.048 ps | 0.026 ps | 0.023 ps | 1.08 ps |
+| ss_hot | 0, 0.327 V, 18 | 7.61 uA, 3.17% | 13.9 MHz | 0.710 ps | 1.162 ps | 0.058 ps | 0.056 ps | 0.081 ps | 0.035 ps | 0.037 ps | 1.37 ps |
+
+The pumps and R together take 1.08 ps at tt and 1.36 ps at ss_hot, above the plan's 1 ps for them,
+while the clock path takes far less than its 1 ps. Against the specification's 4 ps, this leaves the
+ring 3.85 ps at tt and 3.76 ps at ss_hot. With a ring line falling 20 dB a decade with a 1 MHz
+flicker corner, that is a line at or below -73.6 dBc/Hz at 1 MHz at tt and -74.3 dBc/Hz at ss_hot
+(-76.4 and -77.3 dBc/Hz for the 3 ps stretch). The noise decks take 70 to 105 s at one corner, after
+the loop bench's ring fit. doc/plots/phase_noise.png shows the tt run.
+
 ## Tests
 
 tests/test_model_*.py hold the cases of known answer: the filter against its state-space solution,
@@ -132,6 +183,6 @@ without decaying. The test checks 0.9 and 1.25.
 ## Not in the model yet
 
 - Fits from the block benches at each corner, and the model bench in signoff/hueds.toml.
-- The phase-noise and random-jitter estimate (pump and R .noise, the ring's impulse sensitivity).
+- The ring's own phase noise (its impulse sensitivity) in the noise estimate, and the model bench that calls it.
 - The spur at 3 sigma skew and pump mismatch.
 - The logic through cocotb, for the band search, trim, cold start and lock time.
