@@ -5,6 +5,7 @@ import argparse
 import json
 import math
 import pathlib
+import re
 import sys
 import time as clock
 
@@ -356,8 +357,8 @@ def clock_wave(period, vdd, first, transition, stop, invert=False):
 
 
 def reference_deck(vdd, code):
-    """Reference chain and an identical V chain into four PFDs, pump_logic and both pumps, so the
-    PFDs see no phase error and UP and DN of pump 1 overlap for the reset pulse alone."""
+    """Reference chain and an identical V chain into four PFDs, pump_logic and pump 1, so the PFDs
+    see no phase error and UP and DN of pump 1 overlap for the reset pulse alone."""
     sources = {"ref_src": clock_wave(1 / F_REF, vdd, 1e-9, 40e-12, REFERENCE_STOP)}
     lines = ["Vss vss 0 0", "Vref ref_src 0 {ref_src}",
              "Rref_r ref_src ref_in 100", "Rref_v ref_src ref_in_v 100",
@@ -366,7 +367,7 @@ def reference_deck(vdd, code):
              "Cclk_ref clk_ref vss 2f", "Cclk_ref_v clk_ref_v vss 2f",
              "Xqref rclk rclkb vss r0 r90 r180 r270 vdd vss quad_divider",
              "Xqfb vclk vclkb vss v0 v90 v180 v270 vdd vss quad_divider"]
-    for k, phase in enumerate(loop.PHASES):
+    for phase in loop.PHASES:
         lines.append(f"Xpfd{phase} r{phase} v{phase} en up{phase} dn{phase} vdd vss pfd")
     codes = " ".join(f"code{k}" for k in range(6))
     lines += ["Ven en_src vss {vdd}", "Ren en_src en 1k",
@@ -455,7 +456,7 @@ def fill(text, values):
 
 def deck_nodes(ctx, text):
     """Every node of the deck's instances and top nets, as ngspice names them."""
-    netlist = ctx.netlist.read_text()
+    netlist = re.sub(r"\n\+", " ", ctx.netlist.read_text())
     nodes = set()
     for line in text.splitlines():
         fields = line.split()
@@ -466,7 +467,7 @@ def deck_nodes(ctx, text):
             nodes.update(f"{fields[0].lower()}.{node}" for node in inner if node not in ports)
             nodes.update(fields[1:-1])
         elif fields[0][0] in "NnRrCcVvL":
-            nodes.update(fields[1:3] if fields[0][0] not in "Nn" else fields[1:4])
+            nodes.update(fields[1:5] if fields[0][0] in "Nn" else fields[1:3])
     return sorted(node for node in nodes if node not in ("0", "vss", "gnd") and not node.startswith("{"))
 
 
@@ -526,7 +527,7 @@ def subckt_bodies(netlist):
     """Ports and device lines of every subcircuit of a netlist."""
     cells = {}
     name = None
-    for line in netlist.splitlines():
+    for line in re.sub(r"\n\+", " ", netlist).splitlines():
         fields = line.split(";")[0].split()
         if not fields or fields[0].startswith("*"):
             continue
@@ -733,9 +734,11 @@ def ring_file(path):
     if not path.is_file():
         raise ValueError(f"no ring phase noise file {path}")
     try:
-        return ring_source(json.loads(path.read_text()))
+        data = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise ValueError(f"{path}: not valid JSON ({error})") from None
+    ring_source(data)
+    return data
 
 
 def plain(value):
@@ -748,6 +751,33 @@ def plain(value):
     return value
 
 
+def estimate(ctx, vctrl, kvco, ring=None):
+    """Noise estimate at one lock point: every source's .noise, the loop and jitter_estimate's result.
+
+    ring is the free-running ring's result (offsets_hz, l_dbc_hz); without it the total leaves the
+    ring out and ring_included says so.
+    """
+    began = clock.monotonic()
+    code = loop.pump_code(kvco)
+    sources, details = noise_sources(ctx, code, vctrl)
+    icp = 0.5 * (details["pump_up_current_a"] + details["pump_dn_current_a"])
+    values = bench_loop(ctx, kvco, icp)
+
+    # R alone at the bottom of the band, so a value read wrong from the netlist shows
+    resistor = sources["filter_r"]
+    expected = filter_expected(BAND[0], values["r_ohm"], values["cz_f"], values["cp_f"], float(ctx.corner["temp"]))
+    details["filter_to_4ktr"] = float(on_grid(resistor["offsets_hz"], resistor["density"], BAND[0]) / expected)
+
+    if ring is not None:
+        sources["ring"] = ring_source(ring)
+    result = jitter_estimate(sources, values)
+    bandwidth = linear.crossover_hz(values["detector_gain_a_per_rad"], kvco, loop.N, values["r_ohm"],
+                                    values["cz_f"], values["cp_f"])
+    return {"corner": ctx.name, "vctrl_v": vctrl, "kvco_hz_per_v": kvco, "pump_code": code,
+            "pump_current_a": icp, "bandwidth_hz": bandwidth, "loop": values, "ring_included": ring is not None,
+            "noise_run_s": clock.monotonic() - began, **details, **result}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
@@ -757,50 +787,31 @@ def main(argv=None):
     args, rest = parser.parse_known_args(argv)
     ctx = ngspice.from_environment(CELLS, __file__, rest + ["--corner", args.corner])
 
-    began = clock.monotonic()
     if args.vctrl is None or args.kvco is None:
         band, _, _, vctrl, kvco = loop.ring_fit(ctx)
         print(f"band = {band}")
     else:
         vctrl, kvco = args.vctrl, args.kvco
-    code = loop.pump_code(kvco)
-    fitted = clock.monotonic()
-
-    sources, details = noise_sources(ctx, code, vctrl)
-    icp = 0.5 * (details["pump_up_current_a"] + details["pump_dn_current_a"])
-    values = bench_loop(ctx, kvco, icp)
-    # R alone at the bottom of the band, so a value read wrong from the netlist shows
-    resistor = sources["filter_r"]
-    expected = filter_expected(BAND[0], values["r_ohm"], values["cz_f"], values["cp_f"], float(ctx.corner["temp"]))
-    details["filter_to_4ktr"] = float(on_grid(resistor["offsets_hz"], resistor["density"], BAND[0]) / expected)
-    if args.ring:
-        sources["ring"] = ring_file(args.ring)
-    result = jitter_estimate(sources, values)
-    finished = clock.monotonic()
-
-    bandwidth = linear.crossover_hz(values["detector_gain_a_per_rad"], kvco, loop.N, values["r_ohm"],
-                                    values["cz_f"], values["cp_f"])
-    report = {"corner": ctx.name, "vctrl_v": vctrl, "kvco_hz_per_v": kvco, "pump_code": code,
-              "pump_current_a": icp, "bandwidth_hz": bandwidth, "loop": values, "ring_included": bool(args.ring),
-              "noise_run_s": finished - fitted, **details, **result}
+    ring = ring_file(args.ring) if args.ring else None
+    report = estimate(ctx, vctrl, kvco, ring)
     (ctx.workdir / "loop_noise.json").write_text(json.dumps(plain(report), indent=1) + "\n")
 
     print(f"vctrl = {vctrl:.5f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
-    print(f"pump_code = {code}")
-    print(f"pump_current_ua = {icp * 1e6:.4f}")
-    print(f"bandwidth_mhz = {bandwidth / 1e6:.4f}")
-    print(f"reset_share = {details['reset_share']:.5f}")
-    print(f"filter_to_4ktr = {details['filter_to_4ktr']:.4f}")
-    for block, value in details["clock_jitter_fs"].items():
+    print(f"pump_code = {report['pump_code']}")
+    print(f"pump_current_ua = {report['pump_current_a'] * 1e6:.4f}")
+    print(f"bandwidth_mhz = {report['bandwidth_hz'] / 1e6:.4f}")
+    print(f"reset_share = {report['reset_share']:.5f}")
+    print(f"filter_to_4ktr = {report['filter_to_4ktr']:.4f}")
+    for block, value in report["clock_jitter_fs"].items():
         print(f"edge_{block}_fs = {value:.3f}")
-    for name, value in result["by_source_ps"].items():
+    for name, value in report["by_source_ps"].items():
         print(f"rj_{name}_ps = {value:.5f}")
-    print(f"noise_run_s = {finished - fitted:.1f}")
-    if not args.ring:
+    print(f"noise_run_s = {report['noise_run_s']:.1f}")
+    if not report["ring_included"]:
         print("no ring phase noise given, so no rj_ps", file=sys.stderr)
         return 1
-    print(f"rj_ps = {result['rj_ps']:.4f}")
+    print(f"rj_ps = {report['rj_ps']:.4f}")
     return 0
 
 

@@ -316,3 +316,9 @@ def test_plot_needs_a_whole_result(tmp_path):
         plot_phase_noise.load(path)
     with pytest.raises(ValueError):
         plot_phase_noise.load(tmp_path / "missing.json")
+
+
+def test_flatten_joins_continued_lines():
+    netlist = ".subckt inv in out vdd vss\nNm1 out in vdd vdd\n+ pmos_lvt l=20n nfin=2\n.ends inv\n"
+    devices = loop_noise.flatten("Xone a b vdd vss inv", netlist)
+    assert devices == [("N", ["b", "a", "vdd", "vdd"], ["pmos_lvt", "l=20n", "nfin=2"])]
