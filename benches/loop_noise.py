@@ -35,6 +35,8 @@ KINDS = {
 PUMP_SWEEP = (1e3, 1e10, 10)     # start, stop, points a decade
 NODE_SWEEP = (1e5, 1e13, 10)     # a switching node's noise reaches well past 100 GHz
 HOLD_HENRY = 1e6                 # DC hold that is open above a few hundred Hz
+RAMP = 20e-9                     # supply and pins of the pump start-up
+START = 150e-9                   # bias_gen and the pump mirrors settled, as in the loop bench
 
 # CLOCK PATH RUNS
 CLOCK_STEP = 1e-12
@@ -231,75 +233,119 @@ def read_noise(path):
     return frequency, level ** 2
 
 
-def pump_body(ctx, code, vctrl):
+def pump_body(ctx, code, vctrl, levels=None):
+    """Pumps and bias into a held vctrl, both switches off. Without levels every source ramps up
+    from zero, for a transient that finds the operating point. With levels the sources are DC and
+    the nodes start from those levels, because at ff_cold the operating point of the bias loop and
+    both pumps does not converge from nothing."""
     vdd = ctx.vdd
-    lines = [f"Vdd vdd 0 {vdd}", "Vss vss 0 0"]
 
-    # LOGIC INPUTS AND CODES
-    pins = {f"{side}{phase}": 0 for side in ("up", "dn") for phase in loop.PHASES}
-    pins.update({"pump2_en": 1, "x2": 0})
+    def source(level):
+        return f"{level:.5f}" if levels else f"PWL(0 0 {RAMP:.3e} {level:.5f})"
+
+    lines = [f"Vdd vdd 0 {source(vdd)}", "Vss vss 0 0"]
+
+    # SWITCH INPUTS AND CODES
+    # pump_logic's outputs are static here, so DC levels through 1 kOhm stand in for them. With
+    # pump_logic in the deck the operating point does not converge at ff_cold.
+    pins = {"up1": 0, "dn1": 0, "up2": 0, "dn2": 0, "x2": 0}
     pins.update({f"code{k}": bit for k, bit in enumerate(loop.bits(code, 6))})
     for pin, level in pins.items():
-        lines += [f"V{pin} {pin}_src 0 {level * vdd:.4f}", f"R{pin} {pin}_src {pin} 1k"]
+        lines += [f"V{pin} {pin}_src 0 {source(level * vdd)}", f"R{pin} {pin}_src {pin} 1k"]
 
     # CELLS
-    # Both pumps drive vctrl as in the core. Pump 2 stays off, since up0 and dn0 alone never overlap
-    # an adjacent phase, and its off-state noise is counted with pump 1's.
+    # Both pumps drive vctrl as in the core. Pump 2 is off in lock, and its off-state noise is
+    # counted with pump 1's.
     codes = " ".join(f"code{k}" for k in range(6))
-    lines += ["Xlogic up0 up90 up180 up270 dn0 dn90 dn180 dn270 pump2_en up1 dn1 up2 dn2 overlap vdd vss pump_logic",
-              f"Xcp1 up1 dn1 x2 {codes} pb0 pb1 pb2 pb3 vctrl vdd vss charge_pump",
+    lines += [f"Xcp1 up1 dn1 x2 {codes} pb0 pb1 pb2 pb3 vctrl vdd vss charge_pump",
               f"Xcp2 up2 dn2 vss {codes} pb0 pb1 pb2 pb3 vctrl vdd vss charge_pump",
               "Xbias pb0 pb1 pb2 pb3 vrb vp35 vp50 vp65 vdd vss bias_gen",
               "Cvrb vrb vss 2f"]
 
     # HELD VCTRL
     # Hsense turns the pump current into vctrl into a voltage of 1 V/A, which .noise can take as its output.
-    lines += [f"Vhold hold 0 {vctrl:.5f}", "Vsense vctrl hold 0", "Hsense sense 0 Vsense 1", "Rsense sense 0 1meg"]
-    for net in ("pb0", "pb1", "pb2", "pb3", "up1", "dn1", "up2", "dn2", "overlap", "vp35", "vp50", "vp65"):
+    lines += [f"Vhold hold 0 {source(vctrl)}", "Vsense vctrl hold 0", "Hsense sense 0 Vsense 1", "Rsense sense 0 1meg"]
+    for net in ("pb0", "pb1", "pb2", "pb3", "up1", "dn1", "up2", "dn2", "vp35", "vp50", "vp65"):
         lines.append(f"Cw_{net} {net} vss {{wire_cap}}")
+    if levels:
+        lines.append(".nodeset " + " ".join(f"v({net})={level:.5f}" for net, level in levels.items()))
+    else:
+        lines.append(".option maxord=1")     # first order, as pump_match, against NaN in the start-up
     return "\n".join(lines + noise_input())
 
 
+def pump_levels(ctx, code, vctrl):
+    """Node levels of the pump deck at the end of its start-up transient."""
+    body = pump_body(ctx, code, vctrl)
+    nodes = [node for node in deck_nodes(ctx, body) if not node.endswith("_src")]
+    vectors = " ".join(f"v({node})" for node in nodes)
+    control = ["set wr_singlescale", "set wr_vecnames", f"save {vectors}",
+               f"tran 50p {START:.3e} 0 50p", f"wrdata pump_start.dat {vectors}"]
+    (ctx.workdir / "pump_start.dat").unlink(missing_ok=True)
+    ngspice.run(ctx, "pump_start", body, "\n".join(control))
+    try:
+        data = measure.load_wrdata(ctx.workdir / "pump_start.dat")
+    except ValueError as error:
+        raise ngspice.SimulationError(str(error)) from None
+    return {node: float(data[f"v({node})"][-1]) for node in nodes}
+
+
 def pump_control(vdd):
-    lines = ["alter vup0 dc=%.4f" % vdd, "alter vdn0 dc=%.4f" % vdd]
+    lines = [f"alter vup1 dc={vdd:.4f}", f"alter vdn1 dc={vdd:.4f}"]
     lines += noise_control("sense", "vnoise_in", PUMP_SWEEP, "pump_both_on.txt", "noise1")
-    lines += ["alter vup0 dc=0", "alter vdn0 dc=0"]
+    lines += ["alter vup1 dc=0", "alter vdn1 dc=0"]
     lines += noise_control("sense", "vnoise_in", PUMP_SWEEP, "pump_both_off.txt", "noise3")
-    lines += [f"alter vup0 dc={vdd:.4f}", "op", "let up_current = i(vsense)", "print up_current",
-              "alter vup0 dc=0", f"alter vdn0 dc={vdd:.4f}", "op", "let dn_current = i(vsense)", "print dn_current"]
+    lines += [f"alter vup1 dc={vdd:.4f}"]
+    lines += noise_control("sense", "vnoise_in", PUMP_SWEEP, "pump_up_on.txt", "noise5")
+    lines += ["alter vup1 dc=0", f"alter vdn1 dc={vdd:.4f}"]
+    lines += noise_control("sense", "vnoise_in", PUMP_SWEEP, "pump_dn_on.txt", "noise7")
+    lines += ["alter vdn1 dc=0"]
+    lines += [f"alter vup1 dc={vdd:.4f}", "op", "let up_current = i(vsense)", "print up_current",
+              "alter vup1 dc=0", f"alter vdn1 dc={vdd:.4f}", "op", "let dn_current = i(vsense)", "print dn_current"]
     return "\n".join(lines)
 
 
-def averaged_pump_noise(both_on, both_off, on_share):
+def averaged_pump_noise(both_on, both_off, on_share, one_on=None, one_share=0.0):
     """Pump current noise averaged over a comparison period.
 
     Both switches conduct only while the PFD reset pulse lasts, so the noise is cyclostationary,
     and we take its average: the both-on density weighted by the reset pulse's share of the period
     plus the both-off density for the rest. That is exact for the white part. Flicker is slow beside
     the 1.25 ns period, and the pulse train passes only the square of the share of it, so the
-    figure is high there, which errs on the safe side.
+    figure is high there, which errs on the safe side. A static phase error keeps one switch on for
+    one_share of the period longer, with the density one_on.
     """
-    if not 0 < on_share < 1:
-        raise ValueError(f"both-on share {on_share} must lie between 0 and 1")
+    if not 0 < on_share < 1 or not 0 <= one_share < 1 - on_share:
+        raise ValueError(f"shares {on_share} (both on) and {one_share} (one on) do not fit in a period")
     both_on, both_off = np.asarray(both_on, dtype=float), np.asarray(both_off, dtype=float)
-    if both_on.shape != both_off.shape or np.any(both_on <= 0) or np.any(both_off <= 0):
-        raise ValueError("pump noise densities must be positive and of equal length")
-    return on_share * both_on + (1 - on_share) * both_off
+    one_on = both_off if one_on is None else np.asarray(one_on, dtype=float)
+    if not both_on.shape == both_off.shape == one_on.shape:
+        raise ValueError("pump noise densities must be of equal length")
+    if np.any(both_on <= 0) or np.any(both_off <= 0) or np.any(one_on <= 0):
+        raise ValueError("pump noise densities must be positive")
+    return on_share * both_on + one_share * one_on + (1 - on_share - one_share) * both_off
 
 
-def pump_noise(ctx, code, vctrl, on_share):
-    """Averaged current noise of the pumps into vctrl at the lock point, and the pump currents."""
-    log = ngspice.run(ctx, "pump_noise", pump_body(ctx, code, vctrl), pump_control(ctx.vdd))
+def pump_noise(ctx, code, vctrl, on_share, static_error_s=0.0):
+    """Averaged current noise of the pumps into vctrl at the lock point, and the pump currents.
+    static_error_s is the loop's static phase error, positive with V lagging, so UP stays on longer."""
+    levels = pump_levels(ctx, code, vctrl)
+    log = ngspice.run(ctx, "pump_noise", pump_body(ctx, code, vctrl, levels), pump_control(ctx.vdd))
     found = ngspice.measures(log, ["up_current", "dn_current"])
     up, down = found["up_current"], -found["dn_current"]
     if up <= 0 or down <= 0:
         raise ngspice.SimulationError(f"pump currents of the wrong sign: UP {up:.3e} A, DN {down:.3e} A")
-    frequency, on = read_noise(ctx.workdir / "pump_both_on.txt")
-    off_frequency, off = read_noise(ctx.workdir / "pump_both_off.txt")
-    if not np.allclose(frequency, off_frequency):
+    spectra = {}
+    for state in ("both_on", "both_off", "up_on", "dn_on"):
+        spectra[state] = read_noise(ctx.workdir / f"pump_{state}.txt")
+    frequency = spectra["both_on"][0]
+    if not all(np.allclose(frequency, sweep) for sweep, _ in spectra.values()):
         raise ngspice.SimulationError("pump noise sweeps differ")
-    return {"offsets_hz": frequency, "density": averaged_pump_noise(on, off, on_share), "both_on": on,
-            "both_off": off, "up_current_a": up, "dn_current_a": down}
+    density = {state: values for state, (_, values) in spectra.items()}
+    one_on = density["up_on"] if static_error_s > 0 else density["dn_on"]
+    averaged = averaged_pump_noise(density["both_on"], density["both_off"], on_share, one_on,
+                                   abs(static_error_s) / COMPARISON_S)
+    return {"offsets_hz": frequency, "density": averaged, **density, "up_current_a": up, "dn_current_a": down}
 
 
 # FILTER NOISE
@@ -700,10 +746,10 @@ def clock_sources(rows):
 
 # BENCH
 
-def noise_sources(ctx, code, vctrl):
+def noise_sources(ctx, code, vctrl, static_error_s=0.0):
     """Every source but the ring, with the figures they come from."""
     rows, share = clock_path(ctx, code, vctrl)
-    pumps = pump_noise(ctx, code, vctrl, share)
+    pumps = pump_noise(ctx, code, vctrl, share, static_error_s)
     resistor = filter_noise(ctx, vctrl)
     sources, per_block = clock_sources(rows)
     sources["pumps"] = {"kind": "pump_current", "offsets_hz": pumps["offsets_hz"], "density": pumps["density"]}
@@ -711,7 +757,9 @@ def noise_sources(ctx, code, vctrl):
                            "density": resistor["density"]}
     details = {"reset_share": share, "clock_rows": rows, "clock_jitter_fs": {k: v * 1e15 for k, v in per_block.items()},
                "pump_up_current_a": pumps["up_current_a"], "pump_dn_current_a": pumps["dn_current_a"],
-               "pump_both_on_a2_hz": pumps["both_on"], "pump_both_off_a2_hz": pumps["both_off"]}
+               "pump_both_on_a2_hz": pumps["both_on"], "pump_both_off_a2_hz": pumps["both_off"],
+               "pump_up_on_a2_hz": pumps["up_on"], "pump_dn_on_a2_hz": pumps["dn_on"],
+               "static_error_s": static_error_s}
     return sources, details
 
 
@@ -751,15 +799,16 @@ def plain(value):
     return value
 
 
-def estimate(ctx, vctrl, kvco, ring=None):
+def estimate(ctx, vctrl, kvco, ring=None, static_error_s=0.0):
     """Noise estimate at one lock point: every source's .noise, the loop and jitter_estimate's result.
 
     ring is the free-running ring's result (offsets_hz, l_dbc_hz); without it the total leaves the
-    ring out and ring_included says so.
+    ring out and ring_included says so. static_error_s is the loop's static phase error, positive
+    with V lagging, which keeps one pump on for longer.
     """
     began = clock.monotonic()
     code = loop.pump_code(kvco)
-    sources, details = noise_sources(ctx, code, vctrl)
+    sources, details = noise_sources(ctx, code, vctrl, static_error_s)
     icp = 0.5 * (details["pump_up_current_a"] + details["pump_dn_current_a"])
     values = bench_loop(ctx, kvco, icp)
 
@@ -784,6 +833,7 @@ def main(argv=None):
     parser.add_argument("--ring", help="free-running ring L(f), JSON with offsets_hz and l_dbc_hz")
     parser.add_argument("--vctrl", type=float, help="lock voltage (default: the loop bench's ring fit)")
     parser.add_argument("--kvco", type=float, help="ring gain about the lock point, Hz/V (with --vctrl)")
+    parser.add_argument("--spe-ps", type=float, default=0.0, help="static phase error, positive with V lagging")
     args, rest = parser.parse_known_args(argv)
     ctx = ngspice.from_environment(CELLS, __file__, rest + ["--corner", args.corner])
 
@@ -793,7 +843,7 @@ def main(argv=None):
     else:
         vctrl, kvco = args.vctrl, args.kvco
     ring = ring_file(args.ring) if args.ring else None
-    report = estimate(ctx, vctrl, kvco, ring)
+    report = estimate(ctx, vctrl, kvco, ring, args.spe_ps * 1e-12)
     (ctx.workdir / "loop_noise.json").write_text(json.dumps(plain(report), indent=1) + "\n")
 
     print(f"vctrl = {vctrl:.5f}")

@@ -139,6 +139,18 @@ def test_averaged_pump_noise_weights_by_the_reset_share():
     for share in (0.0, 1.0, -0.1, float("nan")):
         with pytest.raises(ValueError):
             loop_noise.averaged_pump_noise(on, off, share)
+    with pytest.raises(ValueError):
+        loop_noise.averaged_pump_noise(on, -off, 0.03)
+
+
+def test_static_error_adds_one_pump_for_its_share():
+    on, off, one = np.full(3, 16e-24), np.full(3, 1e-26), np.full(3, 8e-24)
+    averaged = loop_noise.averaged_pump_noise(on, off, 0.03, one, 0.06)
+    assert np.allclose(averaged, 0.03 * 16e-24 + 0.06 * 8e-24 + 0.91 * 1e-26)
+    with pytest.raises(ValueError):
+        loop_noise.averaged_pump_noise(on, off, 0.03, one, 0.98)
+    with pytest.raises(ValueError):
+        loop_noise.averaged_pump_noise(on, off, 0.03, one[:2], 0.06)
 
 
 def test_clock_sources_add_variances_and_count_the_quad_divider_twice():

@@ -231,6 +231,10 @@ A three-stage inverting buffer (2, 6 and 20/18 fins) moved the duty of its 4.8 G
 
 The first noise estimate of the clock path took the whole reference deck (both quad_dividers, four PFDs, pump_logic, pump 1 and bias_gen) with every source held at its level at one instant of the transient and every node set there, and its operating point failed through gmin stepping, source stepping and the transient operating point, with every node at NaN (loop_noise, tt, schematic). The latches and the PFDs' dynamic nodes have several DC solutions or none, as in the quad_divider and pfd notes. Each switching node now gets its own deck with only the channel-connected stage that drives it and the gates that it drives, every other net held at its transient level, and the node held at VDD/2 through an inductor. These small decks converge at tt and ss_hot.
 
+### Pump noise deck had no operating point at ff_cold
+
+The pump noise deck first drove the pumps through pump_logic, as pump_match does, and at ff_cold its operating point failed through gmin stepping, source stepping and the transient operating point even with every node set from a 150 ns start-up transient (loop_noise, ff_cold, schematic). Without pump_logic, with the pump switch inputs at DC through 1 kOhm, source stepping completes. pump_logic's outputs are static in a .noise run, so nothing is lost, and the deck keeps the start-up transient for its node set.
+
 ### Per-device noise totals of the OSDI devices
 
 ngspice's integrated noise plot lists a total for each device, but for the BSIM-CMG devices these did not add up to the output's total (3.4e6 V for one device of an inverter pair against 1.5e-2 V in all, in a two-inverter test at tt), so they cannot pick out one stage's own noise. The noise bench integrates the output spectrum itself, and a stage's own noise is isolated by holding its inputs at DC instead.
