@@ -126,7 +126,7 @@ integrated from 100 kHz to 200 MHz on its own, and the total is their root sum o
 | Source | How its noise is found | Transfer to the output phase |
 |---|---|---|
 | Ring | free-running L(f) of the ring | 1 / (1 + L) |
-| Pumps | .noise of the current into a held vctrl, UP and DN both on and both off | (N / Kd) L / (1 + L) |
+| Pumps | .noise of the current into a held vctrl, switch inputs at DC, UP and DN both on, one on and both off | (N / Kd) L / (1 + L) |
 | Loop filter R | .noise at vctrl with the pump output open | (2 pi Kvco / s) / (1 + L) |
 | ref_buffer, quad_dividers, PFDs, feedback toggle | per-edge jitter, white at the 800 MHz comparison rate | N L / (1 + L) on the reference phase |
 | out_buffer | per-edge jitter, white at the output's rising edges | none |
@@ -136,7 +136,9 @@ integrated from 100 kHz to 200 MHz on its own, and the total is their root sum o
   both-off density for the rest. The share is measured at pump_logic's outputs with both quad_dividers
   fed from one reference, so that the PFDs see no phase error. This is exact for white noise and high
   for flicker, which the pulse train passes only as the square of the share. Pump 2 is off in lock,
-  and its off-state noise is counted with pump 1's.
+  and its off-state noise is counted with pump 1's. A static phase error can be given, and then one
+  pump alone is on for its share of the period too. One pump alone is noisier than both together,
+  because the bias noise common to UP and DN cancels when both conduct.
 - Each switching node on the way to a comparison (ref_buffer a, b, c, clk; the quad_divider's q180
   and q0; the PFD's y_up, up, y_dn, dn; the toggle's tb and clk_fb; out_buffer's four stages) is found
   in a transient with real drivers and loads. A small deck then holds the stage that drives the node
@@ -149,20 +151,27 @@ integrated from 100 kHz to 200 MHz on its own, and the total is their root sum o
   counted.
 
 These figures come from the model with schematic .noise, from `python3 -m benches.loop_noise
---corner CORNER` in development runs (at tt with the lock point of a run before it, given by --vctrl
-and --kvco). The ring's L(f) is not yet measured, so the ring is not among them.
+--corner CORNER` in development runs (at tt and ss_hot with the lock point of an earlier run at the
+same corner, given by --vctrl and --kvco). The ring's L(f) is not yet measured, so the ring is not
+among them, and no static phase error is given.
 
 | Corner | Band, vctrl, code | Pump current, reset share | Bandwidth | Pumps | Filter R | ref_buffer | quad_dividers | PFDs | Toggle | out_buffer | Without the ring |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 3, 0.372 V, 17 | 8.92 uA, 2.33% | 14.9 MHz | 0.483 ps | 0.963 ps | 0.043 ps | 0.036 ps | 0.048 ps | 0.026 ps | 0.023 ps | 1.08 ps |
-| ss_hot | 0, 0.327 V, 18 | 7.61 uA, 3.17% | 13.9 MHz | 0.710 ps | 1.162 ps | 0.058 ps | 0.056 ps | 0.081 ps | 0.035 ps | 0.037 ps | 1.37 ps |
+| ss_hot | 0, 0.327 V, 18 | 7.61 uA, 3.17% | 13.9 MHz | 0.709 ps | 1.162 ps | 0.058 ps | 0.056 ps | 0.081 ps | 0.035 ps | 0.037 ps | 1.37 ps |
+| ff_cold | 8, 0.362 V, 14 | 9.63 uA, 1.83% | 15.7 MHz | 0.434 ps | 0.890 ps | 0.034 ps | 0.026 ps | 0.031 ps | 0.022 ps | 0.015 ps | 0.99 ps |
 
-The pumps and R together take 1.08 ps at tt and 1.36 ps at ss_hot, above the plan's 1 ps for them,
-while the clock path takes far less than its 1 ps. Against the specification's 4 ps, this leaves the
-ring 3.85 ps at tt and 3.76 ps at ss_hot. With a ring line falling 20 dB a decade with a 1 MHz
-flicker corner, that is a line at or below -73.6 dBc/Hz at 1 MHz at tt and -74.3 dBc/Hz at ss_hot
-(-76.4 and -77.3 dBc/Hz for the 3 ps stretch). The noise decks take 70 to 105 s at one corner, after
-the loop bench's ring fit. doc/plots/phase_noise.png shows the tt run.
+- The pumps and R together take 1.08, 1.36 and 0.99 ps, against the plan's 1 ps for them, and the
+  clock path takes at most 0.13 ps of its 1 ps. R is the larger part at every corner.
+- Against the specification's 4 ps this leaves the ring 3.85 ps at tt, 3.76 ps at ss_hot and 3.88 ps
+  at ff_cold. For a ring line falling 20 dB a decade with a 1 MHz flicker corner, that puts the
+  20 dB a decade part at or below -73.6, -74.3 and -73.2 dBc/Hz at 1 MHz, the flicker part adding
+  3 dB there (-76.4, -77.3 and -75.9 dBc/Hz for the 3 ps stretch).
+- With the loop bench's static phase errors of its sign-off run (-31.1 ps at tt, -79.5 ps at ss_hot,
+  V leading) the pumps take 0.777 ps at tt and 1.263 ps at ss_hot (--spe-ps), because DN alone then
+  conducts for 2.5% and 6.4% of the period.
+- The noise decks take 90 to 110 s of CPU at one corner (115 to 165 s on the shared machine), after
+  the loop bench's ring fit of about 2 minutes. doc/plots/phase_noise.png shows the tt run.
 
 ## Tests
 
