@@ -623,7 +623,8 @@ def stage(devices, node):
     while grown:
         grown = False
         for kind, terminals, _ in devices:
-            channel = [terminals[0], terminals[2]] if kind == "N" else terminals if kind == "R" else []
+            # a resistor ends the stage, so its far net is held like a gate input
+            channel = [terminals[0], terminals[2]] if kind == "N" else []
             if any(net in nets for net in channel):
                 for net in channel:
                     if net not in nets and net not in RAILS:

@@ -334,3 +334,18 @@ def test_flatten_joins_continued_lines():
     netlist = ".subckt inv in out vdd vss\nNm1 out in vdd vdd\n+ pmos_lvt l=20n nfin=2\n.ends inv\n"
     devices = loop_noise.flatten("Xone a b vdd vss inv", netlist)
     assert devices == [("N", ["b", "a", "vdd", "vdd"], ["pmos_lvt", "l=20n", "nfin=2"])]
+
+
+@pytest.mark.parametrize("farads", [1e-15, 2e-15])
+def test_node_noise_of_an_rc_is_kt_over_c(tmp_path, farads):
+    # R to a held net and C to ground at the node: kT/C in all, nearly all of it above 100 kHz
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param wire_cap=0.15f\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n")
+    corner = {"name": "test", "vdd": 0.7, "params": {}}
+    ctx = loop_noise.ngspice.Context(corner, header, netlist, tmp_path / "run")
+    devices = [("R", ["node", "held"], ["1k"]), ("C", ["node", "vss"], [f"{farads:g}"])]
+    data = {"time": np.array([0.0, 1e-9]), "v(held)": np.array([0.2, 0.2])}
+    sigma = loop_noise.node_jitter(ctx, "rc", devices, data, 0.5e-9, "node")
+    assert sigma == pytest.approx(math.sqrt(1.380649e-23 * 300.15 / farads), rel=0.02)
