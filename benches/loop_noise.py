@@ -464,9 +464,9 @@ def feedback_deck(vdd):
     return "\n".join(lines), sources
 
 
-# Chains of switching nodes on the way to a comparison or the output. Each chain is read on the
-# first anchor edge after SETTLED, from the last launch edge before it, one node after another;
-# a node is (block, node, edge).
+# Chains of switching nodes on the way to a comparison or the output, each as a launch edge, an
+# anchor edge and its (block, node, edge) steps. A chain is read on the first anchor edge after
+# SETTLED, from the last launch edge before it, one node after another.
 REFERENCE_CHAINS = [
     (("ref_in", "rise"), ("r0", "rise"), [
         ("ref_buffer", "xrefbuf.a", "fall"),
