@@ -3,7 +3,7 @@ CORNER ?= tt
 MODE ?= ds
 N ?= 12
 
-.PHONY: all test signoff check loop osc model fit model-loop tables plots dev-loop clean
+.PHONY: all test signoff check loop osc model fit model-loop noise tables plots dev-loop crossings clean
 
 all: test
 
@@ -35,16 +35,25 @@ fit:
 model-loop:
 	$(PYTHON) -m model --params tests/cases/fitted_$(CORNER).json --mode $(MODE) --n $(N)
 
+# noise estimate at the loop bench's lock point; RING names a JSON of the ring's L(f)
+noise:
+	$(PYTHON) -m benches.loop_noise --corner $(CORNER) $(if $(RING),--ring $(RING))
+
 tables:
 	$(PYTHON) -m benches.tables --corner all --out doc/tables
 
 plots:
 	$(PYTHON) -m benches.plot_tuning
 	$(PYTHON) -m benches.plot_lock
+	$(PYTHON) -m benches.plot_phase_noise
 
 # behavioural and transistor cells mixed, e.g. make dev-loop TRANSISTOR=ring_vco,pfd
 dev-loop:
 	$(PYTHON) -m benches.dev_loop --transistor "$(TRANSISTOR)"
+
+# shortest benches at the crossings, outside CI; a part: make crossings BENCHES=release CROSSINGS=slow_cold
+crossings:
+	$(PYTHON) -m benches.crossings $(if $(BENCHES),--benches $(BENCHES)) $(if $(CROSSINGS),--crossings $(CROSSINGS))
 
 clean:
 	rm -rf build

@@ -47,13 +47,13 @@ Until the logic runs against the model, the model chooses the band and trims the
 The band is the one whose lock point lies inside 0.35 to 0.65 VDD and nearest the middle. The code is
 CODE_NOMINAL x (KVCO_NOMINAL / Kvco) x (N / 10), rounded and clipped to 8..63, with Kvco the band's
 mean gain between 0.35 and 0.65 VDD. This is the logic's rule, a constant over the gain fit's count
-difference, so the trim sees the oscillator gain and N and never the pump's unit current. The two
-constants (33 and 3 GHz/V) are kept in model/linear.py and nowhere else.
+difference, so the trim sees the oscillator gain and N and never the pump's unit current. The model
+takes the two constants (33 and 3 GHz/V) from model/linear.py alone.
 
 ## Parameter file
 
-Every field but generator must be present, no other field may be, and every value must be a finite number (an
-integer where noted). A file that breaks this fails with the field's name.
+Every field but generator must be present, no other field may be, and every value but generator must
+be a finite number (an integer where noted). A file that breaks this fails with the field's name.
 
 | Field | Unit | Meaning |
 |---|---|---|
@@ -118,6 +118,66 @@ The typical file has no leakage, mismatch or skew, so its static phase error is 
 500 ps step that is still settling in the hold window. The band gains of that file are proportional
 to frequency, so the trim lands on the same code at every N.
 
+## Noise estimate
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so random jitter is
+an estimate from .noise of the blocks and the loop's linear transfers. benches/loop_noise.py builds
+the sources at the loop bench's lock point (N = 12, double-sampling mode, the band and vctrl of its
+ring fit and the code of its trim rule) and takes each to the output phase through the open loop of
+model/linear.py, with the measured pump current, the filter as the netlist gives it after res_scale
+and cap_scale, the ring's gain about the lock point and the sampling delay. Each source is
+integrated from 100 kHz to 200 MHz on its own, and the total is their root sum of squares.
+
+| Source | How its noise is found | Transfer to the output phase |
+|---|---|---|
+| Ring | free-running L(f) of the ring | 1 / (1 + L) |
+| Pumps | .noise of the current into a held vctrl, switch inputs at DC, UP and DN both on, one on and both off | (N / Kd) L / (1 + L) |
+| Loop filter R | .noise at vctrl with the pump output open | (2 pi Kvco / s) / (1 + L) |
+| ref_buffer, quad_dividers, PFDs, feedback toggle | per-edge jitter, white at the 800 MHz comparison rate | N L / (1 + L) on the reference phase |
+| out_buffer | per-edge jitter, white at the output's rising edges | none |
+
+- The pumps conduct together only during the PFD reset pulse, so their noise is cyclostationary. We
+  take its average: the both-on density times the reset pulse's share of the 1.25 ns period, plus the
+  both-off density for the rest. The share is measured at pump_logic's outputs with both quad_dividers
+  fed from one reference, so that the PFDs see no phase error. This is exact for white noise and high
+  for flicker, which the pulse train passes only as the square of the share. Pump 2 is off in lock,
+  and its off-state noise is counted with pump 1's. A static phase error can be given, and then one
+  pump alone is on for its share of the period too. One pump alone is noisier than both together,
+  because the bias noise common to UP and DN cancels when both conduct.
+- Each switching node on the way to a comparison (ref_buffer a, b, c, clk; the quad_divider's q180
+  and q0; the PFD's y_up, up, y_dn, dn; the toggle's tb and clk_fb; out_buffer's four stages) is found
+  in a transient with real drivers and loads. A small deck then holds the stage that drives the node
+  and the gates that it drives, every other net at its level at that instant, and the node at VDD/2
+  through an inductor. The rms of its .noise over 100 kHz to 10 THz divided by the edge's slew rate is
+  that stage's jitter. Holding the inputs keeps upstream noise out, so no stage is counted twice. The
+  DC bias keeps the node in its high-gain region for longer than a real edge does, so the figure errs
+  high. The feedback quad_divider is taken as a copy of the reference one.
+- The TSPC counter ahead of the toggle, the OR gates of pump_logic and the pump switch drivers are not
+  counted.
+
+These figures come from the model with schematic .noise, from `python3 -m benches.loop_noise
+--corner CORNER` in development runs (at tt and ss_hot with the lock point of an earlier run at the
+same corner, given by --vctrl and --kvco). The ring's L(f) is not yet measured, so the ring is not
+among them, and no static phase error is given.
+
+| Corner | Band, vctrl, code | Pump current, reset share | Bandwidth | Pumps | Filter R | ref_buffer | quad_dividers | PFDs | Toggle | out_buffer | Without the ring |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3, 0.372 V, 17 | 8.92 uA, 2.33% | 14.9 MHz | 0.483 ps | 0.963 ps | 0.043 ps | 0.036 ps | 0.048 ps | 0.026 ps | 0.023 ps | 1.08 ps |
+| ss_hot | 0, 0.327 V, 18 | 7.61 uA, 3.17% | 13.9 MHz | 0.709 ps | 1.162 ps | 0.058 ps | 0.056 ps | 0.081 ps | 0.035 ps | 0.037 ps | 1.37 ps |
+| ff_cold | 8, 0.362 V, 14 | 9.63 uA, 1.83% | 15.7 MHz | 0.434 ps | 0.890 ps | 0.034 ps | 0.026 ps | 0.031 ps | 0.022 ps | 0.015 ps | 0.99 ps |
+
+- The pumps and R together take 1.08, 1.36 and 0.99 ps, against the plan's 1 ps for them, and the
+  clock path takes at most 0.13 ps of its 1 ps. R is the larger part at every corner.
+- Against the specification's 4 ps this leaves the ring 3.85 ps at tt, 3.76 ps at ss_hot and 3.88 ps
+  at ff_cold. For a ring line falling 20 dB a decade with a 1 MHz flicker corner, that puts the
+  20 dB a decade part at or below -73.6, -74.3 and -73.2 dBc/Hz at 1 MHz, the flicker part adding
+  3 dB there (-76.4, -77.3 and -75.9 dBc/Hz for the 3 ps stretch).
+- With the loop bench's static phase errors of its sign-off run (-31.1 ps at tt, -79.5 ps at ss_hot,
+  V leading) the pumps take 0.777 ps at tt and 1.263 ps at ss_hot (--spe-ps), because DN alone then
+  conducts for 2.5% and 6.4% of the period.
+- The noise decks take 90 to 110 s of CPU at one corner (115 to 165 s on the shared machine), after
+  the loop bench's ring fit of about 2 minutes. doc/plots/phase_noise.png shows the tt run.
+
 ## Tests
 
 tests/test_model_*.py hold the cases of known answer: the filter against its state-space solution,
@@ -142,7 +202,7 @@ at its corner through benches/blocks.py and fits the parameter file from them:
 | Parameter | Measurement |
 |---|---|
 | band table | every band on the transistor ring with bias_gen, feedback_divider and out_buffer as its loads; one transient a band ramps vctrl through the deck's 1 kOhm and 0.29 pF from 0.27 to 0.73 VDD over 15 to 22 cycles and holds it there for 1 ns, every cycle gives a frequency at its mean vctrl, and a parabola through the six nearest cycles gives each of nine levels from 0.30 to 0.70 VDD |
-| pump currents | both pumps with pump_logic and bias_gen into vctrl held through 100 Ohm at the mean lock voltage of N = 8, 10 and 12; one transient for UP and one for DN steps the code through its six bits and codes 15, 33 and 63, and a code's current is the sum of its bits, which must agree with the three whole codes within 5% |
+| pump currents | both pumps with pump_logic and bias_gen into vctrl held through 100 Ohm at the mean lock voltage of N = 8, 10 and 12; one transient for UP and one for DN steps the code downwards through 63, 33, 32, 16, 15 and the other bits, and a code's current is the common leakage of the off bits (taken from the six bits and code 63) plus each of its bits' own step, which codes 15 and 33 must match within 5% |
 | pump1_x2_ratio | pump 1 at code 33 with x2, over its current without |
 | vctrl_leakage_a | both pumps off, with loop_filter on vctrl and its Cz started at the held level; the current still charging Cz is taken out |
 | pfd_reset_delay_s | the UP and DN pulse width of the four PFDs at zero phase error, two identical reference paths driving them, pump_logic and both pumps as the load |
@@ -212,5 +272,5 @@ leakage holds V 44 to 46 ps ahead of R in the model.
 
 ## Not in the model yet
 
-- The phase-noise and random-jitter estimate (pump and R .noise, the ring's impulse sensitivity).
+- The ring's own phase noise (its impulse sensitivity) in the noise estimate, and rj_ps in the model bench.
 - The logic through cocotb, for the band search, trim, cold start and lock time.
