@@ -44,14 +44,16 @@ frequency. An extra feedback delay can be given, which takes omega T from the ma
 Appendix of "Phase-Locked Loop Design with Double Sampling Phase Detector".
 
 Until the logic runs against the model, the model chooses the band and trims the pump code itself.
-The band is the one whose lock point lies inside 0.35 to 0.65 VDD and nearest the middle. The code
-holds Icp Kvco / N at 16.5 uA x 3 GHz/V / 10, with Kvco fitted between 0.35 and 0.65 VDD, rounded and
-clipped to 8..63.
+The band is the one whose lock point lies inside 0.35 to 0.65 VDD and nearest the middle. The code is
+CODE_NOMINAL x (KVCO_NOMINAL / Kvco) x (N / 10), rounded and clipped to 8..63, with Kvco the band's
+mean gain between 0.35 and 0.65 VDD. This is the logic's rule, a constant over the gain fit's count
+difference, so the trim sees the oscillator gain and N and never the pump's unit current. The model
+takes the two constants (33 and 3 GHz/V) from model/linear.py alone.
 
 ## Parameter file
 
-Every field must be present, no other field may be, and every value must be a finite number (an
-integer where noted). A file that breaks this fails with the field's name.
+Every field but generator must be present, no other field may be, and every value but generator must
+be a finite number (an integer where noted). A file that breaks this fails with the field's name.
 
 | Field | Unit | Meaning |
 |---|---|---|
@@ -61,7 +63,7 @@ integer where noted). A file that breaks this fails with the field's name.
 | supply_v | V | sets the control range (0.35 to 0.65 of it) for the band choice and the gain fit |
 | band_control_points_v | V | control voltages of the band table, rising, shared by every band |
 | band_frequencies_hz | Hz | one row a band (band 0 fastest), one frequency a control point, rising |
-| pump_unit_current_a | A | current of one code step, used by the trim |
+| pump_unit_current_a | A | current of one code step (in a fitted file, the mean code-63 current over 63); the trim does not use it |
 | pump1_up_current_a, pump1_dn_current_a | A | 64 values, one a code |
 | pump2_up_current_a, pump2_dn_current_a | A | 64 values, one a code |
 | pump1_x2_ratio | ratio | pump 1 current with pump_x2 set, over its code current |
@@ -70,6 +72,7 @@ integer where noted). A file that breaks this fails with the field's name.
 | filter_r_ohm, filter_cz_f, filter_cp_f | Ohm, F | loop filter |
 | reference_quad_spacings_s | s | R0 to R90, R90 to R180, R180 to R270, R270 to R0 |
 | feedback_quad_spacings_s | s | the same for V0..V270 |
+| generator | text | optional, what wrote the file; a bench writes it as the first field |
 
 The spacings count only as deviations from their mean, because the dividers run at whatever rate
 their inputs have. tests/cases/model_typical.json is a typical file from the plan's values: R =
@@ -88,7 +91,7 @@ leakage, a 38 ps reset delay, no skew, and 16 bands whose gain is about 7 GHz/V 
 | model.linear.loop_figures(params, divide_ratio, mode_code, feedback_delay_s=0) | | band, vctrl_v, pump_code, kvco_hz_per_v, bw_hz, pm_deg |
 | model.linear.sweep(params), worst(rows) | | every N in both modes; bw_min_hz, bw_max_hz, pm_min_deg |
 | model.linear.open_loop_gain, crossover_hz, phase_margin_deg, error_step_response | Hz, A/rad, Hz/V, Ohm, F, s | complex gain, Hz, degrees, error per unit step |
-| model.linear.trim_code(gain_hz_per_v, divide_ratio, unit_current_a) | | pump code 8..63 |
+| model.linear.trim_code(gain_hz_per_v, divide_ratio) | Hz/V | pump code 8..63 |
 | model.figures.lock_check, static_phase_error, period_response, about_settled_mean, step_mismatch, model_error_pct | edge times and windows (s) | lock (30 ppm drift and no missing cycle), mean t(Vk) - t(Rk), step comparison as a share of the step, the larger comparison in percent |
 | model.case.step_case(params, mode_code=None, divide_ratio=None) | | Run and the figures printed below |
 
@@ -96,22 +99,84 @@ leakage, a 38 ps reset delay, no skew, and 16 bands whose gain is about 7 GHz/V 
 
 `python3 -m model --params FILE [--mode ds|conv] [--n 8|10|12]` presets band, code, vctrl and the Cz
 node to the lock point with V0 100 ps behind R0, settles for 200 ns, delays the reference by 500 ps,
-settles for 200 ns and holds for 40 ns. It prints `name = value` lines and exits 1 on a bad file.
+settles for 200 ns or four R Cz, whichever is longer, and holds for 40 ns. It prints `name = value` lines, then the lock transient as a
+table of the phase error after the step (mean of the four detectors of each 200 MHz period), and exits
+1 on a bad file. `make model-loop CORNER=tt MODE=ds N=12` runs it on tests/cases/fitted_tt.json.
 
 These figures come from the model, from that command on tests/cases/model_typical.json.
 
 | N | Mode | Band | Code | Kvco at lock (GHz/V) | Bandwidth (MHz) | Margin (deg) | Locked | Drift (ps) | Static phase error (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| 8 | double-sampling | 12 | 17 | 4.42 | 13.26 | 61.8 | 1 | 0.84 | 0.76 |
-| 10 | double-sampling | 8 | 17 | 6.08 | 14.47 | 61.5 | 1 | 0.84 | 0.81 |
-| 12 | double-sampling | 5 | 17 | 7.31 | 14.51 | 61.5 | 1 | 0.84 | 0.81 |
-| 8 | conventional | 12 | 17 | 4.42 | 13.26 | 58.8 | 1 | 0.87 | 0.78 |
-| 10 | conventional | 8 | 17 | 6.08 | 14.47 | 58.2 | 1 | 0.86 | 0.83 |
-| 12 | conventional | 5 | 17 | 7.31 | 14.51 | 58.2 | 1 | 0.86 | 0.83 |
+| 8 | double-sampling | 12 | 17 | 4.42 | 13.26 | 61.8 | 1 | 0.73 | 0.66 |
+| 10 | double-sampling | 8 | 17 | 6.08 | 14.47 | 61.5 | 1 | 0.74 | 0.71 |
+| 12 | double-sampling | 5 | 17 | 7.31 | 14.51 | 61.5 | 1 | 0.74 | 0.71 |
+| 8 | conventional | 12 | 17 | 4.42 | 13.26 | 58.8 | 1 | 0.75 | 0.68 |
+| 10 | conventional | 8 | 17 | 6.08 | 14.47 | 58.2 | 1 | 0.76 | 0.72 |
+| 12 | conventional | 5 | 17 | 7.31 | 14.51 | 58.2 | 1 | 0.75 | 0.72 |
 
 The typical file has no leakage, mismatch or skew, so its static phase error is the tail of the
 500 ps step that is still settling in the hold window. The band gains of that file are proportional
 to frequency, so the trim lands on the same code at every N.
+
+## Noise estimate
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so random jitter is
+an estimate from .noise of the blocks and the loop's linear transfers. benches/loop_noise.py builds
+the sources at the loop bench's lock point (N = 12, double-sampling mode, the band and vctrl of its
+ring fit and the code of its trim rule) and takes each to the output phase through the open loop of
+model/linear.py, with the measured pump current, the filter as the netlist gives it after res_scale
+and cap_scale, the ring's gain about the lock point and the sampling delay. Each source is
+integrated from 100 kHz to 200 MHz on its own, and the total is their root sum of squares.
+
+| Source | How its noise is found | Transfer to the output phase |
+|---|---|---|
+| Ring | free-running L(f) of the ring | 1 / (1 + L) |
+| Pumps | .noise of the current into a held vctrl, switch inputs at DC, UP and DN both on, one on and both off | (N / Kd) L / (1 + L) |
+| Loop filter R | .noise at vctrl with the pump output open | (2 pi Kvco / s) / (1 + L) |
+| ref_buffer, quad_dividers, PFDs, feedback toggle | per-edge jitter, white at the 800 MHz comparison rate | N L / (1 + L) on the reference phase |
+| out_buffer | per-edge jitter, white at the output's rising edges | none |
+
+- The pumps conduct together only during the PFD reset pulse, so their noise is cyclostationary. We
+  take its average: the both-on density times the reset pulse's share of the 1.25 ns period, plus the
+  both-off density for the rest. The share is measured at pump_logic's outputs with both quad_dividers
+  fed from one reference, so that the PFDs see no phase error. This is exact for white noise and high
+  for flicker, which the pulse train passes only as the square of the share. Pump 2 is off in lock,
+  and its off-state noise is counted with pump 1's. A static phase error can be given, and then one
+  pump alone is on for its share of the period too. One pump alone is noisier than both together,
+  because the bias noise common to UP and DN cancels when both conduct.
+- Each switching node on the way to a comparison (ref_buffer a, b, c, clk; the quad_divider's q180
+  and q0; the PFD's y_up, up, y_dn, dn; the toggle's tb and clk_fb; out_buffer's four stages) is found
+  in a transient with real drivers and loads. A small deck then holds the stage that drives the node
+  and the gates that it drives, every other net at its level at that instant, and the node at VDD/2
+  through an inductor. The rms of its .noise over 100 kHz to 10 THz divided by the edge's slew rate is
+  that stage's jitter. Holding the inputs keeps upstream noise out, so no stage is counted twice. The
+  DC bias keeps the node in its high-gain region for longer than a real edge does, so the figure errs
+  high. The feedback quad_divider is taken as a copy of the reference one.
+- The TSPC counter ahead of the toggle, the OR gates of pump_logic and the pump switch drivers are not
+  counted.
+
+These figures come from the model with schematic .noise, from `python3 -m benches.loop_noise
+--corner CORNER` in development runs (at tt and ss_hot with the lock point of an earlier run at the
+same corner, given by --vctrl and --kvco). The ring's L(f) is not yet measured, so the ring is not
+among them, and no static phase error is given.
+
+| Corner | Band, vctrl, code | Pump current, reset share | Bandwidth | Pumps | Filter R | ref_buffer | quad_dividers | PFDs | Toggle | out_buffer | Without the ring |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3, 0.372 V, 17 | 8.92 uA, 2.33% | 14.9 MHz | 0.483 ps | 0.963 ps | 0.043 ps | 0.036 ps | 0.048 ps | 0.026 ps | 0.023 ps | 1.08 ps |
+| ss_hot | 0, 0.327 V, 18 | 7.61 uA, 3.17% | 13.9 MHz | 0.709 ps | 1.162 ps | 0.058 ps | 0.056 ps | 0.081 ps | 0.035 ps | 0.037 ps | 1.37 ps |
+| ff_cold | 8, 0.362 V, 14 | 9.63 uA, 1.83% | 15.7 MHz | 0.434 ps | 0.890 ps | 0.034 ps | 0.026 ps | 0.031 ps | 0.022 ps | 0.015 ps | 0.99 ps |
+
+- The pumps and R together take 1.08, 1.36 and 0.99 ps, against the plan's 1 ps for them, and the
+  clock path takes at most 0.13 ps of its 1 ps. R is the larger part at every corner.
+- Against the specification's 4 ps this leaves the ring 3.85 ps at tt, 3.76 ps at ss_hot and 3.88 ps
+  at ff_cold. For a ring line falling 20 dB a decade with a 1 MHz flicker corner, that puts the
+  20 dB a decade part at or below -73.6, -74.3 and -73.2 dBc/Hz at 1 MHz, the flicker part adding
+  3 dB there (-76.4, -77.3 and -75.9 dBc/Hz for the 3 ps stretch).
+- With the loop bench's static phase errors of its sign-off run (-31.1 ps at tt, -79.5 ps at ss_hot,
+  V leading) the pumps take 0.777 ps at tt and 1.263 ps at ss_hot (--spe-ps), because DN alone then
+  conducts for 2.5% and 6.4% of the period.
+- The noise decks take 90 to 110 s of CPU at one corner (115 to 165 s on the shared machine), after
+  the loop bench's ring fit of about 2 minutes. doc/plots/phase_noise.png shows the tt run.
 
 ## Tests
 
@@ -129,9 +194,83 @@ In the test's loop (R Cz a twentieth of the comparison period) a 10 ps error dec
 0.9 of Gardner's limiting current, and from 1.1 of it on the error rings at half the comparison rate
 without decaying. The test checks 0.9 and 1.25.
 
+## Fit from the block benches
+
+The model bench (benches/model_bench.py, the bench `model` in signoff/hueds.toml) measures the blocks
+at its corner through benches/blocks.py and fits the parameter file from them:
+
+| Parameter | Measurement |
+|---|---|
+| band table | every band on the transistor ring with bias_gen, feedback_divider and out_buffer as its loads; one transient a band ramps vctrl through the deck's 1 kOhm and 0.29 pF from 0.27 to 0.73 VDD over 15 to 22 cycles and holds it there for 1 ns, every cycle gives a frequency at its mean vctrl, and a parabola through the six nearest cycles gives each of nine levels from 0.30 to 0.70 VDD |
+| pump currents | both pumps with pump_logic and bias_gen into vctrl held through 100 Ohm at the mean lock voltage of N = 8, 10 and 12; one transient for UP and one for DN steps the code downwards through 63, 33, 32, 16, 15 and the other bits, and a code's current is the common leakage of the off bits (taken from the six bits and code 63) plus each of its bits' own step, which codes 15 and 33 must match within 5% |
+| pump1_x2_ratio | pump 1 at code 33 with x2, over its current without |
+| vctrl_leakage_a | both pumps off, with loop_filter on vctrl and its Cz started at the held level; the current still charging Cz is taken out |
+| pfd_reset_delay_s | the UP and DN pulse width of the four PFDs at zero phase error, two identical reference paths driving them, pump_logic and both pumps as the load |
+| quadrature spacings | the clock path of the quad_skew bench without mismatch, feedback divider at 3.2 GHz |
+| filter | loop_filter's R, Cz and Cp after res_scale and cap_scale |
+
+`make fit CORNER=tt` runs the same fit on its own and keeps it as tests/cases/fitted_tt.json, whose
+generator field names the bench.
+
+The bench then prints, at every N in both modes, the band, lock voltage, fitted and local gain, the
+trimmed code and the code that the local gain would give, bandwidth and margin, and whether the event
+model locks after a 500 ps step from the lock point. bw_min_mhz, bw_max_mhz and pm_min_deg are the
+worst over those six. spur_3sigma_dbc is an estimate: the model held in lock for 300 ns in
+double-sampling mode at each N, with both pumps' UP and DN 5% apart (either sign) and each divider's
+four spacings moved by 10 ps in every zero-sum pattern, the spur read from the output phase over the
+last 40 ns as the loop bench reads it, and the worst of those runs kept.
+
+### Figures at the three corners
+
+These figures come from the model fitted to the schematic block runs, from `signoff sim
+signoff/hueds.toml model` at each corner (the ss_hot row was also run by `make fit CORNER=ss_hot`
+with the same figures). The fitted blocks were:
+
+| Corner | Unit current (uA) | Pump 1 at code 33 (uA) | x2 ratio | Leakage into vctrl (nA) | Reset delay (ps) | Largest spacing offset, reference and feedback (ps) |
+|---|---|---|---|---|---|---|
+| tt | 0.520 | 17.18 | 1.988 | 0.95 | 38.9 | 0.89, 0.26 |
+| ss_hot | 0.418 | 13.85 | 1.976 | 302.5 | 53.2 | 1.56, 0.47 |
+| ff_cold | 0.680 | 22.50 | 1.990 | -0.29 | 29.8 | 0.48, 0.24 |
+
+After trim, at every N and mode (gains in GHz/V, the fitted gain taken between 0.35 and 0.65 VDD and
+the local gain at the lock point; "slope code" is the code that the local gain would give):
+
+| Corner | N | Mode | Band | vctrl (V) | Fitted gain | Local gain | Code | Slope code | Bandwidth (MHz) | Margin (deg) | Locks after the step |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 8 | double-sampling | 7 | 0.347 | 4.56 | 5.98 | 17 | 13 | 18.17 | 59.9 | 1 |
+| tt | 10 | double-sampling | 4 | 0.330 | 5.83 | 7.64 | 17 | 13 | 18.54 | 59.7 | 1 |
+| tt | 12 | double-sampling | 3 | 0.374 | 6.47 | 8.27 | 18 | 14 | 17.80 | 60.1 | 1 |
+| tt | 8 | conventional | 7 | 0.347 | 4.56 | 5.98 | 17 | 13 | 18.07 | 55.9 | 1 |
+| tt | 10 | conventional | 4 | 0.330 | 5.83 | 7.64 | 17 | 13 | 18.44 | 55.6 | 1 |
+| tt | 12 | conventional | 3 | 0.374 | 6.47 | 8.27 | 18 | 14 | 17.70 | 56.2 | 1 |
+| ss_hot | 8 | double-sampling | 3 | 0.368 | 3.94 | 3.79 | 20 | 21 | 13.08 | 60.8 | 1 |
+| ss_hot | 10 | double-sampling | 1 | 0.324 | 5.18 | 6.43 | 19 | 15 | 16.38 | 58.0 | 1 |
+| ss_hot | 12 | double-sampling | 0 | 0.328 | 6.03 | 7.59 | 20 | 16 | 16.88 | 57.5 | 1 |
+| ss_hot | 8 | conventional | 3 | 0.368 | 3.94 | 3.79 | 20 | 21 | 12.93 | 58.0 | 1 |
+| ss_hot | 10 | conventional | 1 | 0.324 | 5.18 | 6.43 | 19 | 15 | 16.21 | 54.5 | 1 |
+| ss_hot | 12 | conventional | 0 | 0.328 | 6.03 | 7.59 | 20 | 16 | 16.70 | 54.0 | 1 |
+| ff_cold | 8 | double-sampling | 15 | 0.335 | 5.06 | 7.05 | 16 | 11 | 21.79 | 59.9 | 1 |
+| ff_cold | 10 | double-sampling | 12 | 0.379 | 5.76 | 7.67 | 17 | 13 | 20.20 | 60.2 | 1 |
+| ff_cold | 12 | double-sampling | 8 | 0.362 | 7.10 | 10.12 | 17 | 12 | 22.01 | 59.8 | 1 |
+| ff_cold | 8 | conventional | 15 | 0.335 | 5.06 | 7.05 | 16 | 11 | 21.69 | 55.0 | 1 |
+| ff_cold | 10 | conventional | 12 | 0.379 | 5.76 | 7.67 | 17 | 13 | 20.10 | 55.7 | 1 |
+| ff_cold | 12 | conventional | 8 | 0.362 | 7.10 | 10.12 | 17 | 12 | 21.90 | 54.9 | 1 |
+
+| Corner | bw_min_mhz | bw_max_mhz | pm_min_deg | spur_3sigma_dbc (estimate) | Bench run time (min, wall) |
+|---|---|---|---|---|---|
+| tt | 17.70 | 18.54 | 55.6 | -41.4 | 6.0 |
+| ss_hot | 12.93 | 16.88 | 54.0 | -44.3 | 5.3 |
+| ff_cold | 20.10 | 22.01 | 54.9 | -36.2 | 5.2 |
+
+The specification's 20 MHz is missed at ff_cold at every N and mode. Near 0.5 VDD the ring's tuning
+curve is about 1.3 times steeper than its mean over 0.35 to 0.65 VDD, which is what the trim measures
+(doc/failures.md, ring_vco), so the trimmed codes sit 25 to 45% above the codes that the lock point's
+own slope asks for. Only N = 8 at ss_hot, whose lock point is at 0.55 VDD, is trimmed close to its
+slope. The spur estimate is worst at N = 12 with the reference spacings moved by (-10, -10, +10, +10)
+ps and the feedback spacings by (+10, +10, -10, -10) ps at every corner. At ss_hot the 0.30 uA of
+leakage holds V 44 to 46 ps ahead of R in the model.
+
 ## Not in the model yet
 
-- Fits from the block benches at each corner, and the model bench in signoff/hueds.toml.
-- The phase-noise and random-jitter estimate (pump and R .noise, the ring's impulse sensitivity).
-- The spur at 3 sigma skew and pump mismatch.
+- The ring's own phase noise (its impulse sensitivity) in the noise estimate, and rj_ps in the model bench.
 - The logic through cocotb, for the band search, trim, cold start and lock time.
