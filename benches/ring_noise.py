@@ -10,7 +10,7 @@ import time
 
 import numpy as np
 
-from benches import loop, measure, ngspice, osc
+from benches import blocks, measure, ngspice, osc
 
 CELLS = osc.CELLS
 TARGET = 4.8e9
@@ -113,7 +113,7 @@ def settings(ctx, band, vctrl):
 
 
 def snapshot(vdd):
-    return " ".join(f"v(ph{m})={vdd if m in (0, 5, 6, 7) else 0}" for m in range(8))
+    return " ".join(f"v({node})={level}" for node, level in blocks.ring_snapshot(vdd).items())
 
 
 def transient(ctx, name, band, vctrl, period, stop, extra=""):
@@ -667,7 +667,7 @@ def pick_band(ctx):
     def frequency(band):
         if band not in found:
             point = [(band, BAND_LEVEL * ctx.vdd)]
-            found[band] = loop.ring_frequencies(ctx, f"ring_band{band:02d}", point, 4)[0]
+            found[band] = blocks.ring_frequencies(ctx, f"ring_band{band:02d}", point, 4)[0]
         return found[band]
 
     fast, slow = osc.BANDS[0], osc.BANDS[-1]

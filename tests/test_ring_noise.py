@@ -275,13 +275,13 @@ class FakeContext:
     ([20e9 * 0.95 ** b for b in range(16)], 15),   # every band above it
 ])
 def test_band_nearest_target(monkeypatch, table, band):
-    from benches import loop
+    from benches import blocks
     calls = []
 
     def fake(ctx, name, points, periods):
         calls.append(points[0][0])
         return np.array([table[points[0][0]]])
 
-    monkeypatch.setattr(loop, "ring_frequencies", fake)
+    monkeypatch.setattr(blocks, "ring_frequencies", fake)
     assert rn.pick_band(FakeContext()) == band
     assert len(set(calls)) <= 6
