@@ -87,6 +87,10 @@ After that cut, the slowest band at ff_cold started at 2.92 GHz (osc, schematic,
 
 The model bench's band table (nine control levels from one slow vctrl ramp a band, model bench, tt, schematic) shows each band's local gain running from 0.4 to 0.5 of its 0.35 to 0.65 VDD mean at the ends of that range to 1.3 times it at 0.5 VDD. Band 0 has 9.2 GHz/V as its mean and 12.1 GHz/V between 0.45 and 0.5 VDD. The osc bench's slope figure compares the two half-range means with the whole, and for a curve this symmetric they agree within its 10%, so it does not see the bend. The trim measures the mean while the loop locks near the middle, so the trimmed code is 17 where the slope at the lock point asks for 13, and the bandwidth comes out near 18 MHz at tt instead of 14. At ff_cold the same bend gives codes 16 and 17 where the local slope asks for 11 to 13, and bandwidths of 20.1 to 22.0 MHz, above the specification's 20 MHz at every N and mode (model bench, ff_cold, model fitted to the schematic). It is not fixed, and the model bench prints both codes at every N and mode.
 
+### Phase noise above the ring's share of the jitter budget
+
+The first-cut ring gives L(1 MHz) of -74.3 dBc/Hz at tt (band 3, 0.5 VDD, 4.61 GHz, 55.5 uW) and -71.6 dBc/Hz at ss_hot (band 0, 4.84 GHz, 37.3 uW), against the -82 dBc/Hz that the jitter budget leaves the ring (ring_noise, tt and ss_hot, schematic, an estimate from the ISF and .noise). The thermal part alone is at a figure of merit of -161.9 and -160.8 dBc/Hz, within 3 to 4 dB of the -165 dBc/Hz floor for rings, and the flicker corner is 0.3 to 0.8 MHz, so the topology is sound and the power is what is missing. Scaling every ring device and bank capacitor by k lowers both parts by 10 log k, so k must be at least 6 at tt and 11 at ss_hot before any margin.
+
 ## charge_pump
 
 ### UP current collapses at the top of the range at ss_hot
@@ -276,4 +280,12 @@ With every code's current taken as the plain sum of its bits, code 15 came out 5
 ### Step case not settled after 200 ns at ss_hot
 
 With the fitted leakage of 0.30 uA at ss_hot, the model's step case still drifted 1.75 ps over its 40 ns hold 200 ns after the step, against 1.2 ps for 30 ppm, so every N and mode read as unlocked. The drift is the tail of the filter zero, R Cz = 74 ns at ss_hot. The step case now settles for four R Cz when that is longer than 200 ns, and then drifts 0.39 ps (model bench, ss_hot, model).
+
+### Kick shifts biased by the ring's drifting period
+
+The first ISF runs failed their own linearity check, with doubled kicks 12 to 43% away from twice their single kicks and kicks of no charge moving the ring by 0.045 ps at ss_hot (ring_noise, tt, ss_hot and ff_cold, schematic). The ring's period still drifts by about 0.03 ps over the first 50 cycles after the start, and one period fitted to the whole run left each kick's shift biased by that drift times the spacing of its windows. Each kick is now read from the two windows beside it alone, with a period and its growth fitted to both, the first kick waits 12 periods, and the mean shift of four kicks of no charge is taken off every kick. The null kicks still move by -0.01 to -0.03 ps, so the kicks carry 2% of a node's charge each cycle, which puts the largest shift near 0.9 ps. At 0.5% a doubled kick missed by 10% at tt, and at 2% the doubled kicks agree within 5 to 6% (ring_noise, tt, ss_hot and ff_cold, schematic).
+
+### No operating point for the noise decks with the divider
+
+With the ring's nodes held at their transient values and the divider, output buffer and bias generator in the deck, gmin stepping, source stepping and the transient operating point all failed, after 6 minutes (ring_noise, tt, schematic). The divider's latches have several states, and nothing holds them. Those loads sit behind the tap inverters and reach no held node at DC, so the noise decks leave them out. The floating vrb port then needs a resistor to ground.
 
