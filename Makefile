@@ -1,7 +1,9 @@
 PYTHON ?= python3
 CORNER ?= tt
+MODE ?= ds
+N ?= 12
 
-.PHONY: all test signoff check loop osc tables plots dev-loop clean
+.PHONY: all test signoff check loop osc model fit model-loop noise tables plots dev-loop crossings clean
 
 all: test
 
@@ -22,16 +24,36 @@ loop:
 osc:
 	$(PYTHON) -m benches.osc --corner $(CORNER)
 
+model:
+	$(PYTHON) -m benches.model_bench --corner $(CORNER)
+
+# the model bench's block runs and fit, kept as tests/cases/fitted_CORNER.json
+fit:
+	$(PYTHON) -m benches.model_bench --corner $(CORNER) --fit-out tests/cases/fitted_$(CORNER).json
+
+# the loop model alone on a fitted file: figures and the lock transient after the step
+model-loop:
+	$(PYTHON) -m model --params tests/cases/fitted_$(CORNER).json --mode $(MODE) --n $(N)
+
+# noise estimate at the loop bench's lock point; RING names a JSON of the ring's L(f)
+noise:
+	$(PYTHON) -m benches.loop_noise --corner $(CORNER) $(if $(RING),--ring $(RING))
+
 tables:
 	$(PYTHON) -m benches.tables --corner all --out doc/tables
 
 plots:
 	$(PYTHON) -m benches.plot_tuning
 	$(PYTHON) -m benches.plot_lock
+	$(PYTHON) -m benches.plot_phase_noise
 
 # behavioural and transistor cells mixed, e.g. make dev-loop TRANSISTOR=ring_vco,pfd
 dev-loop:
 	$(PYTHON) -m benches.dev_loop --transistor "$(TRANSISTOR)"
+
+# shortest benches at the crossings, outside CI; a part: make crossings BENCHES=release CROSSINGS=slow_cold
+crossings:
+	$(PYTHON) -m benches.crossings $(if $(BENCHES),--benches $(BENCHES)) $(if $(CROSSINGS),--crossings $(CROSSINGS))
 
 clean:
 	rm -rf build

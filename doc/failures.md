@@ -83,6 +83,14 @@ The first bank gave 23.9% spans at ss_hot and a 21% period step from band 0 to b
 
 After that cut, the slowest band at ff_cold started at 2.92 GHz (osc, schematic, ff_cold), which leaves 3.2 GHz only 9.5% inside the range against the 10% we keep at both ends. The bank capacitors went up by 3%, which costs about 2 points of overlap at ss_hot and moves the low end at ff_cold down by about 2%.
 
+### Tuning curve steeper at mid-range than its mean
+
+The model bench's band table (nine control levels from one slow vctrl ramp a band, model bench, tt, schematic) shows each band's local gain running from 0.4 to 0.5 of its 0.35 to 0.65 VDD mean at the ends of that range to 1.3 times it at 0.5 VDD. Band 0 has 9.2 GHz/V as its mean and 12.1 GHz/V between 0.45 and 0.5 VDD. The osc bench's slope figure compares the two half-range means with the whole, and for a curve this symmetric they agree within its 10%, so it does not see the bend. The trim measures the mean while the loop locks near the middle, so the trimmed code is 17 where the slope at the lock point asks for 13, and the bandwidth comes out near 18 MHz at tt instead of 14. At ff_cold the same bend gives codes 16 and 17 where the local slope asks for 11 to 13, and bandwidths of 20.1 to 22.0 MHz, above the specification's 20 MHz at every N and mode (model bench, ff_cold, model fitted to the schematic). It is not fixed, and the model bench prints both codes at every N and mode.
+
+### Phase noise above the ring's share of the jitter budget
+
+The first-cut ring gives L(1 MHz) of -74.3 dBc/Hz at tt (band 3, 0.5 VDD, 4.61 GHz, 55.5 uW) and -71.6 dBc/Hz at ss_hot (band 0, 4.84 GHz, 37.3 uW), against the -82 dBc/Hz that the jitter budget leaves the ring (ring_noise, tt and ss_hot, schematic, an estimate from the ISF and .noise). The thermal part alone is at a figure of merit of -161.9 and -160.8 dBc/Hz, within 3 to 4 dB of the -165 dBc/Hz floor for rings, and the flicker corner is 0.3 to 0.8 MHz, so the topology is sound and the power is what is missing. Scaling every ring device and bank capacitor by k lowers both parts by 10 log k, so k must be at least 6 at tt and 11 at ss_hot before any margin.
+
 ### Scaled ring ran band 0 at 12.5 GHz
 
 With every ring device and bank capacitor scaled by 16 and the wire loads and taps left as they were, band 0 at 0.5 VDD rose from 6.72 to 12.46 GHz at tt (ring_dev, tt, schematic). The fixed 0.15 fF wire load had been about 46% of a node's capacitance in band 0, so the first cut's speed came from its wiring. The trimmed bank also lost its equal steps, since the trim had made up for the same wire load on the bank nodes (bit 0 gave 31 ps of period against 25 ps per unit for bit 3). The inverters and cross-coupled pairs went to 40 nm, which the speed now allows and which lowers their flicker noise, each node got a fixed load of one n and one p gate per unit of scale (a gate load, so that it does not follow cap_scale), and the bank went back to binary capacitors. Band 0 at 0.65 VDD then sat at 7.93 GHz and the period step per unit was within 6% over the four bits (ring_dev, tt, schematic).
@@ -231,6 +239,12 @@ Without a reset pulse the three-flop Johnson counter can start in its 2-cycle (a
 
 The toggle latch pulls one side down quickly and lets its keeper pmos raise the other side later, so fb = not tb rose early and fell late. A 1-fin cross-coupled pair behind 4-fin output inverters was too weak to average the two sides (clock_dev, tt, schematic). The latch keepers are now 2 fins and the output pair uses 6-fin drivers with a 6-fin cross-coupled pair, which gives 0.8 ps duty error and 1.0 ps skew with 1 fF of clk_fb load on fb only.
 
+### Marginal release leaves qrst high for up to 2.4 ns
+
+A release of fb_reset about 10 ps before the R0 edge, within about a picosecond of the retiming flop's decision point, held qrst at VDD for 1.69 ns in one run and 2.41 ns in another before it fell. The first V0 edge then came 1.91 ns and 2.53 ns after R0, so the loop would start in the second stable state (release, ss_hot, schematic). At tt a release 9.1 ps before R0 held qrst for 1.09 ns and put V0 1.27 ns after R0 (release, tt, schematic). At ff_cold a release within 0.18 ps of the decision point held qrst for 1.43 ns and put V0 1.68 ns after R0 (a longer bisection run of the release bench's decks, ff_cold, schematic), while the bench's own six bisections came no closer than 0.7 ps and gave 0.85 ns. At the slow and cold crossing V0 came 2.47 ns from R0 (release, ss_hot at -40 C, schematic). Every release in the sweep more than 5 ps from the decision point, including the one launched on the falling clk_ref edge, gave V0 0.22 to 0.24 ns after R0.
+
+The cause is the flop itself, a TSPC stage without keepers. In the ss_hot run with qrst 2.41 ns late, the R0 edge cut off the first stage's pull-up while rx had reached only 0.09 V. rx then floated near 0.1 V, so the second stage's dynamic node ry discharged through a device in weak inversion, from 0.69 V to 0.31 V over 2.4 ns, and qrst fell when ry crossed the third stage's threshold. Nothing regenerates these nodes while R0 is high, so qrst can leave reset anywhere in the 2.5 ns high phase, from a window of release times about a picosecond wide. The falling-edge launch keeps the logic's release 1.25 ns from this window, but it does not meet the test of a release swept across the R0 edge. The fix is a second retiming stage on R0, so that the first has a whole R0 period to settle before it is sampled, or a static retiming flop with regeneration. A second stage adds one R0 period (5 ns) to the release, so the loop bench's release timing and its behavioural divider must move with it. feedback_divider is unchanged, and the row release_aligned fails at tt and ss_hot.
+
 ## out_buffer
 
 ### Duty error of 2.9% at ss_hot
@@ -238,6 +252,22 @@ The toggle latch pulls one side down quickly and lets its keeper pmos raise the 
 A three-stage inverting buffer (2, 6 and 20/18 fins) moved the duty of its 4.8 GHz input by 2.4% at ss_hot, because the odd stage leaves one rise-fall difference uncancelled and the pmos loses more strength than the nmos at 125 C (clock_dev, ss_hot, schematic). The buffer now has four stages, so the rise and fall differences cancel in pairs, and its last pmos is 30 fins against 28 for the nmos.
 
 ## Measurement code and tables
+
+### Clock path noise deck frozen whole had no operating point
+
+The first noise estimate of the clock path took the whole reference deck (both quad_dividers, four PFDs, pump_logic, pump 1 and bias_gen) with every source held at its level at one instant of the transient and every node set there, and its operating point failed through gmin stepping, source stepping and the transient operating point, with every node at NaN (loop_noise, tt, schematic). The latches and the PFDs' dynamic nodes have several DC solutions or none, as in the quad_divider and pfd notes. Each switching node now gets its own deck with only the channel-connected stage that drives it and the gates that it drives, every other net held at its transient level, and the node held at VDD/2 through an inductor. These small decks converge at tt and ss_hot.
+
+### Pump noise deck had no operating point at ff_cold
+
+The pump noise deck first drove the pumps through pump_logic, as pump_match does, and at ff_cold its operating point failed through gmin stepping, source stepping and the transient operating point even with every node set from a 150 ns start-up transient (loop_noise, ff_cold, schematic). Without pump_logic, with the pump switch inputs at DC through 1 kOhm, source stepping completes. pump_logic's outputs are static in a .noise run, so nothing is lost, and the deck keeps the start-up transient for its node set.
+
+### Per-device noise totals of the OSDI devices
+
+ngspice's integrated noise plot lists a total for each device, but for the BSIM-CMG devices these did not add up to the output's total (3.4e6 V for one device of an inverter pair against 1.5e-2 V in all, in a two-inverter test at tt), so they cannot pick out one stage's own noise. The noise bench integrates the output spectrum itself, and a stage's own noise is isolated by holding its inputs at DC instead.
+
+### .noise without an AC input
+
+A .noise run whose input source had no AC value stopped with "ac input not found" (an inverter test deck at tt, schematic), though the output noise does not depend on the input source at all. The noise decks now name a detached source with ac 1 as their input.
 
 ### Device vectors not found in the gm/ID deck
 
@@ -250,6 +280,26 @@ At ss_hot (0.665 V) and ff_cold (0.735 V) the supply is not a whole number of 25
 ### Gate capacitance read as intrinsic only
 
 The first tables labelled cgg as intrinsic plus overlap and listed the fringe separately as if it were extra. At VGS = 0 the reported cgg equals cgsext + cgdext to four digits, and in the operating point cgg is cggi + cgsext + cgdext, so cgg is already the total. The table comment now says so, and cg_fringe is kept as a separate column for reference only.
+
+### Pump run stopped when UP switched off
+
+The first pump run for the model fit stepped the code bits, the direction and x2 within one transient, with vctrl held through 100 Ohm. It stopped with "timestep too small" on node up0 wherever the code bits moved in 100 ps, and wherever UP turned off, even with 1 ns and 5 ns edges and with gear integration (model bench, tt, schematic). The code bits now move with 1 ns edges, and each direction has a transient of its own, with a third for the leakage with both pumps off.
+
+### Pump bits added up wrong at ss_hot and ff_cold
+
+With every code's current taken as the plain sum of its bits, code 15 came out 5.8% above its own reading at ss_hot, since each single-bit reading also carries the leakage of the five bits that are off (0.13 uA together). A code-0 reading to take that out then failed at ff_cold, where the code-1 step that followed had not settled in 10 ns (1.31 uA for 0.69 uA), because with no current the mirror gates had slewed to the rail. The runs now step the codes downwards, the common leakage is taken from the six bits and code 63, and codes 15 and 33 agree with it within 1.1% at ss_hot and 2.0% at ff_cold (model bench, schematic).
+
+### Step case not settled after 200 ns at ss_hot
+
+With the fitted leakage of 0.30 uA at ss_hot, the model's step case still drifted 1.75 ps over its 40 ns hold 200 ns after the step, against 1.2 ps for 30 ppm, so every N and mode read as unlocked. The drift is the tail of the filter zero, R Cz = 74 ns at ss_hot. The step case now settles for four R Cz when that is longer than 200 ns, and then drifts 0.39 ps (model bench, ss_hot, model).
+
+### Kick shifts biased by the ring's drifting period
+
+The first ISF runs failed their own linearity check, with doubled kicks 12 to 43% away from twice their single kicks and kicks of no charge moving the ring by 0.045 ps at ss_hot (ring_noise, tt, ss_hot and ff_cold, schematic). The ring's period still drifts by about 0.03 ps over the first 50 cycles after the start, and one period fitted to the whole run left each kick's shift biased by that drift times the spacing of its windows. Each kick is now read from the two windows beside it alone, with a period and its growth fitted to both, the first kick waits 12 periods, and the mean shift of four kicks of no charge is taken off every kick. The null kicks still move by -0.01 to -0.03 ps, so the kicks carry 2% of a node's charge each cycle, which puts the largest shift near 0.9 ps. At 0.5% a doubled kick missed by 10% at tt, and at 2% the doubled kicks agree within 5 to 6% (ring_noise, tt, ss_hot and ff_cold, schematic).
+
+### No operating point for the noise decks with the divider
+
+With the ring's nodes held at their transient values and the divider, output buffer and bias generator in the deck, gmin stepping, source stepping and the transient operating point all failed, after 6 minutes (ring_noise, tt, schematic). The divider's latches have several states, and nothing holds them. Those loads sit behind the tap inverters and reach no held node at DC, so the noise decks leave them out. The floating vrb port then needs a resistor to ground.
 
 ### Divider still behind the ring at ff_cold
 
