@@ -1,9 +1,10 @@
 .subckt ring_vco vctrl vrb band0 band1 band2 band3 ck ckb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss scale=24
 
 * scale multiplies every ring device and bank capacitor, and so the ring's power, while the
-* frequencies hold. The phase noise falls as 10 log(scale). At 24 the ring draws 0.90 mW at
-* 4.8 GHz (tt), which puts its estimated thermal floor near -91 dBc/Hz at 1 MHz for a figure of merit of
-* -165 dBc/Hz and still near -82 dBc/Hz at -156, the ring's share of the jitter budget.
+* frequencies hold, and the phase noise falls as 10 log(scale). At 24 the ring draws 0.90 mW at
+* 4.8 GHz (tt), and the ring noise estimate gives L(1 MHz) of -88.3 dBc/Hz at tt and -84.9 at
+* ss_hot against the -82 dBc/Hz of the ring's share of the jitter budget. 16 would leave about
+* 1 dB at ss_hot.
 
 * The two inverters of a stage share one header and one footer. With both nodes of a stage equal,
 * they split that current and lose to the cross-coupled pair, so the ring cannot rest in an

@@ -81,6 +81,23 @@ devices set most of both parts (-77.9 and -80.9 dBc/Hz at 1 MHz at tt), the head
 footers follow (-82.7 and -83.5), and the control footers are far below (-85.4 and -95.8). The
 ring misses the -82 dBc/Hz that the jitter budget gives it by 8 to 10 dB, which sets its scale.
 
+The ring was then scaled by 24, with 40 nm inverters and cross-coupled pairs, gate loads on
+every node and a binary bank (doc/failures.md, ring_vco). The same bench on that ring, schematic,
+an estimate:
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Band, frequency | 3, 4.57 GHz | 0, 5.07 GHz | 7, 4.91 GHz |
+| Ring power | 0.87 mW | 0.54 mW | 1.44 mW |
+| L(1 MHz), thermal and flicker parts | -88.3 (-89.3, -95.4) dBc/Hz | -84.9 (-85.4, -93.9) dBc/Hz | -90.2 (-91.6, -95.9) dBc/Hz |
+| L(10 MHz) | -109.2 dBc/Hz | -105.4 dBc/Hz | -111.5 dBc/Hz |
+| Flicker corner | 0.25 MHz | 0.14 MHz | 0.38 MHz |
+| FoM at 1 MHz, total and thermal | -162.1, -163.1 dBc/Hz | -161.6, -162.2 dBc/Hz | -162.5, -163.9 dBc/Hz |
+| CPU time of the run | 143 s | 129 s | 125 s |
+
+The ring now meets its -82 dBc/Hz at every corner, by 2.9 dB at ss_hot. The longer channels cut
+the flicker part by 16 to 16.5 dB, 2 to 3 dB more than the scale alone.
+
 The ISF's DC value moves by up to 0.03 with the kick's size (a small mean of large samples), but
 L does not use it: kicks of 0.5 to 2% of the charge gave L(1 MHz) within 0.2 dB of each other
 at tt and ss_hot.
