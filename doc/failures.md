@@ -91,6 +91,18 @@ The model bench's band table (nine control levels from one slow vctrl ramp a ban
 
 The first-cut ring gives L(1 MHz) of -74.3 dBc/Hz at tt (band 3, 0.5 VDD, 4.61 GHz, 55.5 uW) and -71.6 dBc/Hz at ss_hot (band 0, 4.84 GHz, 37.3 uW), against the -82 dBc/Hz that the jitter budget leaves the ring (ring_noise, tt and ss_hot, schematic, an estimate from the ISF and .noise). The thermal part alone is at a figure of merit of -161.9 and -160.8 dBc/Hz, within 3 to 4 dB of the -165 dBc/Hz floor for rings, and the flicker corner is 0.3 to 0.8 MHz, so the topology is sound and the power is what is missing. Scaling every ring device and bank capacitor by k lowers both parts by 10 log k, so k must be at least 6 at tt and 11 at ss_hot before any margin.
 
+### Scaled ring ran band 0 at 12.5 GHz
+
+With every ring device and bank capacitor scaled by 16 and the wire loads and taps left as they were, band 0 at 0.5 VDD rose from 6.72 to 12.46 GHz at tt (ring_dev, tt, schematic). The fixed 0.15 fF wire load had been about 46% of a node's capacitance in band 0, so the first cut's speed came from its wiring. The trimmed bank also lost its equal steps, since the trim had made up for the same wire load on the bank nodes (bit 0 gave 31 ps of period against 25 ps per unit for bit 3). The inverters and cross-coupled pairs went to 40 nm, which the speed now allows and which lowers their flicker noise, each node got a fixed load of one n and one p gate per unit of scale (a gate load, so that it does not follow cap_scale), and the bank went back to binary capacitors. Band 0 at 0.65 VDD then sat at 7.93 GHz and the period step per unit was within 6% over the four bits (ring_dev, tt, schematic).
+
+### Local gain off by 13% at ss_hot, and band 0 short of overlap
+
+With the control footer at 4 fins per unit of scale, the fixed footer at 1 fin and 40 nm, and a 0.17 fF unit, the tuning curves bent over at the top: the local gain was 12.8% off its mean at ss_hot and 10.9% at ff_cold, and bands 0 and 1 overlapped by 23.8% at ss_hot (osc, ss_hot and ff_cold, schematic). The control device was strong enough to hand the current limit to the header and the inverters at high vctrl. A stronger fixed footer (1.5 fins) made the bend worse (12.2% at ff_cold, ring_dev). The control footer went down to 3 fins per unit, which straightened the curves to within 3.5%, the fixed footer to 7/8 of a fin per unit, which widened the span at ss_hot from 25 to 29%, and the unit capacitor to 0.16 fF, which brought the band-0 step at ss_hot down to 20%.
+
+### Core start-up run stalled at ff_cold with the scaled ring
+
+The loop bench's start-up run of the whole core, which ramps the supply over 20 ns with the ring's nodes held at its start snapshot, stopped with "timestep too small" on the feedback divider's node s1 at 8.4 ns with the scaled ring (loop, ff_cold, schematic). The first-cut ring had run through at 50 ps steps. With 20 ps steps the same deck ran through and held the divider in reset as it should, so that run now takes 20 ps steps; the start-up run without the ring keeps 50 ps.
+
 ## charge_pump
 
 ### UP current collapses at the top of the range at ss_hot
@@ -289,3 +301,6 @@ The first ISF runs failed their own linearity check, with doubled kicks 12 to 43
 
 With the ring's nodes held at their transient values and the divider, output buffer and bias generator in the deck, gmin stepping, source stepping and the transient operating point all failed, after 6 minutes (ring_noise, tt, schematic). The divider's latches have several states, and nothing holds them. Those loads sit behind the tap inverters and reach no held node at DC, so the noise decks leave them out. The floating vrb port then needs a resistor to ground.
 
+### Divider still behind the ring at ff_cold
+
+The first ring development deck ran the ring with the divider as the osc bench does, with r0 and fb_reset held low. That leaves the divider's retimed reset (node run) floating, and at ff_cold it started with qrst high, so fb rose once and stopped while the ring ran at 9.66 GHz (ring_dev, ff_cold, schematic). At ss_hot the same node happened to start low and the divider counted. The deck now releases fb_reset on a 1 GHz r0, as the clock development deck does, and the divider then counts 8, 10 and 12 at ff_cold. The osc bench keeps its static divider, since only the ring's frequency is read there and the tap isolates the ring from the divider's state.
