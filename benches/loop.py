@@ -6,7 +6,9 @@ import sys
 
 import numpy as np
 
+from benches import loop_compare
 from benches import measure
+from benches import mismatch
 from benches import ngspice
 from benches import osc
 
@@ -55,6 +57,13 @@ TRANSISTOR_STOP = ENABLE + 2.5e-9 + CYCLES / F_REF + 0.3e-9
 SETTLE_MAX_STEP = {"ff": 3e-12, "tt": 5e-12, "ss": 5e-12}
 # 100 points a 4.8 GHz cycle; 4 ps steps stalled BSIM-CMG after the PFD enable at ff_cold
 TRANSISTOR_MAX_STEP = 2e-12
+# The transistor run's clock path carries one draw of threshold mismatch, with the quad_skew bench's
+# sigma, so that the detectors differ and the 200 and 400 MHz spurs are there to measure.
+SEED = 1
+SEEDED = (("Xrefbuf", "ref_buffer"), ("Xqref", "quad_divider"), ("Xqfb", "quad_divider"),
+          ("Xpfd0", "pfd"), ("Xpfd90", "pfd"), ("Xpfd180", "pfd"), ("Xpfd270", "pfd"))
+SPUR_OFFSETS = (200e6, 400e6, 800e6)
+MODEL_HOLD = 40e-9       # the model's settled window after a settling time of its own
 
 PROBES = ["ref_in", "vctrl", "xcore.xfilter.cz", "clk_fb",
           "xcore.r0", "xcore.r90", "xcore.r180", "xcore.r270",
@@ -351,17 +360,34 @@ def settling_core():
     return text + "\n"
 
 
+def seeded_core(netlist, seed=SEED):
+    """hueds_core with its clock path cells replaced by copies that carry one mismatch draw."""
+    rng = np.random.default_rng(seed)
+    text = CORE.read_text()
+    text = text.replace(".subckt hueds_core ", ".subckt hueds_core_seeded ")
+    text = text.replace(".ends hueds_core", ".ends hueds_core_seeded")
+    copies = []
+    for instance, cell in SEEDED:
+        name = f"{cell}_{instance[1:].lower()}_seed{seed}"
+        copy, _ = mismatch.mismatched(mismatch.subckt_text(netlist, cell), name, rng)
+        copies.append(copy)
+        text, count = re.subn(rf"^({instance}\s.*\s){cell}$", rf"\g<1>{name}", text, flags=re.MULTILINE)
+        if count != 1:
+            raise ngspice.SimulationError(f"hueds_core has {count} instances {instance} of {cell}")
+    return "".join(copies) + text + "\n"
+
+
 # DECKS
 
-def loop_body(ctx, band, code, vctrl, state, step, enable, stop, fitted=None):
+def loop_body(ctx, band, code, vctrl, state, step, enable, stop, fitted=None, seeded=None):
     vdd = ctx.vdd
     n_sel = {8: (0, 0), 10: (1, 0), 12: (0, 1)}[N]
     pins = {f"band{k}": b for k, b in enumerate(bits(band, 4))}
     pins.update({f"pump_code{k}": b for k, b in enumerate(bits(code, 6))})
     pins.update({"pump_x2": 0, "pump2_en": 1, "n_sel0": n_sel[0], "n_sel1": n_sel[1],
                  "preset_en": 0, "preset_sel0": 0, "preset_sel1": 0})
-    core = "hueds_core_fit" if fitted else "hueds_core"
-    lines = [fitted if fitted else f".include {CORE}",
+    core = "hueds_core_fit" if fitted else "hueds_core_seeded" if seeded else "hueds_core"
+    lines = [fitted or seeded or f".include {CORE}",
              "* SUPPLY",
              f"Vsupply vdd 0 {vdd}",
              "* REFERENCE, 100 Ohm source",
@@ -443,11 +469,11 @@ def settling_figures(data, vdd, volts, freqs):
     locked, drift, missing = measure.lock_check(ref_clock, fb_clock, start, stop)
     signed = measure.static_phase_error(ref, fb, start, stop)
     edges = oscillator_crossings(time, data["v(vctrl)"], volts, freqs)
-    spur, _ = measure.spur_dbc(edges, start, stop)
+    spur, levels = measure.spur_dbc(edges, start, stop, SPUR_OFFSETS)
     window = (time >= start) & (time < stop)
     return {
         "locked": int(bool(locked)), "drift_ps": drift * 1e12, "missing_cycles": missing,
-        "spe_signed_ps": signed * 1e12, "spur_dbc": spur,
+        "spe_signed_ps": signed * 1e12, "spur_dbc": spur, "spur_levels": levels,
         "vctrl": float(np.mean(data["v(vctrl)"][window])),
         "cz": float(np.mean(data["v(xcore.xfilter.cz)"][window])),
     }
@@ -530,22 +556,22 @@ def transistor_figures(data, vdd, capacitors, pump_current):
 
     window = (marks[-1] - 3 * period, marks[-1] + period)
     out = measure.crossings(time, data["v(clk_out)"], vdd / 2, "rise")
-    spur, _ = measure.spur_dbc(out, *window, trend=3)
+    spur, levels = measure.spur_dbc(out, *window, SPUR_OFFSETS, trend=3)
     power = measure.mean_power(time, data["i(vsupply)"], vdd, *window)
     return {
         "count_ok": int(counted == expected and long_periods == 0),
         "corrected": int(bool(corrected)), "gain_ratio": gain_ratio,
         "spe_signed_ps": balance * 1e12,
         "start_error_ps": errors[0] * 1e12, "end_error_ps": errors[-1] * 1e12,
-        "spur_dbc": spur, "power_mw": power * 1e3,
+        "spur_dbc": spur, "spur_levels": levels, "power_mw": power * 1e3,
     }
 
 
 # RUNS
 
-def run_loop(ctx, name, band, code, vctrl, state, target, fitted=None):
+def run_loop(ctx, name, band, code, vctrl, state, target, fitted=None, seeded=None):
     """Free-running run to read the release phase, then the run from the stepped reference."""
-    pre = loop_body(ctx, band, code, vctrl, state, 0.0, None, PRE_STOP, fitted)
+    pre = loop_body(ctx, band, code, vctrl, state, 0.0, None, PRE_STOP, fitted, seeded)
     max_step = SETTLE_MAX_STEP[ctx.corner["process"]] if fitted else TRANSISTOR_MAX_STEP
     ngspice.run(ctx, f"{name}_free", pre, loop_control(PRE_STOP, max_step, f"{name}_free.dat"))
     data = measure.load_wrdata(ctx.workdir / f"{name}_free.dat")
@@ -554,32 +580,85 @@ def run_loop(ctx, name, band, code, vctrl, state, target, fitted=None):
     stop = ENABLE + settle_time(ctx.netlist.read_text(), ctx.param("res_scale"), ctx.param("cap_scale")) + HOLD \
         if fitted else TRANSISTOR_STOP
     extra = [] if fitted else ["clk_out"]
-    body = loop_body(ctx, band, code, vctrl, state, step, ENABLE, stop, fitted)
+    body = loop_body(ctx, band, code, vctrl, state, step, ENABLE, stop, fitted, seeded)
     ngspice.run(ctx, name, body, loop_control(stop, max_step, f"{name}.dat", extra))
     return measure.load_wrdata(ctx.workdir / f"{name}.dat"), free, step
 
 
+# MODEL COMPARISON
+
+def model_comparison(ctx, name, data, step, params, code, run_settled=None):
+    """The model from the run's own start against the run (loop_compare.compare).
+
+    run_settled is the run's static phase error where the run is too short to settle (s); the
+    settling run takes its own over the hold. Both responses go to NAME_responses.csv in the run folder.
+    """
+    vdd = ctx.vdd
+
+    def edges(wave):
+        ref, fb = detector_edges(wave, vdd)
+        rising = measure.crossings(wave["time"], wave["v(clk_fb)"], vdd / 2, "rise")
+        return ref, fb, rising, wave["time"], wave["v(vctrl)"], wave["v(xcore.xfilter.cz)"]
+
+    free = measure.load_wrdata(ctx.workdir / f"{name}_free.dat")
+    stop = data["time"][-1]
+    settle = settle_time(ctx.netlist.read_text(), ctx.param("res_scale"), ctx.param("cap_scale"))
+    result, rows = loop_compare.compare(edges(free), edges(data), (PRE_STOP - PRE_WINDOW, PRE_STOP), ENABLE, step,
+                                        params, code, N, max(stop, ENABLE + settle + MODEL_HOLD), MODEL_HOLD,
+                                        run_settled, (stop - HOLD, stop))
+    lines = ["time_ns,run_ps,model_ps"] + [f"{t * 1e9:.3f},{r * 1e12:.3f},{m * 1e12:.3f}" for t, r, m in rows]
+    (ctx.workdir / f"{name}_responses.csv").write_text("\n".join(lines) + "\n")
+    return result
+
+
+def free_spacings(ctx, name):
+    """Quadrature spacings of R and V in the run's free-running part, PFDs off (s)."""
+    free = measure.load_wrdata(ctx.workdir / f"{name}_free.dat")
+    ref, fb = detector_edges(free, ctx.vdd)
+    window = (PRE_STOP - PRE_WINDOW, PRE_STOP)
+    return loop_compare.quad_spacings(ref, *window), loop_compare.quad_spacings(fb, *window)
+
+
+def fitted_model(ctx, volts, freqs, code, pumps, reset, spacings):
+    resistance, cz, cp = filter_values(ctx.netlist.read_text())
+    filter_rc = (resistance * ctx.param("res_scale"), cz * ctx.param("cap_scale"), cp * ctx.param("cap_scale"))
+    return loop_compare.model_parameters(F_REF, N, ctx.vdd, volts, freqs, code, pumps, reset, filter_rc, *spacings)
+
+
 def main():
     ctx = ngspice.from_environment(CELLS, __file__)
+    mismatch.check_delvtrand(ctx)
     band, volts, freqs, vctrl, kvco = ring_fit(ctx)
     code = pump_code(kvco)
     state = operating_state(ctx, code, vctrl)
+    pumps = loop_compare.measure_pumps(ctx, code, vctrl, state)
+    reset = loop_compare.measure_reset(ctx)
 
     fitted = fitted_blocks(volts, freqs, ctx.vdd) + settling_core()
     data, free, step = run_loop(ctx, "settling", band, code, vctrl, state, START_ERROR, fitted)
     settling = settling_figures(data, ctx.vdd, volts, freqs)
+    params = fitted_model(ctx, volts, freqs, code, pumps, reset, free_spacings(ctx, "settling"))
+    settling_cmp = model_comparison(ctx, "settling", data, step, params, code)
 
     target = settling["spe_signed_ps"] * 1e-12 + TRANSISTOR_ERROR
     state = operating_state(ctx, code, settling["vctrl"], settling["cz"], band)
-    data, free_tr, step_tr = run_loop(ctx, "transistor", band, code, settling["vctrl"], state, target)
+    seeded = seeded_core(ctx.netlist.read_text())
+    data, free_tr, step_tr = run_loop(ctx, "transistor", band, code, settling["vctrl"], state, target, seeded=seeded)
     _, cz, cp = filter_values(ctx.netlist.read_text())
     capacitors = (cz * ctx.param("cap_scale"), cp * ctx.param("cap_scale"))
     transistor = transistor_figures(data, ctx.vdd, capacitors, code * unit_current(ctx))
+    spacings = free_spacings(ctx, "transistor")
+    params = fitted_model(ctx, volts, freqs, code, pumps, reset, spacings)
+    transistor_cmp = model_comparison(ctx, "transistor", data, step_tr, params, code,
+                                      transistor["spe_signed_ps"] * 1e-12)
 
     locked = settling["locked"] and transistor["count_ok"] and transistor["corrected"]
     spe = max(abs(settling["spe_signed_ps"]), abs(transistor["spe_signed_ps"]))
     figures = {
         "band": band, "kvco_ghz_per_v": kvco / 1e9, "vctrl_preset": vctrl, "pump_code": code,
+        "model_pump1_up_ua": pumps["pump1_up"] * 1e6, "model_pump1_dn_ua": pumps["pump1_dn"] * 1e6,
+        "model_pump2_up_ua": pumps["pump2_up"] * 1e6, "model_pump2_dn_ua": pumps["pump2_dn"] * 1e6,
+        "model_leakage_na": pumps["leakage"] * 1e9, "model_reset_delay_ps": reset * 1e12,
         "settling_free_error_ps": free * 1e12, "settling_step_ps": step * 1e12,
         "settling_locked": settling["locked"], "settling_drift_ps": settling["drift_ps"],
         "settling_missing_cycles": settling["missing_cycles"],
@@ -590,10 +669,24 @@ def main():
         "transistor_count_ok": transistor["count_ok"], "transistor_corrected": transistor["corrected"],
         "transistor_gain_ratio": transistor["gain_ratio"],
         "transistor_spe_ps": transistor["spe_signed_ps"], "transistor_spur_dbc": transistor["spur_dbc"],
+    }
+    for run, found in (("settling", settling), ("transistor", transistor)):
+        for offset in SPUR_OFFSETS:
+            figures[f"{run}_spur_{offset / 1e6:.0f}_dbc"] = found["spur_levels"][offset]
+    for side, values in zip("rv", spacings):
+        for k in range(4):
+            figures[f"seed_{side}{90 * k}_{side}{90 * ((k + 1) % 4)}_ps"] = (values[k] - np.mean(values)) * 1e12
+    for run, found in (("settling", settling_cmp), ("transistor", transistor_cmp)):
+        for key, value in found.items():
+            figures[f"{run}_{key}"] = value
+    figures.update({
         "locked": int(bool(locked)), "spe_ps": spe,
         "spur_dbc": max(settling["spur_dbc"], transistor["spur_dbc"]),
         "power_mw": transistor["power_mw"],
-    }
+        "model_error_pct": measure.model_error_pct(settling_cmp["cmp_pct"] / 100, transistor_cmp["cmp_pct"] / 100),
+    })
+    for offset in SPUR_OFFSETS:
+        figures[f"spur_{offset / 1e6:.0f}_dbc"] = max(settling["spur_levels"][offset], transistor["spur_levels"][offset])
     for key, value in figures.items():
         print(f"{key} = {value:.4f}" if isinstance(value, float) else f"{key} = {value}")
     return 0

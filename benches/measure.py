@@ -4,7 +4,7 @@ import pathlib
 import numpy as np
 
 from model.figures import (about_settled_mean, check_window, group_mean, in_window, lock_check,  # noqa: F401
-                           nearest, static_phase_error, step_mismatch)
+                           model_error_pct, nearest, period_response, static_phase_error, step_mismatch)
 
 EDGES = ("rise", "fall")
 

@@ -1,0 +1,349 @@
+import dataclasses
+import math
+
+import numpy as np
+
+from benches import measure, ngspice
+from model import figures
+from model import loop as model_loop
+from model import parameters
+
+PHASES = 4
+QUARTER = 1.25e-9            # nominal spacing of the quadrature phases at 200 MHz
+ENABLE_DELAY = 20e-12        # the enable pins' 40 ps ramp reaches VDD/2 halfway
+
+# PUMP CURRENTS
+PUMP_SETTLE = 20e-9          # from the operating point, pumps off
+PUMP_DWELL = 20e-9           # each of UP, DN and off after it
+PUMP_READ = 0.5e-9           # before the end of each dwell
+PUMP_GAP = 1e-9              # UP off before DN on
+PUMP_STEP = 20e-12
+
+# RESET DELAY
+RESET_EDGE = 3.0e-9          # R and V rise together, the PFD enabled on the R falling edge before
+RESET_STOP = 3.6e-9
+RESET_STEP = 1e-12
+
+
+# BLOCK MEASUREMENTS
+
+def pump_state(state):
+    """Operating-point levels of the pumps and bias_gen from the loop's, named for the pump deck."""
+    kept = {}
+    for node, level in state.items():
+        name = node.removeprefix("xcore.")
+        if name.startswith(("xcp1.", "xcp2.", "xbias.")) or name in ("pb0", "pb1", "pb2", "pb3", "vrb",
+                                                                       "vp35", "vp50", "vp65"):
+            kept[name] = level
+    if not any(name.startswith("xbias.") for name in kept):
+        raise ngspice.SimulationError("the operating state holds no bias_gen node")
+    return kept
+
+
+def pump_deck(vdd, code, vctrl, state):
+    """Both pumps at code with their outputs held at vctrl: off, UP, DN, off."""
+    edges = [PUMP_SETTLE + k * PUMP_DWELL for k in range(3)]
+
+    def pulse(on, off):
+        return f"PWL(0 0 {on:.4e} 0 {on + 40e-12:.4e} {vdd:.4f} {off:.4e} {vdd:.4f} {off + 40e-12:.4e} 0)"
+
+    lines = [f"Vsupply vdd 0 {vdd:.4f}", "Vx2 x2 0 0"]
+    for k in range(6):
+        lines.append(f"Vcode{k} code{k} 0 {vdd * ((code >> k) & 1):.4f}")
+    for pump in (1, 2):
+        lines.append(f"Vup{pump} up{pump}_src 0 {pulse(edges[0], edges[1])}")
+        lines.append(f"Rup{pump} up{pump}_src up{pump} 1k")
+        lines.append(f"Vdn{pump} dn{pump}_src 0 {pulse(edges[1] + PUMP_GAP, edges[2])}")
+        lines.append(f"Rdn{pump} dn{pump}_src dn{pump} 1k")
+    codes = " ".join(f"code{k}" for k in range(6))
+    lines += [
+        f"Xcp1 up1 dn1 x2 {codes} pb0 pb1 pb2 pb3 out1 vdd 0 charge_pump",
+        f"Xcp2 up2 dn2 0 {codes} pb0 pb1 pb2 pb3 out2 vdd 0 charge_pump",
+        "Xbias pb0 pb1 pb2 pb3 vrb vp35 vp50 vp65 vdd 0 bias_gen",
+        f"Vhold hold 0 {vctrl:.5f}",
+        "Vsense1 hold out1 0",
+        "Vsense2 hold out2 0",
+    ]
+    nets = ("up1", "dn1", "up2", "dn2", "pb0", "pb1", "pb2", "pb3", "vrb", "vp35", "vp50", "vp65")
+    lines += [f"Cw_{net} {net} 0 {{wire_cap}}" for net in nets]
+    lines.append(".ic " + " ".join(f"v({node})={level:.5f}" for node, level in pump_state(state).items()))
+
+    reads = {"off": edges[0], "up": edges[1], "dn": edges[2], "late": edges[2] + PUMP_DWELL}
+    control = [f"tran {PUMP_STEP:.3e} {reads['late']:.4e} 0 {PUMP_STEP:.3e}"]
+    for name, end in reads.items():
+        for pump in (1, 2):
+            control.append(f"meas tran i{pump}_{name} find i(vsense{pump}) at={end - PUMP_READ:.4e}")
+    return "\n".join(lines), "\n".join(control), [f"i{p}_{n}" for n in reads for p in (1, 2)]
+
+
+def pump_currents(found):
+    """UP and DN current of each pump (positive) and the leakage into vctrl, from the sense readings.
+
+    A sense source carries the current from the held node into the pump, so the pump's own output
+    current is its negative.
+    """
+    out = {key: -value for key, value in found.items()}
+    leakage = (out["i1_late"] + out["i2_late"])
+    result = {
+        "pump1_up": out["i1_up"] - out["i1_late"], "pump1_dn": out["i1_late"] - out["i1_dn"],
+        "pump2_up": out["i2_up"] - out["i2_late"], "pump2_dn": out["i2_late"] - out["i2_dn"],
+        "leakage": leakage,
+    }
+    for name in ("pump1_up", "pump1_dn", "pump2_up", "pump2_dn"):
+        if not result[name] > 0:
+            raise ValueError(f"{name} current is {result[name]:.3e} A, not positive")
+    return result
+
+
+def measure_pumps(ctx, code, vctrl, state):
+    body, control, names = pump_deck(ctx.vdd, code, vctrl, state)
+    log = ngspice.run(ctx, "model_pumps", body, control)
+    return pump_currents(ngspice.measures(log, names))
+
+
+def reset_deck(vdd):
+    """One PFD from 100 Ohm sources: R and V rise together after a falling R has taken the enable."""
+    def clock(edges):
+        points = ["0 0"]
+        level = 0.0
+        for time in edges:
+            points.append(f"{time:.4e} {level:.4f}")
+            level = vdd - level
+            points.append(f"{time + 40e-12:.4e} {level:.4f}")
+        return "PWL(" + " ".join(points) + ")"
+
+    both = [0.5e-9, 1.75e-9, RESET_EDGE]
+    lines = [f"Vsupply vdd 0 {vdd:.4f}",
+             f"Vr r_src 0 {clock(both)}", "Rr r_src r 100",
+             f"Vv v_src 0 {clock(both)}", "Rv v_src v 100",
+             f"Ven en_src 0 {vdd:.4f}", "Ren en_src en 1k",
+             "Xpfd r v en up dn vdd 0 pfd",
+             "Cup up 0 2f", "Cdn dn 0 2f"]
+    level = vdd / 2
+    td = RESET_EDGE - 0.1e-9
+    control = [f"tran {RESET_STEP:.1e} {RESET_STOP:.4e} 0 {RESET_STEP:.1e}",
+               f"meas tran up_rise when v(up)={level:.4f} rise=1 td={td:.4e}",
+               f"meas tran dn_rise when v(dn)={level:.4f} rise=1 td={td:.4e}",
+               f"meas tran up_fall when v(up)={level:.4f} fall=1 td={td:.4e}",
+               f"meas tran dn_fall when v(dn)={level:.4f} fall=1 td={td:.4e}"]
+    return "\n".join(lines), "\n".join(control)
+
+
+def reset_delay(found):
+    """From both UP and DN high to both cleared (s)."""
+    both_high = max(found["up_rise"], found["dn_rise"])
+    cleared = max(found["up_fall"], found["dn_fall"])
+    delay = cleared - both_high
+    if not 0 < delay < 0.5e-9:
+        raise ValueError(f"PFD reset delay of {delay * 1e12:.1f} ps is not a reset pulse")
+    return delay
+
+
+def measure_reset(ctx):
+    body, control = reset_deck(ctx.vdd)
+    log = ngspice.run(ctx, "model_reset", body, control)
+    return reset_delay(ngspice.measures(log, ["up_rise", "dn_rise", "up_fall", "dn_fall"]))
+
+
+# EDGES OF A RUN
+
+def quad_spacings(edges, start, stop):
+    """Mean rising-edge spacing 0-90, 90-180, 180-270 and 270-0 over a window (s)."""
+    if len(edges) != PHASES:
+        raise ValueError("need four phases")
+    result = []
+    for k in range(PHASES):
+        here = measure.in_window(edges[k], start, stop)
+        later = np.sort(np.asarray(edges[(k + 1) % PHASES], dtype=float))
+        index = np.searchsorted(later, here, side="right")
+        here, index = here[index < later.size], index[index < later.size]
+        if here.size == 0:
+            raise ValueError(f"phase {90 * k} has no following edge in the window")
+        spacing = later[index] - here
+        if np.any(spacing > 1.5 * QUARTER):
+            raise ValueError(f"phase {90 * ((k + 1) % PHASES)} misses an edge after phase {90 * k}")
+        result.append(float(np.mean(spacing)))
+    return result
+
+
+def detector_errors(ref, fb):
+    """(time of R, detector, t(Vk) - t(Rk)) at every V edge against its nearest R edge, by time."""
+    times, detectors, errors = [], [], []
+    for k in range(PHASES):
+        feedback = np.asarray(fb[k], dtype=float)
+        if feedback.size == 0 or len(ref[k]) == 0:
+            raise ValueError(f"phase {90 * k} has no edges")
+        reference = figures.nearest(ref[k], feedback)
+        times.append(reference)
+        detectors.append(np.full(feedback.size, k))
+        errors.append(feedback - reference)
+    times, detectors, errors = (np.concatenate(x) for x in (times, detectors, errors))
+    order = np.argsort(times, kind="stable")
+    return times[order], detectors[order], errors[order]
+
+
+def ring_frequency(fb_rising, start, stop, ratio):
+    """Ring frequency from the divided clock's rising edges, by a line through them."""
+    edges = measure.in_window(fb_rising, start, stop)
+    if edges.size < 3:
+        raise ValueError("fewer than three divided clock edges to read the ring frequency")
+    period = np.polyfit(np.arange(edges.size), edges, 1)[0]
+    if not period > 0:
+        raise ValueError("divided clock edges do not advance")
+    return ratio / period
+
+
+# MODEL FIT
+
+def model_parameters(reference_hz, ratio, vdd, volts, freqs, code, pumps, reset_delay_s, filter_rc,
+                     ref_spacings, fb_spacings):
+    """Parameters of the loop model with the ring table as its only band (band 0)."""
+    def per_code(current):
+        return [current * step / code for step in range(parameters.CODES)]
+
+    resistance, cz, cp = filter_rc
+    return parameters.Parameters(
+        reference_frequency_hz=reference_hz, divide_ratio=ratio, mode_code=2, supply_v=vdd,
+        band_control_points_v=[float(v) for v in volts], band_frequencies_hz=[[float(f) for f in freqs]],
+        pump_unit_current_a=pumps["pump1_up"] / code,
+        pump1_up_current_a=per_code(pumps["pump1_up"]), pump1_dn_current_a=per_code(pumps["pump1_dn"]),
+        pump2_up_current_a=per_code(pumps["pump2_up"]), pump2_dn_current_a=per_code(pumps["pump2_dn"]),
+        pump1_x2_ratio=2.0,        # conventional mode only, not used here
+        vctrl_leakage_a=pumps["leakage"], pfd_reset_delay_s=reset_delay_s,
+        filter_r_ohm=resistance, filter_cz_f=cz, filter_cp_f=cp,
+        reference_quad_spacings_s=list(ref_spacings), feedback_quad_spacings_s=list(fb_spacings))
+
+
+# MODEL FROM A RUN'S START
+
+@dataclasses.dataclass
+class Start:
+    origin_s: float           # run time of the model's zero
+    vctrl_v: float
+    vcz_v: float
+    phase_error_s: float      # delay of the model's first V0 edge against its first R0 edge
+    step_s: float             # reference delay, reached before the PFDs take their enable
+    enable_s: float           # run time at which the enable pins cross VDD/2
+    ring_hz: float            # ring frequency of the run at vctrl_v, PFDs off
+    table_hz: float           # the fitted table's at vctrl_v
+
+
+def run_start(free_ref, free_fb, free_fb_rising, free_window, time, vctrl, vcz, enable, step, params, ratio):
+    """The model's start from the run's free-running edges (PFDs off, no step) and its filter state.
+
+    The model's zero is placed 1.25 ns before the last free-running R0 edge ahead of the enable,
+    so that every PFD takes its enable on the same R edge in both. The reference step is applied
+    to the model at once after that edge; in the run it is spread over edges that no PFD compares.
+    """
+    r0 = measure.in_window(free_ref[0], *free_window)
+    r0 = r0[r0 < enable - 0.1e-9]
+    if r0.size == 0:
+        raise ValueError("no free-running R0 edge before the enable")
+    first = float(r0[-1])
+    v0 = figures.nearest(free_fb[0], [first])[0]
+    if abs(v0 - first) > QUARTER:
+        raise ValueError("no V0 edge within a quarter period of the start R0 edge")
+    r_offsets = model_loop.quadrature_offsets_s(params.reference_quad_spacings_s)
+    v_offsets = model_loop.quadrature_offsets_s(params.feedback_quad_spacings_s)
+    common = max(0.0, -min(r_offsets.min(), v_offsets.min()))
+    origin = first - model_loop.REFERENCE_START_S - r_offsets[0] - common
+    if origin < 0:
+        raise ValueError("the start R0 edge is too early for the model's first reference edge")
+
+    volts, freqs = params.band_control_points_v, params.band_frequencies_hz[0]
+    vctrl_start = float(np.interp(first, time, vctrl))
+    return Start(origin_s=origin, vctrl_v=vctrl_start, vcz_v=float(np.interp(first, time, vcz)),
+                 phase_error_s=float(v0 - first - (v_offsets[0] - r_offsets[0])), step_s=step,
+                 enable_s=enable + ENABLE_DELAY,
+                 ring_hz=ring_frequency(free_fb_rising, *free_window, ratio),
+                 table_hz=float(np.interp(vctrl_start, volts, freqs)))
+
+
+def scaled_table(params, scale):
+    return params.replace(band_frequencies_hz=[[f * scale for f in row] for row in params.band_frequencies_hz])
+
+
+def model_run(params, code, start, stop):
+    """The model from a run's start to run time stop, with the run's enable and step."""
+    return model_loop.simulate(
+        params, 0, code, stop - start.origin_s, start.vctrl_v, start.vcz_v, phase_error_s=start.phase_error_s,
+        step_time_s=model_loop.REFERENCE_START_S + QUARTER / 2, step_s=start.step_s, mode_code=0,
+        mode_changes=[(start.enable_s - start.origin_s, 2)])
+
+
+def model_response(run, start, first_r0):
+    """Model step response from the R0 edge that matches the run's first_r0, on the run's time."""
+    edges = np.asarray(run.r_edges_s[0]) + start.origin_s
+    matching = float(figures.nearest(edges, [first_r0])[0])
+    if abs(matching - first_r0) > 0.1e-9:
+        raise ValueError(f"model R0 edge {matching * 1e9:.3f} ns does not meet the run's {first_r0 * 1e9:.3f} ns")
+    times, errors = run.step_response(matching - start.origin_s - 0.2e-9)
+    return times + start.origin_s, errors
+
+
+def compare(free, run, free_window, enable, step, params, code, ratio, model_stop, model_hold, run_settled=None,
+            settled_window=None):
+    """The model from a run's own start against the run.
+
+    free and run are (R edges, V edges, divided clock rising edges, time, vctrl, vcz) of the
+    free-running part (PFDs off, no step) and of the run. The run's settled value is run_settled, or
+    its mean over settled_window; the model's is its mean over the last model_hold before model_stop.
+    The model's ring table is scaled to the ring frequency that the free-running part shows.
+    Returns the comparison with the scaled and with the fitted table, and the two responses.
+    """
+    free_ref, free_fb, free_rising = free[:3]
+    ref, fb, _, time, vctrl, vcz = run
+    start = run_start(free_ref, free_fb, free_rising, free_window, time, vctrl, vcz, enable, step, params, ratio)
+    scale = start.ring_hz / start.table_hz
+
+    first_r0 = float(measure.in_window(ref[0], enable, time[-1])[0])
+    run_times, run_errors = figures.period_response(*detector_errors(ref, fb), first_r0 - 0.1e-9)
+    if run_settled is None:
+        run_settled = settled_mean(run_times, run_errors, *settled_window)
+
+    result = {"ring_offset_pct": (scale - 1) * 100}
+    for label, table in (("", scaled_table(params, scale)), ("_fitted_table", params)):
+        model = model_run(table, code, start, model_stop)
+        model_times, model_errors = model_response(model, start, first_r0)
+        model_settled = settled_mean(model_times, model_errors, model_stop - model_hold, model_stop)
+        count = min(run_errors.size, model_errors.size)
+        if count < run_errors.size - 1:
+            raise ValueError(f"the model gives {model_errors.size} periods against the run's {run_errors.size}")
+        share, size = response_mismatch(run_errors[:count], model_errors[:count], run_settled, model_settled)
+        result[f"cmp{label}_pct"] = 100 * share
+        if not label:
+            result["cmp_step_ps"] = size * 1e12
+            result["run_settled_ps"] = run_settled * 1e12
+            result["model_settled_ps"] = model_settled * 1e12
+            rows = np.column_stack([run_times[:count], run_errors[:count] - run_settled,
+                                    model_errors[:count] - model_settled])
+    return result, rows
+
+
+# COMPARISON
+
+def response_mismatch(run, model, run_settled, model_settled):
+    """Largest difference of two period responses, each about its own settled value, as a share of
+    the run's first value about its settled value. Returns (share, step)."""
+    run = np.asarray(run, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if run.ndim != 1 or run.shape != model.shape or run.size < 2:
+        raise ValueError("need two responses of equal length, two periods or more")
+    values = [run_settled, model_settled]
+    if not (np.all(np.isfinite(run)) and np.all(np.isfinite(model)) and all(map(math.isfinite, values))):
+        raise ValueError("a response or settled value is not finite")
+    run = run - run_settled
+    model = model - model_settled
+    step = float(run[0])
+    if step == 0:
+        raise ValueError("the run starts at its settled value, so there is no step to compare")
+    return float(np.max(np.abs(run - model)) / abs(step)), step
+
+
+def settled_mean(times, values, start, stop):
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    figures.check_window(start, stop)
+    inside = values[(times >= start) & (times < stop)]
+    if inside.size == 0:
+        raise ValueError("no period in the settled window")
+    return float(inside.mean())
