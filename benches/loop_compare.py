@@ -303,8 +303,14 @@ def compare(free, run, free_window, enable, step, params, code, ratio, model_sto
 
     result = {"ring_offset_pct": (scale - 1) * 100}
     for label, table in (("", scaled_table(params, scale)), ("_fitted_table", params)):
+        # the model starts as far from its own settled value as the run from the run's, so that a
+        # static offset of either moves neither the step nor the response about it
         model = model_run(table, code, start, model_stop)
         model_times, model_errors = model_response(model, start, first_r0)
+        model_settled = settled_mean(model_times, model_errors, model_stop - model_hold, model_stop)
+        shifted = dataclasses.replace(start, phase_error_s=start.phase_error_s + model_settled - run_settled)
+        model = model_run(table, code, shifted, model_stop)
+        model_times, model_errors = model_response(model, shifted, first_r0)
         model_settled = settled_mean(model_times, model_errors, model_stop - model_hold, model_stop)
         count = min(run_errors.size, model_errors.size)
         if count < run_errors.size - 1:

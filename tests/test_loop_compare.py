@@ -197,12 +197,12 @@ def test_seeded_core_is_fixed_and_each_copy_draws_its_own():
 
 # MODEL FROM A RUN'S START
 
-def truth_params(pump_scale=1.0):
+def truth_params(pump_scale=1.0, leakage=-2e-9):
     currents = [0.5e-6 * code * pump_scale for code in range(64)]
     return loop_compare.model_parameters(
         400e6, 12, 0.7, [0.2, 0.4, 0.6], [4.0e9, 4.8e9, 5.6e9], 17,
         {"pump1_up": currents[17], "pump1_dn": currents[17], "pump2_up": currents[17],
-         "pump2_dn": currents[17], "leakage": -2e-9},
+         "pump2_dn": currents[17], "leakage": leakage},
         40 * PS, (9.3e3, 5.5e-12, 0.29e-12),
         [QUARTER + 2 * PS, QUARTER - 1 * PS, QUARTER, QUARTER - 1 * PS],
         [QUARTER - 3 * PS, QUARTER + 1 * PS, QUARTER + 1 * PS, QUARTER + 1 * PS])
@@ -254,3 +254,13 @@ def test_a_ring_off_its_table_starts_the_model_off_frequency_too():
     assert result["ring_offset_pct"] == pytest.approx(0.1, rel=1e-3)
     assert result["cmp_pct"] < 0.5
     assert result["cmp_fitted_table_pct"] > 5
+
+
+def test_a_static_offset_of_the_run_is_no_model_error():
+    free, run = stand_in_runs(truth_params(leakage=-200e-9))
+    result, _ = loop_compare.compare(free, run, (8.5 * NS, 16 * NS), ENABLE, STEP, truth_params(), 17, 12, STOP,
+                                     40 * NS, settled_window=(STOP - 40 * NS, STOP))
+    # a 29 ps offset on a 196 ps step would read as 15%; what is left is the leakage's own drift of
+    # vctrl while the PFDs are off
+    assert abs(result["run_settled_ps"] - result["model_settled_ps"]) > 25
+    assert result["cmp_pct"] < 4
