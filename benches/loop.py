@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+from benches import blocks
 from benches import loop_compare
 from benches import measure
 from benches import mismatch
@@ -577,10 +578,9 @@ def free_spacings(ctx, name):
     return loop_compare.quad_spacings(ref, *window), loop_compare.quad_spacings(fb, *window)
 
 
-def fitted_model(ctx, volts, freqs, code, pumps, reset, spacings):
-    resistance, cz, cp = filter_values(ctx.netlist.read_text())
-    filter_rc = (resistance * ctx.param("res_scale"), cz * ctx.param("cap_scale"), cp * ctx.param("cap_scale"))
-    return loop_compare.model_parameters(F_REF, N, ctx.vdd, volts, freqs, code, pumps, reset, filter_rc, *spacings)
+def fitted_model(ctx, volts, freqs, pumps, reset, spacings):
+    return loop_compare.model_parameters(F_REF, N, ctx.vdd, volts, freqs, pumps, reset, blocks.scaled_filter(ctx),
+                                         *spacings)
 
 
 def main():
@@ -589,13 +589,13 @@ def main():
     band, volts, freqs, vctrl, kvco = ring_fit(ctx)
     code = pump_code(kvco)
     state = operating_state(ctx, code, vctrl)
-    pumps = loop_compare.measure_pumps(ctx, code, vctrl, state)
-    reset = loop_compare.measure_reset(ctx)
+    pumps = blocks.pump_currents(ctx, vctrl)
+    reset = blocks.reset_delay(ctx, vctrl)
 
     fitted = fitted_blocks(volts, freqs, ctx.vdd) + settling_core()
     data, free, step = run_loop(ctx, "settling", band, code, vctrl, state, START_ERROR, fitted)
     settling = settling_figures(data, ctx.vdd, volts, freqs)
-    params = fitted_model(ctx, volts, freqs, code, pumps, reset, free_spacings(ctx, "settling"))
+    params = fitted_model(ctx, volts, freqs, pumps, reset, free_spacings(ctx, "settling"))
     settling_cmp = model_comparison(ctx, "settling", data, step, params, code)
 
     target = settling["spe_signed_ps"] * 1e-12 + TRANSISTOR_ERROR
@@ -606,7 +606,7 @@ def main():
     capacitors = (cz * ctx.param("cap_scale"), cp * ctx.param("cap_scale"))
     transistor = transistor_figures(data, ctx.vdd, capacitors, code * unit_current(ctx))
     spacings = free_spacings(ctx, "transistor")
-    params = fitted_model(ctx, volts, freqs, code, pumps, reset, spacings)
+    params = fitted_model(ctx, volts, freqs, pumps, reset, spacings)
     transistor_cmp = model_comparison(ctx, "transistor", data, step_tr, params, code,
                                       transistor["spe_signed_ps"] * 1e-12)
 
@@ -614,9 +614,11 @@ def main():
     spe = max(abs(settling["spe_signed_ps"]), abs(transistor["spe_signed_ps"]))
     figures = {
         "band": band, "kvco_ghz_per_v": kvco / 1e9, "vctrl_preset": vctrl, "pump_code": code,
-        "model_pump1_up_ua": pumps["pump1_up"] * 1e6, "model_pump1_dn_ua": pumps["pump1_dn"] * 1e6,
-        "model_pump2_up_ua": pumps["pump2_up"] * 1e6, "model_pump2_dn_ua": pumps["pump2_dn"] * 1e6,
-        "model_leakage_na": pumps["leakage"] * 1e9, "model_reset_delay_ps": reset * 1e12,
+        "model_pump1_up_ua": pumps["pump1_up_current_a"][code] * 1e6,
+        "model_pump1_dn_ua": pumps["pump1_dn_current_a"][code] * 1e6,
+        "model_pump2_up_ua": pumps["pump2_up_current_a"][code] * 1e6,
+        "model_pump2_dn_ua": pumps["pump2_dn_current_a"][code] * 1e6,
+        "model_leakage_na": pumps["vctrl_leakage_a"] * 1e9, "model_reset_delay_ps": reset * 1e12,
         "settling_free_error_ps": free * 1e12, "settling_step_ps": step * 1e12,
         "settling_locked": settling["locked"], "settling_drift_ps": settling["drift_ps"],
         "settling_missing_cycles": settling["missing_cycles"],

@@ -125,41 +125,6 @@ def test_ring_frequency_reads_the_divided_clock():
         loop_compare.ring_frequency(edges[:2], 0.0, 40 * NS, 12)
 
 
-# BLOCK MEASUREMENTS
-
-def test_pump_currents_from_the_sense_readings():
-    # a sense source carries current from the held node into the pump
-    found = {"i1_off": 1e-9, "i2_off": 1e-9, "i1_up": -8.9e-6, "i2_up": -9.1e-6,
-             "i1_dn": 9.0e-6, "i2_dn": 8.8e-6, "i1_late": 1e-9, "i2_late": 2e-9}
-    currents = loop_compare.pump_currents(found)
-    assert currents["pump1_up"] == pytest.approx(8.901e-6)
-    assert currents["pump1_dn"] == pytest.approx(8.999e-6)
-    assert currents["pump2_up"] == pytest.approx(9.102e-6)
-    assert currents["pump2_dn"] == pytest.approx(8.798e-6)
-    assert currents["leakage"] == pytest.approx(-3e-9)
-
-
-def test_pump_currents_refuse_swapped_up_and_dn():
-    found = {"i1_off": 0.0, "i2_off": 0.0, "i1_up": 8.9e-6, "i2_up": -9.1e-6,
-             "i1_dn": -9.0e-6, "i2_dn": 8.8e-6, "i1_late": 0.0, "i2_late": 0.0}
-    with pytest.raises(ValueError):
-        loop_compare.pump_currents(found)
-
-
-def test_reset_delay_from_both_high_to_both_cleared():
-    found = {"up_rise": 3.010 * NS, "dn_rise": 3.014 * NS, "up_fall": 3.052 * NS, "dn_fall": 3.050 * NS}
-    assert loop_compare.reset_delay(found) == pytest.approx(38 * PS)
-    with pytest.raises(ValueError):
-        loop_compare.reset_delay({**found, "up_fall": 3.0 * NS, "dn_fall": 3.0 * NS})
-
-
-def test_pump_state_keeps_pumps_and_bias():
-    state = {"xcore.xcp1.gp": 0.3, "xcore.xbias.n1": 0.2, "xcore.pb0": 0.4, "xcore.xpfd0.x_up": 0.7, "vctrl": 0.35}
-    assert loop_compare.pump_state(state) == {"xcp1.gp": 0.3, "xbias.n1": 0.2, "pb0": 0.4}
-    with pytest.raises(Exception):
-        loop_compare.pump_state({"xcore.xcp1.gp": 0.3})
-
-
 # MISMATCH SEED
 
 def test_quad_skew_and_loop_share_the_mismatch_draw():
@@ -199,11 +164,11 @@ def test_seeded_core_is_fixed_and_each_copy_draws_its_own():
 
 def truth_params(pump_scale=1.0, leakage=-2e-9):
     currents = [0.5e-6 * code * pump_scale for code in range(64)]
+    pumps = {"pump1_up_current_a": currents, "pump1_dn_current_a": currents, "pump2_up_current_a": currents,
+             "pump2_dn_current_a": currents, "pump1_x2_ratio": 2.0, "vctrl_leakage_a": leakage,
+             "pump_unit_current_a": 0.5e-6}
     return loop_compare.model_parameters(
-        400e6, 12, 0.7, [0.2, 0.4, 0.6], [4.0e9, 4.8e9, 5.6e9], 17,
-        {"pump1_up": currents[17], "pump1_dn": currents[17], "pump2_up": currents[17],
-         "pump2_dn": currents[17], "leakage": leakage},
-        40 * PS, (9.3e3, 5.5e-12, 0.29e-12),
+        400e6, 12, 0.7, [0.2, 0.4, 0.6], [4.0e9, 4.8e9, 5.6e9], pumps, 40 * PS, (9.3e3, 5.5e-12, 0.29e-12),
         [QUARTER + 2 * PS, QUARTER - 1 * PS, QUARTER, QUARTER - 1 * PS],
         [QUARTER - 3 * PS, QUARTER + 1 * PS, QUARTER + 1 * PS, QUARTER + 1 * PS])
 
