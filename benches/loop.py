@@ -1,5 +1,6 @@
 """Loop at N = 12, double-sampling mode: a settling run with the ring and feedback divider fitted
-as behavioural blocks, then ten reference cycles with every block on transistors."""
+as behavioural blocks, then ten reference cycles with every block on transistors and one mismatch
+draw on the clock path, and the loop model against both."""
 
 import re
 import sys

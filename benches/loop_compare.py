@@ -102,8 +102,7 @@ def run_start(free_ref, free_fb, free_fb_rising, free_window, time, vctrl, vcz, 
     so that every PFD takes its enable on the same R edge in both. The reference step is applied
     to the model at once after that edge; in the run it is spread over edges that no PFD compares.
     """
-    r0 = measure.in_window(free_ref[0], *free_window)
-    r0 = r0[r0 < enable - 0.1e-9]
+    r0 = measure.in_window(free_ref[0], 0.0, enable - 0.1e-9)
     if r0.size == 0:
         raise ValueError("no free-running R0 edge before the enable")
     first = float(r0[-1])
