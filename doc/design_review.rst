@@ -73,7 +73,8 @@ First review
      - high
      - Settle first, then a 500 ps reference step, each response taken about its own
        settled mean.
-     - Later: loop bench model_error_pct, once the model exists.
+     - loop bench model_error_pct: the model from each run's own start against the settling
+       run and the ten transistor cycles, both about their own settled values.
 
 Second review
 -------------
@@ -190,6 +191,8 @@ and the run that covers it.
      - The spur was measured without mismatch, where the 200 and 400 MHz spurs vanish by
        symmetry.
      - medium
-     - Not done yet. The transistor run is to carry one fixed mismatch seed on the clock
-       path, and the model the spur at 3 sigma skew.
-     - Later: loop spur_dbc with a mismatch seed, model spur estimate.
+     - The transistor run carries one fixed draw of delvtrand (15 mV/sqrt(nfin), as in
+       quad_skew) on ref_buffer, both quad_dividers and the four PFDs. The model bench gives
+       the spur at 3 sigma skew and pump mismatch.
+     - loop spur_dbc, with the spur at 200, 400 and 800 MHz printed apart; model bench
+       spur_3sigma_dbc.

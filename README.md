@@ -56,8 +56,12 @@ feedback divider as behavioural blocks fitted to the transistor ring measured in
 run, with the other 401 transistors kept. It starts on frequency with V 80 ps late, settles for
 3.6 R Cz time constants (184, 265 and 120 ns at tt, ss_hot and ff_cold) and holds for 40 ns. The
 transistor run then takes ten reference cycles with all 563 transistors, started from the
-settled vctrl, Cz and phase with a 40 ps error. Lock needs both runs, the static phase error and
-the spur are the worse of the two, and the power comes from the transistor run. The lock
+settled vctrl, Cz and phase with a 40 ps error. Its clock path (ref_buffer, both quad_dividers
+and the four PFDs) carries one fixed draw of threshold mismatch with the quad_skew bench's sigma,
+so that the 200 and 400 MHz spurs are there to see. Lock needs both runs, the static phase error and
+the spur are the worse of the two, and the power comes from the transistor run. The loop model runs
+from each run's own start, fitted from the bench's own measurements, and model_error_pct is the
+larger of its two comparisons (doc/model.md). The lock
 transient of the settling run at tt is doc/plots/lock_transient.png.
 
 | Loop bench, sign-off run | tt | ss_hot | ff_cold |
