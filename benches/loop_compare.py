@@ -3,7 +3,7 @@ import math
 
 import numpy as np
 
-from benches import measure
+from benches import measure, ngspice
 from model import figures
 from model import loop as model_loop
 from model import parameters
@@ -11,6 +11,104 @@ from model import parameters
 PHASES = 4
 QUARTER = 1.25e-9            # nominal spacing of the quadrature phases at 200 MHz
 ENABLE_DELAY = 20e-12        # the enable pins' 40 ps ramp reaches VDD/2 halfway
+
+# PUMP CURRENTS
+PUMP_SETTLE = 20e-9          # from the operating point, pumps off
+PUMP_DWELL = 20e-9           # each of UP, DN and off after it
+PUMP_READ = 0.5e-9           # before the end of each dwell
+PUMP_GAP = 1e-9              # UP off before DN on
+PUMP_STEP = 20e-12
+
+
+# PUMPS AT THE LOOP'S CODE
+# The loop runs one code, so its current is measured whole. A sum of the code's bits (benches/blocks.py)
+# is 5.5% off at code 15 at ss_hot.
+
+def pump_state(state):
+    """Operating-point levels of the pumps and bias_gen from the loop's, named for the pump deck."""
+    kept = {}
+    for node, level in state.items():
+        name = node.removeprefix("xcore.")
+        if name.startswith(("xcp1.", "xcp2.", "xbias.")) or name in ("pb0", "pb1", "pb2", "pb3", "vrb",
+                                                                       "vp35", "vp50", "vp65"):
+            kept[name] = level
+    if not any(name.startswith("xbias.") for name in kept):
+        raise ngspice.SimulationError("the operating state holds no bias_gen node")
+    return kept
+
+
+def pump_deck(vdd, code, vctrl, state):
+    """Both pumps at code with their outputs held at vctrl: off, UP, DN, off."""
+    edges = [PUMP_SETTLE + k * PUMP_DWELL for k in range(3)]
+
+    def pulse(on, off):
+        return f"PWL(0 0 {on:.4e} 0 {on + 40e-12:.4e} {vdd:.4f} {off:.4e} {vdd:.4f} {off + 40e-12:.4e} 0)"
+
+    lines = [f"Vsupply vdd 0 {vdd:.4f}", "Vx2 x2 0 0"]
+    for k in range(6):
+        lines.append(f"Vcode{k} code{k} 0 {vdd * ((code >> k) & 1):.4f}")
+    for pump in (1, 2):
+        lines.append(f"Vup{pump} up{pump}_src 0 {pulse(edges[0], edges[1])}")
+        lines.append(f"Rup{pump} up{pump}_src up{pump} 1k")
+        lines.append(f"Vdn{pump} dn{pump}_src 0 {pulse(edges[1] + PUMP_GAP, edges[2])}")
+        lines.append(f"Rdn{pump} dn{pump}_src dn{pump} 1k")
+    codes = " ".join(f"code{k}" for k in range(6))
+    lines += [
+        f"Xcp1 up1 dn1 x2 {codes} pb0 pb1 pb2 pb3 out1 vdd 0 charge_pump",
+        f"Xcp2 up2 dn2 0 {codes} pb0 pb1 pb2 pb3 out2 vdd 0 charge_pump",
+        "Xbias pb0 pb1 pb2 pb3 vrb vp35 vp50 vp65 vdd 0 bias_gen",
+        f"Vhold hold 0 {vctrl:.5f}",
+        "Vsense1 hold out1 0",
+        "Vsense2 hold out2 0",
+    ]
+    nets = ("up1", "dn1", "up2", "dn2", "pb0", "pb1", "pb2", "pb3", "vrb", "vp35", "vp50", "vp65")
+    lines += [f"Cw_{net} {net} 0 {{wire_cap}}" for net in nets]
+    lines.append(".ic " + " ".join(f"v({node})={level:.5f}" for node, level in pump_state(state).items()))
+
+    reads = {"off": edges[0], "up": edges[1], "dn": edges[2], "late": edges[2] + PUMP_DWELL}
+    control = [f"tran {PUMP_STEP:.3e} {reads['late']:.4e} 0 {PUMP_STEP:.3e}"]
+    for name, end in reads.items():
+        for pump in (1, 2):
+            control.append(f"meas tran i{pump}_{name} find i(vsense{pump}) at={end - PUMP_READ:.4e}")
+    return "\n".join(lines), "\n".join(control), [f"i{p}_{n}" for n in reads for p in (1, 2)]
+
+
+def pump_currents(found):
+    """UP and DN current of each pump (positive) and the leakage into vctrl, from the sense readings.
+
+    A sense source carries the current from the held node into the pump, so the pump's own output
+    current is its negative.
+    """
+    out = {key: -value for key, value in found.items()}
+    leakage = (out["i1_late"] + out["i2_late"])
+    result = {
+        "pump1_up": out["i1_up"] - out["i1_late"], "pump1_dn": out["i1_late"] - out["i1_dn"],
+        "pump2_up": out["i2_up"] - out["i2_late"], "pump2_dn": out["i2_late"] - out["i2_dn"],
+        "leakage": leakage,
+    }
+    for name in ("pump1_up", "pump1_dn", "pump2_up", "pump2_dn"):
+        if not result[name] > 0:
+            raise ValueError(f"{name} current is {result[name]:.3e} A, not positive")
+    return result
+
+
+def measure_pumps(ctx, code, vctrl, state):
+    body, control, names = pump_deck(ctx.vdd, code, vctrl, state)
+    log = ngspice.run(ctx, "model_pumps", body, control)
+    return pump_currents(ngspice.measures(log, names))
+
+
+def code_pumps(currents, code):
+    """The currents at code as the pump tables of benches.blocks.pump_fit, each code's in proportion."""
+    def table(current):
+        return [current * step / code for step in range(parameters.CODES)]
+
+    return {
+        "pump1_up_current_a": table(currents["pump1_up"]), "pump1_dn_current_a": table(currents["pump1_dn"]),
+        "pump2_up_current_a": table(currents["pump2_up"]), "pump2_dn_current_a": table(currents["pump2_dn"]),
+        "pump1_x2_ratio": 2.0,        # conventional mode only, not used here
+        "vctrl_leakage_a": currents["leakage"], "pump_unit_current_a": currents["pump1_up"] / code,
+    }
 
 
 # EDGES OF A RUN
