@@ -13,10 +13,9 @@ QUARTER = 1.25e-9            # nominal spacing of the quadrature phases at 200 M
 ENABLE_DELAY = 20e-12        # the enable pins' 40 ps ramp reaches VDD/2 halfway
 
 # PUMP CURRENTS
-PUMP_SETTLE = 20e-9          # from the operating point, pumps off
-PUMP_DWELL = 20e-9           # each of UP, DN and off after it
-PUMP_READ = 0.5e-9           # before the end of each dwell
-PUMP_GAP = 1e-9              # UP off before DN on
+PUMP_DWELL = 20e-9           # off, then UP or DN on; the mirrors settle in 15 to 25 ns from half-microamp bits
+PUMP_EDGE = 1e-9
+PUMP_READ = 0.5e-9           # before the end
 PUMP_STEP = 20e-12
 
 
@@ -37,21 +36,20 @@ def pump_state(state):
     return kept
 
 
-def pump_deck(vdd, code, vctrl, state):
-    """Both pumps at code with their outputs held at vctrl: off, UP, DN, off."""
-    edges = [PUMP_SETTLE + k * PUMP_DWELL for k in range(3)]
+def pump_deck(vdd, code, vctrl, state, side):
+    """Both pumps at code with their outputs held at vctrl, off and then with side (up or dn) on.
 
-    def pulse(on, off):
-        return f"PWL(0 0 {on:.4e} 0 {on + 40e-12:.4e} {vdd:.4f} {off:.4e} {vdd:.4f} {off + 40e-12:.4e} 0)"
-
+    The run starts from the pumps' operating point with every switch off, which the bias needs, and
+    turns one side on with a 1 ns edge. A switch turned off in mid-run stopped the time step at ss_hot.
+    """
+    edge = f"PWL(0 0 {PUMP_DWELL:.4e} 0 {PUMP_DWELL + PUMP_EDGE:.4e} {vdd:.4f})"
     lines = [f"Vsupply vdd 0 {vdd:.4f}", "Vx2 x2 0 0"]
     for k in range(6):
         lines.append(f"Vcode{k} code{k} 0 {vdd * ((code >> k) & 1):.4f}")
     for pump in (1, 2):
-        lines.append(f"Vup{pump} up{pump}_src 0 {pulse(edges[0], edges[1])}")
-        lines.append(f"Rup{pump} up{pump}_src up{pump} 1k")
-        lines.append(f"Vdn{pump} dn{pump}_src 0 {pulse(edges[1] + PUMP_GAP, edges[2])}")
-        lines.append(f"Rdn{pump} dn{pump}_src dn{pump} 1k")
+        for pin in ("up", "dn"):
+            lines += [f"V{pin}{pump} {pin}{pump}_src 0 {edge if pin == side else 0}",
+                      f"R{pin}{pump} {pin}{pump}_src {pin}{pump} 1k"]
     codes = " ".join(f"code{k}" for k in range(6))
     lines += [
         f"Xcp1 up1 dn1 x2 {codes} pb0 pb1 pb2 pb3 out1 vdd 0 charge_pump",
@@ -65,27 +63,28 @@ def pump_deck(vdd, code, vctrl, state):
     lines += [f"Cw_{net} {net} 0 {{wire_cap}}" for net in nets]
     lines.append(".ic " + " ".join(f"v({node})={level:.5f}" for node, level in pump_state(state).items()))
 
-    reads = {"off": edges[0], "up": edges[1], "dn": edges[2], "late": edges[2] + PUMP_DWELL}
-    control = [f"tran {PUMP_STEP:.3e} {reads['late']:.4e} 0 {PUMP_STEP:.3e}"]
-    for name, end in reads.items():
+    stop = 2 * PUMP_DWELL
+    control = [f"tran {PUMP_STEP:.3e} {stop:.4e} 0 {PUMP_STEP:.3e}"]
+    names = []
+    for name, end in (("off", PUMP_DWELL), (side, stop)):
         for pump in (1, 2):
             control.append(f"meas tran i{pump}_{name} find i(vsense{pump}) at={end - PUMP_READ:.4e}")
-    return "\n".join(lines), "\n".join(control), [f"i{p}_{n}" for n in reads for p in (1, 2)]
+            names.append(f"i{pump}_{name}")
+    return "\n".join(lines), "\n".join(control), names
 
 
 def pump_currents(found):
     """UP and DN current of each pump (positive) and the leakage into vctrl, from the sense readings.
 
     A sense source carries the current from the held node into the pump, so the pump's own output
-    current is its negative.
+    current is its negative. found holds i1_off and i2_off of each run as i1_off_up, i1_off_dn and so on.
     """
     out = {key: -value for key, value in found.items()}
-    leakage = (out["i1_late"] + out["i2_late"])
-    result = {
-        "pump1_up": out["i1_up"] - out["i1_late"], "pump1_dn": out["i1_late"] - out["i1_dn"],
-        "pump2_up": out["i2_up"] - out["i2_late"], "pump2_dn": out["i2_late"] - out["i2_dn"],
-        "leakage": leakage,
-    }
+    result = {}
+    for pump in (1, 2):
+        result[f"pump{pump}_up"] = out[f"i{pump}_up"] - out[f"i{pump}_off_up"]
+        result[f"pump{pump}_dn"] = out[f"i{pump}_off_dn"] - out[f"i{pump}_dn"]
+    result["leakage"] = sum(out[f"i{pump}_off_{side}"] for pump in (1, 2) for side in ("up", "dn")) / 2
     for name in ("pump1_up", "pump1_dn", "pump2_up", "pump2_dn"):
         if not result[name] > 0:
             raise ValueError(f"{name} current is {result[name]:.3e} A, not positive")
@@ -93,9 +92,13 @@ def pump_currents(found):
 
 
 def measure_pumps(ctx, code, vctrl, state):
-    body, control, names = pump_deck(ctx.vdd, code, vctrl, state)
-    log = ngspice.run(ctx, "model_pumps", body, control)
-    return pump_currents(ngspice.measures(log, names))
+    found = {}
+    for side in ("up", "dn"):
+        body, control, names = pump_deck(ctx.vdd, code, vctrl, state, side)
+        log = ngspice.run(ctx, f"model_pumps_{side}", body, control)
+        for key, value in ngspice.measures(log, names).items():
+            found[f"{key}_{side}" if key.endswith("_off") else key] = value
+    return pump_currents(found)
 
 
 def code_pumps(currents, code):

@@ -129,21 +129,26 @@ def test_ring_frequency_reads_the_divided_clock():
 
 def test_pump_currents_from_the_sense_readings():
     # a sense source carries current from the held node into the pump
-    found = {"i1_off": 1e-9, "i2_off": 1e-9, "i1_up": -8.9e-6, "i2_up": -9.1e-6,
-             "i1_dn": 9.0e-6, "i2_dn": 8.8e-6, "i1_late": 1e-9, "i2_late": 2e-9}
+    found = {"i1_off_up": -1e-9, "i2_off_up": -2e-9, "i1_off_dn": -1e-9, "i2_off_dn": -2e-9,
+             "i1_up": -8.9e-6, "i2_up": -9.1e-6, "i1_dn": 9.0e-6, "i2_dn": 8.8e-6}
     currents = loop_compare.pump_currents(found)
-    assert currents["pump1_up"] == pytest.approx(8.901e-6)
-    assert currents["pump1_dn"] == pytest.approx(8.999e-6)
-    assert currents["pump2_up"] == pytest.approx(9.102e-6)
-    assert currents["pump2_dn"] == pytest.approx(8.798e-6)
-    assert currents["leakage"] == pytest.approx(-3e-9)
+    assert currents["pump1_up"] == pytest.approx(8.899e-6)
+    assert currents["pump1_dn"] == pytest.approx(9.001e-6)
+    assert currents["pump2_up"] == pytest.approx(9.098e-6)
+    assert currents["pump2_dn"] == pytest.approx(8.802e-6)
+    assert currents["leakage"] == pytest.approx(3e-9)
 
 
 def test_pump_currents_refuse_swapped_up_and_dn():
-    found = {"i1_off": 0.0, "i2_off": 0.0, "i1_up": 8.9e-6, "i2_up": -9.1e-6,
-             "i1_dn": -9.0e-6, "i2_dn": 8.8e-6, "i1_late": 0.0, "i2_late": 0.0}
+    found = {"i1_off_up": 0.0, "i2_off_up": 0.0, "i1_off_dn": 0.0, "i2_off_dn": 0.0,
+             "i1_up": 8.9e-6, "i2_up": -9.1e-6, "i1_dn": -9.0e-6, "i2_dn": 8.8e-6}
     with pytest.raises(ValueError):
         loop_compare.pump_currents(found)
+
+
+def test_pump_currents_need_every_reading():
+    with pytest.raises(KeyError):
+        loop_compare.pump_currents({"i1_up": -8.9e-6, "i1_dn": 9.0e-6})
 
 
 def test_code_pumps_keep_the_measured_code():
