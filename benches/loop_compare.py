@@ -196,13 +196,15 @@ class Start:
     table_hz: float           # the fitted table's at vctrl_v
 
 
-def run_start(free_ref, free_fb, free_fb_rising, free_window, time, vctrl, vcz, enable, step, params, ratio):
+def run_start(free, free_window, time, vctrl, vcz, enable, step, params, ratio):
     """The model's start from the run's free-running edges (PFDs off, no step) and its filter state.
 
     The model's zero is placed 1.25 ns before the last free-running R0 edge ahead of the enable,
     so that every PFD takes its enable on the same R edge in both. The reference step is applied
     to the model at once after that edge; in the run it is spread over edges that no PFD compares.
+    free is (R edges, V edges, divided clock rising edges, time, vctrl) of the free-running part.
     """
+    free_ref, free_fb, free_fb_rising, free_time, free_vctrl = free[:5]
     r0 = measure.in_window(free_ref[0], 0.0, enable - 0.1e-9)
     if r0.size == 0:
         raise ValueError("no free-running R0 edge before the enable")
@@ -217,13 +219,29 @@ def run_start(free_ref, free_fb, free_fb_rising, free_window, time, vctrl, vcz, 
     if origin < 0:
         raise ValueError("the start R0 edge is too early for the model's first reference edge")
 
+    # the ring against the table along the same vctrl, which leakage moves while the PFDs are off
     volts, freqs = params.band_control_points_v, params.band_frequencies_hz[0]
+    edges = measure.in_window(free_fb_rising, *free_window)
+    if edges.size < 3:
+        raise ValueError("fewer than three divided clock edges to read the ring frequency")
+    table_hz = mean_over(free_time, np.interp(free_vctrl, volts, freqs), edges[0], edges[-1])
     vctrl_start = float(np.interp(first, time, vctrl))
     return Start(origin_s=origin, vctrl_v=vctrl_start, vcz_v=float(np.interp(first, time, vcz)),
                  phase_error_s=float(v0 - first - (v_offsets[0] - r_offsets[0])), step_s=step,
                  enable_s=enable + ENABLE_DELAY,
-                 ring_hz=ring_frequency(free_fb_rising, *free_window, ratio),
-                 table_hz=float(np.interp(vctrl_start, volts, freqs)))
+                 ring_hz=ring_frequency(free_fb_rising, *free_window, ratio), table_hz=table_hz)
+
+
+def mean_over(time, values, start, stop):
+    """Time-weighted mean of a sampled waveform over [start, stop]."""
+    figures.check_window(start, stop)
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if start < time[0] or stop > time[-1]:
+        raise ValueError("window outside the waveform")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    samples = np.interp(points, time, values)
+    return float(np.sum((samples[1:] + samples[:-1]) * np.diff(points)) / 2 / (stop - start))
 
 
 def scaled_table(params, scale):
@@ -258,9 +276,8 @@ def compare(free, run, free_window, enable, step, params, code, ratio, model_sto
     The model's ring table is scaled to the ring frequency that the free-running part shows.
     Returns the comparison with the scaled and with the fitted table, and the two responses.
     """
-    free_ref, free_fb, free_rising = free[:3]
     ref, fb, _, time, vctrl, vcz = run
-    start = run_start(free_ref, free_fb, free_rising, free_window, time, vctrl, vcz, enable, step, params, ratio)
+    start = run_start(free, free_window, time, vctrl, vcz, enable, step, params, ratio)
     scale = start.ring_hz / start.table_hz
 
     first_r0 = float(measure.in_window(ref[0], enable, time[-1])[0])
@@ -282,10 +299,12 @@ def compare(free, run, free_window, enable, step, params, code, ratio, model_sto
         count = min(run_errors.size, model_errors.size)
         if count < run_errors.size - 1:
             raise ValueError(f"the model gives {model_errors.size} periods against the run's {run_errors.size}")
-        share, size = response_mismatch(run_errors[:count], model_errors[:count], run_settled, model_settled)
+        share, size, difference = response_mismatch(run_errors[:count], model_errors[:count], run_settled,
+                                                    model_settled)
         result[f"cmp{label}_pct"] = 100 * share
         if not label:
             result["cmp_step_ps"] = size * 1e12
+            result["cmp_largest_difference_ps"] = difference * 1e12
             result["run_settled_ps"] = run_settled * 1e12
             result["model_settled_ps"] = model_settled * 1e12
             rows = np.column_stack([run_times[:count], run_errors[:count] - run_settled,
@@ -297,7 +316,12 @@ def compare(free, run, free_window, enable, step, params, code, ratio, model_sto
 
 def response_mismatch(run, model, run_settled, model_settled):
     """Largest difference of two period responses, each about its own settled value, as a share of
-    the run's first value about its settled value. Returns (share, step)."""
+    the run's largest excursion from its settled value.
+
+    The excursion is the first period after a phase step, and larger where the run starts off
+    frequency and its phase runs away before the loop pulls it back. Returns (share, excursion,
+    largest difference), the last two signed and in the unit of the responses.
+    """
     run = np.asarray(run, dtype=float)
     model = np.asarray(model, dtype=float)
     if run.ndim != 1 or run.shape != model.shape or run.size < 2:
@@ -307,10 +331,11 @@ def response_mismatch(run, model, run_settled, model_settled):
         raise ValueError("a response or settled value is not finite")
     run = run - run_settled
     model = model - model_settled
-    step = float(run[0])
-    if step == 0:
-        raise ValueError("the run starts at its settled value, so there is no step to compare")
-    return float(np.max(np.abs(run - model)) / abs(step)), step
+    excursion = float(run[np.argmax(np.abs(run))])
+    if excursion == 0:
+        raise ValueError("the run stays at its settled value, so there is no step to compare")
+    difference = float((run - model)[np.argmax(np.abs(run - model))])
+    return abs(difference / excursion), excursion, difference
 
 
 def settled_mean(times, values, start, stop):

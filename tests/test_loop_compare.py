@@ -35,32 +35,43 @@ def decay(count=40, step=80 * PS, settled=-30 * PS):
 
 
 def test_equal_responses_give_zero():
-    share, step = loop_compare.response_mismatch(decay(), decay(), -30 * PS, -30 * PS)
-    assert share == 0.0
+    share, step, difference = loop_compare.response_mismatch(decay(), decay(), -30 * PS, -30 * PS)
+    assert share == 0.0 and difference == 0.0
     assert step == pytest.approx(80 * PS)
 
 
 def test_response_scaled_by_1_3_gives_30_percent():
     run = decay()
     model = -30 * PS + 1.3 * (run + 30 * PS)
-    share, _ = loop_compare.response_mismatch(run, model, -30 * PS, -30 * PS)
+    share, _, difference = loop_compare.response_mismatch(run, model, -30 * PS, -30 * PS)
     assert share == pytest.approx(0.30)
-    share, _ = loop_compare.response_mismatch(model, run, -30 * PS, -30 * PS)
+    assert difference == pytest.approx(-24 * PS)
+    share, _, _ = loop_compare.response_mismatch(model, run, -30 * PS, -30 * PS)
     assert share == pytest.approx(0.3 / 1.3)
 
 
 def test_offset_alone_gives_zero():
     run = decay()
-    share, _ = loop_compare.response_mismatch(run, run + 12 * PS, -30 * PS, -18 * PS)
+    share, _, _ = loop_compare.response_mismatch(run, run + 12 * PS, -30 * PS, -18 * PS)
     assert share == pytest.approx(0.0, abs=1e-12)
 
 
 def test_sign_of_the_step_does_not_matter():
     run = decay(step=-80 * PS)
     model = -30 * PS + 1.1 * (run + 30 * PS)
-    share, step = loop_compare.response_mismatch(run, model, -30 * PS, -30 * PS)
+    share, step, _ = loop_compare.response_mismatch(run, model, -30 * PS, -30 * PS)
     assert share == pytest.approx(0.10)
     assert step < 0
+
+
+def test_the_step_is_the_run_s_largest_excursion():
+    # a start off frequency: 5 ps at the start, then 24 ps the other way before the loop pulls it back
+    run = np.array([5.0, -13.0, -21.0, -24.0, -20.0, -12.0]) * PS
+    model = run + np.array([0.0, 0.0, 1.2, 0.0, 0.0, 0.0]) * PS
+    share, step, difference = loop_compare.response_mismatch(run, model, 0.0, 0.0)
+    assert step == pytest.approx(-24 * PS)
+    assert difference == pytest.approx(-1.2 * PS)
+    assert share == pytest.approx(0.05)
 
 
 def test_model_error_is_the_larger_comparison_in_both_orders():
@@ -73,7 +84,7 @@ def test_model_error_is_the_larger_comparison_in_both_orders():
     (decay()[:1], decay()[:1], 0.0),
     (np.where(np.arange(40) == 3, np.nan, decay()), decay(), 0.0),
     (decay(), decay(), np.inf),
-    (decay(), decay(), float(decay()[0])),
+    (np.full(40, -30 * PS), decay(), -30 * PS),
 ])
 def test_garbled_responses_fail(run, model, run_settled):
     with pytest.raises(ValueError):
@@ -116,6 +127,15 @@ def test_detector_errors_pair_each_v_with_its_r():
     np.testing.assert_allclose(errors[:4], [5 * PS, -3 * PS, 7 * PS, 0.0], atol=1e-16)
     _, means = figures.period_response(times, detectors, errors, 0.0)
     np.testing.assert_allclose(means, np.full(means.size, 2.25 * PS), atol=1e-16)
+
+
+def test_mean_over_weights_by_time():
+    time = np.array([0.0, 1.0, 3.0]) * NS
+    values = np.array([0.0, 2.0, 2.0])
+    assert loop_compare.mean_over(time, values, 0.0, 3 * NS) == pytest.approx(5 / 3)
+    assert loop_compare.mean_over(time, values, 0.5 * NS, 1.5 * NS) == pytest.approx(1.75)
+    with pytest.raises(ValueError):
+        loop_compare.mean_over(time, values, 0.0, 4 * NS)
 
 
 def test_ring_frequency_reads_the_divided_clock():
@@ -241,7 +261,7 @@ def test_model_from_its_own_start_meets_the_run():
     result, rows = loop_compare.compare(free, run, (8.5 * NS, 16 * NS), ENABLE, STEP, params, 17, 12, STOP,
                                         40 * NS, settled_window=(STOP - 40 * NS, STOP))
     assert result["cmp_pct"] < 0.5
-    assert result["ring_offset_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert result["ring_offset_pct"] == pytest.approx(0.0, abs=1e-4)
     # V starts 60 ps early and the reference moves 150 ps later, so V leads by 210 ps less the
     # correction of the first period's enabled detectors
     assert -215 < result["cmp_step_ps"] + result["run_settled_ps"] < -170
@@ -272,3 +292,12 @@ def test_a_static_offset_of_the_run_is_no_model_error():
     # vctrl while the PFDs are off
     assert abs(result["run_settled_ps"] - result["model_settled_ps"]) > 25
     assert result["cmp_pct"] < 4
+
+
+def test_leakage_moving_vctrl_is_no_ring_offset():
+    params = truth_params(leakage=300e-9)
+    free, run = stand_in_runs(params)
+    result, _ = loop_compare.compare(free, run, (8.5 * NS, 16 * NS), ENABLE, STEP, params, 17, 12, STOP,
+                                     40 * NS, settled_window=(STOP - 40 * NS, STOP))
+    assert result["ring_offset_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert result["cmp_pct"] < 0.5
