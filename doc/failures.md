@@ -57,6 +57,18 @@ That operating point printed "Warning: singular matrix" on the BSIM-CMG thermal 
 
 With a 5 ps limit, the settling run at ff_cold stopped with "timestep too small" at 1.11 ns, on the first reference edge (loop bench, ff_cold, schematic). tt and ss_hot run at 5 ps, and ff_cold at 3 ps. At tt the two limits gave static phase errors of -30.1 and -30.9 ps and drifts of 0.05 and 0.06 ps over the hold.
 
+### Model fitted from DC pump currents runs ahead of the loop
+
+With the pumps' DC currents at code 17 (8.86 uA UP, 8.99 uA DN), the model runs ahead of the settling run at tt (loop bench, tt, schematic). From a start 107 ps above the settled value, the run is at 76 ps one 200 MHz period later and the model at 69 ps, the run undershoots by 17.5 ps and the model by 15 ps, and the run's tail is slower. The comparison reads 7.6% of the step, and 11% for the ten transistor cycles. The transistor run's own correction is 0.83 of four pulses of the code current, and with the model's pump currents scaled by 0.83 both comparisons fall to about 2%. The pumps deliver less charge in their 40 to 100 ps pulses than their DC current gives. It is not fixed: the fit should take the charge per comparison against the phase error, not the DC current.
+
+### Transistor ring faster in the loop than its fitted table
+
+With the PFDs off, the transistor ring inside hueds_core runs 0.12% (tt) and 0.13% (ss_hot) faster than the ring fit's table at the same vctrl (loop bench, transistor run, schematic). Between the free-running window that sets the reference step and the PFD enable this moves the phase by up to 30 ps, so at ss_hot the ten cycles started 5 ps from their settled value instead of 40 ps, and ran 24 ps the other way before the loop pulled them back. With the table as fitted, the model comparison of those cycles reads 30% at tt and 49% at ss_hot. The comparison now scales the model's table to the frequency that the run shows while its PFDs are off, read against the table along the run's own vctrl (leakage of 290 nA at ss_hot moves vctrl by 0.3 mV in that window), and takes each comparison as a share of the run's largest excursion. The cause of the offset itself is not found yet.
+
+### Loop bench stopped at ss_hot on the pumps' bit sum
+
+With the pump currents taken from benches/blocks.py, the loop bench stopped at ss_hot on the fit's own check: code 15 gave 6.36 uA UP against 6.73 uA from the sum of its bits, over the fit's 5% (loop bench, ss_hot, schematic). The loop runs one code, so its comparison now measures both pumps at that code whole, with vctrl held at the lock voltage. A first deck that turned UP off and DN on in one transient stopped with "timestep too small" at the DN edge at ss_hot, so each side has a transient of its own from the pumps' operating point.
+
 ## ring_vco
 
 ### Ring too slow at twice minimum length
