@@ -63,7 +63,7 @@ With the pumps' DC currents at code 17 (8.86 uA UP, 8.99 uA DN), the model runs 
 
 ### Transistor ring faster in the loop than its fitted table
 
-With the PFDs off, the transistor ring inside hueds_core runs 0.12% (tt) and 0.13% (ss_hot) faster than the ring fit's table at the same vctrl (loop bench, transistor run, schematic). Between the free-running window that sets the reference step and the PFD enable this moves the phase by up to 30 ps, so at ss_hot the ten cycles started 5 ps from their settled value instead of 40 ps, and ran 24 ps the other way before the loop pulled them back. With the table as fitted, the model comparison of those cycles reads 30% at tt and 49% at ss_hot. The comparison now scales the model's table to the frequency that the run shows while its PFDs are off, read against the table along the run's own vctrl (leakage of 290 nA at ss_hot moves vctrl by 0.3 mV in that window), and takes each comparison as a share of the run's largest excursion. The cause of the offset itself is not found yet.
+With the PFDs off, the transistor ring inside hueds_core runs 0.12% (tt) and 0.13% (ss_hot) faster than the ring fit's table at the same vctrl (loop bench, transistor run, schematic). The loop has to pull that offset in during the ten cycles: at ss_hot the run's first period lay only 5 ps from its settled value, and its phase then ran 24 ps the other way. A model started on the table as fitted misses this and reads 30% at tt and 49% at ss_hot. The comparison now scales the model's table to the frequency that the run shows while its PFDs are off, read against the table along the run's own vctrl (290 nA of leakage at ss_hot moves vctrl by 0.3 mV in that window), and takes each comparison as a share of the run's largest excursion rather than of its first period. The cause of the offset itself is not found yet.
 
 ### Loop bench stopped at ss_hot on the pumps' bit sum
 
