@@ -163,19 +163,21 @@ last 40 ns as the loop bench reads it, and the worst of those runs kept.
 ## Comparison with the transistor loop
 
 The loop bench compares the model with both of its runs and prints model_error_pct. The model takes
-the chosen band's table from the bench's own ring fit, the pump currents, leakage and reset delay
-from benches/blocks.py at the lock voltage, the filter from the netlist, and each run's own
-quadrature spacings, read while its PFDs are off (so the transistor run's include its mismatch draw).
+the chosen band's table from the bench's own ring fit, both pumps' UP, DN and off currents measured
+at the loop's code with vctrl held at the lock voltage, the reset delay from benches/blocks.py, the
+filter from the netlist, and each run's own quadrature spacings, read while its PFDs are off (so the
+transistor run's include its mismatch draw). The pumps are measured at the code itself because the
+sum of a code's bits is 5.5% off at code 15 at ss_hot.
 
 The model starts where the run starts. Its zero lies 1.25 ns before the run's last R0 edge ahead of
 the PFD enable, with the run's vctrl and Cz there, the run's V0 phase against that R0 edge, the run's
 reference step, and the enable taken on the same R edges as in the run. Two things of the run's start
 are carried over so that they do not count as model error:
 
-- The ring table is scaled to the frequency that the run's ring shows with the PFDs off. The
-  transistor ring in the loop runs 0.1 to 0.2% off the table of the ring measured alone, and over
-  ten reference cycles that offset alone moves the phase by several picoseconds. The comparison with
-  the table as fitted is printed beside it.
+- The ring table is scaled to the frequency that the run's ring shows with the PFDs off, against
+  the table along the run's own vctrl over the same window. The transistor ring in the loop runs
+  0.12 to 0.13% faster than the table of the ring measured alone, and the loop pulls that offset in
+  during the ten cycles. The comparison with the table as fitted is printed beside it.
 - The model starts as far from its own settled value as the run from the run's. The run settles to
   the pumps' charge-sharing offset (about -30 ps at tt), which the model does not hold.
 
@@ -183,7 +185,8 @@ Each response is t(Vk) - t(Rk) averaged over the four detectors of each 200 MHz 
 R0 edge after the enable, taken about its settled value: the mean over the hold for the settling run,
 the charge-balance point for the transistor run (ten cycles do not settle), and for the model its
 own mean over 40 ns once it has settled. A comparison is the largest difference of the two responses
-as a share of the run's first period, and model_error_pct is the larger of the two comparisons. The
+as a share of the run's largest excursion from its settled value (its first period after a phase
+step, more where the run starts off frequency), and model_error_pct is the larger of the two. The
 bench leaves both responses side by side in settling_responses.csv and transistor_responses.csv in
 its run folder.
 
