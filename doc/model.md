@@ -190,6 +190,20 @@ step, more where the run starts off frequency), and model_error_pct is the large
 bench leaves both responses side by side in settling_responses.csv and transistor_responses.csv in
 its run folder.
 
+These figures come from `signoff sim signoff/hueds.toml loop` on the schematic, one corner at a time.
+The tt row is the bench's own print; the ss_hot row is the same comparison recomputed from that
+corner's run data after the ring offset was first read against the table along the run's vctrl.
+
+| Corner | Settling run | Largest difference, step | Ten transistor cycles | Largest difference, step | With the table as fitted | model_error_pct |
+|---|---|---|---|---|---|---|
+| tt | 7.5% | 8.0 ps, 107 ps | 11.2% | 3.2 ps, 28.6 ps | 7.7%, 29.6% | 11.2% |
+| ss_hot | 4.8% | 6.4 ps, 136 ps | 2.3% | 0.5 ps, -23.5 ps | 4.9%, 49.0% | 4.8% |
+
+At both corners the model runs slightly ahead of the loop in the first periods after the start. At tt
+the transistor run's correction is 0.83 of four pulses of the code current, and with the model's pump
+currents scaled by 0.83 both comparisons fall to about 2%, so what is left is the fit of the pumps
+(DC current against the charge of a short pulse), not the loop equations (doc/failures.md).
+
 ## Not in the model yet
 
 - The phase-noise and random-jitter estimate (pump and R .noise, the ring's impulse sensitivity).
