@@ -10,15 +10,50 @@ CELLS = ["ref_buffer", "quad_divider", "pfd", "pump_logic", "charge_pump", "bias
 PERIOD = 2.5e-9           # 400 MHz reference
 FIRST_EDGE = 1e-9
 COMPARISON = PERIOD / 2   # one of the four detectors compares on every reference edge
-DELAYS = (-20e-12, 0.0, 20e-12)   # V against R
+DELAYS = (-20e-12, 0.0, 20e-12)   # V against R, one window each
+SHARES = (0.35, 0.5, 0.65)        # held vctrl as a share of VDD, one run each
 CODE = 15
-HOLD_SHARE = 0.5          # vctrl as a share of VDD
 RELEASE = 4.5e-9          # both quad_dividers leave reset together
 ENABLE = 6e-9
-WINDOW_START = FIRST_EDGE + 24 * COMPARISON + 0.6e-9   # after the bias start-up (about 30 ns)
-COMPARISONS = 8
-WINDOW_STOP = WINDOW_START + COMPARISONS * COMPARISON
+FIRST_WINDOW_EDGE = 36    # after the bias start-up, about 40 ns at ss_hot
+COMPARISONS = 4           # every detector once
+SPACING = COMPARISONS + 1 # one comparison at the new delay before each window
+WINDOW_LAG = 0.6e-9       # windows open and close between comparisons
 MAX_STEP = 2e-12
+
+
+def window(index):
+    """(start, stop) of the charge window for DELAYS[index]."""
+    start = FIRST_EDGE + (FIRST_WINDOW_EDGE + SPACING * index) * COMPARISON + WINDOW_LAG
+    return start, start + COMPARISONS * COMPARISON
+
+
+def edge_delay(edge):
+    """Delay of V edge number edge (the reference edge at FIRST_EDGE + edge * COMPARISON).
+
+    Edges up to the first window's own take the first delay, and each later delay starts
+    one comparison before its window.
+    """
+    index = (edge - FIRST_WINDOW_EDGE) // SPACING
+    return DELAYS[min(len(DELAYS) - 1, max(0, index))]
+
+
+def stop_time():
+    return window(len(DELAYS) - 1)[1] + 50e-12
+
+
+def worst_offset(offsets):
+    """(share, offset) of the largest offset magnitude in {share: offset}.
+
+    Every offset must be a finite number.
+    """
+    if not offsets:
+        raise ValueError("no offsets to compare")
+    for share, offset in offsets.items():
+        if not isinstance(offset, (int, float)) or not math.isfinite(offset):
+            raise ValueError(f"offset at {share} VDD is {offset!r}")
+    share = max(offsets, key=lambda key: abs(offsets[key]))
+    return share, offsets[share]
 
 
 def zero_crossing(delays, charges):
@@ -64,20 +99,23 @@ def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
-def clock(delay, stop):
+def clock(delayed, stop):
     # 40 ps edges, 50% duty
     points = ["0 0"]
     level = 0
-    time = FIRST_EDGE + delay
-    while time < stop:
+    edge = 0
+    while True:
+        time = FIRST_EDGE + edge * COMPARISON + (edge_delay(edge) if delayed else 0.0)
+        if time >= stop:
+            break
         points.append(f"{time:.6e} {{{level}*vdd}}")
         level ^= 1
         points.append(f"{time + 40e-12:.6e} {{{level}*vdd}}")
-        time += COMPARISON
+        edge += 1
     return "PWL(" + " ".join(points) + ")"
 
 
-def body(vdd, delay):
+def body(vdd, share):
     def level(name, value):
         return f"V{name} {name}_src 0 {value}\nR{name} {name}_src {name} 1k"
 
@@ -85,9 +123,9 @@ def body(vdd, delay):
              "Vsupply vdd 0 PWL(0 0 200p {vdd})"]
 
     # SOURCES
-    lines += [f"Vref_r ref_r_src 0 {clock(0.0, WINDOW_STOP)}",
+    lines += [f"Vref_r ref_r_src 0 {clock(False, stop_time())}",
               "Rref_r ref_r_src ref_r 100",
-              f"Vref_v ref_v_src 0 {clock(delay, WINDOW_STOP)}",
+              f"Vref_v ref_v_src 0 {clock(True, stop_time())}",
               "Rref_v ref_v_src ref_v 100",
               f"Vrst rst_src 0 PWL(0 {{vdd}} {RELEASE:.4g} {{vdd}} {RELEASE + 40e-12:.4g} 0)",
               "Rrst rst_src rst 1k"]
@@ -123,11 +161,11 @@ def body(vdd, delay):
               "Xbias pb0 pb1 pb2 pb3 vrb vp35 vp50 vp65 vdd 0 bias_gen",
               "Cvrb vrb 0 2f"]
 
-    # FILTER HELD AT MID-RANGE
-    # The hold source carries every net pump charge, and Cz starts at the held level so
-    # nothing flows through R. The 100 Ohm lets Cp take each pulse, so the window must
-    # start and end between comparisons.
-    hold = HOLD_SHARE * vdd
+    # FILTER HELD
+    # The hold source takes the net charge at vctrl, and Cz starts at the held level. Charge
+    # that reaches Cz through R or from its own switches is added from the change of v(cz).
+    # The 100 Ohm lets Cp take each pulse, so the window must start and end between comparisons.
+    hold = share * vdd
     lines += ["Xfilter vctrl 0 0 0 vp35 vp50 vp65 vdd 0 loop_filter",
               f".ic v(xfilter.cz)={hold:.5f} v(vctrl)={hold:.5f}",
               f"Vhold hold_src 0 {hold:.5f}",
@@ -136,30 +174,61 @@ def body(vdd, delay):
 
 
 def control():
-    return "\n".join([
-        f"tran 1p {WINDOW_STOP + 50e-12:.6e} 0 {MAX_STEP:.3e} uic",
-        f"meas tran charge integ i(Vhold) from={WINDOW_START:.6e} to={WINDOW_STOP:.6e}",
-        f"meas tran vctrl_mean avg v(vctrl) from={WINDOW_START:.6e} to={WINDOW_STOP:.6e}",
-    ])
+    lines = [f"tran 1p {stop_time():.6e} 0 {MAX_STEP:.3e} uic"]
+    for index in range(len(DELAYS)):
+        start, stop = window(index)
+        span = f"from={start:.6e} to={stop:.6e}"
+        lines += [f"meas tran charge{index} integ i(Vhold) {span}",
+                  f"meas tran vctrl_mean{index} avg v(vctrl) {span}",
+                  f"meas tran vctrl_start{index} find v(vctrl) at={start:.6e}",
+                  f"meas tran vctrl_stop{index} find v(vctrl) at={stop:.6e}",
+                  f"meas tran cz_start{index} find v(xfilter.cz) at={start:.6e}",
+                  f"meas tran cz_stop{index} find v(xfilter.cz) at={stop:.6e}"]
+    lines += ["let filter_cz = @c.xfilter.c1[capacitance]",
+              "let filter_cp = @c.xfilter.c2[capacitance]",
+              'echo "filter_cz = $&filter_cz"',
+              'echo "filter_cp = $&filter_cp"']
+    return "\n".join(lines)
+
+
+def charges(result, vdd, share):
+    """Net charge per comparison (C) into the held filter for each window of one run."""
+    found = []
+    for index in range(len(DELAYS)):
+        if abs(result[f"vctrl_mean{index}"] - share * vdd) > 0.01 * vdd:
+            raise ngspice.SimulationError(
+                f"vctrl not held at {share} VDD in window {index}: {result[f'vctrl_mean{index}']:.4f} V")
+        total = (result[f"charge{index}"]
+                 + result["filter_cz"] * (result[f"cz_stop{index}"] - result[f"cz_start{index}"])
+                 + result["filter_cp"] * (result[f"vctrl_stop{index}"] - result[f"vctrl_start{index}"]))
+        found.append(total / COMPARISONS)
+    return found
 
 
 def main():
     ctx = ngspice.from_environment(CELLS, __file__)
     vdd = ctx.vdd
+    names = ["filter_cz", "filter_cp"]
+    for index in range(len(DELAYS)):
+        names += [f"{key}{index}" for key in
+                  ("charge", "vctrl_mean", "vctrl_start", "vctrl_stop", "cz_start", "cz_stop")]
 
-    charges = []
-    for delay in DELAYS:
-        name = f"detector_offset_{round(delay * 1e12):+d}ps".replace("+", "p").replace("-", "m")
-        output = ngspice.run(ctx, name, body(vdd, delay), control())
-        result = ngspice.measures(output, ["charge", "vctrl_mean"])
-        if abs(result["vctrl_mean"] - HOLD_SHARE * vdd) > 0.01 * vdd:
-            raise ngspice.SimulationError(f"vctrl not held in {name}: {result['vctrl_mean']:.4f} V")
-        charges.append(result["charge"] / COMPARISONS)
+    offsets = {}
+    for share in SHARES:
+        name = f"detector_offset_{round(share * 100):03d}"
+        output = ngspice.run(ctx, name, body(vdd, share), control())
+        result = ngspice.measures(output, names)
+        per_comparison = charges(result, vdd, share)
+        offset, slope = zero_crossing([d * 1e12 for d in DELAYS], [q * 1e15 for q in per_comparison])
+        offsets[share] = offset
+        label = f"{round(share * 100):03d}"
+        print(f"offset_at_{label}_ps = {offset:.2f}")
+        print(f"charge_slope_at_{label}_fc_per_ps = {slope:.5f}")
+        print(f"charge_at_{label}_zero_delay_fc = {per_comparison[DELAYS.index(0.0)] * 1e15:.5f}")
 
-    offset, slope = zero_crossing([d * 1e12 for d in DELAYS], [q * 1e15 for q in charges])
-    print(f"offset_ps = {offset:.2f}")
-    print(f"offset_abs_ps = {abs(offset):.2f}")
-    print(f"charge_slope_fc_per_ps = {slope:.5f}")
+    _, worst = worst_offset(offsets)
+    print(f"offset_ps = {worst:.2f}")
+    print(f"offset_abs_ps = {abs(worst):.2f}")
     return 0
 
 

@@ -1,11 +1,12 @@
 .subckt bias_gen pb0 pb1 pb2 pb3 vrb vp35 vp50 vp65 vdd vss
 
-* PRESET LADDER
-* Kept low in value so that Cz settles within 50 ns through the loop filter gates.
-R1 vdd vp65 {840*res_scale}
-R2 vp65 vp50 {360*res_scale}
-R3 vp50 vp35 {360*res_scale}
-R4 vp35 vss {840*res_scale}
+* PRESET LEVEL PINS
+* loop_filter now makes its own levels from dividers that run only while selected. These
+* high-value taps only keep vp35, vp50 and vp65 defined in the decks that still connect them.
+R1 vdd vp65 {84k*res_scale}
+R2 vp65 vp50 {36k*res_scale}
+R3 vp50 vp35 {36k*res_scale}
+R4 vp35 vss {84k*res_scale}
 
 * REFERENCE AT 0.5 VDD
 R5 vdd vref {100k*res_scale}

@@ -1,94 +1,202 @@
 .subckt charge_pump up dn x2 code0 code1 code2 code3 code4 code5 pb0 pb1 pb2 pb3 out vdd vss
 
-* UP SWITCH DRIVE
-Nm1 upb up vdd vdd pmos_lvt l=20n nfin=4 ; drives the 64-fin UP switch
-Nm2 upb up vss vss nmos_lvt l=20n nfin=4
+* STEERING DRIVE
+* The output gate of each side opens on up or its copy two stages later, and the dump gate
+* closes only on both, so that each edge connects the new path before it breaks the old one.
+* Each complement goes through an always-on pass gate in place of an inverter, so that the
+* two halves of every transmission gate switch together.
+Nm1 up_s1 up vdd vdd pmos_lvt l=20n nfin=4
+Nm2 up_s1 up vss vss nmos_lvt l=20n nfin=4
+Nm3 up_s2 up_s1 vdd vdd pmos_lvt l=20n nfin=8
+Nm4 up_s2 up_s1 vss vss nmos_lvt l=20n nfin=8
+Nm5 up_s3 up_s2 vdd vdd pmos_lvt l=20n nfin=2
+Nm6 up_s3 up_s2 vss vss nmos_lvt l=20n nfin=2
+Nm7 up_s4 up_s3 vdd vdd pmos_lvt l=20n nfin=8
+Nm8 up_s4 up_s3 vss vss nmos_lvt l=20n nfin=8
+Nm9 up_on_n up_s2 up_on_s vdd pmos_lvt l=20n nfin=8 ; nor of the two copies
+Nm10 up_on_s up_s4 vdd vdd pmos_lvt l=20n nfin=8
+Nm11 up_on_n up_s2 vss vss nmos_lvt l=20n nfin=4
+Nm12 up_on_n up_s4 vss vss nmos_lvt l=20n nfin=4
+Nm13 up_ot up_on_n vdd vdd pmos_lvt l=20n nfin=8
+Nm14 up_ot up_on_n vss vss nmos_lvt l=20n nfin=8
+Nm15 up_ob vdd up_on_n vss nmos_lvt l=20n nfin=4
+Nm16 up_ob vss up_on_n vdd pmos_lvt l=20n nfin=4
+Nm17 up_off_n up_s2 vdd vdd pmos_lvt l=20n nfin=4 ; nand of the two copies
+Nm18 up_off_n up_s4 vdd vdd pmos_lvt l=20n nfin=4
+Nm19 up_off_n up_s2 up_off_s vss nmos_lvt l=20n nfin=8
+Nm20 up_off_s up_s4 vss vss nmos_lvt l=20n nfin=8
+Nm21 up_db up_off_n vdd vdd pmos_lvt l=20n nfin=8
+Nm22 up_db up_off_n vss vss nmos_lvt l=20n nfin=8
+Nm23 up_dt vdd up_off_n vss nmos_lvt l=20n nfin=4
+Nm24 up_dt vss up_off_n vdd pmos_lvt l=20n nfin=4
+Nm25 dn_s1 dn vdd vdd pmos_lvt l=20n nfin=4
+Nm26 dn_s1 dn vss vss nmos_lvt l=20n nfin=4
+Nm27 dn_s2 dn_s1 vdd vdd pmos_lvt l=20n nfin=8
+Nm28 dn_s2 dn_s1 vss vss nmos_lvt l=20n nfin=8
+Nm29 dn_s3 dn_s2 vdd vdd pmos_lvt l=20n nfin=2
+Nm30 dn_s3 dn_s2 vss vss nmos_lvt l=20n nfin=2
+Nm31 dn_s4 dn_s3 vdd vdd pmos_lvt l=20n nfin=8
+Nm32 dn_s4 dn_s3 vss vss nmos_lvt l=20n nfin=8
+Nm33 dn_on_n dn_s2 dn_on_s vdd pmos_lvt l=20n nfin=8 ; nor of the two copies
+Nm34 dn_on_s dn_s4 vdd vdd pmos_lvt l=20n nfin=8
+Nm35 dn_on_n dn_s2 vss vss nmos_lvt l=20n nfin=4
+Nm36 dn_on_n dn_s4 vss vss nmos_lvt l=20n nfin=4
+Nm37 dn_ot dn_on_n vdd vdd pmos_lvt l=20n nfin=8
+Nm38 dn_ot dn_on_n vss vss nmos_lvt l=20n nfin=8
+Nm39 dn_ob vdd dn_on_n vss nmos_lvt l=20n nfin=4
+Nm40 dn_ob vss dn_on_n vdd pmos_lvt l=20n nfin=4
+Nm41 dn_off_n dn_s2 vdd vdd pmos_lvt l=20n nfin=4 ; nand of the two copies
+Nm42 dn_off_n dn_s4 vdd vdd pmos_lvt l=20n nfin=4
+Nm43 dn_off_n dn_s2 dn_off_s vss nmos_lvt l=20n nfin=8
+Nm44 dn_off_s dn_s4 vss vss nmos_lvt l=20n nfin=8
+Nm45 dn_db dn_off_n vdd vdd pmos_lvt l=20n nfin=8
+Nm46 dn_db dn_off_n vss vss nmos_lvt l=20n nfin=8
+Nm47 dn_dt vdd dn_off_n vss nmos_lvt l=20n nfin=4
+Nm48 dn_dt vss dn_off_n vdd pmos_lvt l=20n nfin=4
 
 * CODE DAC, 0.5 UA PER FIN FROM PB0, CASCODED BY PB1
-Nm3 gp pb1 c0 vss nmos_lvt l=20n nfin=1 ; holds every bit drain still as gp moves with the code
-Nm4 c0 pb0 d0 vss nmos_lvt l=40n nfin=1 ; unit of the bias_gen reference, 0.5 uA per fin
-Nm5 d0 code0 vss vss nmos_lvt l=20n nfin=1 ; source switch scaled with its bit
-Nm6 gp pb1 c1 vss nmos_lvt l=20n nfin=2
-Nm7 c1 pb0 d1 vss nmos_lvt l=40n nfin=2
-Nm8 d1 code1 vss vss nmos_lvt l=20n nfin=2
-Nm9 gp pb1 c2 vss nmos_lvt l=20n nfin=4
-Nm10 c2 pb0 d2 vss nmos_lvt l=40n nfin=4
-Nm11 d2 code2 vss vss nmos_lvt l=20n nfin=4
-Nm12 gp pb1 c3 vss nmos_lvt l=20n nfin=8
-Nm13 c3 pb0 d3 vss nmos_lvt l=40n nfin=8
-Nm14 d3 code3 vss vss nmos_lvt l=20n nfin=8
-Nm15 gp pb1 c4 vss nmos_lvt l=20n nfin=16
-Nm16 c4 pb0 d4 vss nmos_lvt l=40n nfin=16
-Nm17 d4 code4 vss vss nmos_lvt l=20n nfin=16
-Nm18 gp pb1 c5 vss nmos_lvt l=20n nfin=32
-Nm19 c5 pb0 d5 vss nmos_lvt l=40n nfin=32
-Nm20 d5 code5 vss vss nmos_lvt l=20n nfin=32
+Nm49 gp pb1 c0 vss nmos_lvt l=20n nfin=1 ; holds every bit drain still as gp moves with the code
+Nm50 c0 pb0 d0 vss nmos_lvt l=40n nfin=1 ; unit of the bias_gen reference, 0.5 uA per fin
+Nm51 d0 code0 vss vss nmos_lvt l=20n nfin=1 ; source switch scaled with its bit
+Nm52 gp pb1 c1 vss nmos_lvt l=20n nfin=2
+Nm53 c1 pb0 d1 vss nmos_lvt l=40n nfin=2
+Nm54 d1 code1 vss vss nmos_lvt l=20n nfin=2
+Nm55 gp pb1 c2 vss nmos_lvt l=20n nfin=4
+Nm56 c2 pb0 d2 vss nmos_lvt l=40n nfin=4
+Nm57 d2 code2 vss vss nmos_lvt l=20n nfin=4
+Nm58 gp pb1 c3 vss nmos_lvt l=20n nfin=8
+Nm59 c3 pb0 d3 vss nmos_lvt l=40n nfin=8
+Nm60 d3 code3 vss vss nmos_lvt l=20n nfin=8
+Nm61 gp pb1 c4 vss nmos_lvt l=20n nfin=16
+Nm62 c4 pb0 d4 vss nmos_lvt l=40n nfin=16
+Nm63 d4 code4 vss vss nmos_lvt l=20n nfin=16
+Nm64 gp pb1 c5 vss nmos_lvt l=20n nfin=32
+Nm65 c5 pb0 d5 vss nmos_lvt l=40n nfin=32
+Nm66 d5 code5 vss vss nmos_lvt l=20n nfin=32
 
 * UP REFERENCE, TWO HALVES
 * The second half drops out when x2 is high, which doubles every mirror ratio below.
-Nm21 ra_s vss vdd vdd pmos_lvt l=20n nfin=32 ; dummy of the UP source switch
-Nm22 ra_m gp ra_s vdd pmos_lvt l=40n nfin=32 ; 1 uA per fin at code 63 with x2, near weak inversion
-Nm23 gp pcas ra_m vdd pmos_lvt l=40n nfin=32
-Nm24 rb_s x2 vdd vdd pmos_lvt l=20n nfin=32
-Nm25 rb_m gp rb_s vdd pmos_lvt l=40n nfin=32
-Nm26 gp pcas rb_m vdd pmos_lvt l=40n nfin=32
+Nm67 ra_s vss vdd vdd pmos_lvt l=20n nfin=32 ; dummy of the x2 switch
+Nm68 ra_m gp ra_s vdd pmos_lvt l=40n nfin=32
+Nm69 gp pcas ra_m vdd pmos_lvt l=40n nfin=32
+Nm70 rb_s x2 vdd vdd pmos_lvt l=20n nfin=32
+Nm71 rb_m gp rb_s vdd pmos_lvt l=40n nfin=32
+Nm72 gp pcas rb_m vdd pmos_lvt l=40n nfin=32
 
-* UP OUTPUT
-Nm27 up_s upb vdd vdd pmos_lvt l=20n nfin=64
-Nm28 up_m gp up_s vdd pmos_lvt l=40n nfin=64 ; twice one reference half
-Nm29 out pcas up_m vdd pmos_lvt l=40n nfin=64
+* UP SOURCE, 1.5 TIMES THE DAC CURRENT
+Nm73 up_s vss vdd vdd pmos_lvt l=20n nfin=96 ; dummy, same drop as the reference halves
+Nm74 up_m gp up_s vdd pmos_lvt l=40n nfin=96 ; 1 uA per fin at code 63 with x2
+Nm75 up_c pcas up_m vdd pmos_lvt l=40n nfin=96
 
 * TRANSFER TO THE DN REFERENCE
-Nm30 tr_s vss vdd vdd pmos_lvt l=20n nfin=32
-Nm31 tr_m gp tr_s vdd pmos_lvt l=40n nfin=32
-Nm32 gn pcas tr_m vdd pmos_lvt l=40n nfin=32
+Nm76 tr_s vss vdd vdd pmos_lvt l=20n nfin=32
+Nm77 tr_m gp tr_s vdd pmos_lvt l=40n nfin=32
+Nm78 gn pcas tr_m vdd pmos_lvt l=40n nfin=32
 
 * DN REFERENCE
-Nm33 gn ncas rn_m vss nmos_lvt l=40n nfin=32
-Nm34 rn_m gn rn_s vss nmos_lvt l=40n nfin=32 ; carries half the output current
-Nm35 rn_s vdd vss vss nmos_lvt l=20n nfin=32 ; dummy of the DN source switch
+Nm79 gn ncas rn_m vss nmos_lvt l=40n nfin=32
+Nm80 rn_m gn rn_s vss nmos_lvt l=40n nfin=32 ; a third of the output current
+Nm81 rn_s vdd vss vss nmos_lvt l=20n nfin=32
 
-* DN OUTPUT
-Nm36 out ncas dn_m vss nmos_lvt l=40n nfin=64
-Nm37 dn_m gn dn_s vss nmos_lvt l=40n nfin=64
-Nm38 dn_s dn vss vss nmos_lvt l=20n nfin=64
+* DN SINK
+Nm82 dn_c ncas dn_m vss nmos_lvt l=40n nfin=96
+Nm83 dn_m gn dn_s vss nmos_lvt l=40n nfin=96
+Nm84 dn_s vdd vss vss nmos_lvt l=20n nfin=96
 
 * CASCODE BIAS
 * Each cascode gate comes from a one-fin diode at four times the cascode current density,
 * so the mirror drain sits a few kT/q above its source at every code.
-Nm39 ncas gp vdd vdd pmos_lvt l=40n nfin=4 ; 1/16 of the output current
-Nm40 ncas ncas vss vss nmos_lvt l=40n nfin=1
-Nm41 pcas gn vss vss nmos_lvt l=40n nfin=4
-Nm42 pcas pcas vdd vdd pmos_lvt l=40n nfin=1
+Nm85 ncas gp vdd vdd pmos_lvt l=40n nfin=4 ; 1/24 of the output current
+Nm86 ncas ncas vss vss nmos_lvt l=40n nfin=1
+Nm87 pcas gn vss vss nmos_lvt l=40n nfin=4
+Nm88 pcas pcas vdd vdd pmos_lvt l=40n nfin=1
+
+* STEERING SWITCHES
+* Both sources run all the time. Each cascode drain goes to out during its pulse and to dump
+* otherwise, and dump follows out, so the drain never moves and holds no charge to share.
+Nm89 up_c up_ot out vss nmos_lvt l=20n nfin=24
+Nm90 up_c up_ob out vdd pmos_lvt l=20n nfin=96 ; about 0.2 kohm at 0.65 VDD, ss_hot
+Nm91 up_c up_dt dump vss nmos_lvt l=20n nfin=24
+Nm92 up_c up_db dump vdd pmos_lvt l=20n nfin=96
+Nm93 dn_c dn_ot out vss nmos_lvt l=20n nfin=48 ; about 0.25 kohm at 0.35 VDD, ss_hot
+Nm94 dn_c dn_ob out vdd pmos_lvt l=20n nfin=24
+Nm95 dn_c dn_dt dump vss nmos_lvt l=20n nfin=48
+Nm96 dn_c dn_db dump vdd pmos_lvt l=20n nfin=24
+
+* DUMP BUFFER
+* Two-stage follower of out. The second stage runs at the density of the first-stage load, so
+* the first-stage drains sit at the same voltage and the systematic offset stays well under
+* a millivolt. The slvt pair keeps the tail above ground at 0.35 VDD, and the tail and the
+* second-stage load are resistors, so that the buffer always has current.
+Nm97 bx dump btail vss nmos_slvt l=40n nfin=8
+Nm98 by out btail vss nmos_slvt l=40n nfin=8
+Nm99 bx bx vdd vdd pmos_lvt l=40n nfin=4
+Nm100 by bx vdd vdd pmos_lvt l=40n nfin=4
+Rb btail vss {12k*res_scale}
+Nm101 dump by vdd vdd pmos_lvt l=40n nfin=8
+Rl dump vss {24k*res_scale}
+Rz by bz {5k*res_scale}
+Cc bz dump {0.5p*cap_scale}
+Cd dump vss {200f*cap_scale}
 
 * WIRE LOAD
-Cw1 upb vss {wire_cap}
-Cw2 gp vss {wire_cap}
-Cw3 gn vss {wire_cap}
-Cw4 pcas vss {wire_cap}
-Cw5 ncas vss {wire_cap}
-Cw6 d0 vss {wire_cap}
-Cw7 d1 vss {wire_cap}
-Cw8 d2 vss {wire_cap}
-Cw9 d3 vss {wire_cap}
-Cw10 d4 vss {wire_cap}
-Cw11 d5 vss {wire_cap}
-Cw12 ra_s vss {wire_cap}
-Cw13 ra_m vss {wire_cap}
-Cw14 rb_s vss {wire_cap}
-Cw15 rb_m vss {wire_cap}
-Cw16 up_s vss {wire_cap}
-Cw17 up_m vss {wire_cap}
-Cw18 tr_s vss {wire_cap}
-Cw19 tr_m vss {wire_cap}
-Cw20 rn_m vss {wire_cap}
-Cw21 rn_s vss {wire_cap}
-Cw22 dn_m vss {wire_cap}
-Cw23 dn_s vss {wire_cap}
-Cw24 c0 vss {wire_cap}
-Cw25 c1 vss {wire_cap}
-Cw26 c2 vss {wire_cap}
-Cw27 c3 vss {wire_cap}
-Cw28 c4 vss {wire_cap}
-Cw29 c5 vss {wire_cap}
+Cw1 gp vss {wire_cap}
+Cw2 gn vss {wire_cap}
+Cw3 pcas vss {wire_cap}
+Cw4 ncas vss {wire_cap}
+Cw5 d0 vss {wire_cap}
+Cw6 d1 vss {wire_cap}
+Cw7 d2 vss {wire_cap}
+Cw8 d3 vss {wire_cap}
+Cw9 d4 vss {wire_cap}
+Cw10 d5 vss {wire_cap}
+Cw11 c0 vss {wire_cap}
+Cw12 c1 vss {wire_cap}
+Cw13 c2 vss {wire_cap}
+Cw14 c3 vss {wire_cap}
+Cw15 c4 vss {wire_cap}
+Cw16 c5 vss {wire_cap}
+Cw17 ra_s vss {wire_cap}
+Cw18 ra_m vss {wire_cap}
+Cw19 rb_s vss {wire_cap}
+Cw20 rb_m vss {wire_cap}
+Cw21 up_s vss {wire_cap}
+Cw22 up_m vss {wire_cap}
+Cw23 up_c vss {wire_cap}
+Cw24 tr_s vss {wire_cap}
+Cw25 tr_m vss {wire_cap}
+Cw26 rn_m vss {wire_cap}
+Cw27 rn_s vss {wire_cap}
+Cw28 dn_m vss {wire_cap}
+Cw29 dn_s vss {wire_cap}
+Cw30 dn_c vss {wire_cap}
+Cw31 dump vss {wire_cap}
+Cw32 bx vss {wire_cap}
+Cw33 btail vss {wire_cap}
+Cw34 by vss {wire_cap}
+Cw35 bz vss {wire_cap}
+Cw36 up_s1 vss {wire_cap}
+Cw37 up_s2 vss {wire_cap}
+Cw38 up_s3 vss {wire_cap}
+Cw39 up_s4 vss {wire_cap}
+Cw40 up_on_n vss {wire_cap}
+Cw41 up_on_s vss {wire_cap}
+Cw42 up_ot vss {wire_cap}
+Cw43 up_ob vss {wire_cap}
+Cw44 up_off_n vss {wire_cap}
+Cw45 up_off_s vss {wire_cap}
+Cw46 up_db vss {wire_cap}
+Cw47 up_dt vss {wire_cap}
+Cw48 dn_s1 vss {wire_cap}
+Cw49 dn_s2 vss {wire_cap}
+Cw50 dn_s3 vss {wire_cap}
+Cw51 dn_s4 vss {wire_cap}
+Cw52 dn_on_n vss {wire_cap}
+Cw53 dn_on_s vss {wire_cap}
+Cw54 dn_ot vss {wire_cap}
+Cw55 dn_ob vss {wire_cap}
+Cw56 dn_off_n vss {wire_cap}
+Cw57 dn_off_s vss {wire_cap}
+Cw58 dn_db vss {wire_cap}
+Cw59 dn_dt vss {wire_cap}
 .ends charge_pump

@@ -27,7 +27,7 @@ In the first transistor loop (loop bench, tt, schematic) vctrl stayed flat for a
 
 ### Static phase error of 33 ps
 
-The same run locked with all four detectors at -32.7 ps (V leading), against the specification's 30 ps. A charge-balance run of detector and pumps alone, with identical R and V paths, delivered 0.19 fC of net UP charge per comparison at zero phase error, so the loop let V lead until the DN pulses cancelled it. The cause is charge sharing at the pumps' switched source nodes (charge_pump below). It is not fixed yet, and the row stands on signoff/pending.
+The same run locked with all four detectors at -32.7 ps (V leading), against the specification's 30 ps. A charge-balance run of detector and pumps alone, with identical R and V paths, delivered 0.19 fC of net UP charge per comparison at zero phase error, so the loop let V lead until the DN pulses cancelled it. The cause is charge sharing at the pumps' switched source nodes (charge_pump below). The pumps now steer their currents at the cascode drains (charge_pump below), and detector_offset reads 3.3, 9.5 and 3.3 ps at tt, ss_hot and ff_cold (schematic). The loop has not been run with them yet, so the row stays on signoff/pending.
 
 ### Time step too small at the PFD enable
 
@@ -99,7 +99,7 @@ The DAC bit switches were tried as nmos_rvt to cut the off-bit leakage at 125 C.
 
 ### Switched source nodes give the pumps a net UP charge
 
-With R and V from identical paths and vctrl held at 0.5 VDD, pump 1 at code 15 delivered 0.68 fC of UP and 0.48 fC of DN charge per comparison at zero delay, against 0.29 fC for 7.5 uA over the 38 ps reset pulse (charge-balance run, tt, schematic). About three quarters of each comes after the pulse, because the open source switch leaves the mirror draining up_s and up_m (or charging dn_s and dn_m) through the cascode into out for the whole 1.25 ns, and the UP gate edge kicks up_s about 50 mV above VDD. The 0.19 fC difference is what the loop cancels by letting V lead R by 33 ps (loop, tt, N = 12, code 15, schematic). It is not fixed yet.
+With R and V from identical paths and vctrl held at 0.5 VDD, pump 1 at code 15 delivered 0.68 fC of UP and 0.48 fC of DN charge per comparison at zero delay, against 0.29 fC for 7.5 uA over the 38 ps reset pulse (charge-balance run, tt, schematic). About three quarters of each comes after the pulse, because the open source switch leaves the mirror draining up_s and up_m (or charging dn_s and dn_m) through the cascode into out for the whole 1.25 ns, and the UP gate edge kicks up_s about 50 mV above VDD. The 0.19 fC difference is what the loop cancels by letting V lead R by 33 ps (loop, tt, N = 12, code 15, schematic). The pump now steers both currents at the cascode drains, and no switched node is left to share charge (the steered entries below).
 
 ### DN switch gate driven without a buffer
 
@@ -112,6 +112,30 @@ With the mirror running all the time, an output switch at its drain and a dump s
 ### Output switch opening before the dump switch closed
 
 In the first steered version the UP output switch opened one inverter before its dump switch closed. The mirror had no path for a few picoseconds, and the gate edge kicked up_m to 0.75 V and sent a 37 uA spike into out (charge-balance run, tt, schematic). Driving each dump switch one inverter ahead of its output switch removed the spike.
+
+### Off source switches leaked into vctrl at 125 C
+
+detector_offset found no zero crossing within 20 ps at ss_hot with the first-cut pumps (schematic). An off source switch sits at zero gate bias with the mirror behind it, and at ss_hot it leaks 3.7 nA a fin (pmos) and 1.5 nA a fin (nmos) with 0.2 V across it (operating point of single devices, schematic), so the 64-fin switches put about 0.15 uA of net UP current into vctrl from each pump. The preset level switches on Cz are not a source of note, because their gates are reverse-biased by at least 0.35 VDD when off, which leaves under 0.006 nA a fin at ss_hot over the whole control range, so they stay single devices. In the steered pump the output gates that are off have a few millivolts across them and reverse gate bias, and detector_offset reads -9.5, +1.9 and +8.8 ps at 0.35, 0.5 and 0.65 VDD at ss_hot (schematic).
+
+### Steered pump gave 0.5 fC of UP charge at every edge pair
+
+The first pump with both sources running all the time steered each cascode drain to out or to a dump node through transmission gates, with a one-stage buffer holding dump at out. It delivered +0.51, +0.61 and +0.51 fC of net UP charge per pulse pair at 0.35, 0.5 and 0.65 VDD (charge-balance run of one pump, code 15, 40 ps pulses, tt, schematic), and detector_offset read -46.1 ps at 0.35 VDD and -53.5 ps at 0.5 VDD (tt, schematic). Pulses of 40 and 80 ps showed the right current of 11.75 uA in both directions, with a fixed +0.3 fC added to each side. Both gates of each side were driven from one inverter and one pass gate, and they crossed near mid-rail, where all four gates of a side are off at a control voltage near 0.5 VDD. The pass gate also led by 5 ps, so the feedthrough of the late gate edge landed on the cascode drain after dump had let go and went to out at turn-on, with the same sign for UP and DN. Each side now opens its output gate on up or its copy two stages later and closes its dump gate only on both, so that every edge connects the new path before it breaks the old one. That left +0.17, +0.04 and -0.21 fC.
+
+### Dump buffer offset on the cascode drains
+
+The remaining charge followed the dump buffer's offset (+1.6, -0.3 and -5.4 mV at 0.35, 0.5 and 0.65 VDD), because each cascode drain with its four gates holds about 30 fF and moves by that offset at every edge. With dump held at out by an ideal source in the same run, the charge fell to +0.06 and +0.09 fC. The one-stage buffer's pair and load see different drain voltages over the range, and a longer load made it worse (-9.5 mV at 0.65 VDD). The buffer now has a second stage that runs at the density of the first-stage load, so the first-stage drains sit at the same voltage. The charge is now +0.029, +0.046 and +0.051 fC (2.6, 4.1 and 4.5 ps at code 15), and detector_offset reads -4.3, -5.3 and -6.0 ps at 0.35, 0.5 and 0.65 VDD (tt, schematic).
+
+### Steering gates squeezed the UP stack at ss_hot
+
+With 24-fin gates on both sides, pump 1 at code 63 with x2 (about 78 uA at ss_hot) gave 73.5 uA of UP current at 0.65 VDD against 78.9 uA of DN, a mismatch of 7.1% and a code error of 6.7% (pump_match, ss_hot, schematic). The pmos half of the UP output gate has only 0.35 VDD of drive there and dropped about 60 mV of the 0.23 V that the UP stack has. The UP gates went to 96 pmos fins and the DN gates to 48 nmos fins, the half that carries the current where that side is short of headroom, which brought the same case to 4.1% (one-case run of the pump_match deck, ss_hot, schematic). The whole bench then gave 2.77%, 4.12% and 2.68% at tt, ss_hot and ff_cold, and detector_offset gave -0.3, -3.3 and +1.0 ps at tt and +3.3, -3.1 and -0.7 ps at ff_cold at 0.35, 0.5 and 0.65 VDD (schematic).
+
+### Current per code 6.7% high at code 8 at ss_hot
+
+With the steered pump, code 8 gave 6.7% more DN current per code step and 5.1% more UP current than code 33 at ss_hot (pump_match, schematic), against 1.5% and 2.9% for the first-cut pump in the same deck. The mirrors themselves are no worse. Currents read from the devices at 0.5 VDD show that in the first-cut pump the transfer leg already carried 4.7% more than half the reference at code 8 (2.2% at code 33), and its DN output 2.5% more than twice the DN reference (1.2% at code 33). At code 8 the mirrors run at about 0.05 uA a fin in weak inversion, with under 2 kT/q of drain voltage from the cascode bias, and the cascodes whose drains sit at gn or at out instead of at gp shift their mirror's drain by a few millivolts. In the first-cut pump the off UP source switch leaked 0.23 uA through its mirror into out, which hid most of that error in the DN case. The steered pump has no such leakage, so the error shows. One more DAC unit into each cascode bias diode lifted the DN mirror drains from 58 to 100 mV at code 8 but made the transfer leg worse, and the DN code error rose to 7.2%, so it was not kept. Every cascode and both bias diodes at l = 80 nm cut the drain-induced shift only a little, to 6.3% DN and 5.2% UP at code 8 (one-case runs of the pump_match deck at codes 8 and 33, ss_hot, schematic), and were not kept either. A reference cascode whose drain is held at the output level is the next thing to try. The row stays open at ss_hot.
+
+### Switched cascode gates overload the cascode bias
+
+We also tried an output cascode and a dump cascode on the same mirror drain, with their gates moved between the cascode bias and the off rail, which needs no dump buffer. Every edge pulls one 96-fin cascode gate down to pcas and puts about 1.6 fC on it, about 2.5 uA on average at 800 MHz against a 0.5 uA bias diode at code 15. Decoupling pcas and ncas with 1 pF made the bias take microseconds to start, and the charge was +0.36 to -1.05 fC over the range (charge-balance run, tt, schematic). It was not kept.
 
 ## bias_gen
 
@@ -131,7 +155,7 @@ At ff_cold, start-up runs with both pumps loaded failed with "timestep too small
 
 ### Preset slower than 50 ns at ss_hot
 
-With 24-fin level switches, the preset from 0.35 to 0.65 VDD took 56.7 ns to bring Cz within 1 mV of its level at ss_hot (transient of bias_gen and loop_filter, schematic). The level switches were doubled to 48 fins, and the same step now takes 40.8 ns at ss_hot. The drift of Cz after release stays under 0.5 nA equivalent at every corner.
+With 24-fin level switches, the preset from 0.35 to 0.65 VDD took 56.7 ns to bring Cz within 1 mV of its level at ss_hot (transient of bias_gen and loop_filter, schematic). The level switches were doubled to 48 fins, and the same step now takes 40.8 ns at ss_hot. The drift of Cz after release stays under 0.5 nA equivalent at every corner. With Cz raised to 21.5 pF for the larger pump current, each level now has its own divider and larger switches, and the step takes 38.2 ns at ss_hot, 24.9 ns at tt and 15.2 ns at ff_cold (preset_dev, schematic).
 
 ### R bypass above 500 Ohm
 
@@ -140,6 +164,14 @@ With 16 fins a side the R bypass gate measured about 0.83 kOhm at 0.65 VDD at ss
 ### Preset transition fails at 50 ps steps
 
 The switch-over from vp35 to vp65 stopped with "timestep too small" at tt when the step limit was 50 ps. With a 10 ps limit (5 ps at ff_cold) the run completes. The loop runs at 2 ps steps and is not affected.
+
+### Gated ladder shorted the level pins
+
+A first gated preset put a 600 Ohm ladder with a pmos header and an nmos footer on the same level nets as a high-value ladder left in bias_gen, so that the weak ladder would hold the levels between presets. With the header and footer off, the strong ladder's middle resistors still tied vp35, vp50 and vp65 together, and the span between the outer levels collapsed to almost nothing after release (preset_dev, ss_hot, schematic). An idle tap near a rail would also bring one of its level switches to zero gate bias and let it leak onto Cz. Each level switch now has its own divider, which runs only while its level is selected and is gated at the rail that reverse-biases the switch, so an idle tap sits at vdd for the nmos switches and at vss for the pmos switches.
+
+### Divider gate resistance moved the preset levels
+
+The divider gates (640-fin nmos, 960-fin pmos) were taken as 6 Ohm and their resistors shortened by that much. They measured about 8 Ohm at tt and 11.6 Ohm at ss_hot, which narrowed the 0.35 to 0.65 VDD span by 1.4% at tt and 2.8% at ss_hot (preset_dev, schematic), an error that the gain fit would take as oscillator gain. The gates were doubled and the resistors shortened by 4 Ohm, and the span is now within -0.66%, +0.07% and +0.33% at ss_hot, tt and ff_cold. A selected level draws 0.98, 1.25 and 1.64 mA at ss_hot, tt and ff_cold, and the idle gates leak about 15 uA from the supply at ss_hot and under 1 uA at tt, against 0.29 mA all the time for the first-cut ladder.
 
 ## pfd
 
@@ -226,6 +258,10 @@ The toggle latch pulls one side down quickly and lets its keeper pmos raise the 
 A three-stage inverting buffer (2, 6 and 20/18 fins) moved the duty of its 4.8 GHz input by 2.4% at ss_hot, because the odd stage leaves one rise-fall difference uncancelled and the pmos loses more strength than the nmos at 125 C (clock_dev, ss_hot, schematic). The buffer now has four stages, so the rise and fall differences cancel in pairs, and its last pmos is 30 fins against 28 for the nmos.
 
 ## Measurement code and tables
+
+### Offset windows opened during the bias start-up at ss_hot
+
+With the charge windows from 31.6 ns, the first run at ss_hot gave almost the same charge at all three delays (detector_offset, 0.35 VDD, schematic). The pump DAC bias pb0 was still 9 mV below its final value at 30 ns and the dump node 8 mV above out, so the current grew through the windows while the delay did. pb0 settles by 40 ns at ss_hot, so the first window now opens at 46.6 ns, and each window holds four comparisons (every detector once) to keep the bench near ten minutes a corner.
 
 ### Device vectors not found in the gm/ID deck
 
