@@ -158,15 +158,14 @@ def body(vdd, share):
     codes = " ".join(codes)
     lines += [f"Xpump1 up1 dn1 pump_x2 {codes} pb0 pb1 pb2 pb3 vctrl vdd 0 charge_pump",
               f"Xpump2 up2 dn2 0 {codes} pb0 pb1 pb2 pb3 vctrl vdd 0 charge_pump",
-              "Xbias pb0 pb1 pb2 pb3 vrb vp35 vp50 vp65 vdd 0 bias_gen",
-              "Cvrb vrb 0 2f"]
+              "Xbias pb0 pb1 pb2 pb3 vdd 0 bias_gen"]
 
     # FILTER HELD
     # The hold source takes the net charge at vctrl, and Cz starts at the held level. Charge
     # that reaches Cz through R or from its own switches is added from the change of v(cz).
     # The 100 Ohm lets Cp take each pulse, so the window must start and end between comparisons.
     hold = share * vdd
-    lines += ["Xfilter vctrl 0 0 0 vp35 vp50 vp65 vdd 0 loop_filter",
+    lines += ["Xfilter vctrl 0 0 0 vdd 0 loop_filter",
               f".ic v(xfilter.cz)={hold:.5f} v(vctrl)={hold:.5f}",
               f"Vhold hold_src 0 {hold:.5f}",
               "Rhold hold_src vctrl 100"]

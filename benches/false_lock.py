@@ -61,8 +61,8 @@ def body(vdd, r_release, v_release):
             " pb0 pb1 pb2 pb3 vctrl vdd 0 charge_pump",
             "Xpump2 up2 dn2 code_low code_high code_low code_low code_low code_low code_high"
             " pb0 pb1 pb2 pb3 vctrl vdd 0 charge_pump",
-            "Xbias pb0 pb1 pb2 pb3 vrb vp35 vp50 vp65 vdd 0 bias_gen",
-            "Xfilter vctrl preset_en code_low code_low vp35 vp50 vp65 vdd 0 loop_filter",
+            "Xbias pb0 pb1 pb2 pb3 vdd 0 bias_gen",
+            "Xfilter vctrl preset_en code_low code_low vdd 0 loop_filter",
             f"Vpreset preset_en_src 0 PWL(0 {{vdd}} {PRESET_END:.4g} {{vdd}} {PRESET_END + 30e-12:.4g} 0)",
             "Rpreset preset_en_src preset_en 1k",
             f".ic v(vctrl)={vdd / 2:.4g} v(xfilter.cz)={vdd / 2:.4g}",

@@ -18,10 +18,10 @@ F_REF = 400e6
 N = 12
 TARGET = N * F_REF
 EDGE_GAIN = 40           # tanh gain on the unit oscillator state, about 20 ps clk_fb edges
-CODE_NOMINAL = 33        # 16.5 uA per pump at Kvco = 3 GHz/V and N = 10
-UNIT_CURRENT = 0.5e-6    # a code step at 0.7 V and nominal R; bias_gen sets it as 0.5 VDD over R
+CODE_NOMINAL = 33        # mid-range, 24.75 uA per pump at Kvco = 7.5 GHz/V and N = 10
+UNIT_CURRENT = 0.75e-6   # a code step at 0.7 V and nominal R; bias_gen sets it as 0.5 VDD over R
 GAIN_LOW, GAIN_HIGH = 0.5, 2.0   # measured detector and pump gain against four pulses of code x unit
-KVCO_NOMINAL = 3e9
+KVCO_NOMINAL = 7.5e9     # measured ring gain about the lock point at tt, 6.7 to 8.4 GHz/V over the corners
 LOAD = 40e-15
 
 # RING FIT

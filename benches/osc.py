@@ -51,8 +51,8 @@ def circuit(ctx):
     lines += [
         "",
         "* RING, BIAS AND REAL LOADS",
-        "Xbias pb0 pb1 pb2 pb3 vrb vp35 vp50 vp65 vdd 0 bias_gen",
-        "Xring vctrl vrb band0 band1 band2 band3 ck ckb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring_vco",
+        "Xbias pb0 pb1 pb2 pb3 vdd 0 bias_gen",
+        "Xring vctrl 0 band0 band1 band2 band3 ck ckb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring_vco",
         "Xdivider ck n_sel0 n_sel1 fb_reset r0 fb fbb qrst vdd 0 feedback_divider",
         "Xbuffer ckb clk_out vdd 0 out_buffer",
         "Cclock_tree clk_out 0 40f",
@@ -61,7 +61,7 @@ def circuit(ctx):
     ]
     for net, level in (("n_sel0", 0), ("n_sel1", vdd), ("fb_reset", 0), ("r0", 0)):
         lines += [f"V{net} {net}_drive 0 {level}", f"R{net} {net}_drive {net} 1k"]
-    for net in ("ck", "ckb", "vrb", "clk_out", "fb", "fbb", "qrst"):
+    for net in ("ck", "ckb", "clk_out", "fb", "fbb", "qrst"):
         lines.append(f"Cwire_{net} {net} 0 {{wire_cap}}")
     return "\n".join(lines) + "\n"
 

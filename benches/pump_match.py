@@ -82,7 +82,7 @@ def body(vdd, code, x2, direction):
     codes = " ".join(f"code{k}" for k in range(6))
     lines.append(f"Xcp1 up1 dn1 x2 {codes} pb0 pb1 pb2 pb3 out1 vdd vss charge_pump")
     lines.append(f"Xcp2 up2 dn2 vss {codes} pb0 pb1 pb2 pb3 out2 vdd vss charge_pump")
-    lines.append("Xbias pb0 pb1 pb2 pb3 vrb vp35 vp50 vp65 vdd vss bias_gen")
+    lines.append("Xbias pb0 pb1 pb2 pb3 vdd vss bias_gen")
 
     # OUTPUT SOURCE
     # One staircase holds both pump outputs, each through its own resistor,
@@ -99,9 +99,8 @@ def body(vdd, code, x2, direction):
     lines.append(".option maxord=1")
     lines.append(f"Vdd vdd 0 {ramp(vdd)}")
     lines.append("Vss vss 0 0")
-    lines.append("Cvrb vrb vss 2f")
     for net in ("pb0", "pb1", "pb2", "pb3", "up1", "dn1", "up2", "dn2", "overlap",
-                "out1", "out2", "vp35", "vp50", "vp65"):
+                "out1", "out2"):
         lines.append(f"Cw_{net} {net} vss {{wire_cap}}")
     return "\n".join(lines)
 

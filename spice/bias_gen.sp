@@ -1,12 +1,4 @@
-.subckt bias_gen pb0 pb1 pb2 pb3 vrb vp35 vp50 vp65 vdd vss
-
-* PRESET LEVEL PINS
-* loop_filter now makes its own levels from dividers that run only while selected. These
-* high-value taps only keep vp35, vp50 and vp65 defined in the decks that still connect them.
-R1 vdd vp65 {84k*res_scale}
-R2 vp65 vp50 {36k*res_scale}
-R3 vp50 vp35 {36k*res_scale}
-R4 vp35 vss {84k*res_scale}
+.subckt bias_gen pb0 pb1 pb2 pb3 vdd vss
 
 * REFERENCE AT 0.5 VDD
 R5 vdd vref {100k*res_scale}
@@ -31,15 +23,12 @@ Nm5 pg oa_p vdd vdd pmos_lvt l=40n nfin=2
 Nm6 pb0 pg vdd vdd pmos_lvt l=40n nfin=4
 Nm7 pb0 pb1 dac_c vss nmos_lvt l=20n nfin=20
 Nm8 dac_c pb0 dac_s vss nmos_lvt l=40n nfin=20 ; 0.5 uA per fin, the DAC unit
-Nm9 dac_s vdd vss vss nmos_lvt l=20n nfin=20
+Nm9 dac_s vdd dac_t vss nmos_lvt l=20n nfin=20 ; switch pair as in each bit
+Nm12 dac_t vdd vss vss nmos_lvt l=20n nfin=20
 
 * DAC CASCODE BIAS
 Nm10 pb1 pg vdd vdd pmos_lvt l=40n nfin=1
 Nm11 pb1 pb1 vss vss nmos_lvt l=20n nfin=1 ; five times the DAC density
-
-* RING BIAS
-Nm12 vrb pg vdd vdd pmos_lvt l=40n nfin=4
-Nm13 vrb vrb vss vss nmos_lvt l=40n nfin=2
 
 * SPARE BIAS NETS
 R7 pb2 vss {10k*res_scale}

@@ -55,33 +55,39 @@ Nm47 dn_dt vdd dn_off_n vss nmos_lvt l=20n nfin=4
 Nm48 dn_dt vss dn_off_n vdd pmos_lvt l=20n nfin=4
 
 * CODE DAC, 0.5 UA PER FIN FROM PB0, CASCODED BY PB1
-Nm49 gp pb1 c0 vss nmos_lvt l=20n nfin=1 ; holds every bit drain still as gp moves with the code
+Nm49 rd_up pb1 c0 vss nmos_lvt l=20n nfin=1
 Nm50 c0 pb0 d0 vss nmos_lvt l=40n nfin=1 ; unit of the bias_gen reference, 0.5 uA per fin
-Nm51 d0 code0 vss vss nmos_lvt l=20n nfin=1 ; source switch scaled with its bit
-Nm52 gp pb1 c1 vss nmos_lvt l=20n nfin=2
+Nm51 d0 code0 s0 vss nmos_lvt l=20n nfin=1 ; source switch scaled with its bit
+Nm110 s0 code0 vss vss nmos_lvt l=20n nfin=1
+Nm52 rd_up pb1 c1 vss nmos_lvt l=20n nfin=2
 Nm53 c1 pb0 d1 vss nmos_lvt l=40n nfin=2
-Nm54 d1 code1 vss vss nmos_lvt l=20n nfin=2
-Nm55 gp pb1 c2 vss nmos_lvt l=20n nfin=4
+Nm54 d1 code1 s1 vss nmos_lvt l=20n nfin=2
+Nm111 s1 code1 vss vss nmos_lvt l=20n nfin=2
+Nm55 rd_up pb1 c2 vss nmos_lvt l=20n nfin=4
 Nm56 c2 pb0 d2 vss nmos_lvt l=40n nfin=4
-Nm57 d2 code2 vss vss nmos_lvt l=20n nfin=4
-Nm58 gp pb1 c3 vss nmos_lvt l=20n nfin=8
+Nm57 d2 code2 s2 vss nmos_lvt l=20n nfin=4
+Nm112 s2 code2 vss vss nmos_lvt l=20n nfin=4
+Nm58 rd_up pb1 c3 vss nmos_lvt l=20n nfin=8
 Nm59 c3 pb0 d3 vss nmos_lvt l=40n nfin=8
-Nm60 d3 code3 vss vss nmos_lvt l=20n nfin=8
-Nm61 gp pb1 c4 vss nmos_lvt l=20n nfin=16
+Nm60 d3 code3 s3 vss nmos_lvt l=20n nfin=8
+Nm113 s3 code3 vss vss nmos_lvt l=20n nfin=8
+Nm61 rd_up pb1 c4 vss nmos_lvt l=20n nfin=16
 Nm62 c4 pb0 d4 vss nmos_lvt l=40n nfin=16
-Nm63 d4 code4 vss vss nmos_lvt l=20n nfin=16
-Nm64 gp pb1 c5 vss nmos_lvt l=20n nfin=32
+Nm63 d4 code4 s4 vss nmos_lvt l=20n nfin=16
+Nm114 s4 code4 vss vss nmos_lvt l=20n nfin=16
+Nm64 rd_up pb1 c5 vss nmos_lvt l=20n nfin=32
 Nm65 c5 pb0 d5 vss nmos_lvt l=40n nfin=32
-Nm66 d5 code5 vss vss nmos_lvt l=20n nfin=32
+Nm66 d5 code5 s5 vss nmos_lvt l=20n nfin=32
+Nm115 s5 code5 vss vss nmos_lvt l=20n nfin=32
 
 * UP REFERENCE, TWO HALVES
 * The second half drops out when x2 is high, which doubles every mirror ratio below.
 Nm67 ra_s vss vdd vdd pmos_lvt l=20n nfin=32 ; dummy of the x2 switch
 Nm68 ra_m gp ra_s vdd pmos_lvt l=40n nfin=32
-Nm69 gp pcas ra_m vdd pmos_lvt l=40n nfin=32
+Nm69 rd_up pcas ra_m vdd pmos_lvt l=40n nfin=32
 Nm70 rb_s x2 vdd vdd pmos_lvt l=20n nfin=32
 Nm71 rb_m gp rb_s vdd pmos_lvt l=40n nfin=32
-Nm72 gp pcas rb_m vdd pmos_lvt l=40n nfin=32
+Nm72 rd_up pcas rb_m vdd pmos_lvt l=40n nfin=32
 
 * UP SOURCE, 1.5 TIMES THE DAC CURRENT
 Nm73 up_s vss vdd vdd pmos_lvt l=20n nfin=96 ; dummy, same drop as the reference halves
@@ -91,10 +97,10 @@ Nm75 up_c pcas up_m vdd pmos_lvt l=40n nfin=96
 * TRANSFER TO THE DN REFERENCE
 Nm76 tr_s vss vdd vdd pmos_lvt l=20n nfin=32
 Nm77 tr_m gp tr_s vdd pmos_lvt l=40n nfin=32
-Nm78 gn pcas tr_m vdd pmos_lvt l=40n nfin=32
+Nm78 rd_dn pcas tr_m vdd pmos_lvt l=40n nfin=32
 
 * DN REFERENCE
-Nm79 gn ncas rn_m vss nmos_lvt l=40n nfin=32
+Nm79 rd_dn ncas rn_m vss nmos_lvt l=40n nfin=32
 Nm80 rn_m gn rn_s vss nmos_lvt l=40n nfin=32 ; a third of the output current
 Nm81 rn_s vdd vss vss nmos_lvt l=20n nfin=32
 
@@ -138,6 +144,26 @@ Rl dump vss {24k*res_scale}
 Rz by bz {5k*res_scale}
 Cc bz dump {0.5p*cap_scale}
 Cd dump vss {200f*cap_scale}
+
+* REFERENCE DRAIN HOLD
+* The UP and DN references are not diodes. Each amplifier sets its mirror gate so that the
+* reference cascode drain sits at out, so every mirror copies its
+* reference with the same terminal voltages at every code. The UP amplifier has an nmos pair,
+* since gp sits high, and the DN amplifier a pmos pair, since gn sits low.
+Nm102 ua_x rd_up ua_t vss nmos_slvt l=40n nfin=4
+Nm103 gp out ua_t vss nmos_slvt l=40n nfin=4
+Nm104 ua_x ua_x vdd vdd pmos_lvt l=40n nfin=2
+Nm105 gp ua_x vdd vdd pmos_lvt l=40n nfin=2
+Rua ua_t vss {60k*res_scale}
+Rzu gp zu {20k*res_scale}
+Ccu zu rd_up {100f*cap_scale} ; Miller across the UP mirror
+Nm106 da_x rd_dn da_t vdd pmos_slvt l=40n nfin=4
+Nm107 gn out da_t vdd pmos_slvt l=40n nfin=4
+Nm108 da_x da_x vss vss nmos_lvt l=40n nfin=2
+Nm109 gn da_x vss vss nmos_lvt l=40n nfin=2
+Rda vdd da_t {40k*res_scale}
+Rzd gn zd {20k*res_scale}
+Ccd zd rd_dn {150f*cap_scale} ; Miller across the DN mirror
 
 * WIRE LOAD
 Cw1 gp vss {wire_cap}
@@ -199,4 +225,12 @@ Cw56 dn_off_n vss {wire_cap}
 Cw57 dn_off_s vss {wire_cap}
 Cw58 dn_db vss {wire_cap}
 Cw59 dn_dt vss {wire_cap}
+Cw60 rd_up vss {wire_cap}
+Cw61 rd_dn vss {wire_cap}
+Cw62 ua_x vss {wire_cap}
+Cw63 ua_t vss {wire_cap}
+Cw64 zu vss {wire_cap}
+Cw65 da_x vss {wire_cap}
+Cw66 da_t vss {wire_cap}
+Cw68 zd vss {wire_cap}
 .ends charge_pump

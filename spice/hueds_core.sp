@@ -24,11 +24,12 @@ Xcp1 up1 dn1 pump_x2 pump_code0 pump_code1 pump_code2 pump_code3 pump_code4 pump
 + pb0 pb1 pb2 pb3 vctrl vdd vss charge_pump
 Xcp2 up2 dn2 vss pump_code0 pump_code1 pump_code2 pump_code3 pump_code4 pump_code5
 + pb0 pb1 pb2 pb3 vctrl vdd vss charge_pump
-Xfilter vctrl preset_en preset_sel0 preset_sel1 vp35 vp50 vp65 vdd vss loop_filter
-Xbias pb0 pb1 pb2 pb3 vrb vp35 vp50 vp65 vdd vss bias_gen
+Xfilter vctrl preset_en preset_sel0 preset_sel1 vdd vss loop_filter
+Xbias pb0 pb1 pb2 pb3 vdd vss bias_gen
 
 * OSCILLATOR AND OUTPUT
-Xvco vctrl vrb band0 band1 band2 band3 ck ckb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring_vco
+* The ring is starved from vctrl alone, so its bias pin is tied to vss.
+Xvco vctrl vss band0 band1 band2 band3 ck ckb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring_vco
 Xout ckb clk_out vdd vss out_buffer
 
 * WIRE LOADS BETWEEN CELLS
@@ -60,10 +61,6 @@ Cw_pb0 pb0 vss {wire_cap}
 Cw_pb1 pb1 vss {wire_cap}
 Cw_pb2 pb2 vss {wire_cap}
 Cw_pb3 pb3 vss {wire_cap}
-Cw_vrb vrb vss {wire_cap}
-Cw_vp35 vp35 vss {wire_cap}
-Cw_vp50 vp50 vss {wire_cap}
-Cw_vp65 vp65 vss {wire_cap}
 Cw_vctrl vctrl vss {wire_cap}
 Cw_ck ck vss {wire_cap}
 Cw_ckb ckb vss {wire_cap}

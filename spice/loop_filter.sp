@@ -1,9 +1,9 @@
-.subckt loop_filter vctrl preset_en preset_sel0 preset_sel1 vp35 vp50 vp65 vdd vss
+.subckt loop_filter vctrl preset_en preset_sel0 preset_sel1 vdd vss
 
 * FILTER
-R1 vctrl cz {2.38k*res_scale}
-C1 cz vss {21.5p*cap_scale}
-C2 vctrl vss {1.13p*cap_scale}
+R1 vctrl cz {2.5k*res_scale} ; 14 MHz with 24.75 uA at 7.5 GHz/V
+C1 cz vss {20.5p*cap_scale} ; R Cz of 51 ns
+C2 vctrl vss {1.08p*cap_scale} ; pole/zero ratio of 20
 
 * SELECT DECODE
 Nm1 sel0b preset_sel0 vdd vdd pmos_lvt l=20n nfin=1

@@ -32,7 +32,7 @@ def test_pwl_clock_is_monotonic_and_swings_rail_to_rail():
     assert set(levels) == {0.0, 0.7}
 
 
-@pytest.mark.parametrize("kvco, expected", [(3e9, 40), (6e9, 20), (1e9, 63), (50e9, 8)])
+@pytest.mark.parametrize("kvco, expected", [(7.5e9, 40), (7e9, 42), (9e9, 33), (3e9, 63), (50e9, 8)])
 def test_pump_code_holds_loop_gain(kvco, expected):
     assert loop.pump_code(kvco) == expected
 

@@ -49,7 +49,7 @@ def loads():
         " pb0 pb1 pb2 pb3 out vdd 0 charge_pump",
         "Xpump2 up2 dn2 code_low code_high code_low code_low code_low code_low code_high"
         " pb0 pb1 pb2 pb3 out vdd 0 charge_pump",
-        "Xbias pb0 pb1 pb2 pb3 vrb vp35 vp50 vp65 vdd 0 bias_gen",
+        "Xbias pb0 pb1 pb2 pb3 vdd 0 bias_gen",
         "Vout out_src 0 {vdd/2}", "Rout out_src out 100",
         "Coverlap overlap 0 2f",
         "Cw_up1 up1 0 {wire_cap}", "Cw_dn1 dn1 0 {wire_cap}",

@@ -27,9 +27,8 @@ def body(vdd):
         pin("preset_sel0", f"PWL(0 0 {RAMP:.3e} {{vdd}} {SWITCH:.4e} {{vdd}} {SWITCH + 30e-12:.4e} 0)"),
         pin("preset_sel1", f"PWL(0 0 {SWITCH:.4e} 0 {SWITCH + 30e-12:.4e} {{vdd}} "
                            f"{MIDDLE:.4e} {{vdd}} {MIDDLE + 30e-12:.4e} 0)"),
-        "Xbias pb0 pb1 pb2 pb3 vrb vp35 vp50 vp65 vdd 0 bias_gen",
-        "Xfilter vctrl preset_en preset_sel0 preset_sel1 vp35 vp50 vp65 vdd 0 loop_filter",
-        "Cvrb vrb 0 2f",
+        "Xbias pb0 pb1 pb2 pb3 vdd 0 bias_gen",
+        "Xfilter vctrl preset_en preset_sel0 preset_sel1 vdd 0 loop_filter",
         "Cw_vctrl vctrl 0 {wire_cap}",
         f".ic v(xfilter.cz)={low:.5f} v(vctrl)={low:.5f}",
     ])
