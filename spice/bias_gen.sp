@@ -24,11 +24,11 @@ Nm6 pb0 pg vdd vdd pmos_lvt l=40n nfin=4
 Nm7 pb0 pb1 dac_c vss nmos_lvt l=20n nfin=20
 Nm8 dac_c pb0 dac_s vss nmos_lvt l=40n nfin=20 ; 0.5 uA per fin, the DAC unit
 Nm9 dac_s vdd dac_t vss nmos_lvt l=20n nfin=20 ; switch pair as in each bit
-Nm12 dac_t vdd vss vss nmos_lvt l=20n nfin=20
+Nm10 dac_t vdd vss vss nmos_lvt l=20n nfin=20
 
 * DAC CASCODE BIAS
-Nm10 pb1 pg vdd vdd pmos_lvt l=40n nfin=1
-Nm11 pb1 pb1 vss vss nmos_lvt l=20n nfin=1 ; five times the DAC density
+Nm11 pb1 pg vdd vdd pmos_lvt l=40n nfin=1
+Nm12 pb1 pb1 vss vss nmos_lvt l=20n nfin=1 ; five times the DAC density
 
 * SPARE BIAS NETS
 R7 pb2 vss {10k*res_scale}
@@ -42,4 +42,5 @@ Cw4 tail vss {wire_cap}
 Cw5 oa_p vss {wire_cap}
 Cw6 dac_s vss {wire_cap}
 Cw7 dac_c vss {wire_cap}
+Cw8 dac_t vss {wire_cap}
 .ends bias_gen

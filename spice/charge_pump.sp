@@ -57,111 +57,115 @@ Nm48 dn_dt vss dn_off_n vdd pmos_lvt l=20n nfin=4
 * CODE DAC, 0.5 UA PER FIN FROM PB0, CASCODED BY PB1
 Nm49 rd_up pb1 c0 vss nmos_lvt l=20n nfin=1
 Nm50 c0 pb0 d0 vss nmos_lvt l=40n nfin=1 ; unit of the bias_gen reference, 0.5 uA per fin
-Nm51 d0 code0 s0 vss nmos_lvt l=20n nfin=1 ; source switch scaled with its bit
-Nm110 s0 code0 vss vss nmos_lvt l=20n nfin=1
-Nm52 rd_up pb1 c1 vss nmos_lvt l=20n nfin=2
-Nm53 c1 pb0 d1 vss nmos_lvt l=40n nfin=2
-Nm54 d1 code1 s1 vss nmos_lvt l=20n nfin=2
-Nm111 s1 code1 vss vss nmos_lvt l=20n nfin=2
-Nm55 rd_up pb1 c2 vss nmos_lvt l=20n nfin=4
-Nm56 c2 pb0 d2 vss nmos_lvt l=40n nfin=4
-Nm57 d2 code2 s2 vss nmos_lvt l=20n nfin=4
-Nm112 s2 code2 vss vss nmos_lvt l=20n nfin=4
-Nm58 rd_up pb1 c3 vss nmos_lvt l=20n nfin=8
-Nm59 c3 pb0 d3 vss nmos_lvt l=40n nfin=8
-Nm60 d3 code3 s3 vss nmos_lvt l=20n nfin=8
-Nm113 s3 code3 vss vss nmos_lvt l=20n nfin=8
-Nm61 rd_up pb1 c4 vss nmos_lvt l=20n nfin=16
-Nm62 c4 pb0 d4 vss nmos_lvt l=40n nfin=16
-Nm63 d4 code4 s4 vss nmos_lvt l=20n nfin=16
-Nm114 s4 code4 vss vss nmos_lvt l=20n nfin=16
-Nm64 rd_up pb1 c5 vss nmos_lvt l=20n nfin=32
-Nm65 c5 pb0 d5 vss nmos_lvt l=40n nfin=32
-Nm66 d5 code5 s5 vss nmos_lvt l=20n nfin=32
-Nm115 s5 code5 vss vss nmos_lvt l=20n nfin=32
+Nm51 d0 code0 s0 vss nmos_lvt l=20n nfin=1 ; switch pair, whose stack cuts the off-bit leakage at 125 C
+Nm52 s0 code0 vss vss nmos_lvt l=20n nfin=1
+Nm53 rd_up pb1 c1 vss nmos_lvt l=20n nfin=2
+Nm54 c1 pb0 d1 vss nmos_lvt l=40n nfin=2
+Nm55 d1 code1 s1 vss nmos_lvt l=20n nfin=2
+Nm56 s1 code1 vss vss nmos_lvt l=20n nfin=2
+Nm57 rd_up pb1 c2 vss nmos_lvt l=20n nfin=4
+Nm58 c2 pb0 d2 vss nmos_lvt l=40n nfin=4
+Nm59 d2 code2 s2 vss nmos_lvt l=20n nfin=4
+Nm60 s2 code2 vss vss nmos_lvt l=20n nfin=4
+Nm61 rd_up pb1 c3 vss nmos_lvt l=20n nfin=8
+Nm62 c3 pb0 d3 vss nmos_lvt l=40n nfin=8
+Nm63 d3 code3 s3 vss nmos_lvt l=20n nfin=8
+Nm64 s3 code3 vss vss nmos_lvt l=20n nfin=8
+Nm65 rd_up pb1 c4 vss nmos_lvt l=20n nfin=16
+Nm66 c4 pb0 d4 vss nmos_lvt l=40n nfin=16
+Nm67 d4 code4 s4 vss nmos_lvt l=20n nfin=16
+Nm68 s4 code4 vss vss nmos_lvt l=20n nfin=16
+Nm69 rd_up pb1 c5 vss nmos_lvt l=20n nfin=32
+Nm70 c5 pb0 d5 vss nmos_lvt l=40n nfin=32
+Nm71 d5 code5 s5 vss nmos_lvt l=20n nfin=32
+Nm72 s5 code5 vss vss nmos_lvt l=20n nfin=32
 
 * UP REFERENCE, TWO HALVES
 * The second half drops out when x2 is high, which doubles every mirror ratio below.
-Nm67 ra_s vss vdd vdd pmos_lvt l=20n nfin=32 ; dummy of the x2 switch
-Nm68 ra_m gp ra_s vdd pmos_lvt l=40n nfin=32
-Nm69 rd_up pcas ra_m vdd pmos_lvt l=40n nfin=32
-Nm70 rb_s x2 vdd vdd pmos_lvt l=20n nfin=32
-Nm71 rb_m gp rb_s vdd pmos_lvt l=40n nfin=32
-Nm72 rd_up pcas rb_m vdd pmos_lvt l=40n nfin=32
+Nm73 ra_s vss vdd vdd pmos_lvt l=20n nfin=32 ; dummy of the x2 switch
+Nm74 ra_m gp ra_s vdd pmos_lvt l=40n nfin=32
+Nm75 rd_up pcas ra_m vdd pmos_lvt l=40n nfin=32
+Nm76 rb_s x2 vdd vdd pmos_lvt l=20n nfin=32
+Nm77 rb_m gp rb_s vdd pmos_lvt l=40n nfin=32
+Nm78 rd_up pcas rb_m vdd pmos_lvt l=40n nfin=32
 
 * UP SOURCE, 1.5 TIMES THE DAC CURRENT
-Nm73 up_s vss vdd vdd pmos_lvt l=20n nfin=96 ; dummy, same drop as the reference halves
-Nm74 up_m gp up_s vdd pmos_lvt l=40n nfin=96 ; 1 uA per fin at code 63 with x2
-Nm75 up_c pcas up_m vdd pmos_lvt l=40n nfin=96
+Nm79 up_s vss vdd vdd pmos_lvt l=20n nfin=96 ; dummy, same drop as the reference halves
+Nm80 up_m gp up_s vdd pmos_lvt l=40n nfin=96 ; 1 uA per fin at code 63 with x2
+Nm81 up_c pcas up_m vdd pmos_lvt l=40n nfin=96
 
 * TRANSFER TO THE DN REFERENCE
-Nm76 tr_s vss vdd vdd pmos_lvt l=20n nfin=32
-Nm77 tr_m gp tr_s vdd pmos_lvt l=40n nfin=32
-Nm78 rd_dn pcas tr_m vdd pmos_lvt l=40n nfin=32
+Nm82 tr_s vss vdd vdd pmos_lvt l=20n nfin=32
+Nm83 tr_m gp tr_s vdd pmos_lvt l=40n nfin=32
+Nm84 rd_dn pcas tr_m vdd pmos_lvt l=40n nfin=32
 
 * DN REFERENCE
-Nm79 rd_dn ncas rn_m vss nmos_lvt l=40n nfin=32
-Nm80 rn_m gn rn_s vss nmos_lvt l=40n nfin=32 ; a third of the output current
-Nm81 rn_s vdd vss vss nmos_lvt l=20n nfin=32
+Nm85 rd_dn ncas rn_m vss nmos_lvt l=40n nfin=32
+Nm86 rn_m gn rn_s vss nmos_lvt l=40n nfin=32 ; a third of the output current
+Nm87 rn_s vdd vss vss nmos_lvt l=20n nfin=32
 
 * DN SINK
-Nm82 dn_c ncas dn_m vss nmos_lvt l=40n nfin=96
-Nm83 dn_m gn dn_s vss nmos_lvt l=40n nfin=96
-Nm84 dn_s vdd vss vss nmos_lvt l=20n nfin=96
+Nm88 dn_c ncas dn_m vss nmos_lvt l=40n nfin=96
+Nm89 dn_m gn dn_s vss nmos_lvt l=40n nfin=96
+Nm90 dn_s vdd vss vss nmos_lvt l=20n nfin=96
 
 * CASCODE BIAS
 * Each cascode gate comes from a one-fin diode at four times the cascode current density,
-* so the mirror drain sits a few kT/q above its source at every code.
-Nm85 ncas gp vdd vdd pmos_lvt l=40n nfin=4 ; 1/24 of the output current
-Nm86 ncas ncas vss vss nmos_lvt l=40n nfin=1
-Nm87 pcas gn vss vss nmos_lvt l=40n nfin=4
-Nm88 pcas pcas vdd vdd pmos_lvt l=40n nfin=1
+* so the mirror drain sits a few kT/q above its source at every code. Both diodes take their
+* current from gp. With pcas fed from gn, the holds could start with gn low, which turned off
+* the transfer cascode and kept gn low, a second stable state.
+Nm91 ncas gp vdd vdd pmos_lvt l=40n nfin=4 ; 1/24 of the output current
+Nm92 ncas ncas vss vss nmos_lvt l=40n nfin=1
+Nm93 pcas ncas vss vss nmos_lvt l=40n nfin=1 ; mirrors the ncas diode, so pcas comes from gp alone
+Nm94 pcas pcas vdd vdd pmos_lvt l=40n nfin=1
 
 * STEERING SWITCHES
 * Both sources run all the time. Each cascode drain goes to out during its pulse and to dump
 * otherwise, and dump follows out, so the drain never moves and holds no charge to share.
-Nm89 up_c up_ot out vss nmos_lvt l=20n nfin=24
-Nm90 up_c up_ob out vdd pmos_lvt l=20n nfin=96 ; about 0.2 kohm at 0.65 VDD, ss_hot
-Nm91 up_c up_dt dump vss nmos_lvt l=20n nfin=24
-Nm92 up_c up_db dump vdd pmos_lvt l=20n nfin=96
-Nm93 dn_c dn_ot out vss nmos_lvt l=20n nfin=48 ; about 0.25 kohm at 0.35 VDD, ss_hot
-Nm94 dn_c dn_ob out vdd pmos_lvt l=20n nfin=24
-Nm95 dn_c dn_dt dump vss nmos_lvt l=20n nfin=48
-Nm96 dn_c dn_db dump vdd pmos_lvt l=20n nfin=24
+Nm95 up_c up_ot out vss nmos_lvt l=20n nfin=24
+Nm96 up_c up_ob out vdd pmos_lvt l=20n nfin=96 ; about 0.2 kohm at 0.65 VDD, ss_hot
+Nm97 up_c up_dt dump vss nmos_lvt l=20n nfin=24
+Nm98 up_c up_db dump vdd pmos_lvt l=20n nfin=96
+Nm99 dn_c dn_ot out vss nmos_lvt l=20n nfin=48 ; about 0.25 kohm at 0.35 VDD, ss_hot
+Nm100 dn_c dn_ob out vdd pmos_lvt l=20n nfin=24
+Nm101 dn_c dn_dt dump vss nmos_lvt l=20n nfin=48
+Nm102 dn_c dn_db dump vdd pmos_lvt l=20n nfin=24
 
 * DUMP BUFFER
 * Two-stage follower of out. The second stage runs at the density of the first-stage load, so
 * the first-stage drains sit at the same voltage and the systematic offset stays well under
 * a millivolt. The slvt pair keeps the tail above ground at 0.35 VDD, and the tail and the
 * second-stage load are resistors, so that the buffer always has current.
-Nm97 bx dump btail vss nmos_slvt l=40n nfin=8
-Nm98 by out btail vss nmos_slvt l=40n nfin=8
-Nm99 bx bx vdd vdd pmos_lvt l=40n nfin=4
-Nm100 by bx vdd vdd pmos_lvt l=40n nfin=4
+Nm103 bx dump btail vss nmos_slvt l=40n nfin=8
+Nm104 by out btail vss nmos_slvt l=40n nfin=8
+Nm105 bx bx vdd vdd pmos_lvt l=40n nfin=4
+Nm106 by bx vdd vdd pmos_lvt l=40n nfin=4
 Rb btail vss {12k*res_scale}
-Nm101 dump by vdd vdd pmos_lvt l=40n nfin=8
+Nm107 dump by vdd vdd pmos_lvt l=40n nfin=8
 Rl dump vss {24k*res_scale}
 Rz by bz {5k*res_scale}
 Cc bz dump {0.5p*cap_scale}
 Cd dump vss {200f*cap_scale}
 
 * REFERENCE DRAIN HOLD
-* The UP and DN references are not diodes. Each amplifier sets its mirror gate so that the
-* reference cascode drain sits at out, so every mirror copies its
-* reference with the same terminal voltages at every code. The UP amplifier has an nmos pair,
-* since gp sits high, and the DN amplifier a pmos pair, since gn sits low.
-Nm102 ua_x rd_up ua_t vss nmos_slvt l=40n nfin=4
-Nm103 gp out ua_t vss nmos_slvt l=40n nfin=4
-Nm104 ua_x ua_x vdd vdd pmos_lvt l=40n nfin=2
-Nm105 gp ua_x vdd vdd pmos_lvt l=40n nfin=2
-Rua ua_t vss {60k*res_scale}
+* The UP and DN references are not diodes. An amplifier on each sets the mirror gate so that
+* the reference cascode drain sits at out, where the output cascodes sit during their pulses.
+* Each mirror then copies its reference at the same terminal voltages at every code, which the
+* diode at gp and gn did not give in weak inversion at code 8. The hold reads out and not dump,
+* because dump carries the idle side's whole current in a static test and leaves out there.
+* gp sits high, so its amplifier has an nmos pair, and gn low, so its amplifier a pmos pair.
+Nm108 ua_x rd_up ua_t vss nmos_slvt l=40n nfin=4
+Nm109 gp out ua_t vss nmos_slvt l=40n nfin=4
+Nm110 ua_x ua_x vdd vdd pmos_lvt l=40n nfin=2
+Nm111 gp ua_x vdd vdd pmos_lvt l=40n nfin=2
+Rua ua_t vss {60k*res_scale} ; 2 to 5 uA over the control range
 Rzu gp zu {20k*res_scale}
 Ccu zu rd_up {100f*cap_scale} ; Miller across the UP mirror
-Nm106 da_x rd_dn da_t vdd pmos_slvt l=40n nfin=4
-Nm107 gn out da_t vdd pmos_slvt l=40n nfin=4
-Nm108 da_x da_x vss vss nmos_lvt l=40n nfin=2
-Nm109 gn da_x vss vss nmos_lvt l=40n nfin=2
-Rda vdd da_t {40k*res_scale}
+Nm112 da_x rd_dn da_t vdd pmos_slvt l=40n nfin=4
+Nm113 gn out da_t vdd pmos_slvt l=40n nfin=4
+Nm114 da_x da_x vss vss nmos_lvt l=40n nfin=2
+Nm115 gn da_x vss vss nmos_lvt l=40n nfin=2
+Rda vdd da_t {40k*res_scale} ; 2 to 8 uA over the control range
 Rzd gn zd {20k*res_scale}
 Ccd zd rd_dn {150f*cap_scale} ; Miller across the DN mirror
 
@@ -232,5 +236,11 @@ Cw63 ua_t vss {wire_cap}
 Cw64 zu vss {wire_cap}
 Cw65 da_x vss {wire_cap}
 Cw66 da_t vss {wire_cap}
-Cw68 zd vss {wire_cap}
+Cw67 zd vss {wire_cap}
+Cw68 s0 vss {wire_cap}
+Cw69 s1 vss {wire_cap}
+Cw70 s2 vss {wire_cap}
+Cw71 s3 vss {wire_cap}
+Cw72 s4 vss {wire_cap}
+Cw73 s5 vss {wire_cap}
 .ends charge_pump

@@ -131,7 +131,15 @@ With 24-fin gates on both sides, pump 1 at code 63 with x2 (about 78 uA at ss_ho
 
 ### Current per code 6.7% high at code 8 at ss_hot
 
-With the steered pump, code 8 gave 6.7% more DN current per code step and 5.1% more UP current than code 33 at ss_hot (pump_match, schematic), against 1.5% and 2.9% for the first-cut pump in the same deck. The mirrors themselves are no worse. Currents read from the devices at 0.5 VDD show that in the first-cut pump the transfer leg already carried 4.7% more than half the reference at code 8 (2.2% at code 33), and its DN output 2.5% more than twice the DN reference (1.2% at code 33). At code 8 the mirrors run at about 0.05 uA a fin in weak inversion, with under 2 kT/q of drain voltage from the cascode bias, and the cascodes whose drains sit at gn or at out instead of at gp shift their mirror's drain by a few millivolts. In the first-cut pump the off UP source switch leaked 0.23 uA through its mirror into out, which hid most of that error in the DN case. The steered pump has no such leakage, so the error shows. One more DAC unit into each cascode bias diode lifted the DN mirror drains from 58 to 100 mV at code 8 but made the transfer leg worse, and the DN code error rose to 7.2%, so it was not kept. Every cascode and both bias diodes at l = 80 nm cut the drain-induced shift only a little, to 6.3% DN and 5.2% UP at code 8 (one-case runs of the pump_match deck at codes 8 and 33, ss_hot, schematic), and were not kept either. A reference cascode whose drain is held at the output level is the next thing to try. The row stays open at ss_hot.
+With the steered pump, code 8 gave 6.7% more DN current per code step and 5.1% more UP current than code 33 at ss_hot (pump_match, schematic), against 1.5% and 2.9% for the first-cut pump in the same deck. The mirrors themselves are no worse. Currents read from the devices at 0.5 VDD show that in the first-cut pump the transfer leg already carried 4.7% more than half the reference at code 8 (2.2% at code 33), and its DN output 2.5% more than twice the DN reference (1.2% at code 33). At code 8 the mirrors run at about 0.05 uA a fin in weak inversion, with under 2 kT/q of drain voltage from the cascode bias, and the cascodes whose drains sit at gn or at out instead of at gp shift their mirror's drain by a few millivolts. In the first-cut pump the off UP source switch leaked 0.23 uA through its mirror into out, which hid most of that error in the DN case. The steered pump has no such leakage, so the error shows. One more DAC unit into each cascode bias diode lifted the DN mirror drains from 58 to 100 mV at code 8 but made the transfer leg worse, and the DN code error rose to 7.2%, so it was not kept. Every cascode and both bias diodes at l = 80 nm cut the drain-induced shift only a little, to 6.3% DN and 5.2% UP at code 8 (one-case runs of the pump_match deck at codes 8 and 33, ss_hot, schematic), and were not kept either. The references whose drains are held at the output level below fixed it.
+
+### Reference drains held at dump
+
+In the third attempt the UP and DN references stopped being diodes. An amplifier on each set gp or gn so that the reference cascode drain sat at dump, and the DAC drains moved to the UP reference's drain with it. The first DN amplifier had an nmos pair and an nmos follower onto gn, since gn sits below the pair's tail at the top of the range. Its loop rang and stopped with "timestep too small" at 604 ns, at 0.5 VDD, with gn swinging between 0.04 and 0.25 V (one-case run of the pump_match deck, code 8, ss_hot, schematic). A pmos pair driving gn directly was stable, but code 8 then gave +3.5% UP and -15.1% to -8.1% DN against code 33, and DN ran 8% above UP at code 33 (one-case runs at codes 8 and 33, x2 low, ss_hot, schematic). In the pump_match deck one side is held on, so dump carries the whole current of the idle side through its 24 kOhm load and sits at 0.62 V while out is swept, and the DN reference drain followed it there.
+
+### Reference drains held at out, with stacked DAC switches
+
+The hold amplifiers now read out itself, which is where the output cascode drains sit during their pulses. Each DAC bit switch also became a pair in series, as did the dummy in the bias_gen reference, because an off bit at 125 C leaked through its single switch and the 55 off fins at code 8 add about 2% to the reference. With both changes, code 8 gave +1.6% UP and +0.9% DN against code 33, and the mismatch was at most 2.1% (one-case runs at codes 8 and 33, x2 low, ss_hot, schematic). The hold amplifiers add eight transistors to each pump and the switch pairs six more, 115 in all.
 
 ### Switched cascode gates overload the cascode bias
 
