@@ -53,9 +53,9 @@ cases.
 The loop rows come from the loop bench, which runs the specification's two runs in place of
 the whole transistor loop (N = 12, double-sampling mode). The settling run has the ring and the
 feedback divider as behavioural blocks fitted to the transistor ring measured in the same bench
-run, with the other 401 transistors kept. It starts on frequency with V 80 ps late, settles for
+run, with the other 556 transistors kept. It starts on frequency with V 80 ps late, settles for
 3.6 R Cz time constants (184, 265 and 120 ns at tt, ss_hot and ff_cold) and holds for 40 ns. The
-transistor run then takes ten reference cycles with all 563 transistors, started from the
+transistor run then takes ten reference cycles with all 718 transistors, started from the
 settled vctrl, Cz and phase with a 40 ps error. Lock needs both runs, the static phase error and
 the spur are the worse of the two, and the power comes from the transistor run. The lock
 transient of the settling run at tt is doc/plots/lock_transient.png.

@@ -32,7 +32,7 @@ pump 1 overlap for about 2.5 ns and pump_logic raises overlap.
 | clk_fb | out | divided clock for the logic, 400 MHz in lock |
 | overlap | out | pulse when UP and DN of pump 1 overlap for more than about 0.6 ns |
 | band0..band3 | in | oscillator band, 0 fastest |
-| pump_code0..pump_code5 | in | pump current in 0.5 uA steps |
+| pump_code0..pump_code5 | in | pump current in 0.75 uA steps |
 | pump_x2 | in | doubles pump 1 (conventional mode) |
 | pfd_en0..pfd_en3 | in | enables of the four PFDs (0, 90, 180, 270) |
 | pump2_en | in | enables the compensation pump |
@@ -59,14 +59,14 @@ Only double-sampling mode has been simulated on transistors so far.
 | quad_divider (x2) | 16 | two ratioed differential latches, reset to (q0, q90) = (0, 0) |
 | pfd (x4) | 37 | dynamic TSPC PFD, enable retimed by a negative-edge TSPC flip-flop on r, reset delay 30 to 53 ps |
 | pump_logic | 62 | OR of each side for pump 1, (U0+U180)(U90+U270) for pump 2, RC overlap detector with pulse stretcher |
-| charge_pump (x2) | 42 | 6-bit binary DAC into cascoded mirrors, source-side switches with dummies in the references |
-| loop_filter | 34 | R 9.3 kOhm, Cz 5.5 pF, Cp 0.29 pF, preset gates under 0.5 kOhm onto vctrl and Cz |
+| charge_pump (x2) | 115 | 6-bit binary DAC into cascoded mirrors whose reference drains an amplifier each holds at out, both currents running all the time and steered at the cascode drains to out or to a dump node that a two-stage buffer holds at out |
+| loop_filter | 44 | R 2.5 kOhm, Cz 20.5 pF, Cp 1.08 pF, preset gates onto Cz from a divider for each level that runs only while selected, R bypass under 0.5 kOhm |
 | ring_vco | 84 | four pseudo-differential stages with shared header and footer, 4-bit bank on all eight nodes |
 | feedback_divider | 78 | TSPC /4-/5-/6 Johnson counter, differential toggle, TSPC retiming of the release on R0 |
-| bias_gen | 13 | 0.5 VDD over a resistor for the pump unit, ring bias, preset ladder |
+| bias_gen | 12 | 0.5 VDD over a resistor for the pump DAC unit and its cascode bias |
 | out_buffer | 8 | four tapered inverters into 40 fF |
 
-The whole loop deck holds 563 transistors.
+The whole loop deck holds 718 transistors.
 
 ## Results
 
@@ -96,12 +96,12 @@ in place of the whole transistor loop, because that loop took 40 to 60 minutes a
   band nearest 4.8 GHz at nine control voltages and two secant points onto 4.8 GHz). The pump
   code follows from the mean gain over 0.2 VDD about the lock voltage, by the plan's trim rule.
 - The settling run keeps the reference buffer, both quadrature dividers, the four PFDs,
-  pump_logic, both pumps, the filter and the bias generator on transistors (401 devices). The
+  pump_logic, both pumps, the filter and the bias generator on transistors (556 devices). The
   ring and the divide-by-12 are one behavioural quadrature pair whose frequency is the fitted
   table, and clk_fb leaves it through a 100 Ohm source with about 20 ps edges. It starts on
   frequency at the operating point, steps the reference so that V lags by 80 ps at the PFD
   enable, settles for 3.6 R Cz time constants (at least 120 ns) and holds for 40 ns.
-- The transistor run has all 563 devices. It starts from the settled vctrl and Cz, with the
+- The transistor run has all 718 devices. It starts from the settled vctrl and Cz, with the
   reference stepped so that V lags the settled phase by 40 ps, and runs ten reference cycles.
   It passes when the count is right and the filter's charge rate against the phase error is
   positive and within a factor of two of four pump pulses of the code current a period; its

@@ -141,6 +141,10 @@ In the third attempt the UP and DN references stopped being diodes. An amplifier
 
 The hold amplifiers now read out itself, which is where the output cascode drains sit during their pulses. Each DAC bit switch also became a pair in series, as did the dummy in the bias_gen reference, because an off bit at 125 C leaked through its single switch and the 55 off fins at code 8 add about 2% to the reference. With both changes, code 8 gave +1.6% UP and +0.9% DN against code 33, and the mismatch was at most 2.1% (one-case runs at codes 8 and 33, x2 low, ss_hot, schematic). The hold amplifiers add eight transistors to each pump and the switch pairs six more, 115 in all.
 
+### Reference holds started in a second stable state
+
+With the holds in place, detector_offset at ss_hot gave a charge slope of 0.0102 fC/ps at 0.35 VDD, as expected for 10 uA at code 15, but only 0.0012 fC/ps at 0.5 VDD (schematic). In that run gp had fallen to 0.02 V and gn to 0.01 V by 30 ns after the 200 ps supply ramp, with rd_up near 0 V. pcas took its current from gn, so with gn low the pmos cascodes were off, no transfer current reached rd_dn, and the DN hold pulled gn lower still, while the UP hold saw rd_up far below out and pulled gp down. pcas now mirrors the ncas diode, which takes its current from gp, so neither cascode bias depends on gn.
+
 ### Switched cascode gates overload the cascode bias
 
 We also tried an output cascode and a dump cascode on the same mirror drain, with their gates moved between the cascode bias and the off rail, which needs no dump buffer. Every edge pulls one 96-fin cascode gate down to pcas and puts about 1.6 fC on it, about 2.5 uA on average at 800 MHz against a 0.5 uA bias diode at code 15. Decoupling pcas and ncas with 1 pF made the bias take microseconds to start, and the charge was +0.36 to -1.05 fC over the range (charge-balance run, tt, schematic). It was not kept.
