@@ -110,14 +110,15 @@ Nm89 dn_m gn dn_s vss nmos_lvt l=40n nfin=96
 Nm90 dn_s vdd vss vss nmos_lvt l=20n nfin=96
 
 * CASCODE BIAS
-* Each cascode gate comes from a one-fin diode at four times the cascode current density,
-* so the mirror drain sits a few kT/q above its source at every code. Both diodes take their
-* current from gp. With pcas fed from gn, the holds could start with gn low, which turned off
-* the transfer cascode and kept gn low, a second stable state.
-Nm91 ncas gp vdd vdd pmos_lvt l=40n nfin=4 ; 1/24 of the output current
-Nm92 ncas ncas vss vss nmos_lvt l=40n nfin=1
-Nm93 pcas ncas vss vss nmos_lvt l=40n nfin=1 ; mirrors the ncas diode, so pcas comes from gp alone
-Nm94 pcas pcas vdd vdd pmos_lvt l=40n nfin=1
+* Each cascode gate comes from a diode at four times the cascode current density, so the
+* mirror drain sits a few kT/q above its source at every code. Both diodes take their current
+* from gp. With pcas fed from gn, the holds could start with gn low, which turned off the
+* transfer cascode and kept gn low, a second stable state. The diodes carry 1/6 of the output
+* current so that the cascode gates settle before the pumps are first used.
+Nm91 ncas gp vdd vdd pmos_lvt l=40n nfin=16 ; 1/6 of the output current
+Nm92 ncas ncas vss vss nmos_lvt l=40n nfin=4
+Nm93 pcas ncas vss vss nmos_lvt l=40n nfin=4 ; mirrors the ncas diode, so pcas comes from gp alone
+Nm94 pcas pcas vdd vdd pmos_lvt l=40n nfin=4
 
 * STEERING SWITCHES
 * Both sources run all the time. Each cascode drain goes to out during its pulse and to dump
