@@ -51,8 +51,9 @@ HOLD = 40e-9             # eight 200 MHz periods
 CYCLES = 10              # reference cycles of the transistor run after the enable
 TRANSISTOR_ERROR = 40e-12
 TRANSISTOR_STOP = ENABLE + 2.5e-9 + CYCLES / F_REF + 0.3e-9
-# BSIM-CMG stalls the time step at 5 ps after a reference edge at ff_cold
-SETTLE_MAX_STEP = {"ff": 3e-12, "tt": 5e-12, "ss": 5e-12}
+# BSIM-CMG stalls the time step at 5 ps after a reference edge at ff_cold, and at tt on the
+# first UP and DN pulse pair of the steered pumps
+SETTLE_MAX_STEP = {"ff": 3e-12, "tt": 4e-12, "ss": 4e-12}
 # 100 points a 4.8 GHz cycle; 4 ps steps stalled BSIM-CMG after the PFD enable at ff_cold
 TRANSISTOR_MAX_STEP = 2e-12
 
