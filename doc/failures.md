@@ -57,6 +57,10 @@ That operating point printed "Warning: singular matrix" on the BSIM-CMG thermal 
 
 With a 5 ps limit, the settling run at ff_cold stopped with "timestep too small" at 1.11 ns, on the first reference edge (loop bench, ff_cold, schematic). tt and ss_hot run at 5 ps, and ff_cold at 3 ps. At tt the two limits gave static phase errors of -30.1 and -30.9 ps and drifts of 0.05 and 0.06 ps over the hold.
 
+### Settling run stalled at 5 ps with the steered pumps
+
+With the steered pumps and their reference holds, the settling run at tt stopped with "timestep too small ... cause unrecorded" at 18.18 ns, on the first comparison where pump 1 had UP and DN high together (loop bench, tt, schematic). A copy of the same deck with a 4 ps limit ran past that point to 24 ns, so the settling run now takes 4 ps steps at tt and ss_hot, which costs about a quarter more time in that run.
+
 ## ring_vco
 
 ### Ring too slow at twice minimum length
@@ -144,6 +148,10 @@ The hold amplifiers now read out itself, which is where the output cascode drain
 ### Reference holds started in a second stable state
 
 With the holds in place, detector_offset at ss_hot gave a charge slope of 0.0102 fC/ps at 0.35 VDD, as expected for 10 uA at code 15, but only 0.0012 fC/ps at 0.5 VDD (schematic). In that run gp had fallen to 0.02 V and gn to 0.01 V by 30 ns after the 200 ps supply ramp, with rd_up near 0 V. pcas took its current from gn, so with gn low the pmos cascodes were off, no transfer current reached rd_dn, and the DN hold pulled gn lower still, while the UP hold saw rd_up far below out and pulled gp down. pcas now mirrors the ncas diode, which takes its current from gp, so neither cascode bias depends on gn.
+
+### Offset at ss_hot read during the start-up of the holds
+
+With the holds, detector_offset at ss_hot gave +4.5, +14.2 and +20.8 ps at 0.35, 0.5 and 0.65 VDD (schematic), against -9.5, +1.9 and +8.8 ps for the steered pump without them. With the PFDs off, the net current into vctrl at 0.35 VDD was under 2 nA, so leakage is not the cause. In a copy of the 0.5 VDD run the charge per comparison at a fixed delay was still rising by about 0.02 fC a comparison through the windows (46 to 64 ns), while rd_dn was still 11 to 5 mV below out and dump 10 to 3 mV below it. The DN hold and the dump buffer have not settled when the windows open, and the three windows, taken one after the other, read that drift as offset. Four times the cascode bias current did not change the drift. It is not fixed yet. A faster DN hold, or windows that open later at the cost of bench time, is the next thing to try.
 
 ### Switched cascode gates overload the cascode bias
 
