@@ -27,7 +27,7 @@ In the first transistor loop (loop bench, tt, schematic) vctrl stayed flat for a
 
 ### Static phase error of 33 ps
 
-The same run locked with all four detectors at -32.7 ps (V leading), against the specification's 30 ps. A charge-balance run of detector and pumps alone, with identical R and V paths, delivered 0.19 fC of net UP charge per comparison at zero phase error, so the loop let V lead until the DN pulses cancelled it. The cause is charge sharing at the pumps' switched source nodes (charge_pump below). The pumps now steer their currents at the cascode drains (charge_pump below), and detector_offset reads 3.3, 9.5 and 3.3 ps at tt, ss_hot and ff_cold (schematic). The loop has not been run with them yet, so the row stays on signoff/pending.
+The same run locked with all four detectors at -32.7 ps (V leading), against the specification's 30 ps. A charge-balance run of detector and pumps alone, with identical R and V paths, delivered 0.19 fC of net UP charge per comparison at zero phase error, so the loop let V lead until the DN pulses cancelled it. The cause is charge sharing at the pumps' switched source nodes (charge_pump below). The pumps now steer their currents at the cascode drains (charge_pump below), and detector_offset reads 3.3, 9.5 and 3.3 ps at tt, ss_hot and ff_cold (schematic). With the reference holds added and a 0.75 uA unit, the loop bench at tt trimmed code 41 at 7.17 GHz/V and gave 0.85 ps in the settling run and 1.67 ps in the transistor run (schematic).
 
 ### Time step too small at the PFD enable
 
@@ -175,7 +175,7 @@ At ff_cold, start-up runs with both pumps loaded failed with "timestep too small
 
 ### Preset slower than 50 ns at ss_hot
 
-With 24-fin level switches, the preset from 0.35 to 0.65 VDD took 56.7 ns to bring Cz within 1 mV of its level at ss_hot (transient of bias_gen and loop_filter, schematic). The level switches were doubled to 48 fins, and the same step now takes 40.8 ns at ss_hot. The drift of Cz after release stays under 0.5 nA equivalent at every corner. With Cz raised to 21.5 pF for the larger pump current, each level now has its own divider and larger switches, and the step takes 38.2 ns at ss_hot, 24.9 ns at tt and 15.2 ns at ff_cold (preset_dev, schematic).
+With 24-fin level switches, the preset from 0.35 to 0.65 VDD took 56.7 ns to bring Cz within 1 mV of its level at ss_hot (transient of bias_gen and loop_filter, schematic). The level switches were doubled to 48 fins, and the same step now takes 40.8 ns at ss_hot. The drift of Cz after release stays under 0.5 nA equivalent at every corner. With Cz raised to 21.5 pF for the larger pump current, each level now has its own divider and larger switches, and the step takes 38.2 ns at ss_hot, 24.9 ns at tt and 15.2 ns at ff_cold (preset_dev, schematic). Cz is now 20.5 pF, and preset_dev has not been rerun with it.
 
 ### R bypass above 500 Ohm
 
