@@ -85,7 +85,7 @@ On a fresh machine of this kind (ngspice 45, the ASAP7 models under `$PDK_ROOT`,
 
 | what | command |
 |---|---|
-| Main job: the loop bench at tt (ring fit, settling run, ten transistor cycles; about 17 minutes alone), printing its figures | `python3 -m pip install -r requirements.txt && make loop` |
+| Main job: the loop bench at tt (ring fit, settling run, ten transistor cycles; about 25 minutes), printing its figures | `python3 -m pip install -r requirements.txt && make loop` |
 | Tests: pytest, then `signoff run signoff/hueds.toml` whole (what `.ci/run` calls) | `python3 -m pip install -r requirements.txt && make check` |
 | Loop model: a 500 ps reference step from the lock point, printing lock, static phase error, bandwidth and margin | `python3 -m model --params tests/cases/model_typical.json --mode ds --n 12` |
 

@@ -157,6 +157,10 @@ With the holds, detector_offset at ss_hot gave +4.5, +14.2 and +20.8 ps at 0.35,
 
 We also tried an output cascode and a dump cascode on the same mirror drain, with their gates moved between the cascode bias and the off rail, which needs no dump buffer. Every edge pulls one 96-fin cascode gate down to pcas and puts about 1.6 fC on it, about 2.5 uA on average at 800 MHz against a 0.5 uA bias diode at code 15. Decoupling pcas and ncas with 1 pF made the bias take microseconds to start, and the charge was +0.36 to -1.05 fC over the range (charge-balance run, tt, schematic). It was not kept.
 
+### Start-up at ff_cold with the reference holds
+
+With the holds in the pumps, pump_match at ff_cold stopped with "timestep too small" on node up0 at 27.8 ns, 8 ns after the supply ramp, in the case of code 63 with x2 low and UP on (pump_match, ff_cold, schematic). The eight cases at codes 8 and 33 had run, and gave at most 0.20% mismatch and 0.09% code error. The bench's 50 ps steps with first-order integration were chosen for the first-cut pumps. It is not fixed yet.
+
 ## bias_gen
 
 ### Error amplifier offset at ss_hot
