@@ -143,7 +143,7 @@ In the third attempt the UP and DN references stopped being diodes. An amplifier
 
 ### Reference drains held at out, with stacked DAC switches
 
-The hold amplifiers now read out itself, which is where the output cascode drains sit during their pulses. Each DAC bit switch also became a pair in series, as did the dummy in the bias_gen reference, because an off bit at 125 C leaked through its single switch and the 55 off fins at code 8 add about 2% to the reference. With both changes, code 8 gave +1.6% UP and +0.9% DN against code 33, and the mismatch was at most 2.1% (one-case runs at codes 8 and 33, x2 low, ss_hot, schematic). The hold amplifiers add eight transistors to each pump and the switch pairs six more, 115 in all.
+The hold amplifiers now read out itself, which is where the output cascode drains sit during their pulses. Each DAC bit switch also became a pair in series, as did the dummy in the bias_gen reference, because an off bit at 125 C leaked through its single switch and the 55 off fins at code 8 add about 2% to the reference. With both changes, code 8 gave +1.6% UP and +0.9% DN against code 33, and the mismatch was at most 2.1% (one-case runs at codes 8 and 33, x2 low, ss_hot, schematic). The hold amplifiers add eight transistors to each pump and the switch pairs six more, 115 in all. The whole bench then gave a mismatch of 0.90% and 2.16% and a code error of 0.50% and 2.17% at tt and ss_hot, and detector_offset gave -0.6, -3.5 and +0.5 ps at tt and +3.2, -3.8 and -1.9 ps at ff_cold at 0.35, 0.5 and 0.65 VDD (schematic).
 
 ### Reference holds started in a second stable state
 
