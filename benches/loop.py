@@ -23,10 +23,10 @@ F_REF = 400e6
 N = 12
 TARGET = N * F_REF
 EDGE_GAIN = 40           # tanh gain on the unit oscillator state, about 20 ps clk_fb edges
-CODE_NOMINAL = 33        # 16.5 uA per pump at Kvco = 3 GHz/V and N = 10
-UNIT_CURRENT = 0.5e-6    # a code step at 0.7 V and nominal R; bias_gen sets it as 0.5 VDD over R
+CODE_NOMINAL = 33        # mid-range, 24.75 uA per pump at Kvco = 7.5 GHz/V and N = 10
+UNIT_CURRENT = 0.75e-6   # a code step at 0.7 V and nominal R; bias_gen sets it as 0.5 VDD over R
 GAIN_LOW, GAIN_HIGH = 0.5, 2.0   # measured detector and pump gain against four pulses of code x unit
-KVCO_NOMINAL = 3e9
+KVCO_NOMINAL = 7.5e9     # measured ring gain about the lock point at tt, 6.7 to 8.4 GHz/V over the corners
 LOAD = 40e-15
 
 # RING FIT
@@ -56,8 +56,9 @@ HOLD = 40e-9             # eight 200 MHz periods
 CYCLES = 10              # reference cycles of the transistor run after the enable
 TRANSISTOR_ERROR = 40e-12
 TRANSISTOR_STOP = ENABLE + 2.5e-9 + CYCLES / F_REF + 0.3e-9
-# BSIM-CMG stalls the time step at 5 ps after a reference edge at ff_cold
-SETTLE_MAX_STEP = {"ff": 3e-12, "tt": 5e-12, "ss": 5e-12}
+# BSIM-CMG stalls the time step at 5 ps after a reference edge at ff_cold, and at tt on the
+# first UP and DN pulse pair of the steered pumps
+SETTLE_MAX_STEP = {"ff": 3e-12, "tt": 4e-12, "ss": 4e-12}
 # 100 points a 4.8 GHz cycle; 4 ps steps stalled BSIM-CMG after the PFD enable at ff_cold
 TRANSISTOR_MAX_STEP = 2e-12
 # The transistor run's clock path carries one draw of threshold mismatch, with the quad_skew bench's

@@ -53,9 +53,9 @@ cases.
 The loop rows come from the loop bench, which runs the specification's two runs in place of
 the whole transistor loop (N = 12, double-sampling mode). The settling run has the ring and the
 feedback divider as behavioural blocks fitted to the transistor ring measured in the same bench
-run, with the other 401 transistors kept. It starts on frequency with V 80 ps late, settles for
+run, with the other 556 transistors kept. It starts on frequency with V 80 ps late, settles for
 3.6 R Cz time constants (184, 265 and 120 ns at tt, ss_hot and ff_cold) and holds for 40 ns. The
-transistor run then takes ten reference cycles with all 579 transistors, started from the
+transistor run then takes ten reference cycles with all 734 transistors, started from the
 settled vctrl, Cz and phase with a 40 ps error. Its clock path (ref_buffer, both quad_dividers
 and the four PFDs) carries one fixed draw of threshold mismatch with the quad_skew bench's sigma,
 so that the 200 and 400 MHz spurs are there to see. Lock needs both runs, the static phase error and
@@ -89,7 +89,7 @@ On a fresh machine of this kind (ngspice 45, the ASAP7 models under `$PDK_ROOT`,
 
 | what | command |
 |---|---|
-| Main job: the loop bench at tt (ring fit, settling run, ten transistor cycles; about 17 minutes alone), printing its figures | `python3 -m pip install -r requirements.txt && make loop` |
+| Main job: the loop bench at tt (ring fit, settling run, ten transistor cycles; about 25 minutes), printing its figures | `python3 -m pip install -r requirements.txt && make loop` |
 | Tests: pytest, then `signoff run signoff/hueds.toml` whole (what `.ci/run` calls) | `python3 -m pip install -r requirements.txt && make check` |
 | Loop model: a 500 ps reference step from the lock point, printing lock, static phase error, bandwidth, margin and the lock transient | `python3 -m model --params tests/cases/model_typical.json --mode ds --n 12` |
 | Model bench at one corner: the blocks measured, the model fitted, bandwidth, margin and lock after trim at every N and mode, and the spur estimate (about 6 minutes at tt) | `make model CORNER=tt` |
