@@ -290,7 +290,7 @@ def pump_body(vdd, hold_v, segments, leakage=False):
         "Xlogic up0 up90 up180 up270 dn0 dn90 dn180 dn270 pump2_en up1 dn1 up2 dn2 overlap vdd vss pump_logic",
         f"Xcp1 up1 dn1 x2 {codes} pb0 pb1 pb2 pb3 out1 vdd vss charge_pump",
         f"Xcp2 up2 dn2 vss {codes} pb0 pb1 pb2 pb3 out2 vdd vss charge_pump",
-        "Xbias pb0 pb1 pb2 pb3 vrb vp35 vp50 vp65 vdd vss bias_gen",
+        "Xbias pb0 pb1 pb2 pb3 vdd vss bias_gen",
         "* HELD CONTROL VOLTAGE, each pump through its own sense source",
         f"Vhold hold_src 0 {hold}",
         "Vsense1 hold_src out1_s 0",
@@ -298,13 +298,12 @@ def pump_body(vdd, hold_v, segments, leakage=False):
         "Vsense2 hold_src out2_s 0",
         f"Rout2 out2_s out2 {HOLD_OHMS}",
         "* LOADS",
-        "Cvrb vrb vss 2f",
         "Coverlap overlap vss 2f",
     ]
     if leakage:
-        lines += ["Xfilter out1 vss vss vss vp35 vp50 vp65 vdd vss loop_filter",
+        lines += ["Xfilter out1 vss vss vss vdd vss loop_filter",
                   f".ic v(xfilter.cz)={hold_v:.5f} v(out1)={hold_v:.5f}"]
-    for net in ("pb0", "pb1", "pb2", "pb3", "up1", "dn1", "up2", "dn2", "out1", "out2", "vp35", "vp50", "vp65"):
+    for net in ("pb0", "pb1", "pb2", "pb3", "up1", "dn1", "up2", "dn2", "out1", "out2"):
         lines.append(f"Cw_{net} {net} vss {{wire_cap}}")
     return "\n".join(lines)
 
@@ -441,8 +440,7 @@ def reset_body(vdd, hold_v):
     codes = " ".join(codes)
     lines += [f"Xcp1 pu1 pd1 0 {codes} pb0 pb1 pb2 pb3 out vdd 0 charge_pump",
               f"Xcp2 pu2 pd2 0 {codes} pb0 pb1 pb2 pb3 out vdd 0 charge_pump",
-              "Xbias pb0 pb1 pb2 pb3 vrb vp35 vp50 vp65 vdd 0 bias_gen",
-              "Cvrb vrb 0 2f",
+              "Xbias pb0 pb1 pb2 pb3 vdd 0 bias_gen",
               f"Vhold hold_src 0 {hold_v:.5f}",
               f"Rhold hold_src out {HOLD_OHMS}"]
     for net in [f"{side}{k}" for side in ("up", "dn") for k in range(4)] + ["pu1", "pd1", "pu2", "pd2"]:

@@ -8,6 +8,7 @@ import argparse
 import sys
 
 from benches import loop
+from model import linear
 from benches import measure
 from benches import ngspice
 
@@ -50,7 +51,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--band", type=int, default=0, help="band code")
     parser.add_argument("--vctrl", type=float, default=0.35, help="preset control voltage")
-    parser.add_argument("--code", type=int, default=loop.CODE_NOMINAL)
+    parser.add_argument("--code", type=int, default=linear.CODE_NOMINAL)
     parser.add_argument("--stop", type=float, default=STOP)
     args = parser.parse_args(argv)
 

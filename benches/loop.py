@@ -13,6 +13,7 @@ from benches import measure
 from benches import mismatch
 from benches import ngspice
 from benches import osc
+from model import linear
 from benches.blocks import filter_values, ring_frequencies, ring_snapshot
 
 CELLS = ["ref_buffer", "quad_divider", "pfd", "pump_logic", "charge_pump",
@@ -23,10 +24,8 @@ F_REF = 400e6
 N = 12
 TARGET = N * F_REF
 EDGE_GAIN = 40           # tanh gain on the unit oscillator state, about 20 ps clk_fb edges
-CODE_NOMINAL = 33        # mid-range, 24.75 uA per pump at Kvco = 7.5 GHz/V and N = 10
 UNIT_CURRENT = 0.75e-6   # a code step at 0.7 V and nominal R; bias_gen sets it as 0.5 VDD over R
 GAIN_LOW, GAIN_HIGH = 0.5, 2.0   # measured detector and pump gain against four pulses of code x unit
-KVCO_NOMINAL = 7.5e9     # measured ring gain about the lock point at tt, 6.7 to 8.4 GHz/V over the corners
 LOAD = 40e-15
 
 # RING FIT
@@ -128,10 +127,14 @@ def unit_current(ctx):
     return UNIT_CURRENT * (ctx.vdd / 0.7) / ctx.param("res_scale")
 
 
-def pump_code(kvco):
-    # bandwidth goes as Icp Kvco / N, so hold Icp Kvco / N at its nominal value
-    code = round(CODE_NOMINAL * (KVCO_NOMINAL / kvco) * (N / 10))
-    return int(min(63, max(8, code)))
+def fit_gain(volts, freqs, vdd):
+    """Mean ring gain between 0.35 and 0.65 VDD, as the logic's gain fit counts it."""
+    low, high = (share * vdd for share in linear.GAIN_FIT_SHARES)
+    return gain_about(volts, freqs, 0.5 * (low + high), high - low)
+
+
+def pump_code(volts, freqs, vdd):
+    return linear.trim_code(fit_gain(volts, freqs, vdd), N)
 
 
 def reference_step(free_error, target):
@@ -592,7 +595,7 @@ def main():
     ctx = ngspice.from_environment(CELLS, __file__)
     mismatch.check_delvtrand(ctx)
     band, volts, freqs, vctrl, kvco = ring_fit(ctx)
-    code = pump_code(kvco)
+    code = pump_code(volts, freqs, ctx.vdd)
     state = operating_state(ctx, code, vctrl)
     pumps = loop_compare.code_pumps(loop_compare.measure_pumps(ctx, code, vctrl, state), code)
     reset = blocks.reset_delay(ctx, vctrl)
@@ -618,7 +621,7 @@ def main():
     locked = settling["locked"] and transistor["count_ok"] and transistor["corrected"]
     spe = max(abs(settling["spe_signed_ps"]), abs(transistor["spe_signed_ps"]))
     figures = {
-        "band": band, "kvco_ghz_per_v": kvco / 1e9, "vctrl_preset": vctrl, "pump_code": code,
+        "band": band, "kvco_ghz_per_v": kvco / 1e9, "kvco_fit_ghz_per_v": fit_gain(volts, freqs, ctx.vdd) / 1e9, "vctrl_preset": vctrl, "pump_code": code,
         "model_pump1_up_ua": pumps["pump1_up_current_a"][code] * 1e6,
         "model_pump1_dn_ua": pumps["pump1_dn_current_a"][code] * 1e6,
         "model_pump2_up_ua": pumps["pump2_up_current_a"][code] * 1e6,

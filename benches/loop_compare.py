@@ -28,8 +28,7 @@ def pump_state(state):
     kept = {}
     for node, level in state.items():
         name = node.removeprefix("xcore.")
-        if name.startswith(("xcp1.", "xcp2.", "xbias.")) or name in ("pb0", "pb1", "pb2", "pb3", "vrb",
-                                                                       "vp35", "vp50", "vp65"):
+        if name.startswith(("xcp1.", "xcp2.", "xbias.")) or name in ("pb0", "pb1", "pb2", "pb3"):
             kept[name] = level
     if not any(name.startswith("xbias.") for name in kept):
         raise ngspice.SimulationError("the operating state holds no bias_gen node")
@@ -54,12 +53,12 @@ def pump_deck(vdd, code, vctrl, state, side):
     lines += [
         f"Xcp1 up1 dn1 x2 {codes} pb0 pb1 pb2 pb3 out1 vdd 0 charge_pump",
         f"Xcp2 up2 dn2 0 {codes} pb0 pb1 pb2 pb3 out2 vdd 0 charge_pump",
-        "Xbias pb0 pb1 pb2 pb3 vrb vp35 vp50 vp65 vdd 0 bias_gen",
+        "Xbias pb0 pb1 pb2 pb3 vdd 0 bias_gen",
         f"Vhold hold 0 {vctrl:.5f}",
         "Vsense1 hold out1 0",
         "Vsense2 hold out2 0",
     ]
-    nets = ("up1", "dn1", "up2", "dn2", "pb0", "pb1", "pb2", "pb3", "vrb", "vp35", "vp50", "vp65")
+    nets = ("up1", "dn1", "up2", "dn2", "pb0", "pb1", "pb2", "pb3")
     lines += [f"Cw_{net} {net} 0 {{wire_cap}}" for net in nets]
     lines.append(".ic " + " ".join(f"v({node})={level:.5f}" for node, level in pump_state(state).items()))
 

@@ -259,13 +259,12 @@ def pump_body(ctx, code, vctrl, levels=None):
     codes = " ".join(f"code{k}" for k in range(6))
     lines += [f"Xcp1 up1 dn1 x2 {codes} pb0 pb1 pb2 pb3 vctrl vdd vss charge_pump",
               f"Xcp2 up2 dn2 vss {codes} pb0 pb1 pb2 pb3 vctrl vdd vss charge_pump",
-              "Xbias pb0 pb1 pb2 pb3 vrb vp35 vp50 vp65 vdd vss bias_gen",
-              "Cvrb vrb vss 2f"]
+              "Xbias pb0 pb1 pb2 pb3 vdd vss bias_gen"]
 
     # HELD VCTRL
     # Hsense turns the pump current into vctrl into a voltage of 1 V/A, which .noise can take as its output.
     lines += [f"Vhold hold 0 {source(vctrl)}", "Vsense vctrl hold 0", "Hsense sense 0 Vsense 1", "Rsense sense 0 1meg"]
-    for net in ("pb0", "pb1", "pb2", "pb3", "up1", "dn1", "up2", "dn2", "vp35", "vp50", "vp65"):
+    for net in ("pb0", "pb1", "pb2", "pb3", "up1", "dn1", "up2", "dn2"):
         lines.append(f"Cw_{net} {net} vss {{wire_cap}}")
     if levels:
         lines.append(".nodeset " + " ".join(f"v({net})={level:.5f}" for net, level in levels.items()))
@@ -354,12 +353,11 @@ def filter_body(ctx, vctrl):
     lines = [f"Vdd vdd 0 {ctx.vdd}", "Vss vss 0 0"]
     for pin in ("preset_en", "preset_sel0", "preset_sel1"):
         lines += [f"V{pin} {pin}_src 0 0", f"R{pin} {pin}_src {pin} 1k"]
-    lines += ["Xfilter vctrl preset_en preset_sel0 preset_sel1 vp35 vp50 vp65 vdd vss loop_filter",
-              "Xbias pb0 pb1 pb2 pb3 vrb vp35 vp50 vp65 vdd vss bias_gen",
-              "Cvrb vrb vss 2f",
+    lines += ["Xfilter vctrl preset_en preset_sel0 preset_sel1 vdd vss loop_filter",
+              "Xbias pb0 pb1 pb2 pb3 vdd vss bias_gen",
               # the pump output is left open, so vctrl is held at its lock voltage at DC alone
               f"Lhold vctrl hold {HOLD_HENRY:g}", f"Vhold hold 0 {vctrl:.5f}"]
-    for net in ("pb0", "pb1", "pb2", "pb3", "vp35", "vp50", "vp65", "vctrl"):
+    for net in ("pb0", "pb1", "pb2", "pb3", "vctrl"):
         lines.append(f"Cw_{net} {net} vss {{wire_cap}}")
     return "\n".join(lines + noise_input())
 
@@ -421,7 +419,7 @@ def reference_deck(vdd, code):
               f"Xcp1 up1 dn1 vss {codes} pb0 pb1 pb2 pb3 vctrl vdd vss charge_pump",
               # pump 2 stays off here, so its switch drivers are stood in for by their gate load
               "Cup2 up2 vss 0.5f", "Cdn2 dn2 vss 0.5f",
-              "Xbias pb0 pb1 pb2 pb3 vrb vp35 vp50 vp65 vdd vss bias_gen", "Cvrb vrb vss 2f",
+              "Xbias pb0 pb1 pb2 pb3 vdd vss bias_gen",
               "Vvctrl vctrl_src vss {vctrl}", "Rvctrl vctrl_src vctrl 100",
               "Vpump2_en pump2_en_src vss {vdd}", "Rpump2_en pump2_en_src pump2_en 1k"]
     for k, bit in enumerate(loop.bits(code, 6)):

@@ -32,9 +32,13 @@ def test_pwl_clock_is_monotonic_and_swings_rail_to_rail():
     assert set(levels) == {0.0, 0.7}
 
 
-@pytest.mark.parametrize("kvco, expected", [(7.5e9, 40), (7e9, 42), (9e9, 33), (3e9, 63), (50e9, 8)])
-def test_pump_code_holds_loop_gain(kvco, expected):
-    assert loop.pump_code(kvco) == expected
+@pytest.mark.parametrize("gain, expected", [(6e9, 40), (5e9, 48), (9e9, 26), (2e9, 63), (50e9, 8)])
+def test_pump_code_from_the_gain_between_035_and_065_vdd(gain, expected):
+    # a straight band, so every span gives the same gain; the bend at 0.2 VDD would show if the span were wrong
+    volts = np.linspace(0.1, 0.6, 11)
+    freqs = 4.8e9 + gain * (volts - 0.35) + np.where(volts < 0.2, (0.2 - volts) * 5 * gain, 0.0)
+    assert loop.pump_code(volts, freqs, 0.7) == expected
+    assert loop.fit_gain(volts, freqs, 0.7) == pytest.approx(gain, rel=1e-9)
 
 
 # RUN PLAN
