@@ -800,15 +800,16 @@ def plain(value):
     return value
 
 
-def estimate(ctx, vctrl, kvco, ring=None, static_error_s=0.0):
+def estimate(ctx, vctrl, kvco, ring=None, static_error_s=0.0, code=None):
     """Noise estimate at one lock point: every source's .noise, the loop and jitter_estimate's result.
 
     ring is the free-running ring's result (offsets_hz, l_dbc_hz); without it the total leaves the
     ring out and ring_included says so. static_error_s is the loop's static phase error, positive
-    with V lagging, which keeps one pump on for longer.
+    with V lagging, which keeps one pump on for longer. code is the trimmed pump code, by default
+    the loop bench's rule on kvco.
     """
     began = clock.monotonic()
-    code = loop.pump_code(kvco)
+    code = loop.pump_code(kvco) if code is None else code
     sources, details = noise_sources(ctx, code, vctrl, static_error_s)
     icp = 0.5 * (details["pump_up_current_a"] + details["pump_dn_current_a"])
     values = bench_loop(ctx, kvco, icp)

@@ -2,6 +2,7 @@
 
 import argparse
 import itertools
+import json
 import math
 import sys
 import time
@@ -9,8 +10,10 @@ import time
 import numpy as np
 
 from benches import blocks
+from benches import loop_noise
 from benches import measure
 from benches import ngspice
+from benches import ring_noise
 from model import case
 from model import linear
 from model import loop
@@ -28,6 +31,14 @@ MISMATCH = 0.05
 SPUR_SETTLE_S = 300e-9     # ten of the slowest closed-loop time constant
 SPUR_HOLD_S = 40e-9        # eight 200 MHz periods, as the loop bench holds
 SUBSTEP_S = 1e-12
+
+# NOISE ESTIMATE
+NOISE_RATIO = 12
+CLOCK_PATH = ("ref_buffer", "quad_divider", "pfd", "feedback_divider")
+SOURCES = ("ring", "pumps", "filter_r") + CLOCK_PATH + ("out_buffer",)
+PARTS = ("ring", "pumps", "filter_r", "clock_path", "out_buffer")
+RING_OFFSETS = np.unique(np.concatenate([ring_noise.OFFSETS, [1e6]]))
+NOISE_FILE = "noise.json"
 
 
 # FIT
@@ -166,6 +177,109 @@ def spur_estimate(params, ratio, mode_code=DS, skew_s=SKEW_S, mismatch=MISMATCH)
     return worst
 
 
+# NOISE ESTIMATE
+
+def noise_parts(by_source_ps):
+    """rms jitter (ps) of each printed part, the clock path's blocks taken together, and rj_ps."""
+    missing = [name for name in SOURCES if name not in by_source_ps]
+    if missing:
+        raise ValueError(f"the noise estimate has no {', '.join(missing)}")
+    unknown = sorted(set(by_source_ps) - set(SOURCES))
+    if unknown:
+        raise ValueError(f"the noise estimate has an unknown source {unknown[0]}")
+    values = {name: float(by_source_ps[name]) for name in SOURCES}
+    for name, value in values.items():
+        if not math.isfinite(value) or value < 0:
+            raise ValueError(f"jitter of {name} is {by_source_ps[name]!r}")
+    parts = {name: values[name] for name in ("ring", "pumps", "filter_r", "out_buffer")}
+    parts["clock_path"] = math.sqrt(sum(values[name] ** 2 for name in CLOCK_PATH))
+    parts = {name: parts[name] for name in PARTS}
+    return parts, math.sqrt(sum(value ** 2 for value in parts.values()))
+
+
+def run_name(ctx):
+    try:
+        return str(ctx.workdir.resolve().relative_to(ngspice.ROOT))
+    except ValueError:
+        return str(ctx.workdir.resolve())
+
+
+def at_offset(offsets, values, offset):
+    offsets = np.asarray(offsets, dtype=float)
+    index = int(np.argmin(np.abs(np.log(offsets / offset))))
+    if abs(offsets[index] / offset - 1) > 1e-6:
+        raise ValueError(f"no offset at {offset:.3e} Hz")
+    return float(np.asarray(values, dtype=float)[index])
+
+
+def noise_estimate(ctx, params, log=print):
+    """Ring phase noise and loop noise at N = 12, double-sampling mode, at the trimmed lock point.
+
+    The static phase error of the model's step case is passed on, since it keeps one pump on
+    for part of every comparison."""
+    row = linear.loop_figures(params, NOISE_RATIO, DS)
+    _, step = case.step_case(params, mode_code=DS, divide_ratio=NOISE_RATIO)
+
+    mark = time.monotonic()
+    ring = ring_noise.ring_phase_noise(ctx, row["band"], row["vctrl_v"], RING_OFFSETS)
+    log(f"ring_noise_seconds = {time.monotonic() - mark:.1f}")
+
+    mark = time.monotonic()
+    result = loop_noise.estimate(ctx, row["vctrl_v"], row["kvco_hz_per_v"], ring,
+                                 step["spe_signed_ps"] * 1e-12, code=row["pump_code"])
+    log(f"loop_noise_seconds = {time.monotonic() - mark:.1f}")
+    if not result["ring_included"]:
+        raise ValueError("the ring is not in the noise estimate")
+    parts, total = noise_parts(result["by_source_ps"])
+    if not math.isclose(total, result["rj_ps"], rel_tol=1e-9):
+        raise ValueError(f"parts add to {total:.4f} ps against {result['rj_ps']:.4f} ps")
+
+    record = loop_noise.plain(result)
+    for key in ("clock_rows",):
+        record.pop(key)
+    record.update({
+        "run": run_name(ctx), "origin": "model with schematic .noise and the ring's ISF, estimate",
+        "divide_ratio": NOISE_RATIO, "mode": "double-sampling", "band": row["band"], "model_bw_hz": row["bw_hz"],
+        "parts_ps": parts,
+        "ring": {
+            "frequency_hz": ring["frequency_hz"], "power_w": ring["power_w"],
+            "l_1mhz_dbc_hz": at_offset(ring["offsets_hz"], ring["l_dbc_hz"], 1e6),
+            "flicker_corner_hz": ring["flicker_corner_hz"], "fom_dbc_hz": ring["fom_dbc_hz"],
+            "isf_rms": ring["isf_rms"], "kick_linearity": ring["kick_linearity"],
+            "offsets_hz": ring["offsets_hz"].tolist(), "l_dbc_hz": ring["l_dbc_hz"].tolist(),
+            "l_thermal_dbc_hz": ring["l_thermal_dbc_hz"].tolist(),
+            "l_flicker_dbc_hz": ring["l_flicker_dbc_hz"].tolist(),
+        },
+    })
+    (ctx.workdir / NOISE_FILE).write_text(json.dumps(loop_noise.plain(record), indent=1) + "\n")
+    return record
+
+
+def noise_report(record, out=print):
+    ring = record["ring"]
+    out(f"noise_band = {record['band']}")
+    out(f"noise_vctrl_v = {record['vctrl_v']:.4f}")
+    out(f"noise_code = {record['pump_code']}")
+    out(f"noise_kvco_ghz_per_v = {record['kvco_hz_per_v'] / 1e9:.4f}")
+    out(f"noise_pump_current_ua = {record['pump_current_a'] * 1e6:.4f}")
+    out(f"noise_bw_mhz = {record['bandwidth_hz'] / 1e6:.4f}")
+    out(f"noise_reset_share = {record['reset_share']:.5f}")
+    out(f"noise_spe_ps = {record['static_error_s'] * 1e12:.3f}")
+    out(f"ring_frequency_ghz = {ring['frequency_hz'] / 1e9:.4f}")
+    out(f"ring_power_uw = {ring['power_w'] * 1e6:.2f}")
+    out(f"ring_l_1mhz_dbc_hz = {ring['l_1mhz_dbc_hz']:.2f}")
+    out(f"ring_flicker_corner_mhz = {ring['flicker_corner_hz'] / 1e6:.3f}")
+    out(f"ring_fom_dbc_hz = {ring['fom_dbc_hz']:.2f}")
+    for name in CLOCK_PATH:
+        out(f"rj_{name}_ps = {record['by_source_ps'][name]:.4f}")
+    for name, value in record["parts_ps"].items():
+        out(f"rj_{name}_ps = {value:.4f}")
+    out("# rj_ps is an estimate from the model: ngspice has no periodic noise analysis and its devices "
+        "are silent in transient, so every source comes from .noise and the ring's ISF, taken through "
+        "its closed-loop transfer over 100 kHz to 200 MHz at N = 12, double-sampling mode")
+    out(f"rj_ps = {record['rj_ps']:.4f}")
+
+
 # FIGURES
 
 def loop_rows(params):
@@ -253,6 +367,7 @@ def main(argv=None):
     if args.fit_out:
         parameters.save(params, args.fit_out)
     report(params, hold)
+    noise_report(noise_estimate(ctx, params))
     print(f"bench_seconds = {time.monotonic() - started:.1f}")
     return 0
 

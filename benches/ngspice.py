@@ -96,7 +96,8 @@ def from_environment(cells, description=None, argv=None):
         if getattr(args, key) is not None:
             corner[key] = getattr(args, key)
     bench = pathlib.Path(os.path.basename(description or "bench")).stem
-    workdir = pathlib.Path(args.workdir or ROOT / "build" / "dev" / bench / corner["name"])
+    # ngspice runs inside the run folder, so the .include paths of every deck must be absolute
+    workdir = pathlib.Path(args.workdir or ROOT / "build" / "dev" / bench / corner["name"]).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     header = workdir / "header.spice"
     header.write_text(header_text(corner))
