@@ -104,12 +104,51 @@ def test_bench_fails_without_the_ring(bench, monkeypatch):
         model_bench.noise_estimate(ctx, params, log=lambda line: None)
 
 
-def test_bench_exits_nonzero_when_the_ring_run_fails(monkeypatch, capsys):
+def test_bench_exits_nonzero_when_the_ring_run_fails(tmp_path, monkeypatch, capsys):
     def broken(ctx, params, log=print):
         raise ngspice.SimulationError("kick run: too few rising edges")
     monkeypatch.setattr(model_bench, "fit", lambda ctx: (parameters.load(TYPICAL), 0.35))
     monkeypatch.setattr(model_bench, "report", lambda params, hold: None)
     monkeypatch.setattr(model_bench, "noise_estimate", broken)
     monkeypatch.setattr(model_bench.parameters, "save", lambda params, path: None)
-    assert model_bench.guarded(["--corner", "tt", "--workdir", "build/test_model_noise"]) == 1
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert model_bench.guarded(["--corner", "tt", "--workdir", str(tmp_path / "run")]) == 1
     assert "too few rising edges" in capsys.readouterr().err
+
+
+# WORST CORNER FOR THE PLOT
+
+def noise_result(tmp_path, corner, rj_ps, changes=None):
+    offsets = [1e5, 1e6, 2e8]
+    data = {"corner": corner, "run": f"build/signoff/model_{corner}", "offsets_hz": offsets,
+            "l_dbc_hz_by_source": {"ring": [-60, -80, -140], "pumps": [-90, -100, -150]},
+            "l_dbc_hz_total": [-60, -80, -140], "by_source_ps": {"ring": rj_ps, "pumps": 0.1},
+            "rj_ps": rj_ps, "ring_included": True, "carrier_hz": 4.8e9}
+    data.update(changes or {})
+    path = tmp_path / f"{corner}.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_plot_takes_the_worst_corner_in_both_orders(tmp_path, order, capsys):
+    paths = [noise_result(tmp_path, "tt", 2.1), noise_result(tmp_path, "ss_hot", 2.6),
+             noise_result(tmp_path, "ff_cold", 1.9)][::order]
+    assert plot_phase_noise.worst([plot_phase_noise.load(path) for path in paths])["corner"] == "ss_hot"
+    out = tmp_path / "plot.png"
+    assert plot_phase_noise.main([str(path) for path in paths] + ["--out", str(out)]) == 0
+    assert "ss_hot" in capsys.readouterr().out and out.stat().st_size > 1000
+
+
+@pytest.mark.parametrize("changes", [{"ring_included": False}, {"rj_ps": float("nan")},
+                                     {"by_source_ps": {"ring": 2.0}}])
+def test_plot_refuses_a_result_short_of_a_part(tmp_path, changes):
+    with pytest.raises(ValueError):
+        plot_phase_noise.load(noise_result(tmp_path, "tt", 2.0, changes))
+    assert plot_phase_noise.main([str(noise_result(tmp_path, "tt", 2.0, changes)),
+                                  "--out", str(tmp_path / "plot.png")]) == 1
+
+
+def test_plot_needs_a_result():
+    with pytest.raises(ValueError):
+        plot_phase_noise.worst([])

@@ -45,3 +45,13 @@ Initial Transient Solution
 """
     assert ngspice.fatal_line(log) is None
     assert ngspice.fatal_line(log.replace("Note: Source stepping completed\n", "")) is not None
+
+
+def test_relative_run_folder_is_made_absolute(tmp_path, monkeypatch):
+    # the decks include the header and netlist by path and ngspice runs inside the run folder
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.chdir(tmp_path)
+    ctx = ngspice.from_environment(["pfd"], "bench", ["--corner", "tt", "--workdir", "runs/one"])
+    assert ctx.workdir == tmp_path / "runs" / "one"
+    assert ctx.header.is_absolute() and ctx.header.is_file()
+    assert ctx.netlist.is_absolute() and ctx.netlist.is_file()
