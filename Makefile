@@ -42,10 +42,13 @@ noise:
 tables:
 	$(PYTHON) -m benches.tables --corner all --out doc/tables
 
+# NOISE names the model bench's noise.json of every corner; the plot takes the worst
+NOISE ?= $(wildcard build/signoff/*/spec/model/*/noise.json)
+
 plots:
 	$(PYTHON) -m benches.plot_tuning
 	$(PYTHON) -m benches.plot_lock
-	$(PYTHON) -m benches.plot_phase_noise
+	$(PYTHON) -m benches.plot_phase_noise $(NOISE)
 
 # behavioural and transistor cells mixed, e.g. make dev-loop TRANSISTOR=ring_vco,pfd
 dev-loop:

@@ -91,6 +91,10 @@ The model bench's band table (nine control levels from one slow vctrl ramp a ban
 
 The first-cut ring gives L(1 MHz) of -74.3 dBc/Hz at tt (band 3, 0.5 VDD, 4.61 GHz, 55.5 uW) and -71.6 dBc/Hz at ss_hot (band 0, 4.84 GHz, 37.3 uW), against the -82 dBc/Hz that the jitter budget leaves the ring (ring_noise, tt and ss_hot, schematic, an estimate from the ISF and .noise). The thermal part alone is at a figure of merit of -161.9 and -160.8 dBc/Hz, within 3 to 4 dB of the -165 dBc/Hz floor for rings, and the flicker corner is 0.3 to 0.8 MHz, so the topology is sound and the power is what is missing. Scaling every ring device and bank capacitor by k lowers both parts by 10 log k, so k must be at least 6 at tt and 11 at ss_hot before any margin.
 
+### Random jitter over the specification's 4 ps at ss_hot
+
+The model bench's noise estimate gives rj_ps = 4.33 ps at ss_hot, of which the ring takes 4.01 ps (band 0, 4.81 GHz, 37.1 uW, L(1 MHz) of -71.6 dBc/Hz), against 2.86 ps at tt (model bench, ss_hot and tt, model with schematic .noise, an estimate). The loop's 17 MHz bandwidth takes out the ring's noise below it, but the ring line above it is 10 dB over its budget at ss_hot. The fix is the ring's power, as in the note above, and the ring is being scaled by 24 for it.
+
 ## charge_pump
 
 ### UP current collapses at the top of the range at ss_hot
@@ -284,6 +288,10 @@ With the fitted leakage of 0.30 uA at ss_hot, the model's step case still drifte
 ### Kick shifts biased by the ring's drifting period
 
 The first ISF runs failed their own linearity check, with doubled kicks 12 to 43% away from twice their single kicks and kicks of no charge moving the ring by 0.045 ps at ss_hot (ring_noise, tt, ss_hot and ff_cold, schematic). The ring's period still drifts by about 0.03 ps over the first 50 cycles after the start, and one period fitted to the whole run left each kick's shift biased by that drift times the spacing of its windows. Each kick is now read from the two windows beside it alone, with a period and its growth fitted to both, the first kick waits 12 periods, and the mean shift of four kicks of no charge is taken off every kick. The null kicks still move by -0.01 to -0.03 ps, so the kicks carry 2% of a node's charge each cycle, which puts the largest shift near 0.9 ps. At 0.5% a doubled kick missed by 10% at tt, and at 2% the doubled kicks agree within 5 to 6% (ring_noise, tt, ss_hot and ff_cold, schematic).
+
+### Relative run folder broke every deck
+
+A development run given `--workdir` as a relative path stopped on its first deck with "Could not find include file rel_probe/header.spice" (a one-deck probe through benches/ngspice.py, tt, schematic). The decks include the header and the cell netlist by the run folder's path, and ngspice runs inside that folder, so a relative path no longer leads anywhere. benches/ngspice.py now makes the run folder absolute before it writes the header and netlist.
 
 ### No operating point for the noise decks with the divider
 

@@ -121,12 +121,16 @@ to frequency, so the trim lands on the same code at every N.
 ## Noise estimate
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so random jitter is
-an estimate from .noise of the blocks and the loop's linear transfers. benches/loop_noise.py builds
-the sources at the loop bench's lock point (N = 12, double-sampling mode, the band and vctrl of its
-ring fit and the code of its trim rule) and takes each to the output phase through the open loop of
-model/linear.py, with the measured pump current, the filter as the netlist gives it after res_scale
-and cap_scale, the ring's gain about the lock point and the sampling delay. Each source is
-integrated from 100 kHz to 200 MHz on its own, and the total is their root sum of squares.
+an estimate from .noise of the blocks, the ring's impulse sensitivity and the loop's linear
+transfers, and rj_ps is always labelled one. The model bench makes it after the fit, at its own
+lock point: N = 12 in double-sampling mode (4.8 GHz), the band and lock voltage of the fitted model
+and the trimmed code. benches/ring_noise.py gives the free-running ring's L(f) at that band and
+vctrl (doc/ring_noise.md), and benches/loop_noise.py builds the other sources there and takes each
+to the output phase through the open loop of model/linear.py, with the pump current measured in its
+own .noise deck, the filter as the netlist gives it after res_scale and cap_scale, the fitted
+model's local gain at the lock point and the sampling delay. The model's static phase error at that
+point (its step case) is passed on, since it keeps one pump on for part of every comparison. Each
+source is integrated from 100 kHz to 200 MHz on its own, and rj_ps is their root sum of squares.
 
 | Source | How its noise is found | Transfer to the output phase |
 |---|---|---|
@@ -155,28 +159,42 @@ integrated from 100 kHz to 200 MHz on its own, and the total is their root sum o
 - The TSPC counter ahead of the toggle, the OR gates of pump_logic and the pump switch drivers are not
   counted.
 
-These figures come from the model with schematic .noise, from `python3 -m benches.loop_noise
---corner CORNER` in development runs (at tt and ss_hot with the lock point of an earlier run at the
-same corner, given by --vctrl and --kvco). The ring's L(f) is not yet measured, so the ring is not
-among them, and no static phase error is given.
+### Random jitter at the three corners
 
-| Corner | Band, vctrl, code | Pump current, reset share | Bandwidth | Pumps | Filter R | ref_buffer | quad_dividers | PFDs | Toggle | out_buffer | Without the ring |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3, 0.372 V, 17 | 8.92 uA, 2.33% | 14.9 MHz | 0.483 ps | 0.963 ps | 0.043 ps | 0.036 ps | 0.048 ps | 0.026 ps | 0.023 ps | 1.08 ps |
-| ss_hot | 0, 0.327 V, 18 | 7.61 uA, 3.17% | 13.9 MHz | 0.709 ps | 1.162 ps | 0.058 ps | 0.056 ps | 0.081 ps | 0.035 ps | 0.037 ps | 1.37 ps |
-| ff_cold | 8, 0.362 V, 14 | 9.63 uA, 1.83% | 15.7 MHz | 0.434 ps | 0.890 ps | 0.034 ps | 0.026 ps | 0.031 ps | 0.022 ps | 0.015 ps | 0.99 ps |
+The model bench prints rj_ps with each source's part (the clock path being ref_buffer, the
+quad_dividers, the PFDs and the feedback toggle taken together), the ring's L(1 MHz), flicker corner
+and power, and the lock point it used. It writes the curves of the estimate to noise.json in its run
+folder, and `python3 -m benches.plot_phase_noise RUN/noise.json ...` draws doc/plots/phase_noise.png
+from the one with the largest rj_ps. The bench fails when the ring or any other part is missing.
 
-- The pumps and R together take 1.08, 1.36 and 0.99 ps, against the plan's 1 ps for them, and the
-  clock path takes at most 0.13 ps of its 1 ps. R is the larger part at every corner.
-- Against the specification's 4 ps this leaves the ring 3.85 ps at tt, 3.76 ps at ss_hot and 3.88 ps
-  at ff_cold. For a ring line falling 20 dB a decade with a 1 MHz flicker corner, that puts the
-  20 dB a decade part at or below -73.6, -74.3 and -73.2 dBc/Hz at 1 MHz, the flicker part adding
-  3 dB there (-76.4, -77.3 and -75.9 dBc/Hz for the 3 ps stretch).
-- With the loop bench's static phase errors of its sign-off run (-31.1 ps at tt, -79.5 ps at ss_hot,
-  V leading) the pumps take 0.777 ps at tt and 1.263 ps at ss_hot (--spe-ps), because DN alone then
-  conducts for 2.5% and 6.4% of the period.
-- The noise decks take 90 to 110 s of CPU at one corner (115 to 165 s on the shared machine), after
-  the loop bench's ring fit of about 2 minutes. doc/plots/phase_noise.png shows the tt run.
+These figures come from the model with schematic .noise and the ring's ISF, an estimate, from
+`signoff sim signoff/hueds.toml model --corner CORNER` on main's first-cut ring (runs
+build/signoff/model_tt, model_ss_hot and model_ff_cold, folder spec/model/CORNER):
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Band, vctrl, code | 3, 0.374 V, 18 | 0, 0.328 V, 20 | 8, 0.362 V, 17 |
+| Pump current, bandwidth | 9.44 uA, 17.9 MHz | 8.45 uA, 16.9 MHz | 11.67 uA, 22.1 MHz |
+| Static phase error passed on | +0.96 ps | -44.1 ps | +0.29 ps |
+| Ring frequency, power | 4.82 GHz, 57.2 uW | 4.81 GHz, 37.1 uW | 4.81 GHz, 85.0 uW |
+| Ring L(1 MHz), flicker corner | -74.3 dBc/Hz, 0.51 MHz | -71.6 dBc/Hz, 0.32 MHz | -76.1 dBc/Hz, 0.78 MHz |
+| Ring | 2.627 ps | 4.014 ps | 1.763 ps |
+| Pumps | 0.520 ps | 1.109 ps | 0.462 ps |
+| Loop filter R | 1.012 ps | 1.182 ps | 0.900 ps |
+| Clock path | 0.086 ps | 0.133 ps | 0.067 ps |
+| out_buffer | 0.023 ps | 0.037 ps | 0.015 ps |
+| rj_ps (estimate) | 2.86 ps | 4.33 ps | 2.03 ps |
+| Bench run time (wall, two benches at once) | 7.2 min | 8.2 min | 8.5 min |
+
+- The specification's 4 ps is missed at ss_hot and the 3 ps stretch row with it, because the ring
+  alone takes 4.01 ps there. tt and ff_cold meet both. The plot shows the ss_hot run.
+- Above the bandwidth the ring sets the total at every corner. The filter R is the largest of the
+  rest, and the pumps follow. At ss_hot the model's 44 ps static phase error (V leading, from the
+  leakage) keeps DN alone on for 3.5% of each comparison, which doubles the pumps' part.
+- The ring's noise run takes 1.5 to 2 minutes and the loop noise 1.5 to 2 minutes, after the fit.
+- The same bench with the ring scaled by 24 in place of main's ring, at tt in a development run,
+  gave L(1 MHz) = -88.4 dBc/Hz at 898 uW and a ring part of 0.56 ps, and rj_ps = 1.28 ps (estimate),
+  with the other parts within 1% of the table's.
 
 ## Tests
 
@@ -272,5 +290,4 @@ leakage holds V 44 to 46 ps ahead of R in the model.
 
 ## Not in the model yet
 
-- The ring's own phase noise (its impulse sensitivity) in the noise estimate, and rj_ps in the model bench.
 - The logic through cocotb, for the band search, trim, cold start and lock time.
