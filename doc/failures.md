@@ -57,6 +57,18 @@ That operating point printed "Warning: singular matrix" on the BSIM-CMG thermal 
 
 With a 5 ps limit, the settling run at ff_cold stopped with "timestep too small" at 1.11 ns, on the first reference edge (loop bench, ff_cold, schematic). tt and ss_hot run at 5 ps, and ff_cold at 3 ps. At tt the two limits gave static phase errors of -30.1 and -30.9 ps and drifts of 0.05 and 0.06 ps over the hold.
 
+### Model fitted from DC pump currents runs ahead of the loop
+
+With the pumps' DC currents at code 17 (8.86 uA UP, 8.99 uA DN), the model runs ahead of the settling run at tt (loop bench, tt, schematic). From a start 107 ps above the settled value, the run is at 76 ps one 200 MHz period later and the model at 69 ps, the run undershoots by 17.5 ps and the model by 15 ps, and the run's tail is slower. The comparison reads 7.6% of the step, and 11% for the ten transistor cycles. The transistor run's own correction is 0.83 of four pulses of the code current, and with the model's pump currents scaled by 0.83 both comparisons fall to about 2%. The pumps deliver less charge in their 40 to 100 ps pulses than their DC current gives. It is not fixed: the fit should take the charge per comparison against the phase error, not the DC current.
+
+### Transistor ring faster in the loop than its fitted table
+
+With the PFDs off, the transistor ring inside hueds_core runs 0.12% (tt) and 0.13% (ss_hot) faster than the ring fit's table at the same vctrl (loop bench, transistor run, schematic). The loop has to pull that offset in during the ten cycles: at ss_hot the run's first period lay only 5 ps from its settled value, and its phase then ran 24 ps the other way. A model started on the table as fitted misses this and reads 30% at tt and 49% at ss_hot. The comparison now scales the model's table to the frequency that the run shows while its PFDs are off, read against the table along the run's own vctrl (290 nA of leakage at ss_hot moves vctrl by 0.3 mV in that window), and takes each comparison as a share of the run's largest excursion rather than of its first period. The cause of the offset itself is not found yet.
+
+### Loop bench stopped at ss_hot on the pumps' bit sum
+
+With the pump currents taken from benches/blocks.py, the loop bench stopped at ss_hot on the fit's own check: code 15 gave 6.36 uA UP against 6.73 uA from the sum of its bits, over the fit's 5% (loop bench, ss_hot, schematic). The loop runs one code, so its comparison now measures both pumps at that code whole, with vctrl held at the lock voltage. A first deck that turned UP off and DN on in one transient stopped with "timestep too small" at the DN edge at ss_hot, so each side has a transient of its own from the pumps' operating point.
+
 ## ring_vco
 
 ### Ring too slow at twice minimum length
@@ -94,6 +106,17 @@ The first-cut ring gives L(1 MHz) of -74.3 dBc/Hz at tt (band 3, 0.5 VDD, 4.61 G
 ### Random jitter over the specification's 4 ps at ss_hot
 
 The model bench's noise estimate gives rj_ps = 4.33 ps at ss_hot, of which the ring takes 4.01 ps (band 0, 4.81 GHz, 37.1 uW, L(1 MHz) of -71.6 dBc/Hz), against 2.86 ps at tt (model bench, ss_hot and tt, model with schematic .noise, an estimate). The loop's 17 MHz bandwidth takes out the ring's noise below it, but the ring line above it is 10 dB over its budget at ss_hot. The fix is the ring's power, as in the note above, and the ring is being scaled by 24 for it.
+### Scaled ring ran band 0 at 12.5 GHz
+
+With every ring device and bank capacitor scaled by 16 and the wire loads and taps left as they were, band 0 at 0.5 VDD rose from 6.72 to 12.46 GHz at tt (ring_dev, tt, schematic). The fixed 0.15 fF wire load had been about 46% of a node's capacitance in band 0, so the first cut's speed came from its wiring. The trimmed bank also lost its equal steps, since the trim had made up for the same wire load on the bank nodes (bit 0 gave 31 ps of period against 25 ps per unit for bit 3). The inverters and cross-coupled pairs went to 40 nm, which the speed now allows and which lowers their flicker noise, each node got a fixed load of one n and one p gate per unit of scale (a gate load, so that it does not follow cap_scale), and the bank went back to binary capacitors. Band 0 at 0.65 VDD then sat at 7.93 GHz and the period step per unit was within 6% over the four bits (ring_dev, tt, schematic).
+
+### Local gain off by 13% at ss_hot, and band 0 short of overlap
+
+With the control footer at 4 fins per unit of scale, the fixed footer at 1 fin and 40 nm, and a 0.17 fF unit, the tuning curves bent over at the top: the local gain was 12.8% off its mean at ss_hot and 10.9% at ff_cold, and bands 0 and 1 overlapped by 23.8% at ss_hot (osc, ss_hot and ff_cold, schematic). The control device was strong enough to hand the current limit to the header and the inverters at high vctrl. A stronger fixed footer (1.5 fins) made the bend worse (12.2% at ff_cold, ring_dev). The control footer went down to 3 fins per unit, which straightened the curves to within 3.5%, the fixed footer to 7/8 of a fin per unit, which widened the span at ss_hot from 25 to 29%, and the unit capacitor to 0.16 fF, which brought the band-0 step at ss_hot down to 20%.
+
+### Core start-up run stalled at ff_cold with the scaled ring
+
+The loop bench's start-up run of the whole core, which ramps the supply over 20 ns with the ring's nodes held at its start snapshot, stopped with "timestep too small" on the feedback divider's node s1 at 8.4 ns with the scaled ring (loop, ff_cold, schematic). The first-cut ring had run through at 50 ps steps. With 20 ps steps the same deck ran through and held the divider in reset as it should, so that run now takes 20 ps steps; the start-up run without the ring keeps 50 ps.
 
 ## charge_pump
 
@@ -297,3 +320,6 @@ A development run given `--workdir` as a relative path stopped on its first deck
 
 With the ring's nodes held at their transient values and the divider, output buffer and bias generator in the deck, gmin stepping, source stepping and the transient operating point all failed, after 6 minutes (ring_noise, tt, schematic). The divider's latches have several states, and nothing holds them. Those loads sit behind the tap inverters and reach no held node at DC, so the noise decks leave them out. The floating vrb port then needs a resistor to ground.
 
+### Divider still behind the ring at ff_cold
+
+The first ring development deck ran the ring with the divider as the osc bench does, with r0 and fb_reset held low. That leaves the divider's retimed reset (node run) floating, and at ff_cold it started with qrst high, so fb rose once and stopped while the ring ran at 9.66 GHz (ring_dev, ff_cold, schematic). At ss_hot the same node happened to start low and the divider counted. The deck now releases fb_reset on a 1 GHz r0, as the clock development deck does, and the divider then counts 8, 10 and 12 at ff_cold. The osc bench keeps its static divider, since only the ring's frequency is read there and the tap isolates the ring from the divider's state.

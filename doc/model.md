@@ -288,6 +288,50 @@ slope. The spur estimate is worst at N = 12 with the reference spacings moved by
 ps and the feedback spacings by (+10, +10, -10, -10) ps at every corner. At ss_hot the 0.30 uA of
 leakage holds V 44 to 46 ps ahead of R in the model.
 
+## Comparison with the transistor loop
+
+The loop bench compares the model with both of its runs and prints model_error_pct. The model takes
+the chosen band's table from the bench's own ring fit, both pumps' UP, DN and off currents measured
+at the loop's code with vctrl held at the lock voltage, the reset delay from benches/blocks.py, the
+filter from the netlist, and each run's own quadrature spacings, read while its PFDs are off (so the
+transistor run's include its mismatch draw). The pumps are measured at the code itself because the
+sum of a code's bits is 5.5% off at code 15 at ss_hot.
+
+The model starts where the run starts. Its zero lies 1.25 ns before the run's last R0 edge ahead of
+the PFD enable, with the run's vctrl and Cz there, the run's V0 phase against that R0 edge, the run's
+reference step, and the enable taken on the same R edges as in the run. Two things of the run's start
+are carried over so that they do not count as model error:
+
+- The ring table is scaled to the frequency that the run's ring shows with the PFDs off, against
+  the table along the run's own vctrl over the same window. The transistor ring in the loop runs
+  0.12 to 0.13% faster than the table of the ring measured alone, and the loop pulls that offset in
+  during the ten cycles. The comparison with the table as fitted is printed beside it.
+- The model starts as far from its own settled value as the run from the run's. The run settles to
+  the pumps' charge-sharing offset (about -30 ps at tt), which the model does not hold.
+
+Each response is t(Vk) - t(Rk) averaged over the four detectors of each 200 MHz period from the first
+R0 edge after the enable, taken about its settled value: the mean over the hold for the settling run,
+the charge-balance point for the transistor run (ten cycles do not settle), and for the model its
+own mean over 40 ns once it has settled. A comparison is the largest difference of the two responses
+as a share of the run's largest excursion from its settled value (its first period after a phase
+step, more where the run starts off frequency), and model_error_pct is the larger of the two. The
+bench leaves both responses side by side in settling_responses.csv and transistor_responses.csv in
+its run folder.
+
+These figures come from `signoff sim signoff/hueds.toml loop` on the schematic, one corner at a time.
+The tt row is the bench's own print; the ss_hot row is the same comparison recomputed from that
+corner's run data after the ring offset was first read against the table along the run's vctrl.
+
+| Corner | Settling run | Largest difference, step | Ten transistor cycles | Largest difference, step | With the table as fitted | model_error_pct |
+|---|---|---|---|---|---|---|
+| tt | 7.5% | 8.0 ps, 107 ps | 11.2% | 3.2 ps, 28.6 ps | 7.7%, 29.6% | 11.2% |
+| ss_hot | 4.8% | 6.4 ps, 136 ps | 2.3% | 0.5 ps, -23.5 ps | 4.9%, 49.0% | 4.8% |
+
+At both corners the model runs slightly ahead of the loop in the first periods after the start. At tt
+the transistor run's correction is 0.83 of four pulses of the code current, and with the model's pump
+currents scaled by 0.83 both comparisons fall to about 2%, so what is left is the fit of the pumps
+(DC current against the charge of a short pulse), not the loop equations (doc/failures.md).
+
 ## Not in the model yet
 
 - The logic through cocotb, for the band search, trim, cold start and lock time.
