@@ -105,7 +105,8 @@ The first-cut ring gives L(1 MHz) of -74.3 dBc/Hz at tt (band 3, 0.5 VDD, 4.61 G
 
 ### Random jitter over the specification's 4 ps at ss_hot
 
-The model bench's noise estimate gives rj_ps = 4.33 ps at ss_hot, of which the ring takes 4.01 ps (band 0, 4.81 GHz, 37.1 uW, L(1 MHz) of -71.6 dBc/Hz), against 2.86 ps at tt (model bench, ss_hot and tt, model with schematic .noise, an estimate). The loop's 17 MHz bandwidth takes out the ring's noise below it, but the ring line above it is 10 dB over its budget at ss_hot. The fix is the ring's power, as in the note above, and the ring is being scaled by 24 for it.
+The model bench's noise estimate gives rj_ps = 4.33 ps at ss_hot, of which the ring takes 4.01 ps (band 0, 4.81 GHz, 37.1 uW, L(1 MHz) of -71.6 dBc/Hz), against 2.86 ps at tt (model bench, ss_hot and tt, model with schematic .noise, an estimate). The loop's 17 MHz bandwidth takes out the ring's noise below it, but the ring line above it is 10 dB over its budget at ss_hot. The ring scaled by 24 for its power, as in the note above, brings its part to 0.95 ps and rj_ps to 1.98 ps at ss_hot (model bench, ss_hot, model with schematic .noise, an estimate).
+
 ### Scaled ring ran band 0 at 12.5 GHz
 
 With every ring device and bank capacitor scaled by 16 and the wire loads and taps left as they were, band 0 at 0.5 VDD rose from 6.72 to 12.46 GHz at tt (ring_dev, tt, schematic). The fixed 0.15 fF wire load had been about 46% of a node's capacitance in band 0, so the first cut's speed came from its wiring. The trimmed bank also lost its equal steps, since the trim had made up for the same wire load on the bank nodes (bit 0 gave 31 ps of period against 25 ps per unit for bit 3). The inverters and cross-coupled pairs went to 40 nm, which the speed now allows and which lowers their flicker noise, each node got a fixed load of one n and one p gate per unit of scale (a gate load, so that it does not follow cap_scale), and the bank went back to binary capacitors. Band 0 at 0.65 VDD then sat at 7.93 GHz and the period step per unit was within 6% over the four bits (ring_dev, tt, schematic).
