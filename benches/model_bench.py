@@ -235,8 +235,7 @@ def noise_estimate(ctx, params, log=print):
         raise ValueError(f"parts add to {total:.4f} ps against {result['rj_ps']:.4f} ps")
 
     record = loop_noise.plain(result)
-    for key in ("clock_rows",):
-        record.pop(key)
+    record.pop("clock_rows")
     record.update({
         "run": run_name(ctx), "origin": "model with schematic .noise and the ring's ISF, estimate",
         "divide_ratio": NOISE_RATIO, "mode": "double-sampling", "band": row["band"], "model_bw_hz": row["bw_hz"],

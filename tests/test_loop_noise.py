@@ -349,3 +349,21 @@ def test_node_noise_of_an_rc_is_kt_over_c(tmp_path, farads):
     data = {"time": np.array([0.0, 1e-9]), "v(held)": np.array([0.2, 0.2])}
     sigma = loop_noise.node_jitter(ctx, "rc", devices, data, 0.5e-9, "node")
     assert sigma == pytest.approx(math.sqrt(1.380649e-23 * 300.15 / farads), rel=0.02)
+
+
+@pytest.mark.parametrize("code,expected", [(None, 18), (24, 24)])
+def test_estimate_takes_the_given_code(monkeypatch, code, expected):
+    # 6.5 GHz/V at N = 12 gives code 18 by the loop bench's rule
+    taken = []
+
+    def sources(ctx, pump_code, vctrl, static_error_s):
+        taken.append(pump_code)
+        pump = {"kind": "pump_current", "offsets_hz": [1e3, 1e10], "density": [1e-24, 1e-24]}
+        resistor = {"kind": "control_voltage", "offsets_hz": [1e3, 1e10], "density": [1e-16, 1e-16]}
+        return {"pumps": pump, "filter_r": resistor}, {"pump_up_current_a": 9e-6, "pump_dn_current_a": 9e-6}
+
+    monkeypatch.setattr(loop_noise, "noise_sources", sources)
+    monkeypatch.setattr(loop_noise, "bench_loop", lambda ctx, kvco, icp: typical_loop(kvco_hz_per_v=kvco))
+    ctx = type("Context", (), {"name": "tt", "corner": {"temp": 27}})()
+    result = loop_noise.estimate(ctx, 0.35, 6.5e9, None, code=code)
+    assert taken == [expected] and result["pump_code"] == expected
