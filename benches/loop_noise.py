@@ -798,16 +798,14 @@ def plain(value):
     return value
 
 
-def estimate(ctx, vctrl, kvco, ring=None, static_error_s=0.0, code=None):
+def estimate(ctx, vctrl, kvco, code, ring=None, static_error_s=0.0):
     """Noise estimate at one lock point: every source's .noise, the loop and jitter_estimate's result.
 
     ring is the free-running ring's result (offsets_hz, l_dbc_hz); without it the total leaves the
     ring out and ring_included says so. static_error_s is the loop's static phase error, positive
-    with V lagging, which keeps one pump on for longer. code is the trimmed pump code, by default
-    the loop bench's rule on kvco.
+    with V lagging, which keeps one pump on for longer. code is the trimmed pump code.
     """
     began = clock.monotonic()
-    code = loop.pump_code(kvco) if code is None else code
     sources, details = noise_sources(ctx, code, vctrl, static_error_s)
     icp = 0.5 * (details["pump_up_current_a"] + details["pump_dn_current_a"])
     values = bench_loop(ctx, kvco, icp)
@@ -833,17 +831,19 @@ def main(argv=None):
     parser.add_argument("--ring", help="free-running ring L(f), JSON with offsets_hz and l_dbc_hz")
     parser.add_argument("--vctrl", type=float, help="lock voltage (default: the loop bench's ring fit)")
     parser.add_argument("--kvco", type=float, help="ring gain about the lock point, Hz/V (with --vctrl)")
+    parser.add_argument("--code", type=int, help="trimmed pump code (with --vctrl)")
     parser.add_argument("--spe-ps", type=float, default=0.0, help="static phase error, positive with V lagging")
     args, rest = parser.parse_known_args(argv)
     ctx = ngspice.from_environment(CELLS, __file__, rest + ["--corner", args.corner])
 
-    if args.vctrl is None or args.kvco is None:
-        band, _, _, vctrl, kvco = loop.ring_fit(ctx)
+    if args.vctrl is None or args.kvco is None or args.code is None:
+        band, volts, freqs, vctrl, kvco = loop.ring_fit(ctx)
+        code = loop.pump_code(volts, freqs, ctx.vdd)
         print(f"band = {band}")
     else:
-        vctrl, kvco = args.vctrl, args.kvco
+        vctrl, kvco, code = args.vctrl, args.kvco, args.code
     ring = ring_file(args.ring) if args.ring else None
-    report = estimate(ctx, vctrl, kvco, ring, args.spe_ps * 1e-12)
+    report = estimate(ctx, vctrl, kvco, code, ring, args.spe_ps * 1e-12)
     (ctx.workdir / "loop_noise.json").write_text(json.dumps(plain(report), indent=1) + "\n")
 
     print(f"vctrl = {vctrl:.5f}")

@@ -225,8 +225,8 @@ def noise_estimate(ctx, params, log=print):
     log(f"ring_noise_seconds = {time.monotonic() - mark:.1f}")
 
     mark = time.monotonic()
-    result = loop_noise.estimate(ctx, row["vctrl_v"], row["kvco_hz_per_v"], ring,
-                                 step["spe_signed_ps"] * 1e-12, code=row["pump_code"])
+    result = loop_noise.estimate(ctx, row["vctrl_v"], row["kvco_hz_per_v"], row["pump_code"], ring,
+                                 step["spe_signed_ps"] * 1e-12)
     log(f"loop_noise_seconds = {time.monotonic() - mark:.1f}")
     if not result["ring_included"]:
         raise ValueError("the ring is not in the noise estimate")

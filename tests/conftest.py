@@ -4,7 +4,7 @@ from model import linear
 
 # The model's known answers were worked for the first-cut trim constant (code 33 at 3 GHz/V and
 # N = 10) with the parameters of tests/cases/model_typical.json, so those modules keep it.
-FIRST_CUT_MODULES = {"test_model_loop", "test_model_linear", "test_model_cli", "test_model_bench"}
+FIRST_CUT_MODULES = {"test_model_loop", "test_model_linear", "test_model_cli", "test_model_bench", "test_model_noise"}
 
 
 @pytest.fixture(scope="module", autouse=True)

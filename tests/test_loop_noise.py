@@ -351,9 +351,8 @@ def test_node_noise_of_an_rc_is_kt_over_c(tmp_path, farads):
     assert sigma == pytest.approx(math.sqrt(1.380649e-23 * 300.15 / farads), rel=0.02)
 
 
-@pytest.mark.parametrize("code,expected", [(None, 18), (24, 24)])
+@pytest.mark.parametrize("code,expected", [(18, 18), (24, 24)])
 def test_estimate_takes_the_given_code(monkeypatch, code, expected):
-    # 6.5 GHz/V at N = 12 gives code 18 by the loop bench's rule
     taken = []
 
     def sources(ctx, pump_code, vctrl, static_error_s):
@@ -365,5 +364,5 @@ def test_estimate_takes_the_given_code(monkeypatch, code, expected):
     monkeypatch.setattr(loop_noise, "noise_sources", sources)
     monkeypatch.setattr(loop_noise, "bench_loop", lambda ctx, kvco, icp: typical_loop(kvco_hz_per_v=kvco))
     ctx = type("Context", (), {"name": "tt", "corner": {"temp": 27}})()
-    result = loop_noise.estimate(ctx, 0.35, 6.5e9, None, code=code)
+    result = loop_noise.estimate(ctx, 0.35, 6.5e9, code, None)
     assert taken == [expected] and result["pump_code"] == expected
