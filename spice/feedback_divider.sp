@@ -1,17 +1,39 @@
 .subckt feedback_divider ck n_sel0 n_sel1 fb_reset r0 fb fbb qrst vdd vss
 
 * RELEASE RETIMED ON R0
-Nm1 s1 fb_reset vdd vdd pmos_lvt l=20n nfin=1     ; minimum, r0 and fb_reset run at 200 MHz
-Nm2 rx r0 s1 vdd pmos_lvt l=20n nfin=1            ; r0 loads the reference q0 with 4 fins only
-Nm3 rx fb_reset vss vss nmos_lvt l=20n nfin=1     ; as Nm1
-Nm4 ry r0 vdd vdd pmos_lvt l=20n nfin=1           ; as Nm1
-Nm5 ry rx s2 vss nmos_lvt l=20n nfin=1            ; as Nm1
-Nm6 s2 r0 vss vss nmos_lvt l=20n nfin=1           ; as Nm1
-Nm7 run ry vdd vdd pmos_lvt l=20n nfin=1          ; as Nm1
-Nm8 run r0 s3 vss nmos_lvt l=20n nfin=1           ; as Nm1
-Nm9 s3 ry vss vss nmos_lvt l=20n nfin=1           ; as Nm1
-Nm10 qrst run vdd vdd pmos_lvt l=20n nfin=2       ; drives qrst, the divider resets and the quad_divider reset
-Nm11 qrst run vss vss nmos_lvt l=20n nfin=2       ; as Nm10
+* Static master-slave flop. A release near the R0 edge leaves the master
+* latch near its trip point, and its cross-coupled pair resolves it within
+* tens of ps, so qrst never waits out the R0 high phase.
+Nmr1 r0b r0 vdd vdd pmos_lvt l=20n nfin=2          ; 2 + 2 fins, the load r0 always had on the reference q0
+Nmr2 r0b r0 vss vss nmos_lvt l=20n nfin=2          ; as Nmr1
+Nmr3 r0i r0b vdd vdd pmos_lvt l=20n nfin=1         ; 4 gate fins at 200 MHz
+Nmr4 r0i r0b vss vss nmos_lvt l=20n nfin=1         ; as Nmr3
+
+* MASTER, OPEN WHILE R0 IS LOW
+Nmr5 s1 fb_reset vdd vdd pmos_lvt l=20n nfin=1     ; minimum, fb_reset sees the two 1-fin gates it always had
+Nmr6 m r0i s1 vdd pmos_lvt l=20n nfin=1            ; clock devices next to m
+Nmr7 m r0b s2 vss nmos_lvt l=20n nfin=1            ; as Nmr6
+Nmr8 s2 fb_reset vss vss nmos_lvt l=20n nfin=1     ; as Nmr5
+Nmr9 mq m vdd vdd pmos_lvt l=20n nfin=2            ; regenerating pair, 2 fins against the 0.15 fF wires
+Nmr10 mq m vss vss nmos_lvt l=20n nfin=2           ; as Nmr9
+Nmr11 s3 mq vdd vdd pmos_lvt l=20n nfin=2          ; feedback, closed while R0 is high
+Nmr12 m r0b s3 vdd pmos_lvt l=20n nfin=2           ; as Nmr11
+Nmr13 m r0i s4 vss nmos_lvt l=20n nfin=2           ; as Nmr11
+Nmr14 s4 mq vss vss nmos_lvt l=20n nfin=2          ; as Nmr11
+
+* SLAVE, OPEN WHILE R0 IS HIGH
+Nmr15 s5 mq vdd vdd pmos_lvt l=20n nfin=1          ; drives s, the output inverter and its keeper
+Nmr16 s r0b s5 vdd pmos_lvt l=20n nfin=1           ; as Nmr15
+Nmr17 s r0i s6 vss nmos_lvt l=20n nfin=1           ; as Nmr15
+Nmr18 s6 mq vss vss nmos_lvt l=20n nfin=1          ; as Nmr15
+Nmr19 sq s vdd vdd pmos_lvt l=20n nfin=1           ; minimum, holds s while R0 is low
+Nmr20 sq s vss vss nmos_lvt l=20n nfin=1           ; as Nmr19
+Nmr21 s7 sq vdd vdd pmos_lvt l=20n nfin=1          ; as Nmr19
+Nmr22 s r0i s7 vdd pmos_lvt l=20n nfin=1           ; as Nmr19
+Nmr23 s r0b s8 vss nmos_lvt l=20n nfin=1           ; as Nmr19
+Nmr24 s8 sq vss vss nmos_lvt l=20n nfin=1          ; as Nmr19
+Nmr25 qrst s vdd vdd pmos_lvt l=20n nfin=2         ; drives qrst, the divider resets and the quad_divider reset
+Nmr26 qrst s vss vss nmos_lvt l=20n nfin=2         ; as Nmr25
 
 * MODE DECODE
 Nm12 sel1b n_sel1 vdd vdd pmos_lvt l=20n nfin=1   ; static select, minimum
@@ -99,11 +121,11 @@ Nm75 fbb fb vdd vdd pmos_lvt l=20n nfin=6         ; as Nm73
 Nm76 fbb fb vss vss nmos_lvt l=20n nfin=6         ; as Nm73
 
 Cw1 s1 vss {wire_cap}
-Cw2 rx vss {wire_cap}
-Cw3 ry vss {wire_cap}
+Cw2 m vss {wire_cap}
+Cw3 mq vss {wire_cap}
 Cw4 s2 vss {wire_cap}
 Cw5 s3 vss {wire_cap}
-Cw6 run vss {wire_cap}
+Cw6 s vss {wire_cap}
 Cw7 sel1b vss {wire_cap}
 Cw8 p1 vss {wire_cap}
 Cw9 p2 vss {wire_cap}
@@ -136,4 +158,12 @@ Cw34 ta vss {wire_cap}
 Cw35 u vss {wire_cap}
 Cw36 ub vss {wire_cap}
 Cw37 tu vss {wire_cap}
+Cw39 r0b vss {wire_cap}
+Cw40 r0i vss {wire_cap}
+Cw41 s4 vss {wire_cap}
+Cw42 s5 vss {wire_cap}
+Cw43 s6 vss {wire_cap}
+Cw44 s7 vss {wire_cap}
+Cw45 s8 vss {wire_cap}
+Cw46 sq vss {wire_cap}
 .ends feedback_divider
