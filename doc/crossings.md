@@ -2,7 +2,7 @@
 
 # Crossings
 
-We run each block's shortest bench once at the crossings of the specification's ranges, outside CI, on the schematic (commit 0130f70d3a48), through signoff sim with the corner and settings below. A figure that signoff did not record or that does not read as a number is marked missing, and a bench not run at a crossing is marked not run.
+We run each block's shortest bench once at the crossings of the specification's ranges, outside CI, on the schematic (commit b86ffabc8a68), through signoff sim with the corner and settings below. A figure that signoff did not record or that does not read as a number is marked missing, and a bench not run at a crossing is marked not run.
 
 | Crossing | Corner | Settings |
 |---|---|---|
@@ -57,14 +57,14 @@ We run each block's shortest bench once at the crossings of the specification's 
 | quad_skew | quad_skew | fast_hot_low_supply |  | <= 10 ps | not run |
 | quad_skew | quad_skew | slow_passives_low |  | <= 10 ps | not run |
 | quad_skew | quad_skew | fast_passives_high |  | <= 10 ps | not run |
-| release | release_aligned | slow_cold | 0.0 | >= 1 | MISS |
+| release | release_aligned | slow_cold | 1.0 | >= 1 | met |
 | release | release_aligned | fast_hot_low_supply |  | >= 1 | not run |
 | release | release_aligned | slow_passives_low |  | >= 1 | not run |
 | release | release_aligned | fast_passives_high |  | >= 1 | not run |
 
 | Result | Count |
 |---|---|
-| met | 0 |
-| MISS | 1 |
+| met | 1 |
+| MISS | 0 |
 | missing | 0 |
 | not run | 47 |

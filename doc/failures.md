@@ -223,7 +223,18 @@ The toggle latch pulls one side down quickly and lets its keeper pmos raise the 
 
 A release of fb_reset about 10 ps before the R0 edge, within about a picosecond of the retiming flop's decision point, held qrst at VDD for 1.69 ns in one run and 2.41 ns in another before it fell. The first V0 edge then came 1.91 ns and 2.53 ns after R0, so the loop would start in the second stable state (release, ss_hot, schematic). At tt a release 9.1 ps before R0 held qrst for 1.09 ns and put V0 1.27 ns after R0 (release, tt, schematic). At ff_cold a release within 0.18 ps of the decision point held qrst for 1.43 ns and put V0 1.68 ns after R0 (a longer bisection run of the release bench's decks, ff_cold, schematic), while the bench's own six bisections came no closer than 0.7 ps and gave 0.85 ns. At the slow and cold crossing V0 came 2.47 ns from R0 (release, ss_hot at -40 C, schematic). Every release in the sweep more than 5 ps from the decision point, including the one launched on the falling clk_ref edge, gave V0 0.22 to 0.24 ns after R0.
 
-The cause is the flop itself, a TSPC stage without keepers. In the ss_hot run with qrst 2.41 ns late, the R0 edge cut off the first stage's pull-up while rx had reached only 0.09 V. rx then floated near 0.1 V, so the second stage's dynamic node ry discharged through a device in weak inversion, from 0.69 V to 0.31 V over 2.4 ns, and qrst fell when ry crossed the third stage's threshold. Nothing regenerates these nodes while R0 is high, so qrst can leave reset anywhere in the 2.5 ns high phase, from a window of release times about a picosecond wide. The falling-edge launch keeps the logic's release 1.25 ns from this window, but it does not meet the test of a release swept across the R0 edge. The fix is a second retiming stage on R0, so that the first has a whole R0 period to settle before it is sampled, or a static retiming flop with regeneration. A second stage adds one R0 period (5 ns) to the release, so the loop bench's release timing and its behavioural divider must move with it. feedback_divider is unchanged, and the row release_aligned fails at tt and ss_hot.
+The cause is the flop itself, a TSPC stage without keepers. In the ss_hot run with qrst 2.41 ns late, the R0 edge cut off the first stage's pull-up while rx had reached only 0.09 V. rx then floated near 0.1 V, so the second stage's dynamic node ry discharged through a device in weak inversion, from 0.69 V to 0.31 V over 2.4 ns, and qrst fell when ry crossed the third stage's threshold. Nothing regenerates these nodes while R0 is high, so qrst can leave reset anywhere in the 2.5 ns high phase, from a window of release times about a picosecond wide. The falling-edge launch keeps the logic's release 1.25 ns from this window, but it does not meet the test of a release swept across the R0 edge. A second retiming stage on R0 would also do, but it adds one R0 period (5 ns) to the release, and the loop bench's release timing and its behavioural divider would have to move with it.
+
+The retiming stage is now a static master-slave flop, still on one R0 edge. R0 is buffered into r0b and r0i inside the cell by a 2-fin inverter, so R0 keeps its load of four gate fins, and fb_reset keeps its two 1-fin gates. The master is a clocked inverter into a cross-coupled pair of 2-fin inverters that closes as R0 rises, so a release at the decision point leaves m near its trip point and the pair regenerates it. The slave is a clocked inverter with a 1-fin keeper for the low phase of R0, and the 2-fin qrst driver is unchanged. The loop bench's behavioural divider (one d_dff on R0) still describes it.
+
+| Run (release, schematic) | Worst V0 from R0 | Decision point from R0 | Latest qrst fall from R0 | Run time |
+|---|---|---|---|---|
+| tt | 0.230 ns | -13.8 ps | 40 ps | 6.9 min |
+| ss_hot | 0.240 ns | -19.4 ps | 59 ps | 7.1 min |
+| ff_cold | 0.224 ns | -9.6 ps | 30 ps | 7.0 min |
+| ss_hot at -40 C | 0.235 ns | -15.2 ps | 55 ps | 6.4 min |
+
+A longer bisection of the ss_hot decks came within 5 fs of the decision point. qrst then fell 97 ps after R0, against 38 ps for a release 50 ps early, and V0 still came 0.239 ns after R0 (release decks, ss_hot, schematic). Each halving of the distance added about 3.4 ps, a time constant near 5 ps, so holding qrst for even 1 ns would take a release within about 1e-80 ps of the decision point. The row release_aligned is met at every corner run.
 
 ## out_buffer
 
