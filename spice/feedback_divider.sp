@@ -4,36 +4,45 @@
 * Static master-slave flop. A release near the R0 edge leaves the master
 * latch near its trip point, and its cross-coupled pair resolves it within
 * tens of ps, so qrst never waits out the R0 high phase.
+* fb_reset high sets both latches at once, so the flop comes up in reset
+* even when R0 is already high at power-up. With fb_reset low both latches
+* come up released, because each forward inverter outruns its stacked keeper.
 Nmr1 r0b r0 vdd vdd pmos_lvt l=20n nfin=2          ; 2 + 2 fins, the load r0 always had on the reference q0
 Nmr2 r0b r0 vss vss nmos_lvt l=20n nfin=2          ; as Nmr1
 Nmr3 r0i r0b vdd vdd pmos_lvt l=20n nfin=1         ; 4 gate fins at 200 MHz
 Nmr4 r0i r0b vss vss nmos_lvt l=20n nfin=1         ; as Nmr3
+Nmr27 fbn fb_reset vdd vdd pmos_lvt l=20n nfin=1   ; minimum, fb_reset sees the two 1-fin gates it always had
+Nmr28 fbn fb_reset vss vss nmos_lvt l=20n nfin=1   ; as Nmr27
 
 * MASTER, OPEN WHILE R0 IS LOW
-Nmr5 s1 fb_reset vdd vdd pmos_lvt l=20n nfin=1     ; minimum, fb_reset sees the two 1-fin gates it always had
+Nmr5 s1 fbn vdd vdd pmos_lvt l=20n nfin=1          ; minimum
 Nmr6 m r0i s1 vdd pmos_lvt l=20n nfin=1            ; clock devices next to m
 Nmr7 m r0b s2 vss nmos_lvt l=20n nfin=1            ; as Nmr6
-Nmr8 s2 fb_reset vss vss nmos_lvt l=20n nfin=1     ; as Nmr5
+Nmr8 s2 fbn vss vss nmos_lvt l=20n nfin=1          ; as Nmr5
 Nmr9 mq m vdd vdd pmos_lvt l=20n nfin=2            ; regenerating pair, 2 fins against the 0.15 fF wires
 Nmr10 mq m vss vss nmos_lvt l=20n nfin=2           ; as Nmr9
 Nmr11 s3 mq vdd vdd pmos_lvt l=20n nfin=2          ; feedback, closed while R0 is high
 Nmr12 m r0b s3 vdd pmos_lvt l=20n nfin=2           ; as Nmr11
 Nmr13 m r0i s4 vss nmos_lvt l=20n nfin=2           ; as Nmr11
-Nmr14 s4 mq vss vss nmos_lvt l=20n nfin=2          ; as Nmr11
+Nmr14 s4 mq s9 vss nmos_lvt l=20n nfin=2           ; as Nmr11
+Nmr29 s9 fbn vss vss nmos_lvt l=20n nfin=2         ; as Nmr11, off while fb_reset sets m
+Nmr30 m fbn vdd vdd pmos_lvt l=20n nfin=1          ; sets m while fb_reset is high, no fight
 
 * SLAVE, OPEN WHILE R0 IS HIGH
-Nmr15 s5 mq vdd vdd pmos_lvt l=20n nfin=1          ; drives s, the output inverter and its keeper
+Nmr15 s5 mq vdd vdd pmos_lvt l=20n nfin=1          ; minimum
 Nmr16 s r0b s5 vdd pmos_lvt l=20n nfin=1           ; as Nmr15
 Nmr17 s r0i s6 vss nmos_lvt l=20n nfin=1           ; as Nmr15
 Nmr18 s6 mq vss vss nmos_lvt l=20n nfin=1          ; as Nmr15
-Nmr19 sq s vdd vdd pmos_lvt l=20n nfin=1           ; minimum, holds s while R0 is low
-Nmr20 sq s vss vss nmos_lvt l=20n nfin=1           ; as Nmr19
-Nmr21 s7 sq vdd vdd pmos_lvt l=20n nfin=1          ; as Nmr19
-Nmr22 s r0i s7 vdd pmos_lvt l=20n nfin=1           ; as Nmr19
-Nmr23 s r0b s8 vss nmos_lvt l=20n nfin=1           ; as Nmr19
-Nmr24 s8 sq vss vss nmos_lvt l=20n nfin=1          ; as Nmr19
-Nmr25 qrst s vdd vdd pmos_lvt l=20n nfin=2         ; drives qrst, the divider resets and the quad_divider reset
-Nmr26 qrst s vss vss nmos_lvt l=20n nfin=2         ; as Nmr25
+Nmr19 sq s vdd vdd pmos_lvt l=20n nfin=2           ; drives the qrst inverter and the keeper
+Nmr20 sq s vss vss nmos_lvt l=20n nfin=2           ; as Nmr19
+Nmr21 s7 sq vdd vdd pmos_lvt l=20n nfin=1          ; minimum keeper, closed while R0 is low
+Nmr22 s r0i s7 vdd pmos_lvt l=20n nfin=1           ; as Nmr21
+Nmr23 s r0b s8 vss nmos_lvt l=20n nfin=1           ; as Nmr21
+Nmr24 s8 sq s10 vss nmos_lvt l=20n nfin=1          ; as Nmr21
+Nmr31 s10 fbn vss vss nmos_lvt l=20n nfin=1        ; as Nmr21, off while fb_reset sets s
+Nmr32 s fbn vdd vdd pmos_lvt l=20n nfin=1          ; sets s while fb_reset is high
+Nmr25 qrst sq vdd vdd pmos_lvt l=20n nfin=2        ; drives qrst, the divider resets and the quad_divider reset
+Nmr26 qrst sq vss vss nmos_lvt l=20n nfin=2        ; as Nmr25
 
 * MODE DECODE
 Nm12 sel1b n_sel1 vdd vdd pmos_lvt l=20n nfin=1   ; static select, minimum
@@ -166,4 +175,7 @@ Cw43 s6 vss {wire_cap}
 Cw44 s7 vss {wire_cap}
 Cw45 s8 vss {wire_cap}
 Cw46 sq vss {wire_cap}
+Cw47 fbn vss {wire_cap}
+Cw48 s9 vss {wire_cap}
+Cw49 s10 vss {wire_cap}
 .ends feedback_divider
