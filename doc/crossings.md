@@ -2,7 +2,7 @@
 
 # Crossings
 
-We run each block's shortest bench once at the crossings of the specification's ranges, outside CI, on the schematic (commit b86ffabc8a68), through signoff sim with the corner and settings below. A figure that signoff did not record or that does not read as a number is marked missing, and a bench not run at a crossing is marked not run.
+We run each block's shortest bench once at the crossings of the specification's ranges, outside CI, on the schematic (commit 98f4205d9bec), through signoff sim with the corner and settings below. A figure that signoff did not record or that does not read as a number is marked missing, and a bench not run at a crossing is marked not run.
 
 | Crossing | Corner | Settings |
 |---|---|---|

@@ -62,11 +62,11 @@ Only double-sampling mode has been simulated on transistors so far.
 | charge_pump (x2) | 42 | 6-bit binary DAC into cascoded mirrors, source-side switches with dummies in the references |
 | loop_filter | 34 | R 9.3 kOhm, Cz 5.5 pF, Cp 0.29 pF, preset gates under 0.5 kOhm onto vctrl and Cz |
 | ring_vco | 84 | four pseudo-differential stages with shared header and footer, 4-bit bank on all eight nodes |
-| feedback_divider | 93 | TSPC /4-/5-/6 Johnson counter, differential toggle, static master-slave retiming of the release on R0 |
+| feedback_divider | 99 | TSPC /4-/5-/6 Johnson counter, differential toggle, static master-slave retiming of the release on R0 |
 | bias_gen | 13 | 0.5 VDD over a resistor for the pump unit, ring bias, preset ladder |
 | out_buffer | 8 | four tapered inverters into 40 fF |
 
-The whole loop deck holds 578 transistors.
+The whole loop deck holds 584 transistors.
 
 ## Results
 

@@ -225,16 +225,22 @@ A release of fb_reset about 10 ps before the R0 edge, within about a picosecond 
 
 The cause is the flop itself, a TSPC stage without keepers. In the ss_hot run with qrst 2.41 ns late, the R0 edge cut off the first stage's pull-up while rx had reached only 0.09 V. rx then floated near 0.1 V, so the second stage's dynamic node ry discharged through a device in weak inversion, from 0.69 V to 0.31 V over 2.4 ns, and qrst fell when ry crossed the third stage's threshold. Nothing regenerates these nodes while R0 is high, so qrst can leave reset anywhere in the 2.5 ns high phase, from a window of release times about a picosecond wide. The falling-edge launch keeps the logic's release 1.25 ns from this window, but it does not meet the test of a release swept across the R0 edge. A second retiming stage on R0 would also do, but it adds one R0 period (5 ns) to the release, and the loop bench's release timing and its behavioural divider would have to move with it.
 
-The retiming stage is now a static master-slave flop, still on one R0 edge. R0 is buffered into r0b and r0i inside the cell by a 2-fin inverter, so R0 keeps its load of four gate fins, and fb_reset keeps its two 1-fin gates. The master is a clocked inverter into a cross-coupled pair of 2-fin inverters that closes as R0 rises, so a release at the decision point leaves m near its trip point and the pair regenerates it. The slave is a clocked inverter with a 1-fin keeper for the low phase of R0, and the 2-fin qrst driver is unchanged. The loop bench's behavioural divider (one d_dff on R0) still describes it.
+The retiming stage is now a static master-slave flop, still on one R0 edge. R0 is buffered into r0b and r0i inside the cell by a 2-fin inverter, so R0 keeps its load of four gate fins, and fb_reset keeps its two 1-fin gates. The master is a clocked inverter into a cross-coupled pair of 2-fin inverters that closes as R0 rises, so a release at the decision point leaves m near its trip point and the pair regenerates it. The slave is a clocked inverter with a 1-fin keeper for the low phase of R0, and the 2-fin qrst driver is unchanged. fb_reset high also sets both latches directly, so the reset now asserts without waiting for R0, and only the release is retimed. The loop bench's behavioural divider (one d_dff on R0) still describes the release.
 
 | Run (release, schematic) | Worst V0 from R0 | Decision point from R0 | Latest qrst fall from R0 | Run time |
 |---|---|---|---|---|
-| tt | 0.230 ns | -13.8 ps | 40 ps | 6.9 min |
-| ss_hot | 0.240 ns | -19.4 ps | 59 ps | 7.1 min |
-| ff_cold | 0.224 ns | -9.6 ps | 30 ps | 7.0 min |
-| ss_hot at -40 C | 0.235 ns | -15.2 ps | 55 ps | 6.4 min |
+| tt | 0.230 ns | -22.9 ps | 37 ps | 6.9 min |
+| ss_hot | 0.240 ns | -31.4 ps | 52 ps | 7.2 min |
+| ff_cold | 0.224 ns | -17.3 ps | 29 ps | 6.5 min |
+| ss_hot at -40 C | 0.235 ns | -25.7 ps | 44 ps | 7.0 min |
 
-A longer bisection of the ss_hot decks came within 5 fs of the decision point. qrst then fell 97 ps after R0, against 38 ps for a release 50 ps early, and V0 still came 0.239 ns after R0 (release decks, ss_hot, schematic). Each halving of the distance added about 3.4 ps, a time constant near 5 ps, so holding qrst for even 1 ns would take a release within about 1e-80 ps of the decision point. The row release_aligned is met at every corner run.
+The latest qrst fall in each run comes from the bisection's release nearest the decision point, 0.3 to 0.4 ps before it. The row release_aligned is met at every corner run. With the flop in the deck, quad_skew gave 3.97 ps at ss_hot against 3.93 ps before (2.40 ps on the feedback side), and osc at ff_cold gave 2.85 to 10.73 GHz with a least overlap of 80.8%, the same as before (schematic).
+
+A longer bisection of the ss_hot decks came within 5 fs of the decision point. qrst then fell 97 ps after R0, against 38 ps for a release 50 ps early, and V0 still came 0.239 ns after R0 (release decks, ss_hot, schematic, flop without the set). Each halving of the distance added about 3.4 ps, a time constant near 5 ps, so holding qrst for even 1 ns would take a release within about 1e-80 ps of the decision point.
+
+### Static retiming flop came up in reset with fb_reset low
+
+The first static flop met release_aligned in all four release runs (V0 0.224 to 0.240 ns after R0), but it came up in reset whenever R0 was already high at power-up. Both master nodes start at zero, the master's forward inverter outruns its stacked keeper and leaves m at the reset level, and the open slave copies it. With fb_reset tied low the feedback divider then waited for the first clean R0 edge, 5.06 ns after power-up in seed 4, while the mismatch bench expects it to run from power-up, so V270 had no edge in the window that closes at 8.1 ns (quad_skew, ss_hot, schematic). The stored polarity was turned over, so that both power-up races now end released, and fb_reset sets m and s through a pmos each, with a series nmos in each keeper so that the set never fights it. The flop now comes up in reset with fb_reset high and released with it low, and seed 4 ran from power-up with V0 at 3.85 ns (quad_skew deck of seed 4, ss_hot, schematic).
 
 ## out_buffer
 
