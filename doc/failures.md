@@ -236,7 +236,7 @@ The retiming stage is now a static master-slave flop, still on one R0 edge. R0 i
 
 The latest qrst fall in each run comes from the bisection's release nearest the decision point, 0.3 to 0.4 ps before it. The row release_aligned is met at every corner run. With the flop in the deck, quad_skew gave 3.97 ps at ss_hot against 3.93 ps before (2.40 ps on the feedback side), and osc at ff_cold gave 2.85 to 10.73 GHz with a least overlap of 80.8%, the same as before (schematic).
 
-A longer bisection of the ss_hot decks came within 5 fs of the decision point. qrst then fell 97 ps after R0, against 38 ps for a release 50 ps early, and V0 still came 0.239 ns after R0 (release decks, ss_hot, schematic, flop without the set). Each halving of the distance added about 3.4 ps, a time constant near 5 ps, so holding qrst for even 1 ns would take a release within about 1e-80 ps of the decision point.
+A longer bisection of the ss_hot decks came within 3 fs of the decision point. qrst then fell 70 ps after R0, against 46 ps for a release 50 ps early, and V0 still came 0.239 ns after R0 (release decks, ss_hot, schematic). Each halving of the distance added about 2.7 ps, a time constant near 4 ps, so holding qrst for even 1 ns would take a release within about 1e-100 ps of the decision point.
 
 ### Static retiming flop came up in reset with fb_reset low
 
