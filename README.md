@@ -55,7 +55,7 @@ the whole transistor loop (N = 12, double-sampling mode). The settling run has t
 feedback divider as behavioural blocks fitted to the transistor ring measured in the same bench
 run, with the other 556 transistors kept. It starts on frequency with V 80 ps late, settles for
 3.6 R Cz time constants (184, 265 and 120 ns at tt, ss_hot and ff_cold) and holds for 40 ns. The
-transistor run then takes ten reference cycles with all 734 transistors, started from the
+transistor run then takes ten reference cycles with all 755 transistors, started from the
 settled vctrl, Cz and phase with a 40 ps error. Its clock path (ref_buffer, both quad_dividers
 and the four PFDs) carries one fixed draw of threshold mismatch with the quad_skew bench's sigma,
 so that the 200 and 400 MHz spurs are there to see. Lock needs both runs, the static phase error and

@@ -62,11 +62,11 @@ Only double-sampling mode has been simulated on transistors so far.
 | charge_pump (x2) | 115 | 6-bit binary DAC into cascoded mirrors whose reference drains an amplifier each holds at out, both currents running all the time and steered at the cascode drains to out or to a dump node that a two-stage buffer holds at out |
 | loop_filter | 44 | R 2.5 kOhm, Cz 20.5 pF, Cp 1.08 pF, preset gates onto Cz from a divider for each level that runs only while selected, R bypass under 0.5 kOhm |
 | ring_vco | 100 | four pseudo-differential stages with shared header and footer, gate loads and a 4-bit binary bank on all eight nodes, every device and capacitor scaled by 24 for phase noise |
-| feedback_divider | 78 | TSPC /4-/5-/6 Johnson counter, differential toggle, TSPC retiming of the release on R0 |
+| feedback_divider | 99 | TSPC /4-/5-/6 Johnson counter, differential toggle, static master-slave retiming of the release on R0 |
 | bias_gen | 12 | 0.5 VDD over a resistor for the pump DAC unit and its cascode bias |
 | out_buffer | 8 | four tapered inverters into 40 fF |
 
-The whole loop deck holds 734 transistors.
+The whole loop deck holds 755 transistors.
 
 ## Results
 
