@@ -296,7 +296,7 @@ def fitted_blocks(volts, freqs, vdd, n=N):
     return f"""
 * FITTED OSCILLATOR AND DIVIDE-BY-{n}
 * dck/dt = -w quad and dquad/dt = w ck, with w = 2 pi f(vctrl) / {n}, on 1 pF each
-.subckt ring_vco_fit vctrl vrb band0 band1 band2 band3 ck ckb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
+.subckt ring_vco_fit vctrl band0 band1 band2 band3 ck ckb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
 Cck ck vss 1p
 Cquad quad vss 1p
 Bck vss ck I = -1p * {omega} * v(quad)

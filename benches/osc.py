@@ -52,7 +52,7 @@ def circuit(ctx):
         "",
         "* RING, BIAS AND REAL LOADS",
         "Xbias pb0 pb1 pb2 pb3 vdd 0 bias_gen",
-        "Xring vctrl 0 band0 band1 band2 band3 ck ckb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring_vco",
+        "Xring vctrl band0 band1 band2 band3 ck ckb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring_vco",
         "Xdivider ck n_sel0 n_sel1 fb_reset r0 fb fbb qrst vdd 0 feedback_divider",
         "Xbuffer ckb clk_out vdd 0 out_buffer",
         "Cclock_tree clk_out 0 40f",

@@ -66,9 +66,9 @@ def ring_devices(text, name="ring_vco"):
     if not match:
         raise ngspice.SimulationError(f"no .subckt {name} in the cell netlist")
     ports = [p for p in match.group(1).split() if "=" not in p and p.lower() != "params:"]
-    if len(ports) != 18:
-        raise ngspice.SimulationError(f"{name} has {len(ports)} ports, expected 18")
-    control, bands, phases, supplies = ports[0], ports[2:6], ports[8:16], ports[16:18]
+    if len(ports) != 17:
+        raise ngspice.SimulationError(f"{name} has {len(ports)} ports, expected 17")
+    control, bands, phases, supplies = ports[0], ports[1:5], ports[7:15], ports[15:17]
 
     groups = {}
     for line in match.group(2).splitlines():
@@ -417,9 +417,8 @@ def noise_circuit(ctx):
     for bit in range(4):
         lines += [f"Vband{bit} band{bit}_drive 0 0", f"Rband{bit} band{bit}_drive band{bit} 1k"]
     lines += ["", "* RING",
-              "Xring vctrl vrb band0 band1 band2 band3 ck ckb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_ring 0 ring_vco"]
+              "Xring vctrl band0 band1 band2 band3 ck ckb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_ring 0 ring_vco"]
     lines += [f"Cwire_{net} {net} 0 {{wire_cap}}" for net in ("ck", "ckb")]
-    lines.append("Rvrb vrb 0 1meg  ; vrb is unconnected in the ring, so it needs a DC path")
     return "\n".join(lines) + "\n"
 
 

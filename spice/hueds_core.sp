@@ -29,7 +29,7 @@ Xbias pb0 pb1 pb2 pb3 vdd vss bias_gen
 
 * OSCILLATOR AND OUTPUT
 * The ring is starved from vctrl alone, so its bias pin is tied to vss.
-Xvco vctrl vss band0 band1 band2 band3 ck ckb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring_vco
+Xvco vctrl band0 band1 band2 band3 ck ckb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring_vco
 Xout ckb clk_out vdd vss out_buffer
 
 * WIRE LOADS BETWEEN CELLS

@@ -1,4 +1,4 @@
-.subckt ring_vco vctrl vrb band0 band1 band2 band3 ck ckb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss scale=24
+.subckt ring_vco vctrl band0 band1 band2 band3 ck ckb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss scale=24
 
 * scale multiplies every ring device and bank capacitor, and so the ring's power, while the
 * frequencies hold, and the phase noise falls as 10 log(scale). At 24 the ring draws 0.90 mW at
@@ -8,7 +8,7 @@
 
 * The two inverters of a stage share one header and one footer. With both nodes of a stage equal,
 * they split that current and lose to the cross-coupled pair, so the ring cannot rest in an
-* equal-node state. vrb is left unconnected.
+* equal-node state.
 
 * STAGE 0 (ph0, ph4)
 Nh0 sp0 vss vdd vdd pmos_lvt l=20n nfin={3*scale}  ; sets the ring current, 53 uA per unit of scale at 4.8 GHz, tt

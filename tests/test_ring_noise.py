@@ -207,7 +207,7 @@ def test_nan_and_negative_noise_fail():
     assert rn.check_noise("onoise_n.xring.nc0", [0.0, 1e-24]).size == 2
 
 
-RING = """.subckt ring_vco vctrl vrb band0 band1 band2 band3 ck ckb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
+RING = """.subckt ring_vco vctrl band0 band1 band2 band3 ck ckb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
 + params: k=8
 Nh0 sp0 vss vdd vdd pmos_lvt l=20n nfin={3*k}  ; header
 Nc0 sn0 vctrl vss vss nmos_lvt l=40n nfin={4*k}

@@ -1,4 +1,4 @@
-.subckt ring_vco vctrl vrb band0 band1 band2 band3 ck ckb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
+.subckt ring_vco vctrl band0 band1 band2 band3 ck ckb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
 * 4.8 GHz at 0.5 VDD, 3 GHz/V; the band code is ignored
 Aosc vctrl ckd oscillator
 Ainv ckd ckbd gate_inv

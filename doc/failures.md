@@ -396,7 +396,7 @@ A development run given `--workdir` as a relative path stopped on its first deck
 
 ### No operating point for the noise decks with the divider
 
-With the ring's nodes held at their transient values and the divider, output buffer and bias generator in the deck, gmin stepping, source stepping and the transient operating point all failed, after 6 minutes (ring_noise, tt, schematic). The divider's latches have several states, and nothing holds them. Those loads sit behind the tap inverters and reach no held node at DC, so the noise decks leave them out. The floating vrb port then needs a resistor to ground.
+With the ring's nodes held at their transient values and the divider, output buffer and bias generator in the deck, gmin stepping, source stepping and the transient operating point all failed, after 6 minutes (ring_noise, tt, schematic). The divider's latches have several states, and nothing holds them. Those loads sit behind the tap inverters and reach no held node at DC, so the noise decks leave them out.
 
 ### Divider still behind the ring at ff_cold
 
