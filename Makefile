@@ -3,7 +3,7 @@ CORNER ?= tt
 MODE ?= ds
 N ?= 12
 
-.PHONY: all test signoff check loop osc model fit model-loop noise tables plots dev-loop crossings clean
+.PHONY: all test signoff check transistor-loop osc model fit model-loop noise tables plots dev-loop crossings clean
 
 all: test
 
@@ -18,7 +18,9 @@ signoff:
 
 check: test signoff
 
-loop:
+# the loop bench at one corner: ring fit, settling run with the fitted ring, ten cycles on
+# transistors and the model comparison; about 20 to 28 minutes alone
+transistor-loop:
 	$(PYTHON) -m benches.loop --corner $(CORNER)
 
 osc:
@@ -52,7 +54,7 @@ plots:
 
 # behavioural and transistor cells mixed, e.g. make dev-loop TRANSISTOR=ring_vco,pfd
 dev-loop:
-	$(PYTHON) -m benches.dev_loop --transistor "$(TRANSISTOR)"
+	$(PYTHON) -m benches.dev.loop --transistor "$(TRANSISTOR)"
 
 # shortest benches at the crossings, outside CI; a part: make crossings BENCHES=release CROSSINGS=slow_cold
 crossings:

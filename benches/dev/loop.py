@@ -62,7 +62,7 @@ def main(argv=None):
     if args.stop <= ENABLE + loop.HOLD:
         parser.error(f"--stop must exceed {(ENABLE + loop.HOLD) * 1e9:.0f} ns")
     label = "all" if chosen == set(loop.CELLS) else ("-".join(sorted(chosen)) or "behavioural")
-    workdir = ngspice.ROOT / "build" / "dev" / "dev_loop" / label
+    workdir = ngspice.ROOT / "build" / "dev" / "loop" / label
     workdir.mkdir(parents=True, exist_ok=True)
     corner = ngspice.corners()[args.corner]
     header = workdir / "header.spice"
@@ -96,5 +96,5 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (ngspice.SimulationError, ValueError) as error:
-        print(f"dev_loop failed: {error}", file=sys.stderr)
+        print(f"development loop failed: {error}", file=sys.stderr)
         sys.exit(1)
