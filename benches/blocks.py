@@ -24,12 +24,14 @@ RAMP_PERIODS = 12                # guessed periods of the ramp, 15 to 22 cycles 
 RAMP_TAIL = 1e-9
 
 # PUMP RUNS
-# Each transient steps the code with both pumps into held outputs, one direction a run.
-BITS = (1, 2, 4, 8, 16, 32)
-CHECK_CODES = (15, 33, 63)       # measured whole, against code 0 plus their bits' steps
+# Each transient steps the code with both pumps into held outputs, one direction a run. Whole
+# codes are measured on a grid and a code between two of them is interpolated, because the
+# steered pumps' DN side does not add up from its single bits (code 15 7% off its bits at tt).
+GRID_CODES = (0, 8, 12, 16, 20, 24, 28, 32, 36, 40, 44, 48, 52, 56, 60, 63)
+CHECK_CODES = (33,)              # measured whole, against the grid's interpolation
 X2_CODE = 33
 LEAKAGE_CODE = 33
-SUM_TOLERANCE = 0.05             # a whole code against its bits, the pump_code row's share
+SUM_TOLERANCE = 0.05             # a whole code against the grid, the pump_code row's share
 PUMP_START = 100e-9              # bias_gen starts in about 30 ns
 PUMP_LEAK_START = 200e-9
 PUMP_DWELL = 10e-9
@@ -237,7 +239,7 @@ def pump_runs():
     runs = {}
     for direction in ("up", "dn"):
         # falling codes, since from a small code the mirror gates slew for longer than a step
-        codes = sorted(BITS + CHECK_CODES, reverse=True)
+        codes = sorted(GRID_CODES + CHECK_CODES, reverse=True)
         runs[f"pump_{direction}"] = [(code, 0, direction) for code in codes]
         runs[f"pump_{direction}"].append((X2_CODE, 1, direction))
     runs["pump_off"] = [(LEAKAGE_CODE, 0, "off")]
@@ -355,15 +357,14 @@ def read_pump_run(path, hold_v, vdd, segments, start=PUMP_START, cz_f=None):
 
 
 def pump_fit(reads):
-    """Per-code UP and DN currents (A, magnitudes) of both pumps from their bits, the x2 ratio and the leakage.
+    """Per-code UP and DN currents (A, magnitudes) of both pumps, the x2 ratio and the leakage.
 
     reads maps (code, x2, direction) to (pump 1, pump 2) currents into vctrl, so DN reads negative.
-    The bits that are off leak into the pump reference (0.13 uA at ss_hot, which put code 15 5.8%
-    high as a plain sum of bits), so a code's current is that common leakage plus each of its bits'
-    own step, the leakage taken from the six bits and code 63. Codes 15 and 33, measured whole, must
-    agree with that within SUM_TOLERANCE.
+    Each code between two grid codes is interpolated linearly, and code 33, measured whole, must
+    agree with that within SUM_TOLERANCE. Code 0 is the off bits' leakage alone, which the model
+    adds apart, so it is kept only when it flows the pump's way.
     """
-    needed = [(code, 0, direction) for direction in ("up", "dn") for code in BITS + CHECK_CODES]
+    needed = [(code, 0, direction) for direction in ("up", "dn") for code in GRID_CODES + CHECK_CODES]
     needed += [(X2_CODE, 1, "up"), (X2_CODE, 1, "dn"), (LEAKAGE_CODE, 0, "off")]
     missing = [key for key in needed if key not in reads]
     if missing:
@@ -372,21 +373,16 @@ def pump_fit(reads):
     tables = {}
     for direction, sign in (("up", 1.0), ("dn", -1.0)):
         for pump in (0, 1):
-            single = np.array([sign * reads[(bit, 0, direction)][pump] for bit in BITS])
-            full = sign * reads[(63, 0, direction)][pump]
-            common = (single.sum() - full) / (len(BITS) - 1)
-            steps = single - common
-            if np.any(steps <= 0):
-                raise FitError(f"pump {pump + 1} {direction} has a bit of the wrong sign or none")
-            codes = np.array([common + sum(steps[k] for k in range(6) if code >> k & 1)
-                              for code in range(parameters.CODES)])
-            # code 0 is the leakage alone, of either sign, which the model adds apart
-            codes[0] = max(codes[0], 0.0)
+            grid = np.array([sign * reads[(code, 0, direction)][pump] for code in GRID_CODES])
+            if np.any(np.diff(grid[1:]) <= 0) or grid[1] <= 0:
+                raise FitError(f"pump {pump + 1} {direction} has a code of the wrong sign or not rising")
+            grid[0] = max(grid[0], 0.0)
+            codes = np.interp(np.arange(parameters.CODES), GRID_CODES, grid)
             for code in CHECK_CODES:
                 whole = sign * reads[(code, 0, direction)][pump]
                 if abs(whole / codes[code] - 1) > SUM_TOLERANCE:
                     raise FitError(f"pump {pump + 1} {direction} code {code}: {whole * 1e6:.3f} uA against "
-                                   f"{codes[code] * 1e6:.3f} uA from its bits")
+                                   f"{codes[code] * 1e6:.3f} uA from the grid")
             tables[(pump, direction)] = codes
 
     plain = reads[(X2_CODE, 0, "up")][0] - reads[(X2_CODE, 0, "dn")][0]

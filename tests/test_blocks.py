@@ -19,13 +19,13 @@ def straight_table(gain=6e9, top=7.0e9, step=0.93):
     return np.array([centre + gain * (VOLTS - 0.5 * VDD) * centre / top for centre in centres])
 
 
-def pump_reads(scale_up=1.0, scale_dn=1.0, code_error=0.0, leakage=2e-9, x2=2.0, off_bit=0.0):
-    # off_bit is the current that each bit adds while it is off
+def pump_reads(scale_up=1.0, scale_dn=1.0, code_error=0.0, leakage=2e-9, x2=2.0, bow=0.0):
+    # bow bends the DAC: the current per code grows by this share a code
     reads = {}
     for direction, sign, scale in (("up", 1, scale_up), ("dn", -1, scale_dn)):
-        for code in (0,) + blocks.BITS + blocks.CHECK_CODES:
-            value = sign * (scale * UNIT * code + off_bit * (6 - bin(code).count("1")))
-            if code in (15, 33):
+        for code in blocks.GRID_CODES + blocks.CHECK_CODES:
+            value = sign * scale * UNIT * code * (1 + bow * code)
+            if code == 33:
                 value *= 1 + code_error
             reads[(code, 0, direction)] = (value, value)
         reads[(blocks.X2_CODE, 1, direction)] = (sign * scale * UNIT * blocks.X2_CODE * x2, 0.0)
@@ -114,7 +114,7 @@ def test_garbled_ring_file_fails(tmp_path):
 
 # PUMPS
 
-def test_per_code_currents_add_up_from_bits():
+def test_per_code_currents_from_the_grid():
     pumps = blocks.pump_fit(pump_reads(scale_up=1.0, scale_dn=1.02))
     assert pumps["pump1_up_current_a"][45] == pytest.approx(45 * UNIT, rel=1e-12)
     assert pumps["pump2_dn_current_a"][45] == pytest.approx(45 * UNIT * 1.02, rel=1e-12)
@@ -122,13 +122,13 @@ def test_per_code_currents_add_up_from_bits():
     assert len(pumps["pump1_up_current_a"]) == parameters.CODES
 
 
-def test_leakage_of_off_bits_is_not_added_once_a_bit():
-    # 20 nA a bit while off: simply added, the bits would put code 15 0.36 uA (5%) high
-    pumps = blocks.pump_fit(pump_reads(off_bit=20e-9))
-    assert pumps["pump1_up_current_a"][15] == pytest.approx(15 * UNIT + 2 * 20e-9, rel=1e-12)
-    assert pumps["pump1_up_current_a"][40] == pytest.approx(40 * UNIT + 4 * 20e-9, rel=1e-12)
-    assert pumps["pump2_dn_current_a"][63] == pytest.approx(63 * UNIT, rel=1e-12)
-    assert pumps["pump1_up_current_a"][0] == pytest.approx(6 * 20e-9, rel=1e-12)
+def test_a_bent_dac_is_followed_between_grid_codes():
+    # 0.2% more current a code: exact on the grid, within the chord's sag between, never a bit sum
+    pumps = blocks.pump_fit(pump_reads(bow=2e-3))
+    assert pumps["pump1_up_current_a"][40] == pytest.approx(40 * UNIT * 1.08, rel=1e-12)
+    assert pumps["pump1_up_current_a"][42] == pytest.approx(42 * UNIT * (1 + 2e-3 * 42), rel=2e-4)
+    assert pumps["pump1_up_current_a"][42] > 42 * UNIT * (1 + 2e-3 * 42)
+    assert pumps["pump2_dn_current_a"][63] == pytest.approx(63 * UNIT * (1 + 2e-3 * 63), rel=1e-12)
 
 
 def test_x2_ratio_and_leakage():
@@ -139,13 +139,13 @@ def test_x2_ratio_and_leakage():
 
 def test_code_that_disagrees_with_its_bits_fails():
     blocks.pump_fit(pump_reads(code_error=0.04))
-    with pytest.raises(blocks.FitError, match="from its bits"):
+    with pytest.raises(blocks.FitError, match="from the grid"):
         blocks.pump_fit(pump_reads(code_error=0.08))
 
 
 def test_swapped_pump_direction_fails():
     reads = pump_reads()
-    reads[(4, 0, "dn")] = (-reads[(4, 0, "dn")][0], -reads[(4, 0, "dn")][1])
+    reads[(8, 0, "dn")] = (-reads[(8, 0, "dn")][0], -reads[(8, 0, "dn")][1])
     with pytest.raises(blocks.FitError, match="wrong sign"):
         blocks.pump_fit(reads)
 
