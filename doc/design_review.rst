@@ -154,39 +154,49 @@ and the run that covers it.
        was shown at no corner.
      - high
      - The loop bench runs the specification's two runs. The settling run has the ring and
-       the feedback divider as XSPICE blocks fitted to the ring measured in the same bench
-       run, with every other block on transistors. Ten reference cycles then run on
-       transistors alone from the settled vctrl, Cz and phase. Both runs start with the bias
-       and pumps at their operating point and vctrl at the lock voltage.
-     - loop bench, rows lock_typical and lock, every corner.
+       the feedback divider as behavioural blocks fitted to the ring measured in the same bench
+       run (a quadrature pair of B-sources, since d_osc stalled the time step), with every
+       other block on transistors. Ten reference cycles then run on transistors alone from the
+       settled vctrl, Cz and phase. Both runs start with the bias and pumps at their operating
+       point and vctrl at the lock voltage.
+     - loop bench, rows lock_typical and lock, every corner, with its time a corner in the
+       README.
    * - DR10
      - The ring draws about 57 uW at tt, so its phase noise alone is near the jitter limit.
      - high
-     - Not done yet. The ring's power is to be set from the noise estimate by scaling every
-       ring device and bank capacitor.
-     - Later: model bench rj_ps and phase noise by source.
+     - Every ring device and bank capacitor scaled by 24 (0.90 mW at 4.8 GHz, tt), with 40 nm
+       stage devices and footers against flicker and gate loads in place of the fixed wiring
+       share. The ring's L(1 MHz) went from -74 to -88 dBc/Hz at tt (estimate).
+     - model bench rj_ps and its parts by source at every corner; doc/plots/phase_noise.png;
+       osc bench rows at every corner.
    * - DR11
      - The measured oscillator gain (6.4 to 9.2 GHz/V at tt) puts the trimmed pump code at
        13 to 19, where the pumps' charge sharing reads as 25 to 29 ps of static phase error.
      - high
-     - Not done yet. The nominal code moves to mid-range with a larger pump current and R
-       lowered, Cz and Cp raised in proportion, and the charge-sharing cause is removed.
-     - detector_offset and loop spe_ps, every corner (both on signoff/pending).
+     - A 0.75 uA unit with R 2.5 kOhm, Cz 20.5 pF and Cp 1.08 pF (R Cz and the pole/zero
+       ratio kept), and a trim constant that puts the code near mid-range (33 at a fitted
+       6 GHz/V and N = 10). Both pump currents run all the time and are steered at the cascode
+       drains, so no source node is switched and no charge is shared.
+     - detector_offset and loop spe_ps at every corner; model bench trimmed codes.
    * - DR12
      - The detector offset grows to about -80 ps at ss_hot from leakage into vctrl, and the
        offset bench looks only at 0.5 VDD.
      - high
-     - Not done yet. Low-leakage switches on vctrl and Cz, and the offset bench at 0.35, 0.5
-       and 0.65 VDD.
-     - detector_offset, every corner (on signoff/pending).
+     - Stacked DAC switch pairs, steering gates with a few millivolts across them when off,
+       preset levels from dividers that run only while selected, and the offset bench at 0.35,
+       0.5 and 0.65 VDD.
+     - detector_offset at three control voltages, every corner.
    * - DR13
      - fb_reset was launched and retimed on the same reference edge, so a marginal retiming
        flop could start V0 2.5 ns off, in the second stable state.
      - high
      - The loop bench releases fb_reset on a falling reference edge, half a period from the
-       retiming R0 edge, as the logic will. The release sweep across the R0 edge is not
-       built yet.
-     - loop bench release at 2.25 ns; later a release bench at every corner.
+       retiming R0 edge, as the logic will. The release sweep found a worse case than the
+       review's: a release within about 1 ps of the keeper-less TSPC retiming stage's decision
+       point held qrst for up to 2.4 ns at ss_hot. The stage is now a static master-slave flop
+       that regenerates with a time constant near 4 ps.
+     - release bench, project row release_aligned, every corner and the slow and cold
+       crossing.
    * - DR14
      - The spur was measured without mismatch, where the 200 and 400 MHz spurs vanish by
        symmetry.
