@@ -374,8 +374,9 @@ def pump_fit(reads):
     for direction, sign in (("up", 1.0), ("dn", -1.0)):
         for pump in (0, 1):
             grid = np.array([sign * reads[(code, 0, direction)][pump] for code in GRID_CODES])
-            if np.any(np.diff(grid[1:]) <= 0) or grid[1] <= 0:
-                raise FitError(f"pump {pump + 1} {direction} has a code of the wrong sign or not rising")
+            # a DAC need not be monotonic, and a bad bit must show in the model, not stop the fit
+            if np.any(grid[1:] <= 0):
+                raise FitError(f"pump {pump + 1} {direction} has a code of the wrong sign or none")
             grid[0] = max(grid[0], 0.0)
             codes = np.interp(np.arange(parameters.CODES), GRID_CODES, grid)
             for code in CHECK_CODES:

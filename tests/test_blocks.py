@@ -143,6 +143,19 @@ def test_code_that_disagrees_with_its_bits_fails():
         blocks.pump_fit(pump_reads(code_error=0.08))
 
 
+def test_a_dac_that_falls_at_a_bit_is_kept():
+    # the top bit at half its weight: code 32 below code 28, which the model must see
+    reads = pump_reads()
+    for code in blocks.GRID_CODES + blocks.CHECK_CODES:
+        if code >= 32:
+            for direction, sign in (("up", 1), ("dn", -1)):
+                value = sign * UNIT * (code - 16)
+                reads[(code, 0, direction)] = (value, value)
+    pumps = blocks.pump_fit(reads)
+    assert pumps["pump1_up_current_a"][40] == pytest.approx(24 * UNIT, rel=1e-12)
+    assert pumps["pump1_dn_current_a"][28] == pytest.approx(28 * UNIT, rel=1e-12)
+
+
 def test_swapped_pump_direction_fails():
     reads = pump_reads()
     reads[(8, 0, "dn")] = (-reads[(8, 0, "dn")][0], -reads[(8, 0, "dn")][1])
