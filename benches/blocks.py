@@ -27,7 +27,7 @@ RAMP_TAIL = 1e-9
 # Each transient steps the code with both pumps into held outputs, one direction a run. Whole
 # codes are measured on a grid and a code between two of them is interpolated, because the
 # steered pumps' DN side does not add up from its single bits (code 15 7% off its bits at tt).
-GRID_CODES = (0, 8, 12, 16, 20, 24, 28, 32, 36, 40, 44, 48, 52, 56, 60, 63)
+GRID_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 CHECK_CODES = (33,)              # measured whole, against the grid's interpolation
 X2_CODE = 33
 LEAKAGE_CODE = 33

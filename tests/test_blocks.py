@@ -126,7 +126,7 @@ def test_a_bent_dac_is_followed_between_grid_codes():
     # 0.2% more current a code: exact on the grid, within the chord's sag between, never a bit sum
     pumps = blocks.pump_fit(pump_reads(bow=2e-3))
     assert pumps["pump1_up_current_a"][40] == pytest.approx(40 * UNIT * 1.08, rel=1e-12)
-    assert pumps["pump1_up_current_a"][42] == pytest.approx(42 * UNIT * (1 + 2e-3 * 42), rel=2e-4)
+    assert pumps["pump1_up_current_a"][42] == pytest.approx(42 * UNIT * (1 + 2e-3 * 42), rel=1e-3)
     assert pumps["pump1_up_current_a"][42] > 42 * UNIT * (1 + 2e-3 * 42)
     assert pumps["pump2_dn_current_a"][63] == pytest.approx(63 * UNIT * (1 + 2e-3 * 63), rel=1e-12)
 
@@ -153,7 +153,8 @@ def test_a_dac_that_falls_at_a_bit_is_kept():
                 reads[(code, 0, direction)] = (value, value)
     pumps = blocks.pump_fit(reads)
     assert pumps["pump1_up_current_a"][40] == pytest.approx(24 * UNIT, rel=1e-12)
-    assert pumps["pump1_dn_current_a"][28] == pytest.approx(28 * UNIT, rel=1e-12)
+    assert pumps["pump1_up_current_a"][36] == pytest.approx(20 * UNIT, rel=1e-12)
+    assert pumps["pump1_dn_current_a"][24] == pytest.approx(24 * UNIT, rel=1e-12)
 
 
 def test_swapped_pump_direction_fails():
