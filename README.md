@@ -21,7 +21,7 @@ clk_fb -> quad_divider -> V0 V90 V180 V270 ----------------+                    
    |                                                                loop_filter (R, Cz, Cp, preset) <--+
    |                                                                      | vctrl
    +-- feedback_divider (TSPC /4-/6, toggle /2) <-- ring_vco (4 stages, 4-bit bank) --> out_buffer -> clk_out (40 fF)
-bias_gen feeds the pumps, the ring and the presets.
+bias_gen feeds the pumps; the loop filter makes its own preset levels.
 ```
 
 ## Results
@@ -89,11 +89,12 @@ On a fresh machine of this kind (ngspice 45, the ASAP7 models under `$PDK_ROOT`,
 
 | what | command |
 |---|---|
-| Main job: the loop bench at tt (ring fit, settling run, ten transistor cycles; about 25 minutes), printing its figures | `python3 -m pip install -r requirements.txt && make loop` |
+| Main job: the loop model on the blocks fitted at tt, a 500 ps reference step from lock at N = 12 in double-sampling mode, printing lock, static phase error, bandwidth, margin and the lock transient (about 10 seconds) | `python3 -m pip install -r requirements.txt && make model-loop CORNER=tt MODE=ds N=12` |
 | Tests: pytest, then `signoff run signoff/hueds.toml` whole (what `.ci/run` calls) | `python3 -m pip install -r requirements.txt && make check` |
-| Loop model: a 500 ps reference step from the lock point, printing lock, static phase error, bandwidth, margin and the lock transient | `python3 -m model --params tests/cases/model_typical.json --mode ds --n 12` |
-| Model bench at one corner: the blocks measured, the model fitted, bandwidth, margin and lock after trim at every N and mode, and the spur estimate (about 6 minutes at tt) | `make model CORNER=tt` |
-| The model on the fit of one corner, kept in tests/cases/ by `make fit CORNER=tt` | `make model-loop CORNER=tt MODE=ds N=12` |
+| Model bench at one corner: the blocks measured, the model fitted, bandwidth, margin and lock after trim at every N and mode, the spur estimate and the jitter estimate by source (about 10 minutes alone) | `make model CORNER=tt` |
+| The fitted parameter file of one corner, written into tests/cases/ | `make fit CORNER=tt` |
+| The transistor loop bench at one corner: ring fit, settling run, ten transistor cycles and the model comparison (25 to 30 minutes alone) | `make transistor-loop CORNER=tt` |
+| Each block's shortest bench at the crossings, outside CI, into doc/crossings.md | `make crossings` |
 
 `signoff` is the machine's sign-off tool, and the project needs it. It runs every bench of
 `signoff/hueds.toml` at the three corners and holds each figure to the specification's limits
@@ -101,18 +102,19 @@ in `signoff/hueds.limits.toml`, a locked copy that is never edited here. Only a 
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
 `signoff/pending`, which lists every row not met and every part not built yet, with its reason.
 
-Other targets: `make osc CORNER=ss_hot` (one bench at one corner), `make tables` (gm/ID and
-delay tables in doc/tables/), `make plots` (tuning curves and lock transient in doc/plots/),
-and `make dev-loop TRANSISTOR=pfd,pump_logic` (the development loop with behavioural blocks
-outside the named cells).
+Other targets: `make osc CORNER=ss_hot` (one bench at one corner), `make noise CORNER=tt` (the
+noise estimate of the pumps, filter and clock path), `make tables` (gm/ID and delay tables in
+doc/tables/), `make plots` (tuning curves, lock transient and phase noise in doc/plots/), and
+`make dev-loop TRANSISTOR=pfd,pump_logic` (the development loop with behavioural blocks outside
+the named cells).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit per block, and hueds_core.sp joining them |
-| benches/ | sign-off bench scripts (osc, quad_skew, pump_match, detector_offset, false_lock, loop), their ngspice runner and measurement code, the clock path decks that quad_skew shares with the development benches (clock_path.py), the noise estimate of the pumps, filter and clock path (loop_noise), the table generator, the development loop and plots |
-| benches/dev/ | development benches of the clock path and the PFD (for example `python3 -m benches.dev.clock_dev --corner ss_hot`), which no sign-off bench imports |
+| benches/ | sign-off bench scripts (osc, quad_skew, pump_match, detector_offset, false_lock, release, model_bench, loop), the block measurements and fit shared by the model and loop benches (blocks.py), the noise estimates of the ring (ring_noise.py) and of the pumps, filter and clock path (loop_noise.py), the model comparison (loop_compare.py), the ngspice runner and measurement code, the crossings runner, the table generator and plots |
+| benches/dev/ | development benches of the clock path, the PFD, the ring and the preset, and the development loop (for example `python3 -m benches.dev.clock_dev --corner ss_hot`), which no sign-off bench imports |
 | benches/dev/behavioural/ | XSPICE stand-ins with the cells' ports, for the development loop only |
 | model/ | the loop model, the integration model that ships (doc/model.md) |
 | tests/ | pytest cases (tests/cases/ holds inputs written here), tests/faults/ the planted faults |
