@@ -32,7 +32,7 @@ CHECK_CODES = (33,)              # measured whole, against the grid's interpolat
 X2_CODE = 33
 LEAKAGE_CODE = 33
 SUM_TOLERANCE = 0.05             # a whole code against the grid, the pump_code row's share
-PUMP_START = 100e-9              # bias_gen starts in about 30 ns
+PUMP_START = 200e-9              # bias_gen and the reference holds settle within 100 ns at ss_hot
 PUMP_LEAK_START = 200e-9
 PUMP_DWELL = 10e-9
 PUMP_EDGE = 1e-9                 # 100 ps code edges stopped the run with "timestep too small"
@@ -279,7 +279,8 @@ def pump_body(vdd, hold_v, segments, leakage=False):
 
     ramp = f"PWL(0 0 {PUMP_RAMP:.4e} {{level}})"
     hold = f"{hold_v:.5f}" if leakage else ramp.format(level=f"{hold_v:.5f}")
-    lines = [".option maxord=1",
+    # Gear integration, since with backward Euler the ff_cold run stopped with "timestep too small"
+    lines = [".option method=gear maxord=2",
              "* SUPPLY",
              f"Vdd vdd 0 {ramp.format(level=f'{vdd:.5f}')}",
              "Vss vss 0 0",

@@ -597,7 +597,7 @@ def main():
     band, volts, freqs, vctrl, kvco = ring_fit(ctx)
     code = pump_code(volts, freqs, ctx.vdd)
     state = operating_state(ctx, code, vctrl)
-    pumps = loop_compare.code_pumps(loop_compare.measure_pumps(ctx, code, vctrl, state), code)
+    pumps = blocks.pump_currents(ctx, vctrl)
     reset = blocks.reset_delay(ctx, vctrl)
 
     fitted = fitted_blocks(volts, freqs, ctx.vdd) + settling_core()

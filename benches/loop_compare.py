@@ -3,7 +3,7 @@ import math
 
 import numpy as np
 
-from benches import measure, ngspice
+from benches import measure
 from model import figures
 from model import loop as model_loop
 from model import parameters
@@ -11,106 +11,6 @@ from model import parameters
 PHASES = 4
 QUARTER = 1.25e-9            # nominal spacing of the quadrature phases at 200 MHz
 ENABLE_DELAY = 20e-12        # the enable pins' 40 ps ramp reaches VDD/2 halfway
-
-# PUMP CURRENTS
-PUMP_DWELL = 20e-9           # off, then UP or DN on; the mirrors settle in 15 to 25 ns from half-microamp bits
-PUMP_EDGE = 1e-9
-PUMP_READ = 0.5e-9           # before the end
-PUMP_STEP = 20e-12
-
-
-# PUMPS AT THE LOOP'S CODE
-# The loop runs one code, so its current is measured whole. A sum of the code's bits (benches/blocks.py)
-# is 5.5% off at code 15 at ss_hot.
-
-def pump_state(state):
-    """Operating-point levels of the pumps and bias_gen from the loop's, named for the pump deck."""
-    kept = {}
-    for node, level in state.items():
-        name = node.removeprefix("xcore.")
-        if name.startswith(("xcp1.", "xcp2.", "xbias.")) or name in ("pb0", "pb1", "pb2", "pb3"):
-            kept[name] = level
-    if not any(name.startswith("xbias.") for name in kept):
-        raise ngspice.SimulationError("the operating state holds no bias_gen node")
-    return kept
-
-
-def pump_deck(vdd, code, vctrl, state, side):
-    """Both pumps at code with their outputs held at vctrl, off and then with side (up or dn) on.
-
-    The run starts from the pumps' operating point with every switch off, which the bias needs, and
-    turns one side on with a 1 ns edge. A switch turned off in mid-run stopped the time step at ss_hot.
-    """
-    edge = f"PWL(0 0 {PUMP_DWELL:.4e} 0 {PUMP_DWELL + PUMP_EDGE:.4e} {vdd:.4f})"
-    lines = [f"Vsupply vdd 0 {vdd:.4f}", "Vx2 x2 0 0"]
-    for k in range(6):
-        lines.append(f"Vcode{k} code{k} 0 {vdd * ((code >> k) & 1):.4f}")
-    for pump in (1, 2):
-        for pin in ("up", "dn"):
-            lines += [f"V{pin}{pump} {pin}{pump}_src 0 {edge if pin == side else 0}",
-                      f"R{pin}{pump} {pin}{pump}_src {pin}{pump} 1k"]
-    codes = " ".join(f"code{k}" for k in range(6))
-    lines += [
-        f"Xcp1 up1 dn1 x2 {codes} pb0 pb1 pb2 pb3 out1 vdd 0 charge_pump",
-        f"Xcp2 up2 dn2 0 {codes} pb0 pb1 pb2 pb3 out2 vdd 0 charge_pump",
-        "Xbias pb0 pb1 pb2 pb3 vdd 0 bias_gen",
-        f"Vhold hold 0 {vctrl:.5f}",
-        "Vsense1 hold out1 0",
-        "Vsense2 hold out2 0",
-    ]
-    nets = ("up1", "dn1", "up2", "dn2", "pb0", "pb1", "pb2", "pb3")
-    lines += [f"Cw_{net} {net} 0 {{wire_cap}}" for net in nets]
-    lines.append(".ic " + " ".join(f"v({node})={level:.5f}" for node, level in pump_state(state).items()))
-
-    stop = 2 * PUMP_DWELL
-    control = [f"tran {PUMP_STEP:.3e} {stop:.4e} 0 {PUMP_STEP:.3e}"]
-    names = []
-    for name, end in (("off", PUMP_DWELL), (side, stop)):
-        for pump in (1, 2):
-            control.append(f"meas tran i{pump}_{name} find i(vsense{pump}) at={end - PUMP_READ:.4e}")
-            names.append(f"i{pump}_{name}")
-    return "\n".join(lines), "\n".join(control), names
-
-
-def pump_currents(found):
-    """UP and DN current of each pump (positive) and the leakage into vctrl, from the sense readings.
-
-    A sense source carries the current from the held node into the pump, so the pump's own output
-    current is its negative. found holds i1_off and i2_off of each run as i1_off_up, i1_off_dn and so on.
-    """
-    out = {key: -value for key, value in found.items()}
-    result = {}
-    for pump in (1, 2):
-        result[f"pump{pump}_up"] = out[f"i{pump}_up"] - out[f"i{pump}_off_up"]
-        result[f"pump{pump}_dn"] = out[f"i{pump}_off_dn"] - out[f"i{pump}_dn"]
-    result["leakage"] = sum(out[f"i{pump}_off_{side}"] for pump in (1, 2) for side in ("up", "dn")) / 2
-    for name in ("pump1_up", "pump1_dn", "pump2_up", "pump2_dn"):
-        if not result[name] > 0:
-            raise ValueError(f"{name} current is {result[name]:.3e} A, not positive")
-    return result
-
-
-def measure_pumps(ctx, code, vctrl, state):
-    found = {}
-    for side in ("up", "dn"):
-        body, control, names = pump_deck(ctx.vdd, code, vctrl, state, side)
-        log = ngspice.run(ctx, f"model_pumps_{side}", body, control)
-        for key, value in ngspice.measures(log, names).items():
-            found[f"{key}_{side}" if key.endswith("_off") else key] = value
-    return pump_currents(found)
-
-
-def code_pumps(currents, code):
-    """The currents at code as the pump tables of benches.blocks.pump_fit, each code's in proportion."""
-    def table(current):
-        return [current * step / code for step in range(parameters.CODES)]
-
-    return {
-        "pump1_up_current_a": table(currents["pump1_up"]), "pump1_dn_current_a": table(currents["pump1_dn"]),
-        "pump2_up_current_a": table(currents["pump2_up"]), "pump2_dn_current_a": table(currents["pump2_dn"]),
-        "pump1_x2_ratio": 2.0,        # conventional mode only, not used here
-        "vctrl_leakage_a": currents["leakage"], "pump_unit_current_a": currents["pump1_up"] / code,
-    }
 
 
 # EDGES OF A RUN

@@ -94,9 +94,10 @@ def body(vdd, code, x2, direction):
     lines.append(f"Rout2 out2_s out2 {SOURCE_OHMS}")
 
     # SUPPLY AND LOADS
-    # First-order integration: with trapezoidal steps the start-up at ff_cold
-    # ends in NaN node voltages and "timestep too small".
-    lines.append(".option maxord=1")
+    # Gear integration. With trapezoidal steps the start-up at ff_cold ended in
+    # NaN node voltages, and with backward Euler the steered code 63 start-up
+    # ended in "timestep too small" at 28 ns.
+    lines.append(".option method=gear maxord=2")
     lines.append(f"Vdd vdd 0 {ramp(vdd)}")
     lines.append("Vss vss 0 0")
     for net in ("pb0", "pb1", "pb2", "pb3", "up1", "dn1", "up2", "dn2", "overlap",

@@ -250,3 +250,14 @@ def test_fitted_file_names_its_generator(tmp_path):
     again = parameters.load(tmp_path / "fit.json")
     assert again.generator == "test"
     assert again.band_frequencies_hz == params.band_frequencies_hz
+
+
+def test_pump_runs_integrate_with_gear_after_the_holds_settle():
+    segments = blocks.pump_runs()["pump_up"]
+    body = blocks.pump_body(0.7, 0.35, segments)
+    assert ".option method=gear maxord=2" in body
+    assert "maxord=1" not in body
+    # first code edge no earlier than the reference holds settle
+    starts, _ = blocks.segment_reads(len(segments))
+    assert blocks.PUMP_START >= 200e-9
+    assert starts[0] == pytest.approx(blocks.PUMP_START + blocks.PUMP_DWELL - blocks.PUMP_READ)

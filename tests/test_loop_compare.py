@@ -145,49 +145,6 @@ def test_ring_frequency_reads_the_divided_clock():
         loop_compare.ring_frequency(edges[:2], 0.0, 40 * NS, 12)
 
 
-# PUMPS AT THE LOOP'S CODE
-
-def test_pump_currents_from_the_sense_readings():
-    # a sense source carries current from the held node into the pump
-    found = {"i1_off_up": -1e-9, "i2_off_up": -2e-9, "i1_off_dn": -1e-9, "i2_off_dn": -2e-9,
-             "i1_up": -8.9e-6, "i2_up": -9.1e-6, "i1_dn": 9.0e-6, "i2_dn": 8.8e-6}
-    currents = loop_compare.pump_currents(found)
-    assert currents["pump1_up"] == pytest.approx(8.899e-6)
-    assert currents["pump1_dn"] == pytest.approx(9.001e-6)
-    assert currents["pump2_up"] == pytest.approx(9.098e-6)
-    assert currents["pump2_dn"] == pytest.approx(8.802e-6)
-    assert currents["leakage"] == pytest.approx(3e-9)
-
-
-def test_pump_currents_refuse_swapped_up_and_dn():
-    found = {"i1_off_up": 0.0, "i2_off_up": 0.0, "i1_off_dn": 0.0, "i2_off_dn": 0.0,
-             "i1_up": 8.9e-6, "i2_up": -9.1e-6, "i1_dn": -9.0e-6, "i2_dn": 8.8e-6}
-    with pytest.raises(ValueError):
-        loop_compare.pump_currents(found)
-
-
-def test_pump_currents_need_every_reading():
-    with pytest.raises(KeyError):
-        loop_compare.pump_currents({"i1_up": -8.9e-6, "i1_dn": 9.0e-6})
-
-
-def test_code_pumps_keep_the_measured_code():
-    currents = {"pump1_up": 9e-6, "pump1_dn": 9.2e-6, "pump2_up": 8.8e-6, "pump2_dn": 9.1e-6, "leakage": 1e-9}
-    tables = loop_compare.code_pumps(currents, 18)
-    assert tables["pump1_up_current_a"][18] == pytest.approx(9e-6)
-    assert tables["pump2_dn_current_a"][18] == pytest.approx(9.1e-6)
-    assert tables["pump1_dn_current_a"][9] == pytest.approx(4.6e-6)
-    assert len(tables["pump2_up_current_a"]) == 64
-    assert tables["vctrl_leakage_a"] == 1e-9
-
-
-def test_pump_state_keeps_pumps_and_bias():
-    state = {"xcore.xcp1.gp": 0.3, "xcore.xbias.n1": 0.2, "xcore.pb0": 0.4, "xcore.xpfd0.x_up": 0.7, "vctrl": 0.35}
-    assert loop_compare.pump_state(state) == {"xcp1.gp": 0.3, "xbias.n1": 0.2, "pb0": 0.4}
-    with pytest.raises(Exception):
-        loop_compare.pump_state({"xcore.xcp1.gp": 0.3})
-
-
 # MISMATCH SEED
 
 def test_quad_skew_and_loop_share_the_mismatch_draw():

@@ -116,3 +116,10 @@ def test_range_not_covered_fails(tmp_path):
                 voltages=np.linspace(0.4, 0.6, len(pump_match.levels(VDD))) * VDD)
     with pytest.raises(ngspice.SimulationError):
         pump_match.read_sweep(path, VDD)
+
+
+def test_deck_integrates_with_gear_and_reads_after_the_holds_settle():
+    body = pump_match.body(0.735, 63, 0, "up")
+    assert ".option method=gear maxord=2" in body
+    assert "maxord=1" not in body
+    assert pump_match.sample_times(0.735)[0] > pump_match.START >= 200e-9

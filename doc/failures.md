@@ -195,7 +195,15 @@ We also tried an output cascode and a dump cascode on the same mirror drain, wit
 
 ### Start-up at ff_cold with the reference holds
 
-With the holds in the pumps, pump_match at ff_cold stopped with "timestep too small" on node up0 at 27.8 ns, 8 ns after the supply ramp, in the case of code 63 with x2 low and UP on (pump_match, ff_cold, schematic). The eight cases at codes 8 and 33 had run, and gave at most 0.20% mismatch and 0.09% code error. The bench's 50 ps steps with first-order integration were chosen for the first-cut pumps. It is not fixed yet.
+With the holds in the pumps, pump_match at ff_cold stopped with "timestep too small" on node up0 at 27.8 ns, 8 ns after the supply ramp, in the case of code 63 with x2 low and UP on (pump_match, ff_cold, schematic). The eight cases at codes 8 and 33 had run, and gave at most 0.20% mismatch and 0.09% code error. The bench's 50 ps steps with first-order integration were chosen for the first-cut pumps. The deck now integrates with Gear at second order and keeps its 50 ps limit. A copy of the failing case then ran through the start-up to 80 ns (pump_match deck, ff_cold, schematic).
+
+### Pump fit stopped at ff_cold on a code edge
+
+The model bench's pump runs stopped with "timestep too small" at ff_cold, on node dn0 at 190.6 ns in the runs that summed single bits, and on node x2 at 270.6 ns at the x2 edge in the runs on a grid of whole codes (pump runs, ff_cold, schematic). They integrated with backward Euler and started the staircase at 100 ns, only 80 ns after the supply ramp, where pump_match allows 180 ns for the bias and the reference holds. The runs now integrate with Gear at second order and start the staircase at 200 ns, as pump_match does. At ff_cold with vctrl held at 0.5 VDD they ran through and gave 33.32 uA UP and 33.29 uA DN at code 33 for both pumps, against 32.48 uA from 0.75 uA a code step scaled to the corner, an x2 ratio of 2.021 and -0.7 nA of leakage (pump runs, ff_cold, schematic).
+
+### Loop comparison's own pump deck failed at every corner
+
+The loop bench measured the pumps at its code in a deck of its own, started from the loop's operating point with a 1 ns UP edge through 1 kOhm. It stopped with "timestep too small" on node up1 at 20.5 ns at every corner (loop bench, schematic). With a 30 ps edge it ran at tt but read 8.0 uA of UP at code 37 against about 27.7 uA, most likely because the bias and the reference holds had not settled 20 ns after that start. The loop bench now takes the pump fit of the model bench with vctrl held at its lock voltage, so both benches measure the pumps alike, and the deck is gone. With vctrl held at the loop's lock voltage the runs gave 28.51 uA UP and 28.41 uA DN at code 37 at tt (27.75 uA expected), 22.56 and 22.37 uA at code 37 at ss_hot (21.97 uA expected) and 32.28 and 32.25 uA at code 32 at ff_cold (31.5 uA expected). All read 2.5 to 2.7% above the nominal unit, as pump_match's 25.4 uA at code 33 at tt does (pump runs, schematic).
 
 ## bias_gen
 
