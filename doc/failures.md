@@ -195,11 +195,11 @@ We also tried an output cascode and a dump cascode on the same mirror drain, wit
 
 ### Start-up at ff_cold with the reference holds
 
-With the holds in the pumps, pump_match at ff_cold stopped with "timestep too small" on node up0 at 27.8 ns, 8 ns after the supply ramp, in the case of code 63 with x2 low and UP on (pump_match, ff_cold, schematic). The eight cases at codes 8 and 33 had run, and gave at most 0.20% mismatch and 0.09% code error. The bench's 50 ps steps with first-order integration were chosen for the first-cut pumps. The deck now integrates with Gear at second order and keeps its 50 ps limit. A copy of the failing case then ran through the start-up to 80 ns (pump_match deck, ff_cold, schematic).
+With the holds in the pumps, pump_match at ff_cold stopped with "timestep too small" on node up0 at 27.8 ns, 8 ns after the supply ramp, in the case of code 63 with x2 low and UP on (pump_match, ff_cold, schematic). The eight cases at codes 8 and 33 had run, and gave at most 0.20% mismatch and 0.09% code error. The bench's 50 ps steps with first-order integration were chosen for the first-cut pumps. The deck now integrates with Gear at second order and keeps its 50 ps limit. A copy of the failing case then ran through the start-up to 80 ns (pump_match deck, ff_cold, schematic). The whole bench then gave a mismatch of 0.199% and a code error of 0.083% with 33.31 uA at code 33 at ff_cold, and 0.891%, 0.495% and 25.37 uA at tt as before (pump_match, schematic).
 
 ### Pump fit stopped at ff_cold on a code edge
 
-The model bench's pump runs stopped with "timestep too small" at ff_cold, on node dn0 at 190.6 ns in the runs that summed single bits, and on node x2 at 270.6 ns at the x2 edge in the runs on a grid of whole codes (pump runs, ff_cold, schematic). They integrated with backward Euler and started the staircase at 100 ns, only 80 ns after the supply ramp, where pump_match allows 180 ns for the bias and the reference holds. The runs now integrate with Gear at second order and start the staircase at 200 ns, as pump_match does. At ff_cold with vctrl held at 0.5 VDD they ran through and gave 33.32 uA UP and 33.29 uA DN at code 33 for both pumps, against 32.48 uA from 0.75 uA a code step scaled to the corner, an x2 ratio of 2.021 and -0.7 nA of leakage (pump runs, ff_cold, schematic).
+The model bench's pump runs stopped with "timestep too small" at ff_cold, on node dn0 at 190.6 ns in the runs that summed single bits, and on node x2 at 270.6 ns at the x2 edge in the runs on a grid of whole codes (pump runs, ff_cold, schematic). They integrated with backward Euler and started the staircase at 100 ns, only 80 ns after the supply ramp, where pump_match allows 180 ns for the bias and the reference holds. The runs now integrate with Gear at second order and start the staircase at 200 ns, as pump_match does. At ff_cold with vctrl held at 0.5 VDD they ran through and gave 33.32 uA UP and 33.29 uA DN at code 33 for both pumps, against 32.48 uA from 0.75 uA a code step scaled to the corner, an x2 ratio of 2.021 and -0.7 nA of leakage (pump runs, ff_cold, schematic). At tt the same runs read code 8 DN at 6.03 uA, still rising by 0.05 uA a nanosecond at the end of its 10 ns step, and the x2 step at 52.8 uA, still falling by 0.43 uA a nanosecond, which gave an x2 ratio of 2.07 and 2.0% of UP against DN in the fit where pump_match reads 0.90% (pump runs at the lock voltage, tt, schematic). With 30 ns steps, code 8 read 4.95 uA both ways at ss_hot where 10 ns steps gave 4.80 uA UP and 4.56 uA DN, and 6.17 uA both ways at tt, and the x2 ratio 1.986 and 2.000 where 10 ns steps gave 2.112 and 2.070 (pump runs at the lock voltage, schematic). At ff_cold, though, the 30 ns runs stopped with "timestep too small" on node up0 at 710.7 ns, at the x2 edge. The runs keep their 10 ns steps for now, so the fitted currents at the low codes and the x2 ratio are not settled. It is not fixed yet.
 
 ### Loop comparison's own pump deck failed at every corner
 
