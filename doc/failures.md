@@ -199,7 +199,7 @@ With the holds in the pumps, pump_match at ff_cold stopped with "timestep too sm
 
 ### Pump fit stopped at ff_cold on a code edge
 
-The model bench's pump runs stopped with "timestep too small" at ff_cold, on node dn0 at 190.6 ns in the runs that summed single bits, and on node x2 at 270.6 ns at the x2 edge in the runs on a grid of whole codes (pump runs, ff_cold, schematic). They integrated with backward Euler and started the staircase at 100 ns, only 80 ns after the supply ramp, where pump_match allows 180 ns for the bias and the reference holds. The runs now integrate with Gear at second order and start the staircase at 200 ns, as pump_match does. At ff_cold with vctrl held at 0.5 VDD they ran through and gave 33.32 uA UP and 33.29 uA DN at code 33 for both pumps, against 32.48 uA from 0.75 uA a code step scaled to the corner, an x2 ratio of 2.021 and -0.7 nA of leakage (pump runs, ff_cold, schematic). At tt the same runs read code 8 DN at 6.03 uA, still rising by 0.05 uA a nanosecond at the end of its 10 ns step, and the x2 step at 52.8 uA, still falling by 0.43 uA a nanosecond, which gave an x2 ratio of 2.07 and 2.0% of UP against DN in the fit where pump_match reads 0.90% (pump runs at the lock voltage, tt, schematic). With 30 ns steps, code 8 read 4.95 uA both ways at ss_hot where 10 ns steps gave 4.80 uA UP and 4.56 uA DN, and 6.17 uA both ways at tt, and the x2 ratio 1.986 and 2.000 where 10 ns steps gave 2.112 and 2.070 (pump runs at the lock voltage, schematic). At ff_cold, though, the 30 ns runs stopped with "timestep too small" on node up0 at 710.7 ns, at the x2 edge. The runs keep their 10 ns steps for now, so the fitted currents at the low codes and the x2 ratio are not settled. It is not fixed yet.
+The model bench's pump runs stopped with "timestep too small" at ff_cold, on node dn0 at 190.6 ns in the runs that summed single bits, and on node x2 at 270.6 ns at the x2 edge in the runs on a grid of whole codes (pump runs, ff_cold, schematic). They integrated with backward Euler and started the staircase at 100 ns, only 80 ns after the supply ramp, where pump_match allows 180 ns for the bias and the reference holds. The runs now integrate with Gear at second order and start the staircase at 200 ns, as pump_match does. At ff_cold with vctrl held at 0.5 VDD they ran through and gave 33.32 uA UP and 33.29 uA DN at code 33 for both pumps, against 32.48 uA from 0.75 uA a code step scaled to the corner, an x2 ratio of 2.021 and -0.7 nA of leakage (pump runs, ff_cold, schematic). At tt the same runs read code 8 DN at 6.03 uA, still rising by 0.05 uA a nanosecond at the end of its 10 ns step, and the x2 step at 52.8 uA, still falling by 0.43 uA a nanosecond, which gave an x2 ratio of 2.07 and 2.0% of UP against DN in the fit where pump_match reads 0.90% (pump runs at the lock voltage, tt, schematic). With 30 ns steps, code 8 read 4.95 uA both ways at ss_hot where 10 ns steps gave 4.80 uA UP and 4.56 uA DN, and 6.17 uA both ways at tt, and the x2 ratio 1.986 and 2.000 where 10 ns steps gave 2.112 and 2.070 (pump runs at the lock voltage, schematic). At ff_cold, though, the 30 ns runs stopped with "timestep too small" on node up0 at 710.7 ns, at the x2 edge. A copy of that UP run ran through with a 20 ps limit, and so did one with 3 ns code edges (pump runs, ff_cold, schematic), but the whole fit was not run that way at every corner. The runs keep their 10 ns steps for now, so the fitted currents at the low codes and the x2 ratio are not settled. It is not fixed yet.
 
 ### Loop comparison's own pump deck failed at every corner
 
