@@ -358,6 +358,10 @@ The first noise estimate of the clock path took the whole reference deck (both q
 
 The pump noise deck first drove the pumps through pump_logic, as pump_match does, and at ff_cold its operating point failed through gmin stepping, source stepping and the transient operating point even with every node set from a 150 ns start-up transient (loop_noise, ff_cold, schematic). Without pump_logic, with the pump switch inputs at DC through 1 kOhm, source stepping completes. pump_logic's outputs are static in a .noise run, so nothing is lost, and the deck keeps the start-up transient for its node set.
 
+### Steered pumps have no DC operating point at ff_cold in the noise deck
+
+With the steered pumps, the pump noise deck's operating point fails at ff_cold with every switch off, with both on, and with the deck's start-up levels as nodesets (gmin and source stepping, then "Transient op failed, timestep too small"; model bench, ff_cold, schematic). More gmin and source steps and a different order of the four noise runs did not help. The model bench therefore stops at ff_cold after its bandwidth rows, before rj_ps. The deck must start the .noise runs from a transient operating point of the whole pump, which is not done yet.
+
 ### Per-device noise totals of the OSDI devices
 
 ngspice's integrated noise plot lists a total for each device, but for the BSIM-CMG devices these did not add up to the output's total (3.4e6 V for one device of an inverter pair against 1.5e-2 V in all, in a two-inverter test at tt), so they cannot pick out one stage's own noise. The noise bench integrates the output spectrum itself, and a stage's own noise is isolated by holding its inputs at DC instead.
