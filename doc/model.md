@@ -48,7 +48,7 @@ The band is the one whose lock point lies inside 0.35 to 0.65 VDD and nearest th
 CODE_NOMINAL x (KVCO_NOMINAL / Kvco) x (N / 10), rounded and clipped to 8..63, with Kvco the band's
 mean gain between 0.35 and 0.65 VDD. This is the logic's rule, a constant over the gain fit's count
 difference, so the trim sees the oscillator gain and N and never the pump's unit current. The model
-takes the two constants (33 and 3 GHz/V) from model/linear.py alone.
+takes the two constants (33 and 6 GHz/V, the fitted mean gain of the N = 10 band at tt with the 0.75 uA pump unit) from model/linear.py alone, and the loop bench trims by the same function. The known-answer tests keep 3 GHz/V, the constant for which tests/cases/model_typical.json was written.
 
 ## Parameter file
 
@@ -223,7 +223,7 @@ at its corner through benches/blocks.py and fits the parameter file from them:
 | Parameter | Measurement |
 |---|---|
 | band table | every band on the transistor ring with bias_gen, feedback_divider and out_buffer as its loads; one transient a band ramps vctrl through the deck's 1 kOhm and 0.29 pF from 0.27 to 0.73 VDD over 15 to 22 cycles and holds it there for 1 ns, every cycle gives a frequency at its mean vctrl, and a parabola through the six nearest cycles gives each of nine levels from 0.30 to 0.70 VDD |
-| pump currents | both pumps with pump_logic and bias_gen into vctrl held through 100 Ohm at the mean lock voltage of N = 8, 10 and 12; one transient for UP and one for DN steps the code downwards through 63, 33, 32, 16, 15 and the other bits, and a code's current is the common leakage of the off bits (taken from the six bits and code 63) plus each of its bits' own step, which codes 15 and 33 must match within 5% |
+| pump currents | both pumps with pump_logic and bias_gen into vctrl held through 100 Ohm at the mean lock voltage of N = 8, 10 and 12; one transient for UP and one for DN (Gear, from 200 ns, when the reference holds have settled) steps the code downwards through 63, 56, 48 and every eighth code to 8, then 0, and a code between two of them is interpolated; code 33, measured whole, must match that within 5%. The steered pumps do not add up from single bits (code 15 was 7% off its bits at tt), so bits are not used |
 | pump1_x2_ratio | pump 1 at code 33 with x2, over its current without |
 | vctrl_leakage_a | both pumps off, with loop_filter on vctrl and its Cz started at the held level; the current still charging Cz is taken out |
 | pfd_reset_delay_s | the UP and DN pulse width of the four PFDs at zero phase error, two identical reference paths driving them, pump_logic and both pumps as the load |
