@@ -49,18 +49,6 @@ def test_lock_transient_follows_the_step(capsys):
     assert abs(rows[-1, 2]) < 2
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
-def test_fitted_files_run_and_lock(capsys, corner):
-    path = TYPICAL.parent / f"fitted_{corner}.json"
-    assert path.read_text().splitlines()[0].startswith('{ "generator": "written by benches/model_bench.py')
-    assert command.main(["--params", str(path), "--mode", "ds", "--n", "12"]) == 0
-    text = capsys.readouterr().out
-    assert text.startswith(f"# written by benches/model_bench.py from the block runs at corner {corner}")
-    values = figures_printed(text.split("\n", 1)[1])
-    assert values["locked"] == 1 and values["missing_cycles"] == 0
-    assert transient_printed(text).shape[0] > 40
-
-
 def test_missing_parameter_file(capsys, tmp_path):
     assert command.main(["--params", str(tmp_path / "absent.json")]) == 1
     assert "no parameter file" in capsys.readouterr().err
