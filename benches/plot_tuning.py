@@ -32,7 +32,7 @@ def read_table(folder):
     return table
 
 
-def plot(table, vdd, path):
+def plot(table, vdd, path, run="osc bench"):
     figure, axes = plt.subplots(figsize=(6, 4), dpi=110)
     volts = [level * vdd for level in osc.LEVELS]
     colors = plt.get_cmap("viridis")
@@ -42,7 +42,7 @@ def plot(table, vdd, path):
     axes.axhspan(osc.TARGET_LOW, osc.TARGET_HIGH, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("ring_vco tuning curves, schematic at tt", fontsize=10)
+    axes.set_title(f"ring_vco tuning curves, schematic at tt\n{run}", fontsize=9)
     axes.legend(title="band", fontsize=6, title_fontsize=7, ncol=2, loc="center left",
                 bbox_to_anchor=(1.0, 0.5))
     axes.grid(linewidth=0.3)
@@ -67,7 +67,8 @@ def main():
     except ngspice.SimulationError as error:
         print(f"plot_tuning: {error}", file=sys.stderr)
         return 1
-    plot(table, vdd, OUTPUT)
+    folder = str(args.run_folder or "")
+    plot(table, vdd, OUTPUT, f"run {folder[folder.find('build/'):]}" if "build/" in folder else "osc sweep, tt")
     return 0
 
 
