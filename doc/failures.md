@@ -73,6 +73,10 @@ With the pump currents taken from benches/blocks.py, the loop bench stopped at s
 
 With the steered pumps and their reference holds, the settling run at tt stopped with "timestep too small ... cause unrecorded" at 18.18 ns, on the first comparison where pump 1 had UP and DN high together (loop bench, tt, schematic). A copy of the same deck with a 4 ps limit ran past that point to 24 ns, so the settling run now takes 4 ps steps at tt and ss_hot, which costs about a quarter more time in that run.
 
+### Loop with the steered pumps does not settle at ff_cold
+
+With the steered pumps, the settling run at ff_cold overshot to -59 ps after the 80 ps start (the model fitted to the same blocks went to -13 ps) and then wandered by about 5 ps with a period near 30 ns until the end of the hold, so the phase drifted 3.1 ps over the 40 ns hold and the loop read unlocked (loop bench in the whole sign-off run of a127930, ff_cold, schematic). The transistor run there still counted right and corrected with 1.12 of four pulses of the code current, and tt and ss_hot locked (drift 0.90 and 0.13 ps). The first-cut pumps locked at ff_cold in the same bench. The wander is slower than the loop's own response, which points at the pumps' reference holds or dump buffer moving the current, but no run has shown the cause yet. The lock row stands open at ff_cold.
+
 ## ring_vco
 
 ### Ring too slow at twice minimum length
