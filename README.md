@@ -27,60 +27,68 @@ bias_gen feeds the pumps; the loop filter makes its own preset levels.
 ## Results
 
 All figures come from schematic simulation in ngspice; nothing is drawn or extracted. Every
-figure below comes from one whole `signoff run signoff/hueds.toml`, the `.ci/run` of commit 7bf93a3
-on a fresh clone (25 minutes on 8 cores), which ended SIGNOFF OPEN with every miss on
-signoff/pending; the runs of two earlier commits gave the same figures. Rows marked "(project)" are the project's own rows for the design review's
+figure below comes from one whole `signoff run signoff/hueds.toml`, the `.ci/run` of commit a127930
+on a fresh clone (8 cores), which ended SIGNOFF FAIL only because the loop did not lock at ff_cold
+and that row was not yet on signoff/pending; it is listed there now, with every other miss. Model
+rows come from the loop model fitted to the schematic block runs of the same corner, and random
+jitter is an estimate. Rows marked "(project)" are the project's own rows for the design review's
 cases.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| Lowest band, 0.35 VDD | at most 3.2 GHz | 1.71 GHz | 1.05 GHz | 2.85 GHz | osc |
-| Highest band, 0.65 VDD | at least 4.8 GHz | 7.68 GHz | 5.41 GHz | 10.73 GHz | osc |
-| Least band overlap | 25% | 60.2% | 33.2% | 80.8% | osc |
-| Quadrature skew, 3 sigma | 10 ps | 2.80 ps | 3.93 ps | 2.03 ps | quad_skew |
-| Lock (30 ppm over the hold, count, correction) | 1 | 1 | 1 | 1 | loop |
-| Static phase error | at most 30 ps | 31.1 ps (miss) | 79.5 ps (miss) | 29.8 ps | loop |
-| Largest spur at 200, 400 or 800 MHz | at most -32 dBc | -67.6 dBc | -54.8 dBc | -65.5 dBc | loop |
-| Power at 4.8 GHz | at most 20 mW | 0.45 mW | | | loop |
+| Lowest band, 0.35 VDD | at most 3.2 GHz | 1.71 GHz | 1.05 GHz | 2.77 GHz | osc |
+| Highest band, 0.65 VDD | at least 4.8 GHz | 7.60 GHz | 5.68 GHz | 9.66 GHz | osc |
+| Least band overlap | 25% | 61.3% | 31.4% | 82.5% | osc |
+| Quadrature skew, 3 sigma | 10 ps | 2.85 ps | 3.97 ps | 2.09 ps | quad_skew |
+| Bandwidth after trim, least over N and modes | at least 10 MHz | 14.56 MHz | 12.73 MHz | no figure (miss) | model |
+| Bandwidth after trim, greatest | at most 20 MHz | 15.38 MHz | 13.76 MHz | no figure (miss) | model |
+| Phase margin, least | at least 50 deg | 57.7 deg | 57.2 deg | no figure (miss) | model |
+| Random jitter, 100 kHz to 200 MHz (estimate) | at most 4 ps (3 ps stretch) | 0.92 ps | 1.34 ps | no figure (miss) | model |
+| Lock (30 ppm over the hold, count, correction) | 1 | 1 | 1 | 0 (miss) | loop |
+| Static phase error | at most 30 ps | 0.91 ps | 2.49 ps | 14.57 ps | loop |
+| Largest spur at 200, 400 or 800 MHz | at most -32 dBc | -57.1 dBc | -71.1 dBc | -60.3 dBc | loop |
+| Power at 4.8 GHz | at most 20 mW | 1.22 mW | | | loop |
+| Model against transistors | at most 20% | 14.4% | 12.1% | 62.2% (miss) | loop |
 | Ring start from equal-node states (project) | 1 | 1 | 1 | 1 | osc |
-| Ring local gain against mean (project) | 10% | 0.8% | 4.9% | 4.2% | osc |
-| Pump UP against DN (project) | 5% | 2.76% | 3.39% | 2.68% | pump_match |
-| Pump current per code (project) | 5% | 1.67% | 2.98% | 1.51% | pump_match |
-| Detector and pump offset (project) | 10 ps | 29.1 ps (miss) | no crossing within 20 ps (miss) | 25.4 ps (miss) | detector_offset |
+| Ring local gain against mean (project) | 10% | 2.4% | 3.3% | 1.0% | osc |
+| Pump UP against DN (project) | 5% | 0.89% | 2.15% | 0.20% | pump_match |
+| Pump current per code (project) | 5% | 0.50% | 2.17% | 0.08% | pump_match |
+| Detector and pump offset, 0.35/0.5/0.65 VDD (project) | 10 ps | 3.5 ps | 20.6 ps (miss) | 3.8 ps | detector_offset |
 | Overlap flag, second state (project) | 1 | 1 | 1 | 1 | false_lock |
 | Overlap flag silent in lock (project) | 1 | 1 | 1 | 1 | false_lock |
+| V0 within 1.25 ns of R0, release swept across R0 (project) | 1 | 1 (0.23 ns) | 1 (0.24 ns) | 1 (0.22 ns) | release |
+
+The lock time and the mode switch need the logic, which is not built. At ff_cold the model bench
+stops in its pump runs (doc/failures.md), so it gives no model row there.
 
 The loop rows come from the loop bench, which runs the specification's two runs in place of
 the whole transistor loop (N = 12, double-sampling mode). The settling run has the ring and the
 feedback divider as behavioural blocks fitted to the transistor ring measured in the same bench
 run, with the other 556 transistors kept. It starts on frequency with V 80 ps late, settles for
-3.6 R Cz time constants (184, 265 and 120 ns at tt, ss_hot and ff_cold) and holds for 40 ns. The
-transistor run then takes ten reference cycles with all 755 transistors, started from the
-settled vctrl, Cz and phase with a 40 ps error. Its clock path (ref_buffer, both quad_dividers
-and the four PFDs) carries one fixed draw of threshold mismatch with the quad_skew bench's sigma,
-so that the 200 and 400 MHz spurs are there to see. Lock needs both runs, the static phase error and
-the spur are the worse of the two, and the power comes from the transistor run. The loop model runs
-from each run's own start, fitted from the bench's own measurements, and model_error_pct is the
-larger of its two comparisons (doc/model.md). The lock
-transient of the settling run at tt is doc/plots/lock_transient.png.
+3.6 R Cz time constants (at least 120 ns) and holds for 40 ns. The transistor run then takes ten
+reference cycles with all 755 transistors, started from the settled vctrl, Cz and phase with a
+40 ps error. Its clock path (ref_buffer, both quad_dividers and the four PFDs) carries one fixed
+draw of threshold mismatch with the quad_skew bench's sigma, so that the 200 and 400 MHz spurs are
+there to see. Lock needs both runs, the static phase error and the spur are the worse of the two,
+and the power comes from the transistor run. The loop model runs from each run's own start, fitted
+from the bench's own measurements, and model_error_pct is the larger of its two comparisons
+(doc/model.md).
 
-| Loop bench, sign-off run | tt | ss_hot | ff_cold |
+| Loop bench, sign-off run of a127930 | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Band, pump code, gain about the lock point | 3, 17, 7.17 GHz/V | 0, 18, 6.72 GHz/V | 8, 14, 8.40 GHz/V |
-| Settling run: drift over the hold (1.2 ps allowed) | 0.30 ps | 0.36 ps | 0.19 ps |
-| Settling run: static phase error, spur | -30.4 ps, -68.9 dBc | -78.1 ps, -58.4 dBc | -29.8 ps, -65.5 dBc |
-| Transistor run: count, gain of the correction against 4 pulses of the code current | right, 0.83 | right, 1.05 | right, 0.81 |
-| Transistor run: phase error at the first and last period | 0.6, -44.3 ps | -69.3, -102.6 ps | 0.8, -40.8 ps |
-| Transistor run: static phase error (charge balance), spur | -31.1 ps, -67.6 dBc | -79.5 ps, -54.8 dBc | -28.2 ps, -68.5 dBc |
-| Bench time in the sign-off run (8 cores shared) | 14 min | 16 min | 15 min |
+| Band, trimmed pump code, gain fitted over 0.35 to 0.65 VDD and about the lock point | 3, 37, 6.51 and 7.18 GHz/V | 0, 37, 6.45 and 6.91 GHz/V | 7, 32, 7.41 and 8.56 GHz/V |
+| Settling run: drift over the hold (1.2 ps allowed), static phase error | 0.90 ps, 0.91 ps | 0.13 ps, 1.21 ps | 3.14 ps (miss), 4.00 ps |
+| Settling run: spur at 200, 400, 800 MHz | -63.8, -57.1, -76.0 dBc | -86.3, -101.0, -77.4 dBc | -65.0, -73.8, -76.3 dBc |
+| Transistor run: count, correction against 4 pulses of the code current | right, 0.81 | right, 0.80 | right, 1.12 |
+| Transistor run: static phase error (charge balance), spur at 200, 400, 800 MHz | 0.90 ps; -60.7, -58.0, -64.0 dBc | -2.49 ps; -71.1, -77.7, -74.4 dBc | -14.57 ps; -60.3, -62.3, -62.2 dBc |
+| Model comparison: settling run, ten transistor cycles | 8.3%, 14.4% | 9.5%, 12.1% | 62.2%, 31.9% |
+| Bench time in the sign-off run (8 cores shared) | 30 min | 30 min | 32 min |
 
-At ss_hot the transistor ring runs about 0.2% faster in the loop than the fitted table gives at
-the settled vctrl, so its phase keeps moving over the ten cycles; the pumps' response to the
-error has the right sign and size there all the same (doc/datasheet.md).
-
-The static phase error (charge sharing in the pumps, and leakage of the pumps' off switches at
-ss_hot), the detector offset, the loop model's rows, the logic and its flow stand open on
-signoff/pending with their reasons.
+The lock transient of the settling run at tt is doc/plots/lock_transient.png. The phase error
+settles within about 40 ns, but vctrl keeps a slow wander of about 0.5 mV with a period near 25 ns
+under the 800 MHz ripple; at ff_cold the same wander is about 5 ps of phase and breaks the lock
+row (doc/failures.md). The jitter estimate by source at ss_hot, the worst corner, is
+doc/plots/phase_noise.png, and the tuning curves at tt are doc/plots/tuning_curves.png.
 
 ## Running it
 
