@@ -19,7 +19,9 @@ Each PFD takes its enable on the falling edge of its own R phase, so a compariso
 starts half-way. The feedback divider is released from reset on an R0 edge, which puts the
 first V0 edge within 1.25 ns of an R0 edge and keeps the detector out of its second stable
 state (V0 half a 200 MHz period from R0). Should the loop land there anyway, UP and DN of
-pump 1 overlap for about 2.5 ns and pump_logic raises overlap.
+pump 1 overlap for about 2.5 ns and pump_logic raises overlap. fb_reset asserts at once and is
+released through a static master-slave flop on R0, which resolves a release that lands on its
+decision point within about 70 ps, so the PFDs must be disabled before fb_reset is raised.
 
 ## Pins of hueds_core
 
@@ -71,21 +73,35 @@ The whole loop deck holds 755 transistors.
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/hueds.toml`, the `.ci/run` of commit
-7bf93a3 on a fresh clone, the same run as the README's table, on the schematic at each corner.
+a127930 on a fresh clone, the same run as the README's table. The osc, quad_skew, pump_match,
+detector_offset, false_lock, release and loop rows are schematic simulations at each corner; the
+model rows come from the loop model fitted to the schematic block runs of that corner, and the
+jitter is an estimate.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| Lowest band, 0.35 VDD | at most 3.2 GHz | 1.71 GHz | 1.05 GHz | 2.85 GHz | osc |
-| Highest band, 0.65 VDD | at least 4.8 GHz | 7.68 GHz | 5.41 GHz | 10.73 GHz | osc |
-| Least band overlap | 25% | 60.2% | 33.2% | 80.8% | osc |
-| Quadrature skew, 3 sigma | 10 ps | 2.80 ps | 3.93 ps | 2.03 ps | quad_skew |
+| Lowest band, 0.35 VDD | at most 3.2 GHz | 1.71 GHz | 1.05 GHz | 2.77 GHz | osc |
+| Highest band, 0.65 VDD | at least 4.8 GHz | 7.60 GHz | 5.68 GHz | 9.66 GHz | osc |
+| Least band overlap | 25% | 61.3% | 31.4% | 82.5% | osc |
+| Quadrature skew, 3 sigma | 10 ps | 2.85 ps | 3.97 ps | 2.09 ps | quad_skew |
+| Bandwidth after trim, least over N and modes | at least 10 MHz | 14.56 MHz | 12.73 MHz | no figure (miss) | model |
+| Bandwidth after trim, greatest | at most 20 MHz | 15.38 MHz | 13.76 MHz | no figure (miss) | model |
+| Phase margin, least | at least 50 deg | 57.7 deg | 57.2 deg | no figure (miss) | model |
+| Random jitter, 100 kHz to 200 MHz (estimate) | at most 4 ps (3 ps stretch) | 0.92 ps | 1.34 ps | no figure (miss) | model |
+| Lock (30 ppm over the hold, count, correction) | 1 | 1 | 1 | 0 (miss) | loop |
+| Static phase error | at most 30 ps | 0.91 ps | 2.49 ps | 14.57 ps | loop |
+| Largest spur at 200, 400 or 800 MHz | at most -32 dBc | -57.1 dBc | -71.1 dBc | -60.3 dBc | loop |
+| Power at 4.8 GHz | at most 20 mW | 1.22 mW | | | loop |
+| Model against transistors | at most 20% | 14.4% | 12.1% | 62.2% (miss) | loop |
 | Ring start from equal-node states (project) | 1 | 1 | 1 | 1 | osc |
-| Ring local gain against mean (project) | 10% | 0.8% | 4.9% | 4.2% | osc |
-| Pump UP against DN (project) | 5% | 2.76% | 3.39% | 2.68% | pump_match |
-| Pump current per code (project) | 5% | 1.67% | 2.98% | 1.51% | pump_match |
-| Detector and pump offset (project) | 10 ps | 29.1 ps | no crossing | 25.4 ps | detector_offset |
+| Ring local gain against mean (project) | 10% | 2.4% | 3.3% | 1.0% | osc |
+| Pump UP against DN (project) | 5% | 0.89% | 2.15% | 0.20% | pump_match |
+| Pump current per code (project) | 5% | 0.50% | 2.17% | 0.08% | pump_match |
+| Detector and pump offset, 0.35/0.5/0.65 VDD (project) | 10 ps | 3.5 ps | 20.6 ps (miss) | 3.8 ps | detector_offset |
 | Overlap flag, second state (project) | 1 | 1 | 1 | 1 | false_lock |
 | Overlap flag silent in lock (project) | 1 | 1 | 1 | 1 | false_lock |
+| V0 within 1.25 ns of R0, release swept across R0 (project) | 1 | 1 (0.23 ns) | 1 (0.24 ns) | 1 (0.22 ns) | release |
+
 
 ### Closed loop
 
@@ -94,53 +110,74 @@ in place of the whole transistor loop, because that loop took 40 to 60 minutes a
 
 - The ring is measured first on transistors with its real loads (16 bands at 0.5 VDD, then the
   band nearest 4.8 GHz at nine control voltages and two secant points onto 4.8 GHz). The pump
-  code follows from the mean gain over 0.2 VDD about the lock voltage, by the plan's trim rule.
+  code follows from the band's mean gain between 0.35 and 0.65 VDD by the trim rule of the logic
+  (33 at 6 GHz/V and N = 10, scaled by N/10).
 - The settling run keeps the reference buffer, both quadrature dividers, the four PFDs,
   pump_logic, both pumps, the filter and the bias generator on transistors (556 devices). The
   ring and the divide-by-12 are one behavioural quadrature pair whose frequency is the fitted
   table, and clk_fb leaves it through a 100 Ohm source with about 20 ps edges. It starts on
   frequency at the operating point, steps the reference so that V lags by 80 ps at the PFD
   enable, settles for 3.6 R Cz time constants (at least 120 ns) and holds for 40 ns.
-- The transistor run has all 734 devices. It starts from the settled vctrl and Cz, with the
-  reference stepped so that V lags the settled phase by 40 ps, and runs ten reference cycles.
-  It passes when the count is right and the filter's charge rate against the phase error is
-  positive and within a factor of two of four pump pulses of the code current a period; its
-  static phase error is the error at which that charge rate crosses zero.
-- Lock needs both runs. The static phase error and the spur are the worse of the two runs, and
-  the spur of the settling run is read from the fitted oscillator's phase integrated over vctrl.
-  The power is the transistor run's mean supply current over its last 20 ns, with the 40 fF
-  load.
+- The transistor run has all 755 devices, with one fixed draw of threshold mismatch on the clock
+  path. It starts from the settled vctrl and Cz, with the reference stepped so that V lags the
+  settled phase by 40 ps, and runs ten reference cycles. It passes when the count is right and the
+  filter's charge rate against the phase error is positive and within a factor of two of four pump
+  pulses of the code current a period; its static phase error is the error at which that charge
+  rate crosses zero.
+- Lock needs both runs. The static phase error and the spur are the worse of the two runs. The
+  power is the transistor run's mean supply current over its last 20 ns, with the 40 fF load.
+- The loop model, fitted from the bench's own block runs, runs from each run's start; the model
+  comparison is the larger of the two (doc/model.md).
 
-| Loop bench, sign-off run (schematic) | tt | ss_hot | ff_cold |
+| Loop bench, sign-off run of a127930 | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Lock, both runs | 1 | 1 | 1 |
-| Static phase error, worse run (limit 30 ps) | 31.1 ps (miss) | 79.5 ps (miss) | 29.8 ps |
-| Largest spur, worse run (limit -32 dBc) | -67.6 dBc | -54.8 dBc | -65.5 dBc |
-| Power at 4.8 GHz, transistor run (limit 20 mW) | 0.45 mW | | |
-| Band, pump code, gain about the lock point | 3, 17, 7.17 GHz/V | 0, 18, 6.72 GHz/V | 8, 14, 8.40 GHz/V |
-| Settling run: drift over the hold (1.2 ps allowed) | 0.30 ps | 0.36 ps | 0.19 ps |
-| Settling run: static phase error, spur | -30.4 ps, -68.9 dBc | -78.1 ps, -58.4 dBc | -29.8 ps, -65.5 dBc |
-| Transistor run: count, correction gain against 4 pulses of the code current | right, 0.83 | right, 1.05 | right, 0.81 |
-| Transistor run: phase error at the first and last period | 0.6, -44.3 ps | -69.3, -102.6 ps | 0.8, -40.8 ps |
-| Transistor run: static phase error (charge balance), spur | -31.1 ps, -67.6 dBc | -79.5 ps, -54.8 dBc | -28.2 ps, -68.5 dBc |
+| Band, trimmed pump code, gain fitted over 0.35 to 0.65 VDD and about the lock point | 3, 37, 6.51 and 7.18 GHz/V | 0, 37, 6.45 and 6.91 GHz/V | 7, 32, 7.41 and 8.56 GHz/V |
+| Settling run: drift over the hold (1.2 ps allowed), static phase error | 0.90 ps, 0.91 ps | 0.13 ps, 1.21 ps | 3.14 ps (miss), 4.00 ps |
+| Settling run: spur at 200, 400, 800 MHz | -63.8, -57.1, -76.0 dBc | -86.3, -101.0, -77.4 dBc | -65.0, -73.8, -76.3 dBc |
+| Transistor run: count, correction against 4 pulses of the code current | right, 0.81 | right, 0.80 | right, 1.12 |
+| Transistor run: static phase error (charge balance), spur at 200, 400, 800 MHz | 0.90 ps; -60.7, -58.0, -64.0 dBc | -2.49 ps; -71.1, -77.7, -74.4 dBc | -14.57 ps; -60.3, -62.3, -62.2 dBc |
+| Model comparison: settling run, ten transistor cycles | 8.3%, 14.4% | 9.5%, 12.1% | 62.2%, 31.9% |
+| Bench time in the sign-off run (8 cores shared) | 30 min | 30 min | 32 min |
 
-At ss_hot the transistor ring runs about 0.2% faster in the loop than the fitted table gives at
-the settled vctrl, so the phase keeps moving over the ten cycles and the run starts 31 ps from
-its target. The pumps' response to the error still has the right sign and size there (1.05 of
-four pulses of the code current), and its charge balance agrees with the settling run within
-1.5 ps. The power is that of the first cuts, whose ring drew about 57 uW. The ring has since
-been scaled by 24 against its phase noise (first-cut review DR10) and draws 0.90 mW at 4.8 GHz
-(ring development deck, tt, schematic), and a loop bench run at tt outside the sign-off run read
-1.29 mW for the whole loop.
 
-The lock transient of the settling run at tt is doc/plots/lock_transient.png. The static phase
-error misses the specification's 30 ps at every corner (charge sharing in the pumps, and
-leakage at ss_hot), as does the project's detector offset row; both stand on signoff/pending.
+At ff_cold the settling run overshoots to -59 ps and then wanders by about 5 ps with a period near
+30 ns, so it drifts 3.1 ps over the hold and the lock row misses there. The same wander is about
+0.5 mV of vctrl at tt. The first-cut pumps locked at ff_cold, so the steered pumps bring it; the
+cause is not yet found (doc/failures.md).
+
+### Loop model after trim
+
+The model bench measures the blocks at its corner, fits the loop model and trims the pump code by
+the logic's rule. Bandwidth and phase margin are the worst over N = 8, 10 and 12 in both modes;
+every case locks after a 500 ps step in the model. The spur estimate holds each divider's spacings
+10 ps off in the worst pattern and the pumps 5% apart.
+
+| Model bench, sign-off run of a127930 | tt | ss_hot |
+|---|---|---|
+| Trimmed codes, N = 8, 10, 12 | 34, 34, 37 | 39, 36, 37 |
+| Bandwidth, double-sampling | 14.6 to 14.8 MHz | 12.7 to 13.0 MHz |
+| Bandwidth, conventional | 15.1 to 15.4 MHz | 13.4 to 13.8 MHz |
+| Least phase margin | 57.7 deg | 57.2 deg |
+| Spur at 3 sigma skew and 5% pump mismatch (estimate) | -43.2 dBc | -47.1 dBc |
+| Random jitter (estimate): ring, pumps, filter R, clock path, out_buffer | 0.61, 0.35, 0.58, 0.08, 0.02 ps | 1.03, 0.44, 0.73, 0.12, 0.04 ps |
+| Random jitter, total (estimate) | 0.92 ps | 1.34 ps |
+| Ring L(1 MHz), flicker corner, ring power | -88.4 dBc/Hz, 0.23 MHz, 0.90 mW | -84.8 dBc/Hz, 0.15 MHz, 0.52 mW |
+| Bench time in the sign-off run | 10 min | 10 min |
+
+At ff_cold the bench stops in its pump runs ('timestep too small' at a code step of the pump fit,
+and no operating point in the pump noise deck), so the model rows have no figure there. The
+phase noise by source at ss_hot is doc/plots/phase_noise.png.
+
+## Crossings
+
+`make crossings` runs each block's shortest bench outside CI at the crossings of the
+specification's ranges, into doc/crossings.md. So far only the release bench has been run at the
+slow and cold crossing (ss_hot at -40 C), where it holds (V0 0.24 ns after R0); the other
+crossings have not been run on the current cells.
 
 ## Not yet built
 
-The control logic, the model bench (the loop model in model/ is built, but not yet fitted from
-the block benches), the conventional-mode runs on transistors and the noise estimate are not
-built yet. Their rows stand on signoff/pending with their reasons, as do the
-cases of doc/design_review.rst that depend on them. The start-up sequence and register map
-are planned in doc/logic.md and will be given here with the logic.
+The control logic and its flow are not built, so the lock time, the mode switch and the logic and
+flow rows stand on signoff/pending, as do the cases of doc/design_review.rst that depend on them.
+The start-up sequence and register map are planned in doc/logic.md and will be given here with the
+logic. Only double-sampling mode has run on transistors.
