@@ -206,3 +206,8 @@ and the run that covers it.
        the spur at 3 sigma skew and pump mismatch.
      - loop spur_dbc, with the spur at 200, 400 and 800 MHz printed apart; model bench
        spur_3sigma_dbc.
+
+The same reading found two smaller faults. The preset ladder of bias_gen drew about 0.29 mA all
+the time; the loop filter now makes each preset level from its own divider, which runs only while
+that level is selected. bias_gen made a ring bias that ring_vco left unconnected; the output and the
+ring's pin are gone, and the ring is starved from vctrl alone.
