@@ -171,9 +171,20 @@ phase noise by source at ss_hot is doc/plots/phase_noise.png.
 ## Crossings
 
 `make crossings` runs each block's shortest bench outside CI at the crossings of the
-specification's ranges, into doc/crossings.md. So far only the release bench has been run at the
-slow and cold crossing (ss_hot at -40 C), where it holds (V0 0.24 ns after R0); the other
-crossings have not been run on the current cells.
+specification's ranges and writes doc/crossings.md. A first pass on commit f527ab4 (the cells of
+the sign-off run), run at low priority while the sign-off run shared the machine, gave these
+results before the end of the stop (schematic):
+
+| Crossing | Bench | Result |
+|---|---|---|
+| slow and cold (ss_hot at -40 C) | release | V0 within 1.25 ns of R0 for every release (0.24 ns) |
+| slow and cold | false_lock | overlap flagged from the second state and silent in lock |
+| slow and cold | osc, pump_match | no figure: both ran past their time-outs at low priority, not run again |
+| fast and hot at low supply (ff_cold at 125 C, 0.665 V) | osc | lowest band 2.16 GHz, highest 7.07 GHz, least overlap 68.9%, ring start 1, local gain 8.5% from the mean (all within their rows, the last with 1.5 points to spare) |
+
+The other crossings (pump_match, false_lock and release fast and hot, and both passives-against-
+transistors cases) had not finished, so doc/crossings.md still holds only the release run at the
+slow and cold crossing.
 
 ## Not yet built
 
