@@ -167,37 +167,26 @@ and power, and the lock point it used. It writes the curves of the estimate to n
 folder, and `python3 -m benches.plot_phase_noise RUN/noise.json ...` draws doc/plots/phase_noise.png
 from the one with the largest rj_ps. The bench fails when the ring or any other part is missing.
 
-These figures come from the model with schematic .noise and the ring's ISF, an estimate, from
-`signoff sim signoff/hueds.toml model --corner CORNER` with the ring scaled by 24 (runs
-build/signoff/model_k_tt, model_k_ss_hot and model_k_ff_cold, folder spec/model/CORNER):
+These figures come from the model with schematic .noise and the ring's ISF, an estimate, from the
+model bench in the whole sign-off run of commit a127930 (steered pumps, ring scaled by 24). The
+bench stopped at ff_cold in its pump runs, before the estimate, so ff_cold has no figure.
 
-| | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| Band, vctrl, code | 3, 0.379 V, 18 | 0, 0.300 V, 18 | FF_BAND |
-| Pump current, bandwidth | 9.44 uA, 18.0 MHz | 7.61 uA, 16.0 MHz | FF_PUMP |
-| Static phase error passed on | +0.97 ps | -49.1 ps | FF_SPE |
-| Ring frequency, power | 4.82 GHz, 898 uW | 4.81 GHz, 521 uW | FF_RINGP |
-| Ring L(1 MHz), flicker corner | -88.4 dBc/Hz, 0.23 MHz | -84.8 dBc/Hz, 0.15 MHz | FF_RINGL |
-| Ring | 0.565 ps | 0.950 ps | FF_RING |
-| Pumps | 0.522 ps | 1.170 ps | FF_PUMPS |
-| Loop filter R | 1.017 ps | 1.269 ps | FF_R |
-| Clock path | 0.086 ps | 0.130 ps | FF_CLOCK |
-| out_buffer | 0.023 ps | 0.037 ps | FF_OUT |
-| rj_ps (estimate) | 1.28 ps | 1.98 ps | FF_RJ |
-| Bench run time (wall, two benches at once) | 8.4 min | 9.4 min | FF_TIME |
+| | tt | ss_hot |
+|---|---|---|
+| Code at N = 12, bandwidth at the lock point | 37, 14.9 MHz | 37, 13.0 MHz |
+| Ring power, L(1 MHz), flicker corner | 898 uW, -88.4 dBc/Hz, 0.23 MHz | 521 uW, -84.8 dBc/Hz, 0.15 MHz |
+| Ring | 0.61 ps | 1.03 ps |
+| Pumps | 0.35 ps | 0.44 ps |
+| Loop filter R | 0.58 ps | 0.73 ps |
+| Clock path | 0.08 ps | 0.12 ps |
+| out_buffer | 0.02 ps | 0.04 ps |
+| rj_ps (estimate) | 0.92 ps | 1.34 ps |
 
-- The specification's 4 ps and the 3 ps stretch row are met at every corner, by 2.0 ps at ss_hot,
-  the worst corner, which the plot shows.
-- With the scaled ring the loop filter R is the largest part at every corner, and at ss_hot the
-  pumps come next and the ring third. The model's 49 ps static phase error at ss_hot (V leading,
-  from the leakage) keeps DN alone on for 3.9% of each comparison, which doubles the pumps' part.
-  The pumps and R take 1.14 ps at tt and 1.73 ps at ss_hot, against the plan's 1 ps for them.
-- The ring's noise run takes 1.5 to 2 minutes and the loop noise 1.5 to 2 minutes, after the fit.
-
-The first-cut ring (57 uW at tt) gave, in the same bench before the ring was scaled (runs
-build/signoff/model_tt, model_ss_hot and model_ff_cold): rj_ps = 2.86, 4.33 and 2.03 ps at tt,
-ss_hot and ff_cold, with the ring's part 2.63, 4.01 and 1.76 ps from L(1 MHz) of -74.3, -71.6
-and -76.1 dBc/Hz. ss_hot missed the 4 ps there.
+- The specification's 4 ps and the 3 ps stretch row are met at both corners, by 1.7 ps at ss_hot,
+  the worst of the two, which doc/plots/phase_noise.png shows.
+- The larger pump unit and the lower R (2.5 kOhm against 9.3) took the pumps and R from 1.7 ps
+  to 0.85 ps at ss_hot against the earlier pumps' runs with the same ring; the ring is now the
+  largest part.
 
 ## Tests
 
@@ -243,7 +232,14 @@ last 40 ns as the loop bench reads it, and the worst of those runs kept.
 
 ### Figures at the three corners
 
-These figures come from the model fitted to the schematic block runs, from `signoff sim
+In the whole sign-off run of commit a127930 (steered pumps, 0.75 uA unit, ring scaled by 24) the
+fit gave a unit of 0.769 uA at tt and 0.610 uA at ss_hot, x2 ratios of 2.08 and 2.12 (the x2 step
+reads 3 to 6% high because 10 ns code steps have not settled there), leakage of -2.4 and -3.9 nA and
+reset delays of 38.9 and 53.2 ps. After trim the bandwidth was 14.56 to 15.38 MHz at tt and 12.73 to
+13.76 MHz at ss_hot, the least margin 57.7 and 57.2 degrees, every case locked after the step, and
+the spur estimate was -43.2 and -47.1 dBc. At ff_cold the bench stopped in its pump runs.
+
+The tables below come from earlier runs with the first-cut pumps and ring, from `signoff sim
 signoff/hueds.toml model` at each corner (the ss_hot row was also run by `make fit CORNER=ss_hot`
 with the same figures). The fitted blocks were:
 
