@@ -234,7 +234,7 @@ last 40 ns as the loop bench reads it, and the worst of those runs kept.
 
 In the whole sign-off run of commit a127930 (steered pumps, 0.75 uA unit, ring scaled by 24) the
 fit gave a unit of 0.769 uA at tt and 0.610 uA at ss_hot, x2 ratios of 2.08 and 2.12 (the x2 step
-reads 3 to 6% high because 10 ns code steps have not settled there), leakage of -2.4 and -3.9 nA and
+reads 4 to 7% high because 10 ns code steps have not settled there), leakage of -2.4 and -3.9 nA and
 reset delays of 38.9 and 53.2 ps. After trim the bandwidth was 14.56 to 15.38 MHz at tt and 12.73 to
 13.76 MHz at ss_hot, the least margin 57.7 and 57.2 degrees, every case locked after the step, and
 the spur estimate was -43.2 and -47.1 dBc. At ff_cold the bench stopped in its pump runs.
