@@ -173,18 +173,18 @@ build/signoff/model_k_tt, model_k_ss_hot and model_k_ff_cold, folder spec/model/
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Band, vctrl, code | 3, 0.379 V, 18 | 0, 0.300 V, 18 | FF_BAND |
-| Pump current, bandwidth | 9.44 uA, 18.0 MHz | 7.61 uA, 16.0 MHz | FF_PUMP |
-| Static phase error passed on | +0.97 ps | -49.1 ps | FF_SPE |
-| Ring frequency, power | 4.82 GHz, 898 uW | 4.81 GHz, 521 uW | FF_RINGP |
-| Ring L(1 MHz), flicker corner | -88.4 dBc/Hz, 0.23 MHz | -84.8 dBc/Hz, 0.15 MHz | FF_RINGL |
-| Ring | 0.565 ps | 0.950 ps | FF_RING |
-| Pumps | 0.522 ps | 1.170 ps | FF_PUMPS |
-| Loop filter R | 1.017 ps | 1.269 ps | FF_R |
-| Clock path | 0.086 ps | 0.130 ps | FF_CLOCK |
-| out_buffer | 0.023 ps | 0.037 ps | FF_OUT |
-| rj_ps (estimate) | 1.28 ps | 1.98 ps | FF_RJ |
-| Bench run time (wall, two benches at once) | 8.4 min | 9.4 min | FF_TIME |
+| Band, vctrl, code | 3, 0.379 V, 18 | 0, 0.300 V, 18 | 7, 0.357 V, 16 |
+| Pump current, bandwidth | 9.44 uA, 18.0 MHz | 7.61 uA, 16.0 MHz | 10.99 uA, 20.6 MHz |
+| Static phase error passed on | +0.97 ps | -49.1 ps | +0.39 ps |
+| Ring frequency, power | 4.82 GHz, 898 uW | 4.81 GHz, 521 uW | 4.81 GHz, 1415 uW |
+| Ring L(1 MHz), flicker corner | -88.4 dBc/Hz, 0.23 MHz | -84.8 dBc/Hz, 0.15 MHz | -90.2 dBc/Hz, 0.39 MHz |
+| Ring | 0.565 ps | 0.950 ps | 0.398 ps |
+| Pumps | 0.522 ps | 1.170 ps | 0.462 ps |
+| Loop filter R | 1.017 ps | 1.269 ps | 0.917 ps |
+| Clock path | 0.086 ps | 0.130 ps | 0.065 ps |
+| out_buffer | 0.023 ps | 0.037 ps | 0.015 ps |
+| rj_ps (estimate) | 1.28 ps | 1.98 ps | 1.10 ps |
+| Bench run time (wall) | 8.4 min (two at once) | 9.4 min (two at once) | 7.0 min (alone) |
 
 - The specification's 4 ps and the 3 ps stretch row are met at every corner, by 2.0 ps at ss_hot,
   the worst corner, which the plot shows.
@@ -197,7 +197,7 @@ build/signoff/model_k_tt, model_k_ss_hot and model_k_ff_cold, folder spec/model/
 The first-cut ring (57 uW at tt) gave, in the same bench before the ring was scaled (runs
 build/signoff/model_tt, model_ss_hot and model_ff_cold): rj_ps = 2.86, 4.33 and 2.03 ps at tt,
 ss_hot and ff_cold, with the ring's part 2.63, 4.01 and 1.76 ps from L(1 MHz) of -74.3, -71.6
-and -76.1 dBc/Hz. ss_hot missed the 4 ps there.
+and -76.1 dBc/Hz, so ss_hot missed the 4 ps there.
 
 ## Tests
 
