@@ -13,6 +13,7 @@ from benches import measure
 from benches import mismatch
 from benches import ngspice
 from benches import osc
+from model import linear
 from benches.blocks import filter_values, ring_frequencies, ring_snapshot
 
 CELLS = ["ref_buffer", "quad_divider", "pfd", "pump_logic", "charge_pump",
@@ -23,10 +24,8 @@ F_REF = 400e6
 N = 12
 TARGET = N * F_REF
 EDGE_GAIN = 40           # tanh gain on the unit oscillator state, about 20 ps clk_fb edges
-CODE_NOMINAL = 33        # 16.5 uA per pump at Kvco = 3 GHz/V and N = 10
-UNIT_CURRENT = 0.5e-6    # a code step at 0.7 V and nominal R; bias_gen sets it as 0.5 VDD over R
+UNIT_CURRENT = 0.75e-6   # a code step at 0.7 V and nominal R; bias_gen sets it as 0.5 VDD over R
 GAIN_LOW, GAIN_HIGH = 0.5, 2.0   # measured detector and pump gain against four pulses of code x unit
-KVCO_NOMINAL = 3e9
 LOAD = 40e-15
 
 # RING FIT
@@ -56,8 +55,9 @@ HOLD = 40e-9             # eight 200 MHz periods
 CYCLES = 10              # reference cycles of the transistor run after the enable
 TRANSISTOR_ERROR = 40e-12
 TRANSISTOR_STOP = ENABLE + 2.5e-9 + CYCLES / F_REF + 0.3e-9
-# BSIM-CMG stalls the time step at 5 ps after a reference edge at ff_cold
-SETTLE_MAX_STEP = {"ff": 3e-12, "tt": 5e-12, "ss": 5e-12}
+# BSIM-CMG stalls the time step at 5 ps after a reference edge at ff_cold, and at tt on the
+# first UP and DN pulse pair of the steered pumps
+SETTLE_MAX_STEP = {"ff": 3e-12, "tt": 4e-12, "ss": 4e-12}
 # 100 points a 4.8 GHz cycle; 4 ps steps stalled BSIM-CMG after the PFD enable at ff_cold
 TRANSISTOR_MAX_STEP = 2e-12
 # The transistor run's clock path carries one draw of threshold mismatch, with the quad_skew bench's
@@ -127,10 +127,14 @@ def unit_current(ctx):
     return UNIT_CURRENT * (ctx.vdd / 0.7) / ctx.param("res_scale")
 
 
-def pump_code(kvco):
-    # bandwidth goes as Icp Kvco / N, so hold Icp Kvco / N at its nominal value
-    code = round(CODE_NOMINAL * (KVCO_NOMINAL / kvco) * (N / 10))
-    return int(min(63, max(8, code)))
+def fit_gain(volts, freqs, vdd):
+    """Mean ring gain between 0.35 and 0.65 VDD, as the logic's gain fit counts it."""
+    low, high = (share * vdd for share in linear.GAIN_FIT_SHARES)
+    return gain_about(volts, freqs, 0.5 * (low + high), high - low)
+
+
+def pump_code(volts, freqs, vdd):
+    return linear.trim_code(fit_gain(volts, freqs, vdd), N)
 
 
 def reference_step(free_error, target):
@@ -591,7 +595,7 @@ def main():
     ctx = ngspice.from_environment(CELLS, __file__)
     mismatch.check_delvtrand(ctx)
     band, volts, freqs, vctrl, kvco = ring_fit(ctx)
-    code = pump_code(kvco)
+    code = pump_code(volts, freqs, ctx.vdd)
     state = operating_state(ctx, code, vctrl)
     pumps = loop_compare.code_pumps(loop_compare.measure_pumps(ctx, code, vctrl, state), code)
     reset = blocks.reset_delay(ctx, vctrl)
@@ -617,7 +621,7 @@ def main():
     locked = settling["locked"] and transistor["count_ok"] and transistor["corrected"]
     spe = max(abs(settling["spe_signed_ps"]), abs(transistor["spe_signed_ps"]))
     figures = {
-        "band": band, "kvco_ghz_per_v": kvco / 1e9, "vctrl_preset": vctrl, "pump_code": code,
+        "band": band, "kvco_ghz_per_v": kvco / 1e9, "kvco_fit_ghz_per_v": fit_gain(volts, freqs, ctx.vdd) / 1e9, "vctrl_preset": vctrl, "pump_code": code,
         "model_pump1_up_ua": pumps["pump1_up_current_a"][code] * 1e6,
         "model_pump1_dn_ua": pumps["pump1_dn_current_a"][code] * 1e6,
         "model_pump2_up_ua": pumps["pump2_up_current_a"][code] * 1e6,

@@ -259,13 +259,12 @@ def pump_body(ctx, code, vctrl, levels=None):
     codes = " ".join(f"code{k}" for k in range(6))
     lines += [f"Xcp1 up1 dn1 x2 {codes} pb0 pb1 pb2 pb3 vctrl vdd vss charge_pump",
               f"Xcp2 up2 dn2 vss {codes} pb0 pb1 pb2 pb3 vctrl vdd vss charge_pump",
-              "Xbias pb0 pb1 pb2 pb3 vrb vp35 vp50 vp65 vdd vss bias_gen",
-              "Cvrb vrb vss 2f"]
+              "Xbias pb0 pb1 pb2 pb3 vdd vss bias_gen"]
 
     # HELD VCTRL
     # Hsense turns the pump current into vctrl into a voltage of 1 V/A, which .noise can take as its output.
     lines += [f"Vhold hold 0 {source(vctrl)}", "Vsense vctrl hold 0", "Hsense sense 0 Vsense 1", "Rsense sense 0 1meg"]
-    for net in ("pb0", "pb1", "pb2", "pb3", "up1", "dn1", "up2", "dn2", "vp35", "vp50", "vp65"):
+    for net in ("pb0", "pb1", "pb2", "pb3", "up1", "dn1", "up2", "dn2"):
         lines.append(f"Cw_{net} {net} vss {{wire_cap}}")
     if levels:
         lines.append(".nodeset " + " ".join(f"v({net})={level:.5f}" for net, level in levels.items()))
@@ -354,12 +353,11 @@ def filter_body(ctx, vctrl):
     lines = [f"Vdd vdd 0 {ctx.vdd}", "Vss vss 0 0"]
     for pin in ("preset_en", "preset_sel0", "preset_sel1"):
         lines += [f"V{pin} {pin}_src 0 0", f"R{pin} {pin}_src {pin} 1k"]
-    lines += ["Xfilter vctrl preset_en preset_sel0 preset_sel1 vp35 vp50 vp65 vdd vss loop_filter",
-              "Xbias pb0 pb1 pb2 pb3 vrb vp35 vp50 vp65 vdd vss bias_gen",
-              "Cvrb vrb vss 2f",
+    lines += ["Xfilter vctrl preset_en preset_sel0 preset_sel1 vdd vss loop_filter",
+              "Xbias pb0 pb1 pb2 pb3 vdd vss bias_gen",
               # the pump output is left open, so vctrl is held at its lock voltage at DC alone
               f"Lhold vctrl hold {HOLD_HENRY:g}", f"Vhold hold 0 {vctrl:.5f}"]
-    for net in ("pb0", "pb1", "pb2", "pb3", "vp35", "vp50", "vp65", "vctrl"):
+    for net in ("pb0", "pb1", "pb2", "pb3", "vctrl"):
         lines.append(f"Cw_{net} {net} vss {{wire_cap}}")
     return "\n".join(lines + noise_input())
 
@@ -421,7 +419,7 @@ def reference_deck(vdd, code):
               f"Xcp1 up1 dn1 vss {codes} pb0 pb1 pb2 pb3 vctrl vdd vss charge_pump",
               # pump 2 stays off here, so its switch drivers are stood in for by their gate load
               "Cup2 up2 vss 0.5f", "Cdn2 dn2 vss 0.5f",
-              "Xbias pb0 pb1 pb2 pb3 vrb vp35 vp50 vp65 vdd vss bias_gen", "Cvrb vrb vss 2f",
+              "Xbias pb0 pb1 pb2 pb3 vdd vss bias_gen",
               "Vvctrl vctrl_src vss {vctrl}", "Rvctrl vctrl_src vctrl 100",
               "Vpump2_en pump2_en_src vss {vdd}", "Rpump2_en pump2_en_src pump2_en 1k"]
     for k, bit in enumerate(loop.bits(code, 6)):
@@ -800,16 +798,14 @@ def plain(value):
     return value
 
 
-def estimate(ctx, vctrl, kvco, ring=None, static_error_s=0.0, code=None):
+def estimate(ctx, vctrl, kvco, code, ring=None, static_error_s=0.0):
     """Noise estimate at one lock point: every source's .noise, the loop and jitter_estimate's result.
 
     ring is the free-running ring's result (offsets_hz, l_dbc_hz); without it the total leaves the
     ring out and ring_included says so. static_error_s is the loop's static phase error, positive
-    with V lagging, which keeps one pump on for longer. code is the trimmed pump code, by default
-    the loop bench's rule on kvco.
+    with V lagging, which keeps one pump on for longer. code is the trimmed pump code.
     """
     began = clock.monotonic()
-    code = loop.pump_code(kvco) if code is None else code
     sources, details = noise_sources(ctx, code, vctrl, static_error_s)
     icp = 0.5 * (details["pump_up_current_a"] + details["pump_dn_current_a"])
     values = bench_loop(ctx, kvco, icp)
@@ -835,17 +831,19 @@ def main(argv=None):
     parser.add_argument("--ring", help="free-running ring L(f), JSON with offsets_hz and l_dbc_hz")
     parser.add_argument("--vctrl", type=float, help="lock voltage (default: the loop bench's ring fit)")
     parser.add_argument("--kvco", type=float, help="ring gain about the lock point, Hz/V (with --vctrl)")
+    parser.add_argument("--code", type=int, help="trimmed pump code (with --vctrl)")
     parser.add_argument("--spe-ps", type=float, default=0.0, help="static phase error, positive with V lagging")
     args, rest = parser.parse_known_args(argv)
     ctx = ngspice.from_environment(CELLS, __file__, rest + ["--corner", args.corner])
 
-    if args.vctrl is None or args.kvco is None:
-        band, _, _, vctrl, kvco = loop.ring_fit(ctx)
+    if args.vctrl is None or args.kvco is None or args.code is None:
+        band, volts, freqs, vctrl, kvco = loop.ring_fit(ctx)
+        code = loop.pump_code(volts, freqs, ctx.vdd)
         print(f"band = {band}")
     else:
-        vctrl, kvco = args.vctrl, args.kvco
+        vctrl, kvco, code = args.vctrl, args.kvco, args.code
     ring = ring_file(args.ring) if args.ring else None
-    report = estimate(ctx, vctrl, kvco, ring, args.spe_ps * 1e-12)
+    report = estimate(ctx, vctrl, kvco, code, ring, args.spe_ps * 1e-12)
     (ctx.workdir / "loop_noise.json").write_text(json.dumps(plain(report), indent=1) + "\n")
 
     print(f"vctrl = {vctrl:.5f}")
