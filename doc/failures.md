@@ -394,6 +394,10 @@ The first ISF runs failed their own linearity check, with doubled kicks 12 to 43
 
 A development run given `--workdir` as a relative path stopped on its first deck with "Could not find include file rel_probe/header.spice" (a one-deck probe through benches/ngspice.py, tt, schematic). The decks include the header and the cell netlist by the run folder's path, and ngspice runs inside that folder, so a relative path no longer leads anywhere. benches/ngspice.py now makes the run folder absolute before it writes the header and netlist.
 
+### Pump bits of the steered pumps do not add up to code 15
+
+With the steered pumps, the model bench's pump fit stops because code 15 of pump 1's DN side reads 11.44 uA against 10.89 uA from its bits at tt (5.1%) and 8.92 uA against 8.16 uA at ss_hot (9.4%), over the fit's 5% (model bench, tt and ss_hot, schematic). The fit still takes a code's current as the common leakage plus its bits' steps, which the steered pumps no longer follow. It is not fixed, and the model bench gives no figures on those pumps.
+
 ### No operating point for the noise decks with the divider
 
 With the ring's nodes held at their transient values and the divider, output buffer and bias generator in the deck, gmin stepping, source stepping and the transient operating point all failed, after 6 minutes (ring_noise, tt, schematic). The divider's latches have several states, and nothing holds them. Those loads sit behind the tap inverters and reach no held node at DC, so the noise decks leave them out. The floating vrb port then needs a resistor to ground.

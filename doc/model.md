@@ -199,6 +199,10 @@ build/signoff/model_tt, model_ss_hot and model_ff_cold): rj_ps = 2.86, 4.33 and 
 ss_hot and ff_cold, with the ring's part 2.63, 4.01 and 1.76 ps from L(1 MHz) of -74.3, -71.6
 and -76.1 dBc/Hz, so ss_hot missed the 4 ps there.
 
+With the steered pumps and the regenerative retiming flop merged after these runs, the model bench
+stops in its pump fit at tt and ss_hot before it reaches the noise estimate (runs
+build/signoff/model_m_tt and model_m_ss_hot), so the table above still holds the earlier pumps.
+
 ## Tests
 
 tests/test_model_*.py hold the cases of known answer: the filter against its state-space solution,
