@@ -35,19 +35,13 @@ def quad_spacings(edges, start, stop):
 
 
 def detector_errors(ref, fb):
-    """(time of R, detector, t(Vk) - t(Rk)) at every V edge against its nearest R edge, by time."""
-    times, detectors, errors = [], [], []
+    """(time of R, detector, t(Vk) - t(Rk)) at every V edge against its nearest R edge, by time.
+
+    A run must have edges on every phase."""
     for k in range(PHASES):
-        feedback = np.asarray(fb[k], dtype=float)
-        if feedback.size == 0 or len(ref[k]) == 0:
+        if len(fb[k]) == 0 or len(ref[k]) == 0:
             raise ValueError(f"phase {90 * k} has no edges")
-        reference = figures.nearest(ref[k], feedback)
-        times.append(reference)
-        detectors.append(np.full(feedback.size, k))
-        errors.append(feedback - reference)
-    times, detectors, errors = (np.concatenate(x) for x in (times, detectors, errors))
-    order = np.argsort(times, kind="stable")
-    return times[order], detectors[order], errors[order]
+    return figures.detector_errors(ref, fb)
 
 
 def ring_frequency(fb_rising, start, stop, ratio):

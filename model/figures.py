@@ -78,6 +78,24 @@ def static_phase_error(ref_edges, fb_edges, start, stop):
 
 # STEP RESPONSE
 
+def detector_errors(ref_edges, fb_edges):
+    """(time of R, detector, t(Vk) - t(Rk)) at every V edge against its nearest R edge, by time.
+
+    A detector without V or R edges gives nothing."""
+    times, detectors, errors = [np.array([])], [np.array([], dtype=int)], [np.array([])]
+    for k in range(len(fb_edges)):
+        feedback = np.asarray(fb_edges[k], dtype=float)
+        if feedback.size == 0 or len(ref_edges[k]) == 0:
+            continue
+        reference = nearest(ref_edges[k], feedback)
+        times.append(reference)
+        detectors.append(np.full(feedback.size, k))
+        errors.append(feedback - reference)
+    times, detectors, errors = (np.concatenate(x) for x in (times, detectors, errors))
+    order = np.argsort(times, kind="stable")
+    return times[order], detectors[order], errors[order]
+
+
 def group_mean(values, size):
     values = np.asarray(values, dtype=float)
     if size < 1 or values.size < size:

@@ -432,18 +432,7 @@ class Run:
 
     def detector_errors(self):
         """t(Vk) - t(Rk) at every V edge against its nearest R edge: (time of R, detector, error), by time."""
-        times, detectors, errors = [np.array([])], [np.array([], dtype=int)], [np.array([])]
-        for k in range(4):
-            feedback = np.asarray(self.v_edges_s[k], dtype=float)
-            if feedback.size == 0 or len(self.r_edges_s[k]) == 0:
-                continue
-            reference = figures.nearest(self.r_edges_s[k], feedback)
-            times.append(reference)
-            detectors.append(np.full(feedback.size, k))
-            errors.append(feedback - reference)
-        times, detectors, errors = (np.concatenate(x) for x in (times, detectors, errors))
-        order = np.argsort(times, kind="stable")
-        return times[order], detectors[order], errors[order]
+        return figures.detector_errors(self.r_edges_s, self.v_edges_s)
 
     def step_response(self, start_s):
         """Phase error averaged over the four detectors of each 200 MHz period from start_s: (times, errors)."""
