@@ -1,5 +1,6 @@
 import argparse
 import csv
+import json
 import math
 import pathlib
 import subprocess
@@ -78,23 +79,23 @@ def verdict(row, value):
 
 # TABLE
 
-def table_text(commit, results, tables, benches=BENCHES, crossings=CROSSINGS):
-    """doc/crossings.md from {(bench, crossing): (exit code or None, {row: value})}."""
+def table_text(results, tables, benches=BENCHES, crossings=CROSSINGS):
+    """doc/crossings.md from {(bench, crossing): (exit code or None, {row: value}, commit)}."""
     lines = [GENERATED, "", "# Crossings", "",
-             f"We run each block's shortest bench once at the crossings of the specification's ranges, "
-             f"outside CI, on the schematic (commit {commit}), through signoff sim with the corner and settings below. "
-             f"A figure that signoff did not record or that does not read as a number is marked missing, and a "
-             f"bench not run at a crossing is marked not run.", "",
+             "We run each block's shortest bench once at the crossings of the specification's ranges, "
+             "outside CI, on the schematic, through signoff sim with the corner and settings below. Each row "
+             "names the commit whose cells it ran on. A figure that signoff did not record or that does not "
+             "read as a number is marked missing, and a bench not run at a crossing is marked not run.", "",
              "| Crossing | Corner | Settings |", "|---|---|---|"]
     for name, (corner, settings) in crossings.items():
         lines.append(f"| {name} | {corner} | {', '.join(f'{k} = {v}' for k, v in settings.items())} |")
 
-    lines += ["", "| Bench | Row | Crossing | Figure | Limit | Result |", "|---|---|---|---|---|---|"]
+    lines += ["", "| Bench | Row | Crossing | Figure | Limit | Result | Commit |", "|---|---|---|---|---|---|---|"]
     counts = {"met": 0, "MISS": 0, "missing": 0, "not run": 0}
     for bench in benches:
         rows = rows_of(bench, tables)
         for crossing in crossings:
-            code, values = results.get((bench, crossing), (None, None))
+            code, values, commit = results.get((bench, crossing), (None, None, ""))
             for row in rows:
                 if values is None:
                     figure, result = "", "not run"
@@ -104,10 +105,39 @@ def table_text(commit, results, tables, benches=BENCHES, crossings=CROSSINGS):
                 counts[result] += 1
                 # signoff sim also exits non-zero on a missed row, so the code is shown only where no figure came
                 shown = f"{result} (exit {code})" if result == "missing" and code else result
-                lines.append(f"| {bench} | {row['name']} | {crossing} | {figure} | {limit_text(row)} | {shown} |")
+                lines.append(f"| {bench} | {row['name']} | {crossing} | {figure} | {limit_text(row)} | {shown} | {commit} |")
     lines += ["", "| Result | Count |", "|---|---|"] + [f"| {key} | {value} |" for key, value in counts.items()]
     lines.append("")
     return "\n".join(lines)
+
+
+def record_path(bench, crossing, out=OUT):
+    return pathlib.Path(out) / crossing / f"{bench}.json"
+
+
+def write_record(bench, crossing, code, values, commit, minutes, out=OUT):
+    record = {"exit": code, "values": values, "commit": commit, "minutes": round(minutes, 1)}
+    record_path(bench, crossing, out).write_text(json.dumps(record, indent=1) + "\n")
+
+
+def read_records(benches=BENCHES, crossings=CROSSINGS, out=OUT):
+    """{(bench, crossing): (exit code, values, commit)} of every pair run so far under out.
+
+    A record that is not a whole JSON object with its three keys raises ValueError, so that a
+    broken record is never shown as a result.
+    """
+    results = {}
+    for crossing in crossings:
+        for bench in benches:
+            path = record_path(bench, crossing, out)
+            if not path.is_file():
+                continue
+            try:
+                record = json.loads(path.read_text())
+                results[(bench, crossing)] = (record["exit"], dict(record["values"]), str(record["commit"]))
+            except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+                raise ValueError(f"{path}: not a crossing record ({error})") from None
+    return results
 
 
 # RUNS
@@ -120,8 +150,8 @@ def command(bench, crossing, out):
     return args
 
 
-def run_all(pairs):
-    """Runs the pairs in order, JOBS at a time; {(bench, crossing): (exit code, values)}."""
+def run_all(pairs, commit):
+    """Runs the pairs in order, JOBS at a time, and writes a record of each; their exit codes."""
     waiting = list(pairs)
     running = {}
     results = {}
@@ -141,7 +171,8 @@ def run_all(pairs):
             log.close()
             minutes = (time.monotonic() - started) / 60
             print(f"crossings: {key[0]} at {key[1]} exit {process.returncode}, {minutes:.1f} min", flush=True)
-            results[key] = (process.returncode, read_values(out))
+            write_record(key[0], key[1], process.returncode, read_values(out), commit, minutes)
+            results[key] = process.returncode
             del running[key]
         time.sleep(2)
     return results
@@ -171,9 +202,9 @@ def main(argv=None):
     commit = commit_name()
     # crossing by crossing, in the order of CROSSINGS
     pairs = [(bench, crossing) for crossing in CROSSINGS if crossing in crossings for bench in benches]
-    results = run_all(pairs)
-    DOC.write_text(table_text(commit, results, tables))
-    failed = [key for key, (code, _) in results.items() if code != 0]
+    codes = run_all(pairs, commit)
+    DOC.write_text(table_text(read_records(), tables))
+    failed = [key for key, code in codes.items() if code != 0]
     return 1 if failed else 0
 
 

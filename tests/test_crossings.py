@@ -1,3 +1,5 @@
+import pytest
+
 from benches import crossings
 
 TABLES = [{"spec": [
@@ -16,7 +18,8 @@ def result_line(text, row):
 
 
 def write(results):
-    return crossings.table_text("0123abcd", results, TABLES, BENCHES, ONE)
+    results = {key: value + ("0123abcd",) for key, value in results.items()}
+    return crossings.table_text(results, TABLES, BENCHES, ONE)
 
 
 def test_first_line_says_generated():
@@ -26,22 +29,22 @@ def test_first_line_says_generated():
 def test_met_and_missed_rows():
     text = write({("release", "slow_cold"): (0, {"release_aligned": "1"}),
                   ("quad_skew", "slow_cold"): (0, {"quad_skew": "12.5"})})
-    assert result_line(text, "release:release_aligned")[-1] == "met"
-    assert result_line(text, "quad_skew:quad_skew")[-1] == "MISS"
+    assert result_line(text, "release:release_aligned")[-2] == "met"
+    assert result_line(text, "quad_skew:quad_skew")[-2] == "MISS"
     assert "| MISS | 1 |" in text and "| met | 1 |" in text
 
 
 def test_min_row_below_its_limit_is_a_miss():
     text = write({("release", "slow_cold"): (0, {"release_aligned": "0"}),
                   ("quad_skew", "slow_cold"): (0, {"quad_skew": "9.5"})})
-    assert result_line(text, "release:release_aligned")[-1] == "MISS"
-    assert result_line(text, "quad_skew:quad_skew")[-1] == "met"
+    assert result_line(text, "release:release_aligned")[-2] == "MISS"
+    assert result_line(text, "quad_skew:quad_skew")[-2] == "met"
 
 
 def test_missing_figure_is_missing_not_met():
     text = write({("release", "slow_cold"): (0, {}), ("quad_skew", "slow_cold"): (0, {"quad_skew": "1"})})
     cells = result_line(text, "release:release_aligned")
-    assert cells[-1] == "missing"
+    assert cells[-2] == "missing"
     assert cells[3] == ""
     assert "| met | 1 |" in text and "| missing | 1 |" in text
 
@@ -50,23 +53,23 @@ def test_garbled_figure_is_missing():
     for garbled in ("nan", "inf", "failed", "1.2.3", ""):
         text = write({("release", "slow_cold"): (0, {"release_aligned": garbled}),
                       ("quad_skew", "slow_cold"): (0, {"quad_skew": "1"})})
-        assert result_line(text, "release:release_aligned")[-1] == "missing"
+        assert result_line(text, "release:release_aligned")[-2] == "missing"
 
 
 def test_failed_bench_without_a_figure_shows_its_exit_code():
     text = write({("release", "slow_cold"): (1, {}), ("quad_skew", "slow_cold"): (0, {"quad_skew": "1"})})
-    assert result_line(text, "release:release_aligned")[-1] == "missing (exit 1)"
+    assert result_line(text, "release:release_aligned")[-2] == "missing (exit 1)"
 
 
 def test_missed_row_with_nonzero_exit_is_judged_on_its_figure():
     text = write({("release", "slow_cold"): (1, {"release_aligned": "0.0"}),
                   ("quad_skew", "slow_cold"): (0, {"quad_skew": "1"})})
-    assert result_line(text, "release:release_aligned")[-1] == "MISS"
+    assert result_line(text, "release:release_aligned")[-2] == "MISS"
 
 
 def test_bench_not_run_is_marked_not_run():
     text = write({("quad_skew", "slow_cold"): (0, {"quad_skew": "1"})})
-    assert result_line(text, "release:release_aligned")[-1] == "not run"
+    assert result_line(text, "release:release_aligned")[-2] == "not run"
     assert "| met | 1 |" in text and "| not run | 1 |" in text
 
 
@@ -86,3 +89,33 @@ def test_every_crossing_sets_its_keys_as_separate_at_options():
 def test_slow_cold_runs_first():
     assert list(crossings.CROSSINGS)[0] == "slow_cold"
     assert crossings.CROSSINGS["slow_cold"] == ("ss_hot", {"temp": "-40"})
+
+
+def test_each_row_names_the_commit_it_ran_on():
+    text = crossings.table_text({("release", "slow_cold"): (0, {"release_aligned": "1"}, "aaaa1111"),
+                                 ("quad_skew", "slow_cold"): (0, {"quad_skew": "1"}, "bbbb2222")},
+                                TABLES, BENCHES, ONE)
+    assert result_line(text, "release:release_aligned")[-1] == "aaaa1111"
+    assert result_line(text, "quad_skew:quad_skew")[-1] == "bbbb2222"
+
+
+def test_records_of_earlier_runs_are_kept(tmp_path):
+    (tmp_path / "slow_cold").mkdir()
+    crossings.write_record("release", "slow_cold", 0, {"release_aligned": "1.0"}, "aaaa1111", 6.2, tmp_path)
+    crossings.write_record("quad_skew", "slow_cold", 1, {}, "bbbb2222", 3.0, tmp_path)
+    results = crossings.read_records(BENCHES, ONE, tmp_path)
+    assert results == {("release", "slow_cold"): (0, {"release_aligned": "1.0"}, "aaaa1111"),
+                       ("quad_skew", "slow_cold"): (1, {}, "bbbb2222")}
+    text = crossings.table_text(results, TABLES, BENCHES, ONE)
+    assert result_line(text, "release:release_aligned")[-2] == "met"
+    assert result_line(text, "quad_skew:quad_skew")[-2] == "missing (exit 1)"
+
+
+def test_garbled_record_fails(tmp_path):
+    (tmp_path / "slow_cold").mkdir()
+    (tmp_path / "slow_cold" / "release.json").write_text('{"exit": 0, "values": {')
+    with pytest.raises(ValueError, match="not a crossing record"):
+        crossings.read_records(BENCHES, ONE, tmp_path)
+    (tmp_path / "slow_cold" / "release.json").write_text('{"exit": 0, "values": {}}')
+    with pytest.raises(ValueError, match="not a crossing record"):
+        crossings.read_records(BENCHES, ONE, tmp_path)
