@@ -1,9 +1,11 @@
 """Static offset of the detector and pumps: the V delay at which the net pump charge is zero."""
 
 import math
+import re
 import sys
 
 from benches import ngspice
+from benches.loop import subckt_nodes
 
 CELLS = ["ref_buffer", "quad_divider", "pfd", "pump_logic", "charge_pump", "bias_gen", "loop_filter"]
 
@@ -13,13 +15,27 @@ COMPARISON = PERIOD / 2   # one of the four detectors compares on every referenc
 DELAYS = (-20e-12, 0.0, 20e-12)   # V against R, one window each
 SHARES = (0.35, 0.5, 0.65)        # held vctrl as a share of VDD, one run each
 CODE = 15
-RELEASE = 4.5e-9          # both quad_dividers leave reset together
-ENABLE = 6e-9
-FIRST_WINDOW_EDGE = 36    # after the bias start-up, about 40 ns at ss_hot
+RELEASE = 2e-9            # both quad_dividers leave reset together
+ENABLE = 3.5e-9
+FIRST_WINDOW_EDGE = 8     # each detector has compared once at ENABLE + 2.5 ns; the window opens after its second
 COMPARISONS = 4           # every detector once
 SPACING = COMPARISONS + 1 # one comparison at the new delay before each window
 WINDOW_LAG = 0.6e-9       # windows open and close between comparisons
 MAX_STEP = 2e-12
+
+# START-UP
+# Each run starts from the operating point of the PFDs, pumps, bias and held filter, taken from a
+# start-up run of those blocks with the PFDs off. From a supply ramp the holds and the dump buffer
+# were still settling 60 ns later at ss_hot, and that drift read as offset.
+QUIET = ("Xpfd0", "Xpfd90", "Xpfd180", "Xpfd270", "Xlogic", "Xpump1", "Xpump2", "Xbias", "Xfilter")
+STARTUP_STOP = 150e-9
+STARTUP_CHECK = 120e-9
+STARTUP_STEP = 50e-12
+# The bias nets and the pumps' mirror gates, holds and dump buffer must have stopped moving. The
+# stacks of the off DAC bits float and still drift by 5 mV at ff_cold, with no effect on the current.
+SETTLING = ["pb0", "pb1"] + [f"{pump}.{node}" for pump in ("xpump1", "xpump2")
+                             for node in ("gp", "gn", "pcas", "ncas", "rd_up", "rd_dn", "dump")]
+SETTLED = 0.2e-3          # V over the last 30 ns of the start-up, about 0.05 ps of offset
 
 
 def window(index):
@@ -115,12 +131,103 @@ def clock(delayed, stop):
     return "PWL(" + " ".join(points) + ")"
 
 
-def body(vdd, share):
-    def level(name, value):
-        return f"V{name} {name}_src 0 {value}\nR{name} {name}_src {name} 1k"
+def pin(name, value, ramp=False):
+    """A static pin through 1 kOhm, rising with the supply in the start-up run."""
+    level = f"PWL(0 0 20n {value})" if ramp and value != "0" else value
+    return f"V{name} {name}_src 0 {level}\nR{name} {name}_src {name} 1k"
 
+
+def quiet_blocks(ramp=False):
+    """PFDs, pump_logic, pumps, bias and filter, with their static pins."""
+    lines = [pin("pump2_en", "{vdd}", ramp),
+             pin("pump_x2", "0", ramp),
+             "Xpfd0 r0 v0 pfd_en up0 dn0 vdd 0 pfd",
+             "Xpfd90 r90 v90 pfd_en up90 dn90 vdd 0 pfd",
+             "Xpfd180 r180 v180 pfd_en up180 dn180 vdd 0 pfd",
+             "Xpfd270 r270 v270 pfd_en up270 dn270 vdd 0 pfd",
+             "Xlogic up0 up90 up180 up270 dn0 dn90 dn180 dn270 pump2_en up1 dn1 up2 dn2 overlap vdd 0 pump_logic",
+             "Coverlap overlap 0 2f"]
+
+    # PUMPS AND BIAS
+    codes = []
+    for index, bit in enumerate(bits(CODE, 6)):
+        lines.append(pin(f"code{index}", "{vdd}" if bit else "0", ramp))
+        codes.append(f"code{index}")
+    codes = " ".join(codes)
+    lines += [f"Xpump1 up1 dn1 pump_x2 {codes} pb0 pb1 pb2 pb3 vctrl vdd 0 charge_pump",
+              f"Xpump2 up2 dn2 0 {codes} pb0 pb1 pb2 pb3 vctrl vdd 0 charge_pump",
+              "Xbias pb0 pb1 pb2 pb3 vdd 0 bias_gen"]
+
+    lines.append("Xfilter vctrl 0 0 0 vdd 0 loop_filter")
+    return lines
+
+
+def startup_body(vdd, share):
+    lines = [".options method=gear",
+             "Vsupply vdd 0 PWL(0 0 20n {vdd})",
+             "Vpfd_en pfd_en 0 0"]
+    lines += [f"V{side}{phase} {side}{phase} 0 0" for side in "rv" for phase in (0, 90, 180, 270)]
+    lines += quiet_blocks(ramp=True)
+
+    # vctrl is held without the 100 Ohm, so that the pumps settle at exactly the level of the run
+    # while Cz recovers from the supply ramp
+    hold = share * vdd
+    lines += [f"Vhold vctrl 0 {hold:.5f}",
+              f".ic v(xfilter.cz)={hold:.5f}"]
+    return "\n".join(lines)
+
+
+def held_nodes(netlist):
+    """Node names in the deck of every internal node and output net of the quiet blocks."""
+    driven = {"vdd", "0", "pfd_en", "pump2_en", "pump_x2", "vctrl"}
+    driven.update(f"code{index}" for index in range(6))
+    driven.update(f"{side}{phase}" for side in "rv" for phase in (0, 90, 180, 270))
+    nodes = []
+    for line in quiet_blocks():
+        fields = line.split()
+        if not fields or fields[0] not in QUIET:
+            continue
+        ports, inner = subckt_nodes(netlist, fields[-1])
+        nodes += [f"{fields[0].lower()}.{node}" for node in inner if node not in ports]
+        nodes += [net for net in fields[1:-1] if net not in driven and net not in nodes]
+    return nodes
+
+
+def probe_name(node, at):
+    return f"{at}_" + re.sub(r"\W", "_", node)
+
+
+def startup_control(nodes):
+    lines = [f"tran {STARTUP_STEP:.3e} {STARTUP_STOP:.6e} 0 {STARTUP_STEP:.3e} uic"]
+    for node in nodes:
+        lines.append(f"meas tran {probe_name(node, 'end')} find v({node}) at={STARTUP_STOP:.6e}")
+        lines.append(f"meas tran {probe_name(node, 'check')} find v({node}) at={STARTUP_CHECK:.6e}")
+    return "\n".join(lines)
+
+
+def settled_state(result, nodes):
+    """{node: volts} at the end of the start-up; a SETTLING node missing or still moving raises."""
+    missing = [node for node in SETTLING if node not in nodes]
+    if missing:
+        raise ngspice.SimulationError(f"start-up has no node {', '.join(missing)}")
+    state = {}
+    moving = []
+    for node in nodes:
+        end = result[probe_name(node, "end")]
+        check = result[probe_name(node, "check")]
+        if not (math.isfinite(end) and math.isfinite(check)):
+            raise ngspice.SimulationError(f"start-up left {node} at {end!r}")
+        if node in SETTLING and abs(end - check) > SETTLED:
+            moving.append(f"{node} {1e3 * (end - check):+.2f} mV")
+        state[node] = end
+    if moving:
+        raise ngspice.SimulationError("start-up not settled over its last 30 ns: " + ", ".join(moving))
+    return state
+
+
+def body(vdd, share, state):
     lines = [".options method=trap",
-             "Vsupply vdd 0 PWL(0 0 200p {vdd})"]
+             "Vsupply vdd 0 {vdd}"]
 
     # SOURCES
     lines += [f"Vref_r ref_r_src 0 {clock(False, stop_time())}",
@@ -140,40 +247,27 @@ def body(vdd, share):
 
     # DETECTOR, DOUBLE-SAMPLING MODE
     lines += [f"Vpfd_en pfd_en_src 0 PWL(0 0 {ENABLE:.4g} 0 {ENABLE + 40e-12:.4g} {{vdd}})",
-              "Rpfd_en pfd_en_src pfd_en 1k",
-              level("pump2_en", "{vdd}"),
-              level("pump_x2", "0"),
-              "Xpfd0 r0 v0 pfd_en up0 dn0 vdd 0 pfd",
-              "Xpfd90 r90 v90 pfd_en up90 dn90 vdd 0 pfd",
-              "Xpfd180 r180 v180 pfd_en up180 dn180 vdd 0 pfd",
-              "Xpfd270 r270 v270 pfd_en up270 dn270 vdd 0 pfd",
-              "Xlogic up0 up90 up180 up270 dn0 dn90 dn180 dn270 pump2_en up1 dn1 up2 dn2 overlap vdd 0 pump_logic",
-              "Coverlap overlap 0 2f"]
-
-    # PUMPS AND BIAS
-    codes = []
-    for index, bit in enumerate(bits(CODE, 6)):
-        lines.append(level(f"code{index}", "{vdd}" if bit else "0"))
-        codes.append(f"code{index}")
-    codes = " ".join(codes)
-    lines += [f"Xpump1 up1 dn1 pump_x2 {codes} pb0 pb1 pb2 pb3 vctrl vdd 0 charge_pump",
-              f"Xpump2 up2 dn2 0 {codes} pb0 pb1 pb2 pb3 vctrl vdd 0 charge_pump",
-              "Xbias pb0 pb1 pb2 pb3 vdd 0 bias_gen"]
+              "Rpfd_en pfd_en_src pfd_en 1k"]
+    lines += quiet_blocks()
 
     # FILTER HELD
     # The hold source takes the net charge at vctrl, and Cz starts at the held level. Charge
     # that reaches Cz through R or from its own switches is added from the change of v(cz).
     # The 100 Ohm lets Cp take each pulse, so the window must start and end between comparisons.
     hold = share * vdd
-    lines += ["Xfilter vctrl 0 0 0 vdd 0 loop_filter",
-              f".ic v(xfilter.cz)={hold:.5f} v(vctrl)={hold:.5f}",
-              f"Vhold hold_src 0 {hold:.5f}",
+    lines += [f"Vhold hold_src 0 {hold:.5f}",
               "Rhold hold_src vctrl 100"]
+
+    # START STATE
+    # .ic holds these nodes in the operating point, so every device starts with its own charge.
+    # With uic the OSDI device charges start at zero and the first step kicks the pump mirrors.
+    held = {**state, "vctrl": hold, "xfilter.cz": hold}
+    lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in held.items()))
     return "\n".join(lines)
 
 
 def control():
-    lines = [f"tran 1p {stop_time():.6e} 0 {MAX_STEP:.3e} uic"]
+    lines = [f"tran 1p {stop_time():.6e} 0 {MAX_STEP:.3e}"]
     for index in range(len(DELAYS)):
         start, stop = window(index)
         span = f"from={start:.6e} to={stop:.6e}"
@@ -188,6 +282,14 @@ def control():
               'echo "filter_cz = $&filter_cz"',
               'echo "filter_cp = $&filter_cp"']
     return "\n".join(lines)
+
+
+def operating_state(ctx, share):
+    nodes = held_nodes(ctx.netlist.read_text())
+    name = f"startup_{round(share * 100):03d}"
+    output = ngspice.run(ctx, name, startup_body(ctx.vdd, share), startup_control(nodes))
+    names = [probe_name(node, at) for node in nodes for at in ("end", "check")]
+    return settled_state(ngspice.measures(output, names), nodes)
 
 
 def charges(result, vdd, share):
@@ -214,8 +316,9 @@ def main():
 
     offsets = {}
     for share in SHARES:
+        state = operating_state(ctx, share)
         name = f"detector_offset_{round(share * 100):03d}"
-        output = ngspice.run(ctx, name, body(vdd, share), control())
+        output = ngspice.run(ctx, name, body(vdd, share, state), control())
         result = ngspice.measures(output, names)
         per_comparison = charges(result, vdd, share)
         offset, slope = zero_crossing([d * 1e12 for d in DELAYS], [q * 1e15 for q in per_comparison])
