@@ -17,16 +17,16 @@ SHARES = (0.35, 0.5, 0.65)        # held vctrl as a share of VDD, one run each
 CODE = 15
 RELEASE = 2e-9            # both quad_dividers leave reset together
 ENABLE = 3.5e-9
-FIRST_WINDOW_EDGE = 8     # each detector has compared once at ENABLE + 2.5 ns; the window opens after its second
+FIRST_WINDOW_EDGE = 8     # the first comparison of each detector (edges 4 to 7) reads low
 COMPARISONS = 4           # every detector once
 SPACING = COMPARISONS + 1 # one comparison at the new delay before each window
 WINDOW_LAG = 0.6e-9       # windows open and close between comparisons
 MAX_STEP = 2e-12
 
 # START-UP
-# Each run starts from the operating point of the PFDs, pumps, bias and held filter, taken from a
-# start-up run of those blocks with the PFDs off. From a supply ramp the holds and the dump buffer
-# were still settling 60 ns later at ss_hot, and that drift read as offset.
+# Each run starts from the state of the PFDs, pumps, bias and filter at the end of a start-up run of
+# those blocks alone with the PFDs off. After a supply ramp the DN holds take about 100 ns to settle
+# at ss_hot, and in the windows that drift read as offset.
 QUIET = ("Xpfd0", "Xpfd90", "Xpfd180", "Xpfd270", "Xlogic", "Xpump1", "Xpump2", "Xbias", "Xfilter")
 STARTUP_STOP = 150e-9
 STARTUP_CHECK = 120e-9
@@ -35,7 +35,7 @@ STARTUP_STEP = 50e-12
 # stacks of the off DAC bits float and still drift by 5 mV at ff_cold, with no effect on the current.
 SETTLING = ["pb0", "pb1"] + [f"{pump}.{node}" for pump in ("xpump1", "xpump2")
                              for node in ("gp", "gn", "pcas", "ncas", "rd_up", "rd_dn", "dump")]
-SETTLED = 0.2e-3          # V over the last 30 ns of the start-up, about 0.05 ps of offset
+SETTLED = 0.2e-3          # V over the last 30 ns of the start-up
 
 
 def window(index):
