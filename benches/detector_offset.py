@@ -28,14 +28,16 @@ MAX_STEP = 2e-12
 # those blocks alone with the PFDs off. After a supply ramp the DN holds take about 100 ns to settle
 # at ss_hot, and in the windows that drift read as offset.
 QUIET = ("Xpfd0", "Xpfd90", "Xpfd180", "Xpfd270", "Xlogic", "Xpump1", "Xpump2", "Xbias", "Xfilter")
-STARTUP_STOP = 150e-9
-STARTUP_CHECK = 120e-9
+# The DN hold at 0.65 VDD is the slowest node, within 0.07 mV of its end by 160 ns with the
+# ss devices at -40 C.
+STARTUP_STOP = 200e-9
+STARTUP_CHECK = 160e-9
 STARTUP_STEP = 50e-12
 # The bias nets and the pumps' mirror gates, holds and dump buffer must have stopped moving. The
 # stacks of the off DAC bits float and still drift by 5 mV at ff_cold, with no effect on the current.
 SETTLING = ["pb0", "pb1"] + [f"{pump}.{node}" for pump in ("xpump1", "xpump2")
                              for node in ("gp", "gn", "pcas", "ncas", "rd_up", "rd_dn", "dump")]
-SETTLED = 0.2e-3          # V over the last 30 ns of the start-up
+SETTLED = 0.2e-3          # V from STARTUP_CHECK to the end
 
 
 def window(index):
@@ -221,7 +223,7 @@ def settled_state(result, nodes):
             moving.append(f"{node} {1e3 * (end - check):+.2f} mV")
         state[node] = end
     if moving:
-        raise ngspice.SimulationError("start-up not settled over its last 30 ns: " + ", ".join(moving))
+        raise ngspice.SimulationError("start-up not settled by its end: " + ", ".join(moving))
     return state
 
 

@@ -216,3 +216,11 @@ def test_start_up_has_the_pfds_off_and_ramps_the_pins():
     assert "Vcode0 code0_src 0 PWL(0 0 20n {vdd})" in deck
     assert "Vhold vctrl 0 0.24500" in deck
     assert "uic" in startup_control(["xpump1.gp"])
+
+
+def test_windows_follow_the_release_and_the_enable():
+    from benches.detector_offset import ENABLE, RELEASE
+    assert RELEASE < ENABLE
+    # every detector compares once after the enable before the first window opens
+    first = [n for n in range(200) if FIRST_EDGE + n * COMPARISON > ENABLE + COMPARISON]
+    assert FIRST_EDGE + (first[0] + COMPARISONS) * COMPARISON < window(0)[0]

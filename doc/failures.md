@@ -193,6 +193,14 @@ With the holds in place, detector_offset at ss_hot gave a charge slope of 0.0102
 
 With the holds, detector_offset at ss_hot gave +4.5, +14.2 and +20.8 ps at 0.35, 0.5 and 0.65 VDD (schematic), against -9.5, +1.9 and +8.8 ps for the steered pump without them. With the PFDs off, the net current into vctrl at 0.35 VDD was under 2 nA, so leakage is not the cause. In a copy of the 0.5 VDD run the charge per comparison at a fixed delay was still rising by about 0.02 fC a comparison through the windows (46 to 64 ns), while rd_dn was still 11 to 5 mV below out and dump 10 to 3 mV below it. The DN hold and the dump buffer have not settled when the windows open, and the three windows, taken one after the other, read that drift as offset. Four times the cascode bias current did not change the drift. It is not fixed yet. A faster DN hold, or windows that open later at the cost of bench time, is the next thing to try.
 
+### Holds still settling in the offset windows at tt as well
+
+The same start-up drift was in the tt runs. In the 0.5 VDD deck of the last whole run, rerun with the pump nodes saved, rd_dn was still 2.0 to 1.8 mV below out and dump 0.9 to 0.6 mV below it through the -20 ps window (46.6 to 51.6 ns), against 1.67 and 0.32 mV once settled. That window read -0.174 fC a comparison, where a run started from the settled pumps reads -0.155 to -0.159 fC from its eighth comparison at -20 ps on (detector_offset decks, tt, schematic). After a supply ramp over 20 ns the DN hold at ss_hot and 0.65 VDD was still 45 mV from its final level at 50 ns, 5 mV at 70 ns and 0.25 mV at 100 ns (the bench's start-up run, schematic). The bench now starts every run from the settled state of a start-up run (Measurement code, "Offset bench over its time"). With that start, detector_offset reads -1.05, -4.45 and -0.83 ps at tt and -0.73, -1.16 and +3.15 ps at ss_hot at 0.35, 0.5 and 0.65 VDD (schematic), against -0.6, -3.5, +0.5 and +4.4, +14.0, +20.6 ps before. At ff_cold, where the holds settle within about 60 ns of the supply ramp, the bench reads +3.02, -3.77 and -1.95 ps, against +3.2, -3.8 and -1.9 ps before. The charge slope at ss_hot fell from 0.008 to 0.013 fC/ps to 0.0068 to 0.0077 fC/ps, because the drift no longer adds to it.
+
+### Net charge carried into the next comparisons
+
+With vctrl held, the pumps' charge per comparison depends on the net charge of the comparisons before it. In runs that step the delay from -20 to 0 and then +20 ps every eight comparisons, the first four zero-delay comparisons after the -20 ps ones read 0.010 to 0.017 fC below their value in a run held at zero delay, and the difference decayed with a time constant of about three comparisons (tt, 0.5 VDD). At ss_hot and 0.65 VDD the charge at -20 ps grew from -0.149 to -0.169 fC over 15 comparisons, with a time constant near 8 ns, and the first comparison after each step read 0.012 to 0.015 fC away from the next (detector_offset decks with a longer plan, schematic). About a tenth of the recent net charge comes back with its own sign, most likely through the dump buffer and the holds, which see the changed share of each source's current. In lock the net charge is near zero, so the static offset is not moved by it. The bench keeps one comparison between windows, but its zero-delay window still follows the -20 ps one, which we estimate from the run held at zero delay moves the reading by 0.3 to 0.6 ps at tt and 0.5 VDD. It is not corrected yet.
+
 ### Switched cascode gates overload the cascode bias
 
 We also tried an output cascode and a dump cascode on the same mirror drain, with their gates moved between the cascode bias and the off rail, which needs no dump buffer. Every edge pulls one 96-fin cascode gate down to pcas and puts about 1.6 fC on it, about 2.5 uA on average at 800 MHz against a 0.5 uA bias diode at code 15. Decoupling pcas and ncas with 1 pF made the bias take microseconds to start, and the charge was +0.36 to -1.05 fC over the range (charge-balance run, tt, schematic). It was not kept.
@@ -421,3 +429,17 @@ With the ring's nodes held at their transient values and the divider, output buf
 ### Divider still behind the ring at ff_cold
 
 The first ring development deck ran the ring with the divider as the osc bench does, with r0 and fb_reset held low. That leaves the divider's retimed reset (node run) floating, and at ff_cold it started with qrst high, so fb rose once and stopped while the ring ran at 9.66 GHz (ring_dev, ff_cold, schematic). At ss_hot the same node happened to start low and the divider counted. The deck now releases fb_reset on a 1 GHz r0, as the clock development deck does, and the divider then counts 8, 10 and 12 at ff_cold. The osc bench keeps its static divider, since only the ring's frequency is read there and the tap isolates the ring from the divider's state.
+
+### Offset bench over its time
+
+detector_offset took 15 to 16 minutes a corner in CI, in three runs of 64 ns at 2 ps steps, and one such run took 6 to 7 minutes with the machine shared. Of each run, 44 ns went to the supply ramp and the start-up of the bias and holds. Each run now starts from the state of its PFDs, pumps, bias and filter at the end of a start-up run of those blocks alone, with the PFDs off and vctrl held, in 50 ps steps with Gear integration. The run holds that state with .ic in its own operating point, without uic, as the loop bench does, and its operating point gives the same recovered singular-matrix warnings on the PFDs' thermal nodes. The pumps then act from the first enabled comparison, each detector's first comparison reads low, and the first window opens after the eighth comparison. A run is 29 ns, and with a 150 ns start-up the bench took 10.1 minutes at tt, 10.8 minutes at ss_hot and 10.3 minutes at ff_cold with the machine shared (detector_offset, schematic).
+
+The start-up fails the bench when a mirror gate, cascode bias, hold or dump node of either pump, or pb0 or pb1, moves by more than 0.2 mV over its last part. Over 120 to 150 ns the largest such move was 0.033 mV, on rd_dn at ss_hot and 0.65 VDD. With the ss devices at -40 C (the slow_cold crossing) rd_dn at 0.65 VDD settles with a time constant near 13 ns and was still 1.1 mV from its 200 ns level at 120 ns, and 0.06 mV at 160 ns (start-up run of the bench, schematic), so the start-up now runs to 200 ns and is checked from 160 ns. That start-up takes about 35 s. The first version checked every node of the blocks and stopped at tt and ff_cold on nodes that may drift (the PFDs' dynamic nodes by 6 mV, Cz by 2.6 mV, and the stacks of the off DAC bits by 5 mV at ff_cold).
+
+### Start-up state taken at the wrong vctrl
+
+In the first start-up run vctrl was held through the bench's 100 Ohm. At the end of that run at tt, Cz was still 3.4 mV below its .ic level after the supply ramp and drew about 1.4 uA through R, so vctrl sat 0.14 mV off the held level, and the pump nodes that follow out were off with it. In the run, with Cz set to the held level, dump moved from 0.48 to 0.32 mV below out over the first 30 ns, and the charge per comparison at zero delay rose by 0.005 fC after the enable (detector_offset deck held at zero delay, ss_hot, 0.5 VDD, schematic). The start-up now holds vctrl directly. The charge then rises by 0.002 fC with a time constant near 7 ns after the enable, which is the pumps' own response to the first pulses.
+
+### Offset runs at 4 ps steps
+
+With a 4 ps step limit the run at tt read 0.032 fC a comparison at zero delay against 0.044 fC at 2 ps, about 1 ps of offset, and the four detectors spread from 0.024 to 0.042 fC against 0.040 to 0.046 fC. At ff_cold it stopped with "timestep too small" on node ref_r at 3.55 ns (detector_offset decks held at zero delay, 0.5 VDD, schematic). The bench keeps 2 ps.
