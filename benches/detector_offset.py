@@ -27,7 +27,6 @@ MAX_STEP = 2e-12
 # Each run starts from the state of the PFDs, pumps, bias and filter at the end of a start-up run of
 # those blocks alone with the PFDs off. After a supply ramp the DN holds take about 100 ns to settle
 # at ss_hot, and in the windows that drift read as offset.
-QUIET = ("Xpfd0", "Xpfd90", "Xpfd180", "Xpfd270", "Xlogic", "Xpump1", "Xpump2", "Xbias", "Xfilter")
 # The DN hold at 0.65 VDD is the slowest node, within 0.07 mV of its end by 160 ns with the
 # ss devices at -40 C.
 STARTUP_STOP = 200e-9
@@ -187,7 +186,7 @@ def held_nodes(netlist):
     nodes = []
     for line in quiet_blocks():
         fields = line.split()
-        if not fields or fields[0] not in QUIET:
+        if not line.startswith("X"):
             continue
         ports, inner = subckt_nodes(netlist, fields[-1])
         nodes += [f"{fields[0].lower()}.{node}" for node in inner if node not in ports]
