@@ -443,3 +443,7 @@ In the first start-up run vctrl was held through the bench's 100 Ohm. At the end
 ### Offset runs at 4 ps steps
 
 With a 4 ps step limit the run at tt read 0.032 fC a comparison at zero delay against 0.044 fC at 2 ps, about 1 ps of offset, and the four detectors spread from 0.024 to 0.042 fC against 0.040 to 0.046 fC. At ff_cold it stopped with "timestep too small" on node ref_r at 3.55 ns (detector_offset decks held at zero delay, 0.5 VDD, schematic). The bench keeps 2 ps. ngspice takes one step limit for a whole transient, and a source with closely spaced breakpoints would cut the order and the step after each of them, so a larger limit between the edges was not tried.
+
+### Offset start-up at 100 ps steps
+
+With a 100 ps limit the start-up run took 16 to 27 s against 29 to 46 s at 50 ps and ended within 0.001 mV of the same state at tt and ss_hot (0.35 and 0.65 VDD) and with the ss devices at -40 C, but at ff_cold and 0.35 VDD it stopped with "timestep too small" on node pump_x2 at 31.5 ns (start-up runs of the bench, schematic). The start-up keeps 50 ps.
