@@ -434,7 +434,7 @@ The first ring development deck ran the ring with the divider as the osc bench d
 
 detector_offset took 15 to 16 minutes a corner in CI, in three runs of 64 ns at 2 ps steps, and one such run took 6 to 7 minutes with the machine shared. Of each run, 44 ns went to the supply ramp and the start-up of the bias and holds. Each run now starts from the state of its PFDs, pumps, bias and filter at the end of a start-up run of those blocks alone, with the PFDs off and vctrl held, in 50 ps steps with Gear integration. The run holds that state with .ic in its own operating point, without uic, as the loop bench does, and its operating point gives the same recovered singular-matrix warnings on the PFDs' thermal nodes. The pumps then act from the first enabled comparison, each detector's first comparison reads low, and the first window opens after the eighth comparison. A run is 29 ns, and with a 150 ns start-up the bench took 10.1 minutes at tt, 10.8 minutes at ss_hot and 10.3 minutes at ff_cold with the machine shared (detector_offset, schematic).
 
-The start-up fails the bench when a mirror gate, cascode bias, hold or dump node of either pump, or pb0 or pb1, moves by more than 0.2 mV over its last part. Over 120 to 150 ns the largest such move was 0.033 mV, on rd_dn at ss_hot and 0.65 VDD. With the ss devices at -40 C (the slow_cold crossing) rd_dn at 0.65 VDD settles with a time constant near 13 ns and was still 1.1 mV from its 200 ns level at 120 ns, and 0.06 mV at 160 ns (start-up run of the bench, schematic), so the start-up now runs to 200 ns and is checked from 160 ns. That start-up takes about 35 s. The first version checked every node of the blocks and stopped at tt and ff_cold on nodes that may drift (the PFDs' dynamic nodes by 6 mV, Cz by 2.6 mV, and the stacks of the off DAC bits by 5 mV at ff_cold).
+The start-up fails the bench when a mirror gate, cascode bias, hold or dump node of either pump, or pb0 or pb1, moves by more than 0.2 mV over its last part. Over 120 to 150 ns the largest such move was 0.033 mV, on rd_dn at ss_hot and 0.65 VDD. With the ss devices at -40 C (the slow_cold crossing) rd_dn at 0.65 VDD settles with a time constant near 13 ns and was still 1.1 mV from its 200 ns level at 120 ns, and 0.06 mV at 160 ns (start-up run of the bench, schematic), so the start-up now runs to 200 ns and is checked from 160 ns. It takes 30 to 50 s, and the bench then took 11.3, 10.9 and 10.4 minutes at tt, ss_hot and ff_cold with the machine shared, with the same figures to 0.01 ps (detector_offset, schematic). The first version checked every node of the blocks and stopped at tt and ff_cold on nodes that may drift (the PFDs' dynamic nodes by 6 mV, Cz by 2.6 mV, and the stacks of the off DAC bits by 5 mV at ff_cold).
 
 ### Start-up state taken at the wrong vctrl
 
