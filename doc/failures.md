@@ -195,7 +195,7 @@ With the holds, detector_offset at ss_hot gave +4.5, +14.2 and +20.8 ps at 0.35,
 
 ### Holds still settling in the offset windows at tt as well
 
-The same start-up drift was in the tt runs. In the 0.5 VDD deck of the last whole run, rerun with the pump nodes saved, rd_dn was still 2.0 to 1.8 mV below out and dump 0.9 to 0.6 mV below it through the -20 ps window (46.6 to 51.6 ns), against 1.67 and 0.32 mV once settled. That window read -0.174 fC a comparison, where a run started from the settled pumps reads -0.155 to -0.159 fC from its eighth comparison at -20 ps on (detector_offset decks, tt, schematic). After a supply ramp over 20 ns the DN hold at ss_hot and 0.65 VDD was still 45 mV from its final level at 50 ns, 5 mV at 70 ns and 0.25 mV at 100 ns (the bench's start-up run, schematic). The bench now starts every run from the settled state of a start-up run (Measurement code, "Offset bench over its time"). With that start, detector_offset reads -1.05, -4.45 and -0.83 ps at tt and -0.73, -1.16 and +3.15 ps at ss_hot at 0.35, 0.5 and 0.65 VDD (schematic), against -0.6, -3.5, +0.5 and +4.4, +14.0, +20.6 ps before. At ff_cold, where the holds settle within about 60 ns of the supply ramp, the bench reads +3.02, -3.77 and -1.95 ps, against +3.2, -3.8 and -1.9 ps before. The charge slope at ss_hot fell from 0.008 to 0.013 fC/ps to 0.0068 to 0.0077 fC/ps, because the drift no longer adds to it.
+The same start-up drift was in the tt runs. In the 0.5 VDD deck of the last whole sign-off run, rerun with the pump nodes saved, rd_dn was still 2.0 to 1.8 mV below out and dump 0.9 to 0.6 mV below it through the -20 ps window (46.6 to 51.6 ns), against 1.67 and 0.32 mV once settled. That window read -0.174 fC a comparison, where a run started from the settled pumps reads -0.155 to -0.159 fC from its fifth comparison at -20 ps on (detector_offset decks, tt, schematic). After a supply ramp over 20 ns the DN hold at ss_hot and 0.65 VDD was still 45 mV from its final level at 50 ns, 5 mV at 70 ns and 0.25 mV at 100 ns (the bench's start-up run, schematic). The bench now starts every run from the settled state of a start-up run (Measurement code, "Offset bench over its time"). With that start, detector_offset reads -1.05, -4.45 and -0.83 ps at tt and -0.72, -1.16 and +3.15 ps at ss_hot at 0.35, 0.5 and 0.65 VDD (schematic), against -0.6, -3.5, +0.5 and +4.4, +14.0, +20.6 ps before. At ff_cold, where the holds settle within about 60 ns of the supply ramp, the bench reads +3.02, -3.77 and -1.95 ps, against +3.2, -3.8 and -1.9 ps before. The charge slope at ss_hot fell from 0.008 to 0.013 fC/ps to 0.0068 to 0.0077 fC/ps, because the drift no longer adds to it.
 
 ### Net charge carried into the next comparisons
 
@@ -432,7 +432,7 @@ The first ring development deck ran the ring with the divider as the osc bench d
 
 ### Offset bench over its time
 
-detector_offset took 15 to 16 minutes a corner in CI, in three runs of 64 ns at 2 ps steps, and one such run took 6 to 7 minutes with the machine shared. Of each run, 44 ns went to the supply ramp and the start-up of the bias and holds. Each run now starts from the state of its PFDs, pumps, bias and filter at the end of a start-up run of those blocks alone, with the PFDs off and vctrl held, in 50 ps steps with Gear integration. The run holds that state with .ic in its own operating point, without uic, as the loop bench does, and its operating point gives the same recovered singular-matrix warnings on the PFDs' thermal nodes. The pumps then act from the first enabled comparison, each detector's first comparison reads low, and the first window opens after the eighth comparison. A run is 29 ns, and with a 150 ns start-up the bench took 10.1 minutes at tt, 10.8 minutes at ss_hot and 10.3 minutes at ff_cold with the machine shared (detector_offset, schematic).
+detector_offset took 15 to 16 minutes a corner in CI, in three runs of 64 ns at 2 ps steps, and one such run took 6 to 7 minutes with the machine shared. Of each run, 44 ns went to the supply ramp and the start-up of the bias and holds. Each run now starts from the state of its PFDs, pumps, bias and filter at the end of a start-up run of those blocks alone, with the PFDs off and vctrl held, in 50 ps steps with Gear integration. The run holds that state with .ic in its own operating point, without uic, as the loop bench does, and its operating point gives the same recovered singular-matrix warnings on the PFDs' thermal nodes. The pumps then act from the first enabled comparison, each detector's first comparison reads low, and the first window opens at 11.6 ns, 8 ns after the enable. A run is 29 ns, and with a 150 ns start-up the bench took 10.1 minutes at tt, 10.8 minutes at ss_hot and 10.3 minutes at ff_cold with the machine shared (detector_offset, schematic).
 
 The start-up fails the bench when a mirror gate, cascode bias, hold or dump node of either pump, or pb0 or pb1, moves by more than 0.2 mV over its last part. Over 120 to 150 ns the largest such move was 0.033 mV, on rd_dn at ss_hot and 0.65 VDD. With the ss devices at -40 C (the slow_cold crossing) rd_dn at 0.65 VDD settles with a time constant near 13 ns and was still 1.1 mV from its 200 ns level at 120 ns, and 0.06 mV at 160 ns (start-up run of the bench, schematic), so the start-up now runs to 200 ns and is checked from 160 ns. It takes 30 to 50 s, and the bench then took 11.3, 10.9 and 10.4 minutes at tt, ss_hot and ff_cold with the machine shared, with the same figures to 0.01 ps (detector_offset, schematic). The first version checked every node of the blocks and stopped at tt and ff_cold on nodes that may drift (the PFDs' dynamic nodes by 6 mV, Cz by 2.6 mV, and the stacks of the off DAC bits by 5 mV at ff_cold).
 
