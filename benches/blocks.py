@@ -1,5 +1,6 @@
 """Block measurements at the bench's corner, and their fit into the loop model's parameters."""
 
+import math
 import re
 
 import numpy as np
@@ -34,9 +35,12 @@ LEAKAGE_CODE = 33
 SUM_TOLERANCE = 0.05             # a whole code against the grid, the pump_code row's share
 PUMP_START = 200e-9              # bias_gen and the reference holds settle within 100 ns at ss_hot
 PUMP_LEAK_START = 200e-9
-PUMP_DWELL = 10e-9
-PUMP_EDGE = 1e-9                 # 100 ps code edges stopped the run with "timestep too small"
+# The DN side settles slowly after a code step: 15 ns steps read code 24 1.6% low at ss_hot.
+PUMP_DWELL = 30e-9
+PUMP_EDGE = 3e-9                 # 1 ns code edges stopped the ff_cold run with "timestep too small"
 PUMP_READ = 2e-9                 # before the end of a segment, averaged over this long
+PUMP_SETTLED = 0.005             # largest change from the window before the read, as a share
+PUMP_SETTLED_FLOOR = 20e-9       # A, for the codes near zero
 PUMP_RAMP = 20e-9
 PUMP_MAX_STEP = 50e-12
 HOLD_OHMS = 100
@@ -238,25 +242,32 @@ def pump_runs():
     "timestep too small" at that edge, at tt."""
     runs = {}
     for direction in ("up", "dn"):
-        # falling codes, since from a small code the mirror gates slew for longer than a step
+        # The x2 code comes first, settled from the start, and the next step to code 63 barely
+        # moves the mirror gates. An x2 step out of code 0 stopped the ff_cold run on its edge.
+        # The codes then fall, since from a small code the mirror gates slew for longer than a step.
         codes = sorted(GRID_CODES + CHECK_CODES, reverse=True)
-        runs[f"pump_{direction}"] = [(code, 0, direction) for code in codes]
-        runs[f"pump_{direction}"].append((X2_CODE, 1, direction))
+        runs[f"pump_{direction}"] = [(X2_CODE, 1, direction)] + [(code, 0, direction) for code in codes]
     runs["pump_off"] = [(LEAKAGE_CODE, 0, "off")]
     return runs
 
 
-def segment_reads(count, start=PUMP_START):
+def segment_ends(segments, start=PUMP_START):
+    """End (s) of every segment, the first starting at start."""
+    return start + PUMP_DWELL * (np.arange(len(segments)) + 1)
+
+
+def segment_reads(segments, start=PUMP_START):
     """Start and end (s) of the averaging window at the end of each segment."""
-    ends = start + PUMP_DWELL * (np.arange(count) + 1)
+    ends = segment_ends(segments, start)
     return ends - PUMP_READ, ends
 
 
-def staircase(values, vdd, start=PUMP_START):
-    """PWL of a pin that takes level values[k] (0 or 1) in segment k, ramped with the supply first."""
+def staircase(values, vdd, edges):
+    """PWL of a pin that takes level values[k] (0 or 1) in segment k, ramped with the supply first.
+
+    edges (s) are the starts of the segments after the first."""
     points = ["0 0", f"{PUMP_RAMP:.4e} {vdd * values[0]:.5f}"]
-    for index in range(1, len(values)):
-        edge = start + PUMP_DWELL * index
+    for index, edge in enumerate(edges, start=1):
         points += [f"{edge:.5e} {vdd * values[index - 1]:.5f}",
                    f"{edge + PUMP_EDGE:.5e} {vdd * values[index]:.5f}"]
     return "PWL(" + " ".join(points) + ")"
@@ -276,6 +287,7 @@ def pump_body(vdd, hold_v, segments, leakage=False):
         pins[f"code{bit}"] = [bits(code)[bit] for code, _, _ in segments]
     pins["pump2_en"] = [1] * len(segments)
     start = PUMP_LEAK_START if leakage else PUMP_START
+    edges = segment_ends(segments, start)[:-1]
 
     ramp = f"PWL(0 0 {PUMP_RAMP:.4e} {{level}})"
     hold = f"{hold_v:.5f}" if leakage else ramp.format(level=f"{hold_v:.5f}")
@@ -286,7 +298,7 @@ def pump_body(vdd, hold_v, segments, leakage=False):
              "Vss vss 0 0",
              "* LOGIC INPUTS AND CODES, 1 kOhm as the logic drives them"]
     for pin, values in pins.items():
-        lines += [f"V{pin} {pin}_src 0 {staircase(values, vdd, start)}", f"R{pin} {pin}_src {pin} 1k"]
+        lines += [f"V{pin} {pin}_src 0 {staircase(values, vdd, edges)}", f"R{pin} {pin}_src {pin} 1k"]
     codes = " ".join(f"code{k}" for k in range(6))
     lines += [
         "* CELLS",
@@ -313,7 +325,7 @@ def pump_body(vdd, hold_v, segments, leakage=False):
 
 def pump_control(name, segments, leakage=False):
     start = PUMP_LEAK_START if leakage else PUMP_START
-    stop = start + PUMP_DWELL * len(segments)
+    stop = segment_ends(segments, start)[-1]
     columns = "i1 i2 v(out1) v(out2)" + (" v(xfilter.cz)" if leakage else "")
     return "\n".join([
         "set wr_singlescale", "set wr_vecnames",
@@ -326,7 +338,8 @@ def pump_control(name, segments, leakage=False):
 def read_pump_run(path, hold_v, vdd, segments, start=PUMP_START, cz_f=None):
     """Current (A, positive into vctrl) of pump 1 and pump 2 in each segment of one pump run.
 
-    Returns {(code, x2, direction): (pump 1, pump 2)}, each the mean over the segment's last PUMP_READ.
+    Returns {(code, x2, direction): (pump 1, pump 2)}, each the mean over the segment's last PUMP_READ,
+    which must be within PUMP_SETTLED of the mean over the PUMP_READ before it.
     With cz_f (F) the file also holds v(xfilter.cz), and the current that still charges Cz is
     added to pump 1's, so that only the devices' own current is left."""
     try:
@@ -337,7 +350,7 @@ def read_pump_run(path, hold_v, vdd, segments, start=PUMP_START, cz_f=None):
     for column in columns:
         if column not in data:
             raise ngspice.SimulationError(f"{path} has no column {column}")
-    starts, ends = segment_reads(len(segments), start)
+    starts, ends = segment_reads(segments, start)
     time = data["time"]
     if time[-1] < ends[-1] * (1 - 1e-6):
         raise ngspice.SimulationError(f"pump run in {path} stops at {time[-1]:.3e} s")
@@ -351,6 +364,12 @@ def read_pump_run(path, hold_v, vdd, segments, start=PUMP_START, cz_f=None):
             if abs(held - hold_v) > 0.01 * vdd:
                 raise ngspice.SimulationError(f"{column} at {held:.4f} V, not held at {hold_v:.4f} V in {segment}")
         first, second = (float(np.mean(data[column][window])) for column in ("i1", "i2"))
+        before = (time >= low - PUMP_READ) & (time < low)
+        for column, value in (("i1", first), ("i2", second)):
+            earlier = float(np.mean(data[column][before])) if np.any(before) else math.nan
+            if not abs(value - earlier) <= PUMP_SETTLED * abs(value) + PUMP_SETTLED_FLOOR:
+                raise FitError(f"{column} in {segment} still moving: {earlier * 1e6:.4f} uA, then "
+                               f"{value * 1e6:.4f} uA over the last {PUMP_READ * 1e9:g} ns in {path}")
         if cz_f:
             first += cz_f * np.polyfit(time[window], data["v(xfilter.cz)"][window], 1)[0]
         result[segment] = (first, second)

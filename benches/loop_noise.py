@@ -233,12 +233,24 @@ def read_noise(path):
     return frequency, level ** 2
 
 
-def pump_body(ctx, code, vctrl, levels=None):
-    """Pumps and bias into a held vctrl, both switches off. Without levels every source ramps up
-    from zero, for a transient that finds the operating point. With levels the sources are DC and
-    the nodes start from those levels, because at ff_cold the operating point of the bias loop and
-    both pumps does not converge from nothing."""
+# (UP, DN) of pump 1 in each noise run
+PUMP_STATES = {"both_on": (1, 1), "both_off": (0, 0), "up_on": (1, 0), "dn_on": (0, 1)}
+# The nodes between the off DAC switch pairs barely conduct at -40 C and still drift at the end
+# of the start-up, so at ff_cold Newton fails from the transient's levels through gmin and source
+# stepping. A first operating point with 0.1 fS from every node to ground converges from them, and
+# the .noise run starts from its levels with no shunt.
+PUMP_SHUNT_OHMS = 1e16
+PUMP_OP_ITERATIONS = 1000
+PUMP_SHUNT_AGREEMENT = 1e-4       # pump current with and without the shunt, as a share
+
+
+def pump_body(ctx, code, vctrl, state, levels=None, shunt=False):
+    """Pumps and bias into a held vctrl, pump 1's switches as state sets them. Without levels every
+    source ramps up from zero, for a transient that finds the operating point. With levels the
+    sources are DC and the nodes start from those levels, because at ff_cold the operating point of
+    the bias loop and both pumps does not converge from nothing."""
     vdd = ctx.vdd
+    up, dn = PUMP_STATES[state]
 
     def source(level):
         return f"{level:.5f}" if levels else f"PWL(0 0 {RAMP:.3e} {level:.5f})"
@@ -248,7 +260,7 @@ def pump_body(ctx, code, vctrl, levels=None):
     # SWITCH INPUTS AND CODES
     # pump_logic's outputs are static here, so DC levels through 1 kOhm stand in for them. With
     # pump_logic in the deck the operating point does not converge at ff_cold.
-    pins = {"up1": 0, "dn1": 0, "up2": 0, "dn2": 0, "x2": 0}
+    pins = {"up1": up, "dn1": dn, "up2": 0, "dn2": 0, "x2": 0}
     pins.update({f"code{k}": bit for k, bit in enumerate(loop.bits(code, 6))})
     for pin, level in pins.items():
         lines += [f"V{pin} {pin}_src 0 {source(level * vdd)}", f"R{pin} {pin}_src {pin} 1k"]
@@ -267,41 +279,72 @@ def pump_body(ctx, code, vctrl, levels=None):
     for net in ("pb0", "pb1", "pb2", "pb3", "up1", "dn1", "up2", "dn2"):
         lines.append(f"Cw_{net} {net} vss {{wire_cap}}")
     if levels:
-        lines.append(".nodeset " + " ".join(f"v({net})={level:.5f}" for net, level in levels.items()))
+        lines.append(f".option itl1={PUMP_OP_ITERATIONS}" + (f" rshunt={PUMP_SHUNT_OHMS:g}" if shunt else ""))
+        lines.append(".nodeset " + " ".join(f"v({net})={level:.9f}" for net, level in levels.items()))
     else:
         lines.append(".option maxord=1")     # first order, as pump_match, against NaN in the start-up
     return "\n".join(lines + noise_input())
 
 
-def pump_levels(ctx, code, vctrl):
-    """Node levels of the pump deck at the end of its start-up transient."""
-    body = pump_body(ctx, code, vctrl)
-    nodes = [node for node in deck_nodes(ctx, body) if not node.endswith("_src")]
-    vectors = " ".join(f"v({node})" for node in nodes)
-    control = ["set wr_singlescale", "set wr_vecnames", f"save {vectors}",
-               f"tran 50p {START:.3e} 0 50p", f"wrdata pump_start.dat {vectors}"]
-    (ctx.workdir / "pump_start.dat").unlink(missing_ok=True)
-    ngspice.run(ctx, "pump_start", body, "\n".join(control))
+def read_levels(path, nodes):
     try:
-        data = measure.load_wrdata(ctx.workdir / "pump_start.dat")
+        data = measure.load_wrdata(path)
     except ValueError as error:
         raise ngspice.SimulationError(str(error)) from None
+    missing = [node for node in nodes if f"v({node})" not in data]
+    if missing:
+        raise ngspice.SimulationError(f"{path.name} has no v({missing[0]})")
     return {node: float(data[f"v({node})"][-1]) for node in nodes}
 
 
-def pump_control(vdd):
-    lines = [f"alter vup1 dc={vdd:.4f}", f"alter vdn1 dc={vdd:.4f}"]
-    lines += noise_control("sense", "vnoise_in", PUMP_SWEEP, "pump_both_on.txt", "noise1")
-    lines += ["alter vup1 dc=0", "alter vdn1 dc=0"]
-    lines += noise_control("sense", "vnoise_in", PUMP_SWEEP, "pump_both_off.txt", "noise3")
-    lines += [f"alter vup1 dc={vdd:.4f}"]
-    lines += noise_control("sense", "vnoise_in", PUMP_SWEEP, "pump_up_on.txt", "noise5")
-    lines += ["alter vup1 dc=0", f"alter vdn1 dc={vdd:.4f}"]
-    lines += noise_control("sense", "vnoise_in", PUMP_SWEEP, "pump_dn_on.txt", "noise7")
-    lines += ["alter vdn1 dc=0"]
-    lines += [f"alter vup1 dc={vdd:.4f}", "op", "let up_current = i(vsense)", "print up_current",
-              "alter vup1 dc=0", f"alter vdn1 dc={vdd:.4f}", "op", "let dn_current = i(vsense)", "print dn_current"]
+def pump_levels(ctx, code, vctrl, state):
+    """Node levels of the pump deck at the end of its start-up transient, switches in state."""
+    name = f"pump_start_{state}"
+    body = pump_body(ctx, code, vctrl, state)
+    nodes = [node for node in deck_nodes(ctx, body) if not node.endswith("_src")]
+    vectors = " ".join(f"v({node})" for node in nodes)
+    control = ["set wr_singlescale", "set wr_vecnames", f"save {vectors}",
+               f"tran 50p {START:.3e} 0 50p", f"wrdata {name}.dat {vectors}"]
+    (ctx.workdir / f"{name}.dat").unlink(missing_ok=True)
+    ngspice.run(ctx, name, body, "\n".join(control))
+    return read_levels(ctx.workdir / f"{name}.dat", nodes)
+
+
+def pump_shunted_levels(ctx, code, vctrl, state, levels):
+    """Operating point levels and pump current (A) with the shunt, started from levels."""
+    name = f"pump_op_{state}"
+    vectors = " ".join(f"v({node})" for node in levels)
+    control = ["set wr_singlescale", "set wr_vecnames", "op", "let pump_current = i(vsense)",
+               "print pump_current", f"wrdata {name}.dat {vectors}"]
+    (ctx.workdir / f"{name}.dat").unlink(missing_ok=True)
+    log = ngspice.run(ctx, name, pump_body(ctx, code, vctrl, state, levels, shunt=True), "\n".join(control))
+    current = ngspice.measures(log, ["pump_current"])["pump_current"]
+    return read_levels(ctx.workdir / f"{name}.dat", list(levels)), current
+
+
+def pump_control(state):
+    lines = noise_control("sense", "vnoise_in", PUMP_SWEEP, f"pump_{state}.txt", "noise1")
+    lines += ["op", "let pump_current = i(vsense)", "print pump_current"]
     return "\n".join(lines)
+
+
+def check_shunt(state, shunted_a, plain_a, floor_a=1e-7):
+    """Fails unless the current without the shunt matches the shunted one, so the shunt moved nothing."""
+    if abs(plain_a - shunted_a) > PUMP_SHUNT_AGREEMENT * max(abs(shunted_a), floor_a):
+        raise ngspice.SimulationError(f"pump {state}: {plain_a:.6e} A without the shunt against "
+                                      f"{shunted_a:.6e} A with it")
+
+
+def pump_state_noise(ctx, code, vctrl, state):
+    """Frequencies, current noise density (A^2/Hz) into vctrl and the DC current (A, out of vctrl
+    positive) of one switch state, each state in its own decks from its own start-up levels."""
+    levels, shunted = pump_shunted_levels(ctx, code, vctrl, state, pump_levels(ctx, code, vctrl, state))
+    (ctx.workdir / f"pump_{state}.txt").unlink(missing_ok=True)
+    log = ngspice.run(ctx, f"pump_noise_{state}", pump_body(ctx, code, vctrl, state, levels), pump_control(state))
+    current = ngspice.measures(log, ["pump_current"])["pump_current"]
+    check_shunt(state, shunted, current)
+    frequency, density = read_noise(ctx.workdir / f"pump_{state}.txt")
+    return frequency, density, current
 
 
 def averaged_pump_noise(both_on, both_off, on_share, one_on=None, one_share=0.0):
@@ -328,17 +371,15 @@ def averaged_pump_noise(both_on, both_off, on_share, one_on=None, one_share=0.0)
 def pump_noise(ctx, code, vctrl, on_share, static_error_s=0.0):
     """Averaged current noise of the pumps into vctrl at the lock point, and the pump currents.
     static_error_s is the loop's static phase error, positive with V lagging, so UP stays on longer."""
-    levels = pump_levels(ctx, code, vctrl)
-    log = ngspice.run(ctx, "pump_noise", pump_body(ctx, code, vctrl, levels), pump_control(ctx.vdd))
-    found = ngspice.measures(log, ["up_current", "dn_current"])
-    up, down = found["up_current"], -found["dn_current"]
+    spectra, currents = {}, {}
+    for state in PUMP_STATES:
+        frequency, density, currents[state] = pump_state_noise(ctx, code, vctrl, state)
+        spectra[state] = (frequency, density)
+    up, down = currents["up_on"], -currents["dn_on"]
     if up <= 0 or down <= 0:
         raise ngspice.SimulationError(f"pump currents of the wrong sign: UP {up:.3e} A, DN {down:.3e} A")
-    spectra = {}
-    for state in ("both_on", "both_off", "up_on", "dn_on"):
-        spectra[state] = read_noise(ctx.workdir / f"pump_{state}.txt")
     frequency = spectra["both_on"][0]
-    if not all(np.allclose(frequency, sweep) for sweep, _ in spectra.values()):
+    if not all(sweep.shape == frequency.shape and np.allclose(frequency, sweep) for sweep, _ in spectra.values()):
         raise ngspice.SimulationError("pump noise sweeps differ")
     density = {state: values for state, (_, values) in spectra.items()}
     one_on = density["up_on"] if static_error_s > 0 else density["dn_on"]
