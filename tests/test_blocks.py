@@ -171,14 +171,16 @@ def test_missing_pump_read_fails():
         blocks.pump_fit(reads)
 
 
-def write_pump_run(path, segments, currents, hold=0.35, columns="time i1 i2 v(out1) v(out2)"):
-    starts, ends = blocks.segment_reads(len(segments))
-    times = np.linspace(0, ends[-1], 20001)
+def write_pump_run(path, segments, currents, hold=0.35, columns="time i1 i2 v(out1) v(out2)", drift=0.0):
+    # drift (A/s) is added over the last 4 ns of every segment, as a step that has not settled
+    _, ends = blocks.segment_reads(segments)
+    times = np.linspace(0, ends[-1], 40001)
     lines = [columns]
     for t in times:
         # a point on a boundary belongs to the segment that ends there
         index = min(max(int(np.ceil((t - blocks.PUMP_START) / blocks.PUMP_DWELL - 1e-9)) - 1, 0), len(segments) - 1)
-        lines.append(f"{t:.9e} {currents[index]:.6e} {-currents[index]:.6e} {hold} {hold}")
+        current = currents[index] + drift * max(t - (ends[index] - 4e-9), 0.0)
+        lines.append(f"{t:.9e} {current:.6e} {-current:.6e} {hold} {hold}")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -189,6 +191,18 @@ def test_pump_run_reads_each_segment(tmp_path):
     reads = blocks.read_pump_run(tmp_path / "run.txt", 0.35, VDD, segments)
     for segment, current in zip(segments, currents):
         assert reads[segment] == pytest.approx((current, -current), rel=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_pump_run_still_moving_fails_either_way(tmp_path, sign):
+    # On 20 uA the limit is 0.5% and 20 nA, 120 nA between the last two windows, which lie 2 ns
+    # apart: 80 A/s moves them by 160 nA and fails, 45 A/s by 90 nA and passes.
+    segments = blocks.pump_runs()["pump_dn"]
+    write_pump_run(tmp_path / "run.txt", segments, [20e-6] * len(segments), drift=sign * 80.0)
+    with pytest.raises(blocks.FitError, match="still moving"):
+        blocks.read_pump_run(tmp_path / "run.txt", 0.35, VDD, segments)
+    write_pump_run(tmp_path / "run.txt", segments, [20e-6] * len(segments), drift=sign * 45.0)
+    blocks.read_pump_run(tmp_path / "run.txt", 0.35, VDD, segments)
 
 
 def test_pump_run_not_held_or_garbled_fails(tmp_path):
@@ -202,6 +216,30 @@ def test_pump_run_not_held_or_garbled_fails(tmp_path):
     write_pump_run(tmp_path / "run.txt", segments[:5], [1e-6] * 5)
     with pytest.raises(ngspice.SimulationError, match="stops"):
         blocks.read_pump_run(tmp_path / "run.txt", 0.35, VDD, segments)
+
+
+def test_pump_runs_start_at_x2_and_end_at_code_0():
+    for direction in ("up", "dn"):
+        segments = blocks.pump_runs()[f"pump_{direction}"]
+        assert segments[0] == (blocks.X2_CODE, 1, direction)
+        codes = [code for code, x2, _ in segments[1:]]
+        assert all(x2 == 0 for _, x2, _ in segments[1:])
+        assert codes == sorted(blocks.GRID_CODES + blocks.CHECK_CODES, reverse=True)
+        assert codes[0] == 63 and codes[-1] == 0
+
+
+def test_staircase_edges_fall_between_segments():
+    segments = [(33, 1, "up"), (63, 0, "up"), (56, 0, "up")]
+    edges = blocks.segment_ends(segments)[:-1]
+    assert edges == pytest.approx([blocks.PUMP_START + blocks.PUMP_DWELL, blocks.PUMP_START + 2 * blocks.PUMP_DWELL])
+    wave = blocks.staircase([1, 0, 1], 0.7, edges)
+    points = [float(value) for value in wave[len("PWL("):-1].split()]
+    times, levels = points[0::2], points[1::2]
+    assert levels == pytest.approx([0, 0.7, 0.7, 0, 0, 0.7])
+    assert times[2:] == pytest.approx([edges[0], edges[0] + blocks.PUMP_EDGE, edges[1], edges[1] + blocks.PUMP_EDGE])
+    # every read window ends a whole dwell after the edge, so the edge is long past
+    starts, _ = blocks.segment_reads(segments)
+    assert starts[1] - (edges[0] + blocks.PUMP_EDGE) > 20e-9
 
 
 # DETECTOR RESET
@@ -272,6 +310,6 @@ def test_pump_runs_integrate_with_gear_after_the_holds_settle():
     assert ".option method=gear maxord=2" in body
     assert "maxord=1" not in body
     # first code edge no earlier than the reference holds settle
-    starts, _ = blocks.segment_reads(len(segments))
+    starts, _ = blocks.segment_reads(segments)
     assert blocks.PUMP_START >= 200e-9
     assert starts[0] == pytest.approx(blocks.PUMP_START + blocks.PUMP_DWELL - blocks.PUMP_READ)

@@ -366,3 +366,77 @@ def test_estimate_takes_the_given_code(monkeypatch, code, expected):
     ctx = type("Context", (), {"name": "tt", "corner": {"temp": 27}})()
     result = loop_noise.estimate(ctx, 0.35, 6.5e9, code, None)
     assert taken == [expected] and result["pump_code"] == expected
+
+
+# PUMP NOISE DECKS
+
+class PumpContext:
+    vdd = 0.7
+
+
+@pytest.mark.parametrize("state,up,dn", [("both_on", 1, 1), ("both_off", 0, 0), ("up_on", 1, 0), ("dn_on", 0, 1)])
+def test_pump_deck_sets_pump1_switches_by_state(state, up, dn):
+    levels = {"vctrl": 0.35, "xcp1.gp": 0.45}
+    body = loop_noise.pump_body(PumpContext(), 33, 0.35, state, levels)
+    assert f"Vup1 up1_src 0 {0.7 * up:.5f}" in body
+    assert f"Vdn1 dn1_src 0 {0.7 * dn:.5f}" in body
+    assert "Vup2 up2_src 0 0.00000" in body and "Vdn2 dn2_src 0 0.00000" in body
+    assert ".nodeset v(vctrl)=0.350000000 v(xcp1.gp)=0.450000000" in body
+    assert "rshunt" not in body
+    shunted = loop_noise.pump_body(PumpContext(), 33, 0.35, state, levels, shunt=True)
+    assert f"rshunt={loop_noise.PUMP_SHUNT_OHMS:g}" in shunted
+    start = loop_noise.pump_body(PumpContext(), 33, 0.35, state)
+    assert ".nodeset" not in start and "rshunt" not in start and "PWL(" in start
+
+
+def test_pump_deck_unknown_state_fails():
+    with pytest.raises(KeyError):
+        loop_noise.pump_body(PumpContext(), 33, 0.35, "up_only")
+
+
+def test_shunt_check_passes_a_match_and_fails_either_way():
+    loop_noise.check_shunt("up_on", 30e-6, 30e-6 * (1 + 0.5e-4))
+    for plain in (30e-6 * (1 + 2e-4), 30e-6 * (1 - 2e-4)):
+        with pytest.raises(loop_noise.ngspice.SimulationError, match="shunt"):
+            loop_noise.check_shunt("up_on", 30e-6, plain)
+    # leakage of the off state is judged against 0.1 uA, so 0.3 pA apart passes and 30 pA fails
+    loop_noise.check_shunt("both_off", -9.36e-11, -9.39e-11)
+    with pytest.raises(loop_noise.ngspice.SimulationError, match="shunt"):
+        loop_noise.check_shunt("both_off", -9.36e-11, -3.9e-11)
+
+
+def fake_states(monkeypatch, currents, lengths=None):
+    def state_noise(ctx, code, vctrl, state):
+        size = (lengths or {}).get(state, 5)
+        frequency = np.logspace(3, 10, size)
+        level = {"both_on": 4e-23, "both_off": 1e-26, "up_on": 9e-23, "dn_on": 7e-23}[state]
+        return frequency, np.full(size, level), currents[state]
+    monkeypatch.setattr(loop_noise, "pump_state_noise", state_noise)
+
+
+def test_pump_noise_takes_up_and_dn_from_their_own_states(monkeypatch):
+    fake_states(monkeypatch, {"both_on": 1e-9, "both_off": -1e-10, "up_on": 30e-6, "dn_on": -28e-6})
+    result = loop_noise.pump_noise(None, 33, 0.35, 0.03, 0.0)
+    assert result["up_current_a"] == pytest.approx(30e-6) and result["dn_current_a"] == pytest.approx(28e-6)
+    assert np.allclose(result["density"], 0.03 * 4e-23 + 0.97 * 1e-26)
+    # V lagging keeps UP on for its share: 62.5 ps is 5% of the 1.25 ns comparison
+    lagging = loop_noise.pump_noise(None, 33, 0.35, 0.03, 62.5e-12)
+    assert np.allclose(lagging["density"], 0.03 * 4e-23 + 0.05 * 9e-23 + 0.92 * 1e-26)
+    leading = loop_noise.pump_noise(None, 33, 0.35, 0.03, -62.5e-12)
+    assert np.allclose(leading["density"], 0.03 * 4e-23 + 0.05 * 7e-23 + 0.92 * 1e-26)
+
+
+def test_pump_noise_with_swapped_currents_or_sweeps_fails(monkeypatch):
+    fake_states(monkeypatch, {"both_on": 1e-9, "both_off": -1e-10, "up_on": -28e-6, "dn_on": 30e-6})
+    with pytest.raises(loop_noise.ngspice.SimulationError, match="wrong sign"):
+        loop_noise.pump_noise(None, 33, 0.35, 0.03, 0.0)
+    fake_states(monkeypatch, {"both_on": 1e-9, "both_off": -1e-10, "up_on": 30e-6, "dn_on": -28e-6}, {"dn_on": 6})
+    with pytest.raises(loop_noise.ngspice.SimulationError, match="sweeps differ"):
+        loop_noise.pump_noise(None, 33, 0.35, 0.03, 0.0)
+
+
+def test_levels_missing_a_node_fail(tmp_path):
+    (tmp_path / "levels.dat").write_text("time v(vctrl) v(xcp1.gp)\n0 0.35 0.45\n1e-9 0.35 0.46\n")
+    assert loop_noise.read_levels(tmp_path / "levels.dat", ["vctrl", "xcp1.gp"]) == {"vctrl": 0.35, "xcp1.gp": 0.46}
+    with pytest.raises(loop_noise.ngspice.SimulationError, match="xcp1.gn"):
+        loop_noise.read_levels(tmp_path / "levels.dat", ["vctrl", "xcp1.gn"])
