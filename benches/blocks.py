@@ -1,6 +1,5 @@
 """Block measurements at the bench's corner, and their fit into the loop model's parameters."""
 
-import math
 import re
 
 import numpy as np
@@ -335,6 +334,14 @@ def pump_control(name, segments, leakage=False):
     ])
 
 
+def device_current(data, column, window, cz_f=None):
+    """Mean current (A) of one pump over a window, with pump 1's share still charging Cz added back."""
+    current = float(np.mean(data[column][window]))
+    if cz_f and column == "i1":
+        current += cz_f * np.polyfit(data["time"][window], data["v(xfilter.cz)"][window], 1)[0]
+    return current
+
+
 def read_pump_run(path, hold_v, vdd, segments, start=PUMP_START, cz_f=None):
     """Current (A, positive into vctrl) of pump 1 and pump 2 in each segment of one pump run.
 
@@ -363,15 +370,15 @@ def read_pump_run(path, hold_v, vdd, segments, start=PUMP_START, cz_f=None):
             held = float(np.mean(data[column][window]))
             if abs(held - hold_v) > 0.01 * vdd:
                 raise ngspice.SimulationError(f"{column} at {held:.4f} V, not held at {hold_v:.4f} V in {segment}")
-        first, second = (float(np.mean(data[column][window])) for column in ("i1", "i2"))
         before = (time >= low - PUMP_READ) & (time < low)
+        if np.count_nonzero(before) < 3:
+            raise ngspice.SimulationError(f"pump run in {path} has too few points before segment {segment}")
+        first, second = (device_current(data, column, window, cz_f) for column in ("i1", "i2"))
         for column, value in (("i1", first), ("i2", second)):
-            earlier = float(np.mean(data[column][before])) if np.any(before) else math.nan
+            earlier = device_current(data, column, before, cz_f)
             if not abs(value - earlier) <= PUMP_SETTLED * abs(value) + PUMP_SETTLED_FLOOR:
                 raise FitError(f"{column} in {segment} still moving: {earlier * 1e6:.4f} uA, then "
                                f"{value * 1e6:.4f} uA over the last {PUMP_READ * 1e9:g} ns in {path}")
-        if cz_f:
-            first += cz_f * np.polyfit(time[window], data["v(xfilter.cz)"][window], 1)[0]
         result[segment] = (first, second)
     return result
 

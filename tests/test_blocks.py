@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -203,6 +205,30 @@ def test_pump_run_still_moving_fails_either_way(tmp_path, sign):
         blocks.read_pump_run(tmp_path / "run.txt", 0.35, VDD, segments)
     write_pump_run(tmp_path / "run.txt", segments, [20e-6] * len(segments), drift=sign * 45.0)
     blocks.read_pump_run(tmp_path / "run.txt", 0.35, VDD, segments)
+
+
+def write_leakage_run(path, leakage, cz_f=20e-12, tau=50e-9, offset=0.16, hold=0.35):
+    # Cz still charging through R, as at tt: the held source also supplies 0.64 uA of cz dVcz/dt at
+    # the read, which moves by more than the settling check allows unless it is taken out
+    segments = blocks.pump_runs()["pump_off"]
+    _, ends = blocks.segment_reads(segments, blocks.PUMP_LEAK_START)
+    lines = ["time i1 i2 v(out1) v(out2) v(xfilter.cz)"]
+    for t in np.linspace(0, ends[-1], 20001):
+        cz = hold - offset * math.exp(-t / tau)
+        charging = cz_f * offset / tau * math.exp(-t / tau)
+        lines.append(f"{t:.9e} {0.75 * leakage - charging:.9e} {0.25 * leakage:.9e} {hold} {hold} {cz:.12f}")
+    path.write_text("\n".join(lines) + "\n")
+    return segments
+
+
+@pytest.mark.parametrize("leakage", [-2e-9, 3e-9])
+def test_leakage_read_takes_out_the_current_into_cz(tmp_path, leakage):
+    segments = write_leakage_run(tmp_path / "off.txt", leakage)
+    reads = blocks.read_pump_run(tmp_path / "off.txt", 0.35, VDD, segments, blocks.PUMP_LEAK_START, 20e-12)
+    assert sum(reads[segments[0]]) == pytest.approx(leakage, abs=0.02e-9)
+    # with Cz taken at half its value, the charging current is half left in and the read is off
+    halved = blocks.read_pump_run(tmp_path / "off.txt", 0.35, VDD, segments, blocks.PUMP_LEAK_START, 10e-12)
+    assert abs(sum(halved[segments[0]]) - leakage) > 200e-9
 
 
 def test_pump_run_not_held_or_garbled_fails(tmp_path):
