@@ -34,7 +34,7 @@ LEAKAGE_CODE = 33
 SUM_TOLERANCE = 0.05             # a whole code against the grid, the pump_code row's share
 PUMP_START = 200e-9              # bias_gen and the reference holds settle within 100 ns at ss_hot
 PUMP_LEAK_START = 200e-9
-# The DN side settles slowly after a code step: 15 ns steps read code 24 1.6% low at ss_hot.
+# The DN side settles slowly after a code step: 15 ns steps read code 24 1.7% low at ss_hot.
 PUMP_DWELL = 30e-9
 PUMP_EDGE = 3e-9                 # 1 ns code edges stopped the ff_cold run with "timestep too small"
 PUMP_READ = 2e-9                 # before the end of a segment, averaged over this long

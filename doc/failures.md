@@ -203,7 +203,11 @@ With the holds in the pumps, pump_match at ff_cold stopped with "timestep too sm
 
 ### Pump fit stopped at ff_cold on a code edge
 
-The model bench's pump runs stopped with "timestep too small" at ff_cold, on node dn0 at 190.6 ns in the runs that summed single bits, and on node x2 at 270.6 ns at the x2 edge in the runs on a grid of whole codes (pump runs, ff_cold, schematic). They integrated with backward Euler and started the staircase at 100 ns, only 80 ns after the supply ramp, where pump_match allows 180 ns for the bias and the reference holds. The runs now integrate with Gear at second order and start the staircase at 200 ns, as pump_match does. At ff_cold with vctrl held at 0.5 VDD they ran through and gave 33.32 uA UP and 33.29 uA DN at code 33 for both pumps, against 32.48 uA from 0.75 uA a code step scaled to the corner, an x2 ratio of 2.021 and -0.7 nA of leakage (pump runs, ff_cold, schematic). At tt the same runs read code 8 DN at 6.03 uA, still rising by 0.05 uA a nanosecond at the end of its 10 ns step, and the x2 step at 52.8 uA, still falling by 0.43 uA a nanosecond, which gave an x2 ratio of 2.07 and 2.0% of UP against DN in the fit where pump_match reads 0.90% (pump runs at the lock voltage, tt, schematic). With 30 ns steps, code 8 read 4.95 uA both ways at ss_hot where 10 ns steps gave 4.80 uA UP and 4.56 uA DN, and 6.17 uA both ways at tt, and the x2 ratio 1.986 and 2.000 where 10 ns steps gave 2.112 and 2.070 (pump runs at the lock voltage, schematic). At ff_cold, though, the 30 ns runs stopped with "timestep too small" on node up0 at 710.7 ns, at the x2 edge. A copy of that UP run ran through with a 20 ps limit, and so did one with 3 ns code edges (pump runs, ff_cold, schematic), but the whole fit was not run that way at every corner. The runs keep their 10 ns steps for now, so the fitted currents at the low codes and the x2 ratio are not settled. It is not fixed yet.
+The model bench's pump runs stopped with "timestep too small" at ff_cold, on node dn0 at 190.6 ns in the runs that summed single bits, and on node x2 at 270.6 ns at the x2 edge in the runs on a grid of whole codes (pump runs, ff_cold, schematic). They integrated with backward Euler and started the staircase at 100 ns, only 80 ns after the supply ramp, where pump_match allows 180 ns for the bias and the reference holds. The runs now integrate with Gear at second order and start the staircase at 200 ns, as pump_match does. At ff_cold with vctrl held at 0.5 VDD they ran through and gave 33.32 uA UP and 33.29 uA DN at code 33 for both pumps, against 32.48 uA from 0.75 uA a code step scaled to the corner, an x2 ratio of 2.021 and -0.7 nA of leakage (pump runs, ff_cold, schematic). At tt the same runs read code 8 DN at 6.03 uA, still rising by 0.05 uA a nanosecond at the end of its 10 ns step, and the x2 step at 52.8 uA, still falling by 0.43 uA a nanosecond, which gave an x2 ratio of 2.07 and 2.0% of UP against DN in the fit where pump_match reads 0.90% (pump runs at the lock voltage, tt, schematic). With 30 ns steps, code 8 read 4.95 uA both ways at ss_hot where 10 ns steps gave 4.80 uA UP and 4.56 uA DN, and 6.17 uA both ways at tt, and the x2 ratio 1.986 and 2.000 where 10 ns steps gave 2.112 and 2.070 (pump runs at the lock voltage, schematic). At ff_cold, though, the 30 ns runs stopped with "timestep too small" on node up0 at 710.7 ns, at the x2 edge. A copy of that UP run ran through with a 20 ps limit, and so did one with 3 ns code edges (pump runs, ff_cold, schematic), but the whole fit was not run that way at every corner. The runs keep their 10 ns steps for now, so the fitted currents at the low codes and the x2 ratio are not settled.
+
+In the whole sign-off run of a127930 the UP run stopped again, on node dn0 at 300.7 ns, and at the ff_cold lock voltage of 0.360 V a copy stopped on node up0 at 300.7 ns, both on the edge from code 0 to code 33 with x2 (pump runs, ff_cold, schematic). Each run now holds code 33 with x2 from the start, where it has the whole 200 ns to settle, and then steps the codes downwards from 63 to 0. No edge then leaves code 0, and the step from 33 with x2 to 63 barely moves the mirror gates, since the two currents are about the same. The code edges take 3 ns. With 15 ns steps the runs went through at every corner, but the DN side was still settling after each step, and code 24 DN read 1.7% and code 33 DN 0.8% below the 30 ns reading at ss_hot (pump runs, ss_hot, schematic). The steps are now 30 ns, and every read must agree with the 2 ns before it within 0.5% and 20 nA, which the 10 ns and 15 ns runs would have failed. A 200 ps step limit, to save time in the flat parts, stopped the ff_cold UP run on node up0 at 27.7 ns in the start-up, so the limit stays at 50 ps.
+
+With these runs the model bench went through at every corner. Code 8 read 6.16 uA at tt, 4.95 uA UP and 4.96 uA DN at ss_hot and 8.07 uA both ways at ff_cold, and the x2 ratio 1.999, 1.978 and 2.000 (model bench, tt, ss_hot and ff_cold, schematic). The largest UP against DN difference in the fit fell from 2.0% to 0.10% at tt.
 
 ### Loop comparison's own pump deck failed at every corner
 
@@ -364,7 +368,9 @@ The pump noise deck first drove the pumps through pump_logic, as pump_match does
 
 ### Steered pumps have no DC operating point at ff_cold in the noise deck
 
-With the steered pumps, the pump noise deck's operating point fails at ff_cold with every switch off, with both on, and with the deck's start-up levels as nodesets (gmin and source stepping, then "Transient op failed, timestep too small"; model bench, ff_cold, schematic). More gmin and source steps and a different order of the four noise runs did not help. The model bench therefore stops at ff_cold after its bandwidth rows, before rj_ps. The deck must start the .noise runs from a transient operating point of the whole pump, which is not done yet.
+With the steered pumps, the pump noise deck's operating point fails at ff_cold with every switch off, with both on, and with the deck's start-up levels as nodesets (gmin and source stepping, then "Transient op failed, timestep too small"; model bench, ff_cold, schematic). More gmin and source steps and a different order of the four noise runs did not help. At the lock point of that corner (code 32, vctrl 0.357 V) the deck failed the same way, while code 33 at 0.3675 V ran (pump noise decks, ff_cold, schematic).
+
+The nodes that stop it are those between the two switches of every off DAC bit. At -40 C they barely conduct, and at the end of the 150 ns start-up they still drift by about 1.7 mV in 10 ns, so their levels are no operating point and Newton swings them through its iterations. With 1000 iterations in place of 100, the both-off case converged from those levels, but the cases with one pump on still failed from the both-off levels. A first operating point with 0.1 fS from every node to ground (rshunt) converged in every case. Each switch state now has its own start-up transient and its own shunted operating point, and its .noise run starts from that point's levels with no shunt. The pump current of the .noise run must agree with the shunted one within 1e-4 of the larger of that current and 0.1 uA, and it did to about 4e-8 with a pump on (model bench, ff_cold, schematic).
 
 ### Per-device noise totals of the OSDI devices
 
@@ -413,6 +419,10 @@ A development run given `--workdir` as a relative path stopped on its first deck
 ### Pump bits of the steered pumps do not add up to code 15
 
 With the steered pumps, the model bench's pump fit stopped because code 15 of pump 1's DN side read 11.44 uA against 10.89 uA from its bits at tt (5.1%) and 8.92 uA against 8.16 uA at ss_hot (9.4%), over the fit's 5% (model bench, tt and ss_hot, schematic). The fit took a code's current as the common leakage plus its bits' steps, which the steered pumps no longer follow. The fit now measures every eighth code whole and interpolates between them, with code 33 checked against the interpolation; it ran at tt and ss_hot in the whole sign-off run of a127930.
+
+### Settling check stopped the fit on the leakage run at tt
+
+The first settling check of the pump runs compared the raw current of each read with the 2 ns before it, and at tt it stopped the fit on the leakage run: -0.658 uA, then -0.633 uA (model bench, tt, schematic). That current is still charging Cz, which the read takes out, and the leakage itself is about 2 nA. The check now compares the currents after Cz's share is taken out. Note that the share is Cz's nominal value times its slope, while Cz charged as 20.56 pF against 20.5 pF in that run (the preset switches on cz add to it), so the leakage at tt carries about 1.7 nA of error from the 0.63 uA still charging Cz at the read. It is not fixed. A later read or Cz taken from the run would do.
 
 ### No operating point for the noise decks with the divider
 
