@@ -7,7 +7,7 @@ from tests.test_model_cli import TYPICAL, figures_printed, transient_printed
 # model_typical.json, so they sit apart from the command's other tests.
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
 def test_fitted_files_run_and_lock(capsys, corner):
     path = TYPICAL.parent / f"fitted_{corner}.json"
     assert path.read_text().splitlines()[0].startswith('{ "generator": "written by benches/model_bench.py')

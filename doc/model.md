@@ -167,26 +167,27 @@ and power, and the lock point it used. It writes the curves of the estimate to n
 folder, and `python3 -m benches.plot_phase_noise RUN/noise.json ...` draws doc/plots/phase_noise.png
 from the one with the largest rj_ps. The bench fails when the ring or any other part is missing.
 
-These figures come from the model with schematic .noise and the ring's ISF, an estimate, from the
-model bench in the whole sign-off run of commit a127930 (steered pumps, ring scaled by 24). The
-bench stopped at ff_cold in its pump runs, before the estimate, so ff_cold has no figure.
+These figures come from the model with schematic .noise and the ring's ISF, an estimate, from
+`signoff sim signoff/hueds.toml model` at each corner on commit 8f897a8 (steered pumps, ring
+scaled by 24).
 
-| | tt | ss_hot |
-|---|---|---|
-| Code at N = 12, bandwidth at the lock point | 37, 14.9 MHz | 37, 13.0 MHz |
-| Ring power, L(1 MHz), flicker corner | 898 uW, -88.4 dBc/Hz, 0.23 MHz | 521 uW, -84.8 dBc/Hz, 0.15 MHz |
-| Ring | 0.61 ps | 1.03 ps |
-| Pumps | 0.35 ps | 0.44 ps |
-| Loop filter R | 0.58 ps | 0.73 ps |
-| Clock path | 0.08 ps | 0.12 ps |
-| out_buffer | 0.02 ps | 0.04 ps |
-| rj_ps (estimate) | 0.92 ps | 1.34 ps |
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Code at N = 12, bandwidth at the lock point | 37, 14.9 MHz | 37, 13.1 MHz | 32, 16.6 MHz |
+| Ring power, L(1 MHz), flicker corner | 898 uW, -88.4 dBc/Hz, 0.23 MHz | 521 uW, -84.8 dBc/Hz, 0.15 MHz | 1415 uW, -90.2 dBc/Hz, 0.39 MHz |
+| Ring | 0.61 ps | 1.03 ps | 0.44 ps |
+| Pumps | 0.35 ps | 0.44 ps | 0.31 ps |
+| Loop filter R | 0.58 ps | 0.73 ps | 0.53 ps |
+| Clock path | 0.08 ps | 0.12 ps | 0.06 ps |
+| out_buffer | 0.02 ps | 0.04 ps | 0.01 ps |
+| rj_ps (estimate) | 0.92 ps | 1.34 ps | 0.76 ps |
 
-- The specification's 4 ps and the 3 ps stretch row are met at both corners, by 1.7 ps at ss_hot,
-  the worst of the two, which doc/plots/phase_noise.png shows.
+- The specification's 4 ps and the 3 ps stretch row are met at every corner, by 1.7 ps at ss_hot,
+  the worst of the three. doc/plots/phase_noise.png shows ss_hot as the whole sign-off run of
+  a127930 drew it, with the same figures to 0.01 ps.
 - The larger pump unit and the lower R (2.5 kOhm against 9.3) took the pumps and R from 1.7 ps
   to 0.85 ps at ss_hot against the earlier pumps' runs with the same ring; the ring is now the
-  largest part.
+  largest part at tt and ss_hot, and R at ff_cold.
 
 ## Tests
 
@@ -232,12 +233,33 @@ last 40 ns as the loop bench reads it, and the worst of those runs kept.
 
 ### Figures at the three corners
 
-In the whole sign-off run of commit a127930 (steered pumps, 0.75 uA unit, ring scaled by 24) the
-fit gave a unit of 0.769 uA at tt and 0.610 uA at ss_hot, x2 ratios of 2.08 and 2.12 (the x2 step
-reads 4 to 7% high because 10 ns code steps have not settled there), leakage of -2.4 and -3.9 nA and
-reset delays of 38.9 and 53.2 ps. After trim the bandwidth was 14.56 to 15.38 MHz at tt and 12.73 to
-13.76 MHz at ss_hot, the least margin 57.7 and 57.2 degrees, every case locked after the step, and
-the spur estimate was -43.2 and -47.1 dBc. At ff_cold the bench stopped in its pump runs.
+These figures come from the model fitted to the schematic blocks, from `signoff sim
+signoff/hueds.toml model` at each corner on commit 8f897a8 (steered pumps, 0.75 uA unit, ring scaled
+by 24). The bench ran with the machine shared by other simulations (load about 8 on 8 cores).
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Unit current (uA) | 0.769 | 0.610 | 1.009 |
+| Pump 1 at code 33 (uA) | 25.38 | 20.19 | 33.29 |
+| x2 ratio | 1.999 | 1.978 | 2.000 |
+| Largest UP against DN difference of pump 1 (%) | 0.10 | 0.42 | 0.13 |
+| Leakage into vctrl (nA) | -1.75 | -3.00 | -0.50 |
+| Reset delay (ps) | 38.9 | 53.2 | 29.8 |
+| Trimmed code at N = 8, 10, 12 | 34, 34, 37 | 39, 36, 37 | 31, 33, 32 |
+| bw_min_mhz, bw_max_mhz | 14.58, 14.85 | 12.70, 13.13 | 16.50, 16.63 |
+| pm_min_deg | 58.0 | 57.9 | 56.5 |
+| Locked after the step, every N and mode | 1 | 1 | 1 |
+| spur_3sigma_dbc (estimate) | -43.2 | -47.1 | -39.0 |
+| Bench run time (min, wall, shared machine) | 14.5 | 15.4 | 13.7 |
+
+Every corner meets the specification's 10 to 20 MHz and 50 degrees. The whole sign-off run of
+a127930 read x2 ratios of 2.08 and 2.12 at tt and ss_hot from code steps of 10 ns that had not
+settled, which raised the conventional-mode bandwidth to 15.38 and 13.76 MHz. With settled steps
+the two modes lie within 1% of each other. The bandwidth spans 12.70 to 16.63 MHz over the corners,
+whose geometric mean (14.5 MHz) lies within 3% of that of the specification's range, so the trim
+constant stays as it is. Codes of 27 to 40 in place of CODE_NOMINAL = 33 would all keep every corner
+within 10 to 20 MHz with at least 55 degrees (model, from the three fitted files). The earlier
+21.1 MHz at ff_cold came from the first-cut pumps and filter.
 
 The tables below come from earlier runs with the first-cut pumps and ring, from `signoff sim
 signoff/hueds.toml model` at each corner (the ss_hot row was also run by `make fit CORNER=ss_hot`
