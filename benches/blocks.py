@@ -42,6 +42,12 @@ PUMP_SETTLED = 0.005             # largest change from the window before the rea
 PUMP_SETTLED_FLOOR = 20e-9       # A, for the codes near zero
 PUMP_RAMP = 20e-9
 PUMP_MAX_STEP = 50e-12
+# The leakage run's Cz still takes about 0.6 uA at the read at tt, against a leakage near 1 nA, and
+# Cz charges as 0.25% more than its nominal value with the preset switches on it. Its capacitance
+# is fitted from how the current follows dVcz/dt over the segment's last 20 ns.
+LEAK_FIT = 20e-9
+LEAK_FIT_SPREAD = 1e-9           # A, less change of charging current than this leaves Cz nominal
+LEAK_CZ_TOLERANCE = 0.05         # fitted Cz against its nominal value
 HOLD_OHMS = 100
 
 # DETECTOR RUN
@@ -335,11 +341,27 @@ def pump_control(name, segments, leakage=False):
 
 
 def device_current(data, column, window, cz_f=None):
-    """Mean current (A) of one pump over a window, with pump 1's share still charging Cz added back."""
+    """Mean current (A) of one pump over a window, with pump 1's share still charging Cz (cz_f, F)
+    added back."""
     current = float(np.mean(data[column][window]))
     if cz_f and column == "i1":
         current += cz_f * np.polyfit(data["time"][window], data["v(xfilter.cz)"][window], 1)[0]
     return current
+
+
+def charged_cz(time, current, vcz, nominal_f, window):
+    """Cz (F) that the current into vctrl follows over window, as current = leakage - Cz dVcz/dt.
+
+    Where the charging current changes by less than LEAK_FIT_SPREAD the fit cannot tell, and the
+    nominal value stands."""
+    slope = np.gradient(vcz, time)[window]
+    if np.ptp(nominal_f * slope) < LEAK_FIT_SPREAD:
+        return nominal_f
+    design = np.vstack([np.ones(slope.size), -slope]).T
+    (_, fitted), *_ = np.linalg.lstsq(design, current[window], rcond=None)
+    if not abs(fitted / nominal_f - 1) <= LEAK_CZ_TOLERANCE:
+        raise FitError(f"Cz charges as {fitted * 1e12:.3f} pF against {nominal_f * 1e12:.3f} pF")
+    return float(fitted)
 
 
 def read_pump_run(path, hold_v, vdd, segments, start=PUMP_START, cz_f=None):
@@ -347,8 +369,8 @@ def read_pump_run(path, hold_v, vdd, segments, start=PUMP_START, cz_f=None):
 
     Returns {(code, x2, direction): (pump 1, pump 2)}, each the mean over the segment's last PUMP_READ,
     which must be within PUMP_SETTLED of the mean over the PUMP_READ before it.
-    With cz_f (F) the file also holds v(xfilter.cz), and the current that still charges Cz is
-    added to pump 1's, so that only the devices' own current is left."""
+    With cz_f (F, nominal) the file also holds v(xfilter.cz), and the current that still charges Cz,
+    at the Cz that charged_cz fits, is added to pump 1's, so that only the devices' own current is left."""
     try:
         data = measure.load_wrdata(path)
     except ValueError as error:
@@ -373,9 +395,13 @@ def read_pump_run(path, hold_v, vdd, segments, start=PUMP_START, cz_f=None):
         before = (time >= low - PUMP_READ) & (time < low)
         if np.count_nonzero(before) < 3:
             raise ngspice.SimulationError(f"pump run in {path} has too few points before segment {segment}")
-        first, second = (device_current(data, column, window, cz_f) for column in ("i1", "i2"))
+        charged = None
+        if cz_f:
+            fit_window = (time >= high - LEAK_FIT) & (time <= high)
+            charged = charged_cz(time, data["i1"], data["v(xfilter.cz)"], cz_f, fit_window)
+        first, second = (device_current(data, column, window, charged) for column in ("i1", "i2"))
         for column, value in (("i1", first), ("i2", second)):
-            earlier = device_current(data, column, before, cz_f)
+            earlier = device_current(data, column, before, charged)
             if not abs(value - earlier) <= PUMP_SETTLED * abs(value) + PUMP_SETTLED_FLOOR:
                 raise FitError(f"{column} in {segment} still moving: {earlier * 1e6:.4f} uA, then "
                                f"{value * 1e6:.4f} uA over the last {PUMP_READ * 1e9:g} ns in {path}")

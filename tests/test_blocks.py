@@ -221,14 +221,35 @@ def write_leakage_run(path, leakage, cz_f=20e-12, tau=50e-9, offset=0.16, hold=0
     return segments
 
 
+def leakage_read(path, segments, nominal_f):
+    reads = blocks.read_pump_run(path, 0.35, VDD, segments, blocks.PUMP_LEAK_START, nominal_f)
+    return sum(reads[segments[0]])
+
+
 @pytest.mark.parametrize("leakage", [-2e-9, 3e-9])
 def test_leakage_read_takes_out_the_current_into_cz(tmp_path, leakage):
     segments = write_leakage_run(tmp_path / "off.txt", leakage)
-    reads = blocks.read_pump_run(tmp_path / "off.txt", 0.35, VDD, segments, blocks.PUMP_LEAK_START, 20e-12)
-    assert sum(reads[segments[0]]) == pytest.approx(leakage, abs=0.02e-9)
-    # with Cz taken at half its value, the charging current is half left in and the read is off
-    halved = blocks.read_pump_run(tmp_path / "off.txt", 0.35, VDD, segments, blocks.PUMP_LEAK_START, 10e-12)
-    assert abs(sum(halved[segments[0]]) - leakage) > 200e-9
+    assert leakage_read(tmp_path / "off.txt", segments, 20e-12) == pytest.approx(leakage, abs=0.02e-9)
+
+
+@pytest.mark.parametrize("leakage", [-0.2e-9, 0.3e-9])
+def test_leakage_read_fits_cz_above_its_nominal_value(tmp_path, leakage):
+    # 0.25% more Cz than nominal, as the preset switches add at tt: taken at its nominal value it
+    # would leave 1.6 nA of the charging current in the read
+    segments = write_leakage_run(tmp_path / "off.txt", leakage, cz_f=20.05e-12)
+    assert leakage_read(tmp_path / "off.txt", segments, 20e-12) == pytest.approx(leakage, abs=0.05e-9)
+
+
+@pytest.mark.parametrize("nominal", [10e-12, 30e-12])
+def test_leakage_read_with_cz_far_off_fails(tmp_path, nominal):
+    segments = write_leakage_run(tmp_path / "off.txt", -2e-9)
+    with pytest.raises(blocks.FitError, match="Cz charges as 20.000 pF"):
+        leakage_read(tmp_path / "off.txt", segments, nominal)
+
+
+def test_leakage_read_with_cz_settled_keeps_the_nominal_value(tmp_path):
+    segments = write_leakage_run(tmp_path / "off.txt", -2e-9, offset=0.0)
+    assert leakage_read(tmp_path / "off.txt", segments, 30e-12) == pytest.approx(-2e-9, abs=1e-15)
 
 
 def test_pump_run_not_held_or_garbled_fails(tmp_path):
