@@ -422,7 +422,9 @@ With the steered pumps, the model bench's pump fit stopped because code 15 of pu
 
 ### Settling check stopped the fit on the leakage run at tt
 
-The first settling check of the pump runs compared the raw current of each read with the 2 ns before it, and at tt it stopped the fit on the leakage run: -0.658 uA, then -0.633 uA (model bench, tt, schematic). That current is still charging Cz, which the read takes out, and the leakage itself is about 2 nA. The check now compares the currents after Cz's share is taken out. Note that the share is Cz's nominal value times its slope, while Cz charged as 20.56 pF against 20.5 pF in that run (the preset switches on cz add to it), so the leakage at tt carries about 1.7 nA of error from the 0.63 uA still charging Cz at the read. It is not fixed. A later read or Cz taken from the run would do.
+The first settling check of the pump runs compared the raw current of each read with the 2 ns before it, and at tt it stopped the fit on the leakage run: -0.658 uA, then -0.633 uA (model bench, tt, schematic). That current is still charging Cz, which the read takes out, and the leakage itself is about a nanoampere. The check now compares the currents after Cz's share is taken out.
+
+That share was Cz's nominal value times its slope, but Cz charged as 20.55 pF against 20.5 pF in that run (the preset switches on cz add to it), so 1.5 nA of the 0.63 uA still charging Cz at the read was counted as leakage. The bench read -1.75, -3.00 and -0.50 nA at tt, ss_hot and ff_cold that way. Cz is now fitted from how the current follows dVcz/dt over the last 20 ns of the run (20.55, 24.65 and 16.45 pF against 20.5, 24.6 and 16.4 pF), and the same runs then give -0.21, -0.11 and -0.31 nA (pump runs of the model bench, every corner, schematic).
 
 ### No operating point for the noise decks with the divider
 

@@ -168,7 +168,7 @@ folder, and `python3 -m benches.plot_phase_noise RUN/noise.json ...` draws doc/p
 from the one with the largest rj_ps. The bench fails when the ring or any other part is missing.
 
 These figures come from the model with schematic .noise and the ring's ISF, an estimate, from
-`signoff sim signoff/hueds.toml model` at each corner on commit 8f897a8 (steered pumps, ring
+`signoff sim signoff/hueds.toml model` at each corner on commit 8f88fb1 (steered pumps, ring
 scaled by 24).
 
 | | tt | ss_hot | ff_cold |
@@ -215,7 +215,7 @@ at its corner through benches/blocks.py and fits the parameter file from them:
 | band table | every band on the transistor ring with bias_gen, feedback_divider and out_buffer as its loads; one transient a band ramps vctrl through the deck's 1 kOhm and 0.29 pF from 0.27 to 0.73 VDD over 15 to 22 cycles and holds it there for 1 ns, every cycle gives a frequency at its mean vctrl, and a parabola through the six nearest cycles gives each of nine levels from 0.30 to 0.70 VDD |
 | pump currents | both pumps with pump_logic and bias_gen into vctrl held through 100 Ohm at the mean lock voltage of N = 8, 10 and 12; one transient for UP and one for DN (Gear) holds code 33 with x2 until 230 ns, when the reference holds have long settled, then steps the code downwards through 63, 56, 48 and every eighth code to 8, then 0, with 3 ns edges and 30 ns steps. Each read is the mean over the last 2 ns of its step and must lie within 0.5% (and 20 nA) of the 2 ns before it. A code between two of them is interpolated, and code 33, measured whole, must match that within 5%. The steered pumps do not add up from single bits (code 15 was 7% off its bits at tt), so bits are not used |
 | pump1_x2_ratio | pump 1 at code 33 with x2, over its current without |
-| vctrl_leakage_a | both pumps off, with loop_filter on vctrl and its Cz started at the held level; the current still charging Cz is taken out |
+| vctrl_leakage_a | both pumps off for 30 ns from 200 ns, with loop_filter on vctrl and its Cz started at the held level; the current still charging Cz is taken out, with Cz fitted from how the current follows dVcz/dt over the last 20 ns, since the preset switches add about 0.25% to it |
 | pfd_reset_delay_s | the UP and DN pulse width of the four PFDs at zero phase error, two identical reference paths driving them, pump_logic and both pumps as the load |
 | quadrature spacings | the clock path of the quad_skew bench without mismatch, feedback divider at 3.2 GHz |
 | filter | loop_filter's R, Cz and Cp after res_scale and cap_scale |
@@ -234,7 +234,7 @@ last 40 ns as the loop bench reads it, and the worst of those runs kept.
 ### Figures at the three corners
 
 These figures come from the model fitted to the schematic blocks, from `signoff sim
-signoff/hueds.toml model` at each corner on commit 8f897a8 (steered pumps, 0.75 uA unit, ring scaled
+signoff/hueds.toml model` at each corner on commit 8f88fb1 (steered pumps, 0.75 uA unit, ring scaled
 by 24). The bench ran with the machine shared by other simulations (load about 8 on 8 cores).
 
 | | tt | ss_hot | ff_cold |
@@ -243,14 +243,14 @@ by 24). The bench ran with the machine shared by other simulations (load about 8
 | Pump 1 at code 33 (uA) | 25.38 | 20.19 | 33.29 |
 | x2 ratio | 1.999 | 1.978 | 2.000 |
 | Largest UP against DN difference of pump 1 (%) | 0.10 | 0.42 | 0.13 |
-| Leakage into vctrl (nA) | -1.75 | -3.00 | -0.50 |
+| Leakage into vctrl (nA) | -0.21 | -0.11 | -0.31 |
 | Reset delay (ps) | 38.9 | 53.2 | 29.8 |
 | Trimmed code at N = 8, 10, 12 | 34, 34, 37 | 39, 36, 37 | 31, 33, 32 |
 | bw_min_mhz, bw_max_mhz | 14.58, 14.85 | 12.70, 13.13 | 16.50, 16.63 |
 | pm_min_deg | 58.0 | 57.9 | 56.5 |
 | Locked after the step, every N and mode | 1 | 1 | 1 |
 | spur_3sigma_dbc (estimate) | -43.2 | -47.1 | -39.0 |
-| Bench run time (min, wall, shared machine) | 14.5 | 15.4 | 13.7 |
+| Bench run time (min, wall, shared machine) | 12.8 | 13.5 | 13.7 |
 
 Every corner meets the specification's 10 to 20 MHz and 50 degrees. The whole sign-off run of
 a127930 read x2 ratios of 2.08 and 2.12 at tt and ss_hot from code steps of 10 ns that had not
@@ -258,8 +258,8 @@ settled, which raised the conventional-mode bandwidth to 15.38 and 13.76 MHz. Wi
 the two modes lie within 1% of each other. The bandwidth spans 12.70 to 16.63 MHz over the corners,
 whose geometric mean (14.5 MHz) lies within 3% of that of the specification's range, so the trim
 constant stays as it is. Codes of 27 to 40 in place of CODE_NOMINAL = 33 would all keep every corner
-within 10 to 20 MHz with at least 55 degrees (model, from the three fitted files). The earlier
-21.1 MHz at ff_cold came from the first-cut pumps and filter.
+within 10 to 20 MHz with at least 55 degrees (model, from the three fitted files). The first-cut
+pumps with the 9.3 kOhm filter gave 20.10 to 22.01 MHz at ff_cold (below).
 
 The tables below come from earlier runs with the first-cut pumps and ring, from `signoff sim
 signoff/hueds.toml model` at each corner (the ss_hot row was also run by `make fit CORNER=ss_hot`
