@@ -250,7 +250,7 @@ by 24). The bench ran with the machine shared by other simulations (load about 8
 | pm_min_deg | 58.0 | 57.9 | 56.5 |
 | Locked after the step, every N and mode | 1 | 1 | 1 |
 | spur_3sigma_dbc (estimate) | -43.2 | -47.1 | -39.0 |
-| Bench run time (min, wall, shared machine) | 12.8 | 13.5 | 13.7 |
+| Bench run time (min, wall, shared machine) | 12.8 | 13.5 | 11.1 |
 
 Every corner meets the specification's 10 to 20 MHz and 50 degrees. The whole sign-off run of
 a127930 read x2 ratios of 2.08 and 2.12 at tt and ss_hot from code steps of 10 ns that had not
