@@ -51,8 +51,8 @@ START_ERROR = 40e-12     # V late by this much at the enable, as in the transist
 STEP_LIMIT = 1.25e-9
 HOLD = 40e-9             # eight 200 MHz periods
 # The hold starts once the linear loop's R Cz tail from the start error drifts by no more than
-# this over every later hold, a sixth of the 30 ppm that the lock check allows.
-TAIL_DRIFT = 0.2e-12
+# this over every later hold, a quarter of the 30 ppm that the lock check allows.
+TAIL_DRIFT = 0.3e-12
 TAIL_HORIZON_TAUS = 10   # R Cz time constants searched for the end of the tail
 TAIL_GRID = 0.25e-9
 CYCLES = 10              # reference cycles of the transistor run after the enable
