@@ -208,7 +208,7 @@ def ring_fit(ctx):
     vdd = ctx.vdd
 
     def at_middle(band):
-        return ring_frequencies(ctx, f"ring_band{band:02d}", [(band, 0.5 * vdd)], BAND_PERIODS)[0]
+        return ring_frequencies(ctx, f"ring_search{band:02d}", [(band, 0.5 * vdd)], BAND_PERIODS)[0]
 
     band, _ = nearest_band(at_middle, TARGET, len(osc.BANDS))
     volts = [share * vdd for share in FIT_LEVELS]

@@ -77,6 +77,17 @@ With the steered pumps and their reference holds, the settling run at tt stopped
 
 With the steered pumps, the settling run at ff_cold overshot to -59 ps after the 80 ps start (the model fitted to the same blocks went to -13 ps) and then wandered by about 5 ps with a period near 30 ns until the end of the hold, so the phase drifted 3.1 ps over the 40 ns hold and the loop read unlocked (loop bench in the whole sign-off run of a127930, ff_cold, schematic). The transistor run there still counted right and corrected with 1.12 of four pulses of the code current, and tt and ss_hot locked (drift 0.90 and 0.13 ps). The first-cut pumps locked at ff_cold in the same bench. The wander is slower than the loop's own response, which points at the pumps' reference holds or dump buffer moving the current, but no run has shown the cause yet. The lock row stands open at ff_cold.
 
+### Ramped band table too coarse for the fitted oscillator
+
+To save the nine static points of the loop bench's ring table, the ramp of the model bench's band
+table (one transient a band, every cycle a point) was read against them for the loop's band. At
+the nine control voltages the ramp read from 65 ppm high to 1110 ppm low at tt, 120 to 840 ppm
+low at ss_hot and from 120 ppm high to 1220 ppm low at ff_cold, with a ripple of several hundred
+ppm from one level to the next
+(model and loop bench files of the whole sign-off run of a127930, schematic). Both trimmed codes
+agreed, but beside the two static secant points such a table puts a kink of a few percent in the
+fitted oscillator's gain at the lock point. The loop bench keeps its static points.
+
 ## ring_vco
 
 ### Ring too slow at twice minimum length
