@@ -77,6 +77,35 @@ With the steered pumps and their reference holds, the settling run at tt stopped
 
 With the steered pumps, the settling run at ff_cold overshot to -59 ps after the 80 ps start (the model fitted to the same blocks went to -13 ps) and then wandered by about 5 ps with a period near 30 ns until the end of the hold, so the phase drifted 3.1 ps over the 40 ns hold and the loop read unlocked (loop bench in the whole sign-off run of a127930, ff_cold, schematic). The transistor run there still counted right and corrected with 1.12 of four pulses of the code current, and tt and ss_hot locked (drift 0.90 and 0.13 ps). The first-cut pumps locked at ff_cold in the same bench. The wander is slower than the loop's own response, which points at the pumps' reference holds or dump buffer moving the current, but no run has shown the cause yet. The lock row stands open at ff_cold.
 
+### Settling-run lock at tt depends on where the hold falls
+
+With the settling time taken from the linear loop's tail (151 ns at tt after a 40 ps start), the
+settling run at tt drifted 1.83 ps over its hold and read unlocked, where main's bench (3.6 R Cz
+after an 80 ps start) had read 0.90 ps (loop bench, tt, schematic). The tail is not the cause. In
+both runs the phase wanders about the model's response by 1 to 4 ps with a period of 35 to 50 ns,
+and vctrl - Cz, which carries the pumps' net charge, shows bursts of DN charge (about -0.37 mV
+over 5 ns at 100 and 135 ns in the new run) between quieter stretches. Over 40 ns windows ending
+between 160 and 236 ns, main's run drifts from 0.28 to 2.67 ps and half the windows read
+unlocked, and the new run drifts from 0.13 to 6.1 ps over windows ending between 145 and 203 ns.
+At ss_hot, where the run follows the model within 0.1 ps late in the response, the shorter
+settling held 0.25 ps. The wander is the ff_cold one above, smaller, so the tt lock row stands on
+the pumps, not on the settling time.
+
+### Transistor run started from a bias off its operating point
+
+The transistor run took its start from a second operating-point run of the whole core with 20 ps
+steps, while the settling run took it from the quiet cells alone with 50 ps steps. At tt the two
+disagreed by up to 85 mV on the pump and bias nodes (rd_up 0.294 V against 0.379 V at out, pb1
+0.238 V against 0.297 V), because with 20 ps steps those nodes oscillate and the run read them at
+one instant of the oscillation (charge_pump below). When the
+transistor run took the quiet cells from the settling run's operating point and only the ring,
+divider and output buffer from a run of their own, its correction at tt fell from 0.815 to 0.695
+of four code pulses, its balance point moved from +0.90 to -4.15 ps and its 400 MHz spur from
+-58.0 to -70.1 dBc (loop bench, tt, schematic). At ss_hot the two operating points agreed and the
+figures held within 0.02 ps and 0.1 dB. Both runs now start from the same operating point. With
+the oscillation in the pumps the transistor run's figures at tt still depend on its phase, so the
+moves above are not a measure of the bench.
+
 ### Ramped band table too coarse for the fitted oscillator
 
 To save the nine static points of the loop bench's ring table, the ramp of the model bench's band
@@ -219,6 +248,19 @@ The model bench's pump runs stopped with "timestep too small" at ff_cold, on nod
 ### Loop comparison's own pump deck failed at every corner
 
 The loop bench measured the pumps at its code in a deck of its own, started from the loop's operating point with a 1 ns UP edge through 1 kOhm. It stopped with "timestep too small" on node up1 at 20.5 ns at every corner (loop bench, schematic). With a 30 ps edge it ran at tt but read 8.0 uA of UP at code 37 against about 27.7 uA, most likely because the bias and the reference holds had not settled 20 ns after that start. The loop bench now takes the pump fit of the model bench with vctrl held at its lock voltage, so both benches measure the pumps alike, and the deck is gone. With vctrl held at the loop's lock voltage the runs gave 28.51 uA UP and 28.41 uA DN at code 37 at tt (27.75 uA expected), 22.56 and 22.37 uA at code 37 at ss_hot (21.97 uA expected) and 32.28 and 32.25 uA at code 32 at ff_cold (31.5 uA expected). All read 2.5 to 2.7% above the nominal unit, as pump_match's 25.4 uA at code 33 at tt does (pump runs, schematic).
+
+### Pump and bias nodes oscillate at 2.7 GHz with the pumps idle
+
+The loop bench's operating-point deck (PFDs, pump_logic, both pumps, filter and bias_gen, PFDs
+off, vctrl driven at 0.378 V, code 37, tt, schematic) ends in the same state at 150 and 400 ns
+with 50 ps steps (rd_up 0.379 V at out, pb1 0.297 V). The same deck with 20 ps steps never
+settles: from about 40 ns on, rd_up swings 316 mV peak to peak, pb1 141 mV, gn and gp about 105
+mV, pb0 62 mV and rd_dn 111 mV, all at 2.71 GHz (369 ps period), with their means near the 50 ps
+state. The 50 ps steps give 7 points a cycle, and the gear rule damps the oscillation there, so
+every run at 50 ps reports a quiet operating point. Whether the pump's hold amplifiers or
+bias_gen's reference loop starts it is not isolated yet. The loop runs take 2 to 4 ps steps, where
+it is resolved, and it is the first suspect for the wander of the settling runs at tt and ff_cold
+(Loop and development deck, above).
 
 ## bias_gen
 
