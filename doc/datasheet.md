@@ -121,8 +121,9 @@ in place of the whole transistor loop, because that loop took 40 to 60 minutes a
   enable, settles and holds for 40 ns. The settling time is taken from the continuous loop at the
   corner (measured pump current, gain about the lock point, R, Cz and Cp with their scale): the
   hold starts once the R Cz tail of the 40 ps error drifts by at most 0.3 ps over every later
-  40 ns, a quarter of the lock check's 1.2 ps. This gives 151 ns at tt, 187 ns at ss_hot and
-  108 ns at ff_cold with the present blocks.
+  40 ns, a quarter of the lock check's 1.2 ps. This gave 151 ns at tt and 187 ns at ss_hot in the
+  loop bench (schematic), and gives about 108 ns at ff_cold from that corner's block figures in
+  the sign-off run of a127930.
 - The transistor run has all 755 devices, with one fixed draw of threshold mismatch on the clock
   path. It starts from the settled vctrl and Cz, with the reference stepped so that V lags the
   settled phase by 40 ps, and runs ten reference cycles. It passes when the count is right and the

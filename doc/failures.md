@@ -256,8 +256,9 @@ off, vctrl driven at 0.378 V, code 37, tt, schematic) ends in the same state at 
 with 50 ps steps (rd_up 0.379 V at out, pb1 0.297 V). The same deck with 20 ps steps never
 settles: from about 40 ns on, rd_up swings 316 mV peak to peak, pb1 141 mV, gn and gp about 105
 mV, pb0 62 mV and rd_dn 111 mV, all at 2.71 GHz (369 ps period), with their means near the 50 ps
-state. The 50 ps steps give 7 points a cycle, and the gear rule damps the oscillation there, so
-every run at 50 ps reports a quiet operating point. Whether the pump's hold amplifiers or
+state. With 10 ps steps the period is 374 ps and rd_up swings 345 mV, so the oscillation is the
+circuit's and not the time step's. The 50 ps steps give 7 points a cycle, and the gear rule damps
+it there, so every run at 50 ps reports a quiet operating point. Whether the pump's hold amplifiers or
 bias_gen's reference loop starts it is not isolated yet. The loop runs take 2 to 4 ps steps, where
 it is resolved, and it is the first suspect for the wander of the settling runs at tt and ff_cold
 (Loop and development deck, above).
