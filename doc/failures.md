@@ -258,10 +258,12 @@ settles: from about 40 ns on, rd_up swings 316 mV peak to peak, pb1 141 mV, gn a
 mV, pb0 62 mV and rd_dn 111 mV, all at 2.71 GHz (369 ps period), with their means near the 50 ps
 state. With 10 ps steps the period is 374 ps and rd_up swings 345 mV, so the oscillation is the
 circuit's and not the time step's. The 50 ps steps give 7 points a cycle, and the gear rule damps
-it there, so every run at 50 ps reports a quiet operating point. Whether the pump's hold amplifiers or
-bias_gen's reference loop starts it is not isolated yet. The loop runs take 2 to 4 ps steps, where
+it there, so every run at 50 ps reports a quiet operating point. With 20 ps steps bias_gen alone
+is quiet, and so are both pumps with pb0 to pb3 driven at their 50 ps levels, so the oscillation
+runs through the pb lines between bias_gen and the pumps. The loop runs take 2 to 4 ps steps, where
 it is resolved, and it is the first suspect for the wander of the settling runs at tt and ff_cold
-(Loop and development deck, above).
+(Loop and development deck, above). The pump fit of the model and loop benches also takes 50 ps
+steps, so the model's pump currents come from the quiet state.
 
 ## bias_gen
 
