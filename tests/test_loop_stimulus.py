@@ -200,6 +200,23 @@ def test_filter_values_need_exactly_one_of_each():
         loop.filter_values(FILTER + "R2 vctrl cz {1k*res_scale}\n")
 
 
+class FilterCorner:
+    def __init__(self, folder, scale):
+        self.netlist = folder / "cells.spice"
+        self.netlist.write_text(FILTER)
+        self.scale = scale
+
+    def param(self, key):
+        return {"res_scale": self.scale, "cap_scale": self.scale}[key]
+
+
+def test_model_settle_time_follows_r_cz_with_a_floor(tmp_path):
+    # 51.15 ns at nominal R and Cz
+    assert loop.model_settle_time(FilterCorner(tmp_path, 1.0)) == pytest.approx(3.6 * 51.15e-9)
+    assert loop.model_settle_time(FilterCorner(tmp_path, 1.2)) == pytest.approx(3.6 * 51.15e-9 * 1.44)
+    assert loop.model_settle_time(FilterCorner(tmp_path, 0.8)) == pytest.approx(loop.MODEL_SETTLE_MIN)
+
+
 def test_window_drifts_of_a_line_are_its_slope_times_the_window():
     times = np.arange(0, 100e-9, 0.25e-9)
     drifts = loop.window_drifts(times, 3e-3 * times - 1e-12, 40e-9)
