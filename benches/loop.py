@@ -47,14 +47,12 @@ STEP_SPREAD = 4          # edges, so that no reference half-period shrinks below
 ENABLE = 12e-9           # each PFD takes it on its own R falling edge
 PRE_STOP = 16e-9
 PRE_WINDOW = 7.5e-9      # every V phase has an edge between two R edges in it
-START_ERROR = 40e-12     # V late by this much at the enable, as in the transistor run
+START_ERROR = 80e-12     # V late by this much at the enable
 STEP_LIMIT = 1.25e-9
+# The R Cz tail sets the settling: 3.6 time constants hold 30 ppm after a 170 ps error at ss_hot
+SETTLE_TAUS = 3.6
+SETTLE_MIN = 120e-9
 HOLD = 40e-9             # eight 200 MHz periods
-# The hold starts once the linear loop's R Cz tail from the start error drifts by no more than
-# this over every later hold, a quarter of the 30 ppm that the lock check allows.
-TAIL_DRIFT = 0.3e-12
-TAIL_HORIZON_TAUS = 10   # R Cz time constants searched for the end of the tail
-TAIL_GRID = 0.25e-9
 CYCLES = 10              # reference cycles of the transistor run after the enable
 TRANSISTOR_ERROR = 40e-12
 TRANSISTOR_STOP = ENABLE + 2.5e-9 + CYCLES / F_REF + 0.3e-9
@@ -70,10 +68,6 @@ SEEDED = (("Xrefbuf", "ref_buffer"), ("Xqref", "quad_divider"), ("Xqfb", "quad_d
           ("Xpfd0", "pfd"), ("Xpfd90", "pfd"), ("Xpfd180", "pfd"), ("Xpfd270", "pfd"))
 SPUR_OFFSETS = (200e6, 400e6, 800e6)
 MODEL_HOLD = 40e-9       # the model's settled window after a settling time of its own
-# Against the ten cycles, which never settle, the model settles for this many R Cz before its own
-# settled mean is read; the model is cheap, so the tail there is far below the hold's budget.
-MODEL_SETTLE_TAUS = 3.6
-MODEL_SETTLE_MIN = 120e-9
 
 PROBES = ["ref_in", "vctrl", "xcore.xfilter.cz", "clk_fb",
           "xcore.r0", "xcore.r90", "xcore.r180", "xcore.r270",
@@ -501,47 +495,9 @@ def settling_figures(data, vdd, volts, freqs):
     }
 
 
-def window_drifts(times, response, window):
-    """Least-squares slope of response over each window of the uniform grid times, times the window."""
-    spacing = times[1] - times[0]
-    count = int(round(window / spacing)) + 1
-    if count < 3 or count > times.size:
-        raise ValueError("the grid holds no whole window")
-    offsets = (np.arange(count) - (count - 1) / 2) * spacing
-    slopes = np.convolve(response, offsets[::-1], mode="valid") / np.sum(offsets ** 2)
-    return slopes * window
-
-
-def settle_time(detector_gain, kvco, filter_rcc, error=START_ERROR, hold=HOLD, budget=TAIL_DRIFT):
-    """Time from the enable (s) after which the continuous loop's response to a start error drifts
-    by at most budget over every hold window.
-
-    detector_gain in A/rad, kvco in Hz/V, filter_rcc (R in Ohm, Cz and Cp in F) at the corner.
-    """
-    resistance, cz, cp = filter_rcc
-    if min(detector_gain, kvco, resistance, cz, cp, abs(error), hold, budget) <= 0:
-        raise ValueError("loop values, error, hold and budget must be positive")
-    times = np.arange(0.0, TAIL_HORIZON_TAUS * resistance * cz + hold, TAIL_GRID)
-    response = abs(error) * linear.error_step_response(times, detector_gain, kvco, N, resistance, cz, cp)
-    over = np.nonzero(np.abs(window_drifts(times, response, hold)) > budget)[0]
-    if over.size == 0:
-        return 0.0
-    if over[-1] >= times.size - int(round(hold / TAIL_GRID)) - 2:
-        raise ValueError(f"the loop's tail still drifts over {budget * 1e12:.2f} ps a hold after "
-                         f"{TAIL_HORIZON_TAUS} R Cz")
-    return float(times[over[-1] + 1])
-
-
-def model_settle_time(ctx):
-    resistance, cz, _ = blocks.scaled_filter(ctx)
-    return max(MODEL_SETTLE_MIN, MODEL_SETTLE_TAUS * resistance * cz)
-
-
-def loop_settle_time(ctx, code, pumps, kvco):
-    """settle_time for this corner's filter and the measured pump 1 current at code."""
-    current = 0.5 * (pumps["pump1_up_current_a"][code] + pumps["pump1_dn_current_a"][code])
-    # 2 Icp / (2 pi) in double-sampling mode
-    return settle_time(current / np.pi, kvco, blocks.scaled_filter(ctx))
+def settle_time(netlist, res_scale, cap_scale):
+    resistance, cz, _ = filter_values(netlist)
+    return max(SETTLE_MIN, SETTLE_TAUS * resistance * cz * res_scale * cap_scale)
 
 
 def filter_charge(data, cz, cp):
@@ -614,17 +570,16 @@ def transistor_figures(data, vdd, capacitors, pump_current):
 
 # RUNS
 
-def run_loop(ctx, name, band, code, vctrl, state, target, fitted=None, seeded=None, settle=None):
-    """Free-running run to read the release phase, then the run from the stepped reference.
-
-    The settling run (fitted) holds for HOLD after settle; the transistor run stops after CYCLES."""
+def run_loop(ctx, name, band, code, vctrl, state, target, fitted=None, seeded=None):
+    """Free-running run to read the release phase, then the run from the stepped reference."""
     pre = loop_body(ctx, band, code, vctrl, state, 0.0, None, PRE_STOP, fitted, seeded)
     max_step = SETTLE_MAX_STEP[ctx.corner["process"]] if fitted else TRANSISTOR_MAX_STEP
     ngspice.run(ctx, f"{name}_free", pre, loop_control(PRE_STOP, max_step, f"{name}_free.dat"))
     data = measure.load_wrdata(ctx.workdir / f"{name}_free.dat")
     free = free_error(data, ctx.vdd, PRE_STOP - PRE_WINDOW, PRE_STOP)
     step = reference_step(free, target)
-    stop = ENABLE + settle + HOLD if fitted else TRANSISTOR_STOP
+    stop = ENABLE + settle_time(ctx.netlist.read_text(), ctx.param("res_scale"), ctx.param("cap_scale")) + HOLD \
+        if fitted else TRANSISTOR_STOP
     extra = [] if fitted else ["clk_out"]
     body = loop_body(ctx, band, code, vctrl, state, step, ENABLE, stop, fitted, seeded)
     ngspice.run(ctx, name, body, loop_control(stop, max_step, f"{name}.dat", extra))
@@ -633,12 +588,11 @@ def run_loop(ctx, name, band, code, vctrl, state, target, fitted=None, seeded=No
 
 # MODEL COMPARISON
 
-def model_comparison(ctx, name, data, step, params, code, settle, run_settled=None):
+def model_comparison(ctx, name, data, step, params, code, run_settled=None):
     """The model from the run's own start against the run (loop_compare.compare).
 
-    The model runs at least settle (s) past the enable and then MODEL_HOLD. run_settled is the run's
-    static phase error where the run is too short to settle (s); the settling run takes its own over
-    the hold. Both responses go to NAME_responses.csv in the run folder.
+    run_settled is the run's static phase error where the run is too short to settle (s); the
+    settling run takes its own over the hold. Both responses go to NAME_responses.csv in the run folder.
     """
     vdd = ctx.vdd
 
@@ -649,6 +603,7 @@ def model_comparison(ctx, name, data, step, params, code, settle, run_settled=No
 
     free = measure.load_wrdata(ctx.workdir / f"{name}_free.dat")
     stop = data["time"][-1]
+    settle = settle_time(ctx.netlist.read_text(), ctx.param("res_scale"), ctx.param("cap_scale"))
     result, rows = loop_compare.compare(edges(free), edges(data), (PRE_STOP - PRE_WINDOW, PRE_STOP), ENABLE, step,
                                         params, code, N, max(stop, ENABLE + settle + MODEL_HOLD), MODEL_HOLD,
                                         run_settled, (stop - HOLD, stop))
@@ -679,13 +634,11 @@ def main():
     pumps = blocks.pump_currents(ctx, vctrl)
     reset = blocks.reset_delay(ctx, vctrl)
 
-    settle = loop_settle_time(ctx, code, pumps, kvco)
-
     fitted = fitted_blocks(volts, freqs, ctx.vdd) + settling_core()
-    data, free, step = run_loop(ctx, "settling", band, code, vctrl, state, START_ERROR, fitted, settle=settle)
+    data, free, step = run_loop(ctx, "settling", band, code, vctrl, state, START_ERROR, fitted)
     settling = settling_figures(data, ctx.vdd, volts, freqs)
     params = fitted_model(ctx, volts, freqs, pumps, reset, free_spacings(ctx, "settling"))
-    settling_cmp = model_comparison(ctx, "settling", data, step, params, code, settle)
+    settling_cmp = model_comparison(ctx, "settling", data, step, params, code)
 
     target = settling["spe_signed_ps"] * 1e-12 + TRANSISTOR_ERROR
     # vctrl settles within 0.1 mV of the preset, so the quiet cells keep their first operating point
@@ -697,7 +650,7 @@ def main():
     transistor = transistor_figures(data, ctx.vdd, capacitors, code * unit_current(ctx))
     spacings = free_spacings(ctx, "transistor")
     params = fitted_model(ctx, volts, freqs, pumps, reset, spacings)
-    transistor_cmp = model_comparison(ctx, "transistor", data, step_tr, params, code, model_settle_time(ctx),
+    transistor_cmp = model_comparison(ctx, "transistor", data, step_tr, params, code,
                                       transistor["spe_signed_ps"] * 1e-12)
 
     locked = settling["locked"] and transistor["count_ok"] and transistor["corrected"]
@@ -710,7 +663,6 @@ def main():
         "model_pump2_dn_ua": pumps["pump2_dn_current_a"][code] * 1e6,
         "model_leakage_na": pumps["vctrl_leakage_a"] * 1e9, "model_reset_delay_ps": reset * 1e12,
         "settling_free_error_ps": free * 1e12, "settling_step_ps": step * 1e12,
-        "settling_settle_ns": settle * 1e9,
         "settling_locked": settling["locked"], "settling_drift_ps": settling["drift_ps"],
         "settling_missing_cycles": settling["missing_cycles"],
         "settling_spe_ps": settling["spe_signed_ps"], "settling_spur_dbc": settling["spur_dbc"],

@@ -200,82 +200,11 @@ def test_filter_values_need_exactly_one_of_each():
         loop.filter_values(FILTER + "R2 vctrl cz {1k*res_scale}\n")
 
 
-class FilterCorner:
-    def __init__(self, folder, scale):
-        self.netlist = folder / "cells.spice"
-        self.netlist.write_text(FILTER)
-        self.scale = scale
-
-    def param(self, key):
-        return {"res_scale": self.scale, "cap_scale": self.scale}[key]
-
-
-def test_model_settle_time_follows_r_cz_with_a_floor(tmp_path):
+def test_settle_time_follows_r_cz_with_a_floor():
     # 51.15 ns at nominal R and Cz
-    assert loop.model_settle_time(FilterCorner(tmp_path, 1.0)) == pytest.approx(3.6 * 51.15e-9)
-    assert loop.model_settle_time(FilterCorner(tmp_path, 1.2)) == pytest.approx(3.6 * 51.15e-9 * 1.44)
-    assert loop.model_settle_time(FilterCorner(tmp_path, 0.8)) == pytest.approx(loop.MODEL_SETTLE_MIN)
-
-
-def test_window_drifts_of_a_line_are_its_slope_times_the_window():
-    times = np.arange(0, 100e-9, 0.25e-9)
-    drifts = loop.window_drifts(times, 3e-3 * times - 1e-12, 40e-9)
-    assert drifts.size == times.size - 160
-    assert drifts == pytest.approx(np.full(drifts.size, 3e-3 * 40e-9))
-    with pytest.raises(ValueError):
-        loop.window_drifts(times, times, 200e-9)
-
-
-def exponential_settle(error, tau, hold, budget):
-    """Analytic start of the first hold whose least-squares drift of error exp(-t/tau) is budget."""
-    half = hold / 2
-    moment = 2 * tau * (half * np.cosh(half / tau) - tau * np.sinh(half / tau))
-    drift_at_zero = error * moment / (hold ** 3 / 12) * hold
-    return tau * np.log(drift_at_zero / budget) - half
-
-
-@pytest.mark.parametrize("error, budget", [(40e-12, 0.2e-12), (80e-12, 0.2e-12), (40e-12, 0.1e-12)])
-def test_settle_time_of_an_exponential_tail(monkeypatch, error, budget):
-    tau = 30e-9
-    monkeypatch.setattr(loop.linear, "error_step_response", lambda times, *rest: np.exp(-times / tau))
-    found = loop.settle_time(1e-6, 7e9, (2.5e3, 20.5e-12, 1.08e-12), error=error, hold=40e-9, budget=budget)
-    assert found == pytest.approx(exponential_settle(error, tau, 40e-9, budget), abs=loop.TAIL_GRID)
-
-
-def test_settle_time_grows_by_the_slow_pole_for_twice_the_error():
-    resistance, cz, cp = 2.5e3, 20.5e-12, 1.08e-12
-    gain, kvco = 28.4e-6 / np.pi, 7.18e9
-    shorter = loop.settle_time(gain, kvco, (resistance, cz, cp), error=40e-12)
-    longer = loop.settle_time(gain, kvco, (resistance, cz, cp), error=80e-12)
-
-    # slowest closed-loop pole from the loop's own characteristic polynomial
-    tau_z, tau_p = resistance * cz, resistance * cz * cp / (cz + cp)
-    forward = gain * 2 * np.pi * kvco / loop.N
-    poles = np.roots([(cz + cp) * tau_p, cz + cp, forward * tau_z, forward])
-    slowest = -1 / max(pole.real for pole in poles)
-    assert longer - shorter == pytest.approx(slowest * np.log(2), rel=0.1)
-
-    # at the returned time the drift of every later hold is within the budget, and not a grid step before
-    times = np.arange(0, 600e-9, 0.25e-9)
-    response = 40e-12 * loop.linear.error_step_response(times, gain, kvco, loop.N, resistance, cz, cp)
-    for start, within in ((shorter, True), (shorter + 30e-9, True), (shorter - 0.25e-9, False)):
-        window = (times >= start - 1e-13) & (times <= start + loop.HOLD + 1e-13)
-        drift = abs(np.polyfit(times[window], response[window], 1)[0]) * loop.HOLD
-        assert (drift <= loop.TAIL_DRIFT * 1.001) == within
-
-
-def test_settle_time_refuses_a_tail_that_never_ends(monkeypatch):
-    monkeypatch.setattr(loop.linear, "error_step_response", lambda times, *rest: 1 - times / 1e-6)
-    with pytest.raises(ValueError):
-        loop.settle_time(1e-6, 7e9, (2.5e3, 20.5e-12, 1.08e-12))
-
-
-@pytest.mark.parametrize("gain, kvco, rcc", [(0.0, 7e9, (2.5e3, 20.5e-12, 1.08e-12)),
-                                              (1e-6, -7e9, (2.5e3, 20.5e-12, 1.08e-12)),
-                                              (1e-6, 7e9, (2.5e3, 0.0, 1.08e-12))])
-def test_settle_time_refuses_missing_loop_values(gain, kvco, rcc):
-    with pytest.raises(ValueError):
-        loop.settle_time(gain, kvco, rcc)
+    assert loop.settle_time(FILTER, 1.0, 1.0) == pytest.approx(3.6 * 51.15e-9)
+    assert loop.settle_time(FILTER, 1.2, 1.2) == pytest.approx(3.6 * 51.15e-9 * 1.44)
+    assert loop.settle_time(FILTER, 0.8, 0.8) == pytest.approx(loop.SETTLE_MIN)
 
 
 # BAND SEARCH
