@@ -64,9 +64,8 @@ stops in its pump runs (doc/failures.md), so it gives no model row there.
 The loop rows come from the loop bench, which runs the specification's two runs in place of
 the whole transistor loop (N = 12, double-sampling mode). The settling run has the ring and the
 feedback divider as behavioural blocks fitted to the transistor ring measured in the same bench
-run, with the other 556 transistors kept. It starts on frequency with V 40 ps late, settles until
-the linear loop's R Cz tail drifts by at most 0.3 ps over a hold, and holds for 40 ns. The
-transistor run then takes ten
+run, with the other 556 transistors kept. It starts on frequency with V 80 ps late, settles for
+3.6 R Cz time constants (at least 120 ns) and holds for 40 ns. The transistor run then takes ten
 reference cycles with all 755 transistors, started from the settled vctrl, Cz and phase with a
 40 ps error. Its clock path (ref_buffer, both quad_dividers and the four PFDs) carries one fixed
 draw of threshold mismatch with the quad_skew bench's sigma, so that the 200 and 400 MHz spurs are

@@ -110,20 +110,15 @@ in place of the whole transistor loop, because that loop took 40 to 60 minutes a
 
 - The ring is measured first on transistors with its real loads (a binary search over the bands
   at 0.5 VDD, which reads four or five of them, then the band nearest 4.8 GHz at nine control
-  voltages and two secant points onto 4.8 GHz). The pump
-  code follows from the band's mean gain between 0.35 and 0.65 VDD by the trim rule of the logic
-  (33 at 6 GHz/V and N = 10, scaled by N/10).
+  voltages and two secant points onto 4.8 GHz). The pump code follows from the band's mean gain
+  between 0.35 and 0.65 VDD by the trim rule of the logic (33 at 6 GHz/V and N = 10, scaled by
+  N/10).
 - The settling run keeps the reference buffer, both quadrature dividers, the four PFDs,
   pump_logic, both pumps, the filter and the bias generator on transistors (556 devices). The
   ring and the divide-by-12 are one behavioural quadrature pair whose frequency is the fitted
   table, and clk_fb leaves it through a 100 Ohm source with about 20 ps edges. It starts on
-  frequency at the operating point, steps the reference so that V lags by 40 ps at the PFD
-  enable, settles and holds for 40 ns. The settling time is taken from the continuous loop at the
-  corner (measured pump current, gain about the lock point, R, Cz and Cp with their scale): the
-  hold starts once the R Cz tail of the 40 ps error drifts by at most 0.3 ps over every later
-  40 ns, a quarter of the lock check's 1.2 ps. This gave 151 ns at tt and 187 ns at ss_hot in the
-  loop bench (schematic), and gives about 108 ns at ff_cold from that corner's block figures in
-  the sign-off run of a127930.
+  frequency at the operating point, steps the reference so that V lags by 80 ps at the PFD
+  enable, settles for 3.6 R Cz time constants (at least 120 ns) and holds for 40 ns.
 - The transistor run has all 755 devices, with one fixed draw of threshold mismatch on the clock
   path. It starts from the settled vctrl and Cz, with the reference stepped so that V lags the
   settled phase by 40 ps, and runs ten reference cycles. It passes when the count is right and the

@@ -79,17 +79,27 @@ With the steered pumps, the settling run at ff_cold overshot to -59 ps after the
 
 ### Settling-run lock at tt depends on where the hold falls
 
-With the settling time taken from the linear loop's tail (151 ns at tt after a 40 ps start), the
-settling run at tt drifted 1.83 ps over its hold and read unlocked, where main's bench (3.6 R Cz
-after an 80 ps start) had read 0.90 ps (loop bench, tt, schematic). The tail is not the cause. In
-both runs the phase wanders about the model's response by 1 to 4 ps with a period of 35 to 50 ns,
-and vctrl - Cz, which carries the pumps' net charge, shows bursts of DN charge (about -0.37 mV
-over 5 ns at 100 and 135 ns in the new run) between quieter stretches. Over 40 ns windows ending
-between 160 and 236 ns, main's run drifts from 0.28 to 2.67 ps and half the windows read
-unlocked, and the new run drifts from 0.13 to 6.1 ps over windows ending between 145 and 203 ns.
-At ss_hot, where the run follows the model within 0.1 ps late in the response, the shorter
-settling held 0.25 ps. The wander is the ff_cold one above, smaller, so the tt lock row stands on
-the pumps, not on the settling time.
+To shorten the settling run, it was started with V 40 ps late and held once the linear loop's R
+Cz tail from that error drifted by at most 0.3 ps over a hold (151 ns at tt, 187 ns at ss_hot,
+108 ns at ff_cold, against 184, 266 and 120 ns of 3.6 R Cz). At ss_hot it held 0.25 ps and every
+printed figure stayed within 0.02 ps, 0.1 dB and 0.7% of main's. At tt it drifted 1.83 ps and
+read unlocked, where main's bench had read 0.90 ps (loop bench, tt and ss_hot, schematic). The
+tail is not the cause. In both runs the phase at tt wanders about the model's response by 1 to 4
+ps with a period of 35 to 50 ns, and vctrl - Cz, which carries the pumps' net charge, shows bursts
+of DN charge (about -0.37 mV over 5 ns at 100 and 135 ns in the shorter run) between quieter
+stretches. Over 40 ns windows ending between 160 and 236 ns, main's run drifts from 0.28 to 2.67
+ps and half the windows read unlocked, so its 0.90 ps comes from where its hold happens to fall.
+At ss_hot the run follows the model within 0.1 ps late in the response. The wander is the ff_cold
+one above, smaller, and the pump note on the 2.7 GHz oscillation (charge_pump) gives its likely
+cause. Until it is gone the tt lock row stands on the pumps, whatever the settling time.
+
+### Settling run at ff_cold stalled with a 40 ps start
+
+With the same shorter plan, the settling run at ff_cold stopped with "timestep too small ... cause
+unrecorded" at 36.84 ns with its 3 ps limit, just after V180 rose 46 ps ahead of R180 (loop bench,
+ff_cold, schematic). Main's run, started 80 ps late, passes that time on another trajectory and
+runs to its end. The bench therefore keeps the 80 ps start and 3.6 R Cz (at least 120 ns) until
+the pumps settle at tt and the time step holds at ff_cold.
 
 ### Transistor run started from a bias off its operating point
 
