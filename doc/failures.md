@@ -81,8 +81,9 @@ With the steered pumps, the settling run at ff_cold overshot to -59 ps after the
 
 To shorten the settling run, it was started with V 40 ps late and held once the linear loop's R
 Cz tail from that error drifted by at most 0.3 ps over a hold (151 ns at tt, 187 ns at ss_hot,
-108 ns at ff_cold, against 184, 266 and 120 ns of 3.6 R Cz). At ss_hot it held 0.25 ps and every
-printed figure stayed within 0.02 ps, 0.1 dB and 0.7% of main's. At tt it drifted 1.83 ps and
+108 ns at ff_cold, against 184, 266 and 120 ns of 3.6 R Cz). At ss_hot it held 0.25 ps, and the
+figures of the rows stayed where they were (locked, 2.47 against 2.49 ps, -71.1 dBc, 0.796 mW,
+12.1% against 12.1%). At tt it drifted 1.83 ps and
 read unlocked, where main's bench had read 0.90 ps (loop bench, tt and ss_hot, schematic). The
 tail is not the cause. In both runs the phase at tt wanders about the model's response by 1 to 4
 ps with a period of 35 to 50 ns, and vctrl - Cz, which carries the pumps' net charge, shows bursts
