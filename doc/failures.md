@@ -115,7 +115,7 @@ of four code pulses, its balance point from +0.90 to -3.64 ps, its 200 MHz spur 
 -65.5 dBc and its model comparison from 14.4 to 12.1%, with the settling run unchanged (loop
 bench, tt, schematic). At ss_hot the two operating points agreed and the figures held within
 0.02 ps and 0.1 dB. Both runs now start from the same operating point, and the ring-side run
-takes about 20 s where the whole core took 1.5 to 3 minutes. With the oscillation in the pumps
+takes 20 to 30 s where the whole core took 1.5 to 3 minutes. With the oscillation in the pumps
 the transistor run's figures at tt still depend on its phase, so the moves above are not a
 measure of the loop.
 
