@@ -79,20 +79,20 @@ With the steered pumps, the settling run at ff_cold overshot to -59 ps after the
 
 ### Settling-run lock at tt depends on where the hold falls
 
-To shorten the settling run, it was started with V 40 ps late and held once the linear loop's R
-Cz tail from that error drifted by at most 0.3 ps over a hold (151 ns at tt, 187 ns at ss_hot,
-108 ns at ff_cold, against 184, 266 and 120 ns of 3.6 R Cz). At ss_hot it held 0.25 ps, and the
-figures of the rows stayed where they were (locked, 2.47 against 2.49 ps, -71.1 dBc, 0.796 mW,
-12.1% against 12.1%). At tt it drifted 1.83 ps and
-read unlocked, where main's bench had read 0.90 ps (loop bench, tt and ss_hot, schematic). The
-tail is not the cause. In both runs the phase at tt wanders about the model's response by 1 to 4
-ps with a period of 35 to 50 ns, and vctrl - Cz, which carries the pumps' net charge, shows bursts
-of DN charge (about -0.37 mV over 5 ns at 100 and 135 ns in the shorter run) between quieter
-stretches. Over 40 ns windows ending between 160 and 236 ns, main's run drifts from 0.28 to 2.67
-ps and half the windows read unlocked, so its 0.90 ps comes from where its hold happens to fall.
-At ss_hot the run follows the model within 0.1 ps late in the response. The wander is the ff_cold
-one above, smaller, and the pump note on the 2.7 GHz oscillation (charge_pump) gives its likely
-cause. Until it is gone the tt lock row stands on the pumps, whatever the settling time.
+To shorten the settling run, it was started with V 40 ps late and held once the linear loop's R Cz
+tail from that error drifted by at most 0.3 ps over a hold (151 ns at tt, 187 ns at ss_hot, 108 ns
+at ff_cold, against 184, 266 and 120 ns of 3.6 R Cz). At ss_hot it held 0.25 ps, and the figures
+of the rows stayed where they were (locked, 2.47 against 2.49 ps, -71.1 dBc, 0.796 mW, 12.1%
+against 12.1%). At tt it drifted 1.83 ps and read unlocked, where main's bench had read 0.90 ps
+(loop bench, tt and ss_hot, schematic). The tail is not the cause. In both runs the phase at tt
+wanders about the model's response by 1 to 4 ps with a period of 35 to 50 ns, and vctrl - Cz,
+which carries the pumps' net charge, shows bursts of DN charge (about -0.37 mV over 5 ns at 100
+and 135 ns in the shorter run) between quieter stretches. Over 40 ns windows ending between 160
+and 236 ns, main's run drifts from 0.28 to 2.67 ps and half the windows read unlocked, so its 0.90
+ps comes from where its hold happens to fall. At ss_hot the run follows the model within 0.1 ps
+late in the response. The wander is the ff_cold one above, smaller, and the pump note on the 2.7
+GHz oscillation (charge_pump) gives its likely cause. Until it is gone the tt lock row stands on
+the pumps, whatever the settling time.
 
 ### Settling run at ff_cold stalled with a 40 ps start
 
@@ -109,26 +109,25 @@ steps, while the settling run took it from the quiet cells alone with 50 ps step
 disagreed by up to 85 mV on the pump and bias nodes (rd_up 0.294 V against 0.379 V at out, pb1
 0.238 V against 0.297 V), because with 20 ps steps those nodes oscillate and the run read them at
 one instant of the oscillation (charge_pump below). When the transistor run took the quiet cells
-from the settling run's operating point and only the ring, divider and output buffer from a run
-of their own, its correction at tt went from 0.815 to 0.770
-of four code pulses, its balance point from +0.90 to -3.64 ps, its 200 MHz spur from -60.7 to
--65.5 dBc and its model comparison from 14.4 to 12.1%, with the settling run unchanged (loop
-bench, tt, schematic). At ss_hot the two operating points agreed and the figures held within
-0.02 ps and 0.1 dB. Both runs now start from the same operating point, and the ring-side run
-takes 20 to 30 s where the whole core took 1.5 to 3 minutes. With the oscillation in the pumps
-the transistor run's figures at tt still depend on its phase, so the moves above are not a
-measure of the loop.
+from the settling run's operating point and only the ring, divider and output buffer from a run of
+their own, its correction at tt went from 0.815 to 0.770 of four code pulses, its balance point
+from +0.90 to -3.64 ps, its 200 MHz spur from -60.7 to -65.5 dBc and its model comparison from
+14.4 to 12.1%, with the settling run unchanged (loop bench, tt, schematic). At ss_hot the two
+operating points agreed and the figures held within 0.02 ps and 0.1 dB. Both runs now start from
+the same operating point, and the ring-side run takes 20 to 30 s where the whole core took 1.5 to
+3 minutes. With the oscillation in the pumps the transistor run's figures at tt still depend on
+its phase, so the moves above are not a measure of the loop.
 
 ### Ramped band table too coarse for the fitted oscillator
 
 To save the nine static points of the loop bench's ring table, the ramp of the model bench's band
 table (one transient a band, every cycle a point) was read against them for the loop's band. At
-the nine control voltages the ramp read from 65 ppm high to 1110 ppm low at tt, 120 to 840 ppm
-low at ss_hot and from 120 ppm high to 1220 ppm low at ff_cold, with a ripple of several hundred
-ppm from one level to the next
-(model and loop bench files of the whole sign-off run of a127930, schematic). Both trimmed codes
-agreed, but beside the two static secant points such a table puts a kink of a few percent in the
-fitted oscillator's gain at the lock point. The loop bench keeps its static points.
+the nine control voltages the ramp read from 65 ppm high to 1110 ppm low at tt, 120 to 840 ppm low
+at ss_hot and from 120 ppm high to 1220 ppm low at ff_cold, with a ripple of several hundred ppm
+from one level to the next (model and loop bench files of the whole sign-off run of a127930,
+schematic). Both trimmed codes agreed, but beside the two static secant points such a table puts a
+kink of a few percent in the fitted oscillator's gain at the lock point. The loop bench keeps its
+static points.
 
 ## ring_vco
 
