@@ -79,55 +79,19 @@ With the steered pumps, the settling run at ff_cold overshot to -59 ps after the
 
 ### Settling-run lock at tt depends on where the hold falls
 
-To shorten the settling run, it was started with V 40 ps late and held once the linear loop's R Cz
-tail from that error drifted by at most 0.3 ps over a hold (151 ns at tt, 187 ns at ss_hot, 108 ns
-at ff_cold, against 184, 266 and 120 ns of 3.6 R Cz). At ss_hot it held 0.25 ps, and the figures
-of the rows stayed where they were (locked, 2.47 against 2.49 ps, -71.1 dBc, 0.796 mW, 12.1%
-against 12.1%). At tt it drifted 1.83 ps and read unlocked, where main's bench had read 0.90 ps
-(loop bench, tt and ss_hot, schematic). The tail is not the cause. In both runs the phase at tt
-wanders about the model's response by 1 to 4 ps with a period of 35 to 50 ns, and vctrl - Cz,
-which carries the pumps' net charge, shows bursts of DN charge (about -0.37 mV over 5 ns at 100
-and 135 ns in the shorter run) between quieter stretches. Over 40 ns windows ending between 160
-and 236 ns, main's run drifts from 0.28 to 2.67 ps and half the windows read unlocked, so its 0.90
-ps comes from where its hold happens to fall. At ss_hot the run follows the model within 0.1 ps
-late in the response. The wander is the ff_cold one above, smaller, and the pump note on the 2.7
-GHz oscillation (charge_pump) gives its likely cause. Until it is gone the tt lock row stands on
-the pumps, whatever the settling time.
+To shorten the settling run, it was started with V 40 ps late and held once the linear loop's R Cz tail from that error drifted by at most 0.3 ps over a hold (151 ns at tt, 187 ns at ss_hot, 108 ns at ff_cold, against 184, 266 and 120 ns of 3.6 R Cz). At ss_hot it held 0.25 ps, and the figures of the rows stayed where they were (locked, 2.47 against 2.49 ps, -71.1 dBc, 0.796 mW, 12.1% against 12.1%). At tt it drifted 1.83 ps and read unlocked, where main's bench had read 0.90 ps (loop bench, tt and ss_hot, schematic). The tail is not the cause. In both runs the phase at tt wanders about the model's response by 1 to 4 ps with a period of 35 to 50 ns, and vctrl - Cz, which carries the pumps' net charge, shows bursts of DN charge (about -0.37 mV over 5 ns at 100 and 135 ns in the shorter run) between quieter stretches. Over 40 ns windows ending between 160 and 236 ns, main's run drifts from 0.28 to 2.67 ps and half the windows read unlocked, so its 0.90 ps comes from where its hold happens to fall. At ss_hot the run follows the model within 0.1 ps late in the response. The wander is the ff_cold one above, smaller, and the pump note on the 2.7 GHz oscillation (charge_pump) gives its likely cause. Until it is gone the tt lock row stands on the pumps, whatever the settling time.
 
 ### Settling run at ff_cold stalled with a 40 ps start
 
-With the same shorter plan, the settling run at ff_cold stopped with "timestep too small ... cause
-unrecorded" at 36.84 ns with its 3 ps limit, just after V180 rose 46 ps ahead of R180 (loop bench,
-ff_cold, schematic). Main's run, started 80 ps late, passes that time on another trajectory and
-runs to its end. The bench therefore keeps the 80 ps start and 3.6 R Cz (at least 120 ns) until
-the pumps settle at tt and the time step holds at ff_cold.
+With the same shorter plan, the settling run at ff_cold stopped with "timestep too small ... cause unrecorded" at 36.84 ns with its 3 ps limit, just after V180 rose 46 ps ahead of R180 (loop bench, ff_cold, schematic). Main's run, started 80 ps late, passes that time on another trajectory and runs to its end. The bench therefore keeps the 80 ps start and 3.6 R Cz (at least 120 ns) until the pumps settle at tt and the time step holds at ff_cold.
 
 ### Transistor run started from a bias off its operating point
 
-The transistor run took its start from a second operating-point run of the whole core with 20 ps
-steps, while the settling run took it from the quiet cells alone with 50 ps steps. At tt the two
-disagreed by up to 85 mV on the pump and bias nodes (rd_up 0.294 V against 0.379 V at out, pb1
-0.238 V against 0.297 V), because with 20 ps steps those nodes oscillate and the run read them at
-one instant of the oscillation (charge_pump below). When the transistor run took the quiet cells
-from the settling run's operating point and only the ring, divider and output buffer from a run of
-their own, its correction at tt went from 0.815 to 0.770 of four code pulses, its balance point
-from +0.90 to -3.64 ps, its 200 MHz spur from -60.7 to -65.5 dBc and its model comparison from
-14.4 to 12.1%, with the settling run unchanged (loop bench, tt, schematic). At ss_hot the two
-operating points agreed and the figures held within 0.02 ps and 0.1 dB. Both runs now start from
-the same operating point, and the ring-side run takes 20 to 30 s where the whole core took 1.5 to
-3 minutes. With the oscillation in the pumps the transistor run's figures at tt still depend on
-its phase, so the moves above are not a measure of the loop.
+The transistor run took its start from a second operating-point run of the whole core with 20 ps steps, while the settling run took it from the quiet cells alone with 50 ps steps. At tt the two disagreed by up to 85 mV on the pump and bias nodes (rd_up 0.294 V against 0.379 V at out, pb1 0.238 V against 0.297 V), because with 20 ps steps those nodes oscillate and the run read them at one instant of the oscillation (charge_pump below). When the transistor run took the quiet cells from the settling run's operating point and only the ring, divider and output buffer from a run of their own, its correction at tt went from 0.815 to 0.770 of four code pulses, its balance point from +0.90 to -3.64 ps, its 200 MHz spur from -60.7 to -65.5 dBc and its model comparison from 14.4 to 12.1%, with the settling run unchanged (loop bench, tt, schematic). At ss_hot the two operating points agreed and the figures held within 0.02 ps and 0.1 dB. Both runs now start from the same operating point, and the ring-side run takes 20 to 30 s where the whole core took 1.5 to 3 minutes. With the oscillation in the pumps the transistor run's figures at tt still depend on its phase, so the moves above are not a measure of the loop.
 
 ### Ramped band table too coarse for the fitted oscillator
 
-To save the nine static points of the loop bench's ring table, the ramp of the model bench's band
-table (one transient a band, every cycle a point) was read against them for the loop's band. At
-the nine control voltages the ramp read from 65 ppm high to 1110 ppm low at tt, 120 to 840 ppm low
-at ss_hot and from 120 ppm high to 1220 ppm low at ff_cold, with a ripple of several hundred ppm
-from one level to the next (model and loop bench files of the whole sign-off run of a127930,
-schematic). Both trimmed codes agreed, but beside the two static secant points such a table puts a
-kink of a few percent in the fitted oscillator's gain at the lock point. The loop bench keeps its
-static points.
+To save the nine static points of the loop bench's ring table, the ramp of the model bench's band table (one transient a band, every cycle a point) was read against them for the loop's band. At the nine control voltages the ramp read from 65 ppm high to 1110 ppm low at tt, 120 to 840 ppm low at ss_hot and from 120 ppm high to 1220 ppm low at ff_cold, with a ripple of several hundred ppm from one level to the next (model and loop bench files of the whole sign-off run of a127930, schematic). Both trimmed codes agreed, but beside the two static secant points such a table puts a kink of a few percent in the fitted oscillator's gain at the lock point. The loop bench keeps its static points.
 
 ## ring_vco
 
@@ -263,19 +227,7 @@ The loop bench measured the pumps at its code in a deck of its own, started from
 
 ### Pump and bias nodes oscillate at 2.7 GHz with the pumps idle
 
-The loop bench's operating-point deck (PFDs, pump_logic, both pumps, filter and bias_gen, PFDs
-off, vctrl driven at 0.378 V, code 37, tt, schematic) ends in the same state at 150 and 400 ns
-with 50 ps steps (rd_up 0.379 V at out, pb1 0.297 V). The same deck with 20 ps steps never
-settles: from about 40 ns on, rd_up swings 316 mV peak to peak, pb1 141 mV, gn and gp about 105
-mV, pb0 62 mV and rd_dn 111 mV, all at 2.71 GHz (369 ps period), with their means near the 50 ps
-state. With 10 ps steps the period is 374 ps and rd_up swings 345 mV, so the oscillation is the
-circuit's and not the time step's. The 50 ps steps give 7 points a cycle, and the gear rule damps
-it there, so every run at 50 ps reports a quiet operating point. With 20 ps steps bias_gen alone
-is quiet, and so are both pumps with pb0 to pb3 driven at their 50 ps levels, so the oscillation
-runs through the pb lines between bias_gen and the pumps. The loop runs take 2 to 4 ps steps, where
-it is resolved, and it is the first suspect for the wander of the settling runs at tt and ff_cold
-(Loop and development deck, above). The pump fit of the model and loop benches also takes 50 ps
-steps, so the model's pump currents come from the quiet state.
+The loop bench's operating-point deck (PFDs, pump_logic, both pumps, filter and bias_gen, PFDs off, vctrl driven at 0.378 V, code 37, tt, schematic) ends in the same state at 150 and 400 ns with 50 ps steps (rd_up 0.379 V at out, pb1 0.297 V). The same deck with 20 ps steps never settles: from about 40 ns on, rd_up swings 316 mV peak to peak, pb1 141 mV, gn and gp about 105 mV, pb0 62 mV and rd_dn 111 mV, all at 2.71 GHz (369 ps period), with their means near the 50 ps state. With 10 ps steps the period is 374 ps and rd_up swings 345 mV, so the oscillation is the circuit's and not the time step's. The 50 ps steps give 7 points a cycle, and the gear rule damps it there, so every run at 50 ps reports a quiet operating point. With 20 ps steps bias_gen alone is quiet, and so are both pumps with pb0 to pb3 driven at their 50 ps levels, so the oscillation runs through the pb lines between bias_gen and the pumps. The loop runs take 2 to 4 ps steps, where it is resolved, and it is the first suspect for the wander of the settling runs at tt and ff_cold (Loop and development deck, above). The pump fit of the model and loop benches also takes 50 ps steps, so the model's pump currents come from the quiet state.
 
 ## bias_gen
 
