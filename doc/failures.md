@@ -87,7 +87,7 @@ With the same shorter plan, the settling run at ff_cold stopped with "timestep t
 
 ### Transistor run started from a bias off its operating point
 
-The transistor run took its start from a second operating-point run of the whole core with 20 ps steps, while the settling run took it from the quiet cells alone with 50 ps steps. At tt the two disagreed by up to 85 mV on the pump and bias nodes (rd_up 0.294 V against 0.379 V at out, pb1 0.238 V against 0.297 V), because with 20 ps steps those nodes oscillate and the run read them at one instant of the oscillation (charge_pump below). When the transistor run took the quiet cells from the settling run's operating point and only the ring, divider and output buffer from a run of their own, its correction at tt went from 0.815 to 0.770 of four code pulses, its balance point from +0.90 to -3.64 ps, its 200 MHz spur from -60.7 to -65.5 dBc and its model comparison from 14.4 to 12.1%, with the settling run unchanged (loop bench, tt, schematic). At ss_hot the two operating points agreed and the figures held within 0.02 ps and 0.1 dB. Both runs now start from the same operating point, and the ring-side run takes 20 to 30 s where the whole core took 1.5 to 3 minutes. With the oscillation in the pumps the transistor run's figures at tt still depend on its phase, so the moves above are not a measure of the loop.
+The transistor run took its start from a second operating-point run of the whole core with 20 ps steps, while the settling run took it from the quiet cells alone with 50 ps steps. At tt the two disagreed by up to 85 mV on the pump and bias nodes (rd_up 0.294 V against 0.379 V at out, pb1 0.238 V against 0.297 V), because with 20 ps steps those nodes oscillate and the run read them at one instant of the oscillation (charge_pump below). When the transistor run took the quiet cells from the settling run's operating point and only the ring, divider and output buffer from a run of their own, its correction at tt went from 0.815 to 0.770 of four code pulses, its balance point from +0.90 to -3.64 ps, its 200 MHz spur from -60.7 to -65.5 dBc and its model comparison from 14.4 to 12.1%, with the settling run unchanged (loop bench, tt, schematic). At ss_hot the two operating points agreed and the figures held within 0.02 ps and 0.1 dB. At ff_cold the balance point went from -14.6 to -2.66 ps, the correction from 1.12 to 1.28 and the largest spur from -60.3 to -51.3 dBc (loop bench, ff_cold, schematic). Both runs now start from the same operating point, and the ring-side run takes 20 to 30 s where the whole core took 1.5 to 3 minutes. With the oscillation in the pumps the transistor run's figures at tt still depend on its phase, so the moves above are not a measure of the loop.
 
 ### Ramped band table too coarse for the fitted oscillator
 
