@@ -34,6 +34,7 @@ FIT_STEPS = 2
 FIT_RESOLUTION = 2e-6    # V; a secant step below this is within 0.005% of the target at 8 GHz/V
 GAIN_SPAN = 0.2          # share of VDD about the lock voltage over which the trim's gain is taken
 FIT_PERIODS = 10
+BAND_PERIODS = 4         # periods of each band read at 0.5 VDD in the band search
 
 # RUN PLAN
 # Both runs start with the supply up, the detector, pumps, filter and bias at their operating point
@@ -167,11 +168,43 @@ def gain_about(volts, freqs, centre, span):
     return float((high - low) / span)
 
 
+def nearest_band(frequency, target, count):
+    """Band whose frequency lies nearest the target, and the frequencies read, by a binary search.
+
+    frequency(band) reads one band. The bands slow with their code, so the two bands either side
+    of the target are the only candidates, and both are read by the time the search ends.
+    """
+    found = {}
+
+    def read(band):
+        if band not in found:
+            found[band] = float(frequency(band))
+            if not np.isfinite(found[band]) or found[band] <= 0:
+                raise ngspice.SimulationError(f"band {band} reads {found[band]} Hz")
+        return found[band]
+
+    fast, slow = -1, count
+    while slow - fast > 1:
+        middle = (fast + slow) // 2
+        if read(middle) >= target:
+            fast = middle
+        else:
+            slow = middle
+    order = sorted(found)
+    if any(found[later] >= found[earlier] for earlier, later in zip(order, order[1:])):
+        raise ngspice.SimulationError(f"bands do not slow with their code: {found}")
+    candidates = [band for band in (fast, slow) if 0 <= band < count]
+    return min(candidates, key=lambda band: abs(found[band] - target)), found
+
+
 def ring_fit(ctx):
     """Band, control table and lock voltage of the ring at this corner."""
     vdd = ctx.vdd
-    at_middle = ring_frequencies(ctx, "ring_bands", [(band, 0.5 * vdd) for band in osc.BANDS], 4)
-    band = int(np.argmin(np.abs(at_middle - TARGET)))
+
+    def at_middle(band):
+        return ring_frequencies(ctx, f"ring_search{band:02d}", [(band, 0.5 * vdd)], BAND_PERIODS)[0]
+
+    band, _ = nearest_band(at_middle, TARGET, len(osc.BANDS))
     volts = [share * vdd for share in FIT_LEVELS]
     freqs = list(ring_frequencies(ctx, "ring_table", [(band, v) for v in volts], FIT_PERIODS))
     # two secant steps from the coarse table, so that a measured point lies within a few
@@ -228,8 +261,9 @@ def core_instances(cells):
 def operating_state(ctx, code, vctrl, vcz=None, band=None):
     """Node voltages of the core at its operating point, PFDs off and the feedback divider reset.
 
-    Without band, the detector, pumps, filter and bias, for the settling run. With band, also the
-    ring held at its start snapshot, the divider and the output buffer, for the transistor run.
+    Without band, the detector, pumps, filter and bias, for both loop runs. With band, only the
+    ring held at its start snapshot, the divider and the output buffer, which the transistor run
+    adds. The two groups share no net but vctrl, which is driven here.
     The pump mirrors charge their large gates from half-microamp bits, and a start from zero
     glitches UP and DN, so from zero they take 15 to 25 ns to conduct, which the loop runs
     would otherwise spend idle or pumping wrong. The runs hold these values with .ic in their
@@ -237,7 +271,7 @@ def operating_state(ctx, code, vctrl, vcz=None, band=None):
     """
     netlist = ctx.netlist.read_text()
     vdd = ctx.vdd
-    instances = core_instances(QUIET_CELLS if band is None else QUIET_CELLS + RING_CELLS)
+    instances = core_instances(QUIET_CELLS if band is None else RING_CELLS)
     driven = {"vss": 0.0, "pump_x2": 0.0, "pump2_en": vdd, "preset_en": 0.0, "preset_sel0": 0.0,
               "preset_sel1": 0.0, "vctrl": vctrl}
     driven.update({f"pfd_en{k}": 0.0 for k in range(4)})
@@ -273,7 +307,7 @@ def operating_state(ctx, code, vctrl, vcz=None, band=None):
     step = "50p" if band is None else "20p"
     control = [f"tran {step} 150n 0 {step} uic"]
     control += [f"meas tran {names[core]} find v({probe}) at=150n" for core, probe in probes.items()]
-    name = "operating_point" if band is None else "operating_point_core"
+    name = "operating_point" if band is None else "operating_point_ring"
     log = ngspice.run(ctx, name, "\n".join(lines), "\n".join(control))
     found = ngspice.measures(log, list(names.values()))
     state = {core: found[name] for core, name in names.items()}
@@ -607,7 +641,8 @@ def main():
     settling_cmp = model_comparison(ctx, "settling", data, step, params, code)
 
     target = settling["spe_signed_ps"] * 1e-12 + TRANSISTOR_ERROR
-    state = operating_state(ctx, code, settling["vctrl"], settling["cz"], band)
+    # vctrl settles within 0.1 mV of the preset, so the quiet cells keep their first operating point
+    state.update(operating_state(ctx, code, settling["vctrl"], settling["cz"], band))
     seeded = seeded_core(ctx.netlist.read_text())
     data, free_tr, step_tr = run_loop(ctx, "transistor", band, code, settling["vctrl"], state, target, seeded=seeded)
     _, cz, cp = filter_values(ctx.netlist.read_text())

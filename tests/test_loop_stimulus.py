@@ -205,3 +205,36 @@ def test_settle_time_follows_r_cz_with_a_floor():
     assert loop.settle_time(FILTER, 1.0, 1.0) == pytest.approx(3.6 * 51.15e-9)
     assert loop.settle_time(FILTER, 1.2, 1.2) == pytest.approx(3.6 * 51.15e-9 * 1.44)
     assert loop.settle_time(FILTER, 0.8, 0.8) == pytest.approx(loop.SETTLE_MIN)
+
+
+# BAND SEARCH
+
+BAND_FREQS = 6.6e9 / (1 + 0.15 * np.arange(16))      # band 0 fastest
+
+
+@pytest.mark.parametrize("target", [4.8e9, 4.81e9, 3.2e9, 7.0e9, 1.0e9, BAND_FREQS[9], 0.5 * (BAND_FREQS[4] + BAND_FREQS[5])])
+def test_nearest_band_matches_a_full_scan_with_few_reads(target):
+    reads = []
+
+    def frequency(band):
+        reads.append(band)
+        return BAND_FREQS[band]
+
+    band, found = loop.nearest_band(frequency, target, 16)
+    assert band == int(np.argmin(np.abs(BAND_FREQS - target)))
+    assert len(reads) == len(set(reads)) <= 5
+    assert found == {read: BAND_FREQS[read] for read in reads}
+
+
+def test_nearest_band_picks_the_nearer_of_two_unequal_neighbours_either_way():
+    low_side = 0.3 * BAND_FREQS[6] + 0.7 * BAND_FREQS[7]      # nearer band 7
+    high_side = 0.7 * BAND_FREQS[6] + 0.3 * BAND_FREQS[7]     # nearer band 6
+    assert loop.nearest_band(lambda band: BAND_FREQS[band], low_side, 16)[0] == 7
+    assert loop.nearest_band(lambda band: BAND_FREQS[band], high_side, 16)[0] == 6
+
+
+@pytest.mark.parametrize("freqs", [BAND_FREQS[::-1], np.where(np.arange(16) == 3, np.nan, BAND_FREQS),
+                                   np.where(np.arange(16) == 7, 0.0, BAND_FREQS)])
+def test_nearest_band_refuses_bands_out_of_order_or_missing(freqs):
+    with pytest.raises(loop.ngspice.SimulationError):
+        loop.nearest_band(lambda band: freqs[band], 4.8e9, 16)

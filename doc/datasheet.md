@@ -108,10 +108,11 @@ jitter is an estimate.
 The loop rows come from the loop bench, which runs the specification's two runs at every corner
 in place of the whole transistor loop, because that loop took 40 to 60 minutes a corner.
 
-- The ring is measured first on transistors with its real loads (16 bands at 0.5 VDD, then the
-  band nearest 4.8 GHz at nine control voltages and two secant points onto 4.8 GHz). The pump
-  code follows from the band's mean gain between 0.35 and 0.65 VDD by the trim rule of the logic
-  (33 at 6 GHz/V and N = 10, scaled by N/10).
+- The ring is measured first on transistors with its real loads (a binary search over the bands
+  at 0.5 VDD, which reads four or five of them, then the band nearest 4.8 GHz at nine control
+  voltages and two secant points onto 4.8 GHz). The pump code follows from the band's mean gain
+  between 0.35 and 0.65 VDD by the trim rule of the logic (33 at 6 GHz/V and N = 10, scaled by
+  N/10).
 - The settling run keeps the reference buffer, both quadrature dividers, the four PFDs,
   pump_logic, both pumps, the filter and the bias generator on transistors (556 devices). The
   ring and the divide-by-12 are one behavioural quadrature pair whose frequency is the fitted
