@@ -155,20 +155,29 @@ Cd dump vss {200f*cap_scale}
 * diode at gp and gn did not give in weak inversion at code 8. The hold reads out and not dump,
 * because dump carries the idle side's whole current in a static test and leaves out there.
 * gp sits high, so its amplifier has an nmos pair, and gn low, so its amplifier a pmos pair.
-Nm108 ua_x rd_up ua_t vss nmos_slvt l=40n nfin=4
-Nm109 gp out ua_t vss nmos_slvt l=40n nfin=4
+* Each hold is compensated by a series RC from its mirror gate to the reference drain. The
+* resistor must stay small, because with the capacitor shorted it closes a fast loop of its
+* own through the mirror and its cascode, which rang at 4 to 6 GHz with 20 kohm at codes 33
+* and 63. The pairs are degenerated to keep the crossover near 15 to 60 MHz with 70 degrees
+* or more at every corner, well under the right-half-plane zero of the weak mirror at code 8.
+Nm108 ua_x rd_up ua_p vss nmos_slvt l=40n nfin=4
+Nm109 gp out ua_n vss nmos_slvt l=40n nfin=4
+Rup ua_p ua_t {20k*res_scale} ; gm of the pair cut by about 2.5 at ff_cold
+Run ua_n ua_t {20k*res_scale}
 Nm110 ua_x ua_x vdd vdd pmos_lvt l=40n nfin=2
 Nm111 gp ua_x vdd vdd pmos_lvt l=40n nfin=2
 Rua ua_t vss {60k*res_scale} ; 2 to 5 uA over the control range
-Rzu gp zu {20k*res_scale}
-Ccu zu rd_up {100f*cap_scale} ; Miller across the UP mirror
-Nm112 da_x rd_dn da_t vdd pmos_slvt l=40n nfin=4
-Nm113 gn out da_t vdd pmos_slvt l=40n nfin=4
+Rzu gp zu {4k*res_scale}
+Ccu zu rd_up {120f*cap_scale} ; Miller across the UP mirror
+Nm112 da_x rd_dn da_p vdd pmos_slvt l=40n nfin=4
+Nm113 gn out da_n vdd pmos_slvt l=40n nfin=4
+Rdp da_t da_p {20k*res_scale}
+Rdn da_t da_n {20k*res_scale}
 Nm114 da_x da_x vss vss nmos_lvt l=40n nfin=2
 Nm115 gn da_x vss vss nmos_lvt l=40n nfin=2
 Rda vdd da_t {40k*res_scale} ; 2 to 8 uA over the control range
-Rzd gn zd {20k*res_scale}
-Ccd zd rd_dn {150f*cap_scale} ; Miller across the DN mirror
+Rzd gn zd {4k*res_scale}
+Ccd zd rd_dn {120f*cap_scale} ; Miller across the DN mirror
 
 * WIRE LOAD
 Cw1 gp vss {wire_cap}
@@ -244,4 +253,8 @@ Cw70 s2 vss {wire_cap}
 Cw71 s3 vss {wire_cap}
 Cw72 s4 vss {wire_cap}
 Cw73 s5 vss {wire_cap}
+Cw74 ua_p vss {wire_cap}
+Cw75 ua_n vss {wire_cap}
+Cw76 da_p vss {wire_cap}
+Cw77 da_n vss {wire_cap}
 .ends charge_pump
