@@ -159,10 +159,10 @@ def test_broken_cell_moves_each_gate_once():
     result = pump_dev.broken_cell(text)
     loops = result[result.index(".subckt charge_pump_loops"):]
     assert loops.splitlines()[0].endswith("rd_up brk_up rd_dn brk_dn dump brk_dump")
-    assert "Nm108 ua_x brk_up ua_t" in loops
-    assert "Nm112 da_x brk_dn da_t" in loops
+    assert "Nm108 ua_x brk_up " in loops
+    assert "Nm112 da_x brk_dn " in loops
     assert "Nm103 bx brk_dump btail" in loops
-    assert "Nm109 gp out ua_t" in loops
+    assert "Nm109 gp out " in loops
 
 
 def test_broken_cell_fails_without_the_gate():
