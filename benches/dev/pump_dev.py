@@ -15,7 +15,7 @@ CELLS = ["charge_pump", "bias_gen", "loop_filter"]
 CODES = (8, 33, 63)
 LEVELS = (0.35, 0.5, 0.65)   # share of VDD on out, from the filter's own preset
 LOOPS = ("up", "dn", "dump")
-SWEEP = (1e6, 1e11, 40)      # Hz, Hz, points a decade
+SWEEP = (1e6, 1e11, 20)      # Hz, Hz, points a decade
 JOBS = 2                     # the machine is shared
 
 # Corner name, overrides; the last two are the crossings of benches/crossings.py
@@ -121,9 +121,10 @@ def bits(value, width):
 
 
 def body(vdd, code, x2, level):
-    # A teraohm on every node. Without it the operating point failed at ff_cold and at
-    # the slow and cold crossing, on the nodes between off DAC switches.
-    lines = [".option rshunt=1e12", f"Vdd vdd 0 {vdd:.5f}", "Vss vss 0 0"]
+    # 10 Gohm on every node. Without it the operating point failed at ff_cold and at the
+    # slow and cold crossing, and 1 Tohm was not enough there. It is well above the output
+    # resistance of the reference drains, so it leaves the crossovers alone.
+    lines = [".option rshunt=1e10", f"Vdd vdd 0 {vdd:.5f}", "Vss vss 0 0"]
 
     # CONTROL PINS
     select = {0.35: (1, 0), 0.5: (0, 0), 0.65: (0, 1)}[level]
