@@ -209,6 +209,19 @@ The model bench's pump runs stopped with "timestep too small" at ff_cold, on nod
 
 The loop bench measured the pumps at its code in a deck of its own, started from the loop's operating point with a 1 ns UP edge through 1 kOhm. It stopped with "timestep too small" on node up1 at 20.5 ns at every corner (loop bench, schematic). With a 30 ps edge it ran at tt but read 8.0 uA of UP at code 37 against about 27.7 uA, most likely because the bias and the reference holds had not settled 20 ns after that start. The loop bench now takes the pump fit of the model bench with vctrl held at its lock voltage, so both benches measure the pumps alike, and the deck is gone. With vctrl held at the loop's lock voltage the runs gave 28.51 uA UP and 28.41 uA DN at code 37 at tt (27.75 uA expected), 22.56 and 22.37 uA at code 37 at ss_hot (21.97 uA expected) and 32.28 and 32.25 uA at code 32 at ff_cold (31.5 uA expected). All read 2.5 to 2.7% above the nominal unit, as pump_match's 25.4 uA at code 33 at tt does (pump runs, schematic).
 
+### Reference holds rang at 3 to 6 GHz
+
+In a copy of the loop bench's settling deck with the pump nodes saved, the reference holds of both pumps oscillated from the start, before the PFDs were enabled. rd_up swung 380 to 440 mV peak to peak, gp 110 to 130 mV, gn 135 to 140 mV, rd_dn 180 to 210 mV, dump 14 to 16 mV and up_c 20 to 35 mV, at 3.75 to 4.0 GHz, and the PFDs pulled it to 3.25 GHz once they ran (settling run, ff_cold, schematic). Its beat against the fourth harmonic of the 800 MHz comparisons moved the pump charge slowly. While the phase error was -17 to -38 ps and the DN pulses were 50 to 76 ps wide against 30 ps UP pulses, the net charge into the filter was still UP.
+
+Loop gains taken at the gate that reads each local loop back (benches/dev/pump_dev.py, voltage and current injection combined after Middlebrook, codes 8, 33 and 63, x2 high and low, out at 0.35, 0.5 and 0.65 VDD, schematic) showed the cause:
+- the UP hold crossed unity a second time at 2 to 6 GHz at codes 33 and 63 at every corner, with margins of -52 to +8 degrees at ff_cold, -41 to +45 degrees at tt and -20 to +67 degrees at ss_hot;
+- the DN hold had 12 to 45 degrees at crossings of 7 to 13 GHz at ff_cold and tt;
+- the dump buffer had at least 75 degrees everywhere, with its crossover at 11 to 106 MHz, and was left as it was.
+
+With the Miller capacitor a short at those frequencies, the 20 kohm resistor ties the mirror gate to the reference drain. That closes a loop of its own through the mirror and its cascode, with a gain near gm times Rz (5 to 10 at code 63) and three poles (gp, the cascode source and rd_up), and the loop gain at the amplifier's input shows it as a pair of right-half-plane poles. ss_hot and tt rang too, so the drift in "Offset at ss_hot read during the start-up of the holds" may have the same cause.
+
+The resistors are now 6 kohm (UP) and 8 kohm (DN) with 120 fF each, and each amplifier's pair has 20 kohm of source degeneration, which cuts its gm by about 2.5 at ff_cold and keeps the crossover well under the zero of the weak mirror at code 8. With 4 kohm on both the loops had at least 70 degrees at ff_cold and ss_hot, but the loop bench's pump fit at ff_cold then stopped with "timestep too small" at 300.7 ns, on the restart from code 0 where gp sits at VDD, and a copy of that deck ran through with 6 kohm on gp and 8 kohm on gn (pump fit deck, ff_cold, schematic). RESULTS_HOLDS
+
 ## bias_gen
 
 ### Error amplifier offset at ss_hot
