@@ -215,12 +215,16 @@ In a copy of the loop bench's settling deck with the pump nodes saved, the refer
 
 Loop gains taken at the gate that reads each local loop back (benches/dev/pump_dev.py, voltage and current injection combined after Middlebrook, codes 8, 33 and 63, x2 high and low, out at 0.35, 0.5 and 0.65 VDD, schematic) showed the cause:
 - the UP hold crossed unity a second time at 2 to 6 GHz at codes 33 and 63 at every corner, with margins of -52 to +8 degrees at ff_cold, -41 to +45 degrees at tt and -20 to +67 degrees at ss_hot;
-- the DN hold had 12 to 45 degrees at crossings of 7 to 13 GHz at ff_cold and tt;
+- the DN hold crossed at 4 to 13 GHz with as little as 12 degrees at ff_cold and 29 degrees at tt;
 - the dump buffer had at least 75 degrees everywhere, with its crossover at 11 to 106 MHz, and was left as it was.
 
-With the Miller capacitor a short at those frequencies, the 20 kohm resistor ties the mirror gate to the reference drain. That closes a loop of its own through the mirror and its cascode, with a gain near gm times Rz (5 to 10 at code 63) and three poles (gp, the cascode source and rd_up), and the loop gain at the amplifier's input shows it as a pair of right-half-plane poles. ss_hot and tt rang too, so the drift in "Offset at ss_hot read during the start-up of the holds" may have the same cause.
+With the Miller capacitor a short at those frequencies, the 20 kohm resistor ties the mirror gate to the reference drain. That closes a loop of its own through the mirror and its cascode, with a gain near gm times Rz (5 to 10 at code 63) and three poles (gp, the cascode source and rd_up), and the loop gain at the amplifier's input shows it as a pair of right-half-plane poles. tt and ss_hot rang as well, so the drift in "Offset at ss_hot read during the start-up of the holds" may have the same cause.
 
-The resistors are now 6 kohm (UP) and 8 kohm (DN) with 120 fF each, and each amplifier's pair has 20 kohm of source degeneration, which cuts its gm by about 2.5 at ff_cold and keeps the crossover well under the zero of the weak mirror at code 8. With 4 kohm on both the loops had at least 70 degrees at ff_cold and ss_hot, but the loop bench's pump fit at ff_cold then stopped with "timestep too small" at 300.7 ns, on the restart from code 0 where gp sits at VDD, and a copy of that deck ran through with 6 kohm on gp and 8 kohm on gn (pump fit deck, ff_cold, schematic). RESULTS_HOLDS
+The resistors are now 6 kohm (UP) and 8 kohm (DN) with 120 fF each, and each amplifier's pair has 20 kohm of source degeneration, which cuts its gm by about 2.5 at ff_cold and keeps the crossover under the zero of the weak mirror at code 8. With 8 kohm on gp the inner loop peaked 1.4 dB under unity at 5.6 GHz (code 63, 0.65 VDD, ff_cold), and with 6 kohm it peaks 8.2 dB under. With 4 kohm on both, every loop had at least 70 degrees at ff_cold and ss_hot, but the loop bench's pump fit at ff_cold stopped with "timestep too small" at 300.7 ns, where the fit restarts from code 0 with gp at VDD and gn at ground. In copies of the fit's decks the old cell ran through the UP deck, 4 kohm on gp failed there at the same instant, and 6 kohm on gp with 8 kohm on gn passed the UP deck but failed the DN deck, again at 300.7 ns. A 50 Mohm resistor from rd_up to ground did not help, because the holds still ran to the rails at code 0. On that restart rd_up and rd_dn kick the gates through the RC, and 100 fF from gp to vdd and from gn to vss slow the kick, after which the DN deck ran through (pump fit decks, ff_cold, schematic).
+
+With the final cell, the holds have at least 74 degrees (UP) and 59 degrees (DN, code 8, x2 low, 0.35 VDD, ss_hot) and the dump buffer at least 75 degrees, with crossovers of 12 to 58 MHz (pump_dev at codes 8 and 63, x2 high and low, 0.35 and 0.65 VDD, ff_cold and ss_hot, schematic). The hold offset at code 8 at ss_hot grew with the degeneration, from -14.5 to -17.0 mV (DN hold, 0.35 VDD) and from 11.0 to 15.6 mV (UP hold, 0.65 VDD). A copy of the settling deck at ff_cold with 6 and 8 kohm but without the gate capacitors showed no oscillation before the enable and 4 mV of rd_up ripple at the comparisons. After the 80 ps start the DN pulses grew to at most 45 ps against 30 ps UP pulses, an overshoot of about 15 ps, against -59 ps before and -13 ps in the model (settling run to 90 ns, ff_cold, schematic).
+
+The loop-gain deck's operating point failed at ff_cold and at the slow and cold crossing until every node got 10 Gohm to ground (.option rshunt), which is far above the output resistance of the reference drains.
 
 ## bias_gen
 
