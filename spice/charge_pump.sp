@@ -159,9 +159,11 @@ Cd dump vss {200f*cap_scale}
 * resistor must stay small, because with the capacitor shorted it closes a fast loop of its
 * own through the mirror and its cascode, which rang at 4 to 6 GHz with 20 kohm at codes 33
 * and 63. The pairs are degenerated to keep the crossover near 15 to 60 MHz at every corner,
-* under the zero of the weak mirror at code 8. At code 0 gp sits at VDD and gn at ground, and
-* on the restart rd_up and rd_dn kick both gates through the RC. Without the capacitors at gp
-* and gn that kick stalled the time step of the pump fit at ff_cold.
+* under the zero of the weak mirror at code 8. At code 0 gp sits at VDD and gn at ground, and on
+* the restart rd_up and rd_dn kick both gates through the RC. Without the capacitors at gp and
+* gn that kick stalled the time step of the pump fit at ff_cold. Twice the tail current would
+* recover faster, but it halves the gain of the degenerated pairs and doubled the hold offset
+* at code 8 at ss_hot (31 mV), so the tails are as before.
 Nm108 ua_x rd_up ua_p vss nmos_slvt l=40n nfin=4
 Nm109 gp out ua_n vss nmos_slvt l=40n nfin=4
 Rup ua_p ua_t {20k*res_scale} ; gm of the pair cut by about 2.5 at ff_cold
@@ -171,7 +173,7 @@ Nm111 gp ua_x vdd vdd pmos_lvt l=40n nfin=2
 Rua ua_t vss {60k*res_scale} ; 2 to 5 uA over the control range
 Rzu gp zu {6k*res_scale} ; that loop stays 8 dB under unity at code 63, ff_cold
 Ccu zu rd_up {120f*cap_scale} ; Miller across the UP mirror
-Cgp gp vdd {100f*cap_scale} ; slows the kick from rd_up on a restart from code 0
+Cgp gp vdd {50f*cap_scale} ; slows the kick from rd_up on a restart from code 0
 Nm112 da_x rd_dn da_p vdd pmos_slvt l=40n nfin=4
 Nm113 gn out da_n vdd pmos_slvt l=40n nfin=4
 Rdp da_t da_p {20k*res_scale}
@@ -181,7 +183,7 @@ Nm115 gn da_x vss vss nmos_lvt l=40n nfin=2
 Rda vdd da_t {40k*res_scale} ; 2 to 8 uA over the control range
 Rzd gn zd {8k*res_scale} ; the DN mirror carries half the current, so more is allowed
 Ccd zd rd_dn {120f*cap_scale} ; Miller across the DN mirror
-Cgn gn vss {100f*cap_scale}
+Cgn gn vss {50f*cap_scale}
 
 * WIRE LOAD
 Cw1 gp vss {wire_cap}
