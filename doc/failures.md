@@ -222,7 +222,7 @@ With the Miller capacitor a short at those frequencies, the 20 kohm resistor tie
 
 The resistors are now 6 kohm (UP) and 8 kohm (DN) with 120 fF each, and each amplifier's pair has 20 kohm of source degeneration, which cuts its gm by about 2.5 at ff_cold and keeps the crossover under the zero of the weak mirror at code 8. With 8 kohm on gp the inner loop peaked 1.4 dB under unity at 5.6 GHz (code 63, 0.65 VDD, ff_cold), and with 6 kohm it peaks 8.2 dB under. With 4 kohm on both, every loop had at least 70 degrees at ff_cold and ss_hot, but the loop bench's pump fit at ff_cold stopped with "timestep too small" at 300.7 ns, where the fit restarts from code 0 with gp at VDD and gn at ground. In copies of the fit's decks the old cell ran through the UP deck, 4 kohm on gp failed there at the same instant, and 6 kohm on gp with 8 kohm on gn passed the UP deck but failed the DN deck, again at 300.7 ns. A 50 Mohm resistor from rd_up to ground did not help, because the holds still ran to the rails at code 0. On that restart rd_up and rd_dn kick the gates through the RC, and 100 fF from gp to vdd and from gn to vss slowed the kick, after which the DN deck ran through. The holds then recovered so slowly that pump 1 still gave 77 uA at the end of the x2 step at code 33 (66.6 uA expected), out1 sat 7.7 mV below its level and the loop bench stopped on its "not held" check (loop bench, ff_cold, schematic). Twice the tail current recovered faster (68.8 uA) but halves the gain of the degenerated pairs, and the hold offset at code 8 at ss_hot doubled to 28 mV (DN, 0.35 VDD) and 31 mV (UP, 0.65 VDD), so it was not kept. With 50 fF and the tails as before, both fit decks ran through and pump 1 read 70.6 uA in the last 2 ns of that step, 7.1 mV under the level against the check's 7.35 mV (pump fit decks, ff_cold, schematic). That margin is small, and the fit's 10 ns steps already read the x2 step unsettled with the old cell ("Pump fit stopped at ff_cold on a code edge").
 
-With the final cell, the UP hold has at least 79 degrees, the DN hold at least 66 degrees (code 8, x2 low, 0.35 VDD, ss_hot) and the dump buffer at least 75 degrees, with crossovers of 12 to 58 MHz, and above 1 GHz the UP loop gain stays 17 dB under unity (pump_dev at codes 8 and 63, x2 high and low, 0.35 and 0.65 VDD, ff_cold and ss_hot, schematic). The hold offset at code 8 at ss_hot grew with the degeneration, from -14.5 to -17.0 mV (DN hold, 0.35 VDD) and from 11.0 to 15.6 mV (UP hold, 0.65 VDD). The copy of the settling deck with the final cell shows no movement of the pump nodes before the enable, and at the comparisons 0.5 mV peak to peak on gp, 0.3 mV on gn, 4 mV on rd_up and rd_dn and 6 to 10 mV on dump, with rd_up, rd_dn and dump within 1 mV of vctrl. After the 80 ps start the DN pulses grew to at most 45 ps against 30 ps UP pulses, an overshoot of about 15 ps, against -59 ps before and -13 ps in the model, and then shrank steadily to 34.5 ps at 90 ns (settling run to 90 ns, ff_cold, schematic).
+With the final cell, the UP hold has at least 79 degrees, the DN hold at least 66 degrees (code 8, x2 low, 0.35 VDD, ss_hot) and the dump buffer at least 75 degrees, with crossovers of 12 to 58 MHz, and above 1 GHz the UP loop gain stays 17 dB under unity (pump_dev at codes 8 and 63, x2 high and low, 0.35 and 0.65 VDD, ff_cold and ss_hot, schematic). The hold offset at code 8 at ss_hot grew with the degeneration, from -14.5 to -17.0 mV (DN hold, 0.35 VDD) and from 11.0 to 15.6 mV (UP hold, 0.65 VDD). The copy of the settling deck with the final cell shows no movement of the pump nodes before the enable, and at the comparisons 0.5 mV peak to peak on gp, 0.3 mV on gn, 4 mV on rd_up and rd_dn and 6 to 10 mV on dump, with rd_up, rd_dn and dump within 1 mV of vctrl. After the 80 ps start the DN pulses grew to at most 45 ps against 30 ps UP pulses, an overshoot to about -15 ps, against -59 ps before and -13 ps in the model, and the difference then shrank steadily to 34.5 ps at 90 ns (settling run to 90 ns, ff_cold, schematic).
 
 The loop-gain deck's operating point failed at ff_cold and at the slow and cold crossing until every node got 10 Gohm to ground (.option rshunt), which is far above the output resistance of the reference drains.
 
