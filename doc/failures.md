@@ -77,7 +77,7 @@ With the steered pumps and their reference holds, the settling run at tt stopped
 
 With the steered pumps, the settling run at ff_cold overshot to -59 ps after the 80 ps start (the model fitted to the same blocks went to -13 ps) and then wandered by about 5 ps with a period near 30 ns until the end of the hold, so the phase drifted 3.1 ps over the 40 ns hold and the loop read unlocked (loop bench in the whole sign-off run of a127930, ff_cold, schematic). The transistor run there still counted right and corrected with 1.12 of four pulses of the code current, and tt and ss_hot locked (drift 0.90 and 0.13 ps). The first-cut pumps locked at ff_cold in the same bench. The wander is slower than the loop's own response, which points at the pumps' reference holds or dump buffer moving the current.
 
-The cause was the reference holds, which oscillated at 3 to 6 GHz (charge_pump, "Reference holds rang at 3 to 6 GHz"). With the holds compensated anew, the settling run at ff_cold follows the model fitted to the same blocks. Its deepest point was -15.6 ps against -13.6 ps in the model, both were within 0.5 ps of their ends 120 ns after the step, and the settling run read locked with 0.34 ps of drift over the hold and 0.36 ps of static phase error. The transistor run counted right and corrected with a gain ratio of 0.88, with a static phase error of -2.0 ps and a spur of -64.7 dBc, and the model error was 9.3% (loop bench, ff_cold, schematic, 27 minutes).
+The cause was the reference holds, which oscillated at 3 to 6 GHz (charge_pump, "Reference holds rang at 3 to 6 GHz"). With the holds compensated anew, the settling run at ff_cold follows the model fitted to the same blocks. Its deepest point was -15.6 ps against -13.6 ps in the model, both were within 0.5 ps of their settled means by 124 ns, and the settling run read locked with 0.34 ps of drift over the hold and 0.36 ps of static phase error. The transistor run counted right and corrected with a gain ratio of 0.88, with a static phase error of -2.0 ps and a spur of -64.7 dBc, and the model error was 9.3% (loop bench, ff_cold, schematic, 27 minutes).
 
 ## ring_vco
 
