@@ -27,8 +27,8 @@ CONDITIONS = {
     "fast_hot_low_supply": ("ff_cold", {"temp": 125.0, "vdd": 0.665}),
 }
 
-# Each loop is broken at the gate that reads it back, between the node (driver side)
-# and the gate (load side). The gate keeps its capacitance on the node's side of the break.
+# Each loop is broken at the gate that reads it back, between the node (driver side) and
+# the gate (load side). The two injections together account for the gate's load on the node.
 BREAKS = {
     "up": ("Nm108", "rd_up"),
     "dn": ("Nm112", "rd_dn"),
