@@ -226,7 +226,7 @@ The resistors are now 6 kohm (UP) and 8 kohm (DN) with 120 fF each, and each amp
 
 With the final cell, the UP hold has at least 79 degrees, the DN hold at least 66 degrees (code 8, x2 low, 0.35 VDD, ss_hot) and the dump buffer at least 75 degrees, with crossovers of 12 to 58 MHz, and above 1 GHz the UP loop gain stays 17 dB under unity (pump_dev at codes 8 and 63, x2 high and low, 0.35 and 0.65 VDD, ff_cold and ss_hot, schematic). The hold offset at code 8 at ss_hot grew with the degeneration, from -14.5 to -17.0 mV (DN hold, 0.35 VDD) and from 11.0 to 15.6 mV (UP hold, 0.65 VDD). The copy of the settling deck with the final cell shows no movement of the pump nodes before the enable, and at the comparisons 0.5 mV peak to peak on gp, 0.3 mV on gn, 4 mV on rd_up and rd_dn and 6 to 10 mV on dump, with rd_up, rd_dn and dump within 1 mV of vctrl. After the 80 ps start the DN pulses grew to at most 45 ps against 30 ps UP pulses, an overshoot to about -15 ps, against -59 ps before and -13 ps in the model, and the difference then shrank steadily to 34.5 ps at 90 ns (settling run to 90 ns, ff_cold, schematic).
 
-With the final cell, pump_match gave a mismatch of 0.166% and a code error of 0.111% at ff_cold, and 2.007% and 2.211% at ss_hot (pump_match, schematic), against 0.20%, 0.08%, 2.15% and 2.17% before. detector_offset at ss_hot read +7.6, +11.5 and +16.0 ps at 0.35, 0.5 and 0.65 VDD (schematic), against +4.4, +14.0 and +20.6 ps before, so the holds' ringing was not the whole of that offset, and its three windows at 0.5 VDD still read a charge that moves from window to window. At ff_cold it read +3.1, -3.8 and -2.0 ps, as before (detector_offset, schematic). These runs used the bench that opens its windows during the start-up.
+With the final cell, pump_match gave a mismatch of 0.826%, 2.007% and 0.166% and a code error of 0.434%, 2.211% and 0.111% at tt, ss_hot and ff_cold (pump_match, schematic), against 0.89%, 2.15%, 0.20% and 0.50%, 2.17%, 0.08% before. detector_offset at ss_hot read +7.6, +11.5 and +16.0 ps at 0.35, 0.5 and 0.65 VDD (schematic), against +4.4, +14.0 and +20.6 ps before, so the holds' ringing was not the whole of that offset, and its three windows at 0.5 VDD still read a charge that moves from window to window. At ff_cold it read +3.1, -3.8 and -2.0 ps, as before (detector_offset, schematic). These runs used the bench that opens its windows during the start-up.
 
 The loop-gain deck's operating point failed at ff_cold and at the slow and cold crossing until every node got 10 Gohm to ground (.option rshunt), which is far above the output resistance of the reference drains.
 
