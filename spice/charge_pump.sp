@@ -155,20 +155,35 @@ Cd dump vss {200f*cap_scale}
 * diode at gp and gn did not give in weak inversion at code 8. The hold reads out and not dump,
 * because dump carries the idle side's whole current in a static test and leaves out there.
 * gp sits high, so its amplifier has an nmos pair, and gn low, so its amplifier a pmos pair.
-Nm108 ua_x rd_up ua_t vss nmos_slvt l=40n nfin=4
-Nm109 gp out ua_t vss nmos_slvt l=40n nfin=4
+* Each hold is compensated by a series RC from its mirror gate to the reference drain. The
+* resistor must stay small, because with the capacitor shorted it closes a fast loop of its
+* own through the mirror and its cascode, which rang at 4 to 6 GHz with 20 kohm at codes 33
+* and 63. The pairs are degenerated to keep the crossover near 15 to 60 MHz at every corner,
+* under the zero of the weak mirror at code 8. At code 0 gp sits at VDD and gn at ground, and on
+* the restart rd_up and rd_dn kick both gates through the RC. Without the capacitors at gp and
+* gn that kick stalled the time step of the pump fit at ff_cold. Twice the tail current would
+* recover faster, but it halves the gain of the degenerated pairs and doubled the hold offset
+* at code 8 at ss_hot (31 mV), so the tails are as before.
+Nm108 ua_x rd_up ua_p vss nmos_slvt l=40n nfin=4
+Nm109 gp out ua_n vss nmos_slvt l=40n nfin=4
+Rup ua_p ua_t {20k*res_scale} ; gm of the pair cut by about 2.5 at ff_cold
+Run ua_n ua_t {20k*res_scale}
 Nm110 ua_x ua_x vdd vdd pmos_lvt l=40n nfin=2
 Nm111 gp ua_x vdd vdd pmos_lvt l=40n nfin=2
 Rua ua_t vss {60k*res_scale} ; 2 to 5 uA over the control range
-Rzu gp zu {20k*res_scale}
-Ccu zu rd_up {100f*cap_scale} ; Miller across the UP mirror
-Nm112 da_x rd_dn da_t vdd pmos_slvt l=40n nfin=4
-Nm113 gn out da_t vdd pmos_slvt l=40n nfin=4
+Rzu gp zu {6k*res_scale} ; that loop stays 8 dB under unity at code 63, ff_cold
+Ccu zu rd_up {120f*cap_scale} ; Miller across the UP mirror
+Cgp gp vdd {50f*cap_scale} ; slows the kick from rd_up on a restart from code 0
+Nm112 da_x rd_dn da_p vdd pmos_slvt l=40n nfin=4
+Nm113 gn out da_n vdd pmos_slvt l=40n nfin=4
+Rdp da_t da_p {20k*res_scale}
+Rdn da_t da_n {20k*res_scale}
 Nm114 da_x da_x vss vss nmos_lvt l=40n nfin=2
 Nm115 gn da_x vss vss nmos_lvt l=40n nfin=2
 Rda vdd da_t {40k*res_scale} ; 2 to 8 uA over the control range
-Rzd gn zd {20k*res_scale}
-Ccd zd rd_dn {150f*cap_scale} ; Miller across the DN mirror
+Rzd gn zd {8k*res_scale} ; the DN mirror carries half the current, so more is allowed
+Ccd zd rd_dn {120f*cap_scale} ; Miller across the DN mirror
+Cgn gn vss {50f*cap_scale}
 
 * WIRE LOAD
 Cw1 gp vss {wire_cap}
@@ -244,4 +259,8 @@ Cw70 s2 vss {wire_cap}
 Cw71 s3 vss {wire_cap}
 Cw72 s4 vss {wire_cap}
 Cw73 s5 vss {wire_cap}
+Cw74 ua_p vss {wire_cap}
+Cw75 ua_n vss {wire_cap}
+Cw76 da_p vss {wire_cap}
+Cw77 da_n vss {wire_cap}
 .ends charge_pump

@@ -75,7 +75,9 @@ With the steered pumps and their reference holds, the settling run at tt stopped
 
 ### Loop with the steered pumps does not settle at ff_cold
 
-With the steered pumps, the settling run at ff_cold overshot to -59 ps after the 80 ps start (the model fitted to the same blocks went to -13 ps) and then wandered by about 5 ps with a period near 30 ns until the end of the hold, so the phase drifted 3.1 ps over the 40 ns hold and the loop read unlocked (loop bench in the whole sign-off run of a127930, ff_cold, schematic). The transistor run there still counted right and corrected with 1.12 of four pulses of the code current, and tt and ss_hot locked (drift 0.90 and 0.13 ps). The first-cut pumps locked at ff_cold in the same bench. The wander is slower than the loop's own response, which points at the pumps' reference holds or dump buffer moving the current, but no run has shown the cause yet. The lock row stands open at ff_cold.
+With the steered pumps, the settling run at ff_cold overshot to -59 ps after the 80 ps start (the model fitted to the same blocks went to -13 ps) and then wandered by about 5 ps with a period near 30 ns until the end of the hold, so the phase drifted 3.1 ps over the 40 ns hold and the loop read unlocked (loop bench in the whole sign-off run of a127930, ff_cold, schematic). The transistor run there still counted right and corrected with 1.12 of four pulses of the code current, and tt and ss_hot locked (drift 0.90 and 0.13 ps). The first-cut pumps locked at ff_cold in the same bench. The wander is slower than the loop's own response, which points at the pumps' reference holds or dump buffer moving the current.
+
+The cause was the reference holds, which oscillated at 3 to 6 GHz (charge_pump, "Reference holds rang at 3 to 6 GHz"). With the holds compensated anew, the settling run at ff_cold follows the model fitted to the same blocks. Its deepest point was -15.6 ps against -13.6 ps in the model, both were within 0.5 ps of their settled means by 124 ns, and the settling run read locked with 0.34 ps of drift over the hold and 0.36 ps of static phase error. The transistor run counted right and corrected with a gain ratio of 0.88, with a static phase error of -2.0 ps and a spur of -64.7 dBc, and the model error was 9.3% (loop bench, ff_cold, schematic, 27 minutes).
 
 ### Settling-run lock at tt depends on where the hold falls
 
@@ -240,6 +242,27 @@ The loop bench measured the pumps at its code in a deck of its own, started from
 ### Pump and bias nodes oscillate at 2.7 GHz with the pumps idle
 
 The loop bench's operating-point deck (PFDs, pump_logic, both pumps, filter and bias_gen, PFDs off, vctrl driven at 0.378 V, code 37, tt, schematic) ends in the same state at 150 and 400 ns with 50 ps steps (rd_up 0.379 V at out, pb1 0.297 V). The same deck with 20 ps steps never settles: from about 40 ns on, rd_up swings 316 mV peak to peak, pb1 141 mV, gn and gp about 105 mV, pb0 62 mV and rd_dn 111 mV, all at 2.71 GHz (369 ps period), with their means near the 50 ps state. With 10 ps steps the period is 374 ps and rd_up swings 345 mV, so the oscillation is the circuit's and not the time step's. The 50 ps steps give 7 points a cycle, and the gear rule damps it there, so every run at 50 ps reports a quiet operating point. With 20 ps steps bias_gen alone is quiet, and so are both pumps with pb0 to pb3 driven at their 50 ps levels, so the oscillation runs through the pb lines between bias_gen and the pumps. The loop runs take 2 to 4 ps steps, where it is resolved, and it is the first suspect for the wander of the settling runs at tt and ff_cold (Loop and development deck, above). The pump fit of the model and loop benches also takes 50 ps steps, so the model's pump currents come from the quiet state.
+
+This is the ringing of the reference holds in the next note, seen with the PFDs off.
+
+### Reference holds rang at 3 to 6 GHz
+
+In a copy of the loop bench's settling deck with the pump nodes saved, the reference holds of both pumps oscillated from the start, before the PFDs were enabled. rd_up swung 380 to 440 mV peak to peak, gp 110 to 130 mV, gn 135 to 140 mV, rd_dn 180 to 210 mV, dump 14 to 16 mV and up_c 20 to 35 mV, at 3.75 to 4.0 GHz, and the PFDs pulled it to 3.25 GHz once they ran (settling run, ff_cold, schematic). Its beat against the fourth harmonic of the 800 MHz comparisons moved the pump charge slowly. While the phase error was -17 to -38 ps and the DN pulses were 50 to 76 ps wide against 30 ps UP pulses, the net charge into the filter was still UP.
+
+Loop gains taken at the gate that reads each local loop back (benches/dev/pump_dev.py, voltage and current injection combined after Middlebrook, codes 8, 33 and 63, x2 high and low, out at 0.35, 0.5 and 0.65 VDD, schematic) showed the cause:
+- the UP hold crossed unity a second time at 2 to 6 GHz at codes 33 and 63 at every corner, with margins of -52 to +8 degrees at ff_cold, -41 to +45 degrees at tt and -20 to +67 degrees at ss_hot;
+- the DN hold crossed at 4 to 13 GHz with as little as 12 degrees at ff_cold and 29 degrees at tt;
+- the dump buffer had at least 75 degrees everywhere, with its crossover at 11 to 106 MHz, and was left as it was.
+
+With the Miller capacitor a short at those frequencies, the 20 kohm resistor ties the mirror gate to the reference drain. That closes a loop of its own through the mirror and its cascode, with a gain near gm times Rz (5 to 10 at code 63) and three poles (gp, the cascode source and rd_up), and the loop gain at the amplifier's input shows it as a pair of right-half-plane poles. tt and ss_hot rang as well, so the drift in "Offset at ss_hot read during the start-up of the holds" may have the same cause.
+
+The resistors are now 6 kohm (UP) and 8 kohm (DN) with 120 fF each, and each amplifier's pair has 20 kohm of source degeneration, which cuts its gm by about 2.5 at ff_cold and keeps the crossover under the zero of the weak mirror at code 8. With 8 kohm on gp the inner loop peaked 1.4 dB under unity at 5.6 GHz (code 63, 0.65 VDD, ff_cold), and with 6 kohm it peaks 8.2 dB under. With 4 kohm on both, every loop had at least 70 degrees at ff_cold and ss_hot, but the loop bench's pump fit at ff_cold stopped with "timestep too small" at 300.7 ns, where the fit restarts from code 0 with gp at VDD and gn at ground. In copies of the fit's decks the old cell ran through the UP deck, 4 kohm on gp failed there at the same instant, and 6 kohm on gp with 8 kohm on gn passed the UP deck but failed the DN deck, again at 300.7 ns. A 50 Mohm resistor from rd_up to ground did not help, because the holds still ran to the rails at code 0. On that restart rd_up and rd_dn kick the gates through the RC, and 100 fF from gp to vdd and from gn to vss slowed the kick, after which the DN deck ran through. The holds then recovered so slowly that pump 1 still gave 77 uA at the end of the x2 step at code 33 (66.6 uA expected), out1 sat 7.7 mV below its level and the loop bench stopped on its "not held" check (loop bench, ff_cold, schematic). Twice the tail current recovered faster (68.8 uA) but halves the gain of the degenerated pairs, and the hold offset at code 8 at ss_hot doubled to 28 mV (DN, 0.35 VDD) and 31 mV (UP, 0.65 VDD), so it was not kept. With 50 fF and the tails as before, both fit decks ran through and pump 1 read 70.6 uA in the last 2 ns of that step, 7.1 mV under the level against the check's 7.35 mV (pump fit decks, ff_cold, schematic). That margin is small, and the fit's 10 ns steps already read the x2 step unsettled with the old cell ("Pump fit stopped at ff_cold on a code edge").
+
+With the final cell, the UP hold has at least 79 degrees, the DN hold at least 66 degrees (code 8, x2 low, 0.35 VDD, ss_hot) and the dump buffer at least 75 degrees, with crossovers of 12 to 58 MHz, and above 1 GHz the UP loop gain stays 17 dB under unity (pump_dev at codes 8 and 63, x2 high and low, 0.35 and 0.65 VDD, ff_cold and ss_hot, schematic). The hold offset at code 8 at ss_hot grew with the degeneration, from -14.5 to -17.0 mV (DN hold, 0.35 VDD) and from 11.0 to 15.6 mV (UP hold, 0.65 VDD). The copy of the settling deck with the final cell shows no movement of the pump nodes before the enable, and at the comparisons 0.5 mV peak to peak on gp, 0.3 mV on gn, 4 mV on rd_up and rd_dn and 6 to 10 mV on dump, with rd_up, rd_dn and dump within 1 mV of vctrl. After the 80 ps start the DN pulses grew to at most 45 ps against 30 ps UP pulses, an overshoot to about -15 ps, against -59 ps before and -13 ps in the model, and the difference then shrank steadily to 34.5 ps at 90 ns (settling run to 90 ns, ff_cold, schematic).
+
+With the final cell, pump_match gave a mismatch of 0.826%, 2.007% and 0.166% and a code error of 0.434%, 2.211% and 0.111% at tt, ss_hot and ff_cold (pump_match, schematic), against 0.89%, 2.15%, 0.20% and 0.50%, 2.17%, 0.08% before. detector_offset at ss_hot read +7.6, +11.5 and +16.0 ps at 0.35, 0.5 and 0.65 VDD (schematic), against +4.4, +14.0 and +20.6 ps before, so the holds' ringing was not the whole of that offset, and its three windows at 0.5 VDD still read a charge that moves from window to window. At ff_cold it read +3.1, -3.8 and -2.0 ps, as before (detector_offset, schematic). These runs used the bench that opens its windows during the start-up.
+
+The loop-gain deck's operating point failed at ff_cold and at the slow and cold crossing until every node got 10 Gohm to ground (.option rshunt), which is far above the output resistance of the reference drains.
 
 ## bias_gen
 
