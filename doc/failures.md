@@ -145,6 +145,10 @@ With the control footer at 4 fins per unit of scale, the fixed footer at 1 fin a
 
 The loop bench's start-up run of the whole core, which ramps the supply over 20 ns with the ring's nodes held at its start snapshot, stopped with "timestep too small" on the feedback divider's node s1 at 8.4 ns with the scaled ring (loop, ff_cold, schematic). The first-cut ring had run through at 50 ps steps. With 20 ps steps the same deck ran through and held the divider in reset as it should, so that run now takes 20 ps steps; the start-up run without the ring keeps 50 ps.
 
+### Local gain off by 33% at the slow and cold crossing
+
+At the slow and cold crossing (ss devices at -40 C) the osc bench read band 0 at 5.27, 5.86 and 7.02 GHz at 0.35, 0.5 and 0.65 VDD, so the gain over the lower half of the range is about half that over the upper half, and the local gain is 32.5% from the band's mean against the project row's 10% (make crossings, slow_cold, schematic). The range, overlap and start rows held there (1.22 to 7.02 GHz, 36.6%, both states start). At -40 C the slow devices put the starved stages in weak inversion over the lower part of the control range, where the stage current, and the frequency with it, rises exponentially with vctrl. The trim takes the mean gain between 0.35 and 0.65 VDD, so at this crossing it would read a gain well away from the one at the lock point. It is not fixed and stays open on signoff/pending.
+
 ## charge_pump
 
 ### UP current collapses at the top of the range at ss_hot
