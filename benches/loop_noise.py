@@ -237,11 +237,14 @@ def read_noise(path):
 PUMP_STATES = {"both_on": (1, 1), "both_off": (0, 0), "up_on": (1, 0), "dn_on": (0, 1)}
 # The nodes between the off DAC switch pairs barely conduct at -40 C and still drift at the end
 # of the start-up, so at ff_cold Newton fails from the transient's levels through gmin and source
-# stepping. A first operating point with 0.1 fS from every node to ground converges from them, and
-# the .noise run starts from its levels with no shunt.
-PUMP_SHUNT_OHMS = 1e16
+# stepping. An operating point with 1 pS from every node to ground converges from them, and the
+# .noise run keeps that shunt and starts from its levels, because with the holds' degenerated pairs
+# the operating point without it failed at ff_cold with both switches on, even from those levels.
+# 1 pS moves at most 0.7 pA a node, under 1e-7 of the pump current at code 8, and its noise current
+# is eight orders under the pumps'.
+PUMP_SHUNT_OHMS = 1e12
 PUMP_OP_ITERATIONS = 1000
-PUMP_SHUNT_AGREEMENT = 1e-4       # pump current with and without the shunt, as a share
+PUMP_SHUNT_AGREEMENT = 1e-4       # pump current of the two operating points, as a share
 
 
 def pump_body(ctx, code, vctrl, state, levels=None, shunt=False):
@@ -329,10 +332,11 @@ def pump_control(state):
 
 
 def check_shunt(state, shunted_a, plain_a, floor_a=1e-7):
-    """Fails unless the current without the shunt matches the shunted one, so the shunt moved nothing."""
+    """Fails unless the noise run's operating point gives the current of the first one, so that both
+    stand at the same point."""
     if abs(plain_a - shunted_a) > PUMP_SHUNT_AGREEMENT * max(abs(shunted_a), floor_a):
-        raise ngspice.SimulationError(f"pump {state}: {plain_a:.6e} A without the shunt against "
-                                      f"{shunted_a:.6e} A with it")
+        raise ngspice.SimulationError(f"pump {state}: {plain_a:.6e} A in the noise run against "
+                                      f"{shunted_a:.6e} A in its operating point")
 
 
 def pump_state_noise(ctx, code, vctrl, state):
@@ -340,7 +344,8 @@ def pump_state_noise(ctx, code, vctrl, state):
     positive) of one switch state, each state in its own decks from its own start-up levels."""
     levels, shunted = pump_shunted_levels(ctx, code, vctrl, state, pump_levels(ctx, code, vctrl, state))
     (ctx.workdir / f"pump_{state}.txt").unlink(missing_ok=True)
-    log = ngspice.run(ctx, f"pump_noise_{state}", pump_body(ctx, code, vctrl, state, levels), pump_control(state))
+    log = ngspice.run(ctx, f"pump_noise_{state}", pump_body(ctx, code, vctrl, state, levels, shunt=True),
+                      pump_control(state))
     current = ngspice.measures(log, ["pump_current"])["pump_current"]
     check_shunt(state, shunted, current)
     frequency, density = read_noise(ctx.workdir / f"pump_{state}.txt")

@@ -397,11 +397,11 @@ def test_pump_deck_unknown_state_fails():
 def test_shunt_check_passes_a_match_and_fails_either_way():
     loop_noise.check_shunt("up_on", 30e-6, 30e-6 * (1 + 0.5e-4))
     for plain in (30e-6 * (1 + 2e-4), 30e-6 * (1 - 2e-4)):
-        with pytest.raises(loop_noise.ngspice.SimulationError, match="shunt"):
+        with pytest.raises(loop_noise.ngspice.SimulationError, match="noise run"):
             loop_noise.check_shunt("up_on", 30e-6, plain)
     # leakage of the off state is judged against 0.1 uA, so 0.3 pA apart passes and 30 pA fails
     loop_noise.check_shunt("both_off", -9.36e-11, -9.39e-11)
-    with pytest.raises(loop_noise.ngspice.SimulationError, match="shunt"):
+    with pytest.raises(loop_noise.ngspice.SimulationError, match="noise run"):
         loop_noise.check_shunt("both_off", -9.36e-11, -3.9e-11)
 
 
