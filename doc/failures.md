@@ -423,6 +423,10 @@ With the steered pumps, the pump noise deck's operating point fails at ff_cold w
 
 The nodes that stop it are those between the two switches of every off DAC bit. At -40 C they barely conduct, and at the end of the 150 ns start-up they still drift by about 1.7 mV in 10 ns, so their levels are no operating point and Newton swings them through its iterations. With 1000 iterations in place of 100, the both-off case converged from those levels, but the cases with one pump on still failed from the both-off levels. A first operating point with 0.1 fS from every node to ground (rshunt) converged in every case. Each switch state now has its own start-up transient and its own shunted operating point, and its .noise run starts from that point's levels with no shunt. The pump current of the .noise run must agree with the shunted one within 1e-4 of the larger of that current and 0.1 uA, and it did to about 4e-8 with a pump on (model bench, ff_cold, schematic).
 
+### Pump noise deck without an operating point once the holds were compensated
+
+With the holds' new compensation, the model bench stopped at ff_cold in the whole sign-off run of 32f6273, after its bandwidth rows: the shunted operating point of the pump noise deck with both switches on ended with every node at NaN (model bench, ff_cold, schematic). With 1 pS in place of 0.1 fS on every node it converged from the same start-up levels, but the .noise run without the shunt then failed from those levels in the same way ("Transient op failed, timestep too small", copy of the decks, ff_cold). The noise runs now keep the 1 pS shunt as well. It moves at most 0.7 pA a node, under 1e-7 of the pump current at code 8, and its noise current is about eight orders under the pumps', and the bench checks that the noise run stands at the current of the shunted operating point within 1e-4.
+
 ### Per-device noise totals of the OSDI devices
 
 ngspice's integrated noise plot lists a total for each device, but for the BSIM-CMG devices these did not add up to the output's total (3.4e6 V for one device of an inverter pair against 1.5e-2 V in all, in a two-inverter test at tt), so they cannot pick out one stage's own noise. The noise bench integrates the output spectrum itself, and a stage's own noise is isolated by holding its inputs at DC instead.
