@@ -176,8 +176,11 @@ and the run that covers it.
      - A 0.75 uA unit with R 2.5 kOhm, Cz 20.5 pF and Cp 1.08 pF (R Cz and the pole/zero
        ratio kept), and a trim constant that puts the code near mid-range (33 at a fitted
        6 GHz/V and N = 10). Both pump currents run all the time and are steered at the cascode
-       drains, so no source node is switched and no charge is shared.
-     - detector_offset and loop spe_ps at every corner; model bench trimmed codes.
+       drains, so no source node is switched and no charge is shared. The reference holds
+       that set the mirror gates are compensated so that each has at least 66 degrees at every
+       corner; in their first form they rang at 3 to 6 GHz and the loop did not lock at ff_cold.
+     - detector_offset and loop spe_ps at every corner; model bench trimmed codes; the pump's
+       loop gains in benches/dev/pump_dev.py.
    * - DR12
      - The detector offset grows to about -80 ps at ss_hot from leakage into vctrl, and the
        offset bench looks only at 0.5 VDD.

@@ -27,12 +27,13 @@ bias_gen feeds the pumps; the loop filter makes its own preset levels.
 ## Results
 
 All figures come from schematic simulation in ngspice; nothing is drawn or extracted. Every
-figure below comes from one whole `signoff run signoff/hueds.toml`, the `.ci/run` of commit a127930
-on a fresh clone (8 cores), which ended SIGNOFF FAIL only because the loop did not lock at ff_cold
-and that row was not yet on signoff/pending; it is listed there now, with every other miss. Model
-rows come from the loop model fitted to the schematic block runs of the same corner, and random
-jitter is an estimate. Rows marked "(project)" are the project's own rows for the design review's
-cases.
+figure below comes from one whole `signoff run signoff/hueds.toml`, the `.ci/run` of commit 32f6273
+on a fresh clone (8 cores), except the model rows at ff_cold. In that run the model bench stopped
+at ff_cold on the pump noise deck's operating point, so those rows come from the same bench run
+alone at ff_cold through `signoff sim` on the code of d62ab61, which gives the noise deck a 1 pS
+shunt (doc/failures.md) and changes nothing else. Model rows come from the loop model fitted to
+the schematic block runs of the same corner, and random jitter is an estimate. Rows marked
+"(project)" are the project's own rows for the design review's cases.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -40,26 +41,27 @@ cases.
 | Highest band, 0.65 VDD | at least 4.8 GHz | 7.60 GHz | 5.68 GHz | 9.66 GHz | osc |
 | Least band overlap | 25% | 61.3% | 31.4% | 82.5% | osc |
 | Quadrature skew, 3 sigma | 10 ps | 2.85 ps | 3.97 ps | 2.09 ps | quad_skew |
-| Bandwidth after trim, least over N and modes | at least 10 MHz | 14.56 MHz | 12.73 MHz | no figure (miss) | model |
-| Bandwidth after trim, greatest | at most 20 MHz | 15.38 MHz | 13.76 MHz | no figure (miss) | model |
-| Phase margin, least | at least 50 deg | 57.7 deg | 57.2 deg | no figure (miss) | model |
-| Random jitter, 100 kHz to 200 MHz (estimate) | at most 4 ps (3 ps stretch) | 0.92 ps | 1.34 ps | no figure (miss) | model |
-| Lock (30 ppm over the hold, count, correction) | 1 | 1 | 1 | 0 (miss) | loop |
-| Static phase error | at most 30 ps | 0.91 ps | 2.49 ps | 14.57 ps | loop |
-| Largest spur at 200, 400 or 800 MHz | at most -32 dBc | -57.1 dBc | -71.1 dBc | -60.3 dBc | loop |
-| Power at 4.8 GHz | at most 20 mW | 1.22 mW | | | loop |
-| Model against transistors | at most 20% | 14.4% | 12.1% | 62.2% (miss) | loop |
+| Bandwidth after trim, least over N and modes | at least 10 MHz | 14.58 MHz | 12.70 MHz | 16.50 MHz | model |
+| Bandwidth after trim, greatest | at most 20 MHz | 14.85 MHz | 13.12 MHz | 16.63 MHz | model |
+| Phase margin, least | at least 50 deg | 58.0 deg | 57.9 deg | 56.5 deg | model |
+| Random jitter, 100 kHz to 200 MHz (estimate) | at most 4 ps (3 ps stretch) | 0.92 ps | 1.35 ps | 0.76 ps | model |
+| Lock (30 ppm over the hold, count, correction) | 1 | 1 | 1 | 1 | loop |
+| Static phase error | at most 30 ps | 1.73 ps | 2.54 ps | 2.04 ps | loop |
+| Largest spur at 200, 400 or 800 MHz | at most -32 dBc | -67.4 dBc | -71.3 dBc | -64.7 dBc | loop |
+| Power at 4.8 GHz | at most 20 mW | 1.21 mW | | | loop |
+| Model against transistors | at most 20% | 6.9% | 12.8% | 9.3% | loop |
 | Ring start from equal-node states (project) | 1 | 1 | 1 | 1 | osc |
 | Ring local gain against mean (project) | 10% | 2.4% | 3.3% | 1.0% | osc |
-| Pump UP against DN (project) | 5% | 0.89% | 2.15% | 0.20% | pump_match |
-| Pump current per code (project) | 5% | 0.50% | 2.17% | 0.08% | pump_match |
-| Detector and pump offset, 0.35/0.5/0.65 VDD (project) | 10 ps | 3.5 ps | 20.6 ps (miss) | 3.8 ps | detector_offset |
+| Pump UP against DN (project) | 5% | 0.83% | 2.01% | 0.17% | pump_match |
+| Pump current per code (project) | 5% | 0.43% | 2.21% | 0.11% | pump_match |
+| Detector and pump offset, 0.35/0.5/0.65 VDD (project) | 10 ps | 4.56 ps | 3.02 ps | 3.85 ps | detector_offset |
 | Overlap flag, second state (project) | 1 | 1 | 1 | 1 | false_lock |
 | Overlap flag silent in lock (project) | 1 | 1 | 1 | 1 | false_lock |
 | V0 within 1.25 ns of R0, release swept across R0 (project) | 1 | 1 (0.23 ns) | 1 (0.24 ns) | 1 (0.22 ns) | release |
 
-The lock time and the mode switch need the logic, which is not built. At ff_cold the model bench
-stops in its pump runs (doc/failures.md), so it gives no model row there.
+The lock time and the mode switch need the logic, which is not built. Every other row is met at
+the three corners. The crossings outside CI (doc/crossings.md) still miss in three places, which
+signoff/pending lists.
 
 The loop rows come from the loop bench, which runs the specification's two runs in place of
 the whole transistor loop (N = 12, double-sampling mode). The settling run has the ring and the
@@ -74,21 +76,26 @@ and the power comes from the transistor run. The loop model runs from each run's
 from the bench's own measurements, and model_error_pct is the larger of its two comparisons
 (doc/model.md).
 
-| Loop bench, sign-off run of a127930 | tt | ss_hot | ff_cold |
+| Loop bench, sign-off run of 32f6273 | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Band, trimmed pump code, gain fitted over 0.35 to 0.65 VDD and about the lock point | 3, 37, 6.51 and 7.18 GHz/V | 0, 37, 6.45 and 6.91 GHz/V | 7, 32, 7.41 and 8.56 GHz/V |
-| Settling run: drift over the hold (1.2 ps allowed), static phase error | 0.90 ps, 0.91 ps | 0.13 ps, 1.21 ps | 3.14 ps (miss), 4.00 ps |
-| Settling run: spur at 200, 400, 800 MHz | -63.8, -57.1, -76.0 dBc | -86.3, -101.0, -77.4 dBc | -65.0, -73.8, -76.3 dBc |
-| Transistor run: count, correction against 4 pulses of the code current | right, 0.81 | right, 0.80 | right, 1.12 |
-| Transistor run: static phase error (charge balance), spur at 200, 400, 800 MHz | 0.90 ps; -60.7, -58.0, -64.0 dBc | -2.49 ps; -71.1, -77.7, -74.4 dBc | -14.57 ps; -60.3, -62.3, -62.2 dBc |
-| Model comparison: settling run, ten transistor cycles | 8.3%, 14.4% | 9.5%, 12.1% | 62.2%, 31.9% |
-| Bench time in the sign-off run (8 cores shared) | 30 min | 30 min | 32 min |
+| Settling run: drift over the hold (1.2 ps allowed), static phase error | 0.22 ps, 0.56 ps | 0.13 ps, 1.19 ps | 0.34 ps, 0.36 ps |
+| Settling run: spur at 200, 400, 800 MHz | -94.3, -81.2, -74.6 dBc | -86.3, -100.7, -77.5 dBc | -72.8, -87.4, -76.4 dBc |
+| Transistor run: count, correction against 4 pulses of the code current | right, 0.88 | right, 0.80 | right, 0.88 |
+| Transistor run: static phase error (charge balance), spur at 200, 400, 800 MHz | -1.73 ps; -67.4, -77.4, -67.7 dBc | -2.54 ps; -71.3, -77.8, -74.6 dBc | -2.04 ps; -71.3, -72.4, -64.7 dBc |
+| Model comparison: settling run, ten transistor cycles | 6.8%, 6.9% | 10.0%, 12.8% | 8.7%, 9.3% |
+| Bench time in the sign-off run (8 cores shared) | 38 min | 41 min | 37 min |
 
-The lock transient of the settling run at tt is doc/plots/lock_transient.png. The phase error
-settles within about 40 ns, but vctrl keeps a slow wander of about 0.5 mV with a period near 25 ns
-under the 800 MHz ripple; at ff_cold the same wander is about 5 ps of phase and breaks the lock
-row (doc/failures.md). The jitter estimate by source at ss_hot, the worst corner, is
-doc/plots/phase_noise.png, and the tuning curves at tt are doc/plots/tuning_curves.png.
+The bench times above are high, because the crossings (two to four more simulations) and two
+model bench runs shared the machine with that sign-off run. Run alone through `signoff sim` with
+the machine partly shared, the bench took 25 minutes at tt, 28 at ss_hot and 27 to 31 at ff_cold.
+
+The lock transient of the settling run at tt is doc/plots/lock_transient.png: the phase error
+settles within about 60 ns and stays flat through the hold. The slow wander of earlier runs (about
+0.5 mV of vctrl at tt and 5 ps of phase at ff_cold) was the pumps' reference holds ringing at 3 to
+6 GHz, which beat with the comparisons; the holds are compensated now (doc/failures.md). The
+jitter estimate by source at ss_hot, the worst corner, is doc/plots/phase_noise.png, and the
+tuning curves at tt are doc/plots/tuning_curves.png.
 
 ## Running it
 

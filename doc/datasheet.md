@@ -73,10 +73,13 @@ The whole loop deck holds 755 transistors.
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/hueds.toml`, the `.ci/run` of commit
-a127930 on a fresh clone, the same run as the README's table. The osc, quad_skew, pump_match,
-detector_offset, false_lock, release and loop rows are schematic simulations at each corner; the
-model rows come from the loop model fitted to the schematic block runs of that corner, and the
-jitter is an estimate.
+32f6273 on a fresh clone, the same run as the README's table, except the model rows at ff_cold.
+There the model bench stopped on the pump noise deck's operating point, and those rows come from
+the bench run alone at ff_cold through `signoff sim` on the code of d62ab61, which adds a 1 pS
+shunt to that deck and changes nothing else. The osc, quad_skew, pump_match, detector_offset,
+false_lock, release and loop rows are schematic simulations at each corner. The model rows come
+from the loop model fitted to the schematic block runs of that corner, and the jitter is an
+estimate.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -84,24 +87,23 @@ jitter is an estimate.
 | Highest band, 0.65 VDD | at least 4.8 GHz | 7.60 GHz | 5.68 GHz | 9.66 GHz | osc |
 | Least band overlap | 25% | 61.3% | 31.4% | 82.5% | osc |
 | Quadrature skew, 3 sigma | 10 ps | 2.85 ps | 3.97 ps | 2.09 ps | quad_skew |
-| Bandwidth after trim, least over N and modes | at least 10 MHz | 14.56 MHz | 12.73 MHz | no figure (miss) | model |
-| Bandwidth after trim, greatest | at most 20 MHz | 15.38 MHz | 13.76 MHz | no figure (miss) | model |
-| Phase margin, least | at least 50 deg | 57.7 deg | 57.2 deg | no figure (miss) | model |
-| Random jitter, 100 kHz to 200 MHz (estimate) | at most 4 ps (3 ps stretch) | 0.92 ps | 1.34 ps | no figure (miss) | model |
-| Lock (30 ppm over the hold, count, correction) | 1 | 1 | 1 | 0 (miss) | loop |
-| Static phase error | at most 30 ps | 0.91 ps | 2.49 ps | 14.57 ps | loop |
-| Largest spur at 200, 400 or 800 MHz | at most -32 dBc | -57.1 dBc | -71.1 dBc | -60.3 dBc | loop |
-| Power at 4.8 GHz | at most 20 mW | 1.22 mW | | | loop |
-| Model against transistors | at most 20% | 14.4% | 12.1% | 62.2% (miss) | loop |
+| Bandwidth after trim, least over N and modes | at least 10 MHz | 14.58 MHz | 12.70 MHz | 16.50 MHz | model |
+| Bandwidth after trim, greatest | at most 20 MHz | 14.85 MHz | 13.12 MHz | 16.63 MHz | model |
+| Phase margin, least | at least 50 deg | 58.0 deg | 57.9 deg | 56.5 deg | model |
+| Random jitter, 100 kHz to 200 MHz (estimate) | at most 4 ps (3 ps stretch) | 0.92 ps | 1.35 ps | 0.76 ps | model |
+| Lock (30 ppm over the hold, count, correction) | 1 | 1 | 1 | 1 | loop |
+| Static phase error | at most 30 ps | 1.73 ps | 2.54 ps | 2.04 ps | loop |
+| Largest spur at 200, 400 or 800 MHz | at most -32 dBc | -67.4 dBc | -71.3 dBc | -64.7 dBc | loop |
+| Power at 4.8 GHz | at most 20 mW | 1.21 mW | | | loop |
+| Model against transistors | at most 20% | 6.9% | 12.8% | 9.3% | loop |
 | Ring start from equal-node states (project) | 1 | 1 | 1 | 1 | osc |
 | Ring local gain against mean (project) | 10% | 2.4% | 3.3% | 1.0% | osc |
-| Pump UP against DN (project) | 5% | 0.89% | 2.15% | 0.20% | pump_match |
-| Pump current per code (project) | 5% | 0.50% | 2.17% | 0.08% | pump_match |
-| Detector and pump offset, 0.35/0.5/0.65 VDD (project) | 10 ps | 3.5 ps | 20.6 ps (miss) | 3.8 ps | detector_offset |
+| Pump UP against DN (project) | 5% | 0.83% | 2.01% | 0.17% | pump_match |
+| Pump current per code (project) | 5% | 0.43% | 2.21% | 0.11% | pump_match |
+| Detector and pump offset, 0.35/0.5/0.65 VDD (project) | 10 ps | 4.56 ps | 3.02 ps | 3.85 ps | detector_offset |
 | Overlap flag, second state (project) | 1 | 1 | 1 | 1 | false_lock |
 | Overlap flag silent in lock (project) | 1 | 1 | 1 | 1 | false_lock |
 | V0 within 1.25 ns of R0, release swept across R0 (project) | 1 | 1 (0.23 ns) | 1 (0.24 ns) | 1 (0.22 ns) | release |
-
 
 ### Closed loop
 
@@ -130,21 +132,26 @@ in place of the whole transistor loop, because that loop took 40 to 60 minutes a
 - The loop model, fitted from the bench's own block runs, runs from each run's start; the model
   comparison is the larger of the two (doc/model.md).
 
-| Loop bench, sign-off run of a127930 | tt | ss_hot | ff_cold |
+| Loop bench, sign-off run of 32f6273 | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Band, trimmed pump code, gain fitted over 0.35 to 0.65 VDD and about the lock point | 3, 37, 6.51 and 7.18 GHz/V | 0, 37, 6.45 and 6.91 GHz/V | 7, 32, 7.41 and 8.56 GHz/V |
-| Settling run: drift over the hold (1.2 ps allowed), static phase error | 0.90 ps, 0.91 ps | 0.13 ps, 1.21 ps | 3.14 ps (miss), 4.00 ps |
-| Settling run: spur at 200, 400, 800 MHz | -63.8, -57.1, -76.0 dBc | -86.3, -101.0, -77.4 dBc | -65.0, -73.8, -76.3 dBc |
-| Transistor run: count, correction against 4 pulses of the code current | right, 0.81 | right, 0.80 | right, 1.12 |
-| Transistor run: static phase error (charge balance), spur at 200, 400, 800 MHz | 0.90 ps; -60.7, -58.0, -64.0 dBc | -2.49 ps; -71.1, -77.7, -74.4 dBc | -14.57 ps; -60.3, -62.3, -62.2 dBc |
-| Model comparison: settling run, ten transistor cycles | 8.3%, 14.4% | 9.5%, 12.1% | 62.2%, 31.9% |
-| Bench time in the sign-off run (8 cores shared) | 30 min | 30 min | 32 min |
+| Settling run: drift over the hold (1.2 ps allowed), static phase error | 0.22 ps, 0.56 ps | 0.13 ps, 1.19 ps | 0.34 ps, 0.36 ps |
+| Settling run: spur at 200, 400, 800 MHz | -94.3, -81.2, -74.6 dBc | -86.3, -100.7, -77.5 dBc | -72.8, -87.4, -76.4 dBc |
+| Transistor run: count, correction against 4 pulses of the code current | right, 0.88 | right, 0.80 | right, 0.88 |
+| Transistor run: static phase error (charge balance), spur at 200, 400, 800 MHz | -1.73 ps; -67.4, -77.4, -67.7 dBc | -2.54 ps; -71.3, -77.8, -74.6 dBc | -2.04 ps; -71.3, -72.4, -64.7 dBc |
+| Model comparison: settling run, ten transistor cycles | 6.8%, 6.9% | 10.0%, 12.8% | 8.7%, 9.3% |
+| Bench time in the sign-off run (8 cores shared) | 38 min | 41 min | 37 min |
+
+The bench times above are high, because the crossings (two to four more simulations) and two
+model bench runs shared the machine with that sign-off run. Run alone through `signoff sim` with
+the machine partly shared, the bench took 25 minutes at tt, 28 at ss_hot and 27 to 31 at ff_cold.
 
 
-At ff_cold the settling run overshoots to -59 ps and then wanders by about 5 ps with a period near
-30 ns, so it drifts 3.1 ps over the hold and the lock row misses there. The same wander is about
-0.5 mV of vctrl at tt. The first-cut pumps locked at ff_cold, so the steered pumps bring it; the
-cause is not yet found (doc/failures.md).
+The settling runs are flat through their holds at every corner (doc/plots/lock_transient.png at
+tt). Earlier runs wandered by about 0.5 mV of vctrl at tt and 5 ps of phase at ff_cold, where the
+lock row missed. The cause was the pumps' reference holds, which rang at 3 to 6 GHz and beat with
+the 800 MHz comparisons. Their compensation now gives every local loop of the pump at least 66
+degrees (doc/failures.md, charge_pump).
 
 ### Loop model after trim
 
@@ -153,21 +160,22 @@ the logic's rule. Bandwidth and phase margin are the worst over N = 8, 10 and 12
 every case locks after a 500 ps step in the model. The spur estimate holds each divider's spacings
 10 ps off in the worst pattern and the pumps 5% apart.
 
-| Model bench, sign-off run of a127930 | tt | ss_hot |
-|---|---|---|
-| Trimmed codes, N = 8, 10, 12 | 34, 34, 37 | 39, 36, 37 |
-| Bandwidth, double-sampling | 14.6 to 14.8 MHz | 12.7 to 13.0 MHz |
-| Bandwidth, conventional | 15.1 to 15.4 MHz | 13.4 to 13.8 MHz |
-| Least phase margin | 57.7 deg | 57.2 deg |
-| Spur at 3 sigma skew and 5% pump mismatch (estimate) | -43.2 dBc | -47.1 dBc |
-| Random jitter (estimate): ring, pumps, filter R, clock path, out_buffer | 0.61, 0.35, 0.58, 0.08, 0.02 ps | 1.03, 0.44, 0.73, 0.12, 0.04 ps |
-| Random jitter, total (estimate) | 0.92 ps | 1.34 ps |
-| Ring L(1 MHz), flicker corner, ring power | -88.4 dBc/Hz, 0.23 MHz, 0.90 mW | -84.8 dBc/Hz, 0.15 MHz, 0.52 mW |
-| Bench time in the sign-off run | 10 min | 10 min |
+| Model bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Run | sign-off run of 32f6273 | sign-off run of 32f6273 | signoff sim on the code of d62ab61 |
+| Trimmed codes, N = 8, 10, 12 | 34, 34, 37 | 39, 36, 37 | 31, 33, 32 |
+| Bandwidth, double-sampling | 14.6 to 14.9 MHz | 12.8 to 13.1 MHz | 16.5 to 16.6 MHz |
+| Bandwidth, conventional | 14.6 to 14.8 MHz | 12.7 to 13.0 MHz | 16.5 to 16.6 MHz |
+| Least phase margin | 58.0 deg | 57.9 deg | 56.5 deg |
+| Spur at 3 sigma skew and 5% pump mismatch (estimate) | -43.2 dBc | -47.1 dBc | -39.0 dBc |
+| Random jitter (estimate): ring, pumps, filter R, clock path, out_buffer | 0.61, 0.35, 0.58, 0.08, 0.02 ps | 1.03, 0.45, 0.73, 0.12, 0.04 ps | 0.44, 0.31, 0.53, 0.06, 0.01 ps |
+| Random jitter, total (estimate) | 0.92 ps | 1.35 ps | 0.76 ps |
+| Ring L(1 MHz), flicker corner, ring power | -88.4 dBc/Hz, 0.23 MHz, 0.90 mW | -84.8 dBc/Hz, 0.15 MHz, 0.52 mW | -90.2 dBc/Hz, 0.39 MHz, 1.42 mW |
+| Bench time (8 cores shared) | 14.7 min | 16.2 min | 12.1 min |
 
-At ff_cold the bench stops in its pump runs ('timestep too small' at a code step of the pump fit,
-and no operating point in the pump noise deck), so the model rows have no figure there. The
-phase noise by source at ss_hot is doc/plots/phase_noise.png.
+Every case locks in the model after its 500 ps step. The bench times are from a run that shared
+the machine with the crossings as well as the sign-off run, so they are high. The phase noise by
+source at ss_hot is doc/plots/phase_noise.png.
 
 ## Crossings
 

@@ -268,6 +268,10 @@ With the final cell, pump_match gave a mismatch of 0.826%, 2.007% and 0.166% and
 
 The loop-gain deck's operating point failed at ff_cold and at the slow and cold crossing until every node got 10 Gohm to ground (.option rshunt), which is far above the output resistance of the reference drains.
 
+### Offset over 10 ps at the slow crossings
+
+With the compensated holds, detector_offset read -4.96, -10.56 and -4.48 ps at 0.35, 0.5 and 0.65 VDD at the slow and cold crossing (ss devices at -40 C), and +4.51, +3.68 and +20.42 ps at ss_hot with the passives 0.8 times their value, against 10 ps (make crossings, schematic). The three corners read 4.56, 3.02 and 3.85 ps at worst in the sign-off run of 32f6273. At 0.65 VDD with the passives low the charge at zero delay was -0.234 fC a comparison against -0.034 fC at ss_hot. No run has shown the cause yet; the holds' larger offset at low codes with their degenerated pairs, and the pumps' memory of the net charge (above), are the first things to look at. It stays open on signoff/pending.
+
 ## bias_gen
 
 ### Error amplifier offset at ss_hot
