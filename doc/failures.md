@@ -107,7 +107,7 @@ After that cut, the slowest band at ff_cold started at 2.92 GHz (osc, schematic,
 
 ### Tuning curve steeper at mid-range than its mean
 
-The model bench's band table (nine control levels from one slow vctrl ramp a band, model bench, tt, schematic) shows each band's local gain running from 0.4 to 0.5 of its 0.35 to 0.65 VDD mean at the ends of that range to 1.3 times it at 0.5 VDD. Band 0 has 9.2 GHz/V as its mean and 12.1 GHz/V between 0.45 and 0.5 VDD. The osc bench's slope figure compares the two half-range means with the whole, and for a curve this symmetric they agree within its 10%, so it does not see the bend. The trim measures the mean while the loop locks near the middle, so the trimmed code is 17 where the slope at the lock point asks for 13, and the bandwidth comes out near 18 MHz at tt instead of 14. At ff_cold the same bend gives codes 16 and 17 where the local slope asks for 11 to 13, and bandwidths of 20.1 to 22.0 MHz, above the specification's 20 MHz at every N and mode (model bench, ff_cold, model fitted to the schematic). It is not fixed, and the model bench prints both codes at every N and mode.
+The model bench's band table (nine control levels from one slow vctrl ramp a band, model bench, tt, schematic) shows each band's local gain running from 0.4 to 0.5 of its 0.35 to 0.65 VDD mean at the ends of that range to 1.3 times it at 0.5 VDD. Band 0 has 9.2 GHz/V as its mean and 12.1 GHz/V between 0.45 and 0.5 VDD. The osc bench's slope figure compares the two half-range means with the whole, and for a curve this symmetric they agree within its 10%, so it does not see the bend. The trim measures the mean while the loop locks near the middle, so the trimmed code is 17 where the slope at the lock point asks for 13, and the bandwidth comes out near 18 MHz at tt instead of 14. At ff_cold the same bend gives codes 16 and 17 where the local slope asks for 11 to 13, and bandwidths of 20.1 to 22.0 MHz, above the specification's 20 MHz at every N and mode (model bench, ff_cold, model fitted to the schematic). It is not fixed, and the model bench prints both codes at every N and mode. With the steered pumps and the 2.5 kOhm filter the same trim gives 16.50 to 16.63 MHz at ff_cold, 14.58 to 14.85 MHz at tt and 12.70 to 13.13 MHz at ss_hot, inside the specification's range, with codes of 31 to 33 at ff_cold where the local slope asks for 23 to 25 (model bench, every corner, model fitted to the schematic).
 
 ### Phase noise above the ring's share of the jitter budget
 
@@ -195,6 +195,14 @@ With the holds in place, detector_offset at ss_hot gave a charge slope of 0.0102
 
 With the holds, detector_offset at ss_hot gave +4.5, +14.2 and +20.8 ps at 0.35, 0.5 and 0.65 VDD (schematic), against -9.5, +1.9 and +8.8 ps for the steered pump without them. With the PFDs off, the net current into vctrl at 0.35 VDD was under 2 nA, so leakage is not the cause. In a copy of the 0.5 VDD run the charge per comparison at a fixed delay was still rising by about 0.02 fC a comparison through the windows (46 to 64 ns), while rd_dn was still 11 to 5 mV below out and dump 10 to 3 mV below it. The DN hold and the dump buffer have not settled when the windows open, and the three windows, taken one after the other, read that drift as offset. Four times the cascode bias current did not change the drift. It is not fixed yet. A faster DN hold, or windows that open later at the cost of bench time, is the next thing to try.
 
+### Holds still settling in the offset windows at tt as well
+
+The same start-up drift was in the tt runs. In the 0.5 VDD deck of the last whole sign-off run, rerun with the pump nodes saved, rd_dn was still 2.0 to 1.8 mV below out and dump 0.9 to 0.6 mV below it through the -20 ps window (46.6 to 51.6 ns), against 1.67 and 0.32 mV once settled. That window read -0.174 fC a comparison, where a run started from the settled pumps reads -0.155 to -0.159 fC from its fifth comparison at -20 ps on (detector_offset decks, tt, schematic). After a supply ramp over 20 ns the DN hold at ss_hot and 0.65 VDD was still 45 mV from its final level at 50 ns, 5 mV at 70 ns and 0.25 mV at 100 ns (the bench's start-up run, schematic). The bench now starts every run from the settled state of a start-up run (Measurement code, "Offset bench over its time"). With that start, detector_offset reads -1.05, -4.45 and -0.83 ps at tt and -0.72, -1.16 and +3.15 ps at ss_hot at 0.35, 0.5 and 0.65 VDD (schematic), against -0.6, -3.5, +0.5 and +4.4, +14.0, +20.6 ps before. At ff_cold, where the holds settle within about 60 ns of the supply ramp, the bench reads +3.02, -3.77 and -1.95 ps, against +3.2, -3.8 and -1.9 ps before. The charge slope at ss_hot fell from 0.008 to 0.013 fC/ps to 0.0068 to 0.0077 fC/ps, because the drift no longer adds to it.
+
+### Net charge carried into the next comparisons
+
+With vctrl held, the pumps' charge per comparison depends on the net charge of the comparisons before it. In runs that step the delay from -20 to 0 and then +20 ps every eight comparisons, the first four zero-delay comparisons after the -20 ps ones read 0.010 to 0.017 fC below their value in a run held at zero delay, and the difference decayed with a time constant of about three comparisons (tt, 0.5 VDD). At ss_hot and 0.65 VDD the charge at -20 ps grew from -0.149 to -0.169 fC over 15 comparisons, with a time constant near 8 ns, and the first comparison after each step read 0.012 to 0.015 fC away from the next (detector_offset decks with a longer plan, schematic). About a tenth of the recent net charge comes back with its own sign, most likely through the dump buffer and the holds, which see the changed share of each source's current. In lock the net charge is near zero, so the static offset is not moved by it. The bench keeps one comparison between windows, but its zero-delay window still follows the -20 ps one, which we estimate from the run held at zero delay moves the reading by 0.3 to 0.6 ps at tt and 0.5 VDD. It is not corrected yet.
+
 ### Switched cascode gates overload the cascode bias
 
 We also tried an output cascode and a dump cascode on the same mirror drain, with their gates moved between the cascode bias and the off rail, which needs no dump buffer. Every edge pulls one 96-fin cascode gate down to pcas and puts about 1.6 fC on it, about 2.5 uA on average at 800 MHz against a 0.5 uA bias diode at code 15. Decoupling pcas and ncas with 1 pF made the bias take microseconds to start, and the charge was +0.36 to -1.05 fC over the range (charge-balance run, tt, schematic). It was not kept.
@@ -205,7 +213,11 @@ With the holds in the pumps, pump_match at ff_cold stopped with "timestep too sm
 
 ### Pump fit stopped at ff_cold on a code edge
 
-The model bench's pump runs stopped with "timestep too small" at ff_cold, on node dn0 at 190.6 ns in the runs that summed single bits, and on node x2 at 270.6 ns at the x2 edge in the runs on a grid of whole codes (pump runs, ff_cold, schematic). They integrated with backward Euler and started the staircase at 100 ns, only 80 ns after the supply ramp, where pump_match allows 180 ns for the bias and the reference holds. The runs now integrate with Gear at second order and start the staircase at 200 ns, as pump_match does. At ff_cold with vctrl held at 0.5 VDD they ran through and gave 33.32 uA UP and 33.29 uA DN at code 33 for both pumps, against 32.48 uA from 0.75 uA a code step scaled to the corner, an x2 ratio of 2.021 and -0.7 nA of leakage (pump runs, ff_cold, schematic). At tt the same runs read code 8 DN at 6.03 uA, still rising by 0.05 uA a nanosecond at the end of its 10 ns step, and the x2 step at 52.8 uA, still falling by 0.43 uA a nanosecond, which gave an x2 ratio of 2.07 and 2.0% of UP against DN in the fit where pump_match reads 0.90% (pump runs at the lock voltage, tt, schematic). With 30 ns steps, code 8 read 4.95 uA both ways at ss_hot where 10 ns steps gave 4.80 uA UP and 4.56 uA DN, and 6.17 uA both ways at tt, and the x2 ratio 1.986 and 2.000 where 10 ns steps gave 2.112 and 2.070 (pump runs at the lock voltage, schematic). At ff_cold, though, the 30 ns runs stopped with "timestep too small" on node up0 at 710.7 ns, at the x2 edge. A copy of that UP run ran through with a 20 ps limit, and so did one with 3 ns code edges (pump runs, ff_cold, schematic), but the whole fit was not run that way at every corner. The runs keep their 10 ns steps for now, so the fitted currents at the low codes and the x2 ratio are not settled. It is not fixed yet.
+The model bench's pump runs stopped with "timestep too small" at ff_cold, on node dn0 at 190.6 ns in the runs that summed single bits, and on node x2 at 270.6 ns at the x2 edge in the runs on a grid of whole codes (pump runs, ff_cold, schematic). They integrated with backward Euler and started the staircase at 100 ns, only 80 ns after the supply ramp, where pump_match allows 180 ns for the bias and the reference holds. The runs now integrate with Gear at second order and start the staircase at 200 ns, as pump_match does. At ff_cold with vctrl held at 0.5 VDD they ran through and gave 33.32 uA UP and 33.29 uA DN at code 33 for both pumps, against 32.48 uA from 0.75 uA a code step scaled to the corner, an x2 ratio of 2.021 and -0.7 nA of leakage (pump runs, ff_cold, schematic). At tt the same runs read code 8 DN at 6.03 uA, still rising by 0.05 uA a nanosecond at the end of its 10 ns step, and the x2 step at 52.8 uA, still falling by 0.43 uA a nanosecond, which gave an x2 ratio of 2.07 and 2.0% of UP against DN in the fit where pump_match reads 0.90% (pump runs at the lock voltage, tt, schematic). With 30 ns steps, code 8 read 4.95 uA both ways at ss_hot where 10 ns steps gave 4.80 uA UP and 4.56 uA DN, and 6.17 uA both ways at tt, and the x2 ratio 1.986 and 2.000 where 10 ns steps gave 2.112 and 2.070 (pump runs at the lock voltage, schematic). At ff_cold, though, the 30 ns runs stopped with "timestep too small" on node up0 at 710.7 ns, at the x2 edge. A copy of that UP run ran through with a 20 ps limit, and so did one with 3 ns code edges (pump runs, ff_cold, schematic), but the whole fit was not run that way at every corner. The runs keep their 10 ns steps for now, so the fitted currents at the low codes and the x2 ratio are not settled.
+
+In the whole sign-off run of a127930 the UP run stopped again, on node dn0 at 300.7 ns, and at the ff_cold lock voltage of 0.360 V a copy stopped on node up0 at 300.7 ns, both on the edge from code 0 to code 33 with x2 (pump runs, ff_cold, schematic). Each run now holds code 33 with x2 from the start, where it has the whole 200 ns to settle, and then steps the codes downwards from 63 to 0. No edge then leaves code 0, and the step from 33 with x2 to 63 barely moves the mirror gates, since the two currents are about the same. The code edges take 3 ns. With 15 ns steps the runs went through at every corner, but the DN side was still settling after each step, and code 24 DN read 1.7% and code 33 DN 0.8% below the 30 ns reading at ss_hot (pump runs, ss_hot, schematic). The steps are now 30 ns, and every read must agree with the 2 ns before it within 0.5% and 20 nA, which the 10 ns and 15 ns runs would have failed. A 200 ps step limit, to save time in the flat parts, stopped the ff_cold UP run on node up0 at 27.7 ns in the start-up, so the limit stays at 50 ps.
+
+With these runs the model bench went through at every corner. Code 8 read 6.16 uA at tt, 4.95 uA UP and 4.96 uA DN at ss_hot and 8.07 uA both ways at ff_cold, and the x2 ratio 1.999, 1.978 and 2.000 (model bench, tt, ss_hot and ff_cold, schematic). The largest UP against DN difference in the fit fell from 2.0% to 0.10% at tt.
 
 ### Loop comparison's own pump deck failed at every corner
 
@@ -385,7 +397,9 @@ The pump noise deck first drove the pumps through pump_logic, as pump_match does
 
 ### Steered pumps have no DC operating point at ff_cold in the noise deck
 
-With the steered pumps, the pump noise deck's operating point fails at ff_cold with every switch off, with both on, and with the deck's start-up levels as nodesets (gmin and source stepping, then "Transient op failed, timestep too small"; model bench, ff_cold, schematic). More gmin and source steps and a different order of the four noise runs did not help. The model bench therefore stops at ff_cold after its bandwidth rows, before rj_ps. The deck must start the .noise runs from a transient operating point of the whole pump, which is not done yet.
+With the steered pumps, the pump noise deck's operating point fails at ff_cold with every switch off, with both on, and with the deck's start-up levels as nodesets (gmin and source stepping, then "Transient op failed, timestep too small"; model bench, ff_cold, schematic). More gmin and source steps and a different order of the four noise runs did not help. At the lock point of that corner (code 32, vctrl 0.357 V) the deck failed the same way, while code 33 at 0.3675 V ran (pump noise decks, ff_cold, schematic).
+
+The nodes that stop it are those between the two switches of every off DAC bit. At -40 C they barely conduct, and at the end of the 150 ns start-up they still drift by about 1.7 mV in 10 ns, so their levels are no operating point and Newton swings them through its iterations. With 1000 iterations in place of 100, the both-off case converged from those levels, but the cases with one pump on still failed from the both-off levels. A first operating point with 0.1 fS from every node to ground (rshunt) converged in every case. Each switch state now has its own start-up transient and its own shunted operating point, and its .noise run starts from that point's levels with no shunt. The pump current of the .noise run must agree with the shunted one within 1e-4 of the larger of that current and 0.1 uA, and it did to about 4e-8 with a pump on (model bench, ff_cold, schematic).
 
 ### Per-device noise totals of the OSDI devices
 
@@ -435,6 +449,12 @@ A development run given `--workdir` as a relative path stopped on its first deck
 
 With the steered pumps, the model bench's pump fit stopped because code 15 of pump 1's DN side read 11.44 uA against 10.89 uA from its bits at tt (5.1%) and 8.92 uA against 8.16 uA at ss_hot (9.4%), over the fit's 5% (model bench, tt and ss_hot, schematic). The fit took a code's current as the common leakage plus its bits' steps, which the steered pumps no longer follow. The fit now measures every eighth code whole and interpolates between them, with code 33 checked against the interpolation; it ran at tt and ss_hot in the whole sign-off run of a127930.
 
+### Settling check stopped the fit on the leakage run at tt
+
+The first settling check of the pump runs compared the raw current of each read with the 2 ns before it, and at tt it stopped the fit on the leakage run: -0.658 uA, then -0.633 uA (model bench, tt, schematic). That current is still charging Cz, which the read takes out, and the leakage itself is about a nanoampere. The check now compares the currents after Cz's share is taken out.
+
+That share was Cz's nominal value times its slope, but Cz charged as 20.55 pF against 20.5 pF in that run (the preset switches on cz add to it), so 1.5 nA of the 0.63 uA still charging Cz at the read was counted as leakage. The bench read -1.75, -3.00 and -0.50 nA at tt, ss_hot and ff_cold that way. Cz is now fitted from how the current follows dVcz/dt over the last 20 ns of the run (20.55, 24.65 and 16.45 pF against 20.5, 24.6 and 16.4 pF), and the same runs then give -0.21, -0.11 and -0.31 nA (pump runs of the model bench, every corner, schematic).
+
 ### No operating point for the noise decks with the divider
 
 With the ring's nodes held at their transient values and the divider, output buffer and bias generator in the deck, gmin stepping, source stepping and the transient operating point all failed, after 6 minutes (ring_noise, tt, schematic). The divider's latches have several states, and nothing holds them. Those loads sit behind the tap inverters and reach no held node at DC, so the noise decks leave them out.
@@ -442,3 +462,21 @@ With the ring's nodes held at their transient values and the divider, output buf
 ### Divider still behind the ring at ff_cold
 
 The first ring development deck ran the ring with the divider as the osc bench does, with r0 and fb_reset held low. That leaves the divider's retimed reset (node run) floating, and at ff_cold it started with qrst high, so fb rose once and stopped while the ring ran at 9.66 GHz (ring_dev, ff_cold, schematic). At ss_hot the same node happened to start low and the divider counted. The deck now releases fb_reset on a 1 GHz r0, as the clock development deck does, and the divider then counts 8, 10 and 12 at ff_cold. The osc bench keeps its static divider, since only the ring's frequency is read there and the tap isolates the ring from the divider's state.
+
+### Offset bench over its time
+
+detector_offset took 15 to 16 minutes a corner in CI, in three runs of 64 ns at 2 ps steps, and one such run took 6 to 7 minutes with the machine shared. Of each run, 44 ns went to the supply ramp and the start-up of the bias and holds. Each run now starts from the state of its PFDs, pumps, bias and filter at the end of a start-up run of those blocks alone, with the PFDs off and vctrl held, in 50 ps steps with Gear integration. The run holds that state with .ic in its own operating point, without uic, as the loop bench does, and its operating point gives the same recovered singular-matrix warnings on the PFDs' thermal nodes. The pumps then act from the first enabled comparison, each detector's first comparison reads low, and the first window opens at 11.6 ns, 8 ns after the enable. A run is 29 ns, and with a 150 ns start-up the bench took 10.1 minutes at tt, 10.8 minutes at ss_hot and 10.3 minutes at ff_cold with the machine shared (detector_offset, schematic).
+
+The start-up fails the bench when a mirror gate, cascode bias, hold or dump node of either pump, or pb0 or pb1, moves by more than 0.2 mV over its last part. Over 120 to 150 ns the largest such move was 0.033 mV, on rd_dn at ss_hot and 0.65 VDD. With the ss devices at -40 C (the slow_cold crossing) rd_dn at 0.65 VDD settles with a time constant near 13 ns and was still 1.1 mV from its 200 ns level at 120 ns, and 0.06 mV at 160 ns (start-up run of the bench, schematic), so the start-up now runs to 200 ns and is checked from 160 ns. It takes 30 to 50 s, and the bench then took 11.3, 10.9 and 10.4 minutes at tt, ss_hot and ff_cold with the machine shared, with the same figures to 0.01 ps (detector_offset, schematic). The first version checked every node of the blocks and stopped at tt and ff_cold on nodes that may drift (the PFDs' dynamic nodes by 6 mV, Cz by 2.6 mV, and the stacks of the off DAC bits by 5 mV at ff_cold).
+
+### Start-up state taken at the wrong vctrl
+
+In the first start-up run vctrl was held through the bench's 100 Ohm. At the end of that run at tt, Cz was still 3.4 mV below its .ic level after the supply ramp and drew about 1.4 uA through R, so vctrl sat 0.14 mV off the held level, and the pump nodes that follow out were off with it. In the run, with Cz set to the held level, dump moved from 0.48 to 0.32 mV below out over the first 30 ns, and the charge per comparison at zero delay rose by 0.005 fC after the enable (detector_offset deck held at zero delay, ss_hot, 0.5 VDD, schematic). The start-up now holds vctrl directly. The charge then rises by 0.002 fC with a time constant near 7 ns after the enable, which is the pumps' own response to the first pulses.
+
+### Offset runs at 4 ps steps
+
+With a 4 ps step limit the run at tt read 0.032 fC a comparison at zero delay against 0.044 fC at 2 ps, about 1 ps of offset, and the four detectors spread from 0.024 to 0.042 fC against 0.040 to 0.046 fC. At ff_cold it stopped with "timestep too small" on node ref_r at 3.55 ns (detector_offset decks held at zero delay, 0.5 VDD, schematic). The bench keeps 2 ps. ngspice takes one step limit for a whole transient, and a source with closely spaced breakpoints would cut the order and the step after each of them, so a larger limit between the edges was not tried.
+
+### Offset start-up at 100 ps steps
+
+With a 100 ps limit the start-up run took 16 to 27 s against 29 to 46 s at 50 ps and ended within 0.001 mV of the same state at tt and ss_hot (0.35 and 0.65 VDD) and with the ss devices at -40 C, but at ff_cold and 0.35 VDD it stopped with "timestep too small" on node pump_x2 at 31.5 ns (start-up runs of the bench, schematic). The start-up keeps 50 ps.
