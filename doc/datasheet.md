@@ -179,21 +179,20 @@ source at ss_hot is doc/plots/phase_noise.png.
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench outside CI at the crossings of the
-specification's ranges and writes doc/crossings.md. A first pass on commit f527ab4 (the cells of
-the sign-off run), run at low priority while the sign-off run shared the machine, gave these
-results before the end of the stop (schematic):
+`make crossings` runs each block's shortest bench outside CI at the four crossings of the
+specification's ranges and writes doc/crossings.md, where each row names the commit whose cells it
+ran on (schematic). Every bench ran at every crossing, and 45 of the 48 row results are met. The
+three misses stand on signoff/pending:
 
 | Crossing | Bench | Result |
 |---|---|---|
-| slow and cold (ss_hot at -40 C) | release | V0 within 1.25 ns of R0 for every release (0.24 ns) |
-| slow and cold | false_lock | overlap flagged from the second state and silent in lock |
-| slow and cold | osc, pump_match | no figure: both ran past their time-outs at low priority, not run again |
-| fast and hot at low supply (ff_cold at 125 C, 0.665 V) | osc | lowest band 2.16 GHz, highest 7.07 GHz, least overlap 68.9%, ring start 1, local gain 8.5% from the mean (all within their rows, the last with 1.5 points to spare) |
+| slow and cold (ss_hot at -40 C) | osc | local ring gain 32.5% from the band mean, against 10%, because the starved stages run in weak inversion over the lower control range; range, overlap and start met |
+| slow and cold | detector_offset | 10.56 ps at 0.5 VDD, against 10 ps |
+| ss_hot with the passives 0.8 times | detector_offset | 20.42 ps at 0.65 VDD, against 10 ps |
 
-The other crossings (pump_match, false_lock and release fast and hot, and both passives-against-
-transistors cases) had not finished, so doc/crossings.md still holds only the release run at the
-slow and cold crossing.
+Elsewhere the worst figures were a local ring gain of 8.5% fast and hot at low supply, a pump
+mismatch of 2.69% slow and cold, a detector offset of 8.92 ps with the passives 1.2 times, and a
+quadrature skew of 3.97 ps. The release and the overlap flag held at every crossing.
 
 ## Not yet built
 
