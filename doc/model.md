@@ -169,7 +169,9 @@ from the one with the largest rj_ps. The bench fails when the ring or any other 
 
 These figures come from the model with schematic .noise and the ring's ISF, an estimate, from
 `signoff sim signoff/hueds.toml model` at each corner on commit 8f88fb1 (steered pumps, ring
-scaled by 24).
+scaled by 24). With the pumps' reference holds compensated, the whole sign-off run of 32f6273 gave
+the same figures within 0.01 ps at tt and ss_hot (1.35 ps at ss_hot, with 0.45 ps from the
+pumps), and `signoff sim` at ff_cold on the code of d62ab61 the same there.
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -184,7 +186,7 @@ scaled by 24).
 
 - The specification's 4 ps and the 3 ps stretch row are met at every corner, by 1.7 ps at ss_hot,
   the worst of the three. doc/plots/phase_noise.png shows ss_hot as the whole sign-off run of
-  a127930 drew it, with the same figures to 0.01 ps.
+  32f6273 drew it.
 - The larger pump unit and the lower R (2.5 kOhm against 9.3) took the pumps and R from 1.7 ps
   to 0.85 ps at ss_hot against the earlier pumps' runs with the same ring; the ring is now the
   largest part at tt and ss_hot, and R at ff_cold.
@@ -236,6 +238,9 @@ last 40 ns as the loop bench reads it, and the worst of those runs kept.
 These figures come from the model fitted to the schematic blocks, from `signoff sim
 signoff/hueds.toml model` at each corner on commit 8f88fb1 (steered pumps, 0.75 uA unit, ring scaled
 by 24). The bench ran with the machine shared by other simulations (load about 8 on 8 cores).
+With the reference holds compensated, the sign-off run of 32f6273 (tt, ss_hot) and `signoff sim`
+on the code of d62ab61 (ff_cold) read the same codes, bandwidths within 0.01 MHz and margins within
+0.1 degree.
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
