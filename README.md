@@ -106,9 +106,9 @@ On a fresh machine of this kind (ngspice 45, the ASAP7 models under `$PDK_ROOT`,
 |---|---|
 | Main job: the loop model on the blocks fitted at tt, a 500 ps reference step from lock at N = 12 in double-sampling mode, printing lock, static phase error, bandwidth, margin and the lock transient (about 10 seconds) | `python3 -m pip install -r requirements.txt && make model-loop CORNER=tt MODE=ds N=12` |
 | Tests: pytest, then `signoff run signoff/hueds.toml` whole (what `.ci/run` calls) | `python3 -m pip install -r requirements.txt && make check` |
-| Model bench at one corner: the blocks measured, the model fitted, bandwidth, margin and lock after trim at every N and mode, the spur estimate and the jitter estimate by source (about 10 minutes alone) | `make model CORNER=tt` |
+| Model bench at one corner: the blocks measured, the model fitted, bandwidth, margin and lock after trim at every N and mode, the spur estimate and the jitter estimate by source (11 to 12 minutes with the machine partly shared) | `make model CORNER=tt` |
 | The fitted parameter file of one corner, written into tests/cases/ | `make fit CORNER=tt` |
-| The transistor loop bench at one corner: ring fit, settling run, ten transistor cycles and the model comparison (25 to 28 minutes with the machine shared) | `make transistor-loop CORNER=tt` |
+| The transistor loop bench at one corner: ring fit, settling run, ten transistor cycles and the model comparison (25 to 31 minutes with the machine partly shared) | `make transistor-loop CORNER=tt` |
 | Each block's shortest bench at the crossings, outside CI, into doc/crossings.md | `make crossings` |
 
 `signoff` is the machine's sign-off tool, and the project needs it. It runs every bench of
