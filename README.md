@@ -27,13 +27,11 @@ bias_gen feeds the pumps; the loop filter makes its own preset levels.
 ## Results
 
 All figures come from schematic simulation in ngspice; nothing is drawn or extracted. Every
-figure below comes from one whole `signoff run signoff/hueds.toml`, the `.ci/run` of commit 32f6273
-on a fresh clone (8 cores), except the model rows at ff_cold. In that run the model bench stopped
-at ff_cold on the pump noise deck's operating point, so those rows come from the same bench run
-alone at ff_cold through `signoff sim` on the code of d62ab61, which gives the noise deck a 1 pS
-shunt (doc/failures.md) and changes nothing else. Model rows come from the loop model fitted to
-the schematic block runs of the same corner, and random jitter is an estimate. Rows marked
-"(project)" are the project's own rows for the design review's cases.
+figure below comes from one whole `signoff run signoff/hueds.toml`, the `.ci/run` of commit c62c5e5
+on a fresh clone (8 cores). An earlier whole run of 32f6273, whose model bench stopped at ff_cold
+on the pump noise deck, gave the same figures to the last digit at every other item. Model rows
+come from the loop model fitted to the schematic block runs of the same corner, and random jitter
+is an estimate. Rows marked "(project)" are the project's own rows for the design review's cases.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -76,7 +74,7 @@ and the power comes from the transistor run. The loop model runs from each run's
 from the bench's own measurements, and model_error_pct is the larger of its two comparisons
 (doc/model.md).
 
-| Loop bench, sign-off run of 32f6273 | tt | ss_hot | ff_cold |
+| Loop bench, sign-off run of c62c5e5 | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Band, trimmed pump code, gain fitted over 0.35 to 0.65 VDD and about the lock point | 3, 37, 6.51 and 7.18 GHz/V | 0, 37, 6.45 and 6.91 GHz/V | 7, 32, 7.41 and 8.56 GHz/V |
 | Settling run: drift over the hold (1.2 ps allowed), static phase error | 0.22 ps, 0.56 ps | 0.13 ps, 1.19 ps | 0.34 ps, 0.36 ps |
@@ -84,11 +82,7 @@ from the bench's own measurements, and model_error_pct is the larger of its two 
 | Transistor run: count, correction against 4 pulses of the code current | right, 0.88 | right, 0.80 | right, 0.88 |
 | Transistor run: static phase error (charge balance), spur at 200, 400, 800 MHz | -1.73 ps; -67.4, -77.4, -67.7 dBc | -2.54 ps; -71.3, -77.8, -74.6 dBc | -2.04 ps; -71.3, -72.4, -64.7 dBc |
 | Model comparison: settling run, ten transistor cycles | 6.8%, 6.9% | 10.0%, 12.8% | 8.7%, 9.3% |
-| Bench time in the sign-off run (8 cores shared) | 38 min | 41 min | 37 min |
-
-The bench times above are high, because the crossings (two to four more simulations) and two
-model bench runs shared the machine with that sign-off run. Run alone through `signoff sim` with
-the machine partly shared, the bench took 25 minutes at tt, 28 at ss_hot and 27 to 31 at ff_cold.
+| Bench time in the sign-off run (8 cores shared) | 24 min | 26 min | 23 min |
 
 The lock transient of the settling run at tt is doc/plots/lock_transient.png: the phase error
 settles within about 60 ns and stays flat through the hold. The slow wander of earlier runs (about
@@ -106,9 +100,9 @@ On a fresh machine of this kind (ngspice 45, the ASAP7 models under `$PDK_ROOT`,
 |---|---|
 | Main job: the loop model on the blocks fitted at tt, a 500 ps reference step from lock at N = 12 in double-sampling mode, printing lock, static phase error, bandwidth, margin and the lock transient (about 10 seconds) | `python3 -m pip install -r requirements.txt && make model-loop CORNER=tt MODE=ds N=12` |
 | Tests: pytest, then `signoff run signoff/hueds.toml` whole (what `.ci/run` calls) | `python3 -m pip install -r requirements.txt && make check` |
-| Model bench at one corner: the blocks measured, the model fitted, bandwidth, margin and lock after trim at every N and mode, the spur estimate and the jitter estimate by source (11 to 12 minutes with the machine partly shared) | `make model CORNER=tt` |
+| Model bench at one corner: the blocks measured, the model fitted, bandwidth, margin and lock after trim at every N and mode, the spur estimate and the jitter estimate by source (about 10 minutes in the sign-off run) | `make model CORNER=tt` |
 | The fitted parameter file of one corner, written into tests/cases/ | `make fit CORNER=tt` |
-| The transistor loop bench at one corner: ring fit, settling run, ten transistor cycles and the model comparison (25 to 31 minutes with the machine partly shared) | `make transistor-loop CORNER=tt` |
+| The transistor loop bench at one corner: ring fit, settling run, ten transistor cycles and the model comparison (23 to 26 minutes in the sign-off run) | `make transistor-loop CORNER=tt` |
 | Each block's shortest bench at the crossings, outside CI, into doc/crossings.md | `make crossings` |
 
 `signoff` is the machine's sign-off tool, and the project needs it. It runs every bench of

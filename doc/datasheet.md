@@ -73,13 +73,10 @@ The whole loop deck holds 755 transistors.
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/hueds.toml`, the `.ci/run` of commit
-32f6273 on a fresh clone, the same run as the README's table, except the model rows at ff_cold.
-There the model bench stopped on the pump noise deck's operating point, and those rows come from
-the bench run alone at ff_cold through `signoff sim` on the code of d62ab61, which adds a 1 pS
-shunt to that deck and changes nothing else. The osc, quad_skew, pump_match, detector_offset,
-false_lock, release and loop rows are schematic simulations at each corner. The model rows come
-from the loop model fitted to the schematic block runs of that corner, and the jitter is an
-estimate.
+c62c5e5 on a fresh clone, the same run as the README's table. The osc, quad_skew, pump_match,
+detector_offset, false_lock, release and loop rows are schematic simulations at each corner. The
+model rows come from the loop model fitted to the schematic block runs of that corner, and the
+jitter is an estimate.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -132,7 +129,7 @@ in place of the whole transistor loop, because that loop took 40 to 60 minutes a
 - The loop model, fitted from the bench's own block runs, runs from each run's start; the model
   comparison is the larger of the two (doc/model.md).
 
-| Loop bench, sign-off run of 32f6273 | tt | ss_hot | ff_cold |
+| Loop bench, sign-off run of c62c5e5 | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Band, trimmed pump code, gain fitted over 0.35 to 0.65 VDD and about the lock point | 3, 37, 6.51 and 7.18 GHz/V | 0, 37, 6.45 and 6.91 GHz/V | 7, 32, 7.41 and 8.56 GHz/V |
 | Settling run: drift over the hold (1.2 ps allowed), static phase error | 0.22 ps, 0.56 ps | 0.13 ps, 1.19 ps | 0.34 ps, 0.36 ps |
@@ -140,11 +137,7 @@ in place of the whole transistor loop, because that loop took 40 to 60 minutes a
 | Transistor run: count, correction against 4 pulses of the code current | right, 0.88 | right, 0.80 | right, 0.88 |
 | Transistor run: static phase error (charge balance), spur at 200, 400, 800 MHz | -1.73 ps; -67.4, -77.4, -67.7 dBc | -2.54 ps; -71.3, -77.8, -74.6 dBc | -2.04 ps; -71.3, -72.4, -64.7 dBc |
 | Model comparison: settling run, ten transistor cycles | 6.8%, 6.9% | 10.0%, 12.8% | 8.7%, 9.3% |
-| Bench time in the sign-off run (8 cores shared) | 38 min | 41 min | 37 min |
-
-The bench times above are high, because the crossings (two to four more simulations) and two
-model bench runs shared the machine with that sign-off run. Run alone through `signoff sim` with
-the machine partly shared, the bench took 25 minutes at tt, 28 at ss_hot and 27 to 31 at ff_cold.
+| Bench time in the sign-off run (8 cores shared) | 24 min | 26 min | 23 min |
 
 
 The settling runs are flat through their holds at every corner (doc/plots/lock_transient.png at
@@ -162,7 +155,7 @@ every case locks after a 500 ps step in the model. The spur estimate holds each 
 
 | Model bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Run | sign-off run of 32f6273 | sign-off run of 32f6273 | signoff sim on the code of d62ab61 |
+| Run | sign-off run of c62c5e5 | sign-off run of c62c5e5 | sign-off run of c62c5e5 |
 | Trimmed codes, N = 8, 10, 12 | 34, 34, 37 | 39, 36, 37 | 31, 33, 32 |
 | Bandwidth, double-sampling | 14.6 to 14.9 MHz | 12.8 to 13.1 MHz | 16.5 to 16.6 MHz |
 | Bandwidth, conventional | 14.6 to 14.8 MHz | 12.7 to 13.0 MHz | 16.5 to 16.6 MHz |
@@ -171,10 +164,9 @@ every case locks after a 500 ps step in the model. The spur estimate holds each 
 | Random jitter (estimate): ring, pumps, filter R, clock path, out_buffer | 0.61, 0.35, 0.58, 0.08, 0.02 ps | 1.03, 0.45, 0.73, 0.12, 0.04 ps | 0.44, 0.31, 0.53, 0.06, 0.01 ps |
 | Random jitter, total (estimate) | 0.92 ps | 1.35 ps | 0.76 ps |
 | Ring L(1 MHz), flicker corner, ring power | -88.4 dBc/Hz, 0.23 MHz, 0.90 mW | -84.8 dBc/Hz, 0.15 MHz, 0.52 mW | -90.2 dBc/Hz, 0.39 MHz, 1.42 mW |
-| Bench time (8 cores shared) | 14.7 min | 16.2 min | 12.1 min |
+| Bench time in the sign-off run (8 cores shared) | 10 min | 11 min | 10 min |
 
-Every case locks in the model after its 500 ps step. The bench times are from a run that shared
-the machine with the crossings as well as the sign-off run, so they are high. The phase noise by
+Every case locks in the model after its 500 ps step. The phase noise by
 source at ss_hot is doc/plots/phase_noise.png.
 
 ## Crossings
