@@ -42,6 +42,28 @@ def gain_fit_hz_per_v(params, band):
     return float(rise / (high - low))
 
 
+def headroom_band(bottoms_hz, tops_hz, target_hz):
+    """Band that holds the target with the most room to both ends, as a share of the target.
+
+    bottoms_hz and tops_hz are each band's frequencies at the ends of the control range. A band
+    chosen nearest its middle can leave the target close to one end when the curve bends, and a
+    later temperature change then pushes it out; the smaller of the two distances is what counts."""
+    if len(bottoms_hz) != len(tops_hz) or not len(bottoms_hz):
+        raise ValueError("need one bottom and one top for every band")
+    if not target_hz > 0:
+        raise ValueError("target frequency must be positive")
+    best, room = None, -math.inf
+    for band, (bottom, top) in enumerate(zip(bottoms_hz, tops_hz)):
+        if not (math.isfinite(bottom) and math.isfinite(top)) or top <= bottom:
+            raise ValueError(f"band {band} does not rise over the control range")
+        least = min(target_hz - bottom, top - target_hz) / target_hz
+        if least >= 0 and least > room:
+            best, room = band, least
+    if best is None:
+        raise ValueError(f"no band reaches {target_hz:.4e} Hz inside the control range")
+    return best
+
+
 def choose_band(params, target_hz):
     """Band whose lock point lies in the control range and nearest its middle."""
     low, high = (share * params.supply_v for share in GAIN_FIT_SHARES)

@@ -232,3 +232,27 @@ def test_error_step_response_of_the_second_order_loop():
 def test_error_step_response_bad_times():
     with pytest.raises(ValueError):
         linear.error_step_response([-1e-9, 0.0], 1e-6, 7e9, 12, 9.3e3, 5.5e-12, 0.29e-12)
+
+
+# BAND WITH HEADROOM
+
+def test_headroom_band_takes_the_larger_least_room():
+    # band 0 holds 4.8 GHz 0.1 GHz from its top, band 1 0.4 GHz from its bottom
+    assert linear.headroom_band([4.2e9, 4.4e9], [4.9e9, 5.4e9], 4.8e9) == 1
+    assert linear.headroom_band([4.4e9, 4.2e9], [5.4e9, 4.9e9], 4.8e9) == 0
+
+
+def test_headroom_band_is_not_the_nearest_middle():
+    # middles 4.75 and 4.95 GHz: band 0's is nearer, but band 1 leaves more room at its bottom end
+    assert linear.headroom_band([4.6e9, 4.5e9], [4.9e9, 5.4e9], 4.8e9) == 1
+
+
+def test_headroom_band_refuses_a_target_outside_every_band():
+    with pytest.raises(ValueError, match="no band"):
+        linear.headroom_band([3.0e9, 3.5e9], [3.6e9, 4.2e9], 4.8e9)
+
+
+@pytest.mark.parametrize("bottoms, tops", [([4.2e9], []), ([5.0e9], [4.0e9]), ([math.nan], [5e9])])
+def test_headroom_band_refuses_a_garbled_table(bottoms, tops):
+    with pytest.raises(ValueError):
+        linear.headroom_band(bottoms, tops, 4.8e9)
