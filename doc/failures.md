@@ -272,6 +272,28 @@ The loop-gain deck's operating point failed at ff_cold and at the slow and cold 
 
 With the compensated holds, detector_offset read -4.96, -10.56 and -4.48 ps at 0.35, 0.5 and 0.65 VDD at the slow and cold crossing (ss devices at -40 C), and +4.51, +3.68 and +20.42 ps at ss_hot with the passives 0.8 times their value, against 10 ps (make crossings, schematic). The three corners read 4.56, 3.02 and 3.85 ps at worst in the sign-off run of 32f6273. At 0.65 VDD with the passives low the charge at zero delay was -0.234 fC a comparison against -0.034 fC at ss_hot. No run has shown the cause yet; the holds' larger offset at low codes with their degenerated pairs, and the pumps' memory of the net charge (above), are the first things to look at. It stays open on signoff/pending.
 
+### Pump gain falls with the pulse width through the dump node
+
+The pumps deliver close to their DC current for errors of a few picoseconds and less as the error grows. benches/dev/pulse_dev.py steps the V delay through -50 to +50 ps with vctrl held, one window of four comparisons per delay after one settling comparison, from the detector_offset bench's settled start. It reads the net charge per comparison, and the DC current comes from the model bench's pump decks at the same held level (11.54 uA at code 15 and 28.44 uA at code 37 at tt and 0.5 VDD, 9.15 uA at code 15 at ss_hot and 0.35 VDD).
+
+| V against R (ps) | tt, code 15 | tt, code 37 | tt, code 15, dump held ideal | ss_hot 0.35 VDD, code 15 | ss_hot 0.35 VDD, code 15, dump held ideal |
+|---|---|---|---|---|---|
+| -50 | -0.469 | -1.273 | -0.459 | -0.337 | -0.350 |
+| -20 | -0.175 | -0.551 | -0.119 | -0.159 | -0.079 |
+| -5 | -0.016 | -0.151 | +0.053 | -0.069 | +0.056 |
+| 0 | +0.040 | -0.005 | +0.110 | -0.025 | +0.104 |
+| +5 | +0.100 | +0.139 | +0.165 | +0.026 | +0.151 |
+| +20 | +0.270 | +0.541 | +0.329 | +0.152 | +0.282 |
+| +50 | +0.578 | +1.305 | +0.667 | +0.367 | +0.551 |
+| slope over +-50 ps against the DC current | 0.916 | 0.915 | 0.975 | 0.783 | 0.985 |
+| slope -50 to -20 ps, +20 to +50 ps | 0.85, 0.89 | 0.85, 0.90 | 0.98, 0.98 | 0.65, 0.78 | 0.98, 0.98 |
+
+The charges are in fC per comparison (pulse_dev, schematic). Between -5 and +5 ps the slope is 0.97 to 1.04 of the DC current at tt and 0.96 to 1.10 at ss_hot, so the gain is not soft near zero error. It falls at 20 to 50 ps to 0.85 to 0.90 at tt, and on the DN side at ss_hot and 0.35 VDD to 0.65. Code 37 at ss_hot and 0.35 VDD (22.41 uA) reads the same shape, 0.775 over the range and 0.64 on the DN side.
+
+The waveforms of the +-50 ps comparisons show the cause. While only one side is switched to out, the other source's whole current goes into dump, whose buffer crosses over at tens of MHz, so at code 15 at tt dump ends a -50 ps comparison 1.5 mV higher and a +50 ps one 1.9 mV lower than it began, and carries that into the next. The idle cascode drain sits at dump, and it meets out through the make-before-break overlap of its switches and when it is next switched over, so a share of the error charge comes back with the other sign. With dump held by an ideal source at the held level and the buffer's output moved off it (a diagnostic copy of the cell, not a design), the same run reads 0.98 at both ends and 0.975 over the range at tt, and 0.98 at both ends and 0.985 over the range at ss_hot and 0.35 VDD, where the DN side read 0.65.
+
+Raising Cd from 200 fF to 1 pF moved the slope at tt from 0.916 to 0.943, but doubled the charge at zero error (+0.040 to +0.079 fC, about 3 ps more offset at code 15) and made the slope 1.19 between -5 and 0 ps. At ss_hot and 0.35 VDD the start-up run failed the detector_offset bench's settling check, with dump still moving by 0.34 mV over its last 40 ns, which may point at the buffer's stability with the larger load. It was not kept. A fix must hold dump at out at the speed of one comparison: a buffer with a crossover near a GHz, or a large dump capacitance with a buffer compensated for it, checked with pump_dev's loop gains. Until then the model and the trim take the pump gain from pulses (DR15), and the loss depends on the error's size, which a linear detector gain does not carry.
+
 ## bias_gen
 
 ### Error amplifier offset at ss_hot
@@ -325,6 +347,10 @@ In the false_lock runs at tt, an enabled PFD gave 40 ps up and dn pulses every 3
 ### Late V release does not give the second stable state
 
 The retiming flip-flop arms every PFD on its own R falling edge, and with V exactly half a period late the V edge then arrives with that edge and is missed. Releasing the V quad_divider one cycle after the R one therefore makes all four PFDs pump up, which is an acquisition that ends in true lock, if the dividers hold (q0, q90) = (0, 0) cleanly in reset. The false_lock bench releases V one cycle before R instead, so PFD0 and PFD90 meet their V edge first while PFD180 and PFD270 are still held by R. At tt the present dividers, whose q180 and q270 toggle during reset, make the run settle with PFD90 pumping down and the other three pumping up, and the flag fires in both release orders.
+
+### Longer reset pulse does not restore the pump gain
+
+With four minimum inverters between both_n and the reset NAND, the reset pulse at the PFD's output went from 36.5 to 55.4 ps at tt, and the pump's output gate stayed open 70 ps against 52 ps. The pulse_dev curve at code 15, tt and 0.5 VDD read -0.481, -0.187, -0.029, +0.026, +0.089, +0.266 and +0.578 fC per comparison at -50, -20, -5, 0, +5, +20 and +50 ps, a slope of 0.927 of the DC current over the range against 0.916, with the same fall to 0.85 and 0.90 at the ends (pulse_dev, tt, schematic). The loss comes from the dump node (charge_pump, "Pump gain falls with the pulse width through the dump node"), and the overlap of UP and DN does not touch it, so the reset stays at five gates.
 
 ## pump_logic
 
