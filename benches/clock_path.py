@@ -34,24 +34,24 @@ def window(times, start, stop):
 # DECK PARTS
 # A suffix names one copy of the path, so that several copies can share a deck.
 
-def ref_chain(vdd, delay=0.0, suffix="", divider="quad_divider"):
+def ref_chain(vdd, delay=0.0, suffix="", divider="quad_divider", buffer="ref_buffer"):
     """Reference source behind 100 Ohm, ref_buffer with 2 fF on clk_ref, and the reference quad_divider."""
     high = REF_PERIOD / 2 - 40e-12
     s = suffix
     return f"""
 Vref{s} ref_src{s} 0 PULSE(0 {vdd} {delay} 40p 40p {high} {REF_PERIOD})
 Rref{s} ref_src{s} ref_in{s} 100
-Xrefbuf{s} ref_in{s} rclk{s} rclkb{s} clk_ref{s} vdd 0 ref_buffer
+Xrefbuf{s} ref_in{s} rclk{s} rclkb{s} clk_ref{s} vdd 0 {buffer}
 Cclk_ref{s} clk_ref{s} 0 2f
 Xqref{s} rclk{s} rclkb{s} 0 r0{s} r90{s} r180{s} r270{s} vdd 0 {divider}
 """
 
 
-def pfd_loads(suffix=""):
+def pfd_loads(suffix="", cells=("pfd",) * 4):
     s = suffix
     lines = [f"Ven{s} en_src{s} 0 {{vdd}}", f"Ren{s} en_src{s} en{s} 1k"]
     for k, phase in enumerate(("0", "90", "180", "270")):
-        lines.append(f"Xpfd{k}{s} r{phase}{s} v{phase}{s} en{s} up{k}{s} dn{k}{s} vdd 0 pfd")
+        lines.append(f"Xpfd{k}{s} r{phase}{s} v{phase}{s} en{s} up{k}{s} dn{k}{s} vdd 0 {cells[k]}")
         lines.append(f"Cup{k}{s} up{k}{s} 0 1f")
         lines.append(f"Cdn{k}{s} dn{k}{s} 0 1f")
     return "\n".join(lines) + "\n"

@@ -33,35 +33,48 @@ MAX_STEP = 2e-12
 
 
 # MISMATCHED PATHS
+# Every device of the path is drawn, drivers and PFD loads too, because the
+# reference buffer sets the reference divider's input duty and clk/clkb skew
+# and the feedback divider sets the feedback divider's input duty. The clock
+# driver in front of the feedback divider stands in for the ring and stays
+# nominal.
+DRAWN = ("ref_buffer", "quad_divider", "feedback_divider", "pfd")
 
-def path_copy(seed, original, vdd):
-    """Deck text of one seed's clock path: its own two mismatched dividers, drivers and loads."""
+
+def path_copy(seed, originals, vdd):
+    """Deck text of one seed's clock path, every cell its own mismatched copy."""
     rng = np.random.default_rng(seed)
     s = f"_s{seed}"
-    ref_copy, _ = mismatched(original, f"quad_divider_ref{s}", rng)
-    fb_copy, _ = mismatched(original, f"quad_divider_fb{s}", rng)
+    body = ""
+    names = {}
+    for instance, cell in (("refbuf", "ref_buffer"), ("qref", "quad_divider"), ("fbdiv", "feedback_divider"),
+                           ("qfb", "quad_divider"), ("pfd0", "pfd"), ("pfd1", "pfd"), ("pfd2", "pfd"),
+                           ("pfd3", "pfd")):
+        names[instance] = f"{cell}_{instance}{s}"
+        copy, _ = mismatched(originals[cell], names[instance], rng)
+        body += copy
 
-    body = ref_copy + fb_copy
-    body += clock_path.ref_chain(vdd, suffix=s, divider=f"quad_divider_ref{s}")
-    body += clock_path.pfd_loads(s) + clock_path.ck_driver(f"ck{s}", FB_CLOCK, vdd)
+    body += clock_path.ref_chain(vdd, suffix=s, divider=names["qref"], buffer=names["refbuf"])
+    body += clock_path.pfd_loads(s, [names[f"pfd{k}"] for k in range(4)])
+    body += clock_path.ck_driver(f"ck{s}", FB_CLOCK, vdd)
     body += clock_path.dc_pin(f"n_sel0{s}", 0, vdd) + clock_path.dc_pin(f"n_sel1{s}", 0, vdd)
     body += clock_path.dc_pin(f"fb_reset{s}", 0, vdd)
     body += f"""
-Xfbdiv{s} ck{s} n_sel0{s} n_sel1{s} fb_reset{s} r0{s} fb{s} fbb{s} qrst{s} vdd 0 feedback_divider
+Xfbdiv{s} ck{s} n_sel0{s} n_sel1{s} fb_reset{s} r0{s} fb{s} fbb{s} qrst{s} vdd 0 {names["fbdiv"]}
 Cclk_fb{s} fb{s} 0 1f
-Xqfb{s} fb{s} fbb{s} qrst{s} v0{s} v90{s} v180{s} v270{s} vdd 0 quad_divider_fb{s}
+Xqfb{s} fb{s} fbb{s} qrst{s} v0{s} v90{s} v180{s} v270{s} vdd 0 {names["qfb"]}
 """
-    names = [f"{phase}{s}" for phase in ("r0", "r90", "r180", "r270", "v0", "v90", "v180", "v270")]
-    return body, names
+    phases = [f"{phase}{s}" for phase in ("r0", "r90", "r180", "r270", "v0", "v90", "v180", "v270")]
+    return body, phases
 
 
 def run_batch(ctx, seeds, netlist):
     """One transient for several seeds; the spacings of each, reference and feedback."""
-    original = subckt_text(netlist, "quad_divider")
+    originals = {cell: subckt_text(netlist, cell) for cell in DRAWN}
     body = clock_path.header_lines()
     names = {}
     for seed in seeds:
-        text, names[seed] = path_copy(seed, original, ctx.vdd)
+        text, names[seed] = path_copy(seed, originals, ctx.vdd)
         body += text
 
     name = f"seeds_{seeds[0]:02d}_{seeds[-1]:02d}"

@@ -159,9 +159,20 @@ def card_nodes(card):
     return card[1:-1]
 
 
+PATH_CELLS = {
+    "ref_buffer": ".subckt ref_buffer in clk clkb clk_ref vdd vss\nNm1 clk in vss vss nmos_lvt l=20n nfin=4\n"
+                  "Nm2 clkb in vdd vdd pmos_lvt l=20n nfin=5\n.ends ref_buffer",
+    "quad_divider": ".subckt quad_divider clk clkb rst q0 q90 q180 q270 vdd vss\n"
+                    "Nm1 q0 clk vss vss nmos_lvt l=20n nfin=2\n.ends quad_divider",
+    "feedback_divider": ".subckt feedback_divider ck n_sel0 n_sel1 fb_reset r0 fb fbb qrst vdd vss\n"
+                        "Nm1 fb ck vss vss nmos_lvt l=20n nfin=6\nNm2 fbb ck vdd vdd pmos_lvt l=20n nfin=6\n"
+                        "Nm3 qrst r0 vss vss nmos_lvt l=20n nfin=2\n.ends feedback_divider",
+    "pfd": ".subckt pfd r v en up dn vdd vss\nNm1 up r vss vss nmos_lvt l=20n nfin=1\n.ends pfd",
+}
+
+
 def test_path_copies_share_only_supply_and_ground():
-    original = ".subckt quad_divider clk clkb rst q0 q90 q180 q270 vdd vss\nNm1 q0 clk vss vss nmos_lvt l=20n nfin=2\n.ends quad_divider"
-    decks = [quad_skew.path_copy(seed, original, 0.7) for seed in (3, 4)]
+    decks = [quad_skew.path_copy(seed, PATH_CELLS, 0.7) for seed in (3, 4)]
     elements, nodes = [], []
     for body, names in decks:
         cards = top_level_cards(body)
@@ -170,6 +181,52 @@ def test_path_copies_share_only_supply_and_ground():
         assert len(names) == 8 and set(names) <= nodes[-1]
     assert not elements[0] & elements[1]
     assert nodes[0] & nodes[1] == {"vdd", "0"}
-    assert "quad_divider_ref_s3" in decks[0][0] and "quad_divider_fb_s4" in decks[1][0]
+    assert "quad_divider_qref_s3" in decks[0][0] and "quad_divider_qfb_s4" in decks[1][0]
+
+
+def instance_cells(body):
+    return {card[0].lower(): card[-1] for card in top_level_cards(body) if card[0][0].upper() == "X"}
+
+
+def test_path_copy_draws_the_drivers_and_loads():
+    body, _ = quad_skew.path_copy(5, PATH_CELLS, 0.7)
+    cells = instance_cells(body)
+    # every instance runs on its own drawn copy, none on the nominal cell
+    assert cells == {"xrefbuf_s5": "ref_buffer_refbuf_s5", "xqref_s5": "quad_divider_qref_s5",
+                     "xfbdiv_s5": "feedback_divider_fbdiv_s5", "xqfb_s5": "quad_divider_qfb_s5",
+                     "xpfd0_s5": "pfd_pfd0_s5", "xpfd1_s5": "pfd_pfd1_s5", "xpfd2_s5": "pfd_pfd2_s5",
+                     "xpfd3_s5": "pfd_pfd3_s5"}
+    for name in cells.values():
+        assert f".subckt {name} " in body and f".ends {name}" in body
+    # 2 + 1 + 3 + 1 + 4 devices
+    assert body.count("delvtrand=") == 11
+
+
+def drawn_shifts(body, cell):
+    copy = body[body.index(f".subckt {cell} "):body.index(f".ends {cell}")]
+    return [float(value) for value in re.findall(r"delvtrand=(\S+)", copy)]
+
+
+def test_path_copy_draws_differ_by_seed_and_repeat_for_a_seed():
+    first, _ = quad_skew.path_copy(8, PATH_CELLS, 0.7)
+    again, _ = quad_skew.path_copy(8, PATH_CELLS, 0.7)
+    other, _ = quad_skew.path_copy(9, PATH_CELLS, 0.7)
+    assert drawn_shifts(first, "feedback_divider_fbdiv_s8") == drawn_shifts(again, "feedback_divider_fbdiv_s8")
+    assert drawn_shifts(first, "ref_buffer_refbuf_s8") != drawn_shifts(other, "ref_buffer_refbuf_s9")
+    # the two quad_dividers of one seed get their own draws
+    assert drawn_shifts(first, "quad_divider_qref_s8") != drawn_shifts(first, "quad_divider_qfb_s8")
+
+
+def test_path_copy_fails_without_a_driver_cell():
+    cells = dict(PATH_CELLS)
+    del cells["feedback_divider"]
+    with pytest.raises(KeyError):
+        quad_skew.path_copy(1, cells, 0.7)
+
+
+def test_run_batch_fails_when_the_netlist_lacks_a_drawn_cell():
+    netlist = "\n".join(text for cell, text in PATH_CELLS.items() if cell != "ref_buffer")
+    with pytest.raises(ngspice.SimulationError, match="ref_buffer"):
+        quad_skew.run_batch(None, [1], netlist)
 
 
