@@ -1,0 +1,138 @@
+import math
+
+import numpy as np
+import pytest
+
+from benches import divider_count
+
+RING_PERIOD = 0.2e-9
+START = 1e-9
+
+
+def ring_edges(cycles, period=RING_PERIOD, start=START):
+    return start + 0.03e-9 + period * np.arange(cycles)
+
+
+def divided_edges(ring, ratio, first=3, extra=(), missing=()):
+    """clk_fb rising edges 25 ps after every ratio-th ring edge, from ring edge `first` on."""
+    edges = [ring[index] + 25e-12 for index in range(first, len(ring), ratio)]
+    edges = [edge for number, edge in enumerate(edges) if number not in missing]
+    return np.sort(np.array(edges + list(extra)))
+
+
+# PERIOD COUNTS
+
+@pytest.mark.parametrize("ratio", [8, 10, 12])
+def test_right_divider_counts_n_in_every_period(ratio):
+    ring = ring_edges(divider_count.window_cycles(ratio) + 20)
+    counts = divider_count.period_counts(ring, divided_edges(ring, ratio), START, divider_count.window_cycles(ratio))
+    assert len(counts) >= divider_count.SKIPPED + divider_count.COUNTED
+    assert counts == [ratio] * len(counts)
+    assert divider_count.miscounted(counts, ratio) == 0
+
+
+def test_a_divide_by_ten_read_as_twelve_miscounts_every_period():
+    ring = ring_edges(200)
+    counts = divider_count.period_counts(ring, divided_edges(ring, 10), START, divider_count.window_cycles(12))
+    assert divider_count.miscounted(counts, 12) == divider_count.COUNTED
+    assert divider_count.worst_error(counts, 12) == -2
+
+
+def test_one_missing_clk_fb_edge_is_one_long_period():
+    ring = ring_edges(200)
+    # the sixth clk_fb edge is lost, so the fifth period holds 2 N cycles and the last one no longer comes
+    counts = divider_count.period_counts(ring, divided_edges(ring, 8, missing=(5,)), START,
+                                         divider_count.window_cycles(8))
+    assert counts == [8, 8, 8, 8, 16, 8, 8, 8, 8]
+    assert divider_count.miscounted(counts, 8) == 2
+    assert divider_count.worst_error(counts, 8) == 8
+
+
+def test_one_extra_clk_fb_edge_splits_a_period():
+    ring = ring_edges(200)
+    extra = divided_edges(ring, 10)[4] + 5 * RING_PERIOD
+    counts = divider_count.period_counts(ring, divided_edges(ring, 10, extra=(extra,)), START,
+                                         divider_count.window_cycles(10))
+    assert counts[4:6] == [5, 5]
+    assert divider_count.miscounted(counts, 10) == 2
+    assert abs(divider_count.worst_error(counts, 10)) == 5
+
+
+def test_skipped_periods_do_not_count():
+    ring = ring_edges(200)
+    # a short first period after the release, then the right count
+    divided = divided_edges(ring, 8)
+    divided = np.sort(np.append(divided, divided[0] + 3 * RING_PERIOD))
+    counts = divider_count.period_counts(ring, divided, START, divider_count.window_cycles(8))
+    assert counts[:2] == [3, 5]
+    assert divider_count.miscounted(counts, 8) == 0
+
+
+def test_counts_start_at_the_release():
+    ring = ring_edges(200)
+    divided = divided_edges(ring, 8)
+    counts = divider_count.period_counts(ring, divided, divided[3] - 1e-12, 10 * 8)
+    assert counts == [8] * 10
+
+
+def test_a_dead_divider_is_every_period_miscounted_not_zero():
+    ring = ring_edges(200)
+    counts = divider_count.period_counts(ring, [], START, divider_count.window_cycles(8))
+    assert counts == []
+    assert divider_count.miscounted(counts, 8) == divider_count.COUNTED
+    with pytest.raises(ValueError):
+        divider_count.worst_error(counts, 8)
+
+
+def test_periods_beyond_the_window_are_left_out():
+    ring = ring_edges(400)
+    counts = divider_count.period_counts(ring, divided_edges(ring, 12), START, divider_count.window_cycles(12))
+    # 11 N cycles from the release, the first edge 3 cycles in, hold 10 whole periods
+    assert len(counts) == 10
+
+
+# WORST ERROR, EITHER ORDER
+
+def test_worst_error_in_either_order():
+    before = [8, 8, 9, 8, 6, 8, 8, 8, 8, 8]
+    after = [8, 8, 6, 8, 9, 8, 8, 8, 8, 8]
+    assert divider_count.worst_error(before, 8) == -2
+    assert divider_count.worst_error(after, 8) == -2
+    assert divider_count.worst_error([8, 8, 11, 8, 7, 8, 8, 8, 8, 8], 8) == 3
+    assert divider_count.worst_error([8, 8, 7, 8, 11, 8, 8, 8, 8, 8], 8) == 3
+    assert divider_count.miscounted(before, 8) == 2 and divider_count.miscounted(after, 8) == 2
+
+
+# BAD INPUT
+
+def test_too_few_ring_edges_fails():
+    ring = ring_edges(50)
+    with pytest.raises(ValueError, match="ring edges"):
+        divider_count.period_counts(ring, divided_edges(ring, 8), START, divider_count.window_cycles(8))
+
+
+def test_no_ring_edges_fails():
+    with pytest.raises(ValueError):
+        divider_count.period_counts([], [1e-9, 2e-9], START, 96)
+
+
+@pytest.mark.parametrize("garbled", [[1e-9, math.nan, 3e-9], [1e-9, math.inf], [3e-9, 2e-9, 4e-9], [[1e-9, 2e-9]]])
+def test_garbled_edges_fail(garbled):
+    ring = ring_edges(200)
+    with pytest.raises(ValueError):
+        divider_count.period_counts(garbled, divided_edges(ring, 8), START, 96)
+    with pytest.raises(ValueError):
+        divider_count.period_counts(ring, garbled, START, 96)
+
+
+def test_start_that_is_not_a_time_fails():
+    ring = ring_edges(200)
+    with pytest.raises(ValueError):
+        divider_count.period_counts(ring, divided_edges(ring, 8), math.nan, 96)
+
+
+# CODES
+
+def test_ratio_codes_follow_the_divider():
+    assert divider_count.RATIOS == {8: (0, 0), 10: (1, 0), 12: (0, 1)}
+    assert divider_count.CASES == ((0, 0.65), (15, 0.35))
