@@ -409,6 +409,10 @@ A longer bisection of the ss_hot decks came within 3 fs of the decision point. q
 
 The first static flop met release_aligned in all four release runs (V0 0.224 to 0.240 ns after R0), but it came up in reset whenever R0 was already high at power-up. Both master nodes start at zero, the master's forward inverter outruns its stacked keeper and leaves m at the reset level, and the open slave copies it. With fb_reset tied low the feedback divider then waited for the first clean R0 edge, 5.06 ns after power-up in seed 4, while the mismatch bench expects it to run from power-up, so V270 had no edge in the window that closes at 8.1 ns (quad_skew, ss_hot, schematic). The stored polarity was turned over, so that both power-up races now end released, and fb_reset sets m and s through a pmos each, with a series nmos in each keeper so that the set never fights it. The flop now comes up in reset with fb_reset high and released with it low, and seed 4 ran from power-up with V0 at 3.85 ns (quad_skew deck of seed 4, ss_hot, schematic).
 
+### Feedback quadrature skew over its mismatch budget once the divider is drawn
+
+With the reference buffer, the feedback divider and the PFD loads drawn with both quad_dividers, the feedback side's spacings have a sigma of 1.73 to 1.79 ps at tt and 2.02 to 2.09 ps at ss_hot, against 0.7 to 0.9 ps on the reference side (quad_skew, tt and ss_hot, schematic, 30 seeds). The figure is 5.82 ps at tt and 6.83 ps at ss_hot, set by the feedback side both times. With the quad_dividers alone drawn the feedback side gave 2.40 ps at ss_hot, so most of it is the feedback divider's own mismatch, which moves the duty of clk_fb from seed to seed. The row's 10 ps holds, but the mismatch term alone is now over the 4 ps at 3 sigma that the skew budget gives it, and the skew term of the static phase error budget (5 ps) is used up at ss_hot. The cell is not changed yet. The toggle latch and its 2-fin keepers set the edge that the output pair averages, and they are the first place to look.
+
 ## out_buffer
 
 ### Duty error of 2.9% at ss_hot
