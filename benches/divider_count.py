@@ -1,4 +1,5 @@
 import math
+import pathlib
 import sys
 
 import numpy as np
@@ -135,13 +136,29 @@ def case_name(band, ratio):
     return f"b{band:02d}_n{ratio:02d}"
 
 
+def load_run(path, names):
+    """Waveforms of one run.
+
+    ngspice can close a run with a second point at the stop time, less than a printed digit
+    after the one before, so a last row that repeats the time of the row before it is left out.
+    Any other repeated time still fails.
+    """
+    path = pathlib.Path(path)
+    if path.is_file():
+        rows = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+        if len(rows) > 3 and rows[-1].split()[0] == rows[-2].split()[0]:
+            path = path.with_name(f"{path.stem}_closed.txt")
+            path.write_text("\n".join(rows[:-1]) + "\n")
+    return clock_path.load_table(path, names)
+
+
 def run_case(ctx, band, level, ratio, stop, step):
     name = case_name(band, ratio)
     vectors = "v(ck) v(fb) v(qrst)"
     control = (f"set wr_singlescale\nset wr_vecnames\nsave {vectors}\n"
                f"tran {step:.4g} {stop:.4g} 0 {step:.4g} uic\nwrdata {name}.txt {vectors}\n")
     ngspice.run(ctx, name, circuit(ctx, band, level, ratio), control)
-    table = clock_path.load_table(ctx.workdir / f"{name}.txt", ["ck", "fb", "qrst"])
+    table = load_run(ctx.workdir / f"{name}.txt", ["ck", "fb", "qrst"])
     half = ctx.vdd / 2
     time = table["t"]
     ring = clock_path.crossings(time, table["ck"], half, True)

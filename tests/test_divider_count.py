@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from benches import divider_count
+from benches import divider_count, ngspice
 
 RING_PERIOD = 0.2e-9
 START = 1e-9
@@ -136,3 +136,34 @@ def test_start_that_is_not_a_time_fails():
 def test_ratio_codes_follow_the_divider():
     assert divider_count.RATIOS == {8: (0, 0), 10: (1, 0), 12: (0, 1)}
     assert divider_count.CASES == ((0, 0.65), (15, 0.35))
+
+
+# WAVEFORM FILE
+
+HEADER = "time v(ck) v(fb) v(qrst)"
+
+
+def run_file(tmp_path, times):
+    rows = [f"{time:.10e} 0.1 0.2 0.3" for time in times]
+    path = tmp_path / "run.txt"
+    path.write_text("\n".join([HEADER] + rows) + "\n")
+    return path
+
+
+def test_repeated_closing_point_is_left_out(tmp_path):
+    times = [k * 1e-12 for k in range(12)]
+    table = divider_count.load_run(run_file(tmp_path, times + [times[-1]]), ["ck", "fb", "qrst"])
+    assert list(table["t"]) == pytest.approx(times)
+    # the run's own file is kept as ngspice wrote it
+    assert (tmp_path / "run.txt").read_text().count("\n") == 14
+
+
+def test_repeated_time_inside_the_run_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="increasing"):
+        divider_count.load_run(run_file(tmp_path, [0, 1e-12, 1e-12] + [k * 1e-12 for k in range(2, 12)]),
+                               ["ck", "fb", "qrst"])
+
+
+def test_missing_run_file_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        divider_count.load_run(tmp_path / "none.txt", ["ck", "fb", "qrst"])
