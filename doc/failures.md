@@ -411,7 +411,7 @@ The first static flop met release_aligned in all four release runs (V0 0.224 to 
 
 ### Feedback quadrature skew over its mismatch budget once the divider is drawn
 
-With the reference buffer, the feedback divider and the PFD loads drawn with both quad_dividers, the feedback side's spacings have a sigma of 1.73 to 1.79 ps at tt and 2.02 to 2.09 ps at ss_hot, against 0.7 to 0.9 ps on the reference side (quad_skew, tt and ss_hot, schematic, 30 seeds). The figure is 5.82 ps at tt and 6.83 ps at ss_hot, set by the feedback side both times. With the quad_dividers alone drawn the feedback side gave 2.40 ps at ss_hot, so most of it is the feedback divider's own mismatch, which moves the duty of clk_fb from seed to seed. The row's 10 ps holds, but the mismatch term alone is now over the 4 ps at 3 sigma that the skew budget gives it. The cell is not changed yet, and which of its devices set the spread has not been traced.
+With the reference buffer, the feedback divider and the PFD loads drawn with both quad_dividers, the feedback side's spacings have a sigma of 1.73 to 1.79 ps at tt and 2.02 to 2.09 ps at ss_hot, against 0.7 to 0.9 ps on the reference side (quad_skew, tt and ss_hot, schematic, 30 seeds). The figure is 5.82 ps at tt, 6.83 ps at ss_hot and 5.01 ps at ff_cold (quad_skew, ff_cold, schematic), set by the feedback side each time. With the quad_dividers alone drawn the feedback side gave 2.40 ps at ss_hot, so most of it is the feedback divider's own mismatch, which moves the duty of clk_fb from seed to seed. The row's 10 ps holds, but the mismatch term alone is now over the 4 ps at 3 sigma that the skew budget gives it. The cell is not changed yet, and which of its devices set the spread has not been traced.
 
 ## out_buffer
 
