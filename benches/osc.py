@@ -1,15 +1,21 @@
 import csv
+import math
+import re
 import sys
 
 from benches import ngspice
+from model import linear
 
 CELLS = ["ring_vco", "bias_gen", "feedback_divider", "out_buffer"]
 BANDS = range(16)
-LEVELS = (0.35, 0.5, 0.65)
+LEVELS = (0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65)
+ENDS = (LEVELS[0], LEVELS[-1])
 START_BANDS = (0, 15)
 START_LEVELS = (0.35, 0.65)
 TARGET_LOW = 3.2
 TARGET_HIGH = 4.8
+TARGETS = (3.2, 4.0, 4.8)
+TEMPERATURE_ENDS = (-40.0, 125.0)
 PERIODS = 4                   # periods averaged per point
 SETTLE_PERIODS = 2
 START_PERIODS = 10
@@ -75,8 +81,21 @@ def point_name(band, level):
 
 
 # FREQUENCY SWEEP
-def sweep(ctx):
-    """Frequency in GHz of every band at every control level, from one deck."""
+TEMPERATURE_LINE = re.compile(r"^Doing analysis at TEMP = ([-+0-9.eE]+)", re.MULTILINE)
+
+
+def check_temperature(log, temp, runs):
+    """Every analysis of a temperature-moved deck ran at that temperature."""
+    seen = [float(value) for value in TEMPERATURE_LINE.findall(log)]
+    if len(seen) != runs or any(abs(value - temp) > 1e-6 for value in seen):
+        raise ngspice.SimulationError(f"asked for {runs} runs at {temp} C, the log shows {seen}")
+
+
+def frequencies(ctx, name, points, temp=None):
+    """Frequency in GHz at each (band, level) point, from one deck.
+
+    With temp, the deck runs at that temperature through option temp after the corner's header,
+    and the log must show it for every run."""
     vdd = ctx.vdd
     half = vdd / 2
     # Every run skips the operating point (uic), which fails with the divider and the bias loop in
@@ -84,33 +103,47 @@ def sweep(ctx):
     # altered with each level so that vctrl is settled from the first step.
     snapshot = " ".join(f"v(ph{m})={vdd if m in (0, 5, 6, 7) else 0}" for m in range(8))
     body = circuit(ctx) + f".ic {snapshot}\n"
-    control = []
+    control = [] if temp is None else [f"option temp={temp:g}"]
     names = []
-    for band in BANDS:
+    current = None
+    for band, level in points:
         period = period_guess(ctx, band)
         settle = SETTLE_PERIODS * period
         stop = settle + (PERIODS + 1.5) * period
-        control += band_code(ctx, band)
-        for level in LEVELS:
-            name = point_name(band, level)
-            control += [
-                f"alter vcontrol dc={level * vdd:.6f}",
-                f"alter cfilter ic={level * vdd:.6f}",
-                f"tran {time_step(period):.4g} {stop:.4g} uic",
-                f"meas tran first_{name} when v(ph0)={half} rise=1 td={settle:.4g}",
-                f"meas tran last_{name} when v(ph0)={half} rise={PERIODS + 1} td={settle:.4g}",
-            ]
-            names += [f"first_{name}", f"last_{name}"]
-    log = ngspice.run(ctx, "osc_sweep", body, "\n".join(control))
+        if band != current:
+            control += band_code(ctx, band)
+            current = band
+        point = point_name(band, level)
+        control += [
+            f"alter vcontrol dc={level * vdd:.6f}",
+            f"alter cfilter ic={level * vdd:.6f}",
+            f"tran {time_step(period):.4g} {stop:.4g} uic",
+            f"meas tran first_{point} when v(ph0)={half} rise=1 td={settle:.4g}",
+            f"meas tran last_{point} when v(ph0)={half} rise={PERIODS + 1} td={settle:.4g}",
+        ]
+        names += [f"first_{point}", f"last_{point}"]
+    log = ngspice.run(ctx, name, body, "\n".join(control))
+    if temp is not None:
+        check_temperature(log, temp, len(points))
     found = ngspice.measures(log, names)
     table = {}
-    for band in BANDS:
-        for level in LEVELS:
-            name = point_name(band, level)
-            span = found[f"last_{name}"] - found[f"first_{name}"]
-            if span <= 0:
-                raise ngspice.SimulationError(f"no period measured at {name}")
-            table[band, level] = PERIODS / span / 1e9
+    for band, level in points:
+        point = point_name(band, level)
+        span = found[f"last_{point}"] - found[f"first_{point}"]
+        if span <= 0:
+            raise ngspice.SimulationError(f"no period measured at {point}")
+        table[band, level] = PERIODS / span / 1e9
+    return table
+
+
+def sweep(ctx):
+    """Every band at both ends of the control range, and the bands that reach 3.2 to 4.8 GHz
+    at every level."""
+    table = frequencies(ctx, "osc_sweep", [(band, level) for band in BANDS for level in ENDS])
+    near = [band for band in BANDS if touches_target((table[band, ENDS[0]], table[band, ENDS[1]]))]
+    inner = [(band, level) for band in near for level in LEVELS if level not in ENDS]
+    if inner:
+        table.update(frequencies(ctx, "osc_slope", inner))
     return table
 
 
@@ -158,16 +191,37 @@ def touches_target(*bands):
     return high >= TARGET_LOW and low <= TARGET_HIGH
 
 
-def figures(table, vdd):
-    missing = [(band, level) for band in BANDS for level in LEVELS if (band, level) not in table]
+def band_ranges(table):
+    """Bottom and top of every band, which must rise over the control range."""
+    missing = [(band, level) for band in BANDS for level in ENDS if (band, level) not in table]
     if missing:
         raise ngspice.SimulationError(f"no frequency for band and level {missing[0]}")
     ranges = {}
     for band in BANDS:
-        bottom, top = table[band, 0.35], table[band, 0.65]
-        if top <= bottom:
+        bottom, top = table[band, ENDS[0]], table[band, ENDS[1]]
+        if not (math.isfinite(bottom) and math.isfinite(top)) or top <= bottom:
             raise ngspice.SimulationError(f"band {band} does not rise with vctrl")
         ranges[band] = (bottom, top)
+    return ranges
+
+
+def slope_deviation(table, band, vdd):
+    """Largest departure in percent of the local gain between adjacent levels from the band's mean."""
+    missing = [level for level in LEVELS if (band, level) not in table]
+    if missing:
+        raise ngspice.SimulationError(f"no frequency for band {band} at {missing[0]} VDD")
+    mean = (table[band, LEVELS[-1]] - table[band, LEVELS[0]]) / ((LEVELS[-1] - LEVELS[0]) * vdd)
+    worst = 0.0
+    for low, high in zip(LEVELS, LEVELS[1:]):
+        local = (table[band, high] - table[band, low]) / ((high - low) * vdd)
+        if not local > 0:
+            raise ngspice.SimulationError(f"band {band} does not rise from {low} to {high} VDD")
+        worst = max(worst, 100 * abs(local - mean) / mean)
+    return worst
+
+
+def figures(table, vdd):
+    ranges = band_ranges(table)
 
     overlaps = []
     for band in BANDS[:-1]:
@@ -176,36 +230,105 @@ def figures(table, vdd):
             smaller = min(faster[1] - faster[0], slower[1] - slower[0])
             overlaps.append(100 * (slower[1] - faster[0]) / smaller)
 
-    deviations = []
-    for band in BANDS:
-        if touches_target(ranges[band]):
-            mean = (table[band, 0.65] - table[band, 0.35]) / (0.3 * vdd)
-            lower = (table[band, 0.5] - table[band, 0.35]) / (0.15 * vdd)
-            upper = (table[band, 0.65] - table[band, 0.5]) / (0.15 * vdd)
-            deviations.append(100 * max(abs(lower - mean), abs(upper - mean)) / mean)
+    deviations = [slope_deviation(table, band, vdd) for band in BANDS if touches_target(ranges[band])]
 
     if not overlaps or not deviations:
         raise ngspice.SimulationError("no band reaches 3.2 to 4.8 GHz")
     return {
-        "f_low_ghz": min(table[band, 0.35] for band in BANDS),
-        "f_high_ghz": table[0, 0.65],
+        "f_low_ghz": min(table[band, ENDS[0]] for band in BANDS),
+        "f_high_ghz": table[0, ENDS[1]],
         "overlap_min_pct": min(overlaps),
         "slope_dev_max_pct": max(deviations),
     }
 
 
+# TRACKING AFTER CALIBRATION
+def chosen_bands(table, targets=TARGETS):
+    """Band for each target (GHz) at the calibration temperature, by the most room to both ends."""
+    ranges = band_ranges(table)
+    bottoms = [ranges[band][0] * 1e9 for band in BANDS]
+    tops = [ranges[band][1] * 1e9 for band in BANDS]
+    try:
+        return {target: linear.headroom_band(bottoms, tops, target * 1e9) for target in targets}
+    except ValueError as error:
+        raise ngspice.SimulationError(f"band choice: {error}") from None
+
+
+def room_pct(target, bottom, top):
+    """Least distance of the target from either end of a band, in percent of the target."""
+    if not (math.isfinite(bottom) and math.isfinite(top)) or top <= bottom:
+        raise ngspice.SimulationError(f"band ends {bottom} and {top} GHz do not rise")
+    return 100 * min(target - bottom, top - target) / target
+
+
+def tracking(ends_by_temperature, bands):
+    """Room in percent of every target in its chosen band at every temperature, and the least.
+
+    ends_by_temperature maps a temperature to a table of (band, level) frequencies in GHz that
+    holds at least the chosen bands at both ends of the control range; bands maps a target in
+    GHz to its band."""
+    if not ends_by_temperature or not bands:
+        raise ngspice.SimulationError("no temperature or no target for the tracking margin")
+    rooms = {}
+    for temp, table in ends_by_temperature.items():
+        for target, band in bands.items():
+            try:
+                bottom, top = table[band, ENDS[0]], table[band, ENDS[1]]
+            except KeyError:
+                raise ngspice.SimulationError(f"band {band} not measured at {temp} C") from None
+            rooms[target, temp] = room_pct(target, bottom, top)
+    return rooms, min(rooms.values())
+
+
+def moved_temperatures(corner_temp):
+    return [temp for temp in TEMPERATURE_ENDS if abs(temp - corner_temp) > 1e-6]
+
+
+def tracking_run(ctx, table):
+    bands = chosen_bands(table)
+    points = [(band, level) for band in sorted(set(bands.values())) for level in ENDS]
+    ends = {float(ctx.corner["temp"]): table}
+    for temp in moved_temperatures(float(ctx.corner["temp"])):
+        tag = f"{temp:+.0f}".replace("+", "p").replace("-", "m")
+        ends[temp] = frequencies(ctx, f"osc_temp_{tag}", points, temp)
+    rooms, least = tracking(ends, bands)
+    return bands, ends, rooms, least
+
+
 def write_table(table, path):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["band"] + [f"f_ghz_at_{level}_vdd" for level in LEVELS])
+        writer.writerow(["band"] + [f"f_ghz_at_{level:.2f}_vdd" for level in LEVELS])
         for band in BANDS:
-            writer.writerow([band] + [f"{table[band, level]:.5f}" for level in LEVELS])
+            writer.writerow([band] + [f"{table[band, level]:.5f}" if (band, level) in table else ""
+                                      for level in LEVELS])
+
+
+def write_tracking(bands, ends, rooms, path):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["target_ghz", "band", "temp_c", "f_ghz_at_0.35_vdd", "f_ghz_at_0.65_vdd", "room_pct"])
+        for target, band in bands.items():
+            for temp, table in ends.items():
+                writer.writerow([target, band, f"{temp:g}", f"{table[band, ENDS[0]]:.5f}",
+                                 f"{table[band, ENDS[1]]:.5f}", f"{rooms[target, temp]:.3f}"])
+
+
+def tracking_name(target, temp):
+    return f"tracking_{target:g}ghz_{temp:+.0f}c_pct".replace(".", "p").replace("+", "").replace("-", "m")
 
 
 def evaluate(ctx):
     table = sweep(ctx)
     write_table(table, ctx.workdir / "tuning.csv")
     result = figures(table, ctx.vdd)
+    bands, ends, rooms, least = tracking_run(ctx, table)
+    write_tracking(bands, ends, rooms, ctx.workdir / "tracking.csv")
+    for target, band in bands.items():
+        result[f"tracking_{target:g}ghz_band".replace(".", "p")] = band
+    for (target, temp), room in rooms.items():
+        result[tracking_name(target, temp)] = room
+    result["tracking_margin_min_pct"] = least
     result["start_min"] = start_check(ctx)
     return result
 
@@ -217,8 +340,8 @@ def main():
     except ngspice.SimulationError as error:
         print(f"osc: {error}", file=sys.stderr)
         return 1
-    for name in ("f_low_ghz", "f_high_ghz", "overlap_min_pct", "start_min", "slope_dev_max_pct"):
-        print(f"{name} = {result[name]:.4g}")
+    for name, value in result.items():
+        print(f"{name} = {value:.4g}")
     return 0
 
 

@@ -27,17 +27,19 @@ def read_table(folder):
         if len(row) != len(osc.LEVELS) + 1:
             raise ngspice.SimulationError(f"short row in {path}: {row}")
         band = int(row[0])
+        # a band far from 3.2 to 4.8 GHz is measured at the ends of the control range alone
         for level, value in zip(osc.LEVELS, row[1:]):
-            table[band, level] = float(value)
+            if value or level in osc.ENDS:
+                table[band, level] = float(value)
     return table
 
 
 def plot(table, vdd, path, run="osc bench"):
     figure, axes = plt.subplots(figsize=(6, 4), dpi=110)
-    volts = [level * vdd for level in osc.LEVELS]
     colors = plt.get_cmap("viridis")
     for band in osc.BANDS:
-        axes.plot(volts, [table[band, level] for level in osc.LEVELS], marker="o", markersize=3,
+        levels = [level for level in osc.LEVELS if (band, level) in table]
+        axes.plot([level * vdd for level in levels], [table[band, level] for level in levels], marker="o", markersize=3,
                   linewidth=1, color=colors(band / (len(osc.BANDS) - 1)), label=str(band))
     axes.axhspan(osc.TARGET_LOW, osc.TARGET_HIGH, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")

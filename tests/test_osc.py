@@ -12,9 +12,19 @@ def linear_table(bottom, top, step):
     for band in osc.BANDS:
         scale = (1 + step) ** -band
         low, high = bottom * scale, top * scale
-        table[band, 0.35] = low
-        table[band, 0.5] = (low + high) / 2
-        table[band, 0.65] = high
+        for level in osc.LEVELS:
+            table[band, level] = low + (high - low) * (level - 0.35) / 0.3
+    return table
+
+
+def bend(table, steps, bands=osc.BANDS):
+    """Gives each band the frequency steps between adjacent levels in the ratio of steps."""
+    for band in bands:
+        low, high = table[band, 0.35], table[band, 0.65]
+        total = 0.0
+        for level, size in zip(osc.LEVELS[1:], steps):
+            total += size
+            table[band, level] = low + (high - low) * total / sum(steps)
     return table
 
 
@@ -39,7 +49,7 @@ def test_gap_is_negative():
 
 def open_gap(table, band, size):
     table[band, 0.35] = table[band + 1, 0.65] + size
-    table[band, 0.5] = (table[band, 0.35] + table[band, 0.65]) / 2
+    bend(table, (1,) * 6, bands=[band])
 
 
 def test_worst_pair_in_both_orders():
@@ -52,21 +62,69 @@ def test_worst_pair_in_both_orders():
         assert osc.figures(table, VDD)["overlap_min_pct"] == pytest.approx(expected)
 
 
-def test_slope_deviation_known_answer():
+def test_straight_curve_reads_zero():
+    assert osc.figures(linear_table(4.0, 5.0, 0.1), VDD)["slope_dev_max_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_bend_known_answer():
+    # Steps 1, 2, 3, 3, 2, 1 against their mean of 2: the end and middle steps are 50% off.
+    table = bend(linear_table(4.0, 5.0, 0.1), (1, 2, 3, 3, 2, 1))
+    assert osc.figures(table, VDD)["slope_dev_max_pct"] == pytest.approx(50.0, abs=1e-6)
+
+
+def test_bend_the_other_way_reads_the_same():
+    table = bend(linear_table(4.0, 5.0, 0.1), (3, 2, 1, 1, 2, 3))
+    assert osc.figures(table, VDD)["slope_dev_max_pct"] == pytest.approx(50.0, abs=1e-6)
+
+
+def test_half_range_slopes_do_not_hide_a_bend():
+    # Local gains of 4.0, 6.6, 8.3, 8.3, 6.8 and 4.9 GHz/V average 6.4833, so the first is
+    # 2.4833 / 6.4833 = 38.30% under the mean, while both halves are within 1.5% of it.
     table = linear_table(4.0, 5.0, 0.1)
+    gains = (4.0, 6.6, 8.3, 8.3, 6.8, 4.9)
     for band in osc.BANDS:
-        low, high = table[band, 0.35], table[band, 0.65]
-        table[band, 0.5] = low + 0.6 * (high - low)
-    # Lower half gains 1.2 times the mean, upper half 0.8 times.
-    assert osc.figures(table, VDD)["slope_dev_max_pct"] == pytest.approx(20.0, abs=1e-6)
+        value = table[band, 0.35]
+        for level, gain in zip(osc.LEVELS[1:], gains):
+            value += gain * 0.05 * VDD
+            table[band, level] = value
+    assert osc.figures(table, VDD)["slope_dev_max_pct"] == pytest.approx(38.30, abs=0.01)
+
+
+def test_worst_band_in_both_orders():
+    for first, second in (((1, 2, 3, 3, 2, 1), (2, 2, 3, 2, 2, 1)), ((2, 2, 3, 2, 2, 1), (1, 2, 3, 3, 2, 1))):
+        table = linear_table(4.0, 5.0, 0.1)
+        bend(table, first, bands=[2])
+        bend(table, second, bands=[4])
+        assert osc.figures(table, VDD)["slope_dev_max_pct"] == pytest.approx(50.0, abs=1e-6)
 
 
 def test_only_bands_near_target_count():
     table = linear_table(4.0, 5.0, 0.1)
     for level in osc.LEVELS:
-        table[15, level] = table[14, 0.35] * 0.5 + level   # far below 3.2 GHz, rough slope
-    table[15, 0.5] = table[15, 0.35] + 0.9 * (table[15, 0.65] - table[15, 0.35])
+        table[15, level] = table[14, 0.35] * 0.5 + level   # far below 3.2 GHz
+    bend(table, (1, 5, 1, 1, 1, 1), bands=[15])
     assert osc.figures(table, VDD)["slope_dev_max_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_far_band_needs_only_its_ends():
+    table = linear_table(4.0, 5.0, 0.1)
+    for level in osc.LEVELS[1:-1]:
+        del table[15, level]
+    assert osc.figures(table, VDD)["slope_dev_max_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_missing_level_fails():
+    table = linear_table(4.0, 5.0, 0.1)
+    del table[3, 0.45]
+    with pytest.raises(ngspice.SimulationError):
+        osc.figures(table, VDD)
+
+
+def test_local_fall_fails():
+    table = linear_table(4.0, 5.0, 0.1)
+    table[3, 0.55] = table[3, 0.5] - 0.01
+    with pytest.raises(ngspice.SimulationError):
+        osc.figures(table, VDD)
 
 
 def test_falling_band_fails():
@@ -81,8 +139,92 @@ def test_missing_target_fails():
         osc.figures(linear_table(8.0, 10.0, 0.01), VDD)
 
 
-def test_missing_point_fails():
+def test_missing_end_fails():
     table = linear_table(4.0, 5.0, 0.1)
-    del table[7, 0.5]
+    del table[12, 0.65]
     with pytest.raises(ngspice.SimulationError):
         osc.figures(table, VDD)
+
+
+# TRACKING AFTER CALIBRATION
+def band_ends(ranges):
+    return {(band, level): value for band, (bottom, top) in ranges.items()
+            for level, value in ((0.35, bottom), (0.65, top))}
+
+
+def test_room_known_answer():
+    assert osc.room_pct(4.8, 4.0, 5.0) == pytest.approx(100 * 0.2 / 4.8)
+    assert osc.room_pct(4.8, 4.6, 6.0) == pytest.approx(100 * 0.2 / 4.8)
+    assert osc.room_pct(4.8, 3.64, 4.75) == pytest.approx(-100 * 0.05 / 4.8)
+
+
+def test_room_of_a_falling_band_fails():
+    with pytest.raises(ngspice.SimulationError):
+        osc.room_pct(4.0, 4.5, 3.5)
+    with pytest.raises(ngspice.SimulationError):
+        osc.room_pct(4.0, float("nan"), 4.5)
+
+
+def test_chosen_band_known_answer():
+    # Band 1 spans 3.636 to 4.545 GHz and leaves 4.0 GHz 9.1% from its bottom, more room than
+    # band 0 (0 at its bottom) or band 2 (3.3% from its top).
+    bands = osc.chosen_bands(linear_table(4.0, 5.0, 0.1), targets=(4.0,))
+    assert bands == {4.0: 1}
+
+
+def test_tracking_worst_in_both_orders():
+    bands = {3.2: 8, 4.8: 3}
+    calibration = band_ends({8: (2.9, 3.6), 3: (4.2, 5.3)})
+    for hot, cold in ((4.75, 5.0), (5.0, 4.75)):
+        ends = {25.0: calibration,
+                125.0: band_ends({8: (2.8, 3.5), 3: (4.1, hot)}),
+                -40.0: band_ends({8: (3.0, 3.7), 3: (4.3, cold)})}
+        rooms, least = osc.tracking(ends, bands)
+        assert least == pytest.approx(-100 * 0.05 / 4.8)
+        assert rooms[3.2, 25.0] == pytest.approx(100 * 0.3 / 3.2)
+        assert rooms[3.2, -40.0] == pytest.approx(100 * 0.2 / 3.2)
+        assert len(rooms) == 6
+
+
+def test_tracking_calibration_temperature_counts():
+    bands = {4.0: 5}
+    ends = {25.0: band_ends({5: (3.95, 4.6)}), 125.0: band_ends({5: (3.7, 4.4)})}
+    rooms, least = osc.tracking(ends, bands)
+    assert least == pytest.approx(100 * 0.05 / 4.0)
+
+
+def test_tracking_band_missing_at_a_temperature_fails():
+    ends = {25.0: band_ends({3: (4.2, 5.3)}), 125.0: band_ends({4: (4.1, 5.0)})}
+    with pytest.raises(ngspice.SimulationError):
+        osc.tracking(ends, {4.8: 3})
+
+
+def test_tracking_garbled_band_fails():
+    ends = {25.0: band_ends({3: (4.2, 5.3)}), 125.0: band_ends({3: (5.0, 4.1)})}
+    with pytest.raises(ngspice.SimulationError):
+        osc.tracking(ends, {4.8: 3})
+    with pytest.raises(ngspice.SimulationError):
+        osc.tracking({}, {4.8: 3})
+
+
+def test_moved_temperatures():
+    assert osc.moved_temperatures(25.0) == [-40.0, 125.0]
+    assert osc.moved_temperatures(125.0) == [-40.0]
+    assert osc.moved_temperatures(-40.0) == [125.0]
+
+
+def test_tracking_names():
+    assert osc.tracking_name(4.8, 125.0) == "tracking_4p8ghz_125c_pct"
+    assert osc.tracking_name(3.2, -40.0) == "tracking_3p2ghz_m40c_pct"
+    assert osc.tracking_name(4.0, 25.0) == "tracking_4ghz_25c_pct"
+
+
+def test_temperature_check():
+    log = "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n" * 2
+    osc.check_temperature(log, 125.0, 2)
+    with pytest.raises(ngspice.SimulationError):
+        osc.check_temperature(log, 125.0, 3)
+    with pytest.raises(ngspice.SimulationError):
+        osc.check_temperature(log.replace("125.000000", "25.000000", 1), 125.0, 2)
+    with pytest.raises(ngspice.SimulationError):
+        osc.check_temperature("", -40.0, 1)
