@@ -16,7 +16,7 @@ TARGET_LOW = 3.2
 TARGET_HIGH = 4.8
 TARGETS = (3.2, 4.0, 4.8)
 TEMPERATURE_ENDS = (-40.0, 125.0)
-PERIODS = 4                   # periods averaged per point
+PERIODS = 3                   # periods averaged per point
 SETTLE_PERIODS = 2
 START_PERIODS = 10
 IMBALANCE = 0.002             # V between the two nodes of a stage at the start
@@ -25,8 +25,12 @@ IMBALANCE = 0.002             # V between the two nodes of a stage at the start
 # The period guess sets only the run length and the time step. A guess far too short makes a
 # measure fail, which stops the bench, so a wrong guess can never pass silently.
 FASTEST_PERIOD = {"ss": 0.24e-9, "tt": 0.17e-9, "ff": 0.13e-9}   # band 0 at 0.35 VDD
-BAND_STEP = {"ss": 0.20, "tt": 0.16, "ff": 0.12}                # period growth per band code
+BAND_STEP = {"ss": 0.26, "tt": 0.24, "ff": 0.20}                # period growth per band code
 MARGIN = 1.4
+# Once a band's ends are measured, its other points need a smaller margin: the middle levels lie
+# between the ends, and a temperature end moves a band by less than a quarter.
+KNOWN_MARGIN = 1.1
+TEMPERATURE_MARGIN = 1.25
 STEPS_PER_PERIOD = 80
 # The BSIM-CMG devices stall the time step on slow bands above about 5 ps.
 LONGEST_STEP = 4e-12
@@ -91,11 +95,12 @@ def check_temperature(log, temp, runs):
         raise ngspice.SimulationError(f"asked for {runs} runs at {temp} C, the log shows {seen}")
 
 
-def frequencies(ctx, name, points, temp=None):
+def frequencies(ctx, name, points, temp=None, periods=None):
     """Frequency in GHz at each (band, level) point, from one deck.
 
-    With temp, the deck runs at that temperature through option temp after the corner's header,
-    and the log must show it for every run."""
+    periods gives each point's expected period in seconds, margin included, and defaults to the
+    band's guess. With temp, the deck runs at that temperature through option temp after the
+    corner's header, and the log must show it for every run."""
     vdd = ctx.vdd
     half = vdd / 2
     # Every run skips the operating point (uic), which fails with the divider and the bias loop in
@@ -107,7 +112,7 @@ def frequencies(ctx, name, points, temp=None):
     names = []
     current = None
     for band, level in points:
-        period = period_guess(ctx, band)
+        period = period_guess(ctx, band) if periods is None else periods[band, level]
         settle = SETTLE_PERIODS * period
         stop = settle + (PERIODS + 1.5) * period
         if band != current:
@@ -139,11 +144,21 @@ def frequencies(ctx, name, points, temp=None):
 def sweep(ctx):
     """Every band at both ends of the control range, and the bands that reach 3.2 to 4.8 GHz
     at every level."""
-    table = frequencies(ctx, "osc_sweep", [(band, level) for band in BANDS for level in ENDS])
-    near = [band for band in BANDS if touches_target((table[band, ENDS[0]], table[band, ENDS[1]]))]
-    inner = [(band, level) for band in near for level in LEVELS if level not in ENDS]
-    if inner:
-        table.update(frequencies(ctx, "osc_slope", inner))
+    bottom, top = ENDS
+    table = frequencies(ctx, "osc_bottom", [(band, bottom) for band in BANDS])
+    # A top far slower than its bottom overruns the run and fails a measure, and one a little
+    # slower fails the rise check in figures.
+    periods = {(band, top): KNOWN_MARGIN / (table[band, bottom] * 1e9) for band in BANDS}
+    table.update(frequencies(ctx, "osc_top", list(periods), periods=periods))
+    near = [band for band in BANDS if touches_target((table[band, bottom], table[band, top]))]
+    periods = {}
+    for band in near:
+        for level in LEVELS[1:-1]:
+            share = (level - bottom) / (top - bottom)
+            expected = table[band, bottom] + share * (table[band, top] - table[band, bottom])
+            periods[band, level] = KNOWN_MARGIN / (expected * 1e9)
+    if periods:
+        table.update(frequencies(ctx, "osc_slope", list(periods), periods=periods))
     return table
 
 
@@ -290,7 +305,8 @@ def tracking_run(ctx, table):
     ends = {float(ctx.corner["temp"]): table}
     for temp in moved_temperatures(float(ctx.corner["temp"])):
         tag = f"{temp:+.0f}".replace("+", "p").replace("-", "m")
-        ends[temp] = frequencies(ctx, f"osc_temp_{tag}", points, temp)
+        periods = {point: TEMPERATURE_MARGIN / (table[point] * 1e9) for point in points}
+        ends[temp] = frequencies(ctx, f"osc_temp_{tag}", points, temp, periods)
     rooms, least = tracking(ends, bands)
     return bands, ends, rooms, least
 
