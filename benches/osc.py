@@ -25,7 +25,7 @@ IMBALANCE = 0.002             # V between the two nodes of a stage at the start
 # The period guess sets only the run length and the time step. A guess far too short makes a
 # measure fail, which stops the bench, so a wrong guess can never pass silently.
 FASTEST_PERIOD = {"ss": 0.24e-9, "tt": 0.17e-9, "ff": 0.13e-9}   # band 0 at 0.35 VDD
-BAND_STEP = {"ss": 0.26, "tt": 0.24, "ff": 0.20}                # period growth per band code
+BAND_STEP = {"ss": 0.20, "tt": 0.16, "ff": 0.12}                # period growth per band code
 MARGIN = 1.4
 # Once a band's ends are measured, its other points need a smaller margin: the middle levels lie
 # between the ends, and a temperature end moves a band by less than a quarter.
@@ -113,7 +113,9 @@ def frequencies(ctx, name, points, temp=None, periods=None):
     current = None
     for band, level in points:
         period = period_guess(ctx, band) if periods is None else periods[band, level]
-        settle = SETTLE_PERIODS * period
+        # The settling time stays at the band's guess: a ring started from its snapshot needs
+        # it whatever its period.
+        settle = SETTLE_PERIODS * period_guess(ctx, band)
         stop = settle + (PERIODS + 1.5) * period
         if band != current:
             control += band_code(ctx, band)

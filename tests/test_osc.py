@@ -228,3 +228,26 @@ def test_temperature_check():
         osc.check_temperature(log.replace("125.000000", "25.000000", 1), 125.0, 2)
     with pytest.raises(ngspice.SimulationError):
         osc.check_temperature("", -40.0, 1)
+
+
+# TUNING TABLE
+def test_table_round_trip_keeps_blank_levels(tmp_path):
+    from benches import plot_tuning
+    table = linear_table(4.0, 5.0, 0.1)
+    for level in osc.LEVELS[1:-1]:
+        del table[15, level]
+    osc.write_table(table, tmp_path / "tuning.csv")
+    back = plot_tuning.read_table(tmp_path)
+    assert set(back) == set(table)
+    assert back[3, 0.45] == pytest.approx(table[3, 0.45], abs=1e-5)
+
+
+def test_table_with_a_blank_end_fails(tmp_path):
+    from benches import plot_tuning
+    table = linear_table(4.0, 5.0, 0.1)
+    osc.write_table(table, tmp_path / "tuning.csv")
+    text = (tmp_path / "tuning.csv").read_text().splitlines()
+    text[5] = text[5].rsplit(",", 1)[0] + ","
+    (tmp_path / "tuning.csv").write_text("\n".join(text) + "\n")
+    with pytest.raises(ValueError):
+        plot_tuning.read_table(tmp_path)
