@@ -123,7 +123,7 @@ After that cut, the slowest band at ff_cold started at 2.92 GHz (osc, schematic,
 
 ### Tuning curve steeper at mid-range than its mean
 
-The model bench's band table (nine control levels from one slow vctrl ramp a band, model bench, tt, schematic) shows each band's local gain running from 0.4 to 0.5 of its 0.35 to 0.65 VDD mean at the ends of that range to 1.3 times it at 0.5 VDD. Band 0 has 9.2 GHz/V as its mean and 12.1 GHz/V between 0.45 and 0.5 VDD. The osc bench's slope figure compares the two half-range means with the whole, and for a curve this symmetric they agree within its 10%, so it does not see the bend. The trim measures the mean while the loop locks near the middle, so the trimmed code is 17 where the slope at the lock point asks for 13, and the bandwidth comes out near 18 MHz at tt instead of 14. At ff_cold the same bend gives codes 16 and 17 where the local slope asks for 11 to 13, and bandwidths of 20.1 to 22.0 MHz, above the specification's 20 MHz at every N and mode (model bench, ff_cold, model fitted to the schematic). It is not fixed, and the model bench prints both codes at every N and mode. With the steered pumps and the 2.5 kOhm filter the same trim gives 16.50 to 16.63 MHz at ff_cold, 14.58 to 14.85 MHz at tt and 12.70 to 13.13 MHz at ss_hot, inside the specification's range, with codes of 31 to 33 at ff_cold where the local slope asks for 23 to 25 (model bench, every corner, model fitted to the schematic). A converter ring took the bend out but was not kept for its noise (see below), so the bend stays open.
+The model bench's band table (nine control levels from one slow vctrl ramp a band, model bench, tt, schematic) shows each band's local gain running from 0.4 to 0.5 of its 0.35 to 0.65 VDD mean at the ends of that range to 1.3 times it at 0.5 VDD. Band 0 has 9.2 GHz/V as its mean and 12.1 GHz/V between 0.45 and 0.5 VDD. The osc bench's slope figure compares the two half-range means with the whole, and for a curve this symmetric they agree within its 10%, so it does not see the bend. The trim measures the mean while the loop locks near the middle, so the trimmed code is 17 where the slope at the lock point asks for 13, and the bandwidth comes out near 18 MHz at tt instead of 14. At ff_cold the same bend gives codes 16 and 17 where the local slope asks for 11 to 13, and bandwidths of 20.1 to 22.0 MHz, above the specification's 20 MHz at every N and mode (model bench, ff_cold, model fitted to the schematic). It is not fixed, and the model bench prints both codes at every N and mode. With the steered pumps and the 2.5 kOhm filter the same trim gives 16.50 to 16.63 MHz at ff_cold, 14.58 to 14.85 MHz at tt and 12.70 to 13.13 MHz at ss_hot, inside the specification's range, with codes of 31 to 33 at ff_cold where the local slope asks for 23 to 25 (model bench, every corner, model fitted to the schematic). The osc bench now takes the local gain between seven levels and reads 38.4, 27.3 and 43.0% at tt, ss_hot and ff_cold, and its tracking margin after calibration is -1.1, -9.9 and -5.1% (osc, schematic). A converter ring took the bend and the drift out but was not kept for its noise (see below), so both stay open.
 
 ### Phase noise above the ring's share of the jitter budget
 
@@ -147,11 +147,11 @@ The loop bench's start-up run of the whole core, which ramps the supply over 20 
 
 ### Local gain off by 33% at the slow and cold crossing
 
-At the slow and cold crossing (ss devices at -40 C) the osc bench read band 0 at 5.27, 5.86 and 7.02 GHz at 0.35, 0.5 and 0.65 VDD, so the gain over the lower half of the range is about half that over the upper half, and the local gain is 32.5% from the band's mean against the project row's 10% (make crossings, slow_cold, schematic). The range, overlap and start rows held there (1.22 to 7.02 GHz, 36.6%, both states start). At -40 C the slow devices put the starved stages in weak inversion over the lower part of the control range, where the stage current, and the frequency with it, rises exponentially with vctrl. The trim takes the mean gain between 0.35 and 0.65 VDD, so at this crossing it would read a gain well away from the one at the lock point. It stays open on signoff/pending. The converter ring that was tried read 16.6% at the same crossing, in band 1 between 0.35 and 0.40 VDD (osc, ss_hot at -40 C, schematic, run osc_ss_cold_r2). The input pair's slvt devices there run at a few microamperes, so their 1/gm adds to the degeneration at the bottom of the range.
+At the slow and cold crossing (ss devices at -40 C) the osc bench read band 0 at 5.27, 5.86 and 7.02 GHz at 0.35, 0.5 and 0.65 VDD, so the gain over the lower half of the range is about half that over the upper half, and the local gain is 32.5% from the band's mean against the project row's 10% (make crossings, slow_cold, schematic). The range, overlap and start rows held there (1.22 to 7.02 GHz, 36.6%, both states start). At -40 C the slow devices put the starved stages in weak inversion over the lower part of the control range, where the stage current, and the frequency with it, rises exponentially with vctrl. The trim takes the mean gain between 0.35 and 0.65 VDD, so at this crossing it would read a gain well away from the one at the lock point. It stays open on signoff/pending, and the osc bench's local-gain figure now reads 76.7% there (osc, ss_hot at -40 C, schematic). The converter ring that was tried read 16.6% at the same crossing, in band 1 between 0.35 and 0.40 VDD (osc, ss_hot at -40 C, schematic). The input pair's slvt devices there run at a few microamperes, so their 1/gm adds to the degeneration at the bottom of the range.
 
 ### Converter ring too slow with the cross-coupled pair on the rails
 
-The first converter ring starved only the inverters, through 1:4 mirrors of the converter, and left the cross-coupled pairs on the supplies. Band 0 ran at 2.5 to 3.4 GHz over 0.50 to 0.65 VDD, and at 0.35 VDD its edges came too irregularly to measure (development deck with the osc sweep's points, tt, schematic). The starved inverters barely overcame the unstarved pairs. The pairs now share each stage's header and footer.
+The first converter ring starved only the inverters, through 1:4 mirrors of the converter, and left the cross-coupled pairs on the supplies. Band 0 ran at 2.5 to 3.4 GHz over 0.50 to 0.65 VDD, and at 0.35 VDD its edges came too irregularly to measure (development deck with the osc sweep's points, tt, schematic). The starved inverters barely overcame the unstarved pairs, so the pairs were put on each stage's header and footer too.
 
 ### Converter ring bent by 22% with 40 nm inverters
 
@@ -163,7 +163,7 @@ With I0 from a diode far below its zero-temperature-coefficient point, the ring'
 
 ### Converter noise far above the ring's share of the budget
 
-The converter ring met the slope and tracking rows at tt, ss_hot and ff_cold (osc, schematic: local gain within 6.8, 9.4 and 7.4% of each band's mean, tracking margin 11.1, 11.9 and 12.9%), but its phase noise is far over budget. The ring noise estimate gives L(1 MHz) of -67.8 dBc/Hz at tt (band 3, 0.5 VDD, 5.01 GHz, 662 uW with the converter), against -88.3 for the ring before it. The converter's mirrors and sink, which the estimate puts in its taps group because their gates sit on internal nodes, give -72.9 dBc/Hz thermal and -69.5 flicker, the stage devices only -90.2 (ring_noise, tt, schematic, an estimate). The control current is common to all four stages, so its noise moves the frequency in full, while each stage's own noise is averaged over four, and it is mirrored 1:8 from branches of about 30 uA. A .noise run of the converter with one header mirror (ss_hot, 0.5 VDD, schematic, development deck) puts 54% of the header's noise at 1 MHz in the sink that sets I0 (Nsk, 2 fins at 20 nm, mostly flicker), 29% in the mirror devices Npc, Nmi and Npd, and 7% in the resistors, which the estimate leaves out since it reads transistors only. At ss_hot the estimate did not run: its doubled kicks came out 12% off twice the single kick against its 10% check, and it sizes its kicks from the ring supply's mean current, which then carried the converter's static current too. Scaling the converter up to 1:1 mirrors would gain about 9 dB for another 1.1 mW, still short. The ring went back to the fixed header and vctrl footer, and the bend and the drift stay open. A linear ring within the noise budget needs the tuning current from each stage's own devices, or a converter carrying most of the ring's current.
+The converter ring met the slope and tracking rows at tt, ss_hot and ff_cold (osc, schematic: local gain within 6.8, 9.4 and 7.4% of each band's mean, tracking margin 11.1, 11.9 and 12.9%), but its phase noise is far over budget. The ring noise estimate gives L(1 MHz) of -67.8 dBc/Hz at tt (band 3, 0.5 VDD, 5.01 GHz, 662 uW with the converter), against -88.3 for the ring before it. The converter's mirrors and sink, which the estimate puts in its taps group because their gates sit on internal nodes, give -72.9 dBc/Hz thermal and -69.5 flicker, the stage devices only -90.2 (ring_noise, tt, schematic, an estimate). The control current is common to all four stages, so its noise moves the frequency in full, while each stage's own noise is averaged over four, and it is mirrored 1:8 from branches of about 30 uA. A .noise run of the converter with one header mirror (ss_hot, 0.5 VDD, schematic, development deck) puts 54% of the header's noise at 1 MHz in the sink that sets I0 (Nsk, 2 fins at 20 nm, mostly flicker), 29% in the mirror devices Npc, Nmi and Npd, and 7% in the resistors, which the estimate leaves out since it reads transistors only. At ss_hot the estimate did not run: its doubled kicks came out 12% off twice the single kick against its 10% check, and it sizes its kicks from the ring supply's mean current, which then carried the converter's static current too. By the same .noise run, a converter scaled up to 1:1 mirrors would gain about 9 dB for another 1.1 mW, still short. The ring went back to the fixed header and vctrl footer, and the bend and the drift stay open. A linear ring within the noise budget needs the tuning current from each stage's own devices, or a converter carrying most of the ring's current.
 
 ## charge_pump
 
