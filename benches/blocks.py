@@ -1,5 +1,6 @@
 """Block measurements at the bench's corner, and their fit into the loop model's parameters."""
 
+import math
 import re
 
 import numpy as np
@@ -541,6 +542,354 @@ def reset_delay(ctx, hold_v):
     except ValueError as error:
         raise ngspice.SimulationError(str(error)) from None
     return reset_delay_from(data, ctx.vdd)
+
+
+# PULSE GAIN
+# Net charge per comparison against the V delay, with the detectors, pump_logic, both pumps,
+# bias_gen and loop_filter on transistors and R and V from two driven clock paths, as the
+# detector_offset bench measures it. Each (code, x2) takes one run with every delay in sequence.
+# x2 off is double-sampling mode (four PFDs, pump 2 on), x2 on is conventional mode (PFD0 and
+# PFD180, pump 2 off).
+PULSE_DELAYS = (-50e-12, -20e-12, -5e-12, 0.0, 5e-12, 20e-12, 50e-12)   # V against R
+PULSE_FIT_SPAN = 20e-12          # the gain is the slope over the delays within this of zero
+PULSE_FIRST_EDGE = 1e-9
+PULSE_COMPARISON = 1.25e-9       # one reference edge to the next
+PULSE_RELEASE = 2e-9             # both quad_dividers leave reset together
+PULSE_ENABLE = 3.5e-9
+PULSE_FIRST_WINDOW_EDGE = 8      # the first comparison of each detector (edges 4 to 7) reads low
+PULSE_SLOTS = 4                  # reference edges a window, every detector once
+PULSE_SPACING = PULSE_SLOTS + 1  # one comparison at the new delay before each window
+PULSE_WINDOW_LAG = 0.6e-9        # windows open and close between comparisons
+PULSE_MAX_STEP = 2e-12
+# START-UP
+# One start-up transient takes every setting in turn with the PFDs off, and each pulse run starts
+# from the state at the end of its own segment. The first segment settles from the supply ramp
+# (DN holds about 100 ns at ss_hot), the later ones from a code or x2 step.
+PULSE_STARTUP_FIRST = 200e-9
+PULSE_STARTUP_NEXT = 100e-9
+PULSE_STARTUP_CHECK = 40e-9      # before the end of a segment, against its end
+PULSE_STARTUP_STEP = 50e-12
+PULSE_STARTUP_EDGE = 2e-9
+PULSE_SETTLED = 0.2e-3           # V
+PULSE_CELLS = ("pfd", "pump_logic", "charge_pump", "bias_gen", "loop_filter")
+PULSE_PHASES = ("0", "90", "180", "270")
+
+
+def pulse_comparisons(x2):
+    """Comparisons a window: four in double-sampling mode, two in conventional mode."""
+    return PULSE_SLOTS // 2 if x2 else PULSE_SLOTS
+
+
+def pulse_window(index):
+    """(start, stop) of the charge window of PULSE_DELAYS[index]."""
+    start = PULSE_FIRST_EDGE + (PULSE_FIRST_WINDOW_EDGE + PULSE_SPACING * index) * PULSE_COMPARISON \
+        + PULSE_WINDOW_LAG
+    return start, start + PULSE_SLOTS * PULSE_COMPARISON
+
+
+def pulse_edge_delay(edge):
+    """Delay of V edge number edge; each delay starts one comparison ahead of its window."""
+    index = (edge - PULSE_FIRST_WINDOW_EDGE) // PULSE_SPACING
+    return PULSE_DELAYS[min(len(PULSE_DELAYS) - 1, max(0, index))]
+
+
+def pulse_stop():
+    return pulse_window(len(PULSE_DELAYS) - 1)[1] + 50e-12
+
+
+def pulse_clock(delayed, stop):
+    # 40 ps edges, 50% duty
+    points = ["0 0"]
+    level, edge = 0, 0
+    while True:
+        time = PULSE_FIRST_EDGE + edge * PULSE_COMPARISON + (pulse_edge_delay(edge) if delayed else 0.0)
+        if time >= stop:
+            break
+        points.append(f"{time:.6e} {{{level}*vdd}}")
+        level ^= 1
+        points.append(f"{time + 40e-12:.6e} {{{level}*vdd}}")
+        edge += 1
+    return "PWL(" + " ".join(points) + ")"
+
+
+def pulse_pins(code, x2):
+    """Static pin levels (shares of VDD) of one setting."""
+    pins = {f"code{bit}": level for bit, level in enumerate(bits(code))}
+    pins.update({"pump_x2": x2, "pump2_en": 1 - x2})
+    return pins
+
+
+def pulse_blocks(enables):
+    """PFDs, pump_logic, pumps, bias and filter; enables names the enable net of each PFD."""
+    lines = []
+    for phase, enable in zip(PULSE_PHASES, enables):
+        lines.append(f"Xpfd{phase} r{phase} v{phase} {enable} up{phase} dn{phase} vdd 0 pfd")
+    codes = " ".join(f"code{bit}" for bit in range(6))
+    lines += [
+        "Xlogic up0 up90 up180 up270 dn0 dn90 dn180 dn270 pump2_en up1 dn1 up2 dn2 overlap vdd 0 pump_logic",
+        "Coverlap overlap 0 2f",
+        f"Xpump1 up1 dn1 pump_x2 {codes} pb0 pb1 pb2 pb3 vctrl vdd 0 charge_pump",
+        f"Xpump2 up2 dn2 0 {codes} pb0 pb1 pb2 pb3 vctrl vdd 0 charge_pump",
+        "Xbias pb0 pb1 pb2 pb3 vdd 0 bias_gen",
+        "Xfilter vctrl 0 0 0 vdd 0 loop_filter",
+    ]
+    for net in [f"{side}{phase}" for side in ("up", "dn") for phase in PULSE_PHASES] + ["up1", "dn1", "up2", "dn2"]:
+        lines.append(f"Cw_{net} {net} 0 {{wire_cap}}")
+    return lines
+
+
+def pulse_held_nodes(netlist):
+    """Internal nodes and undriven output nets of the blocks that the pulse runs start in state."""
+    # imported here, since benches.loop imports this module
+    from benches.loop import subckt_nodes
+    driven = {"vdd", "0", "vctrl", "pump_x2", "pump2_en", "pfd_en", "pfd_off"}
+    driven.update(f"code{bit}" for bit in range(6))
+    driven.update(f"{side}{phase}" for side in "rv" for phase in PULSE_PHASES)
+    nodes = []
+    for line in pulse_blocks(["pfd_en"] * 4):
+        fields = line.split()
+        if not line.startswith("X"):
+            continue
+        ports, inner = subckt_nodes(netlist, fields[-1])
+        nodes += [f"{fields[0].lower()}.{node}" for node in inner if node not in ports]
+        nodes += [net for net in fields[1:-1] if net not in driven and net not in nodes]
+    return nodes
+
+
+def pulse_segment_ends(count):
+    return PULSE_STARTUP_FIRST + PULSE_STARTUP_NEXT * np.arange(count)
+
+
+def pulse_startup_body(vdd, hold_v, settings):
+    """The quiet blocks with the PFDs off, each setting's pins in its own segment."""
+    ends = pulse_segment_ends(len(settings))
+    lines = [".options method=gear",
+             "Vsupply vdd 0 PWL(0 0 20n {vdd})",
+             "Vpfd_en pfd_en 0 0"]
+    lines += [f"V{side}{phase} {side}{phase} 0 0" for side in "rv" for phase in PULSE_PHASES]
+    levels = [pulse_pins(code, x2) for code, x2 in settings]
+    for pin in levels[0]:
+        points = ["0 0", f"20n {vdd * levels[0][pin]:.5f}"]
+        for index in range(1, len(settings)):
+            edge = ends[index - 1]
+            points += [f"{edge:.5e} {vdd * levels[index - 1][pin]:.5f}",
+                       f"{edge + PULSE_STARTUP_EDGE:.5e} {vdd * levels[index][pin]:.5f}"]
+        lines += [f"V{pin} {pin}_src 0 PWL({' '.join(points)})", f"R{pin} {pin}_src {pin} 1k"]
+    lines += pulse_blocks(["pfd_en"] * 4)
+
+    # vctrl held without the 100 Ohm, so that the pumps settle at exactly the level of the runs
+    lines += [f"Vhold vctrl 0 {hold_v:.5f}", f".ic v(xfilter.cz)={hold_v:.5f}"]
+    return "\n".join(lines)
+
+
+def pulse_probe(node, segment, at):
+    return f"{at}{segment}_" + re.sub(r"\W", "_", node)
+
+
+def pulse_startup_control(nodes, count):
+    ends = pulse_segment_ends(count)
+    lines = [f"tran {PULSE_STARTUP_STEP:.3e} {ends[-1]:.6e} 0 {PULSE_STARTUP_STEP:.3e} uic"]
+    for segment, end in enumerate(ends):
+        for node in nodes:
+            lines.append(f"meas tran {pulse_probe(node, segment, 'end')} find v({node}) at={end:.6e}")
+            lines.append(f"meas tran {pulse_probe(node, segment, 'check')} find v({node}) "
+                         f"at={end - PULSE_STARTUP_CHECK:.6e}")
+    return "\n".join(lines)
+
+
+def pulse_settled_states(found, nodes, count):
+    """{node: volts} at the end of each segment; a node still moving by more than PULSE_SETTLED raises.
+
+    The stacks of the off DAC bits float and drift with no effect on the current, so only the
+    bias nets and the pumps' mirror, cascode, hold and dump nodes are checked."""
+    watched = ["pb0", "pb1"] + [f"{pump}.{node}" for pump in ("xpump1", "xpump2")
+                                for node in ("gp", "gn", "pcas", "ncas", "rd_up", "rd_dn", "dump")]
+    missing = [node for node in watched if node not in nodes]
+    if missing:
+        raise ngspice.SimulationError(f"pulse start-up has no node {', '.join(missing)}")
+    states = []
+    for segment in range(count):
+        state, moving = {}, []
+        for node in nodes:
+            end = found[pulse_probe(node, segment, "end")]
+            check = found[pulse_probe(node, segment, "check")]
+            if not (math.isfinite(end) and math.isfinite(check)):
+                raise ngspice.SimulationError(f"pulse start-up left {node} at {end!r}")
+            if node in watched and abs(end - check) > PULSE_SETTLED:
+                moving.append(f"{node} {1e3 * (end - check):+.2f} mV")
+            state[node] = end
+        if moving:
+            raise ngspice.SimulationError(f"pulse start-up segment {segment} not settled: " + ", ".join(moving))
+        states.append(state)
+    return states
+
+
+def pulse_body(vdd, hold_v, code, x2, state):
+    stop = pulse_stop()
+    lines = [".options method=trap", "Vsupply vdd 0 {vdd}"]
+
+    # SOURCES
+    lines += [f"Vref_r ref_r_src 0 {pulse_clock(False, stop)}", "Rref_r ref_r_src ref_r 100",
+              f"Vref_v ref_v_src 0 {pulse_clock(True, stop)}", "Rref_v ref_v_src ref_v 100",
+              f"Vrst rst_src 0 PWL(0 {{vdd}} {PULSE_RELEASE:.4g} {{vdd}} {PULSE_RELEASE + 40e-12:.4g} 0)",
+              "Rrst rst_src rst 1k"]
+
+    # QUADRATURE PATHS
+    lines += ["Xbuf_r ref_r rclk rclkb clk_ref_r vdd 0 ref_buffer",
+              "Xbuf_v ref_v vclk vclkb clk_ref_v vdd 0 ref_buffer",
+              "Cref_r clk_ref_r 0 2f", "Cref_v clk_ref_v 0 2f",
+              "Xquad_r rclk rclkb rst r0 r90 r180 r270 vdd 0 quad_divider",
+              "Xquad_v vclk vclkb rst v0 v90 v180 v270 vdd 0 quad_divider"]
+
+    # DETECTOR AND PUMPS
+    lines += [f"Vpfd_en pfd_en_src 0 PWL(0 0 {PULSE_ENABLE:.4g} 0 {PULSE_ENABLE + 40e-12:.4g} {{vdd}})",
+              "Rpfd_en pfd_en_src pfd_en 1k",
+              "Vpfd_off pfd_off_src 0 0", "Rpfd_off pfd_off_src pfd_off 1k"]
+    for pin, level in pulse_pins(code, x2).items():
+        lines += [f"V{pin} {pin}_src 0 {vdd * level:.5f}", f"R{pin} {pin}_src {pin} 1k"]
+    enables = ["pfd_en", "pfd_off", "pfd_en", "pfd_off"] if x2 else ["pfd_en"] * 4
+    lines += pulse_blocks(enables)
+
+    # FILTER HELD
+    # The hold source takes the net charge at vctrl, and Cz starts at the held level. Charge that
+    # reaches Cz through R or from its own switches is added from the change of v(cz).
+    lines += [f"Vhold hold_src 0 {hold_v:.5f}", f"Rhold hold_src vctrl {HOLD_OHMS}"]
+
+    # START STATE
+    # .ic holds these nodes in the operating point, so every device starts with its own charge
+    held = {**state, "vctrl": hold_v, "xfilter.cz": hold_v}
+    lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in held.items()))
+    return "\n".join(lines)
+
+
+def pulse_control():
+    lines = [f"tran 1p {pulse_stop():.6e} 0 {PULSE_MAX_STEP:.3e}"]
+    for index in range(len(PULSE_DELAYS)):
+        start, stop = pulse_window(index)
+        span = f"from={start:.6e} to={stop:.6e}"
+        lines += [f"meas tran charge{index} integ i(Vhold) {span}",
+                  f"meas tran vctrl_mean{index} avg v(vctrl) {span}",
+                  f"meas tran vctrl_start{index} find v(vctrl) at={start:.6e}",
+                  f"meas tran vctrl_stop{index} find v(vctrl) at={stop:.6e}",
+                  f"meas tran cz_start{index} find v(xfilter.cz) at={start:.6e}",
+                  f"meas tran cz_stop{index} find v(xfilter.cz) at={stop:.6e}"]
+    lines += ["let filter_cz = @c.xfilter.c1[capacitance]",
+              "let filter_cp = @c.xfilter.c2[capacitance]",
+              'echo "filter_cz = $&filter_cz"',
+              'echo "filter_cp = $&filter_cp"']
+    return "\n".join(lines)
+
+
+def pulse_measure_names():
+    names = ["filter_cz", "filter_cp"]
+    for index in range(len(PULSE_DELAYS)):
+        names += [f"{key}{index}" for key in
+                  ("charge", "vctrl_mean", "vctrl_start", "vctrl_stop", "cz_start", "cz_stop")]
+    return names
+
+
+def pulse_charges(found, hold_v, vdd, comparisons):
+    """Net charge per comparison (C) into the held filter in each window of one run."""
+    missing = [name for name in pulse_measure_names() if name not in found]
+    if missing:
+        raise ngspice.SimulationError(f"pulse run has no {missing[0]}")
+    charges = []
+    for index in range(len(PULSE_DELAYS)):
+        held = found[f"vctrl_mean{index}"]
+        if abs(held - hold_v) > 0.01 * vdd:
+            raise ngspice.SimulationError(f"vctrl at {held:.4f} V, not held at {hold_v:.4f} V in window {index}")
+        total = (found[f"charge{index}"]
+                 + found["filter_cz"] * (found[f"cz_stop{index}"] - found[f"cz_start{index}"])
+                 + found["filter_cp"] * (found[f"vctrl_stop{index}"] - found[f"vctrl_start{index}"]))
+        charges.append(total / comparisons)
+    return charges
+
+
+def pulse_slope(delays_s, charges_c, span_s=PULSE_FIT_SPAN):
+    """Pulse current (A): the least-squares slope of charge per comparison against delay, over the
+    delays within span_s of zero.
+
+    The charge must rise at every step of the delay, since a later V widens UP; a curve that does
+    not, or a missing or non-finite point, raises FitError."""
+    delays = np.asarray(delays_s, dtype=float)
+    charges = np.asarray(charges_c, dtype=float)
+    if delays.ndim != 1 or delays.shape != charges.shape:
+        raise FitError(f"{delays.size} delays against {charges.size} charges")
+    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(charges))):
+        raise FitError("pulse curve holds a missing or non-finite point")
+    order = np.argsort(delays)
+    delays, charges = delays[order], charges[order]
+    if np.any(np.diff(delays) <= 0):
+        raise FitError("pulse curve repeats a delay")
+    if np.any(np.diff(charges) <= 0):
+        raise FitError("charge does not rise with the delay of V at every step of the pulse curve")
+    inner = np.abs(delays) <= span_s * (1 + 1e-9)
+    if np.count_nonzero(inner) < 3:
+        raise FitError(f"{np.count_nonzero(inner)} points within {span_s * 1e12:g} ps, need three")
+    slope, _ = np.polyfit(delays[inner], charges[inner], 1)
+    return float(slope)
+
+
+def pulse_row(code, x2, hold_v, delays_s, charges_c, dc_current_a):
+    """One fitted setting: the pulse current, its ratio to the DC current, and the whole curve."""
+    if not dc_current_a > 0:
+        raise FitError(f"DC current {dc_current_a!r} A at code {code}")
+    slope = pulse_slope(delays_s, charges_c)
+    return {"code": int(code), "x2": int(x2), "hold_v": float(hold_v), "pulse_current_a": slope,
+            "dc_current_a": float(dc_current_a), "ratio": slope / dc_current_a,
+            "delays_s": [float(d) for d in delays_s], "charges_c": [float(q) for q in charges_c]}
+
+
+def dc_pump1_current(pumps, code, x2):
+    current = 0.5 * (pumps["pump1_up_current_a"][code] + pumps["pump1_dn_current_a"][code])
+    return current * (pumps["pump1_x2_ratio"] if x2 else 1.0)
+
+
+def pulse_gain_field(rows):
+    """Parameters.pump1_pulse_gain from pulse_gain's rows: [code, x2, hold_v, ratio]."""
+    return [[row["code"], row["x2"], row["hold_v"], row["ratio"]] for row in rows]
+
+
+def pulse_settings(settings):
+    """Distinct (code, x2) pairs, x2 off first, each code 0..63 and x2 0 or 1."""
+    found = set()
+    for setting in settings:
+        try:
+            code, x2 = setting
+        except (TypeError, ValueError):
+            raise FitError(f"pulse setting {setting!r} is not (code, x2)") from None
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < parameters.CODES:
+            raise FitError(f"pulse setting code {code!r} is not 0..63")
+        if x2 not in (0, 1):
+            raise FitError(f"pulse setting x2 {x2!r} is not 0 or 1")
+        found.add((int(code), int(x2)))
+    if not found:
+        raise FitError("no pulse settings")
+    return sorted(found, key=lambda pair: (pair[1], pair[0]))
+
+
+def pulse_gain(ctx, hold_v, settings, pumps=None):
+    """Pulse fit of each (code, x2) in settings with vctrl held at hold_v (V).
+
+    Returns one pulse_row a setting. pumps (a pump_fit) gives the DC current for the ratio; without
+    it the DC current is measured here at the same hold."""
+    settings = pulse_settings(settings)
+    pumps = pump_currents(ctx, hold_v) if pumps is None else pumps
+    nodes = pulse_held_nodes(ctx.netlist.read_text())
+    log = ngspice.run(ctx, "pulse_startup", pulse_startup_body(ctx.vdd, hold_v, settings),
+                      pulse_startup_control(nodes, len(settings)))
+    names = [pulse_probe(node, segment, at) for segment in range(len(settings)) for node in nodes
+             for at in ("end", "check")]
+    states = pulse_settled_states(ngspice.measures(log, names), nodes, len(settings))
+
+    rows = []
+    for (code, x2), state in zip(settings, states):
+        name = f"pulse_code{code:02d}_x2{x2}"
+        log = ngspice.run(ctx, name, pulse_body(ctx.vdd, hold_v, code, x2, state), pulse_control())
+        found = ngspice.measures(log, pulse_measure_names())
+        charges = pulse_charges(found, hold_v, ctx.vdd, pulse_comparisons(x2))
+        rows.append(pulse_row(code, x2, hold_v, PULSE_DELAYS, charges, dc_pump1_current(pumps, code, x2)))
+    return rows
 
 
 # QUADRATURE SPACINGS

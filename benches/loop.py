@@ -620,9 +620,13 @@ def free_spacings(ctx, name):
     return loop_compare.quad_spacings(ref, *window), loop_compare.quad_spacings(fb, *window)
 
 
-def fitted_model(ctx, volts, freqs, pumps, reset, spacings):
-    return loop_compare.model_parameters(F_REF, N, ctx.vdd, volts, freqs, pumps, reset, blocks.scaled_filter(ctx),
-                                         *spacings)
+def fitted_model(ctx, volts, freqs, pumps, reset, spacings, code, vctrl, pulses=None):
+    """The model of one run and the pulse rows of its pump gain, measured at the loop's code (x2 off)
+    with vctrl held at the lock voltage unless pulses from an earlier call are given."""
+    pulses = blocks.pulse_gain(ctx, vctrl, [(code, 0)], pumps) if pulses is None else pulses
+    params = loop_compare.model_parameters(F_REF, N, ctx.vdd, volts, freqs, pumps, reset, blocks.scaled_filter(ctx),
+                                           *spacings)
+    return params.replace(pump1_pulse_gain=blocks.pulse_gain_field(pulses)), pulses
 
 
 def main():
@@ -637,7 +641,7 @@ def main():
     fitted = fitted_blocks(volts, freqs, ctx.vdd) + settling_core()
     data, free, step = run_loop(ctx, "settling", band, code, vctrl, state, START_ERROR, fitted)
     settling = settling_figures(data, ctx.vdd, volts, freqs)
-    params = fitted_model(ctx, volts, freqs, pumps, reset, free_spacings(ctx, "settling"))
+    params, pulses = fitted_model(ctx, volts, freqs, pumps, reset, free_spacings(ctx, "settling"), code, vctrl)
     settling_cmp = model_comparison(ctx, "settling", data, step, params, code)
 
     target = settling["spe_signed_ps"] * 1e-12 + TRANSISTOR_ERROR
@@ -649,7 +653,7 @@ def main():
     capacitors = (cz * ctx.param("cap_scale"), cp * ctx.param("cap_scale"))
     transistor = transistor_figures(data, ctx.vdd, capacitors, code * unit_current(ctx))
     spacings = free_spacings(ctx, "transistor")
-    params = fitted_model(ctx, volts, freqs, pumps, reset, spacings)
+    params, _ = fitted_model(ctx, volts, freqs, pumps, reset, spacings, code, vctrl, pulses)
     transistor_cmp = model_comparison(ctx, "transistor", data, step_tr, params, code,
                                       transistor["spe_signed_ps"] * 1e-12)
 

@@ -39,6 +39,7 @@ SOURCES = ("ring", "pumps", "filter_r") + CLOCK_PATH + ("out_buffer",)
 PARTS = ("ring", "pumps", "filter_r", "clock_path", "out_buffer")
 RING_OFFSETS = np.unique(np.concatenate([ring_noise.OFFSETS, [1e6]]))
 NOISE_FILE = "noise.json"
+PULSE_FILE = "pulse_gain.json"
 
 
 # FIT
@@ -48,22 +49,30 @@ def generator_note(corner):
 
 
 def hold_voltage(vdd, volts, table, reference_hz=blocks.F_REF):
-    """Mean lock voltage (V) over N = 8, 10, 12, each in the band nearest the middle of the control range."""
-    low, high = (share * vdd for share in linear.GAIN_FIT_SHARES)
-    middle = 0.5 * (low + high)
+    """Mean lock voltage (V) over N = 8, 10, 12, each in the band that linear.choose_band takes."""
+    ends = [share * vdd for share in linear.GAIN_FIT_SHARES]
+    bottoms, tops = ([float(np.interp(level, volts, row)) for row in table] for level in ends)
     locks = []
     for ratio in DIVIDE_RATIOS:
         target = ratio * reference_hz
-        inside = [float(np.interp(target, row, volts)) for row in table if row[0] <= target <= row[-1]]
-        inside = [volt for volt in inside if low <= volt <= high]
-        if not inside:
-            raise blocks.FitError(f"no band holds {target / 1e9:.1f} GHz inside the control range")
-        locks.append(min(inside, key=lambda volt: abs(volt - middle)))
+        try:
+            band = linear.headroom_band(bottoms, tops, target)
+        except ValueError as error:
+            raise blocks.FitError(str(error)) from None
+        locks.append(float(np.interp(target, table[band], volts)))
     return float(np.mean(locks))
 
 
+def pulse_settings(params):
+    """(code, x2) of every trimmed code: x2 off for double-sampling mode, on for conventional mode."""
+    codes = sorted({linear.trim_point(params, ratio)[2] for ratio in DIVIDE_RATIOS})
+    return [(code, x2) for x2 in (0, 1) for code in codes]
+
+
 def fit(ctx, log=print):
-    """Every block run at the corner and the fitted Parameters, with the time each step took."""
+    """Every block run at the corner and the fitted Parameters, with the time each step took.
+
+    Returns the parameters, the hold voltage and the pulse rows of blocks.pulse_gain."""
     started = time.monotonic()
     volts, table = blocks.band_table(ctx)
     log(f"ring_seconds = {time.monotonic() - started:.1f}")
@@ -81,9 +90,29 @@ def fit(ctx, log=print):
     spacings = blocks.quad_spacings(ctx)
     log(f"clock_seconds = {time.monotonic() - mark:.1f}")
 
+    # the trim needs only the band table, so the codes to measure in pulses come from the
+    # parameters before their pulse gain is known
     params = blocks.fit_parameters(ctx.vdd, volts, table, pumps, reset, spacings, blocks.scaled_filter(ctx),
                                    generator_note(ctx.name))
-    return params, hold
+    mark = time.monotonic()
+    pulses = blocks.pulse_gain(ctx, hold, pulse_settings(params), pumps)
+    log(f"pulse_seconds = {time.monotonic() - mark:.1f}")
+    (ctx.workdir / PULSE_FILE).write_text(json.dumps(pulses, indent=1) + "\n")
+    params = params.replace(pump1_pulse_gain=blocks.pulse_gain_field(pulses))
+    return params, hold, pulses
+
+
+def pulse_report(pulses, out=print):
+    for row in pulses:
+        tag = f"c{row['code']}_x2{row['x2']}"
+        out(f"pulse_current_ua_{tag} = {row['pulse_current_a'] * 1e6:.4f}")
+        out(f"pulse_dc_current_ua_{tag} = {row['dc_current_a'] * 1e6:.4f}")
+        out(f"pulse_ratio_{tag} = {row['ratio']:.4f}")
+        for delay, charge in zip(row["delays_s"], row["charges_c"]):
+            label = f"{'m' if delay < 0 else 'p'}{abs(delay) * 1e12:.0f}ps"
+            out(f"pulse_charge_fc_{tag}_{label} = {charge * 1e15:.5f}")
+    out(f"pulse_ratio_min = {min(row['ratio'] for row in pulses):.4f}")
+    out(f"pulse_ratio_max = {max(row['ratio'] for row in pulses):.4f}")
 
 
 # OUTPUT PHASE
@@ -351,6 +380,35 @@ def report(params, hold, out=print):
     out(f"bw_min_mhz = {worst['bw_min_hz'] / 1e6:.4f}")
     out(f"bw_max_mhz = {worst['bw_max_hz'] / 1e6:.4f}")
     out(f"pm_min_deg = {worst['pm_min_deg']:.3f}")
+    edges = edge_report(params, out)
+    return worst, edges
+
+
+def edge_report(params, out=print):
+    """Bandwidth and margin at both window edges of every N and mode, and the worst over them and
+    the natural points."""
+    rows = []
+    for mode, name in MODES:
+        for ratio in DIVIDE_RATIOS:
+            for row in linear.edge_figures(params, ratio, mode):
+                rows.append(row)
+                if row["side"] == "natural":
+                    continue
+                tag = f"{row['side']}_n{ratio}_{name}"
+                out(f"edge_frequency_ghz_{tag} = {row['frequency_hz'] / 1e9:.4f}")
+                out(f"edge_vctrl_{tag} = {row['vctrl_v']:.4f}")
+                out(f"edge_clipped_{tag} = {int(row['clipped'])}")
+                out(f"edge_kvco_ghz_per_v_{tag} = {row['kvco_hz_per_v'] / 1e9:.4f}")
+                out(f"edge_bw_mhz_{tag} = {row['bw_hz'] / 1e6:.4f}")
+                out(f"edge_pm_deg_{tag} = {row['pm_deg']:.3f}")
+    clipped = [row for row in rows if row["clipped"]]
+    if clipped:
+        out("# window edges clipped to the control range: " + ", ".join(
+            f"{row['side']} n{row['divide_ratio']} mode {row['mode_code']}" for row in clipped))
+    worst = linear.worst(rows)
+    out(f"bw_edge_min_mhz = {worst['bw_min_hz'] / 1e6:.4f}")
+    out(f"bw_edge_max_mhz = {worst['bw_max_hz'] / 1e6:.4f}")
+    out(f"pm_edge_min_deg = {worst['pm_min_deg']:.3f}")
     return worst
 
 
@@ -361,10 +419,11 @@ def main(argv=None):
     started = time.monotonic()
     ctx = ngspice.from_environment(blocks.CELLS, __file__, rest)
 
-    params, hold = fit(ctx)
+    params, hold, pulses = fit(ctx)
     parameters.save(params, ctx.workdir / "fitted.json")
     if args.fit_out:
         parameters.save(params, args.fit_out)
+    pulse_report(pulses)
     report(params, hold)
     noise_report(noise_estimate(ctx, params))
     print(f"bench_seconds = {time.monotonic() - started:.1f}")

@@ -64,18 +64,17 @@ def headroom_band(bottoms_hz, tops_hz, target_hz):
     return best
 
 
-def choose_band(params, target_hz):
-    """Band whose lock point lies in the control range and nearest its middle."""
+def band_ends_hz(params):
+    """Every band's frequency at both ends of the control range: (bottoms, tops)."""
     low, high = (share * params.supply_v for share in GAIN_FIT_SHARES)
-    middle = 0.5 * (low + high)
-    best, distance = None, math.inf
-    for band in range(len(params.band_frequencies_hz)):
-        voltage = lock_voltage_v(params, band, target_hz)
-        if low <= voltage <= high and abs(voltage - middle) < distance:
-            best, distance = band, abs(voltage - middle)
-    if best is None:
-        raise ValueError(f"no band reaches {target_hz:.4e} Hz inside the control range")
-    return best
+    bands = range(len(params.band_frequencies_hz))
+    return ([float(loop.band_frequency_hz(params, band, low)) for band in bands],
+            [float(loop.band_frequency_hz(params, band, high)) for band in bands])
+
+
+def choose_band(params, target_hz):
+    """Band that holds the target with the most room to both ends of the control range."""
+    return headroom_band(*band_ends_hz(params), target_hz)
 
 
 def trim_code(gain_hz_per_v, divide_ratio):
@@ -87,6 +86,13 @@ def trim_code(gain_hz_per_v, divide_ratio):
         raise ValueError("oscillator gain and divide ratio must be positive")
     code = round(CODE_NOMINAL * (KVCO_NOMINAL / gain_hz_per_v) * (divide_ratio / 10))
     return int(min(CODE_MAX, max(CODE_MIN, code)))
+
+
+def trim_point(params, divide_ratio):
+    """Band, lock voltage (V) and trimmed pump code at one N; the mode does not enter the trim."""
+    target = divide_ratio * params.reference_frequency_hz
+    band = choose_band(params, target)
+    return band, lock_voltage_v(params, band, target), trim_code(gain_fit_hz_per_v(params, band), divide_ratio)
 
 
 # DETECTOR
@@ -105,10 +111,15 @@ def pump1_current_a(params, code, mode_code):
     return current * (params.pump1_x2_ratio if MODES[mode_code][2] else 1.0)
 
 
+def pulse_current_a(params, code, mode_code):
+    """Pump 1's effective current per comparison in pulses (A): charge per second of phase error."""
+    return pump1_current_a(params, code, mode_code) * loop.pulse_ratio(params, code, mode_code)
+
+
 def detector_gain_a_per_rad(params, code, mode_code):
-    """Mean pump current per radian of reference phase: 2 Icp / (2 pi) in both modes."""
+    """Mean pump current per radian of reference phase: 2 Ipulse / (2 pi) in both modes."""
     comparisons = 1.0 / (comparison_period_s(params.reference_frequency_hz, mode_code) * params.reference_frequency_hz)
-    return comparisons * pump1_current_a(params, code, mode_code) / (2 * math.pi)
+    return comparisons * pulse_current_a(params, code, mode_code) / (2 * math.pi)
 
 
 # OPEN LOOP
@@ -168,17 +179,73 @@ def loop_figures(params, divide_ratio=None, mode_code=None, feedback_delay_s=0.0
     """Band, trimmed code, crossover and phase margin of the sampled loop at one N and mode."""
     ratio = params.divide_ratio if divide_ratio is None else divide_ratio
     mode = params.mode_code if mode_code is None else mode_code
-    target = ratio * params.reference_frequency_hz
-    band = choose_band(params, target)
-    vctrl = lock_voltage_v(params, band, target)
-    code = trim_code(gain_fit_hz_per_v(params, band), ratio)
-    gain = local_gain_hz_per_v(params, band, vctrl)
-    detector = detector_gain_a_per_rad(params, code, mode)
-    delay = 0.5 * comparison_period_s(params.reference_frequency_hz, mode) + feedback_delay_s
-    bandwidth = crossover_hz(detector, gain, ratio, params.filter_r_ohm, params.filter_cz_f, params.filter_cp_f)
+    band, vctrl, code = trim_point(params, ratio)
+    row = {"divide_ratio": ratio, "mode_code": mode, "band": band, "vctrl_v": vctrl, "pump_code": code}
+    row.update(figures_at(params, band, code, vctrl, ratio, mode, feedback_delay_s))
+    return row
+
+
+def figures_at(params, band, code, vctrl_v, divide_ratio, mode_code, feedback_delay_s=0.0):
+    """Local gain, crossover and phase margin with the lock point at vctrl_v in band."""
+    gain = local_gain_hz_per_v(params, band, vctrl_v)
+    detector = detector_gain_a_per_rad(params, code, mode_code)
+    delay = 0.5 * comparison_period_s(params.reference_frequency_hz, mode_code) + feedback_delay_s
+    bandwidth = crossover_hz(detector, gain, divide_ratio, params.filter_r_ohm, params.filter_cz_f, params.filter_cp_f)
     margin = phase_margin_deg(bandwidth, params.filter_r_ohm, params.filter_cz_f, params.filter_cp_f, delay)
-    return {"divide_ratio": ratio, "mode_code": mode, "band": band, "vctrl_v": vctrl, "pump_code": code,
-            "kvco_hz_per_v": gain, "bw_hz": bandwidth, "pm_deg": margin}
+    return {"kvco_hz_per_v": gain, "bw_hz": bandwidth, "pm_deg": margin}
+
+
+# WINDOW EDGES
+
+def band_step_hz(params, band):
+    """Frequency steps (Hz) from band to its slower and its faster neighbour at the search level.
+
+    The band search counts at the middle of the control range. Band 0 has no faster neighbour and
+    the slowest band no slower one, so there the one step that exists stands for both."""
+    count = len(params.band_frequencies_hz)
+    if count < 2:
+        raise ValueError("a window edge needs two bands or more")
+    if not 0 <= band < count:
+        raise ValueError(f"band {band} is not in the table")
+    level = 0.5 * sum(GAIN_FIT_SHARES) * params.supply_v
+    middle = [float(loop.band_frequency_hz(params, other, level)) for other in range(count)]
+    slower = middle[band] - middle[band + 1] if band + 1 < count else None
+    faster = middle[band - 1] - middle[band] if band > 0 else None
+    slower = faster if slower is None else slower
+    faster = slower if faster is None else faster
+    if not (slower > 0 and faster > 0):
+        raise ValueError(f"band {band} is not between a faster and a slower band")
+    return slower, faster
+
+
+def window_edges(params, band, target_hz):
+    """Both edges of the window that the band search can leave: the target moved by half the band
+    step towards each neighbour, each with its lock voltage in band, clipped to the control range.
+
+    Returns [(side, frequency in Hz, vctrl in V, clipped)], side "low" then "high"."""
+    low, high = (share * params.supply_v for share in GAIN_FIT_SHARES)
+    slower, faster = band_step_hz(params, band)
+    edges = []
+    for side, frequency in (("low", target_hz - 0.5 * slower), ("high", target_hz + 0.5 * faster)):
+        voltage = lock_voltage_v(params, band, frequency)
+        clipped = min(high, max(low, voltage))
+        edges.append((side, frequency, clipped, clipped != voltage))
+    return edges
+
+
+def edge_figures(params, divide_ratio=None, mode_code=None):
+    """The natural point of loop_figures and both window edges, the trimmed code held at each."""
+    natural = loop_figures(params, divide_ratio, mode_code)
+    natural.update({"side": "natural", "frequency_hz": natural["divide_ratio"] * params.reference_frequency_hz,
+                    "clipped": False})
+    rows = [natural]
+    for side, frequency, voltage, clipped in window_edges(params, natural["band"], natural["frequency_hz"]):
+        row = {key: natural[key] for key in ("divide_ratio", "mode_code", "band", "pump_code")}
+        row.update({"side": side, "frequency_hz": frequency, "vctrl_v": voltage, "clipped": clipped})
+        row.update(figures_at(params, natural["band"], natural["pump_code"], voltage,
+                              natural["divide_ratio"], natural["mode_code"]))
+        rows.append(row)
+    return rows
 
 
 def sweep(params, ratios=DIVIDE_RATIOS, modes=(2, 1)):

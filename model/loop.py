@@ -410,6 +410,39 @@ def reference_edges_s(reference_hz, stop_s, step_time_s=None, step_s=0.0, start_
     return delayed
 
 
+# PULSE GAIN
+
+def pulse_ratio(params, code, mode_code):
+    """Pump 1's pulse charge over its DC current at a code, in the mode's x2 state.
+
+    A code between two measured codes of the same x2 state takes the ratio interpolated linearly
+    between them. A code outside the measured codes, or a mode that compares nothing, raises
+    ValueError, because the ratio moves with the code and is not extrapolated."""
+    enables, _, x2 = MODES[mode_code]
+    if not any(enables):
+        raise ValueError(f"mode {mode_code} compares nothing")
+    rows = [(row[0], row[3]) for row in params.pump1_pulse_gain if row[1] == x2]
+    if not rows:
+        raise ValueError(f"no pulse gain measured with x2 {'on' if x2 else 'off'}")
+    codes = [row[0] for row in rows]
+    if not codes[0] <= code <= codes[-1]:
+        raise ValueError(f"pump code {code} lies outside the pulse gain's codes {codes[0]}..{codes[-1]} "
+                         f"with x2 {'on' if x2 else 'off'}")
+    return float(np.interp(code, codes, [row[1] for row in rows]))
+
+
+def pulse_ratios(params, pump_code, mode_codes):
+    """Pump 1's pulse ratio with x2 off and on, for the modes that compare in a run (1 where unused).
+
+    Pump 2 acts only beyond 1.25 ns of error, where its pulses are long, so it keeps its DC current."""
+    ratios = [1.0, 1.0]
+    for code in sorted(set(int(code) for code in mode_codes)):
+        enables, _, x2 = MODES[code]
+        if any(enables):
+            ratios[x2] = pulse_ratio(params, pump_code, code)
+    return ratios
+
+
 # RUN
 
 @dataclasses.dataclass
@@ -476,13 +509,18 @@ def simulate(params, band, pump_code, stop_s, vctrl_v, vcz_v=None, phase_error_s
     # divided clock edges due before the start are skipped, keeping their count for the V phases
     first_edge = 0 if phase < 0 else math.floor(phase / (ratio / 2)) + 1
 
-    currents = np.array([params.pump1_up_current_a[pump_code], params.pump1_dn_current_a[pump_code],
-                         params.pump2_up_current_a[pump_code], params.pump2_dn_current_a[pump_code]])
     schedule = sorted(mode_changes)
     mode_times = np.array([0.0] + [float(time) for time, _ in schedule])
     mode_codes = np.array([mode] + [int(code) for _, code in schedule], dtype=np.int64)
     if np.any(np.diff(mode_times) < 0) or np.any((mode_codes < 0) | (mode_codes > 3)):
         raise ValueError("mode changes need times from 0 on and codes 0..3")
+
+    # pump 1 delivers its pulse charge, not its DC current, in each x2 state that the run uses
+    ratios = pulse_ratios(params, pump_code, mode_codes)
+    currents = np.array([ratios[0] * params.pump1_up_current_a[pump_code],
+                         ratios[0] * params.pump1_dn_current_a[pump_code],
+                         params.pump2_up_current_a[pump_code], params.pump2_dn_current_a[pump_code]])
+    x2_ratio = params.pump1_x2_ratio * ratios[1] / ratios[0]
 
     top_hz = max(max(row) for row in params.band_frequencies_hz)
     capacity = int(stop_s * (12 * params.reference_frequency_hz + 8 * top_hz / ratio)) + 1024
@@ -490,7 +528,7 @@ def simulate(params, band, pump_code, stop_s, vctrl_v, vcz_v=None, phase_error_s
         result = event_loop(stop_s, r_times, phases.astype(np.int64), v_delays, ratio / 2,
                             knots, intercepts, slopes, params.filter_r_ohm, params.filter_cz_f,
                             params.filter_cp_f, float(vctrl_v), float(vcz_v), phase, first_edge, currents,
-                            params.pump1_x2_ratio, params.vctrl_leakage_a, params.pfd_reset_delay_s,
+                            x2_ratio, params.vctrl_leakage_a, params.pfd_reset_delay_s,
                             OVERLAP_MIN_S, mode_times, mode_codes, MODE_TABLE, capacity)
         if not result[-1]:
             break

@@ -42,6 +42,9 @@ class Parameters:
     filter_cp_f: float
     reference_quad_spacings_s: list   # R0-R90, R90-R180, R180-R270, R270-R0
     feedback_quad_spacings_s: list    # V0-V90, V90-V180, V180-V270, V270-V0
+    # rows of [code, x2, hold_v, ratio]: pump 1's charge per second of phase error in pulses over
+    # its DC current at that code (times pump1_x2_ratio with x2); required in a file
+    pump1_pulse_gain: list = dataclasses.field(default_factory=list)
     generator: str = ""               # what wrote the file, empty for one written by hand
 
     def __post_init__(self):
@@ -97,7 +100,7 @@ def check(params):
         raise ParameterError(f"generator: {params.generator!r} is not a string")
     for name in FIELDS:
         value = getattr(params, name)
-        if name in OPTIONAL:
+        if name in OPTIONAL or name == "pump1_pulse_gain":
             continue
         if name in VECTORS:
             setattr(params, name, vector(name, value, VECTORS[name]))
@@ -138,6 +141,30 @@ def check(params):
     for name in ("reference_quad_spacings_s", "feedback_quad_spacings_s"):
         if any(spacing <= 0 for spacing in getattr(params, name)):
             raise ParameterError(f"{name}: every spacing must be positive")
+    params.pump1_pulse_gain = pulse_gain_rows(params.pump1_pulse_gain)
+
+
+def pulse_gain_rows(value):
+    """Rows of [code, x2, hold_v, ratio], sorted by x2 and code; one row a (code, x2)."""
+    name = "pump1_pulse_gain"
+    if not isinstance(value, (list, tuple)):
+        raise ParameterError(f"{name}: expected a list of [code, x2, hold_v, ratio] rows, got {value!r}")
+    rows, seen = [], set()
+    for index, row in enumerate(value):
+        code, x2, hold, ratio = vector(f"{name}[{index}]", row, 4)
+        if code != int(code) or not 0 <= code < CODES:
+            raise ParameterError(f"{name}[{index}]: code {code!r} is not 0..{CODES - 1}")
+        if x2 not in (0, 1):
+            raise ParameterError(f"{name}[{index}]: x2 {x2!r} is not 0 or 1")
+        if not hold > 0:
+            raise ParameterError(f"{name}[{index}]: hold_v must be positive, got {hold!r}")
+        if not 0 < ratio <= 2:
+            raise ParameterError(f"{name}[{index}]: ratio {ratio!r} is not in (0, 2]")
+        if (int(code), int(x2)) in seen:
+            raise ParameterError(f"{name}[{index}]: code {int(code)} with x2 {int(x2)} is given twice")
+        seen.add((int(code), int(x2)))
+        rows.append([int(code), int(x2), hold, ratio])
+    return sorted(rows, key=lambda row: (row[1], row[0]))
 
 
 # JSON

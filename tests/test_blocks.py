@@ -360,3 +360,156 @@ def test_pump_runs_integrate_with_gear_after_the_holds_settle():
     starts, _ = blocks.segment_reads(segments)
     assert blocks.PUMP_START >= 200e-9
     assert starts[0] == pytest.approx(blocks.PUMP_START + blocks.PUMP_DWELL - blocks.PUMP_READ)
+
+
+# PULSE GAIN
+
+DELAYS = np.array(blocks.PULSE_DELAYS)
+
+
+def pulse_curve(current=20e-6, offset=-0.05e-15, inner=None):
+    """Charge per comparison (C) of a pump of current (A); inner (A) is the slope within 20 ps."""
+    charges = current * DELAYS + offset
+    if inner is not None:
+        near = np.abs(DELAYS) <= 20e-12
+        charges[near] = inner * DELAYS[near] + offset
+        charges[~near] = charges[~near] - np.sign(DELAYS[~near]) * (current - inner) * 20e-12
+    return charges
+
+
+def test_pulse_slope_is_the_current():
+    assert blocks.pulse_slope(DELAYS, pulse_curve(20e-6)) == pytest.approx(20e-6, rel=1e-9)
+    assert blocks.pulse_slope(DELAYS, pulse_curve(10e-6)) == pytest.approx(10e-6, rel=1e-9)
+
+
+def test_pulse_slope_is_taken_near_zero():
+    # soft near zero: 14 uA within 20 ps, 20 uA beyond
+    charges = pulse_curve(20e-6, inner=14e-6)
+    assert np.all(np.diff(charges) > 0)
+    assert blocks.pulse_slope(DELAYS, charges) == pytest.approx(14e-6, rel=1e-9)
+
+
+def test_pulse_slope_does_not_care_for_the_order():
+    order = np.array([3, 0, 6, 1, 5, 2, 4])
+    assert blocks.pulse_slope(DELAYS[order], pulse_curve()[order]) == pytest.approx(20e-6, rel=1e-9)
+
+
+def test_swapped_pulse_curve_fails():
+    with pytest.raises(blocks.FitError, match="does not rise"):
+        blocks.pulse_slope(DELAYS, -pulse_curve())
+
+
+def test_flat_step_in_the_pulse_curve_fails():
+    charges = pulse_curve()
+    charges[3] = charges[2]
+    with pytest.raises(blocks.FitError, match="does not rise"):
+        blocks.pulse_slope(DELAYS, charges)
+
+
+@pytest.mark.parametrize("delays, charges, match", [
+    (DELAYS[:-1], pulse_curve(), "6 delays against 7"),
+    (DELAYS, np.where(DELAYS == 0, np.nan, pulse_curve()), "non-finite"),
+    (np.array([-50e-12, -40e-12, 30e-12, 40e-12, 50e-12]), 1e-5 * np.arange(5), "within 20 ps"),
+])
+def test_garbled_pulse_curve_fails(delays, charges, match):
+    with pytest.raises(blocks.FitError, match=match):
+        blocks.pulse_slope(delays, charges)
+
+
+def test_pulse_row_ratio_and_curve():
+    row = blocks.pulse_row(33, 0, 0.36, DELAYS, pulse_curve(18e-6), 20e-6)
+    assert row["ratio"] == pytest.approx(0.9, rel=1e-9)
+    assert row["pulse_current_a"] == pytest.approx(18e-6, rel=1e-9)
+    assert row["delays_s"] == list(DELAYS) and len(row["charges_c"]) == 7
+    assert blocks.pulse_gain_field([row]) == [[33, 0, 0.36, pytest.approx(0.9)]]
+    with pytest.raises(blocks.FitError, match="DC current"):
+        blocks.pulse_row(33, 0, 0.36, DELAYS, pulse_curve(), 0.0)
+
+
+def test_dc_current_carries_x2():
+    pumps = blocks.pump_fit(pump_reads(scale_up=1.1, scale_dn=0.9, x2=2.0))
+    assert blocks.dc_pump1_current(pumps, 33, 0) == pytest.approx(33 * UNIT, rel=1e-9)
+    assert blocks.dc_pump1_current(pumps, 33, 1) == pytest.approx(2 * 33 * UNIT, rel=1e-9)
+
+
+def test_pulse_settings_are_distinct_and_checked():
+    assert blocks.pulse_settings([(37, 1), (34, 0), (37, 0), (34, 0)]) == [(34, 0), (37, 0), (37, 1)]
+    for bad, match in (([(64, 0)], "code"), ([(33, 2)], "x2"), ([33], r"not \(code, x2\)"), ([], "no pulse")):
+        with pytest.raises(blocks.FitError, match=match):
+            blocks.pulse_settings(bad)
+
+
+def test_every_edge_in_a_pulse_window_has_its_delay():
+    for index, delay in enumerate(blocks.PULSE_DELAYS):
+        start, stop = blocks.pulse_window(index)
+        edges = [edge for edge in range(200)
+                 if start < blocks.PULSE_FIRST_EDGE + edge * blocks.PULSE_COMPARISON < stop]
+        assert len(edges) == blocks.PULSE_SLOTS
+        # the edge before the window compares at the new delay already
+        for edge in [edges[0] - 1] + edges:
+            assert blocks.pulse_edge_delay(edge) == delay
+    assert blocks.pulse_stop() > blocks.pulse_window(len(blocks.PULSE_DELAYS) - 1)[1]
+
+
+def test_pulse_windows_skip_the_first_comparisons():
+    start, _ = blocks.pulse_window(0)
+    assert start > blocks.PULSE_FIRST_EDGE + 7 * blocks.PULSE_COMPARISON
+    assert start > blocks.PULSE_ENABLE
+
+
+def pulse_found(charges, comparisons, hold=0.35, cz_step=0.0, cp_step=0.0, cz=20e-12, cp=1e-12):
+    found = {"filter_cz": cz, "filter_cp": cp}
+    for index, charge in enumerate(charges):
+        found.update({f"charge{index}": charge * comparisons - cz * cz_step - cp * cp_step,
+                      f"vctrl_mean{index}": hold, f"vctrl_start{index}": hold, f"vctrl_stop{index}": hold + cp_step,
+                      f"cz_start{index}": hold, f"cz_stop{index}": hold + cz_step})
+    return found
+
+
+@pytest.mark.parametrize("comparisons", [4, 2])
+def test_pulse_charges_add_the_filter_and_divide_by_comparisons(comparisons):
+    charges = pulse_curve()
+    found = pulse_found(charges, comparisons, cz_step=1e-6, cp_step=-2e-6)
+    np.testing.assert_allclose(blocks.pulse_charges(found, 0.35, 0.7, comparisons), charges, rtol=0, atol=1e-24)
+
+
+def test_pulse_charges_fail_without_a_measure_or_off_hold():
+    found = pulse_found(pulse_curve(), 4)
+    del found["cz_stop3"]
+    with pytest.raises(ngspice.SimulationError, match="cz_stop3"):
+        blocks.pulse_charges(found, 0.35, 0.7, 4)
+    found = pulse_found(pulse_curve(), 4, hold=0.40)
+    with pytest.raises(ngspice.SimulationError, match="not held"):
+        blocks.pulse_charges(found, 0.35, 0.7, 4)
+
+
+def test_pulse_deck_enables_by_mode():
+    state = {"pb0": 0.3}
+    double = blocks.pulse_body(0.7, 0.35, 33, 0, state)
+    conventional = blocks.pulse_body(0.7, 0.35, 33, 1, state)
+    assert "Xpfd90 r90 v90 pfd_en " in double and "Xpfd270 r270 v270 pfd_en " in double
+    assert "Xpfd0 r0 v0 pfd_en " in conventional and "Xpfd180 r180 v180 pfd_en " in conventional
+    assert "Xpfd90 r90 v90 pfd_off " in conventional and "Xpfd270 r270 v270 pfd_off " in conventional
+    assert "Vpump_x2 pump_x2_src 0 0.70000" in conventional and "Vpump2_en pump2_en_src 0 0.00000" in conventional
+    assert "Vpump_x2 pump_x2_src 0 0.00000" in double and "Vpump2_en pump2_en_src 0 0.70000" in double
+    # code 33 is bits 0 and 5
+    assert "Vcode0 code0_src 0 0.70000" in double and "Vcode1 code1_src 0 0.00000" in double
+    assert "Vcode5 code5_src 0 0.70000" in double
+
+
+def test_pulse_start_up_must_settle():
+    nodes = ["pb0", "pb1"] + [f"{pump}.{node}" for pump in ("xpump1", "xpump2")
+                              for node in ("gp", "gn", "pcas", "ncas", "rd_up", "rd_dn", "dump")] + ["xpump1.float"]
+    found = {}
+    for segment in range(2):
+        for node in nodes:
+            found[blocks.pulse_probe(node, segment, "end")] = 0.3
+            found[blocks.pulse_probe(node, segment, "check")] = 0.3
+    found[blocks.pulse_probe("xpump1.float", 1, "check")] = 0.2
+    states = blocks.pulse_settled_states(found, nodes, 2)
+    assert len(states) == 2 and states[1]["xpump1.float"] == 0.3
+    found[blocks.pulse_probe("xpump2.gn", 1, "check")] = 0.3005
+    with pytest.raises(ngspice.SimulationError, match="segment 1 not settled: xpump2.gn"):
+        blocks.pulse_settled_states(found, nodes, 2)
+    with pytest.raises(ngspice.SimulationError, match="no node pb1"):
+        blocks.pulse_settled_states(found, [node for node in nodes if node != "pb1"], 2)

@@ -190,7 +190,8 @@ def truth_params(pump_scale=1.0, leakage=-2e-9):
     return loop_compare.model_parameters(
         400e6, 12, 0.7, [0.2, 0.4, 0.6], [4.0e9, 4.8e9, 5.6e9], pumps, 40 * PS, (9.3e3, 5.5e-12, 0.29e-12),
         [QUARTER + 2 * PS, QUARTER - 1 * PS, QUARTER, QUARTER - 1 * PS],
-        [QUARTER - 3 * PS, QUARTER + 1 * PS, QUARTER + 1 * PS, QUARTER + 1 * PS])
+        [QUARTER - 3 * PS, QUARTER + 1 * PS, QUARTER + 1 * PS, QUARTER + 1 * PS]).replace(
+        pump1_pulse_gain=[[17, 0, 0.4, 1.0]])
 
 
 ENABLE = 12 * NS

@@ -170,12 +170,22 @@ def test_lock_voltage_inverts_the_band(typical):
     assert linear.lock_voltage_v(params, 0, 4.8e9 + 0.7e9) == pytest.approx(0.45, rel=1e-12)
 
 
-def test_band_is_the_one_nearest_mid_range(typical):
+def test_band_is_the_one_with_the_most_room(typical):
     params = typical.replace(band_control_points_v=[0.1, 0.6],
                              band_frequencies_hz=[[4.2e9, 7.7e9], [3.4e9, 6.9e9], [2.9e9, 6.4e9]])
     # lock points 0.186, 0.300, 0.371 V; the middle of the control range is 0.35 V
     assert linear.choose_band(params, 4.8e9) == 2
     swapped = params.replace(band_frequencies_hz=[[2.9e9, 6.4e9], [3.4e9, 6.9e9], [4.2e9, 7.7e9]])
+    assert linear.choose_band(swapped, 4.8e9) == 0
+
+
+def test_band_choice_takes_the_room_to_the_ends_not_the_middle(typical):
+    # band 0 locks 4.8 GHz at 0.3675 V, nearer the middle, but 50 MHz from its top at 0.455 V;
+    # band 1 locks at 0.385 V with 400 MHz to its top
+    params = typical.replace(band_control_points_v=[0.245, 0.35, 0.455],
+                             band_frequencies_hz=[[4.5e9, 4.79e9, 4.85e9], [4.0e9, 4.6e9, 5.2e9]])
+    assert linear.choose_band(params, 4.8e9) == 1
+    swapped = params.replace(band_frequencies_hz=[[4.0e9, 4.6e9, 5.2e9], [4.5e9, 4.79e9, 4.85e9]])
     assert linear.choose_band(swapped, 4.8e9) == 0
 
 
@@ -256,3 +266,108 @@ def test_headroom_band_refuses_a_target_outside_every_band():
 def test_headroom_band_refuses_a_garbled_table(bottoms, tops):
     with pytest.raises(ValueError):
         linear.headroom_band(bottoms, tops, 4.8e9)
+
+
+# PULSE GAIN
+
+def pulsed(params, rows):
+    return params.replace(pump1_pulse_gain=rows)
+
+
+def test_pulse_current_is_the_ratio_of_the_dc_current(typical):
+    params = pulsed(typical, [[8, 0, 0.35, 0.8], [63, 0, 0.35, 0.8], [8, 1, 0.35, 0.6], [63, 1, 0.35, 0.6]])
+    for code in (8, 20, 63):
+        assert linear.pulse_current_a(params, code, 2) == pytest.approx(0.8 * linear.pump1_current_a(params, code, 2))
+        assert linear.pulse_current_a(params, code, 1) == pytest.approx(0.6 * linear.pump1_current_a(params, code, 1))
+    assert linear.detector_gain_a_per_rad(params, 20, 2) == pytest.approx(
+        0.8 * linear.detector_gain_a_per_rad(typical, 20, 2), rel=1e-12)
+
+
+def test_ratio_of_08_moves_the_crossover_as_the_detector_gain(typical):
+    # between the zero and the pole the open loop falls by about 1/f, so 0.8 of the gain gives
+    # 0.8 to 0.9 of the crossover, and exactly what 0.8 of the detector gain gives in closed form
+    scaled = pulsed(typical, [[row[0], row[1], row[2], 0.8] for row in typical.pump1_pulse_gain])
+    for ratio, mode in ((8, 2), (12, 2), (12, 1)):
+        one, low = linear.loop_figures(typical, ratio, mode), linear.loop_figures(scaled, ratio, mode)
+        assert (low["band"], low["pump_code"]) == (one["band"], one["pump_code"])
+        detector = linear.detector_gain_a_per_rad(typical, one["pump_code"], mode)
+        expected = linear.crossover_hz(0.8 * detector, one["kvco_hz_per_v"], ratio, typical.filter_r_ohm,
+                                       typical.filter_cz_f, typical.filter_cp_f)
+        assert low["bw_hz"] == pytest.approx(expected, rel=1e-9)
+        assert 0.8 < low["bw_hz"] / one["bw_hz"] < 0.9
+
+
+def test_code_between_measured_codes_is_interpolated(typical):
+    params = pulsed(typical, [[10, 0, 0.35, 0.9], [30, 0, 0.35, 0.7]])
+    assert loop.pulse_ratio(params, 20, 2) == pytest.approx(0.8, rel=1e-12)
+    assert loop.pulse_ratio(params, 10, 2) == pytest.approx(0.9, rel=1e-12)
+    assert loop.pulse_ratio(params, 30, 2) == pytest.approx(0.7, rel=1e-12)
+
+
+@pytest.mark.parametrize("code,mode,match", [(31, 2, "outside"), (9, 2, "outside"), (20, 1, "x2 on"),
+                                             (20, 0, "compares nothing")])
+def test_pulse_gain_outside_the_file_fails(typical, code, mode, match):
+    params = pulsed(typical, [[10, 0, 0.35, 0.9], [30, 0, 0.35, 0.7]])
+    with pytest.raises(ValueError, match=match):
+        linear.pulse_current_a(params, code, mode)
+
+
+def test_no_pulse_gain_fails_the_figures(typical):
+    with pytest.raises(ValueError, match="no pulse gain"):
+        linear.loop_figures(pulsed(typical, []), 12, 2)
+
+
+def test_swapped_sign_of_the_pulse_gain_fails(typical):
+    with pytest.raises(parameters.ParameterError, match="ratio"):
+        pulsed(typical, [[8, 0, 0.35, -0.8], [63, 0, 0.35, -0.8]])
+
+
+# WINDOW EDGES
+
+def straight_bands(typical, gain=5e9):
+    """Three straight bands 0.5 and 0.4 GHz apart, 4.8 GHz at 0.35 V in band 1."""
+    points = [0.2, 0.35, 0.5]
+    return typical.replace(band_control_points_v=points,
+                           band_frequencies_hz=[[m + gain * (v - 0.35) for v in points] for m in (5.3e9, 4.8e9, 4.4e9)])
+
+
+def test_band_steps_at_the_search_level(typical):
+    params = straight_bands(typical)
+    assert linear.band_step_hz(params, 1) == pytest.approx((0.4e9, 0.5e9), rel=1e-12)
+    # the end bands take their one step on both sides
+    assert linear.band_step_hz(params, 0) == pytest.approx((0.5e9, 0.5e9), rel=1e-12)
+    assert linear.band_step_hz(params, 2) == pytest.approx((0.4e9, 0.4e9), rel=1e-12)
+
+
+def test_window_edges_move_the_target_half_a_step(typical):
+    params = straight_bands(typical)
+    (low_side, low_hz, low_v, low_clip), (high_side, high_hz, high_v, high_clip) = \
+        linear.window_edges(params, 1, 4.8e9)
+    assert (low_side, high_side) == ("low", "high")
+    assert low_hz == pytest.approx(4.6e9, rel=1e-12)
+    assert high_hz == pytest.approx(5.05e9, rel=1e-12)
+    # 5 GHz/V: -0.2 GHz is 40 mV down, +0.25 GHz is 50 mV up
+    assert low_v == pytest.approx(0.31, rel=1e-9)
+    assert high_v == pytest.approx(0.40, rel=1e-9)
+    assert not low_clip and not high_clip
+
+
+def test_window_edge_past_the_control_range_is_clipped(typical):
+    # at 1 GHz/V the edges of band 2 (4.2 and 4.6 GHz) would lock at 0.15 and 0.55 V
+    flat = straight_bands(typical, gain=1e9)
+    (_, _, low_v, low_clip), (_, _, high_v, high_clip) = linear.window_edges(flat, 2, 4.4e9)
+    assert low_clip and high_clip
+    assert low_v == pytest.approx(0.245, rel=1e-12)
+    assert high_v == pytest.approx(0.455, rel=1e-12)
+
+
+def test_edge_figures_hold_the_code_and_take_the_local_gain(typical):
+    rows = linear.edge_figures(typical, 12, 2)
+    assert [row["side"] for row in rows] == ["natural", "low", "high"]
+    natural = rows[0]
+    for row in rows[1:]:
+        assert (row["band"], row["pump_code"]) == (natural["band"], natural["pump_code"])
+        assert row["kvco_hz_per_v"] == pytest.approx(linear.local_gain_hz_per_v(typical, row["band"], row["vctrl_v"]))
+        figures = linear.figures_at(typical, row["band"], row["pump_code"], row["vctrl_v"], 12, 2)
+        assert row["bw_hz"] == pytest.approx(figures["bw_hz"], rel=1e-12)
+    assert rows[1]["vctrl_v"] < natural["vctrl_v"] < rows[2]["vctrl_v"]

@@ -230,6 +230,37 @@ def test_without_pump2_the_detector_saturates(typical):
     assert charge == pytest.approx(icp * 2.5 * NS, rel=2e-3)
 
 
+@pytest.mark.parametrize("mode", [2, 1])
+def test_pulse_ratio_scales_pump_1_charge(typical, mode):
+    # pump 1's charge per period at 500 ps follows its pulse current; pump 2 does not act below 1.25 ns
+    rows = [[0, 0, 0.35, 0.8], [63, 0, 0.35, 0.8], [0, 1, 0.35, 0.6], [63, 1, 0.35, 0.6]]
+    charge, _ = charge_per_reference_period(typical.replace(pump1_pulse_gain=rows), mode, 500 * PS)
+    ratio = 0.8 if mode == 2 else 0.6
+    assert charge == pytest.approx(2 * ratio * linear.pump1_current_a(typical, 17, 2) * 500 * PS, rel=2e-3)
+
+
+def test_pulse_ratio_matches_scaled_pump_currents(typical, lock_point):
+    band, code, vctrl = lock_point
+    rows = [[0, 0, 0.35, 0.8], [63, 0, 0.35, 0.8], [0, 1, 0.35, 0.5], [63, 1, 0.35, 0.5]]
+    up, dn = np.array(typical.pump1_up_current_a), np.array(typical.pump1_dn_current_a)
+    scaled = typical.replace(pump1_up_current_a=list(0.8 * up), pump1_dn_current_a=list(0.8 * dn),
+                             pump1_x2_ratio=typical.pump1_x2_ratio * 0.5 / 0.8)
+    changes = [(100 * NS, 1), (200 * NS, 2)]
+    one = loop.simulate(typical.replace(pump1_pulse_gain=rows), band, code, 300 * NS, vctrl, phase_error_s=80 * PS,
+                        mode_changes=changes)
+    two = loop.simulate(scaled, band, code, 300 * NS, vctrl, phase_error_s=80 * PS, mode_changes=changes)
+    np.testing.assert_allclose(one.vctrl_v, two.vctrl_v, rtol=0, atol=1e-12)
+    np.testing.assert_allclose(one.fb_rising_s, two.fb_rising_s, rtol=0, atol=1e-15)
+
+
+def test_run_in_a_mode_without_pulse_gain_fails(typical, lock_point):
+    band, code, vctrl = lock_point
+    only_ds = typical.replace(pump1_pulse_gain=[[0, 0, 0.35, 0.8], [63, 0, 0.35, 0.8]])
+    loop.simulate(only_ds, band, code, 20 * NS, vctrl, mode_code=2)
+    with pytest.raises(ValueError, match="x2 on"):
+        loop.simulate(only_ds, band, code, 20 * NS, vctrl, mode_code=2, mode_changes=[(10 * NS, 1)])
+
+
 # SECOND STABLE STATE AND ENABLES
 
 @pytest.mark.parametrize("mode", [2, 1])

@@ -44,7 +44,8 @@ def test_integer_fields_accept_whole_floats(tmp_path):
     assert parameters.load(write(tmp_path, data)).divide_ratio == 10
 
 
-@pytest.mark.parametrize("name", ["filter_r_ohm", "band_frequencies_hz", "pump2_dn_current_a", "mode_code"])
+@pytest.mark.parametrize("name", ["filter_r_ohm", "band_frequencies_hz", "pump2_dn_current_a", "mode_code",
+                                  "pump1_pulse_gain"])
 def test_missing_field(tmp_path, name):
     data = typical_dict()
     del data[name]
@@ -142,3 +143,35 @@ def test_mode_names():
     assert parameters.mode_code("conv") == 1
     with pytest.raises(parameters.ParameterError):
         parameters.mode_code("double")
+
+
+# PULSE GAIN ROWS
+
+def test_pulse_rows_read_sorted(tmp_path):
+    data = typical_dict()
+    data["pump1_pulse_gain"] = [[40, 1, 0.36, 0.7], [40, 0, 0.36, 0.85], [33, 0, 0.36, 0.9]]
+    params = parameters.load(write(tmp_path, data))
+    assert params.pump1_pulse_gain == [[33, 0, 0.36, 0.9], [40, 0, 0.36, 0.85], [40, 1, 0.36, 0.7]]
+    path = tmp_path / "out.json"
+    parameters.save(params, path)
+    assert parameters.load(path) == params
+
+
+@pytest.mark.parametrize("rows, match", [
+    ([[33, 0, 0.36]], "expected 4 values"),
+    ([[33, 0, 0.36, "0.9"]], "not a number"),
+    ([[33, 0, 0.36, -0.9]], "ratio"),
+    ([[33, 0, 0.36, 0.0]], "ratio"),
+    ([[33, 0, 0.36, 2.5]], "ratio"),
+    ([[33.5, 0, 0.36, 0.9]], "code"),
+    ([[64, 0, 0.36, 0.9]], "code"),
+    ([[33, 2, 0.36, 0.9]], "x2"),
+    ([[33, 0, -0.36, 0.9]], "hold_v"),
+    ([[33, 0, 0.36, 0.9], [33, 0, 0.40, 0.8]], "twice"),
+    ({"33": 0.9}, "list"),
+])
+def test_garbled_pulse_rows(tmp_path, rows, match):
+    data = typical_dict()
+    data["pump1_pulse_gain"] = rows
+    with pytest.raises(parameters.ParameterError, match=match):
+        parameters.load(write(tmp_path, data))
