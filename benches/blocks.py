@@ -560,7 +560,9 @@ PULSE_FIRST_WINDOW_EDGE = 8      # the first comparison of each detector (edges 
 PULSE_SLOTS = 4                  # reference edges a window, every detector once
 PULSE_SPACING = PULSE_SLOTS + 1  # one comparison at the new delay before each window
 PULSE_WINDOW_LAG = 0.6e-9        # windows open and close between comparisons
-PULSE_MAX_STEP = 2e-12
+# 4 ps read the slope at code 33 (tt) within 0.4% of 2 ps steps in a third of the time; 10 ps
+# stopped with "timestep too small" at the release. ff_cold takes 3 ps, as the loop's settling run.
+PULSE_MAX_STEP = {"ff": 3e-12, "tt": 4e-12, "ss": 4e-12}
 # START-UP
 # One start-up transient takes every setting in turn with the PFDs off, and each pulse run starts
 # from the state at the end of its own segment. The first segment settles from the supply ramp
@@ -568,7 +570,7 @@ PULSE_MAX_STEP = 2e-12
 PULSE_STARTUP_FIRST = 200e-9
 PULSE_STARTUP_NEXT = 100e-9
 PULSE_STARTUP_CHECK = 40e-9      # before the end of a segment, against its end
-PULSE_STARTUP_STEP = 50e-12
+PULSE_STARTUP_STEP = 200e-12     # left every pump node within 0.03 mV of a start-up at 50 ps, tt
 PULSE_STARTUP_EDGE = 2e-9
 PULSE_SETTLED = 0.2e-3           # V
 PULSE_CELLS = ("pfd", "pump_logic", "charge_pump", "bias_gen", "loop_filter")
@@ -762,8 +764,8 @@ def pulse_body(vdd, hold_v, code, x2, state):
     return "\n".join(lines)
 
 
-def pulse_control():
-    lines = [f"tran 1p {pulse_stop():.6e} 0 {PULSE_MAX_STEP:.3e}"]
+def pulse_control(max_step):
+    lines = [f"tran 1p {pulse_stop():.6e} 0 {max_step:.3e}"]
     for index in range(len(PULSE_DELAYS)):
         start, stop = pulse_window(index)
         span = f"from={start:.6e} to={stop:.6e}"
@@ -885,7 +887,8 @@ def pulse_gain(ctx, hold_v, settings, pumps=None):
     rows = []
     for (code, x2), state in zip(settings, states):
         name = f"pulse_code{code:02d}_x2{x2}"
-        log = ngspice.run(ctx, name, pulse_body(ctx.vdd, hold_v, code, x2, state), pulse_control())
+        log = ngspice.run(ctx, name, pulse_body(ctx.vdd, hold_v, code, x2, state),
+                          pulse_control(PULSE_MAX_STEP[ctx.corner["process"]]))
         found = ngspice.measures(log, pulse_measure_names())
         charges = pulse_charges(found, hold_v, ctx.vdd, pulse_comparisons(x2))
         rows.append(pulse_row(code, x2, hold_v, PULSE_DELAYS, charges, dc_pump1_current(pumps, code, x2)))

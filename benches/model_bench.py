@@ -64,9 +64,13 @@ def hold_voltage(vdd, volts, table, reference_hz=blocks.F_REF):
 
 
 def pulse_settings(params):
-    """(code, x2) of every trimmed code: x2 off for double-sampling mode, on for conventional mode."""
-    codes = sorted({linear.trim_point(params, ratio)[2] for ratio in DIVIDE_RATIOS})
-    return [(code, x2) for x2 in (0, 1) for code in codes]
+    """(code, x2) of the lowest and highest trimmed code over N = 8, 10, 12, x2 off for
+    double-sampling mode and on for conventional mode.
+
+    Each pulse run costs a few minutes, and the ratio moves little with the code, so a code between
+    the two takes the ratio interpolated between them."""
+    codes = [linear.trim_point(params, ratio)[2] for ratio in DIVIDE_RATIOS]
+    return [(code, x2) for x2 in (0, 1) for code in sorted({min(codes), max(codes)})]
 
 
 def fit(ctx, log=print):

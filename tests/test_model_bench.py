@@ -29,7 +29,7 @@ def straight_bands(centres, gain=6e9):
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_hold_voltage_takes_the_band_nearest_mid_range(sign):
+def test_hold_voltage_takes_the_chosen_band(sign):
     # 3.2, 4.0 and 4.8 GHz sit 0.01 V from the middle in one band and 0.05 V the other way in the next,
     # the nearer band being the slower one for sign 1 and the faster one for sign -1
     centres = []
@@ -43,6 +43,45 @@ def test_hold_voltage_needs_a_band_in_range():
     volts, table = straight_bands([9e9, 8e9, 7e9])
     with pytest.raises(blocks.FitError, match="no band"):
         model_bench.hold_voltage(VDD, volts, table)
+
+
+# PULSE RUNS
+
+def test_pulse_settings_take_the_lowest_and_highest_code(typical, monkeypatch):
+    for codes in ((34, 37, 36), (37, 36, 34)):
+        trims = dict(zip((8, 10, 12), codes))
+        monkeypatch.setattr(linear, "trim_point", lambda params, ratio, trims=trims: (0, 0.35, trims[ratio]))
+        assert model_bench.pulse_settings(typical) == [(34, 0), (37, 0), (34, 1), (37, 1)]
+    monkeypatch.setattr(linear, "trim_point", lambda params, ratio: (0, 0.35, 33))
+    assert model_bench.pulse_settings(typical) == [(33, 0), (33, 1)]
+
+
+def test_pulse_report_prints_the_curve():
+    delays = list(blocks.PULSE_DELAYS)
+    rows = [blocks.pulse_row(33, 0, 0.35, delays, [18e-6 * d for d in delays], 20e-6),
+            blocks.pulse_row(33, 1, 0.35, delays, [32e-6 * d for d in delays], 40e-6)]
+    lines = []
+    model_bench.pulse_report(rows, lines.append)
+    values = dict(line.split(" = ") for line in lines)
+    assert float(values["pulse_ratio_c33_x20"]) == pytest.approx(0.9)
+    assert float(values["pulse_ratio_c33_x21"]) == pytest.approx(0.8)
+    assert float(values["pulse_charge_fc_c33_x20_m50ps"]) == pytest.approx(-0.9)
+    assert float(values["pulse_charge_fc_c33_x21_p20ps"]) == pytest.approx(0.64)
+    assert float(values["pulse_ratio_min"]) == pytest.approx(0.8)
+    assert float(values["pulse_ratio_max"]) == pytest.approx(0.9)
+
+
+def test_edge_report_takes_the_worst_of_edges_and_natural_points(typical):
+    lines = []
+    worst = model_bench.edge_report(typical, lines.append)
+    values = dict(line.split(" = ") for line in lines if not line.startswith("#"))
+    rows = [row for mode in (2, 1) for ratio in (8, 10, 12) for row in linear.edge_figures(typical, ratio, mode)]
+    assert len(rows) == 18
+    assert float(values["bw_edge_min_mhz"]) == pytest.approx(min(row["bw_hz"] for row in rows) / 1e6, abs=1e-4)
+    assert float(values["bw_edge_max_mhz"]) == pytest.approx(max(row["bw_hz"] for row in rows) / 1e6, abs=1e-4)
+    assert float(values["pm_edge_min_deg"]) == pytest.approx(min(row["pm_deg"] for row in rows), abs=1e-3)
+    assert worst["bw_min_hz"] == min(row["bw_hz"] for row in rows)
+    assert "edge_bw_mhz_low_n12_conv" in values and "edge_clipped_high_n8_ds" in values
 
 
 # SKEW AND MISMATCH

@@ -37,14 +37,16 @@ pumps, while each PFD takes its new enable at its own retiming edge.
 Only the event loop and the equations that it calls are compiled with numba. It compiles in about
 8 s the first time that a process calls it, and a run of 600 ns then takes about 1 ms.
 
-The linear analysis uses the detector gain 2 Icp / (2 pi) in both modes, the filter impedance and the
+The linear analysis uses the detector gain 2 Ipulse / (2 pi) in both modes, the filter impedance and the
 oscillator gain at the lock point, with the sampling delay of half a comparison period (0.625 ns in
 double-sampling mode, 1.25 ns in conventional mode). The bandwidth is the open-loop unity-gain
 frequency. An extra feedback delay can be given, which takes omega T from the margin as in the
 Appendix of "Phase-Locked Loop Design with Double Sampling Phase Detector".
 
 Until the logic runs against the model, the model chooses the band and trims the pump code itself.
-The band is the one whose lock point lies inside 0.35 to 0.65 VDD and nearest the middle. The code is
+The band is the one that holds the target with the most room to both ends of the control range,
+each band taken at 0.35 and 0.65 VDD, since a band chosen by its middle can leave the target close
+to one end where the curve bends (DR18). The code is
 CODE_NOMINAL x (KVCO_NOMINAL / Kvco) x (N / 10), rounded and clipped to 8..63, with Kvco the band's
 mean gain between 0.35 and 0.65 VDD. This is the logic's rule, a constant over the gain fit's count
 difference, so the trim sees the oscillator gain and N and never the pump's unit current. The model
@@ -67,6 +69,7 @@ be a finite number (an integer where noted). A file that breaks this fails with 
 | pump1_up_current_a, pump1_dn_current_a | A | 64 values, one a code |
 | pump2_up_current_a, pump2_dn_current_a | A | 64 values, one a code |
 | pump1_x2_ratio | ratio | pump 1 current with pump_x2 set, over its code current |
+| pump1_pulse_gain | rows | [code, x2, hold_v, ratio], one row a measured code and x2 state: pump 1's charge per second of phase error in pulses over its DC current at that code (times pump1_x2_ratio with x2), with vctrl held at hold_v |
 | vctrl_leakage_a | A | constant current into vctrl, positive charging it |
 | pfd_reset_delay_s | s | from both UP and DN high to both cleared |
 | filter_r_ohm, filter_cz_f, filter_cp_f | Ohm, F | loop filter |
@@ -78,6 +81,40 @@ The spacings count only as deviations from their mean, because the dividers run 
 their inputs have. tests/cases/model_typical.json is a typical file from the plan's values: R =
 9.3 kOhm, Cz = 5.5 pF, Cp = 0.29 pF, 0.5 uA a code step with matched pumps, x2 exactly 2, no
 leakage, a 38 ps reset delay, no skew, and 16 bands whose gain is about 7 GHz/V near 4.8 GHz.
+
+## Detector gain from pulses
+
+The steered pumps deliver less charge in their 20 to 60 ps pulses than their DC current gives, so
+the model never takes the detector gain from the DC current alone. Pump 1's effective current is
+linear.pulse_current_a(params, code, mode), the DC current at the code (times pump1_x2_ratio in
+conventional mode) times the ratio of pump1_pulse_gain for the mode's x2 state. x2 off stands for
+double-sampling mode and x2 on for conventional mode. A code between two measured codes of the same
+x2 state takes the ratio interpolated linearly between them. A code outside the measured codes, an
+x2 state with no row, or a mode that compares nothing raises an error, since the ratio moves with
+the code and is not extrapolated. The linear figures and the event model both use it: the event
+model scales pump 1's UP and DN currents by the ratio of each x2 state that a run uses. Pump 2 keeps
+its DC current, because it acts only beyond 1.25 ns of error, where its pulses are long.
+
+The ratio is measured by blocks.pulse_gain(ctx, hold_v, settings) in the detector_offset bench's
+way. The PFDs, pump_logic, both pumps, bias_gen and loop_filter are on transistors, R and V come from
+two reference paths (ref_buffer and quad_divider) driven through 100 Ohm, and vctrl is held through
+100 Ohm. In conventional mode PFD90 and PFD270 are held off and pump 2 is disabled. One start-up run
+settles the quiet blocks with the PFDs off for 200 ns and then takes each setting in turn for 100 ns,
+and each setting's run starts from the end of its own segment (every bias, mirror, hold and dump node
+must move by less than 0.2 mV over the segment's last 40 ns). Each run delays V against R by -50,
+-20, -5, 0, +5, +20 and +50 ps in sequence. A window of four reference edges (every detector once) is
+read for each delay, opening and closing 0.6 ns after an edge, with one comparison at the new delay
+ahead of it and the first eight edges skipped. The net charge per comparison is the hold source's
+charge plus the change of charge on Cz and Cp. The curve must rise at every step of the delay, and
+its least-squares slope over the delays within 20 ps of zero is the pulse current, the small-signal
+gain about lock. The whole curve goes to pulse_gain.json in the run folder and into the bench's
+output, so its linearity near zero can be read.
+
+The model bench measures the trimmed codes of N = 8, 10 and 12 with x2 off and with x2 on, at its
+pump hold voltage (the mean lock voltage of N = 8, 10 and 12), where the DC currents are measured
+too. The trim takes only the band table, so the codes are known before the pulse runs. The loop bench
+measures its own code with x2 off at its own lock voltage. The ratio is taken at one hold voltage,
+so its movement with vctrl over the window is not in the model.
 
 ## Interface
 
