@@ -570,7 +570,9 @@ PULSE_MAX_STEP = {"ff": 3e-12, "tt": 4e-12, "ss": 4e-12}
 PULSE_STARTUP_FIRST = 200e-9
 PULSE_STARTUP_NEXT = 100e-9
 PULSE_STARTUP_CHECK = 40e-9      # before the end of a segment, against its end
-PULSE_STARTUP_STEP = 200e-12     # left every pump node within 0.03 mV of a start-up at 50 ps, tt
+# 200 ps left every pump node within 0.03 mV of a start-up at 50 ps (tt). At ff_cold the offset
+# bench's start-up stopped with "timestep too small" at 100 ps, so ff keeps 50 ps.
+PULSE_STARTUP_STEP = {"ff": 50e-12, "tt": 200e-12, "ss": 200e-12}
 PULSE_STARTUP_EDGE = 2e-9
 PULSE_SETTLED = 0.2e-3           # V
 PULSE_CELLS = ("pfd", "pump_logic", "charge_pump", "bias_gen", "loop_filter")
@@ -688,9 +690,9 @@ def pulse_probe(node, segment, at):
     return f"{at}{segment}_" + re.sub(r"\W", "_", node)
 
 
-def pulse_startup_control(nodes, count):
+def pulse_startup_control(nodes, count, step):
     ends = pulse_segment_ends(count)
-    lines = [f"tran {PULSE_STARTUP_STEP:.3e} {ends[-1]:.6e} 0 {PULSE_STARTUP_STEP:.3e} uic"]
+    lines = [f"tran {step:.3e} {ends[-1]:.6e} 0 {step:.3e} uic"]
     for segment, end in enumerate(ends):
         for node in nodes:
             lines.append(f"meas tran {pulse_probe(node, segment, 'end')} find v({node}) at={end:.6e}")
@@ -879,7 +881,7 @@ def pulse_gain(ctx, hold_v, settings, pumps=None):
     pumps = pump_currents(ctx, hold_v) if pumps is None else pumps
     nodes = pulse_held_nodes(ctx.netlist.read_text())
     log = ngspice.run(ctx, "pulse_startup", pulse_startup_body(ctx.vdd, hold_v, settings),
-                      pulse_startup_control(nodes, len(settings)))
+                      pulse_startup_control(nodes, len(settings), PULSE_STARTUP_STEP[ctx.corner["process"]]))
     names = [pulse_probe(node, segment, at) for segment in range(len(settings)) for node in nodes
              for at in ("end", "check")]
     states = pulse_settled_states(ngspice.measures(log, names), nodes, len(settings))

@@ -265,7 +265,19 @@ generator field names the bench.
 The bench then prints, at every N in both modes, the band, lock voltage, fitted and local gain, the
 trimmed code and the code that the local gain would give, bandwidth and margin, and whether the event
 model locks after a 500 ps step from the lock point. bw_min_mhz, bw_max_mhz and pm_min_deg are the
-worst over those six. spur_3sigma_dbc is an estimate: the model held in lock for 300 ns in
+worst over those six.
+
+The band search can leave the target anywhere in a window of half a band step either side of the
+chosen band, and the ring's tuning curve bends over the control range (DR16), so the bench also
+prints bandwidth and margin at both edges of that window with the trimmed code held. The step to
+each neighbour band is taken at 0.5 VDD, where the search counts, from the corner's own band table
+(band 0 and the slowest band take the one step they have on both sides). Each edge moves the target
+by half the step towards that neighbour and takes the lock point at that frequency in the chosen
+band, with the local gain there. A lock point past 0.35 or 0.65 VDD is clipped to the control range,
+and the bench says so (edge_clipped_SIDE_nN_MODE = 1 and a comment line). bw_edge_min_mhz,
+bw_edge_max_mhz and pm_edge_min_deg are the worst over the twelve edges and the six natural points,
+held to 10 to 20 MHz and 50 degrees by the project rows bandwidth_window_min, bandwidth_window_max
+and phase_margin_window. spur_3sigma_dbc is an estimate: the model held in lock for 300 ns in
 double-sampling mode at each N, with both pumps' UP and DN 5% apart (either sign) and each divider's
 four spacings moved by 10 ps in every zero-sum pattern, the spur read from the output phase over the
 last 40 ns as the loop bench reads it, and the worst of those runs kept.
