@@ -64,13 +64,14 @@ def hold_voltage(vdd, volts, table, reference_hz=blocks.F_REF):
 
 
 def pulse_settings(params):
-    """(code, x2) of the lowest and highest trimmed code over N = 8, 10, 12, x2 off for
-    double-sampling mode and on for conventional mode.
+    """(code, x2) to measure in pulses, x2 off for double-sampling mode and on for conventional mode.
 
-    Each pulse run costs a few minutes, and the ratio moves little with the code, so a code between
-    the two takes the ratio interpolated between them."""
-    codes = [linear.trim_point(params, ratio)[2] for ratio in DIVIDE_RATIOS]
-    return [(code, x2) for x2 in (0, 1) for code in sorted({min(codes), max(codes)})]
+    Each pulse run costs a few minutes, so the middle trimmed code over N = 8, 10, 12 is measured,
+    and the lowest or highest one too where it lies beyond loop.PULSE_CODE_REACH of it."""
+    codes = sorted(linear.trim_point(params, ratio)[2] for ratio in DIVIDE_RATIOS)
+    middle = codes[len(codes) // 2]
+    measured = {middle} | {code for code in (codes[0], codes[-1]) if abs(code - middle) > loop.PULSE_CODE_REACH}
+    return [(code, x2) for x2 in (0, 1) for code in sorted(measured)]
 
 
 def fit(ctx, log=print):

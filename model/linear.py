@@ -113,7 +113,8 @@ def pump1_current_a(params, code, mode_code):
 
 def pulse_current_a(params, code, mode_code):
     """Pump 1's effective current per comparison in pulses (A): charge per second of phase error."""
-    return pump1_current_a(params, code, mode_code) * loop.pulse_ratio(params, code, mode_code)
+    ratio = loop.pulse_ratio(params, code, mode_code)
+    return pump1_current_a(params, code, mode_code) * ratio
 
 
 def detector_gain_a_per_rad(params, code, mode_code):

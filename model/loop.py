@@ -412,12 +412,19 @@ def reference_edges_s(reference_hz, stop_s, step_time_s=None, step_s=0.0, start_
 
 # PULSE GAIN
 
+PULSE_CODE_REACH = 4        # codes from a measured code that take its ratio
+
+
 def pulse_ratio(params, code, mode_code):
     """Pump 1's pulse charge over its DC current at a code, in the mode's x2 state.
 
     A code between two measured codes of the same x2 state takes the ratio interpolated linearly
-    between them. A code outside the measured codes, or a mode that compares nothing, raises
-    ValueError, because the ratio moves with the code and is not extrapolated."""
+    between them. A code beyond the measured codes takes the ratio of the nearest one if it lies
+    within PULSE_CODE_REACH of it: the ratio moves by about 0.3% a code (0.91 at code 15 and 0.96 at
+    code 33, tt, 0.5 VDD). A code further out, an x2 state with no row, or a mode that compares
+    nothing raises ValueError."""
+    if mode_code not in MODES:
+        raise ValueError(f"mode {mode_code} is not 0..3")
     enables, _, x2 = MODES[mode_code]
     if not any(enables):
         raise ValueError(f"mode {mode_code} compares nothing")
@@ -425,9 +432,9 @@ def pulse_ratio(params, code, mode_code):
     if not rows:
         raise ValueError(f"no pulse gain measured with x2 {'on' if x2 else 'off'}")
     codes = [row[0] for row in rows]
-    if not codes[0] <= code <= codes[-1]:
-        raise ValueError(f"pump code {code} lies outside the pulse gain's codes {codes[0]}..{codes[-1]} "
-                         f"with x2 {'on' if x2 else 'off'}")
+    if not codes[0] - PULSE_CODE_REACH <= code <= codes[-1] + PULSE_CODE_REACH:
+        raise ValueError(f"pump code {code} lies more than {PULSE_CODE_REACH} codes outside the pulse gain's "
+                         f"codes {codes[0]}..{codes[-1]} with x2 {'on' if x2 else 'off'}")
     return float(np.interp(code, codes, [row[1] for row in rows]))
 
 

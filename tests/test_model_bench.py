@@ -47,13 +47,12 @@ def test_hold_voltage_needs_a_band_in_range():
 
 # PULSE RUNS
 
-def test_pulse_settings_take_the_lowest_and_highest_code(typical, monkeypatch):
-    for codes in ((34, 37, 36), (37, 36, 34)):
-        trims = dict(zip((8, 10, 12), codes))
-        monkeypatch.setattr(linear, "trim_point", lambda params, ratio, trims=trims: (0, 0.35, trims[ratio]))
-        assert model_bench.pulse_settings(typical) == [(34, 0), (37, 0), (34, 1), (37, 1)]
-    monkeypatch.setattr(linear, "trim_point", lambda params, ratio: (0, 0.35, 33))
-    assert model_bench.pulse_settings(typical) == [(33, 0), (33, 1)]
+@pytest.mark.parametrize("codes, measured", [((34, 37, 34), [34]), ((37, 36, 34), [36]), ((31, 35, 36), [35]),
+                                              ((29, 35, 36), [29, 35]), ((35, 35, 40), [35, 40])])
+def test_pulse_settings_take_the_middle_code_and_any_out_of_reach(typical, monkeypatch, codes, measured):
+    trims = dict(zip((8, 10, 12), codes))
+    monkeypatch.setattr(linear, "trim_point", lambda params, ratio: (0, 0.35, trims[ratio]))
+    assert model_bench.pulse_settings(typical) == [(code, x2) for x2 in (0, 1) for code in measured]
 
 
 def test_pulse_report_prints_the_curve():

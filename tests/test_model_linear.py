@@ -304,8 +304,17 @@ def test_code_between_measured_codes_is_interpolated(typical):
     assert loop.pulse_ratio(params, 30, 2) == pytest.approx(0.7, rel=1e-12)
 
 
-@pytest.mark.parametrize("code,mode,match", [(31, 2, "outside"), (9, 2, "outside"), (20, 1, "x2 on"),
-                                             (20, 0, "compares nothing")])
+def test_code_within_reach_of_one_measured_code_takes_its_ratio(typical):
+    params = pulsed(typical, [[30, 0, 0.35, 0.7]])
+    for code in (26, 30, 34):
+        assert loop.pulse_ratio(params, code, 2) == pytest.approx(0.7, rel=1e-12)
+    for code in (25, 35):
+        with pytest.raises(ValueError, match="outside"):
+            loop.pulse_ratio(params, code, 2)
+
+
+@pytest.mark.parametrize("code,mode,match", [(35, 2, "outside"), (5, 2, "outside"), (20, 1, "x2 on"),
+                                             (20, 0, "compares nothing"), (20, 5, "not 0..3")])
 def test_pulse_gain_outside_the_file_fails(typical, code, mode, match):
     params = pulsed(typical, [[10, 0, 0.35, 0.9], [30, 0, 0.35, 0.7]])
     with pytest.raises(ValueError, match=match):

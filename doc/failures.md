@@ -59,7 +59,7 @@ With a 5 ps limit, the settling run at ff_cold stopped with "timestep too small"
 
 ### Model fitted from DC pump currents runs ahead of the loop
 
-With the pumps' DC currents at code 17 (8.86 uA UP, 8.99 uA DN), the model runs ahead of the settling run at tt (loop bench, tt, schematic). From a start 107 ps above the settled value, the run is at 76 ps one 200 MHz period later and the model at 69 ps, the run undershoots by 17.5 ps and the model by 15 ps, and the run's tail is slower. The comparison reads 7.6% of the step, and 11% for the ten transistor cycles. The transistor run's own correction is 0.83 of four pulses of the code current, and with the model's pump currents scaled by 0.83 both comparisons fall to about 2%. The pumps deliver less charge in their 40 to 100 ps pulses than their DC current gives. It is not fixed: the fit should take the charge per comparison against the phase error, not the DC current.
+With the pumps' DC currents at code 17 (8.86 uA UP, 8.99 uA DN), the model runs ahead of the settling run at tt (loop bench, tt, schematic). From a start 107 ps above the settled value, the run is at 76 ps one 200 MHz period later and the model at 69 ps, the run undershoots by 17.5 ps and the model by 15 ps, and the run's tail is slower. The comparison reads 7.6% of the step, and 11% for the ten transistor cycles. The transistor run's own correction is 0.83 of four pulses of the code current, and with the model's pump currents scaled by 0.83 both comparisons fall to about 2%. The pumps deliver less charge in their 40 to 100 ps pulses than their DC current gives. The model now takes pump 1's gain from the charge per comparison against the V delay at the trimmed codes and the lock voltage (doc/model.md, Detector gain from pulses), and the loop bench measures it at its own code.
 
 ### Transistor ring faster in the loop than its fitted table
 
@@ -510,6 +510,10 @@ In the first start-up run vctrl was held through the bench's 100 Ohm. At the end
 ### Offset runs at 4 ps steps
 
 With a 4 ps step limit the run at tt read 0.032 fC a comparison at zero delay against 0.044 fC at 2 ps, about 1 ps of offset, and the four detectors spread from 0.024 to 0.042 fC against 0.040 to 0.046 fC. At ff_cold it stopped with "timestep too small" on node ref_r at 3.55 ns (detector_offset decks held at zero delay, 0.5 VDD, schematic). The bench keeps 2 ps. ngspice takes one step limit for a whole transient, and a source with closely spaced breakpoints would cut the order and the step after each of them, so a larger limit between the edges was not tried.
+
+### Pulse runs at 10 ps steps
+
+The first pulse run (code 33, x2 off, 0.5 VDD, tt, schematic) took 11.8 minutes at 2 ps steps with the machine shared. With a 10 ps limit it stopped with "timestep too small" on node ref_r at 2.02 ns, just after the dividers' release. At 4 ps it took 4.8 minutes and read a slope of 24.54 uA against 24.44 uA at 2 ps, while the charge at zero delay moved from +0.002 to -0.013 fC (pulse runs, tt, schematic). The offset is the detector_offset bench's figure, and the slope is all that the pulse gain takes, so the pulse runs take 4 ps (3 ps at ff, where the offset runs stopped at 4 ps).
 
 ### Offset start-up at 100 ps steps
 
