@@ -284,36 +284,53 @@ last 40 ns as the loop bench reads it, and the worst of those runs kept.
 
 ### Figures at the three corners
 
-These figures come from the model fitted to the schematic blocks, from `signoff sim
-signoff/hueds.toml model` at each corner on commit 8f88fb1 (steered pumps, 0.75 uA unit, ring scaled
-by 24). The bench ran with the machine shared by other simulations (load about 8 on 8 cores).
-With the reference holds compensated, the sign-off run of 32f6273 (tt, ss_hot) and `signoff sim`
-on the code of d62ab61 (ff_cold) read the same codes, bandwidths within 0.01 MHz and margins within
-0.1 degree.
+These figures come from the model fitted to the schematic blocks, from `make fit CORNER=...` (the
+model bench on its own) at each corner on commit 9b86825, with pump 1's gain from pulses. The bench
+ran with the machine shared by other simulations (load 8 to 10 on 8 cores).
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Unit current (uA) | 0.769 | 0.610 | 1.009 |
-| Pump 1 at code 33 (uA) | 25.38 | 20.19 | 33.29 |
-| x2 ratio | 1.999 | 1.978 | 2.000 |
-| Largest UP against DN difference of pump 1 (%) | 0.10 | 0.42 | 0.13 |
-| Leakage into vctrl (nA) | -0.21 | -0.11 | -0.31 |
-| Reset delay (ps) | 38.9 | 53.2 | 29.8 |
-| Trimmed code at N = 8, 10, 12 | 34, 34, 37 | 39, 36, 37 | 31, 33, 32 |
-| bw_min_mhz, bw_max_mhz | 14.58, 14.85 | 12.70, 13.13 | 16.50, 16.63 |
-| pm_min_deg | 58.0 | 57.9 | 56.5 |
-| Locked after the step, every N and mode | 1 | 1 | 1 |
-| spur_3sigma_dbc (estimate) | -43.2 | -47.1 | -39.0 |
-| Bench run time (min, wall, shared machine) | 12.8 | 13.5 | 11.1 |
+| Unit current (uA) | 0.769 | 0.611 | FF_UNIT |
+| Pump 1 at code 33 (uA) | 25.38 | 20.19 | FF_I33 |
+| x2 ratio | 1.999 | 1.980 | FF_X2 |
+| Largest UP against DN difference of pump 1 (%) | 0.16 | 2.12 | FF_MM |
+| Leakage into vctrl (nA) | -0.21 | -0.11 | FF_LEAK |
+| Reset delay (ps) | 38.9 | 53.2 | FF_RESET |
+| Pump and pulse hold voltage (V) | 0.355 | 0.316 | FF_HOLD |
+| Pulse current over DC current, x2 off (code) | 0.965 (34) | 0.952 (37) | FF_R0 |
+| Pulse current over DC current, x2 on (code) | 0.944 (34) | 0.950 (37) | FF_R1 |
+| Trimmed code at N = 8, 10, 12 | 34, 34, 37 | 39, 36, 37 | FF_CODES |
+| bw_min_mhz, bw_max_mhz | 13.83, 14.38 | 12.13, 12.55 | FF_BW |
+| pm_min_deg | 58.4 | 58.5 | FF_PM |
+| bw_edge_min_mhz, bw_edge_max_mhz | 11.35, 14.38 | 5.27, 12.64 | FF_EBW |
+| pm_edge_min_deg | 58.4 | 58.4 | FF_EPM |
+| Locked after the step, every N and mode | 1 | 1 | FF_LOCK |
+| spur_3sigma_dbc (estimate) | -43.5 | -47.5 | FF_SPUR |
+| Pulse runs (min, wall, shared machine) | 7.2 | 7.1 | FF_PT |
+| Bench run time (min, wall, shared machine) | 20.0 | 20.9 | FF_BT |
 
-Every corner meets the specification's 10 to 20 MHz and 50 degrees. The whole sign-off run of
-a127930 read x2 ratios of 2.08 and 2.12 at tt and ss_hot from code steps of 10 ns that had not
-settled, which raised the conventional-mode bandwidth to 15.38 and 13.76 MHz. With settled steps
-the two modes lie within 1% of each other. The bandwidth spans 12.70 to 16.63 MHz over the corners,
-whose geometric mean (14.5 MHz) lies within 3% of that of the specification's range, so the trim
-constant stays as it is. Codes of 27 to 40 in place of CODE_NOMINAL = 33 would all keep every corner
-within 10 to 20 MHz with at least 55 degrees (model, from the three fitted files). The first-cut
-pumps with the 9.3 kOhm filter gave 20.10 to 22.01 MHz at ff_cold (below).
+- The pulse curve is steeper near zero than further out. At tt with x2 off the charge per
+  comparison is -1.177, -0.509, -0.149, -0.014, +0.114, +0.497 and +1.206 fC at -50, -20, -5, 0,
+  +5, +20 and +50 ps, so the slope is 25.2 uA within 20 ps and 23.8 uA over the whole curve,
+  against 26.1 uA of DC current. The detector_offset bench's slope (at code 15, over -20 to +20 ps)
+  is 0.91 of the DC current at tt, so the ratio grows with the code by about 0.3% a code.
+- The natural points meet the specification's 10 to 20 MHz and 50 degrees at every corner run. With
+  the DC current the same blocks gave 14.58 to 14.85 MHz at tt and 12.70 to 13.13 MHz at ss_hot
+  (the runs of 8f88fb1), about 4% more.
+- The trim constant stays at 33 and 6 GHz/V. The bandwidth at tt sits at 13.8 to 14.4 MHz, and
+  moving the constant to lift ss_hot would raise tt and ff_cold with it while no constant brings the
+  ss_hot window edges to 10 MHz.
+- The window edges miss 10 MHz at ss_hot. At N = 8 the high edge (3.43 GHz) locks band 3 at
+  0.60 VDD, where the local gain is 3.07 GHz/V against 4.88 at the natural point, and gives 8.03 MHz.
+  At N = 10 the low edge (3.69 GHz) locks band 1 at 0.36 VDD at 4.24 GHz/V and gives 8.18 MHz. At
+  N = 12 the low edge (4.38 GHz) lies below band 0's range and is clipped to 0.35 VDD, where the gain
+  is 3.06 GHz/V, which gives 5.27 MHz in conventional mode. That edge is half of band 0's 0.85 GHz step
+  to band 1 below 4.8 GHz, and a search would take band 1 there, so the clipped figure is the worst
+  the rule can give rather than a lock point the loop can reach. The unclipped edges at about 8 MHz
+  are the tuning curve's bend (DR16) and need a linear ring.
+- The noise estimate (benches/loop_noise.py) still takes the pumps' DC current for its loop, so its
+  bandwidth reads 14.88 MHz at tt and 13.11 MHz at ss_hot against the model's 14.38 and 12.55 MHz at
+  N = 12 in double-sampling mode.
 
 The tables below come from earlier runs with the first-cut pumps and ring, from `signoff sim
 signoff/hueds.toml model` at each corner (the ss_hot row was also run by `make fit CORNER=ss_hot`
