@@ -561,8 +561,8 @@ PULSE_SLOTS = 4                  # reference edges a window, every detector once
 PULSE_SPACING = PULSE_SLOTS + 1  # one comparison at the new delay before each window
 PULSE_WINDOW_LAG = 0.6e-9        # windows open and close between comparisons
 # 4 ps read the slope at code 33 (tt) within 0.4% of 2 ps steps in a third of the time; 10 ps
-# stopped with "timestep too small" at the release. ff_cold takes 3 ps, as the loop's settling run.
-PULSE_MAX_STEP = {"ff": 3e-12, "tt": 4e-12, "ss": 4e-12}
+# stopped with "timestep too small" at the release, and 3 ps at ff_cold on a reference edge.
+PULSE_MAX_STEP = {"ff": 2e-12, "tt": 4e-12, "ss": 4e-12}
 # START-UP
 # One start-up transient takes every setting in turn with the PFDs off, and each pulse run starts
 # from the state at the end of its own segment. The first segment settles from the supply ramp

@@ -149,6 +149,10 @@ The loop bench's start-up run of the whole core, which ramps the supply over 20 
 
 At the slow and cold crossing (ss devices at -40 C) the osc bench read band 0 at 5.27, 5.86 and 7.02 GHz at 0.35, 0.5 and 0.65 VDD, so the gain over the lower half of the range is about half that over the upper half, and the local gain is 32.5% from the band's mean against the project row's 10% (make crossings, slow_cold, schematic). The range, overlap and start rows held there (1.22 to 7.02 GHz, 36.6%, both states start). At -40 C the slow devices put the starved stages in weak inversion over the lower part of the control range, where the stage current, and the frequency with it, rises exponentially with vctrl. The trim takes the mean gain between 0.35 and 0.65 VDD, so at this crossing it would read a gain well away from the one at the lock point. It is not fixed and stays open on signoff/pending.
 
+### Bandwidth at the window edges under 10 MHz at ss_hot
+
+With the lock point moved half a band step either side of the target and the trimmed code held, the bandwidth fell to 8.03 MHz at N = 8 (3.43 GHz in band 3 at 0.60 VDD, 3.07 GHz/V against 4.88 at the natural point) and 8.18 MHz at N = 10 (3.69 GHz in band 1 at 0.36 VDD, 4.24 GHz/V), and to 5.27 MHz at N = 12 in conventional mode, where the low edge lies below band 0 and is clipped to 0.35 VDD (model bench, make fit CORNER=ss_hot on 9b86825, schematic blocks). The natural points read 12.13 to 12.55 MHz. The cause is the bend of the tuning curve (DR16): the trim takes the mean gain between 0.35 and 0.65 VDD, and the local gain off the middle is 0.6 of it or less. No trim constant cures it without taking tt and ff_cold up by the same factor. It is not fixed, and the row bandwidth_window_min waits for a linear ring.
+
 ## charge_pump
 
 ### UP current collapses at the top of the range at ss_hot
