@@ -517,7 +517,7 @@ With a 4 ps step limit the run at tt read 0.032 fC a comparison at zero delay ag
 
 ### Pulse runs at 10 ps steps
 
-The first pulse run (code 33, x2 off, 0.5 VDD, tt, schematic) took 11.8 minutes at 2 ps steps with the machine shared. With a 10 ps limit it stopped with "timestep too small" on node ref_r at 2.02 ns, just after the dividers' release. At 4 ps it took 4.8 minutes and read a slope of 24.54 uA against 24.44 uA at 2 ps, while the charge at zero delay moved from +0.002 to -0.013 fC (pulse runs, tt, schematic). The offset is the detector_offset bench's figure, and the slope is all that the pulse gain takes, so the pulse runs take 4 ps (3 ps at ff, where the offset runs stopped at 4 ps).
+The first pulse run (code 33, x2 off, 0.5 VDD, tt, schematic) took 11.8 minutes at 2 ps steps with the machine shared. With a 10 ps limit it stopped with "timestep too small" on node ref_r at 2.02 ns, just after the dividers' release. At 4 ps it took 4.8 minutes and read a slope of 24.54 uA against 24.44 uA at 2 ps, while the charge at zero delay moved from +0.002 to -0.013 fC (pulse runs, tt, schematic). The offset is the detector_offset bench's figure, and the slope is all that the pulse gain takes, so the pulse runs take 4 ps at tt and ss. At ff_cold a 3 ps limit stopped with "timestep too small" on node ref_r at 18.5 ns (make fit CORNER=ff_cold on 9b86825, code 32, x2 off), so ff keeps 2 ps.
 
 ### Offset start-up at 100 ps steps
 
