@@ -59,7 +59,7 @@ With a 5 ps limit, the settling run at ff_cold stopped with "timestep too small"
 
 ### Model fitted from DC pump currents runs ahead of the loop
 
-With the pumps' DC currents at code 17 (8.86 uA UP, 8.99 uA DN), the model runs ahead of the settling run at tt (loop bench, tt, schematic). From a start 107 ps above the settled value, the run is at 76 ps one 200 MHz period later and the model at 69 ps, the run undershoots by 17.5 ps and the model by 15 ps, and the run's tail is slower. The comparison reads 7.6% of the step, and 11% for the ten transistor cycles. The transistor run's own correction is 0.83 of four pulses of the code current, and with the model's pump currents scaled by 0.83 both comparisons fall to about 2%. The pumps deliver less charge in their 40 to 100 ps pulses than their DC current gives. It is not fixed: the fit should take the charge per comparison against the phase error, not the DC current.
+With the pumps' DC currents at code 17 (8.86 uA UP, 8.99 uA DN), the model runs ahead of the settling run at tt (loop bench, tt, schematic). From a start 107 ps above the settled value, the run is at 76 ps one 200 MHz period later and the model at 69 ps, the run undershoots by 17.5 ps and the model by 15 ps, and the run's tail is slower. The comparison reads 7.6% of the step, and 11% for the ten transistor cycles. The transistor run's own correction is 0.83 of four pulses of the code current, and with the model's pump currents scaled by 0.83 both comparisons fall to about 2%. The pumps deliver less charge in their 40 to 100 ps pulses than their DC current gives. The model now takes pump 1's gain from the charge per comparison against the V delay at the trimmed codes and the lock voltage (doc/model.md, Detector gain from pulses), and the loop bench measures it at its own code.
 
 ### Transistor ring faster in the loop than its fitted table
 
@@ -164,6 +164,10 @@ With I0 from a diode far below its zero-temperature-coefficient point, the ring'
 ### Converter noise far above the ring's share of the budget
 
 The converter ring met the slope and tracking rows at tt, ss_hot and ff_cold (osc, schematic: local gain within 6.8, 9.4 and 7.4% of each band's mean, tracking margin 11.1, 11.9 and 12.9%), but its phase noise is far over budget. The ring noise estimate gives L(1 MHz) of -67.8 dBc/Hz at tt (band 3, 0.5 VDD, 5.01 GHz, 662 uW with the converter), against -88.3 for the ring before it. The converter's mirrors and sink, which the estimate puts in its taps group because their gates sit on internal nodes, give -72.9 dBc/Hz thermal and -69.5 flicker, the stage devices only -90.2 (ring_noise, tt, schematic, an estimate). The control current is common to all four stages, so its noise moves the frequency in full, while each stage's own noise is averaged over four, and it is mirrored 1:8 from branches of about 30 uA. A .noise run of the converter with one header mirror (ss_hot, 0.5 VDD, schematic, development deck) puts 54% of the header's noise at 1 MHz in the sink that sets I0 (Nsk, 2 fins at 20 nm, mostly flicker), 29% in the mirror devices Npc, Nmi and Npd, and 7% in the resistors, which the estimate leaves out since it reads transistors only. At ss_hot the estimate did not run: its doubled kicks came out 12% off twice the single kick against its 10% check, and it sizes its kicks from the ring supply's mean current, which then carried the converter's static current too. By the same .noise run, a converter scaled up to 1:1 mirrors would gain about 9 dB for another 1.1 mW, still short. The ring went back to the fixed header and vctrl footer, and the bend and the drift stay open. A linear ring within the noise budget needs the tuning current from each stage's own devices, or a converter carrying most of the ring's current.
+
+### Bandwidth at the window edges under 10 MHz at ss_hot
+
+With the lock point moved half a band step either side of the target and the trimmed code held, the bandwidth fell to 8.03 MHz at N = 8 (3.43 GHz in band 3 at 0.60 VDD, 3.07 GHz/V against 4.88 at the natural point) and 8.18 MHz at N = 10 (3.69 GHz in band 1 at 0.36 VDD, 4.24 GHz/V), and to 5.27 MHz at N = 12 in conventional mode, where the low edge lies below band 0 and is clipped to 0.35 VDD (model bench, make fit CORNER=ss_hot on 9b86825, schematic blocks). The natural points read 12.13 to 12.55 MHz. The cause is the bend of the tuning curve (DR16): the trim takes the mean gain between 0.35 and 0.65 VDD, and the local gain off the middle is 0.6 of it or less. No trim constant cures it without taking tt and ff_cold up by the same factor. It is not fixed, and the row bandwidth_window_min waits for a linear ring.
 
 ## charge_pump
 
@@ -556,6 +560,10 @@ In the first start-up run vctrl was held through the bench's 100 Ohm. At the end
 ### Offset runs at 4 ps steps
 
 With a 4 ps step limit the run at tt read 0.032 fC a comparison at zero delay against 0.044 fC at 2 ps, about 1 ps of offset, and the four detectors spread from 0.024 to 0.042 fC against 0.040 to 0.046 fC. At ff_cold it stopped with "timestep too small" on node ref_r at 3.55 ns (detector_offset decks held at zero delay, 0.5 VDD, schematic). The bench keeps 2 ps. ngspice takes one step limit for a whole transient, and a source with closely spaced breakpoints would cut the order and the step after each of them, so a larger limit between the edges was not tried.
+
+### Pulse runs at 10 ps steps
+
+The first pulse run (code 33, x2 off, 0.5 VDD, tt, schematic) took 11.8 minutes at 2 ps steps with the machine shared. With a 10 ps limit it stopped with "timestep too small" on node ref_r at 2.02 ns, just after the dividers' release. At 4 ps it took 4.8 minutes and read a slope of 24.54 uA against 24.44 uA at 2 ps, while the charge at zero delay moved from +0.002 to -0.013 fC (pulse runs, tt, schematic). The offset is the detector_offset bench's figure, and the slope is all that the pulse gain takes, so the pulse runs take 4 ps at tt and ss. At ff_cold a 3 ps limit stopped with "timestep too small" on node ref_r at 18.5 ns (make fit CORNER=ff_cold on 9b86825, code 32, x2 off), so ff keeps 2 ps.
 
 ### Offset start-up at 100 ps steps
 

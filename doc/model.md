@@ -37,14 +37,16 @@ pumps, while each PFD takes its new enable at its own retiming edge.
 Only the event loop and the equations that it calls are compiled with numba. It compiles in about
 8 s the first time that a process calls it, and a run of 600 ns then takes about 1 ms.
 
-The linear analysis uses the detector gain 2 Icp / (2 pi) in both modes, the filter impedance and the
+The linear analysis uses the detector gain 2 Ipulse / (2 pi) in both modes, the filter impedance and the
 oscillator gain at the lock point, with the sampling delay of half a comparison period (0.625 ns in
 double-sampling mode, 1.25 ns in conventional mode). The bandwidth is the open-loop unity-gain
 frequency. An extra feedback delay can be given, which takes omega T from the margin as in the
 Appendix of "Phase-Locked Loop Design with Double Sampling Phase Detector".
 
 Until the logic runs against the model, the model chooses the band and trims the pump code itself.
-The band is the one whose lock point lies inside 0.35 to 0.65 VDD and nearest the middle. The code is
+The band is the one that holds the target with the most room to both ends of the control range,
+each band taken at 0.35 and 0.65 VDD, since a band chosen by its middle can leave the target close
+to one end where the curve bends (DR18). The code is
 CODE_NOMINAL x (KVCO_NOMINAL / Kvco) x (N / 10), rounded and clipped to 8..63, with Kvco the band's
 mean gain between 0.35 and 0.65 VDD. This is the logic's rule, a constant over the gain fit's count
 difference, so the trim sees the oscillator gain and N and never the pump's unit current. The model
@@ -67,6 +69,7 @@ be a finite number (an integer where noted). A file that breaks this fails with 
 | pump1_up_current_a, pump1_dn_current_a | A | 64 values, one a code |
 | pump2_up_current_a, pump2_dn_current_a | A | 64 values, one a code |
 | pump1_x2_ratio | ratio | pump 1 current with pump_x2 set, over its code current |
+| pump1_pulse_gain | rows | [code, x2, hold_v, ratio], one row a measured code and x2 state: pump 1's charge per second of phase error in pulses over its DC current at that code (times pump1_x2_ratio with x2), with vctrl held at hold_v |
 | vctrl_leakage_a | A | constant current into vctrl, positive charging it |
 | pfd_reset_delay_s | s | from both UP and DN high to both cleared |
 | filter_r_ohm, filter_cz_f, filter_cp_f | Ohm, F | loop filter |
@@ -78,6 +81,40 @@ The spacings count only as deviations from their mean, because the dividers run 
 their inputs have. tests/cases/model_typical.json is a typical file from the plan's values: R =
 9.3 kOhm, Cz = 5.5 pF, Cp = 0.29 pF, 0.5 uA a code step with matched pumps, x2 exactly 2, no
 leakage, a 38 ps reset delay, no skew, and 16 bands whose gain is about 7 GHz/V near 4.8 GHz.
+
+## Detector gain from pulses
+
+The steered pumps deliver less charge in their 20 to 60 ps pulses than their DC current gives, so
+the model never takes the detector gain from the DC current alone. Pump 1's effective current is
+linear.pulse_current_a(params, code, mode), the DC current at the code (times pump1_x2_ratio in
+conventional mode) times the ratio of pump1_pulse_gain for the mode's x2 state. x2 off stands for
+double-sampling mode and x2 on for conventional mode. A code between two measured codes of the same
+x2 state takes the ratio interpolated linearly between them. A code outside the measured codes, an
+x2 state with no row, or a mode that compares nothing raises an error, since the ratio moves with
+the code and is not extrapolated. The linear figures and the event model both use it: the event
+model scales pump 1's UP and DN currents by the ratio of each x2 state that a run uses. Pump 2 keeps
+its DC current, because it acts only beyond 1.25 ns of error, where its pulses are long.
+
+The ratio is measured by blocks.pulse_gain(ctx, hold_v, settings) in the detector_offset bench's
+way. The PFDs, pump_logic, both pumps, bias_gen and loop_filter are on transistors, R and V come from
+two reference paths (ref_buffer and quad_divider) driven through 100 Ohm, and vctrl is held through
+100 Ohm. In conventional mode PFD90 and PFD270 are held off and pump 2 is disabled. One start-up run
+settles the quiet blocks with the PFDs off for 200 ns and then takes each setting in turn for 100 ns,
+and each setting's run starts from the end of its own segment (every bias, mirror, hold and dump node
+must move by less than 0.2 mV over the segment's last 40 ns). Each run delays V against R by -50,
+-20, -5, 0, +5, +20 and +50 ps in sequence. A window of four reference edges (every detector once) is
+read for each delay, opening and closing 0.6 ns after an edge, with one comparison at the new delay
+ahead of it and the first eight edges skipped. The net charge per comparison is the hold source's
+charge plus the change of charge on Cz and Cp. The curve must rise at every step of the delay, and
+its least-squares slope over the delays within 20 ps of zero is the pulse current, the small-signal
+gain about lock. The whole curve goes to pulse_gain.json in the run folder and into the bench's
+output, so its linearity near zero can be read.
+
+The model bench measures the trimmed codes of N = 8, 10 and 12 with x2 off and with x2 on, at its
+pump hold voltage (the mean lock voltage of N = 8, 10 and 12), where the DC currents are measured
+too. The trim takes only the band table, so the codes are known before the pulse runs. The loop bench
+measures its own code with x2 off at its own lock voltage. The ratio is taken at one hold voltage,
+so its movement with vctrl over the window is not in the model.
 
 ## Interface
 
@@ -228,43 +265,72 @@ generator field names the bench.
 The bench then prints, at every N in both modes, the band, lock voltage, fitted and local gain, the
 trimmed code and the code that the local gain would give, bandwidth and margin, and whether the event
 model locks after a 500 ps step from the lock point. bw_min_mhz, bw_max_mhz and pm_min_deg are the
-worst over those six. spur_3sigma_dbc is an estimate: the model held in lock for 300 ns in
+worst over those six.
+
+The band search can leave the target anywhere in a window of half a band step either side of the
+chosen band, and the ring's tuning curve bends over the control range (DR16), so the bench also
+prints bandwidth and margin at both edges of that window with the trimmed code held. The step to
+each neighbour band is taken at 0.5 VDD, where the search counts, from the corner's own band table
+(band 0 and the slowest band take the one step they have on both sides). Each edge moves the target
+by half the step towards that neighbour and takes the lock point at that frequency in the chosen
+band, with the local gain there. A lock point past 0.35 or 0.65 VDD is clipped to the control range,
+and the bench says so (edge_clipped_SIDE_nN_MODE = 1 and a comment line). bw_edge_min_mhz,
+bw_edge_max_mhz and pm_edge_min_deg are the worst over the twelve edges and the six natural points,
+held to 10 to 20 MHz and 50 degrees by the project rows bandwidth_window_min, bandwidth_window_max
+and phase_margin_window. spur_3sigma_dbc is an estimate: the model held in lock for 300 ns in
 double-sampling mode at each N, with both pumps' UP and DN 5% apart (either sign) and each divider's
 four spacings moved by 10 ps in every zero-sum pattern, the spur read from the output phase over the
 last 40 ns as the loop bench reads it, and the worst of those runs kept.
 
 ### Figures at the three corners
 
-These figures come from the model fitted to the schematic blocks, from `signoff sim
-signoff/hueds.toml model` at each corner on commit 8f88fb1 (steered pumps, 0.75 uA unit, ring scaled
-by 24). The bench ran with the machine shared by other simulations (load about 8 on 8 cores).
-With the reference holds compensated, the sign-off run of 32f6273 (tt, ss_hot) and `signoff sim`
-on the code of d62ab61 (ff_cold) read the same codes, bandwidths within 0.01 MHz and margins within
-0.1 degree.
+These figures come from the model fitted to the schematic blocks, from `make fit CORNER=...` (the
+model bench on its own) at each corner on commit 9b86825, with pump 1's gain from pulses. The bench
+ran with the machine shared by other simulations (load 8 to 10 on 8 cores).
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Unit current (uA) | 0.769 | 0.610 | 1.009 |
-| Pump 1 at code 33 (uA) | 25.38 | 20.19 | 33.29 |
-| x2 ratio | 1.999 | 1.978 | 2.000 |
-| Largest UP against DN difference of pump 1 (%) | 0.10 | 0.42 | 0.13 |
-| Leakage into vctrl (nA) | -0.21 | -0.11 | -0.31 |
-| Reset delay (ps) | 38.9 | 53.2 | 29.8 |
-| Trimmed code at N = 8, 10, 12 | 34, 34, 37 | 39, 36, 37 | 31, 33, 32 |
-| bw_min_mhz, bw_max_mhz | 14.58, 14.85 | 12.70, 13.13 | 16.50, 16.63 |
-| pm_min_deg | 58.0 | 57.9 | 56.5 |
-| Locked after the step, every N and mode | 1 | 1 | 1 |
-| spur_3sigma_dbc (estimate) | -43.2 | -47.1 | -39.0 |
-| Bench run time (min, wall, shared machine) | 12.8 | 13.5 | 11.1 |
+| Unit current (uA) | 0.769 | 0.611 | FF_UNIT |
+| Pump 1 at code 33 (uA) | 25.38 | 20.19 | FF_I33 |
+| x2 ratio | 1.999 | 1.980 | FF_X2 |
+| Largest UP against DN difference of pump 1 (%) | 0.16 | 2.12 | FF_MM |
+| Leakage into vctrl (nA) | -0.21 | -0.11 | FF_LEAK |
+| Reset delay (ps) | 38.9 | 53.2 | FF_RESET |
+| Pump and pulse hold voltage (V) | 0.355 | 0.316 | FF_HOLD |
+| Pulse current over DC current, x2 off (code) | 0.965 (34) | 0.952 (37) | FF_R0 |
+| Pulse current over DC current, x2 on (code) | 0.944 (34) | 0.950 (37) | FF_R1 |
+| Trimmed code at N = 8, 10, 12 | 34, 34, 37 | 39, 36, 37 | FF_CODES |
+| bw_min_mhz, bw_max_mhz | 13.83, 14.38 | 12.13, 12.55 | FF_BW |
+| pm_min_deg | 58.4 | 58.5 | FF_PM |
+| bw_edge_min_mhz, bw_edge_max_mhz | 11.35, 14.38 | 5.27, 12.64 | FF_EBW |
+| pm_edge_min_deg | 58.4 | 58.4 | FF_EPM |
+| Locked after the step, every N and mode | 1 | 1 | FF_LOCK |
+| spur_3sigma_dbc (estimate) | -43.5 | -47.5 | FF_SPUR |
+| Pulse runs (min, wall, shared machine) | 7.2 | 7.1 | FF_PT |
+| Bench run time (min, wall, shared machine) | 20.0 | 20.9 | FF_BT |
 
-Every corner meets the specification's 10 to 20 MHz and 50 degrees. The whole sign-off run of
-a127930 read x2 ratios of 2.08 and 2.12 at tt and ss_hot from code steps of 10 ns that had not
-settled, which raised the conventional-mode bandwidth to 15.38 and 13.76 MHz. With settled steps
-the two modes lie within 1% of each other. The bandwidth spans 12.70 to 16.63 MHz over the corners,
-whose geometric mean (14.5 MHz) lies within 3% of that of the specification's range, so the trim
-constant stays as it is. Codes of 27 to 40 in place of CODE_NOMINAL = 33 would all keep every corner
-within 10 to 20 MHz with at least 55 degrees (model, from the three fitted files). The first-cut
-pumps with the 9.3 kOhm filter gave 20.10 to 22.01 MHz at ff_cold (below).
+- The pulse curve is steeper near zero than further out. At tt with x2 off the charge per
+  comparison is -1.177, -0.509, -0.149, -0.014, +0.114, +0.497 and +1.206 fC at -50, -20, -5, 0,
+  +5, +20 and +50 ps, so the slope is 25.2 uA within 20 ps and 23.8 uA over the whole curve,
+  against 26.1 uA of DC current. The detector_offset bench's slope (at code 15, over -20 to +20 ps)
+  is 0.91 of the DC current at tt, so the ratio grows with the code by about 0.3% a code.
+- The natural points meet the specification's 10 to 20 MHz and 50 degrees at every corner run. With
+  the DC current the same blocks gave 14.58 to 14.85 MHz at tt and 12.70 to 13.13 MHz at ss_hot
+  (the runs of 8f88fb1), about 4% more.
+- The trim constant stays at 33 and 6 GHz/V. The bandwidth at tt sits at 13.8 to 14.4 MHz, and
+  moving the constant to lift ss_hot would raise tt and ff_cold with it while no constant brings the
+  ss_hot window edges to 10 MHz.
+- The window edges miss 10 MHz at ss_hot. At N = 8 the high edge (3.43 GHz) locks band 3 at
+  0.60 VDD, where the local gain is 3.07 GHz/V against 4.88 at the natural point, and gives 8.03 MHz.
+  At N = 10 the low edge (3.69 GHz) locks band 1 at 0.36 VDD at 4.24 GHz/V and gives 8.18 MHz. At
+  N = 12 the low edge (4.38 GHz) lies below band 0's range and is clipped to 0.35 VDD, where the gain
+  is 3.06 GHz/V, which gives 5.27 MHz in conventional mode. That edge is half of band 0's 0.85 GHz step
+  to band 1 below 4.8 GHz, and a search would take band 1 there, so the clipped figure is the worst
+  the rule can give rather than a lock point the loop can reach. The unclipped edges at about 8 MHz
+  are the tuning curve's bend (DR16) and need a linear ring.
+- The noise estimate (benches/loop_noise.py) still takes the pumps' DC current for its loop, so its
+  bandwidth reads 14.88 MHz at tt and 13.11 MHz at ss_hot against the model's 14.38 and 12.55 MHz at
+  N = 12 in double-sampling mode.
 
 The tables below come from earlier runs with the first-cut pumps and ring, from `signoff sim
 signoff/hueds.toml model` at each corner (the ss_hot row was also run by `make fit CORNER=ss_hot`
