@@ -285,38 +285,40 @@ last 40 ns as the loop bench reads it, and the worst of those runs kept.
 ### Figures at the three corners
 
 These figures come from the model fitted to the schematic blocks, from `make fit CORNER=...` (the
-model bench on its own) at each corner on commit 9b86825, with pump 1's gain from pulses. The bench
+model bench on its own) at tt and ss_hot on commit 9b86825 and at ff_cold on 62e787d (pulse runs
+at 2 ps steps there), with pump 1's gain from pulses. The bench
 ran with the machine shared by other simulations (load 8 to 10 on 8 cores).
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Unit current (uA) | 0.769 | 0.611 | FF_UNIT |
-| Pump 1 at code 33 (uA) | 25.38 | 20.19 | FF_I33 |
-| x2 ratio | 1.999 | 1.980 | FF_X2 |
-| Largest UP against DN difference of pump 1 (%) | 0.16 | 2.12 | FF_MM |
-| Leakage into vctrl (nA) | -0.21 | -0.11 | FF_LEAK |
-| Reset delay (ps) | 38.9 | 53.2 | FF_RESET |
-| Pump and pulse hold voltage (V) | 0.355 | 0.316 | FF_HOLD |
-| Pulse current over DC current, x2 off (code) | 0.965 (34) | 0.952 (37) | FF_R0 |
-| Pulse current over DC current, x2 on (code) | 0.944 (34) | 0.950 (37) | FF_R1 |
-| Trimmed code at N = 8, 10, 12 | 34, 34, 37 | 39, 36, 37 | FF_CODES |
-| bw_min_mhz, bw_max_mhz | 13.83, 14.38 | 12.13, 12.55 | FF_BW |
-| pm_min_deg | 58.4 | 58.5 | FF_PM |
-| bw_edge_min_mhz, bw_edge_max_mhz | 11.35, 14.38 | 5.27, 12.64 | FF_EBW |
-| pm_edge_min_deg | 58.4 | 58.4 | FF_EPM |
-| Locked after the step, every N and mode | 1 | 1 | FF_LOCK |
-| spur_3sigma_dbc (estimate) | -43.5 | -47.5 | FF_SPUR |
-| Pulse runs (min, wall, shared machine) | 7.2 | 7.1 | FF_PT |
-| Bench run time (min, wall, shared machine) | 20.0 | 20.9 | FF_BT |
+| Unit current (uA) | 0.769 | 0.611 | 1.008 |
+| Pump 1 at code 33 (uA) | 25.38 | 20.19 | 33.29 |
+| x2 ratio | 1.999 | 1.980 | 1.999 |
+| Largest UP against DN difference of pump 1 (%) | 0.16 | 2.12 | 0.13 |
+| Leakage into vctrl (nA) | -0.21 | -0.11 | -0.32 |
+| Reset delay (ps) | 38.9 | 53.2 | 29.8 |
+| Pump and pulse hold voltage (V) | 0.355 | 0.316 | 0.360 |
+| Pulse current over DC current, x2 off (code) | 0.965 (34) | 0.952 (37) | 0.906 (32) |
+| Pulse current over DC current, x2 on (code) | 0.944 (34) | 0.950 (37) | 0.874 (32) |
+| Trimmed code at N = 8, 10, 12 | 34, 34, 37 | 39, 36, 37 | 31, 33, 32 |
+| bw_min_mhz, bw_max_mhz | 13.83, 14.38 | 12.13, 12.55 | 14.62, 15.21 |
+| pm_min_deg | 58.4 | 58.5 | 56.5 |
+| bw_edge_min_mhz, bw_edge_max_mhz | 11.35, 14.38 | 5.27, 12.64 | 14.55, 15.28 |
+| pm_edge_min_deg | 58.4 | 58.4 | 56.5 |
+| Locked after the step, every N and mode | 1 | 1 | 1 |
+| spur_3sigma_dbc (estimate) | -43.5 | -47.5 | -39.9 |
+| Pulse runs (min, wall, shared machine) | 7.2 | 7.1 | 10.5 |
+| Bench run time (min, wall, shared machine) | 20.0 | 20.9 | 23.5 |
 
 - The pulse curve is steeper near zero than further out. At tt with x2 off the charge per
   comparison is -1.177, -0.509, -0.149, -0.014, +0.114, +0.497 and +1.206 fC at -50, -20, -5, 0,
   +5, +20 and +50 ps, so the slope is 25.2 uA within 20 ps and 23.8 uA over the whole curve,
   against 26.1 uA of DC current. The detector_offset bench's slope (at code 15, over -20 to +20 ps)
   is 0.91 of the DC current at tt, so the ratio grows with the code by about 0.3% a code.
-- The natural points meet the specification's 10 to 20 MHz and 50 degrees at every corner run. With
-  the DC current the same blocks gave 14.58 to 14.85 MHz at tt and 12.70 to 13.13 MHz at ss_hot
-  (the runs of 8f88fb1), about 4% more.
+- The natural points meet the specification's 10 to 20 MHz and 50 degrees at every corner. With
+  the DC current the same blocks gave 14.58 to 14.85 MHz at tt, 12.70 to 13.13 MHz at ss_hot and
+  16.50 to 16.63 MHz at ff_cold (the runs of 8f88fb1), 4 to 10% more. ff_cold's pulse runs take
+  2 ps steps, which is why its bench is the longest.
 - The trim constant stays at 33 and 6 GHz/V. The bandwidth at tt sits at 13.8 to 14.4 MHz, and
   moving the constant to lift ss_hot would raise tt and ff_cold with it while no constant brings the
   ss_hot window edges to 10 MHz.
@@ -329,8 +331,8 @@ ran with the machine shared by other simulations (load 8 to 10 on 8 cores).
   the rule can give rather than a lock point the loop can reach. The unclipped edges at about 8 MHz
   are the tuning curve's bend (DR16) and need a linear ring.
 - The noise estimate (benches/loop_noise.py) still takes the pumps' DC current for its loop, so its
-  bandwidth reads 14.88 MHz at tt and 13.11 MHz at ss_hot against the model's 14.38 and 12.55 MHz at
-  N = 12 in double-sampling mode.
+  bandwidth reads 14.88, 13.11 and 16.62 MHz at tt, ss_hot and ff_cold against the model's 14.38,
+  12.55 and 15.21 MHz at N = 12 in double-sampling mode.
 
 The tables below come from earlier runs with the first-cut pumps and ring, from `signoff sim
 signoff/hueds.toml model` at each corner (the ss_hot row was also run by `make fit CORNER=ss_hot`
