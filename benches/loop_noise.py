@@ -844,16 +844,20 @@ def plain(value):
     return value
 
 
-def estimate(ctx, vctrl, kvco, code, ring=None, static_error_s=0.0):
+def estimate(ctx, vctrl, kvco, code, ring=None, static_error_s=0.0, pulse_ratio=1.0):
     """Noise estimate at one lock point: every source's .noise, the loop and jitter_estimate's result.
 
     ring is the free-running ring's result (offsets_hz, l_dbc_hz); without it the total leaves the
     ring out and ring_included says so. static_error_s is the loop's static phase error, positive
-    with V lagging, which keeps one pump on for longer. code is the trimmed pump code.
+    with V lagging, which keeps one pump on for longer. code is the trimmed pump code, and
+    pulse_ratio the pumps' charge in pulses over their DC current at that code, which sets the
+    loop's detector gain.
     """
+    if not 0 < pulse_ratio <= 1.5:
+        raise ValueError(f"pulse ratio {pulse_ratio!r} is not a pump gain")
     began = clock.monotonic()
     sources, details = noise_sources(ctx, code, vctrl, static_error_s)
-    icp = 0.5 * (details["pump_up_current_a"] + details["pump_dn_current_a"])
+    icp = 0.5 * (details["pump_up_current_a"] + details["pump_dn_current_a"]) * pulse_ratio
     values = bench_loop(ctx, kvco, icp)
 
     # R alone at the bottom of the band, so a value read wrong from the netlist shows
@@ -879,6 +883,8 @@ def main(argv=None):
     parser.add_argument("--kvco", type=float, help="ring gain about the lock point, Hz/V (with --vctrl)")
     parser.add_argument("--code", type=int, help="trimmed pump code (with --vctrl)")
     parser.add_argument("--spe-ps", type=float, default=0.0, help="static phase error, positive with V lagging")
+    parser.add_argument("--pulse-ratio", type=float, default=1.0,
+                        help="pump charge in pulses over the DC current (the model bench's fit; 1 takes the DC current)")
     args, rest = parser.parse_known_args(argv)
     ctx = ngspice.from_environment(CELLS, __file__, rest + ["--corner", args.corner])
 
@@ -889,7 +895,7 @@ def main(argv=None):
     else:
         vctrl, kvco, code = args.vctrl, args.kvco, args.code
     ring = ring_file(args.ring) if args.ring else None
-    report = estimate(ctx, vctrl, kvco, code, ring, args.spe_ps * 1e-12)
+    report = estimate(ctx, vctrl, kvco, code, ring, args.spe_ps * 1e-12, args.pulse_ratio)
     (ctx.workdir / "loop_noise.json").write_text(json.dumps(plain(report), indent=1) + "\n")
 
     print(f"vctrl = {vctrl:.5f}")

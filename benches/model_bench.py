@@ -260,7 +260,7 @@ def noise_estimate(ctx, params, log=print):
 
     mark = time.monotonic()
     result = loop_noise.estimate(ctx, row["vctrl_v"], row["kvco_hz_per_v"], row["pump_code"], ring,
-                                 step["spe_signed_ps"] * 1e-12)
+                                 step["spe_signed_ps"] * 1e-12, loop.pulse_ratio(params, row["pump_code"], DS))
     log(f"loop_noise_seconds = {time.monotonic() - mark:.1f}")
     if not result["ring_included"]:
         raise ValueError("the ring is not in the noise estimate")
