@@ -214,3 +214,79 @@ The same reading found two smaller faults. The preset ladder of bias_gen drew ab
 the time; the loop filter now makes each preset level from its own divider, which runs only while
 that level is selected. bias_gen made a ring bias that ring_vco left unconnected; the output and the
 ring's pin are gone, and the ring is starved from vctrl alone.
+
+Review of the model and the three corners
+-----------------------------------------
+
+The model, the pumps with their compensated holds, the scaled ring, the two-run loop bench and a
+whole sign-off run were read as a designer would, with the loop waveforms recomputed by another
+method and the model's bandwidth recomputed in closed form from its fitted parameters. One more
+reading hunted the same design for faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR15
+     - The model took the detector gain from the pumps' DC current, while the steered pumps
+       deliver less charge in their 20 to 60 ps pulses. At ss_hot, N = 12, code 37 the closed
+       form gives 13.12 MHz with the DC current and 10.72 MHz with 0.8 of it, and bw_min
+       would fall to about 10.4 MHz.
+     - high
+     - The model bench measures the net charge per comparison against phase error (-50 to
+       +50 ps) from pulse trains of the PFDs and both pumps at the lock voltage, at the
+       trimmed codes of each x2 state, and the model and the noise estimate use that gain.
+       At the trimmed codes it is 0.87 to 0.97 of the DC current, higher than at code 15,
+       so the trim constant stays. The loss grows with the error and comes from the pump's
+       dump node, which its buffer cannot hold within one comparison; a longer PFD reset
+       does not restore it.
+     - model bench rows bandwidth_min, bandwidth_max and phase_margin at every corner, with
+       the pulse ratios printed; the loop bench's correction check within 15% of the model's
+       pulse gain at its code.
+   * - DR16
+     - The ring's local gain runs from about 0.5 of its 0.35 to 0.65 VDD mean at the ends of
+       the range to 1.3 times at the middle, and the slope row compared half-range means,
+       which agree for a symmetric bend. A lock point off the middle then puts the bandwidth
+       under 10 MHz at ss_hot.
+     - high
+     - The osc slope figure is the local gain between adjacent levels of seven against the
+       band's mean, and the model bench gives the bandwidth and margin with the lock point
+       at both edges of the window that the band search can leave. Two linear rings were
+       built (fully starved stages fed from one shared bias) and both straightened the
+       curves, but the shared bias moves every stage in phase and put L(1 MHz) 6 to 14 dB
+       over the ring's share of the jitter budget. A third attempt controls each stage from
+       vctrl alone.
+     - osc row ring_slope and model rows bandwidth_window_min, bandwidth_window_max and
+       phase_margin_window, every corner; signoff/pending while they miss.
+   * - DR17
+     - The transistor run's spur came from a window in which the loop still corrected its
+       start, and moved by 13 dB with the order of the trend removed.
+     - medium
+     - The spur is read from the settling run's 40 ns hold, which carries the same mismatch
+       draw on its transistor clock path and pumps as the transistor run, and a window that
+       still holds a start transient is refused. The vctrl ripple of the same window gives
+       Kvco Am/(2 fm) beside it.
+     - loop spur_dbc and its ripple cross-check, every corner; known-answer tests of the
+       spur reading with a decaying start.
+   * - DR18
+     - A band chosen at 25 C runs out at 125 C: at tt 4.8 GHz in band 3 tops out at
+       4.745 GHz hot, so the loop loses lock as the die heats.
+     - high
+     - The band is chosen by the least room to either end of the control range, not by the
+       nearest middle, and the osc bench measures the chosen bands at the temperature ends.
+       The bent ring's bands still move 6 to 8% from 25 C; the linear rings above held every
+       target with 7 to 13% to spare, but missed on noise.
+     - osc row tracking_margin, every corner; signoff/pending while it misses.
+
+The same reading found smaller faults. The mismatch draws of the loop and of quad_skew left out
+the feedback divider, the reference buffer and the pumps; both now draw them. No bench counted
+the feedback divider at the ring's fastest and slowest frequencies, on which the band search
+relies; the divider_count bench does so at N = 8, 10 and 12 at every corner. The crossings of the
+pump benches had run on the pumps before their holds were compensated; the crossings table now
+marks every row whose cells changed after the commit it ran on. Conventional mode and N = 8 and
+10 have not yet run closed on transistors; they come with the comparison of both modes.
