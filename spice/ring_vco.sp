@@ -1,86 +1,98 @@
 .subckt ring_vco vctrl band0 band1 band2 band3 ck ckb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss scale=24
 
-* scale multiplies every ring device and bank capacitor, and so the ring's power, while the
-* frequencies hold, and the phase noise falls as 10 log(scale). At 24 the ring draws 0.90 mW at
-* 4.8 GHz (tt), and the ring noise estimate gives L(1 MHz) of -88.3 dBc/Hz at tt and -84.9 at
-* ss_hot against the -82 dBc/Hz of the ring's share of the jitter budget. 16 would leave about
-* 1 dB at ss_hot.
+* scale multiplies every ring device, degeneration conductance and bank capacitor, and so the
+* ring's power, while the frequencies hold, and the phase noise falls as 10 log(scale). At 24 the
+* ring draws 1.02 mW at 4.8 GHz (ring_dev, tt, schematic), and the ring noise estimate gives
+* L(1 MHz) of -83.5 dBc/Hz at ss_hot (band 0, 0.5 VDD, ring_noise, schematic) against the
+* -82 dBc/Hz of the ring's share of the jitter budget. The estimate reads transistors only. By
+* hand, the degeneration resistors add at most about 0.3 dB, since gm R is below 0.4 even at
+* the weak-inversion limit of gm.
+
+* Every device that sets a stage's current is the stage's own, with its gate on vctrl, vdd or
+* vss, so no shared bias carries common noise into all four stages. The slvt control device is
+* in strong inversion from 0.35 VDD on, and its resistor takes out most of the upward bend there.
+* The curve still flattens at high stage current, whatever the header's size, so the local gain
+* runs from 0.75 to 1.14 of each band's mean (osc, tt, ss_hot and ff_cold, schematic).
 
 * The two inverters of a stage share one header and one footer. With both nodes of a stage equal,
 * they split that current and lose to the cross-coupled pair, so the ring cannot rest in an
 * equal-node state.
 
 * STAGE 0 (ph0, ph4)
-Nh0 sp0 vss vdd vdd pmos_lvt l=20n nfin={3*scale}  ; sets the ring current, 53 uA per unit of scale at 4.8 GHz, tt
-Nc0 sn0 vctrl vss vss nmos_lvt l=40n nfin={3*scale}  ; control part, 40 nm for flicker, 3 fins keep the gain within 4% over 0.35..0.65 VDD
-Nf0 sn0 vdd vss vss nmos_lvt l=40n nfin={7*scale/8}  ; fixed part, 40 nm for flicker, sets the span near 30% at ss_hot
-Nmp0 ph0 ph3 sp0 vdd pmos_lvt l=40n nfin={2*scale}  ; 40 nm for flicker, which also holds band 0 near 7.6 GHz at tt
-Nmn0 ph0 ph3 sn0 vss nmos_lvt l=40n nfin={2*scale}
-Nxp0 ph0 ph4 vdd vdd pmos_lvt l=40n nfin={scale}  ; half the inverter, enough to split an equal-node state
-Nxn0 ph0 ph4 vss vss nmos_lvt l=40n nfin={scale}
+Nh0 sp0 vss vdd vdd pmos_slvt l=20n nfin={5*scale}  ; slvt and 5 fins, so that the header stays out of the way at the top
+Nc0 sn0 vctrl sr0 vss nmos_slvt l=40n nfin={2*scale}  ; slvt stays in strong inversion at 0.35 VDD, 40 nm for flicker
+Rd0 sr0 vss {2e3*res_scale/scale}  ; degeneration straightens the bottom of the range
+Nf0 sn0 vdd vss vss nmos_lvt l=40n nfin={scale/4}  ; fixed part, more of it flattens the top further
+Nmp0 ph0 ph3 sp0 vdd pmos_slvt l=40n nfin={2*scale}  ; slvt keeps the inverters fast against the footer, 40 nm for flicker
+Nmn0 ph0 ph3 sn0 vss nmos_slvt l=40n nfin={2*scale}
+Nxp0 ph0 ph4 vdd vdd pmos_slvt l=40n nfin={scale}  ; half the inverter, enough to split an equal-node state
+Nxn0 ph0 ph4 vss vss nmos_slvt l=40n nfin={scale}
 Nldn0 vss ph0 vss vss nmos_lvt l=40n nfin={scale}  ; fixed node load of a gate's kind, so that it does not follow cap_scale
 Nldp0 vdd ph0 vdd vdd pmos_lvt l=40n nfin={scale}
-Nmp4 ph4 ph7 sp0 vdd pmos_lvt l=40n nfin={2*scale}
-Nmn4 ph4 ph7 sn0 vss nmos_lvt l=40n nfin={2*scale}
-Nxp4 ph4 ph0 vdd vdd pmos_lvt l=40n nfin={scale}
-Nxn4 ph4 ph0 vss vss nmos_lvt l=40n nfin={scale}
+Nmp4 ph4 ph7 sp0 vdd pmos_slvt l=40n nfin={2*scale}
+Nmn4 ph4 ph7 sn0 vss nmos_slvt l=40n nfin={2*scale}
+Nxp4 ph4 ph0 vdd vdd pmos_slvt l=40n nfin={scale}
+Nxn4 ph4 ph0 vss vss nmos_slvt l=40n nfin={scale}
 Nldn4 vss ph4 vss vss nmos_lvt l=40n nfin={scale}
 Nldp4 vdd ph4 vdd vdd pmos_lvt l=40n nfin={scale}
 
 * STAGE 1 (ph1, ph5)
-Nh1 sp1 vss vdd vdd pmos_lvt l=20n nfin={3*scale}
-Nc1 sn1 vctrl vss vss nmos_lvt l=40n nfin={3*scale}
-Nf1 sn1 vdd vss vss nmos_lvt l=40n nfin={7*scale/8}
-Nmp1 ph1 ph4 sp1 vdd pmos_lvt l=40n nfin={2*scale}
-Nmn1 ph1 ph4 sn1 vss nmos_lvt l=40n nfin={2*scale}
-Nxp1 ph1 ph5 vdd vdd pmos_lvt l=40n nfin={scale}
-Nxn1 ph1 ph5 vss vss nmos_lvt l=40n nfin={scale}
+Nh1 sp1 vss vdd vdd pmos_slvt l=20n nfin={5*scale}
+Nc1 sn1 vctrl sr1 vss nmos_slvt l=40n nfin={2*scale}
+Rd1 sr1 vss {2e3*res_scale/scale}
+Nf1 sn1 vdd vss vss nmos_lvt l=40n nfin={scale/4}
+Nmp1 ph1 ph4 sp1 vdd pmos_slvt l=40n nfin={2*scale}
+Nmn1 ph1 ph4 sn1 vss nmos_slvt l=40n nfin={2*scale}
+Nxp1 ph1 ph5 vdd vdd pmos_slvt l=40n nfin={scale}
+Nxn1 ph1 ph5 vss vss nmos_slvt l=40n nfin={scale}
 Nldn1 vss ph1 vss vss nmos_lvt l=40n nfin={scale}
 Nldp1 vdd ph1 vdd vdd pmos_lvt l=40n nfin={scale}
-Nmp5 ph5 ph0 sp1 vdd pmos_lvt l=40n nfin={2*scale}
-Nmn5 ph5 ph0 sn1 vss nmos_lvt l=40n nfin={2*scale}
-Nxp5 ph5 ph1 vdd vdd pmos_lvt l=40n nfin={scale}
-Nxn5 ph5 ph1 vss vss nmos_lvt l=40n nfin={scale}
+Nmp5 ph5 ph0 sp1 vdd pmos_slvt l=40n nfin={2*scale}
+Nmn5 ph5 ph0 sn1 vss nmos_slvt l=40n nfin={2*scale}
+Nxp5 ph5 ph1 vdd vdd pmos_slvt l=40n nfin={scale}
+Nxn5 ph5 ph1 vss vss nmos_slvt l=40n nfin={scale}
 Nldn5 vss ph5 vss vss nmos_lvt l=40n nfin={scale}
 Nldp5 vdd ph5 vdd vdd pmos_lvt l=40n nfin={scale}
 
 * STAGE 2 (ph2, ph6)
-Nh2 sp2 vss vdd vdd pmos_lvt l=20n nfin={3*scale}
-Nc2 sn2 vctrl vss vss nmos_lvt l=40n nfin={3*scale}
-Nf2 sn2 vdd vss vss nmos_lvt l=40n nfin={7*scale/8}
-Nmp2 ph2 ph5 sp2 vdd pmos_lvt l=40n nfin={2*scale}
-Nmn2 ph2 ph5 sn2 vss nmos_lvt l=40n nfin={2*scale}
-Nxp2 ph2 ph6 vdd vdd pmos_lvt l=40n nfin={scale}
-Nxn2 ph2 ph6 vss vss nmos_lvt l=40n nfin={scale}
+Nh2 sp2 vss vdd vdd pmos_slvt l=20n nfin={5*scale}
+Nc2 sn2 vctrl sr2 vss nmos_slvt l=40n nfin={2*scale}
+Rd2 sr2 vss {2e3*res_scale/scale}
+Nf2 sn2 vdd vss vss nmos_lvt l=40n nfin={scale/4}
+Nmp2 ph2 ph5 sp2 vdd pmos_slvt l=40n nfin={2*scale}
+Nmn2 ph2 ph5 sn2 vss nmos_slvt l=40n nfin={2*scale}
+Nxp2 ph2 ph6 vdd vdd pmos_slvt l=40n nfin={scale}
+Nxn2 ph2 ph6 vss vss nmos_slvt l=40n nfin={scale}
 Nldn2 vss ph2 vss vss nmos_lvt l=40n nfin={scale}
 Nldp2 vdd ph2 vdd vdd pmos_lvt l=40n nfin={scale}
-Nmp6 ph6 ph1 sp2 vdd pmos_lvt l=40n nfin={2*scale}
-Nmn6 ph6 ph1 sn2 vss nmos_lvt l=40n nfin={2*scale}
-Nxp6 ph6 ph2 vdd vdd pmos_lvt l=40n nfin={scale}
-Nxn6 ph6 ph2 vss vss nmos_lvt l=40n nfin={scale}
+Nmp6 ph6 ph1 sp2 vdd pmos_slvt l=40n nfin={2*scale}
+Nmn6 ph6 ph1 sn2 vss nmos_slvt l=40n nfin={2*scale}
+Nxp6 ph6 ph2 vdd vdd pmos_slvt l=40n nfin={scale}
+Nxn6 ph6 ph2 vss vss nmos_slvt l=40n nfin={scale}
 Nldn6 vss ph6 vss vss nmos_lvt l=40n nfin={scale}
 Nldp6 vdd ph6 vdd vdd pmos_lvt l=40n nfin={scale}
 
 * STAGE 3 (ph3, ph7)
-Nh3 sp3 vss vdd vdd pmos_lvt l=20n nfin={3*scale}
-Nc3 sn3 vctrl vss vss nmos_lvt l=40n nfin={3*scale}
-Nf3 sn3 vdd vss vss nmos_lvt l=40n nfin={7*scale/8}
-Nmp3 ph3 ph6 sp3 vdd pmos_lvt l=40n nfin={2*scale}
-Nmn3 ph3 ph6 sn3 vss nmos_lvt l=40n nfin={2*scale}
-Nxp3 ph3 ph7 vdd vdd pmos_lvt l=40n nfin={scale}
-Nxn3 ph3 ph7 vss vss nmos_lvt l=40n nfin={scale}
+Nh3 sp3 vss vdd vdd pmos_slvt l=20n nfin={5*scale}
+Nc3 sn3 vctrl sr3 vss nmos_slvt l=40n nfin={2*scale}
+Rd3 sr3 vss {2e3*res_scale/scale}
+Nf3 sn3 vdd vss vss nmos_lvt l=40n nfin={scale/4}
+Nmp3 ph3 ph6 sp3 vdd pmos_slvt l=40n nfin={2*scale}
+Nmn3 ph3 ph6 sn3 vss nmos_slvt l=40n nfin={2*scale}
+Nxp3 ph3 ph7 vdd vdd pmos_slvt l=40n nfin={scale}
+Nxn3 ph3 ph7 vss vss nmos_slvt l=40n nfin={scale}
 Nldn3 vss ph3 vss vss nmos_lvt l=40n nfin={scale}
 Nldp3 vdd ph3 vdd vdd pmos_lvt l=40n nfin={scale}
-Nmp7 ph7 ph2 sp3 vdd pmos_lvt l=40n nfin={2*scale}
-Nmn7 ph7 ph2 sn3 vss nmos_lvt l=40n nfin={2*scale}
-Nxp7 ph7 ph3 vdd vdd pmos_lvt l=40n nfin={scale}
-Nxn7 ph7 ph3 vss vss nmos_lvt l=40n nfin={scale}
+Nmp7 ph7 ph2 sp3 vdd pmos_slvt l=40n nfin={2*scale}
+Nmn7 ph7 ph2 sn3 vss nmos_slvt l=40n nfin={2*scale}
+Nxp7 ph7 ph3 vdd vdd pmos_slvt l=40n nfin={scale}
+Nxn7 ph7 ph3 vss vss nmos_slvt l=40n nfin={scale}
 Nldn7 vss ph7 vss vss nmos_lvt l=40n nfin={scale}
 Nldp7 vdd ph7 vdd vdd pmos_lvt l=40n nfin={scale}
 
 * BAND BANK
 * Binary capacitors on switches with fins in the same ratio. The 0.16 fF unit (times scale) sets
-* a band step near 15% of band 0's period at tt and 20% at ss_hot, against spans of 34 and 29%.
+* a band step near 15% of band 0's period at tt and 20% at ss_hot, against spans of 58 and 53%.
 Ns0_0 bank0_0 band0 vss vss nmos_lvt l=20n nfin={scale}  ; fins follow the bit weight
 Ns0_1 bank0_1 band1 vss vss nmos_lvt l=20n nfin={2*scale}
 Ns0_2 bank0_2 band2 vss vss nmos_lvt l=20n nfin={4*scale}
@@ -174,6 +186,10 @@ Cw_sn0 sn0 vss {wire_cap}
 Cw_sn1 sn1 vss {wire_cap}
 Cw_sn2 sn2 vss {wire_cap}
 Cw_sn3 sn3 vss {wire_cap}
+Cw_sr0 sr0 vss {wire_cap}
+Cw_sr1 sr1 vss {wire_cap}
+Cw_sr2 sr2 vss {wire_cap}
+Cw_sr3 sr3 vss {wire_cap}
 Cw_bank0_0 bank0_0 vss {wire_cap}
 Cw_bank0_1 bank0_1 vss {wire_cap}
 Cw_bank0_2 bank0_2 vss {wire_cap}

@@ -123,7 +123,7 @@ After that cut, the slowest band at ff_cold started at 2.92 GHz (osc, schematic,
 
 ### Tuning curve steeper at mid-range than its mean
 
-The model bench's band table (nine control levels from one slow vctrl ramp a band, model bench, tt, schematic) shows each band's local gain running from 0.4 to 0.5 of its 0.35 to 0.65 VDD mean at the ends of that range to 1.3 times it at 0.5 VDD. Band 0 has 9.2 GHz/V as its mean and 12.1 GHz/V between 0.45 and 0.5 VDD. The osc bench's slope figure compares the two half-range means with the whole, and for a curve this symmetric they agree within its 10%, so it does not see the bend. The trim measures the mean while the loop locks near the middle, so the trimmed code is 17 where the slope at the lock point asks for 13, and the bandwidth comes out near 18 MHz at tt instead of 14. At ff_cold the same bend gives codes 16 and 17 where the local slope asks for 11 to 13, and bandwidths of 20.1 to 22.0 MHz, above the specification's 20 MHz at every N and mode (model bench, ff_cold, model fitted to the schematic). It is not fixed, and the model bench prints both codes at every N and mode. With the steered pumps and the 2.5 kOhm filter the same trim gives 16.50 to 16.63 MHz at ff_cold, 14.58 to 14.85 MHz at tt and 12.70 to 13.13 MHz at ss_hot, inside the specification's range, with codes of 31 to 33 at ff_cold where the local slope asks for 23 to 25 (model bench, every corner, model fitted to the schematic). The osc bench now takes the local gain between seven levels and reads 38.4, 27.3 and 43.0% at tt, ss_hot and ff_cold, and its tracking margin after calibration is -1.1, -9.9 and -5.1% (osc, schematic). A converter ring took the bend and the drift out but was not kept for its noise (see below), so both stay open.
+The model bench's band table (nine control levels from one slow vctrl ramp a band, model bench, tt, schematic) shows each band's local gain running from 0.4 to 0.5 of its 0.35 to 0.65 VDD mean at the ends of that range to 1.3 times it at 0.5 VDD. Band 0 has 9.2 GHz/V as its mean and 12.1 GHz/V between 0.45 and 0.5 VDD. The osc bench's slope figure compares the two half-range means with the whole, and for a curve this symmetric they agree within its 10%, so it does not see the bend. The trim measures the mean while the loop locks near the middle, so the trimmed code is 17 where the slope at the lock point asks for 13, and the bandwidth comes out near 18 MHz at tt instead of 14. At ff_cold the same bend gives codes 16 and 17 where the local slope asks for 11 to 13, and bandwidths of 20.1 to 22.0 MHz, above the specification's 20 MHz at every N and mode (model bench, ff_cold, model fitted to the schematic). It is not fixed, and the model bench prints both codes at every N and mode. With the steered pumps and the 2.5 kOhm filter the same trim gives 16.50 to 16.63 MHz at ff_cold, 14.58 to 14.85 MHz at tt and 12.70 to 13.13 MHz at ss_hot, inside the specification's range, with codes of 31 to 33 at ff_cold where the local slope asks for 23 to 25 (model bench, every corner, model fitted to the schematic). The osc bench now takes the local gain between seven levels and reads 38.4, 27.3 and 43.0% at tt, ss_hot and ff_cold, and its tracking margin after calibration is -1.1, -9.9 and -5.1% (osc, schematic). A converter ring took the bend and the drift out but was not kept for its noise. A ring with a degenerated slvt footer in every stage took out the drift and about half the bend (see below), so the bend stays open.
 
 ### Phase noise above the ring's share of the jitter budget
 
@@ -164,6 +164,14 @@ With I0 from a diode far below its zero-temperature-coefficient point, the ring'
 ### Converter noise far above the ring's share of the budget
 
 The converter ring met the slope and tracking rows at tt, ss_hot and ff_cold (osc, schematic: local gain within 6.8, 9.4 and 7.4% of each band's mean, tracking margin 11.1, 11.9 and 12.9%), but its phase noise is far over budget. The ring noise estimate gives L(1 MHz) of -67.8 dBc/Hz at tt (band 3, 0.5 VDD, 5.01 GHz, 662 uW with the converter), against -88.3 for the ring before it. The converter's mirrors and sink, which the estimate puts in its taps group because their gates sit on internal nodes, give -72.9 dBc/Hz thermal and -69.5 flicker, the stage devices only -90.2 (ring_noise, tt, schematic, an estimate). The control current is common to all four stages, so its noise moves the frequency in full, while each stage's own noise is averaged over four, and it is mirrored 1:8 from branches of about 30 uA. A .noise run of the converter with one header mirror (ss_hot, 0.5 VDD, schematic, development deck) puts 54% of the header's noise at 1 MHz in the sink that sets I0 (Nsk, 2 fins at 20 nm, mostly flicker), 29% in the mirror devices Npc, Nmi and Npd, and 7% in the resistors, which the estimate leaves out since it reads transistors only. At ss_hot the estimate did not run: its doubled kicks came out 12% off twice the single kick against its 10% check, and it sizes its kicks from the ring supply's mean current, which then carried the converter's static current too. By the same .noise run, a converter scaled up to 1:1 mirrors would gain about 9 dB for another 1.1 mW, still short. The ring went back to the fixed header and vctrl footer, and the bend and the drift stay open. A linear ring within the noise budget needs the tuning current from each stage's own devices, or a converter carrying most of the ring's current.
+
+### Per-stage degenerated footer still bends at the top
+
+The third attempt keeps every stage's current in its own devices: an slvt header with its gate at vss (5 fins per unit of scale), an slvt control footer on vctrl (2 fins, 40 nm) over its own 2 kOhm/scale resistor, a fixed lvt footer of a quarter fin, and slvt inverters and pairs. It took the drift out and about half the bend. slope_dev_max_pct reads 20.8, 25.4 and 21.5% at tt, ss_hot and ff_cold, against 38.4, 27.3 and 43.0% for the fixed-header ring, and tracking_margin_min_pct reads +10.1, +13.3 and +4.5%, against -1.1, -9.9 and -5.1% (osc, schematic). Range, overlap and start hold (f_low 1.49, 0.95 and 2.41 GHz, f_high 7.45, 5.83 and 9.13 GHz, overlap at least 64%). The ring noise estimate gives L(1 MHz) of -83.5 dBc/Hz at ss_hot (band 0, 0.5 VDD, 4.91 GHz, 653 uW, ring_noise, schematic, an estimate that reads transistors only), and the ring draws 1.02 mW at 4.8 GHz at tt (ring_dev, schematic). The ring was kept.
+
+The local gain still runs from 0.90 at 0.35 to 0.40 VDD through 1.13 at mid-range to 0.79 at the top at tt, and 0.75 at the top at ss_hot. Development sweeps of bands 0 and 4 at tt showed where it comes from (ring3 development deck, schematic). A header of 10 fins instead of 5, or main inverter PMOS devices at 20 nm, left the top at 0.74 to 0.81 of the mean, so the pull-up does not limit it. The top bends further with the stage current: a 3-fin control device gave 0.65 at the top, a half-fin fixed footer 0.75, and halving the resistor 0.77. More resistance straightens both ends but costs speed, since a 4 kOhm/scale resistor under the 3-fin device gave 0.74 at the top with band 0 at 7.45 GHz at 0.65 VDD, against 0.65 and 8.12 GHz with 2 kOhm/scale. An rvt device on vctrl beside the control device, meant to add current at the top, moved the peak of the gain up to 0.55 VDD and left the top at 0.93 of a larger mean. With lvt inverters the top fell to 0.45 to 0.49. The frequency thus saturates with the pull-down current itself, and a footer-only control trades that bend against speed.
+
+The spans grew from 34 to 58% at tt, so the mean gain of the band for 4.8 GHz is 10.2, 10.1 and 9.9 GHz/V at tt, ss_hot and ff_cold (bands 2, 0 and 6), against 6.4 to 9.2 GHz/V before. This pushes the trimmed pump code lower still (DR11). The model's fitted band tables and every figure taken from the old ring must be measured again.
 
 ## charge_pump
 
