@@ -57,7 +57,7 @@ def fake_ring(band, vctrl, offsets):
 
 
 def fake_estimate(sources):
-    def estimate(ctx, vctrl, kvco, code, ring, static_error_s=0.0):
+    def estimate(ctx, vctrl, kvco, code, ring, static_error_s=0.0, pulse_ratio=1.0):
         offsets = np.logspace(5, math.log10(2e8), 5)
         return {"corner": ctx.name, "vctrl_v": vctrl, "kvco_hz_per_v": kvco, "pump_code": code,
                 "pump_current_a": 9e-6, "bandwidth_hz": 15e6, "reset_share": 0.02, "clock_rows": [],
