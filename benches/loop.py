@@ -1,6 +1,6 @@
 """Loop at N = 12, double-sampling mode: a settling run with the ring and feedback divider fitted
-as behavioural blocks, then ten reference cycles with every block on transistors and one mismatch
-draw on the clock path, and the loop model against both."""
+as behavioural blocks, then ten reference cycles with every block on transistors, both with one
+mismatch draw on the clock path and pumps, and the loop model against both."""
 
 import re
 import sys
@@ -25,7 +25,8 @@ N = 12
 TARGET = N * F_REF
 EDGE_GAIN = 40           # tanh gain on the unit oscillator state, about 20 ps clk_fb edges
 UNIT_CURRENT = 0.75e-6   # a code step at 0.7 V and nominal R; bias_gen sets it as 0.5 VDD over R
-GAIN_LOW, GAIN_HIGH = 0.5, 2.0   # measured detector and pump gain against four pulses of code x unit
+MODE = 2                 # double-sampling
+GAIN_TOLERANCE = 0.15    # transistor correction against the model's own pulse gain
 LOAD = 40e-15
 
 # RING FIT
@@ -33,6 +34,7 @@ FIT_LEVELS = (0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70)   # shares o
 FIT_STEPS = 2
 FIT_RESOLUTION = 2e-6    # V; a secant step below this is within 0.005% of the target at 8 GHz/V
 GAIN_SPAN = 0.2          # share of VDD about the lock voltage over which the trim's gain is taken
+LOCAL_SPAN = 0.05        # share of VDD about the hold's vctrl for the ripple's oscillator gain
 FIT_PERIODS = 10
 BAND_PERIODS = 4         # periods of each band read at 0.5 VDD in the band search
 
@@ -61,11 +63,15 @@ TRANSISTOR_STOP = ENABLE + 2.5e-9 + CYCLES / F_REF + 0.3e-9
 SETTLE_MAX_STEP = {"ff": 3e-12, "tt": 4e-12, "ss": 4e-12}
 # 100 points a 4.8 GHz cycle; 4 ps steps stalled BSIM-CMG after the PFD enable at ff_cold
 TRANSISTOR_MAX_STEP = 2e-12
-# The transistor run's clock path carries one draw of threshold mismatch, with the quad_skew bench's
-# sigma, so that the detectors differ and the 200 and 400 MHz spurs are there to measure.
+# The clock path, the pumps and the feedback divider carry one draw of threshold mismatch, with the
+# quad_skew bench's sigma, so that the detectors differ and the 200 and 400 MHz spurs are there to
+# measure. Each instance draws from its own generator, so a cell carries the same draw in both runs
+# although the settling run leaves the behavioural divider out.
 SEED = 1
 SEEDED = (("Xrefbuf", "ref_buffer"), ("Xqref", "quad_divider"), ("Xqfb", "quad_divider"),
-          ("Xpfd0", "pfd"), ("Xpfd90", "pfd"), ("Xpfd180", "pfd"), ("Xpfd270", "pfd"))
+          ("Xpfd0", "pfd"), ("Xpfd90", "pfd"), ("Xpfd180", "pfd"), ("Xpfd270", "pfd"),
+          ("Xcp1", "charge_pump"), ("Xcp2", "charge_pump"), ("Xfbdiv", "feedback_divider"))
+BEHAVIOURAL = ("Xvco", "Xfbdiv")
 SPUR_OFFSETS = (200e6, 400e6, 800e6)
 MODEL_HOLD = 40e-9       # the model's settled window after a settling time of its own
 
@@ -253,8 +259,7 @@ RING_CELLS = ("ring_vco", "feedback_divider", "out_buffer")
 
 def core_instances(cells):
     """Instance lines of hueds_core (continuations joined) whose cell is in cells."""
-    text = re.sub(r"\n\+", " ", CORE.read_text())
-    lines = [line.split() for line in text.splitlines() if line.startswith("X")]
+    lines = [line.split() for line in core_text().splitlines() if line.startswith("X")]
     return [fields for fields in lines if fields[-1] in cells]
 
 
@@ -272,6 +277,14 @@ def operating_state(ctx, code, vctrl, vcz=None, band=None):
     netlist = ctx.netlist.read_text()
     vdd = ctx.vdd
     instances = core_instances(QUIET_CELLS if band is None else RING_CELLS)
+
+    # the seeded cells start from their own operating point, as both runs carry the draw
+    copies = []
+    for fields in instances:
+        if fields[0] in dict(SEEDED):
+            _, fields[-1], copy = seeded_cell(netlist, fields[0])
+            copies.append(copy)
+    netlist += "".join(copies)
     driven = {"vss": 0.0, "pump_x2": 0.0, "pump2_en": vdd, "preset_en": 0.0, "preset_sel0": 0.0,
               "preset_sel1": 0.0, "vctrl": vctrl}
     driven.update({f"pfd_en{k}": 0.0 for k in range(4)})
@@ -286,7 +299,7 @@ def operating_state(ctx, code, vctrl, vcz=None, band=None):
     for net, level in driven.items():
         ramp = f"PWL(0 0 20n {level:.5f})" if net != "vctrl" else f"{level:.5f}"
         lines.append(f"V{net} {net} 0 {ramp}")
-    lines += [" ".join(fields) for fields in instances]
+    lines += copies + [" ".join(fields) for fields in instances]
 
     # a net that is a port of hueds_core is named as the deck's own net
     core_ports = set(re.search(r"^\.subckt hueds_core (.*)$", re.sub(r"\n\+", " ", CORE.read_text()),
@@ -360,9 +373,39 @@ Rsel1 n_sel1 vss 1meg
 """
 
 
-def settling_core():
-    """hueds_core with the fitted oscillator and divider, and without the output buffer."""
-    text = CORE.read_text()
+def core_text():
+    """hueds_core with its continuation lines joined."""
+    return re.sub(r"\n\+", " ", CORE.read_text())
+
+
+def seeded_cell(netlist, instance, seed=SEED):
+    """Cell of a seeded instance, the name of its copy and the copy with its own mismatch draw."""
+    names = [name for name, _ in SEEDED]
+    if instance not in names:
+        raise ngspice.SimulationError(f"{instance} carries no mismatch draw")
+    index = names.index(instance)
+    cell = SEEDED[index][1]
+    name = f"{cell}_{instance[1:].lower()}_seed{seed}"
+    copy, _ = mismatch.mismatched(mismatch.subckt_text(netlist, cell), name, np.random.default_rng([seed, index]))
+    return cell, name, copy
+
+
+def with_seeded(text, netlist, instances, seed=SEED):
+    """Core text with each instance's cell replaced by its seeded copy, the copies ahead of it."""
+    copies = []
+    for instance in instances:
+        cell, name, copy = seeded_cell(netlist, instance, seed)
+        text, count = re.subn(rf"^({instance}\s.*\s){cell}$", rf"\g<1>{name}", text, flags=re.MULTILINE)
+        if count != 1:
+            raise ngspice.SimulationError(f"hueds_core has {count} instances {instance} of {cell}")
+        copies.append(copy)
+    return "".join(copies) + text
+
+
+def settling_core(netlist, seed=SEED):
+    """hueds_core with the fitted oscillator and divider, without the output buffer, and with the
+    mismatch draw on every seeded cell that stays on transistors."""
+    text = core_text()
     text = text.replace(".subckt hueds_core ", ".subckt hueds_core_fit ")
     text = text.replace(".ends hueds_core", ".ends hueds_core_fit")
     text = re.sub(r"\bring_vco$", "ring_vco_fit", text, flags=re.MULTILINE)
@@ -373,24 +416,16 @@ def settling_core():
     for cell in ("ring_vco_fit", "feedback_divider_fit"):
         if cell not in text:
             raise ngspice.SimulationError(f"hueds_core has no instance to replace with {cell}")
-    return text + "\n"
+    seeded = [instance for instance, _ in SEEDED if instance not in BEHAVIOURAL]
+    return with_seeded(text, netlist, seeded, seed) + "\n"
 
 
 def seeded_core(netlist, seed=SEED):
-    """hueds_core with its clock path cells replaced by copies that carry one mismatch draw."""
-    rng = np.random.default_rng(seed)
-    text = CORE.read_text()
+    """hueds_core with every seeded cell replaced by its copy with the mismatch draw."""
+    text = core_text()
     text = text.replace(".subckt hueds_core ", ".subckt hueds_core_seeded ")
     text = text.replace(".ends hueds_core", ".ends hueds_core_seeded")
-    copies = []
-    for instance, cell in SEEDED:
-        name = f"{cell}_{instance[1:].lower()}_seed{seed}"
-        copy, _ = mismatch.mismatched(mismatch.subckt_text(netlist, cell), name, rng)
-        copies.append(copy)
-        text, count = re.subn(rf"^({instance}\s.*\s){cell}$", rf"\g<1>{name}", text, flags=re.MULTILINE)
-        if count != 1:
-            raise ngspice.SimulationError(f"hueds_core has {count} instances {instance} of {cell}")
-    return "".join(copies) + text + "\n"
+    return with_seeded(text, netlist, [instance for instance, _ in SEEDED], seed) + "\n"
 
 
 # DECKS
@@ -468,15 +503,9 @@ def free_error(data, vdd, start, stop):
     return measure.static_phase_error(ref, fb, start, stop)
 
 
-def oscillator_crossings(time, vctrl, volts, freqs):
-    """Rising-edge times of the fitted oscillator, its phase integrated over vctrl."""
-    frequency = np.interp(vctrl, volts, freqs)
-    cycles = np.concatenate([[0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(time))])
-    whole = np.arange(np.ceil(cycles[0]), np.floor(cycles[-1]) + 1)
-    return np.interp(whole, cycles, time)
-
-
 def settling_figures(data, vdd, volts, freqs):
+    """Lock, static phase error and spur over the hold, the spur from the fitted oscillator's own
+    phase and, as a cross-check, from the vctrl ripple through the table's local gain."""
     time = data["time"]
     start, stop = time[-1] - HOLD, time[-1]
     ref, fb = detector_edges(data, vdd)
@@ -484,13 +513,23 @@ def settling_figures(data, vdd, volts, freqs):
     fb_clock = measure.crossings(time, data["v(clk_fb)"], vdd / 2, "rise")
     locked, drift, missing = measure.lock_check(ref_clock, fb_clock, start, stop)
     signed = measure.static_phase_error(ref, fb, start, stop)
-    edges = oscillator_crossings(time, data["v(vctrl)"], volts, freqs)
-    spur, levels = measure.spur_dbc(edges, start, stop, SPUR_OFFSETS)
     window = (time >= start) & (time < stop)
+    vctrl = float(np.mean(data["v(vctrl)"][window]))
+
+    # output edges from the oscillator state, which runs at the divided frequency
+    near = time >= start - 1e-9
+    edges = measure.phase_crossings(time[near], data["v(xcore.ck)"][near], data["v(xcore.xvco.quad)"][near], N)
+    spur, levels = measure.spur_dbc(edges, start, stop, SPUR_OFFSETS)
+    bend = measure.carrier_bend(measure.in_window(edges, start, stop), SPUR_OFFSETS)
+
+    gain = gain_about(volts, freqs, vctrl, LOCAL_SPAN * vdd)
+    ripple = measure.ripple_lines(time, data["v(vctrl)"], start, stop, SPUR_OFFSETS)
+    ripple_spur, ripple_levels = measure.ripple_spur_dbc(ripple, gain)
     return {
         "locked": int(bool(locked)), "drift_ps": drift * 1e12, "missing_cycles": missing,
-        "spe_signed_ps": signed * 1e12, "spur_dbc": spur, "spur_levels": levels,
-        "vctrl": float(np.mean(data["v(vctrl)"][window])),
+        "spe_signed_ps": signed * 1e12, "spur_dbc": spur, "spur_levels": levels, "bend_ps": bend * 1e12,
+        "ripple_spur_dbc": ripple_spur, "ripple_levels": ripple_levels, "ripple_v": ripple,
+        "kvco_local": gain, "vctrl": vctrl,
         "cz": float(np.mean(data["v(xcore.xfilter.cz)"][window])),
     }
 
@@ -525,8 +564,20 @@ def correction_ratio(slope, pump_current, period):
     return slope / (len(PHASES) * pump_current / period)
 
 
-def transistor_figures(data, vdd, capacitors, pump_current):
-    """Count, sign and size of the correction, balance point, spur and power of the ten cycles."""
+def model_pulse_current(params, code):
+    """Pump 1's charge per comparison over its pulse width at the code, in the fitted model (A)."""
+    current = float(linear.pulse_current_a(params, code, MODE))
+    if not np.isfinite(current) or current <= 0:
+        raise ValueError(f"model pulse current {current} A at code {code}")
+    return current
+
+
+def correction_holds(ratio):
+    return bool(abs(ratio - 1) <= GAIN_TOLERANCE)
+
+
+def transistor_figures(data, vdd, capacitors, pulse_current, code_current):
+    """Count, sign and size of the correction, balance point and power of the ten cycles."""
     time = data["time"]
     ref, fb = detector_edges(data, vdd)
     period = 2 / F_REF
@@ -549,22 +600,20 @@ def transistor_figures(data, vdd, capacitors, pump_current):
     errors, charges = np.array(errors), np.array(charges)
     balance, slope = balance_point(errors, charges)
 
-    # A late V must speed the ring up, so the filter gains charge at four pump pulses a period.
-    # The slope is read against the phase error itself, so a small frequency error left between
-    # the fitted and the transistor ring does not hide it.
-    gain_ratio = correction_ratio(slope, pump_current, period)
-    corrected = GAIN_LOW < gain_ratio < GAIN_HIGH
+    # A late V must speed the ring up, so the filter gains charge at four pump pulses a period,
+    # each of the model's own pulse gain. The slope is read against the phase error itself, so a
+    # small frequency error left between the fitted and the transistor ring does not hide it.
+    gain_ratio = correction_ratio(slope, pulse_current, period)
 
     window = (marks[-1] - 3 * period, marks[-1] + period)
-    out = measure.crossings(time, data["v(clk_out)"], vdd / 2, "rise")
-    spur, levels = measure.spur_dbc(out, *window, SPUR_OFFSETS, trend=3)
     power = measure.mean_power(time, data["i(vsupply)"], vdd, *window)
     return {
         "count_ok": int(counted == expected and long_periods == 0),
-        "corrected": int(bool(corrected)), "gain_ratio": gain_ratio,
+        "corrected": int(correction_holds(gain_ratio)), "gain_ratio": gain_ratio,
+        "dc_gain_ratio": correction_ratio(slope, code_current, period),
         "spe_signed_ps": balance * 1e12,
         "start_error_ps": errors[0] * 1e12, "end_error_ps": errors[-1] * 1e12,
-        "spur_dbc": spur, "spur_levels": levels, "power_mw": power * 1e3,
+        "power_mw": power * 1e3,
     }
 
 
@@ -580,7 +629,7 @@ def run_loop(ctx, name, band, code, vctrl, state, target, fitted=None, seeded=No
     step = reference_step(free, target)
     stop = ENABLE + settle_time(ctx.netlist.read_text(), ctx.param("res_scale"), ctx.param("cap_scale")) + HOLD \
         if fitted else TRANSISTOR_STOP
-    extra = [] if fitted else ["clk_out"]
+    extra = ["xcore.ck", "xcore.xvco.quad"] if fitted else ["clk_out"]
     body = loop_body(ctx, band, code, vctrl, state, step, ENABLE, stop, fitted, seeded)
     ngspice.run(ctx, name, body, loop_control(stop, max_step, f"{name}.dat", extra))
     return measure.load_wrdata(ctx.workdir / f"{name}.dat"), free, step
@@ -634,7 +683,7 @@ def main():
     pumps = blocks.pump_currents(ctx, vctrl)
     reset = blocks.reset_delay(ctx, vctrl)
 
-    fitted = fitted_blocks(volts, freqs, ctx.vdd) + settling_core()
+    fitted = fitted_blocks(volts, freqs, ctx.vdd) + settling_core(ctx.netlist.read_text())
     data, free, step = run_loop(ctx, "settling", band, code, vctrl, state, START_ERROR, fitted)
     settling = settling_figures(data, ctx.vdd, volts, freqs)
     params = fitted_model(ctx, volts, freqs, pumps, reset, free_spacings(ctx, "settling"))
@@ -645,51 +694,58 @@ def main():
     state.update(operating_state(ctx, code, settling["vctrl"], settling["cz"], band))
     seeded = seeded_core(ctx.netlist.read_text())
     data, free_tr, step_tr = run_loop(ctx, "transistor", band, code, settling["vctrl"], state, target, seeded=seeded)
-    _, cz, cp = filter_values(ctx.netlist.read_text())
-    capacitors = (cz * ctx.param("cap_scale"), cp * ctx.param("cap_scale"))
-    transistor = transistor_figures(data, ctx.vdd, capacitors, code * unit_current(ctx))
     spacings = free_spacings(ctx, "transistor")
     params = fitted_model(ctx, volts, freqs, pumps, reset, spacings)
+    _, cz, cp = filter_values(ctx.netlist.read_text())
+    capacitors = (cz * ctx.param("cap_scale"), cp * ctx.param("cap_scale"))
+    transistor = transistor_figures(data, ctx.vdd, capacitors, model_pulse_current(params, code),
+                                    code * unit_current(ctx))
     transistor_cmp = model_comparison(ctx, "transistor", data, step_tr, params, code,
                                       transistor["spe_signed_ps"] * 1e-12)
 
     locked = settling["locked"] and transistor["count_ok"] and transistor["corrected"]
     spe = max(abs(settling["spe_signed_ps"]), abs(transistor["spe_signed_ps"]))
     figures = {
-        "band": band, "kvco_ghz_per_v": kvco / 1e9, "kvco_fit_ghz_per_v": fit_gain(volts, freqs, ctx.vdd) / 1e9, "vctrl_preset": vctrl, "pump_code": code,
+        "band": band, "kvco_ghz_per_v": kvco / 1e9, "kvco_fit_ghz_per_v": fit_gain(volts, freqs, ctx.vdd) / 1e9,
+        "kvco_hold_ghz_per_v": settling["kvco_local"] / 1e9, "vctrl_preset": vctrl, "pump_code": code,
         "model_pump1_up_ua": pumps["pump1_up_current_a"][code] * 1e6,
         "model_pump1_dn_ua": pumps["pump1_dn_current_a"][code] * 1e6,
         "model_pump2_up_ua": pumps["pump2_up_current_a"][code] * 1e6,
         "model_pump2_dn_ua": pumps["pump2_dn_current_a"][code] * 1e6,
+        "model_pump1_pulse_ua": model_pulse_current(params, code) * 1e6,
         "model_leakage_na": pumps["vctrl_leakage_a"] * 1e9, "model_reset_delay_ps": reset * 1e12,
         "settling_free_error_ps": free * 1e12, "settling_step_ps": step * 1e12,
         "settling_locked": settling["locked"], "settling_drift_ps": settling["drift_ps"],
         "settling_missing_cycles": settling["missing_cycles"],
-        "settling_spe_ps": settling["spe_signed_ps"], "settling_spur_dbc": settling["spur_dbc"],
+        "settling_spe_ps": settling["spe_signed_ps"], "settling_vctrl": settling["vctrl"],
+        "spur_bend_ps": settling["bend_ps"],
         "transistor_free_error_ps": free_tr * 1e12, "transistor_step_ps": step_tr * 1e12,
         "transistor_start_error_ps": transistor["start_error_ps"],
         "transistor_end_error_ps": transistor["end_error_ps"],
         "transistor_count_ok": transistor["count_ok"], "transistor_corrected": transistor["corrected"],
-        "transistor_gain_ratio": transistor["gain_ratio"],
-        "transistor_spe_ps": transistor["spe_signed_ps"], "transistor_spur_dbc": transistor["spur_dbc"],
+        "transistor_gain_ratio": transistor["gain_ratio"], "transistor_dc_gain_ratio": transistor["dc_gain_ratio"],
+        "transistor_spe_ps": transistor["spe_signed_ps"],
     }
-    for run, found in (("settling", settling), ("transistor", transistor)):
-        for offset in SPUR_OFFSETS:
-            figures[f"{run}_spur_{offset / 1e6:.0f}_dbc"] = found["spur_levels"][offset]
     for side, values in zip("rv", spacings):
         for k in range(4):
             figures[f"seed_{side}{90 * k}_{side}{90 * ((k + 1) % 4)}_ps"] = (values[k] - np.mean(values)) * 1e12
     for run, found in (("settling", settling_cmp), ("transistor", transistor_cmp)):
         for key, value in found.items():
             figures[f"{run}_{key}"] = value
+
+    # the spur comes from the settling run's hold alone, since the ten transistor cycles still
+    # correct their start
     figures.update({
         "locked": int(bool(locked)), "spe_ps": spe,
-        "spur_dbc": max(settling["spur_dbc"], transistor["spur_dbc"]),
+        "spur_dbc": settling["spur_dbc"], "spur_ripple_dbc": settling["ripple_spur_dbc"],
         "power_mw": transistor["power_mw"],
         "model_error_pct": measure.model_error_pct(settling_cmp["cmp_pct"] / 100, transistor_cmp["cmp_pct"] / 100),
     })
     for offset in SPUR_OFFSETS:
-        figures[f"spur_{offset / 1e6:.0f}_dbc"] = max(settling["spur_levels"][offset], transistor["spur_levels"][offset])
+        megahertz = f"{offset / 1e6:.0f}"
+        figures[f"spur_{megahertz}_dbc"] = settling["spur_levels"][offset]
+        figures[f"spur_ripple_{megahertz}_dbc"] = settling["ripple_levels"][offset]
+        figures[f"ripple_{megahertz}_uv"] = settling["ripple_v"][offset] * 1e6
     for key, value in figures.items():
         print(f"{key} = {value:.4f}" if isinstance(value, float) else f"{key} = {value}")
     return 0

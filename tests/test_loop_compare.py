@@ -21,7 +21,7 @@ def test_spur_levels_split_by_offset():
     tones = {200e6: -50.0, 400e6: -44.0, 800e6: -62.0}
     shift = sum(2 * 10 ** (dbc / 20) * np.sin(2 * np.pi * offset * nominal + 0.4) for offset, dbc in tones.items())
     times = nominal + shift / (2 * np.pi) * period
-    worst, levels = measure.spur_dbc(times, 300 * NS, 340 * NS, loop.SPUR_OFFSETS, trend=3)
+    worst, levels = measure.spur_dbc(times, 300 * NS, 340 * NS, loop.SPUR_OFFSETS)
     for offset, dbc in tones.items():
         assert levels[offset] == pytest.approx(dbc, abs=0.2)
     assert worst == pytest.approx(-44.0, abs=0.2)
@@ -155,29 +155,50 @@ def cells():
     return "\n".join((loop.CORE.parent / f"{cell}.sp").read_text() for cell in loop.CELLS)
 
 
-def test_seeded_core_replaces_the_clock_path():
+def seeded_copy(text, name):
+    return re.search(rf"^\.subckt {name}\b.*?^\.ends {name}$", text, re.MULTILINE | re.DOTALL).group(0)
+
+
+def test_seeded_core_replaces_the_clock_path_pumps_and_divider():
     text = loop.seeded_core(cells())
     assert ".subckt hueds_core_seeded " in text
+    assert {cell for _, cell in loop.SEEDED} >= {"ref_buffer", "quad_divider", "pfd", "charge_pump",
+                                                 "feedback_divider"}
     for instance, cell in loop.SEEDED:
         name = f"{cell}_{instance[1:].lower()}_seed{loop.SEED}"
         assert re.search(rf"^{instance} .* {name}$", text, re.MULTILINE)
-        copy = re.search(rf"^\.subckt {name}\b.*?^\.ends {name}$", text, re.MULTILINE | re.DOTALL).group(0)
-        devices = [line for line in copy.splitlines() if line.startswith("N")]
+        devices = [line for line in seeded_copy(text, name).splitlines() if line.startswith("N")]
         assert devices and all("delvtrand=" in line for line in devices)
-    # the ring, divider and pumps stay nominal
     assert re.search(r"^Xvco .* ring_vco$", text, re.MULTILINE)
-    assert re.search(r"^Xfbdiv .* feedback_divider$", text, re.MULTILINE)
+    assert re.search(r"^Xcp2 .* charge_pump_cp2_seed1$", text, re.MULTILINE)
 
 
 def test_seeded_core_is_fixed_and_each_copy_draws_its_own():
     text = loop.seeded_core(cells())
     assert text == loop.seeded_core(cells())
     assert text != loop.seeded_core(cells(), seed=2)
-    shifts = {}
-    for name in ("pfd_pfd0_seed1", "pfd_pfd90_seed1"):
-        copy = re.search(rf"^\.subckt {name}\b.*?^\.ends {name}$", text, re.MULTILINE | re.DOTALL).group(0)
-        shifts[name] = re.findall(r"delvtrand=(\S+)", copy)
+    shifts = {name: re.findall(r"delvtrand=(\S+)", seeded_copy(text, name))
+              for name in ("pfd_pfd0_seed1", "pfd_pfd90_seed1", "charge_pump_cp1_seed1", "charge_pump_cp2_seed1")}
     assert shifts["pfd_pfd0_seed1"] != shifts["pfd_pfd90_seed1"]
+    assert shifts["charge_pump_cp1_seed1"] != shifts["charge_pump_cp2_seed1"]
+
+
+def test_settling_run_carries_the_transistor_runs_draw():
+    fitted = loop.settling_core(cells())
+    seeded = loop.seeded_core(cells())
+    for instance, cell in loop.SEEDED:
+        name = f"{cell}_{instance[1:].lower()}_seed{loop.SEED}"
+        if instance in loop.BEHAVIOURAL:
+            assert f".subckt {name}" not in fitted
+            continue
+        assert seeded_copy(fitted, name) == seeded_copy(seeded, name)
+        assert re.search(rf"^{instance} .* {name}$", fitted, re.MULTILINE)
+    assert re.search(r"^Xfbdiv .* feedback_divider_fit$", fitted, re.MULTILINE)
+
+
+def test_seeded_cell_refuses_an_instance_without_a_draw():
+    with pytest.raises(Exception, match="no mismatch draw"):
+        loop.seeded_cell(cells(), "Xvco")
 
 
 # MODEL FROM A RUN'S START

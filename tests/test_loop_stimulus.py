@@ -96,13 +96,17 @@ def test_subckt_nodes_needs_the_subckt():
 
 # FITTED BLOCKS
 
+def cells():
+    return "\n".join((loop.CORE.parent / f"{cell}.sp").read_text() for cell in loop.CELLS)
+
+
 def test_settling_core_swaps_ring_and_divider_and_drops_the_buffer():
-    text = loop.settling_core()
+    text = loop.settling_core(cells())
     assert ".subckt hueds_core_fit " in text
     assert re.search(r"^Xvco .* ring_vco_fit$", text, re.MULTILINE)
     assert re.search(r"^Xfbdiv .* feedback_divider_fit$", text, re.MULTILINE)
     assert not re.search(r"^(Xout|Cw_ck |Cw_ckb |Cw_clk_out )", text, re.MULTILINE)
-    assert re.search(r"^\+ .* vctrl vdd vss charge_pump$", text, re.MULTILINE)
+    assert re.search(r"^Xcp1 .* vctrl vdd vss charge_pump_cp1_seed1$", text, re.MULTILINE)
 
 
 def test_fitted_blocks_carry_the_table_and_the_ratio():
@@ -116,15 +120,6 @@ def test_fitted_blocks_carry_the_table_and_the_ratio():
 
 
 # MEASUREMENT
-
-def test_oscillator_crossings_follow_the_table():
-    time = np.linspace(0, 10e-9, 2001)
-    volts, freqs = [0.3, 0.4], [4.0e9, 5.0e9]
-    edges = loop.oscillator_crossings(time, np.full_like(time, 0.38), volts, freqs)
-    assert np.diff(edges) == pytest.approx(np.full(edges.size - 1, 1 / 4.8e9), rel=1e-6)
-    slower = loop.oscillator_crossings(time, np.full_like(time, 0.32), volts, freqs)
-    assert np.mean(np.diff(slower)) == pytest.approx(1 / 4.2e9, rel=1e-6)
-
 
 def test_balance_point_is_where_the_charge_crosses_zero():
     errors = np.array([60e-12, 45e-12, 35e-12, 28e-12])
@@ -172,10 +167,40 @@ def test_correction_ratio_reads_the_pump_gain_and_its_sign():
     assert loop.correction_ratio(6800.0, 8.5e-6, 5e-9) == pytest.approx(1.0)
     assert loop.correction_ratio(3400.0, 8.5e-6, 5e-9) == pytest.approx(0.5)
     assert loop.correction_ratio(-6800.0, 8.5e-6, 5e-9) == pytest.approx(-1.0)
-    assert not loop.GAIN_LOW < loop.correction_ratio(-6800.0, 8.5e-6, 5e-9) < loop.GAIN_HIGH
-    assert not loop.GAIN_LOW < loop.correction_ratio(2 * 6800.0 * 1.01, 8.5e-6, 5e-9) < loop.GAIN_HIGH
     with pytest.raises(ValueError):
         loop.correction_ratio(6800.0, 0.0, 5e-9)
+
+
+@pytest.fixture
+def pulse_gain(monkeypatch):
+    """The model's pulse current as a stand-in: 8.5 uA at code 37 in double-sampling mode."""
+    def pulse_current_a(params, code, mode_code):
+        assert params == "fitted" and mode_code == 2
+        return 8.5e-6 * code / 37
+
+    monkeypatch.setattr(loop.linear, "pulse_current_a", pulse_current_a, raising=False)
+
+
+@pytest.mark.parametrize("ratio, holds", [(1.0, True), (0.86, True), (1.14, True), (0.84, False),
+                                          (1.16, False), (0.5, False), (2.0, False), (-1.0, False)])
+def test_correction_holds_within_15_percent_of_the_models_pulse_gain(pulse_gain, ratio, holds):
+    current = loop.model_pulse_current("fitted", 37)
+    assert current == pytest.approx(8.5e-6)
+    found = loop.correction_ratio(ratio * 6800.0, current, 5e-9)
+    assert found == pytest.approx(ratio)
+    assert loop.correction_holds(found) is holds
+
+
+def test_model_pulse_current_refuses_a_missing_or_bad_gain(monkeypatch):
+    monkeypatch.setattr(loop.linear, "pulse_current_a", lambda params, code, mode_code: 0.0, raising=False)
+    with pytest.raises(ValueError):
+        loop.model_pulse_current("fitted", 37)
+    monkeypatch.setattr(loop.linear, "pulse_current_a", lambda params, code, mode_code: float("nan"))
+    with pytest.raises(ValueError):
+        loop.model_pulse_current("fitted", 37)
+    monkeypatch.delattr(loop.linear, "pulse_current_a")
+    with pytest.raises(AttributeError):
+        loop.model_pulse_current("fitted", 37)
 
 
 FILTER = """.subckt loop_filter vctrl preset_en preset_sel0 preset_sel1 vp35 vp50 vp65 vdd vss

@@ -339,43 +339,168 @@ def test_spur_custom_offsets():
     assert worst == pytest.approx(-45, abs=0.5)
 
 
-def settling_tail(times, amplitude, tau, start=SPUR_START):
-    """Phase of a loop still settling: a shift of the crossings that decays from start on."""
-    return amplitude * np.exp(-np.clip(times - start, 0, None) / tau)
-
-
-def test_spur_trend_takes_up_a_settling_tail():
-    plain = modulated_crossings({200e6: -60.0})
-    times = plain + settling_tail(plain, amplitude=40e-12, tau=12 * NS)
-    stop = SPUR_START + 20 * NS
-    _, with_line = measure.spur_dbc(times, SPUR_START, stop)
-    _, with_cubic = measure.spur_dbc(times, SPUR_START, stop, trend=3)
-    # through a straight carrier line the tail reads about 12 dB above the true sideband
-    assert with_line[200e6] > -52
-    assert with_cubic[200e6] == pytest.approx(-60, abs=1.5)
-
-
-def test_spur_trend_keeps_a_clean_sideband():
-    _, levels = measure.spur_dbc(modulated_crossings({400e6: -40.0}), SPUR_START, SPUR_STOP, trend=3)
+def test_spur_needs_eight_periods_of_the_lowest_offset():
+    times = modulated_crossings({400e6: -40.0})
+    with pytest.raises(ValueError, match="periods"):
+        measure.spur_dbc(times, SPUR_START, SPUR_START + 39 * NS)
+    _, levels = measure.spur_dbc(times, SPUR_START, SPUR_START + 20 * NS, offsets=(400e6, 800e6))
     assert levels[400e6] == pytest.approx(-40, abs=0.5)
 
 
-def test_spur_trend_needs_a_line():
-    with pytest.raises(ValueError):
-        measure.spur_dbc(modulated_crossings({}), SPUR_START, SPUR_STOP, trend=0)
-
-
-def test_spur_needs_two_cycles():
+def test_spur_refuses_missing_or_garbled_crossings():
     times = modulated_crossings({400e6: -40.0})
     with pytest.raises(ValueError):
-        measure.spur_dbc(times[:2], 0, 1 * NS)
+        measure.spur_dbc([], SPUR_START, SPUR_STOP)
+    garbled = times.copy()
+    garbled[1500] = np.nan
     with pytest.raises(ValueError):
-        measure.spur_dbc(times, 2 * NS, 2.3 * NS)
+        measure.spur_dbc(garbled, SPUR_START, SPUR_STOP)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(times[::-1].reshape(-1, 2), SPUR_START, SPUR_STOP)
 
 
 def test_spur_offset_beyond_half_carrier():
     with pytest.raises(ValueError):
         measure.spur_dbc(modulated_crossings({}), SPUR_START, SPUR_STOP, offsets=(3e9,))
+
+
+# SPUR AFTER A START TRANSIENT
+
+KNOWN_SPURS = {200e6: -50.0, 400e6: -62.0, 800e6: -56.0}
+TRANSIENT_START = 200 * NS
+
+
+def settling_tail(times, amplitude=60e-12, tau=10 * NS, start=TRANSIENT_START):
+    """Phase of a loop still settling: a shift of the crossings that decays from start on."""
+    return amplitude * np.exp(-np.clip(times - start, 0, None) / tau)
+
+
+def test_spur_after_a_transient_reads_the_known_spurs_where_settled():
+    plain = modulated_crossings(KNOWN_SPURS)
+    times = plain + settling_tail(plain)
+    # ten time constants after the start the tail is 3 fs
+    worst, levels = measure.spur_dbc(times, SPUR_START, SPUR_STOP)
+    for offset, dbc in KNOWN_SPURS.items():
+        assert levels[offset] == pytest.approx(dbc, abs=1.0)
+    assert worst == pytest.approx(-50.0, abs=1.0)
+    assert measure.carrier_bend(measure.in_window(times, SPUR_START, SPUR_STOP), KNOWN_SPURS) < 0.01e-12
+
+
+def test_spur_refuses_a_window_that_holds_the_transient(monkeypatch):
+    plain = modulated_crossings(KNOWN_SPURS)
+    times = plain + settling_tail(plain)
+    start = TRANSIENT_START + 5 * NS
+    with pytest.raises(measure.UnsettledWindow, match="not settled"):
+        measure.spur_dbc(times, start, start + 40 * NS)
+    bend = measure.carrier_bend(measure.in_window(times, start, start + 40 * NS), KNOWN_SPURS)
+    assert bend > 10 * measure.SETTLED_BEND
+
+    # without the check the line reads the tail as spurs 7 to 11 dB too high
+    monkeypatch.setattr(measure, "SETTLED_BEND", float("inf"))
+    _, levels = measure.spur_dbc(times, start, start + 40 * NS)
+    assert levels[200e6] > KNOWN_SPURS[200e6] + 5
+    assert levels[400e6] > KNOWN_SPURS[400e6] + 5
+
+
+def test_spur_bend_bound_sits_between_a_settled_and_a_settling_tail():
+    plain = modulated_crossings(KNOWN_SPURS)
+    late = plain + settling_tail(plain, amplitude=1e-12, tau=50 * NS, start=SPUR_START)
+    early = plain + settling_tail(plain, amplitude=10e-12, tau=50 * NS, start=SPUR_START)
+    measure.spur_dbc(late, SPUR_START, SPUR_STOP)
+    with pytest.raises(measure.UnsettledWindow):
+        measure.spur_dbc(early, SPUR_START, SPUR_STOP)
+
+
+# OSCILLATOR PHASE
+
+def test_phase_crossings_of_a_divided_quadrature_state():
+    time = np.unique(np.concatenate([np.linspace(0, 20 * NS, 4001), np.linspace(3 * NS, 4 * NS, 77)]))
+    phase = 2 * np.pi * 400e6 * time + 0.3
+    edges = measure.phase_crossings(time, np.cos(phase), np.sin(phase), 12)
+    assert np.diff(edges) == pytest.approx(np.full(edges.size - 1, 1 / 4.8e9), rel=1e-6)
+    assert edges.size == pytest.approx(20 * NS * 4.8e9, abs=1)
+    # amplitude and the state's scale do not move the edges
+    assert measure.phase_crossings(time, 0.4 * np.cos(phase), 0.4 * np.sin(phase), 12) == pytest.approx(edges)
+
+
+def test_phase_crossings_refuse_a_stalled_or_reversed_state():
+    time = np.linspace(0, 10 * NS, 2001)
+    phase = 2 * np.pi * 400e6 * time
+    with pytest.raises(ValueError):
+        measure.phase_crossings(time, np.cos(-phase), np.sin(-phase), 12)
+    with pytest.raises(ValueError):
+        measure.phase_crossings(time, np.zeros_like(time), np.zeros_like(time), 12)
+    with pytest.raises(ValueError):
+        measure.phase_crossings(time, np.cos(phase)[:-1], np.sin(phase), 12)
+
+
+# RIPPLE CROSS-CHECK
+
+RIPPLE = {200e6: 40e-6, 400e6: 15e-6, 800e6: 90e-6}
+
+
+def ripple_wave(lines=RIPPLE, points=30001):
+    # crowded points near every 800 MHz edge, as the simulator gives them
+    uniform = np.linspace(250 * NS, 350 * NS, points)
+    crowded = (np.arange(80) * 1.25 * NS + 250 * NS)[:, None] + np.linspace(0, 20e-12, 40)[None, :]
+    time = np.unique(np.concatenate([uniform, crowded.ravel()]))
+    wave = 0.38 + 2e3 * (time - 250 * NS) * 1e-6
+    for index, (offset, amplitude) in enumerate(lines.items()):
+        wave = wave + amplitude * np.cos(2 * np.pi * offset * time + index)
+    return time, wave
+
+
+def test_ripple_lines_read_each_amplitude():
+    time, wave = ripple_wave()
+    found = measure.ripple_lines(time, wave, SPUR_START, SPUR_STOP)
+    for offset, amplitude in RIPPLE.items():
+        assert found[offset] == pytest.approx(amplitude, rel=0.01)
+
+
+def test_ripple_spur_is_kvco_am_over_twice_fm():
+    # 7 GHz/V and 1 mV at 800 MHz give 4.375e-3 rad, -47.18 dBc
+    worst, levels = measure.ripple_spur_dbc({800e6: 1e-3}, 7e9)
+    assert levels[800e6] == pytest.approx(-47.18, abs=0.01)
+    # one microvolt at 200 MHz gives the same sideband as four at 800 MHz
+    _, levels = measure.ripple_spur_dbc({200e6: 1e-6, 800e6: 4e-6}, 7e9)
+    assert levels[200e6] == pytest.approx(levels[800e6], abs=1e-9)
+
+
+def test_ripple_spur_worst_in_both_orders():
+    worst, levels = measure.ripple_spur_dbc({200e6: 2e-6, 800e6: 2e-6}, 7e9)
+    assert worst == levels[200e6] and levels[200e6] - levels[800e6] == pytest.approx(12.04, abs=0.01)
+    worst, levels = measure.ripple_spur_dbc({200e6: 2e-6, 800e6: 20e-6}, 7e9)
+    assert worst == levels[800e6] and worst == pytest.approx(levels[200e6] + 20 - 12.04, abs=0.01)
+
+
+def test_ripple_refuses_bad_inputs():
+    time, wave = ripple_wave()
+    with pytest.raises(ValueError):
+        measure.ripple_lines(time, wave, 240 * NS, 280 * NS)
+    with pytest.raises(ValueError):
+        measure.ripple_lines(time, wave[:-1], SPUR_START, SPUR_STOP)
+    with pytest.raises(ValueError):
+        measure.ripple_spur_dbc({800e6: 1e-3}, 0.0)
+    with pytest.raises(ValueError):
+        measure.ripple_spur_dbc({800e6: 1e-3}, -7e9)
+    with pytest.raises(ValueError):
+        measure.ripple_spur_dbc({800e6: float("nan")}, 7e9)
+    with pytest.raises(ValueError):
+        measure.ripple_spur_dbc({}, 7e9)
+
+
+def test_ripple_and_edges_agree_on_one_oscillator():
+    # an oscillator at 4.8 GHz, 7 GHz/V, driven by the ripple; its phase is the ripple's integral
+    time, wave = ripple_wave(points=200001)
+    gain = 7e9
+    settled = 0.38 + 2e3 * (time - 250 * NS) * 1e-6
+    frequency = 4.8e9 + gain * (wave - settled)
+    cycles = np.concatenate([[0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(time))])
+    edges = np.interp(np.arange(np.ceil(cycles[0]), np.floor(cycles[-1]) + 1), cycles, time)
+    _, from_edges = measure.spur_dbc(edges, SPUR_START, SPUR_STOP)
+    _, from_ripple = measure.ripple_spur_dbc(measure.ripple_lines(time, wave, SPUR_START, SPUR_STOP), gain)
+    for offset in RIPPLE:
+        assert from_edges[offset] == pytest.approx(from_ripple[offset], abs=0.2)
 
 
 # POWER
