@@ -263,3 +263,53 @@ def test_nearest_band_picks_the_nearer_of_two_unequal_neighbours_either_way():
 def test_nearest_band_refuses_bands_out_of_order_or_missing(freqs):
     with pytest.raises(loop.ngspice.SimulationError):
         loop.nearest_band(lambda band: freqs[band], 4.8e9, 16)
+
+
+# SETTLING FIGURES
+
+def settled_hold(lines, late=2e-12, gain=7e9, vdd=0.7):
+    """Waveforms of a settled hold: clocks with V late by late, and vctrl carrying ripple lines that
+    drive the fitted oscillator's quadrature state through a table of constant gain."""
+    time = np.arange(0, 60e-9, 1e-12)
+    volts = np.array([0.30, 0.38, 0.46])
+    freqs = 4.8e9 + gain * (volts - 0.38)
+    vctrl = np.full_like(time, 0.38)
+    for index, (offset, amplitude) in enumerate(lines.items()):
+        vctrl += amplitude * np.cos(2 * np.pi * offset * time + index)
+    frequency = np.interp(vctrl, volts, freqs)
+    cycles = np.concatenate([[0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(time))])
+    divided = 2 * np.pi * cycles / loop.N
+
+    def clock(frequency, phase, delay=0.0):
+        return vdd / 2 * (1 + np.sin(2 * np.pi * frequency * (time - delay) - phase))
+
+    data = {"time": time, "v(vctrl)": vctrl, "v(xcore.xfilter.cz)": np.full_like(time, 0.38),
+            "v(xcore.ck)": np.cos(divided), "v(xcore.xvco.quad)": np.sin(divided),
+            "v(ref_in)": clock(400e6, 0.0), "v(clk_fb)": clock(400e6, 0.0, late)}
+    for k in loop.PHASES:
+        data[f"v(xcore.r{k})"] = clock(200e6, np.radians(k))
+        data[f"v(xcore.v{k})"] = clock(200e6, np.radians(k), late)
+    return data, volts, freqs
+
+
+def test_settling_figures_read_the_spur_both_ways():
+    lines = {200e6: 2e-6, 400e6: 0.5e-6, 800e6: 40e-6}
+    data, volts, freqs = settled_hold(lines)
+    found = loop.settling_figures(data, 0.7, volts, freqs)
+    assert found["locked"] == 1
+    assert found["spe_signed_ps"] == pytest.approx(2.0, abs=0.05)
+    assert found["kvco_local"] == pytest.approx(7e9, rel=1e-6)
+    for offset, amplitude in lines.items():
+        expected = 20 * np.log10(7e9 * amplitude / (2 * offset))
+        assert found["ripple_v"][offset] == pytest.approx(amplitude, rel=0.01)
+        assert found["ripple_levels"][offset] == pytest.approx(expected, abs=0.1)
+        assert found["spur_levels"][offset] == pytest.approx(expected, abs=0.3)
+    assert found["spur_dbc"] == pytest.approx(found["spur_levels"][800e6])
+    assert found["bend_ps"] < 0.01
+
+
+def test_settling_figures_refuse_swapped_oscillator_states():
+    data, volts, freqs = settled_hold({800e6: 40e-6})
+    data["v(xcore.ck)"], data["v(xcore.xvco.quad)"] = data["v(xcore.xvco.quad)"], data["v(xcore.ck)"]
+    with pytest.raises(ValueError):
+        loop.settling_figures(data, 0.7, volts, freqs)
