@@ -95,6 +95,10 @@ The transistor run took its start from a second operating-point run of the whole
 
 To save the nine static points of the loop bench's ring table, the ramp of the model bench's band table (one transient a band, every cycle a point) was read against them for the loop's band. At the nine control voltages the ramp read from 65 ppm high to 1110 ppm low at tt, 120 to 840 ppm low at ss_hot and from 120 ppm high to 1220 ppm low at ff_cold, with a ripple of several hundred ppm from one level to the next (model and loop bench files of the whole sign-off run of a127930, schematic). Both trimmed codes agreed, but beside the two static secant points such a table puts a kink of a few percent in the fitted oscillator's gain at the lock point. The loop bench keeps its static points.
 
+### Spur read from a window still correcting its start
+
+The transistor run started 40 ps off and read the spur from its last four 200 MHz periods through a cubic carrier trend. On its tt waveform in the sign-off run of c62c5e5 the same edges read -58, -63, -68 and -71 dBc at 200 MHz for trends of order 1 to 4, so the printed -67.4 dBc came from the choice of trend. The loop is still correcting its start in that window, and 20 ns holds only four periods of 200 MHz. The spur now comes from the settling run's 40 ns hold, read from the fitted oscillator's own phase with the carrier's line alone, and the measurement refuses a window in which a cubic carrier trend bends more than 0.25 ps from the line. The settling run carries the transistor run's mismatch draw on the clock path and both pumps (the divider is behavioural there). On the transistor run's window of the loop bench at tt after the change, the trend orders read -50.7, -70.0, -62.4 and -62.9 dBc at 200 MHz and the carrier bends 6.4 ps, while the settling hold bends 0.05 ps and reads -62.8, -83.7 and -75.4 dBc at 200, 400 and 800 MHz, where the vctrl ripple through the table's local gain gives -63.3, -82.2 and -76.8 dBc (loop bench, tt, schematic, with pump 1's DC current standing in for the model's pulse gain).
+
 ## ring_vco
 
 ### Ring too slow at twice minimum length
