@@ -96,13 +96,17 @@ def test_subckt_nodes_needs_the_subckt():
 
 # FITTED BLOCKS
 
+def cells():
+    return "\n".join((loop.CORE.parent / f"{cell}.sp").read_text() for cell in loop.CELLS)
+
+
 def test_settling_core_swaps_ring_and_divider_and_drops_the_buffer():
-    text = loop.settling_core()
+    text = loop.settling_core(cells())
     assert ".subckt hueds_core_fit " in text
     assert re.search(r"^Xvco .* ring_vco_fit$", text, re.MULTILINE)
     assert re.search(r"^Xfbdiv .* feedback_divider_fit$", text, re.MULTILINE)
     assert not re.search(r"^(Xout|Cw_ck |Cw_ckb |Cw_clk_out )", text, re.MULTILINE)
-    assert re.search(r"^\+ .* vctrl vdd vss charge_pump$", text, re.MULTILINE)
+    assert re.search(r"^Xcp1 .* vctrl vdd vss charge_pump_cp1_seed1$", text, re.MULTILINE)
 
 
 def test_fitted_blocks_carry_the_table_and_the_ratio():
@@ -116,15 +120,6 @@ def test_fitted_blocks_carry_the_table_and_the_ratio():
 
 
 # MEASUREMENT
-
-def test_oscillator_crossings_follow_the_table():
-    time = np.linspace(0, 10e-9, 2001)
-    volts, freqs = [0.3, 0.4], [4.0e9, 5.0e9]
-    edges = loop.oscillator_crossings(time, np.full_like(time, 0.38), volts, freqs)
-    assert np.diff(edges) == pytest.approx(np.full(edges.size - 1, 1 / 4.8e9), rel=1e-6)
-    slower = loop.oscillator_crossings(time, np.full_like(time, 0.32), volts, freqs)
-    assert np.mean(np.diff(slower)) == pytest.approx(1 / 4.2e9, rel=1e-6)
-
 
 def test_balance_point_is_where_the_charge_crosses_zero():
     errors = np.array([60e-12, 45e-12, 35e-12, 28e-12])
@@ -172,10 +167,40 @@ def test_correction_ratio_reads_the_pump_gain_and_its_sign():
     assert loop.correction_ratio(6800.0, 8.5e-6, 5e-9) == pytest.approx(1.0)
     assert loop.correction_ratio(3400.0, 8.5e-6, 5e-9) == pytest.approx(0.5)
     assert loop.correction_ratio(-6800.0, 8.5e-6, 5e-9) == pytest.approx(-1.0)
-    assert not loop.GAIN_LOW < loop.correction_ratio(-6800.0, 8.5e-6, 5e-9) < loop.GAIN_HIGH
-    assert not loop.GAIN_LOW < loop.correction_ratio(2 * 6800.0 * 1.01, 8.5e-6, 5e-9) < loop.GAIN_HIGH
     with pytest.raises(ValueError):
         loop.correction_ratio(6800.0, 0.0, 5e-9)
+
+
+@pytest.fixture
+def pulse_gain(monkeypatch):
+    """The model's pulse current as a stand-in: 8.5 uA at code 37 in double-sampling mode."""
+    def pulse_current_a(params, code, mode_code):
+        assert params == "fitted" and mode_code == 2
+        return 8.5e-6 * code / 37
+
+    monkeypatch.setattr(loop.linear, "pulse_current_a", pulse_current_a, raising=False)
+
+
+@pytest.mark.parametrize("ratio, holds", [(1.0, True), (0.86, True), (1.14, True), (0.84, False),
+                                          (1.16, False), (0.5, False), (2.0, False), (-1.0, False)])
+def test_correction_holds_within_15_percent_of_the_models_pulse_gain(pulse_gain, ratio, holds):
+    current = loop.model_pulse_current("fitted", 37)
+    assert current == pytest.approx(8.5e-6)
+    found = loop.correction_ratio(ratio * 6800.0, current, 5e-9)
+    assert found == pytest.approx(ratio)
+    assert loop.correction_holds(found) is holds
+
+
+def test_model_pulse_current_refuses_a_missing_or_bad_gain(monkeypatch):
+    monkeypatch.setattr(loop.linear, "pulse_current_a", lambda params, code, mode_code: 0.0, raising=False)
+    with pytest.raises(ValueError):
+        loop.model_pulse_current("fitted", 37)
+    monkeypatch.setattr(loop.linear, "pulse_current_a", lambda params, code, mode_code: float("nan"))
+    with pytest.raises(ValueError):
+        loop.model_pulse_current("fitted", 37)
+    monkeypatch.delattr(loop.linear, "pulse_current_a")
+    with pytest.raises(AttributeError):
+        loop.model_pulse_current("fitted", 37)
 
 
 FILTER = """.subckt loop_filter vctrl preset_en preset_sel0 preset_sel1 vp35 vp50 vp65 vdd vss
@@ -238,3 +263,53 @@ def test_nearest_band_picks_the_nearer_of_two_unequal_neighbours_either_way():
 def test_nearest_band_refuses_bands_out_of_order_or_missing(freqs):
     with pytest.raises(loop.ngspice.SimulationError):
         loop.nearest_band(lambda band: freqs[band], 4.8e9, 16)
+
+
+# SETTLING FIGURES
+
+def settled_hold(lines, late=2e-12, gain=7e9, vdd=0.7):
+    """Waveforms of a settled hold: clocks with V late by late, and vctrl carrying ripple lines that
+    drive the fitted oscillator's quadrature state through a table of constant gain."""
+    time = np.arange(0, 60e-9, 1e-12)
+    volts = np.array([0.30, 0.38, 0.46])
+    freqs = 4.8e9 + gain * (volts - 0.38)
+    vctrl = np.full_like(time, 0.38)
+    for index, (offset, amplitude) in enumerate(lines.items()):
+        vctrl += amplitude * np.cos(2 * np.pi * offset * time + index)
+    frequency = np.interp(vctrl, volts, freqs)
+    cycles = np.concatenate([[0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(time))])
+    divided = 2 * np.pi * cycles / loop.N
+
+    def clock(frequency, phase, delay=0.0):
+        return vdd / 2 * (1 + np.sin(2 * np.pi * frequency * (time - delay) - phase))
+
+    data = {"time": time, "v(vctrl)": vctrl, "v(xcore.xfilter.cz)": np.full_like(time, 0.38),
+            "v(xcore.ck)": np.cos(divided), "v(xcore.xvco.quad)": np.sin(divided),
+            "v(ref_in)": clock(400e6, 0.0), "v(clk_fb)": clock(400e6, 0.0, late)}
+    for k in loop.PHASES:
+        data[f"v(xcore.r{k})"] = clock(200e6, np.radians(k))
+        data[f"v(xcore.v{k})"] = clock(200e6, np.radians(k), late)
+    return data, volts, freqs
+
+
+def test_settling_figures_read_the_spur_both_ways():
+    lines = {200e6: 2e-6, 400e6: 0.5e-6, 800e6: 40e-6}
+    data, volts, freqs = settled_hold(lines)
+    found = loop.settling_figures(data, 0.7, volts, freqs)
+    assert found["locked"] == 1
+    assert found["spe_signed_ps"] == pytest.approx(2.0, abs=0.05)
+    assert found["kvco_local"] == pytest.approx(7e9, rel=1e-6)
+    for offset, amplitude in lines.items():
+        expected = 20 * np.log10(7e9 * amplitude / (2 * offset))
+        assert found["ripple_v"][offset] == pytest.approx(amplitude, rel=0.01)
+        assert found["ripple_levels"][offset] == pytest.approx(expected, abs=0.1)
+        assert found["spur_levels"][offset] == pytest.approx(expected, abs=0.3)
+    assert found["spur_dbc"] == pytest.approx(found["spur_levels"][800e6])
+    assert found["bend_ps"] < 0.01
+
+
+def test_settling_figures_refuse_swapped_oscillator_states():
+    data, volts, freqs = settled_hold({800e6: 40e-6})
+    data["v(xcore.ck)"], data["v(xcore.xvco.quad)"] = data["v(xcore.xvco.quad)"], data["v(xcore.ck)"]
+    with pytest.raises(ValueError):
+        loop.settling_figures(data, 0.7, volts, freqs)
