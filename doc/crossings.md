@@ -4,6 +4,8 @@
 
 We run each block's shortest bench once at the crossings of the specification's ranges, outside CI, on the schematic, through signoff sim with the corner and settings below. Each row names the commit whose cells it ran on. A figure that signoff did not record or that does not read as a number is marked missing, and a bench not run at a crossing is marked not run.
 
+Cells since reads changed where a cell of the bench (its cell list in signoff/hueds.toml, and hueds_core where the bench includes it) differs at the commit the table was written on from the commit the row ran on. Such a row is stale and must be run again. A row run with uncommitted changes reads unknown.
+
 | Crossing | Corner | Settings |
 |---|---|---|
 | slow_cold | ss_hot | temp = -40 |
@@ -11,60 +13,69 @@ We run each block's shortest bench once at the crossings of the specification's 
 | slow_passives_low | ss_hot | res_scale = 0.8, cap_scale = 0.8 |
 | fast_passives_high | ff_cold | res_scale = 1.2, cap_scale = 1.2 |
 
-| Bench | Row | Crossing | Figure | Limit | Result | Commit |
-|---|---|---|---|---|---|---|
-| osc | ring_start | slow_cold | 1.0 | >= 1 | met | 34fa1aa4622f |
-| osc | ring_slope | slow_cold | 32.54 | <= 10 % | MISS | 34fa1aa4622f |
-| osc | range_low | slow_cold | 1.215 | <= 3.2 GHz | met | 34fa1aa4622f |
-| osc | range_high | slow_cold | 7.018 | >= 4.8 GHz | met | 34fa1aa4622f |
-| osc | band_overlap | slow_cold | 36.63 | >= 25 % | met | 34fa1aa4622f |
-| osc | ring_start | fast_hot_low_supply | 1.0 | >= 1 | met | 34fa1aa4622f |
-| osc | ring_slope | fast_hot_low_supply | 8.497 | <= 10 % | met | 34fa1aa4622f |
-| osc | range_low | fast_hot_low_supply | 2.156 | <= 3.2 GHz | met | 34fa1aa4622f |
-| osc | range_high | fast_hot_low_supply | 7.067 | >= 4.8 GHz | met | 34fa1aa4622f |
-| osc | band_overlap | fast_hot_low_supply | 68.92 | >= 25 % | met | 34fa1aa4622f |
-| osc | ring_start | slow_passives_low | 1.0 | >= 1 | met | 34fa1aa4622f |
-| osc | ring_slope | slow_passives_low | 3.347 | <= 10 % | met | 34fa1aa4622f |
-| osc | range_low | slow_passives_low | 1.44 | <= 3.2 GHz | met | 34fa1aa4622f |
-| osc | range_high | slow_passives_low | 5.718 | >= 4.8 GHz | met | 34fa1aa4622f |
-| osc | band_overlap | slow_passives_low | 55.09 | >= 25 % | met | 34fa1aa4622f |
-| osc | ring_start | fast_passives_high | 1.0 | >= 1 | met | 34fa1aa4622f |
-| osc | ring_slope | fast_passives_high | 1.867 | <= 10 % | met | 34fa1aa4622f |
-| osc | range_low | fast_passives_high | 2.083 | <= 3.2 GHz | met | 34fa1aa4622f |
-| osc | range_high | fast_passives_high | 9.606 | >= 4.8 GHz | met | 34fa1aa4622f |
-| osc | band_overlap | fast_passives_high | 70.91 | >= 25 % | met | 34fa1aa4622f |
-| pump_match | pump_match | slow_cold | 2.687 | <= 5 % | met | 5191e7c61d5e |
-| pump_match | pump_code | slow_cold | 1.64 | <= 5 % | met | 5191e7c61d5e |
-| pump_match | pump_match | fast_hot_low_supply | 0.652 | <= 5 % | met | 5191e7c61d5e |
-| pump_match | pump_code | fast_hot_low_supply | 2.161 | <= 5 % | met | 5191e7c61d5e |
-| pump_match | pump_match | slow_passives_low | 1.609 | <= 5 % | met | 5191e7c61d5e |
-| pump_match | pump_code | slow_passives_low | 1.889 | <= 5 % | met | 5191e7c61d5e |
-| pump_match | pump_match | fast_passives_high | 1.962 | <= 5 % | met | 5191e7c61d5e |
-| pump_match | pump_code | fast_passives_high | 1.164 | <= 5 % | met | 5191e7c61d5e |
-| detector_offset | detector_offset | slow_cold | 10.56 | <= 10 ps | MISS | 5191e7c61d5e |
-| detector_offset | detector_offset | fast_hot_low_supply | 4.61 | <= 10 ps | met | 5191e7c61d5e |
-| detector_offset | detector_offset | slow_passives_low | 20.42 | <= 10 ps | MISS | 5191e7c61d5e |
-| detector_offset | detector_offset | fast_passives_high | 8.92 | <= 10 ps | met | 5191e7c61d5e |
-| false_lock | false_lock_flag | slow_cold | 1.0 | >= 1 | met | 5191e7c61d5e |
-| false_lock | false_lock_quiet | slow_cold | 1.0 | >= 1 | met | 5191e7c61d5e |
-| false_lock | false_lock_flag | fast_hot_low_supply | 1.0 | >= 1 | met | 5191e7c61d5e |
-| false_lock | false_lock_quiet | fast_hot_low_supply | 1.0 | >= 1 | met | 5191e7c61d5e |
-| false_lock | false_lock_flag | slow_passives_low | 1.0 | >= 1 | met | 5191e7c61d5e |
-| false_lock | false_lock_quiet | slow_passives_low | 1.0 | >= 1 | met | 5191e7c61d5e |
-| false_lock | false_lock_flag | fast_passives_high | 1.0 | >= 1 | met | 5191e7c61d5e |
-| false_lock | false_lock_quiet | fast_passives_high | 1.0 | >= 1 | met | 5191e7c61d5e |
-| quad_skew | quad_skew | slow_cold | 3.22543 | <= 10 ps | met | 34fa1aa4622f |
-| quad_skew | quad_skew | fast_hot_low_supply | 3.54615 | <= 10 ps | met | 34fa1aa4622f |
-| quad_skew | quad_skew | slow_passives_low | 3.96505 | <= 10 ps | met | 34fa1aa4622f |
-| quad_skew | quad_skew | fast_passives_high | 2.09099 | <= 10 ps | met | 34fa1aa4622f |
-| release | release_aligned | slow_cold | 1.0 | >= 1 | met | 34fa1aa4622f |
-| release | release_aligned | fast_hot_low_supply | 1.0 | >= 1 | met | 34fa1aa4622f |
-| release | release_aligned | slow_passives_low | 1.0 | >= 1 | met | 34fa1aa4622f |
-| release | release_aligned | fast_passives_high | 1.0 | >= 1 | met | 34fa1aa4622f |
+| Bench | Row | Crossing | Figure | Limit | Result | Commit | Cells since |
+|---|---|---|---|---|---|---|---|
+| osc | ring_start | slow_cold | 1.0 | >= 1 | met | 34fa1aa4622f | changed |
+| osc | ring_slope | slow_cold | 32.54 | <= 10 % | MISS | 34fa1aa4622f | changed |
+| osc | tracking_margin | slow_cold |  | >= 0 % | missing (exit 1) | 34fa1aa4622f | changed |
+| osc | range_low | slow_cold | 1.215 | <= 3.2 GHz | met | 34fa1aa4622f | changed |
+| osc | range_high | slow_cold | 7.018 | >= 4.8 GHz | met | 34fa1aa4622f | changed |
+| osc | band_overlap | slow_cold | 36.63 | >= 25 % | met | 34fa1aa4622f | changed |
+| osc | ring_start | fast_hot_low_supply | 1.0 | >= 1 | met | 34fa1aa4622f | changed |
+| osc | ring_slope | fast_hot_low_supply | 8.497 | <= 10 % | met | 34fa1aa4622f | changed |
+| osc | tracking_margin | fast_hot_low_supply |  | >= 0 % | missing | 34fa1aa4622f | changed |
+| osc | range_low | fast_hot_low_supply | 2.156 | <= 3.2 GHz | met | 34fa1aa4622f | changed |
+| osc | range_high | fast_hot_low_supply | 7.067 | >= 4.8 GHz | met | 34fa1aa4622f | changed |
+| osc | band_overlap | fast_hot_low_supply | 68.92 | >= 25 % | met | 34fa1aa4622f | changed |
+| osc | ring_start | slow_passives_low | 1.0 | >= 1 | met | 34fa1aa4622f | changed |
+| osc | ring_slope | slow_passives_low | 3.347 | <= 10 % | met | 34fa1aa4622f | changed |
+| osc | tracking_margin | slow_passives_low |  | >= 0 % | missing | 34fa1aa4622f | changed |
+| osc | range_low | slow_passives_low | 1.44 | <= 3.2 GHz | met | 34fa1aa4622f | changed |
+| osc | range_high | slow_passives_low | 5.718 | >= 4.8 GHz | met | 34fa1aa4622f | changed |
+| osc | band_overlap | slow_passives_low | 55.09 | >= 25 % | met | 34fa1aa4622f | changed |
+| osc | ring_start | fast_passives_high | 1.0 | >= 1 | met | 34fa1aa4622f | changed |
+| osc | ring_slope | fast_passives_high | 1.867 | <= 10 % | met | 34fa1aa4622f | changed |
+| osc | tracking_margin | fast_passives_high |  | >= 0 % | missing | 34fa1aa4622f | changed |
+| osc | range_low | fast_passives_high | 2.083 | <= 3.2 GHz | met | 34fa1aa4622f | changed |
+| osc | range_high | fast_passives_high | 9.606 | >= 4.8 GHz | met | 34fa1aa4622f | changed |
+| osc | band_overlap | fast_passives_high | 70.91 | >= 25 % | met | 34fa1aa4622f | changed |
+| divider_count | divider_count | slow_cold |  | <= 0 | not run |  |  |
+| divider_count | divider_count | fast_hot_low_supply |  | <= 0 | not run |  |  |
+| divider_count | divider_count | slow_passives_low |  | <= 0 | not run |  |  |
+| divider_count | divider_count | fast_passives_high |  | <= 0 | not run |  |  |
+| pump_match | pump_match | slow_cold | 2.687 | <= 5 % | met | 5191e7c61d5e | unchanged |
+| pump_match | pump_code | slow_cold | 1.64 | <= 5 % | met | 5191e7c61d5e | unchanged |
+| pump_match | pump_match | fast_hot_low_supply | 0.652 | <= 5 % | met | 5191e7c61d5e | unchanged |
+| pump_match | pump_code | fast_hot_low_supply | 2.161 | <= 5 % | met | 5191e7c61d5e | unchanged |
+| pump_match | pump_match | slow_passives_low | 1.609 | <= 5 % | met | 5191e7c61d5e | unchanged |
+| pump_match | pump_code | slow_passives_low | 1.889 | <= 5 % | met | 5191e7c61d5e | unchanged |
+| pump_match | pump_match | fast_passives_high | 1.962 | <= 5 % | met | 5191e7c61d5e | unchanged |
+| pump_match | pump_code | fast_passives_high | 1.164 | <= 5 % | met | 5191e7c61d5e | unchanged |
+| detector_offset | detector_offset | slow_cold | 10.56 | <= 10 ps | MISS | 5191e7c61d5e | unchanged |
+| detector_offset | detector_offset | fast_hot_low_supply | 4.61 | <= 10 ps | met | 5191e7c61d5e | unchanged |
+| detector_offset | detector_offset | slow_passives_low | 20.42 | <= 10 ps | MISS | 5191e7c61d5e | unchanged |
+| detector_offset | detector_offset | fast_passives_high | 8.92 | <= 10 ps | met | 5191e7c61d5e | unchanged |
+| false_lock | false_lock_flag | slow_cold | 1.0 | >= 1 | met | 5191e7c61d5e | unchanged |
+| false_lock | false_lock_quiet | slow_cold | 1.0 | >= 1 | met | 5191e7c61d5e | unchanged |
+| false_lock | false_lock_flag | fast_hot_low_supply | 1.0 | >= 1 | met | 5191e7c61d5e | unchanged |
+| false_lock | false_lock_quiet | fast_hot_low_supply | 1.0 | >= 1 | met | 5191e7c61d5e | unchanged |
+| false_lock | false_lock_flag | slow_passives_low | 1.0 | >= 1 | met | 5191e7c61d5e | unchanged |
+| false_lock | false_lock_quiet | slow_passives_low | 1.0 | >= 1 | met | 5191e7c61d5e | unchanged |
+| false_lock | false_lock_flag | fast_passives_high | 1.0 | >= 1 | met | 5191e7c61d5e | unchanged |
+| false_lock | false_lock_quiet | fast_passives_high | 1.0 | >= 1 | met | 5191e7c61d5e | unchanged |
+| quad_skew | quad_skew | slow_cold | 3.22543 | <= 10 ps | met | 34fa1aa4622f | unchanged |
+| quad_skew | quad_skew | fast_hot_low_supply | 3.54615 | <= 10 ps | met | 34fa1aa4622f | unchanged |
+| quad_skew | quad_skew | slow_passives_low | 3.96505 | <= 10 ps | met | 34fa1aa4622f | unchanged |
+| quad_skew | quad_skew | fast_passives_high | 2.09099 | <= 10 ps | met | 34fa1aa4622f | unchanged |
+| release | release_aligned | slow_cold | 1.0 | >= 1 | met | 34fa1aa4622f | unchanged |
+| release | release_aligned | fast_hot_low_supply | 1.0 | >= 1 | met | 34fa1aa4622f | unchanged |
+| release | release_aligned | slow_passives_low | 1.0 | >= 1 | met | 34fa1aa4622f | unchanged |
+| release | release_aligned | fast_passives_high | 1.0 | >= 1 | met | 34fa1aa4622f | unchanged |
 
 | Result | Count |
 |---|---|
 | met | 45 |
 | MISS | 3 |
-| missing | 0 |
-| not run | 0 |
+| missing | 4 |
+| not run | 4 |
+| stale (cells changed or unknown) | 24 |
