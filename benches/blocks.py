@@ -585,28 +585,28 @@ def pulse_comparisons(x2):
 
 
 def pulse_window(index):
-    """(start, stop) of the charge window of PULSE_DELAYS[index]."""
+    """(start, stop) of the charge window of the index-th delay."""
     start = PULSE_FIRST_EDGE + (PULSE_FIRST_WINDOW_EDGE + PULSE_SPACING * index) * PULSE_COMPARISON \
         + PULSE_WINDOW_LAG
     return start, start + PULSE_SLOTS * PULSE_COMPARISON
 
 
-def pulse_edge_delay(edge):
+def pulse_edge_delay(edge, delays=PULSE_DELAYS):
     """Delay of V edge number edge; each delay starts one comparison ahead of its window."""
     index = (edge - PULSE_FIRST_WINDOW_EDGE) // PULSE_SPACING
-    return PULSE_DELAYS[min(len(PULSE_DELAYS) - 1, max(0, index))]
+    return delays[min(len(delays) - 1, max(0, index))]
 
 
-def pulse_stop():
-    return pulse_window(len(PULSE_DELAYS) - 1)[1] + 50e-12
+def pulse_stop(delays=PULSE_DELAYS):
+    return pulse_window(len(delays) - 1)[1] + 50e-12
 
 
-def pulse_clock(delayed, stop):
+def pulse_clock(delayed, stop, delays=PULSE_DELAYS):
     # 40 ps edges, 50% duty
     points = ["0 0"]
     level, edge = 0, 0
     while True:
-        time = PULSE_FIRST_EDGE + edge * PULSE_COMPARISON + (pulse_edge_delay(edge) if delayed else 0.0)
+        time = PULSE_FIRST_EDGE + edge * PULSE_COMPARISON + (pulse_edge_delay(edge, delays) if delayed else 0.0)
         if time >= stop:
             break
         points.append(f"{time:.6e} {{{level}*vdd}}")
@@ -728,13 +728,13 @@ def pulse_settled_states(found, nodes, count):
     return states
 
 
-def pulse_body(vdd, hold_v, code, x2, state):
-    stop = pulse_stop()
+def pulse_body(vdd, hold_v, code, x2, state, delays=PULSE_DELAYS):
+    stop = pulse_stop(delays)
     lines = [".options method=trap", "Vsupply vdd 0 {vdd}"]
 
     # SOURCES
     lines += [f"Vref_r ref_r_src 0 {pulse_clock(False, stop)}", "Rref_r ref_r_src ref_r 100",
-              f"Vref_v ref_v_src 0 {pulse_clock(True, stop)}", "Rref_v ref_v_src ref_v 100",
+              f"Vref_v ref_v_src 0 {pulse_clock(True, stop, delays)}", "Rref_v ref_v_src ref_v 100",
               f"Vrst rst_src 0 PWL(0 {{vdd}} {PULSE_RELEASE:.4g} {{vdd}} {PULSE_RELEASE + 40e-12:.4g} 0)",
               "Rrst rst_src rst 1k"]
 
@@ -766,9 +766,9 @@ def pulse_body(vdd, hold_v, code, x2, state):
     return "\n".join(lines)
 
 
-def pulse_control(max_step):
-    lines = [f"tran 1p {pulse_stop():.6e} 0 {max_step:.3e}"]
-    for index in range(len(PULSE_DELAYS)):
+def pulse_control(max_step, delays=PULSE_DELAYS):
+    lines = [f"tran 1p {pulse_stop(delays):.6e} 0 {max_step:.3e}"]
+    for index in range(len(delays)):
         start, stop = pulse_window(index)
         span = f"from={start:.6e} to={stop:.6e}"
         lines += [f"meas tran charge{index} integ i(Vhold) {span}",
@@ -784,21 +784,21 @@ def pulse_control(max_step):
     return "\n".join(lines)
 
 
-def pulse_measure_names():
+def pulse_measure_names(delays=PULSE_DELAYS):
     names = ["filter_cz", "filter_cp"]
-    for index in range(len(PULSE_DELAYS)):
+    for index in range(len(delays)):
         names += [f"{key}{index}" for key in
                   ("charge", "vctrl_mean", "vctrl_start", "vctrl_stop", "cz_start", "cz_stop")]
     return names
 
 
-def pulse_charges(found, hold_v, vdd, comparisons):
+def pulse_charges(found, hold_v, vdd, comparisons, delays=PULSE_DELAYS):
     """Net charge per comparison (C) into the held filter in each window of one run."""
-    missing = [name for name in pulse_measure_names() if name not in found]
+    missing = [name for name in pulse_measure_names(delays) if name not in found]
     if missing:
         raise ngspice.SimulationError(f"pulse run has no {missing[0]}")
     charges = []
-    for index in range(len(PULSE_DELAYS)):
+    for index in range(len(delays)):
         held = found[f"vctrl_mean{index}"]
         if abs(held - hold_v) > 0.01 * vdd:
             raise ngspice.SimulationError(f"vctrl at {held:.4f} V, not held at {hold_v:.4f} V in window {index}")
@@ -872,11 +872,14 @@ def pulse_settings(settings):
     return sorted(found, key=lambda pair: (pair[1], pair[0]))
 
 
-def pulse_gain(ctx, hold_v, settings, pumps=None):
+def pulse_gain(ctx, hold_v, settings, pumps=None, delays=PULSE_DELAYS):
     """Pulse fit of each (code, x2) in settings with vctrl held at hold_v (V).
 
     Returns one pulse_row a setting. pumps (a pump_fit) gives the DC current for the ratio; without
-    it the DC current is measured here at the same hold."""
+    it the DC current is measured here at the same hold. delays (s, V against R) must hold at
+    least three within PULSE_FIT_SPAN of zero, where the gain is read."""
+    if sum(abs(delay) <= PULSE_FIT_SPAN * (1 + 1e-9) for delay in delays) < 3:
+        raise FitError(f"pulse delays {delays} give fewer than three points for the gain")
     settings = pulse_settings(settings)
     pumps = pump_currents(ctx, hold_v) if pumps is None else pumps
     nodes = pulse_held_nodes(ctx.netlist.read_text())
@@ -889,11 +892,11 @@ def pulse_gain(ctx, hold_v, settings, pumps=None):
     rows = []
     for (code, x2), state in zip(settings, states):
         name = f"pulse_code{code:02d}_x2{x2}"
-        log = ngspice.run(ctx, name, pulse_body(ctx.vdd, hold_v, code, x2, state),
-                          pulse_control(PULSE_MAX_STEP[ctx.corner["process"]]))
-        found = ngspice.measures(log, pulse_measure_names())
-        charges = pulse_charges(found, hold_v, ctx.vdd, pulse_comparisons(x2))
-        rows.append(pulse_row(code, x2, hold_v, PULSE_DELAYS, charges, dc_pump1_current(pumps, code, x2)))
+        log = ngspice.run(ctx, name, pulse_body(ctx.vdd, hold_v, code, x2, state, delays),
+                          pulse_control(PULSE_MAX_STEP[ctx.corner["process"]], delays))
+        found = ngspice.measures(log, pulse_measure_names(delays))
+        charges = pulse_charges(found, hold_v, ctx.vdd, pulse_comparisons(x2), delays)
+        rows.append(pulse_row(code, x2, hold_v, delays, charges, dc_pump1_current(pumps, code, x2)))
     return rows
 
 

@@ -27,6 +27,9 @@ EDGE_GAIN = 40           # tanh gain on the unit oscillator state, about 20 ps c
 UNIT_CURRENT = 0.75e-6   # a code step at 0.7 V and nominal R; bias_gen sets it as 0.5 VDD over R
 MODE = 2                 # double-sampling
 GAIN_TOLERANCE = 0.15    # transistor correction against the model's own pulse gain
+# The model bench records the whole pulse curve out to 50 ps; the gain is the slope within 20 ps,
+# so the loop bench reads only those three points, which halves its pulse run.
+PULSE_DELAYS = (-20e-12, 0.0, 20e-12)
 LOAD = 40e-15
 
 # RING FIT
@@ -672,7 +675,7 @@ def free_spacings(ctx, name):
 def fitted_model(ctx, volts, freqs, pumps, reset, spacings, code, vctrl, pulses=None):
     """The model of one run and the pulse rows of its pump gain, measured at the loop's code (x2 off)
     with vctrl held at the lock voltage unless pulses from an earlier call are given."""
-    pulses = blocks.pulse_gain(ctx, vctrl, [(code, 0)], pumps) if pulses is None else pulses
+    pulses = blocks.pulse_gain(ctx, vctrl, [(code, 0)], pumps, PULSE_DELAYS) if pulses is None else pulses
     params = loop_compare.model_parameters(F_REF, N, ctx.vdd, volts, freqs, pumps, reset, blocks.scaled_filter(ctx),
                                            *spacings)
     return params.replace(pump1_pulse_gain=blocks.pulse_gain_field(pulses)), pulses

@@ -513,3 +513,30 @@ def test_pulse_start_up_must_settle():
         blocks.pulse_settled_states(found, nodes, 2)
     with pytest.raises(ngspice.SimulationError, match="no node pb1"):
         blocks.pulse_settled_states(found, [node for node in nodes if node != "pb1"], 2)
+
+
+SHORT_DELAYS = (-20e-12, 0.0, 20e-12)
+
+
+def test_a_shorter_pulse_plan_keeps_its_own_delays_and_ends_sooner():
+    for index, delay in enumerate(SHORT_DELAYS):
+        start, stop = blocks.pulse_window(index)
+        edges = [edge for edge in range(200) if start < blocks.PULSE_FIRST_EDGE + edge * blocks.PULSE_COMPARISON < stop]
+        assert [blocks.pulse_edge_delay(edge, SHORT_DELAYS) for edge in [edges[0] - 1] + edges] == [delay] * 5
+    assert blocks.pulse_stop(SHORT_DELAYS) < blocks.pulse_stop()
+    assert "meas tran charge2 " in blocks.pulse_control(4e-12, SHORT_DELAYS)
+    assert "charge3" not in blocks.pulse_control(4e-12, SHORT_DELAYS)
+
+
+def test_a_shorter_pulse_plan_reads_three_windows_and_misses_a_fourth():
+    charges = [-0.5e-15, 0.0, 0.5e-15]
+    found = pulse_found(charges, 4)
+    np.testing.assert_allclose(blocks.pulse_charges(found, 0.35, 0.7, 4, SHORT_DELAYS), charges, rtol=0, atol=1e-24)
+    del found["charge2"]
+    with pytest.raises(ngspice.SimulationError, match="charge2"):
+        blocks.pulse_charges(found, 0.35, 0.7, 4, SHORT_DELAYS)
+
+
+def test_a_pulse_plan_without_three_points_near_zero_is_refused():
+    with pytest.raises(blocks.FitError, match="three points"):
+        blocks.pulse_gain(None, 0.35, [(33, 0)], delays=(-50e-12, 0.0, 50e-12))
