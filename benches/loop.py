@@ -54,8 +54,9 @@ PRE_STOP = 16e-9
 PRE_WINDOW = 7.5e-9      # every V phase has an edge between two R edges in it
 START_ERROR = 80e-12     # V late by this much at the enable
 STEP_LIMIT = 1.25e-9
-# The R Cz tail sets the settling: 3.6 time constants hold 30 ppm after a 170 ps error at ss_hot
-SETTLE_TAUS = 3.6
+# The R Cz tail sets the settling: 3.6 time constants hold 30 ppm after a 170 ps error at ss_hot,
+# so the 80 ps start needs ln(170/80) = 0.75 of a time constant less
+SETTLE_TAUS = 3.0
 SETTLE_MIN = 120e-9
 HOLD = 40e-9             # eight 200 MHz periods
 CYCLES = 10              # reference cycles of the transistor run after the enable

@@ -227,8 +227,8 @@ def test_filter_values_need_exactly_one_of_each():
 
 def test_settle_time_follows_r_cz_with_a_floor():
     # 51.15 ns at nominal R and Cz
-    assert loop.settle_time(FILTER, 1.0, 1.0) == pytest.approx(3.6 * 51.15e-9)
-    assert loop.settle_time(FILTER, 1.2, 1.2) == pytest.approx(3.6 * 51.15e-9 * 1.44)
+    assert loop.settle_time(FILTER, 1.0, 1.0) == pytest.approx(3.0 * 51.15e-9)
+    assert loop.settle_time(FILTER, 1.2, 1.2) == pytest.approx(3.0 * 51.15e-9 * 1.44)
     assert loop.settle_time(FILTER, 0.8, 0.8) == pytest.approx(loop.SETTLE_MIN)
 
 
