@@ -13,5 +13,6 @@ def first_cut_trim(request):
         yield
         return
     with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(linear, "CODE_NOMINAL", 33)
         patch.setattr(linear, "KVCO_NOMINAL", 3e9)
         yield
