@@ -15,34 +15,34 @@ Cells since reads changed where a cell of the bench (its cell list in signoff/hu
 
 | Bench | Row | Crossing | Figure | Limit | Result | Commit | Cells since |
 |---|---|---|---|---|---|---|---|
-| osc | ring_start | slow_cold | 1.0 | >= 1 | met | 34fa1aa4622f | changed |
-| osc | ring_slope | slow_cold | 32.54 | <= 10 % | MISS | 34fa1aa4622f | changed |
-| osc | tracking_margin | slow_cold |  | >= 0 % | missing (exit 1) | 34fa1aa4622f | changed |
-| osc | range_low | slow_cold | 1.215 | <= 3.2 GHz | met | 34fa1aa4622f | changed |
-| osc | range_high | slow_cold | 7.018 | >= 4.8 GHz | met | 34fa1aa4622f | changed |
-| osc | band_overlap | slow_cold | 36.63 | >= 25 % | met | 34fa1aa4622f | changed |
-| osc | ring_start | fast_hot_low_supply | 1.0 | >= 1 | met | 34fa1aa4622f | changed |
-| osc | ring_slope | fast_hot_low_supply | 8.497 | <= 10 % | met | 34fa1aa4622f | changed |
-| osc | tracking_margin | fast_hot_low_supply |  | >= 0 % | missing | 34fa1aa4622f | changed |
-| osc | range_low | fast_hot_low_supply | 2.156 | <= 3.2 GHz | met | 34fa1aa4622f | changed |
-| osc | range_high | fast_hot_low_supply | 7.067 | >= 4.8 GHz | met | 34fa1aa4622f | changed |
-| osc | band_overlap | fast_hot_low_supply | 68.92 | >= 25 % | met | 34fa1aa4622f | changed |
-| osc | ring_start | slow_passives_low | 1.0 | >= 1 | met | 34fa1aa4622f | changed |
-| osc | ring_slope | slow_passives_low | 3.347 | <= 10 % | met | 34fa1aa4622f | changed |
-| osc | tracking_margin | slow_passives_low |  | >= 0 % | missing | 34fa1aa4622f | changed |
-| osc | range_low | slow_passives_low | 1.44 | <= 3.2 GHz | met | 34fa1aa4622f | changed |
-| osc | range_high | slow_passives_low | 5.718 | >= 4.8 GHz | met | 34fa1aa4622f | changed |
-| osc | band_overlap | slow_passives_low | 55.09 | >= 25 % | met | 34fa1aa4622f | changed |
-| osc | ring_start | fast_passives_high | 1.0 | >= 1 | met | 34fa1aa4622f | changed |
-| osc | ring_slope | fast_passives_high | 1.867 | <= 10 % | met | 34fa1aa4622f | changed |
-| osc | tracking_margin | fast_passives_high |  | >= 0 % | missing | 34fa1aa4622f | changed |
-| osc | range_low | fast_passives_high | 2.083 | <= 3.2 GHz | met | 34fa1aa4622f | changed |
-| osc | range_high | fast_passives_high | 9.606 | >= 4.8 GHz | met | 34fa1aa4622f | changed |
-| osc | band_overlap | fast_passives_high | 70.91 | >= 25 % | met | 34fa1aa4622f | changed |
-| divider_count | divider_count | slow_cold |  | <= 0 | not run |  |  |
-| divider_count | divider_count | fast_hot_low_supply |  | <= 0 | not run |  |  |
-| divider_count | divider_count | slow_passives_low |  | <= 0 | not run |  |  |
-| divider_count | divider_count | fast_passives_high |  | <= 0 | not run |  |  |
+| osc | ring_start | slow_cold | 1.0 | >= 1 | met | 42a3631f587c | unchanged |
+| osc | ring_slope | slow_cold | 31.41 | <= 10 % | MISS | 42a3631f587c | unchanged |
+| osc | tracking_margin | slow_cold | 2.339 | >= 0 % | met | 42a3631f587c | unchanged |
+| osc | range_low | slow_cold | 1.005 | <= 3.2 GHz | met | 42a3631f587c | unchanged |
+| osc | range_high | slow_cold | 6.961 | >= 4.8 GHz | met | 42a3631f587c | unchanged |
+| osc | band_overlap | slow_cold | 70.13 | >= 25 % | met | 42a3631f587c | unchanged |
+| osc | ring_start | fast_hot_low_supply | 1.0 | >= 1 | met | 42a3631f587c | unchanged |
+| osc | ring_slope | fast_hot_low_supply | 28.41 | <= 10 % | MISS | 42a3631f587c | unchanged |
+| osc | tracking_margin | fast_hot_low_supply | 12.94 | >= 0 % | met | 42a3631f587c | unchanged |
+| osc | range_low | fast_hot_low_supply | 2.007 | <= 3.2 GHz | met | 42a3631f587c | unchanged |
+| osc | range_high | fast_hot_low_supply | 7.128 | >= 4.8 GHz | met | 42a3631f587c | unchanged |
+| osc | band_overlap | fast_hot_low_supply | 80.74 | >= 25 % | met | 42a3631f587c | unchanged |
+| osc | ring_start | slow_passives_low | 1.0 | >= 1 | met | 42a3631f587c | unchanged |
+| osc | ring_slope | slow_passives_low | 27.37 | <= 10 % | MISS | 42a3631f587c | unchanged |
+| osc | tracking_margin | slow_passives_low | 12.56 | >= 0 % | met | 42a3631f587c | unchanged |
+| osc | range_low | slow_passives_low | 1.305 | <= 3.2 GHz | met | 42a3631f587c | unchanged |
+| osc | range_high | slow_passives_low | 6.009 | >= 4.8 GHz | met | 42a3631f587c | unchanged |
+| osc | band_overlap | slow_passives_low | 77.53 | >= 25 % | met | 42a3631f587c | unchanged |
+| osc | ring_start | fast_passives_high | 1.0 | >= 1 | met | 42a3631f587c | unchanged |
+| osc | ring_slope | fast_passives_high | 16.99 | <= 10 % | MISS | 42a3631f587c | unchanged |
+| osc | tracking_margin | fast_passives_high | 1.581 | >= 0 % | met | 42a3631f587c | unchanged |
+| osc | range_low | fast_passives_high | 1.812 | <= 3.2 GHz | met | 42a3631f587c | unchanged |
+| osc | range_high | fast_passives_high | 8.69 | >= 4.8 GHz | met | 42a3631f587c | unchanged |
+| osc | band_overlap | fast_passives_high | 75.93 | >= 25 % | met | 42a3631f587c | unchanged |
+| divider_count | divider_count | slow_cold | 0.0 | <= 0 | met | 42a3631f587c | unchanged |
+| divider_count | divider_count | fast_hot_low_supply | 0.0 | <= 0 | met | 42a3631f587c | unchanged |
+| divider_count | divider_count | slow_passives_low | 0.0 | <= 0 | met | 42a3631f587c | unchanged |
+| divider_count | divider_count | fast_passives_high | 0.0 | <= 0 | met | 42a3631f587c | unchanged |
 | pump_match | pump_match | slow_cold | 2.687 | <= 5 % | met | 5191e7c61d5e | unchanged |
 | pump_match | pump_code | slow_cold | 1.64 | <= 5 % | met | 5191e7c61d5e | unchanged |
 | pump_match | pump_match | fast_hot_low_supply | 0.652 | <= 5 % | met | 5191e7c61d5e | unchanged |
@@ -63,10 +63,10 @@ Cells since reads changed where a cell of the bench (its cell list in signoff/hu
 | false_lock | false_lock_quiet | slow_passives_low | 1.0 | >= 1 | met | 5191e7c61d5e | unchanged |
 | false_lock | false_lock_flag | fast_passives_high | 1.0 | >= 1 | met | 5191e7c61d5e | unchanged |
 | false_lock | false_lock_quiet | fast_passives_high | 1.0 | >= 1 | met | 5191e7c61d5e | unchanged |
-| quad_skew | quad_skew | slow_cold | 3.22543 | <= 10 ps | met | 34fa1aa4622f | unchanged |
-| quad_skew | quad_skew | fast_hot_low_supply | 3.54615 | <= 10 ps | met | 34fa1aa4622f | unchanged |
-| quad_skew | quad_skew | slow_passives_low | 3.96505 | <= 10 ps | met | 34fa1aa4622f | unchanged |
-| quad_skew | quad_skew | fast_passives_high | 2.09099 | <= 10 ps | met | 34fa1aa4622f | unchanged |
+| quad_skew | quad_skew | slow_cold | 8.0584 | <= 10 ps | met | 42a3631f587c | unchanged |
+| quad_skew | quad_skew | fast_hot_low_supply | 5.91115 | <= 10 ps | met | 42a3631f587c | unchanged |
+| quad_skew | quad_skew | slow_passives_low | 6.82671 | <= 10 ps | met | 42a3631f587c | unchanged |
+| quad_skew | quad_skew | fast_passives_high | 5.00817 | <= 10 ps | met | 42a3631f587c | unchanged |
 | release | release_aligned | slow_cold | 1.0 | >= 1 | met | 34fa1aa4622f | unchanged |
 | release | release_aligned | fast_hot_low_supply | 1.0 | >= 1 | met | 34fa1aa4622f | unchanged |
 | release | release_aligned | slow_passives_low | 1.0 | >= 1 | met | 34fa1aa4622f | unchanged |
@@ -74,8 +74,8 @@ Cells since reads changed where a cell of the bench (its cell list in signoff/hu
 
 | Result | Count |
 |---|---|
-| met | 45 |
-| MISS | 3 |
-| missing | 4 |
-| not run | 4 |
-| stale (cells changed or unknown) | 24 |
+| met | 50 |
+| MISS | 6 |
+| missing | 0 |
+| not run | 0 |
+| stale (cells changed or unknown) | 0 |
