@@ -177,13 +177,25 @@ def charges(result, vdd, share):
     return found
 
 
+def check_curve(delays, charges_c):
+    if len(delays) != len(charges_c) or len(delays) < 2:
+        raise ValueError(f"{len(delays)} delays against {len(charges_c)} charges")
+    if len(set(delays)) != len(delays):
+        raise ValueError("a delay appears twice")
+    if not all(math.isfinite(value) for value in list(delays) + list(charges_c)):
+        raise ValueError("non-finite point on the charge curve")
+
+
 def slopes(delays, charges_c):
     """Slope (A) between each pair of adjacent points, in delay order."""
+    check_curve(delays, charges_c)
     points = sorted(zip(delays, charges_c))
     return [(q2 - q1) / (d2 - d1) for (d1, q1), (d2, q2) in zip(points, points[1:])]
 
 
 def fit_slope(delays, charges_c):
+    """Least-squares slope (A) of charge per comparison against delay."""
+    check_curve(delays, charges_c)
     count = len(delays)
     mean_d = sum(delays) / count
     mean_q = sum(charges_c) / count
