@@ -99,6 +99,10 @@ To save the nine static points of the loop bench's ring table, the ramp of the m
 
 The transistor run started 40 ps off and read the spur from its last four 200 MHz periods through a cubic carrier trend. On its tt waveform in the sign-off run of c62c5e5 the same edges read -58, -63, -68 and -71 dBc at 200 MHz for trends of order 1 to 4, so the printed -67.4 dBc came from the choice of trend. The loop is still correcting its start in that window, and 20 ns holds only four periods of 200 MHz. The spur now comes from the settling run's 40 ns hold, read from the fitted oscillator's own phase with the carrier's line alone, and the measurement refuses a window in which a cubic carrier trend bends more than 0.25 ps from the line. The settling run carries the transistor run's mismatch draw on the clock path and both pumps (the divider is behavioural there). On the transistor run's window of the loop bench at tt after the change, the trend orders read -50.7, -70.0, -62.4 and -62.9 dBc at 200 MHz and the carrier bends 6.4 ps, while the settling hold bends 0.05 ps and reads -62.8, -83.7 and -75.4 dBc at 200, 400 and 800 MHz, where the vctrl ripple through the table's local gain gives -63.3, -82.2 and -76.8 dBc (loop bench, tt, schematic, with pump 1's DC current standing in for the model's pulse gain).
 
+### Loop bench over its time with the third ring and the pulse run
+
+With the third ring, the pump mismatch in the draw and the pulse run, the loop bench took 46 minutes at tt and 53 at ff_cold against its 30-minute time-out (loop bench run alone through python3 -m benches.loop, machine shared by about nine runs, schematic). The settling run held the 4 ps limit for all of its 60,189 points at tt and took 17 minutes, the two transistor runs 15 minutes and the pulse run 4.5 (8 at ff_cold, at 2 ps). A 20 ns slice of the same settling deck ran at 15.9 ms a point with the machine nearly idle against 17.4 ms in the loaded run, so sharing the machine is not the cause. The pulse run now reads only the three delays within 20 ps that its gain is taken over, and the settling run is 3.0 R Cz time constants instead of 3.6, since the 3.6 were sized for a 170 ps error and the run starts 80 ps off. Both together take about 4.5 minutes off. The time-out is 60 minutes, over the 30 minutes a corner that we aim at. Shorter settling from a smaller start error stalled at ff_cold before (the 40 ps note above), and 3 ps steps in the transistor runs are untried, so neither was taken.
+
 ## ring_vco
 
 ### Ring too slow at twice minimum length
@@ -180,6 +184,10 @@ The third attempt keeps every stage's current in its own devices: an slvt header
 The local gain still runs from 0.90 at 0.35 to 0.40 VDD through 1.13 at mid-range to 0.79 at the top at tt, and 0.75 at the top at ss_hot. Development sweeps of bands 0 and 4 at tt showed where it comes from (ring3 development deck, schematic). A header of 10 fins instead of 5, or main inverter PMOS devices at 20 nm, left the top at 0.74 to 0.81 of the mean, so the pull-up does not limit it. The top bends further with the stage current: a 3-fin control device gave 0.65 at the top, a half-fin fixed footer 0.75, and halving the resistor 0.77. More resistance straightens both ends but costs speed, since a 4 kOhm/scale resistor under the 3-fin device gave 0.74 at the top with band 0 at 7.45 GHz at 0.65 VDD, against 0.65 and 8.12 GHz with 2 kOhm/scale. An rvt device on vctrl beside the control device, meant to add current at the top, moved the peak of the gain up to 0.55 VDD and left the top at 0.93 of a larger mean. With lvt inverters the top fell to 0.45 to 0.49. The frequency thus saturates with the pull-down current itself, and a footer-only control trades that bend against speed.
 
 The spans grew from 34 to 58% at tt, so the mean gain of the band for 4.8 GHz is 10.2, 10.1 and 9.9 GHz/V at tt, ss_hot and ff_cold (bands 2, 0 and 6), against 6.4 to 9.2 GHz/V before. This pushes the trimmed pump code lower still (DR11). The model's fitted band tables and every figure taken from the old ring must be measured again.
+
+### Bandwidth 12.4 MHz at tt with the third ring and the old trim constant
+
+The third ring's mean gain over 0.35 to 0.65 VDD is 8.4 GHz/V for N = 10 at tt, against 6.0 for the first, so the trim with the old constant (code 33 at 6 GHz/V) gave codes of 22 to 24 and bandwidths of 12.1 to 12.7 MHz at tt, 10.9 to 11.7 MHz at ss_hot and 9.66 MHz at a window edge there (model bench at each corner, model fitted to the schematic blocks with the pulse gain). The constant is now code 27 at 8.4 GHz/V, 1.145 times the old product, which puts tt near 14 MHz. The DAC-bit fault, which slipped the top bit (32 units), no longer moved the bandwidth, since no trimmed code reaches 32, so it now slips bit 4.
 
 ## charge_pump
 
