@@ -259,8 +259,10 @@ reading hunted the same design for faults.
        at both edges of the window that the band search can leave. Two linear rings were
        built (fully starved stages fed from one shared bias) and both straightened the
        curves, but the shared bias moves every stage in phase and put L(1 MHz) 6 to 14 dB
-       over the ring's share of the jitter budget. A third attempt controls each stage from
-       vctrl alone.
+       over the ring's share of the jitter budget. The ring kept controls each stage from
+       vctrl alone, through an slvt footer over its own resistor and an slvt header. Its
+       local gain departs from the band mean by 21, 25 and 21% (38, 27 and 43% before),
+       still over the project row's 10%, and the trim constant moved with its higher gain.
      - osc row ring_slope and model rows bandwidth_window_min, bandwidth_window_max and
        phase_margin_window, every corner; signoff/pending while they miss.
    * - DR17
@@ -279,9 +281,10 @@ reading hunted the same design for faults.
      - high
      - The band is chosen by the least room to either end of the control range, not by the
        nearest middle, and the osc bench measures the chosen bands at the temperature ends.
-       The bent ring's bands still move 6 to 8% from 25 C; the linear rings above held every
-       target with 7 to 13% to spare, but missed on noise.
-     - osc row tracking_margin, every corner; signoff/pending while it misses.
+       The first ring's bands moved 6 to 8% from 25 C. The ring kept, whose slvt devices add
+       current hot, holds every target inside its band at both temperature ends with at least
+       10.1, 13.3 and 4.5% to spare at tt, ss_hot and ff_cold.
+     - osc row tracking_margin, every corner and the four crossings.
 
 The same reading found smaller faults. The mismatch draws of the loop and of quad_skew left out
 the feedback divider, the reference buffer and the pumps; both now draw them. No bench counted
