@@ -21,3 +21,19 @@ These rules come from cases worked through the plan. Each will be a case of the 
   R0 before every PFD is enabled.
 - An overlap pulse is treated as loss of lock. The logic disables the PFDs, presets the
   filter and closes the loop again.
+- The band search keeps the band that holds the target with the most room to either end of the
+  control range, not the band whose middle lies nearest the target. A band chosen nearest its
+  middle can leave the target close to one end, and a later temperature change then pushes it
+  out. The model's rule is linear.headroom_band, and the osc bench's tracking_margin row holds
+  the band it picks over the whole temperature range.
+
+## Gain fit and trim
+
+The gain fit counts clk_fb at 0.35 and 0.65 VDD, as planned. The ring's local gain still departs
+from that mean by up to 21 to 25% over the control range (ring_slope, on signoff/pending), but
+the bend is mild enough that the bandwidth at both edges of the window the band search can leave
+stays inside 10 to 20 MHz, so the fit levels stay where they are and the preset levels of
+loop_filter do not move. The trim constant is code 27 at a count difference that stands for
+8.4 GHz/V at N = 10 (model/linear.py, CODE_NOMINAL and KVCO_NOMINAL). It was set from the model
+with the pumps' pulse gain, which is 0.87 to 0.97 of their DC current at the trimmed codes, so
+that the bandwidth after trim sits near 14 MHz at tt.
