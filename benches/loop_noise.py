@@ -241,13 +241,16 @@ PUMP_STATES = {"both_on": (1, 1), "both_off": (0, 0), "up_on": (1, 0), "dn_on": 
 # .noise run keeps that shunt and starts from its levels, because with the holds' degenerated pairs
 # the operating point without it failed at ff_cold with both switches on, even from those levels.
 # 1 pS moves at most 0.7 pA a node, under 1e-7 of the pump current at code 8, and its noise current
-# is eight orders under the pumps'.
-PUMP_SHUNT_OHMS = 1e12
+# is eight orders under the pumps'. With the third ring's lock point at ff_cold (code 24, 0.364 V)
+# the operating point with both switches off failed even with 1 pS and converged with 10 pS, so the
+# shunt grows tenfold at a time up to 100 pS (70 pA a node at most, under 2e-5 of the current at
+# code 8), and the noise run keeps the shunt that converged.
+PUMP_SHUNTS_OHMS = (1e12, 1e11, 1e10)
 PUMP_OP_ITERATIONS = 1000
 PUMP_SHUNT_AGREEMENT = 1e-4       # pump current of the two operating points, as a share
 
 
-def pump_body(ctx, code, vctrl, state, levels=None, shunt=False):
+def pump_body(ctx, code, vctrl, state, levels=None, shunt_ohms=None):
     """Pumps and bias into a held vctrl, pump 1's switches as state sets them. Without levels every
     source ramps up from zero, for a transient that finds the operating point. With levels the
     sources are DC and the nodes start from those levels, because at ff_cold the operating point of
@@ -282,7 +285,7 @@ def pump_body(ctx, code, vctrl, state, levels=None, shunt=False):
     for net in ("pb0", "pb1", "pb2", "pb3", "up1", "dn1", "up2", "dn2"):
         lines.append(f"Cw_{net} {net} vss {{wire_cap}}")
     if levels:
-        lines.append(f".option itl1={PUMP_OP_ITERATIONS}" + (f" rshunt={PUMP_SHUNT_OHMS:g}" if shunt else ""))
+        lines.append(f".option itl1={PUMP_OP_ITERATIONS}" + (f" rshunt={shunt_ohms:g}" if shunt_ohms else ""))
         lines.append(".nodeset " + " ".join(f"v({net})={level:.9f}" for net, level in levels.items()))
     else:
         lines.append(".option maxord=1")     # first order, as pump_match, against NaN in the start-up
@@ -313,16 +316,25 @@ def pump_levels(ctx, code, vctrl, state):
     return read_levels(ctx.workdir / f"{name}.dat", nodes)
 
 
-def pump_shunted_levels(ctx, code, vctrl, state, levels):
-    """Operating point levels and pump current (A) with the shunt, started from levels."""
+def pump_shunted_levels(ctx, code, vctrl, state, levels, shunts_ohms=PUMP_SHUNTS_OHMS):
+    """Operating point levels, pump current (A) and the shunt (Ohm) it converged with, started
+    from levels. Each shunt of shunts_ohms is tried in turn, and the last failure is raised."""
     name = f"pump_op_{state}"
     vectors = " ".join(f"v({node})" for node in levels)
     control = ["set wr_singlescale", "set wr_vecnames", "op", "let pump_current = i(vsense)",
                "print pump_current", f"wrdata {name}.dat {vectors}"]
-    (ctx.workdir / f"{name}.dat").unlink(missing_ok=True)
-    log = ngspice.run(ctx, name, pump_body(ctx, code, vctrl, state, levels, shunt=True), "\n".join(control))
-    current = ngspice.measures(log, ["pump_current"])["pump_current"]
-    return read_levels(ctx.workdir / f"{name}.dat", list(levels)), current
+    if not shunts_ohms:
+        raise ValueError("no shunt to try")
+    for shunt in shunts_ohms:
+        (ctx.workdir / f"{name}.dat").unlink(missing_ok=True)
+        try:
+            log = ngspice.run(ctx, name, pump_body(ctx, code, vctrl, state, levels, shunt), "\n".join(control))
+        except ngspice.SimulationError as error:
+            failure = error
+            continue
+        current = ngspice.measures(log, ["pump_current"])["pump_current"]
+        return read_levels(ctx.workdir / f"{name}.dat", list(levels)), current, shunt
+    raise failure
 
 
 def pump_control(state):
@@ -342,9 +354,9 @@ def check_shunt(state, shunted_a, plain_a, floor_a=1e-7):
 def pump_state_noise(ctx, code, vctrl, state):
     """Frequencies, current noise density (A^2/Hz) into vctrl and the DC current (A, out of vctrl
     positive) of one switch state, each state in its own decks from its own start-up levels."""
-    levels, shunted = pump_shunted_levels(ctx, code, vctrl, state, pump_levels(ctx, code, vctrl, state))
+    levels, shunted, shunt = pump_shunted_levels(ctx, code, vctrl, state, pump_levels(ctx, code, vctrl, state))
     (ctx.workdir / f"pump_{state}.txt").unlink(missing_ok=True)
-    log = ngspice.run(ctx, f"pump_noise_{state}", pump_body(ctx, code, vctrl, state, levels, shunt=True),
+    log = ngspice.run(ctx, f"pump_noise_{state}", pump_body(ctx, code, vctrl, state, levels, shunt),
                       pump_control(state))
     current = ngspice.measures(log, ["pump_current"])["pump_current"]
     check_shunt(state, shunted, current)

@@ -383,8 +383,8 @@ def test_pump_deck_sets_pump1_switches_by_state(state, up, dn):
     assert "Vup2 up2_src 0 0.00000" in body and "Vdn2 dn2_src 0 0.00000" in body
     assert ".nodeset v(vctrl)=0.350000000 v(xcp1.gp)=0.450000000" in body
     assert "rshunt" not in body
-    shunted = loop_noise.pump_body(PumpContext(), 33, 0.35, state, levels, shunt=True)
-    assert f"rshunt={loop_noise.PUMP_SHUNT_OHMS:g}" in shunted
+    shunted = loop_noise.pump_body(PumpContext(), 33, 0.35, state, levels, 1e11)
+    assert "rshunt=1e+11" in shunted
     start = loop_noise.pump_body(PumpContext(), 33, 0.35, state)
     assert ".nodeset" not in start and "rshunt" not in start and "PWL(" in start
 
@@ -440,3 +440,41 @@ def test_levels_missing_a_node_fail(tmp_path):
     assert loop_noise.read_levels(tmp_path / "levels.dat", ["vctrl", "xcp1.gp"]) == {"vctrl": 0.35, "xcp1.gp": 0.46}
     with pytest.raises(loop_noise.ngspice.SimulationError, match="xcp1.gn"):
         loop_noise.read_levels(tmp_path / "levels.dat", ["vctrl", "xcp1.gn"])
+
+
+class ShuntContext:
+    vdd = 0.7
+
+    def __init__(self, workdir):
+        self.workdir = workdir
+
+
+def fake_operating_point(fail_above):
+    """ngspice.run stand-in: the operating point fails with a shunt above fail_above Ohm."""
+    tried = []
+
+    def run(ctx, name, body, control):
+        shunt = float(body.split("rshunt=")[1].split()[0])
+        tried.append(shunt)
+        if shunt > fail_above:
+            raise loop_noise.ngspice.SimulationError("Transient op failed, timestep too small")
+        (ctx.workdir / f"{name}.dat").write_text("v(vctrl) v(xcp1.gp)\n0.35 0.45\n")
+        return "pump_current = -1.5e-10\n"
+    return run, tried
+
+
+def test_pump_operating_point_takes_the_first_shunt_that_converges(tmp_path, monkeypatch):
+    run, tried = fake_operating_point(fail_above=2e11)
+    monkeypatch.setattr(loop_noise.ngspice, "run", run)
+    levels, current, shunt = loop_noise.pump_shunted_levels(ShuntContext(tmp_path), 24, 0.364, "both_off",
+                                                            {"vctrl": 0.35, "xcp1.gp": 0.45})
+    assert tried == [1e12, 1e11] and shunt == 1e11
+    assert current == pytest.approx(-1.5e-10) and levels["xcp1.gp"] == pytest.approx(0.45)
+
+
+def test_pump_operating_point_fails_when_no_shunt_converges(tmp_path, monkeypatch):
+    run, tried = fake_operating_point(fail_above=1e9)
+    monkeypatch.setattr(loop_noise.ngspice, "run", run)
+    with pytest.raises(loop_noise.ngspice.SimulationError, match="op failed"):
+        loop_noise.pump_shunted_levels(ShuntContext(tmp_path), 24, 0.364, "both_off", {"vctrl": 0.35})
+    assert tried == list(loop_noise.PUMP_SHUNTS_OHMS)

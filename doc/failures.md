@@ -505,6 +505,10 @@ The nodes that stop it are those between the two switches of every off DAC bit. 
 
 With the holds' new compensation, the model bench stopped at ff_cold in the whole sign-off run of 32f6273, after its bandwidth rows: the shunted operating point of the pump noise deck with both switches on ended with every node at NaN (model bench, ff_cold, schematic). With 1 pS in place of 0.1 fS on every node it converged from the same start-up levels, but the .noise run without the shunt then failed from those levels in the same way ("Transient op failed, timestep too small", copy of the decks, ff_cold). The noise runs now keep the 1 pS shunt as well. It moves at most 0.7 pA a node, under 1e-7 of the pump current at code 8, and its noise current is about eight orders under the pumps', and the bench checks that the noise run stands at the current of the shunted operating point within 1e-4.
 
+### Pump noise deck without an operating point with the third ring at ff_cold
+
+With the third ring the lock point at ff_cold moved to code 24 and 0.364 V, and the pump noise deck's operating point with both switches off failed there after gmin and source stepping, with 1 pS on every node and from its own start-up levels (model bench, ff_cold, schematic), so the model bench stopped. The same deck converged with 10 pS and 100 pS (about 0.14 and 0.43 nA of off-state current). The deck now tries 1, 10 and 100 pS in turn and keeps the first that converges for its noise run; the noise run's current must still agree with the operating point's.
+
 ### Per-device noise totals of the OSDI devices
 
 ngspice's integrated noise plot lists a total for each device, but for the BSIM-CMG devices these did not add up to the output's total (3.4e6 V for one device of an inverter pair against 1.5e-2 V in all, in a two-inverter test at tt), so they cannot pick out one stage's own noise. The noise bench integrates the output spectrum itself, and a stage's own noise is isolated by holding its inputs at DC instead.
