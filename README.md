@@ -64,15 +64,19 @@ signoff/pending lists.
 The loop rows come from the loop bench, which runs the specification's two runs in place of
 the whole transistor loop (N = 12, double-sampling mode). The settling run has the ring and the
 feedback divider as behavioural blocks fitted to the transistor ring measured in the same bench
-run, with the other 556 transistors kept. It starts on frequency with V 80 ps late, settles for
-3.6 R Cz time constants (at least 120 ns) and holds for 40 ns. The transistor run then takes ten
-reference cycles with all 755 transistors, started from the settled vctrl, Cz and phase with a
-40 ps error. Its clock path (ref_buffer, both quad_dividers and the four PFDs) carries one fixed
-draw of threshold mismatch with the quad_skew bench's sigma, so that the 200 and 400 MHz spurs are
-there to see. Lock needs both runs, the static phase error and the spur are the worse of the two,
-and the power comes from the transistor run. The loop model runs from each run's own start, fitted
-from the bench's own measurements, and model_error_pct is the larger of its two comparisons
-(doc/model.md).
+run, with every other block on transistors. It starts on frequency with V 80 ps late, settles for
+3.0 R Cz time constants (at least 120 ns) and holds for 40 ns. The transistor run then takes ten
+reference cycles with every block on transistors, started from the settled vctrl, Cz and phase with
+a 40 ps error. Both runs carry one fixed draw of threshold mismatch with the quad_skew bench's sigma
+on the reference buffer, both quadrature dividers, the four PFDs and both pumps, and the transistor
+run on the feedback divider as well, so that the 200 and 400 MHz spurs are there to see. Lock needs
+both runs, and the static phase error is the worse of the two. The spur is read from the settling
+run's hold alone, where the loop has settled, as the phase modulation of the oscillator at 200, 400
+and 800 MHz, and a window whose carrier still bends by more than 0.25 ps is refused. The vctrl
+ripple of the same window gives Kvco Am/(2 fm) beside it. The transistor run's correction must lie
+within 15% of the model's pulse gain at the same code, and the power comes from the transistor run.
+The loop model runs from each run's own start, fitted from the bench's own measurements with the
+pumps' pulse gain, and model_error_pct is the larger of its two comparisons (doc/model.md).
 
 | Loop bench, sign-off run of c62c5e5 | tt | ss_hot | ff_cold |
 |---|---|---|---|
