@@ -149,25 +149,34 @@ degrees (doc/failures.md, charge_pump).
 ### Loop model after trim
 
 The model bench measures the blocks at its corner, fits the loop model and trims the pump code by
-the logic's rule. Bandwidth and phase margin are the worst over N = 8, 10 and 12 in both modes;
-every case locks after a 500 ps step in the model. The spur estimate holds each divider's spacings
-10 ps off in the worst pattern and the pumps 5% apart.
+the logic's rule (code 27 at a gain fit of 8.4 GHz/V and N = 10, scaled by N/10 and the fitted
+gain). The detector gain is the pumps' pulse gain: the net charge per comparison against phase
+error from pulse trains of the PFDs and both pumps at the lock voltage (-50 to +50 ps), read as
+the slope within 20 ps, at the trimmed code of each x2 state. Bandwidth and phase margin are the
+worst over N = 8, 10 and 12 in both modes, at the natural lock point and with the lock point moved
+half a band step either way to the edges of the window the band search can leave. Every case locks
+after a 500 ps step in the model. The spur estimate holds each divider's spacings 10 ps off in the
+worst pattern and the pumps 5% apart.
 
-| Model bench | tt | ss_hot | ff_cold |
+| Model bench, sign-off run of 3178280 | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Run | sign-off run of c62c5e5 | sign-off run of c62c5e5 | sign-off run of c62c5e5 |
-| Trimmed codes, N = 8, 10, 12 | 34, 34, 37 | 39, 36, 37 | 31, 33, 32 |
-| Bandwidth, double-sampling | 14.6 to 14.9 MHz | 12.8 to 13.1 MHz | 16.5 to 16.6 MHz |
-| Bandwidth, conventional | 14.6 to 14.8 MHz | 12.7 to 13.0 MHz | 16.5 to 16.6 MHz |
-| Least phase margin | 58.0 deg | 57.9 deg | 56.5 deg |
-| Spur at 3 sigma skew and 5% pump mismatch (estimate) | -43.2 dBc | -47.1 dBc | -39.0 dBc |
-| Random jitter (estimate): ring, pumps, filter R, clock path, out_buffer | 0.61, 0.35, 0.58, 0.08, 0.02 ps | 1.03, 0.45, 0.73, 0.12, 0.04 ps | 0.44, 0.31, 0.53, 0.06, 0.01 ps |
-| Random jitter, total (estimate) | 0.92 ps | 1.35 ps | 0.76 ps |
-| Ring L(1 MHz), flicker corner, ring power | -88.4 dBc/Hz, 0.23 MHz, 0.90 mW | -84.8 dBc/Hz, 0.15 MHz, 0.52 mW | -90.2 dBc/Hz, 0.39 MHz, 1.42 mW |
-| Bench time in the sign-off run (8 cores shared) | 10 min | 11 min | 10 min |
+| Trimmed codes, N = 8, 10, 12 | 25, 27, 27 | 28, 26, 27 | 27, 27, 28 |
+| Pulse gain against DC current, x2 off and on | 0.969, 0.947 | 0.958, 0.952 | 0.908, 0.875 |
+| Bandwidth, double-sampling | 14.1 to 14.3 MHz | 12.8 to 13.3 MHz | 14.8 to 15.0 MHz |
+| Bandwidth, conventional | 13.8 to 14.0 MHz | 12.6 to 13.1 MHz | 14.3 to 14.5 MHz |
+| Bandwidth with the lock point at the window edges | 13.6 to 14.6 MHz | 11.1 to 13.4 MHz | 13.9 to 15.0 MHz |
+| Least phase margin, natural point and window edges | 58.5, 58.3 deg | 57.8, 57.8 deg | 56.4, 56.4 deg |
+| Spur at 3 sigma skew and 5% pump mismatch (estimate) | -43.5 dBc | -46.9 dBc | -40.0 dBc |
+| Random jitter (estimate): ring, pumps, filter R, clock path, out_buffer | 0.77, 0.44, 0.81, 0.08, 0.02 ps | 1.17, 0.58, 1.05, 0.12, 0.04 ps | 0.52, 0.35, 0.63, 0.06, 0.01 ps |
+| Random jitter, total (estimate) | 1.20 ps | 1.68 ps | 0.89 ps |
+| Ring L(1 MHz), flicker corner, ring power | -86.1 dBc/Hz, 0.39 MHz, 1.02 mW | -83.4 dBc/Hz, 0.23 MHz, 0.65 mW | -88.6 dBc/Hz, 0.59 MHz, 1.64 mW |
+| Bench time in the sign-off run (8 cores shared) | 25 min | 27 min | 34 min |
 
-Every case locks in the model after its 500 ps step. The phase noise by
-source at ss_hot is doc/plots/phase_noise.png.
+The pulse gain is lower than the DC current because the pump's dump node, which its buffer cannot
+hold within one comparison, moves with the net charge of each pulse, so the loss grows with the
+error (doc/failures.md, charge_pump). The ring noise estimate reads transistors only, so the four
+degeneration resistors of the ring are left out of it; by hand they add at most about 0.3 dB. The
+phase noise by source at ss_hot is doc/plots/phase_noise.png.
 
 ## Crossings
 
