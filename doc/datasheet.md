@@ -63,7 +63,7 @@ Only double-sampling mode has been simulated on transistors so far.
 | pump_logic | 62 | OR of each side for pump 1, (U0+U180)(U90+U270) for pump 2, RC overlap detector with pulse stretcher |
 | charge_pump (x2) | 115 | 6-bit binary DAC into cascoded mirrors whose reference drains an amplifier each holds at out, both currents running all the time and steered at the cascode drains to out or to a dump node that a two-stage buffer holds at out |
 | loop_filter | 44 | R 2.5 kOhm, Cz 20.5 pF, Cp 1.08 pF, preset gates onto Cz from a divider for each level that runs only while selected, R bypass under 0.5 kOhm |
-| ring_vco | 100 | four pseudo-differential stages with shared header and footer, gate loads and a 4-bit binary bank on all eight nodes, every device and capacitor scaled by 24 for phase noise |
+| ring_vco | 100 | four pseudo-differential stages, each starved by its own slvt footer on vctrl over a degeneration resistor beside a fixed footer, under an slvt header, with gate loads and a 4-bit binary bank on all eight nodes, every device and capacitor scaled by 24 for phase noise |
 | feedback_divider | 99 | TSPC /4-/5-/6 Johnson counter, differential toggle, static master-slave retiming of the release on R0 |
 | bias_gen | 12 | 0.5 VDD over a resistor for the pump DAC unit and its cascode bias |
 | out_buffer | 8 | four tapered inverters into 40 fF |
@@ -182,18 +182,21 @@ phase noise by source at ss_hot is doc/plots/phase_noise.png.
 
 `make crossings` runs each block's shortest bench outside CI at the four crossings of the
 specification's ranges and writes doc/crossings.md, where each row names the commit whose cells it
-ran on (schematic). Every bench ran at every crossing, and 45 of the 48 row results are met. The
-three misses stand on signoff/pending:
+ran on and says whether those cells have changed since (schematic). The osc, divider_count and
+quad_skew rows ran on 42a3631, whose cells are the ones in this datasheet, and the other rows on
+earlier commits whose cells for those benches are unchanged. Every bench ran at every crossing,
+and 50 of the 56 row results are met. The misses stand on signoff/pending:
 
 | Crossing | Bench | Result |
 |---|---|---|
-| slow and cold (ss_hot at -40 C) | osc | local ring gain 32.5% from the band mean, against 10%, because the starved stages run in weak inversion over the lower control range; range, overlap and start met |
+| every crossing | osc | local ring gain 17.0 to 31.4% from the band mean, against 10%, the worst slow and cold; range, overlap, start and tracking margin met |
 | slow and cold | detector_offset | 10.56 ps at 0.5 VDD, against 10 ps |
 | ss_hot with the passives 0.8 times | detector_offset | 20.42 ps at 0.65 VDD, against 10 ps |
 
-Elsewhere the worst figures were a local ring gain of 8.5% fast and hot at low supply, a pump
-mismatch of 2.69% slow and cold, a detector offset of 8.92 ps with the passives 1.2 times, and a
-quadrature skew of 3.97 ps. The release and the overlap flag held at every crossing.
+Elsewhere the worst figures were a tracking margin of 2.3% slow and cold, a quadrature skew of
+8.06 ps slow and cold with the drivers in the mismatch draw, a pump mismatch of 2.69% slow and
+cold and a detector offset of 8.92 ps with the passives 1.2 times. The divider counted right at
+every crossing, and the release and the overlap flag held at every crossing.
 
 ## Not yet built
 

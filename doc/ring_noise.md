@@ -98,6 +98,23 @@ an estimate:
 The ring now meets its -82 dBc/Hz at every corner, by 2.9 dB at ss_hot. The longer channels cut
 the flicker part by 16 to 16.5 dB, 2 to 3 dB more than the scale alone.
 
+The ring now in the design controls each stage from vctrl through its own slvt footer over a
+degeneration resistor, with slvt headers and inverters, so that its tuning is straighter and its
+bands hold over temperature (doc/failures.md, ring_vco). The model bench's noise estimate on it, at
+the band nearest 4.8 GHz at the trimmed lock point (sign-off run of 3178280, schematic, an
+estimate):
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Ring power | 1.02 mW | 0.65 mW | 1.64 mW |
+| L(1 MHz) | -86.1 dBc/Hz | -83.4 dBc/Hz | -88.6 dBc/Hz |
+| Flicker corner | 0.39 MHz | 0.23 MHz | 0.59 MHz |
+
+It meets its -82 dBc/Hz by 1.4 dB at ss_hot. The estimate reads the transistors' noise only, so the
+four degeneration resistors are left out. Each sees gm R below 0.4, so by hand they add at most
+about 0.3 dB. Two earlier linear rings, whose stages were starved from one shared bias, gave
+-67.8 dBc/Hz at tt and -76.3 dBc/Hz at ss_hot, because the bias's noise moves every stage in phase.
+
 The ISF's DC value moves by up to 0.03 with the kick's size (a small mean of large samples), but
 L does not use it: kicks of 0.5 to 2% of the charge gave L(1 MHz) within 0.2 dB of each other
 at tt and ss_hot.
