@@ -241,10 +241,12 @@ reading hunted the same design for faults.
      - The model bench measures the net charge per comparison against phase error (-50 to
        +50 ps) from pulse trains of the PFDs and both pumps at the lock voltage, at the
        trimmed codes of each x2 state, and the model and the noise estimate use that gain.
-       At the trimmed codes it is 0.87 to 0.97 of the DC current, higher than at code 15,
-       so the trim constant stays. The loss grows with the error and comes from the pump's
-       dump node, which its buffer cannot hold within one comparison; a longer PFD reset
-       does not restore it.
+       The loss grows with the error and comes from the pump's dump node, which its buffer
+       cannot hold within one comparison, and a longer PFD reset does not restore it. The
+       same node carries charge from one window to the next, so the model bench's reading
+       over seven delays in sequence (0.91 to 0.97 of the DC current) lies 6 to 20% above the
+       loop bench's three-delay reading and the transistor run's own correction (0.77 to 0.91),
+       which signoff/pending keeps open.
      - model bench rows bandwidth_min, bandwidth_max and phase_margin at every corner, with
        the pulse ratios printed; the loop bench's correction check within 15% of the model's
        pulse gain at its code.

@@ -336,6 +336,10 @@ Raising Cd from 200 fF to 1 pF moved the slope at tt from 0.916 to 0.943, but do
 
 ## bias_gen
 
+### Pulse gain depends on the order of the delays it is read from
+
+In the sign-off run of 3178280 the model bench read the pulse gain at code 27 from its seven delays in sequence (-50, -20, -5, 0, +5, +20, +50 ps) as 0.969, 0.958 and 0.908 of the DC current at tt, ss_hot and ff_cold, while the loop bench, which reads only -20, 0 and +20 ps at the same code and nearly the same lock voltage (0.351 and 0.324 V against 0.33 V at ss_hot), read 0.911 and 0.823 at tt and ss_hot. The transistor run's own correction lay at 0.894 and 0.774 of four DC pulses, within 5 and 9% of the loop bench's reading (schematic). The charge of a window carries part of the net charge of the windows before it through the dump node (the note above), so a -20 ps window read after a -50 ps one reads more charge than one read first. The loop's own history is closer to the short plan. The model bench's gain, and so its bandwidth, is therefore high by about 6% at tt and up to 20% at ss_hot. It is not fixed: the model bench should read its gain with the loop bench's plan, or the dump node must settle within one comparison. It stands on signoff/pending.
+
 ### Error amplifier offset at ss_hot
 
 The first amplifier had a pmos input pair at 0.35 VDD and an nmos mirror load. Its output sat near 0.35 V while the load diode sat near 0.2 V, and the low gain turned that imbalance into a 15 mV offset at ss_hot, so the unit current was 6.5% high. The amplifier now has an nmos slvt pair at 0.5 VDD with a pmos load, so the output and the load diode are both one pmos gate below vdd. The offset is now under 3 mV at every corner (operating point, schematic).
