@@ -27,39 +27,47 @@ bias_gen feeds the pumps; the loop filter makes its own preset levels.
 ## Results
 
 All figures come from schematic simulation in ngspice; nothing is drawn or extracted. Every
-figure below comes from one whole `signoff run signoff/hueds.toml`, the `.ci/run` of commit c62c5e5
-on a fresh clone (8 cores). An earlier whole run of 32f6273, whose model bench stopped at ff_cold
-on the pump noise deck, gave the same figures to the last digit at every other item. Model rows
-come from the loop model fitted to the schematic block runs of the same corner, and random jitter
-is an estimate. Rows marked "(project)" are the project's own rows for the design review's cases.
+figure below comes from one whole `signoff run signoff/hueds.toml`, the `.ci/run` of commit 3178280
+on a fresh clone (8 cores). Later commits change documents, tests and the pump noise deck's
+fallback shunt, which that run did not need. Model rows come from the loop model fitted to the
+schematic block runs of the same corner, and random jitter is an estimate. Rows marked "(project)"
+are the project's own rows for the design review's cases.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| Lowest band, 0.35 VDD | at most 3.2 GHz | 1.71 GHz | 1.05 GHz | 2.77 GHz | osc |
-| Highest band, 0.65 VDD | at least 4.8 GHz | 7.60 GHz | 5.68 GHz | 9.66 GHz | osc |
-| Least band overlap | 25% | 61.3% | 31.4% | 82.5% | osc |
-| Quadrature skew, 3 sigma | 10 ps | 2.85 ps | 3.97 ps | 2.09 ps | quad_skew |
-| Bandwidth after trim, least over N and modes | at least 10 MHz | 14.58 MHz | 12.70 MHz | 16.50 MHz | model |
-| Bandwidth after trim, greatest | at most 20 MHz | 14.85 MHz | 13.12 MHz | 16.63 MHz | model |
-| Phase margin, least | at least 50 deg | 58.0 deg | 57.9 deg | 56.5 deg | model |
-| Random jitter, 100 kHz to 200 MHz (estimate) | at most 4 ps (3 ps stretch) | 0.92 ps | 1.35 ps | 0.76 ps | model |
+| Lowest band, 0.35 VDD | at most 3.2 GHz | 1.49 GHz | 0.95 GHz | 2.41 GHz | osc |
+| Highest band, 0.65 VDD | at least 4.8 GHz | 7.45 GHz | 5.83 GHz | 9.13 GHz | osc |
+| Least band overlap | 25% | 76.0% | 63.8% | 86.8% | osc |
+| Quadrature skew, 3 sigma, drivers in the draw | 10 ps | 5.82 ps | 6.83 ps | 5.01 ps | quad_skew |
+| Bandwidth after trim, least over N and modes | at least 10 MHz | 13.78 MHz | 12.57 MHz | 14.27 MHz | model |
+| Bandwidth after trim, greatest | at most 20 MHz | 14.32 MHz | 13.31 MHz | 15.04 MHz | model |
+| Phase margin, least | at least 50 deg | 58.5 deg | 57.8 deg | 56.4 deg | model |
+| Random jitter, 100 kHz to 200 MHz (estimate) | at most 4 ps (3 ps stretch) | 1.20 ps | 1.68 ps | 0.89 ps | model |
 | Lock (30 ppm over the hold, count, correction) | 1 | 1 | 1 | 1 | loop |
-| Static phase error | at most 30 ps | 1.73 ps | 2.54 ps | 2.04 ps | loop |
-| Largest spur at 200, 400 or 800 MHz | at most -32 dBc | -67.4 dBc | -71.3 dBc | -64.7 dBc | loop |
-| Power at 4.8 GHz | at most 20 mW | 1.21 mW | | | loop |
-| Model against transistors | at most 20% | 6.9% | 12.8% | 9.3% | loop |
+| Static phase error | at most 30 ps | 7.40 ps | 12.14 ps | 6.07 ps | loop |
+| Largest spur at 200, 400 or 800 MHz, settled hold | at most -32 dBc | -64.7 dBc | -63.4 dBc | -66.0 dBc | loop |
+| Spur from the vctrl ripple, Kvco Am/(2 fm), same hold (cross-check) |  | -64.8 dBc | -63.4 dBc | -66.1 dBc | loop |
+| Power at 4.8 GHz | at most 20 mW | 1.30 mW |  |  | loop |
+| Model against transistors | at most 20% | 3.3% | 7.2% | 3.3% | loop |
 | Ring start from equal-node states (project) | 1 | 1 | 1 | 1 | osc |
-| Ring local gain against mean (project) | 10% | 2.4% | 3.3% | 1.0% | osc |
+| Ring local gain between adjacent levels of seven, against the band mean (project) | 10% | 20.8% | 25.4% | 21.4% | osc |
+| Target inside the chosen band at both temperature ends (project) | at least 0% | 10.1% | 13.2% | 4.5% | osc |
+| Bandwidth with the lock point at the window edges, least (project) | at least 10 MHz | 13.59 MHz | 11.14 MHz | 13.94 MHz | model |
+| Bandwidth with the lock point at the window edges, greatest (project) | at most 20 MHz | 14.60 MHz | 13.37 MHz | 15.04 MHz | model |
+| Phase margin at the window edges, least (project) | at least 50 deg | 58.3 deg | 57.8 deg | 56.4 deg | model |
 | Pump UP against DN (project) | 5% | 0.83% | 2.01% | 0.17% | pump_match |
 | Pump current per code (project) | 5% | 0.43% | 2.21% | 0.11% | pump_match |
 | Detector and pump offset, 0.35/0.5/0.65 VDD (project) | 10 ps | 4.56 ps | 3.02 ps | 3.85 ps | detector_offset |
 | Overlap flag, second state (project) | 1 | 1 | 1 | 1 | false_lock |
 | Overlap flag silent in lock (project) | 1 | 1 | 1 | 1 | false_lock |
-| V0 within 1.25 ns of R0, release swept across R0 (project) | 1 | 1 (0.23 ns) | 1 (0.24 ns) | 1 (0.22 ns) | release |
+| V0 within 1.25 ns of R0, release swept across R0 (project) | 1 | 1 | 1 | ? | release |
+| Feedback divider miscounts, fastest and slowest band, N = 8, 10, 12 (project) | 0 | ? | ? | ? | divider_count |
 
-The lock time and the mode switch need the logic, which is not built. Every other row is met at
-the three corners. The crossings outside CI (doc/crossings.md) still miss in three places, which
-signoff/pending lists.
+The ring's local gain still departs from its band mean by 21 to 25% (ring_slope), after three
+recorded attempts (doc/failures.md, ring_vco), and stands on signoff/pending with the crossings'
+misses. The model bench's pulse gain reads about 6% high at tt and up to 20% high at ss_hot against
+the loop's own (pulse_gain_plan on signoff/pending), so the model's bandwidth at ss_hot is the least
+certain figure here. The lock time and the mode switch need the logic, which is not built.
 
 The loop rows come from the loop bench, which runs the specification's two runs in place of
 the whole transistor loop (N = 12, double-sampling mode). The settling run has the ring and the
@@ -78,18 +86,20 @@ within 15% of the model's pulse gain at the same code, and the power comes from 
 The loop model runs from each run's own start, fitted from the bench's own measurements with the
 pumps' pulse gain, and model_error_pct is the larger of its two comparisons (doc/model.md).
 
-| Loop bench, sign-off run of c62c5e5 | tt | ss_hot | ff_cold |
+| Loop bench, sign-off run of 3178280 | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Band, trimmed pump code, gain fitted over 0.35 to 0.65 VDD and about the lock point | 3, 37, 6.51 and 7.18 GHz/V | 0, 37, 6.45 and 6.91 GHz/V | 7, 32, 7.41 and 8.56 GHz/V |
-| Settling run: drift over the hold (1.2 ps allowed), static phase error | 0.22 ps, 0.56 ps | 0.13 ps, 1.19 ps | 0.34 ps, 0.36 ps |
-| Settling run: spur at 200, 400, 800 MHz | -94.3, -81.2, -74.6 dBc | -86.3, -100.7, -77.5 dBc | -72.8, -87.4, -76.4 dBc |
-| Transistor run: count, correction against 4 pulses of the code current | right, 0.88 | right, 0.80 | right, 0.88 |
-| Transistor run: static phase error (charge balance), spur at 200, 400, 800 MHz | -1.73 ps; -67.4, -77.4, -67.7 dBc | -2.54 ps; -71.3, -77.8, -74.6 dBc | -2.04 ps; -71.3, -72.4, -64.7 dBc |
-| Model comparison: settling run, ten transistor cycles | 6.8%, 6.9% | 10.0%, 12.8% | 8.7%, 9.3% |
-| Bench time in the sign-off run (8 cores shared) | 24 min | 26 min | 23 min |
+| Band, trimmed pump code, gain over 0.35 to 0.65 VDD and about the lock point | 2, 27, 10.25 and 10.96 GHz/V | 0, 27, 10.11 and 10.78 GHz/V | 6, 28, 9.88 and 10.58 GHz/V |
+| Pump 1 at the code: DC and pulse current of the model | 20.76 and 18.91 uA | 16.53 and 13.61 uA | 28.26 and 25.03 uA |
+| Settling run: drift over the hold (1.2 ps allowed), static phase error | 0.15 ps, 7.40 ps | 0.22 ps, 12.14 ps | 0.03 ps, 6.07 ps |
+| Settling run's hold: spur at 200, 400, 800 MHz | -64.7, -75.1, -74.0 dBc | -63.4, -83.6, -74.0 dBc | -66.0, -70.4, -75.7 dBc |
+| Same hold, from the vctrl ripple: spur at 200, 400, 800 MHz | -64.8, -75.4, -74.8 dBc | -63.4, -83.6, -74.6 dBc | -66.1, -70.5, -76.1 dBc |
+| Transistor run: count, correction against the model's pulse gain (and against the DC current) | right, 0.957 (0.894) | right, 0.912 (0.774) | right, 1.009 (0.916) |
+| Transistor run: static phase error (charge balance) | 6.03 ps | 9.69 ps | 5.96 ps |
+| Model comparison: settling run, ten transistor cycles | 3.3%, 3.3% | 7.2%, 3.9% | 2.7%, 3.3% |
+| Bench time in the sign-off run (8 cores shared) | TT_MIN | SS_MIN | FF_MIN |
 
 The lock transient of the settling run at tt is doc/plots/lock_transient.png: the phase error
-settles within about 60 ns and stays flat through the hold. The slow wander of earlier runs (about
+settles within about 40 ns and stays flat through the hold (sign-off run of 3178280). The slow wander of earlier runs (about
 0.5 mV of vctrl at tt and 5 ps of phase at ff_cold) was the pumps' reference holds ringing at 3 to
 6 GHz, which beat with the comparisons; the holds are compensated now (doc/failures.md). The
 jitter estimate by source at ss_hot, the worst corner, is doc/plots/phase_noise.png, and the
@@ -104,9 +114,9 @@ On a fresh machine of this kind (ngspice 45, the ASAP7 models under `$PDK_ROOT`,
 |---|---|
 | Main job: the loop model on the blocks fitted at tt, a 500 ps reference step from lock at N = 12 in double-sampling mode, printing lock, static phase error, bandwidth, margin and the lock transient (about 10 seconds) | `python3 -m pip install -r requirements.txt && make model-loop CORNER=tt MODE=ds N=12` |
 | Tests: pytest, then `signoff run signoff/hueds.toml` whole (what `.ci/run` calls) | `python3 -m pip install -r requirements.txt && make check` |
-| Model bench at one corner: the blocks measured, the model fitted, bandwidth, margin and lock after trim at every N and mode, the spur estimate and the jitter estimate by source (about 10 minutes in the sign-off run) | `make model CORNER=tt` |
+| Model bench at one corner: the blocks measured, the model fitted, bandwidth, margin and lock after trim at every N and mode, the pulse gain, the window edges, the spur estimate and the jitter estimate by source (25 to 34 minutes in the sign-off run) | `make model CORNER=tt` |
 | The fitted parameter file of one corner, written into tests/cases/ | `make fit CORNER=tt` |
-| The transistor loop bench at one corner: ring fit, settling run, ten transistor cycles and the model comparison (23 to 26 minutes in the sign-off run) | `make transistor-loop CORNER=tt` |
+| The transistor loop bench at one corner: ring fit, pulse gain, settling run, ten transistor cycles and the model comparison (LOOPTIMES in the sign-off run) | `make transistor-loop CORNER=tt` |
 | Each block's shortest bench at the crossings, outside CI, into doc/crossings.md | `make crossings` |
 
 `signoff` is the machine's sign-off tool, and the project needs it. It runs every bench of
@@ -126,8 +136,8 @@ the named cells).
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit per block, and hueds_core.sp joining them |
-| benches/ | sign-off bench scripts (osc, quad_skew, pump_match, detector_offset, false_lock, release, model_bench, loop), the block measurements and fit shared by the model and loop benches (blocks.py), the noise estimates of the ring (ring_noise.py) and of the pumps, filter and clock path (loop_noise.py), the model comparison (loop_compare.py), the ngspice runner and measurement code, the crossings runner, the table generator and plots |
-| benches/dev/ | development benches of the clock path, the PFD, the ring and the preset, and the development loop (for example `python3 -m benches.dev.clock_dev --corner ss_hot`), which no sign-off bench imports |
+| benches/ | sign-off bench scripts (osc, quad_skew, divider_count, pump_match, detector_offset, false_lock, release, model_bench, loop), the block measurements and fit shared by the model and loop benches (blocks.py), the noise estimates of the ring (ring_noise.py) and of the pumps, filter and clock path (loop_noise.py), the model comparison (loop_compare.py), the ngspice runner and measurement code, the crossings runner, the table generator and plots |
+| benches/dev/ | development benches of the clock path, the PFD, the pumps and their pulse charge, the ring and the preset, and the development loop (for example `python3 -m benches.dev.clock_dev --corner ss_hot`), which no sign-off bench imports |
 | benches/dev/behavioural/ | XSPICE stand-ins with the cells' ports, for the development loop only |
 | model/ | the loop model, the integration model that ships (doc/model.md) |
 | tests/ | pytest cases (tests/cases/ holds inputs written here), tests/faults/ the planted faults |
