@@ -96,7 +96,7 @@ pumps' pulse gain, and model_error_pct is the larger of its two comparisons (doc
 | Transistor run: count, correction against the model's pulse gain (and against the DC current) | right, 0.957 (0.894) | right, 0.912 (0.774) | right, 1.009 (0.916) |
 | Transistor run: static phase error (charge balance) | 6.03 ps | 9.69 ps | 5.96 ps |
 | Model comparison: settling run, ten transistor cycles | 3.3%, 3.3% | 7.2%, 3.9% | 2.7%, 3.3% |
-| Bench time in the sign-off run (8 cores shared) | TT_MIN | SS_MIN | FF_MIN |
+| Bench time in the sign-off run (8 cores shared) | 42 min | 47 min | 51 min |
 
 The lock transient of the settling run at tt is doc/plots/lock_transient.png: the phase error
 settles within about 40 ns and stays flat through the hold (sign-off run of 3178280). The slow wander of earlier runs (about
@@ -116,7 +116,7 @@ On a fresh machine of this kind (ngspice 45, the ASAP7 models under `$PDK_ROOT`,
 | Tests: pytest, then `signoff run signoff/hueds.toml` whole (what `.ci/run` calls) | `python3 -m pip install -r requirements.txt && make check` |
 | Model bench at one corner: the blocks measured, the model fitted, bandwidth, margin and lock after trim at every N and mode, the pulse gain, the window edges, the spur estimate and the jitter estimate by source (25 to 34 minutes in the sign-off run) | `make model CORNER=tt` |
 | The fitted parameter file of one corner, written into tests/cases/ | `make fit CORNER=tt` |
-| The transistor loop bench at one corner: ring fit, pulse gain, settling run, ten transistor cycles and the model comparison (LOOPTIMES in the sign-off run) | `make transistor-loop CORNER=tt` |
+| The transistor loop bench at one corner: ring fit, pulse gain, settling run, ten transistor cycles and the model comparison (42 to 51 minutes in the sign-off run, over the 30 minutes a corner that we aim at) | `make transistor-loop CORNER=tt` |
 | Each block's shortest bench at the crossings, outside CI, into doc/crossings.md | `make crossings` |
 
 `signoff` is the machine's sign-off tool, and the project needs it. It runs every bench of

@@ -73,34 +73,40 @@ The whole loop deck holds 755 transistors.
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/hueds.toml`, the `.ci/run` of commit
-c62c5e5 on a fresh clone, the same run as the README's table. The osc, quad_skew, pump_match,
-detector_offset, false_lock, release and loop rows are schematic simulations at each corner. The
-model rows come from the loop model fitted to the schematic block runs of that corner, and the
-jitter is an estimate.
+3178280 on a fresh clone, the same run as the README's table. The osc, quad_skew, divider_count,
+pump_match, detector_offset, false_lock, release and loop rows are schematic simulations at each
+corner. The model rows come from the loop model fitted to the schematic block runs of that corner,
+and the jitter is an estimate.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| Lowest band, 0.35 VDD | at most 3.2 GHz | 1.71 GHz | 1.05 GHz | 2.77 GHz | osc |
-| Highest band, 0.65 VDD | at least 4.8 GHz | 7.60 GHz | 5.68 GHz | 9.66 GHz | osc |
-| Least band overlap | 25% | 61.3% | 31.4% | 82.5% | osc |
-| Quadrature skew, 3 sigma | 10 ps | 2.85 ps | 3.97 ps | 2.09 ps | quad_skew |
-| Bandwidth after trim, least over N and modes | at least 10 MHz | 14.58 MHz | 12.70 MHz | 16.50 MHz | model |
-| Bandwidth after trim, greatest | at most 20 MHz | 14.85 MHz | 13.12 MHz | 16.63 MHz | model |
-| Phase margin, least | at least 50 deg | 58.0 deg | 57.9 deg | 56.5 deg | model |
-| Random jitter, 100 kHz to 200 MHz (estimate) | at most 4 ps (3 ps stretch) | 0.92 ps | 1.35 ps | 0.76 ps | model |
+| Lowest band, 0.35 VDD | at most 3.2 GHz | 1.49 GHz | 0.95 GHz | 2.41 GHz | osc |
+| Highest band, 0.65 VDD | at least 4.8 GHz | 7.45 GHz | 5.83 GHz | 9.13 GHz | osc |
+| Least band overlap | 25% | 76.0% | 63.8% | 86.8% | osc |
+| Quadrature skew, 3 sigma, drivers in the draw | 10 ps | 5.82 ps | 6.83 ps | 5.01 ps | quad_skew |
+| Bandwidth after trim, least over N and modes | at least 10 MHz | 13.78 MHz | 12.57 MHz | 14.27 MHz | model |
+| Bandwidth after trim, greatest | at most 20 MHz | 14.32 MHz | 13.31 MHz | 15.04 MHz | model |
+| Phase margin, least | at least 50 deg | 58.5 deg | 57.8 deg | 56.4 deg | model |
+| Random jitter, 100 kHz to 200 MHz (estimate) | at most 4 ps (3 ps stretch) | 1.20 ps | 1.68 ps | 0.89 ps | model |
 | Lock (30 ppm over the hold, count, correction) | 1 | 1 | 1 | 1 | loop |
-| Static phase error | at most 30 ps | 1.73 ps | 2.54 ps | 2.04 ps | loop |
-| Largest spur at 200, 400 or 800 MHz | at most -32 dBc | -67.4 dBc | -71.3 dBc | -64.7 dBc | loop |
-| Power at 4.8 GHz | at most 20 mW | 1.21 mW | | | loop |
-| Model against transistors | at most 20% | 6.9% | 12.8% | 9.3% | loop |
+| Static phase error | at most 30 ps | 7.40 ps | 12.14 ps | 6.07 ps | loop |
+| Largest spur at 200, 400 or 800 MHz, settled hold | at most -32 dBc | -64.7 dBc | -63.4 dBc | -66.0 dBc | loop |
+| Spur from the vctrl ripple, Kvco Am/(2 fm), same hold (cross-check) |  | -64.8 dBc | -63.4 dBc | -66.1 dBc | loop |
+| Power at 4.8 GHz | at most 20 mW | 1.30 mW |  |  | loop |
+| Model against transistors | at most 20% | 3.3% | 7.2% | 3.3% | loop |
 | Ring start from equal-node states (project) | 1 | 1 | 1 | 1 | osc |
-| Ring local gain against mean (project) | 10% | 2.4% | 3.3% | 1.0% | osc |
+| Ring local gain between adjacent levels of seven, against the band mean (project) | 10% | 20.8% | 25.4% | 21.4% | osc |
+| Target inside the chosen band at both temperature ends (project) | at least 0% | 10.1% | 13.2% | 4.5% | osc |
+| Bandwidth with the lock point at the window edges, least (project) | at least 10 MHz | 13.59 MHz | 11.14 MHz | 13.94 MHz | model |
+| Bandwidth with the lock point at the window edges, greatest (project) | at most 20 MHz | 14.60 MHz | 13.37 MHz | 15.04 MHz | model |
+| Phase margin at the window edges, least (project) | at least 50 deg | 58.3 deg | 57.8 deg | 56.4 deg | model |
 | Pump UP against DN (project) | 5% | 0.83% | 2.01% | 0.17% | pump_match |
 | Pump current per code (project) | 5% | 0.43% | 2.21% | 0.11% | pump_match |
 | Detector and pump offset, 0.35/0.5/0.65 VDD (project) | 10 ps | 4.56 ps | 3.02 ps | 3.85 ps | detector_offset |
 | Overlap flag, second state (project) | 1 | 1 | 1 | 1 | false_lock |
 | Overlap flag silent in lock (project) | 1 | 1 | 1 | 1 | false_lock |
-| V0 within 1.25 ns of R0, release swept across R0 (project) | 1 | 1 (0.23 ns) | 1 (0.24 ns) | 1 (0.22 ns) | release |
+| V0 within 1.25 ns of R0, release swept across R0 (project) | 1 | 1 | 1 | ? | release |
+| Feedback divider miscounts, fastest and slowest band, N = 8, 10, 12 (project) | 0 | ? | ? | ? | divider_count |
 
 ### Closed loop
 
@@ -108,43 +114,50 @@ The loop rows come from the loop bench, which runs the specification's two runs 
 in place of the whole transistor loop, because that loop took 40 to 60 minutes a corner.
 
 - The ring is measured first on transistors with its real loads (a binary search over the bands
-  at 0.5 VDD, which reads four or five of them, then the band nearest 4.8 GHz at nine control
-  voltages and two secant points onto 4.8 GHz). The pump code follows from the band's mean gain
-  between 0.35 and 0.65 VDD by the trim rule of the logic (33 at 6 GHz/V and N = 10, scaled by
-  N/10).
+  at 0.5 VDD, then the band nearest 4.8 GHz at nine control voltages and two secant points onto
+  4.8 GHz). The pump code follows from the band's mean gain between 0.35 and 0.65 VDD by the trim
+  rule of the logic (27 at 8.4 GHz/V and N = 10, scaled by N/10). The pumps' DC currents, the PFD
+  reset delay and their pulse gain at that code and lock voltage (-20, 0 and +20 ps) are measured
+  for the bench's own model.
 - The settling run keeps the reference buffer, both quadrature dividers, the four PFDs,
-  pump_logic, both pumps, the filter and the bias generator on transistors (556 devices). The
-  ring and the divide-by-12 are one behavioural quadrature pair whose frequency is the fitted
-  table, and clk_fb leaves it through a 100 Ohm source with about 20 ps edges. It starts on
-  frequency at the operating point, steps the reference so that V lags by 80 ps at the PFD
-  enable, settles for 3.6 R Cz time constants (at least 120 ns) and holds for 40 ns.
-- The transistor run has all 755 devices, with one fixed draw of threshold mismatch on the clock
-  path. It starts from the settled vctrl and Cz, with the reference stepped so that V lags the
-  settled phase by 40 ps, and runs ten reference cycles. It passes when the count is right and the
-  filter's charge rate against the phase error is positive and within a factor of two of four pump
-  pulses of the code current a period; its static phase error is the error at which that charge
-  rate crosses zero.
-- Lock needs both runs. The static phase error and the spur are the worse of the two runs. The
-  power is the transistor run's mean supply current over its last 20 ns, with the 40 fF load.
+  pump_logic, both pumps, the filter and the bias generator on transistors. The ring and the
+  divide-by-12 are one behavioural quadrature pair whose frequency is the fitted table. It starts
+  on frequency at the operating point, steps the reference so that V lags by 80 ps at the PFD
+  enable, settles for 3.0 R Cz time constants (at least 120 ns) and holds for 40 ns.
+- The transistor run has every block on transistors. It starts from the settled vctrl and Cz, with
+  the reference stepped so that V lags the settled phase by 40 ps, and runs ten reference cycles.
+  It passes when the count is right and the filter's charge rate against the phase error lies
+  within 15% of the model's pulse gain at the code; its static phase error is the error at which
+  that charge rate crosses zero.
+- Both runs carry one fixed draw of threshold mismatch (15 mV/sqrt(nfin), seed 1) on the
+  reference buffer, both quadrature dividers, the four PFDs and both pumps, and the transistor run
+  on the feedback divider too.
+- Lock needs both runs, and the static phase error is the worse of the two. The spur is read only
+  from the settling run's hold, where the loop has settled: the oscillator's phase modulation at
+  200, 400 and 800 MHz with the carrier's line taken out, refused if the carrier still bends by more
+  than 0.25 ps. The vctrl ripple of the same hold gives Kvco Am/(2 fm) as a cross-check. The power
+  is the transistor run's mean supply current over its last 20 ns, with the 40 fF load.
 - The loop model, fitted from the bench's own block runs, runs from each run's start; the model
   comparison is the larger of the two (doc/model.md).
 
-| Loop bench, sign-off run of c62c5e5 | tt | ss_hot | ff_cold |
+| Loop bench, sign-off run of 3178280 | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Band, trimmed pump code, gain fitted over 0.35 to 0.65 VDD and about the lock point | 3, 37, 6.51 and 7.18 GHz/V | 0, 37, 6.45 and 6.91 GHz/V | 7, 32, 7.41 and 8.56 GHz/V |
-| Settling run: drift over the hold (1.2 ps allowed), static phase error | 0.22 ps, 0.56 ps | 0.13 ps, 1.19 ps | 0.34 ps, 0.36 ps |
-| Settling run: spur at 200, 400, 800 MHz | -94.3, -81.2, -74.6 dBc | -86.3, -100.7, -77.5 dBc | -72.8, -87.4, -76.4 dBc |
-| Transistor run: count, correction against 4 pulses of the code current | right, 0.88 | right, 0.80 | right, 0.88 |
-| Transistor run: static phase error (charge balance), spur at 200, 400, 800 MHz | -1.73 ps; -67.4, -77.4, -67.7 dBc | -2.54 ps; -71.3, -77.8, -74.6 dBc | -2.04 ps; -71.3, -72.4, -64.7 dBc |
-| Model comparison: settling run, ten transistor cycles | 6.8%, 6.9% | 10.0%, 12.8% | 8.7%, 9.3% |
-| Bench time in the sign-off run (8 cores shared) | 24 min | 26 min | 23 min |
-
+| Band, trimmed pump code, gain over 0.35 to 0.65 VDD and about the lock point | 2, 27, 10.25 and 10.96 GHz/V | 0, 27, 10.11 and 10.78 GHz/V | 6, 28, 9.88 and 10.58 GHz/V |
+| Pump 1 at the code: DC and pulse current of the model | 20.76 and 18.91 uA | 16.53 and 13.61 uA | 28.26 and 25.03 uA |
+| Settling run: drift over the hold (1.2 ps allowed), static phase error | 0.15 ps, 7.40 ps | 0.22 ps, 12.14 ps | 0.03 ps, 6.07 ps |
+| Settling run's hold: spur at 200, 400, 800 MHz | -64.7, -75.1, -74.0 dBc | -63.4, -83.6, -74.0 dBc | -66.0, -70.4, -75.7 dBc |
+| Same hold, from the vctrl ripple: spur at 200, 400, 800 MHz | -64.8, -75.4, -74.8 dBc | -63.4, -83.6, -74.6 dBc | -66.1, -70.5, -76.1 dBc |
+| Transistor run: count, correction against the model's pulse gain (and against the DC current) | right, 0.957 (0.894) | right, 0.912 (0.774) | right, 1.009 (0.916) |
+| Transistor run: static phase error (charge balance) | 6.03 ps | 9.69 ps | 5.96 ps |
+| Model comparison: settling run, ten transistor cycles | 3.3%, 3.3% | 7.2%, 3.9% | 2.7%, 3.3% |
+| Bench time in the sign-off run (8 cores shared) | 42 min | 47 min | 51 min |
 
 The settling runs are flat through their holds at every corner (doc/plots/lock_transient.png at
-tt). Earlier runs wandered by about 0.5 mV of vctrl at tt and 5 ps of phase at ff_cold, where the
-lock row missed. The cause was the pumps' reference holds, which rang at 3 to 6 GHz and beat with
-the 800 MHz comparisons. Their compensation now gives every local loop of the pump at least 66
-degrees (doc/failures.md, charge_pump).
+tt). The spur and its ripple cross-check agree within 1 dB at every offset and corner. The static
+phase error is larger than in the first closure (1.7 to 2.5 ps then) because the pumps now carry
+their own mismatch draw. At ss_hot the transistor run corrects at 0.77 of four DC pulses, close to
+the loop bench's own pulse reading but well under the model bench's (signoff/pending,
+pulse_gain_plan).
 
 ### Loop model after trim
 
