@@ -29,7 +29,9 @@ bias_gen feeds the pumps; the loop filter makes its own preset levels.
 All figures come from schematic simulation in ngspice; nothing is drawn or extracted. Every
 figure below comes from one whole `signoff run signoff/hueds.toml`, the `.ci/run` of commit 3178280
 on a fresh clone (8 cores). Later commits change documents, tests and the pump noise deck's
-fallback shunt, which that run did not need. Model rows come from the loop model fitted to the
+fallback shunt, which that run did not need. The run's spec stage ended OPEN with 26 of 35 items
+passed and every miss on signoff/pending, after 74 minutes; its faults stage was still running
+when this table was written. Model rows come from the loop model fitted to the
 schematic block runs of the same corner, and random jitter is an estimate. Rows marked "(project)"
 are the project's own rows for the design review's cases.
 
@@ -60,8 +62,8 @@ are the project's own rows for the design review's cases.
 | Detector and pump offset, 0.35/0.5/0.65 VDD (project) | 10 ps | 4.56 ps | 3.02 ps | 3.85 ps | detector_offset |
 | Overlap flag, second state (project) | 1 | 1 | 1 | 1 | false_lock |
 | Overlap flag silent in lock (project) | 1 | 1 | 1 | 1 | false_lock |
-| V0 within 1.25 ns of R0, release swept across R0 (project) | 1 | 1 | 1 | ? | release |
-| Feedback divider miscounts, fastest and slowest band, N = 8, 10, 12 (project) | 0 | ? | ? | ? | divider_count |
+| V0 within 1.25 ns of R0, release swept across R0 (project) | 1 | 1 | 1 | 1 | release |
+| Feedback divider miscounts, fastest and slowest band, N = 8, 10, 12 (project) | 0 | 0 | 0 | 0 | divider_count |
 
 The ring's local gain still departs from its band mean by 21 to 25% (ring_slope), after three
 recorded attempts (doc/failures.md, ring_vco), and stands on signoff/pending with the crossings'

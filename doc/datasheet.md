@@ -105,8 +105,8 @@ and the jitter is an estimate.
 | Detector and pump offset, 0.35/0.5/0.65 VDD (project) | 10 ps | 4.56 ps | 3.02 ps | 3.85 ps | detector_offset |
 | Overlap flag, second state (project) | 1 | 1 | 1 | 1 | false_lock |
 | Overlap flag silent in lock (project) | 1 | 1 | 1 | 1 | false_lock |
-| V0 within 1.25 ns of R0, release swept across R0 (project) | 1 | 1 | 1 | ? | release |
-| Feedback divider miscounts, fastest and slowest band, N = 8, 10, 12 (project) | 0 | ? | ? | ? | divider_count |
+| V0 within 1.25 ns of R0, release swept across R0 (project) | 1 | 1 | 1 | 1 | release |
+| Feedback divider miscounts, fastest and slowest band, N = 8, 10, 12 (project) | 0 | 0 | 0 | 0 | divider_count |
 
 ### Closed loop
 
