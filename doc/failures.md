@@ -177,6 +177,10 @@ The converter ring met the slope and tracking rows at tt, ss_hot and ff_cold (os
 
 With the lock point moved half a band step either side of the target and the trimmed code held, the bandwidth fell to 8.03 MHz at N = 8 (3.43 GHz in band 3 at 0.60 VDD, 3.07 GHz/V against 4.88 at the natural point) and 8.18 MHz at N = 10 (3.69 GHz in band 1 at 0.36 VDD, 4.24 GHz/V), and to 5.27 MHz at N = 12 in conventional mode, where the low edge lies below band 0 and is clipped to 0.35 VDD (model bench, make fit CORNER=ss_hot on 9b86825, schematic blocks). The natural points read 12.13 to 12.55 MHz. The cause is the bend of the tuning curve (DR16): the trim takes the mean gain between 0.35 and 0.65 VDD, and the local gain off the middle is 0.6 of it or less. No trim constant cures it without taking tt and ff_cold up by the same factor. It is not fixed, and the row bandwidth_window_min waits for a linear ring.
 
+### Starved ring on one shared bias, noise over its share
+
+The second attempt starved every stage at both ends, header and footer mirrored 3:1 from one bias inside ring_vco, whose current was a fixed part from a resistor plus an lvt device rising and an slvt device falling with vctrl, so that the control current bent upward as much as the starved stages flatten at high current. The inverters were slvt, the fixed gate loads came out and the bank unit went to 0.11 fF. Its local gain stayed within 10.3, 8.9 and 16.9% of each band's mean at tt, ss_hot and ff_cold (10.7% slow and cold), and every target stayed inside its band at both temperature ends with 7.4 to 8.8% to spare (seven-level development sweeps of the osc deck, schematic). Its phase noise estimate was -76.3 dBc/Hz at 1 MHz at ss_hot against -82, and split by device 79% of it came from the shared bias, which moves all four stages in phase. At ff_cold the fixed part follows res_scale and not the devices, which bent the top, and the start check stopped there with "timestep too small". It was not kept. A bias as quiet as the stages needs about as much current as the ring.
+
 ### Per-stage degenerated footer still bends at the top
 
 The third attempt keeps every stage's current in its own devices: an slvt header with its gate at vss (5 fins per unit of scale), an slvt control footer on vctrl (2 fins, 40 nm) over its own 2 kOhm/scale resistor, a fixed lvt footer of a quarter fin, and slvt inverters and pairs. It took the drift out and about half the bend. slope_dev_max_pct reads 20.8, 25.4 and 21.5% at tt, ss_hot and ff_cold, against 38.4, 27.3 and 43.0% for the fixed-header ring, and tracking_margin_min_pct reads +10.1, +13.3 and +4.5%, against -1.1, -9.9 and -5.1% (osc, schematic). Range, overlap and start hold (f_low 1.49, 0.95 and 2.41 GHz, f_high 7.45, 5.83 and 9.13 GHz, overlap at least 64%). The ring noise estimate gives L(1 MHz) of -83.5 dBc/Hz at ss_hot (band 0, 0.5 VDD, 4.91 GHz, 653 uW, ring_noise, schematic, an estimate that reads transistors only), and the ring draws 1.02 mW at 4.8 GHz at tt (ring_dev, schematic). The ring was kept.
