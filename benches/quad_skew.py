@@ -14,21 +14,22 @@ FB_CLOCK = 3.2e9           # N = 8
 # three took 1.05 times, so each deck holds one seed.
 BATCH = 1
 
-# The feedback side runs from its power-up state, and its edges are still a
-# picosecond or two off at 2.6 ns, so the window opens at 3 ns. The first four
-# edges after it give three spacings, and the fourth is closed on the first
-# edge one period later, which a divided clock from a periodic source keeps
-# exactly (within 0.03 ps of the measured edge at tt). The run stops 100 ps
-# after the latest that fourth edge can come.
+# The supply ramp leaves one spurious edge on each phase near 0.15 ns. Over
+# the 30 seeds of the schematic run at tt, ss_hot and ff_cold, every later edge
+# from 1.3 ns on lay within 0.11 ps of the same edge 5 ns later, so the window
+# opens at 1 ns. The first four edges after it give three spacings, and the
+# fourth is closed on the first edge one period later. The fourth edge came by
+# 5.10 ns (ss_hot), and the run stops at 5.3 ns.
 NOMINAL = clock_path.REF_PERIOD / 2          # quarter of the 200 MHz period
 PERIOD = 4 * NOMINAL
-START = 3.0e-9
-STOP = START + 4 * NOMINAL + 0.1e-9
+START = 1.0e-9
+STOP = 5.3e-9
 
 # Against a 1 ps run at ff_cold, 2 ps steps moved the spacings by at most
 # 0.06 ps and 2.5 ps steps by 0.25 ps, alternately up and down around the
 # quadrature, so the duty of the divider clocks is lost above 2 ps. Steps of
-# 3 ps stop with a timestep too small at ff_cold.
+# 3 ps stop with a timestep too small at ff_cold (again with the 1 to 5.4 ns
+# window, seed 1, schematic, on the reference input).
 MAX_STEP = 2e-12
 
 

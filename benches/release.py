@@ -14,14 +14,26 @@ LIMIT = 1.25e-9                      # first V0 edge against the nearest R0 edge
 
 # Release times at the fb_reset pin against the R0 edge nearest them. With the
 # falling clk_ref edge where the logic launches, they span one reference period.
-TARGETS = [-0.625e-9, -0.2e-9, -50e-12, -5e-12, 0.0, 5e-12, 50e-12, 0.625e-9]
+# The retiming flop decides 17 to 31 ps before the R0 edge (release, tt, ss_hot
+# and ff_cold, schematic), and the bisection puts three releases on its late
+# side nearer to it than releases at -5, +5 or +50 ps would be. Those three are
+# left out, since a late release runs a whole R0 period longer than an early one.
+TARGETS = [-0.625e-9, -0.2e-9, -50e-12, 0.0, 0.625e-9]
 # The retiming flop's own decision point lies between two of the targets, and
 # the bisection brings a release close to it, where the flop resolves slowest.
 BISECTIONS = 6
 
-HOLD_STOP = 6e-9                     # past the second R0 edge in reset
-EARLIEST_R0 = 3e-9                   # the retiming edge follows at least one R0 edge with fb_reset high
-MAX_STEP = 2e-12
+# The sources start 0.3 ns in, after the supply ramp. The reference divider
+# then comes up with R0 high and rises first at 2.85 to 2.87 ns (held-reset
+# runs at tt, ss_hot and ff_cold, schematic), a whole R0 period earlier than
+# with sources that start at 0, and the launch release 1.27 ns before it still
+# falls where the edges have settled (quad_skew's window opens at 1 ns).
+SOURCE_DELAY = 0.3e-9
+HOLD_STOP = 4e-9                     # past the first R0 rise after the sources start
+EARLIEST_R0 = 2e-9                   # the retiming edge follows the power-up R0 edge, with fb_reset high
+# 3 ps steps moved no offset by more than 0.3 ps and the decision point by
+# 0.12 ps against the 2 ps run (release, tt, schematic).
+MAX_STEP = 3e-12
 SETTLE = 0.5e-9                      # the first R0 edge comes with the supply ramp
 RELEASE_EDGE = 30e-12
 CALIBRATION_RELEASE = 1e-9
@@ -62,9 +74,9 @@ def detector_loads(suffix):
 def path_copy(suffix, at, vdd):
     """Reference path, feedback path and detector loads of one release; node names end in suffix."""
     s = suffix
-    body = clock_path.ref_chain(vdd, suffix=s)
+    body = clock_path.ref_chain(vdd, delay=SOURCE_DELAY, suffix=s)
     body += detector_loads(s)
-    body += clock_path.ck_driver(f"ck{s}", FB_CLOCK, vdd)
+    body += clock_path.ck_driver(f"ck{s}", FB_CLOCK, vdd, delay=SOURCE_DELAY)
     body += clock_path.dc_pin(f"n_sel0{s}", N_SEL[0], vdd) + clock_path.dc_pin(f"n_sel1{s}", N_SEL[1], vdd)
     body += reset_driver(s, at, vdd)
     body += f"""

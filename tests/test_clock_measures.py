@@ -72,9 +72,10 @@ def test_spacings_once_known_answer():
 
 def test_spacings_once_closes_the_chain_a_period_later():
     time = np.arange(0, 10e-9, STEP)
-    # phase 180 leads after 3 ns, so the 90-180 spacing is the one closed on the period
+    # phase 180 leads after START, so the 90-180 spacing is the one closed on the period
     offsets = [2e-12, -3e-12, 5e-12, 1e-12]
-    phases = [square(time, 5e-9, 2.5e-9, delay=0.6e-9 + k * 1.25e-9 + offsets[k]) for k in range(4)]
+    first = quad_skew.START - 2.4e-9
+    phases = [square(time, 5e-9, 2.5e-9, delay=first + k * 1.25e-9 + offsets[k]) for k in range(4)]
     spacings = quad_skew.spacings_once(time, phases, 0.5)
     expected = [offsets[(k + 1) % 4] - offsets[k] for k in range(4)]
     assert spacings == pytest.approx(expected, abs=0.2e-12)
