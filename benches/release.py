@@ -31,9 +31,12 @@ BISECTIONS = 6
 SOURCE_DELAY = 0.3e-9
 HOLD_STOP = 4e-9                     # past the first R0 rise after the sources start
 EARLIEST_R0 = 2e-9                   # the retiming edge follows the power-up R0 edge, with fb_reset high
-# 3 ps steps moved no offset by more than 0.3 ps and the decision point by
-# 0.12 ps against the 2 ps run (release, tt, schematic).
+# With 3 ps steps no offset moved by more than 0.3 ps and the decision point
+# by 0.12 ps against the sign-off run's 2 ps (release, tt, schematic). At ff_cold
+# a 3 ps run stopped with a timestep too small on ref_in at a reference edge
+# (bisect_02, schematic), so the fast process keeps 2 ps.
 MAX_STEP = 3e-12
+MAX_STEP_FAST = 2e-12
 SETTLE = 0.5e-9                      # the first R0 edge comes with the supply ramp
 RELEASE_EDGE = 30e-12
 CALIBRATION_RELEASE = 1e-9
@@ -137,13 +140,17 @@ def aligned(offsets, limit=LIMIT):
 # RUNS
 # Two releases in one deck took 89 s against 46 s for one (tt), so a deck holds one.
 
+def max_step(ctx):
+    return MAX_STEP_FAST if ctx.corner["process"] == "ff" else MAX_STEP
+
+
 def run_deck(ctx, name, release, stop):
     """One transient of one release, cut at the first V0 rising edge after it; the waveforms of its probes."""
     names = probes("_0")
     body = clock_path.header_lines() + path_copy("_0", release, ctx.vdd)
     # the run ends on the first time point past the V0 edge, so the offset costs only the time it measures
     control = f"stop when time > {release:.6e} when v(v0_0) > {ctx.vdd / 2:.4f}\n"
-    control += clock_path.tran_control(stop, names, f"{name}.txt", MAX_STEP)
+    control += clock_path.tran_control(stop, names, f"{name}.txt", max_step(ctx))
     ngspice.run(ctx, name, body, control)
     table = clock_path.load_table(ctx.workdir / f"{name}.txt", names)
     return {net: table[f"{net}_0"] for net in ("r0", "v0", "fb_reset", "qrst", "clk_ref")} | {"t": table["t"]}
@@ -160,7 +167,7 @@ def calibrate(ctx):
     body += reset_driver("_cal", CALIBRATION_RELEASE, ctx.vdd, load="pin")
     body += "Nmpin_p pin_out pin_cal vdd vdd pmos_lvt l=20n nfin=1\nNmpin_n pin_out pin_cal 0 0 nmos_lvt l=20n nfin=1\n"
     names = probes("_0") + ["pin_cal"]
-    ngspice.run(ctx, "hold", body, clock_path.tran_control(HOLD_STOP, names, "hold.txt", MAX_STEP))
+    ngspice.run(ctx, "hold", body, clock_path.tran_control(HOLD_STOP, names, "hold.txt", max_step(ctx)))
     table = clock_path.load_table(ctx.workdir / "hold.txt", names)
     time, level = table["t"], ctx.vdd / 2
 

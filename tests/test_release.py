@@ -1,4 +1,5 @@
 import math
+from types import SimpleNamespace
 
 import pytest
 
@@ -92,3 +93,9 @@ def test_retiming_edge_counts_r0_periods():
     assert release.retiming_edge((4.99 * NS, 5.23 * NS, 0.23 * NS, 5.02 * NS), retime) == 0
     assert release.retiming_edge((5.01 * NS, 10.23 * NS, 0.23 * NS, 10.02 * NS), retime) == 1
     assert release.retiming_edge((5.01 * NS, 12.5 * NS, 2.5 * NS, 10.02 * NS), retime) == 1
+
+
+def test_fast_process_keeps_the_finer_step():
+    assert release.max_step(SimpleNamespace(corner={"process": "ff"})) == pytest.approx(2e-12)
+    assert release.max_step(SimpleNamespace(corner={"process": "tt"})) == pytest.approx(3e-12)
+    assert release.max_step(SimpleNamespace(corner={"process": "ss"})) == pytest.approx(3e-12)
