@@ -32,9 +32,9 @@ SOURCE_DELAY = 0.3e-9
 HOLD_STOP = 4e-9                     # past the first R0 rise after the sources start
 EARLIEST_R0 = 2e-9                   # the retiming edge follows the power-up R0 edge, with fb_reset high
 # With 3 ps steps no offset moved by more than 0.3 ps and the decision point
-# by 0.12 ps against the sign-off run's 2 ps (release, tt, schematic). At ff_cold
-# a 3 ps run stopped with a timestep too small on ref_in at a reference edge
-# (bisect_02, schematic), so the fast process keeps 2 ps.
+# by 0.12 and 0.27 ps against the sign-off run's 2 ps (release, tt and ss_hot,
+# schematic). At ff_cold a 3 ps run stopped with a timestep too small on ref_in
+# at a reference edge (bisect_02, schematic), so the fast process keeps 2 ps.
 MAX_STEP = 3e-12
 MAX_STEP_FAST = 2e-12
 SETTLE = 0.5e-9                      # the first R0 edge comes with the supply ramp

@@ -446,6 +446,12 @@ We tried three more ways to shorten it, and none is in the bench:
 
 The feedback side settles for about 3 ns after power-up (its first edges near 2.6 ns are off by up to 1.9 ps at tt), which is over a third of the run and the next place to look.
 
+### Mismatch bench still over its time with the window at 3 ns
+
+In the sign-off run of 3178280 the mismatch bench took 21.6, 21.9 and 23.0 minutes at tt, ss_hot and ff_cold (quad_skew, schematic), nearly all of it in the 30 seed runs of 8.1 ns at 2 ps steps. Since the retiming flop comes up released, the feedback side no longer waits for a clean R0 edge after power-up. In that run every edge from 1.3 ns on lay within 0.11 ps of the same edge 5 ns later, in every seed at all three corners, and only the edges of the supply ramp near 0.15 ns were off. The window now opens at 1 ns and the run stops at 5.3 ns, 0.2 ns after the latest fourth edge (5.10 ns at ss_hot). The figure then read 5.813 ps at tt and 5.001 ps at ff_cold against 5.824 and 5.008 ps in the sign-off run, and the bench took 11.2 and 11.3 minutes with the machine shared (signoff sim, schematic). The model bench's nominal clock_path deck, rerun with the new window, moved no spacing by more than 0.13 ps (ss_hot, schematic).
+
+Steps of 2.5 ps moved the spacings of seed 1 at ff_cold by up to 0.3 ps against a 1 ps run, where 2 ps stayed within 0.11 ps, and 3 ps stopped with "timestep too small" at ff_cold, on ref_in and again with 2 fF on ref_in and on the clock driver's input (quad_skew deck of seed 1, schematic). The step stays at 2 ps. Sources started 0.3 ns later would bring the first clean edge forward, but they moved the feedback divider's phase from 25 ps to 335 ps after the reference, and through the PFD loads the reference spacings moved by up to 0.26 ps against the same deck with sources at 0 (seed 1, tt), so the sources still start at 0. A seed takes about 23 s with the machine shared, so 30 seeds of this deck at 2 ps cannot come under about 11 minutes a corner.
+
 ## feedback_divider
 
 ### Divide by 10 and 12 counted 8 and 10 at 11 GHz
@@ -486,6 +492,12 @@ The first static flop met release_aligned in all four release runs (V0 0.224 to 
 ### Feedback quadrature skew over its mismatch budget once the divider is drawn
 
 With the reference buffer, the feedback divider and the PFD loads drawn with both quad_dividers, the feedback side's spacings have a sigma of 1.73 to 1.79 ps at tt and 2.02 to 2.09 ps at ss_hot, against 0.7 to 0.9 ps on the reference side (quad_skew, tt and ss_hot, schematic, 30 seeds). The figure is 5.82 ps at tt, 6.83 ps at ss_hot and 5.01 ps at ff_cold (quad_skew, ff_cold, schematic), set by the feedback side each time. With the quad_dividers alone drawn the feedback side gave 2.40 ps at ss_hot, so most of it is the feedback divider's own mismatch, which moves the duty of clk_fb from seed to seed. The row's 10 ps holds, but the mismatch term alone is now over the 4 ps at 3 sigma that the skew budget gives it. The cell is not changed yet, and which of its devices set the spread has not been traced.
+
+### Release bench over its time
+
+In the sign-off run of 3178280 the release bench took 13.0, 12.6 and 12.1 minutes at tt, ss_hot and ff_cold (release, schematic), in 16 runs at 2 ps steps. With the reference and clock sources starting at 0, R0 rose in the supply ramp at 0.15 ns and next at 5.06 ns, so every run spent 5 ns in reset before the retiming edge, and a late release ran on to 10.3 ns. The sources now start 0.3 ns in, after the ramp. R0 then comes up high and rises first at 2.85 to 2.87 ns at all three corners (held-reset runs, schematic), the launch release 1.27 ns before it falls after the edges have settled, and each run is 2.2 ns shorter. Both sources move together, so the clock keeps its phase to R0 (at tt R0 rises 57.9 ps after the start of a clock source edge, against 57.5 ps before). Releases at -5, +5 and +50 ps were dropped, because the bisection already puts three releases on the late side nearer to the decision point and a late release costs a whole R0 period more. Steps of 3 ps held every figure at tt, but at ff_cold a bisection run stopped with "timestep too small" on ref_in at 2.84 ns, so the fast process keeps 2 ps.
+
+The bench then took 4.4, 3.4 and 4.6 minutes at tt, ss_hot and ff_cold with the machine shared (signoff sim, schematic, the tt run still with the +50 ps release). Against the sign-off run the retiming edge came 2.2 ns earlier, the decision point moved by 0.12, 0.27 and 0.27 ps and the worst V0 offset by at most 0.16 ps, and release_aligned is 1 at every corner.
 
 ## out_buffer
 
