@@ -448,7 +448,7 @@ The feedback side settles for about 3 ns after power-up (its first edges near 2.
 
 ### Mismatch bench still over its time with the window at 3 ns
 
-In the sign-off run of 3178280 the mismatch bench took 21.6, 21.9 and 23.0 minutes at tt, ss_hot and ff_cold (quad_skew, schematic), nearly all of it in the 30 seed runs of 8.1 ns at 2 ps steps. Since the retiming flop comes up released, the feedback side no longer waits for a clean R0 edge after power-up. In that run every edge from 1.3 ns on lay within 0.11 ps of the same edge 5 ns later, in every seed at all three corners, and only the edges of the supply ramp near 0.15 ns were off. The window now opens at 1 ns and the run stops at 5.3 ns, 0.2 ns after the latest fourth edge (5.10 ns at ss_hot). The figure then read 5.813 ps at tt and 5.001 ps at ff_cold against 5.824 and 5.008 ps in the sign-off run, and the bench took 11.2 and 11.3 minutes with the machine shared (signoff sim, schematic). The model bench's nominal clock_path deck, rerun with the new window, moved no spacing by more than 0.13 ps (ss_hot, schematic).
+In the sign-off run of 3178280 the mismatch bench took 21.6, 21.9 and 23.0 minutes at tt, ss_hot and ff_cold (quad_skew, schematic), nearly all of it in the 30 seed runs of 8.1 ns at 2 ps steps. Since the retiming flop comes up released, the feedback side no longer waits for a clean R0 edge after power-up. In that run every edge from 1.3 ns on lay within 0.11 ps of the same edge 5 ns later, in every seed at all three corners, and only the edges of the supply ramp near 0.15 ns were off. The window now opens at 1 ns and the run stops at 5.3 ns, 0.2 ns after the latest fourth edge (5.10 ns at ss_hot). The figure then read 5.813, 6.806 and 5.001 ps at tt, ss_hot and ff_cold against 5.824, 6.827 and 5.008 ps in the sign-off run, and the bench took 11.2, 10.7 and 11.3 minutes with the machine shared (signoff sim, schematic). The model bench's nominal clock_path deck, rerun with the new window, moved no spacing by more than 0.13 ps (ss_hot, schematic).
 
 Steps of 2.5 ps moved the spacings of seed 1 at ff_cold by up to 0.3 ps against a 1 ps run, where 2 ps stayed within 0.11 ps, and 3 ps stopped with "timestep too small" at ff_cold, on ref_in and again with 2 fF on ref_in and on the clock driver's input (quad_skew deck of seed 1, schematic). The step stays at 2 ps. Sources started 0.3 ns later would bring the first clean edge forward, but they moved the feedback divider's phase from 25 ps to 335 ps after the reference, and through the PFD loads the reference spacings moved by up to 0.26 ps against the same deck with sources at 0 (seed 1, tt), so the sources still start at 0. A seed takes about 23 s with the machine shared, so 30 seeds of this deck at 2 ps cannot come under about 11 minutes a corner.
 
