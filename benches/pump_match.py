@@ -4,20 +4,30 @@ import sys
 
 import numpy as np
 
-from benches import ngspice
+from benches import measure, ngspice
 
 CELLS = ["charge_pump", "bias_gen", "pump_logic"]
 CODES = (8, 33, 63)
 CODE_REFERENCE = 33
 RANGE = (0.35, 0.65)         # share of VDD
 POINTS = 13                  # figure grid on RANGE
-SWEEP = (0.33, 0.67, 0.02)   # share of VDD, staircase of the output source
+SWEEP = (0.33, 0.67, 0.02)   # share of VDD, DC sweep of the output source
 SOURCE_OHMS = 100
 RAMP = 20e-9                 # supply and inputs rise together from zero
-START = 200e-9               # bias_gen and the reference holds settle within 100 ns at ss_hot
-DWELL = 20e-9                # per staircase step, read at its end
-EDGE = 1e-9
-MAX_STEP = 50e-12             # 0.2 ns steps end in NaN during start-up at ff_cold
+MAX_STEP = 50e-12            # 0.2 ns steps end in NaN during start-up at ff_cold
+KEPT = 1e-9                  # start-up kept at its end, for the node set
+
+# At 100 ns the slowest case (code 8, x2 high, ss_hot) was within 0.6% of its current at 200 ns,
+# and every other case within 0.2% (pump_match with a 200 ns start-up, every corner, schematic).
+# The start-up only has to bring the DC solution into the right state, and SETTLED checks that.
+START = 100e-9
+SETTLED = 0.02               # DC current at the first level against the end of the start-up
+
+# The nodes between the two switches of an off DAC bit barely conduct at -40 C, and without a
+# shunt the DC sweep failed part-way at ff_cold (code 8, x2 low, UP on; 1 pS failed too).
+# 10 pS on every node moves under 8 pA a node, about 2e-6 of the pump current at code 8.
+SHUNT_OHMS = 1e11
+SWEEP_ITERATIONS = 1000
 
 # Pump 1 with x2 both ways, pump 2 with x2 tied low as in the loop
 PUMPS = (("p1", 0), ("p1", 1), ("p2", 0))
@@ -43,27 +53,14 @@ def levels(vdd):
     return np.linspace(SWEEP[0], SWEEP[1], count) * vdd
 
 
-def sample_times(vdd):
-    return START + DWELL * (np.arange(len(levels(vdd))) + 1) - EDGE
-
-
-def staircase(vdd):
-    points = ["0 0", f"{RAMP:.4e} {levels(vdd)[0]:.5f}"]
-    time = START
-    for level in levels(vdd):
-        points.append(f"{time:.4e} {level:.5f}")
-        time += DWELL
-        points.append(f"{time - EDGE:.4e} {level:.5f}")
-    return "PWL(" + " ".join(points) + ")"
-
-
 def ramp(level):
-    return f"PWL(0 0 {RAMP:.4e} {level:.5f})"
+    return f"DC {level:.5f} PWL(0 0 {RAMP:.4e} {level:.5f})"
 
 
 def body(vdd, code, x2, direction):
-    # The supply and every input start at zero and rise together. A DC operating
-    # point with the supply up does not converge at ff_cold with both pumps in the deck.
+    # In the start-up transient the supply and every input rise together from zero, because a
+    # DC operating point with the supply up does not converge at ff_cold with both pumps in the
+    # deck. The DC sweep takes the DC levels, with every node set from the end of that start-up.
     lines = []
 
     # LOGIC INPUTS AND CODES
@@ -85,9 +82,9 @@ def body(vdd, code, x2, direction):
     lines.append("Xbias pb0 pb1 pb2 pb3 vdd vss bias_gen")
 
     # OUTPUT SOURCE
-    # One staircase holds both pump outputs, each through its own resistor,
+    # One source holds both pump outputs, each through its own resistor,
     # and each current is read against the voltage at its own pin.
-    lines.append(f"Vout out_src 0 {staircase(vdd)}")
+    lines.append(f"Vout out_src 0 {ramp(levels(vdd)[0])}")
     lines.append("Vsense1 out_src out1_s 0")
     lines.append(f"Rout1 out1_s out1 {SOURCE_OHMS}")
     lines.append("Vsense2 out_src out2_s 0")
@@ -106,22 +103,63 @@ def body(vdd, code, x2, direction):
     return "\n".join(lines)
 
 
-def control(vdd, name):
-    stop = sample_times(vdd)[-1] + EDGE
+def start_control(name):
     return "\n".join([
         "set wr_singlescale", "set wr_vecnames",
-        f"tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
+        f"tran {MAX_STEP:.3e} {START:.4e} {START - KEPT:.4e} {MAX_STEP:.3e}",
+        f"wrdata {name}.txt allv i(vsense1) i(vsense2)",
+    ])
+
+
+def sweep_control(vdd, name):
+    grid = levels(vdd)
+    step = (grid[-1] - grid[0]) / (len(grid) - 1)
+    return "\n".join([
+        "set wr_singlescale", "set wr_vecnames",
+        f"dc Vout {grid[0]:.6f} {grid[-1] + step / 2:.6f} {step:.6f}",
         "let i1 = i(Vsense1)", "let i2 = i(Vsense2)",
         "let v1 = v(out1)", "let v2 = v(out2)",
         f"wrdata {name}.txt i1 i2 v1 v2",
     ])
 
 
+def read_state(path):
+    """Node voltages and source currents at the end of the start-up.
+
+    Returns ({node: volts}, (i1, i2)) with the sense source currents in amperes. The
+    device-internal nodes of the compact model (names with #) are left to the solver.
+    """
+    try:
+        data = measure.load_wrdata(path)
+    except ValueError as error:
+        raise ngspice.SimulationError(str(error)) from None
+    currents = []
+    for source in ("i(vsense1)", "i(vsense2)"):
+        if source not in data:
+            raise ngspice.SimulationError(f"{path} has no {source}")
+        currents.append(float(data[source][-1]))
+    if data["time"][-1] < START * (1 - 1e-6):
+        raise ngspice.SimulationError(f"start-up in {path} stops at {data['time'][-1]:.3e} s")
+    nodes = {name: float(values[-1]) for name, values in data.items()
+             if name != "time" and not name.startswith("i(") and "#" not in name}
+    if not nodes:
+        raise ngspice.SimulationError(f"{path} holds no node voltage")
+    return nodes, tuple(currents)
+
+
+def node_set(nodes):
+    return "\n".join(f".nodeset v({name})={level:.9g}" for name, level in sorted(nodes.items()))
+
+
+def sweep_options():
+    return f".option rshunt={SHUNT_OHMS:g} itl1={SWEEP_ITERATIONS} itl2={SWEEP_ITERATIONS}"
+
+
 def read_sweep(path, vdd):
     """Pump output currents (A, positive into out) on the figure grid.
 
-    The file holds time, then i1 i2 v1 v2. Each is read at the end of every
-    staircase step. Returns the grid and {pump: current array}.
+    The file holds the source level, then i1 i2 v1 v2, one row a sweep level. Returns the
+    grid, {pump: current array} and the source currents (i1, i2) at the first level.
     """
     if not path.exists():
         raise ngspice.SimulationError(f"sweep output missing: {path}")
@@ -130,15 +168,18 @@ def read_sweep(path, vdd):
         header = handle.readline().split()
         if header[1:] != ["i1", "i2", "v1", "v2"]:
             raise ngspice.SimulationError(f"unexpected columns in {path}: {header}")
-        for line in handle:
-            rows.append([float(field) for field in line.split()])
+        try:
+            for line in handle:
+                rows.append([float(field) for field in line.split()])
+        except ValueError:
+            raise ngspice.SimulationError(f"garbled sweep in {path}") from None
     data = np.array(rows)
     if data.ndim != 2 or data.shape[1] != 5 or not np.all(np.isfinite(data)):
         raise ngspice.SimulationError(f"garbled sweep in {path}: shape {data.shape}")
-    times = sample_times(vdd)
-    if data[-1, 0] < times[-1]:
-        raise ngspice.SimulationError(f"sweep in {path} stops at {data[-1, 0]:.3e} s")
-    samples = [np.interp(times, data[:, 0], data[:, k]) for k in range(1, 5)]
+    expected = levels(vdd)
+    if len(data) != len(expected) or not np.allclose(data[:, 0], expected, atol=1e-5):
+        raise ngspice.SimulationError(f"sweep in {path} has {len(data)} levels, not the {len(expected)} asked")
+    samples = [data[:, k] for k in range(1, 5)]
 
     grid = np.linspace(RANGE[0], RANGE[1], POINTS) * vdd
     result = {}
@@ -149,7 +190,16 @@ def read_sweep(path, vdd):
             raise ngspice.SimulationError(f"sweep in {path} does not cover the control range")
         # The source current flows out of the pin, so the pump's own current is the negative.
         result[pump] = np.interp(grid, v, -samples[current][order])
-    return grid, result
+    return grid, result, (float(data[0, 1]), float(data[0, 2]))
+
+
+def check_settled(start, swept, case):
+    """The DC solution must be the state the start-up reached, within SETTLED."""
+    for pump, before, after in zip(("p1", "p2"), start, swept):
+        if not abs(after - before) <= SETTLED * abs(after):
+            raise ngspice.SimulationError(
+                f"{case}: {pump} DC current {after * 1e6:.3f} uA at the first level is not the"
+                f" {before * 1e6:.3f} uA that the start-up reached")
 
 
 def figures(currents):
@@ -182,9 +232,16 @@ def main():
     currents = {}
     for code, x2, direction in cases():
         name = case_name(code, x2, direction)
-        (ctx.workdir / f"{name}.txt").unlink(missing_ok=True)
-        ngspice.run(ctx, name, body(vdd, code, x2, direction), control(vdd, name))
-        _, result = read_sweep(ctx.workdir / f"{name}.txt", vdd)
+        deck = body(vdd, code, x2, direction)
+        start = f"{name}_start"
+        for run in (start, name):
+            (ctx.workdir / f"{run}.txt").unlink(missing_ok=True)
+        ngspice.run(ctx, start, deck, start_control(start))
+        nodes, start_currents = read_state(ctx.workdir / f"{start}.txt")
+        sweep_deck = "\n".join([deck, sweep_options(), node_set(nodes)])
+        ngspice.run(ctx, name, sweep_deck, sweep_control(vdd, name))
+        _, result, swept = read_sweep(ctx.workdir / f"{name}.txt", vdd)
+        check_settled(start_currents, swept, name)
         currents[("p1", x2, code, direction)] = result["p1"]
         if x2 == 0:
             currents[("p2", 0, code, direction)] = result["p2"]

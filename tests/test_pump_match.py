@@ -7,14 +7,22 @@ from benches import ngspice
 VDD = 0.7
 
 
-def write_sweep(path, currents, voltages=None, header="time i1 i2 v1 v2"):
-    times = pump_match.sample_times(VDD)
-    levels = pump_match.levels(VDD)
-    v = levels if voltages is None else voltages
+def write_sweep(path, currents, voltages=None, header="v-sweep i1 i2 v1 v2", sweep=None):
+    sweep = pump_match.levels(VDD) if sweep is None else sweep
+    v = sweep if voltages is None else voltages
     with open(path, "w") as handle:
         handle.write(header + "\n")
-        for t, level, i in zip(times, v, currents):
-            handle.write(f"{t:.6e} {i:.6e} {i:.6e} {level:.6e} {level:.6e}\n")
+        for source, level, i in zip(sweep, v, currents):
+            handle.write(f"{source:.6e} {i:.6e} {i:.6e} {level:.6e} {level:.6e}\n")
+
+
+def write_state(path, stop=pump_match.START, header="time out1 xcp1.gp n.xcp1.nm1#di i(vsense1) i(vsense2)"):
+    rows = [(stop - 1e-9, 0.20, 0.50, 0.1, -1e-6, -2e-6),
+            (stop, 0.23, 0.52, 0.1, -3e-6, -4e-6)]
+    with open(path, "w") as handle:
+        handle.write(header + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
 
 
 def flat(value):
@@ -69,18 +77,19 @@ def test_sweep_reads_currents_into_the_pin(tmp_path):
     path = tmp_path / "sweep.txt"
     # The source sees the pump current leaving it as negative
     write_sweep(path, [-10e-6] * len(pump_match.levels(VDD)))
-    grid, result = pump_match.read_sweep(path, VDD)
+    grid, result, first = pump_match.read_sweep(path, VDD)
     assert grid[0] == pytest.approx(0.35 * VDD)
     assert grid[-1] == pytest.approx(0.65 * VDD)
     assert np.allclose(result["p1"], 10e-6)
     assert np.allclose(result["p2"], 10e-6)
+    assert first == pytest.approx((-10e-6, -10e-6))
 
 
 def test_sweep_interpolates_on_the_pin_voltage(tmp_path):
     path = tmp_path / "sweep.txt"
     levels = pump_match.levels(VDD)
     write_sweep(path, -1e-6 * levels / VDD)
-    grid, result = pump_match.read_sweep(path, VDD)
+    grid, result, _ = pump_match.read_sweep(path, VDD)
     assert np.allclose(result["p1"], 1e-6 * grid / VDD)
 
 
@@ -91,7 +100,7 @@ def test_missing_sweep_fails(tmp_path):
 
 def test_garbled_sweep_fails(tmp_path):
     path = tmp_path / "sweep.txt"
-    path.write_text("time i1 i2 v1 v2\n1e-9 nan 0 0 0\n")
+    path.write_text("v-sweep i1 i2 v1 v2\n0.231 nan 0 0 0\n")
     with pytest.raises(ngspice.SimulationError):
         pump_match.read_sweep(path, VDD)
 
@@ -105,7 +114,7 @@ def test_wrong_columns_fail(tmp_path):
 
 def test_short_sweep_fails(tmp_path):
     path = tmp_path / "sweep.txt"
-    path.write_text("time i1 i2 v1 v2\n1e-9 -1e-6 -1e-6 0.3 0.3\n2e-9 -1e-6 -1e-6 0.4 0.4\n")
+    path.write_text("v-sweep i1 i2 v1 v2\n0.231 -1e-6 -1e-6 0.23 0.23\n0.245 -1e-6 -1e-6 0.245 0.245\n")
     with pytest.raises(ngspice.SimulationError):
         pump_match.read_sweep(path, VDD)
 
@@ -118,8 +127,69 @@ def test_range_not_covered_fails(tmp_path):
         pump_match.read_sweep(path, VDD)
 
 
-def test_deck_integrates_with_gear_and_reads_after_the_holds_settle():
+def test_sweep_at_other_levels_fails(tmp_path):
+    path = tmp_path / "sweep.txt"
+    shifted = pump_match.levels(VDD) + 0.01
+    write_sweep(path, [-1e-6] * len(shifted), sweep=shifted)
+    with pytest.raises(ngspice.SimulationError):
+        pump_match.read_sweep(path, VDD)
+
+
+def test_state_reads_the_last_row(tmp_path):
+    path = tmp_path / "start.txt"
+    write_state(path)
+    nodes, currents = pump_match.read_state(path)
+    assert nodes == {"out1": pytest.approx(0.23), "xcp1.gp": pytest.approx(0.52)}
+    assert currents == pytest.approx((-3e-6, -4e-6))
+
+
+def test_node_set_names_every_node():
+    text = pump_match.node_set({"xcp1.gp": 0.52, "out1": 0.23})
+    assert text.splitlines() == [".nodeset v(out1)=0.23", ".nodeset v(xcp1.gp)=0.52"]
+
+
+def test_missing_state_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        pump_match.read_state(tmp_path / "absent.txt")
+
+
+def test_state_without_the_sense_currents_fails(tmp_path):
+    path = tmp_path / "start.txt"
+    write_state(path, header="time out1 xcp1.gp n.xcp1.nm1#di i(vsense1) i(vother)")
+    with pytest.raises(ngspice.SimulationError):
+        pump_match.read_state(path)
+
+
+def test_short_start_up_fails(tmp_path):
+    path = tmp_path / "start.txt"
+    write_state(path, stop=pump_match.START / 2)
+    with pytest.raises(ngspice.SimulationError):
+        pump_match.read_state(path)
+
+
+def test_garbled_state_fails(tmp_path):
+    path = tmp_path / "start.txt"
+    path.write_text("time out1 i(vsense1) i(vsense2)\n1e-7 nan -1e-6 -1e-6\n")
+    with pytest.raises(ngspice.SimulationError):
+        pump_match.read_state(path)
+
+
+def test_settled_state_passes_within_its_tolerance():
+    pump_match.check_settled((-10e-6, 20e-6), (-10.1e-6, 19.9e-6), "case")
+
+
+@pytest.mark.parametrize("swept", [(-20e-6, 20e-6), (-10e-6, 10e-6), (10e-6, 20e-6), (-10e-6, -20e-6)])
+def test_other_state_fails(swept):
+    with pytest.raises(ngspice.SimulationError):
+        pump_match.check_settled((-10e-6, 20e-6), swept, "case")
+
+
+def test_deck_integrates_with_gear_and_sweeps_after_the_start_up():
     body = pump_match.body(0.735, 63, 0, "up")
     assert ".option method=gear maxord=2" in body
     assert "maxord=1" not in body
-    assert pump_match.sample_times(0.735)[0] > pump_match.START >= 200e-9
+    assert "Vdd vdd 0 DC 0.73500 PWL(0 0 2.0000e-08 0.73500)" in body
+    start = pump_match.start_control("run")
+    assert f"tran 5.000e-11 {pump_match.START:.4e}" in start
+    sweep = pump_match.sweep_control(0.735, "run")
+    assert "dc Vout 0.242550 0.499800 0.014700" in sweep
