@@ -12,7 +12,12 @@ PERIOD = 2.5e-9           # 400 MHz reference
 FIRST_EDGE = 0.5e-9       # first rising edge of both sources
 RELEASE_PHASE = 1.8e-9    # rst falls this long after a rising source edge, with the clock low
 PRESET_END = 2.0e-9
-STOP = 22e-9
+# Three R0 edges (5.5, 10.5 and 15.5 ns) in both runs, and every PFD compares at least twice in
+# the aligned run's quiet window. 22 ns at 2 ps and 16.5 ns at 3 ps gave the same edges within
+# 1 ps and the same flags at ff_cold, and 5 ps stopped with "timestep too small" on ref_a at
+# 0.65 ns (false_lock, ff_cold, schematic).
+STOP = 16.5e-9
+MAX_STEP = 3e-12
 SETTLE = 1.5e-9           # start-up allowance after the first R0 edge in the aligned run
 SIGNALS = ["r0", "v0", "up1", "dn1", "overlap", "vctrl"]
 
@@ -87,7 +92,7 @@ def simulate(ctx, name, r_release, v_release):
     vectors = " ".join(f"v({signal})" for signal in SIGNALS)
     # uic starts every node at zero under the supply ramp, with the filter at its .ic level;
     # an operating point with the filter held by .ic falls into gmin stepping at ss_hot
-    control = f"tran 1p {STOP:.4g} 0 2p uic\nwrdata {wave_file} {vectors}\n"
+    control = f"tran 1p {STOP:.4g} 0 {MAX_STEP:.3g} uic\nwrdata {wave_file} {vectors}\n"
     ngspice.run(ctx, name, body(ctx.vdd, r_release, v_release), control)
     path = ctx.workdir / wave_file
     if not path.exists():

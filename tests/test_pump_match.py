@@ -193,3 +193,4 @@ def test_deck_integrates_with_gear_and_sweeps_after_the_start_up():
     assert f"tran 5.000e-11 {pump_match.START:.4e}" in start
     sweep = pump_match.sweep_control(0.735, "run")
     assert "dc Vout 0.242550 0.499800 0.014700" in sweep
+    assert pump_match.sweep_options() == ".option rshunt=1e+11 itl1=1000 itl2=1000"
