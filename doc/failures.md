@@ -600,3 +600,15 @@ The first pulse run (code 33, x2 off, 0.5 VDD, tt, schematic) took 11.8 minutes 
 ### Offset start-up at 100 ps steps
 
 With a 100 ps limit the start-up run took 16 to 27 s against 29 to 46 s at 50 ps and ended within 0.001 mV of the same state at tt and ss_hot (0.35 and 0.65 VDD) and with the ss devices at -40 C, but at ff_cold and 0.35 VDD it stopped with "timestep too small" on node pump_x2 at 31.5 ns (start-up runs of the bench, schematic). The start-up keeps 50 ps.
+
+### Pump staircase read before the holds settled
+
+pump_match read each of its 18 levels 19 ns into a 20 ns step of one transient staircase, and at code 8 the reference holds were still moving there. At ss_hot, code 8 with x2 low, a transient held at the top level (0.67 VDD at the source) for 400 ns gave 5.0234 uA UP and 5.0260 uA DN, where the staircase had read 5.065 and 4.958 uA, so about 2% of the printed 2.007% mismatch came from the readings (pump_match decks, ss_hot, schematic). The bench now sweeps the output source in DC, with every node set from the end of a 100 ns start-up transient of the same deck, and fails when the DC current at the first level is more than 2% from the start-up's. At that first level, which the staircase had read after 200 ns, the two agree within 4e-5 in every case at every corner, and at the later levels the staircase was off by up to 1.3% at code 8 and 0.35% at code 33 at ss_hot. The bench then gave a mismatch of 0.104, 0.605 and 0.039% and a code error of 0.198, 1.533 and 0.069% at tt, ss_hot and ff_cold, against 0.826, 2.007 and 0.166% and 0.434, 2.211 and 0.111% from the staircase, with 25.37, 20.24 and 33.31 uA at code 33 as before (pump_match, schematic). It takes under 3 minutes a corner instead of 18.
+
+### DC sweep of the pumps stopped at ff_cold
+
+Set from the start-up, the DC sweep at ff_cold converged at its first level and then stopped with "Transient op failed, timestep too small" at 0.316 V of the source, in the case of code 8 with x2 low and UP on (pump_match, ff_cold, schematic). A sweep in quarter steps stopped earlier, at 0.305 V, and 1 pS from every node to ground (.option rshunt) with 1000 iterations a point got to 0.375 V. With 10 pS the sweep ran through in 1.5 s and read the staircase's currents within 0.1%. The nodes between the two switches of an off DAC bit barely conduct at -40 C, as in the pump noise deck. The shunt moves under 8 pA a node, about 2e-6 of the current at code 8.
+
+### Overlap runs at a 5 ps step limit
+
+false_lock's two runs of 22 ns at a 2 ps limit took 6.7 to 6.8 minutes a corner in CI. At 5 ps the aligned run stopped with "timestep too small" on node ref_a at 0.65 ns at ff_cold. At 3 ps and 16.5 ns, which still holds three R0 edges in each run, both runs gave the R0, V0 and overlap edges of the 2 ps runs within 1 ps, V0 0.72 and 0.76 ps from R0 in the aligned run against 0.70 and 0.78 ps, and the same flags at ff_cold and tt (false_lock, schematic).
