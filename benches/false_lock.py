@@ -18,7 +18,7 @@ PRESET_END = 2.0e-9
 # 0.65 ns (false_lock, ff_cold, schematic).
 STOP = 16.5e-9
 MAX_STEP = 3e-12
-SETTLE = 1.5e-9           # start-up allowance after the first R0 edge in the aligned run
+SETTLE = 1.5e-9           # start-up allowance after the first R0 edge
 SIGNALS = ["r0", "v0", "up1", "dn1", "overlap", "vctrl"]
 
 
@@ -112,6 +112,19 @@ def offset(time, waves, half):
     return (float(np.mean(delays)) if delays else float("nan")), min(len(r_edges), len(v_edges))
 
 
+def overlap_raised(time, waves, half):
+    """Whether overlap goes high after the first R0 edge and SETTLE.
+
+    While the R divider is held in reset the PFDs run on a half-low input, and at ss_hot that
+    once held UP and DN high together for 1.3 ns, so overlap is judged only after the release.
+    """
+    r_edges = crossings(time, waves["r0"], half, True)
+    if len(r_edges) == 0:
+        raise ngspice.SimulationError("no R0 edge to open the overlap window")
+    window = time > r_edges[0] + SETTLE
+    return bool(np.any(waves["overlap"][window] > half))
+
+
 def main():
     ctx = ngspice.from_environment(CELLS, __file__)
     half = ctx.vdd / 2
@@ -138,12 +151,8 @@ def main():
         raise ngspice.SimulationError(f"second-state run has V0 {second_delay * 1e12:.1f} ps from R0")
 
     # FLAGS
-    time, waves, _ = results["second_state"]
-    flagged = bool(np.any(waves["overlap"] > half))
-    time, waves, _ = results["aligned"]
-    first_r0 = crossings(time, waves["r0"], half, True)[0]
-    window = time > first_r0 + SETTLE
-    quiet = not bool(np.any(waves["overlap"][window] > half))
+    flagged = overlap_raised(*results["second_state"][:2], half)
+    quiet = not overlap_raised(*results["aligned"][:2], half)
 
     print(f"overlap_flagged = {int(flagged)}")
     print(f"overlap_quiet = {int(quiet)}")

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from benches import false_lock
+from benches import ngspice
 
 NS = 1e-9
 PS = 1e-12
@@ -63,3 +64,32 @@ def test_offset_without_edges_is_not_a_number():
     delay, edges = false_lock.offset(TIME, waves, VDD / 2)
     assert np.isnan(delay)
     assert edges == 0
+
+
+# OVERLAP WINDOW
+
+R0 = [5 * NS, 10 * NS, 15 * NS]
+
+
+def test_overlap_in_the_window_is_raised():
+    waves = {"r0": square(TIME, R0), "overlap": square(TIME, [10.2 * NS], width=1.2 * NS)}
+    assert false_lock.overlap_raised(TIME, waves, VDD / 2)
+
+
+def test_overlap_before_the_window_is_not_raised():
+    # A pulse before the first R0 edge and one inside SETTLE after it
+    waves = {"r0": square(TIME, R0), "overlap": square(TIME, [3 * NS, 5.2 * NS], width=1.0 * NS)}
+    assert not false_lock.overlap_raised(TIME, waves, VDD / 2)
+
+
+def test_overlap_window_follows_the_first_r0_edge():
+    waves = {"r0": square(TIME, [9 * NS, 14 * NS]), "overlap": square(TIME, [9.5 * NS], width=0.5 * NS)}
+    assert not false_lock.overlap_raised(TIME, waves, VDD / 2)
+    waves["r0"] = square(TIME, [7 * NS, 12 * NS])
+    assert false_lock.overlap_raised(TIME, waves, VDD / 2)
+
+
+def test_overlap_without_r0_fails():
+    waves = {"r0": np.zeros_like(TIME), "overlap": square(TIME, [10 * NS])}
+    with pytest.raises(ngspice.SimulationError):
+        false_lock.overlap_raised(TIME, waves, VDD / 2)

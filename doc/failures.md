@@ -612,3 +612,7 @@ Set from the start-up, the DC sweep at ff_cold converged at its first level and 
 ### Overlap runs at a 5 ps step limit
 
 false_lock's two runs of 22 ns at a 2 ps limit took 6.7 to 6.8 minutes a corner in CI. At 5 ps the aligned run stopped with "timestep too small" on node ref_a at 0.65 ns at ff_cold. At 3 ps and 16.5 ns, which still holds three R0 edges in each run, both runs gave the R0, V0 and overlap edges of the 2 ps runs within 1 ps, V0 0.72 and 0.76 ps from R0 in the aligned run against 0.70 and 0.78 ps, and the same flags at ff_cold and tt (false_lock, schematic).
+
+### Overlap raised before the release at ss_hot
+
+At 3 ps steps at ss_hot, UP and DN of pump 1 stayed high together from 1.84 to 3.16 ns in both runs, while the R quad_divider was still held in reset and the PFDs ran on its half-low outputs, and overlap went high at 2.98 ns. The 2 ps runs had them high together for 0.17 ns there (false_lock, ss_hot, schematic). The second-state run judged its flag over the whole run, so that pulse alone would have met the row. Both flags are now judged over the same window, from SETTLE after the first R0 edge, where the second state raises overlap once every 200 MHz period and true lock leaves it low. The runs of every corner at 2 and 3 ps give the same two flags in that window.
