@@ -17,10 +17,12 @@ RAMP = 20e-9                 # supply and inputs rise together from zero
 MAX_STEP = 50e-12            # 0.2 ns steps end in NaN during start-up at ff_cold
 KEPT = 1e-9                  # start-up kept at its end, for the node set
 
-# At 100 ns the slowest case (code 8, x2 high, ss_hot) was within 0.6% of its current at 200 ns,
+# At 100 ns the slowest cases (code 8 UP, ss_hot) were within 0.6% of their current at 200 ns,
 # and every other case within 0.2% (pump_match with a 200 ns start-up, every corner, schematic).
 # The start-up only has to bring the DC solution into the right state, and SETTLED checks that.
-START = 100e-9
+# With the ss devices at -40 C the bias starts later, and code 8 DN was still 8% high at 100 ns
+# and within 0.1% at 150 ns, so a case that misses SETTLED is started again over 200 ns.
+STARTS = (100e-9, 200e-9)
 SETTLED = 0.02               # DC current at the first level against the end of the start-up
 
 # The nodes between the two switches of an off DAC bit barely conduct at -40 C, and without a
@@ -103,10 +105,10 @@ def body(vdd, code, x2, direction):
     return "\n".join(lines)
 
 
-def start_control(name):
+def start_control(name, stop):
     return "\n".join([
         "set wr_singlescale", "set wr_vecnames",
-        f"tran {MAX_STEP:.3e} {START:.4e} {START - KEPT:.4e} {MAX_STEP:.3e}",
+        f"tran {MAX_STEP:.3e} {stop:.4e} {stop - KEPT:.4e} {MAX_STEP:.3e}",
         f"wrdata {name}.txt allv i(vsense1) i(vsense2)",
     ])
 
@@ -123,8 +125,8 @@ def sweep_control(vdd, name):
     ])
 
 
-def read_state(path):
-    """Node voltages and source currents at the end of the start-up.
+def read_state(path, stop):
+    """Node voltages and source currents at the end of a start-up to stop (s).
 
     Returns ({node: volts}, (i1, i2)) with the sense source currents in amperes. The
     device-internal nodes of the compact model (names with #) are left to the solver.
@@ -138,7 +140,7 @@ def read_state(path):
         if source not in data:
             raise ngspice.SimulationError(f"{path} has no {source}")
         currents.append(float(data[source][-1]))
-    if data["time"][-1] < START * (1 - 1e-6):
+    if data["time"][-1] < stop * (1 - 1e-6):
         raise ngspice.SimulationError(f"start-up in {path} stops at {data['time'][-1]:.3e} s")
     nodes = {name: float(values[-1]) for name, values in data.items()
              if name != "time" and not name.startswith("i(") and "#" not in name}
@@ -193,13 +195,33 @@ def read_sweep(path, vdd):
     return grid, result, (float(data[0, 1]), float(data[0, 2]))
 
 
-def check_settled(start, swept, case):
-    """The DC solution must be the state the start-up reached, within SETTLED."""
+def settled_error(start, swept, case):
+    """None when the DC solution is the state the start-up reached within SETTLED, else why not."""
     for pump, before, after in zip(("p1", "p2"), start, swept):
         if not abs(after - before) <= SETTLED * abs(after):
-            raise ngspice.SimulationError(
-                f"{case}: {pump} DC current {after * 1e6:.3f} uA at the first level is not the"
-                f" {before * 1e6:.3f} uA that the start-up reached")
+            return (f"{case}: {pump} DC current {after * 1e6:.3f} uA at the first level is not the"
+                    f" {before * 1e6:.3f} uA that the start-up reached")
+    return None
+
+
+def sweep_case(ctx, code, x2, direction):
+    """Currents of one case on the figure grid, {pump: array}, from the first start-up that settles."""
+    name = case_name(code, x2, direction)
+    deck = body(ctx.vdd, code, x2, direction)
+    start = f"{name}_start"
+    for stop in STARTS:
+        for run in (start, name):
+            (ctx.workdir / f"{run}.txt").unlink(missing_ok=True)
+        ngspice.run(ctx, start, deck, start_control(start, stop))
+        nodes, start_currents = read_state(ctx.workdir / f"{start}.txt", stop)
+        sweep_deck = "\n".join([deck, sweep_options(), node_set(nodes)])
+        ngspice.run(ctx, name, sweep_deck, sweep_control(ctx.vdd, name))
+        _, result, swept = read_sweep(ctx.workdir / f"{name}.txt", ctx.vdd)
+        error = settled_error(start_currents, swept, f"{name} after {stop * 1e9:.0f} ns")
+        if error is None:
+            return result
+        print(error, file=sys.stderr)
+    raise ngspice.SimulationError(error)
 
 
 def figures(currents):
@@ -227,21 +249,10 @@ def figures(currents):
 
 def main():
     ctx = ngspice.from_environment(CELLS, __file__)
-    vdd = ctx.vdd
 
     currents = {}
     for code, x2, direction in cases():
-        name = case_name(code, x2, direction)
-        deck = body(vdd, code, x2, direction)
-        start = f"{name}_start"
-        for run in (start, name):
-            (ctx.workdir / f"{run}.txt").unlink(missing_ok=True)
-        ngspice.run(ctx, start, deck, start_control(start))
-        nodes, start_currents = read_state(ctx.workdir / f"{start}.txt")
-        sweep_deck = "\n".join([deck, sweep_options(), node_set(nodes)])
-        ngspice.run(ctx, name, sweep_deck, sweep_control(vdd, name))
-        _, result, swept = read_sweep(ctx.workdir / f"{name}.txt", vdd)
-        check_settled(start_currents, swept, name)
+        result = sweep_case(ctx, code, x2, direction)
         currents[("p1", x2, code, direction)] = result["p1"]
         if x2 == 0:
             currents[("p2", 0, code, direction)] = result["p2"]

@@ -16,7 +16,7 @@ def write_sweep(path, currents, voltages=None, header="v-sweep i1 i2 v1 v2", swe
             handle.write(f"{source:.6e} {i:.6e} {i:.6e} {level:.6e} {level:.6e}\n")
 
 
-def write_state(path, stop=pump_match.START, header="time out1 xcp1.gp n.xcp1.nm1#di i(vsense1) i(vsense2)"):
+def write_state(path, stop=pump_match.STARTS[0], header="time out1 xcp1.gp n.xcp1.nm1#di i(vsense1) i(vsense2)"):
     rows = [(stop - 1e-9, 0.20, 0.50, 0.1, -1e-6, -2e-6),
             (stop, 0.23, 0.52, 0.1, -3e-6, -4e-6)]
     with open(path, "w") as handle:
@@ -138,7 +138,7 @@ def test_sweep_at_other_levels_fails(tmp_path):
 def test_state_reads_the_last_row(tmp_path):
     path = tmp_path / "start.txt"
     write_state(path)
-    nodes, currents = pump_match.read_state(path)
+    nodes, currents = pump_match.read_state(path, pump_match.STARTS[0])
     assert nodes == {"out1": pytest.approx(0.23), "xcp1.gp": pytest.approx(0.52)}
     assert currents == pytest.approx((-3e-6, -4e-6))
 
@@ -150,38 +150,38 @@ def test_node_set_names_every_node():
 
 def test_missing_state_fails(tmp_path):
     with pytest.raises(ngspice.SimulationError):
-        pump_match.read_state(tmp_path / "absent.txt")
+        pump_match.read_state(tmp_path / "absent.txt", pump_match.STARTS[0])
 
 
 def test_state_without_the_sense_currents_fails(tmp_path):
     path = tmp_path / "start.txt"
     write_state(path, header="time out1 xcp1.gp n.xcp1.nm1#di i(vsense1) i(vother)")
     with pytest.raises(ngspice.SimulationError):
-        pump_match.read_state(path)
+        pump_match.read_state(path, pump_match.STARTS[0])
 
 
 def test_short_start_up_fails(tmp_path):
     path = tmp_path / "start.txt"
-    write_state(path, stop=pump_match.START / 2)
+    write_state(path, stop=pump_match.STARTS[0])
     with pytest.raises(ngspice.SimulationError):
-        pump_match.read_state(path)
+        pump_match.read_state(path, pump_match.STARTS[1])
 
 
 def test_garbled_state_fails(tmp_path):
     path = tmp_path / "start.txt"
     path.write_text("time out1 i(vsense1) i(vsense2)\n1e-7 nan -1e-6 -1e-6\n")
     with pytest.raises(ngspice.SimulationError):
-        pump_match.read_state(path)
+        pump_match.read_state(path, 1e-7)
 
 
 def test_settled_state_passes_within_its_tolerance():
-    pump_match.check_settled((-10e-6, 20e-6), (-10.1e-6, 19.9e-6), "case")
+    assert pump_match.settled_error((-10e-6, 20e-6), (-10.1e-6, 19.9e-6), "case") is None
 
 
-@pytest.mark.parametrize("swept", [(-20e-6, 20e-6), (-10e-6, 10e-6), (10e-6, 20e-6), (-10e-6, -20e-6)])
-def test_other_state_fails(swept):
-    with pytest.raises(ngspice.SimulationError):
-        pump_match.check_settled((-10e-6, 20e-6), swept, "case")
+@pytest.mark.parametrize("swept", [(-20e-6, 20e-6), (-10e-6, 10e-6), (10e-6, 20e-6), (-10e-6, -20e-6),
+                                   (-10.3e-6, 20e-6)])
+def test_other_state_is_reported(swept):
+    assert "case" in pump_match.settled_error((-10e-6, 20e-6), swept, "case")
 
 
 def test_deck_integrates_with_gear_and_sweeps_after_the_start_up():
@@ -189,8 +189,8 @@ def test_deck_integrates_with_gear_and_sweeps_after_the_start_up():
     assert ".option method=gear maxord=2" in body
     assert "maxord=1" not in body
     assert "Vdd vdd 0 DC 0.73500 PWL(0 0 2.0000e-08 0.73500)" in body
-    start = pump_match.start_control("run")
-    assert f"tran 5.000e-11 {pump_match.START:.4e}" in start
+    start = pump_match.start_control("run", 2e-7)
+    assert "tran 5.000e-11 2.0000e-07 1.9900e-07 5.000e-11" in start
     sweep = pump_match.sweep_control(0.735, "run")
     assert "dc Vout 0.242550 0.499800 0.014700" in sweep
     assert pump_match.sweep_options() == ".option rshunt=1e+11 itl1=1000 itl2=1000"
