@@ -616,3 +616,7 @@ false_lock's two runs of 22 ns at a 2 ps limit took 6.7 to 6.8 minutes a corner 
 ### Overlap raised before the release at ss_hot
 
 At 3 ps steps at ss_hot, UP and DN of pump 1 stayed high together from 1.84 to 3.16 ns in both runs, while the R quad_divider was still held in reset and the PFDs ran on its half-low outputs, and overlap went high at 2.98 ns. The 2 ps runs had them high together for 0.17 ns there (false_lock, ss_hot, schematic). The second-state run judged its flag over the whole run, so that pulse alone would have met the row. Both flags are now judged over the same window, from SETTLE after the first R0 edge, where the second state raises overlap once every 200 MHz period and true lock leaves it low. The runs of every corner at 2 and 3 ps give the same two flags in that window.
+
+### Pump start-up too short at the slow and cold crossing
+
+With the ss devices at -40 C, pump_match stopped on its settled check: at code 8 with x2 low and DN on, the DC sweep gave 4.739 uA at the first level where the 100 ns start-up had reached 5.122 uA (pump_match, ss_hot at -40 C, schematic). The bias starts later there, and a 300 ns transient of the same deck read 5.122 uA at 100 ns, 4.742 uA at 150 ns and 4.739 uA from 200 ns on, which is the DC current. A case that misses the check now starts again over 200 ns. At that crossing three cases at code 8 needed the second start-up, the bench gave a mismatch of 0.045% and a code error of 0.118%, and it took 5.2 minutes with the machine shared. At tt, ss_hot and ff_cold every case settles in the first start-up.
