@@ -603,7 +603,7 @@ With a 100 ps limit the start-up run took 16 to 27 s against 29 to 46 s at 50 ps
 
 ### Pump staircase read before the holds settled
 
-pump_match read each of its 18 levels 19 ns into a 20 ns step of one transient staircase, and at code 8 the reference holds were still moving there. At ss_hot, code 8 with x2 low, a transient held at the top level (0.67 VDD at the source) for 400 ns gave 5.0234 uA UP and 5.0260 uA DN, where the staircase had read 5.065 and 4.958 uA, so about 2% of the printed 2.007% mismatch came from the readings (pump_match decks, ss_hot, schematic). The bench now sweeps the output source in DC, with every node set from the end of a 100 ns start-up transient of the same deck, and fails when the DC current at the first level is more than 2% from the start-up's. At that first level, which the staircase had read after 200 ns, the two agree within 4e-5 in every case at every corner, and at the later levels the staircase was off by up to 1.3% at code 8 and 0.35% at code 33 at ss_hot. The bench then gave a mismatch of 0.104, 0.605 and 0.039% and a code error of 0.198, 1.533 and 0.069% at tt, ss_hot and ff_cold, against 0.826, 2.007 and 0.166% and 0.434, 2.211 and 0.111% from the staircase, with 25.37, 20.24 and 33.31 uA at code 33 as before (pump_match, schematic). It takes under 3 minutes a corner instead of 18.
+pump_match read each of its 18 levels 19 ns into a 20 ns step of one transient staircase, and at code 8 the reference holds were still moving there. At ss_hot, code 8 with x2 low, a transient held at the top level (0.67 VDD at the source) for 400 ns gave 5.0234 uA UP and 5.0260 uA DN, where the staircase had read 5.065 and 4.958 uA, so about 2% of the printed 2.007% mismatch came from the readings (pump_match decks, ss_hot, schematic). The bench now sweeps the output source in DC, with every node set from the end of a 100 ns start-up transient of the same deck, and fails when the DC current at the first level is more than 2% from the start-up's. At that first level, which the staircase had read after 200 ns, the two agree within 4e-5 in every case at every corner, and at the later levels the staircase was off by up to 1.3% at code 8 and 0.35% at code 33 at ss_hot. The bench then gave a mismatch of 0.104, 0.605 and 0.039% and a code error of 0.198, 1.533 and 0.069% at tt, ss_hot and ff_cold, against 0.826, 2.007 and 0.166% and 0.434, 2.211 and 0.111% from the staircase, with 25.37, 20.24 and 33.31 uA at code 33 as before (pump_match, schematic). It took 2.6 to 3.2 minutes a corner with the machine shared, against 18 in CI.
 
 ### DC sweep of the pumps stopped at ff_cold
 
