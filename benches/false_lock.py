@@ -12,8 +12,13 @@ PERIOD = 2.5e-9           # 400 MHz reference
 FIRST_EDGE = 0.5e-9       # first rising edge of both sources
 RELEASE_PHASE = 1.8e-9    # rst falls this long after a rising source edge, with the clock low
 PRESET_END = 2.0e-9
-STOP = 22e-9
-SETTLE = 1.5e-9           # start-up allowance after the first R0 edge in the aligned run
+# Three R0 edges (5.5, 10.5 and 15.5 ns) in both runs, and every PFD compares at least twice in
+# the aligned run's quiet window. 22 ns at 2 ps and 16.5 ns at 3 ps gave the same edges within
+# 1 ps and the same flags at ff_cold, and 5 ps stopped with "timestep too small" on ref_a at
+# 0.65 ns (false_lock, ff_cold, schematic).
+STOP = 16.5e-9
+MAX_STEP = 3e-12
+SETTLE = 1.5e-9           # start-up allowance after the first R0 edge
 SIGNALS = ["r0", "v0", "up1", "dn1", "overlap", "vctrl"]
 
 
@@ -87,7 +92,7 @@ def simulate(ctx, name, r_release, v_release):
     vectors = " ".join(f"v({signal})" for signal in SIGNALS)
     # uic starts every node at zero under the supply ramp, with the filter at its .ic level;
     # an operating point with the filter held by .ic falls into gmin stepping at ss_hot
-    control = f"tran 1p {STOP:.4g} 0 2p uic\nwrdata {wave_file} {vectors}\n"
+    control = f"tran 1p {STOP:.4g} 0 {MAX_STEP:.3g} uic\nwrdata {wave_file} {vectors}\n"
     ngspice.run(ctx, name, body(ctx.vdd, r_release, v_release), control)
     path = ctx.workdir / wave_file
     if not path.exists():
@@ -105,6 +110,19 @@ def offset(time, waves, half):
     v_edges = crossings(time, waves["v0"], half, True)
     delays = [v - r_edges[r_edges <= v][-1] for v in v_edges if np.any(r_edges <= v)]
     return (float(np.mean(delays)) if delays else float("nan")), min(len(r_edges), len(v_edges))
+
+
+def overlap_raised(time, waves, half):
+    """Whether overlap goes high after the first R0 edge and SETTLE.
+
+    While the R divider is held in reset the PFDs run on a half-low input, and at ss_hot that
+    once held UP and DN high together for 1.3 ns, so overlap is judged only after the release.
+    """
+    r_edges = crossings(time, waves["r0"], half, True)
+    if len(r_edges) == 0:
+        raise ngspice.SimulationError("no R0 edge to open the overlap window")
+    window = time > r_edges[0] + SETTLE
+    return bool(np.any(waves["overlap"][window] > half))
 
 
 def main():
@@ -133,12 +151,8 @@ def main():
         raise ngspice.SimulationError(f"second-state run has V0 {second_delay * 1e12:.1f} ps from R0")
 
     # FLAGS
-    time, waves, _ = results["second_state"]
-    flagged = bool(np.any(waves["overlap"] > half))
-    time, waves, _ = results["aligned"]
-    first_r0 = crossings(time, waves["r0"], half, True)[0]
-    window = time > first_r0 + SETTLE
-    quiet = not bool(np.any(waves["overlap"][window] > half))
+    flagged = overlap_raised(*results["second_state"][:2], half)
+    quiet = not overlap_raised(*results["aligned"][:2], half)
 
     print(f"overlap_flagged = {int(flagged)}")
     print(f"overlap_quiet = {int(quiet)}")

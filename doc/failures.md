@@ -612,3 +612,23 @@ The first pulse run (code 33, x2 off, 0.5 VDD, tt, schematic) took 11.8 minutes 
 ### Offset start-up at 100 ps steps
 
 With a 100 ps limit the start-up run took 16 to 27 s against 29 to 46 s at 50 ps and ended within 0.001 mV of the same state at tt and ss_hot (0.35 and 0.65 VDD) and with the ss devices at -40 C, but at ff_cold and 0.35 VDD it stopped with "timestep too small" on node pump_x2 at 31.5 ns (start-up runs of the bench, schematic). The start-up keeps 50 ps.
+
+### Pump staircase read before the holds settled
+
+pump_match read each of its 18 levels 19 ns into a 20 ns step of one transient staircase, and at code 8 the reference holds were still moving there. At ss_hot, code 8 with x2 low, a transient held at the top level (0.67 VDD at the source) for 400 ns gave 5.0234 uA UP and 5.0260 uA DN, where the staircase had read 5.065 and 4.958 uA, so about 2% of the printed 2.007% mismatch came from the readings (pump_match decks, ss_hot, schematic). The bench now sweeps the output source in DC, with every node set from the end of a 100 ns start-up transient of the same deck, and fails when the DC current at the first level is more than 2% from the start-up's. At that first level, which the staircase had read after 200 ns, the two agree within 4e-5 in every case at every corner, and at the later levels the staircase was off by up to 1.3% at code 8 and 0.35% at code 33 at ss_hot. The bench then gave a mismatch of 0.104, 0.605 and 0.039% and a code error of 0.198, 1.533 and 0.069% at tt, ss_hot and ff_cold, against 0.826, 2.007 and 0.166% and 0.434, 2.211 and 0.111% from the staircase, with 25.37, 20.24 and 33.31 uA at code 33 as before (pump_match, schematic). It took 2.6 to 3.2 minutes a corner with the machine shared, against 18 in CI.
+
+### DC sweep of the pumps stopped at ff_cold
+
+Set from the start-up, the DC sweep at ff_cold converged at its first level and then stopped with "Transient op failed, timestep too small" at 0.316 V of the source, in the case of code 8 with x2 low and UP on (pump_match, ff_cold, schematic). A sweep in quarter steps stopped earlier, at 0.305 V, and 1 pS from every node to ground (.option rshunt) with 1000 iterations a point got to 0.375 V. With 10 pS the sweep ran through in 1.5 s and read the staircase's currents within 0.1%. The nodes between the two switches of an off DAC bit barely conduct at -40 C, as in the pump noise deck. The shunt moves under 8 pA a node, about 2e-6 of the current at code 8.
+
+### Overlap runs at a 5 ps step limit
+
+false_lock's two runs of 22 ns at a 2 ps limit took 6.7 to 6.8 minutes a corner in CI. At 5 ps the aligned run stopped with "timestep too small" on node ref_a at 0.65 ns at ff_cold. At 3 ps and 16.5 ns, which still holds three R0 edges in each run, both runs gave the R0, V0 and overlap edges of the 2 ps runs within 1 ps, V0 0.72 and 0.76 ps from R0 in the aligned run against 0.70 and 0.78 ps, and the same flags at ff_cold and tt (false_lock, schematic).
+
+### Overlap raised before the release at ss_hot
+
+At 3 ps steps at ss_hot, UP and DN of pump 1 stayed high together from 1.84 to 3.16 ns in both runs, while the R quad_divider was still held in reset and the PFDs ran on its half-low outputs, and overlap went high at 2.98 ns. The 2 ps runs had them high together for 0.17 ns there (false_lock, ss_hot, schematic). The second-state run judged its flag over the whole run, so that pulse alone would have met the row. Both flags are now judged over the same window, from SETTLE after the first R0 edge, where the second state raises overlap once every 200 MHz period and true lock leaves it low. The runs of every corner at 2 and 3 ps give the same two flags in that window.
+
+### Pump start-up too short at the slow and cold crossing
+
+With the ss devices at -40 C, pump_match stopped on its settled check: at code 8 with x2 low and DN on, the DC sweep gave 4.739 uA at the first level where the 100 ns start-up had reached 5.122 uA (pump_match, ss_hot at -40 C, schematic). The bias starts later there, and a 300 ns transient of the same deck read 5.122 uA at 100 ns, 4.742 uA at 150 ns and 4.739 uA from 200 ns on, which is the DC current. A case that misses the check now starts again over 200 ns. At that crossing three cases at code 8 needed the second start-up, the bench gave a mismatch of 0.045% and a code error of 0.118%, and it took 5.2 minutes with the machine shared. At tt, ss_hot and ff_cold every case settles in the first start-up.
