@@ -4,22 +4,26 @@ import sys
 
 import numpy as np
 
-from benches import clock_path, ngspice
+from benches import clock_path, ngspice, osc
 from benches.release import reset_driver
 
-CELLS = ["ring_vco", "bias_gen", "feedback_divider", "out_buffer"]
+CELLS = osc.CELLS
 
 RATIOS = {8: (0, 0), 10: (1, 0), 12: (0, 1)}   # N: n_sel0, n_sel1
 CASES = ((0, 0.65), (15, 0.35))                 # band, control level as a share of VDD
-SKIPPED = 2                                     # clk_fb periods left out after the release
-COUNTED = 8
+# Every clk_fb period steps the counter through all of its states, and the whole sign-off run of
+# 3178280 counted N in the first ten periods after the release at tt, ss_hot and ff_cold, first
+# period included (divider_count, schematic). One period is left out and four are counted, which
+# still puts r0 edges at several phases of the count.
+SKIPPED = 1                                     # clk_fb periods left out after the release
+COUNTED = 4
 
 # RELEASE
 # The logic launches fb_reset on the falling clk_ref edge half a reference
 # period before the R0 edge that retimes it. R0 stays low until that edge, so
 # the retiming flop's master takes the release first.
 R0_PERIOD = 2 * clock_path.REF_PERIOD
-R0_RISE = 3e-9
+R0_RISE = 2e-9                  # qrst is high within 15 ps of the start (divider_count, every corner)
 RELEASE = R0_RISE - clock_path.REF_PERIOD / 2
 
 # RUN LENGTH AND STEP
@@ -27,12 +31,20 @@ RELEASE = R0_RISE - clock_path.REF_PERIOD / 2
 # the ring frequency that it showed. They set only the run's length and step,
 # never a figure. A case whose run holds too few ring cycles or too few steps
 # a cycle runs once more, sized from its own frequency.
-FREQUENCY_FLOOR_GHZ = {"ss": (4.0, 0.8), "tt": (5.0, 1.2), "ff": (6.5, 1.8)}     # band 0, band 15
-FREQUENCY_CEILING_GHZ = {"ss": (7.5, 1.8), "tt": (10.0, 2.6), "ff": (12.5, 3.6)}
+# Band 0 ran at 5.84, 7.47 and 9.17 GHz at ss_hot, tt and ff_cold in the sign-off run of 3178280
+# (divider_count, schematic), so its guesses sit about 20% either side of those.
+FREQUENCY_FLOOR_GHZ = {"ss": (4.8, 0.8), "tt": (6.2, 1.2), "ff": (7.6, 1.8)}     # band 0, band 15
+FREQUENCY_CEILING_GHZ = {"ss": (7.0, 1.8), "tt": (9.0, 2.6), "ff": (11.0, 3.6)}
 STEPS_PER_CYCLE = 50
 LEAST_STEPS_PER_CYCLE = 40
-LONGEST_STEP = 4e-12             # as in the osc bench, where longer steps stall on slow bands
 LENGTH_MARGIN = 1.05
+
+# The step limit binds on the slow band only, where the BSIM-CMG devices stall the step on vctrl
+# at a limit that moves with the corner. On band 15, N = 8, 8 ps ran 30 ns at ss_hot and stopped
+# at 4.4 ns at tt, 6 ps ran 30 ns at tt and stopped at once at ff_cold, and 5 ps stopped at 5.4 ns
+# at ff_cold (divider_count deck, schematic). A run that stops so is run again at the next limit
+# down, and the band keeps the limit that ran.
+STEP_LIMITS = (8e-12, 6e-12, 4e-12)
 
 
 # COUNTING
@@ -84,52 +96,25 @@ def worst_error(counts, ratio, skipped=SKIPPED, counted=COUNTED):
 
 
 def window_cycles(ratio):
-    # one period more than the skipped and counted ones, so that the first
-    # clk_fb edge may come up to N ring cycles after the release
-    return (SKIPPED + COUNTED + 1) * ratio
+    # Half a period more than the skipped and counted ones, so that the first clk_fb edge may come
+    # up to N/2 ring cycles after the release. It came 1 or 2 cycles after it in the sign-off run of
+    # 3178280 (divider_count, every corner, schematic), and a later one leaves a counted period
+    # out, which reads as a miscount.
+    return (SKIPPED + COUNTED) * ratio + ratio // 2
 
 
 # DECK
 
 def circuit(ctx, band, level, ratio):
     vdd = ctx.vdd
-    lines = [
-        ".options method=trap",
-        f"Vsupply vdd 0 {vdd}",
-        "",
-        "* CONTROL VOLTAGE AND BAND CODE",
-        f"Vcontrol control_drive 0 {level * vdd:.6f}",
-        "Rcontrol control_drive vctrl 1k",
-        f"Cfilter vctrl 0 {{0.29p*cap_scale}} ic={level * vdd:.6f}",
-    ]
-    for bit in range(4):
-        lines += [f"Vband{bit} band{bit}_drive 0 {vdd if band >> bit & 1 else 0}",
-                  f"Rband{bit} band{bit}_drive band{bit} 1k"]
-    lines += [
-        "",
-        "* RING, BIAS AND LOADS",
-        "Xbias pb0 pb1 pb2 pb3 vdd 0 bias_gen",
-        "Xring vctrl band0 band1 band2 band3 ck ckb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring_vco",
-        "Xdivider ck n_sel0 n_sel1 fb_reset r0 fb fbb qrst vdd 0 feedback_divider",
-        "Xbuffer ckb clk_out vdd 0 out_buffer",
-        "Cclock_tree clk_out 0 40f",
-        "Cfb fb 0 1f",
-        "Cfbb fbb 0 1f",
-        "",
-        "* RATIO SELECT",
-    ]
+    pins = ["* RATIO SELECT"]
     for net, value in zip(("n_sel0", "n_sel1"), RATIOS[ratio]):
-        lines.append(clock_path.dc_pin(net, value, vdd).rstrip())
-    lines += ["", "* R0 AND RELEASE"]
-    lines.append(clock_path.ck_driver("r0", 1 / R0_PERIOD, vdd, delay=R0_RISE).strip())
-    lines.append(reset_driver("", RELEASE, vdd).strip())
-    lines.append("")
-    for net in ("ck", "ckb", "clk_out", "fb", "fbb", "qrst"):
-        lines.append(f"Cwire_{net} {net} 0 {{wire_cap}}")
-    # as the osc bench, the ring starts from a snapshot of a running ring and skips the operating point
-    snapshot = " ".join(f"v(ph{m})={vdd if m in (0, 5, 6, 7) else 0}" for m in range(8))
-    lines.append(f".ic {snapshot}")
-    return "\n".join(lines) + "\n"
+        pins.append(clock_path.dc_pin(net, value, vdd).rstrip())
+    pins += ["", "* R0 AND RELEASE"]
+    pins.append(clock_path.ck_driver("r0", 1 / R0_PERIOD, vdd, delay=R0_RISE).strip())
+    pins.append(reset_driver("", RELEASE, vdd).strip())
+    pins.append("")
+    return osc.circuit(ctx, band, level, pins) + osc.running_snapshot(vdd)
 
 
 def case_name(band, ratio):
@@ -152,8 +137,8 @@ def load_run(path, names):
     return clock_path.load_table(path, names)
 
 
-def run_case(ctx, band, level, ratio, stop, step):
-    name = case_name(band, ratio)
+def run_case(ctx, band, level, ratio, stop, step, name=None):
+    name = name or case_name(band, ratio)
     vectors = "v(ck) v(fb) v(qrst)"
     control = (f"set wr_singlescale\nset wr_vecnames\nsave {vectors}\n"
                f"tran {step:.4g} {stop:.4g} 0 {step:.4g} uic\nwrdata {name}.txt {vectors}\n")
@@ -179,8 +164,28 @@ def ring_frequency(ring_edges, start):
     return (after.size - 1) / (after[-1] - after[0])
 
 
-def measure_case(ctx, band, level, ratio, frequency=None):
-    """Counts of the case's clk_fb periods and the ring frequency seen, from one run or two.
+def run_limited(ctx, band, level, ratio, stop, cycle_step, limits):
+    """run_case at the first of the step limits under which it runs through.
+
+    Returns the run's edges, its step and the limits from the one that ran on. Only a stalled run
+    whose step a later limit would cut goes on to that limit."""
+    for index, limit in enumerate(limits):
+        step = min(cycle_step, limit)
+        name = case_name(band, ratio) if index == 0 else f"{case_name(band, ratio)}_{limit * 1e12:.0f}ps"
+        try:
+            return run_case(ctx, band, level, ratio, stop, step, name), step, limits[index:]
+        except ngspice.SimulationError as error:
+            stalled = "timestep too small" in str(error).lower()
+            later = limits[index + 1:]
+            if not stalled or not later or later[0] >= step:
+                raise
+            print(f"# {name}: stopped with the time step too small at a {limit * 1e12:.0f} ps limit")
+    raise ngspice.SimulationError(f"{case_name(band, ratio)}: no step limit to run at")
+
+
+def measure_case(ctx, band, level, ratio, frequency=None, limits=STEP_LIMITS):
+    """Counts of the case's clk_fb periods, the ring frequency seen, the runs taken and the step
+    limits left, from one run or two.
 
     Without a frequency, the run is sized from the corner's guesses.
     """
@@ -189,20 +194,20 @@ def measure_case(ctx, band, level, ratio, frequency=None):
         process = ctx.corner["process"]
         column = 0 if band == CASES[0][0] else 1
         stop = R0_RISE + cycles / (FREQUENCY_FLOOR_GHZ[process][column] * 1e9)
-        step = min(1 / (STEPS_PER_CYCLE * FREQUENCY_CEILING_GHZ[process][column] * 1e9), LONGEST_STEP)
+        cycle_step = 1 / (STEPS_PER_CYCLE * FREQUENCY_CEILING_GHZ[process][column] * 1e9)
     else:
         stop = R0_RISE + LENGTH_MARGIN * cycles / frequency
-        step = min(1 / (STEPS_PER_CYCLE * frequency), LONGEST_STEP)
+        cycle_step = 1 / (STEPS_PER_CYCLE * frequency)
 
     for attempt in range(2):
-        ring, divided, start = run_case(ctx, band, level, ratio, stop, step)
+        (ring, divided, start), step, limits = run_limited(ctx, band, level, ratio, stop, cycle_step, limits)
         frequency = ring_frequency(ring, start)
         enough = np.count_nonzero(ring >= start) > cycles
         fine = 1 / (frequency * step) >= LEAST_STEPS_PER_CYCLE
         if enough and fine:
-            return period_counts(ring, divided, start, cycles), frequency, attempt + 1
+            return period_counts(ring, divided, start, cycles), frequency, attempt + 1, limits
         stop = start + LENGTH_MARGIN * cycles / frequency
-        step = min(1 / (STEPS_PER_CYCLE * frequency), LONGEST_STEP)
+        cycle_step = 1 / (STEPS_PER_CYCLE * frequency)
     raise ngspice.SimulationError(f"{case_name(band, ratio)}: the rerun still holds too few ring cycles or steps")
 
 
@@ -211,8 +216,9 @@ def main(argv=None):
     total = 0
     for band, level in CASES:
         frequency = None
+        limits = STEP_LIMITS
         for ratio in RATIOS:
-            counts, frequency, runs = measure_case(ctx, band, level, ratio, frequency)
+            counts, frequency, runs, limits = measure_case(ctx, band, level, ratio, frequency, limits)
             name = case_name(band, ratio)
             missed = miscounted(counts, ratio)
             total += missed

@@ -31,8 +31,11 @@ MARGIN = 1.4
 # between the ends, and a temperature end moves a band by less than a quarter.
 KNOWN_MARGIN = 1.1
 TEMPERATURE_MARGIN = 1.25
+# 50 steps a period moved band 0 at 0.65 VDD by -0.2% and slope_dev_max_pct from 20.79 to 21.46%
+# for 7% fewer points, since the step limit below sets most points (osc, tt, schematic).
 STEPS_PER_PERIOD = 80
-# The BSIM-CMG devices stall the time step on slow bands above about 5 ps.
+# The BSIM-CMG devices stall the time step on vctrl above about 5 ps. With 8 ps the bottom sweep
+# stopped with "timestep too small" in bands 3 to 7 (osc, tt, schematic).
 LONGEST_STEP = 4e-12
 
 
@@ -45,19 +48,33 @@ def time_step(period):
     return min(period / STEPS_PER_PERIOD, LONGEST_STEP)
 
 
-def circuit(ctx):
+def held_pins(vdd):
+    """n_sel0, n_sel1, fb_reset and r0 held at DC, N = 12 and the divider out of reset."""
+    lines = []
+    for net, level in (("n_sel0", 0), ("n_sel1", vdd), ("fb_reset", 0), ("r0", 0)):
+        lines += [f"V{net} {net}_drive 0 {level}", f"R{net} {net}_drive {net} 1k"]
+    return lines
+
+
+def circuit(ctx, band=0, level=None, pins=None):
+    """Ring, bias, feedback divider and output buffer with their loads.
+
+    level is vctrl as a share of VDD (0.5 when not given), band the bank code, and pins the lines
+    that drive n_sel0, n_sel1, fb_reset and r0 (held_pins when not given)."""
     vdd = ctx.vdd
+    control = f"{0.5 * vdd}" if level is None else f"{level * vdd:.6f}"
     lines = [
         ".options method=trap",
         f"Vsupply vdd 0 {vdd}",
         "",
         "* CONTROL VOLTAGE AND BAND CODE",
-        f"Vcontrol control_drive 0 {0.5 * vdd}",
+        f"Vcontrol control_drive 0 {control}",
         "Rcontrol control_drive vctrl 1k",
-        f"Cfilter vctrl 0 {{0.29p*cap_scale}} ic={0.5 * vdd}",
+        f"Cfilter vctrl 0 {{0.29p*cap_scale}} ic={control}",
     ]
     for bit in range(4):
-        lines += [f"Vband{bit} band{bit}_drive 0 0", f"Rband{bit} band{bit}_drive band{bit} 1k"]
+        lines += [f"Vband{bit} band{bit}_drive 0 {vdd if band >> bit & 1 else 0}",
+                  f"Rband{bit} band{bit}_drive band{bit} 1k"]
     lines += [
         "",
         "* RING, BIAS AND REAL LOADS",
@@ -69,11 +86,16 @@ def circuit(ctx):
         "Cfb fb 0 1f",
         "Cfbb fbb 0 1f",
     ]
-    for net, level in (("n_sel0", 0), ("n_sel1", vdd), ("fb_reset", 0), ("r0", 0)):
-        lines += [f"V{net} {net}_drive 0 {level}", f"R{net} {net}_drive {net} 1k"]
+    lines += held_pins(vdd) if pins is None else ["", *pins]
     for net in ("ck", "ckb", "clk_out", "fb", "fbb", "qrst"):
         lines.append(f"Cwire_{net} {net} 0 {{wire_cap}}")
     return "\n".join(lines) + "\n"
+
+
+def running_snapshot(vdd):
+    """.ic line that starts the ring as a running ring."""
+    levels = " ".join(f"v(ph{m})={vdd if m in (0, 5, 6, 7) else 0}" for m in range(8))
+    return f".ic {levels}\n"
 
 
 def band_code(ctx, band):
@@ -106,8 +128,7 @@ def frequencies(ctx, name, points, temp=None, periods=None):
     # Every run skips the operating point (uic), which fails with the divider and the bias loop in
     # the deck. The ring starts from a snapshot of a running ring, and the filter capacitor's ic is
     # altered with each level so that vctrl is settled from the first step.
-    snapshot = " ".join(f"v(ph{m})={vdd if m in (0, 5, 6, 7) else 0}" for m in range(8))
-    body = circuit(ctx) + f".ic {snapshot}\n"
+    body = circuit(ctx) + running_snapshot(vdd)
     control = [] if temp is None else [f"option temp={temp:g}"]
     names = []
     current = None

@@ -40,20 +40,20 @@ def test_a_divide_by_ten_read_as_twelve_miscounts_every_period():
 
 def test_one_missing_clk_fb_edge_is_one_long_period():
     ring = ring_edges(200)
-    # the sixth clk_fb edge is lost, so the fifth period holds 2 N cycles and the last one no longer comes
-    counts = divider_count.period_counts(ring, divided_edges(ring, 8, missing=(5,)), START,
+    # the fourth clk_fb edge is lost, so the third period holds 2 N cycles and the last one no longer comes
+    counts = divider_count.period_counts(ring, divided_edges(ring, 8, missing=(3,)), START,
                                          divider_count.window_cycles(8))
-    assert counts == [8, 8, 8, 8, 16, 8, 8, 8, 8]
+    assert counts == [8, 8, 16, 8]
     assert divider_count.miscounted(counts, 8) == 2
     assert divider_count.worst_error(counts, 8) == 8
 
 
 def test_one_extra_clk_fb_edge_splits_a_period():
     ring = ring_edges(200)
-    extra = divided_edges(ring, 10)[4] + 5 * RING_PERIOD
+    extra = divided_edges(ring, 10)[2] + 5 * RING_PERIOD
     counts = divider_count.period_counts(ring, divided_edges(ring, 10, extra=(extra,)), START,
                                          divider_count.window_cycles(10))
-    assert counts[4:6] == [5, 5]
+    assert counts == [10, 10, 5, 5, 10, 10]
     assert divider_count.miscounted(counts, 10) == 2
     assert abs(divider_count.worst_error(counts, 10)) == 5
 
@@ -61,11 +61,11 @@ def test_one_extra_clk_fb_edge_splits_a_period():
 def test_skipped_periods_do_not_count():
     ring = ring_edges(200)
     # a short first period after the release, then the right count
-    divided = divided_edges(ring, 8)
-    divided = np.sort(np.append(divided, divided[0] + 3 * RING_PERIOD))
+    divided = np.append(ring[0] + 25e-12, divided_edges(ring, 8))
     counts = divider_count.period_counts(ring, divided, START, divider_count.window_cycles(8))
-    assert counts[:2] == [3, 5]
+    assert counts[:2] == [3, 8]
     assert divider_count.miscounted(counts, 8) == 0
+    assert divider_count.miscounted(counts, 8, skipped=0) == 1
 
 
 def test_counts_start_at_the_release():
@@ -87,8 +87,8 @@ def test_a_dead_divider_is_every_period_miscounted_not_zero():
 def test_periods_beyond_the_window_are_left_out():
     ring = ring_edges(400)
     counts = divider_count.period_counts(ring, divided_edges(ring, 12), START, divider_count.window_cycles(12))
-    # 11 N cycles from the release, the first edge 3 cycles in, hold 10 whole periods
-    assert len(counts) == 10
+    # 5.5 N cycles from the release, the first edge 3 cycles in, hold 5 whole periods
+    assert len(counts) == 5
 
 
 # WORST ERROR, EITHER ORDER
@@ -106,7 +106,7 @@ def test_worst_error_in_either_order():
 # BAD INPUT
 
 def test_too_few_ring_edges_fails():
-    ring = ring_edges(50)
+    ring = ring_edges(40)
     with pytest.raises(ValueError, match="ring edges"):
         divider_count.period_counts(ring, divided_edges(ring, 8), START, divider_count.window_cycles(8))
 
@@ -167,3 +167,85 @@ def test_repeated_time_inside_the_run_fails(tmp_path):
 def test_missing_run_file_fails(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         divider_count.load_run(tmp_path / "none.txt", ["ck", "fb", "qrst"])
+
+
+# STEP LIMITS
+
+class Stalls:
+    """run_case stand-in that stops with a small time step above a given limit."""
+
+    def __init__(self, below, message="doAnalyses: TRAN:  Timestep too small; time = 4.4e-09"):
+        self.below = below
+        self.message = message
+        self.runs = []
+
+    def __call__(self, ctx, band, level, ratio, stop, step, name):
+        self.runs.append((name, step))
+        if step > self.below:
+            raise ngspice.SimulationError(f"ngspice reported '{self.message}' in {name}.log")
+        return "edges", "divided", 1e-9
+
+
+def test_stalled_run_steps_down_and_keeps_the_limit(monkeypatch):
+    stalls = Stalls(below=5e-12)
+    monkeypatch.setattr(divider_count, "run_case", stalls)
+    result, step, limits = divider_count.run_limited(None, 15, 0.35, 8, 80e-9, 13e-12, (8e-12, 6e-12, 4e-12))
+    assert step == 4e-12
+    assert limits == (4e-12,)
+    assert [name for name, _ in stalls.runs] == ["b15_n08", "b15_n08_6ps", "b15_n08_4ps"]
+    assert result == ("edges", "divided", 1e-9)
+
+
+def test_first_limit_that_runs_is_kept(monkeypatch):
+    stalls = Stalls(below=7e-12)
+    monkeypatch.setattr(divider_count, "run_case", stalls)
+    _, step, limits = divider_count.run_limited(None, 15, 0.35, 8, 80e-9, 13e-12, (8e-12, 6e-12, 4e-12))
+    assert (step, limits) == (6e-12, (6e-12, 4e-12))
+
+
+def test_stall_at_the_last_limit_fails(monkeypatch):
+    monkeypatch.setattr(divider_count, "run_case", Stalls(below=1e-12))
+    with pytest.raises(ngspice.SimulationError, match="Timestep too small"):
+        divider_count.run_limited(None, 15, 0.35, 8, 80e-9, 13e-12, (8e-12, 4e-12))
+
+
+def test_stall_under_the_limit_is_not_retried(monkeypatch):
+    # a 2.5 ps step that the ring frequency set, not the limit, stalls: a smaller limit cannot help
+    stalls = Stalls(below=1e-12)
+    monkeypatch.setattr(divider_count, "run_case", stalls)
+    with pytest.raises(ngspice.SimulationError):
+        divider_count.run_limited(None, 0, 0.65, 8, 20e-9, 2.5e-12, (8e-12, 4e-12))
+    assert len(stalls.runs) == 1
+
+
+def test_other_failures_are_not_retried(monkeypatch):
+    stalls = Stalls(below=1e-12, message="Error: measure out of interval")
+    monkeypatch.setattr(divider_count, "run_case", stalls)
+    with pytest.raises(ngspice.SimulationError, match="out of interval"):
+        divider_count.run_limited(None, 15, 0.35, 8, 80e-9, 13e-12, (8e-12, 4e-12))
+    assert len(stalls.runs) == 1
+
+
+# SHARED DECK
+
+def test_deck_is_the_osc_circuit_with_the_release():
+    class Corner:
+        vdd = 0.7
+
+    text = divider_count.circuit(Corner(), 15, 0.35, 10)
+    assert "Vband3 band3_drive 0 0.7" in text and "Vband0 band0_drive 0 0.7" in text
+    assert "Vcontrol control_drive 0 0.245000" in text
+    assert "Vn_sel0 n_sel0_src 0 0.7" in text and "Vn_sel1 n_sel1_src 0 0\n" in text
+    assert "Vrst rst_src 0 PWL(0 0.7 7.500000e-10 0.7" in text
+    assert text.count("feedback_divider") == 1 and text.count("ring_vco") == 1
+    assert "Vfb_reset" not in text and "Vr0 r0_drive" not in text
+    assert text.rstrip().endswith("v(ph7)=0.7")
+
+
+def test_stall_under_the_first_limit_goes_on_to_a_smaller_one(monkeypatch):
+    # 7.7 ps from the frequency guess, under the 8 ps limit, stalls; 6 ps still cuts it
+    stalls = Stalls(below=6.5e-12)
+    monkeypatch.setattr(divider_count, "run_case", stalls)
+    _, step, limits = divider_count.run_limited(None, 15, 0.35, 8, 80e-9, 7.7e-12, (8e-12, 6e-12, 4e-12))
+    assert (step, limits) == (6e-12, (6e-12, 4e-12))
+    assert [step for _, step in stalls.runs] == [7.7e-12, 6e-12]

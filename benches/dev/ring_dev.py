@@ -40,11 +40,6 @@ def circuit(ctx, scale=None, release=None):
     return text + f"Vring vring 0 {ctx.vdd}\n"
 
 
-def snapshot(vdd):
-    levels = " ".join(f"v(ph{m})={vdd if m in (0, 5, 6, 7) else 0}" for m in range(8))
-    return f".ic {levels}\n"
-
-
 def points(ctx, plan, scale=None):
     """Frequency (GHz) and ring supply current (A) at each (band, share of VDD)."""
     vdd = ctx.vdd
@@ -64,7 +59,7 @@ def points(ctx, plan, scale=None):
             f"meas tran iring_{index} avg i(vring) from=first_{index} to=last_{index}",
         ]
         names += [f"first_{index}", f"last_{index}", f"iring_{index}"]
-    log = ngspice.run(ctx, "ring_points", circuit(ctx, scale) + snapshot(vdd), "\n".join(control))
+    log = ngspice.run(ctx, "ring_points", circuit(ctx, scale) + osc.running_snapshot(vdd), "\n".join(control))
     found = ngspice.measures(log, names)
     result = []
     for index in range(len(plan)):
@@ -148,7 +143,7 @@ def ring_taps(ctx, band, share, n, name, scale=None):
         f"tran {STEP} {stop:.4g} 0 {min(osc.time_step(period), 2e-12):.4g} uic",
         f"wrdata {name}.txt v(ph0) v(ph4) v(ck) v(ckb) v(fb) v(clk_out)",
     ]
-    ngspice.run(ctx, name, circuit(ctx, scale, RELEASE) + snapshot(vdd), "\n".join(control))
+    ngspice.run(ctx, name, circuit(ctx, scale, RELEASE) + osc.running_snapshot(vdd), "\n".join(control))
     table = load_table(ctx.workdir / f"{name}.txt", ["ph0", "ph4", "ck", "ckb", "fb", "clk_out"])
     time = table["t"]
     ratio = divider_ratio(time, table["ck"], table["fb"], vdd, start)
