@@ -18,7 +18,10 @@ TARGETS = (3.2, 4.0, 4.8)
 TEMPERATURE_ENDS = (-40.0, 125.0)
 PERIODS = 3                   # periods averaged per point
 SETTLE_PERIODS = 2
-START_PERIODS = 10
+# From both equal-node states the ring swung rail to rail in every guess period from the first, at
+# bands 0 and 15 and both ends of the range (start deck with its waveforms, ss_hot, schematic). Six
+# periods leave two for a latched ring to fall still ahead of the four that the swing is read over.
+START_PERIODS = 6
 IMBALANCE = 0.002             # V between the two nodes of a stage at the start
 
 # RUN LENGTH
@@ -31,8 +34,12 @@ MARGIN = 1.4
 # between the ends, and a temperature end moves a band by less than a quarter.
 KNOWN_MARGIN = 1.1
 TEMPERATURE_MARGIN = 1.25
-# 50 steps a period moved band 0 at 0.65 VDD by -0.2% and slope_dev_max_pct from 20.79 to 21.46%
-# for 7% fewer points, since the step limit below sets most points (osc, tt, schematic).
+# A band's top runs 1.53 to 1.59 times its bottom at every corner (osc, sign-off run of 3178280,
+# schematic). The top's run is sized for a top 1.25 times its bottom, which still measures a top
+# as slow as its bottom, and a slower one fails a measure. Its time step stays sized by the bottom.
+TOP_RISE = 1.25
+# 50 steps a period gave 7% fewer points, since the limit below sets most of them, and moved
+# slope_dev_max_pct from 20.79 to 21.46% (osc, tt, schematic).
 STEPS_PER_PERIOD = 80
 # The BSIM-CMG devices stall the time step on vctrl above about 5 ps. With 8 ps the bottom sweep
 # stopped with "timestep too small" in bands 3 to 7 (osc, tt, schematic).
@@ -49,7 +56,7 @@ def time_step(period):
 
 
 def held_pins(vdd):
-    """n_sel0, n_sel1, fb_reset and r0 held at DC, N = 12 and the divider out of reset."""
+    """n_sel0, n_sel1, fb_reset and r0 held at DC: N = 12, fb_reset and r0 low."""
     lines = []
     for net, level in (("n_sel0", 0), ("n_sel1", vdd), ("fb_reset", 0), ("r0", 0)):
         lines += [f"V{net} {net}_drive 0 {level}", f"R{net} {net}_drive {net} 1k"]
@@ -57,7 +64,7 @@ def held_pins(vdd):
 
 
 def circuit(ctx, band=0, level=None, pins=None):
-    """Ring, bias, feedback divider and output buffer with their loads.
+    """Ring with the feedback divider and the output buffer as its loads.
 
     level is vctrl as a share of VDD (0.5 when not given), band the bank code, and pins the lines
     that drive n_sel0, n_sel1, fb_reset and r0 (held_pins when not given)."""
@@ -77,8 +84,7 @@ def circuit(ctx, band=0, level=None, pins=None):
                   f"Rband{bit} band{bit}_drive band{bit} 1k"]
     lines += [
         "",
-        "* RING, BIAS AND REAL LOADS",
-        "Xbias pb0 pb1 pb2 pb3 vdd 0 bias_gen",
+        "* RING AND REAL LOADS",
         "Xring vctrl band0 band1 band2 band3 ck ckb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring_vco",
         "Xdivider ck n_sel0 n_sel1 fb_reset r0 fb fbb qrst vdd 0 feedback_divider",
         "Xbuffer ckb clk_out vdd 0 out_buffer",
@@ -117,16 +123,17 @@ def check_temperature(log, temp, runs):
         raise ngspice.SimulationError(f"asked for {runs} runs at {temp} C, the log shows {seen}")
 
 
-def frequencies(ctx, name, points, temp=None, periods=None):
+def frequencies(ctx, name, points, temp=None, periods=None, rise=1.0):
     """Frequency in GHz at each (band, level) point, from one deck.
 
     periods gives each point's expected period in seconds, margin included, and defaults to the
-    band's guess. With temp, the deck runs at that temperature through option temp after the
-    corner's header, and the log must show it for every run."""
+    band's guess. The run holds the periods divided by rise, with the time step of the periods.
+    With temp, the deck runs at that temperature through option temp after the corner's header,
+    and the log must show it for every run."""
     vdd = ctx.vdd
     half = vdd / 2
-    # Every run skips the operating point (uic), which fails with the divider and the bias loop in
-    # the deck. The ring starts from a snapshot of a running ring, and the filter capacitor's ic is
+    # Every run skips the operating point (uic), which failed with the divider and the bias
+    # generator in the deck. The ring starts from a snapshot of a running ring, and the filter capacitor's ic is
     # altered with each level so that vctrl is settled from the first step.
     body = circuit(ctx) + running_snapshot(vdd)
     control = [] if temp is None else [f"option temp={temp:g}"]
@@ -137,7 +144,7 @@ def frequencies(ctx, name, points, temp=None, periods=None):
         # The settling time stays at the band's guess: a ring started from its snapshot needs
         # it whatever its period.
         settle = SETTLE_PERIODS * period_guess(ctx, band)
-        stop = settle + (PERIODS + 1.5) * period
+        stop = settle + (PERIODS + 1.5) * period / rise
         if band != current:
             control += band_code(ctx, band)
             current = band
@@ -169,10 +176,8 @@ def sweep(ctx):
     at every level."""
     bottom, top = ENDS
     table = frequencies(ctx, "osc_bottom", [(band, bottom) for band in BANDS])
-    # A top far slower than its bottom overruns the run and fails a measure, and one a little
-    # slower fails the rise check in figures.
     periods = {(band, top): KNOWN_MARGIN / (table[band, bottom] * 1e9) for band in BANDS}
-    table.update(frequencies(ctx, "osc_top", list(periods), periods=periods))
+    table.update(frequencies(ctx, "osc_top", list(periods), periods=periods, rise=TOP_RISE))
     near = [band for band in BANDS if touches_target((table[band, bottom], table[band, top]))]
     periods = {}
     for band in near:

@@ -251,3 +251,66 @@ def test_table_with_a_blank_end_fails(tmp_path):
     (tmp_path / "tuning.csv").write_text("\n".join(text) + "\n")
     with pytest.raises(ValueError):
         plot_tuning.read_table(tmp_path)
+
+
+# DECK AND RUN LENGTH
+class Context:
+    vdd = 0.7
+    corner = {"process": "tt"}
+
+
+def test_default_circuit_holds_the_divider_at_n12():
+    text = osc.circuit(Context())
+    assert "Vcontrol control_drive 0 0.35\n" in text and "ic=0.35\n" in text
+    assert all(f"Vband{bit} band{bit}_drive 0 0\n" in text for bit in range(4))
+    assert "Vn_sel1 n_sel1_drive 0 0.7\n" in text and "Vn_sel0 n_sel0_drive 0 0\n" in text
+    assert "Vr0 r0_drive 0 0\n" in text and "Vfb_reset fb_reset_drive 0 0\n" in text
+    assert text.count(" vdd 0 ring_vco") == 1 and "bias_gen" not in text
+
+
+def test_circuit_takes_band_level_and_pins():
+    text = osc.circuit(Context(), band=5, level=0.4, pins=["Vn_sel0 n_sel0 0 0.7"])
+    assert "Vband0 band0_drive 0 0.7" in text and "Vband2 band2_drive 0 0.7" in text
+    assert "Vband1 band1_drive 0 0\n" in text and "Vband3 band3_drive 0 0\n" in text
+    assert "Vcontrol control_drive 0 0.280000" in text and "ic=0.280000" in text
+    assert "Vn_sel0 n_sel0 0 0.7" in text and "Vr0" not in text and "Vfb_reset" not in text
+
+
+def fake_run(runs, frequency_ghz):
+    """ngspice.run stand-in that records the control text and reads PERIODS periods at frequency_ghz."""
+    def run(ctx, name, body, control):
+        runs.append(control)
+        period = 1 / (frequency_ghz * 1e9)
+        names = [line.split()[2] for line in control.splitlines() if line.startswith("meas")]
+        values = [f"{name} = {1e-9 + (0 if name.startswith('first') else osc.PERIODS * period):.12e}"
+                  for name in names]
+        return "\n".join(values) + "\n"
+    return run
+
+
+def test_top_run_is_shorter_by_its_rise_and_keeps_its_step(monkeypatch):
+    runs = []
+    monkeypatch.setattr(osc.ngspice, "run", fake_run(runs, 7.0))
+    period = 233e-12
+    table = osc.frequencies(Context(), "top", [(0, 0.65)], periods={(0, 0.65): period}, rise=1.25)
+    assert table[0, 0.65] == pytest.approx(7.0)
+    tran = [line for line in runs[0].splitlines() if line.startswith("tran")][0].split()
+    settle = 2 * 0.17e-9 * 1.4
+    assert float(tran[1]) == pytest.approx(period / 80, rel=1e-3)
+    assert float(tran[2]) == pytest.approx(settle + 4.5 * period / 1.25, rel=1e-3)
+
+
+def test_bottom_run_spans_its_guess(monkeypatch):
+    runs = []
+    monkeypatch.setattr(osc.ngspice, "run", fake_run(runs, 1.5))
+    osc.frequencies(Context(), "bottom", [(15, 0.35)])
+    tran = [line for line in runs[0].splitlines() if line.startswith("tran")][0].split()
+    guess = 0.17e-9 * (1 + 0.16 * 15) * 1.4
+    assert float(tran[1]) == pytest.approx(4e-12)
+    assert float(tran[2]) == pytest.approx(6.5 * guess, rel=1e-3)
+
+
+def test_failed_measure_stops_the_sweep(monkeypatch):
+    monkeypatch.setattr(osc.ngspice, "run", lambda ctx, name, body, control: "first_b00_l65 = 1e-09\nlast_b00_l65 = failed\n")
+    with pytest.raises(ngspice.SimulationError):
+        osc.frequencies(Context(), "top", [(0, 0.65)], periods={(0, 0.65): 233e-12}, rise=1.25)
