@@ -169,17 +169,20 @@ def run_limited(ctx, band, level, ratio, stop, cycle_step, limits):
 
     Returns the run's edges, its step and the limits from the one that ran on. Only a stalled run
     whose step a later limit would cut goes on to that limit."""
+    tried = None
     for index, limit in enumerate(limits):
         step = min(cycle_step, limit)
-        name = case_name(band, ratio) if index == 0 else f"{case_name(band, ratio)}_{limit * 1e12:.0f}ps"
+        if tried is not None and step >= tried:
+            continue
+        name = case_name(band, ratio) if tried is None else f"{case_name(band, ratio)}_{limit * 1e12:.0f}ps"
         try:
             return run_case(ctx, band, level, ratio, stop, step, name), step, limits[index:]
         except ngspice.SimulationError as error:
             stalled = "timestep too small" in str(error).lower()
-            later = limits[index + 1:]
-            if not stalled or not later or later[0] >= step:
+            if not stalled or all(later >= step for later in limits[index + 1:]):
                 raise
-            print(f"# {name}: stopped with the time step too small at a {limit * 1e12:.0f} ps limit")
+            print(f"# {name}: stopped with the time step too small at a {step * 1e12:.2g} ps step")
+        tried = step
     raise ngspice.SimulationError(f"{case_name(band, ratio)}: no step limit to run at")
 
 

@@ -249,3 +249,12 @@ def test_stall_under_the_first_limit_goes_on_to_a_smaller_one(monkeypatch):
     _, step, limits = divider_count.run_limited(None, 15, 0.35, 8, 80e-9, 7.7e-12, (8e-12, 6e-12, 4e-12))
     assert (step, limits) == (6e-12, (6e-12, 4e-12))
     assert [step for _, step in stalls.runs] == [7.7e-12, 6e-12]
+
+
+def test_stall_between_limits_skips_the_one_that_does_not_cut_the_step(monkeypatch):
+    # 5.56 ps from the frequency guess stalls; 6 ps would not cut it, 4 ps does
+    stalls = Stalls(below=5e-12)
+    monkeypatch.setattr(divider_count, "run_case", stalls)
+    _, step, limits = divider_count.run_limited(None, 15, 0.35, 8, 30e-9, 5.56e-12, (8e-12, 6e-12, 4e-12))
+    assert (step, limits) == (4e-12, (4e-12,))
+    assert stalls.runs == [("b15_n08", 5.56e-12), ("b15_n08_4ps", 4e-12)]
