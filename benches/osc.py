@@ -41,9 +41,13 @@ TOP_RISE = 1.25
 # 50 steps a period gave 7% fewer points, since the limit below sets most of them, and moved
 # slope_dev_max_pct from 20.79 to 21.46% (osc, tt, schematic).
 STEPS_PER_PERIOD = 80
-# The BSIM-CMG devices stall the time step on vctrl above about 5 ps. With 8 ps the bottom sweep
-# stopped with "timestep too small" in bands 3 to 7 (osc, tt, schematic).
+# The BSIM-CMG devices stall the time step on vctrl above a limit that moves with the corner. With
+# 8 ps the bottom sweep stopped with "timestep too small" in bands 3 to 7 at tt (osc, schematic).
+# In the divider_count deck on band 15, 8 ps ran at ss_hot, 6 ps at tt, and only 4 ps at ff_cold
+# (schematic). The start check and other benches keep LONGEST_STEP. A sweep deck that stops so
+# runs again at the next limit of its process.
 LONGEST_STEP = 4e-12
+SWEEP_LIMITS = {"ss": (8e-12, LONGEST_STEP), "tt": (6e-12, LONGEST_STEP), "ff": (LONGEST_STEP,)}
 
 
 def period_guess(ctx, band):
@@ -51,8 +55,8 @@ def period_guess(ctx, band):
     return FASTEST_PERIOD[process] * (1 + BAND_STEP[process] * band) * MARGIN
 
 
-def time_step(period):
-    return min(period / STEPS_PER_PERIOD, LONGEST_STEP)
+def time_step(period, longest=LONGEST_STEP):
+    return min(period / STEPS_PER_PERIOD, longest)
 
 
 def held_pins(vdd):
@@ -133,31 +137,43 @@ def frequencies(ctx, name, points, temp=None, periods=None, rise=1.0):
     vdd = ctx.vdd
     half = vdd / 2
     # Every run skips the operating point (uic), which failed with the divider and the bias
-    # generator in the deck. The ring starts from a snapshot of a running ring, and the filter capacitor's ic is
-    # altered with each level so that vctrl is settled from the first step.
+    # generator in the deck. The ring starts from a snapshot of a running ring, and the filter
+    # capacitor's ic is altered with each level so that vctrl is settled from the first step.
     body = circuit(ctx) + running_snapshot(vdd)
-    control = [] if temp is None else [f"option temp={temp:g}"]
-    names = []
-    current = None
-    for band, level in points:
-        period = period_guess(ctx, band) if periods is None else periods[band, level]
-        # The settling time stays at the band's guess: a ring started from its snapshot needs
-        # it whatever its period.
-        settle = SETTLE_PERIODS * period_guess(ctx, band)
-        stop = settle + (PERIODS + 1.5) * period / rise
-        if band != current:
-            control += band_code(ctx, band)
-            current = band
-        point = point_name(band, level)
-        control += [
-            f"alter vcontrol dc={level * vdd:.6f}",
-            f"alter cfilter ic={level * vdd:.6f}",
-            f"tran {time_step(period):.4g} {stop:.4g} uic",
-            f"meas tran first_{point} when v(ph0)={half} rise=1 td={settle:.4g}",
-            f"meas tran last_{point} when v(ph0)={half} rise={PERIODS + 1} td={settle:.4g}",
-        ]
-        names += [f"first_{point}", f"last_{point}"]
-    log = ngspice.run(ctx, name, body, "\n".join(control))
+    names = [f"{edge}_{point_name(band, level)}" for band, level in points for edge in ("first", "last")]
+
+    def control(longest):
+        lines = [] if temp is None else [f"option temp={temp:g}"]
+        current = None
+        for band, level in points:
+            period = period_guess(ctx, band) if periods is None else periods[band, level]
+            # The settling time stays at the band's guess: a ring started from its snapshot needs
+            # it whatever its period.
+            settle = SETTLE_PERIODS * period_guess(ctx, band)
+            stop = settle + (PERIODS + 1.5) * period / rise
+            if band != current:
+                lines += band_code(ctx, band)
+                current = band
+            point = point_name(band, level)
+            lines += [
+                f"alter vcontrol dc={level * vdd:.6f}",
+                f"alter cfilter ic={level * vdd:.6f}",
+                f"tran {time_step(period, longest):.4g} {stop:.4g} uic",
+                f"meas tran first_{point} when v(ph0)={half} rise=1 td={settle:.4g}",
+                f"meas tran last_{point} when v(ph0)={half} rise={PERIODS + 1} td={settle:.4g}",
+            ]
+        return "\n".join(lines)
+
+    limits = SWEEP_LIMITS[ctx.corner["process"]]
+    for index, longest in enumerate(limits):
+        deck = name if index == 0 else f"{name}_{longest * 1e12:.0f}ps"
+        try:
+            log = ngspice.run(ctx, deck, body, control(longest))
+            break
+        except ngspice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or index == len(limits) - 1:
+                raise
+            print(f"# {deck}: stopped with the time step too small at a {longest * 1e12:.0f} ps limit")
     if temp is not None:
         check_temperature(log, temp, len(points))
     found = ngspice.measures(log, names)

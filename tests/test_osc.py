@@ -306,8 +306,62 @@ def test_bottom_run_spans_its_guess(monkeypatch):
     osc.frequencies(Context(), "bottom", [(15, 0.35)])
     tran = [line for line in runs[0].splitlines() if line.startswith("tran")][0].split()
     guess = 0.17e-9 * (1 + 0.16 * 15) * 1.4
-    assert float(tran[1]) == pytest.approx(4e-12)
+    assert float(tran[1]) == pytest.approx(6e-12)
     assert float(tran[2]) == pytest.approx(6.5 * guess, rel=1e-3)
+
+
+def stalling_run(runs, stalls, frequency_ghz=1.5):
+    """fake_run that stops with the time step too small on its first `stalls` decks."""
+    inner = fake_run([], frequency_ghz)
+
+    def run(ctx, name, body, control):
+        runs.append((name, [line for line in control.splitlines() if line.startswith("tran")][0]))
+        if len(runs) <= stalls:
+            raise ngspice.SimulationError("ngspice reported 'doAnalyses: TRAN:  Timestep too small; "
+                                          "time = 1.26e-09' in osc_bottom.log")
+        return inner(ctx, name, body, control)
+    return run
+
+
+def test_stalled_sweep_runs_again_at_four_ps(monkeypatch):
+    runs = []
+    monkeypatch.setattr(osc.ngspice, "run", stalling_run(runs, 1))
+    table = osc.frequencies(Context(), "osc_bottom", [(15, 0.35)])
+    assert table[15, 0.35] == pytest.approx(1.5)
+    assert [name for name, _ in runs] == ["osc_bottom", "osc_bottom_4ps"]
+    assert [float(tran.split()[1]) for _, tran in runs] == pytest.approx([6e-12, 4e-12])
+
+
+def test_stall_at_the_last_limit_fails(monkeypatch):
+    runs = []
+    monkeypatch.setattr(osc.ngspice, "run", stalling_run(runs, 2))
+    with pytest.raises(ngspice.SimulationError, match="Timestep too small"):
+        osc.frequencies(Context(), "osc_bottom", [(15, 0.35)])
+    assert len(runs) == 2
+
+
+def test_fast_corner_has_one_limit(monkeypatch):
+    class Fast(Context):
+        vdd = 0.735
+        corner = {"process": "ff"}
+
+    runs = []
+    monkeypatch.setattr(osc.ngspice, "run", stalling_run(runs, 1))
+    with pytest.raises(ngspice.SimulationError):
+        osc.frequencies(Fast(), "osc_bottom", [(15, 0.35)])
+    assert float(runs[0][1].split()[1]) == pytest.approx(4e-12)
+
+
+def test_other_failures_are_not_run_again(monkeypatch):
+    runs = []
+
+    def run(ctx, name, body, control):
+        runs.append(name)
+        raise ngspice.SimulationError("ngspice reported 'Error: no such vector' in osc_bottom.log")
+    monkeypatch.setattr(osc.ngspice, "run", run)
+    with pytest.raises(ngspice.SimulationError, match="no such vector"):
+        osc.frequencies(Context(), "osc_bottom", [(15, 0.35)])
+    assert runs == ["osc_bottom"]
 
 
 def test_failed_measure_stops_the_sweep(monkeypatch):
