@@ -611,6 +611,6 @@ The slow band stalls the time step on vctrl at a limit that moves with the corne
 
 In the same run osc took 9.1, 8.9 and 9.4 minutes (schematic). Its 80 to 100 transients each start from the running snapshot, and the 4 ps limit sets nearly all of their points, since 80 steps a period take a smaller step only on the fastest points. With 50 steps a period instead of 80, the bench had 7% fewer points and slope_dev_max_pct moved from 20.79 to 21.46% at tt, so the bench keeps 80. The bias generator, whose outputs reach nothing in the ring deck, is no longer in it. The start check reads its swing over the last four of six guess periods instead of ten, because from both equal-node states the ring swung rail to rail in every guess period from the first, at bands 0 and 15 and both ends of the range (the start decks with their waveforms, ss_hot, schematic). The top of each band is run for a top 1.25 times its bottom instead of as fast as its bottom, since the tops are 1.53 to 1.59 times the bottoms at every corner, and its step stays sized by the bottom. With these changes the bench gave every figure of the whole run to its printed digits at tt and ss_hot, with 8% and 11% fewer points, in 7.8 and 7.2 minutes with the machine shared (osc, signoff sim, schematic).
 
-The sweep decks now take the step limits that ran the slow band of the divider_count deck, 8 ps at ss and 6 ps at tt, and run again at 4 ps when ngspice stops with the time step too small. The start check keeps 4 ps, and ff keeps 4 ps. At ss_hot every sweep deck ran at 8 ps, and the bench took 5.5 minutes with 36% fewer points than the whole run, with overlap_min_pct at 63.78 against 63.82%, slope_dev_max_pct at 25.38 against 25.35% and every tracking figure within 0.11 points. At tt every sweep deck ran at 6 ps, with 21% fewer points than the whole run, f_low_ghz at 1.490 against 1.491, slope_dev_max_pct at 20.85 against 20.79% and every tracking figure within 0.08 points, in 7.6 minutes (osc, signoff sim, schematic). Most of the tt time is the slope sweep of ten bands at five levels, whose fast points the limit does not set, so the bench stays over the 5 minutes a corner that we aim at.
+The sweep decks now take the step limits that ran the slow band of the divider_count deck, 8 ps at ss and 6 ps at tt, and run again at 4 ps when ngspice stops with the time step too small. The start check keeps 4 ps, and ff keeps 4 ps. At ss_hot every sweep deck ran at 8 ps, and the bench took 5.5 minutes with 36% fewer points than the whole run, with overlap_min_pct at 63.78 against 63.82%, slope_dev_max_pct at 25.38 against 25.35% and every tracking figure within 0.11 points. At tt every sweep deck ran at 6 ps, with 21% fewer points than the whole run, f_low_ghz at 1.490 against 1.491, slope_dev_max_pct at 20.85 against 20.79% and every tracking figure within 0.08 points, in 7.6 minutes (osc, signoff sim, schematic). Most of the tt time is the slope sweep of ten bands at five levels, whose fast points the limit does not set, so the bench stays over the 5 minutes a corner that we aim at. At ff_cold, at 4 ps, it gave every figure of the whole run to its printed digits with 6% fewer points, in 8.3 minutes, of which the slope sweep of thirteen bands took 5.2 (osc, signoff sim, schematic). Fewer steps a period on those fast points, or fewer measured periods, would move the slope figure, and neither was taken.
 
 A ring started from the snapshot is not fully settled when the sweep measures it. Band 0 at 0.65 VDD was still 0.1 to 0.2% off its settled period over the fourth to sixth periods, where the measurement falls, and band 15 at 0.35 VDD within 0.002% (a 12-period run from the snapshot, tt, schematic). The fastest bands' frequencies thus carry up to about 0.2% of start-up, and where adjacent levels carry different amounts, a local gain over 0.05 VDD can be off by a few percent. A longer settle costs time, and the bench keeps its settle as it was.
