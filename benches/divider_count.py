@@ -42,8 +42,8 @@ LENGTH_MARGIN = 1.05
 # The step limit binds on the slow band only, where the BSIM-CMG devices stall the step on vctrl
 # at a limit that moves with the corner. On band 15, N = 8, 8 ps ran 30 ns at ss_hot and stopped
 # at 4.4 ns at tt, 6 ps ran 30 ns at tt and stopped at once at ff_cold, and 5 ps stopped at 5.4 ns
-# at ff_cold (divider_count deck, schematic). A run that stops so is run again at the next limit
-# down, and the band keeps the limit that ran.
+# at ff_cold (divider_count deck, schematic). A run that stops so is run again at the first limit
+# that cuts its step, and the band keeps the limit that ran.
 STEP_LIMITS = (8e-12, 6e-12, 4e-12)
 
 
