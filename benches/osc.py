@@ -18,7 +18,10 @@ TARGETS = (3.2, 4.0, 4.8)
 TEMPERATURE_ENDS = (-40.0, 125.0)
 PERIODS = 3                   # periods averaged per point
 SETTLE_PERIODS = 2
-START_PERIODS = 10
+# From both equal-node states the ring swung rail to rail in every guess period from the first, at
+# bands 0 and 15 and both ends of the range (start deck with its waveforms, ss_hot, schematic). Six
+# periods leave two for a latched ring to fall still ahead of the four that the swing is read over.
+START_PERIODS = 6
 IMBALANCE = 0.002             # V between the two nodes of a stage at the start
 
 # RUN LENGTH
@@ -31,9 +34,20 @@ MARGIN = 1.4
 # between the ends, and a temperature end moves a band by less than a quarter.
 KNOWN_MARGIN = 1.1
 TEMPERATURE_MARGIN = 1.25
+# A band's top runs 1.53 to 1.59 times its bottom at every corner (osc, sign-off run of 3178280,
+# schematic). The top's run is sized for a top 1.25 times its bottom, which still measures a top
+# as slow as its bottom, and a slower one fails a measure. Its time step stays sized by the bottom.
+TOP_RISE = 1.25
+# 50 steps a period gave 7% fewer points, since the limit below sets most of them, and moved
+# slope_dev_max_pct from 20.79 to 21.46% (osc, tt, schematic).
 STEPS_PER_PERIOD = 80
-# The BSIM-CMG devices stall the time step on slow bands above about 5 ps.
+# The BSIM-CMG devices stall the time step on vctrl above a limit that moves with the corner. With
+# 8 ps the bottom sweep stopped with "timestep too small" in bands 3 to 7 at tt (osc, schematic).
+# In the divider_count deck on band 15, 8 ps ran at ss_hot, 6 ps at tt, and only 4 ps at ff_cold
+# (schematic). The start check and other benches keep LONGEST_STEP. A sweep deck that stops so
+# runs again at the next limit of its process.
 LONGEST_STEP = 4e-12
+SWEEP_LIMITS = {"ss": (8e-12, LONGEST_STEP), "tt": (6e-12, LONGEST_STEP), "ff": (LONGEST_STEP,)}
 
 
 def period_guess(ctx, band):
@@ -41,27 +55,40 @@ def period_guess(ctx, band):
     return FASTEST_PERIOD[process] * (1 + BAND_STEP[process] * band) * MARGIN
 
 
-def time_step(period):
-    return min(period / STEPS_PER_PERIOD, LONGEST_STEP)
+def time_step(period, longest=LONGEST_STEP):
+    return min(period / STEPS_PER_PERIOD, longest)
 
 
-def circuit(ctx):
+def held_pins(vdd):
+    """n_sel0, n_sel1, fb_reset and r0 held at DC: N = 12, fb_reset and r0 low."""
+    lines = []
+    for net, level in (("n_sel0", 0), ("n_sel1", vdd), ("fb_reset", 0), ("r0", 0)):
+        lines += [f"V{net} {net}_drive 0 {level}", f"R{net} {net}_drive {net} 1k"]
+    return lines
+
+
+def circuit(ctx, band=0, level=None, pins=None):
+    """Ring with the feedback divider and the output buffer as its loads.
+
+    level is vctrl as a share of VDD (0.5 when not given), band the bank code, and pins the lines
+    that drive n_sel0, n_sel1, fb_reset and r0 (held_pins when not given)."""
     vdd = ctx.vdd
+    control = f"{0.5 * vdd}" if level is None else f"{level * vdd:.6f}"
     lines = [
         ".options method=trap",
         f"Vsupply vdd 0 {vdd}",
         "",
         "* CONTROL VOLTAGE AND BAND CODE",
-        f"Vcontrol control_drive 0 {0.5 * vdd}",
+        f"Vcontrol control_drive 0 {control}",
         "Rcontrol control_drive vctrl 1k",
-        f"Cfilter vctrl 0 {{0.29p*cap_scale}} ic={0.5 * vdd}",
+        f"Cfilter vctrl 0 {{0.29p*cap_scale}} ic={control}",
     ]
     for bit in range(4):
-        lines += [f"Vband{bit} band{bit}_drive 0 0", f"Rband{bit} band{bit}_drive band{bit} 1k"]
+        lines += [f"Vband{bit} band{bit}_drive 0 {vdd if band >> bit & 1 else 0}",
+                  f"Rband{bit} band{bit}_drive band{bit} 1k"]
     lines += [
         "",
-        "* RING, BIAS AND REAL LOADS",
-        "Xbias pb0 pb1 pb2 pb3 vdd 0 bias_gen",
+        "* RING AND REAL LOADS",
         "Xring vctrl band0 band1 band2 band3 ck ckb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring_vco",
         "Xdivider ck n_sel0 n_sel1 fb_reset r0 fb fbb qrst vdd 0 feedback_divider",
         "Xbuffer ckb clk_out vdd 0 out_buffer",
@@ -69,11 +96,16 @@ def circuit(ctx):
         "Cfb fb 0 1f",
         "Cfbb fbb 0 1f",
     ]
-    for net, level in (("n_sel0", 0), ("n_sel1", vdd), ("fb_reset", 0), ("r0", 0)):
-        lines += [f"V{net} {net}_drive 0 {level}", f"R{net} {net}_drive {net} 1k"]
+    lines += held_pins(vdd) if pins is None else ["", *pins]
     for net in ("ck", "ckb", "clk_out", "fb", "fbb", "qrst"):
         lines.append(f"Cwire_{net} {net} 0 {{wire_cap}}")
     return "\n".join(lines) + "\n"
+
+
+def running_snapshot(vdd):
+    """.ic line that starts the ring as a running ring."""
+    levels = " ".join(f"v(ph{m})={vdd if m in (0, 5, 6, 7) else 0}" for m in range(8))
+    return f".ic {levels}\n"
 
 
 def band_code(ctx, band):
@@ -95,41 +127,53 @@ def check_temperature(log, temp, runs):
         raise ngspice.SimulationError(f"asked for {runs} runs at {temp} C, the log shows {seen}")
 
 
-def frequencies(ctx, name, points, temp=None, periods=None):
+def frequencies(ctx, name, points, temp=None, periods=None, rise=1.0):
     """Frequency in GHz at each (band, level) point, from one deck.
 
     periods gives each point's expected period in seconds, margin included, and defaults to the
-    band's guess. With temp, the deck runs at that temperature through option temp after the
-    corner's header, and the log must show it for every run."""
+    band's guess. The run holds the periods divided by rise, with the time step of the periods.
+    With temp, the deck runs at that temperature through option temp after the corner's header,
+    and the log must show it for every run."""
     vdd = ctx.vdd
     half = vdd / 2
-    # Every run skips the operating point (uic), which fails with the divider and the bias loop in
-    # the deck. The ring starts from a snapshot of a running ring, and the filter capacitor's ic is
-    # altered with each level so that vctrl is settled from the first step.
-    snapshot = " ".join(f"v(ph{m})={vdd if m in (0, 5, 6, 7) else 0}" for m in range(8))
-    body = circuit(ctx) + f".ic {snapshot}\n"
-    control = [] if temp is None else [f"option temp={temp:g}"]
-    names = []
-    current = None
-    for band, level in points:
-        period = period_guess(ctx, band) if periods is None else periods[band, level]
-        # The settling time stays at the band's guess: a ring started from its snapshot needs
-        # it whatever its period.
-        settle = SETTLE_PERIODS * period_guess(ctx, band)
-        stop = settle + (PERIODS + 1.5) * period
-        if band != current:
-            control += band_code(ctx, band)
-            current = band
-        point = point_name(band, level)
-        control += [
-            f"alter vcontrol dc={level * vdd:.6f}",
-            f"alter cfilter ic={level * vdd:.6f}",
-            f"tran {time_step(period):.4g} {stop:.4g} uic",
-            f"meas tran first_{point} when v(ph0)={half} rise=1 td={settle:.4g}",
-            f"meas tran last_{point} when v(ph0)={half} rise={PERIODS + 1} td={settle:.4g}",
-        ]
-        names += [f"first_{point}", f"last_{point}"]
-    log = ngspice.run(ctx, name, body, "\n".join(control))
+    # Every run skips the operating point (uic), which failed with the divider and the bias
+    # generator in the deck. The ring starts from a snapshot of a running ring, and the filter
+    # capacitor's ic is altered with each level so that vctrl is settled from the first step.
+    body = circuit(ctx) + running_snapshot(vdd)
+    names = [f"{edge}_{point_name(band, level)}" for band, level in points for edge in ("first", "last")]
+
+    def control(longest):
+        lines = [] if temp is None else [f"option temp={temp:g}"]
+        current = None
+        for band, level in points:
+            period = period_guess(ctx, band) if periods is None else periods[band, level]
+            # The settling time stays at the band's guess: a ring started from its snapshot needs
+            # it whatever its period.
+            settle = SETTLE_PERIODS * period_guess(ctx, band)
+            stop = settle + (PERIODS + 1.5) * period / rise
+            if band != current:
+                lines += band_code(ctx, band)
+                current = band
+            point = point_name(band, level)
+            lines += [
+                f"alter vcontrol dc={level * vdd:.6f}",
+                f"alter cfilter ic={level * vdd:.6f}",
+                f"tran {time_step(period, longest):.4g} {stop:.4g} uic",
+                f"meas tran first_{point} when v(ph0)={half} rise=1 td={settle:.4g}",
+                f"meas tran last_{point} when v(ph0)={half} rise={PERIODS + 1} td={settle:.4g}",
+            ]
+        return "\n".join(lines)
+
+    limits = SWEEP_LIMITS[ctx.corner["process"]]
+    for index, longest in enumerate(limits):
+        deck = name if index == 0 else f"{name}_{longest * 1e12:.0f}ps"
+        try:
+            log = ngspice.run(ctx, deck, body, control(longest))
+            break
+        except ngspice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or index == len(limits) - 1:
+                raise
+            print(f"# {deck}: stopped with the time step too small at a {longest * 1e12:.0f} ps limit")
     if temp is not None:
         check_temperature(log, temp, len(points))
     found = ngspice.measures(log, names)
@@ -148,10 +192,8 @@ def sweep(ctx):
     at every level."""
     bottom, top = ENDS
     table = frequencies(ctx, "osc_bottom", [(band, bottom) for band in BANDS])
-    # A top far slower than its bottom overruns the run and fails a measure, and one a little
-    # slower fails the rise check in figures.
     periods = {(band, top): KNOWN_MARGIN / (table[band, bottom] * 1e9) for band in BANDS}
-    table.update(frequencies(ctx, "osc_top", list(periods), periods=periods))
+    table.update(frequencies(ctx, "osc_top", list(periods), periods=periods, rise=TOP_RISE))
     near = [band for band in BANDS if touches_target((table[band, bottom], table[band, top]))]
     periods = {}
     for band in near:
