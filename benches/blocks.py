@@ -550,8 +550,13 @@ def reset_delay(ctx, hold_v):
 # detector_offset bench measures it. Each (code, x2) takes one run with every delay in sequence.
 # x2 off is double-sampling mode (four PFDs, pump 2 on), x2 on is conventional mode (PFD0 and
 # PFD180, pump 2 off).
-PULSE_DELAYS = (-50e-12, -20e-12, -5e-12, 0.0, 5e-12, 20e-12, 50e-12)   # V against R
-PULSE_FIT_SPAN = 20e-12          # the gain is the slope over the delays within this of zero
+# The charge of a window depends on the windows before it, through the dump node, so every plan
+# opens with the gain windows in this order after the same lead, and the gain is read from them
+# alone. The model bench and the loop bench then print the same gain at the same code and hold,
+# and the outer points that follow serve the record and the linearity.
+PULSE_GAIN_DELAYS = (-20e-12, 0.0, 20e-12)                # V against R
+PULSE_CURVE_DELAYS = (-50e-12, -5e-12, 5e-12, 50e-12)
+PULSE_DELAYS = PULSE_GAIN_DELAYS + PULSE_CURVE_DELAYS
 PULSE_FIRST_EDGE = 1e-9
 PULSE_COMPARISON = 1.25e-9       # one reference edge to the next
 PULSE_RELEASE = 2e-9             # both quad_dividers leave reset together
@@ -623,8 +628,9 @@ def pulse_pins(code, x2):
     return pins
 
 
-def pulse_blocks(enables):
-    """PFDs, pump_logic, pumps, bias and filter; enables names the enable net of each PFD."""
+def pulse_blocks(enables, sense=False):
+    """PFDs, pump_logic, pumps, bias and filter; enables names the enable net of each PFD, and with
+    sense pump 1 drives vctrl through the zero-volt source Vsense1 from out1."""
     lines = []
     for phase, enable in zip(PULSE_PHASES, enables):
         lines.append(f"Xpfd{phase} r{phase} v{phase} {enable} up{phase} dn{phase} vdd 0 pfd")
@@ -632,25 +638,27 @@ def pulse_blocks(enables):
     lines += [
         "Xlogic up0 up90 up180 up270 dn0 dn90 dn180 dn270 pump2_en up1 dn1 up2 dn2 overlap vdd 0 pump_logic",
         "Coverlap overlap 0 2f",
-        f"Xpump1 up1 dn1 pump_x2 {codes} pb0 pb1 pb2 pb3 vctrl vdd 0 charge_pump",
+        f"Xpump1 up1 dn1 pump_x2 {codes} pb0 pb1 pb2 pb3 {'out1' if sense else 'vctrl'} vdd 0 charge_pump",
         f"Xpump2 up2 dn2 0 {codes} pb0 pb1 pb2 pb3 vctrl vdd 0 charge_pump",
         "Xbias pb0 pb1 pb2 pb3 vdd 0 bias_gen",
         "Xfilter vctrl 0 0 0 vdd 0 loop_filter",
     ]
+    if sense:
+        lines.append("Vsense1 out1 vctrl 0")
     for net in [f"{side}{phase}" for side in ("up", "dn") for phase in PULSE_PHASES] + ["up1", "dn1", "up2", "dn2"]:
         lines.append(f"Cw_{net} {net} 0 {{wire_cap}}")
     return lines
 
 
-def pulse_held_nodes(netlist):
+def pulse_held_nodes(netlist, sense=False):
     """Internal nodes and undriven output nets of the blocks that the pulse runs start in state."""
     # imported here, since benches.loop imports this module
     from benches.loop import subckt_nodes
-    driven = {"vdd", "0", "vctrl", "pump_x2", "pump2_en", "pfd_en", "pfd_off"}
+    driven = {"vdd", "0", "vctrl", "out1", "pump_x2", "pump2_en", "pfd_en", "pfd_off"}
     driven.update(f"code{bit}" for bit in range(6))
     driven.update(f"{side}{phase}" for side in "rv" for phase in PULSE_PHASES)
     nodes = []
-    for line in pulse_blocks(["pfd_en"] * 4):
+    for line in pulse_blocks(["pfd_en"] * 4, sense):
         fields = line.split()
         if not line.startswith("X"):
             continue
@@ -664,8 +672,8 @@ def pulse_segment_ends(count):
     return PULSE_STARTUP_FIRST + PULSE_STARTUP_NEXT * np.arange(count)
 
 
-def pulse_startup_body(vdd, hold_v, settings):
-    """The quiet blocks with the PFDs off, each setting's pins in its own segment."""
+def pulse_startup_body(vdd, holds_v, settings, sense=False):
+    """The quiet blocks with the PFDs off, each setting's pins and hold (V) in its own segment."""
     ends = pulse_segment_ends(len(settings))
     lines = [".options method=gear",
              "Vsupply vdd 0 PWL(0 0 20n {vdd})",
@@ -679,10 +687,18 @@ def pulse_startup_body(vdd, hold_v, settings):
             points += [f"{edge:.5e} {vdd * levels[index - 1][pin]:.5f}",
                        f"{edge + PULSE_STARTUP_EDGE:.5e} {vdd * levels[index][pin]:.5f}"]
         lines += [f"V{pin} {pin}_src 0 PWL({' '.join(points)})", f"R{pin} {pin}_src {pin} 1k"]
-    lines += pulse_blocks(["pfd_en"] * 4)
+    lines += pulse_blocks(["pfd_en"] * 4, sense)
 
     # vctrl held without the 100 Ohm, so that the pumps settle at exactly the level of the runs
-    lines += [f"Vhold vctrl 0 {hold_v:.5f}", f".ic v(xfilter.cz)={hold_v:.5f}"]
+    if len(set(holds_v)) == 1:
+        lines.append(f"Vhold vctrl 0 {holds_v[0]:.5f}")
+    else:
+        points = [f"0 {holds_v[0]:.5f}"]
+        for index in range(1, len(settings)):
+            edge = ends[index - 1]
+            points += [f"{edge:.5e} {holds_v[index - 1]:.5f}", f"{edge + PULSE_STARTUP_EDGE:.5e} {holds_v[index]:.5f}"]
+        lines.append(f"Vhold vctrl 0 PWL({' '.join(points)})")
+    lines.append(f".ic v(xfilter.cz)={holds_v[0]:.5f}")
     return "\n".join(lines)
 
 
@@ -728,7 +744,7 @@ def pulse_settled_states(found, nodes, count):
     return states
 
 
-def pulse_body(vdd, hold_v, code, x2, state, delays=PULSE_DELAYS):
+def pulse_body(vdd, hold_v, code, x2, state, delays=PULSE_DELAYS, sense=False):
     stop = pulse_stop(delays)
     lines = [".options method=trap", "Vsupply vdd 0 {vdd}"]
 
@@ -752,7 +768,7 @@ def pulse_body(vdd, hold_v, code, x2, state, delays=PULSE_DELAYS):
     for pin, level in pulse_pins(code, x2).items():
         lines += [f"V{pin} {pin}_src 0 {vdd * level:.5f}", f"R{pin} {pin}_src {pin} 1k"]
     enables = ["pfd_en", "pfd_off", "pfd_en", "pfd_off"] if x2 else ["pfd_en"] * 4
-    lines += pulse_blocks(enables)
+    lines += pulse_blocks(enables, sense)
 
     # FILTER HELD
     # The hold source takes the net charge at vctrl, and Cz starts at the held level. Charge that
@@ -761,7 +777,7 @@ def pulse_body(vdd, hold_v, code, x2, state, delays=PULSE_DELAYS):
 
     # START STATE
     # .ic holds these nodes in the operating point, so every device starts with its own charge
-    held = {**state, "vctrl": hold_v, "xfilter.cz": hold_v}
+    held = {**state, "vctrl": hold_v, "xfilter.cz": hold_v, **({"out1": hold_v} if sense else {})}
     lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in held.items()))
     return "\n".join(lines)
 
@@ -809,28 +825,28 @@ def pulse_charges(found, hold_v, vdd, comparisons, delays=PULSE_DELAYS):
     return charges
 
 
-def pulse_slope(delays_s, charges_c, span_s=PULSE_FIT_SPAN):
-    """Pulse current (A): the least-squares slope of charge per comparison against delay, over the
-    delays within span_s of zero.
+def pulse_slope(delays_s, charges_c, gain_delays_s=PULSE_GAIN_DELAYS):
+    """Pulse current (A): the least-squares slope of charge per comparison against delay over the
+    leading windows of the plan, which must be gain_delays_s in that order.
 
-    The charge must rise at every step of the delay, since a later V widens UP; a curve that does
-    not, or a missing or non-finite point, raises FitError."""
+    The charge must rise with the delay over the whole curve, since a later V widens UP; a curve
+    that does not, a plan that opens otherwise, or a missing or non-finite point raises FitError."""
     delays = np.asarray(delays_s, dtype=float)
     charges = np.asarray(charges_c, dtype=float)
+    gain = np.asarray(gain_delays_s, dtype=float)
     if delays.ndim != 1 or delays.shape != charges.shape:
         raise FitError(f"{delays.size} delays against {charges.size} charges")
     if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(charges))):
         raise FitError("pulse curve holds a missing or non-finite point")
+    if gain.size < 3 or delays.size < gain.size or not np.allclose(delays[:gain.size], gain, rtol=0, atol=1e-15):
+        raise FitError(f"pulse plan does not open with the gain windows "
+                       f"{', '.join(f'{delay * 1e12:+g}' for delay in gain)} ps")
     order = np.argsort(delays)
-    delays, charges = delays[order], charges[order]
-    if np.any(np.diff(delays) <= 0):
+    if np.any(np.diff(delays[order]) <= 0):
         raise FitError("pulse curve repeats a delay")
-    if np.any(np.diff(charges) <= 0):
+    if np.any(np.diff(charges[order]) <= 0):
         raise FitError("charge does not rise with the delay of V at every step of the pulse curve")
-    inner = np.abs(delays) <= span_s * (1 + 1e-9)
-    if np.count_nonzero(inner) < 3:
-        raise FitError(f"{np.count_nonzero(inner)} points within {span_s * 1e12:g} ps, need three")
-    slope, _ = np.polyfit(delays[inner], charges[inner], 1)
+    slope, _ = np.polyfit(delays[:gain.size], charges[:gain.size], 1)
     return float(slope)
 
 
@@ -841,6 +857,7 @@ def pulse_row(code, x2, hold_v, delays_s, charges_c, dc_current_a):
     slope = pulse_slope(delays_s, charges_c)
     return {"code": int(code), "x2": int(x2), "hold_v": float(hold_v), "pulse_current_a": slope,
             "dc_current_a": float(dc_current_a), "ratio": slope / dc_current_a,
+            "gain_delays_s": [float(d) for d in PULSE_GAIN_DELAYS],
             "delays_s": [float(d) for d in delays_s], "charges_c": [float(q) for q in charges_c]}
 
 
@@ -872,30 +889,44 @@ def pulse_settings(settings):
     return sorted(found, key=lambda pair: (pair[1], pair[0]))
 
 
+def pulse_states(ctx, holds_v, settings, sense=False):
+    """Settled start state of each pulse run, from one start-up transient with a segment for each
+    hold (V) and (code, x2) of settings, in that order."""
+    if len(holds_v) != len(settings) or not settings:
+        raise FitError(f"{len(holds_v)} holds against {len(settings)} pulse settings")
+    nodes = pulse_held_nodes(ctx.netlist.read_text(), sense)
+    log = ngspice.run(ctx, "pulse_startup", pulse_startup_body(ctx.vdd, holds_v, settings, sense),
+                      pulse_startup_control(nodes, len(settings), PULSE_STARTUP_STEP[ctx.corner["process"]]))
+    names = [pulse_probe(node, segment, at) for segment in range(len(settings)) for node in nodes
+             for at in ("end", "check")]
+    return pulse_settled_states(ngspice.measures(log, names), nodes, len(settings))
+
+
+def pulse_run(ctx, name, hold_v, code, x2, state, delays=PULSE_DELAYS, sense=False, extra=""):
+    """Net charge per comparison (C) in each window of one pulse run; extra is added to its control."""
+    control = pulse_control(PULSE_MAX_STEP[ctx.corner["process"]], delays)
+    log = ngspice.run(ctx, name, pulse_body(ctx.vdd, hold_v, code, x2, state, delays, sense),
+                      control + ("\n" + extra if extra else ""))
+    found = ngspice.measures(log, pulse_measure_names(delays))
+    return pulse_charges(found, hold_v, ctx.vdd, pulse_comparisons(x2), delays)
+
+
 def pulse_gain(ctx, hold_v, settings, pumps=None, delays=PULSE_DELAYS):
     """Pulse fit of each (code, x2) in settings with vctrl held at hold_v (V).
 
     Returns one pulse_row a setting. pumps (a pump_fit) gives the DC current for the ratio; without
-    it the DC current is measured here at the same hold. delays (s, V against R) must hold at
-    least three within PULSE_FIT_SPAN of zero, where the gain is read."""
-    if sum(abs(delay) <= PULSE_FIT_SPAN * (1 + 1e-9) for delay in delays) < 3:
-        raise FitError(f"pulse delays {delays} give fewer than three points for the gain")
+    it the DC current is measured here at the same hold. delays (s, V against R) must open with
+    PULSE_GAIN_DELAYS, from which the gain is read."""
+    count = len(PULSE_GAIN_DELAYS)
+    if len(delays) < count or not np.allclose(delays[:count], PULSE_GAIN_DELAYS, rtol=0, atol=1e-15):
+        raise FitError(f"pulse delays {delays} do not open with the gain windows {PULSE_GAIN_DELAYS}")
     settings = pulse_settings(settings)
     pumps = pump_currents(ctx, hold_v) if pumps is None else pumps
-    nodes = pulse_held_nodes(ctx.netlist.read_text())
-    log = ngspice.run(ctx, "pulse_startup", pulse_startup_body(ctx.vdd, hold_v, settings),
-                      pulse_startup_control(nodes, len(settings), PULSE_STARTUP_STEP[ctx.corner["process"]]))
-    names = [pulse_probe(node, segment, at) for segment in range(len(settings)) for node in nodes
-             for at in ("end", "check")]
-    states = pulse_settled_states(ngspice.measures(log, names), nodes, len(settings))
+    states = pulse_states(ctx, [hold_v] * len(settings), settings)
 
     rows = []
     for (code, x2), state in zip(settings, states):
-        name = f"pulse_code{code:02d}_x2{x2}"
-        log = ngspice.run(ctx, name, pulse_body(ctx.vdd, hold_v, code, x2, state, delays),
-                          pulse_control(PULSE_MAX_STEP[ctx.corner["process"]], delays))
-        found = ngspice.measures(log, pulse_measure_names(delays))
-        charges = pulse_charges(found, hold_v, ctx.vdd, pulse_comparisons(x2), delays)
+        charges = pulse_run(ctx, f"pulse_code{code:02d}_x2{x2}", hold_v, code, x2, state, delays)
         rows.append(pulse_row(code, x2, hold_v, delays, charges, dc_pump1_current(pumps, code, x2)))
     return rows
 

@@ -27,9 +27,9 @@ EDGE_GAIN = 40           # tanh gain on the unit oscillator state, about 20 ps c
 UNIT_CURRENT = 0.75e-6   # a code step at 0.7 V and nominal R; bias_gen sets it as 0.5 VDD over R
 MODE = 2                 # double-sampling
 GAIN_TOLERANCE = 0.15    # transistor correction against the model's own pulse gain
-# The model bench records the whole pulse curve out to 50 ps; the gain is the slope within 20 ps,
-# so the loop bench reads only those three points, which halves its pulse run.
-PULSE_DELAYS = (-20e-12, 0.0, 20e-12)
+# The gain windows alone: the model bench reads the same windows first and then the outer points,
+# so both benches print the same gain at the same code and hold.
+PULSE_DELAYS = blocks.PULSE_GAIN_DELAYS
 LOAD = 40e-15
 
 # RING FIT

@@ -377,6 +377,11 @@ def pulse_curve(current=20e-6, offset=-0.05e-15, inner=None):
     return charges
 
 
+def test_pulse_plan_opens_with_the_gain_windows():
+    assert blocks.PULSE_DELAYS[:3] == blocks.PULSE_GAIN_DELAYS == (-20e-12, 0.0, 20e-12)
+    assert sorted(blocks.PULSE_DELAYS[3:]) == [-50e-12, -5e-12, 5e-12, 50e-12]
+
+
 def test_pulse_slope_is_the_current():
     assert blocks.pulse_slope(DELAYS, pulse_curve(20e-6)) == pytest.approx(20e-6, rel=1e-9)
     assert blocks.pulse_slope(DELAYS, pulse_curve(10e-6)) == pytest.approx(10e-6, rel=1e-9)
@@ -385,13 +390,24 @@ def test_pulse_slope_is_the_current():
 def test_pulse_slope_is_taken_near_zero():
     # soft near zero: 14 uA within 20 ps, 20 uA beyond
     charges = pulse_curve(20e-6, inner=14e-6)
-    assert np.all(np.diff(charges) > 0)
+    assert np.all(np.diff(charges[np.argsort(DELAYS)]) > 0)
     assert blocks.pulse_slope(DELAYS, charges) == pytest.approx(14e-6, rel=1e-9)
 
 
-def test_pulse_slope_does_not_care_for_the_order():
-    order = np.array([3, 0, 6, 1, 5, 2, 4])
-    assert blocks.pulse_slope(DELAYS[order], pulse_curve()[order]) == pytest.approx(20e-6, rel=1e-9)
+def test_pulse_slope_reads_the_gain_windows_alone():
+    # the -5 and +5 ps windows read 30 uA, the gain windows 18 uA
+    charges = pulse_curve(18e-6)
+    for index in (4, 5):
+        charges[index] = 30e-6 * DELAYS[index]
+    assert np.all(np.diff(charges[np.argsort(DELAYS)]) > 0)
+    assert blocks.pulse_slope(DELAYS, charges) == pytest.approx(18e-6, rel=1e-9)
+    assert blocks.pulse_slope(DELAYS[:3], charges[:3]) == pytest.approx(18e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [[1, 0, 2, 3, 4, 5, 6], [3, 0, 1, 2, 4, 5, 6], [0, 1, 3, 2, 4, 5, 6]])
+def test_pulse_plan_in_another_order_fails(order):
+    with pytest.raises(blocks.FitError, match="does not open with the gain windows"):
+        blocks.pulse_slope(DELAYS[order], pulse_curve()[order])
 
 
 def test_swapped_pulse_curve_fails():
@@ -400,8 +416,9 @@ def test_swapped_pulse_curve_fails():
 
 
 def test_flat_step_in_the_pulse_curve_fails():
+    # -5 ps (index 4) reads as much as -20 ps (index 0) beside it on the curve
     charges = pulse_curve()
-    charges[3] = charges[2]
+    charges[4] = charges[0]
     with pytest.raises(blocks.FitError, match="does not rise"):
         blocks.pulse_slope(DELAYS, charges)
 
@@ -409,7 +426,8 @@ def test_flat_step_in_the_pulse_curve_fails():
 @pytest.mark.parametrize("delays, charges, match", [
     (DELAYS[:-1], pulse_curve(), "6 delays against 7"),
     (DELAYS, np.where(DELAYS == 0, np.nan, pulse_curve()), "non-finite"),
-    (np.array([-50e-12, -40e-12, 30e-12, 40e-12, 50e-12]), 1e-5 * np.arange(5), "within 20 ps"),
+    (DELAYS[:2], pulse_curve()[:2], "does not open with the gain windows"),
+    (np.array([-50e-12, -40e-12, 30e-12, 40e-12, 50e-12]), 1e-5 * np.arange(5), "does not open"),
 ])
 def test_garbled_pulse_curve_fails(delays, charges, match):
     with pytest.raises(blocks.FitError, match=match):
@@ -421,6 +439,7 @@ def test_pulse_row_ratio_and_curve():
     assert row["ratio"] == pytest.approx(0.9, rel=1e-9)
     assert row["pulse_current_a"] == pytest.approx(18e-6, rel=1e-9)
     assert row["delays_s"] == list(DELAYS) and len(row["charges_c"]) == 7
+    assert row["gain_delays_s"] == list(blocks.PULSE_GAIN_DELAYS)
     assert blocks.pulse_gain_field([row]) == [[33, 0, 0.36, pytest.approx(0.9)]]
     with pytest.raises(blocks.FitError, match="DC current"):
         blocks.pulse_row(33, 0, 0.36, DELAYS, pulse_curve(), 0.0)
@@ -537,6 +556,43 @@ def test_a_shorter_pulse_plan_reads_three_windows_and_misses_a_fourth():
         blocks.pulse_charges(found, 0.35, 0.7, 4, SHORT_DELAYS)
 
 
-def test_a_pulse_plan_without_three_points_near_zero_is_refused():
-    with pytest.raises(blocks.FitError, match="three points"):
-        blocks.pulse_gain(None, 0.35, [(33, 0)], delays=(-50e-12, 0.0, 50e-12))
+@pytest.mark.parametrize("delays", [(-50e-12, 0.0, 50e-12), (0.0, -20e-12, 20e-12), (-20e-12, 0.0)])
+def test_a_pulse_plan_that_does_not_open_with_the_gain_windows_is_refused(delays):
+    with pytest.raises(blocks.FitError, match="gain windows"):
+        blocks.pulse_gain(None, 0.35, [(33, 0)], delays=delays)
+
+
+def test_the_gain_windows_of_both_plans_are_the_same_run():
+    # same edges up to the end of the last gain window
+    short, whole = blocks.PULSE_GAIN_DELAYS, blocks.PULSE_DELAYS
+    last = blocks.pulse_window(len(short) - 1)[1]
+    for edge in range(200):
+        if blocks.PULSE_FIRST_EDGE + edge * blocks.PULSE_COMPARISON < last:
+            assert blocks.pulse_edge_delay(edge, short) == blocks.pulse_edge_delay(edge, whole)
+
+
+def test_pulse_sense_source_takes_pump_1_alone():
+    state = {"pb0": 0.3}
+    plain = blocks.pulse_body(0.7, 0.35, 33, 0, state)
+    sensed = blocks.pulse_body(0.7, 0.35, 33, 0, state, sense=True)
+    assert "Vsense1" not in plain and " out1 " not in plain
+    assert "Vsense1 out1 vctrl 0" in sensed
+    assert " pb3 out1 vdd 0 charge_pump" in sensed and "Xpump2 up2 dn2 0 " in sensed
+    assert "v(out1)=0.35000" in sensed
+
+
+def test_pulse_held_nodes_leave_out_the_driven_nets():
+    netlist = "\n".join((ngspice.ROOT / "spice" / f"{cell}.sp").read_text() for cell in blocks.PULSE_CELLS)
+    for sense in (False, True):
+        nodes = blocks.pulse_held_nodes(netlist, sense)
+        for instance in ("xpfd0", "xpfd270", "xlogic", "xpump1", "xpump2", "xbias", "xfilter"):
+            assert any(node.startswith(instance + ".") for node in nodes)
+        assert {"xpump1.gp", "xpump2.gn", "xfilter.cz", "up0", "dn270", "up1", "dn2", "pb0", "overlap"} <= set(nodes)
+        assert not {"vctrl", "out1", "vdd", "0", "r0", "v90", "pfd_en", "code0", "pump_x2"} & set(nodes)
+        assert len(nodes) == len(set(nodes))
+
+
+def test_pulse_start_up_with_one_hold_keeps_it_steady():
+    deck = blocks.pulse_startup_body(0.7, [0.35, 0.35], [(33, 0), (33, 1)])
+    assert "Vhold vctrl 0 0.35000" in deck and "Vhold vctrl 0 PWL" not in deck
+    assert ".ic v(xfilter.cz)=0.35000" in deck
