@@ -557,6 +557,7 @@ def reset_delay(ctx, hold_v):
 PULSE_GAIN_DELAYS = (-20e-12, 0.0, 20e-12)                # V against R
 PULSE_CURVE_DELAYS = (-50e-12, -5e-12, 5e-12, 50e-12)
 PULSE_DELAYS = PULSE_GAIN_DELAYS + PULSE_CURVE_DELAYS
+PULSE_CURVE_X2 = 0               # the outer points are read in double-sampling mode only
 PULSE_FIRST_EDGE = 1e-9
 PULSE_COMPARISON = 1.25e-9       # one reference edge to the next
 PULSE_RELEASE = 2e-9             # both quad_dividers leave reset together
@@ -902,9 +903,10 @@ def pulse_states(ctx, holds_v, settings, sense=False):
     return pulse_settled_states(ngspice.measures(log, names), nodes, len(settings))
 
 
-def pulse_run(ctx, name, hold_v, code, x2, state, delays=PULSE_DELAYS, sense=False, extra=""):
-    """Net charge per comparison (C) in each window of one pulse run; extra is added to its control."""
-    control = pulse_control(PULSE_MAX_STEP[ctx.corner["process"]], delays)
+def pulse_run(ctx, name, hold_v, code, x2, state, delays=PULSE_DELAYS, sense=False, extra="", max_step=None):
+    """Net charge per comparison (C) in each window of one pulse run; extra is added to its control,
+    and max_step (s) defaults to the corner's PULSE_MAX_STEP."""
+    control = pulse_control(PULSE_MAX_STEP[ctx.corner["process"]] if max_step is None else max_step, delays)
     log = ngspice.run(ctx, name, pulse_body(ctx.vdd, hold_v, code, x2, state, delays, sense),
                       control + ("\n" + extra if extra else ""))
     found = ngspice.measures(log, pulse_measure_names(delays))
@@ -916,7 +918,8 @@ def pulse_gain(ctx, hold_v, settings, pumps=None, delays=PULSE_DELAYS):
 
     Returns one pulse_row a setting. pumps (a pump_fit) gives the DC current for the ratio; without
     it the DC current is measured here at the same hold. delays (s, V against R) must open with
-    PULSE_GAIN_DELAYS, from which the gain is read."""
+    PULSE_GAIN_DELAYS, from which the gain is read; a setting with x2 other than PULSE_CURVE_X2 reads
+    those windows alone."""
     count = len(PULSE_GAIN_DELAYS)
     if len(delays) < count or not np.allclose(delays[:count], PULSE_GAIN_DELAYS, rtol=0, atol=1e-15):
         raise FitError(f"pulse delays {delays} do not open with the gain windows {PULSE_GAIN_DELAYS}")
@@ -926,8 +929,9 @@ def pulse_gain(ctx, hold_v, settings, pumps=None, delays=PULSE_DELAYS):
 
     rows = []
     for (code, x2), state in zip(settings, states):
-        charges = pulse_run(ctx, f"pulse_code{code:02d}_x2{x2}", hold_v, code, x2, state, delays)
-        rows.append(pulse_row(code, x2, hold_v, delays, charges, dc_pump1_current(pumps, code, x2)))
+        plan = delays if x2 == PULSE_CURVE_X2 else delays[:count]
+        charges = pulse_run(ctx, f"pulse_code{code:02d}_x2{x2}", hold_v, code, x2, state, plan)
+        rows.append(pulse_row(code, x2, hold_v, plan, charges, dc_pump1_current(pumps, code, x2)))
     return rows
 
 

@@ -596,3 +596,19 @@ def test_pulse_start_up_with_one_hold_keeps_it_steady():
     deck = blocks.pulse_startup_body(0.7, [0.35, 0.35], [(33, 0), (33, 1)])
     assert "Vhold vctrl 0 0.35000" in deck and "Vhold vctrl 0 PWL" not in deck
     assert ".ic v(xfilter.cz)=0.35000" in deck
+
+
+def test_conventional_mode_reads_the_gain_windows_alone(monkeypatch):
+    plans = {}
+
+    def run(ctx, name, hold_v, code, x2, state, delays):
+        plans[x2] = tuple(delays)
+        return [18e-6 * delay for delay in delays]
+
+    monkeypatch.setattr(blocks, "pulse_states", lambda ctx, holds, settings: [{}] * len(settings))
+    monkeypatch.setattr(blocks, "pulse_run", run)
+    pumps = {"pump1_up_current_a": [20e-6] * 64, "pump1_dn_current_a": [20e-6] * 64, "pump1_x2_ratio": 2.0}
+    rows = blocks.pulse_gain(None, 0.35, [(27, 1), (27, 0)], pumps)
+    assert plans == {0: blocks.PULSE_DELAYS, 1: blocks.PULSE_GAIN_DELAYS}
+    assert [(row["x2"], len(row["charges_c"])) for row in rows] == [(0, 7), (1, 3)]
+    assert rows[0]["ratio"] == pytest.approx(0.9) and rows[1]["ratio"] == pytest.approx(0.45)

@@ -101,14 +101,27 @@ two reference paths (ref_buffer and quad_divider) driven through 100 Ohm, and vc
 100 Ohm. In conventional mode PFD90 and PFD270 are held off and pump 2 is disabled. One start-up run
 settles the quiet blocks with the PFDs off for 200 ns and then takes each setting in turn for 100 ns,
 and each setting's run starts from the end of its own segment (every bias, mirror, hold and dump node
-must move by less than 0.2 mV over the segment's last 40 ns). Each run delays V against R by -50,
--20, -5, 0, +5, +20 and +50 ps in sequence. A window of four reference edges (every detector once) is
-read for each delay, opening and closing 0.6 ns after an edge, with one comparison at the new delay
-ahead of it and the first eight edges skipped. The net charge per comparison is the hold source's
-charge plus the change of charge on Cz and Cp. The curve must rise at every step of the delay, and
-its least-squares slope over the delays within 20 ps of zero is the pulse current, the small-signal
-gain about lock. The whole curve goes to pulse_gain.json in the run folder and into the bench's
-output, so its linearity near zero can be read.
+must move by less than 0.2 mV over the segment's last 40 ns). A window of four reference edges
+(every detector once) is read for each delay, opening and closing 0.6 ns after an edge, with one
+comparison at the new delay ahead of it and the first eight edges skipped. The net charge per
+comparison is the hold source's charge plus the change of charge on Cz and Cp.
+
+The charge of a window depends on the windows before it, because about a tenth of the recent net
+charge comes back through the pump's dump node (doc/failures.md, charge_pump). The gain is therefore
+read with one plan in every bench. Each run delays V against R by -20, 0 and +20 ps first, after a
+lead at -20 ps, and the least-squares slope over those three windows alone is the pulse current. In
+double-sampling mode the same run goes on to -50, -5, +5 and +50 ps for the record and the
+linearity, and the curve over all seven delays must rise at every step. Conventional mode reads the
+three gain windows alone. The loop bench runs exactly the three gain windows, so at the same code and
+hold both benches print the same gain. The rows of pulse_gain.json carry the whole curve and the
+delays that set the gain.
+
+The gain windows stand for the loop while it corrects a phase step. In the sign-off run of 3178280
+(schematic) the loop bench's transistor run corrected at 0.894 and 0.774 of four DC pulses at tt and
+ss_hot, the gain windows read 0.911 and 0.823 of the DC current, and the seven-delay sequence used
+before read 0.969 and 0.958, because its -20 ps window followed a -50 ps one. In a settled lock the
+net charge of each comparison is small and the dump node carries less history, so the gain there
+may lie above the gain windows' reading; it has not been measured.
 
 The model bench measures the trimmed codes of N = 8, 10 and 12 with x2 off and with x2 on, at its
 pump hold voltage (the mean lock voltage of N = 8, 10 and 12), where the DC currents are measured
