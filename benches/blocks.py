@@ -572,7 +572,9 @@ PULSE_MAX_STEP = {"ff": 2e-12, "tt": 4e-12, "ss": 4e-12}
 # START-UP
 # One start-up transient takes every setting in turn with the PFDs off, and each pulse run starts
 # from the state at the end of its own segment. The first segment settles from the supply ramp
-# (DN holds about 100 ns at ss_hot), the later ones from a code or x2 step.
+# (DN holds about 100 ns at ss_hot), the later ones from a code or x2 step. A step of the hold
+# takes as long as the first: rd_dn still moved by 0.33 mV over the last 40 ns of a 100 ns segment
+# after 0.5 to 0.65 VDD (detector_offset, ss_hot, schematic).
 PULSE_STARTUP_FIRST = 200e-9
 PULSE_STARTUP_NEXT = 100e-9
 PULSE_STARTUP_CHECK = 40e-9      # before the end of a segment, against its end
@@ -669,13 +671,16 @@ def pulse_held_nodes(netlist, sense=False):
     return nodes
 
 
-def pulse_segment_ends(count):
-    return PULSE_STARTUP_FIRST + PULSE_STARTUP_NEXT * np.arange(count)
+def pulse_segment_ends(holds_v):
+    """End (s) of each start-up segment; a segment that moves the hold settles as long as the first."""
+    spans = [PULSE_STARTUP_FIRST if index == 0 or hold != holds_v[index - 1] else PULSE_STARTUP_NEXT
+             for index, hold in enumerate(holds_v)]
+    return np.cumsum(spans)
 
 
 def pulse_startup_body(vdd, holds_v, settings, sense=False):
     """The quiet blocks with the PFDs off, each setting's pins and hold (V) in its own segment."""
-    ends = pulse_segment_ends(len(settings))
+    ends = pulse_segment_ends(holds_v)
     lines = [".options method=gear",
              "Vsupply vdd 0 PWL(0 0 20n {vdd})",
              "Vpfd_en pfd_en 0 0"]
@@ -707,8 +712,8 @@ def pulse_probe(node, segment, at):
     return f"{at}{segment}_" + re.sub(r"\W", "_", node)
 
 
-def pulse_startup_control(nodes, count, step):
-    ends = pulse_segment_ends(count)
+def pulse_startup_control(nodes, holds_v, step):
+    ends = pulse_segment_ends(holds_v)
     lines = [f"tran {step:.3e} {ends[-1]:.6e} 0 {step:.3e} uic"]
     for segment, end in enumerate(ends):
         for node in nodes:
@@ -897,7 +902,7 @@ def pulse_states(ctx, holds_v, settings, sense=False):
         raise FitError(f"{len(holds_v)} holds against {len(settings)} pulse settings")
     nodes = pulse_held_nodes(ctx.netlist.read_text(), sense)
     log = ngspice.run(ctx, "pulse_startup", pulse_startup_body(ctx.vdd, holds_v, settings, sense),
-                      pulse_startup_control(nodes, len(settings), PULSE_STARTUP_STEP[ctx.corner["process"]]))
+                      pulse_startup_control(nodes, holds_v, PULSE_STARTUP_STEP[ctx.corner["process"]]))
     names = [pulse_probe(node, segment, at) for segment in range(len(settings)) for node in nodes
              for at in ("end", "check")]
     return pulse_settled_states(ngspice.measures(log, names), nodes, len(settings))

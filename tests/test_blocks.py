@@ -612,3 +612,11 @@ def test_conventional_mode_reads_the_gain_windows_alone(monkeypatch):
     assert plans == {0: blocks.PULSE_DELAYS, 1: blocks.PULSE_GAIN_DELAYS}
     assert [(row["x2"], len(row["charges_c"])) for row in rows] == [(0, 7), (1, 3)]
     assert rows[0]["ratio"] == pytest.approx(0.9) and rows[1]["ratio"] == pytest.approx(0.45)
+
+
+def test_pulse_start_up_segments_settle_longer_after_a_hold_step():
+    assert list(blocks.pulse_segment_ends([0.35, 0.35])) == pytest.approx([200e-9, 300e-9])
+    assert list(blocks.pulse_segment_ends([0.35, 0.5, 0.5])) == pytest.approx([200e-9, 400e-9, 500e-9])
+    control = blocks.pulse_startup_control(["pb0"], [0.35, 0.5], 200e-12)
+    assert control.startswith("tran 2.000e-10 4.000000e-07 ")
+    assert "meas tran check1_pb0 find v(pb0) at=3.600000e-07" in control

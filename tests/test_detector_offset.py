@@ -89,7 +89,8 @@ def test_the_offset_reads_the_gain_windows():
 def test_one_start_up_holds_each_share_in_its_own_segment():
     holds = [share * 0.7 for share in SHARES]
     deck = blocks.pulse_startup_body(0.7, holds, [(CODE, 0)] * len(SHARES))
-    ends = blocks.pulse_segment_ends(len(SHARES))
+    ends = blocks.pulse_segment_ends(holds)
+    assert list(ends) == pytest.approx([200e-9, 400e-9, 600e-9])
     hold = [line for line in deck.splitlines() if line.startswith("Vhold vctrl 0 PWL(")]
     assert len(hold) == 1
     assert hold[0].startswith("Vhold vctrl 0 PWL(0 0.24500 ")

@@ -529,6 +529,18 @@ A .noise run whose input source had no AC value stopped with "ac input not found
 
 With the charge windows from 31.6 ns, the first run at ss_hot gave almost the same charge at all three delays (detector_offset, 0.35 VDD, schematic). The pump DAC bias pb0 was still 9 mV below its final value at 30 ns and the dump node 8 mV above out, so the current grew through the windows while the delay did. pb0 settles by 40 ns at ss_hot, so the first window now opens at 46.6 ns, and each window holds four comparisons (every detector once) to keep the bench near ten minutes a corner.
 
+### Pulse gain read with two plans
+
+The model bench read its pulse gain from seven delays in sequence and the loop bench from three, and since a window's charge carries part of the windows before it, the two printed 0.969 and 0.911 of the DC current at code 27 at tt (bias_gen, "Pulse gain depends on the order of the delays it is read from"). Every pulse run now opens with the loop bench's gain windows (-20, 0 and +20 ps after the same lead), the gain is the slope over those three alone, and the outer points follow in the same run with x2 off. Through blocks.pulse_gain at the model bench's hold of the sign-off run of 3178280 (0.3497 V, code 27, tt, schematic, DC currents from that run) the gain read 0.9115 with x2 off, against the loop bench's 0.9113 at 0.3511 V in that run, and 0.9195 with x2 on, against 0.9472 before.
+
+### Detector offset moved by 1 ps with 4 ps steps
+
+With detector_offset on the pulse gain's code and 4 ps steps, the offset at 0.5 VDD read -3.58 ps against -4.56 ps in the sign-off run (detector_offset, tt, schematic). The same deck at 2 ps read -4.42 ps from the new start state, so the step and not the start-up moved it. The offset is the small difference of UP and DN charge, about 0.01 fC a comparison for each picosecond, and that difference needs the finer step. trtol=1 at 4 ps read the same charges as 4 ps alone, and gear at 4 ps moved every window's charge by about +0.04 fC (-8 ps of offset). The bench keeps 2 ps.
+
+### Pulse runs at ff_cold stop above 2 ps steps
+
+A copy of the loop bench's pulse deck at ff_cold from the sign-off run of 3178280 (code 28, schematic) stopped with "timestep too small" on node ref_r at 4 ps steps, always within the first three reference edges: at 3.53 ns with trap, with trap and {wire_cap} on ref_r and ref_v, and with itl4=100, at 2.28 ns with trap and xmu=0.45, with reltol=2e-3 and with gear, and at 1.012 ns with gear at 8 ps. The step shrank to 5e-24 s, so Newton failed at every step size, as when a device model returns NaN. The pulse runs keep 2 ps at ff_cold.
+
 ### Device vectors not found in the gm/ID deck
 
 The first gm/ID run stopped with "no such vector" for every device. The instance names were built by putting N in front of a name that already started with the device letter, so the deck held Nnn_l20_f1 while the saved vectors asked for @nn_l20_f1. The device name is now the instance name itself, and the vector names are made from it.
