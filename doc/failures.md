@@ -531,7 +531,7 @@ With the charge windows from 31.6 ns, the first run at ss_hot gave almost the sa
 
 ### Pulse gain read with two plans
 
-The model bench read its pulse gain from seven delays in sequence and the loop bench from three, and since a window's charge carries part of the windows before it, the two printed 0.969 and 0.911 of the DC current at code 27 at tt (bias_gen, "Pulse gain depends on the order of the delays it is read from"). Every pulse run now opens with the loop bench's gain windows (-20, 0 and +20 ps after the same lead), the gain is the slope over those three alone, and the outer points follow in the same run with x2 off. Through blocks.pulse_gain at the model bench's hold of the sign-off run of 3178280 (0.3497 V, code 27, tt, schematic, DC currents from that run) the gain read 0.9115 with x2 off, against the loop bench's 0.9113 at 0.3511 V in that run, and 0.9195 with x2 on, against 0.9472 before.
+The model bench read its pulse gain from seven delays in sequence and the loop bench from three, and since a window's charge carries part of the windows before it, the two printed 0.969 and 0.911 of the DC current at code 27 at tt (bias_gen, "Pulse gain depends on the order of the delays it is read from"). Every pulse run now opens with the loop bench's gain windows (-20, 0 and +20 ps after the same lead), the gain is the slope over those three alone, and the outer points follow in the same run with x2 off. Through blocks.pulse_gain at the model bench's hold of the sign-off run of 3178280 (0.3497 V, code 27, tt, schematic, DC currents from that run) the gain read 0.9115 with x2 off, against the loop bench's 0.9113 at 0.3511 V in that run, and 0.9195 with x2 on, against 0.9472 before. At ss_hot (0.3308 V) it read 0.8253 and 0.8801, against the loop bench's 0.8226 at 0.3235 V and the model bench's 0.9580 and 0.9520 before. The model's detector gain therefore falls by 6% at tt and 14% at ss_hot, and its bandwidth, margin, jitter and comparison figures move with it; the model bench has not been run whole with the new plan.
 
 ### Detector offset moved by 1 ps with 4 ps steps
 
