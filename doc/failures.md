@@ -533,6 +533,8 @@ With the charge windows from 31.6 ns, the first run at ss_hot gave almost the sa
 
 The model bench read its pulse gain from seven delays in sequence and the loop bench from three, and since a window's charge carries part of the windows before it, the two printed 0.969 and 0.911 of the DC current at code 27 at tt (bias_gen, "Pulse gain depends on the order of the delays it is read from"). Every pulse run now opens with the loop bench's gain windows (-20, 0 and +20 ps after the same lead), the gain is the slope over those three alone, and the outer points follow in the same run with x2 off. Through blocks.pulse_gain at the model bench's hold of the sign-off run of 3178280 (0.3497 V, code 27, tt, schematic, DC currents from that run) the gain read 0.9115 with x2 off, against the loop bench's 0.9113 at 0.3511 V in that run, and 0.9195 with x2 on, against 0.9472 before. At ss_hot (0.3308 V) it read 0.8253 and 0.8801, against the loop bench's 0.8226 at 0.3235 V and the model bench's 0.9580 and 0.9520 before. The model's detector gain therefore falls by 6% at tt and 14% at ss_hot, and its bandwidth, margin, jitter and comparison figures move with it; the model bench has not been run whole with the new plan.
 
+A settled hold reads more. With each gain delay held for three windows in turn (15 comparisons) at the same code and hold, the first window at each delay read 0.9165, the second 0.9448 and the third 0.9521 of the DC current (blocks.pulse_run with the delays -20, -20, -20, 0, 0, 0, +20, +20, +20 ps, tt, schematic). The charge at -20 ps hardly moved (-0.353 to -0.359 fC), while 0 ps went from -0.011 to +0.010 fC and +20 ps from +0.408 to +0.432 fC, so the history of the window before still sets about 4% of the gain after ten comparisons. The gain windows lie between the transistor run's correction of a phase step (0.894) and this settled reading.
+
 ### Detector offset moved by 1 ps with 4 ps steps
 
 With detector_offset on the pulse gain's code and 4 ps steps, the offset at 0.5 VDD read -3.58 ps against -4.56 ps in the sign-off run (detector_offset, tt, schematic). The same deck at 2 ps read -4.42 ps from the new start state, so the step and not the start-up moved it. The offset is the small difference of UP and DN charge, about 0.01 fC a comparison for each picosecond, and that difference needs the finer step. trtol=1 at 4 ps read the same charges as 4 ps alone, and gear at 4 ps moved every window's charge by about +0.04 fC (-8 ps of offset). The bench keeps 2 ps.

@@ -120,8 +120,9 @@ The gain windows stand for the loop while it corrects a phase step. In the sign-
 (schematic) the loop bench's transistor run corrected at 0.894 and 0.774 of four DC pulses at tt and
 ss_hot, the gain windows read 0.911 and 0.823 of the DC current, and the seven-delay sequence used
 before read 0.969 and 0.958, because its -20 ps window followed a -50 ps one. In a settled lock the
-net charge of each comparison is small and the dump node carries less history, so the gain there
-may lie above the gain windows' reading; it has not been measured.
+net charge of each comparison is small and the dump node carries less history. At tt, three windows
+in turn at each gain delay read 0.917, 0.945 and 0.952 of the DC current (doc/failures.md), so a
+settled lock may see up to 4% more gain than the gain windows give.
 
 The model bench measures the trimmed codes of N = 8, 10 and 12 with x2 off and with x2 on, at its
 pump hold voltage (the mean lock voltage of N = 8, 10 and 12), where the DC currents are measured
