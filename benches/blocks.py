@@ -33,7 +33,9 @@ CHECK_CODES = (33,)              # measured whole, against the grid's interpolat
 X2_CODE = 33
 LEAKAGE_CODE = 33
 SUM_TOLERANCE = 0.05             # a whole code against the grid, the pump_code row's share
-PUMP_START = 200e-9              # bias_gen and the reference holds settle within 100 ns at ss_hot
+# bias_gen and the reference holds settle within 100 ns at ss_hot. 120 ns read every code within
+# 0.003% of a 200 ns start at ss_hot and ff_cold (schematic, model bench pump runs).
+PUMP_START = 120e-9
 PUMP_LEAK_START = 200e-9
 # The DN side settles slowly after a code step: 15 ns steps read code 24 1.7% low at ss_hot.
 PUMP_DWELL = 30e-9
@@ -42,7 +44,12 @@ PUMP_READ = 2e-9                 # before the end of a segment, averaged over th
 PUMP_SETTLED = 0.005             # largest change from the window before the read, as a share
 PUMP_SETTLED_FLOOR = 20e-9       # A, for the codes near zero
 PUMP_RAMP = 20e-9
-PUMP_MAX_STEP = 50e-12
+# 100 ps steps read every code within 0.003% of 50 ps steps at ss_hot and ff_cold, and 200 ps
+# stopped the ff_cold start-up with "timestep too small" (schematic, model bench pump runs).
+PUMP_MAX_STEP = 100e-12
+# The leakage reading is a small difference of Cz's charging current and moves with the step:
+# 100 ps read -0.07 nA against -0.20 nA at 50 ps at ss_hot, so its run keeps 50 ps.
+PUMP_LEAK_MAX_STEP = 50e-12
 # The leakage run's Cz still takes about 0.6 uA at the read at tt, against a leakage near 1 nA, and
 # Cz charges as 0.25% more than its nominal value with the preset switches on it. Its capacitance
 # is fitted from how the current follows dVcz/dt over the segment's last 20 ns.
@@ -52,9 +59,13 @@ LEAK_CZ_TOLERANCE = 0.05         # fitted Cz against its nominal value
 HOLD_OHMS = 100
 
 # DETECTOR RUN
-RESET_WINDOW = (3e-9, 13e-9)     # two comparisons of every PFD
-RESET_STOP = 13.2e-9
-RESET_MAX_STEP = 2e-12
+# Two comparisons of every PFD. The first pulses (from 1.3 ns) read within 0.2 ps of the later ones
+# at all three corners (schematic, model bench reset_delay of the sign-off run of 3178280).
+RESET_WINDOW = (1e-9, 10.5e-9)
+RESET_STOP = 10.7e-9
+# 3 ps read 30.02 ps against 29.79 ps at 2 ps, and 4 ps stopped with "timestep too small" at 1.3 ns
+# (ff_cold, schematic, model bench reset_delay).
+RESET_MAX_STEP = 3e-12
 RESET_RANGE = (5e-12, 300e-12)   # a pulse outside this is no reset of this PFD
 
 
@@ -332,10 +343,11 @@ def pump_body(vdd, hold_v, segments, leakage=False):
 def pump_control(name, segments, leakage=False):
     start = PUMP_LEAK_START if leakage else PUMP_START
     stop = segment_ends(segments, start)[-1]
+    step = PUMP_LEAK_MAX_STEP if leakage else PUMP_MAX_STEP
     columns = "i1 i2 v(out1) v(out2)" + (" v(xfilter.cz)" if leakage else "")
     return "\n".join([
         "set wr_singlescale", "set wr_vecnames",
-        f"tran {PUMP_MAX_STEP:.3e} {stop:.4e} 0 {PUMP_MAX_STEP:.3e}",
+        f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
         "let i1 = -i(Vsense1)", "let i2 = -i(Vsense2)",
         f"wrdata {name}.txt {columns}",
     ])

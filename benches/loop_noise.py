@@ -37,9 +37,15 @@ NODE_SWEEP = (1e5, 1e13, 10)     # a switching node's noise reaches well past 10
 HOLD_HENRY = 1e6                 # DC hold that is open above a few hundred Hz
 RAMP = 20e-9                     # supply and pins of the pump start-up
 START = 150e-9                   # bias_gen and the pump mirrors settled, as in the loop bench
+# The start-up only gives the operating point its starting levels: 100 ps against 50 ps moved
+# rj_pumps_ps by 0.3% at ff_cold (schematic, model bench).
+START_STEP = 100e-12
 
 # CLOCK PATH RUNS
-CLOCK_STEP = 1e-12
+# The reference deck keeps 1 ps, since at 2 ps the slew read across the PFD edges fell and
+# rj_pfd_ps rose 9% at ff_cold. 2 ps moved the feedback figures by 3% (schematic, model bench).
+REFERENCE_STEP = 1e-12
+FEEDBACK_STEP = 2e-12
 SETTLED = 4e-9                   # the edges read are the first after this
 REFERENCE_STOP = SETTLED + 4 * COMPARISON_S + 0.3e-9
 FEEDBACK_STOP = 7e-9
@@ -310,7 +316,7 @@ def pump_levels(ctx, code, vctrl, state):
     nodes = [node for node in deck_nodes(ctx, body) if not node.endswith("_src")]
     vectors = " ".join(f"v({node})" for node in nodes)
     control = ["set wr_singlescale", "set wr_vecnames", f"save {vectors}",
-               f"tran 50p {START:.3e} 0 50p", f"wrdata {name}.dat {vectors}"]
+               f"tran {START_STEP:.3e} {START:.3e} 0 {START_STEP:.3e}", f"wrdata {name}.dat {vectors}"]
     (ctx.workdir / f"{name}.dat").unlink(missing_ok=True)
     ngspice.run(ctx, name, body, "\n".join(control))
     return read_levels(ctx.workdir / f"{name}.dat", nodes)
@@ -573,7 +579,7 @@ def deck_nodes(ctx, text):
     return sorted(node for node in nodes if node not in ("0", "vss", "gnd") and not node.startswith("{"))
 
 
-def clock_transient(ctx, name, text, sources, stop, extra_values):
+def clock_transient(ctx, name, text, sources, stop, extra_values, step):
     values = {key: source.pwl() for key, source in sources.items()}
     values.update({"vdd": f"{ctx.vdd:.4f}", "vctrl": f"{extra_values.get('vctrl', 0.0):.5f}"})
     body = fill(text, values)
@@ -581,7 +587,7 @@ def clock_transient(ctx, name, text, sources, stop, extra_values):
     nodes = deck_nodes(ctx, body)
     vectors = " ".join(f"v({node})" for node in nodes)
     control = ["set wr_singlescale", "set wr_vecnames", f"save {vectors}",
-               f"tran {CLOCK_STEP:.2e} {stop:.4e} 0 {CLOCK_STEP:.2e}", f"wrdata {name}.dat {vectors}"]
+               f"tran {step:.2e} {stop:.4e} 0 {step:.2e}", f"wrdata {name}.dat {vectors}"]
     (ctx.workdir / f"{name}.dat").unlink(missing_ok=True)
     ngspice.run(ctx, name, body, "\n".join(control))
     try:
@@ -757,11 +763,12 @@ def clock_path(ctx, code, vctrl):
     """Per-edge jitter of each clock path node and the reset pulse's share of a comparison."""
     vdd = ctx.vdd
     rows = []
-    runs = [("reference", reference_deck(vdd, code), REFERENCE_STOP, REFERENCE_CHAINS, {"vctrl": vctrl}),
-            ("feedback", feedback_deck(vdd), FEEDBACK_STOP, FEEDBACK_CHAINS, {})]
+    runs = [("reference", reference_deck(vdd, code), REFERENCE_STOP, REFERENCE_CHAINS, {"vctrl": vctrl},
+             REFERENCE_STEP),
+            ("feedback", feedback_deck(vdd), FEEDBACK_STOP, FEEDBACK_CHAINS, {}, FEEDBACK_STEP)]
     share = None
-    for name, (text, sources), stop, chains, extra in runs:
-        data, _ = clock_transient(ctx, f"clock_{name}", text, sources, stop, extra)
+    for name, (text, sources), stop, chains, extra, step in runs:
+        data, _ = clock_transient(ctx, f"clock_{name}", text, sources, stop, extra, step)
         devices = flatten(text, ctx.netlist.read_text())
         if name == "reference":
             share = reset_share(data, vdd, SETTLED, SETTLED + 4 * COMPARISON_S)

@@ -358,7 +358,7 @@ def test_pump_runs_integrate_with_gear_after_the_holds_settle():
     assert "maxord=1" not in body
     # first code edge no earlier than the reference holds settle
     starts, _ = blocks.segment_reads(segments)
-    assert blocks.PUMP_START >= 200e-9
+    assert blocks.PUMP_START >= 100e-9
     assert starts[0] == pytest.approx(blocks.PUMP_START + blocks.PUMP_DWELL - blocks.PUMP_READ)
 
 
