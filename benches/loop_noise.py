@@ -46,9 +46,14 @@ START_STEP = 100e-12
 # rj_pfd_ps rose 9% at ff_cold. 2 ps moved the feedback figures by 3% (schematic, model bench).
 REFERENCE_STEP = 1e-12
 FEEDBACK_STEP = 2e-12
-SETTLED = 4e-9                   # the edges read are the first after this
+# The edges read are the first after these. In the tt run of 3178280 (schematic, model bench) the
+# reference chain read the R0 edge at 6.06 ns from a settle of 1.5 to 4 ns, and the pump 1 overlaps
+# came every 1.25 ns from 1.08 ns. The feedback chains read clk_fb at 3.81 ns and clk_out at 2.02 ns
+# with the same slews, to four digits, as clk_fb at 6.31 ns and clk_out at 4.08 ns.
+SETTLED = 2.5e-9
+FEEDBACK_SETTLED = 2e-9
 REFERENCE_STOP = SETTLED + 4 * COMPARISON_S + 0.3e-9
-FEEDBACK_STOP = 7e-9
+FEEDBACK_STOP = 4.5e-9
 RELEASE = 0.6e-9
 RING_HZ = loop.TARGET
 
@@ -764,16 +769,16 @@ def clock_path(ctx, code, vctrl):
     vdd = ctx.vdd
     rows = []
     runs = [("reference", reference_deck(vdd, code), REFERENCE_STOP, REFERENCE_CHAINS, {"vctrl": vctrl},
-             REFERENCE_STEP),
-            ("feedback", feedback_deck(vdd), FEEDBACK_STOP, FEEDBACK_CHAINS, {}, FEEDBACK_STEP)]
+             REFERENCE_STEP, SETTLED),
+            ("feedback", feedback_deck(vdd), FEEDBACK_STOP, FEEDBACK_CHAINS, {}, FEEDBACK_STEP, FEEDBACK_SETTLED)]
     share = None
-    for name, (text, sources), stop, chains, extra, step in runs:
+    for name, (text, sources), stop, chains, extra, step, settled in runs:
         data, _ = clock_transient(ctx, f"clock_{name}", text, sources, stop, extra, step)
         devices = flatten(text, ctx.netlist.read_text())
         if name == "reference":
             share = reset_share(data, vdd, SETTLED, SETTLED + 4 * COMPARISON_S)
         for chain in chains:
-            for at, (block, node, edge) in zip(chain_instants(data, chain, vdd), chain[2]):
+            for at, (block, node, edge) in zip(chain_instants(data, chain, vdd, settled), chain[2]):
                 deck = f"node_{name}{len(rows)}"
                 sigma_v = node_jitter(ctx, deck, devices, data, at, node)
                 slew = slew_at(data, node, at)
