@@ -23,7 +23,7 @@ START_PERIODS = 6            # from the snapshot to a settled amplitude and vctr
 FREE_PERIODS = 4
 
 # CHARGE KICKS
-KICKS = 32
+KICKS = 32                    # 24 read the ISF rms 2.1% lower at tt (schematic, model bench)
 KICK_DELAY = 12              # periods from the free run's first edge, while the period still settles
 KICK_SPACING = 4             # periods from one kick to the next
 KICK_SETTLE = 1.5            # periods after a kick before its shift is read

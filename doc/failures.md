@@ -600,3 +600,19 @@ The first pulse run (code 33, x2 off, 0.5 VDD, tt, schematic) took 11.8 minutes 
 ### Offset start-up at 100 ps steps
 
 With a 100 ps limit the start-up run took 16 to 27 s against 29 to 46 s at 50 ps and ended within 0.001 mV of the same state at tt and ss_hot (0.35 and 0.65 VDD) and with the ss devices at -40 C, but at ff_cold and 0.35 VDD it stopped with "timestep too small" on node pump_x2 at 31.5 ns (start-up runs of the bench, schematic). The start-up keeps 50 ps.
+
+### Band ramp at 8 ps steps
+
+With the ramp's step limit raised from 4 to 8 ps, the ss_hot band table ran in 175 s against 315 s in the sign-off run of 3178280 and moved by at most 0.22%, but at tt bands 8 to 15 stopped with "timestep too small" on node vctrl from 6.8 ps steps, and at ff_cold bands 8 to 15 stopped at their start from 4.5 ps, also with a 1 ps first step (model bench ring_bands, schematic). The ramp keeps the osc bench's 4 ps limit.
+
+### Pump leakage reading moves with the time step
+
+The leakage run at 100 ps steps read -0.07 nA against -0.20 nA at 50 ps at ss_hot, and -0.31 against -0.32 nA at ff_cold, while every code's current moved by less than 0.003% (model bench pump runs, schematic). The reading is a small difference of Cz's charging current, so the leakage run keeps 50 ps and only the code runs take 100 ps.
+
+### PFD slew read low at 2 ps steps
+
+With the reference clock deck of the noise estimate at 2 ps steps, rj_pfd_ps rose from 0.0306 to 0.0333 ps at ff_cold (model bench loop noise, schematic). The slew is read from the two samples about the crossing, and the PFD's edges are short against 2 ps. The reference deck keeps 1 ps, and the feedback deck, whose figures moved by 3% at 2 ps, takes 2 ps.
+
+### Ring noise bias point four orders high with a coarser free run
+
+With the ring's transients at 70 steps a period instead of 100, the .noise run at bias point 2 gave a flat 1e-20 V^2/Hz, four orders over its neighbours, and L(1 MHz) read -47.7 dBc/Hz against -86.1 dBc/Hz (model bench ring noise, tt, schematic). check_noise passes such a point. The ring noise keeps 100 steps a period, and no check yet compares a bias point with its neighbours.
