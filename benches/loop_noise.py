@@ -42,10 +42,10 @@ START = 150e-9                   # bias_gen and the pump mirrors settled, as in 
 START_STEP = 100e-12
 
 # CLOCK PATH RUNS
-# The reference deck keeps 1 ps, since at 2 ps the slew read across the PFD edges fell and
-# rj_pfd_ps rose 9% at ff_cold. 2 ps moved the feedback figures by 3% (schematic, model bench).
+# Both decks keep 1 ps. At 2 ps the slew read across the edges fell, and rj_pfd_ps rose 9% at
+# ff_cold and rj_feedback_divider_ps 6% at ss_hot (schematic, model bench).
 REFERENCE_STEP = 1e-12
-FEEDBACK_STEP = 2e-12
+FEEDBACK_STEP = 1e-12
 # The edges read are the first after these. In the tt run of 3178280 (schematic, model bench) the
 # reference chain read the R0 edge at 6.06 ns from a settle of 1.5 to 4 ns, and the pump 1 overlaps
 # came every 1.25 ns from 1.08 ns. The feedback chains read clk_fb at 3.81 ns and clk_out at 2.02 ns

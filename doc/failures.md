@@ -609,9 +609,9 @@ With the ramp's step limit raised from 4 to 8 ps, the ss_hot band table ran in 1
 
 The leakage run at 100 ps steps read -0.07 nA against -0.20 nA at 50 ps at ss_hot, and -0.31 against -0.32 nA at ff_cold, while every code's current moved by less than 0.003% (model bench pump runs, schematic). The reading is a small difference of Cz's charging current, so the leakage run keeps 50 ps and only the code runs take 100 ps.
 
-### PFD slew read low at 2 ps steps
+### Edge slews read low at 2 ps steps
 
-With the reference clock deck of the noise estimate at 2 ps steps, rj_pfd_ps rose from 0.0306 to 0.0333 ps at ff_cold (model bench loop noise, schematic). The slew is read from the two samples about the crossing, and the PFD's edges are short against 2 ps. The reference deck keeps 1 ps, and the feedback deck, whose figures moved by 3% at 2 ps, takes 2 ps.
+With the clock decks of the noise estimate at 2 ps steps, rj_pfd_ps rose from 0.0306 to 0.0333 ps at ff_cold and rj_feedback_divider_ps from 0.0338 to 0.0359 ps at ss_hot (model bench loop noise, schematic). The slew is read from the two samples about the crossing, and the edges are short against 2 ps. Both decks keep 1 ps and are shortened by their settle instead.
 
 ### Ring noise bias point four orders high with a coarser free run
 
