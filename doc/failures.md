@@ -660,3 +660,19 @@ In the same run osc took 9.1, 8.9 and 9.4 minutes (schematic). Its 80 to 100 tra
 The sweep decks now take the step limits that ran the slow band of the divider_count deck, 8 ps at ss and 6 ps at tt, and run again at 4 ps when ngspice stops with the time step too small. The start check keeps 4 ps, and ff keeps 4 ps. At ss_hot every sweep deck ran at 8 ps, and the bench took 5.5 minutes with 36% fewer points than the whole run, with overlap_min_pct at 63.78 against 63.82%, slope_dev_max_pct at 25.38 against 25.35% and every tracking figure within 0.11 points. At tt every sweep deck ran at 6 ps, with 21% fewer points than the whole run, f_low_ghz at 1.490 against 1.491, slope_dev_max_pct at 20.85 against 20.79% and every tracking figure within 0.08 points, in 7.6 minutes (osc, signoff sim, schematic). Most of the tt time is the slope sweep of ten bands at five levels, whose fast points the limit does not set, so the bench stays over the 5 minutes a corner that we aim at. At ff_cold, at 4 ps, it gave every figure of the whole run to its printed digits with 6% fewer points, in 8.3 minutes, of which the slope sweep of thirteen bands took 5.2 (osc, signoff sim, schematic). Fewer steps a period on those fast points, or fewer measured periods, would move the slope figure, and neither was taken.
 
 A ring started from the snapshot is not fully settled when the sweep measures it. Band 0 at 0.65 VDD was still 0.1 to 0.2% off its settled period over the fourth to sixth periods, where the measurement falls, and band 15 at 0.35 VDD within 0.002% (a 12-period run from the snapshot, tt, schematic). The fastest bands' frequencies thus carry up to about 0.2% of start-up, and where adjacent levels carry different amounts, a local gain over 0.05 VDD can be off by a few percent. A longer settle costs time, and the bench keeps its settle as it was.
+
+### Band ramp at 8 ps steps
+
+With the ramp's step limit raised from 4 to 8 ps, the ss_hot band table ran in 175 s against 315 s in the sign-off run of 3178280 and moved by at most 0.22%, but at tt bands 8 to 15 stopped with "timestep too small" on node vctrl from 6.8 ps steps, and at ff_cold bands 8 to 15 stopped at their start from 4.5 ps, also with a 1 ps first step (model bench ring_bands, schematic). The ramp keeps the osc bench's 4 ps limit.
+
+### Pump leakage reading moves with the time step
+
+The leakage run at 100 ps steps read -0.07 nA against -0.20 nA at 50 ps at ss_hot, and -0.31 against -0.32 nA at ff_cold, while every code's current moved by less than 0.003% (model bench pump runs, schematic). The reading is a small difference of Cz's charging current, so the leakage run keeps 50 ps and only the code runs take 100 ps.
+
+### Edge slews read low at 2 ps steps
+
+With the clock decks of the noise estimate at 2 ps steps, rj_pfd_ps rose from 0.0306 to 0.0333 ps at ff_cold and rj_feedback_divider_ps from 0.0338 to 0.0359 ps at ss_hot (model bench loop noise, schematic). The slew is read from the two samples about the crossing, and the edges are short against 2 ps. Both decks keep 1 ps and are shortened by their settle instead.
+
+### Ring noise bias point four orders high with a coarser free run
+
+With the ring's transients at 70 steps a period instead of 100, the .noise run at bias point 2 gave a flat 1e-20 V^2/Hz, four orders over its neighbours, and L(1 MHz) read -47.7 dBc/Hz against -86.1 dBc/Hz (model bench ring noise, tt, schematic). check_noise passes such a point. The ring noise keeps 100 steps a period, and no check yet compares a bias point with its neighbours.
