@@ -7,7 +7,7 @@ from scipy import signal
 from model import loop
 from model.parameters import DIVIDE_RATIOS, MODES
 
-CODE_NOMINAL = 27                          # pump code at the nominal gain and N = 10, for 14 MHz with the pulse gain
+CODE_NOMINAL = 30                          # pump code at the nominal gain and N = 10, for 14 MHz with the pulse gain
 KVCO_NOMINAL = 8.4e9                       # Hz/V, the gain fit's mean gain of the N = 10 band at tt
 CODE_MIN, CODE_MAX = 8, 63
 GAIN_FIT_SHARES = (0.35, 0.65)             # of the supply, as the logic's gain fit

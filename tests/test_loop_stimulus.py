@@ -32,7 +32,7 @@ def test_pwl_clock_is_monotonic_and_swings_rail_to_rail():
     assert set(levels) == {0.0, 0.7}
 
 
-@pytest.mark.parametrize("gain, expected", [(6e9, 45), (5e9, 54), (9e9, 30), (2e9, 63), (50e9, 8)])
+@pytest.mark.parametrize("gain, expected", [(6e9, 50), (5e9, 60), (9e9, 34), (2e9, 63), (50e9, 8)])
 def test_pump_code_from_the_gain_between_035_and_065_vdd(gain, expected):
     # a straight band, so every span gives the same gain; the bend at 0.2 VDD would show if the span were wrong
     volts = np.linspace(0.1, 0.6, 11)
