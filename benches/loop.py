@@ -33,7 +33,9 @@ PULSE_DELAYS = (-20e-12, 0.0, 20e-12)
 LOAD = 40e-15
 
 # RING FIT
-FIT_LEVELS = (0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70)   # shares of VDD
+# The loop settles within a few mV of the lock voltage near 0.5 VDD at every corner, and the trim's
+# gain fit counts at 0.35 and 0.65 VDD, so the table stops there.
+FIT_LEVELS = (0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65)   # shares of VDD
 FIT_STEPS = 2
 FIT_RESOLUTION = 2e-6    # V; a secant step below this is within 0.005% of the target at 8 GHz/V
 GAIN_SPAN = 0.2          # share of VDD about the lock voltage over which the trim's gain is taken
@@ -63,10 +65,13 @@ CYCLES = 10              # reference cycles of the transistor run after the enab
 TRANSISTOR_ERROR = 40e-12
 TRANSISTOR_STOP = ENABLE + 2.5e-9 + CYCLES / F_REF + 0.3e-9
 # BSIM-CMG stalls the time step at 5 ps after a reference edge at ff_cold, and at tt on the
-# first UP and DN pulse pair of the steered pumps
+# first UP and DN pulse pair of the steered pumps. On the ff_cold settling deck (schematic) 6 to 10 ps
+# stopped on the first reference edge and 4 ps at 16.9 ns, with gear, KLU, itl4=100 or trtol=1000 alike.
 SETTLE_MAX_STEP = {"ff": 3e-12, "tt": 4e-12, "ss": 4e-12}
-# 100 points a 4.8 GHz cycle; 4 ps steps stalled BSIM-CMG after the PFD enable at ff_cold
-TRANSISTOR_MAX_STEP = 2e-12
+# 83 points a 4.8 GHz cycle. At ff_cold (transistor deck, schematic, first 20 ns) 3 ps stopped with
+# "timestep too small" at ref_in at 11.3 ns and 2.5 ps ran through the enable and the first pulses;
+# 4 ps steps stalled BSIM-CMG after the PFD enable.
+TRANSISTOR_MAX_STEP = 2.5e-12
 # The clock path, the pumps and the feedback divider carry one draw of threshold mismatch, with the
 # quad_skew bench's sigma, so that the detectors differ and the 200 and 400 MHz spurs are there to
 # measure. Each instance draws from its own generator, so a cell carries the same draw in both runs
@@ -442,7 +447,10 @@ def loop_body(ctx, band, code, vctrl, state, step, enable, stop, fitted=None, se
     pins.update({"pump_x2": 0, "pump2_en": 1, "n_sel0": n_sel[0], "n_sel1": n_sel[1],
                  "preset_en": 0, "preset_sel0": 0, "preset_sel1": 0})
     core = "hueds_core_fit" if fitted else "hueds_core_seeded" if seeded else "hueds_core"
-    lines = [fitted or seeded or f".include {CORE}",
+    # KLU takes the .ic operating point in about a quarter of the time of the default solver and
+    # leaves the time a point unchanged (settling deck at ff_cold, schematic, 10 ns at 3 ps)
+    lines = [".options klu",
+             fitted or seeded or f".include {CORE}",
              "* SUPPLY",
              f"Vsupply vdd 0 {vdd}",
              "* REFERENCE, 100 Ohm source",
