@@ -103,6 +103,12 @@ The transistor run started 40 ps off and read the spur from its last four 200 MH
 
 With the third ring, the pump mismatch in the draw and the pulse run, the loop bench took 46 minutes at tt and 53 at ff_cold against its 30-minute time-out (loop bench run alone through python3 -m benches.loop, machine shared by about nine runs, schematic). The settling run held the 4 ps limit for all of its 60,189 points at tt and took 17 minutes, the two transistor runs 15 minutes and the pulse run 4.5 (8 at ff_cold, at 2 ps). A 20 ns slice of the same settling deck ran at 15.9 ms a point with the machine nearly idle against 17.4 ms in the loaded run, so sharing the machine is not the cause. The pulse run now reads only the three delays within 20 ps that its gain is taken over, and the settling run is 3.0 R Cz time constants instead of 3.6, since the 3.6 were sized for a 170 ps error and the run starts 80 ps off. Both together take about 4.5 minutes off. The time-out is 60 minutes, over the 30 minutes a corner that we aim at. Shorter settling from a smaller start error stalled at ff_cold before (the 40 ps note above), and 3 ps steps in the transistor runs are untried, so neither was taken.
 
+### Loop bench still over 20 minutes with the step trials
+
+The settling run held its step limit at nearly every point (52,370 points over 206 ns at tt), so the bench was tried with larger limits. On the ff_cold settling deck of the sign-off run of 3178280, 6 and 10 ps stopped with "timestep too small" on the first reference edge (1.03 ns) and 4 ps at 16.9 ns on node pump_code0, while 3 ps runs through. Gear, KLU, itl4=100, trtol=1000, a larger abstol, rshunt, extra breakpoints every 10 ps over each reference edge, an initial state on the retiming flip-flop and a 20 fF pad on ref_in all failed at the same or an earlier point, and the failing step fails again down to the minimum step, so error control gets no chance to refine. On the ff_cold transistor deck 3 ps stopped at 11.3 ns on node ref_in, before the PFD enable, and 2.5 ps ran through 20 ns. The transistor runs now take 2.5 ps steps. The settling span cannot be cut either. Read from the same run's waveforms with the hold ending earlier, the carrier bends by more than the measurement's 0.25 ps in every hold ending before 192 ns at tt and 152 ns at ff_cold (206 and 172 ns now). At ss_hot the hold reads unlocked until 152 ns, and the static phase error is still rising there (10.7 ps at 172 ns against 12.1 ps at 273 ns). The bias start-up runs still move by up to 30 mV at 110 of their 150 ns at ss_hot, so they stay too.
+
+With the transistor runs at 2.5 ps, KLU for the .ic operating point and the ring table over 0.35 to 0.65 VDD, the bench took 35 minutes at ff_cold with the machine shared by about six runs (loop bench, ff_cold, schematic). The settling run's figures did not move. The transistor ring ran 0.021% slower against the fitted table (the trapezoidal rule's phase error is about (2 pi f h)^2/12, 0.03% at 2 ps and 0.05% at 2.5 ps, and the ring table takes 2.6 ps steps), so the comparison with the unscaled table went from 29.5 to 22.2%, the model error from 3.29 to 2.97% and the balance point from 5.96 to 5.53 ps. The R spacings of the free-running part moved by up to 0.24 ps.
+
 ## ring_vco
 
 ### Ring too slow at twice minimum length
