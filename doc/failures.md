@@ -107,7 +107,7 @@ With the third ring, the pump mismatch in the draw and the pulse run, the loop b
 
 The settling run held its step limit at nearly every point (52,370 points over 206 ns at tt), so the bench was tried with larger limits. On the ff_cold settling deck of the sign-off run of 3178280, 6 and 10 ps stopped with "timestep too small" on the first reference edge (1.03 ns) and 4 ps at 16.9 ns on node pump_code0, while 3 ps runs through. Gear, KLU, itl4=100, trtol=1000, a larger abstol, rshunt, extra breakpoints every 10 ps over each reference edge, an initial state on the retiming flip-flop and a 20 fF pad on ref_in all failed at the same or an earlier point, and the failing step fails again down to the minimum step, so error control gets no chance to refine. On the ff_cold transistor deck 3 ps stopped at 11.3 ns on node ref_in, before the PFD enable, and 2.5 ps ran through 20 ns. The transistor runs now take 2.5 ps steps. The settling span cannot be cut either. Read from the same run's waveforms with the hold ending earlier, the carrier bends by more than the measurement's 0.25 ps in every hold ending before 192 ns at tt and 152 ns at ff_cold (206 and 172 ns now). At ss_hot the hold reads unlocked until 152 ns, and the static phase error is still rising there (10.7 ps at 172 ns against 12.1 ps at 273 ns). The bias start-up runs still move by up to 30 mV at 110 of their 150 ns at ss_hot, so they stay too.
 
-With the transistor runs at 2.5 ps, KLU for the .ic operating point and the ring table over 0.35 to 0.65 VDD, the bench took 35 minutes at ff_cold with the machine shared by about six runs (loop bench, ff_cold, schematic). The settling run's figures did not move. The transistor ring ran 0.021% slower against the fitted table (the trapezoidal rule's phase error is about (2 pi f h)^2/12, 0.03% at 2 ps and 0.05% at 2.5 ps, and the ring table takes 2.6 ps steps), so the comparison with the unscaled table went from 29.5 to 22.2%, the model error from 3.29 to 2.97% and the balance point from 5.96 to 5.53 ps. The R spacings of the free-running part moved by up to 0.24 ps.
+With the transistor runs at 2.5 ps, KLU for the .ic operating point and the ring table over 0.35 to 0.65 VDD, the bench took 35 minutes at ff_cold with the machine shared by about six runs (loop bench, ff_cold, schematic). The settling run's figures did not move. The transistor ring ran 0.021% slower against the fitted table (the trapezoidal rule's phase error is about (2 pi f h)^2/12, 0.03% at 2 ps and 0.05% at 2.5 ps, and the ring table takes 2.6 ps steps), so the comparison with the unscaled table went from 29.5 to 22.2%, the model error from 3.29 to 2.97% and the balance point from 5.96 to 5.53 ps. The R spacings of the free-running part moved by up to 0.24 ps. At tt the bench took 32 minutes, the settling run's figures again held, and the transistor comparison went from 3.29 to 4.33% (largest difference 1.01 to 1.38 ps), the comparison with the unscaled table from 27.9 to 20.9% and the balance point from 6.03 to 5.84 ps (loop bench, tt, schematic).
 
 ## ring_vco
 
