@@ -2,6 +2,7 @@
 as behavioural blocks, then ten reference cycles with every block on transistors, both with one
 mismatch draw on the clock path and pumps, and the loop model against both."""
 
+import concurrent.futures
 import re
 import sys
 
@@ -681,13 +682,19 @@ def free_spacings(ctx, name):
     return loop_compare.quad_spacings(ref, *window), loop_compare.quad_spacings(fb, *window)
 
 
-def fitted_model(ctx, volts, freqs, pumps, reset, spacings, code, vctrl, pulses=None):
-    """The model of one run and the pulse rows of its pump gain, measured at the loop's code (x2 off)
-    with vctrl held at the lock voltage unless pulses from an earlier call are given."""
-    pulses = blocks.pulse_gain(ctx, vctrl, [(code, 0)], pumps, PULSE_DELAYS) if pulses is None else pulses
+def model_blocks(ctx, code, vctrl):
+    """Pump currents, PFD reset delay and the pulse rows at the loop's code (x2 off), vctrl held at
+    the lock voltage."""
+    pumps = blocks.pump_currents(ctx, vctrl)
+    reset = blocks.reset_delay(ctx, vctrl)
+    return pumps, reset, blocks.pulse_gain(ctx, vctrl, [(code, 0)], pumps, PULSE_DELAYS)
+
+
+def fitted_model(ctx, volts, freqs, pumps, reset, spacings, pulses):
+    """The model of one run, with the pump gain of the pulse rows."""
     params = loop_compare.model_parameters(F_REF, N, ctx.vdd, volts, freqs, pumps, reset, blocks.scaled_filter(ctx),
                                            *spacings)
-    return params.replace(pump1_pulse_gain=blocks.pulse_gain_field(pulses)), pulses
+    return params.replace(pump1_pulse_gain=blocks.pulse_gain_field(pulses))
 
 
 def main():
@@ -696,13 +703,15 @@ def main():
     band, volts, freqs, vctrl, kvco = ring_fit(ctx)
     code = pump_code(volts, freqs, ctx.vdd)
     state = operating_state(ctx, code, vctrl)
-    pumps = blocks.pump_currents(ctx, vctrl)
-    reset = blocks.reset_delay(ctx, vctrl)
 
-    fitted = fitted_blocks(volts, freqs, ctx.vdd) + settling_core(ctx.netlist.read_text())
-    data, free, step = run_loop(ctx, "settling", band, code, vctrl, state, START_ERROR, fitted)
-    settling = settling_figures(data, ctx.vdd, volts, freqs)
-    params, pulses = fitted_model(ctx, volts, freqs, pumps, reset, free_spacings(ctx, "settling"), code, vctrl)
+    # The pump, reset and pulse runs need nothing of the settling run, so they run beside it
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
+        measured = side.submit(model_blocks, ctx, code, vctrl)
+        fitted = fitted_blocks(volts, freqs, ctx.vdd) + settling_core(ctx.netlist.read_text())
+        data, free, step = run_loop(ctx, "settling", band, code, vctrl, state, START_ERROR, fitted)
+        settling = settling_figures(data, ctx.vdd, volts, freqs)
+        pumps, reset, pulses = measured.result()
+    params = fitted_model(ctx, volts, freqs, pumps, reset, free_spacings(ctx, "settling"), pulses)
     settling_cmp = model_comparison(ctx, "settling", data, step, params, code)
 
     target = settling["spe_signed_ps"] * 1e-12 + TRANSISTOR_ERROR
@@ -711,7 +720,7 @@ def main():
     seeded = seeded_core(ctx.netlist.read_text())
     data, free_tr, step_tr = run_loop(ctx, "transistor", band, code, settling["vctrl"], state, target, seeded=seeded)
     spacings = free_spacings(ctx, "transistor")
-    params, _ = fitted_model(ctx, volts, freqs, pumps, reset, spacings, code, vctrl, pulses)
+    params = fitted_model(ctx, volts, freqs, pumps, reset, spacings, pulses)
     _, cz, cp = filter_values(ctx.netlist.read_text())
     capacitors = (cz * ctx.param("cap_scale"), cp * ctx.param("cap_scale"))
     transistor = transistor_figures(data, ctx.vdd, capacitors, model_pulse_current(params, code),

@@ -1,6 +1,7 @@
 """Model bench: the blocks measured at the corner, the loop model fitted to them, and its figures after trim."""
 
 import argparse
+import concurrent.futures
 import itertools
 import json
 import math
@@ -74,37 +75,46 @@ def pulse_settings(params):
     return [(code, x2) for x2 in (0, 1) for code in sorted(measured)]
 
 
+def timed(function, *args):
+    mark = time.monotonic()
+    result = function(*args)
+    return result, time.monotonic() - mark
+
+
 def fit(ctx, log=print):
     """Every block run at the corner and the fitted Parameters, with the time each step took.
 
-    Returns the parameters, the hold voltage and the pulse rows of blocks.pulse_gain."""
-    started = time.monotonic()
-    volts, table = blocks.band_table(ctx)
-    log(f"ring_seconds = {time.monotonic() - started:.1f}")
+    Returns the parameters, the hold voltage, the pulse rows of blocks.pulse_gain and the ring's
+    phase noise at the trimmed lock point of N = 12."""
+    (volts, table), ring_time = timed(blocks.band_table, ctx)
+    log(f"ring_seconds = {ring_time:.1f}")
     hold = hold_voltage(ctx.vdd, volts, table)
 
-    mark = time.monotonic()
-    pumps = blocks.pump_currents(ctx, hold)
-    log(f"pump_seconds = {time.monotonic() - mark:.1f}")
-
-    mark = time.monotonic()
-    reset = blocks.reset_delay(ctx, hold)
-    log(f"reset_seconds = {time.monotonic() - mark:.1f}")
-
-    mark = time.monotonic()
-    spacings = blocks.quad_spacings(ctx)
-    log(f"clock_seconds = {time.monotonic() - mark:.1f}")
+    # The pump, reset and clock runs need only the hold, and the ring noise runs only the trimmed
+    # band and lock voltage, so each group runs side by side in its own decks
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        runs = [pool.submit(timed, blocks.pump_currents, ctx, hold),
+                pool.submit(timed, blocks.reset_delay, ctx, hold),
+                pool.submit(timed, blocks.quad_spacings, ctx)]
+        (pumps, pump_time), (reset, reset_time), (spacings, clock_time) = (run.result() for run in runs)
+    log(f"pump_seconds = {pump_time:.1f}")
+    log(f"reset_seconds = {reset_time:.1f}")
+    log(f"clock_seconds = {clock_time:.1f}")
 
     # the trim needs only the band table, so the codes to measure in pulses come from the
     # parameters before their pulse gain is known
     params = blocks.fit_parameters(ctx.vdd, volts, table, pumps, reset, spacings, blocks.scaled_filter(ctx),
                                    generator_note(ctx.name))
-    mark = time.monotonic()
-    pulses = blocks.pulse_gain(ctx, hold, pulse_settings(params), pumps)
-    log(f"pulse_seconds = {time.monotonic() - mark:.1f}")
+    band, vctrl, _ = linear.trim_point(params, NOISE_RATIO)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
+        ring_run = side.submit(timed, ring_noise.ring_phase_noise, ctx, band, vctrl, RING_OFFSETS)
+        pulses, pulse_time = timed(blocks.pulse_gain, ctx, hold, pulse_settings(params), pumps)
+        ring, ring_noise_time = ring_run.result()
+    log(f"pulse_seconds = {pulse_time:.1f}")
+    log(f"ring_noise_seconds = {ring_noise_time:.1f}")
     (ctx.workdir / PULSE_FILE).write_text(json.dumps(pulses, indent=1) + "\n")
     params = params.replace(pump1_pulse_gain=blocks.pulse_gain_field(pulses))
-    return params, hold, pulses
+    return params, hold, pulses, ring
 
 
 def pulse_report(pulses, out=print):
@@ -246,17 +256,19 @@ def at_offset(offsets, values, offset):
     return float(np.asarray(values, dtype=float)[index])
 
 
-def noise_estimate(ctx, params, log=print):
+def noise_estimate(ctx, params, log=print, ring=None):
     """Ring phase noise and loop noise at N = 12, double-sampling mode, at the trimmed lock point.
 
-    The static phase error of the model's step case is passed on, since it keeps one pump on
-    for part of every comparison."""
+    ring is the ring's phase noise at that point where fit has run it already. The static phase
+    error of the model's step case is passed on, since it keeps one pump on for part of every
+    comparison."""
     row = linear.loop_figures(params, NOISE_RATIO, DS)
     _, step = case.step_case(params, mode_code=DS, divide_ratio=NOISE_RATIO)
 
-    mark = time.monotonic()
-    ring = ring_noise.ring_phase_noise(ctx, row["band"], row["vctrl_v"], RING_OFFSETS)
-    log(f"ring_noise_seconds = {time.monotonic() - mark:.1f}")
+    if ring is None:
+        mark = time.monotonic()
+        ring = ring_noise.ring_phase_noise(ctx, row["band"], row["vctrl_v"], RING_OFFSETS)
+        log(f"ring_noise_seconds = {time.monotonic() - mark:.1f}")
 
     mark = time.monotonic()
     result = loop_noise.estimate(ctx, row["vctrl_v"], row["kvco_hz_per_v"], row["pump_code"], ring,
@@ -424,13 +436,13 @@ def main(argv=None):
     started = time.monotonic()
     ctx = ngspice.from_environment(blocks.CELLS, __file__, rest)
 
-    params, hold, pulses = fit(ctx)
+    params, hold, pulses, ring = fit(ctx)
     parameters.save(params, ctx.workdir / "fitted.json")
     if args.fit_out:
         parameters.save(params, args.fit_out)
     pulse_report(pulses)
     report(params, hold)
-    noise_report(noise_estimate(ctx, params))
+    noise_report(noise_estimate(ctx, params, ring=ring))
     print(f"bench_seconds = {time.monotonic() - started:.1f}")
     return 0
 

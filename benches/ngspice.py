@@ -118,7 +118,12 @@ def write_spiceinit(folder):
         raise SimulationError(f"BSIM-CMG OSDI model missing: {osdi}")
     text = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
     text += f"osdi {osdi}\n"
-    (pathlib.Path(folder) / ".spiceinit").write_text(text)
+
+    # Runs of one bench may start side by side in the same folder, so an unchanged file is left as
+    # it is: a rewrite could meet a starting ngspice with the file empty.
+    path = pathlib.Path(folder) / ".spiceinit"
+    if not path.exists() or path.read_text() != text:
+        path.write_text(text)
 
 
 def run(context, name, body, control):
