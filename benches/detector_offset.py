@@ -1,5 +1,6 @@
 """Static offset of the detector and pumps: the V delay at which the net pump charge is zero."""
 
+import concurrent.futures
 import math
 import sys
 
@@ -76,11 +77,17 @@ def main():
     holds = [share * ctx.vdd for share in SHARES]
     states = blocks.pulse_states(ctx, holds, [(CODE, X2)] * len(SHARES))
 
+    labels = [f"{round(share * 100):03d}" for share in SHARES]
+
+    def hold_run(label, hold, state):
+        return blocks.pulse_run(ctx, f"detector_offset_{label}", hold, CODE, X2, state, DELAYS, max_step=MAX_STEP)
+
+    # each hold starts from its own state in its own deck, so the three runs go side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(SHARES)) as pool:
+        charges = list(pool.map(hold_run, labels, holds, states))
+
     offsets = {}
-    for share, hold, state in zip(SHARES, holds, states):
-        label = f"{round(share * 100):03d}"
-        per_comparison = blocks.pulse_run(ctx, f"detector_offset_{label}", hold, CODE, X2, state, DELAYS,
-                                          max_step=MAX_STEP)
+    for share, label, per_comparison in zip(SHARES, labels, charges):
         offset, slope = zero_crossing([d * 1e12 for d in DELAYS], [q * 1e15 for q in per_comparison])
         offsets[share] = offset
         print(f"offset_at_{label}_ps = {offset:.2f}")
