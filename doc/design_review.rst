@@ -238,15 +238,16 @@ reading hunted the same design for faults.
        form gives 13.12 MHz with the DC current and 10.72 MHz with 0.8 of it, and bw_min
        would fall to about 10.4 MHz.
      - high
-     - The model bench measures the net charge per comparison against phase error (-50 to
-       +50 ps) from pulse trains of the PFDs and both pumps at the lock voltage, at the
-       trimmed codes of each x2 state, and the model and the noise estimate use that gain.
-       The loss grows with the error and comes from the pump's dump node, which its buffer
-       cannot hold within one comparison, and a longer PFD reset does not restore it. The
-       same node carries charge from one window to the next, so the model bench's reading
-       over seven delays in sequence (0.91 to 0.97 of the DC current) lies 6 to 20% above the
-       loop bench's three-delay reading and the transistor run's own correction (0.77 to 0.91),
-       which signoff/pending keeps open.
+     - The model bench measures the net charge per comparison against phase error from pulse
+       trains of the PFDs and both pumps at the lock voltage, at the trimmed codes of each x2
+       state, and the model and the noise estimate use that gain. The loss grows with the
+       error and comes from the pump's dump node, which its buffer cannot hold within one
+       comparison, and a longer PFD reset does not restore it. The same node carries charge
+       from one window to the next, so the gain is read in the loop bench's own windows
+       (-20, 0 and +20 ps in that order) in both benches, and the curve out to 50 ps follows
+       for the record. At code 30 that gives 0.910, 0.824 and 0.885 of the DC current at tt,
+       ss_hot and ff_cold (make fit on ed4aa01), against 0.91 to 0.97 from seven delays in
+       sequence before. The trim constant rose from code 27 to 30 with it.
      - model bench rows bandwidth_min, bandwidth_max and phase_margin at every corner, with
        the pulse ratios printed; the loop bench's correction check within 15% of the model's
        pulse gain at its code.

@@ -162,10 +162,11 @@ pulse_gain_plan).
 ### Loop model after trim
 
 The model bench measures the blocks at its corner, fits the loop model and trims the pump code by
-the logic's rule (code 27 at a gain fit of 8.4 GHz/V and N = 10, scaled by N/10 and the fitted
+the logic's rule (code 30 at a gain fit of 8.4 GHz/V and N = 10, scaled by N/10 and the fitted
 gain). The detector gain is the pumps' pulse gain: the net charge per comparison against phase
-error from pulse trains of the PFDs and both pumps at the lock voltage (-50 to +50 ps), read as
-the slope within 20 ps, at the trimmed code of each x2 state. Bandwidth and phase margin are the
+error from pulse trains of the PFDs and both pumps at the lock voltage, read as the slope over
+the loop bench's own windows (-20, 0 and +20 ps, in that order) at the trimmed code of each x2
+state, with the curve out to 50 ps kept for the record. Bandwidth and phase margin are the
 worst over N = 8, 10 and 12 in both modes, at the natural lock point and with the lock point moved
 half a band step either way to the edges of the window the band search can leave. Every case locks
 after a 500 ps step in the model. The spur estimate holds each divider's spacings 10 ps off in the

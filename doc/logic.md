@@ -32,10 +32,11 @@ These rules come from cases worked through the plan. Each will be a case of the 
 The gain fit counts clk_fb at 0.35 and 0.65 VDD, as planned. The ring's local gain still departs
 from that mean by up to 21 to 25% over the control range (ring_slope, on signoff/pending), but
 the bend is mild enough that the model's bandwidth at both edges of the window the band search
-can leave stays inside 10 to 20 MHz (11.1 to 15.0 MHz over the three corners), so the fit levels
+can leave stays inside 10 to 20 MHz, so the fit levels
 stay where they are and the preset levels of
-loop_filter do not move. The trim constant is code 27 at a count difference that stands for
+loop_filter do not move. The trim constant is code 30 at a count difference that stands for
 8.4 GHz/V at N = 10 (model/linear.py, CODE_NOMINAL and KVCO_NOMINAL). It was set from the model
-with the pumps' pulse gain so that the bandwidth after trim sits near 14 MHz at tt. The model
-bench reads that gain about 6% high at tt and up to 20% high at ss_hot against the loop's own
-(signoff/pending, pulse_gain_plan), so the constant may have to rise once the reading is mended.
+with the pumps' pulse gain, read in the same windows as the loop bench reads it, so that the
+bandwidth after trim sits near 14 MHz over the corners: 14.6 to 15.0 MHz at tt, 12.2 to 13.5 MHz at
+ss_hot and 15.5 to 16.1 MHz at ff_cold at the natural lock points, and 10.8 to 16.1 MHz at the
+window edges (make fit on ed4aa01, model fitted to the schematic blocks).

@@ -50,7 +50,7 @@ to one end where the curve bends (DR18). The code is
 CODE_NOMINAL x (KVCO_NOMINAL / Kvco) x (N / 10), rounded and clipped to 8..63, with Kvco the band's
 mean gain between 0.35 and 0.65 VDD. This is the logic's rule, a constant over the gain fit's count
 difference, so the trim sees the oscillator gain and N and never the pump's unit current. The model
-takes the two constants (33 and 6 GHz/V, the fitted mean gain of the N = 10 band at tt with the 0.75 uA pump unit) from model/linear.py alone, and the loop bench trims by the same function. The known-answer tests keep 3 GHz/V, the constant for which tests/cases/model_typical.json was written.
+takes the two constants (code 30 and 8.4 GHz/V, the gain fit's mean gain of the N = 10 band at tt) from model/linear.py alone, and the loop bench trims by the same function. The known-answer tests keep 3 GHz/V, the constant for which tests/cases/model_typical.json was written.
 
 ## Parameter file
 
