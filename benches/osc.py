@@ -1,3 +1,4 @@
+import concurrent.futures
 import csv
 import math
 import re
@@ -202,7 +203,14 @@ def sweep(ctx):
             expected = table[band, bottom] + share * (table[band, top] - table[band, bottom])
             periods[band, level] = KNOWN_MARGIN / (expected * 1e9)
     if periods:
-        table.update(frequencies(ctx, "osc_slope", list(periods), periods=periods))
+        # every point runs on its own from the snapshot, so the bands split over two decks side by side
+        points = list(periods)
+        middle = len(points) // 2
+        halves = [(tag, half) for tag, half in (("a", points[:middle]), ("b", points[middle:])) if half]
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            for part in pool.map(lambda item: frequencies(ctx, f"osc_slope_{item[0]}", item[1], periods=periods),
+                                 halves):
+                table.update(part)
     return table
 
 
@@ -379,6 +387,15 @@ def tracking_name(target, temp):
 
 
 def evaluate(ctx):
+    # the start check needs nothing of the sweep, so it runs beside it
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
+        start = side.submit(start_check, ctx)
+        result = swept(ctx)
+        result["start_min"] = start.result()
+    return result
+
+
+def swept(ctx):
     table = sweep(ctx)
     write_table(table, ctx.workdir / "tuning.csv")
     result = figures(table, ctx.vdd)
@@ -389,7 +406,6 @@ def evaluate(ctx):
     for (target, temp), room in rooms.items():
         result[tracking_name(target, temp)] = room
     result["tracking_margin_min_pct"] = least
-    result["start_min"] = start_check(ctx)
     return result
 
 
