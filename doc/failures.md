@@ -199,6 +199,10 @@ The spans grew from 34 to 58% at tt, so the mean gain of the band for 4.8 GHz is
 
 The third ring's mean gain over 0.35 to 0.65 VDD is 8.4 GHz/V for N = 10 at tt, against 6.0 for the first, so the trim with the old constant (code 33 at 6 GHz/V) gave codes of 22 to 24 and bandwidths of 12.1 to 12.7 MHz at tt, 10.9 to 11.7 MHz at ss_hot and 9.66 MHz at a window edge there (model bench at each corner, model fitted to the schematic blocks with the pulse gain). The constant is now code 27 at 8.4 GHz/V, 1.145 times the old product, which puts tt near 14 MHz. The DAC-bit fault, which slipped the top bit (32 units), no longer moved the bandwidth, since no trimmed code reaches 32, so it now slips bit 4.
 
+### Bandwidth under 11 MHz at a window edge at ss_hot with the loop's pulse gain
+
+With the pulse gain read in the loop bench's own windows, the pumps deliver 0.91, 0.82 and 0.89 of their DC current at tt, ss_hot and ff_cold instead of 0.91 to 0.97, and with the constant at code 27 the model's bandwidth would fall to 13.0 to 13.5 MHz at tt and 11.0 to 11.6 MHz at ss_hot, with 9.7 MHz at a window edge there (the fitted models of the sign-off run of 3178280 with their pulse ratios scaled to the loop bench's readings, model only). The constant is now code 30 at 8.4 GHz/V. The model bench then gives 14.6 to 15.0 MHz at tt, 12.2 to 13.5 MHz at ss_hot and 15.5 to 16.1 MHz at ff_cold at the natural points, and 10.8 to 16.1 MHz at the window edges (make fit on ed4aa01, model fitted to the schematic blocks). Code 31 or 32 would balance the margins to 10 and 20 MHz at the window edges, but would take tt further from 14 MHz. The trimmed codes are 28 to 31, all with bit 4 set, so the DAC-bit fault still takes 8 units from every one of them.
+
 ## charge_pump
 
 ### UP current collapses at the top of the range at ss_hot
