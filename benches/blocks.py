@@ -595,6 +595,10 @@ PULSE_STARTUP_CHECK = 40e-9      # before the end of a segment, against its end
 # 200 ps left every pump node within 0.03 mV of a start-up at 50 ps (tt). At ff_cold the offset
 # bench's start-up stopped with "timestep too small" at 100 ps, so ff keeps 50 ps.
 PULSE_STARTUP_STEP = {"ff": 50e-12, "tt": 200e-12, "ss": 200e-12}
+# With the ss devices at -40 C the start-up stopped with "timestep too small" on node code0 at 8.6 ns
+# at 200 ps (detector_offset, slow and cold crossing, schematic), so a start-up that stops so runs
+# again at the fast corner's step.
+PULSE_STARTUP_FALLBACK = 50e-12
 PULSE_STARTUP_EDGE = 2e-9
 PULSE_SETTLED = 0.2e-3           # V
 PULSE_CELLS = ("pfd", "pump_logic", "charge_pump", "bias_gen", "loop_filter")
@@ -915,8 +919,15 @@ def pulse_states(ctx, holds_v, settings, sense=False):
     if len(holds_v) != len(settings) or not settings:
         raise FitError(f"{len(holds_v)} holds against {len(settings)} pulse settings")
     nodes = pulse_held_nodes(ctx.netlist.read_text(), sense)
-    log = ngspice.run(ctx, "pulse_startup", pulse_startup_body(ctx.vdd, holds_v, settings, sense),
-                      pulse_startup_control(nodes, holds_v, PULSE_STARTUP_STEP[ctx.corner["process"]]))
+    body = pulse_startup_body(ctx.vdd, holds_v, settings, sense)
+    step = PULSE_STARTUP_STEP[ctx.corner["process"]]
+    try:
+        log = ngspice.run(ctx, "pulse_startup", body, pulse_startup_control(nodes, holds_v, step))
+    except ngspice.SimulationError as error:
+        if "timestep too small" not in str(error).lower() or step <= PULSE_STARTUP_FALLBACK:
+            raise
+        log = ngspice.run(ctx, "pulse_startup_fallback", body,
+                          pulse_startup_control(nodes, holds_v, PULSE_STARTUP_FALLBACK))
     names = [pulse_probe(node, segment, at) for segment in range(len(settings)) for node in nodes
              for at in ("end", "check")]
     return pulse_settled_states(ngspice.measures(log, names), nodes, len(settings))

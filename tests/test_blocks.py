@@ -620,3 +620,44 @@ def test_pulse_start_up_segments_settle_longer_after_a_hold_step():
     control = blocks.pulse_startup_control(["pb0"], [0.35, 0.5], 200e-12)
     assert control.startswith("tran 2.000e-10 4.000000e-07 ")
     assert "meas tran check1_pb0 find v(pb0) at=3.600000e-07" in control
+
+
+def start_up_context(process):
+    import pathlib
+    import types
+    netlist = pathlib.Path(__file__).resolve().parent.parent / "spice" / "charge_pump.sp"
+    return types.SimpleNamespace(corner={"process": process}, vdd=0.7, netlist=netlist)
+
+
+def test_stalled_pulse_start_up_runs_again_at_the_fallback_step(monkeypatch):
+    steps = []
+
+    def run(ctx, name, body, control):
+        steps.append((name, control.split()[1]))
+        if len(steps) == 1:
+            raise ngspice.SimulationError("ngspice reported 'doAnalyses: TRAN:  Timestep too small'")
+        raise ngspice.SimulationError("stop here")
+
+    monkeypatch.setattr(blocks, "pulse_held_nodes", lambda netlist, sense=False: ["pb0"])
+    monkeypatch.setattr(blocks.ngspice, "run", run)
+    with pytest.raises(ngspice.SimulationError, match="stop here"):
+        blocks.pulse_states(start_up_context("ss"), [0.35], [(27, 0)])
+    assert steps == [("pulse_startup", "2.000e-10"), ("pulse_startup_fallback", "5.000e-11")]
+
+
+def test_pulse_start_up_stops_on_other_failures_and_at_the_fallback_step(monkeypatch):
+    calls = []
+
+    def run(ctx, name, body, control):
+        calls.append(name)
+        raise ngspice.SimulationError(message)
+
+    monkeypatch.setattr(blocks, "pulse_held_nodes", lambda netlist, sense=False: ["pb0"])
+    monkeypatch.setattr(blocks.ngspice, "run", run)
+    message = "ngspice exit 1"
+    with pytest.raises(ngspice.SimulationError, match="exit 1"):
+        blocks.pulse_states(start_up_context("tt"), [0.35], [(27, 0)])
+    message = "Timestep too small"
+    with pytest.raises(ngspice.SimulationError, match="too small"):
+        blocks.pulse_states(start_up_context("ff"), [0.35], [(27, 0)])
+    assert calls == ["pulse_startup", "pulse_startup"]
