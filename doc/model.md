@@ -299,102 +299,66 @@ last 40 ns as the loop bench reads it, and the worst of those runs kept.
 ### Figures at the three corners
 
 These figures come from the model fitted to the schematic blocks, from `make fit CORNER=...` (the
-model bench on its own) at tt and ss_hot on commit 9b86825 and at ff_cold on 62e787d (pulse runs
-at 2 ps steps there), with pump 1's gain from pulses. The bench
-ran with the machine shared by other simulations (load 8 to 10 on 8 cores).
+model bench on its own) on commit ed4aa01 at each corner, with pump 1's gain from pulses read in
+the loop bench's windows and the trim at code 30 for 8.4 GHz/V. The bench ran with every block run
+in sequence and the machine shared by five to seven other simulations.
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Unit current (uA) | 0.769 | 0.611 | 1.008 |
-| Pump 1 at code 33 (uA) | 25.38 | 20.19 | 33.29 |
-| x2 ratio | 1.999 | 1.980 | 1.999 |
-| Largest UP against DN difference of pump 1 (%) | 0.16 | 2.12 | 0.13 |
-| Leakage into vctrl (nA) | -0.21 | -0.11 | -0.32 |
-| Reset delay (ps) | 38.9 | 53.2 | 29.8 |
-| Pump and pulse hold voltage (V) | 0.355 | 0.316 | 0.360 |
-| Pulse current over DC current, x2 off (code) | 0.965 (34) | 0.952 (37) | 0.906 (32) |
-| Pulse current over DC current, x2 on (code) | 0.944 (34) | 0.950 (37) | 0.874 (32) |
-| Trimmed code at N = 8, 10, 12 | 34, 34, 37 | 39, 36, 37 | 31, 33, 32 |
-| bw_min_mhz, bw_max_mhz | 13.83, 14.38 | 12.13, 12.55 | 14.62, 15.21 |
-| pm_min_deg | 58.4 | 58.5 | 56.5 |
-| bw_edge_min_mhz, bw_edge_max_mhz | 11.35, 14.38 | 5.27, 12.64 | 14.55, 15.28 |
-| pm_edge_min_deg | 58.4 | 58.4 | 56.5 |
+| Unit current (uA) | 0.769 | 0.612 | 1.008 |
+| Pump 1 at code 33 (uA) | 25.37 | 20.22 | 33.29 |
+| x2 ratio | 1.999 | 1.979 | 1.999 |
+| Largest UP against DN difference of pump 1 (%) | 0.16 | 2.06 | 0.13 |
+| Leakage into vctrl (nA) | -0.20 | -0.20 | -0.32 |
+| Reset delay (ps) | 39.0 | 53.3 | 30.1 |
+| Pump and pulse hold voltage (V) | 0.350 | 0.331 | 0.360 |
+| Pulse current over DC current at code 30, x2 off | 0.910 | 0.824 | 0.885 |
+| Pulse current over DC current at code 30, x2 on | 0.919 | 0.881 | 0.863 |
+| Trimmed code at N = 8, 10, 12 | 28, 30, 30 | 31, 29, 30 | 30, 30, 31 |
+| bw_min_mhz, bw_max_mhz | 14.64, 15.00 | 12.20, 13.45 | 15.49, 16.11 |
+| pm_min_deg | 58.0 | 57.5 | 56.6 |
+| bw_edge_min_mhz, bw_edge_max_mhz | 14.54, 15.30 | 10.81, 13.47 | 15.13, 16.11 |
+| pm_edge_min_deg | 57.8 | 57.5 | 56.5 |
 | Locked after the step, every N and mode | 1 | 1 | 1 |
-| spur_3sigma_dbc (estimate) | -43.5 | -47.5 | -39.9 |
-| Pulse runs (min, wall, shared machine) | 7.2 | 7.1 | 10.5 |
-| Bench run time (min, wall, shared machine) | 20.0 | 20.9 | 23.5 |
-
-- The pulse curve is steeper near zero than further out. At tt with x2 off the charge per
-  comparison is -1.177, -0.509, -0.149, -0.014, +0.114, +0.497 and +1.206 fC at -50, -20, -5, 0,
-  +5, +20 and +50 ps, so the slope is 25.2 uA within 20 ps and 23.8 uA over the whole curve,
-  against 26.1 uA of DC current. The detector_offset bench's slope (at code 15, over -20 to +20 ps)
-  is 0.91 of the DC current at tt, so the ratio grows with the code by about 0.3% a code.
-- The natural points meet the specification's 10 to 20 MHz and 50 degrees at every corner. With
-  the DC current the same blocks gave 14.58 to 14.85 MHz at tt, 12.70 to 13.13 MHz at ss_hot and
-  16.50 to 16.63 MHz at ff_cold (the runs of 8f88fb1), 4 to 10% more. ff_cold's pulse runs take
-  2 ps steps, which is why its bench is the longest.
-- The trim constant stays at 33 and 6 GHz/V. The bandwidth at tt sits at 13.8 to 14.4 MHz, and
-  moving the constant to lift ss_hot would raise tt and ff_cold with it while no constant brings the
-  ss_hot window edges to 10 MHz.
-- The window edges miss 10 MHz at ss_hot. At N = 8 the high edge (3.43 GHz) locks band 3 at
-  0.60 VDD, where the local gain is 3.07 GHz/V against 4.88 at the natural point, and gives 8.03 MHz.
-  At N = 10 the low edge (3.69 GHz) locks band 1 at 0.36 VDD at 4.24 GHz/V and gives 8.18 MHz. At
-  N = 12 the low edge (4.38 GHz) lies below band 0's range and is clipped to 0.35 VDD, where the gain
-  is 3.06 GHz/V, which gives 5.27 MHz in conventional mode. That edge is half of band 0's 0.85 GHz step
-  to band 1 below 4.8 GHz, and a search would take band 1 there, so the clipped figure is the worst
-  the rule can give rather than a lock point the loop can reach. The unclipped edges at about 8 MHz
-  are the tuning curve's bend (DR16) and need a linear ring.
-- The noise estimate (benches/loop_noise.py) still takes the pumps' DC current for its loop, so its
-  bandwidth reads 14.88, 13.11 and 16.62 MHz at tt, ss_hot and ff_cold against the model's 14.38,
-  12.55 and 15.21 MHz at N = 12 in double-sampling mode.
-
-The tables below come from earlier runs with the first-cut pumps and ring, from `signoff sim
-signoff/hueds.toml model` at each corner (the ss_hot row was also run by `make fit CORNER=ss_hot`
-with the same figures). The fitted blocks were:
-
-| Corner | Unit current (uA) | Pump 1 at code 33 (uA) | x2 ratio | Leakage into vctrl (nA) | Reset delay (ps) | Largest spacing offset, reference and feedback (ps) |
-|---|---|---|---|---|---|---|
-| tt | 0.520 | 17.18 | 1.988 | 0.95 | 38.9 | 0.89, 0.26 |
-| ss_hot | 0.418 | 13.85 | 1.976 | 302.5 | 53.2 | 1.56, 0.47 |
-| ff_cold | 0.680 | 22.50 | 1.990 | -0.29 | 29.8 | 0.48, 0.24 |
+| spur_3sigma_dbc (estimate) | -43.2 | -47.3 | -39.3 |
+| rj_ps (estimate) | 1.18 | 1.72 | 0.87 |
+| Pulse runs (min, wall) | 5.2 | 5.5 | 11.3 |
+| Bench run time (min, wall) | 17.4 | 19.4 | 23.2 |
 
 After trim, at every N and mode (gains in GHz/V, the fitted gain taken between 0.35 and 0.65 VDD and
 the local gain at the lock point; "slope code" is the code that the local gain would give):
 
 | Corner | N | Mode | Band | vctrl (V) | Fitted gain | Local gain | Code | Slope code | Bandwidth (MHz) | Margin (deg) | Locks after the step |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 8 | double-sampling | 7 | 0.347 | 4.56 | 5.98 | 17 | 13 | 18.17 | 59.9 | 1 |
-| tt | 10 | double-sampling | 4 | 0.330 | 5.83 | 7.64 | 17 | 13 | 18.54 | 59.7 | 1 |
-| tt | 12 | double-sampling | 3 | 0.374 | 6.47 | 8.27 | 18 | 14 | 17.80 | 60.1 | 1 |
-| tt | 8 | conventional | 7 | 0.347 | 4.56 | 5.98 | 17 | 13 | 18.07 | 55.9 | 1 |
-| tt | 10 | conventional | 4 | 0.330 | 5.83 | 7.64 | 17 | 13 | 18.44 | 55.6 | 1 |
-| tt | 12 | conventional | 3 | 0.374 | 6.47 | 8.27 | 18 | 14 | 17.70 | 56.2 | 1 |
-| ss_hot | 8 | double-sampling | 3 | 0.368 | 3.94 | 3.79 | 20 | 21 | 13.08 | 60.8 | 1 |
-| ss_hot | 10 | double-sampling | 1 | 0.324 | 5.18 | 6.43 | 19 | 15 | 16.38 | 58.0 | 1 |
-| ss_hot | 12 | double-sampling | 0 | 0.328 | 6.03 | 7.59 | 20 | 16 | 16.88 | 57.5 | 1 |
-| ss_hot | 8 | conventional | 3 | 0.368 | 3.94 | 3.79 | 20 | 21 | 12.93 | 58.0 | 1 |
-| ss_hot | 10 | conventional | 1 | 0.324 | 5.18 | 6.43 | 19 | 15 | 16.21 | 54.5 | 1 |
-| ss_hot | 12 | conventional | 0 | 0.328 | 6.03 | 7.59 | 20 | 16 | 16.70 | 54.0 | 1 |
-| ff_cold | 8 | double-sampling | 15 | 0.335 | 5.06 | 7.05 | 16 | 11 | 21.79 | 59.9 | 1 |
-| ff_cold | 10 | double-sampling | 12 | 0.379 | 5.76 | 7.67 | 17 | 13 | 20.20 | 60.2 | 1 |
-| ff_cold | 12 | double-sampling | 8 | 0.362 | 7.10 | 10.12 | 17 | 12 | 22.01 | 59.8 | 1 |
-| ff_cold | 8 | conventional | 15 | 0.335 | 5.06 | 7.05 | 16 | 11 | 21.69 | 55.0 | 1 |
-| ff_cold | 10 | conventional | 12 | 0.379 | 5.76 | 7.67 | 17 | 13 | 20.10 | 55.7 | 1 |
-| ff_cold | 12 | conventional | 8 | 0.362 | 7.10 | 10.12 | 17 | 12 | 21.90 | 54.9 | 1 |
+| tt | 8 | double-sampling | 6 | 0.337 | 7.14 | 8.07 | 28 | 25 | 14.85 | 61.4 | 1 |
+| tt | 10 | double-sampling | 4 | 0.360 | 8.40 | 9.27 | 30 | 27 | 14.64 | 61.5 | 1 |
+| tt | 12 | double-sampling | 2 | 0.352 | 10.25 | 11.33 | 30 | 27 | 14.88 | 61.4 | 1 |
+| tt | 8 | conventional | 6 | 0.337 | 7.14 | 8.07 | 28 | 25 | 14.97 | 58.0 | 1 |
+| tt | 10 | conventional | 4 | 0.360 | 8.40 | 9.27 | 30 | 27 | 14.76 | 58.1 | 1 |
+| tt | 12 | conventional | 2 | 0.352 | 10.25 | 11.33 | 30 | 27 | 15.00 | 58.0 | 1 |
+| ss_hot | 8 | double-sampling | 3 | 0.347 | 6.52 | 7.04 | 31 | 29 | 12.20 | 61.4 | 1 |
+| ss_hot | 10 | double-sampling | 1 | 0.321 | 8.58 | 9.75 | 29 | 26 | 12.60 | 61.2 | 1 |
+| ss_hot | 12 | double-sampling | 0 | 0.324 | 10.12 | 11.48 | 30 | 26 | 12.77 | 61.0 | 1 |
+| ss_hot | 8 | conventional | 3 | 0.347 | 6.52 | 7.04 | 31 | 29 | 12.85 | 58.1 | 1 |
+| ss_hot | 10 | conventional | 1 | 0.321 | 8.58 | 9.75 | 29 | 26 | 13.27 | 57.7 | 1 |
+| ss_hot | 12 | conventional | 0 | 0.324 | 10.12 | 11.48 | 30 | 26 | 13.45 | 57.5 | 1 |
+| ff_cold | 8 | double-sampling | 14 | 0.359 | 6.70 | 7.59 | 30 | 27 | 15.86 | 60.1 | 1 |
+| ff_cold | 10 | double-sampling | 9 | 0.358 | 8.38 | 9.50 | 30 | 27 | 15.88 | 60.1 | 1 |
+| ff_cold | 12 | double-sampling | 6 | 0.364 | 9.88 | 11.21 | 31 | 27 | 16.11 | 60.2 | 1 |
+| ff_cold | 8 | conventional | 14 | 0.359 | 6.70 | 7.59 | 30 | 27 | 15.49 | 56.6 | 1 |
+| ff_cold | 10 | conventional | 9 | 0.358 | 8.38 | 9.50 | 30 | 27 | 15.51 | 56.6 | 1 |
+| ff_cold | 12 | conventional | 6 | 0.364 | 9.88 | 11.21 | 31 | 27 | 15.73 | 56.6 | 1 |
 
-| Corner | bw_min_mhz | bw_max_mhz | pm_min_deg | spur_3sigma_dbc (estimate) | Bench run time (min, wall) |
-|---|---|---|---|---|---|
-| tt | 17.70 | 18.54 | 55.6 | -41.4 | 6.0 |
-| ss_hot | 12.93 | 16.88 | 54.0 | -44.3 | 5.3 |
-| ff_cold | 20.10 | 22.01 | 54.9 | -36.2 | 5.2 |
-
-The specification's 20 MHz is missed at ff_cold at every N and mode. Near 0.5 VDD the ring's tuning
-curve is about 1.3 times steeper than its mean over 0.35 to 0.65 VDD, which is what the trim measures
-(doc/failures.md, ring_vco), so the trimmed codes sit 25 to 45% above the codes that the lock point's
-own slope asks for. Only N = 8 at ss_hot, whose lock point is at 0.55 VDD, is trimmed close to its
-slope. The spur estimate is worst at N = 12 with the reference spacings moved by (-10, -10, +10, +10)
-ps and the feedback spacings by (+10, +10, -10, -10) ps at every corner. At ss_hot the 0.30 uA of
-leakage holds V 44 to 46 ps ahead of R in the model.
+- The gain is the slope over the first three windows of each run (-20, 0 and +20 ps in that order).
+  At tt with x2 off they read -0.400, -0.017 and +0.440 fC a comparison, and the outer points that
+  follow read -0.964, -0.138, +0.096 and +1.054 fC at -50, -5, +5 and +50 ps. Each outer point
+  carries part of the window before it through the pump's dump node, so it serves the record and the
+  linearity only.
+- Every natural point and every window edge meets 10 to 20 MHz and 50 degrees. The least is the low
+  edge at ss_hot (10.81 MHz), where the ring's gain is lowest.
+- At ff_cold the pulse runs take 2 ps steps, which is why its bench is the longest. The bench now runs
+  its pump, reset and clock decks side by side, and its two pulse runs beside the ring noise runs,
+  which took the ff_cold bench from 23.2 to 17.0 minutes on the same machine with the same figures.
 
 ## Comparison with the transistor loop
 
