@@ -266,7 +266,7 @@ at its corner through benches/blocks.py and fits the parameter file from them:
 | Parameter | Measurement |
 |---|---|
 | band table | every band on the transistor ring with bias_gen, feedback_divider and out_buffer as its loads; one transient a band ramps vctrl through the deck's 1 kOhm and 0.29 pF from 0.27 to 0.73 VDD over 15 to 22 cycles and holds it there for 1 ns, every cycle gives a frequency at its mean vctrl, and a parabola through the six nearest cycles gives each of nine levels from 0.30 to 0.70 VDD |
-| pump currents | both pumps with pump_logic and bias_gen into vctrl held through 100 Ohm at the mean lock voltage of N = 8, 10 and 12; one transient for UP and one for DN (Gear) holds code 33 with x2 until 230 ns, when the reference holds have long settled, then steps the code downwards through 63, 56, 48 and every eighth code to 8, then 0, with 3 ns edges and 30 ns steps. Each read is the mean over the last 2 ns of its step and must lie within 0.5% (and 20 nA) of the 2 ns before it. A code between two of them is interpolated, and code 33, measured whole, must match that within 5%. The steered pumps do not add up from single bits (code 15 was 7% off its bits at tt), so bits are not used |
+| pump currents | both pumps with pump_logic and bias_gen into vctrl held through 100 Ohm at the mean lock voltage of N = 8, 10 and 12; one transient for UP and one for DN (Gear) holds code 33 with x2 until 150 ns, when the reference holds have settled, then steps the code downwards through 63, 56, 48 and every eighth code to 8, then 0, with 3 ns edges and 30 ns steps. Each read is the mean over the last 2 ns of its step and must lie within 0.5% (and 20 nA) of the 2 ns before it. A code between two of them is interpolated, and code 33, measured whole, must match that within 5%. The steered pumps do not add up from single bits (code 15 was 7% off its bits at tt), so bits are not used |
 | pump1_x2_ratio | pump 1 at code 33 with x2, over its current without |
 | vctrl_leakage_a | both pumps off for 30 ns from 200 ns, with loop_filter on vctrl and its Cz started at the held level; the current still charging Cz is taken out, with Cz fitted from how the current follows dVcz/dt over the last 20 ns, since the preset switches add about 0.25% to it |
 | pfd_reset_delay_s | the UP and DN pulse width of the four PFDs at zero phase error, two identical reference paths driving them, pump_logic and both pumps as the load |
