@@ -67,9 +67,9 @@ are the project's own rows for the design review's cases.
 
 The ring's local gain still departs from its band mean by 21 to 25% (ring_slope), after three
 recorded attempts (doc/failures.md, ring_vco), and stands on signoff/pending with the crossings'
-misses. The model bench's pulse gain reads about 6% high at tt and up to 20% high at ss_hot against
-the loop's own (pulse_gain_plan on signoff/pending), so the model's bandwidth at ss_hot is the least
-certain figure here. The lock time and the mode switch need the logic, which is not built.
+misses. The model bench and the loop bench read the pumps' pulse gain in the same windows, and the
+trim constant (code 30 at 8.4 GHz/V) was set from that gain. The lock time and the mode switch need
+the logic, which is not built.
 
 The loop rows come from the loop bench, which runs the specification's two runs in place of
 the whole transistor loop (N = 12, double-sampling mode). The settling run has the ring and the
