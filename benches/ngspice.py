@@ -19,6 +19,7 @@ FATAL = re.compile(
     r"could not find|unable to find definition)",
     re.IGNORECASE | re.MULTILINE,
 )
+STALL = re.compile(r"^.*timestep too small.*$", re.IGNORECASE | re.MULTILINE)
 RESOLVED = re.compile(r"^Note: (Dynamic gmin|True gmin|Source) stepping completed", re.MULTILINE)
 MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|failed)", re.MULTILINE)
 
@@ -161,6 +162,11 @@ def fatal_line(output):
     then completed, since the BSIM-CMG thermal nodes give one on the first Newton attempt at
     some corners and the stepping resolves it.
     """
+    # A run that stopped on its time step is named by that line, which the benches' step fallbacks
+    # look for, and not by the singular-matrix warnings of the failed steps before it
+    stall = STALL.search(output)
+    if stall:
+        return stall.group(0).strip()
     resolved = None
     for resolved in RESOLVED.finditer(output):
         pass

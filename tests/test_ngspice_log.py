@@ -55,3 +55,10 @@ def test_relative_run_folder_is_made_absolute(tmp_path, monkeypatch):
     assert ctx.workdir == tmp_path / "runs" / "one"
     assert ctx.header.is_absolute() and ctx.header.is_file()
     assert ctx.netlist.is_absolute() and ctx.netlist.is_file()
+
+
+def test_a_stalled_step_is_named_before_the_warnings_of_its_failed_steps():
+    log = ("Initial Transient Solution\n"
+           "Warning: singular matrix:  check nodes n.xring.nldp4#t and vsupply#branch\n" * 3
+           + "doAnalyses: TRAN:  Timestep too small; time = 4.03915e-09, timestep = 9.615e-24: trouble with node \"vctrl\"\n")
+    assert ngspice.fatal_line(log).startswith("doAnalyses: TRAN:  Timestep too small")
