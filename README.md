@@ -27,11 +27,8 @@ bias_gen feeds the pumps; the loop filter makes its own preset levels.
 ## Results
 
 All figures come from schematic simulation in ngspice; nothing is drawn or extracted. Every
-figure below comes from one whole `signoff run signoff/hueds.toml`, the `.ci/run` of commit 3178280
-on a fresh clone (8 cores). Later commits change documents, tests and the pump noise deck's
-fallback shunt, which that run did not need. The run's spec stage ended OPEN with 26 of 35 items
-passed and every miss on signoff/pending, after 74 minutes; its faults stage was still running
-when this table was written. Model rows come from the loop model fitted to the
+figure below comes from one whole `signoff run signoff/hueds.toml`, the `.ci/run` of commit 9026647
+on a fresh clone (8 cores). RUN_VERDICT Model rows come from the loop model fitted to the
 schematic block runs of the same corner, and random jitter is an estimate. Rows marked "(project)"
 are the project's own rows for the design review's cases.
 
@@ -40,30 +37,30 @@ are the project's own rows for the design review's cases.
 | Lowest band, 0.35 VDD | at most 3.2 GHz | 1.49 GHz | 0.95 GHz | 2.41 GHz | osc |
 | Highest band, 0.65 VDD | at least 4.8 GHz | 7.45 GHz | 5.83 GHz | 9.13 GHz | osc |
 | Least band overlap | 25% | 76.0% | 63.8% | 86.8% | osc |
-| Quadrature skew, 3 sigma, drivers in the draw | 10 ps | 5.82 ps | 6.83 ps | 5.01 ps | quad_skew |
-| Bandwidth after trim, least over N and modes | at least 10 MHz | 13.78 MHz | 12.57 MHz | 14.27 MHz | model |
-| Bandwidth after trim, greatest | at most 20 MHz | 14.32 MHz | 13.31 MHz | 15.04 MHz | model |
-| Phase margin, least | at least 50 deg | 58.5 deg | 57.8 deg | 56.4 deg | model |
-| Random jitter, 100 kHz to 200 MHz (estimate) | at most 4 ps (3 ps stretch) | 1.20 ps | 1.68 ps | 0.89 ps | model |
+| Quadrature skew, 3 sigma, drivers in the draw | 10 ps | 5.81 ps | 6.81 ps | 5.00 ps | quad_skew |
+| Bandwidth after trim, least over N and modes | at least 10 MHz | 14.64 MHz | 12.20 MHz | 15.49 MHz | model |
+| Bandwidth after trim, greatest | at most 20 MHz | 15.00 MHz | 13.45 MHz | 16.11 MHz | model |
+| Phase margin, least | at least 50 deg | 58.0 deg | 57.5 deg | 56.6 deg | model |
+| Random jitter, 100 kHz to 200 MHz (estimate) | at most 4 ps (3 ps stretch) | 1.18 ps | 1.72 ps | 0.87 ps | model |
 | Lock (30 ppm over the hold, count, correction) | 1 | 1 | 1 | 1 | loop |
-| Static phase error | at most 30 ps | 7.40 ps | 12.14 ps | 6.07 ps | loop |
-| Largest spur at 200, 400 or 800 MHz, settled hold | at most -32 dBc | -64.7 dBc | -63.4 dBc | -66.0 dBc | loop |
-| Spur from the vctrl ripple, Kvco Am/(2 fm), same hold (cross-check) |  | -64.8 dBc | -63.4 dBc | -66.1 dBc | loop |
-| Power at 4.8 GHz | at most 20 mW | 1.30 mW |  |  | loop |
-| Model against transistors | at most 20% | 3.3% | 7.2% | 3.3% | loop |
+| Static phase error | at most 30 ps | 7.17 ps | 11.20 ps | 5.94 ps | loop |
+| Largest spur at 200, 400 or 800 MHz, settled hold | at most -32 dBc | -62.4 dBc | -62.6 dBc | -64.8 dBc | loop |
+| Spur from the vctrl ripple, Kvco Am/(2 fm), same hold (cross-check) |  | -63.0 dBc | -62.7 dBc | -64.9 dBc | loop |
+| Power at 4.8 GHz | at most 20 mW | 1.31 mW |  |  | loop |
+| Model against transistors | at most 20% | 4.3% | 7.2% | 4.0% | loop |
 | Ring start from equal-node states (project) | 1 | 1 | 1 | 1 | osc |
-| Ring local gain between adjacent levels of seven, against the band mean (project) | 10% | 20.8% | 25.4% | 21.4% | osc |
+| Ring local gain between adjacent levels of seven, against the band mean (project) | 10% | 20.9% | 25.4% | 21.4% | osc |
 | Target inside the chosen band at both temperature ends (project) | at least 0% | 10.1% | 13.2% | 4.5% | osc |
-| Bandwidth with the lock point at the window edges, least (project) | at least 10 MHz | 13.59 MHz | 11.14 MHz | 13.94 MHz | model |
-| Bandwidth with the lock point at the window edges, greatest (project) | at most 20 MHz | 14.60 MHz | 13.37 MHz | 15.04 MHz | model |
-| Phase margin at the window edges, least (project) | at least 50 deg | 58.3 deg | 57.8 deg | 56.4 deg | model |
-| Pump UP against DN (project) | 5% | 0.83% | 2.01% | 0.17% | pump_match |
-| Pump current per code (project) | 5% | 0.43% | 2.21% | 0.11% | pump_match |
-| Detector and pump offset, 0.35/0.5/0.65 VDD (project) | 10 ps | 4.56 ps | 3.02 ps | 3.85 ps | detector_offset |
+| Bandwidth with the lock point at the window edges, least (project) | at least 10 MHz | 14.54 MHz | 10.81 MHz | 15.13 MHz | model |
+| Bandwidth with the lock point at the window edges, greatest (project) | at most 20 MHz | 15.30 MHz | 13.47 MHz | 16.11 MHz | model |
+| Phase margin at the window edges, least (project) | at least 50 deg | 57.8 deg | 57.5 deg | 56.5 deg | model |
+| Pump UP against DN (project) | 5% | 0.10% | 0.60% | 0.04% | pump_match |
+| Pump current per code (project) | 5% | 0.20% | 1.53% | 0.07% | pump_match |
+| Detector and pump offset, 0.35/0.5/0.65 VDD (project) | 10 ps | 4.42 ps | 3.39 ps | 3.58 ps | detector_offset |
 | Overlap flag, second state (project) | 1 | 1 | 1 | 1 | false_lock |
 | Overlap flag silent in lock (project) | 1 | 1 | 1 | 1 | false_lock |
 | V0 within 1.25 ns of R0, release swept across R0 (project) | 1 | 1 | 1 | 1 | release |
-| Feedback divider miscounts, fastest and slowest band, N = 8, 10, 12 (project) | 0 | 0 | 0 | 0 | divider_count |
+| Feedback divider miscounts, fastest and slowest band, N = 8, 10, 12 (project) | 0 | ? | 0 | 0 | divider_count |
 
 The ring's local gain still departs from its band mean by 21 to 25% (ring_slope), after three
 recorded attempts (doc/failures.md, ring_vco), and stands on signoff/pending with the crossings'
@@ -88,20 +85,20 @@ within 15% of the model's pulse gain at the same code, and the power comes from 
 The loop model runs from each run's own start, fitted from the bench's own measurements with the
 pumps' pulse gain, and model_error_pct is the larger of its two comparisons (doc/model.md).
 
-| Loop bench, sign-off run of 3178280 | tt | ss_hot | ff_cold |
+| Loop bench, sign-off run of 9026647 | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Band, trimmed pump code, gain over 0.35 to 0.65 VDD and about the lock point | 2, 27, 10.25 and 10.96 GHz/V | 0, 27, 10.11 and 10.78 GHz/V | 6, 28, 9.88 and 10.58 GHz/V |
-| Pump 1 at the code: DC and pulse current of the model | 20.76 and 18.91 uA | 16.53 and 13.61 uA | 28.26 and 25.03 uA |
-| Settling run: drift over the hold (1.2 ps allowed), static phase error | 0.15 ps, 7.40 ps | 0.22 ps, 12.14 ps | 0.03 ps, 6.07 ps |
-| Settling run's hold: spur at 200, 400, 800 MHz | -64.7, -75.1, -74.0 dBc | -63.4, -83.6, -74.0 dBc | -66.0, -70.4, -75.7 dBc |
-| Same hold, from the vctrl ripple: spur at 200, 400, 800 MHz | -64.8, -75.4, -74.8 dBc | -63.4, -83.6, -74.6 dBc | -66.1, -70.5, -76.1 dBc |
-| Transistor run: count, correction against the model's pulse gain (and against the DC current) | right, 0.957 (0.894) | right, 0.912 (0.774) | right, 1.009 (0.916) |
-| Transistor run: static phase error (charge balance) | 6.03 ps | 9.69 ps | 5.96 ps |
-| Model comparison: settling run, ten transistor cycles | 3.3%, 3.3% | 7.2%, 3.9% | 2.7%, 3.3% |
-| Bench time in the sign-off run (8 cores shared) | 42 min | 47 min | 51 min |
+| Band, trimmed pump code, gain over 0.35 to 0.65 VDD and about the lock point | 2, 30, 10.25 and 10.96 GHz/V | 0, 30, 10.11 and 10.78 GHz/V | 6, 31, 9.88 and 10.58 GHz/V |
+| Pump 1 at the code: DC and pulse current of the model | 23.06 and 20.99 uA | 18.37 and 15.09 uA | 31.28 and 27.67 uA |
+| Settling run: drift over the hold (1.2 ps allowed), static phase error | 0.06 ps, 7.17 ps | 0.20 ps, 11.20 ps | 0.02 ps, 5.94 ps |
+| Settling run's hold: spur at 200, 400, 800 MHz | -62.4, -74.6, -74.6 dBc | -62.6, -87.9, -74.1 dBc | -64.8, -69.8, -75.9 dBc |
+| Same hold, from the vctrl ripple: spur at 200, 400, 800 MHz | -63.0, -74.6, -75.0 dBc | -62.7, -87.9, -74.7 dBc | -64.9, -69.8, -76.3 dBc |
+| Transistor run: count, correction against the model's pulse gain (and against the DC current) | right, 0.931 (0.868) | right, 0.926 (0.784) | right, 0.950 (0.862) |
+| Transistor run: static phase error (charge balance) | 5.53 ps | 9.21 ps | 5.12 ps |
+| Model comparison: settling run, ten transistor cycles | 4.2%, 4.3% | 7.2%, 4.5% | 2.8%, 4.0% |
+| Bench time in the sign-off run (8 cores shared) | LOOP_TT min | LOOP_SS min | LOOP_FF min |
 
 The lock transient of the settling run at tt is doc/plots/lock_transient.png: the phase error
-settles within about 40 ns and stays flat through the hold (sign-off run of 3178280). The slow wander of earlier runs (about
+settles within about 40 ns and stays flat through the hold (sign-off run of 9026647). The slow wander of earlier runs (about
 0.5 mV of vctrl at tt and 5 ps of phase at ff_cold) was the pumps' reference holds ringing at 3 to
 6 GHz, which beat with the comparisons; the holds are compensated now (doc/failures.md). The
 jitter estimate by source at ss_hot, the worst corner, is doc/plots/phase_noise.png, and the

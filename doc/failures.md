@@ -663,6 +663,10 @@ In the whole sign-off run of 3178280, divider_count took 14.3, 17.8 and 11.9 min
 
 The slow band stalls the time step on vctrl at a limit that moves with the corner. On band 15 at N = 8, 8 ps ran 30 ns at ss_hot and stopped with "timestep too small" at 4.4 ns at tt, 6 ps ran at tt and stopped at 13 ps at ff_cold, and 5 ps stopped at 5.4 ns at ff_cold (divider_count decks, schematic). The runs of a band now start at an 8 ps limit and fall back to 6 and 4 ps on that stop, and the band keeps the limit that ran. With the machine shared by about six workers the bench took 4.5 minutes at tt (band 15 at 6 ps) and 3.9 minutes at ss_hot (8 ps), with every ring frequency within 0.03% of the whole run's and no miscount (divider_count, signoff sim, schematic). At ff_cold the first version stopped on band 15, because its 5.6 ps first step lay under the 6 ps limit and the fallback took only the next limit. It now goes on to the first limit that cuts the step.
 
+### Divider count stopped on singular-matrix warnings at tt
+
+In the whole sign-off run of ec9471a, divider_count at tt stopped on band 15 at N = 8, whose 8 ps run stalled on vctrl at 4.0 ns as planned, but whose log held six "singular matrix" warnings of the failed steps before the "timestep too small" line. The runner named the run by the first warning, so the bench's fallback to 6 ps, which looks for the time step, never ran (schematic). The bias generator had left the deck after the bench's last tt run, which changed the warnings the failed steps print. The runner now names a run that stopped on its time step by that line whatever came before it, and the bench at tt then fell back to 6 ps on that band and counted right (divider_count, tt, schematic).
+
 ### Oscillator bench over its time
 
 In the same run osc took 9.1, 8.9 and 9.4 minutes (schematic). Its 80 to 100 transients each start from the running snapshot, and the 4 ps limit sets nearly all of their points, since 80 steps a period take a smaller step only on the fastest points. With 50 steps a period instead of 80, the bench had 7% fewer points and slope_dev_max_pct moved from 20.79 to 21.46% at tt, so the bench keeps 80. The bias generator, whose outputs reach nothing in the ring deck, is no longer in it. The start check reads its swing over the last four of six guess periods instead of ten, because from both equal-node states the ring swung rail to rail in every guess period from the first, at bands 0 and 15 and both ends of the range (the start decks with their waveforms, ss_hot, schematic). The top of each band is run for a top 1.25 times its bottom instead of as fast as its bottom, since the tops are 1.53 to 1.59 times the bottoms at every corner, and its step stays sized by the bottom. With these changes the bench gave every figure of the whole run to its printed digits at tt and ss_hot, with 8% and 11% fewer points, in 7.8 and 7.2 minutes with the machine shared (osc, signoff sim, schematic).
