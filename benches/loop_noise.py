@@ -299,7 +299,7 @@ def pump_body(ctx, code, vctrl, state, levels=None, shunt_ohms=None):
         lines.append(f".option itl1={PUMP_OP_ITERATIONS}" + (f" rshunt={shunt_ohms:g}" if shunt_ohms else ""))
         lines.append(".nodeset " + " ".join(f"v({net})={level:.9f}" for net, level in levels.items()))
     else:
-        lines.append(".option maxord=1")     # first order, as pump_match, against NaN in the start-up
+        lines.append(".option maxord=1")     # first order, against NaN in the start-up
     return "\n".join(lines + noise_input())
 
 
