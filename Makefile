@@ -19,7 +19,7 @@ signoff:
 check: test signoff
 
 # the loop bench at one corner: ring fit, settling run with the fitted ring, ten cycles on
-# transistors and the model comparison; about 20 to 28 minutes alone
+# transistors and the model comparison; about 30 to 36 minutes alone
 transistor-loop:
 	$(PYTHON) -m benches.loop --corner $(CORNER)
 

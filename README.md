@@ -60,7 +60,7 @@ are the project's own rows for the design review's cases.
 | Overlap flag, second state (project) | 1 | 1 | 1 | 1 | false_lock |
 | Overlap flag silent in lock (project) | 1 | 1 | 1 | 1 | false_lock |
 | V0 within 1.25 ns of R0, release swept across R0 (project) | 1 | 1 | 1 | 1 | release |
-| Feedback divider miscounts, fastest and slowest band, N = 8, 10, 12 (project) | 0 | ? | 0 | 0 | divider_count |
+| Feedback divider miscounts, fastest and slowest band, N = 8, 10, 12 (project) | 0 | 0 | 0 | 0 | divider_count |
 
 The ring's local gain still departs from its band mean by 21 to 25% (ring_slope), after three
 recorded attempts (doc/failures.md, ring_vco), and stands on signoff/pending with the crossings'
@@ -95,7 +95,7 @@ pumps' pulse gain, and model_error_pct is the larger of its two comparisons (doc
 | Transistor run: count, correction against the model's pulse gain (and against the DC current) | right, 0.931 (0.868) | right, 0.926 (0.784) | right, 0.950 (0.862) |
 | Transistor run: static phase error (charge balance) | 5.53 ps | 9.21 ps | 5.12 ps |
 | Model comparison: settling run, ten transistor cycles | 4.2%, 4.3% | 7.2%, 4.5% | 2.8%, 4.0% |
-| Bench time in the sign-off run (8 cores shared) | LOOP_TT min | LOOP_SS min | LOOP_FF min |
+| Bench time in the sign-off run (8 cores shared) | 41 min | 44 min | 40 min |
 
 The lock transient of the settling run at tt is doc/plots/lock_transient.png: the phase error
 settles within about 40 ns and stays flat through the hold (sign-off run of 9026647). The slow wander of earlier runs (about
@@ -113,9 +113,9 @@ On a fresh machine of this kind (ngspice 45, the ASAP7 models under `$PDK_ROOT`,
 |---|---|
 | Main job: the loop model on the blocks fitted at tt, a 500 ps reference step from lock at N = 12 in double-sampling mode, printing lock, static phase error, bandwidth, margin and the lock transient (about 10 seconds) | `python3 -m pip install -r requirements.txt && make model-loop CORNER=tt MODE=ds N=12` |
 | Tests: pytest, then `signoff run signoff/hueds.toml` whole (what `.ci/run` calls) | `python3 -m pip install -r requirements.txt && make check` |
-| Model bench at one corner: the blocks measured, the model fitted, bandwidth, margin and lock after trim at every N and mode, the pulse gain, the window edges, the spur estimate and the jitter estimate by source (25 to 34 minutes in the sign-off run) | `make model CORNER=tt` |
+| Model bench at one corner: the blocks measured, the model fitted, bandwidth, margin and lock after trim at every N and mode, the pulse gain, the window edges, the spur estimate and the jitter estimate by source (21 to 25 minutes in the sign-off run) | `make model CORNER=tt` |
 | The fitted parameter file of one corner, written into tests/cases/ | `make fit CORNER=tt` |
-| The transistor loop bench at one corner: ring fit, pulse gain, settling run, ten transistor cycles and the model comparison (42 to 51 minutes in the sign-off run, over the 30 minutes a corner that we aim at) | `make transistor-loop CORNER=tt` |
+| The transistor loop bench at one corner: ring fit, pulse gain, settling run, ten transistor cycles and the model comparison (40 to 44 minutes in the sign-off run, over the 30 minutes a corner that we aim at) | `make transistor-loop CORNER=tt` |
 | Each block's shortest bench at the crossings, outside CI, into doc/crossings.md | `make crossings` |
 
 `signoff` is the machine's sign-off tool, and the project needs it. It runs every bench of

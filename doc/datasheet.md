@@ -106,7 +106,7 @@ and the jitter is an estimate.
 | Overlap flag, second state (project) | 1 | 1 | 1 | 1 | false_lock |
 | Overlap flag silent in lock (project) | 1 | 1 | 1 | 1 | false_lock |
 | V0 within 1.25 ns of R0, release swept across R0 (project) | 1 | 1 | 1 | 1 | release |
-| Feedback divider miscounts, fastest and slowest band, N = 8, 10, 12 (project) | 0 | ? | 0 | 0 | divider_count |
+| Feedback divider miscounts, fastest and slowest band, N = 8, 10, 12 (project) | 0 | 0 | 0 | 0 | divider_count |
 
 ### Closed loop
 
@@ -150,7 +150,7 @@ in place of the whole transistor loop, because that loop took 40 to 60 minutes a
 | Transistor run: count, correction against the model's pulse gain (and against the DC current) | right, 0.931 (0.868) | right, 0.926 (0.784) | right, 0.950 (0.862) |
 | Transistor run: static phase error (charge balance) | 5.53 ps | 9.21 ps | 5.12 ps |
 | Model comparison: settling run, ten transistor cycles | 4.2%, 4.3% | 7.2%, 4.5% | 2.8%, 4.0% |
-| Bench time in the sign-off run (8 cores shared) | LOOP_TT min | LOOP_SS min | LOOP_FF min |
+| Bench time in the sign-off run (8 cores shared) | 41 min | 44 min | 40 min |
 
 The settling runs are flat through their holds at every corner (doc/plots/lock_transient.png at
 tt). The spur and its ripple cross-check agree within 1 dB at every offset and corner. The static
@@ -184,7 +184,7 @@ worst pattern and the pumps 5% apart.
 | Random jitter (estimate): ring, pumps, filter R, clock path, out_buffer | 0.75, 0.44, 0.79, 0.08, 0.02 ps | 1.19, 0.61, 1.07, 0.11, 0.04 ps | 0.51, 0.35, 0.61, 0.06, 0.01 ps |
 | Random jitter, total (estimate) | 1.18 ps | 1.72 ps | 0.87 ps |
 | Ring L(1 MHz), flicker corner, ring power | -86.1 dBc/Hz, 0.39 MHz, 1.02 mW | -83.4 dBc/Hz, 0.23 MHz, 0.65 mW | -88.6 dBc/Hz, 0.59 MHz, 1.64 mW |
-| Bench time in the sign-off run (8 cores shared) | MODEL_TT min | MODEL_SS_HOT min | MODEL_FF_COLD min |
+| Bench time in the sign-off run (8 cores shared) | 21 min | 23 min | 25 min |
 
 The pulse gain is lower than the DC current because the pump's dump node, which its buffer cannot
 hold within one comparison, moves with the net charge of each pulse, so the loss grows with the
