@@ -28,7 +28,10 @@ bias_gen feeds the pumps; the loop filter makes its own preset levels.
 
 All figures come from schematic simulation in ngspice; nothing is drawn or extracted. Every
 figure below comes from one whole `signoff run signoff/hueds.toml`, the `.ci/run` of commit 9026647
-on a fresh clone (8 cores). RUN_VERDICT Model rows come from the loop model fitted to the
+on a fresh clone (8 cores), which ended SIGNOFF OPEN: the spec stage passed 26 of 35 items with every
+miss on signoff/pending in 47 minutes, the faults stage caught both faults in 14, and the whole run
+took 61 minutes, over the 45 that we aim at (doc/failures.md, "Whole sign-off run over its time").
+Later commits change documents, plots and one comment. Model rows come from the loop model fitted to the
 schematic block runs of the same corner, and random jitter is an estimate. Rows marked "(project)"
 are the project's own rows for the design review's cases.
 

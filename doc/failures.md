@@ -109,6 +109,10 @@ The settling run held its step limit at nearly every point (52,370 points over 2
 
 With the transistor runs at 2.5 ps, KLU for the .ic operating point and the ring table over 0.35 to 0.65 VDD, the bench took 35 minutes at ff_cold with the machine shared by about six runs (loop bench, ff_cold, schematic). The settling run's figures did not move. The transistor ring ran 0.021% slower against the fitted table (the trapezoidal rule's phase error is about (2 pi f h)^2/12, 0.03% at 2 ps and 0.05% at 2.5 ps, and the ring table takes 2.6 ps steps), so the comparison with the unscaled table went from 29.5 to 22.2%, the model error from 3.29 to 2.97% and the balance point from 5.96 to 5.53 ps. The R spacings of the free-running part moved by up to 0.24 ps. At tt the bench took 32 minutes, the settling run's figures again held, and the transistor comparison went from 3.29 to 4.33% (largest difference 1.01 to 1.38 ps), the comparison with the unscaled table from 27.9 to 20.9% and the balance point from 6.03 to 5.84 ps (loop bench, tt, schematic).
 
+### Whole sign-off run over its time
+
+The whole `.ci/run` of 3178280 took 103 minutes in CI: its spec stage ran 27 bench-corner jobs of about 518 CPU-minutes in 74 minutes, eight at a time in the order of the rows, and its faults stage ran the model bench again at three corners. Every bench was cut (the notes on each bench's time in this file), and the loop, model, detector_offset and osc benches run their independent decks side by side. In the whole run of 9026647 on a fresh clone the spec stage took 46.6 minutes, the faults stage 14.2 and the whole run 61 minutes (8 cores). The loop bench is the longest job at 41, 44 and 40 minutes at tt, ss_hot and ff_cold, because its settling run cannot take longer steps or a shorter span and its transistor runs need 2.5 ps, and its ff_cold run starts only when the first osc run ends, since the locked rows name osc first. Both of its runs must stay in one bench, because the locked rows lock, static_phase_error, power and model_match take their figures from both. The side-by-side decks do not lower the CPU time, and with eight jobs running the load reached 15 on 8 cores. The run misses the 45 minutes that we aim at and the specification's 30.
+
 ## ring_vco
 
 ### Ring too slow at twice minimum length
