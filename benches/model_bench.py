@@ -20,6 +20,7 @@ from model import linear
 from model import loop
 from model import parameters
 from model.parameters import DIVIDE_RATIOS
+from tb import run as logic_run
 
 MODES = ((2, "ds"), (1, "conv"))
 DS = 2
@@ -41,6 +42,9 @@ PARTS = ("ring", "pumps", "filter_r", "clock_path", "out_buffer")
 RING_OFFSETS = np.unique(np.concatenate([ring_noise.OFFSETS, [1e6]]))
 NOISE_FILE = "noise.json"
 PULSE_FILE = "pulse_gain.json"
+
+# LOGIC
+LOGIC_CASES = "cold_start_every_n|mode_switch_while_locked"
 
 
 # FIT
@@ -327,12 +331,17 @@ def noise_report(record, out=print):
 
 # FIGURES
 
-def loop_rows(params):
-    """Band, trim and linear figures at every N in both modes, with the code the true slope would give."""
+def loop_rows(params, trims=None):
+    """Band, trim and linear figures at every N in both modes, with the code the true slope would give.
+
+    trims holds the logic's (band, code) for each (N, mode name); where it has none, the model's own
+    band choice and trim rule stand in."""
+    trims = trims or {}
     rows = []
     for mode, name in MODES:
         for ratio in DIVIDE_RATIOS:
-            row = linear.loop_figures(params, ratio, mode)
+            row = linear.loop_figures(params, ratio, mode, trim=trims.get((ratio, name)))
+            row["trim_from"] = "logic" if (ratio, name) in trims else "model"
             row["mode_name"] = name
             row["kvco_fit_hz_per_v"] = linear.gain_fit_hz_per_v(params, row["band"])
             row["code_true"] = linear.trim_code(row["kvco_hz_per_v"], ratio)
@@ -340,7 +349,7 @@ def loop_rows(params):
     return rows
 
 
-def report(params, hold, out=print):
+def report(params, hold, out=print, trims=None):
     out(f"supply_v = {params.supply_v:.4f}")
     out(f"pump_hold_v = {hold:.4f}")
     out(f"pump_unit_ua = {params.pump_unit_current_a * 1e6:.4f}")
@@ -359,9 +368,11 @@ def report(params, hold, out=print):
     out(f"filter_cz_pf = {params.filter_cz_f * 1e12:.4f}")
     out(f"filter_cp_pf = {params.filter_cp_f * 1e12:.4f}")
 
-    rows = loop_rows(params)
+    rows = loop_rows(params, trims)
     for row in rows:
         tag = f"n{row['divide_ratio']}_{row['mode_name']}"
+        if row["trim_from"] != "logic":
+            out(f"# {tag}: band and code from the model's own rule, the logic did not trim here")
         out(f"band_{tag} = {row['band']}")
         out(f"vctrl_{tag} = {row['vctrl_v']:.4f}")
         out(f"kvco_fit_ghz_per_v_{tag} = {row['kvco_fit_hz_per_v'] / 1e9:.4f}")
@@ -397,17 +408,17 @@ def report(params, hold, out=print):
     out(f"bw_min_mhz = {worst['bw_min_hz'] / 1e6:.4f}")
     out(f"bw_max_mhz = {worst['bw_max_hz'] / 1e6:.4f}")
     out(f"pm_min_deg = {worst['pm_min_deg']:.3f}")
-    edges = edge_report(params, out)
+    edges = edge_report(params, out, trims)
     return worst, edges
 
 
-def edge_report(params, out=print):
+def edge_report(params, out=print, trims=None):
     """Bandwidth and margin at both window edges of every N and mode, and the worst over them and
     the natural points."""
     rows = []
     for mode, name in MODES:
         for ratio in DIVIDE_RATIOS:
-            for row in linear.edge_figures(params, ratio, mode):
+            for row in linear.edge_figures(params, ratio, mode, trim=(trims or {}).get((ratio, name))):
                 rows.append(row)
                 if row["side"] == "natural":
                     continue
@@ -429,6 +440,51 @@ def edge_report(params, out=print):
     return worst
 
 
+# LOGIC
+
+def logic_runs(ctx, params_path):
+    """The logic's cold start at every N in both modes and its mode switch, in Icarus under cocotb,
+    closed around this corner's fitted model."""
+    build_dir = ctx.workdir / "logic" / "sim_build"
+    runner = logic_run.build(build_dir)
+    return logic_run.run(runner, build_dir, params_path, ctx.name, ctx.workdir / "logic", LOGIC_CASES)
+
+
+def logic_report(rows, out=print):
+    """Lock time from reset at every N and mode, and the mode switch; returns the logic's trims.
+
+    lock_time_us is printed only when every cold start locked, so that a case that failed or never
+    ran leaves the row without a figure rather than with the best of the others."""
+    trims, times = {}, {}
+    for row in rows:
+        out(f"logic_case_{row['case']} = {int(row['passed'])}")
+        if not row["passed"]:
+            out(f"# {row['case']} failed: {row['reason']}")
+            continue
+        if row["case"].startswith("cold_start_n"):
+            ratio, mode = row["case"].removeprefix("cold_start_n").split("_")
+            figures = row["figures"]
+            tag = f"n{ratio}_{mode}"
+            times[tag] = figures["lock_time_us"]
+            trims[(int(ratio), mode)] = (figures["band"], figures["pump_code"])
+            out(f"lock_time_us_{tag} = {figures['lock_time_us']:.4f}")
+            out(f"logic_band_{tag} = {figures['band']}")
+            out(f"logic_code_{tag} = {figures['pump_code']}")
+    expected = {f"n{ratio}_{name}" for ratio in DIVIDE_RATIOS for _, name in MODES}
+    if set(times) == expected:
+        out("# lock_time_us: from the reset release to 30 ppm over 40 ns windows after the last release, "
+            "band search and trim included, logic in Icarus closed around the fitted model")
+        out(f"lock_time_us = {max(times.values()):.4f}")
+    else:
+        out(f"# lock_time_us not measured: no locked cold start at {sorted(expected - set(times))}")
+    switch = [row for row in rows if row["case"] == "mode_switch"]
+    if len(switch) != 1:
+        out("# mode_switch_locked not measured: the mode switch case did not run")
+    else:
+        out(f"mode_switch_locked = {int(switch[0]['passed'] and switch[0]['figures'].get('mode_switch_locked') == 1)}")
+    return trims
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(add_help=False)
     parser.add_argument("--fit-out", help="also write the fitted parameter file here")
@@ -437,12 +493,21 @@ def main(argv=None):
     ctx = ngspice.from_environment(blocks.CELLS, __file__, rest)
 
     params, hold, pulses, ring = fit(ctx)
-    parameters.save(params, ctx.workdir / "fitted.json")
+    fitted = ctx.workdir / "fitted.json"
+    parameters.save(params, fitted)
     if args.fit_out:
         parameters.save(params, args.fit_out)
+
+    # the logic runs in its own simulator process beside the noise runs
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
+        logic = side.submit(timed, logic_runs, ctx, fitted)
+        noise = noise_estimate(ctx, params, ring=ring)
+        rows, logic_time = logic.result()
+    print(f"logic_seconds = {logic_time:.1f}")
     pulse_report(pulses)
-    report(params, hold)
-    noise_report(noise_estimate(ctx, params, ring=ring))
+    trims = logic_report(rows)
+    report(params, hold, trims=trims)
+    noise_report(noise)
     print(f"bench_seconds = {time.monotonic() - started:.1f}")
     return 0
 
@@ -450,7 +515,7 @@ def main(argv=None):
 def guarded(argv=None):
     try:
         return main(argv)
-    except (ngspice.SimulationError, ValueError) as error:
+    except (ngspice.SimulationError, logic_run.LogicBenchError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 

@@ -176,11 +176,18 @@ def error_step_response(times_s, detector_gain, gain_hz_per_v, divide_ratio, r_o
     return np.interp(times, grid, response)
 
 
-def loop_figures(params, divide_ratio=None, mode_code=None, feedback_delay_s=0.0):
-    """Band, trimmed code, crossover and phase margin of the sampled loop at one N and mode."""
+def loop_figures(params, divide_ratio=None, mode_code=None, feedback_delay_s=0.0, trim=None):
+    """Band, trimmed code, crossover and phase margin of the sampled loop at one N and mode.
+
+    trim is the (band, pump code) that the logic set, where it ran; without it the model's own
+    band choice and trim rule stand in."""
     ratio = params.divide_ratio if divide_ratio is None else divide_ratio
     mode = params.mode_code if mode_code is None else mode_code
-    band, vctrl, code = trim_point(params, ratio)
+    if trim is None:
+        band, vctrl, code = trim_point(params, ratio)
+    else:
+        band, code = trim
+        vctrl = lock_voltage_v(params, band, ratio * params.reference_frequency_hz)
     row = {"divide_ratio": ratio, "mode_code": mode, "band": band, "vctrl_v": vctrl, "pump_code": code}
     row.update(figures_at(params, band, code, vctrl, ratio, mode, feedback_delay_s))
     return row
@@ -234,9 +241,9 @@ def window_edges(params, band, target_hz):
     return edges
 
 
-def edge_figures(params, divide_ratio=None, mode_code=None):
+def edge_figures(params, divide_ratio=None, mode_code=None, trim=None):
     """The natural point of loop_figures and both window edges, the trimmed code held at each."""
-    natural = loop_figures(params, divide_ratio, mode_code)
+    natural = loop_figures(params, divide_ratio, mode_code, trim=trim)
     natural.update({"side": "natural", "frequency_hz": natural["divide_ratio"] * params.reference_frequency_hz,
                     "clipped": False})
     rows = [natural]
