@@ -3,7 +3,7 @@ CORNER ?= tt
 MODE ?= ds
 N ?= 12
 
-.PHONY: all test signoff check transistor-loop osc model fit model-loop noise tables plots dev-loop crossings clean
+.PHONY: all test signoff check transistor-loop osc model fit logic model-loop noise tables plots dev-loop crossings clean
 
 all: test
 
@@ -32,6 +32,10 @@ model:
 # the model bench's block runs and fit, kept as tests/cases/fitted_CORNER.json
 fit:
 	$(PYTHON) -m benches.model_bench --corner $(CORNER) --fit-out tests/cases/fitted_$(CORNER).json
+
+# the logic in Icarus closed around the fitted model of every corner, and its reset test
+logic:
+	$(PYTHON) -m benches.logic
 
 # the loop model alone on a fitted file: figures and the lock transient after the step
 model-loop:
