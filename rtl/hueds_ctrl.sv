@@ -320,6 +320,7 @@ module hueds_ctrl (
 
       StBias: begin
         if (timer_q == BiasLast) begin
+          timer_d     = '0;
           bias_done_d = 1'b1;
           state_d     = StPreset;
         end
