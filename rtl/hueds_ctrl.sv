@@ -22,7 +22,7 @@ module hueds_ctrl (
 );
 
   // SEQUENCE TIMING
-  localparam int unsigned BIAS_CYCLES   = 40;    // bias_gen start-up, 30 ns at ff_cold, with margin
+  localparam int unsigned BIAS_CYCLES   = 40;    // bias_gen start-up before any preset level is used
   localparam int unsigned PRESET_CYCLES = 20;    // preset gates settle vctrl and Cz in a few ns
   localparam int unsigned SEARCH_SETTLE = 8;     // ring after a band change, preset held
   localparam int unsigned W_SEARCH      = 64;    // rising clk_fb edges equal the window in lock
@@ -30,7 +30,7 @@ module hueds_ctrl (
   localparam int unsigned G             = 128;   // gain fit window, both clk_fb edges counted
   localparam int unsigned PRESET_SETTLE = 20;    // back to 0.5 VDD before every release (R2-4)
   localparam int unsigned ENABLE_DELAY  = 2;     // fixed, release to PFD enables (R2-4)
-  localparam int unsigned ACQUIRE_LIMIT = 2048;  // about 10 times the planned acquisition
+  localparam int unsigned ACQUIRE_LIMIT = 2048;  // eight times the planned 250-cycle acquisition
 
   // TRIM CONSTANT
   // The fit counts both edges over G cycles of 2.5 ns between 0.35 and 0.65 VDD (210 mV at
@@ -181,10 +181,10 @@ module hueds_ctrl (
 
   // Settings taken when a calibration starts
   logic [1:0]             n_sel_q, n_sel_d;
-  logic                   band_override_q2, band_override_d;
-  logic [3:0]             band_fixed_q, band_fixed_d;
-  logic                   pump_override_q2, pump_override_d;
-  logic [5:0]             pump_fixed_q, pump_fixed_d;
+  logic                   cal_band_override_q, cal_band_override_d;
+  logic [3:0]             cal_band_q, cal_band_d;
+  logic                   cal_pump_override_q, cal_pump_override_d;
+  logic [5:0]             cal_pump_q, cal_pump_d;
 
   // Band search and pick
   logic [1:0]             search_bit_q, search_bit_d;
@@ -212,22 +212,25 @@ module hueds_ctrl (
   // COUNTS
   logic [CountWidth-1:0]  rise_count, fall_count;
   logic [FitWidth-1:0]    fit_count;
-  logic [3:0]             trial_band, pick_band;
-  logic                   pick_last;
-  logic signed [RoomWidth-1:0] room_low, room_high, room;
+  logic [3:0]             trial_band, search_result, pick_band;
+  logic                   pick_last, pick_keep;
+  logic signed [RoomWidth-1:0] room_low, room_high, room, room_kept;
   logic [FitWidth-1:0]    fit_diff;
 
-  assign rise_count = fb_rise - rise_start_q;
-  assign fall_count = fb_fall - fall_start_q;
-  assign fit_count  = FitWidth'(rise_count) + FitWidth'(fall_count);
-  assign trial_band = search_band_q | (4'b1000 >> search_bit_q);
-  assign pick_band  = pick_base_q + {3'b000, pick_second_q};
-  assign pick_last  = band_override_q2 || pick_second_q;
+  assign rise_count    = fb_rise - rise_start_q;
+  assign fall_count    = fb_fall - fall_start_q;
+  assign fit_count     = FitWidth'(rise_count) + FitWidth'(fall_count);
+  assign trial_band    = search_band_q | (4'b1000 >> search_bit_q);
+  assign search_result = (rise_count >= SearchTarget) ? trial_band : search_band_q;
+  assign pick_band     = pick_base_q + {3'b000, pick_second_q};
+  assign pick_last     = cal_band_override_q || pick_second_q;
 
   // Room of the candidate counted, at the end of its 0.65 VDD count
-  assign room_low  = FitTarget - RoomWidth'(low_count_q);
-  assign room_high = RoomWidth'(fit_count) - FitTarget;
-  assign room      = (room_low < room_high) ? room_low : room_high;
+  assign room_low   = FitTarget - RoomWidth'(low_count_q);
+  assign room_high  = RoomWidth'(fit_count) - FitTarget;
+  assign room       = (room_low < room_high) ? room_low : room_high;
+  assign pick_keep  = !pick_second_q || (room > kept_room_q);
+  assign room_kept  = pick_keep ? room : kept_room_q;
 
   assign fit_diff = kept_high_q - kept_low_q;
 
@@ -280,35 +283,35 @@ module hueds_ctrl (
 
   // SEQUENCER
   always_comb begin
-    state_d         = state_q;
-    timer_d         = timer_q + 1'b1;
-    bias_done_d     = bias_done_q;
-    closing_d       = closing_q;
-    n_sel_d         = n_sel_q;
-    band_override_d = band_override_q2;
-    band_fixed_d    = band_fixed_q;
-    pump_override_d = pump_override_q2;
-    pump_fixed_d    = pump_fixed_q;
-    search_bit_d    = search_bit_q;
-    search_band_d   = search_band_q;
-    rise_start_d    = rise_start_q;
-    fall_start_d    = fall_start_q;
-    pick_base_d     = pick_base_q;
-    pick_second_d   = pick_second_q;
-    pick_high_d     = pick_high_q;
-    low_count_d     = low_count_q;
-    kept_band_d     = kept_band_q;
-    kept_low_d      = kept_low_q;
-    kept_high_d     = kept_high_q;
-    kept_room_d     = kept_room_q;
-    trim_code_d     = trim_code_q;
-    gain_d          = gain_q;
-    cal_done_d      = cal_done_q;
-    cal_fail_d      = cal_fail_q;
-    band_d          = band_q;
-    pump_code_d     = pump_code_q;
-    divide_start    = 1'b0;
-    loss_d          = loss_q && !(status_write && wdata_clear_loss);
+    state_d             = state_q;
+    timer_d             = timer_q + 1'b1;
+    bias_done_d         = bias_done_q;
+    closing_d           = closing_q;
+    n_sel_d             = n_sel_q;
+    cal_band_override_d = cal_band_override_q;
+    cal_band_d          = cal_band_q;
+    cal_pump_override_d = cal_pump_override_q;
+    cal_pump_d          = cal_pump_q;
+    search_bit_d        = search_bit_q;
+    search_band_d       = search_band_q;
+    rise_start_d        = rise_start_q;
+    fall_start_d        = fall_start_q;
+    pick_base_d         = pick_base_q;
+    pick_second_d       = pick_second_q;
+    pick_high_d         = pick_high_q;
+    low_count_d         = low_count_q;
+    kept_band_d         = kept_band_q;
+    kept_low_d          = kept_low_q;
+    kept_high_d         = kept_high_q;
+    kept_room_d         = kept_room_q;
+    trim_code_d         = trim_code_q;
+    gain_d              = gain_q;
+    cal_done_d          = cal_done_q;
+    cal_fail_d          = cal_fail_q;
+    band_d              = band_q;
+    pump_code_d         = pump_code_q;
+    divide_start        = 1'b0;
+    loss_d              = loss_q && !(status_write && wdata_clear_loss);
 
     case (state_q)
       StIdle, StLocked, StFail: timer_d = timer_q;
@@ -329,8 +332,8 @@ module hueds_ctrl (
       StPreset: begin
         if (timer_q == PresetLast) begin
           timer_d = '0;
-          if (band_override_q2) begin
-            pick_base_d   = band_fixed_q;
+          if (cal_band_override_q) begin
+            pick_base_d   = cal_band_q;
             pick_second_d = 1'b0;
             pick_high_d   = 1'b0;
             state_d       = StPick;
@@ -346,13 +349,10 @@ module hueds_ctrl (
         if (timer_q == SearchStart) begin
           rise_start_d = fb_rise;
         end else if (timer_q == SearchEnd) begin
-          timer_d = '0;
-          if (rise_count >= SearchTarget) begin
-            search_band_d = trial_band;
-          end
+          timer_d       = '0;
+          search_band_d = search_result;
           if (search_bit_q == 2'd3) begin
-            pick_base_d   = (rise_count >= SearchTarget) && (trial_band == 4'd15) ? 4'd14 :
-                            (rise_count >= SearchTarget) ? trial_band : search_band_q;
+            pick_base_d   = (search_result == 4'd15) ? 4'd14 : search_result;
             pick_second_d = 1'b0;
             pick_high_d   = 1'b0;
             state_d       = StPick;
@@ -375,7 +375,7 @@ module hueds_ctrl (
             pick_high_d = 1'b1;
           end else begin
             pick_high_d = 1'b0;
-            if (!pick_second_q || (room > kept_room_q)) begin
+            if (pick_keep) begin
               kept_band_d = pick_band;
               kept_low_d  = low_count_q;
               kept_high_d = fit_count;
@@ -383,7 +383,7 @@ module hueds_ctrl (
             end
             if (!pick_last) begin
               pick_second_d = 1'b1;
-            end else if (((!pick_second_q || (room > kept_room_q)) ? room : kept_room_q) < 0) begin
+            end else if (room_kept < 0) begin
               cal_fail_d = 1'b1;
               state_d    = StFail;
             end else begin
@@ -399,7 +399,7 @@ module hueds_ctrl (
         if ((fit_diff == '0) || divide_done) begin
           trim_code_d = trim_value;
           gain_d      = gain_value;
-          pump_code_d = pump_override_q2 ? pump_fixed_q : trim_value;
+          pump_code_d = cal_pump_override_q ? cal_pump_q : trim_value;
           cal_done_d  = 1'b1;
           closing_d   = 1'b0;
           timer_d     = '0;
@@ -447,7 +447,7 @@ module hueds_ctrl (
       end
     endcase
 
-    // Calibration start, from BIAS, after an acquisition timeout or on a start write
+    // Start and park writes, in any state
     if (start_write && bias_done_q) begin
       timer_d   = '0;
       closing_d = 1'b0;
@@ -462,79 +462,80 @@ module hueds_ctrl (
       state_d   = StIdle;
     end
 
+    // Calibration start, after BIAS, after an acquisition time-out or on a start write
     if ((state_d == StPreset) && (state_q != StPreset || timer_d == '0)) begin
-      n_sel_d         = ctrl_write ? wdata_n_sel : ctrl_n_sel_q;
-      band_override_d = ctrl_write ? wdata_band_override : ctrl_band_override_q;
-      band_fixed_d    = band_override_q;
-      pump_override_d = ctrl_write ? wdata_pump_override : ctrl_pump_override_q;
-      pump_fixed_d    = pump_override_q;
-      search_bit_d    = '0;
-      search_band_d   = '0;
-      cal_done_d      = 1'b0;
-      cal_fail_d      = 1'b0;
-      band_d          = band_override_d ? band_override_q : 4'b1000;
+      n_sel_d             = ctrl_write ? wdata_n_sel : ctrl_n_sel_q;
+      cal_band_override_d = ctrl_write ? wdata_band_override : ctrl_band_override_q;
+      cal_band_d          = band_override_q;
+      cal_pump_override_d = ctrl_write ? wdata_pump_override : ctrl_pump_override_q;
+      cal_pump_d          = pump_override_q;
+      search_bit_d        = '0;
+      search_band_d       = '0;
+      cal_done_d          = 1'b0;
+      cal_fail_d          = 1'b0;
+      band_d              = cal_band_override_d ? band_override_q : 4'b1000;
     end
   end
 
   always_ff @(posedge clk_ref_i or negedge rst_n) begin
     if (!rst_n) begin
-      state_q          <= StBias;
-      timer_q          <= '0;
-      bias_done_q      <= 1'b0;
-      closing_q        <= 1'b0;
-      n_sel_q          <= N_SEL_RESET;
-      band_override_q2 <= 1'b0;
-      band_fixed_q     <= '0;
-      pump_override_q2 <= 1'b0;
-      pump_fixed_q     <= 6'(CODE_RESET);
-      search_bit_q     <= '0;
-      search_band_q    <= '0;
-      rise_start_q     <= '0;
-      fall_start_q     <= '0;
-      pick_base_q      <= '0;
-      pick_second_q    <= 1'b0;
-      pick_high_q      <= 1'b0;
-      low_count_q      <= '0;
-      kept_band_q      <= '0;
-      kept_low_q       <= '0;
-      kept_high_q      <= '0;
-      kept_room_q      <= '0;
-      trim_code_q      <= 6'(CODE_RESET);
-      gain_q           <= '0;
-      cal_done_q       <= 1'b0;
-      cal_fail_q       <= 1'b0;
-      loss_q           <= 1'b0;
-      band_q           <= 4'b1000;
-      pump_code_q      <= 6'(CODE_RESET);
+      state_q             <= StBias;
+      timer_q             <= '0;
+      bias_done_q         <= 1'b0;
+      closing_q           <= 1'b0;
+      n_sel_q             <= N_SEL_RESET;
+      cal_band_override_q <= 1'b0;
+      cal_band_q          <= '0;
+      cal_pump_override_q <= 1'b0;
+      cal_pump_q          <= 6'(CODE_RESET);
+      search_bit_q        <= '0;
+      search_band_q       <= '0;
+      rise_start_q        <= '0;
+      fall_start_q        <= '0;
+      pick_base_q         <= '0;
+      pick_second_q       <= 1'b0;
+      pick_high_q         <= 1'b0;
+      low_count_q         <= '0;
+      kept_band_q         <= '0;
+      kept_low_q          <= '0;
+      kept_high_q         <= '0;
+      kept_room_q         <= '0;
+      trim_code_q         <= 6'(CODE_RESET);
+      gain_q              <= '0;
+      cal_done_q          <= 1'b0;
+      cal_fail_q          <= 1'b0;
+      loss_q              <= 1'b0;
+      band_q              <= 4'b1000;
+      pump_code_q         <= 6'(CODE_RESET);
     end else begin
-      state_q          <= state_d;
-      timer_q          <= timer_d;
-      bias_done_q      <= bias_done_d;
-      closing_q        <= closing_d;
-      n_sel_q          <= n_sel_d;
-      band_override_q2 <= band_override_d;
-      band_fixed_q     <= band_fixed_d;
-      pump_override_q2 <= pump_override_d;
-      pump_fixed_q     <= pump_fixed_d;
-      search_bit_q     <= search_bit_d;
-      search_band_q    <= search_band_d;
-      rise_start_q     <= rise_start_d;
-      fall_start_q     <= fall_start_d;
-      pick_base_q      <= pick_base_d;
-      pick_second_q    <= pick_second_d;
-      pick_high_q      <= pick_high_d;
-      low_count_q      <= low_count_d;
-      kept_band_q      <= kept_band_d;
-      kept_low_q       <= kept_low_d;
-      kept_high_q      <= kept_high_d;
-      kept_room_q      <= kept_room_d;
-      trim_code_q      <= trim_code_d;
-      gain_q           <= gain_d;
-      cal_done_q       <= cal_done_d;
-      cal_fail_q       <= cal_fail_d;
-      loss_q           <= loss_d;
-      band_q           <= band_d;
-      pump_code_q      <= pump_code_d;
+      state_q             <= state_d;
+      timer_q             <= timer_d;
+      bias_done_q         <= bias_done_d;
+      closing_q           <= closing_d;
+      n_sel_q             <= n_sel_d;
+      cal_band_override_q <= cal_band_override_d;
+      cal_band_q          <= cal_band_d;
+      cal_pump_override_q <= cal_pump_override_d;
+      cal_pump_q          <= cal_pump_d;
+      search_bit_q        <= search_bit_d;
+      search_band_q       <= search_band_d;
+      rise_start_q        <= rise_start_d;
+      fall_start_q        <= fall_start_d;
+      pick_base_q         <= pick_base_d;
+      pick_second_q       <= pick_second_d;
+      pick_high_q         <= pick_high_d;
+      low_count_q         <= low_count_d;
+      kept_band_q         <= kept_band_d;
+      kept_low_q          <= kept_low_d;
+      kept_high_q         <= kept_high_d;
+      kept_room_q         <= kept_room_d;
+      trim_code_q         <= trim_code_d;
+      gain_q              <= gain_d;
+      cal_done_q          <= cal_done_d;
+      cal_fail_q          <= cal_fail_d;
+      loss_q              <= loss_d;
+      band_q              <= band_d;
+      pump_code_q         <= pump_code_d;
     end
   end
 
