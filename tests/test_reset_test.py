@@ -1,3 +1,4 @@
+import re
 import shutil
 
 import pytest
@@ -78,11 +79,10 @@ def test_rtl_has_no_unknown_output(tmp_path):
 def test_unreset_band_register_is_caught(tmp_path):
     sources = reset_test.source_files()
     top = sources[-1]
-    text = top.read_text()
-    line = "      band_q           <= 4'b1000;\n"
-    assert text.count(line) == 1
+    text, removed = re.subn(r"^ *band_q +<= 4'b1000;\n", "", top.read_text(), flags=re.MULTILINE)
+    assert removed == 1
     copy = tmp_path / top.name
-    copy.write_text(text.replace(line, ""))
+    copy.write_text(text)
     listing = tmp_path / "files.f"
     listing.write_text("\n".join(str(path) for path in sources[:-1]) + f"\n{copy}\n")
     assert reset_test.run(tmp_path / "run", source_list=listing, root=tmp_path) > 0
