@@ -30,6 +30,7 @@ module hueds_ctrl (
   localparam int unsigned G             = 128;   // gain fit window, both clk_fb edges counted
   localparam int unsigned PRESET_SETTLE = 20;    // back to 0.5 VDD before every release (R2-4)
   localparam int unsigned ENABLE_DELAY  = 2;     // fixed, release to PFD enables (R2-4)
+  localparam int unsigned PFD_OFF_WAIT  = 3;     // a PFD drops its enable on its own R fall, 5 ns late
   localparam int unsigned ACQUIRE_LIMIT = 2048;  // eight times the planned 250-cycle acquisition
 
   // TRIM CONSTANT
@@ -549,6 +550,9 @@ module hueds_ctrl (
   logic [1:0] preset_sel_q;
   logic [3:0] pfd_en_q;
   logic       pump2_en_q, pump_x2_q;
+  logic [1:0] pfd_off_q, pfd_off_d;  // cycles since the enables fell, saturating
+
+  localparam logic [1:0] PfdOffDone = 2'(PFD_OFF_WAIT);
 
   always_comb begin
     closed_d     = 1'b0;
@@ -587,11 +591,17 @@ module hueds_ctrl (
     end
   end
 
+  // Hold fb_reset_o back until every PFD has taken its disable, because the divider's reset acts
+  // at once and the PFDs must be off first.
+  assign pfd_off_d = (pfd_en_q != 4'b0000) ? 2'd0 :
+                     (pfd_off_q == PfdOffDone) ? pfd_off_q : pfd_off_q + 2'd1;
+
   always_ff @(posedge clk_ref_i or negedge rst_n) begin
     if (!rst_n) begin
       preset_en_q  <= 1'b1;
       preset_sel_q <= PRESET_MID;
       fb_hold_q    <= 1'b1;
+      pfd_off_q    <= PfdOffDone;
       pfd_en_q     <= 4'b0000;
       pump2_en_q   <= 1'b0;
       pump_x2_q    <= 1'b0;
@@ -599,7 +609,8 @@ module hueds_ctrl (
     end else begin
       preset_en_q  <= preset_en_d;
       preset_sel_q <= preset_sel_d;
-      fb_hold_q    <= fb_hold_d;
+      fb_hold_q    <= fb_hold_d && (pfd_off_d == PfdOffDone);
+      pfd_off_q    <= pfd_off_d;
       pfd_en_q     <= pfd_en_d;
       pump2_en_q   <= pump2_en_d;
       pump_x2_q    <= pump_x2_d;

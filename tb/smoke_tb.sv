@@ -89,6 +89,14 @@ module smoke_tb;
 
   // RELEASE TIMING
   realtime preset_off_ns, fb_release_ns;
+  realtime pfd_off_ns = -100.0;
+  always @(negedge pfd_en[0]) pfd_off_ns = $realtime;
+  always @(posedge fb_reset) begin
+    if ($realtime - pfd_off_ns < 3.5 * REF_PERIOD_NS - 0.01) begin
+      $display("MISS fb_reset raised %0.2f ns after the PFDs were disabled", $realtime - pfd_off_ns);
+      errors++;
+    end
+  end
   always @(negedge preset_en) preset_off_ns = $realtime;
   always @(negedge fb_reset) fb_release_ns = $realtime;
   always @(posedge pfd_en[0]) begin
@@ -196,7 +204,7 @@ module smoke_tb;
 
     // Mode off parks the sequencer
     write_reg(3'd0, 8'h01);
-    @(posedge clk_ref);
+    repeat (4) @(posedge clk_ref);
     #0.1;
     expect_bit(fb_reset, 1'b1, "fb_reset in IDLE");
     expect_bit(preset_en, 1'b0, "preset off in IDLE");
