@@ -47,11 +47,12 @@ module smoke_tb;
   // Band centres fall from 6 GHz by 6% a band, and each band spans +-13.5% over 0.35 to 0.65 VDD.
   // With the PFDs on, clk_fb follows clk_ref 100 ps late, or runs at a set frequency error.
   real fb_error = 0.0;
+  real ring_speed = 1.0;
 
   function automatic real ring_ghz();
     real share;
     share = !preset_en ? 0.5 : (preset_sel == 2'b01) ? 0.35 : (preset_sel == 2'b10) ? 0.65 : 0.5;
-    return 6.0 / (1.0 + 0.06 * band) * (1.0 + 0.9 * (share - 0.5));
+    return ring_speed * 6.0 / (1.0 + 0.06 * band) * (1.0 + 0.9 * (share - 0.5));
   endfunction
 
   function automatic int divide_ratio();
@@ -149,6 +150,25 @@ module smoke_tb;
   endtask
 
   int lock_cycle;
+
+  task automatic band_case(input real speed, input logic [7:0] ctrl, input logic [3:0] expected,
+                           input string what);
+    int waited = 0;
+    ring_speed = speed;
+    write_reg(3'd0, ctrl);
+    @(posedge clk_ref);
+    while (u_ctrl.state_q != 4'd8 && u_ctrl.state_q != 4'd9 && waited < 4000) begin
+      @(posedge clk_ref);
+      waited++;
+    end
+    $display("%s: state %0d band %0d room %0d code %0d", what, u_ctrl.state_q, band, u_ctrl.kept_room_q,
+             u_ctrl.trim_code_q);
+    if (u_ctrl.state_q == 4'd8) begin
+      expect_bit(band == expected, 1'b1, what);
+    end else begin
+      expect_bit(speed < 0.6, 1'b1, what);
+    end
+  endtask
 
   initial begin
     #0.1 rst_n = 1'b0;
@@ -255,6 +275,15 @@ module smoke_tb;
     expect_bit(cycle - lock_cycle == 2048, 1'b1, "acquisition limit of 2048 cycles");
     fb_error = 0.0;
     wait_state(4'd8, 2000, "lock after the recalibration");
+
+    // Band choice with the ring sped up or slowed down. Rooms in GHz of the two candidates:
+    // 0.418 (8) against 0.517 (9); 0.097 (14) against 0.195 (15); band 0 alone reaches 4.8 GHz;
+    // and no band reaches 4.8 GHz.
+    band_case(1.0215, 8'h19, 4'd9, "b+1 kept at N = 10");
+    band_case(1.1, 8'h18, 4'd15, "band 15 kept at N = 8");
+    band_case(0.7333, 8'h1a, 4'd0, "band 0 at N = 12");
+    band_case(0.5, 8'h1a, 4'd0, "no band at N = 12");
+    expect_bit(cal_fail, 1'b1, "cal_fail with a slow ring");
 
     $display("smoke_errors = %0d", errors);
     $finish;
