@@ -65,13 +65,13 @@ module reset_tb;
   int checks = 0;
 
   task automatic check_outputs();
-    for (int dut = 0; dut < DUTS; dut++) begin
-      unknown_count += int'($isunknown(reg_rdata[dut])) + int'($isunknown(locked[dut])) +
-                       int'($isunknown(cal_fail[dut])) + int'($isunknown(band[dut])) +
-                       int'($isunknown(pump_code[dut])) + int'($isunknown(pump_x2[dut])) +
-                       int'($isunknown(pfd_en[dut])) + int'($isunknown(pump2_en[dut])) +
-                       int'($isunknown(n_sel[dut])) + int'($isunknown(fb_reset[dut])) +
-                       int'($isunknown(preset_en[dut])) + int'($isunknown(preset_sel[dut]));
+    for (int copy = 0; copy < DUTS; copy++) begin
+      unknown_count += int'($isunknown(reg_rdata[copy])) + int'($isunknown(locked[copy])) +
+                       int'($isunknown(cal_fail[copy])) + int'($isunknown(band[copy])) +
+                       int'($isunknown(pump_code[copy])) + int'($isunknown(pump_x2[copy])) +
+                       int'($isunknown(pfd_en[copy])) + int'($isunknown(pump2_en[copy])) +
+                       int'($isunknown(n_sel[copy])) + int'($isunknown(fb_reset[copy])) +
+                       int'($isunknown(preset_en[copy])) + int'($isunknown(preset_sel[copy]));
     end
     checks++;
   endtask
