@@ -14,12 +14,12 @@ module hueds_lock #(
   output logic                  loss_o
 );
 
-  localparam int unsigned DiffWidth        = 12;  // moves at most 110 in a window, wraps harmlessly
-  localparam int unsigned WINDOW           = 32;  // reference cycles a window
-  localparam int unsigned LOCK_WINDOWS     = 4;   // stable windows in a row to declare lock
-  localparam int unsigned FALSE_WINDOWS    = 4;   // overlapped-stable windows in a row to restart
-  localparam int unsigned WindowWidth      = $clog2(WINDOW);
-  localparam int unsigned RunWidth         = $clog2(LOCK_WINDOWS + FALSE_WINDOWS);
+  localparam int unsigned DiffWidth     = 12;  // moves at most 110 in a window, wraps harmlessly
+  localparam int unsigned WINDOW        = 32;  // reference cycles a window
+  localparam int unsigned LOCK_WINDOWS  = 4;   // stable windows in a row to declare lock
+  localparam int unsigned FALSE_WINDOWS = 4;   // overlapped-stable windows in a row to restart
+  localparam int unsigned WindowWidth   = $clog2(WINDOW);
+  localparam int unsigned RunWidth      = $clog2(LOCK_WINDOWS + FALSE_WINDOWS);
 
   localparam logic [WindowWidth-1:0] WindowLast = WindowWidth'(WINDOW - 1);
   localparam logic [RunWidth-1:0]    LockLast   = RunWidth'(LOCK_WINDOWS - 1);
