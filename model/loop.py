@@ -246,13 +246,42 @@ def pump_charge_current_a(up, dn, pump2_enable, pump_x2, currents_a, x2_ratio, l
     return current
 
 
+# FILTER UNDER PRESET
+
+@numba.njit(cache=False)
+def preset_update(vctrl_v, vcz_v, level_v, s, time_constant_s):
+    # the preset gates overpower the pumps, so both nodes decay to the level alone
+    decay = math.exp(-s / time_constant_s)
+    return level_v + (vctrl_v - level_v) * decay, level_v + (vcz_v - level_v) * decay
+
+
 # EVENT LOOP
+
+# real state: time, vctrl, vcz, ring phase (cycles), next divided clock edge (cycles), overlap start, release
+STATE_TIME, STATE_VCTRL, STATE_VCZ, STATE_PHASE, STATE_TARGET, STATE_OVERLAP, STATE_RELEASE = range(7)
+# integer state: divided clock edge index, divider held, overlap raised, R edges taken
+COUNT_EDGE, COUNT_HELD, COUNT_RAISED, COUNT_R = range(4)
+
+
+def initial_state(vctrl_v, vcz_v, phase_cycles, first_edge, half_ratio, held):
+    """Fresh state arrays: (real, integer, up, dn, enabled, reset_at, pending_time, pending_phase)."""
+    target = math.inf if held else first_edge * half_ratio
+    real = np.array([0.0, vctrl_v, vcz_v, phase_cycles, target, math.inf, math.inf])
+    integer = np.array([first_edge, int(held), 0, 0], dtype=np.int64)
+    return (real, integer, np.zeros(4, dtype=np.int64), np.zeros(4, dtype=np.int64), np.zeros(4, dtype=np.int64),
+            np.full(4, math.inf), np.full(16, math.inf), np.zeros(16, dtype=np.int64))
+
 
 @numba.njit(cache=False)
 def event_loop(stop_s, r_times_s, r_phases, feedback_delays_s, half_ratio,
                knots_v, intercepts_hz, slopes_hz_per_v, r_ohm, cz_f, cp_f,
-               vctrl_v, vcz_v, phase_cycles, first_edge, currents_a, x2_ratio, leakage_a, reset_delay_s,
-               overlap_min_s, mode_times_s, mode_codes, mode_table, capacity):
+               currents_a, x2_ratio, leakage_a, reset_delay_s, overlap_min_s,
+               setting_times_s, settings, preset_level_v, preset_time_constant_s,
+               real, integer, up, dn, enabled, reset_at, pending_time, pending_phase, capacity):
+    """Advance the loop from real[STATE_TIME] to stop_s, updating the state arrays in place.
+
+    settings rows are (pfd_en 0..270, pump2_en, pump_x2) from setting_times_s on; a negative
+    preset_level_v leaves the filter to the pumps."""
     event_time = np.empty(capacity)
     event_vctrl = np.empty(capacity)
     event_vcz = np.empty(capacity)
@@ -261,21 +290,16 @@ def event_loop(stop_s, r_times_s, r_phases, feedback_delays_s, half_ratio,
     overlap_time = np.empty(capacity)
     events = edges = overlaps = 0
 
-    up = np.zeros(4, dtype=np.int64)
-    dn = np.zeros(4, dtype=np.int64)
-    enabled = np.zeros(4, dtype=np.int64)
-    reset_at = np.full(4, math.inf)
-    pending_time = np.full(16, math.inf)
-    pending_phase = np.zeros(16, dtype=np.int64)
+    t = real[STATE_TIME]
+    vctrl_v, vcz_v = real[STATE_VCTRL], real[STATE_VCZ]
+    phase_cycles, fb_target = real[STATE_PHASE], real[STATE_TARGET]
+    overlap_start, release_at = real[STATE_OVERLAP], real[STATE_RELEASE]
+    fb_index, held, raised, next_r = integer[COUNT_EDGE], integer[COUNT_HELD], integer[COUNT_RAISED], integer[COUNT_R]
+    preset = preset_level_v >= 0.0
 
-    mode = mode_codes[0]
-    next_mode = 1
-    next_r = 0
-    fb_index = first_edge
-    fb_target = first_edge * half_ratio
-    overlap_start = math.inf
-    t = 0.0
-    current = pump_charge_current_a(up, dn, mode_table[mode, 4], mode_table[mode, 5], currents_a, x2_ratio, leakage_a)
+    setting = 0
+    next_setting = 1
+    current = pump_charge_current_a(up, dn, settings[setting, 4], settings[setting, 5], currents_a, x2_ratio, leakage_a)
 
     while True:
         # next known event
@@ -284,20 +308,34 @@ def event_loop(stop_s, r_times_s, r_phases, feedback_delays_s, half_ratio,
         t_v = pending_time[slot]
         pfd = np.argmin(reset_at)
         t_reset = reset_at[pfd]
-        t_mode = mode_times_s[next_mode] if next_mode < mode_times_s.size else math.inf
-        t_known = min(t_r, t_v, t_reset, t_mode, stop_s)
+        t_setting = setting_times_s[next_setting] if next_setting < setting_times_s.size else math.inf
+        t_known = min(t_r, t_v, t_reset, t_setting, release_at, stop_s)
 
         # divided clock edge before it?
-        a, b, c, tau = control_voltage_coefficients(vctrl_v, vcz_v, current, r_ohm, cz_f, cp_f)
+        if preset:
+            a, b, c, tau = preset_level_v, 0.0, vctrl_v - preset_level_v, preset_time_constant_s
+        else:
+            a, b, c, tau = control_voltage_coefficients(vctrl_v, vcz_v, current, r_ohm, cz_f, cp_f)
         span = t_known - t
         hit, gained = phase_accumulator(span, fb_target - phase_cycles, a, b, c, tau,
                                         knots_v, intercepts_hz, slopes_hz_per_v)
         feedback = 0.0 <= hit < span
         s = hit if feedback else span
-        vctrl_v, vcz_v = filter_update(vctrl_v, vcz_v, current, s, r_ohm, cz_f, cp_f)
+        if preset:
+            vctrl_v, vcz_v = preset_update(vctrl_v, vcz_v, preset_level_v, s, preset_time_constant_s)
+        else:
+            vctrl_v, vcz_v = filter_update(vctrl_v, vcz_v, current, s, r_ohm, cz_f, cp_f)
         phase_cycles = fb_target if feedback else phase_cycles + gained
         t = t + s if feedback else t_known
         done = False
+
+        # the first edge after a release comes at once, then each half ratio of ring cycles
+        if not feedback and t_known == release_at:
+            held = 0
+            release_at = math.inf
+            fb_index = 0
+            fb_target = phase_cycles
+            feedback = True
 
         if feedback:
             rising, k = divided_clock_edge(fb_index)
@@ -312,15 +350,15 @@ def event_loop(stop_s, r_times_s, r_phases, feedback_delays_s, half_ratio,
             fb_target += half_ratio
         elif t_known == stop_s:
             done = True
-        elif t_known == t_mode:
-            mode = mode_codes[next_mode]
-            next_mode += 1
+        elif t_known == t_setting:
+            setting = next_setting
+            next_setting += 1
         elif t_known == t_reset:
             pfd_reset(pfd, up, dn, reset_at)
         elif t_known == t_r:
             # R(k + 180) falls as R(k) rises, which retimes that PFD's enable
             k, other = quadrature_phases(r_phases[next_r])
-            pfd_enable_retime(other, mode_table[mode, other], up, dn, enabled, reset_at)
+            pfd_enable_retime(other, settings[setting, other], up, dn, enabled, reset_at)
             pfd_reference_edge(k, t, up, dn, enabled, reset_at, reset_delay_s)
             next_r += 1
         else:
@@ -332,19 +370,23 @@ def event_loop(stop_s, r_times_s, r_phases, feedback_delays_s, half_ratio,
                 edge_code[edges] = EDGE_V + k
                 edges += 1
 
-        current = pump_charge_current_a(up, dn, mode_table[mode, 4], mode_table[mode, 5],
+        current = pump_charge_current_a(up, dn, settings[setting, 4], settings[setting, 5],
                                         currents_a, x2_ratio, leakage_a)
 
-        # overlap flag
+        # overlap flag, raised once an overlap has lasted overlap_min_s
         up1, dn1 = pump1_switches(up, dn)
-        if up1 and dn1:
-            if overlap_start == math.inf:
-                overlap_start = t
-        elif overlap_start != math.inf:
-            if t - overlap_start > overlap_min_s and overlaps < capacity:
-                overlap_time[overlaps] = overlap_start + overlap_min_s
-                overlaps += 1
+        if up1 and dn1 and overlap_start == math.inf:
+            overlap_start = t
+            raised = 0
+        lasted = overlap_start != math.inf and not raised and t - overlap_start > overlap_min_s
+        if lasted and overlaps < capacity:
+            overlap_time[overlaps] = overlap_start + overlap_min_s
+            overlaps += 1
+        if lasted:
+            raised = 1
+        if not (up1 and dn1):
             overlap_start = math.inf
+            raised = 0
 
         if events < capacity:
             event_time[events] = t
@@ -354,9 +396,11 @@ def event_loop(stop_s, r_times_s, r_phases, feedback_delays_s, half_ratio,
         if done:
             break
 
-    if overlap_start != math.inf and t - overlap_start > overlap_min_s and overlaps < capacity:
-        overlap_time[overlaps] = overlap_start + overlap_min_s
-        overlaps += 1
+    real[STATE_TIME] = t
+    real[STATE_VCTRL], real[STATE_VCZ] = vctrl_v, vcz_v
+    real[STATE_PHASE], real[STATE_TARGET] = phase_cycles, fb_target
+    real[STATE_OVERLAP], real[STATE_RELEASE] = overlap_start, release_at
+    integer[COUNT_EDGE], integer[COUNT_HELD], integer[COUNT_RAISED], integer[COUNT_R] = fb_index, held, raised, next_r
     overflow = events >= capacity or edges >= capacity or overlaps >= capacity
     return (event_time[:events], event_vctrl[:events], event_vcz[:events],
             edge_time[:edges], edge_code[:edges], overlap_time[:overlaps], overflow)
@@ -531,12 +575,14 @@ def simulate(params, band, pump_code, stop_s, vctrl_v, vcz_v=None, phase_error_s
 
     top_hz = max(max(row) for row in params.band_frequencies_hz)
     capacity = int(stop_s * (12 * params.reference_frequency_hz + 8 * top_hz / ratio)) + 1024
+    settings = MODE_TABLE[mode_codes]
     while True:
+        state = initial_state(float(vctrl_v), float(vcz_v), phase, first_edge, ratio / 2, held=False)
         result = event_loop(stop_s, r_times, phases.astype(np.int64), v_delays, ratio / 2,
                             knots, intercepts, slopes, params.filter_r_ohm, params.filter_cz_f,
-                            params.filter_cp_f, float(vctrl_v), float(vcz_v), phase, first_edge, currents,
-                            x2_ratio, params.vctrl_leakage_a, params.pfd_reset_delay_s,
-                            OVERLAP_MIN_S, mode_times, mode_codes, MODE_TABLE, capacity)
+                            params.filter_cp_f, currents, x2_ratio, params.vctrl_leakage_a,
+                            params.pfd_reset_delay_s, OVERLAP_MIN_S, mode_times, settings, -1.0, 1.0,
+                            *state, capacity)
         if not result[-1]:
             break
         capacity *= 4
