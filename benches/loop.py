@@ -151,7 +151,7 @@ def fit_gain(volts, freqs, vdd):
 
 
 def pump_code(volts, freqs, vdd):
-    return linear.trim_code(fit_gain(volts, freqs, vdd), N)
+    return linear.trim_code(fit_gain(volts, freqs, vdd), N, vdd)
 
 
 def reference_step(free_error, target):

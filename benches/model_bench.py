@@ -335,7 +335,7 @@ def loop_rows(params):
             row = linear.loop_figures(params, ratio, mode)
             row["mode_name"] = name
             row["kvco_fit_hz_per_v"] = linear.gain_fit_hz_per_v(params, row["band"])
-            row["code_true"] = linear.trim_code(row["kvco_hz_per_v"], ratio)
+            row["code_true"] = linear.trim_code(row["kvco_hz_per_v"], ratio, params.supply_v)
             rows.append(row)
     return rows
 

@@ -55,6 +55,30 @@ def lock_check(ref_edges, fb_edges, start, stop, ppm=30):
     return bool(locked), float(drift), missing
 
 
+def lock_time_s(ref_rising_s, fb_rising_s, start_s, stop_s, window_s=40e-9, ppm=30):
+    """Earliest reference rising edge t from start_s on such that every window of window_s that
+    starts on a reference edge in [t, stop_s - window_s] passes lock_check, or None if none does."""
+    check_window(start_s, stop_s)
+    if not window_s > 0 or not ppm > 0:
+        raise ValueError(f"window {window_s!r} s and ppm {ppm!r} must be positive")
+    reference = np.sort(np.asarray(ref_rising_s, dtype=float))
+    starts = reference[(reference >= start_s) & (reference <= stop_s - window_s)]
+    if starts.size == 0:
+        raise ValueError(f"no reference edge starts a {window_s:.3e} s window in [{start_s}, {stop_s}]")
+    period = float(np.median(np.diff(reference)))
+
+    # Each window is read half a period early. Its ends then fall between reference edges, so that
+    # a drifting divided clock does not gain or lose an edge at an end that lies on a reference edge.
+    passed = np.array([lock_check(reference, fb_rising_s, start - 0.5 * period, start + window_s - 0.5 * period,
+                                  ppm)[0] for start in starts])
+    failed = np.nonzero(~passed)[0]
+    if failed.size == 0:
+        return float(starts[0])
+    if failed[-1] == starts.size - 1:
+        return None
+    return float(starts[failed[-1] + 1])
+
+
 def static_phase_error(ref_edges, fb_edges, start, stop):
     """Mean of t(Vk) - t(Rk) over the four detectors and the window, positive with V lagging."""
     check_window(start, stop)

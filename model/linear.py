@@ -9,6 +9,7 @@ from model.parameters import DIVIDE_RATIOS, MODES
 
 CODE_NOMINAL = 30                          # pump code at the nominal gain and N = 10, for 14 MHz with the pulse gain
 KVCO_NOMINAL = 8.4e9                       # Hz/V, the gain fit's mean gain of the N = 10 band at tt
+SUPPLY_NOMINAL_V = 0.7
 CODE_MIN, CODE_MAX = 8, 63
 GAIN_FIT_SHARES = (0.35, 0.65)             # of the supply, as the logic's gain fit
 SEARCH_HZ = (1e3, 1e11)
@@ -77,14 +78,17 @@ def choose_band(params, target_hz):
     return headroom_band(*band_ends_hz(params), target_hz)
 
 
-def trim_code(gain_hz_per_v, divide_ratio):
+def trim_code(gain_hz_per_v, divide_ratio, supply_v):
     """Pump code from the gain fit, as the logic sets it: a constant over the fit's count difference.
 
-    The count difference carries Kvco / N and nothing of the pump, so the pump's own unit current
-    never enters the trim, and bias_gen must hold it (and Icp R) over the corners."""
-    if not gain_hz_per_v > 0 or not divide_ratio > 0:
-        raise ValueError("oscillator gain and divide ratio must be positive")
-    code = round(CODE_NOMINAL * (KVCO_NOMINAL / gain_hz_per_v) * (divide_ratio / 10))
+    The logic counts both clk_fb edges over 128 reference cycles at 0.35 and 0.65 of the actual
+    supply and sets code = 3387 / count difference. The count difference is 76.8 Kvco VDD / (N fref),
+    so that rule is this one apart from the count's rounding. The count difference carries Kvco / N
+    and nothing of the pump, so the pump's own unit current never enters the trim, and bias_gen
+    must hold it (and Icp R) over the corners."""
+    if not gain_hz_per_v > 0 or not divide_ratio > 0 or not supply_v > 0:
+        raise ValueError("oscillator gain, divide ratio and supply must be positive")
+    code = round(CODE_NOMINAL * (KVCO_NOMINAL * SUPPLY_NOMINAL_V) / (gain_hz_per_v * supply_v) * (divide_ratio / 10))
     return int(min(CODE_MAX, max(CODE_MIN, code)))
 
 
@@ -92,7 +96,8 @@ def trim_point(params, divide_ratio):
     """Band, lock voltage (V) and trimmed pump code at one N; the mode does not enter the trim."""
     target = divide_ratio * params.reference_frequency_hz
     band = choose_band(params, target)
-    return band, lock_voltage_v(params, band, target), trim_code(gain_fit_hz_per_v(params, band), divide_ratio)
+    gain = gain_fit_hz_per_v(params, band)
+    return band, lock_voltage_v(params, band, target), trim_code(gain, divide_ratio, params.supply_v)
 
 
 # DETECTOR

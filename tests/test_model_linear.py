@@ -117,23 +117,33 @@ def test_modes_differ_by_their_sampling_delay_alone(typical):
 
 # BAND AND TRIM
 
-@pytest.mark.parametrize("gain, ratio, code", [
-    (3e9, 10, 33), (7e9, 12, 17), (7e9, 8, 11), (3.3e9, 10, 30), (1e9, 12, 63), (50e9, 8, 8)])
-def test_trim_rule(gain, ratio, code):
-    assert linear.trim_code(gain, ratio) == code
+@pytest.mark.parametrize("gain, ratio, supply, code", [
+    (3e9, 10, 0.7, 33), (7e9, 12, 0.7, 17), (7e9, 8, 0.7, 11), (3.3e9, 10, 0.7, 30), (1e9, 12, 0.7, 63),
+    (50e9, 8, 0.7, 8), (3e9, 10, 0.665, 35), (3e9, 10, 0.735, 31), (7e9, 12, 0.35, 34)])
+def test_trim_rule(gain, ratio, supply, code):
+    assert linear.trim_code(gain, ratio, supply) == code
 
 
 def test_trim_holds_kvco_over_n_to_half_a_code():
     for gain in (4e9, 6e9, 9e9):
         for ratio in (8, 10, 12):
-            code = linear.trim_code(gain, ratio)
+            code = linear.trim_code(gain, ratio, 0.7)
             ideal = linear.CODE_NOMINAL * linear.KVCO_NOMINAL / gain * ratio / 10
             assert abs(code - ideal) <= 0.5
 
 
+@pytest.mark.parametrize("supply, code", [(0.7, 17), (0.665, 18), (0.735, 16)])
+def test_trim_point_takes_the_supply(typical, supply, code):
+    # a straight band keeps its gain, and the counts shrink with the supply
+    params = linear_band(typical, 7e9).replace(supply_v=supply)
+    assert linear.trim_point(params, 12)[2] == code
+
+
 def test_trim_needs_positive_gain():
     with pytest.raises(ValueError):
-        linear.trim_code(-7e9, 12)
+        linear.trim_code(-7e9, 12, 0.7)
+    with pytest.raises(ValueError):
+        linear.trim_code(7e9, 12, 0.0)
 
 
 @pytest.mark.parametrize("unit_a", [0.25e-6, 1e-6])

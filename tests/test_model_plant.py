@@ -238,3 +238,67 @@ def test_pulse_gain_needed_only_where_a_pfd_pulses(fitted):
     run(plant, pins(code=10), 10 * NS)
     with pytest.raises(ValueError, match="pump code 10"):
         plant.advance(plant.time_s + 1.25 * NS, pins(code=10, mode=2))
+
+
+# LOCK TIME
+
+PERIOD = 2.5 * NS
+REFERENCE = PERIOD * np.arange(1, 801)      # 2 us of 400 MHz rising edges
+
+
+def test_lock_time_of_an_exponential_settling():
+    # Phase 1 ns e^(-t / 100 ns). A window's 16 edges centre 18.75 ns after its start, so the fitted
+    # slope over 40 ns falls to 30 ppm where 40 ns * 1 ns / 100 ns * e^(-(t + 18.75 ns) / 100 ns) is
+    # 1.2 ps, and the lock time is the next reference edge.
+    feedback = REFERENCE + 1 * NS * np.exp(-REFERENCE / (100 * NS))
+    expected = 100 * NS * math.log(1000 / 3) - 18.75 * NS
+    got = figures.lock_time_s(REFERENCE, feedback, 0.0, REFERENCE[-1])
+    assert expected < got < expected + PERIOD + 0.5 * NS
+    assert np.min(np.abs(REFERENCE - got)) < 1e-18
+    # twice the tolerance passes twice the slope, one time constant ln 2 earlier
+    earlier = expected - 100 * NS * math.log(2)
+    assert earlier < figures.lock_time_s(REFERENCE, feedback, 0.0, REFERENCE[-1], ppm=60) < earlier + PERIOD + 0.5 * NS
+    # a start after the lock time returns the first edge from the start
+    assert figures.lock_time_s(REFERENCE, feedback, 999 * NS, REFERENCE[-1]) == pytest.approx(1000 * NS)
+
+
+@pytest.mark.parametrize("ppm_off, locked", [(50, False), (-50, False), (20, True), (-20, True)])
+def test_lock_time_of_a_clock_off_frequency(ppm_off, locked):
+    feedback = 0.1 * NS + REFERENCE * (1 + ppm_off * 1e-6)
+    got = figures.lock_time_s(REFERENCE, feedback, 99 * NS, REFERENCE[-1])
+    assert got == (pytest.approx(100 * NS) if locked else None)
+
+
+def test_lock_time_after_a_missing_edge():
+    feedback = REFERENCE + 0.1 * NS
+    missing = np.argmin(np.abs(REFERENCE - 800 * NS))
+    gap = np.delete(feedback, missing)
+    assert figures.lock_time_s(REFERENCE, gap, 0.0, REFERENCE[-1]) == pytest.approx(800 * NS + PERIOD)
+    assert figures.lock_time_s(REFERENCE, feedback, 0.0, REFERENCE[-1]) == pytest.approx(PERIOD)
+    # a gap in the last window leaves no lock time
+    late = np.delete(feedback, REFERENCE.size - 5)
+    assert figures.lock_time_s(REFERENCE, late, 0.0, REFERENCE[-1]) is None
+
+
+@pytest.mark.parametrize("start, stop, window, ppm", [
+    (500 * NS, 400 * NS, 40 * NS, 30), (0.0, 30 * NS, 40 * NS, 30), (0.0, 1000 * NS, 0.0, 30),
+    (0.0, 1000 * NS, -40 * NS, 30), (0.0, 1000 * NS, 40 * NS, 0)])
+def test_lock_time_rejects_bad_windows(start, stop, window, ppm):
+    with pytest.raises(ValueError):
+        figures.lock_time_s(REFERENCE, REFERENCE, start, stop, window, ppm)
+
+
+def test_lock_time_needs_reference_edges():
+    with pytest.raises(ValueError):
+        figures.lock_time_s([], REFERENCE, 0.0, 1000 * NS)
+
+
+# TRIM FROM COUNTS
+
+@pytest.mark.parametrize("gain, ratio, supply", [(8.4e9, 10, 0.7), (6.5e9, 12, 0.665), (9.2e9, 8, 0.735)])
+def test_trim_equals_the_count_rule(gain, ratio, supply):
+    # both clk_fb edges over 128 reference cycles at 0.35 and 0.65 of the supply
+    counts = [2 * 128 * (4.8e9 + gain * share * supply) / ratio / 400e6 for share in (0.35, 0.65)]
+    difference = round(counts[1]) - round(counts[0])
+    assert linear.trim_code(gain, ratio, supply) == pytest.approx(3387 / difference, abs=1.0)
+    assert linear.trim_code(gain, ratio, supply) == round(3387 / (counts[1] - counts[0]))
