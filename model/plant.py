@@ -35,7 +35,9 @@ class Pins:
 
 @dataclasses.dataclass
 class Step:
-    fb_edges_s: np.ndarray      # clk_fb edges, increasing
+    # A hold asserted while clk_fb is high drops it at the call's start, so that edge falls on the
+    # start time and every other one after it.
+    fb_edges_s: np.ndarray      # clk_fb edges in (start, stop], increasing
     fb_levels: np.ndarray       # 1 after a rising edge, 0 after a falling edge
     overlap_s: np.ndarray       # times at which overlap rises
 
@@ -88,6 +90,7 @@ class Plant:
         self.fb_level = 0
         self.next_reference = 0         # reference edge index of the next R edge not yet taken
         self.releases = []
+        self.release_r0_s = None
         self.fb_rising = []
         self.r_edges = [[] for _ in range(4)]
         self.v_edges = [[] for _ in range(4)]
@@ -174,7 +177,10 @@ class Plant:
         pending_time = self.state[6]
         ratio = DIVIDE_RATIOS[pins.n_sel]
         held = integer[loop.COUNT_HELD] == 1
-        falling = self.pins is None or self.pins.fb_reset == 1
+        falling = (self.pins is None or self.pins.fb_reset == 1) and not pins.fb_reset
+        offset = self.release_offsets_s[0] if self.release_offsets_s else self.release_offset_s
+        if falling and not offset >= 0:
+            raise ValueError(f"release offset {offset!r} s is negative")
 
         # the new ratio moves the next divided clock edge at once
         if self.divide_ratio is not None and ratio != self.divide_ratio and not held:
@@ -192,12 +198,10 @@ class Plant:
             return fall
         if falling:
             # the core retimes the release on the next R0 rising edge
-            offset = self.release_offsets_s.pop(0) if self.release_offsets_s else self.release_offset_s
-            if not offset >= 0:
-                raise ValueError(f"release offset {offset!r} is negative")
-            edge = self.next_r0_s(self.time_s)
-            self.releases.append(edge)
-            real[loop.STATE_RELEASE] = edge + offset
+            if self.release_offsets_s:
+                self.release_offsets_s.pop(0)
+            self.release_r0_s = self.next_r0_s(self.time_s)
+            real[loop.STATE_RELEASE] = self.release_r0_s + offset
         return False
 
     # ADVANCE
@@ -212,6 +216,7 @@ class Plant:
 
         currents, x2_ratio = self.pump_currents(pins)
         fall = self.apply_pins(pins)
+        held = self.state[1][loop.COUNT_HELD] == 1
         self.pins = pins
 
         knots, intercepts, slopes = self.band_curve(pins.band)
@@ -236,6 +241,8 @@ class Plant:
             capacity *= 4
         self.state = state
         _, _, _, edge_time, edge_code, overlap, _ = result
+        if held and state[1][loop.COUNT_HELD] == 0:
+            self.releases.append(self.release_r0_s)
 
         # bookkeeping of R and V edges for lock and phase figures
         taken = int(state[1][loop.COUNT_R])

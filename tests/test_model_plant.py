@@ -302,3 +302,24 @@ def test_trim_equals_the_count_rule(gain, ratio, supply):
     difference = round(counts[1]) - round(counts[0])
     assert linear.trim_code(gain, ratio, supply) == pytest.approx(3387 / difference, abs=1.0)
     assert linear.trim_code(gain, ratio, supply) == round(3387 / (counts[1] - counts[0]))
+
+
+def test_hold_before_the_release_edge_cancels_it(fitted):
+    plant = Plant(fitted)
+    plant.release_offsets_s = [3 * NS]
+    run(plant, pins(), loop.REFERENCE_START_S + 2.5 * NS)
+    run(plant, pins(fb_reset=1), 20 * NS)
+    assert plant.fb_rising_s().size == 0 and plant.release_times_s().size == 0
+    run(plant, pins(), 40 * NS)
+    assert plant.release_times_s().size == 1
+    assert plant.fb_rising_s()[0] == pytest.approx(plant.release_times_s()[0] + 0.23 * NS, abs=1e-18)
+
+
+def test_negative_release_offset_raises(fitted):
+    plant = Plant(fitted)
+    plant.release_offsets_s = [-0.1 * NS]
+    with pytest.raises(ValueError, match="negative"):
+        plant.advance(1 * NS, pins())
+    assert plant.time_s == 0.0 and plant.release_offsets_s == [-0.1 * NS]
+    with pytest.raises(ValueError):
+        Plant(fitted, release_offset_s=-0.1 * NS)
