@@ -156,16 +156,19 @@ def test_hold_drops_a_high_clock_at_once(fitted):
 
 # AGAINST THE UNCUT RUN
 
-@pytest.mark.parametrize("mode", [2, 1])
-def test_half_period_calls_match_the_uncut_run(fitted, trimmed, mode):
+@pytest.mark.parametrize("mode, switch", [(2, None), (1, None), (2, 1)], ids=["ds", "conv", "ds to conv"])
+def test_half_period_calls_match_the_uncut_run(fitted, trimmed, mode, switch):
     band, vctrl, code = trimmed
     error = 80 * PS
-    uncut = loop.simulate(fitted, band, code, 200 * NS, vctrl, phase_error_s=error, mode_code=mode, divide_ratio=12)
+    changes = [] if switch is None else [(100 * NS, switch)]
+    uncut = loop.simulate(fitted, band, code, 200 * NS, vctrl, phase_error_s=error, mode_code=mode, divide_ratio=12,
+                          mode_changes=changes)
 
     plant = Plant(fitted, vctrl_v=vctrl)
     # the release lands the first divided clock edge where the uncut run starts it
     plant.release_offsets_s = [loop.REFERENCE_START_S + error - (loop.REFERENCE_START_S + plant.r_delays_s[0])]
-    steps = run(plant, pins(band=band, code=code, mode=mode), 200 * NS)
+    steps = run(plant, pins(band=band, code=code, mode=mode), 100 * NS)
+    steps += run(plant, pins(band=band, code=code, mode=mode if switch is None else switch), 200 * NS)
 
     edges = np.concatenate([step.fb_edges_s for step in steps])
     levels = np.concatenate([step.fb_levels for step in steps])
