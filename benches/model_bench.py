@@ -344,7 +344,7 @@ def loop_rows(params, trims=None):
             row["trim_from"] = "logic" if (ratio, name) in trims else "model"
             row["mode_name"] = name
             row["kvco_fit_hz_per_v"] = linear.gain_fit_hz_per_v(params, row["band"])
-            row["code_true"] = linear.trim_code(row["kvco_hz_per_v"], ratio)
+            row["code_true"] = linear.trim_code(row["kvco_hz_per_v"], ratio, params.supply_v)
             rows.append(row)
     return rows
 
