@@ -5,11 +5,13 @@ import math
 
 from cocotb.triggers import ReadOnly, Timer
 
+from model import figures
 from model import plant as plant_model
 
 FS = 1e-15
 OVERLAP_PULSE_S = 200e-12   # pump_logic's overlap pulse, held long enough for the toggle flop
 RESET_CYCLES = 5
+SYNC_CYCLES = 3             # rst_ni's release reaches the registers through a two-flop synchroniser
 
 OUTPUTS = ("band_o", "pump_code_o", "pump_x2_o", "pump2_en_o", "pfd_en_o", "n_sel_o", "fb_reset_o",
            "preset_en_o", "preset_sel_o", "locked_o", "cal_fail_o")
@@ -83,6 +85,7 @@ class Bench:
         self.push(release_fs, "rst_ni", 1)
         self.reset_release_s = release_fs * FS
         await self.half_cycle()
+        await self.run(SYNC_CYCLES)
 
     # ONE EDGE
 
@@ -216,7 +219,7 @@ class Bench:
         if not len(releases):
             return None
         stop = self.now_s
-        locked_at = plant_model.figures.lock_time_s(self.plant.ref_rising_s(), self.plant.fb_rising_s(),
+        locked_at = figures.lock_time_s(self.plant.ref_rising_s(), self.plant.fb_rising_s(),
                                                      releases[-1], stop)
         if locked_at is None:
             return None
@@ -225,7 +228,6 @@ class Bench:
     def phase_error_s(self, window_s=40e-9):
         """Mean clk_fb rising edge against its nearest clk_ref rising edge over the last window."""
         stop = self.now_s
-        figures = plant_model.figures
         feedback = figures.in_window(self.plant.fb_rising_s(), stop - window_s, stop)
         if feedback.size == 0:
             return math.inf
@@ -233,6 +235,6 @@ class Bench:
 
     def plant_locked(self, window_s=40e-9):
         stop = self.now_s
-        locked, _, _ = plant_model.figures.lock_check(self.plant.ref_rising_s(), self.plant.fb_rising_s(),
+        locked, _, _ = figures.lock_check(self.plant.ref_rising_s(), self.plant.fb_rising_s(),
                                                       stop - window_s, stop)
         return locked

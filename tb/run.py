@@ -70,6 +70,9 @@ def run(runner, build_dir, params_path, corner, workdir, test_filter=None):
         "HUEDS_CORNER": corner,
         "HUEDS_RESULTS": str(results),
         "PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])),
+        # cocotb rewrites the asserts of every module by default, which breaks numba's compile of
+        # np.sort in the loop model; only the cases' own module is rewritten
+        "COCOTB_REWRITE_ASSERTION_FILES": "test_hueds_ctrl.py",
     }
     xml = runner.test(test_module=TEST_MODULE, hdl_toplevel=TOPLEVEL, build_dir=build_dir, test_dir=workdir,
                       extra_env=environment, results_xml=str(workdir / f"results_{corner}.xml"),
