@@ -46,6 +46,11 @@ def trimmed_code(params, band, ratio):
     return linear.trim_code(linear.gain_fit_hz_per_v(params, band), ratio, params.supply_v)
 
 
+def natural_code(params, ratio):
+    """The trimmed code of the band that the headroom rule takes."""
+    return trimmed_code(params, linear.choose_band(params, target_hz(params, ratio)), ratio)
+
+
 def scaled(params, factor):
     """The same ring with every band's frequency times factor."""
     return params.replace(band_frequencies_hz=[[factor * value for value in row] for row in params.band_frequencies_hz])

@@ -58,6 +58,7 @@ class Bench:
         self.outputs = {}
         self.reset_release_s = None
         self.overlap_seen = 0
+        self.core_fault = None         # callable (bench, pins) -> the pins the plant sees, for a case's fault
 
     # TIME
 
@@ -102,12 +103,10 @@ class Bench:
 
         start_fs = self.edge_time_fs(self.edge)
         stop_fs = self.edge_time_fs(self.edge + 1)
-        if known(dut.rst_ni, "rst_ni"):
-            step = self.plant.advance(stop_fs * FS, self.pins)
-            self.schedule(step)
-        else:
-            step = self.plant.advance(stop_fs * FS, self.pins_in_reset())
-            self.schedule(step)
+        pins = self.pins if known(dut.rst_ni, "rst_ni") else self.pins_in_reset()
+        if self.core_fault is not None:
+            pins = self.core_fault(self, pins)
+        self.schedule(self.plant.advance(stop_fs * FS, pins))
         self.edge += 1
 
         now = start_fs
@@ -226,15 +225,15 @@ class Bench:
         return locked_at - self.reset_release_s
 
     def phase_error_s(self, window_s=40e-9):
-        """Mean clk_fb rising edge against its nearest clk_ref rising edge over the last window."""
-        stop = self.now_s
-        feedback = figures.in_window(self.plant.fb_rising_s(), stop - window_s, stop)
-        if feedback.size == 0:
-            return math.inf
-        return float((feedback - figures.nearest(self.plant.ref_rising_s(), feedback)).mean())
+        """Mean of t(Vk) - t(Rk) over the four detectors and the last window; a false stable state
+        shows here, where clk_fb against clk_ref would not."""
+        stop = self.now_s - 0.5 * self.plant.reference_period_s
+        return figures.static_phase_error(self.plant.r_edges_s(), self.plant.v_edges_s(), stop - window_s, stop)
 
     def plant_locked(self, window_s=40e-9):
-        stop = self.now_s
+        # ends half a period before an edge: lock_check counts clk_fb edges over [start, stop), and a
+        # window on the edges gains or loses one at the least phase move
+        stop = self.now_s - 0.5 * self.plant.reference_period_s
         locked, _, _ = figures.lock_check(self.plant.ref_rising_s(), self.plant.fb_rising_s(),
                                                       stop - window_s, stop)
         return locked

@@ -1,5 +1,6 @@
 """Cases of hueds_ctrl closed around the loop model, at the corner whose fitted parameters HUEDS_PARAMS names."""
 
+import dataclasses
 import json
 import os
 import pathlib
@@ -18,9 +19,9 @@ HOLD_CYCLES = 200              # after locked_o, so that the 30 ppm windows have
 SLIP_LIMIT_CYCLES = 400        # a 0.5% error must drop lock within this
 RELOCK_LIMIT_CYCLES = 2400
 CAL_FAIL_LIMIT_CYCLES = 1400
-TRUE_LOCK_S = 100e-12          # mean clk_fb against clk_ref in true lock; the second stable state sits 2.5 ns off
+TRUE_LOCK_S = 100e-12          # mean V against R in true lock; the false states sit 1.25 ns apart
 SWITCH_WATCH_CYCLES = 600
-PUMP_OVERRIDE = 40
+PUMP_OVERRIDE_STEP = 3         # codes above the trim; the model holds the pumps' pulse gain 4 codes either side of the measured one
 SLIP_ERROR = 1.005             # 0.5%, one slip in 200 cycles
 LOSS_ERROR = 1.01
 
@@ -91,7 +92,7 @@ async def check_true_lock(bench, case, mode):
     case.figures["lock_time_us"] = lock_time * 1e6
     error = bench.phase_error_s()
     case.figures["phase_error_ps"] = error * 1e12
-    expect(abs(error) < TRUE_LOCK_S, f"clk_fb sits {error * 1e12:.0f} ps from clk_ref, not in true lock")
+    expect(abs(error) < TRUE_LOCK_S, f"V sits {error * 1e12:.0f} ps from R, not in true lock")
     check_mode_pins(bench, mode)
 
 
@@ -145,18 +146,46 @@ async def target_in_gap(dut):
         expect(bench.outputs["band_o"] == slower, f"band {bench.outputs['band_o']}, not the slower band {slower}")
 
 
+class ReleaseIntoFalseState:
+    """A core that releases the divider and enables the PFDs together, with V0 2.73 ns late.
+
+    The plant sees the divider held and the PFDs off from the logic's closing release until a
+    falling clk_ref edge three half periods before an R0 edge, after the logic's enables have
+    come; there both go at once. From that start the model holds the right count with every V
+    1.24 ns from its R and overlap every 5 ns, at every corner and N of the fitted files. With the
+    logic's own release order no start between 0 and 10 ns held the model there."""
+
+    OFFSET_S = 2.5e-9 + plant_model.RELEASE_OFFSET_S
+
+    def __init__(self):
+        self.armed = True
+
+    def __call__(self, bench, pins):
+        if not self.armed or pins.fb_reset or pins.preset_en:
+            return pins
+        if any(pins.pfd_en) and bench.edge % 4 == 3:
+            self.armed = False
+            bench.plant.release_offsets_s = [self.OFFSET_S]
+            return pins
+        return dataclasses.replace(pins, fb_reset=1, pfd_en=(0, 0, 0, 0), pump2_en=0, pump_x2=0)
+
+
 @cocotb.test()
 async def second_stable_state(dut):
-    """The first release lands V0 half a 200 MHz period from R0; overlap must restart the loop (DR6)."""
+    """A start in a false stable state: overlap must make the logic release the loop again (DR6)."""
     async with Case("second_stable_state") as case:
         params = load_params()
-        plant = plant_model.Plant(params)
-        plant.release_offsets_s = [2.5e-9 + plant_model.RELEASE_OFFSET_S]
-        bench = await cold_start(dut, case, params, 12, "ds", plant)
-        releases = len(plant.release_times_s())
+        bench = Bench(dut, plant_model.Plant(params))
+        bench.core_fault = ReleaseIntoFalseState()
+        await reset_and_configure(bench, 12, "ds")
+        await until_locked(bench, case, LOCK_LIMIT_CYCLES + RELOCK_LIMIT_CYCLES)
+        check_trim(bench, case, params, 12)
+        await check_true_lock(bench, case, "ds")
+        releases = len(bench.plant.release_times_s())
         case.figures.update({"releases": releases, "overlap_pulses": bench.overlap_seen})
-        expect(bench.overlap_seen > 0, "the plant never raised overlap from the second stable state")
-        expect(releases >= 2, "the loop was never released again")
+        expect(not bench.core_fault.armed, "the false start was never made")
+        expect(bench.overlap_seen > 0, "the plant never raised overlap from the false state")
+        expect(releases >= 3, "the loop was not released again after the false start")
 
 
 @cocotb.test()
@@ -204,11 +233,13 @@ async def target_at_band_edge(dut, side):
     async with Case(f"band_edge_{side}") as case:
         params = load_params()
         band, voltage = cases.edge_bands(params, 10)[0 if side == "low" else 1]
-        case.figures.update({"band": band, "lock_share": voltage / params.supply_v})
+        code = cases.natural_code(params, 10)
+        case.figures.update({"band": band, "lock_share": voltage / params.supply_v, "pump_code": code})
         bench = Bench(dut, plant_model.Plant(params))
         await bench.start()
         await bench.write(BAND, band)
-        await bench.write(CTRL, ctrl_value(10, "ds", start=False, band_override=True))
+        await bench.write(PUMP, code)
+        await bench.write(CTRL, ctrl_value(10, "ds", start=False, band_override=True, pump_override=True))
         await until_locked(bench, case)
         expect(bench.outputs["band_o"] == band, f"band {bench.outputs['band_o']}, not the override {band}")
         await check_true_lock(bench, case, "ds")
@@ -244,6 +275,7 @@ async def mode_switch_while_locked(dut):
         releases = len(bench.plant.release_times_s())
         for mode in ("conv", "ds"):
             await bench.write(CTRL, ctrl_value(12, mode, start=False))
+            await bench.run(2)
             check_mode_pins(bench, mode)
             broken = await bench.watch(SWITCH_WATCH_CYCLES, lambda b: b.outputs["locked_o"] == 1)
             expect(broken is None, f"locked_o fell {broken} cycles after the switch to {mode}")
@@ -259,16 +291,17 @@ async def registers_and_overrides(dut):
     async with Case("registers_overrides") as case:
         params = load_params()
         band = cases.acceptable_bands(params, 10)[0]
+        override = cases.natural_code(params, 10) + PUMP_OVERRIDE_STEP
         bench = Bench(dut, plant_model.Plant(params))
         await bench.start()
         await bench.write(BAND, band)
-        await bench.write(PUMP, PUMP_OVERRIDE)
+        await bench.write(PUMP, override)
         written = ctrl_value(10, "ds", start=True, band_override=True, pump_override=True)
         await bench.write(CTRL, written)
         await until_locked(bench, case)
         out = bench.outputs
-        expect(out["band_o"] == band and out["pump_code_o"] == PUMP_OVERRIDE,
-               f"band {out['band_o']} and code {out['pump_code_o']}, not the overrides {band} and {PUMP_OVERRIDE}")
+        expect(out["band_o"] == band and out["pump_code_o"] == override,
+               f"band {out['band_o']} and code {out['pump_code_o']}, not the overrides {band} and {override}")
         await check_true_lock(bench, case, "ds")
 
         reads = {name: await bench.read(address) for name, address in
@@ -276,7 +309,7 @@ async def registers_and_overrides(dut):
         case.figures.update(reads)
         expect(reads["ctrl"] == written & ~0x10, f"CTRL reads {reads['ctrl']:#04x}, written {written:#04x}")
         expect(reads["band"] == band | band << 4, f"BAND reads {reads['band']:#04x}")
-        expect(reads["pump"] == PUMP_OVERRIDE, f"PUMP reads {reads['pump']}")
+        expect(reads["pump"] == override, f"PUMP reads {reads['pump']}")
         code = cases.trimmed_code(params, band, 10)
         expect(abs(reads["trim"] - code) <= cases.CODE_SLACK, f"TRIM reads {reads['trim']}, the count rule gives {code}")
         difference = cases.count_difference(params, band, 10)
