@@ -1,5 +1,7 @@
 """What the logic must do in each case, from the loop model's parameters."""
 
+import numpy as np
+
 from model import linear
 from model import loop
 
@@ -9,7 +11,7 @@ FIT_CYCLES = 128               # the logic's gain fit window, both clk_fb edges 
 COUNT_SLACK = 2                # counts either way: each window end can take an edge early or late
 CODE_SLACK = 1                 # the count's rounding moves the trimmed code by one at most
 EDGE_SHARES = (0.37, 0.63)     # lock points of the band-edge cases, share of the supply
-GAP_POSITION = 0.25            # target above the slower band's centre, share of the step between centres
+GAP_POSITIONS = (0.05, 0.5)    # target above the slower band's centre, share of the step between centres
 
 
 def target_hz(params, ratio):
@@ -59,17 +61,25 @@ def scaled(params, factor):
 def gap_case(params, ratio):
     """Parameters scaled so that the target lies low in the gap between two band centres (DR1).
 
-    A binary search stops on the faster band, whose centre lies 0.75 of a step above the target;
-    the slower band's centre lies 0.25 of a step below it and leaves more room. Returns the
-    scaled parameters and the pair (faster, slower)."""
+    A binary search stops on the faster band of the pair. The target is put where the slower band's
+    room most exceeds the faster band's, between GAP_POSITIONS of the step above the slower centre,
+    so that only the neighbour count and the headroom rule take the slower band. Returns the scaled
+    parameters, the pair (faster, slower) and the slower band's lead in counts."""
     target = target_hz(params, ratio)
     middle_v = 0.5 * sum(SEARCH_LEVELS) * params.supply_v
     centres = [float(loop.band_frequency_hz(params, band, middle_v)) for band in range(len(params.band_frequencies_hz))]
     for faster in range(len(centres) - 1):
         slower = faster + 1
-        if centres[faster] >= target > centres[slower]:
-            factor = target / (centres[slower] + GAP_POSITION * (centres[faster] - centres[slower]))
-            return scaled(params, factor), (faster, slower)
+        if not centres[faster] >= target > centres[slower]:
+            continue
+        best = None
+        for position in np.linspace(*GAP_POSITIONS, 19):
+            factor = target / (centres[slower] + position * (centres[faster] - centres[slower]))
+            room = rooms(scaled(params, factor), ratio)
+            lead = room[slower] - room[faster]
+            if best is None or lead > best[1]:
+                best = (factor, lead)
+        return scaled(params, best[0]), (faster, slower), best[1]
     raise ValueError(f"no two band centres straddle {target:.4e} Hz")
 
 

@@ -140,8 +140,9 @@ async def cold_start_every_n(dut, ratio, mode):
 async def target_in_gap(dut):
     """The target low in the gap between two band centres: the slower band leaves more room (DR1)."""
     async with Case("target_in_gap") as case:
-        params, (faster, slower) = cases.gap_case(load_params(), 10)
-        case.figures.update({"faster": faster, "slower": slower})
+        params, (faster, slower), lead = cases.gap_case(load_params(), 10)
+        case.figures.update({"faster": faster, "slower": slower, "lead_counts": lead})
+        expect(lead > 2 * cases.COUNT_SLACK, f"the slower band leads by {lead:.1f} counts only, no case to judge")
         bench = await cold_start(dut, case, params, 10, "ds")
         expect(bench.outputs["band_o"] == slower, f"band {bench.outputs['band_o']}, not the slower band {slower}")
 

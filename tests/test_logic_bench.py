@@ -25,14 +25,18 @@ def test_fit_counts_known_answer(params):
     assert high > low
 
 
-def test_gap_case_puts_target_a_quarter_step_above_the_slower_centre(params):
-    scaled, (faster, slower) = cases.gap_case(params, 10)
+def test_gap_case_puts_target_low_in_the_gap_with_the_slower_band_ahead(params):
+    scaled, (faster, slower), lead = cases.gap_case(params, 10)
     assert slower == faster + 1
     middle = 0.5 * params.supply_v
     upper = float(loop.band_frequency_hz(scaled, faster, middle))
     lower = float(loop.band_frequency_hz(scaled, slower, middle))
-    assert (4.0e9 - lower) / (upper - lower) == pytest.approx(0.25, abs=1e-9)
+    position = (4.0e9 - lower) / (upper - lower)
+    assert 0.05 - 1e-9 <= position <= 0.5 + 1e-9
     assert linear.choose_band(scaled, 4.0e9) == slower
+    room = cases.rooms(scaled, 10)
+    assert lead == pytest.approx(room[slower] - room[faster])
+    assert lead > 4
 
 
 def test_acceptable_bands_hold_the_model_choice(params):
