@@ -374,7 +374,7 @@ At ff_cold, start-up runs with both pumps loaded failed with "timestep too small
 
 ### Preset slower than 50 ns at ss_hot
 
-With 24-fin level switches, the preset from 0.35 to 0.65 VDD took 56.7 ns to bring Cz within 1 mV of its level at ss_hot (transient of bias_gen and loop_filter, schematic). The level switches were doubled to 48 fins, and the same step now takes 40.8 ns at ss_hot. The drift of Cz after release stays under 0.5 nA equivalent at every corner. With Cz raised to 21.5 pF for the larger pump current, each level now has its own divider and larger switches, and the step takes 38.2 ns at ss_hot, 24.9 ns at tt and 15.2 ns at ff_cold (preset_dev, schematic). Cz is now 20.5 pF, and preset_dev has not been rerun with it.
+With 24-fin level switches, the preset from 0.35 to 0.65 VDD took 56.7 ns to bring Cz within 1 mV of its level at ss_hot (transient of bias_gen and loop_filter, schematic). The level switches were doubled to 48 fins, and the same step now takes 40.8 ns at ss_hot. The drift of Cz after release stays under 0.5 nA equivalent at every corner. With Cz raised to 21.5 pF for the larger pump current, each level now has its own divider and larger switches, and the step takes 38.2 ns at ss_hot, 24.9 ns at tt and 15.2 ns at ff_cold (preset_dev, schematic). Cz is now 20.5 pF. preset_dev at tt with it brought vctrl within 1 mV in 24.05 ns and Cz in 23.75 ns, a time constant of 4.50 ns, which the loop model's plant takes at every corner; ss_hot and ff_cold were not rerun. At the 38.2 ns of ss_hot (a time constant near 7 ns) the fit counts, which start about 6.5 cycles after a preset change, would move by about 0.1 count.
 
 ### R bypass above 500 Ohm
 
@@ -518,6 +518,40 @@ The bench then took 4.4, 3.4 and 4.6 minutes at tt, ss_hot and ff_cold with the 
 ### Duty error of 2.9% at ss_hot
 
 A three-stage inverting buffer (2, 6 and 20/18 fins) moved the duty of its 4.8 GHz input by 2.4% at ss_hot, because the odd stage leaves one rise-fall difference uncancelled and the pmos loses more strength than the nmos at 125 C (clock_dev, ss_hot, schematic). The buffer now has four stages, so the rise and fall differences cancel in pairs, and its last pmos is 30 fins against 28 for the nmos.
+
+## Control logic and its bench
+
+### PRESET lasted 2000 cycles after BIAS
+
+In the first smoke run (tb/smoke_tb.sv, Icarus) BIAS handed over to PRESET without clearing its timer, so PRESET counted on from 40 through the whole timer and the calibration started about 2000 cycles late. BIAS now clears the timer when it hands over.
+
+### Divider held before every PFD had taken its disable
+
+When the loop was opened from ACQUIRE or LOCKED, fb_reset_o rose two cycles after the enables fell, while a PFD takes its disable only on the falling edge of its own R phase, up to 5 ns late (smoke test). The divider's reset then stops V with a PFD still enabled, which leaves that PFD pumping. fb_reset_o now waits three cycles (PFD_OFF_WAIT).
+
+### Register writes lost in the reset synchroniser
+
+The logic bench's first cold starts at N = 8 and 12 ran at N = 10: the bench wrote CTRL on the second clk_ref edge after rst_ni rose, while the registers were still held by the two-flop reset synchroniser (logic bench, tt). The register map now says that writes are taken from the third rising clk_ref edge after the release, and the bench waits three cycles.
+
+### Loop model failed to compile under cocotb
+
+Every case failed at its first plant call with a numba typing error in np.sort. cocotb rewrites the asserts of every module it imports, numba's quicksort among them, and numba cannot type the rewritten code. The runner now limits the rewriting to the cases' own module (COCOTB_REWRITE_ASSERTION_FILES).
+
+### Override codes outside the measured pulse gain
+
+The band-edge and register cases first set pump codes 25, 35 and 40, and the plant stopped: the model holds the pumps' pulse gain only within 4 codes of a measured code (30 in the fitted files). Those cases now override the code with the corner's natural trimmed code, or 3 above it.
+
+### No release offset held the model in a false state
+
+A first release of V0 2.73 ns late raised no overlap and the loop pulled in to true lock. With the logic's release order (fb_reset_o on a falling edge, the enables 1.5 cycles later, each PFD retimed on its own R phase), a sweep of release offsets from 0 to 10 ns in 0.25 ns steps held the model in a false state for at most one offset at each corner and N, and for none at ff_cold (plant alone, fitted files). The false states exist: with the divider released and the PFDs enabled together on a falling edge three half periods before R0, a start 2.73 ns late holds every V 1.24 ns from its R with overlap every 5 ns, at every corner and N. The logic bench builds its false-state case from that core fault, and the logic restarts to true lock from it.
+
+### Lock check on windows that end on reference edges
+
+The mode switch case read the plant as unlocked 600 cycles after the switch, with a drift of 0.001 ps. lock_check counts clk_fb edges over [start, stop), and with the window's ends on reference edges a clk_fb edge at the same time falls in or out with the least phase move. The bench's checks now end half a reference period before an edge, as figures.lock_time_s does.
+
+### Gap case without a case at ff_cold
+
+With the target a quarter of the step above the slower band's centre, the two bands' room at ff_cold differed by less than the count slack, and the logic kept the faster band, which the headroom rule allows there (logic bench, ff_cold). The case now puts the target where the slower band leads by most, 3.0 to 25.7 counts over the corners and N, and fails where the lead is within the slack.
 
 ## Measurement code and tables
 
