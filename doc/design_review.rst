@@ -24,10 +24,11 @@ First review
        and 4.0 GHz needs vctrl at 0.19 VDD, so calibration fails where band 1 would hold
        it at 0.51 VDD.
      - high
-     - A fifth count of the neighbouring band keeps whichever count lies nearer the window
-       length (72 cycles more).
-     - Later: logic bench case with the target between two band centres. Now: the osc
-       bench band table.
+     - After the binary search the logic counts the band it found and the next slower one at
+       0.35 and 0.65 VDD and keeps the one with more room to both ends of the range, the
+       model's headroom rule (doc/logic.md).
+     - logic bench case target_in_gap at every corner, and the band of every cold start
+       against the headroom rule; the osc bench band table.
    * - DR2
      - No margin at the slow end. 4.8 GHz at ss_hot sat at the very top of band 0, and the
        bank follows cap_scale while the fixed node capacitance does not, so the largest
@@ -60,8 +61,9 @@ First review
      - high
      - Release of the feedback path retimed on R0, and pump_logic raises overlap when UP and
        DN of pump 1 stay high together for over about 600 ps.
-     - false_lock bench, project rows false_lock_flag and false_lock_quiet. Later: logic
-       bench restart case.
+     - false_lock bench, project rows false_lock_flag and false_lock_quiet; logic bench case
+       second_stable_state at every corner (four overlapped windows with a steady count send
+       the logic back to the release).
    * - DR7
      - Reference buffer and divider duty targets used up the quadrature skew budget.
      - high
@@ -109,16 +111,18 @@ Second review
      - Four equal 32-cycle windows declare lock with a 0.5% frequency error, and no later
        window differs by two, so lock is never withdrawn below 3% error.
      - high
-     - Not built yet. The lock detector carries the running count difference across windows
-       and drops lock when it moves by two (doc/logic.md).
-     - Later: logic bench case with a 0.5% error.
+     - The lock detector carries the running count difference across windows and drops lock
+       when it moves by two from its value at lock (doc/logic.md).
+     - logic bench case frequency_error_0p5pct at every corner; the logic fault
+       lock_reference_follows.
    * - R2-4
      - The gain fit ends at 0.65 VDD and the loop closes from there, so a ring 17% fast can
        carry V0 past 2.5 ns before the last PFD enable and land in the second stable state.
      - high
-     - Not built yet. vctrl and Cz return to 0.5 VDD before every release, and the delay from
-       release to the last enable is fixed (doc/logic.md).
-     - Later: logic bench targets at both band edges.
+     - vctrl and Cz return to 0.5 VDD before every release, and the delay from release to the
+       last enable is fixed at 1.5 reference cycles (doc/logic.md).
+     - logic bench cases band_edge_low and band_edge_high at every corner, lock points near
+       0.37 and 0.63 VDD.
    * - R2-5
      - The static phase error is signed, so an 80 ps lead passes a 30 ps maximum.
      - medium
@@ -193,8 +197,8 @@ and the run that covers it.
      - fb_reset was launched and retimed on the same reference edge, so a marginal retiming
        flop could start V0 2.5 ns off, in the second stable state.
      - high
-     - The loop bench releases fb_reset on a falling reference edge, half a period from the
-       retiming R0 edge, as the logic will. The release sweep found a worse case than the
+     - The logic launches fb_reset on a falling reference edge, half a period from the
+       retiming R0 edge, and so does the loop bench. The release sweep found a worse case than the
        review's: a release within about 1 ps of the keeper-less TSPC retiming stage's decision
        point held qrst for up to 2.4 ns at ss_hot. The stage is now a static master-slave flop
        that regenerates with a time constant near 4 ps.
