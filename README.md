@@ -118,6 +118,7 @@ On a fresh machine of this kind (ngspice 45, the ASAP7 models under `$PDK_ROOT`,
 | Tests: pytest, then `signoff run signoff/hueds.toml` whole (what `.ci/run` calls) | `python3 -m pip install -r requirements.txt && make check` |
 | Model bench at one corner: the blocks measured, the model fitted, bandwidth, margin and lock after trim at every N and mode, the pulse gain, the window edges, the spur estimate and the jitter estimate by source (21 to 25 minutes in the sign-off run) | `make model CORNER=tt` |
 | The fitted parameter file of one corner, written into tests/cases/ | `make fit CORNER=tt` |
+| Logic bench: the control logic (rtl/) in Icarus under cocotb, closed around the loop model fitted at each corner (tests/cases/fitted_*.json), every listed case, and the Icarus reset test (about 3 minutes) | `make logic` |
 | The transistor loop bench at one corner: ring fit, pulse gain, settling run, ten transistor cycles and the model comparison (40 to 44 minutes in the sign-off run, over the 30 minutes a corner that we aim at) | `make transistor-loop CORNER=tt` |
 | Each block's shortest bench at the crossings, outside CI, into doc/crossings.md | `make crossings` |
 
@@ -141,10 +142,12 @@ the named cells).
 | benches/ | sign-off bench scripts (osc, quad_skew, divider_count, pump_match, detector_offset, false_lock, release, model_bench, loop), the block measurements and fit shared by the model and loop benches (blocks.py), the noise estimates of the ring (ring_noise.py) and of the pumps, filter and clock path (loop_noise.py), the model comparison (loop_compare.py), the ngspice runner and measurement code, the crossings runner, the table generator and plots |
 | benches/dev/ | development benches of the clock path, the PFD, the pumps and their pulse charge, the ring and the preset, and the development loop (for example `python3 -m benches.dev.clock_dev --corner ss_hot`), which no sign-off bench imports |
 | benches/dev/behavioural/ | XSPICE stand-ins with the cells' ports, for the development loop only |
-| model/ | the loop model, the integration model that ships (doc/model.md) |
+| model/ | the loop model, the integration model that ships (doc/model.md), and its plant (model/plant.py), which the logic's pins drive |
+| rtl/ | the control logic in SystemVerilog, hueds_ctrl and its parts, listed in rtl/files.f (doc/logic.md) |
+| tb/ | the logic bench's cocotb cases around the plant, its runner, and the Icarus reset and smoke testbenches |
 | tests/ | pytest cases (tests/cases/ holds inputs written here), tests/faults/ the planted faults |
 | signoff/ | configuration, locked limits and the pending list |
 | doc/ | datasheet, design review, failures, tables and plots |
 
-Python needs numpy, scipy, numba, matplotlib and pytest (requirements.txt). numba compiles the
-loop model's event loop.
+Python needs numpy, scipy, numba, matplotlib, pytest and cocotb (requirements.txt), and the logic
+needs Icarus Verilog 13 (iverilog and vvp on the path). numba compiles the loop model's event loop.
