@@ -108,7 +108,11 @@ timer cleared, which presets the filter and holds the divider before anything el
 
 With the band override, SEARCH is skipped and PICK counts the one candidate in 274 cycles, so
 the loop closes after 372 cycles. The lock time from reset to 30 ppm, with the acquisition,
-comes from the model bench, which runs this RTL against the loop model; it is not measured yet.
+comes from the model bench, which runs this RTL in Icarus against the loop model fitted at its
+corner. On the committed fitted files the logic bench's cold starts lock to 30 ppm 2.47 to 2.57
+us after the reset release at tt, 2.65 to 2.67 us at ss_hot and 2.46 us at ff_cold, every N in
+both modes, and locked_o rises at cycle 1071 (make logic, model fitted to the schematic blocks).
+The acquisition thus takes 0.1 to 0.3 us of the 3 us.
 
 A count starts when the timer reaches the settle count and ends exactly W reference cycles
 later. The synchronised counts trail clk_fb by 1.5 to 2.5 reference cycles, so the counted
@@ -275,6 +279,9 @@ All crossings are in rtl/hueds_cdc.sv.
 | 5 | GAIN | 7:0 | count difference of the gain fit, saturated at 255 | r | 0 |
 | 6, 7 | | 7:0 | unused | reads 0 | 0 |
 
+Registers take writes from the third rising clk_ref edge after rst_ni is released, once the
+reset synchroniser lets go; a write before that is lost.
+
 n_sel, both override enables and both override values are taken when a calibration starts
 (after BIAS, on a start write, and on an acquisition time-out), so n_sel_o changes only then.
 The mode is taken at once. cal_done is set when TRIM completes, and cal_done and cal_fail are
@@ -308,6 +315,32 @@ loss of lock on an overlap pulse and on a 0.5% error, four overlapped-stable win
 acquisition time-out, the bad writes, IDLE, N = 12, both overrides, and band choices where b + 1
 is kept, where b is 15, where only band 0 holds the target and where no band does (cal_fail).
 The closed-loop cases are run by the logic bench against the model.
+
+The logic bench (benches/logic.py, `make logic`) runs the RTL in Icarus under cocotb, closed
+around the loop model's plant (model/plant.py). At every clk_ref edge the bench reads the
+logic's outputs, runs the plant for half a reference period with them, and drives the clk_fb
+edges and overlap pulses that the plant made back into the logic at their own times. Each case
+runs at the parameters fitted at tt, ss_hot and ff_cold (tests/cases/fitted_*.json, written by
+`make fit`), 17 cases a corner:
+
+| Case | Passes when |
+|---|---|
+| cold_start_n{8,10,12}_{ds,conv} | locked_o rises without cal_fail_o, the band is the headroom rule's (or one within two counts of its room), the code is the count rule's within one, the plant holds 30 ppm after the release and V sits within 100 ps of R |
+| target_in_gap | with the ring scaled so that the target lies low in the gap between two band centres, where the slower band leads by most, the slower band is kept (DR1) |
+| second_stable_state | from a core that releases the divider and enables the PFDs together with V0 2.73 ns late, which holds the plant with every V 1.24 ns off and overlap every 5 ns, the logic releases again and reaches true lock (DR6) |
+| frequency_error_0p5pct | with the pumps off and the ring 0.5% fast after lock, locked_o falls within 400 cycles and loss_of_lock is set (R2-3) |
+| loss_of_lock_restart | after a 1% error with the pumps off drops lock, the pumps come back, the logic releases again and locks, and loss_of_lock clears on a write of 1 |
+| band_edge_low, band_edge_high | with a band forced whose lock point lies nearest 0.37 or 0.63 VDD, the loop locks from the 0.5 VDD release (R2-4) |
+| no_band_slow, no_band_fast | with every band scaled out of reach, cal_fail_o and STATUS.cal_fail rise, lock never does and the PFDs stay off |
+| mode_switch | double-sampling to conventional and back at N = 12, locked_o held for 600 cycles after each switch, band and code kept, no release, plant within 30 ppm |
+| registers_overrides | both overrides taken, every register reads back as written or measured |
+| bad_writes | the refused and ignored writes of the register map leave every register as it was and lock held, mode 11 turns the loop off without a loss of lock, and a start locks again |
+
+The model holds the pumps' pulse gain only within 4 codes of a measured code, so the cases that
+override the pump code stay there. The bench prints failures, cal_fail_flagged (1 when both
+no-band cases raise cal_fail at every corner) and reset_unknown. The planted fault
+tests/faults/lock_reference_follows.patch takes the lock reference on every cycle in lock, and
+the 0.5% and loss-of-lock cases then fail.
 
 tb/reset_tb.sv holds rst_ni low for 5 cycles, releases it between edges and then checks every
 output with $isunknown on both clk_ref edges for 3000 cycles, with one copy of the logic on a
