@@ -51,7 +51,72 @@ decision point within about 70 ps, so the PFDs must be disabled before fb_reset 
 | conventional | 1010 | 0 | 1 |
 | double-sampling | 1111 | 1 | 0 |
 
-Only double-sampling mode has been simulated on transistors so far.
+Only double-sampling mode has been simulated on transistors so far. The control logic (rtl/,
+doc/logic.md) sets every pin above from clk_ref and clk_fb.
+
+## Start-up
+
+After rst_ni is released the logic calibrates by itself at the CTRL reset values (N = 10,
+double-sampling), or at the values written to CTRL before the bias wait ends. A write with start
+set calibrates again.
+
+| Step | Cycles at 400 MHz |
+|---|---|
+| Reset synchroniser | 2 |
+| Bias settles, divider held, filter preset to 0.5 VDD | 40 |
+| Filter at 0.5 VDD, divider running | 20 |
+| Band search at 0.5 VDD, four trials of 8 settle, 64 counted and 1 to decide | 292 |
+| Two neighbouring bands counted on both clk_fb edges at 0.35 and 0.65 VDD, each 8 settle, 128 counted and 1 to decide; the band with more room to both ends is kept | 548 |
+| Trim, code = 3387 / count difference, 8 to 63 | 14 |
+| Filter back to 0.5 VDD with the divider held, release on a falling clk_ref edge, PFD enables 1.5 cycles later | 22 |
+| Loop closed | 938 (2.35 us) |
+| Acquisition to 30 ppm, then four stable lock windows of 32 | from the loop |
+
+| Lock to 30 ppm from the reset release (model bench with the logic, sign-off run of 6fdfd84) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| N = 8, double-sampling | 2.57 us | 2.66 us | 2.46 us |
+| N = 8, conventional | 2.57 us | 2.66 us | 2.46 us |
+| N = 10, double-sampling | 2.54 us | 2.67 us | 2.46 us |
+| N = 10, conventional | 2.54 us | 2.67 us | 2.46 us |
+| N = 12, double-sampling | 2.48 us | 2.65 us | 2.46 us |
+| N = 12, conventional | 2.47 us | 2.65 us | 2.46 us |
+| Band and trimmed code, N = 8, 10, 12 | 6/28, 4/30, 2/30 | 3/33, 1/31, 0/31 | 14/29, 9/28, 6/29 |
+| Lock held through a mode switch, N = 12 | 1 | 1 | 1 |
+
+The limit is 3 us. The logic runs in Icarus and the loop is the model fitted to the schematic blocks of the same corner in the same bench run; the lock point is the first reference edge after which every 40 ns window holds the divided clock within 30 ppm of the reference.
+
+If no band holds the target between its two fit counts, the logic raises cal_fail and waits with
+the divider held and the PFDs off. Lock is declared after four 32-cycle windows in which the
+running count difference does not move and no overlap pulse comes. It is lost when that
+difference moves by two from its value at lock (a 0.5% frequency error drops lock within 400
+cycles) or on any overlap pulse, and the logic then presets the filter to 0.5 VDD and releases
+the loop again with band and code kept. A mode written while the loop is closed changes the pump
+current and the enables together, and lock holds through it.
+
+## Registers
+
+| Addr | Name | Bits | Field | Access | Reset |
+|---|---|---|---|---|---|
+| 0 | CTRL | 1:0 | n_sel (00: N = 8, 01: N = 10, 10: N = 12) | rw | 01 |
+| | | 3:2 | mode (00 off, 01 conventional, 10 double-sampling, 11 reserved, off) | rw | 10 |
+| | | 4 | start, self-clearing | w | 0 |
+| | | 5 | band_override_en | rw | 0 |
+| | | 6 | pump_override_en | rw | 0 |
+| 1 | BAND | 3:0 | band_override | rw | 0 |
+| | | 7:4 | band in use | r | 8 |
+| 2 | PUMP | 5:0 | pump_override | rw | 32 |
+| 3 | STATUS | 0 | locked | r | 0 |
+| | | 1 | loss_of_lock, sticky | r, write 1 to clear | 0 |
+| | | 2 | cal_done | r | 0 |
+| | | 3 | cal_fail | r | 0 |
+| | | 7:4 | state (doc/logic.md) | r | 1 |
+| 4 | TRIM | 5:0 | trimmed pump code | r | 32 |
+| 5 | GAIN | 7:0 | count difference of the gain fit, saturated at 255 | r | 0 |
+
+The bus is synchronous to clk_ref, and reads are combinational from the address. n_sel and the
+overrides are taken when a calibration starts, and the mode at once. A CTRL write with n_sel = 11,
+a BAND write above 15 and a PUMP write outside 8 to 63 are refused whole. Writes are taken from the
+third rising clk_ref edge after the reset release.
 
 ## Blocks
 
@@ -73,10 +138,12 @@ The whole loop deck holds 755 transistors.
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/hueds.toml`, the `.ci/run` of commit
-9026647 on a fresh clone, the same run as the README's table. The osc, quad_skew, divider_count,
+6fdfd84 on a fresh clone, the same run as the README's table. The osc, quad_skew, divider_count,
 pump_match, detector_offset, false_lock, release and loop rows are schematic simulations at each
 corner. The model rows come from the loop model fitted to the schematic block runs of that corner,
-and the jitter is an estimate.
+and the jitter is an estimate. The lock time and the mode switch come from the control logic in
+Icarus closed around that model, and the logic rows from the logic bench, which runs once against
+the fitted files of all three corners.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -84,22 +151,24 @@ and the jitter is an estimate.
 | Highest band, 0.65 VDD | at least 4.8 GHz | 7.45 GHz | 5.83 GHz | 9.13 GHz | osc |
 | Least band overlap | 25% | 76.0% | 63.8% | 86.8% | osc |
 | Quadrature skew, 3 sigma, drivers in the draw | 10 ps | 5.81 ps | 6.81 ps | 5.00 ps | quad_skew |
-| Bandwidth after trim, least over N and modes | at least 10 MHz | 14.64 MHz | 12.20 MHz | 15.49 MHz | model |
-| Bandwidth after trim, greatest | at most 20 MHz | 15.00 MHz | 13.45 MHz | 16.11 MHz | model |
-| Phase margin, least | at least 50 deg | 58.0 deg | 57.5 deg | 56.6 deg | model |
-| Random jitter, 100 kHz to 200 MHz (estimate) | at most 4 ps (3 ps stretch) | 1.18 ps | 1.72 ps | 0.87 ps | model |
+| Bandwidth after trim, least over N and modes | at least 10 MHz | 14.64 MHz | 12.90 MHz | 14.58 MHz | model |
+| Bandwidth after trim, greatest | at most 20 MHz | 15.00 MHz | 14.08 MHz | 15.38 MHz | model |
+| Phase margin, least | at least 50 deg | 58.0 deg | 56.9 deg | 56.5 deg | model |
+| Random jitter, 100 kHz to 200 MHz (estimate) | at most 4 ps (3 ps stretch) | 1.18 ps | 1.70 ps | 0.89 ps | model |
+| Lock to 30 ppm from reset, band search and trim included, worst N and mode | at most 3 us | 2.57 us | 2.67 us | 2.46 us | model |
+| Lock held through a mode switch while locked | 1 | 1 | 1 | 1 | model |
 | Lock (30 ppm over the hold, count, correction) | 1 | 1 | 1 | 1 | loop |
-| Static phase error | at most 30 ps | 7.17 ps | 11.20 ps | 5.94 ps | loop |
-| Largest spur at 200, 400 or 800 MHz, settled hold | at most -32 dBc | -62.4 dBc | -62.6 dBc | -64.8 dBc | loop |
-| Spur from the vctrl ripple, Kvco Am/(2 fm), same hold (cross-check) |  | -63.0 dBc | -62.7 dBc | -64.9 dBc | loop |
+| Static phase error | at most 30 ps | 7.17 ps | 10.95 ps | 6.03 ps | loop |
+| Largest spur at 200, 400 or 800 MHz, settled hold | at most -32 dBc | -62.4 dBc | -62.6 dBc | -65.6 dBc | loop |
+| Spur from the vctrl ripple, Kvco Am/(2 fm), same hold (cross-check) |  | -63.0 dBc | -62.6 dBc | -65.7 dBc | loop |
 | Power at 4.8 GHz | at most 20 mW | 1.31 mW |  |  | loop |
-| Model against transistors | at most 20% | 4.3% | 7.2% | 4.0% | loop |
+| Model against transistors | at most 20% | 4.3% | 7.0% | 3.2% | loop |
 | Ring start from equal-node states (project) | 1 | 1 | 1 | 1 | osc |
 | Ring local gain between adjacent levels of seven, against the band mean (project) | 10% | 20.9% | 25.4% | 21.4% | osc |
 | Target inside the chosen band at both temperature ends (project) | at least 0% | 10.1% | 13.2% | 4.5% | osc |
-| Bandwidth with the lock point at the window edges, least (project) | at least 10 MHz | 14.54 MHz | 10.81 MHz | 15.13 MHz | model |
-| Bandwidth with the lock point at the window edges, greatest (project) | at most 20 MHz | 15.30 MHz | 13.47 MHz | 16.11 MHz | model |
-| Phase margin at the window edges, least (project) | at least 50 deg | 57.8 deg | 57.5 deg | 56.5 deg | model |
+| Bandwidth with the lock point at the window edges, least (project) | at least 10 MHz | 14.54 MHz | 11.44 MHz | 14.23 MHz | model |
+| Bandwidth with the lock point at the window edges, greatest (project) | at most 20 MHz | 15.30 MHz | 14.22 MHz | 15.38 MHz | model |
+| Phase margin at the window edges, least (project) | at least 50 deg | 57.8 deg | 56.7 deg | 56.4 deg | model |
 | Pump UP against DN (project) | 5% | 0.10% | 0.60% | 0.04% | pump_match |
 | Pump current per code (project) | 5% | 0.20% | 1.53% | 0.07% | pump_match |
 | Detector and pump offset, 0.35/0.5/0.65 VDD (project) | 10 ps | 4.42 ps | 3.39 ps | 3.58 ps | detector_offset |
@@ -107,6 +176,9 @@ and the jitter is an estimate.
 | Overlap flag silent in lock (project) | 1 | 1 | 1 | 1 | false_lock |
 | V0 within 1.25 ns of R0, release swept across R0 (project) | 1 | 1 | 1 | 1 | release |
 | Feedback divider miscounts, fastest and slowest band, N = 8, 10, 12 (project) | 0 | 0 | 0 | 0 | divider_count |
+| Failed cases of the logic bench (51 cases, three fitted corners) | 0 | 0 |  |  | logic |
+| Failure flag where no band reaches the target | 1 | 1 |  |  | logic |
+| Outputs unknown after reset (Icarus) | 0 | 0 |  |  | logic |
 
 ### Closed loop
 
@@ -116,7 +188,7 @@ in place of the whole transistor loop, because that loop took 40 to 60 minutes a
 - The ring is measured first on transistors with its real loads (a binary search over the bands
   at 0.5 VDD, then the band nearest 4.8 GHz at seven control voltages from 0.35 to 0.65 VDD and two secant points onto
   4.8 GHz). The pump code follows from the band's mean gain between 0.35 and 0.65 VDD by the trim
-  rule of the logic (30 at 8.4 GHz/V and N = 10, scaled by N/10). The pumps' DC currents, the PFD
+  rule of the logic (30 at 8.4 GHz/V, N = 10 and 0.7 V, scaled by N/10 and by 0.7 V over the supply). The pumps' DC currents, the PFD
   reset delay and their pulse gain at that code and lock voltage (-20, 0 and +20 ps) are measured
   for the bench's own model.
 - The settling run keeps the reference buffer, both quadrature dividers, the four PFDs,
@@ -140,17 +212,17 @@ in place of the whole transistor loop, because that loop took 40 to 60 minutes a
 - The loop model, fitted from the bench's own block runs, runs from each run's start; the model
   comparison is the larger of the two (doc/model.md).
 
-| Loop bench, sign-off run of 9026647 | tt | ss_hot | ff_cold |
+| Loop bench, sign-off run of 6fdfd84 | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Band, trimmed pump code, gain over 0.35 to 0.65 VDD and about the lock point | 2, 30, 10.25 and 10.96 GHz/V | 0, 30, 10.11 and 10.78 GHz/V | 6, 31, 9.88 and 10.58 GHz/V |
-| Pump 1 at the code: DC and pulse current of the model | 23.06 and 20.99 uA | 18.37 and 15.09 uA | 31.28 and 27.67 uA |
-| Settling run: drift over the hold (1.2 ps allowed), static phase error | 0.06 ps, 7.17 ps | 0.20 ps, 11.20 ps | 0.02 ps, 5.94 ps |
-| Settling run's hold: spur at 200, 400, 800 MHz | -62.4, -74.6, -74.6 dBc | -62.6, -87.9, -74.1 dBc | -64.8, -69.8, -75.9 dBc |
-| Same hold, from the vctrl ripple: spur at 200, 400, 800 MHz | -63.0, -74.6, -75.0 dBc | -62.7, -87.9, -74.7 dBc | -64.9, -69.8, -76.3 dBc |
-| Transistor run: count, correction against the model's pulse gain (and against the DC current) | right, 0.931 (0.868) | right, 0.926 (0.784) | right, 0.950 (0.862) |
-| Transistor run: static phase error (charge balance) | 5.53 ps | 9.21 ps | 5.12 ps |
-| Model comparison: settling run, ten transistor cycles | 4.2%, 4.3% | 7.2%, 4.5% | 2.8%, 4.0% |
-| Bench time in the sign-off run (8 cores shared) | 41 min | 44 min | 40 min |
+| Band, trimmed pump code, gain over 0.35 to 0.65 VDD and about the lock point | 2, 30, 10.25 and 10.96 GHz/V | 0, 31, 10.11 and 10.78 GHz/V | 6, 29, 9.88 and 10.58 GHz/V |
+| Pump 1 at the code: DC and pulse current of the model | 23.06 and 20.99 uA | 18.99 and 15.59 uA | 29.27 and 25.91 uA |
+| Settling run: drift over the hold (1.2 ps allowed), static phase error | 0.06 ps, 7.17 ps | 0.20 ps, 10.95 ps | 0.02 ps, 6.03 ps |
+| Settling run's hold: spur at 200, 400, 800 MHz | -62.4, -74.6, -74.6 dBc | -62.6, -89.8, -74.1 dBc | -65.6, -70.1, -75.7 dBc |
+| Same hold, from the vctrl ripple: spur at 200, 400, 800 MHz | -63.0, -74.6, -75.0 dBc | -62.6, -89.7, -74.7 dBc | -65.7, -70.2, -76.1 dBc |
+| Transistor run: count, correction against the model's pulse gain (and against the DC current) | right, 0.931 (0.868) | right, 0.922 (0.780) | right, 0.970 (0.880) |
+| Transistor run: static phase error (charge balance) | 5.53 ps | 9.01 ps | 5.33 ps |
+| Model comparison: settling run, ten transistor cycles | 4.2%, 4.3% | 7.0%, 4.7% | 3.1%, 3.2% |
+| Bench time in the sign-off run (8 cores shared) | 32 min | 37 min | 34 min |
 
 The settling runs are flat through their holds at every corner (doc/plots/lock_transient.png at
 tt). The spur and its ripple cross-check agree within 1 dB at every offset and corner. The static
@@ -161,9 +233,10 @@ pulses).
 
 ### Loop model after trim
 
-The model bench measures the blocks at its corner, fits the loop model and trims the pump code by
-the logic's rule (code 30 at a gain fit of 8.4 GHz/V and N = 10, scaled by N/10 and the fitted
-gain). The detector gain is the pumps' pulse gain: the net charge per comparison against phase
+The model bench measures the blocks at its corner, fits the loop model and runs the control logic
+in Icarus against it, from reset at every N in both modes. The band and pump code that the logic
+sets there (code = 3387 over the count difference of its gain fit, which is code 30 at 8.4 GHz/V,
+N = 10 and 0.7 V) are the ones the bandwidth rows use. The detector gain is the pumps' pulse gain: the net charge per comparison against phase
 error from pulse trains of the PFDs and both pumps at the lock voltage, read as the slope over
 the loop bench's own windows (-20, 0 and +20 ps, in that order) at the trimmed code of each x2
 state, with the curve out to 50 ps kept for the record. Bandwidth and phase margin are the
@@ -172,19 +245,19 @@ half a band step either way to the edges of the window the band search can leave
 after a 500 ps step in the model. The spur estimate holds each divider's spacings 10 ps off in the
 worst pattern and the pumps 5% apart.
 
-| Model bench, sign-off run of 9026647 | tt | ss_hot | ff_cold |
+| Model bench, sign-off run of 6fdfd84 | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Trimmed codes, N = 8, 10, 12 | 28, 30, 30 | 31, 29, 30 | 30, 30, 31 |
-| Pulse gain against DC current, x2 off; x2 on | 0.910; 0.919 | 0.824; 0.881 | 0.885; 0.863 |
-| Bandwidth, double-sampling | 14.6 to 14.9 MHz | 12.2 to 12.8 MHz | 15.9 to 16.1 MHz |
-| Bandwidth, conventional | 14.8 to 15.0 MHz | 12.9 to 13.5 MHz | 15.5 to 15.7 MHz |
-| Bandwidth with the lock point at the window edges | 14.5 to 15.3 MHz | 10.8 to 13.5 MHz | 15.1 to 16.1 MHz |
-| Least phase margin, natural point and window edges | 58.0, 57.8 deg | 57.5, 57.5 deg | 56.6, 56.5 deg |
-| Spur at 3 sigma skew and 5% pump mismatch (estimate) | -43.2 dBc | -47.3 dBc | -39.3 dBc |
-| Random jitter (estimate): ring, pumps, filter R, clock path, out_buffer | 0.75, 0.44, 0.79, 0.08, 0.02 ps | 1.19, 0.61, 1.07, 0.11, 0.04 ps | 0.51, 0.35, 0.61, 0.06, 0.01 ps |
-| Random jitter, total (estimate) | 1.18 ps | 1.72 ps | 0.87 ps |
+| Trimmed codes, N = 8, 10, 12 | 28, 30, 30 | 33, 31, 31 | 29, 28, 29 |
+| Pulse gain against DC current, x2 off; x2 on | 0.910; 0.919 | 0.823; 0.880 | 0.885; 0.863 |
+| Bandwidth, double-sampling | 14.6 to 14.9 MHz | 12.9 to 13.4 MHz | 14.9 to 15.4 MHz |
+| Bandwidth, conventional | 14.8 to 15.0 MHz | 13.6 to 14.1 MHz | 14.6 to 15.0 MHz |
+| Bandwidth with the lock point at the window edges | 14.5 to 15.3 MHz | 11.4 to 14.2 MHz | 14.2 to 15.4 MHz |
+| Least phase margin, natural point and window edges | 58.0, 57.8 deg | 56.9, 56.7 deg | 56.5, 56.4 deg |
+| Spur at 3 sigma skew and 5% pump mismatch (estimate) | -43.2 dBc | -47.0 dBc | -39.9 dBc |
+| Random jitter (estimate): ring, pumps, filter R, clock path, out_buffer | 0.75, 0.44, 0.79, 0.08, 0.02 ps | 1.17, 0.61, 1.06, 0.12, 0.04 ps | 0.52, 0.35, 0.63, 0.06, 0.01 ps |
+| Random jitter, total (estimate) | 1.18 ps | 1.70 ps | 0.89 ps |
 | Ring L(1 MHz), flicker corner, ring power | -86.1 dBc/Hz, 0.39 MHz, 1.02 mW | -83.4 dBc/Hz, 0.23 MHz, 0.65 mW | -88.6 dBc/Hz, 0.59 MHz, 1.64 mW |
-| Bench time in the sign-off run (8 cores shared) | 21 min | 23 min | 25 min |
+| Bench time in the sign-off run (8 cores shared) | 16 min | 17 min | 19 min |
 
 The pulse gain is lower than the DC current because the pump's dump node, which its buffer cannot
 hold within one comparison, moves with the net charge of each pulse, so the loss grows with the
@@ -215,7 +288,6 @@ right at every crossing, and the release and the overlap flag held at every cros
 
 ## Not yet built
 
-The control logic and its flow are not built, so the lock time, the mode switch and the logic and
-flow rows stand on signoff/pending, as do the cases of doc/design_review.rst that depend on them.
-The start-up sequence and register map are planned in doc/logic.md and will be given here with the
-logic. Only double-sampling mode has run on transistors.
+The logic's OpenROAD flow is not built, so its setup, hold and route rows and the layout fault
+stand on signoff/pending. Only double-sampling mode has run on transistors, and the margins under
+doubled wire loads are not measured yet.

@@ -111,11 +111,11 @@ With the transistor runs at 2.5 ps, KLU for the .ic operating point and the ring
 
 ### Whole sign-off run over its time
 
-The whole `.ci/run` of 3178280 took 103 minutes in CI: its spec stage ran 27 bench-corner jobs of about 518 CPU-minutes in 74 minutes, eight at a time in the order of the rows, and its faults stage ran the model bench again at three corners. Every bench was cut (the notes on each bench's time in this file), and the loop, model, detector_offset and osc benches run their independent decks side by side. In the whole run of 9026647 on a fresh clone the spec stage took 46.6 minutes, the faults stage 14.2 and the whole run 61 minutes (8 cores). The loop bench is the longest job at 41, 44 and 40 minutes at tt, ss_hot and ff_cold, because its settling run cannot take longer steps or a shorter span and its transistor runs need 2.5 ps, and its ff_cold run starts only when the first osc run ends, since the locked rows name osc first. Both of its runs must stay in one bench, because the locked rows lock, static_phase_error, power and model_match take their figures from both. The side-by-side decks do not lower the CPU time, and with eight jobs running the load reached 15 on 8 cores. The run misses the 45 minutes that we aim at and the specification's 30.
+The whole `.ci/run` of 3178280 took 103 minutes in CI: its spec stage ran 27 bench-corner jobs of about 518 CPU-minutes in 74 minutes, eight at a time in the order of the rows, and its faults stage ran the model bench again at three corners. Every bench was cut (the notes on each bench's time in this file), and the loop, model, detector_offset and osc benches run their independent decks side by side. In the whole run of 9026647 on a fresh clone the spec stage took 46.6 minutes, the faults stage 14.2 and the whole run 61 minutes (8 cores). The loop bench is the longest job at 41, 44 and 40 minutes at tt, ss_hot and ff_cold, because its settling run cannot take longer steps or a shorter span and its transistor runs need 2.5 ps, and its ff_cold run starts only when the first osc run ends, since the locked rows name osc first. Both of its runs must stay in one bench, because the locked rows lock, static_phase_error, power and model_match take their figures from both. The side-by-side decks do not lower the CPU time, and with eight jobs running the load reached 15 on 8 cores. The run misses the 45 minutes that we aim at and the specification's 30. With the logic, the whole run of 6fdfd84 took 66 minutes: the spec stage 39.6 (loop bench 32, 37 and 34 minutes, model bench 16, 17 and 19 with the logic's cold starts beside its noise runs, logic bench 2), and the faults stage 26.0, most of it the model bench again at three corners for the bandwidth fault.
 
 ### DAC-bit fault no longer caught with the supply in the trim
 
-The planted fault that drew bit 4 of the pump DAC (16 units) with half its fins was not caught in the whole run of 282a79e: with the trim taken from counts at shares of the actual supply, the codes moved to 33, 31, 31 at ss_hot and 29, 28, 29 at ff_cold, code 33 holds no bit 4, and the least bandwidth with the fault was 11.09, 10.58 and 11.26 MHz at tt, ss_hot and ff_cold against the 10 MHz limit (faults stage, model bench, schematic). A fault on one DAC bit moves with every change of the trimmed codes, which this one had already done once. The fault is now a copy slip on the x2 switch of pump 1's UP reference (its gate on vss, as on the dummy above it), which leaves x2 without effect: the model bench read an x2 ratio of 1.00 and a least bandwidth of 7.96 MHz at tt and 7.34 MHz at ss_hot, all in conventional mode (model bench with the patch, standalone). A slip that halved the DAC unit reference in bias_gen was tried first and stopped the model bench's pump run, whose current at code 8 was still moving after its settle at ss_hot.
+The planted fault that drew bit 4 of the pump DAC (16 units) with half its fins was not caught in the whole run of 282a79e: with the trim taken from counts at shares of the actual supply, the codes moved to 33, 31, 31 at ss_hot and 29, 28, 29 at ff_cold, code 33 holds no bit 4, and the least bandwidth with the fault was 11.09, 10.58 and 11.26 MHz at tt, ss_hot and ff_cold against the 10 MHz limit (faults stage, model bench, schematic). A fault on one DAC bit moves with every change of the trimmed codes, which this one had already done once. The fault is now a copy slip on the x2 switch of pump 1's UP reference (its gate on vss, as on the dummy above it), which leaves x2 without effect: the model bench read an x2 ratio of 1.00 and a least bandwidth of 7.96 MHz at tt and 7.34 MHz at ss_hot, all in conventional mode (model bench with the patch, standalone), and 7.96, 7.34 and 8.15 MHz at tt, ss_hot and ff_cold in the faults stage of the whole run of 6fdfd84. A slip that halved the DAC unit reference in bias_gen was tried first and stopped the model bench's pump run, whose current at code 8 was still moving after its settle at ss_hot.
 
 ## ring_vco
 

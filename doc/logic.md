@@ -168,9 +168,11 @@ bend is mild enough that the model's bandwidth at both edges of the window the b
 leave stays inside 10 to 20 MHz, so the fit levels stay where they are and the preset levels of
 loop_filter do not move. The trim constant was set from the model with the pumps' pulse gain,
 read in the same windows as the loop bench reads it, so that the bandwidth after trim sits near
-14 MHz over the corners: 14.6 to 15.0 MHz at tt, 12.2 to 13.5 MHz at ss_hot and 15.5 to 16.1 MHz
-at ff_cold at the natural lock points, and 10.8 to 16.1 MHz at the window edges (make fit on
-ed4aa01, model fitted to the schematic blocks).
+14 MHz over the corners. With the codes this logic sets, the model gives 14.6 to 15.0 MHz at tt,
+12.9 to 14.1 MHz at ss_hot and 14.6 to 15.4 MHz at ff_cold at the natural lock points, and 11.4 to
+15.4 MHz at the window edges (model bench in the sign-off run of 6fdfd84, model fitted to the
+schematic blocks). Because the fit levels are shares of the actual supply, the code carries the
+supply too, which raises it by about 5% at ss_hot (0.665 V) and lowers it at ff_cold (0.735 V).
 
 ## Release
 

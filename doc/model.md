@@ -43,14 +43,27 @@ double-sampling mode, 1.25 ns in conventional mode). The bandwidth is the open-l
 frequency. An extra feedback delay can be given, which takes omega T from the margin as in the
 Appendix of "Phase-Locked Loop Design with Double Sampling Phase Detector".
 
-Until the logic runs against the model, the model chooses the band and trims the pump code itself.
-The band is the one that holds the target with the most room to both ends of the control range,
-each band taken at 0.35 and 0.65 VDD, since a band chosen by its middle can leave the target close
-to one end where the curve bends (DR18). The code is
-CODE_NOMINAL x (KVCO_NOMINAL / Kvco) x (N / 10), rounded and clipped to 8..63, with Kvco the band's
-mean gain between 0.35 and 0.65 VDD. This is the logic's rule, a constant over the gain fit's count
-difference, so the trim sees the oscillator gain and N and never the pump's unit current. The model
-takes the two constants (code 30 and 8.4 GHz/V, the gain fit's mean gain of the N = 10 band at tt) from model/linear.py alone, and the loop bench trims by the same function. The known-answer tests keep 3 GHz/V, the constant for which tests/cases/model_typical.json was written.
+The model bench runs the control logic (rtl/) in Icarus under cocotb against the fitted model,
+from reset at every N in both modes, and its bandwidth rows take the band and pump code that the
+logic set. Elsewhere (the step cases, the spur and noise estimates, the loop bench and the model's
+command line) the model chooses the band and trims the code itself, by the logic's rules. The band
+is the one that holds the target with the most room to both ends of the control range, each band
+taken at 0.35 and 0.65 VDD, since a band chosen by its middle can leave the target close to one end
+where the curve bends (DR18). The code is CODE_NOMINAL x (KVCO_NOMINAL x 0.7 V) / (Kvco x VDD) x
+(N / 10), rounded and clipped to 8..63, with Kvco the band's mean gain between 0.35 and 0.65 VDD.
+The logic takes the same code as 3387 over the count difference of its gain fit, both clk_fb edges
+counted over 128 reference cycles at 0.35 and 0.65 of the actual supply, so the two agree apart
+from the count's rounding (the logic bench holds them within one code). The trim sees the
+oscillator gain, the supply and N, and never the pump's unit current. The constants (code 30 and
+8.4 GHz/V, the gain fit's mean gain of the N = 10 band at tt) are in model/linear.py. The
+known-answer tests keep 3 GHz/V, the constant for which tests/cases/model_typical.json was written.
+
+The plant (model/plant.py) is the same loop driven by the logic's pins and advanced a piece at a
+time: band, pump code, x2, enables, n_sel, the divider's hold and the filter preset. The divider
+leaves its hold on the next R0 edge, and its first clk_fb edge comes 0.23 ns later (the release
+bench at tt, schematic). A preset pulls vctrl and Cz to its level with a 4.5 ns time constant (the
+loop filter's preset at tt, schematic) and overrides the pumps. Cut into half reference periods,
+it gives the edges of one uncut run to 1e-15 s.
 
 ## Parameter file
 
