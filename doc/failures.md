@@ -555,7 +555,7 @@ The mode switch case read the plant as unlocked 600 cycles after the switch, wit
 
 ### Gap case without a case at ff_cold
 
-With the target a quarter of the step above the slower band's centre, the two bands' room at ff_cold differed by less than the count slack, and the logic kept the faster band, which the headroom rule allows there (logic bench, ff_cold). The case now puts the target where the slower band leads by most, 3.0 to 25.7 counts over the corners and N, and fails where the lead is within the slack.
+With the target a quarter of the step above the slower band's centre, the two bands' room at ff_cold differed by less than the count slack, and the logic kept the faster band, which the headroom rule allows there (logic bench, ff_cold). The case now puts the target where the slower band is ahead by most, 3.0 to 25.7 counts over the corners and N, and fails where that margin is within the slack.
 
 ## Measurement code and tables
 
