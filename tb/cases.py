@@ -50,7 +50,7 @@ def trimmed_code(params, band, ratio):
 
 def natural_code(params, ratio):
     """The trimmed code of the band that the headroom rule takes."""
-    return trimmed_code(params, linear.choose_band(params, target_hz(params, ratio)), ratio)
+    return linear.trim_point(params, ratio)[2]
 
 
 def scaled(params, factor):

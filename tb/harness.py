@@ -1,7 +1,6 @@
 """Closes hueds_ctrl's loop around the loop model's plant, one clk_ref edge at a time."""
 
 import heapq
-import math
 
 from cocotb.triggers import ReadOnly, Timer
 
@@ -97,13 +96,15 @@ class Bench:
         if not rising:
             self.drive_register_bus()
         await ReadOnly()
-        self.read_outputs()
+        in_reset = not known(dut.rst_ni, "rst_ni")
+        if not in_reset:
+            self.read_outputs()
         if not rising and self.read_address is not None:
             self.read_value = known(dut.reg_rdata_o, "reg_rdata_o")
 
         start_fs = self.edge_time_fs(self.edge)
         stop_fs = self.edge_time_fs(self.edge + 1)
-        pins = self.pins if known(dut.rst_ni, "rst_ni") else self.pins_in_reset()
+        pins = self.pins_in_reset() if in_reset else self.pins
         if self.core_fault is not None:
             pins = self.core_fault(self, pins)
         self.schedule(self.plant.advance(stop_fs * FS, pins))
@@ -138,8 +139,6 @@ class Bench:
 
     def read_outputs(self):
         dut = self.dut
-        if not known(dut.rst_ni, "rst_ni"):
-            return
         self.outputs = {name: known(getattr(dut, name), name) for name in OUTPUTS}
         out = self.outputs
         if out["n_sel_o"] == 3 or out["preset_sel_o"] == 3:
@@ -218,8 +217,7 @@ class Bench:
         if not len(releases):
             return None
         stop = self.now_s
-        locked_at = figures.lock_time_s(self.plant.ref_rising_s(), self.plant.fb_rising_s(),
-                                                     releases[-1], stop)
+        locked_at = figures.lock_time_s(self.plant.ref_rising_s(), self.plant.fb_rising_s(), releases[-1], stop)
         if locked_at is None:
             return None
         return locked_at - self.reset_release_s
@@ -234,6 +232,5 @@ class Bench:
         # ends half a period before an edge: lock_check counts clk_fb edges over [start, stop), and a
         # window on the edges gains or loses one at the least phase move
         stop = self.now_s - 0.5 * self.plant.reference_period_s
-        locked, _, _ = figures.lock_check(self.plant.ref_rising_s(), self.plant.fb_rising_s(),
-                                                      stop - window_s, stop)
+        locked, _, _ = figures.lock_check(self.plant.ref_rising_s(), self.plant.fb_rising_s(), stop - window_s, stop)
         return locked

@@ -5,6 +5,8 @@ import os
 import pathlib
 import shutil
 
+from benches import reset_test
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TOPLEVEL = "hueds_ctrl"
 TEST_MODULE = "tb.test_hueds_ctrl"
@@ -15,15 +17,10 @@ class LogicBenchError(RuntimeError):
 
 
 def sources():
-    listing = ROOT / "rtl" / "files.f"
-    if not listing.is_file():
-        raise LogicBenchError(f"{listing} is missing")
-    paths = [ROOT / line.strip() for line in listing.read_text().splitlines()
-             if line.strip() and not line.lstrip().startswith("#")]
-    missing = [str(path) for path in paths if not path.is_file()]
-    if missing or not paths:
-        raise LogicBenchError(f"rtl/files.f lists missing sources: {missing or 'none listed'}")
-    return paths
+    try:
+        return reset_test.source_files()
+    except reset_test.ResetTestError as error:
+        raise LogicBenchError(str(error)) from None
 
 
 def build(build_dir):
