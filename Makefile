@@ -3,7 +3,7 @@ CORNER ?= tt
 MODE ?= ds
 N ?= 12
 
-.PHONY: all test signoff check transistor-loop osc model fit logic model-loop noise tables plots dev-loop crossings clean
+.PHONY: all test signoff check transistor-loop osc model fit logic model-loop noise tables plots dev-loop crossings bench-times clean
 
 all: test
 
@@ -63,6 +63,11 @@ dev-loop:
 # shortest benches at the crossings, outside CI; a part: make crossings BENCHES=release CROSSINGS=slow_cold
 crossings:
 	$(PYTHON) -m benches.crossings $(if $(BENCHES),--benches $(BENCHES)) $(if $(CROSSINGS),--crossings $(CROSSINGS))
+
+# each bench's minutes in the last whole sign-off run, into the datasheet; RUN names the run
+RUN ?= the last whole sign-off run
+bench-times:
+	$(PYTHON) -m benches.bench_times build/signoff/hueds --run "$(RUN)" --datasheet doc/datasheet.md
 
 clean:
 	rm -rf build
