@@ -3,6 +3,11 @@ from benches import measure, ngspice
 REF_PERIOD = 2.5e-9
 STEP = 2e-12
 
+# Newton tolerances of the clock decks that ask for them. The defaults (1 uV
+# and 1 pA) hold the nodes near either rail to a third iteration at most time
+# points, while 100 uV on an edge of about 50 mV/ps is a few femtoseconds.
+TOLERANCES = ".options vntol=1e-4 abstol=1e-9\n"
+
 
 # WAVEFORMS
 

@@ -25,12 +25,14 @@ PERIOD = 4 * NOMINAL
 START = 1.0e-9
 STOP = 5.3e-9
 
-# Against a 1 ps run at ff_cold, 2 ps steps moved the spacings by at most
-# 0.06 ps and 2.5 ps steps by 0.25 ps, alternately up and down around the
-# quadrature, so the duty of the divider clocks is lost above 2 ps. Steps of
-# 3 ps stop with a timestep too small at ff_cold (again with the 1 to 5.4 ns
-# window, seed 1, schematic, on the reference input).
+# The model bench's nominal deck of the same path keeps 2 ps steps. The seed
+# decks take 3 ps at the tt and ss processes, where every spacing of seed 1
+# stayed within 0.08 ps of a 2 ps run (tt and ss_hot, schematic). At ff_cold
+# 3 ps stops with a timestep too small on the reference buffer's regenerative
+# edge, and 2.5 ps moved the spacings by up to 0.27 ps against a 1 ps run, so
+# the fast process keeps 2 ps.
 MAX_STEP = 2e-12
+SEED_STEP = {"tt": 3e-12, "ss": 3e-12, "ff": 2e-12}
 
 
 # MISMATCHED PATHS
@@ -69,6 +71,10 @@ Xqfb{s} fb{s} fbb{s} qrst{s} v0{s} v90{s} v180{s} v270{s} vdd 0 {names["qfb"]}
     return body, phases
 
 
+def seed_step(ctx):
+    return SEED_STEP[ctx.corner["process"]]
+
+
 def run_batch(ctx, seeds, netlist):
     """One transient for several seeds; the spacings of each, reference and feedback."""
     originals = {cell: subckt_text(netlist, cell) for cell in DRAWN}
@@ -80,7 +86,8 @@ def run_batch(ctx, seeds, netlist):
 
     name = f"seeds_{seeds[0]:02d}_{seeds[-1]:02d}"
     every = [node for seed in seeds for node in names[seed]]
-    ngspice.run(ctx, name, body, clock_path.tran_control(STOP, every, f"{name}.txt", MAX_STEP))
+    body += clock_path.TOLERANCES
+    ngspice.run(ctx, name, body, clock_path.tran_control(STOP, every, f"{name}.txt", seed_step(ctx)))
     table = clock_path.load_table(ctx.workdir / f"{name}.txt", every)
 
     level = ctx.vdd / 2

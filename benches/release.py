@@ -13,15 +13,17 @@ R0_PERIOD = 2 * clock_path.REF_PERIOD
 LIMIT = 1.25e-9                      # first V0 edge against the nearest R0 edge
 
 # Release times at the fb_reset pin against the R0 edge nearest them. With the
-# falling clk_ref edge where the logic launches, they span one reference period.
-# The retiming flop decides 17 to 31 ps before the R0 edge (release, tt, ss_hot
-# and ff_cold, schematic), and the bisection puts three releases on its late
-# side nearer to it than releases at -5, +5 or +50 ps would be. Those three are
-# left out, since a late release runs a whole R0 period longer than an early one.
-TARGETS = [-0.625e-9, -0.2e-9, -50e-12, 0.0, 0.625e-9]
-# The retiming flop's own decision point lies between two of the targets, and
-# the bisection brings a release close to it, where the flop resolves slowest.
-BISECTIONS = 6
+# falling clk_ref edge where the logic launches, they span the early side of the
+# R0 edge and bracket the retiming flop's decision, which lay 17 to 31 ps before
+# it (release, tt, ss_hot, ff_cold and ss_hot at -40 C, schematic). A late
+# release runs a whole R0 period longer than an early one, and the bisection puts
+# about half of its releases on the late side next to the decision, so a far late
+# release runs only when no target came out late.
+TARGETS = [-0.625e-9, -50e-12, -10e-12]
+LATE_FALLBACK = 0.625e-9
+# Between those two targets the bisection brings a release within 1.3 ps of the
+# decision, where the flop resolves slowest.
+BISECTIONS = 5
 
 # The sources start 0.3 ns in, after the supply ramp. The reference divider
 # then comes up with R0 high and rises first at 2.85 to 2.87 ns (held-reset
@@ -29,7 +31,7 @@ BISECTIONS = 6
 # with sources that start at 0, and the launch release 1.27 ns before it still
 # falls where the edges have settled (quad_skew's window opens at 1 ns).
 SOURCE_DELAY = 0.3e-9
-HOLD_STOP = 4e-9                     # past the first R0 rise after the sources start
+HOLD_STOP = 3.3e-9                   # past the first R0 rise after the sources start
 EARLIEST_R0 = 2e-9                   # the retiming edge follows the power-up R0 edge, with fb_reset high
 # With 3 ps steps no offset moved by more than 0.3 ps and the decision point
 # by 0.12 and 0.27 ps against the sign-off run's 2 ps (release, tt and ss_hot,
@@ -147,7 +149,7 @@ def max_step(ctx):
 def run_deck(ctx, name, release, stop):
     """One transient of one release, cut at the first V0 rising edge after it; the waveforms of its probes."""
     names = probes("_0")
-    body = clock_path.header_lines() + path_copy("_0", release, ctx.vdd)
+    body = clock_path.header_lines() + path_copy("_0", release, ctx.vdd) + clock_path.TOLERANCES
     # the run ends on the first time point past the V0 edge, so the offset costs only the time it measures
     control = f"stop when time > {release:.6e} when v(v0_0) > {ctx.vdd / 2:.4f}\n"
     control += clock_path.tran_control(stop, names, f"{name}.txt", max_step(ctx))
@@ -162,7 +164,7 @@ def edges(wave, time, level, rising=True):
 
 def calibrate(ctx):
     """Held-reset run: the R0 edge that retimes, clk_ref edges, and the reset driver's delay."""
-    body = clock_path.header_lines() + path_copy("_0", None, ctx.vdd)
+    body = clock_path.header_lines() + path_copy("_0", None, ctx.vdd) + clock_path.TOLERANCES
     # a lone driver into the fb_reset pin's two 1-fin gates gives its delay
     body += reset_driver("_cal", CALIBRATION_RELEASE, ctx.vdd, load="pin")
     body += "Nmpin_p pin_out pin_cal vdd vdd pmos_lvt l=20n nfin=1\nNmpin_n pin_out pin_cal 0 0 nmos_lvt l=20n nfin=1\n"
@@ -250,6 +252,9 @@ def main(argv=None):
     results = {}
     for index, target in enumerate(targets):
         results[target] = run_release(ctx, retime, delay, target, f"sweep_{index:02d}")
+    if all(retiming_edge(results[target], retime) == 0 for target in targets):
+        targets.append(LATE_FALLBACK)
+        results[LATE_FALLBACK] = run_release(ctx, retime, delay, LATE_FALLBACK, f"sweep_{len(targets) - 1:02d}")
 
     # DECISION POINT
     # The flop lets qrst go on the nearest edge for early releases and one R0

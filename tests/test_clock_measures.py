@@ -1,4 +1,5 @@
 import re
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -231,3 +232,9 @@ def test_run_batch_fails_when_the_netlist_lacks_a_drawn_cell():
         quad_skew.run_batch(None, [1], netlist)
 
 
+def test_seed_decks_keep_the_finer_step_at_the_fast_process():
+    assert quad_skew.seed_step(SimpleNamespace(corner={"process": "ff"})) == pytest.approx(2e-12)
+    assert quad_skew.seed_step(SimpleNamespace(corner={"process": "tt"})) == pytest.approx(3e-12)
+    assert quad_skew.seed_step(SimpleNamespace(corner={"process": "ss"})) == pytest.approx(3e-12)
+    with pytest.raises(KeyError):
+        quad_skew.seed_step(SimpleNamespace(corner={"process": "nokit"}))
