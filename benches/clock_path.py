@@ -3,10 +3,16 @@ from benches import measure, ngspice
 REF_PERIOD = 2.5e-9
 STEP = 2e-12
 
-# Newton tolerances of the clock decks that ask for them. The defaults (1 uV
-# and 1 pA) hold the nodes near either rail to a third iteration at most time
-# points, while 100 uV on an edge of about 50 mV/ps is a few femtoseconds.
-TOLERANCES = ".options vntol=1e-4 abstol=1e-9\n"
+# Newton tolerances of the clock decks that ask for them. The default current
+# tolerance of 1 pA holds the devices near either rail to a third iteration at
+# many time points, and 10 uV on a node is far below what moves an edge (about
+# 50 mV/ps). A node tolerance of 100 uV stalled the release bench's held-reset
+# deck at tt on a clock driver edge.
+TOLERANCES = ".options vntol=1e-5 abstol=1e-9\n"
+
+# BSIM-CMG can stall the time step on a fast driver edge at 3 ps, in some decks
+# and not in others, so a stalled deck runs once more at the fine step.
+FALLBACK_STEP = 2e-12
 
 
 # WAVEFORMS
@@ -92,3 +98,17 @@ def tran_control(stop, names, data_file, max_step=None):
     vectors = " ".join(f"v({name})" for name in names)
     limit = "" if max_step is None else f" 0 {max_step}"
     return f"set wr_singlescale\nset wr_vecnames\nsave {vectors}\ntran {STEP} {stop}{limit}\nwrdata {data_file} {vectors}\n"
+
+
+def run_stepped(ctx, name, body, control, step):
+    """ngspice.run with control(step), and once more with control(FALLBACK_STEP) when the time step stalls."""
+    try:
+        return ngspice.run(ctx, name, body, control(step))
+    except ngspice.SimulationError as error:
+        if step <= FALLBACK_STEP or "timestep too small" not in str(error).lower():
+            raise
+        log = ctx.workdir / f"{name}.log"
+        if log.exists():
+            log.replace(ctx.workdir / f"{name}_stalled.log")
+        print(f"# {name}: the time step stalled at {step * 1e12:.3g} ps, run again at {FALLBACK_STEP * 1e12:.3g} ps")
+        return ngspice.run(ctx, name, body, control(FALLBACK_STEP))

@@ -87,7 +87,8 @@ def run_batch(ctx, seeds, netlist):
     name = f"seeds_{seeds[0]:02d}_{seeds[-1]:02d}"
     every = [node for seed in seeds for node in names[seed]]
     body += clock_path.TOLERANCES
-    ngspice.run(ctx, name, body, clock_path.tran_control(STOP, every, f"{name}.txt", seed_step(ctx)))
+    clock_path.run_stepped(ctx, name, body, lambda step: clock_path.tran_control(STOP, every, f"{name}.txt", step),
+                           seed_step(ctx))
     table = clock_path.load_table(ctx.workdir / f"{name}.txt", every)
 
     level = ctx.vdd / 2

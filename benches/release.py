@@ -151,9 +151,9 @@ def run_deck(ctx, name, release, stop):
     names = probes("_0")
     body = clock_path.header_lines() + path_copy("_0", release, ctx.vdd) + clock_path.TOLERANCES
     # the run ends on the first time point past the V0 edge, so the offset costs only the time it measures
-    control = f"stop when time > {release:.6e} when v(v0_0) > {ctx.vdd / 2:.4f}\n"
-    control += clock_path.tran_control(stop, names, f"{name}.txt", max_step(ctx))
-    ngspice.run(ctx, name, body, control)
+    cut = f"stop when time > {release:.6e} when v(v0_0) > {ctx.vdd / 2:.4f}\n"
+    clock_path.run_stepped(ctx, name, body, lambda step: cut + clock_path.tran_control(stop, names, f"{name}.txt", step),
+                           max_step(ctx))
     table = clock_path.load_table(ctx.workdir / f"{name}.txt", names)
     return {net: table[f"{net}_0"] for net in ("r0", "v0", "fb_reset", "qrst", "clk_ref")} | {"t": table["t"]}
 
@@ -169,7 +169,8 @@ def calibrate(ctx):
     body += reset_driver("_cal", CALIBRATION_RELEASE, ctx.vdd, load="pin")
     body += "Nmpin_p pin_out pin_cal vdd vdd pmos_lvt l=20n nfin=1\nNmpin_n pin_out pin_cal 0 0 nmos_lvt l=20n nfin=1\n"
     names = probes("_0") + ["pin_cal"]
-    ngspice.run(ctx, "hold", body, clock_path.tran_control(HOLD_STOP, names, "hold.txt", max_step(ctx)))
+    clock_path.run_stepped(ctx, "hold", body, lambda step: clock_path.tran_control(HOLD_STOP, names, "hold.txt", step),
+                           max_step(ctx))
     table = clock_path.load_table(ctx.workdir / "hold.txt", names)
     time, level = table["t"], ctx.vdd / 2
 

@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from benches import ngspice, quad_skew
+from benches import clock_path, ngspice, quad_skew
 from benches.dev import clock_dev
 
 STEP = 1e-12
@@ -238,3 +238,49 @@ def test_seed_decks_keep_the_finer_step_at_the_fast_process():
     assert quad_skew.seed_step(SimpleNamespace(corner={"process": "ss"})) == pytest.approx(3e-12)
     with pytest.raises(KeyError):
         quad_skew.seed_step(SimpleNamespace(corner={"process": "nokit"}))
+
+
+# STEP FALLBACK
+
+def stepped_run(tmp_path, monkeypatch, outcomes, step=3e-12):
+    """run_stepped against a stand-in ngspice.run that meets outcomes in turn; the steps it was asked for."""
+    asked = []
+
+    def fake_run(ctx, name, body, control):
+        asked.append(control)
+        outcome = outcomes[len(asked) - 1]
+        if isinstance(outcome, Exception):
+            (tmp_path / f"{name}.log").write_text("stalled")
+            raise outcome
+        return outcome
+
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    ctx = SimpleNamespace(workdir=tmp_path)
+    result = clock_path.run_stepped(ctx, "deck", "", lambda limit: limit, step)
+    return result, asked
+
+
+def test_stalled_run_goes_once_more_at_the_fine_step(tmp_path, monkeypatch):
+    stall = ngspice.SimulationError("ngspice reported 'doAnalyses: TRAN:  Timestep too small; time = 1e-9'")
+    result, asked = stepped_run(tmp_path, monkeypatch, [stall, "log"])
+    assert result == "log"
+    assert asked == [3e-12, 2e-12]
+    assert (tmp_path / "deck_stalled.log").exists()
+
+
+def test_run_that_passes_takes_its_own_step(tmp_path, monkeypatch):
+    result, asked = stepped_run(tmp_path, monkeypatch, ["log"])
+    assert result == "log" and asked == [3e-12]
+
+
+def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
+    with pytest.raises(ngspice.SimulationError, match="singular"):
+        stepped_run(tmp_path, monkeypatch, [ngspice.SimulationError("singular matrix"), "log"])
+
+
+def test_stall_at_the_fine_step_fails(tmp_path, monkeypatch):
+    stall = ngspice.SimulationError("timestep too small")
+    with pytest.raises(ngspice.SimulationError):
+        stepped_run(tmp_path, monkeypatch, [stall, "log"], step=2e-12)
+    with pytest.raises(ngspice.SimulationError):
+        stepped_run(tmp_path, monkeypatch, [stall, stall])
