@@ -470,6 +470,30 @@ In the sign-off run of 3178280 the mismatch bench took 21.6, 21.9 and 23.0 minut
 
 Steps of 2.5 ps moved the spacings of seed 1 at ff_cold by up to 0.3 ps against a 1 ps run, where 2 ps stayed within 0.11 ps, and 3 ps stopped with "timestep too small" at ff_cold, on ref_in and again with 2 fF on ref_in and on the clock driver's input (quad_skew deck of seed 1, schematic). The step stays at 2 ps. Sources started 0.3 ns later would bring the first clean edge forward, but they moved the feedback divider's phase from 25 ps to 335 ps after the reference, and through the PFD loads the reference spacings moved by up to 0.26 ps against the same deck with sources at 0 (seed 1, tt), so the sources still start at 0. A seed takes about 23 s with the machine shared, so 30 seeds of this deck at 2 ps cannot come under about 11 minutes a corner.
 
+### Mismatch bench over its one-core budget
+
+The mismatch bench must finish a corner within 3 minutes of one core, measured alone. In the sign-off run of e7b9b3e it took 18 to 19 minutes a corner with the machine shared. Run alone, the deck of seed 1 (5.3 ns at 2 ps) took 2873 time points and 8349 to 8502 Newton iterations at tt, ss_hot and ff_cold, and over 90% of its time went into device evaluation. A seed carries 303 BSIM-CMG devices, 148 of them in the four PFD loads, so the run length, the step and the iterations a point set the time. The window (1 to 5.3 ns) already holds only the four edges a side that the spacings use. The time of one iteration moved between 1.2 and 2.7 ms for the same deck with the load that other users put on the machine, so the trials below count iterations.
+
+Two changes are in the bench:
+
+- Newton tolerances of 10 uV and 1 nA in the seed decks, in place of 1 uV and 1 pA. At 3 ps they cut the iterations of seed 1 at tt from 6198 to 5646, and no spacing moved by more than 0.005 ps. A node tolerance of 100 uV saved 1% more but stalled a release deck (see the feedback_divider notes).
+- Steps of 3 ps at the tt and ss processes, 1996 points a seed. Every spacing of seed 1 stayed within 0.08 ps of the 2 ps run (tt and ss_hot). A deck that stalls at 3 ps runs once more at 2 ps, and none did in the runs below. At ff_cold 3 ps stalls on the reference buffer's regenerative clk/clkb edge, with gear as well, and 2.5 ps moved the spacings by up to 0.19 ps against 2 ps, so the fast process keeps 2 ps.
+
+| Corner | Step | Figure, sign-off of e7b9b3e | Figure now | CPU | Wall | Load average |
+|---|---|---|---|---|---|---|
+| tt | 3 ps | 5.81 ps | 5.77 ps | 4.61 min | 4.62 min | about 6 |
+| ss_hot | 3 ps | 6.81 ps | 6.77 ps | 4.43 min | 4.44 min | about 6 |
+| ff_cold | 2 ps | 5.00 ps | 5.00 ps | 5.78 min | 5.78 min | about 6 |
+
+These are the bench's own `--corner` runs (schematic, one ngspice at a time, other users' runs on the machine). The figure moved by at most 0.04 ps, and we hold it to 0.1 ps of the 2 ps run. The bench still misses its 3 minutes at every corner. At 1.2 ms an iteration, the best seen, 30 seeds of about 5600 iterations (tt and ss) and 7600 (ff_cold) come to 3.4 and 4.6 minutes, so the budget needs fewer devices a seed or a longer step through the reference buffer's edges, and neither is in the bench's hands.
+
+What did not help:
+
+- Several seeds in one deck. The step limit binds at every point, so a batch takes the same points as one seed, and Newton goes on until the slowest seed has converged, so a batch can only cost more. A run costs well under a second beyond its transient.
+- Sources started so that the first clean edges come at 0.62 ns, with the clock driver from 0.25 ns and the reference starting high and falling at 0.5625 ns, which keeps V270 22 ps after R270 (seed 1, tt). The run could stop at 4.6 ns with 13% fewer iterations, but at ss_hot the feedback divider of seed 4 started a quarter period later and had no fourth edge by 4.8 ns, and the first edges lay up to 0.13 ps off their steady state, which moved the closing spacings by up to 0.14 ps. The sources still start at 0.
+- reltol of 1e-2, with 7% fewer iterations and spacings moved by up to 0.03 ps, too little to be worth the looser solution.
+- Steps of 4 ps, which stalled at tt on ref_in and at ss_hot ran but moved the reference spacings by 0.2 ps.
+
 ## feedback_divider
 
 ### Divide by 10 and 12 counted 8 and 10 at 11 GHz
