@@ -541,6 +541,24 @@ In the sign-off run of 3178280 the release bench took 13.0, 12.6 and 12.1 minute
 
 The bench then took 4.4, 3.4 and 4.6 minutes at tt, ss_hot and ff_cold with the machine shared (signoff sim, schematic, the tt run still with the +50 ps release). Against the sign-off run the retiming edge came 2.2 ns earlier, the decision point moved by 0.12, 0.27 and 0.27 ps and the worst V0 offset by at most 0.16 ps, and release_aligned is 1 at every corner.
 
+### Release bench over its two-minute budget
+
+The release bench must finish a corner within 2 minutes of one core, measured alone. The bench of e7b9b3e took 2.14, 1.64 and 2.79 minutes at tt, ss_hot and ff_cold (release, schematic, one ngspice at a time, other users' runs on the machine) in 13 runs: the held-reset run, six sweep releases and six bisections. At tt, 68% of its 28174 time points went to the six late releases, which wait a whole R0 period for the next edge, and every run spends about 2.8 ns before its release.
+
+The bench now runs 10 decks:
+
+- The sweep keeps the launch on the falling clk_ref edge and the releases 625 ps and 50 ps early, and puts a late one 10 ps early in place of the one at 0. The releases at -200 ps and +625 ps are gone. The bisection between -50 and -10 ps needs five halvings to come within 1.25 ps of the decision point, where six between -50 and 0 ps reached 0.78 ps. A release 625 ps late still runs when no sweep release comes out late.
+- The held-reset run stops at 3.3 ns, past the retiming edge at 2.85 to 2.87 ns.
+- The decks carry the clock benches' Newton tolerances (see the quad_divider notes), and a deck that stalls at 3 ps runs once more at 2 ps. With a node tolerance of 100 uV the held-reset deck at tt stalled at 1.03 ns on the clock driver's first inverter, and it runs through at 10 uV.
+
+| Corner | Decision from R0, e7b9b3e | Now | Worst V0 from R0, e7b9b3e | Now | release_aligned | CPU | Wall |
+|---|---|---|---|---|---|---|---|
+| tt | -23.05 ps | -23.13 ps | 0.2303 ns | 0.2303 ns | 1 | 1.39 min | 1.38 min |
+| ss_hot | -31.64 ps | -31.88 ps | 0.2394 ns | 0.2394 ns | 1 | 1.35 min | 1.34 min |
+| ff_cold | -17.58 ps | -16.88 ps | 0.2240 ns | 0.2239 ns | 1 | 1.84 min | 1.84 min |
+
+These are the bench's own `--corner` runs (schematic, one ngspice at a time, load average 5 to 7 from other users). The time points fell from 28174, 24292 and 36916 to 18286, 18346 and 25765 at tt, ss_hot and ff_cold. The decision point moved by less than the bisection's 1.25 ps, the worst V0 offset by under 0.1 ps, and the row holds at every corner. The fast process keeps its 2 ps step, so ff_cold is nearest the budget.
+
 ## out_buffer
 
 ### Duty error of 2.9% at ss_hot
