@@ -485,7 +485,7 @@ Two changes are in the bench:
 | ss_hot | 3 ps | 6.81 ps | 6.77 ps | 4.43 min | 4.44 min | about 6 |
 | ff_cold | 2 ps | 5.00 ps | 5.00 ps | 5.78 min | 5.78 min | about 6 |
 
-These are the bench's own `--corner` runs (schematic, one ngspice at a time, other users' runs on the machine). The figure moved by at most 0.04 ps, and we hold it to 0.1 ps of the 2 ps run. The bench still misses its 3 minutes at every corner. At 1.2 ms an iteration, the best seen, 30 seeds of about 5600 iterations (tt and ss) and 7600 (ff_cold) come to 3.4 and 4.6 minutes, so the budget needs fewer devices a seed or a longer step through the reference buffer's edges, and neither is in the bench's hands.
+These are the bench's own `--corner` runs (schematic, one ngspice at a time, other users' runs on the machine). The bench of e7b9b3e, run the same way at tt, took 6.45 minutes and read 5.81 ps (3.38 ps on the reference side, 3.47 ps now). The figure moved by at most 0.04 ps and the reference side by 0.09 ps, and we hold both to 0.1 ps of the 2 ps run. The bench still misses its 3 minutes at every corner. At 1.2 ms an iteration, the best seen, 30 seeds of about 5600 iterations (tt and ss) and 7600 (ff_cold) come to 3.4 and 4.6 minutes, so the budget needs fewer devices a seed or a longer step through the reference buffer's edges, and neither is in the bench's hands.
 
 What did not help:
 
