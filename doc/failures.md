@@ -470,6 +470,30 @@ In the sign-off run of 3178280 the mismatch bench took 21.6, 21.9 and 23.0 minut
 
 Steps of 2.5 ps moved the spacings of seed 1 at ff_cold by up to 0.3 ps against a 1 ps run, where 2 ps stayed within 0.11 ps, and 3 ps stopped with "timestep too small" at ff_cold, on ref_in and again with 2 fF on ref_in and on the clock driver's input (quad_skew deck of seed 1, schematic). The step stays at 2 ps. Sources started 0.3 ns later would bring the first clean edge forward, but they moved the feedback divider's phase from 25 ps to 335 ps after the reference, and through the PFD loads the reference spacings moved by up to 0.26 ps against the same deck with sources at 0 (seed 1, tt), so the sources still start at 0. A seed takes about 23 s with the machine shared, so 30 seeds of this deck at 2 ps cannot come under about 11 minutes a corner.
 
+### Mismatch bench over its one-core budget
+
+The mismatch bench must finish a corner within 3 minutes of one core, measured alone. In the sign-off run of e7b9b3e it took 18 to 19 minutes a corner with the machine shared. Run alone, the deck of seed 1 (5.3 ns at 2 ps) took 2873 time points and 8349 to 8502 Newton iterations at tt, ss_hot and ff_cold, and over 90% of its time went into device evaluation. A seed carries 303 BSIM-CMG devices, 148 of them in the four PFD loads, so the run length, the step and the iterations a point set the time. The window (1 to 5.3 ns) already holds only the four edges a side that the spacings use. The time of one iteration moved between 1.2 and 2.7 ms for the same deck with the load that other users put on the machine, so the trials below count iterations.
+
+Two changes are in the bench:
+
+- Newton tolerances of 10 uV and 1 nA in the seed decks, in place of 1 uV and 1 pA. At 3 ps they cut the iterations of seed 1 at tt from 6198 to 5646, and no spacing moved by more than 0.005 ps. A node tolerance of 100 uV saved 1% more but stalled a release deck (see the feedback_divider notes).
+- Steps of 3 ps at the tt and ss processes, 1996 points a seed. Every spacing of seed 1 stayed within 0.08 ps of the 2 ps run (tt and ss_hot). A deck that stalls at 3 ps runs once more at 2 ps, and none did in the runs below. At ff_cold 3 ps stalls on the reference buffer's regenerative clk/clkb edge, with gear as well, and 2.5 ps moved the spacings by up to 0.19 ps against 2 ps, so the fast process keeps 2 ps.
+
+| Corner | Step | Figure, sign-off of e7b9b3e | Figure now | CPU | Wall | Load average |
+|---|---|---|---|---|---|---|
+| tt | 3 ps | 5.81 ps | 5.77 ps | 4.61 min | 4.62 min | about 6 |
+| ss_hot | 3 ps | 6.81 ps | 6.77 ps | 4.43 min | 4.44 min | about 6 |
+| ff_cold | 2 ps | 5.00 ps | 5.00 ps | 5.78 min | 5.78 min | about 6 |
+
+These are the bench's own `--corner` runs (schematic, one ngspice at a time, other users' runs on the machine). The bench of e7b9b3e, run the same way at tt, took 6.45 minutes and read 5.81 ps (3.38 ps on the reference side, 3.47 ps now). The figure moved by at most 0.04 ps and the reference side by 0.09 ps, and we hold both to 0.1 ps of the 2 ps run. The bench still misses its 3 minutes at every corner. At 1.2 ms an iteration, the best seen, 30 seeds of about 5600 iterations (tt and ss) and 7600 (ff_cold) come to 3.4 and 4.6 minutes, so the budget needs fewer devices a seed or a longer step through the reference buffer's edges, and neither is in the bench's hands.
+
+What did not help:
+
+- Several seeds in one deck. The step limit binds at every point, so a batch takes the same points as one seed, and Newton goes on until the slowest seed has converged, so a batch can only cost more. A run costs well under a second beyond its transient.
+- Sources started so that the first clean edges come at 0.62 ns, with the clock driver from 0.25 ns and the reference starting high and falling at 0.5625 ns, which keeps V270 22 ps after R270 (seed 1, tt). The run could stop at 4.6 ns with 13% fewer iterations, but at ss_hot the feedback divider of seed 4 started a quarter period later and had no fourth edge by 4.8 ns, and the first edges lay up to 0.13 ps off their steady state, which moved the closing spacings by up to 0.14 ps. The sources still start at 0.
+- reltol of 1e-2, with 7% fewer iterations and spacings moved by up to 0.03 ps, too little to be worth the looser solution.
+- Steps of 4 ps, which stalled at tt on ref_in and at ss_hot ran but moved the reference spacings by 0.2 ps.
+
 ## feedback_divider
 
 ### Divide by 10 and 12 counted 8 and 10 at 11 GHz
@@ -516,6 +540,24 @@ With the reference buffer, the feedback divider and the PFD loads drawn with bot
 In the sign-off run of 3178280 the release bench took 13.0, 12.6 and 12.1 minutes at tt, ss_hot and ff_cold (release, schematic), in 16 runs at 2 ps steps. With the reference and clock sources starting at 0, R0 rose in the supply ramp at 0.15 ns and next at 5.06 ns, so every run spent 5 ns in reset before the retiming edge, and a late release ran on to 10.3 ns. The sources now start 0.3 ns in, after the ramp. R0 then comes up high and rises first at 2.85 to 2.87 ns at all three corners (held-reset runs, schematic), the launch release 1.27 ns before it falls after the edges have settled, and each run is 2.2 ns shorter. Both sources move together, so the clock keeps its phase to R0 (at tt R0 rises 57.9 ps after the start of a clock source edge, against 57.5 ps before). Releases at -5, +5 and +50 ps were dropped, because the bisection already puts three releases on the late side nearer to the decision point and a late release costs a whole R0 period more. Steps of 3 ps held every figure at tt, but at ff_cold a bisection run stopped with "timestep too small" on ref_in at 2.84 ns, so the fast process keeps 2 ps.
 
 The bench then took 4.4, 3.4 and 4.6 minutes at tt, ss_hot and ff_cold with the machine shared (signoff sim, schematic, the tt run still with the +50 ps release). Against the sign-off run the retiming edge came 2.2 ns earlier, the decision point moved by 0.12, 0.27 and 0.27 ps and the worst V0 offset by at most 0.16 ps, and release_aligned is 1 at every corner.
+
+### Release bench over its two-minute budget
+
+The release bench must finish a corner within 2 minutes of one core, measured alone. The bench of e7b9b3e took 2.14, 1.64 and 2.79 minutes at tt, ss_hot and ff_cold (release, schematic, one ngspice at a time, other users' runs on the machine) in 13 runs: the held-reset run, six sweep releases and six bisections. At tt, 68% of its 28174 time points went to the six late releases, which wait a whole R0 period for the next edge, and every run spends about 2.8 ns before its release.
+
+The bench now runs 10 decks:
+
+- The sweep keeps the launch on the falling clk_ref edge and the releases 625 ps and 50 ps early, and puts a late one 10 ps early in place of the one at 0. The releases at -200 ps and +625 ps are gone. The bisection between -50 and -10 ps needs five halvings to come within 1.25 ps of the decision point, where six between -50 and 0 ps reached 0.78 ps. A release 625 ps late still runs when no sweep release comes out late.
+- The held-reset run stops at 3.3 ns, past the retiming edge at 2.85 to 2.87 ns.
+- The decks carry the clock benches' Newton tolerances (see the quad_divider notes), and a deck that stalls at 3 ps runs once more at 2 ps. With a node tolerance of 100 uV the held-reset deck at tt stalled at 1.03 ns on the clock driver's first inverter, and it runs through at 10 uV.
+
+| Corner | Decision from R0, e7b9b3e | Now | Worst V0 from R0, e7b9b3e | Now | release_aligned | CPU | Wall |
+|---|---|---|---|---|---|---|---|
+| tt | -23.05 ps | -23.13 ps | 0.2303 ns | 0.2303 ns | 1 | 1.39 min | 1.38 min |
+| ss_hot | -31.64 ps | -31.88 ps | 0.2394 ns | 0.2394 ns | 1 | 1.35 min | 1.34 min |
+| ff_cold | -17.58 ps | -16.88 ps | 0.2240 ns | 0.2239 ns | 1 | 1.84 min | 1.84 min |
+
+These are the bench's own `--corner` runs (schematic, one ngspice at a time, load average 5 to 7 from other users). The time points fell from 28174, 24292 and 36916 to 18286, 18346 and 25765 at tt, ss_hot and ff_cold. The decision point moved by less than the bisection's 1.25 ps, the worst V0 offset by under 0.1 ps, and the row holds at every corner. The fast process keeps its 2 ps step, so ff_cold is nearest the budget.
 
 ## out_buffer
 
