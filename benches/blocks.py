@@ -1,6 +1,5 @@
 """Block measurements at the bench's corner, and their fit into the loop model's parameters."""
 
-import concurrent.futures
 import math
 import re
 
@@ -571,7 +570,6 @@ PULSE_GAIN_DELAYS = (-20e-12, 0.0, 20e-12)                # V against R
 PULSE_CURVE_DELAYS = (-50e-12, -5e-12, 5e-12, 50e-12)
 PULSE_DELAYS = PULSE_GAIN_DELAYS + PULSE_CURVE_DELAYS
 PULSE_CURVE_X2 = 0               # the outer points are read in double-sampling mode only
-PULSE_RUNS_AT_ONCE = 2
 PULSE_FIRST_EDGE = 1e-9
 PULSE_COMPARISON = 1.25e-9       # one reference edge to the next
 PULSE_RELEASE = 2e-9             # both quad_dividers leave reset together
@@ -963,9 +961,7 @@ def pulse_gain(ctx, hold_v, settings, pumps=None, delays=PULSE_DELAYS):
         charges = pulse_run(ctx, f"pulse_code{code:02d}_x2{x2}", hold_v, code, x2, state, plan)
         return pulse_row(code, x2, hold_v, plan, charges, dc_pump1_current(pumps, code, x2))
 
-    # every setting starts from its own state in its own deck, so the runs go side by side
-    with concurrent.futures.ThreadPoolExecutor(max_workers=PULSE_RUNS_AT_ONCE) as pool:
-        return list(pool.map(setting_row, settings, states))
+    return [setting_row(setting, state) for setting, state in zip(settings, states)]
 
 
 # QUADRATURE SPACINGS

@@ -1,7 +1,6 @@
 """Model bench: the blocks measured at the corner, the loop model fitted to them, and its figures after trim."""
 
 import argparse
-import concurrent.futures
 import itertools
 import json
 import math
@@ -94,13 +93,9 @@ def fit(ctx, log=print):
     log(f"ring_seconds = {ring_time:.1f}")
     hold = hold_voltage(ctx.vdd, volts, table)
 
-    # The pump, reset and clock runs need only the hold, and the ring noise runs only the trimmed
-    # band and lock voltage, so each group runs side by side in its own decks
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        runs = [pool.submit(timed, blocks.pump_currents, ctx, hold),
-                pool.submit(timed, blocks.reset_delay, ctx, hold),
-                pool.submit(timed, blocks.quad_spacings, ctx)]
-        (pumps, pump_time), (reset, reset_time), (spacings, clock_time) = (run.result() for run in runs)
+    pumps, pump_time = timed(blocks.pump_currents, ctx, hold)
+    reset, reset_time = timed(blocks.reset_delay, ctx, hold)
+    spacings, clock_time = timed(blocks.quad_spacings, ctx)
     log(f"pump_seconds = {pump_time:.1f}")
     log(f"reset_seconds = {reset_time:.1f}")
     log(f"clock_seconds = {clock_time:.1f}")
@@ -110,10 +105,8 @@ def fit(ctx, log=print):
     params = blocks.fit_parameters(ctx.vdd, volts, table, pumps, reset, spacings, blocks.scaled_filter(ctx),
                                    generator_note(ctx.name))
     band, vctrl, _ = linear.trim_point(params, NOISE_RATIO)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
-        ring_run = side.submit(timed, ring_noise.ring_phase_noise, ctx, band, vctrl, RING_OFFSETS)
-        pulses, pulse_time = timed(blocks.pulse_gain, ctx, hold, pulse_settings(params), pumps)
-        ring, ring_noise_time = ring_run.result()
+    pulses, pulse_time = timed(blocks.pulse_gain, ctx, hold, pulse_settings(params), pumps)
+    ring, ring_noise_time = timed(ring_noise.ring_phase_noise, ctx, band, vctrl, RING_OFFSETS)
     log(f"pulse_seconds = {pulse_time:.1f}")
     log(f"ring_noise_seconds = {ring_noise_time:.1f}")
     (ctx.workdir / PULSE_FILE).write_text(json.dumps(pulses, indent=1) + "\n")
@@ -498,11 +491,8 @@ def main(argv=None):
     if args.fit_out:
         parameters.save(params, args.fit_out)
 
-    # the logic runs in its own simulator process beside the noise runs
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
-        logic = side.submit(timed, logic_runs, ctx, fitted)
-        noise = noise_estimate(ctx, params, ring=ring)
-        rows, logic_time = logic.result()
+    noise = noise_estimate(ctx, params, ring=ring)
+    rows, logic_time = timed(logic_runs, ctx, fitted)
     print(f"logic_seconds = {logic_time:.1f}")
     pulse_report(pulses)
     trims = logic_report(rows)
