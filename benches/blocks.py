@@ -67,6 +67,10 @@ RESET_STOP = 10.7e-9
 # (ff_cold, schematic, model bench reset_delay).
 RESET_MAX_STEP = 3e-12
 RESET_RANGE = (5e-12, 300e-12)   # a pulse outside this is no reset of this PFD
+# The first comparison of every PFD alone, which read 0.13 to 0.19 ps wider than the second at tt
+# (schematic, model bench reset_delay on e7b9b3e)
+RESET_FIRST_WINDOW = (1e-9, 5.3e-9)
+RESET_FIRST_STOP = 5.5e-9
 
 
 class FitError(ValueError):
@@ -183,36 +187,41 @@ def read_band_ramp(path, vdd, volts):
     return table_from_cycles(levels, freqs, volts)
 
 
-def band_table(ctx, shares=CONTROL_SHARES, bands=osc.BANDS):
-    """Control voltages (V) and the frequency (Hz) of every band at each, one row a band.
+def band_table(ctx, shares=CONTROL_SHARES, bands=osc.BANDS, name="ring_bands"):
+    """Control voltages (V) and the frequency (Hz) of each band of bands at each, one row a band.
 
     One transient a band ramps vctrl through the ring's own 1 kOhm and filter capacitor from
     0.27 to 0.73 VDD over 15 to 22 cycles, and every cycle gives one point of the curve."""
     volts = np.array([share * ctx.vdd for share in shares])
     for band in bands:
         (ctx.workdir / f"ring_band{band:02d}.txt").unlink(missing_ok=True)
-    ngspice.run(ctx, "ring_bands", ramp_body(ctx), ramp_control(ctx, bands))
+    ngspice.run(ctx, name, ramp_body(ctx), ramp_control(ctx, bands))
     table = np.array([read_band_ramp(ctx.workdir / f"ring_band{band:02d}.txt", ctx.vdd, volts) for band in bands])
     check_band_table(volts, table, len(bands))
     return volts, table
 
 
 def check_band_table(volts, table, bands=len(osc.BANDS)):
-    """Fails unless every band has a finite, positive frequency at every control voltage, rising with it."""
+    """Fails unless every measured band has a finite, positive frequency at every control voltage,
+    rising with it, and is slower than the measured band before it. A row of None is a band not measured."""
     volts = np.asarray(volts, dtype=float)
-    table = np.asarray(table, dtype=float)
     if volts.ndim != 1 or volts.size < 2 or np.any(np.diff(volts) <= 0):
         raise FitError("control voltages must be two or more, rising")
-    if table.ndim != 2 or table.shape != (bands, volts.size):
-        raise FitError(f"band table is {table.shape}, expected {bands} bands of {volts.size} points")
-    if not np.all(np.isfinite(table)) or np.any(table <= 0):
-        raise FitError("band table holds a missing or non-positive frequency")
-    for band, row in enumerate(table):
+    if len(table) != bands:
+        raise FitError(f"band table has {len(table)} rows, expected {bands} bands")
+    rows = [(band, np.asarray(row, dtype=float)) for band, row in enumerate(table) if row is not None]
+    if not rows:
+        raise FitError("band table holds no measured band")
+    for band, row in rows:
+        if row.shape != volts.shape:
+            raise FitError(f"band {band} has {row.size} points, expected {volts.size}")
+        if not np.all(np.isfinite(row)) or np.any(row <= 0):
+            raise FitError("band table holds a missing or non-positive frequency")
         if np.any(np.diff(row) <= 0):
             raise FitError(f"band {band} does not rise with the control voltage")
-    for band in range(bands - 1):
-        if np.any(table[band + 1] >= table[band]):
-            raise FitError(f"band {band + 1} is not slower than band {band}")
+    for (faster, fast_row), (slower, slow_row) in zip(rows, rows[1:]):
+        if np.any(slow_row >= fast_row):
+            raise FitError(f"band {slower} is not slower than band {faster}")
 
 
 def mean_gain_hz_per_v(volts, row, low, high):
@@ -524,8 +533,9 @@ def pulse_widths(time, wave, level, start, stop):
     return np.array(widths)
 
 
-def reset_delay_from(data, vdd, window=RESET_WINDOW):
-    """Mean UP and DN pulse width (s) of the four PFDs at zero phase error."""
+def reset_delay_from(data, vdd, window=RESET_WINDOW, least=2):
+    """Mean UP and DN pulse width (s) of the four PFDs at zero phase error, each output with at
+    least least pulses in the window."""
     time = data["time"]
     widths = []
     for side in ("up", "dn"):
@@ -534,7 +544,7 @@ def reset_delay_from(data, vdd, window=RESET_WINDOW):
             if column not in data:
                 raise ngspice.SimulationError(f"detector run has no column {column}")
             found = pulse_widths(time, data[column], vdd / 2, *window)
-            if found.size < 2:
+            if found.size < least:
                 raise ngspice.SimulationError(f"{side}{k} has {found.size} pulses in the window")
             if np.any((found < RESET_RANGE[0]) | (found > RESET_RANGE[1])):
                 raise ngspice.SimulationError(f"{side}{k} pulse of {found.max() * 1e12:.1f} ps is no reset")
@@ -542,18 +552,21 @@ def reset_delay_from(data, vdd, window=RESET_WINDOW):
     return float(np.mean(widths))
 
 
-def reset_delay(ctx, hold_v):
-    """PFD reset delay (s): the UP and DN pulse width at zero phase error, pump_logic and pumps as the load."""
+def reset_delay(ctx, hold_v, first_only=False):
+    """PFD reset delay (s): the UP and DN pulse width at zero phase error, pump_logic and pumps as the load.
+
+    first_only reads the first comparison of every PFD in a run about half as long."""
     name = "reset_delay"
     nodes = [f"{side}{k}" for side in ("up", "dn") for k in range(4)]
-    control = clock_path.tran_control(RESET_STOP, nodes, f"{name}.txt", RESET_MAX_STEP)
+    stop, window, least = (RESET_FIRST_STOP, RESET_FIRST_WINDOW, 1) if first_only else (RESET_STOP, RESET_WINDOW, 2)
+    control = clock_path.tran_control(stop, nodes, f"{name}.txt", RESET_MAX_STEP)
     (ctx.workdir / f"{name}.txt").unlink(missing_ok=True)
     ngspice.run(ctx, name, reset_body(ctx.vdd, hold_v), control)
     try:
         data = measure.load_wrdata(ctx.workdir / f"{name}.txt")
     except ValueError as error:
         raise ngspice.SimulationError(str(error)) from None
-    return reset_delay_from(data, ctx.vdd)
+    return reset_delay_from(data, ctx.vdd, window, least)
 
 
 # PULSE GAIN
@@ -766,9 +779,9 @@ def pulse_settled_states(found, nodes, count):
     return states
 
 
-def pulse_body(vdd, hold_v, code, x2, state, delays=PULSE_DELAYS, sense=False):
+def pulse_body(vdd, hold_v, code, x2, state, delays=PULSE_DELAYS, sense=False, method="trap"):
     stop = pulse_stop(delays)
-    lines = [".options method=trap", "Vsupply vdd 0 {vdd}"]
+    lines = [f".options method={method}", "Vsupply vdd 0 {vdd}"]
 
     # SOURCES
     lines += [f"Vref_r ref_r_src 0 {pulse_clock(False, stop)}", "Rref_r ref_r_src ref_r 100",
@@ -931,11 +944,12 @@ def pulse_states(ctx, holds_v, settings, sense=False):
     return pulse_settled_states(ngspice.measures(log, names), nodes, len(settings))
 
 
-def pulse_run(ctx, name, hold_v, code, x2, state, delays=PULSE_DELAYS, sense=False, extra="", max_step=None):
+def pulse_run(ctx, name, hold_v, code, x2, state, delays=PULSE_DELAYS, sense=False, extra="", max_step=None,
+              method="trap"):
     """Net charge per comparison (C) in each window of one pulse run; extra is added to its control,
     and max_step (s) defaults to the corner's PULSE_MAX_STEP."""
     control = pulse_control(PULSE_MAX_STEP[ctx.corner["process"]] if max_step is None else max_step, delays)
-    log = ngspice.run(ctx, name, pulse_body(ctx.vdd, hold_v, code, x2, state, delays, sense),
+    log = ngspice.run(ctx, name, pulse_body(ctx.vdd, hold_v, code, x2, state, delays, sense, method),
                       control + ("\n" + extra if extra else ""))
     found = ngspice.measures(log, pulse_measure_names(delays))
     return pulse_charges(found, hold_v, ctx.vdd, pulse_comparisons(x2), delays)
@@ -1002,7 +1016,7 @@ def quad_spacings(ctx):
 def fit_parameters(vdd, volts, table, pumps, reset_delay_s, spacings, filter_rcc, generator=""):
     """Parameters of the loop model from the block measurements.
 
-    volts (V) and table (Hz, one row a band) from band_table, pumps from pump_fit, reset_delay_s (s),
+    volts (V) and table (Hz, one row a band, None for a band not measured) from band_table, pumps from pump_fit, reset_delay_s (s),
     spacings (reference, feedback) in s, filter_rcc (R in Ohm, Cz and Cp in F) after their scales.
     """
     check_band_table(volts, table)
@@ -1012,7 +1026,7 @@ def fit_parameters(vdd, volts, table, pumps, reset_delay_s, spacings, filter_rcc
         return parameters.Parameters(
             reference_frequency_hz=F_REF, divide_ratio=12, mode_code=2, supply_v=vdd,
             band_control_points_v=[float(v) for v in volts],
-            band_frequencies_hz=[[float(f) for f in row] for row in table],
+            band_frequencies_hz=[None if row is None else [float(f) for f in row] for row in table],
             pump_unit_current_a=pumps["pump_unit_current_a"],
             pump1_up_current_a=pumps["pump1_up_current_a"], pump1_dn_current_a=pumps["pump1_dn_current_a"],
             pump2_up_current_a=pumps["pump2_up_current_a"], pump2_dn_current_a=pumps["pump2_dn_current_a"],

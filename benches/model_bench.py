@@ -13,6 +13,7 @@ from benches import blocks
 from benches import loop_noise
 from benches import measure
 from benches import ngspice
+from benches import osc
 from benches import ring_noise
 from model import case
 from model import linear
@@ -42,6 +43,15 @@ RING_OFFSETS = np.unique(np.concatenate([ring_noise.OFFSETS, [1e6]]))
 NOISE_FILE = "noise.json"
 PULSE_FILE = "pulse_gain.json"
 
+# RING BANDS
+# The sign-off run measures the bands that the logic's search can visit at N = 8, 10 and 12, each
+# pair it picks from and their neighbours for the window edges. The logic starts its search at
+# band 8, and the testbench holds band 0 while the logic is in reset.
+SEARCH_SHARE = 0.5           # of the supply, the preset level of the search
+SEARCH_MARGIN = 0.02         # both ways followed this near the target, since 64 counts resolve 1.6%
+RESET_BANDS = (0, 8)
+SEARCH_ROUNDS = 5
+
 # LOGIC
 LOGIC_CASES = "cold_start_every_n|mode_switch_while_locked"
 
@@ -55,7 +65,8 @@ def generator_note(corner):
 def hold_voltage(vdd, volts, table, reference_hz=blocks.F_REF):
     """Mean lock voltage (V) over N = 8, 10, 12, each in the band that linear.choose_band takes."""
     ends = [share * vdd for share in linear.GAIN_FIT_SHARES]
-    bottoms, tops = ([float(np.interp(level, volts, row)) for row in table] for level in ends)
+    bottoms, tops = ([None if row is None else float(np.interp(level, volts, row)) for row in table]
+                     for level in ends)
     locks = []
     for ratio in DIVIDE_RATIOS:
         target = ratio * reference_hz
@@ -65,6 +76,72 @@ def hold_voltage(vdd, volts, table, reference_hz=blocks.F_REF):
             raise blocks.FitError(str(error)) from None
         locks.append(float(np.interp(target, table[band], volts)))
     return float(np.mean(locks))
+
+
+def search_outcomes(middle, target, band=0, bit=3, margin=SEARCH_MARGIN):
+    """Bands on which the logic's binary search can end for one target, and the trial bands that
+    it needs and middle does not hold yet.
+
+    middle maps a band to its frequency (Hz) at the search level. The search keeps a band bit while
+    that band still reaches the target, from bit 3 down; a trial within margin of the target is
+    followed both ways, since the logic's count can fall either side."""
+    if bit < 0:
+        return {band}, set()
+    trial = band | (1 << bit)
+    if trial not in middle:
+        return set(), {trial}
+    ratio = middle[trial] / target
+    branches = [trial] * (ratio >= 1 - margin) + [band] * (ratio < 1 + margin)
+    ends, missing = set(), set()
+    for kept in branches:
+        found, needed = search_outcomes(middle, target, kept, bit - 1, margin)
+        ends |= found
+        missing |= needed
+    return ends, missing
+
+
+def pick_neighbourhood(ends, bands=len(osc.BANDS)):
+    """The pair that the logic picks from after each search end, and both neighbours of the pair."""
+    chosen = set()
+    for end in ends:
+        base = min(end, bands - 2)
+        chosen |= {band for band in range(base - 1, base + 3) if 0 <= band < bands}
+    return chosen
+
+
+def ring_table(ctx, every_band=False, log=print):
+    """Control voltages (V) and one row a band (Hz), None for a band that no figure uses.
+
+    The search is followed in rounds, each measuring the trial bands that the last one asked for."""
+    volts = np.array([share * ctx.vdd for share in blocks.CONTROL_SHARES])
+    rows = {}
+
+    def measure(bands, name):
+        new = sorted(set(bands) - set(rows))
+        if new:
+            _, table = blocks.band_table(ctx, bands=new, name=name)
+            rows.update(zip(new, table))
+
+    if every_band:
+        measure(osc.BANDS, "ring_bands")
+    else:
+        measure(RESET_BANDS, "ring_bands_0")
+        targets = [ratio * blocks.F_REF for ratio in DIVIDE_RATIOS]
+        for round_ in range(1, SEARCH_ROUNDS + 1):
+            middle = {band: float(np.interp(SEARCH_SHARE * ctx.vdd, volts, row)) for band, row in rows.items()}
+            outcomes = [search_outcomes(middle, target) for target in targets]
+            missing = set().union(*(needed for _, needed in outcomes))
+            if not missing:
+                break
+            measure(missing, f"ring_bands_{round_}")
+        else:
+            raise blocks.FitError(f"band search not followed to its end in {SEARCH_ROUNDS} rounds")
+        ends = set().union(*(found for found, _ in outcomes))
+        measure(pick_neighbourhood(ends), "ring_bands_pick")
+    log(f"ring_bands_measured = {len(rows)}")
+    table = [None if band not in rows else [float(f) for f in rows[band]] for band in osc.BANDS]
+    blocks.check_band_table(volts, table)
+    return volts, table
 
 
 def pulse_settings(params):
@@ -84,17 +161,18 @@ def timed(function, *args):
     return result, time.monotonic() - mark
 
 
-def fit(ctx, log=print):
+def fit(ctx, log=print, every_band=False):
     """Every block run at the corner and the fitted Parameters, with the time each step took.
 
     Returns the parameters, the hold voltage, the pulse rows of blocks.pulse_gain and the ring's
-    phase noise at the trimmed lock point of N = 12."""
-    (volts, table), ring_time = timed(blocks.band_table, ctx)
+    phase noise at the trimmed lock point of N = 12. every_band measures all sixteen bands, which
+    the logic bench's cases need, in place of those that the figures use."""
+    (volts, table), ring_time = timed(ring_table, ctx, every_band, log)
     log(f"ring_seconds = {ring_time:.1f}")
     hold = hold_voltage(ctx.vdd, volts, table)
 
     pumps, pump_time = timed(blocks.pump_currents, ctx, hold)
-    reset, reset_time = timed(blocks.reset_delay, ctx, hold)
+    reset, reset_time = timed(blocks.reset_delay, ctx, hold, True)
     spacings, clock_time = timed(blocks.quad_spacings, ctx)
     log(f"pump_seconds = {pump_time:.1f}")
     log(f"reset_seconds = {reset_time:.1f}")
@@ -105,7 +183,8 @@ def fit(ctx, log=print):
     params = blocks.fit_parameters(ctx.vdd, volts, table, pumps, reset, spacings, blocks.scaled_filter(ctx),
                                    generator_note(ctx.name))
     band, vctrl, _ = linear.trim_point(params, NOISE_RATIO)
-    pulses, pulse_time = timed(blocks.pulse_gain, ctx, hold, pulse_settings(params), pumps)
+    # the gain windows alone: the model takes nothing from the outer points of the curve
+    pulses, pulse_time = timed(blocks.pulse_gain, ctx, hold, pulse_settings(params), pumps, blocks.PULSE_GAIN_DELAYS)
     ring, ring_noise_time = timed(ring_noise.ring_phase_noise, ctx, band, vctrl, RING_OFFSETS)
     log(f"pulse_seconds = {pulse_time:.1f}")
     log(f"ring_noise_seconds = {ring_noise_time:.1f}")
@@ -480,12 +559,12 @@ def logic_report(rows, out=print):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(add_help=False)
-    parser.add_argument("--fit-out", help="also write the fitted parameter file here")
+    parser.add_argument("--fit-out", help="also write the fitted parameter file here, with every band measured")
     args, rest = parser.parse_known_args(argv)
     started = time.monotonic()
     ctx = ngspice.from_environment(blocks.CELLS, __file__, rest)
 
-    params, hold, pulses, ring = fit(ctx)
+    params, hold, pulses, ring = fit(ctx, every_band=args.fit_out is not None)
     fitted = ctx.workdir / "fitted.json"
     parameters.save(params, fitted)
     if args.fit_out:

@@ -18,6 +18,7 @@ SEARCH_HZ = (1e3, 1e11)
 # BAND AND TRIM
 
 def lock_voltage_v(params, band, target_hz):
+    loop.require_band(params, band)
     knots, intercepts, slopes = loop.band_curve(params, band)
     if target_hz <= 0:
         raise ValueError("target frequency must be positive")
@@ -33,11 +34,13 @@ def lock_voltage_v(params, band, target_hz):
 
 
 def local_gain_hz_per_v(params, band, vctrl_v):
+    loop.require_band(params, band)
     knots, _, slopes = loop.band_curve(params, band)
     return float(slopes[np.searchsorted(knots, vctrl_v)])
 
 
 def gain_fit_hz_per_v(params, band):
+    loop.require_band(params, band)
     low, high = (share * params.supply_v for share in GAIN_FIT_SHARES)
     rise = loop.band_frequency_hz(params, band, high) - loop.band_frequency_hz(params, band, low)
     return float(rise / (high - low))
@@ -46,16 +49,19 @@ def gain_fit_hz_per_v(params, band):
 def headroom_band(bottoms_hz, tops_hz, target_hz):
     """Band that holds the target with the most room to both ends, as a share of the target.
 
-    bottoms_hz and tops_hz are each band's frequencies at the ends of the control range. A band
-    chosen nearest its middle can leave the target close to one end when the curve bends, and a
-    later temperature change then pushes it out; the smaller of the two distances is what counts."""
+    bottoms_hz and tops_hz are each band's frequencies at the ends of the control range, both None
+    for a band not measured. A band chosen nearest its middle can leave the target close to one end
+    when the curve bends, and a later temperature change then pushes it out; the smaller of the two
+    distances is what counts."""
     if len(bottoms_hz) != len(tops_hz) or not len(bottoms_hz):
         raise ValueError("need one bottom and one top for every band")
     if not target_hz > 0:
         raise ValueError("target frequency must be positive")
     best, room = None, -math.inf
     for band, (bottom, top) in enumerate(zip(bottoms_hz, tops_hz)):
-        if not (math.isfinite(bottom) and math.isfinite(top)) or top <= bottom:
+        if bottom is None and top is None:
+            continue
+        if bottom is None or top is None or not (math.isfinite(bottom) and math.isfinite(top)) or top <= bottom:
             raise ValueError(f"band {band} does not rise over the control range")
         least = min(target_hz - bottom, top - target_hz) / target_hz
         if least >= 0 and least > room:
@@ -66,11 +72,14 @@ def headroom_band(bottoms_hz, tops_hz, target_hz):
 
 
 def band_ends_hz(params):
-    """Every band's frequency at both ends of the control range: (bottoms, tops)."""
+    """Every band's frequency at both ends of the control range: (bottoms, tops), None for a band
+    not measured."""
     low, high = (share * params.supply_v for share in GAIN_FIT_SHARES)
-    bands = range(len(params.band_frequencies_hz))
-    return ([float(loop.band_frequency_hz(params, band, low)) for band in bands],
-            [float(loop.band_frequency_hz(params, band, high)) for band in bands])
+    ends = ([], [])
+    for band, row in enumerate(params.band_frequencies_hz):
+        for side, level in zip(ends, (low, high)):
+            side.append(None if row is None else float(loop.band_frequency_hz(params, band, level)))
+    return ends
 
 
 def choose_band(params, target_hz):
@@ -220,10 +229,15 @@ def band_step_hz(params, band):
         raise ValueError("a window edge needs two bands or more")
     if not 0 <= band < count:
         raise ValueError(f"band {band} is not in the table")
+    for other in (band - 1, band, band + 1):
+        if 0 <= other < count:
+            loop.require_band(params, other)
     level = 0.5 * sum(GAIN_FIT_SHARES) * params.supply_v
-    middle = [float(loop.band_frequency_hz(params, other, level)) for other in range(count)]
-    slower = middle[band] - middle[band + 1] if band + 1 < count else None
-    faster = middle[band - 1] - middle[band] if band > 0 else None
+    def middle(other):
+        return float(loop.band_frequency_hz(params, other, level))
+
+    slower = middle(band) - middle(band + 1) if band + 1 < count else None
+    faster = middle(band - 1) - middle(band) if band > 0 else None
     slower = faster if slower is None else slower
     faster = slower if faster is None else faster
     if not (slower > 0 and faster > 0):

@@ -413,7 +413,9 @@ def band_curve(params, band):
     if not 0 <= band < len(params.band_frequencies_hz):
         raise ValueError(f"band {band} is not in the table (0..{len(params.band_frequencies_hz) - 1})")
     points = np.array(params.band_control_points_v)
-    frequencies = np.array(params.band_frequencies_hz[band])
+    row = params.band_frequencies_hz[band]
+    # a band not measured reads NaN everywhere, so that a count or a room of it never passes a test
+    frequencies = np.full(points.size, np.nan) if row is None else np.array(row)
     slopes = np.diff(frequencies) / np.diff(points)
     intercepts = frequencies[:-1] - slopes * points[:-1]
 
@@ -423,6 +425,17 @@ def band_curve(params, band):
     intercepts = np.concatenate([[0.0, intercepts[0]], intercepts, [intercepts[-1]]])
     slopes = np.concatenate([[0.0, slopes[0]], slopes, [slopes[-1]]])
     return knots, intercepts, slopes
+
+
+def require_band(params, band):
+    if not 0 <= band < len(params.band_frequencies_hz):
+        raise ValueError(f"band {band} is not in the table (0..{len(params.band_frequencies_hz) - 1})")
+    if params.band_frequencies_hz[band] is None:
+        raise ValueError(f"band {band} was not measured")
+
+
+def top_frequency_hz(params):
+    return max(max(row) for row in params.band_frequencies_hz if row is not None)
 
 
 def band_frequency_hz(params, band, vctrl_v):
@@ -553,6 +566,7 @@ def simulate(params, band, pump_code, stop_s, vctrl_v, vcz_v=None, phase_error_s
     if np.any(np.diff(r_times) <= 0):
         raise ValueError("reference_quad_spacings_s reorder the R phases")
 
+    require_band(params, band)
     knots, intercepts, slopes = band_curve(params, band)
     frequency = float(band_frequency_hz(params, band, vctrl_v))
     phase = -frequency * (REFERENCE_START_S + phase_error_s)
@@ -573,7 +587,7 @@ def simulate(params, band, pump_code, stop_s, vctrl_v, vcz_v=None, phase_error_s
                          params.pump2_up_current_a[pump_code], params.pump2_dn_current_a[pump_code]])
     x2_ratio = params.pump1_x2_ratio * ratios[1] / ratios[0]
 
-    top_hz = max(max(row) for row in params.band_frequencies_hz)
+    top_hz = top_frequency_hz(params)
     capacity = int(stop_s * (12 * params.reference_frequency_hz + 8 * top_hz / ratio)) + 1024
     settings = MODE_TABLE[mode_codes]
     while True:

@@ -28,7 +28,7 @@ class Parameters:
     mode_code: int
     supply_v: float
     band_control_points_v: list       # shared by every band
-    band_frequencies_hz: list         # one row a band, band 0 fastest
+    band_frequencies_hz: list         # one row a band, band 0 fastest, None for a band not measured
     pump_unit_current_a: float
     pump1_up_current_a: list          # indexed by pump code 0..63
     pump1_dn_current_a: list
@@ -55,6 +55,11 @@ class Parameters:
 
     def to_dict(self):
         return dataclasses.asdict(self)
+
+
+def measured_bands(params):
+    """Band codes whose row was measured."""
+    return [band for band, row in enumerate(params.band_frequencies_hz) if row is not None]
 
 
 FIELDS = [field.name for field in dataclasses.fields(Parameters)]
@@ -107,7 +112,10 @@ def check(params):
         elif name in TABLES:
             if not isinstance(value, (list, tuple)) or not value:
                 raise ParameterError(f"{name}: expected a list of bands")
-            setattr(params, name, [vector(f"{name}[{band}]", row) for band, row in enumerate(value)])
+            rows = [None if row is None else vector(f"{name}[{band}]", row) for band, row in enumerate(value)]
+            if all(row is None for row in rows):
+                raise ParameterError(f"{name}: no band was measured")
+            setattr(params, name, rows)
         elif name in INTEGERS:
             value = number(name, value)
             if value != int(value):
@@ -130,6 +138,8 @@ def check(params):
     if len(points) < 2 or any(b <= a for a, b in zip(points, points[1:])):
         raise ParameterError("band_control_points_v: need two or more strictly increasing voltages")
     for band, row in enumerate(params.band_frequencies_hz):
+        if row is None:
+            continue
         if len(row) != len(points):
             raise ParameterError(f"band_frequencies_hz[{band}]: {len(row)} values for {len(points)} control points")
         if row[0] <= 0 or any(b <= a for a, b in zip(row, row[1:])):

@@ -48,6 +48,7 @@ def check_pins(params, pins):
             raise ValueError(f"pin {name} = {value!r} is not an integer in {low}..{high}")
 
     integer("band", pins.band, 0, len(params.band_frequencies_hz) - 1)
+    loop.require_band(params, pins.band)
     integer("pump_code", pins.pump_code, 0, parameters.CODES - 1)
     integer("n_sel", pins.n_sel, 0, len(DIVIDE_RATIOS) - 1)
     integer("preset_sel", pins.preset_sel, 0, 3)
@@ -81,7 +82,7 @@ class Plant:
         self.r_delays_s = r_offsets + common
         self.v_delays_s = v_offsets + common
         self.curves = [loop.band_curve(params, band) for band in range(len(params.band_frequencies_hz))]
-        self.top_hz = max(max(row) for row in params.band_frequencies_hz)
+        self.top_hz = loop.top_frequency_hz(params)
 
         start_v = 0.5 * params.supply_v if vctrl_v is None else float(vctrl_v)
         self.state = loop.initial_state(start_v, start_v, 0.0, 0, 1.0, held=True)

@@ -160,7 +160,7 @@ def test_spur_of_the_typical_loop_rises_with_skew(typical):
 @pytest.mark.parametrize("error", [blocks.ngspice.SimulationError("ngspice reported 'timestep too small'"),
                                    blocks.FitError("band 3 does not rise with the control voltage")])
 def test_bench_exits_non_zero_when_a_run_or_fit_fails(monkeypatch, capsys, tmp_path, error):
-    def failing(ctx):
+    def failing(ctx, **options):
         raise error
 
     monkeypatch.setattr(blocks, "band_table", failing)

@@ -107,7 +107,7 @@ def test_bench_fails_without_the_ring(bench, monkeypatch):
 def test_bench_exits_nonzero_when_the_ring_run_fails(tmp_path, monkeypatch, capsys):
     def broken(ctx, params, log=print, ring=None):
         raise ngspice.SimulationError("kick run: too few rising edges")
-    monkeypatch.setattr(model_bench, "fit", lambda ctx: (parameters.load(TYPICAL), 0.35, [], None))
+    monkeypatch.setattr(model_bench, "fit", lambda ctx, **options: (parameters.load(TYPICAL), 0.35, [], None))
     monkeypatch.setattr(model_bench, "pulse_report", lambda pulses: None)
     monkeypatch.setattr(model_bench, "report", lambda params, hold: None)
     monkeypatch.setattr(model_bench, "noise_estimate", broken)
