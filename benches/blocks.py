@@ -67,10 +67,6 @@ RESET_STOP = 10.7e-9
 # (ff_cold, schematic, model bench reset_delay).
 RESET_MAX_STEP = 3e-12
 RESET_RANGE = (5e-12, 300e-12)   # a pulse outside this is no reset of this PFD
-# The first comparison of every PFD alone, which read 0.13 to 0.19 ps wider than the second at tt
-# (schematic, model bench reset_delay on e7b9b3e)
-RESET_FIRST_WINDOW = (1e-9, 5.3e-9)
-RESET_FIRST_STOP = 5.5e-9
 
 
 class FitError(ValueError):
@@ -533,9 +529,8 @@ def pulse_widths(time, wave, level, start, stop):
     return np.array(widths)
 
 
-def reset_delay_from(data, vdd, window=RESET_WINDOW, least=2):
-    """Mean UP and DN pulse width (s) of the four PFDs at zero phase error, each output with at
-    least least pulses in the window."""
+def reset_delay_from(data, vdd, window=RESET_WINDOW):
+    """Mean UP and DN pulse width (s) of the four PFDs at zero phase error."""
     time = data["time"]
     widths = []
     for side in ("up", "dn"):
@@ -544,7 +539,7 @@ def reset_delay_from(data, vdd, window=RESET_WINDOW, least=2):
             if column not in data:
                 raise ngspice.SimulationError(f"detector run has no column {column}")
             found = pulse_widths(time, data[column], vdd / 2, *window)
-            if found.size < least:
+            if found.size < 2:
                 raise ngspice.SimulationError(f"{side}{k} has {found.size} pulses in the window")
             if np.any((found < RESET_RANGE[0]) | (found > RESET_RANGE[1])):
                 raise ngspice.SimulationError(f"{side}{k} pulse of {found.max() * 1e12:.1f} ps is no reset")
@@ -552,21 +547,18 @@ def reset_delay_from(data, vdd, window=RESET_WINDOW, least=2):
     return float(np.mean(widths))
 
 
-def reset_delay(ctx, hold_v, first_only=False):
-    """PFD reset delay (s): the UP and DN pulse width at zero phase error, pump_logic and pumps as the load.
-
-    first_only reads the first comparison of every PFD in a run about half as long."""
+def reset_delay(ctx, hold_v):
+    """PFD reset delay (s): the UP and DN pulse width at zero phase error, pump_logic and pumps as the load."""
     name = "reset_delay"
     nodes = [f"{side}{k}" for side in ("up", "dn") for k in range(4)]
-    stop, window, least = (RESET_FIRST_STOP, RESET_FIRST_WINDOW, 1) if first_only else (RESET_STOP, RESET_WINDOW, 2)
-    control = clock_path.tran_control(stop, nodes, f"{name}.txt", RESET_MAX_STEP)
+    control = clock_path.tran_control(RESET_STOP, nodes, f"{name}.txt", RESET_MAX_STEP)
     (ctx.workdir / f"{name}.txt").unlink(missing_ok=True)
     ngspice.run(ctx, name, reset_body(ctx.vdd, hold_v), control)
     try:
         data = measure.load_wrdata(ctx.workdir / f"{name}.txt")
     except ValueError as error:
         raise ngspice.SimulationError(str(error)) from None
-    return reset_delay_from(data, ctx.vdd, window, least)
+    return reset_delay_from(data, ctx.vdd)
 
 
 # PULSE GAIN
@@ -779,9 +771,9 @@ def pulse_settled_states(found, nodes, count):
     return states
 
 
-def pulse_body(vdd, hold_v, code, x2, state, delays=PULSE_DELAYS, sense=False, method="trap"):
+def pulse_body(vdd, hold_v, code, x2, state, delays=PULSE_DELAYS, sense=False):
     stop = pulse_stop(delays)
-    lines = [f".options method={method}", "Vsupply vdd 0 {vdd}"]
+    lines = [".options method=trap", "Vsupply vdd 0 {vdd}"]
 
     # SOURCES
     lines += [f"Vref_r ref_r_src 0 {pulse_clock(False, stop)}", "Rref_r ref_r_src ref_r 100",
@@ -901,6 +893,35 @@ def dc_pump1_current(pumps, code, x2):
     return current * (pumps["pump1_x2_ratio"] if x2 else 1.0)
 
 
+def pulse_reset_control(vdd, index, phases=PULSE_PHASES):
+    """meas lines of the UP and DN pulse width of every PFD at its comparison in window index of a
+    double-sampling pulse run, and their names."""
+    start, _ = pulse_window(index)
+    lines, names = [], []
+    for side in ("up", "dn"):
+        for phase in phases:
+            name, node, level = f"reset_{side}{phase}", f"v({side}{phase})", vdd / 2
+            lines.append(f"meas tran {name} trig {node} val={level:.5f} rise=1 td={start:.6e} "
+                         f"targ {node} val={level:.5f} fall=1 td={start:.6e}")
+            names.append(name)
+    return "\n".join(lines), names
+
+
+def pulse_reset_delay(found, names):
+    """Mean of the pulse widths (s) that pulse_reset_control reads; a width outside RESET_RANGE raises."""
+    widths = []
+    for name in names:
+        if name not in found:
+            raise ngspice.SimulationError(f"pulse run has no {name}")
+        width = found[name]
+        if not RESET_RANGE[0] <= width <= RESET_RANGE[1]:
+            raise ngspice.SimulationError(f"{name} of {width * 1e12:.1f} ps is no reset")
+        widths.append(width)
+    if not widths:
+        raise ngspice.SimulationError("no reset pulse read")
+    return float(np.mean(widths))
+
+
 def pulse_gain_field(rows):
     """Parameters.pump1_pulse_gain from pulse_gain's rows: [code, x2, hold_v, ratio]."""
     return [[row["code"], row["x2"], row["hold_v"], row["ratio"]] for row in rows]
@@ -944,12 +965,11 @@ def pulse_states(ctx, holds_v, settings, sense=False):
     return pulse_settled_states(ngspice.measures(log, names), nodes, len(settings))
 
 
-def pulse_run(ctx, name, hold_v, code, x2, state, delays=PULSE_DELAYS, sense=False, extra="", max_step=None,
-              method="trap"):
+def pulse_run(ctx, name, hold_v, code, x2, state, delays=PULSE_DELAYS, sense=False, extra="", max_step=None):
     """Net charge per comparison (C) in each window of one pulse run; extra is added to its control,
     and max_step (s) defaults to the corner's PULSE_MAX_STEP."""
     control = pulse_control(PULSE_MAX_STEP[ctx.corner["process"]] if max_step is None else max_step, delays)
-    log = ngspice.run(ctx, name, pulse_body(ctx.vdd, hold_v, code, x2, state, delays, sense, method),
+    log = ngspice.run(ctx, name, pulse_body(ctx.vdd, hold_v, code, x2, state, delays, sense),
                       control + ("\n" + extra if extra else ""))
     found = ngspice.measures(log, pulse_measure_names(delays))
     return pulse_charges(found, hold_v, ctx.vdd, pulse_comparisons(x2), delays)

@@ -155,6 +155,30 @@ def pulse_settings(params):
     return [(code, x2) for x2 in (0, 1) for code in sorted(measured)]
 
 
+def pulse_runs(ctx, hold_v, settings, pumps):
+    """blocks.pulse_gain's rows over the gain windows alone, and the PFD reset delay (s).
+
+    The model takes nothing from the outer points of the curve. The reset delay is the UP and DN
+    pulse width of every PFD in the zero-delay window of the first double-sampling run, where R and
+    V come through identical paths, as in blocks.reset_delay."""
+    delays = blocks.PULSE_GAIN_DELAYS
+    settings = blocks.pulse_settings(settings)
+    states = blocks.pulse_states(ctx, [hold_v] * len(settings), settings)
+    probes, names = blocks.pulse_reset_control(ctx.vdd, delays.index(0.0))
+    rows, reset = [], None
+    for (code, x2), state in zip(settings, states):
+        name = f"pulse_code{code:02d}_x2{x2}"
+        extra = probes if x2 == 0 and reset is None else ""
+        charges = blocks.pulse_run(ctx, name, hold_v, code, x2, state, delays, extra=extra)
+        if extra:
+            log = (ctx.workdir / f"{name}.log").read_text(errors="replace")
+            reset = blocks.pulse_reset_delay(ngspice.measures(log, names), names)
+        rows.append(blocks.pulse_row(code, x2, hold_v, delays, charges, blocks.dc_pump1_current(pumps, code, x2)))
+    if reset is None:
+        raise blocks.FitError("no double-sampling pulse run to read the reset delay from")
+    return rows, reset
+
+
 def timed(function, *args):
     mark = time.monotonic()
     result = function(*args)
@@ -164,7 +188,7 @@ def timed(function, *args):
 def fit(ctx, log=print, every_band=False):
     """Every block run at the corner and the fitted Parameters, with the time each step took.
 
-    Returns the parameters, the hold voltage, the pulse rows of blocks.pulse_gain and the ring's
+    Returns the parameters, the hold voltage, the pulse rows of pulse_runs and the ring's
     phase noise at the trimmed lock point of N = 12. every_band measures all sixteen bands, which
     the logic bench's cases need, in place of those that the figures use."""
     (volts, table), ring_time = timed(ring_table, ctx, every_band, log)
@@ -172,24 +196,21 @@ def fit(ctx, log=print, every_band=False):
     hold = hold_voltage(ctx.vdd, volts, table)
 
     pumps, pump_time = timed(blocks.pump_currents, ctx, hold)
-    reset, reset_time = timed(blocks.reset_delay, ctx, hold, True)
     spacings, clock_time = timed(blocks.quad_spacings, ctx)
     log(f"pump_seconds = {pump_time:.1f}")
-    log(f"reset_seconds = {reset_time:.1f}")
     log(f"clock_seconds = {clock_time:.1f}")
 
-    # the trim needs only the band table, so the codes to measure in pulses come from the
-    # parameters before their pulse gain is known
-    params = blocks.fit_parameters(ctx.vdd, volts, table, pumps, reset, spacings, blocks.scaled_filter(ctx),
+    # The trim needs only the band table, so the codes to measure in pulses come from parameters
+    # fitted before the pulse runs, which then give the pulse gain and the reset delay
+    params = blocks.fit_parameters(ctx.vdd, volts, table, pumps, 0.0, spacings, blocks.scaled_filter(ctx),
                                    generator_note(ctx.name))
     band, vctrl, _ = linear.trim_point(params, NOISE_RATIO)
-    # the gain windows alone: the model takes nothing from the outer points of the curve
-    pulses, pulse_time = timed(blocks.pulse_gain, ctx, hold, pulse_settings(params), pumps, blocks.PULSE_GAIN_DELAYS)
+    (pulses, reset), pulse_time = timed(pulse_runs, ctx, hold, pulse_settings(params), pumps)
     ring, ring_noise_time = timed(ring_noise.ring_phase_noise, ctx, band, vctrl, RING_OFFSETS)
     log(f"pulse_seconds = {pulse_time:.1f}")
     log(f"ring_noise_seconds = {ring_noise_time:.1f}")
     (ctx.workdir / PULSE_FILE).write_text(json.dumps(pulses, indent=1) + "\n")
-    params = params.replace(pump1_pulse_gain=blocks.pulse_gain_field(pulses))
+    params = params.replace(pfd_reset_delay_s=reset, pump1_pulse_gain=blocks.pulse_gain_field(pulses))
     return params, hold, pulses, ring
 
 

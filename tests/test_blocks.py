@@ -662,13 +662,3 @@ def test_pulse_start_up_stops_on_other_failures_and_at_the_fallback_step(monkeyp
         blocks.pulse_states(start_up_context("ff"), [0.35], [(27, 0)])
     assert calls == ["pulse_startup", "pulse_startup"]
 
-
-def test_reset_delay_from_the_first_comparison_alone():
-    time, short = pulses(38e-12)
-    _, long = pulses(76e-12)
-    data = {"time": time, **{f"v({side}{k})": short for side in ("up", "dn") for k in range(4)}}
-    data["v(up3)"] = long
-    window = (0.5e-9, 3e-9)
-    with pytest.raises(ngspice.SimulationError, match="1 pulses"):
-        blocks.reset_delay_from(data, 0.7, window)
-    assert blocks.reset_delay_from(data, 0.7, window, 1) == pytest.approx((7 * 38e-12 + 76e-12) / 8, abs=0.2e-12)

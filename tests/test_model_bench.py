@@ -166,3 +166,92 @@ def test_bench_exits_non_zero_when_a_run_or_fit_fails(monkeypatch, capsys, tmp_p
     monkeypatch.setattr(blocks, "band_table", failing)
     assert model_bench.guarded(["--corner", "tt", "--workdir", str(tmp_path)]) == 1
     assert str(error) in capsys.readouterr().err
+
+
+# BANDS THE SEARCH VISITS
+
+def search_middles(centres):
+    return dict(enumerate(centres))
+
+
+def test_search_ends_where_the_logic_stops():
+    # sixteen bands 0.4 GHz apart from 7.0 GHz at the search level: 4.8 GHz is band 5.5 exactly, so
+    # band 5 (5.0 GHz) is the slowest that still reaches it
+    middle = search_middles([7.0e9 - 0.4e9 * band for band in range(16)])
+    ends, missing = model_bench.search_outcomes(middle, 4.8e9, margin=0.0)
+    assert ends == {5} and not missing
+    ends, _ = model_bench.search_outcomes(middle, 5.0e9, margin=0.0)
+    assert ends == {5}
+    ends, _ = model_bench.search_outcomes(middle, 5.01e9, margin=0.0)
+    assert ends == {4}
+
+
+def test_search_near_the_target_goes_both_ways():
+    middle = search_middles([7.0e9 - 0.4e9 * band for band in range(16)])
+    # band 5 at 5.0 GHz lies 1% over 4.95 GHz, inside a 2% margin, so the search may end on 4 or 5
+    ends, _ = model_bench.search_outcomes(middle, 4.95e9, margin=0.02)
+    assert ends == {4, 5}
+    ends, _ = model_bench.search_outcomes(middle, 4.95e9, margin=0.005)
+    assert ends == {5}
+
+
+def test_search_asks_for_the_trials_it_lacks():
+    ends, missing = model_bench.search_outcomes({}, 4.8e9)
+    assert ends == set() and missing == {8}
+    # band 8 too slow, so the next trial is band 4, and a fast band 4 asks for band 6
+    ends, missing = model_bench.search_outcomes({8: 3.5e9}, 4.8e9)
+    assert missing == {4}
+    ends, missing = model_bench.search_outcomes({8: 3.5e9, 4: 5.4e9}, 4.8e9)
+    assert missing == {6}
+
+
+def test_pick_neighbourhood_holds_the_pair_and_its_neighbours():
+    assert model_bench.pick_neighbourhood({5}) == {4, 5, 6, 7}
+    assert model_bench.pick_neighbourhood({0}) == {0, 1, 2}
+    # the logic picks from 14 and 15 when the search ends on 15
+    assert model_bench.pick_neighbourhood({15}) == {13, 14, 15}
+
+
+def test_ring_table_measures_the_search_and_the_picks(monkeypatch, tmp_path):
+    volts = np.array(blocks.CONTROL_SHARES) * VDD
+    centres = [7.0e9 - 0.4e9 * band for band in range(16)]
+    asked = []
+
+    def band_table(ctx, bands, name):
+        asked.append(list(bands))
+        return volts, np.array([[centres[band] + 6e9 * (v - 0.5 * VDD) for v in volts] for band in bands])
+
+    monkeypatch.setattr(blocks, "band_table", band_table)
+    ctx = types.SimpleNamespace(vdd=VDD, workdir=tmp_path)
+    _, table = model_bench.ring_table(ctx, log=lambda line: None)
+    measured = {band for band, row in enumerate(table) if row is not None}
+    # searches for 3.2, 4.0 and 4.8 GHz end on bands 9, 7 and 5, the first through trial 12, so
+    # bands 4 to 12 with band 0
+    assert measured == {0, 4, 5, 6, 7, 8, 9, 10, 11, 12}
+    assert asked[0] == [0, 8]
+    assert all(table[band] is None for band in (1, 2, 3, 13, 14, 15))
+    _, every = model_bench.ring_table(ctx, every_band=True, log=lambda line: None)
+    assert all(row is not None for row in every)
+
+
+# RESET DELAY FROM THE PULSE RUN
+
+def test_reset_probes_read_every_pfd_in_the_zero_window():
+    lines, names = blocks.pulse_reset_control(VDD, 1)
+    start, _ = blocks.pulse_window(1)
+    assert names == [f"reset_{side}{phase}" for side in ("up", "dn") for phase in ("0", "90", "180", "270")]
+    assert len(lines.splitlines()) == 8
+    assert all(f"td={start:.6e}" in line and "rise=1" in line and "fall=1" in line for line in lines.splitlines())
+
+
+def test_reset_delay_is_the_mean_width_and_refuses_a_stuck_pulse():
+    _, names = blocks.pulse_reset_control(VDD, 1)
+    found = {name: 38e-12 for name in names}
+    found["reset_dn90"] = 46e-12
+    assert blocks.pulse_reset_delay(found, names) == pytest.approx(39e-12)
+    found["reset_up0"] = 1.2e-9
+    with pytest.raises(blocks.ngspice.SimulationError, match="reset_up0"):
+        blocks.pulse_reset_delay(found, names)
+    del found["reset_up0"]
+    with pytest.raises(blocks.ngspice.SimulationError, match="no reset_up0"):
+        blocks.pulse_reset_delay(found, names)

@@ -1,6 +1,7 @@
 import json
 import pathlib
 
+import numpy as np
 import pytest
 
 from model import parameters
@@ -175,3 +176,48 @@ def test_garbled_pulse_rows(tmp_path, rows, match):
     data["pump1_pulse_gain"] = rows
     with pytest.raises(parameters.ParameterError, match=match):
         parameters.load(write(tmp_path, data))
+
+
+# BANDS NOT MEASURED
+
+def partial(params, kept):
+    return params.replace(band_frequencies_hz=[row if band in kept else None
+                                               for band, row in enumerate(params.band_frequencies_hz)])
+
+
+def test_a_band_not_measured_reads_back_as_none(tmp_path):
+    params = partial(parameters.load(TYPICAL), {0, 4, 5, 6, 8})
+    path = tmp_path / "partial.json"
+    parameters.save(params, path)
+    again = parameters.load(path)
+    assert again == params and again.band_frequencies_hz[1] is None
+    assert parameters.measured_bands(again) == [0, 4, 5, 6, 8]
+    data = typical_dict()
+    data["band_frequencies_hz"] = [None] * 16
+    with pytest.raises(parameters.ParameterError, match="no band was measured"):
+        parameters.from_dict(data)
+
+
+def test_a_band_not_measured_is_never_used():
+    from model import linear, loop, plant
+
+    full = parameters.load(TYPICAL)
+    target = 12 * full.reference_frequency_hz
+    chosen = linear.choose_band(full, target)
+    kept = {0, chosen - 1, chosen, chosen + 1}
+    params = partial(full, kept)
+    # the choice among the measured bands is the whole table's, and every other band refuses
+    assert linear.choose_band(params, target) == chosen
+    assert linear.band_step_hz(params, chosen) == pytest.approx(linear.band_step_hz(full, chosen))
+    missing = max(kept) + 1
+    for call in (lambda: linear.lock_voltage_v(params, missing, target),
+                 lambda: linear.gain_fit_hz_per_v(params, missing),
+                 lambda: linear.band_step_hz(params, missing - 1),
+                 lambda: loop.simulate(params, missing, 30, 1e-9, 0.35)):
+        with pytest.raises(ValueError, match=f"band {missing} was not measured"):
+            call()
+    pins = plant.Pins(band=missing, pump_code=30, pump_x2=0, pump2_en=1, pfd_en=(1, 1, 1, 1), n_sel=2,
+                      fb_reset=0, preset_en=0, preset_sel=0)
+    with pytest.raises(ValueError, match="not measured"):
+        plant.check_pins(params, pins)
+    assert np.isnan(loop.band_frequency_hz(params, missing, 0.35))
