@@ -44,7 +44,8 @@ START_STEP = 100e-12
 # CLOCK PATH RUNS
 # At 2 ps against 1 ps the slew read across the edges falls, and rj_pfd_ps rose 9% at ff_cold and
 # rj_feedback_divider_ps 6% at ss_hot (schematic, model bench). Those sources add 0.08 ps in
-# quadrature to about 1 ps, so the figure errs high by under 0.1% for half the run time.
+# quadrature to about 1 ps, so the figure errs high by under 0.1%, and the decks take a third
+# less time.
 REFERENCE_STEP = 2e-12
 FEEDBACK_STEP = 2e-12
 # The edges read are the first after these. In the tt run of 3178280 (schematic, model bench) the
@@ -363,29 +364,17 @@ def check_shunt(state, shunted_a, plain_a, floor_a=1e-7):
                                       f"{shunted_a:.6e} A in its operating point")
 
 
-def pump_state_noise(ctx, code, vctrl, state, start=None):
+def pump_state_noise(ctx, code, vctrl, state):
     """Frequencies, current noise density (A^2/Hz) into vctrl and the DC current (A, out of vctrl
-    positive) of one switch state, and the start-up levels that its operating point began from.
-
-    start holds another state's start-up levels. The bias and the mirrors do not depend on the
-    switches, so the operating point is first sought from them, and only where that fails does the
-    state run its own start-up."""
-    levels = None
-    if start is not None:
-        try:
-            levels, shunted, shunt = pump_shunted_levels(ctx, code, vctrl, state, start)
-        except ngspice.SimulationError:
-            levels = None
-    if levels is None:
-        start = pump_levels(ctx, code, vctrl, state)
-        levels, shunted, shunt = pump_shunted_levels(ctx, code, vctrl, state, start)
+    positive) of one switch state, each state in its own decks from its own start-up levels."""
+    levels, shunted, shunt = pump_shunted_levels(ctx, code, vctrl, state, pump_levels(ctx, code, vctrl, state))
     (ctx.workdir / f"pump_{state}.txt").unlink(missing_ok=True)
     log = ngspice.run(ctx, f"pump_noise_{state}", pump_body(ctx, code, vctrl, state, levels, shunt),
                       pump_control(state))
     current = ngspice.measures(log, ["pump_current"])["pump_current"]
     check_shunt(state, shunted, current)
     frequency, density = read_noise(ctx.workdir / f"pump_{state}.txt")
-    return frequency, density, current, start
+    return frequency, density, current
 
 
 def averaged_pump_noise(both_on, both_off, on_share, one_on=None, one_share=0.0):
@@ -412,9 +401,9 @@ def averaged_pump_noise(both_on, both_off, on_share, one_on=None, one_share=0.0)
 def pump_noise(ctx, code, vctrl, on_share, static_error_s=0.0):
     """Averaged current noise of the pumps into vctrl at the lock point, and the pump currents.
     static_error_s is the loop's static phase error, positive with V lagging, so UP stays on longer."""
-    spectra, currents, start = {}, {}, None
+    spectra, currents = {}, {}
     for state in PUMP_STATES:
-        frequency, density, currents[state], start = pump_state_noise(ctx, code, vctrl, state, start)
+        frequency, density, currents[state] = pump_state_noise(ctx, code, vctrl, state)
         spectra[state] = (frequency, density)
     up, down = currents["up_on"], -currents["dn_on"]
     if up <= 0 or down <= 0:

@@ -1,5 +1,4 @@
 import math
-import types
 
 import numpy as np
 import pytest
@@ -407,11 +406,11 @@ def test_shunt_check_passes_a_match_and_fails_either_way():
 
 
 def fake_states(monkeypatch, currents, lengths=None):
-    def state_noise(ctx, code, vctrl, state, start=None):
+    def state_noise(ctx, code, vctrl, state):
         size = (lengths or {}).get(state, 5)
         frequency = np.logspace(3, 10, size)
         level = {"both_on": 4e-23, "both_off": 1e-26, "up_on": 9e-23, "dn_on": 7e-23}[state]
-        return frequency, np.full(size, level), currents[state], start
+        return frequency, np.full(size, level), currents[state]
     monkeypatch.setattr(loop_noise, "pump_state_noise", state_noise)
 
 
@@ -434,38 +433,6 @@ def test_pump_noise_with_swapped_currents_or_sweeps_fails(monkeypatch):
     fake_states(monkeypatch, {"both_on": 1e-9, "both_off": -1e-10, "up_on": 30e-6, "dn_on": -28e-6}, {"dn_on": 6})
     with pytest.raises(loop_noise.ngspice.SimulationError, match="sweeps differ"):
         loop_noise.pump_noise(None, 33, 0.35, 0.03, 0.0)
-
-
-def test_pump_states_share_one_start_up_and_fall_back_to_their_own(monkeypatch, tmp_path):
-    starts, tried = [], []
-
-    def start_up(ctx, code, vctrl, state):
-        starts.append(state)
-        return {"vctrl": 0.35, "owner": state}
-
-    def operating_point(ctx, code, vctrl, state, levels):
-        tried.append((state, levels["owner"]))
-        if state == "dn_on" and levels["owner"] != "dn_on":
-            raise loop_noise.ngspice.SimulationError("no convergence")
-        return levels, 1e-6, 1e12
-
-    def noise_run(ctx, name, body, control):
-        (tmp_path / name).write_text("")
-        return "pump_current = 1.0e-06"
-
-    monkeypatch.setattr(loop_noise, "pump_levels", start_up)
-    monkeypatch.setattr(loop_noise, "pump_shunted_levels", operating_point)
-    monkeypatch.setattr(loop_noise, "pump_body", lambda *args: "")
-    monkeypatch.setattr(loop_noise.ngspice, "run", noise_run)
-    monkeypatch.setattr(loop_noise, "read_noise", lambda path: (np.logspace(3, 10, 5), np.full(5, 1e-24)))
-    ctx = types.SimpleNamespace(workdir=tmp_path)
-    start = None
-    for state in loop_noise.PUMP_STATES:
-        *_, start = loop_noise.pump_state_noise(ctx, 33, 0.35, state, start)
-    # the first state's start-up serves both_off and up_on, and dn_on runs its own after failing from it
-    assert starts == ["both_on", "dn_on"]
-    assert tried == [("both_on", "both_on"), ("both_off", "both_on"), ("up_on", "both_on"),
-                     ("dn_on", "both_on"), ("dn_on", "dn_on")]
 
 
 def test_levels_missing_a_node_fail(tmp_path):

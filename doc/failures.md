@@ -605,7 +605,7 @@ With detector_offset on the pulse gain's code and 4 ps steps, the offset at 0.5 
 
 ### Pulse runs at ff_cold stop above 2 ps steps
 
-A copy of the loop bench's pulse deck at ff_cold from the sign-off run of 3178280 (code 28, schematic) stopped with "timestep too small" on node ref_r at 4 ps steps, always within the first three reference edges: at 3.53 ns with trap, with trap and {wire_cap} on ref_r and ref_v, and with itl4=100, at 2.28 ns with trap and xmu=0.45, with reltol=2e-3 and with gear, and at 1.012 ns with gear at 8 ps. The step shrank to 5e-24 s, so Newton failed at every step size, as when a device model returns NaN. The pulse runs keep 2 ps at ff_cold.
+A copy of the loop bench's pulse deck at ff_cold from the sign-off run of 3178280 (code 28, schematic) stopped with "timestep too small" on node ref_r at 4 ps steps, always within the first three reference edges: at 3.53 ns with trap, with trap and {wire_cap} on ref_r and ref_v, and with itl4=100, at 2.28 ns with trap and xmu=0.45, with reltol=2e-3 and with gear, and at 1.012 ns with gear at 8 ps. The step shrank to 5e-24 s, so Newton failed at every step size, as when a device model returns NaN. The pulse runs keep 2 ps at ff_cold. The model bench's own pulse deck at ff_cold (code 29, gain windows alone, branch h-model) stopped the same way on ref_r with gear at 4 ps (2.28 ns) and at 3 ps (1.02 ns).
 
 ### Device vectors not found in the gm/ID deck
 
@@ -727,7 +727,9 @@ The leakage run at 100 ps steps read -0.07 nA against -0.20 nA at 50 ps at ss_ho
 
 ### Edge slews read low at 2 ps steps
 
-With the clock decks of the noise estimate at 2 ps steps, rj_pfd_ps rose from 0.0306 to 0.0333 ps at ff_cold and rj_feedback_divider_ps from 0.0338 to 0.0359 ps at ss_hot (model bench loop noise, schematic). The slew is read from the two samples about the crossing, and the edges are short against 2 ps. Both decks keep 1 ps and are shortened by their settle instead.
+With the clock decks of the noise estimate at 2 ps steps, rj_pfd_ps rose from 0.0306 to 0.0333 ps at ff_cold and rj_feedback_divider_ps from 0.0338 to 0.0359 ps at ss_hot (model bench loop noise, schematic). The slew is read from the two samples about the crossing, and the edges are short against 2 ps. Both decks kept 1 ps and were shortened by their settle instead.
+
+For the model bench's time both decks now take 2 ps after all. The error lowers the slew and so raises the jitter, and the clock path adds about 0.08 ps in quadrature to rj_ps of 1 to 2 ps. On branch h-model rj_clock_path_ps read 0.0800 against 0.0780 ps at tt and rj_ps 1.1805 against 1.1801 ps (model bench, tt, model with schematic .noise, an estimate), and the two decks took 33 s against 50 s.
 
 ### Ring noise bias point four orders high with a coarser free run
 
