@@ -731,6 +731,37 @@ With the clock decks of the noise estimate at 2 ps steps, rj_pfd_ps rose from 0.
 
 For the model bench's time both decks now take 2 ps after all. The error lowers the slew and so raises the jitter, and the clock path adds about 0.08 ps in quadrature to rj_ps of 1 to 2 ps. On branch h-model rj_clock_path_ps read 0.0800 against 0.0780 ps at tt and rj_ps 1.1805 against 1.1801 ps (model bench, tt, model with schematic .noise, an estimate), and the two decks took 33 s against 50 s.
 
+### Model bench over its time
+
+With every simulation in sequence, the model bench of e7b9b3e took 506 s of CPU at tt with the machine nearly idle and 813 s at ff_cold with it shared by five other runs (model bench alone, schematic). At tt the sixteen band ramps took 107 s, the two pulse runs 148 s, the ring noise 77 s (55 s of it the kicked run), the loop noise 68 s (50 s of it the two clock decks at 1 ps), the pump runs 42 s, the reset run 19 s, the logic in Icarus 18 s and the clock spacings 10 s. At ff_cold the pulse runs at 2 ps took 315 s.
+
+The bench now runs only what its figures use:
+
+- The band ramps follow the logic's search. Bands 0 and 8 run first, since the testbench holds band 0 while the logic is in reset and the search starts at band 8. Each further round runs the trial bands that the searches for N = 8, 10 and 12 ask for at 0.5 VDD, and a trial within 2% of its target is followed both ways, because 64 counts resolve 1.6%. Every band the search can end on then gets the pair that the logic picks from and the neighbours of that pair for the window edges. That is 9 bands at tt, 6 at ss_hot and 13 at ff_cold. A band not measured is null in fitted.json and the model refuses to use it. `make fit` still measures all sixteen, since the logic bench's cases need every band.
+- The pulse runs read the three gain windows alone. The outer points of the curve served only the record, and the gain windows open both plans, so the ratios stayed at 0.9102 and 0.9187 at tt and 0.8850 and 0.8627 at ff_cold.
+- The reset delay is read in the zero-delay window of the double-sampling pulse run, where R and V come through identical paths as in the reset run, which is gone. It read 39.29 against 39.05 ps at tt, 53.49 against 53.3 ps at ss_hot and 29.74 against 30.07 ps at ff_cold. The pulse run takes 4 ps steps at tt and ss_hot and 2 ps at ff_cold against the reset run's 3 ps (3 ps had read 30.02 against 29.79 ps at 2 ps at ff_cold). The reset delay enters the model's lock transient and static phase error, not its linear figures.
+- The clock decks of the noise estimate take 2 ps (the note on edge slews above).
+
+On branch h-model the bench took 405 s of CPU at tt, 426 s at ss_hot and 566 s at ff_cold, with the machine shared by five other benches (load 5 to 7 on 8 cores), and gave these figures (model bench alone, model fitted to the schematic blocks, random jitter an estimate):
+
+| Figure | tt, e7b9b3e | tt, h-model | ss_hot, e7b9b3e | ss_hot, h-model | ff_cold, e7b9b3e | ff_cold, h-model |
+|---|---|---|---|---|---|---|
+| bw_min_mhz | 14.64 | 14.64 | 12.90 | 12.90 | 14.58 | 14.58 |
+| bw_max_mhz | 15.00 | 15.00 | 14.08 | 14.08 | 15.38 | 15.38 |
+| pm_min_deg | 57.96 | 57.96 | 56.9 | 56.86 | 56.48 | 56.48 |
+| bw_edge_min_mhz | 14.54 | 14.54 | 11.44 | 11.44 | 14.23 | 14.23 |
+| bw_edge_max_mhz | 15.30 | 15.30 | 14.22 | 14.22 | 15.38 | 15.38 |
+| pm_edge_min_deg | 57.79 | 57.79 | 56.7 | 56.71 | 56.42 | 56.42 |
+| rj_ps | 1.1801 | 1.1805 | 1.70 | 1.6999 | 0.8902 | 0.8907 |
+| lock_time_us | 2.5744 | 2.5744 | 2.67 | 2.6694 | 2.4644 | 2.4644 |
+| mode_switch_locked | 1 | 1 | 1 | 1 | 1 | 1 |
+
+The e7b9b3e figures at ss_hot are those of the whole sign-off run, to its printed digits, and the others come from the runs above. We hold the cheaper bench to the same bandwidth, margin and lock time to their printed digits and rj_ps within 0.5%.
+
+The same kicked ring deck took 55 s with the machine idle and 67 to 88 s with it shared, so the shared runs overstate the bench's own time by up to 1.6 times. Even so it stays over the 5 minutes a corner that DR19 asks for. At ff_cold the two pulse runs and their start-up take 262 s, because the deck stops above 2 ps (the note on pulse runs at ff_cold above), and the kicked ring run takes 75 s. The pulse plan and its lead are shared with the loop bench, whose gain must stay the same, and fewer kicks read the ISF lower (24 kicks read its rms 2.1% low at tt), so neither was cut.
+
+We also started the operating points of the four pump noise states from the first state's start-up. They then needed gmin stepping of 2 to 4 s each, about as long as their own start-ups, so each state keeps its own.
+
 ### Ring noise bias point four orders high with a coarser free run
 
 With the ring's transients at 70 steps a period instead of 100, the .noise run at bias point 2 gave a flat 1e-20 V^2/Hz, four orders over its neighbours, and L(1 MHz) read -47.7 dBc/Hz against -86.1 dBc/Hz (model bench ring noise, tt, schematic). check_noise passes such a point. The ring noise keeps 100 steps a period, and no check yet compares a bias point with its neighbours.
