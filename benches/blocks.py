@@ -1036,8 +1036,9 @@ def quad_spacings(ctx):
 def fit_parameters(vdd, volts, table, pumps, reset_delay_s, spacings, filter_rcc, generator=""):
     """Parameters of the loop model from the block measurements.
 
-    volts (V) and table (Hz, one row a band, None for a band not measured) from band_table, pumps from pump_fit, reset_delay_s (s),
-    spacings (reference, feedback) in s, filter_rcc (R in Ohm, Cz and Cp in F) after their scales.
+    volts (V) and table (Hz, one row a band, None for a band not measured) from band_table, pumps
+    from pump_fit, reset_delay_s (s), spacings (reference, feedback) in s, filter_rcc (R in Ohm, Cz
+    and Cp in F) after their scales.
     """
     check_band_table(volts, table)
     reference, feedback = (list(map(float, side)) for side in spacings)
