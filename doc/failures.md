@@ -733,7 +733,7 @@ For the model bench's time both decks now take 2 ps after all. The error lowers 
 
 ### Model bench over its time
 
-With every simulation in sequence, the model bench of e7b9b3e took 506 s of CPU at tt with the machine nearly idle and 813 s at ff_cold with it shared by five other runs (model bench alone, schematic). At tt the sixteen band ramps took 107 s, the two pulse runs 148 s, the ring noise 77 s (55 s of it the kicked run), the loop noise 68 s (50 s of it the two clock decks at 1 ps), the pump runs 42 s, the reset run 19 s, the logic in Icarus 18 s and the clock spacings 10 s. At ff_cold the pulse runs at 2 ps took 315 s.
+With every simulation in sequence, the model bench of e7b9b3e took 506 s of CPU at tt with the machine nearly idle and 813 s at ff_cold with it shared (model bench alone, schematic). At tt the sixteen band ramps took 107 s, the two pulse runs 148 s, the ring noise 77 s (55 s of it the kicked run), the loop noise 68 s (50 s of it the two clock decks at 1 ps), the pump runs 42 s, the reset run 19 s, the logic in Icarus 18 s and the clock spacings 10 s. At ff_cold the pulse runs at 2 ps took 315 s.
 
 The bench now runs only what its figures use:
 
@@ -756,9 +756,11 @@ On branch h-model the bench took 405 s of CPU at tt, 426 s at ss_hot and 566 s a
 | lock_time_us | 2.5744 | 2.5744 | 2.67 | 2.6694 | 2.4644 | 2.4644 |
 | mode_switch_locked | 1 | 1 | 1 | 1 | 1 | 1 |
 
-The e7b9b3e figures at ss_hot are those of the whole sign-off run, to its printed digits, and the others come from the runs above. We hold the cheaper bench to the same bandwidth, margin and lock time to their printed digits and rj_ps within 0.5%.
+The ss_hot figures of e7b9b3e are the README's from the whole sign-off run, to their printed digits, because ss_hot was not run again on e7b9b3e. The others come from the runs above. We hold the cheaper bench to the same bandwidth, margin and lock time to their printed digits and rj_ps within 0.5%.
 
-The same kicked ring deck took 55 s with the machine idle and 67 to 88 s with it shared, so the shared runs overstate the bench's own time by up to 1.6 times. Even so it stays over the 5 minutes a corner that DR19 asks for. At ff_cold the two pulse runs and their start-up take 262 s, because the deck stops above 2 ps (the note on pulse runs at ff_cold above), and the kicked ring run takes 75 s. The pulse plan and its lead are shared with the loop bench, whose gain must stay the same, and fewer kicks read the ISF lower (24 kicks read its rms 2.1% low at tt), so neither was cut.
+The same kicked ring deck took 55 s with the machine idle and 67 to 88 s with it shared, so the shared runs overstate the bench's own time by up to 1.6 times. Even so it stays over the 5 minutes a corner that the design review asks for (DR19). At ff_cold the two pulse runs and their start-up take 262 s, because the deck stops above 2 ps (the note on pulse runs at ff_cold above), and the kicked ring run takes 75 s. The pulse plan and its lead are shared with the loop bench, whose gain must stay the same, and fewer kicks read the ISF lower (24 kicks read its rms 2.1% low at tt), so neither was cut.
+
+With tests/faults/pump_x2_gate_slip.patch applied to a clone of the branch, the bench read an x2 ratio of 1.00 and bw_min_mhz of 7.96 at tt (7.91 at the window edges) against the specification's 10 MHz, as in the faults stage of 6fdfd84, in 429 s (model bench, tt, schematic). The logic bench passed all 51 cases on the fitted files of the three corners in tests/cases.
 
 We also started the operating points of the four pump noise states from the first state's start-up. They then needed gmin stepping of 2 to 4 s each, about as long as their own start-ups, so each state keeps its own.
 
