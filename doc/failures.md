@@ -738,7 +738,7 @@ With every simulation in sequence, the model bench of e7b9b3e took 506 s of CPU 
 The bench now runs only what its figures use:
 
 - The band ramps follow the logic's search. Bands 0 and 8 run first, since the testbench holds band 0 while the logic is in reset and the search starts at band 8. Each further round runs the trial bands that the searches for N = 8, 10 and 12 ask for at 0.5 VDD, and a trial within 2% of its target is followed both ways, because 64 counts resolve 1.6%. Every band the search can end on then gets the pair that the logic picks from and the neighbours of that pair for the window edges. That is 9 bands at tt, 6 at ss_hot and 13 at ff_cold. A band not measured is null in fitted.json and the model refuses to use it. `make fit` still measures all sixteen, since the logic bench's cases need every band.
-- The pulse runs read the three gain windows alone. The outer points of the curve served only the record, and the gain windows open both plans, so the ratios stayed at 0.9102 and 0.9187 at tt and 0.8850 and 0.8627 at ff_cold.
+- The pulse runs read the three gain windows alone, as the loop bench does. The outer points out to 50 ps gave the record and a check that the charge rises with the delay beyond the gain windows, which no figure uses. The gain windows open both plans, so the ratios stayed at 0.9102 and 0.9187 at tt and 0.8850 and 0.8627 at ff_cold, and the charge must still rise over them.
 - The reset delay is read in the zero-delay window of the double-sampling pulse run, where R and V come through identical paths as in the reset run, which is gone. It read 39.29 against 39.05 ps at tt, 53.49 against 53.3 ps at ss_hot and 29.74 against 30.07 ps at ff_cold. The pulse run takes 4 ps steps at tt and ss_hot and 2 ps at ff_cold against the reset run's 3 ps (3 ps had read 30.02 against 29.79 ps at 2 ps at ff_cold). The reset delay enters the model's lock transient and static phase error, not its linear figures.
 - The clock decks of the noise estimate take 2 ps (the note on edge slews above).
 
