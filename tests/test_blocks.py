@@ -661,4 +661,3 @@ def test_pulse_start_up_stops_on_other_failures_and_at_the_fallback_step(monkeyp
     with pytest.raises(ngspice.SimulationError, match="too small"):
         blocks.pulse_states(start_up_context("ff"), [0.35], [(27, 0)])
     assert calls == ["pulse_startup", "pulse_startup"]
-
