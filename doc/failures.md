@@ -760,7 +760,7 @@ The ss_hot figures of e7b9b3e are the README's from the whole sign-off run, to t
 
 The same kicked ring deck took 55 s with the machine idle and 67 to 88 s with it shared, so the shared runs overstate the bench's own time by up to 1.6 times. Even so it stays over the 5 minutes a corner that the design review asks for (DR19). At ff_cold the two pulse runs and their start-up take 262 s, because the deck stops above 2 ps (the note on pulse runs at ff_cold above), and the kicked ring run takes 75 s. The pulse plan and its lead are shared with the loop bench, whose gain must stay the same, and fewer kicks read the ISF lower (24 kicks read its rms 2.1% low at tt), so neither was cut.
 
-With tests/faults/pump_x2_gate_slip.patch applied to a clone of the branch, the bench read an x2 ratio of 1.00 and bw_min_mhz of 7.96 at tt (7.91 at the window edges) against the specification's 10 MHz, as in the faults stage of 6fdfd84, in 429 s (model bench, tt, schematic). The logic bench passed all 51 cases on the fitted files of the three corners in tests/cases.
+With tests/faults/pump_x2_gate_slip.patch applied to a clone of the branch, the bench read an x2 ratio of 1.00 and bw_min_mhz of 7.96 at tt (7.91 at the window edges) against the specification's 10 MHz, as in the faults stage of 6fdfd84, in 429 s (model bench, tt, schematic). The logic bench passed all 51 cases on the fitted files of the three corners in tests/cases. `make fit CORNER=tt` on a clone measured all sixteen bands and gave the same figures in 491 s, and the logic bench passed all 51 cases with the file it wrote in place of fitted_tt.json (the committed fitted files were not rewritten).
 
 We also started the operating points of the four pump noise states from the first state's start-up. They then needed gmin stepping of 2 to 4 s each, about as long as their own start-ups, so each state keeps its own.
 
