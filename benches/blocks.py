@@ -1,6 +1,5 @@
 """Block measurements at the bench's corner, and their fit into the loop model's parameters."""
 
-import concurrent.futures
 import math
 import re
 
@@ -184,36 +183,41 @@ def read_band_ramp(path, vdd, volts):
     return table_from_cycles(levels, freqs, volts)
 
 
-def band_table(ctx, shares=CONTROL_SHARES, bands=osc.BANDS):
-    """Control voltages (V) and the frequency (Hz) of every band at each, one row a band.
+def band_table(ctx, shares=CONTROL_SHARES, bands=osc.BANDS, name="ring_bands"):
+    """Control voltages (V) and the frequency (Hz) of each band of bands at each, one row a band.
 
     One transient a band ramps vctrl through the ring's own 1 kOhm and filter capacitor from
     0.27 to 0.73 VDD over 15 to 22 cycles, and every cycle gives one point of the curve."""
     volts = np.array([share * ctx.vdd for share in shares])
     for band in bands:
         (ctx.workdir / f"ring_band{band:02d}.txt").unlink(missing_ok=True)
-    ngspice.run(ctx, "ring_bands", ramp_body(ctx), ramp_control(ctx, bands))
+    ngspice.run(ctx, name, ramp_body(ctx), ramp_control(ctx, bands))
     table = np.array([read_band_ramp(ctx.workdir / f"ring_band{band:02d}.txt", ctx.vdd, volts) for band in bands])
     check_band_table(volts, table, len(bands))
     return volts, table
 
 
 def check_band_table(volts, table, bands=len(osc.BANDS)):
-    """Fails unless every band has a finite, positive frequency at every control voltage, rising with it."""
+    """Fails unless every measured band has a finite, positive frequency at every control voltage,
+    rising with it, and is slower than the measured band before it. A row of None is a band not measured."""
     volts = np.asarray(volts, dtype=float)
-    table = np.asarray(table, dtype=float)
     if volts.ndim != 1 or volts.size < 2 or np.any(np.diff(volts) <= 0):
         raise FitError("control voltages must be two or more, rising")
-    if table.ndim != 2 or table.shape != (bands, volts.size):
-        raise FitError(f"band table is {table.shape}, expected {bands} bands of {volts.size} points")
-    if not np.all(np.isfinite(table)) or np.any(table <= 0):
-        raise FitError("band table holds a missing or non-positive frequency")
-    for band, row in enumerate(table):
+    if len(table) != bands:
+        raise FitError(f"band table has {len(table)} rows, expected {bands} bands")
+    rows = [(band, np.asarray(row, dtype=float)) for band, row in enumerate(table) if row is not None]
+    if not rows:
+        raise FitError("band table holds no measured band")
+    for band, row in rows:
+        if row.shape != volts.shape:
+            raise FitError(f"band {band} has {row.size} points, expected {volts.size}")
+        if not np.all(np.isfinite(row)) or np.any(row <= 0):
+            raise FitError("band table holds a missing or non-positive frequency")
         if np.any(np.diff(row) <= 0):
             raise FitError(f"band {band} does not rise with the control voltage")
-    for band in range(bands - 1):
-        if np.any(table[band + 1] >= table[band]):
-            raise FitError(f"band {band + 1} is not slower than band {band}")
+    for (faster, fast_row), (slower, slow_row) in zip(rows, rows[1:]):
+        if np.any(slow_row >= fast_row):
+            raise FitError(f"band {slower} is not slower than band {faster}")
 
 
 def mean_gain_hz_per_v(volts, row, low, high):
@@ -571,7 +575,6 @@ PULSE_GAIN_DELAYS = (-20e-12, 0.0, 20e-12)                # V against R
 PULSE_CURVE_DELAYS = (-50e-12, -5e-12, 5e-12, 50e-12)
 PULSE_DELAYS = PULSE_GAIN_DELAYS + PULSE_CURVE_DELAYS
 PULSE_CURVE_X2 = 0               # the outer points are read in double-sampling mode only
-PULSE_RUNS_AT_ONCE = 2
 PULSE_FIRST_EDGE = 1e-9
 PULSE_COMPARISON = 1.25e-9       # one reference edge to the next
 PULSE_RELEASE = 2e-9             # both quad_dividers leave reset together
@@ -890,6 +893,35 @@ def dc_pump1_current(pumps, code, x2):
     return current * (pumps["pump1_x2_ratio"] if x2 else 1.0)
 
 
+def pulse_reset_control(vdd, index, phases=PULSE_PHASES):
+    """meas lines of the UP and DN pulse width of every PFD at its comparison in window index of a
+    double-sampling pulse run, and their names."""
+    start, _ = pulse_window(index)
+    lines, names = [], []
+    for side in ("up", "dn"):
+        for phase in phases:
+            name, node, level = f"reset_{side}{phase}", f"v({side}{phase})", vdd / 2
+            lines.append(f"meas tran {name} trig {node} val={level:.5f} rise=1 td={start:.6e} "
+                         f"targ {node} val={level:.5f} fall=1 td={start:.6e}")
+            names.append(name)
+    return "\n".join(lines), names
+
+
+def pulse_reset_delay(found, names):
+    """Mean of the pulse widths (s) that pulse_reset_control reads; a width outside RESET_RANGE raises."""
+    widths = []
+    for name in names:
+        if name not in found:
+            raise ngspice.SimulationError(f"pulse run has no {name}")
+        width = found[name]
+        if not RESET_RANGE[0] <= width <= RESET_RANGE[1]:
+            raise ngspice.SimulationError(f"{name} of {width * 1e12:.1f} ps is no reset")
+        widths.append(width)
+    if not widths:
+        raise ngspice.SimulationError("no reset pulse read")
+    return float(np.mean(widths))
+
+
 def pulse_gain_field(rows):
     """Parameters.pump1_pulse_gain from pulse_gain's rows: [code, x2, hold_v, ratio]."""
     return [[row["code"], row["x2"], row["hold_v"], row["ratio"]] for row in rows]
@@ -963,9 +995,7 @@ def pulse_gain(ctx, hold_v, settings, pumps=None, delays=PULSE_DELAYS):
         charges = pulse_run(ctx, f"pulse_code{code:02d}_x2{x2}", hold_v, code, x2, state, plan)
         return pulse_row(code, x2, hold_v, plan, charges, dc_pump1_current(pumps, code, x2))
 
-    # every setting starts from its own state in its own deck, so the runs go side by side
-    with concurrent.futures.ThreadPoolExecutor(max_workers=PULSE_RUNS_AT_ONCE) as pool:
-        return list(pool.map(setting_row, settings, states))
+    return [setting_row(setting, state) for setting, state in zip(settings, states)]
 
 
 # QUADRATURE SPACINGS
@@ -1006,8 +1036,9 @@ def quad_spacings(ctx):
 def fit_parameters(vdd, volts, table, pumps, reset_delay_s, spacings, filter_rcc, generator=""):
     """Parameters of the loop model from the block measurements.
 
-    volts (V) and table (Hz, one row a band) from band_table, pumps from pump_fit, reset_delay_s (s),
-    spacings (reference, feedback) in s, filter_rcc (R in Ohm, Cz and Cp in F) after their scales.
+    volts (V) and table (Hz, one row a band, None for a band not measured) from band_table, pumps
+    from pump_fit, reset_delay_s (s), spacings (reference, feedback) in s, filter_rcc (R in Ohm, Cz
+    and Cp in F) after their scales.
     """
     check_band_table(volts, table)
     reference, feedback = (list(map(float, side)) for side in spacings)
@@ -1016,7 +1047,7 @@ def fit_parameters(vdd, volts, table, pumps, reset_delay_s, spacings, filter_rcc
         return parameters.Parameters(
             reference_frequency_hz=F_REF, divide_ratio=12, mode_code=2, supply_v=vdd,
             band_control_points_v=[float(v) for v in volts],
-            band_frequencies_hz=[[float(f) for f in row] for row in table],
+            band_frequencies_hz=[None if row is None else [float(f) for f in row] for row in table],
             pump_unit_current_a=pumps["pump_unit_current_a"],
             pump1_up_current_a=pumps["pump1_up_current_a"], pump1_dn_current_a=pumps["pump1_dn_current_a"],
             pump2_up_current_a=pumps["pump2_up_current_a"], pump2_dn_current_a=pumps["pump2_dn_current_a"],

@@ -42,10 +42,12 @@ START = 150e-9                   # bias_gen and the pump mirrors settled, as in 
 START_STEP = 100e-12
 
 # CLOCK PATH RUNS
-# Both decks keep 1 ps. At 2 ps the slew read across the edges fell, and rj_pfd_ps rose 9% at
-# ff_cold and rj_feedback_divider_ps 6% at ss_hot (schematic, model bench).
-REFERENCE_STEP = 1e-12
-FEEDBACK_STEP = 1e-12
+# At 2 ps against 1 ps the slew read across the edges falls, and rj_pfd_ps rose 9% at ff_cold and
+# rj_feedback_divider_ps 6% at ss_hot (schematic, model bench). Those sources add 0.08 ps in
+# quadrature to about 1 ps, so the figure errs high by under 0.1%, and the decks take a third
+# less time.
+REFERENCE_STEP = 2e-12
+FEEDBACK_STEP = 2e-12
 # The edges read are the first after these. In the tt run of 3178280 (schematic, model bench) the
 # reference chain read the R0 edge at 6.06 ns from a settle of 1.5 to 4 ns, and the pump 1 overlaps
 # came every 1.25 ns from 1.08 ns. The feedback chains read clk_fb at 3.81 ns and clk_out at 2.02 ns

@@ -1,7 +1,6 @@
 """Model bench: the blocks measured at the corner, the loop model fitted to them, and its figures after trim."""
 
 import argparse
-import concurrent.futures
 import itertools
 import json
 import math
@@ -14,6 +13,7 @@ from benches import blocks
 from benches import loop_noise
 from benches import measure
 from benches import ngspice
+from benches import osc
 from benches import ring_noise
 from model import case
 from model import linear
@@ -43,6 +43,15 @@ RING_OFFSETS = np.unique(np.concatenate([ring_noise.OFFSETS, [1e6]]))
 NOISE_FILE = "noise.json"
 PULSE_FILE = "pulse_gain.json"
 
+# RING BANDS
+# The sign-off run measures the bands that the logic's search can visit at N = 8, 10 and 12, each
+# pair it picks from and their neighbours for the window edges. The logic starts its search at
+# band 8, and the testbench holds band 0 while the logic is in reset.
+SEARCH_SHARE = 0.5           # of the supply, the preset level of the search
+SEARCH_MARGIN = 0.02         # both ways followed this near the target, since 64 counts resolve 1.6%
+RESET_BANDS = (0, 8)
+SEARCH_ROUNDS = 5
+
 # LOGIC
 LOGIC_CASES = "cold_start_every_n|mode_switch_while_locked"
 
@@ -56,7 +65,8 @@ def generator_note(corner):
 def hold_voltage(vdd, volts, table, reference_hz=blocks.F_REF):
     """Mean lock voltage (V) over N = 8, 10, 12, each in the band that linear.choose_band takes."""
     ends = [share * vdd for share in linear.GAIN_FIT_SHARES]
-    bottoms, tops = ([float(np.interp(level, volts, row)) for row in table] for level in ends)
+    bottoms, tops = ([None if row is None else float(np.interp(level, volts, row)) for row in table]
+                     for level in ends)
     locks = []
     for ratio in DIVIDE_RATIOS:
         target = ratio * reference_hz
@@ -66,6 +76,72 @@ def hold_voltage(vdd, volts, table, reference_hz=blocks.F_REF):
             raise blocks.FitError(str(error)) from None
         locks.append(float(np.interp(target, table[band], volts)))
     return float(np.mean(locks))
+
+
+def search_outcomes(middle, target, band=0, bit=3, margin=SEARCH_MARGIN):
+    """Bands on which the logic's binary search can end for one target, and the trial bands that
+    it needs and middle does not hold yet.
+
+    middle maps a band to its frequency (Hz) at the search level. The search keeps a band bit while
+    that band still reaches the target, from bit 3 down; a trial within margin of the target is
+    followed both ways, since the logic's count can fall either side."""
+    if bit < 0:
+        return {band}, set()
+    trial = band | (1 << bit)
+    if trial not in middle:
+        return set(), {trial}
+    ratio = middle[trial] / target
+    branches = [trial] * (ratio >= 1 - margin) + [band] * (ratio < 1 + margin)
+    ends, missing = set(), set()
+    for kept in branches:
+        found, needed = search_outcomes(middle, target, kept, bit - 1, margin)
+        ends |= found
+        missing |= needed
+    return ends, missing
+
+
+def pick_neighbourhood(ends, bands=len(osc.BANDS)):
+    """The pair that the logic picks from after each search end, and both neighbours of the pair."""
+    chosen = set()
+    for end in ends:
+        base = min(end, bands - 2)
+        chosen |= {band for band in range(base - 1, base + 3) if 0 <= band < bands}
+    return chosen
+
+
+def ring_table(ctx, every_band=False, log=print):
+    """Control voltages (V) and one row a band (Hz), None for a band that no figure uses.
+
+    The search is followed in rounds, each measuring the trial bands that the last one asked for."""
+    volts = np.array([share * ctx.vdd for share in blocks.CONTROL_SHARES])
+    rows = {}
+
+    def measure(bands, name):
+        new = sorted(set(bands) - set(rows))
+        if new:
+            _, table = blocks.band_table(ctx, bands=new, name=name)
+            rows.update(zip(new, table))
+
+    if every_band:
+        measure(osc.BANDS, "ring_bands")
+    else:
+        measure(RESET_BANDS, "ring_bands_0")
+        targets = [ratio * blocks.F_REF for ratio in DIVIDE_RATIOS]
+        for round_ in range(1, SEARCH_ROUNDS + 1):
+            middle = {band: float(np.interp(SEARCH_SHARE * ctx.vdd, volts, row)) for band, row in rows.items()}
+            outcomes = [search_outcomes(middle, target) for target in targets]
+            missing = set().union(*(needed for _, needed in outcomes))
+            if not missing:
+                break
+            measure(missing, f"ring_bands_{round_}")
+        else:
+            raise blocks.FitError(f"band search not followed to its end in {SEARCH_ROUNDS} rounds")
+        ends = set().union(*(found for found, _ in outcomes))
+        measure(pick_neighbourhood(ends), "ring_bands_pick")
+    log(f"ring_bands_measured = {len(rows)}")
+    table = [None if band not in rows else [float(f) for f in rows[band]] for band in osc.BANDS]
+    blocks.check_band_table(volts, table)
+    return volts, table
 
 
 def pulse_settings(params):
@@ -79,45 +155,62 @@ def pulse_settings(params):
     return [(code, x2) for x2 in (0, 1) for code in sorted(measured)]
 
 
+def pulse_runs(ctx, hold_v, settings, pumps):
+    """blocks.pulse_gain's rows over the gain windows alone, and the PFD reset delay (s).
+
+    The model takes nothing from the outer points of the curve. The reset delay is the UP and DN
+    pulse width of every PFD in the zero-delay window of the first double-sampling run, where R and
+    V come through identical paths, as in blocks.reset_delay."""
+    delays = blocks.PULSE_GAIN_DELAYS
+    settings = blocks.pulse_settings(settings)
+    states = blocks.pulse_states(ctx, [hold_v] * len(settings), settings)
+    probes, names = blocks.pulse_reset_control(ctx.vdd, delays.index(0.0))
+    rows, reset = [], None
+    for (code, x2), state in zip(settings, states):
+        name = f"pulse_code{code:02d}_x2{x2}"
+        extra = probes if x2 == 0 and reset is None else ""
+        charges = blocks.pulse_run(ctx, name, hold_v, code, x2, state, delays, extra=extra)
+        if extra:
+            log = (ctx.workdir / f"{name}.log").read_text(errors="replace")
+            reset = blocks.pulse_reset_delay(ngspice.measures(log, names), names)
+        rows.append(blocks.pulse_row(code, x2, hold_v, delays, charges, blocks.dc_pump1_current(pumps, code, x2)))
+    if reset is None:
+        raise blocks.FitError("no double-sampling pulse run to read the reset delay from")
+    return rows, reset
+
+
 def timed(function, *args):
     mark = time.monotonic()
     result = function(*args)
     return result, time.monotonic() - mark
 
 
-def fit(ctx, log=print):
+def fit(ctx, log=print, every_band=False):
     """Every block run at the corner and the fitted Parameters, with the time each step took.
 
-    Returns the parameters, the hold voltage, the pulse rows of blocks.pulse_gain and the ring's
-    phase noise at the trimmed lock point of N = 12."""
-    (volts, table), ring_time = timed(blocks.band_table, ctx)
+    Returns the parameters, the hold voltage, the pulse rows of pulse_runs and the ring's
+    phase noise at the trimmed lock point of N = 12. every_band measures all sixteen bands, which
+    the logic bench's cases need, in place of those that the figures use."""
+    (volts, table), ring_time = timed(ring_table, ctx, every_band, log)
     log(f"ring_seconds = {ring_time:.1f}")
     hold = hold_voltage(ctx.vdd, volts, table)
 
-    # The pump, reset and clock runs need only the hold, and the ring noise runs only the trimmed
-    # band and lock voltage, so each group runs side by side in its own decks
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        runs = [pool.submit(timed, blocks.pump_currents, ctx, hold),
-                pool.submit(timed, blocks.reset_delay, ctx, hold),
-                pool.submit(timed, blocks.quad_spacings, ctx)]
-        (pumps, pump_time), (reset, reset_time), (spacings, clock_time) = (run.result() for run in runs)
+    pumps, pump_time = timed(blocks.pump_currents, ctx, hold)
+    spacings, clock_time = timed(blocks.quad_spacings, ctx)
     log(f"pump_seconds = {pump_time:.1f}")
-    log(f"reset_seconds = {reset_time:.1f}")
     log(f"clock_seconds = {clock_time:.1f}")
 
-    # the trim needs only the band table, so the codes to measure in pulses come from the
-    # parameters before their pulse gain is known
-    params = blocks.fit_parameters(ctx.vdd, volts, table, pumps, reset, spacings, blocks.scaled_filter(ctx),
+    # The trim needs only the band table, so the codes to measure in pulses come from parameters
+    # fitted before the pulse runs, which then give the pulse gain and the reset delay
+    params = blocks.fit_parameters(ctx.vdd, volts, table, pumps, 0.0, spacings, blocks.scaled_filter(ctx),
                                    generator_note(ctx.name))
     band, vctrl, _ = linear.trim_point(params, NOISE_RATIO)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
-        ring_run = side.submit(timed, ring_noise.ring_phase_noise, ctx, band, vctrl, RING_OFFSETS)
-        pulses, pulse_time = timed(blocks.pulse_gain, ctx, hold, pulse_settings(params), pumps)
-        ring, ring_noise_time = ring_run.result()
+    (pulses, reset), pulse_time = timed(pulse_runs, ctx, hold, pulse_settings(params), pumps)
+    ring, ring_noise_time = timed(ring_noise.ring_phase_noise, ctx, band, vctrl, RING_OFFSETS)
     log(f"pulse_seconds = {pulse_time:.1f}")
     log(f"ring_noise_seconds = {ring_noise_time:.1f}")
     (ctx.workdir / PULSE_FILE).write_text(json.dumps(pulses, indent=1) + "\n")
-    params = params.replace(pump1_pulse_gain=blocks.pulse_gain_field(pulses))
+    params = params.replace(pfd_reset_delay_s=reset, pump1_pulse_gain=blocks.pulse_gain_field(pulses))
     return params, hold, pulses, ring
 
 
@@ -487,22 +580,19 @@ def logic_report(rows, out=print):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(add_help=False)
-    parser.add_argument("--fit-out", help="also write the fitted parameter file here")
+    parser.add_argument("--fit-out", help="also write the fitted parameter file here, with every band measured")
     args, rest = parser.parse_known_args(argv)
     started = time.monotonic()
     ctx = ngspice.from_environment(blocks.CELLS, __file__, rest)
 
-    params, hold, pulses, ring = fit(ctx)
+    params, hold, pulses, ring = fit(ctx, every_band=args.fit_out is not None)
     fitted = ctx.workdir / "fitted.json"
     parameters.save(params, fitted)
     if args.fit_out:
         parameters.save(params, args.fit_out)
 
-    # the logic runs in its own simulator process beside the noise runs
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
-        logic = side.submit(timed, logic_runs, ctx, fitted)
-        noise = noise_estimate(ctx, params, ring=ring)
-        rows, logic_time = logic.result()
+    noise = noise_estimate(ctx, params, ring=ring)
+    rows, logic_time = timed(logic_runs, ctx, fitted)
     print(f"logic_seconds = {logic_time:.1f}")
     pulse_report(pulses)
     trims = logic_report(rows)

@@ -647,7 +647,7 @@ With detector_offset on the pulse gain's code and 4 ps steps, the offset at 0.5 
 
 ### Pulse runs at ff_cold stop above 2 ps steps
 
-A copy of the loop bench's pulse deck at ff_cold from the sign-off run of 3178280 (code 28, schematic) stopped with "timestep too small" on node ref_r at 4 ps steps, always within the first three reference edges: at 3.53 ns with trap, with trap and {wire_cap} on ref_r and ref_v, and with itl4=100, at 2.28 ns with trap and xmu=0.45, with reltol=2e-3 and with gear, and at 1.012 ns with gear at 8 ps. The step shrank to 5e-24 s, so Newton failed at every step size, as when a device model returns NaN. The pulse runs keep 2 ps at ff_cold.
+A copy of the loop bench's pulse deck at ff_cold from the sign-off run of 3178280 (code 28, schematic) stopped with "timestep too small" on node ref_r at 4 ps steps, always within the first three reference edges: at 3.53 ns with trap, with trap and {wire_cap} on ref_r and ref_v, and with itl4=100, at 2.28 ns with trap and xmu=0.45, with reltol=2e-3 and with gear, and at 1.012 ns with gear at 8 ps. The step shrank to 5e-24 s, so Newton failed at every step size, as when a device model returns NaN. The pulse runs keep 2 ps at ff_cold. The model bench's own pulse deck at ff_cold (code 29, gain windows alone, branch h-model) stopped the same way on ref_r with gear at 4 ps (2.28 ns) and at 3 ps (1.02 ns).
 
 ### Device vectors not found in the gm/ID deck
 
@@ -769,7 +769,42 @@ The leakage run at 100 ps steps read -0.07 nA against -0.20 nA at 50 ps at ss_ho
 
 ### Edge slews read low at 2 ps steps
 
-With the clock decks of the noise estimate at 2 ps steps, rj_pfd_ps rose from 0.0306 to 0.0333 ps at ff_cold and rj_feedback_divider_ps from 0.0338 to 0.0359 ps at ss_hot (model bench loop noise, schematic). The slew is read from the two samples about the crossing, and the edges are short against 2 ps. Both decks keep 1 ps and are shortened by their settle instead.
+With the clock decks of the noise estimate at 2 ps steps, rj_pfd_ps rose from 0.0306 to 0.0333 ps at ff_cold and rj_feedback_divider_ps from 0.0338 to 0.0359 ps at ss_hot (model bench loop noise, schematic). The slew is read from the two samples about the crossing, and the edges are short against 2 ps. Both decks kept 1 ps and were shortened by their settle instead.
+
+For the model bench's time both decks now take 2 ps after all. The error lowers the slew and so raises the jitter, and the clock path adds about 0.08 ps in quadrature to rj_ps of 1 to 2 ps. On branch h-model rj_clock_path_ps read 0.0800 against 0.0780 ps at tt and rj_ps 1.1805 against 1.1801 ps (model bench, tt, model with schematic .noise, an estimate), and the two decks took 33 s against 50 s.
+
+### Model bench over its time
+
+With every simulation in sequence, the model bench of e7b9b3e took 506 s of CPU at tt with the machine nearly idle and 813 s at ff_cold with it shared (model bench alone, schematic). At tt the sixteen band ramps took 107 s, the two pulse runs 148 s, the ring noise 77 s (55 s of it the kicked run), the loop noise 68 s (50 s of it the two clock decks at 1 ps), the pump runs 42 s, the reset run 19 s, the logic in Icarus 18 s and the clock spacings 10 s. At ff_cold the pulse runs at 2 ps took 315 s.
+
+The bench now runs only what its figures use:
+
+- The band ramps follow the logic's search. Bands 0 and 8 run first, since the testbench holds band 0 while the logic is in reset and the search starts at band 8. Each further round runs the trial bands that the searches for N = 8, 10 and 12 ask for at 0.5 VDD, and a trial within 2% of its target is followed both ways, because 64 counts resolve 1.6%. Every band the search can end on then gets the pair that the logic picks from and the neighbours of that pair for the window edges. That is 9 bands at tt, 6 at ss_hot and 13 at ff_cold. A band not measured is null in fitted.json and the model refuses to use it. `make fit` still measures all sixteen, since the logic bench's cases need every band.
+- The pulse runs read the three gain windows alone, as the loop bench does. The outer points out to 50 ps gave the record and a check that the charge rises with the delay beyond the gain windows, which no figure uses. The gain windows open both plans, so the ratios stayed at 0.9102 and 0.9187 at tt and 0.8850 and 0.8627 at ff_cold, and the charge must still rise over them.
+- The reset delay is read in the zero-delay window of the double-sampling pulse run, where R and V come through identical paths as in the reset run, which is gone. It read 39.29 against 39.05 ps at tt, 53.49 against 53.3 ps at ss_hot and 29.74 against 30.07 ps at ff_cold. The pulse run takes 4 ps steps at tt and ss_hot and 2 ps at ff_cold against the reset run's 3 ps (3 ps had read 30.02 against 29.79 ps at 2 ps at ff_cold). The reset delay enters the model's lock transient and static phase error, not its linear figures.
+- The clock decks of the noise estimate take 2 ps (the note on edge slews above).
+
+On branch h-model the bench took 405 s of CPU at tt, 426 s at ss_hot and 566 s at ff_cold, with the machine shared by five other benches (load 5 to 7 on 8 cores), and gave these figures (model bench alone, model fitted to the schematic blocks, random jitter an estimate):
+
+| Figure | tt, e7b9b3e | tt, h-model | ss_hot, e7b9b3e | ss_hot, h-model | ff_cold, e7b9b3e | ff_cold, h-model |
+|---|---|---|---|---|---|---|
+| bw_min_mhz | 14.64 | 14.64 | 12.90 | 12.90 | 14.58 | 14.58 |
+| bw_max_mhz | 15.00 | 15.00 | 14.08 | 14.08 | 15.38 | 15.38 |
+| pm_min_deg | 57.96 | 57.96 | 56.9 | 56.86 | 56.48 | 56.48 |
+| bw_edge_min_mhz | 14.54 | 14.54 | 11.44 | 11.44 | 14.23 | 14.23 |
+| bw_edge_max_mhz | 15.30 | 15.30 | 14.22 | 14.22 | 15.38 | 15.38 |
+| pm_edge_min_deg | 57.79 | 57.79 | 56.7 | 56.71 | 56.42 | 56.42 |
+| rj_ps | 1.1801 | 1.1805 | 1.70 | 1.6999 | 0.8902 | 0.8907 |
+| lock_time_us | 2.5744 | 2.5744 | 2.67 | 2.6694 | 2.4644 | 2.4644 |
+| mode_switch_locked | 1 | 1 | 1 | 1 | 1 | 1 |
+
+The ss_hot figures of e7b9b3e are the README's from the whole sign-off run, to their printed digits, because ss_hot was not run again on e7b9b3e. The others come from the runs above. We hold the cheaper bench to the same bandwidth, margin and lock time to their printed digits and rj_ps within 0.5%.
+
+The same kicked ring deck took 55 s with the machine idle and 67 to 88 s with it shared, so the shared runs overstate the bench's own time by up to 1.6 times. Even so it stays over the 5 minutes a corner that the design review asks for (DR19). At ff_cold the two pulse runs and their start-up take 262 s, because the deck stops above 2 ps (the note on pulse runs at ff_cold above), and the kicked ring run takes 75 s. The pulse plan and its lead are shared with the loop bench, whose gain must stay the same, and fewer kicks read the ISF lower (24 kicks read its rms 2.1% low at tt), so neither was cut.
+
+With tests/faults/pump_x2_gate_slip.patch applied to a clone of the branch, the bench read an x2 ratio of 1.00 and bw_min_mhz of 7.96 at tt (7.91 at the window edges) against the specification's 10 MHz, as in the faults stage of 6fdfd84, in 429 s (model bench, tt, schematic). The logic bench passed all 51 cases on the fitted files of the three corners in tests/cases. `make fit CORNER=tt` on a clone measured all sixteen bands and gave the same figures in 491 s, and the logic bench passed all 51 cases with the file it wrote in place of fitted_tt.json (the committed fitted files were not rewritten).
+
+We also started the operating points of the four pump noise states from the first state's start-up. They then needed gmin stepping of 2 to 4 s each, about as long as their own start-ups, so each state keeps its own.
 
 ### Ring noise bias point four orders high with a coarser free run
 
