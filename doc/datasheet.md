@@ -239,7 +239,7 @@ sets there (code = 3387 over the count difference of its gain fit, which is code
 N = 10 and 0.7 V) are the ones the bandwidth rows use. The detector gain is the pumps' pulse gain: the net charge per comparison against phase
 error from pulse trains of the PFDs and both pumps at the lock voltage, read as the slope over
 the loop bench's own windows (-20, 0 and +20 ps, in that order) at the trimmed code of each x2
-state, with the curve out to 50 ps kept for the record. Bandwidth and phase margin are the
+state. Bandwidth and phase margin are the
 worst over N = 8, 10 and 12 in both modes, at the natural lock point and with the lock point moved
 half a band step either way to the edges of the window the band search can leave. Every case locks
 after a 500 ps step in the model. The spur estimate holds each divider's spacings 10 ps off in the

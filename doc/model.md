@@ -121,13 +121,12 @@ comparison is the hold source's charge plus the change of charge on Cz and Cp.
 
 The charge of a window depends on the windows before it, because about a tenth of the recent net
 charge comes back through the pump's dump node (doc/failures.md, charge_pump). The gain is therefore
-read with one plan in every bench. Each run delays V against R by -20, 0 and +20 ps first, after a
-lead at -20 ps, and the least-squares slope over those three windows alone is the pulse current. In
-double-sampling mode the same run goes on to -50, -5, +5 and +50 ps for the record and the
-linearity, and the curve over all seven delays must rise at every step. Conventional mode reads the
-three gain windows alone. The loop bench runs exactly the three gain windows, so at the same code and
-hold both benches print the same gain. The rows of pulse_gain.json carry the whole curve and the
-delays that set the gain.
+read with one plan in every bench. Each run delays V against R by -20, 0 and +20 ps, after a
+lead at -20 ps, and the least-squares slope over those three windows is the pulse current. The
+model bench and the loop bench run exactly these windows, so at the same code and hold both print
+the same gain. The rows of pulse_gain.json carry the windows and the delays that set the gain. The
+curve out to -50 and +50 ps was read in earlier runs for the linearity (below) and is no longer run,
+since it served the record only.
 
 The gain windows stand for the loop while it corrects a phase step. In the sign-off run of 3178280
 (schematic) the loop bench's transistor run corrected at 0.894 and 0.774 of four DC pulses at tt and
@@ -278,11 +277,11 @@ at its corner through benches/blocks.py and fits the parameter file from them:
 
 | Parameter | Measurement |
 |---|---|
-| band table | every band on the transistor ring with bias_gen, feedback_divider and out_buffer as its loads; one transient a band ramps vctrl through the deck's 1 kOhm and 0.29 pF from 0.27 to 0.73 VDD over 15 to 22 cycles and holds it there for 1 ns, every cycle gives a frequency at its mean vctrl, and a parabola through the six nearest cycles gives each of nine levels from 0.30 to 0.70 VDD |
+| band table | the bands that the logic's band search can visit for N = 8, 10 and 12, the pair it picks from and their neighbours (every band for `make fit`), on the transistor ring with bias_gen, feedback_divider and out_buffer as its loads; one transient a band ramps vctrl through the deck's 1 kOhm and 0.29 pF from 0.27 to 0.73 VDD over 15 to 22 cycles and holds it there for 1 ns, every cycle gives a frequency at its mean vctrl, and a parabola through the six nearest cycles gives each of nine levels from 0.30 to 0.70 VDD |
 | pump currents | both pumps with pump_logic and bias_gen into vctrl held through 100 Ohm at the mean lock voltage of N = 8, 10 and 12; one transient for UP and one for DN (Gear) holds code 33 with x2 until 150 ns, when the reference holds have settled, then steps the code downwards through 63, 56, 48 and every eighth code to 8, then 0, with 3 ns edges and 30 ns steps. Each read is the mean over the last 2 ns of its step and must lie within 0.5% (and 20 nA) of the 2 ns before it. A code between two of them is interpolated, and code 33, measured whole, must match that within 5%. The steered pumps do not add up from single bits (code 15 was 7% off its bits at tt), so bits are not used |
 | pump1_x2_ratio | pump 1 at code 33 with x2, over its current without |
 | vctrl_leakage_a | both pumps off for 30 ns from 200 ns, with loop_filter on vctrl and its Cz started at the held level; the current still charging Cz is taken out, with Cz fitted from how the current follows dVcz/dt over the last 20 ns, since the preset switches add about 0.25% to it |
-| pfd_reset_delay_s | the UP and DN pulse width of the four PFDs at zero phase error, two identical reference paths driving them, pump_logic and both pumps as the load |
+| pfd_reset_delay_s | the UP and DN pulse width of the four PFDs in the zero-delay window of the double-sampling pulse run, where two identical reference paths drive them, with pump_logic and both pumps as the load |
 | quadrature spacings | the clock path of the quad_skew bench without mismatch, feedback divider at 3.2 GHz |
 | filter | loop_filter's R, Cz and Cp after res_scale and cap_scale |
 
