@@ -16,6 +16,9 @@ BOTTOM, TOP = osc.ENDS
 # than that, so a candidate that drifts further still measures, and a slower one fails a measure.
 MOVED_MARGIN = 1.6
 PREDICT_MARGIN = 1.3
+# The outer bands' runs are sized for a candidate ring up to 1.5 times slower than the osc bench's
+# guess, since a slower ring fails a measure.
+OUTER_SLACK = 1.5
 
 
 # SUPPLY MOVED
@@ -95,8 +98,8 @@ def band_ends(ctx, name, bands, expected=None, temp=None, margin=PREDICT_MARGIN)
     for level, index, tag in ((BOTTOM, 0, "bottom"), (TOP, 1, "top")):
         points = [(band, level) for band in bands]
         if expected is None:
-            periods = None if index == 0 else {
-                (band, level): osc.KNOWN_MARGIN / (ends[band][0] * 1e9) for band in bands}
+            periods = {(band, level): OUTER_SLACK * osc.period_guess(ctx, band) if index == 0
+                       else osc.KNOWN_MARGIN / (ends[band][0] * 1e9) for band in bands}
             rise = 1.0 if index == 0 else osc.TOP_RISE
         else:
             periods = {(band, level): margin / (expected[band][index] * 1e9) for band in bands}
@@ -175,12 +178,56 @@ def report(chosen, rooms):
     return lines
 
 
+# OSC FIGURES, ONE RUN AT A TIME
+def osc_sweep(ctx):
+    """osc.sweep with its slope decks run one after the other."""
+    table = osc.frequencies(ctx, "osc_bottom", [(band, BOTTOM) for band in osc.BANDS])
+    periods = {(band, TOP): osc.KNOWN_MARGIN / (table[band, BOTTOM] * 1e9) for band in osc.BANDS}
+    table.update(osc.frequencies(ctx, "osc_top", list(periods), periods=periods, rise=osc.TOP_RISE))
+    near = [band for band in osc.BANDS if osc.touches_target((table[band, BOTTOM], table[band, TOP]))]
+    periods = {}
+    for band in near:
+        for level in osc.LEVELS[1:-1]:
+            share = (level - BOTTOM) / (TOP - BOTTOM)
+            expected = table[band, BOTTOM] + share * (table[band, TOP] - table[band, BOTTOM])
+            periods[band, level] = osc.KNOWN_MARGIN / (expected * 1e9)
+    points = list(periods)
+    middle = len(points) // 2
+    for tag, half in (("a", points[:middle]), ("b", points[middle:])):
+        if half:
+            table.update(osc.frequencies(ctx, f"osc_slope_{tag}", half, periods=periods))
+    return table
+
+
+def osc_figures(ctx):
+    """The osc bench's figures from the same decks, with no two simulations at once."""
+    table = osc_sweep(ctx)
+    osc.write_table(table, ctx.workdir / "tuning.csv")
+    result = osc.figures(table, ctx.vdd)
+    bands, ends, rooms, least = osc.tracking_run(ctx, table)
+    osc.write_tracking(bands, ends, rooms, ctx.workdir / "tracking.csv")
+    result["tracking_margin_min_pct"] = least
+    result["start_min"] = osc.start_check(ctx)
+    for target, band in bands.items():
+        share = 0.5
+        result[f"band_{target:g}ghz"] = band
+        if target == osc.TARGET_HIGH:
+            gain = (table[band, 0.55] - table[band, 0.45]) / (0.1 * ctx.vdd)
+            result["gain_4g8_ghz_per_v"] = gain
+            result["band_4g8_middle_ghz"] = table[band, share]
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--ring", help="another ring_vco netlist in place of spice/ring_vco.sp")
     parser.add_argument("--tag", default="")
+    parser.add_argument("--osc", action="store_true", help="the osc bench's figures in place of the drift")
+    parser.add_argument("--slower", type=float, default=1.0,
+                        help="osc's fastest-period guess times this, for a ring slower than the landed one")
     args = parser.parse_args(argv)
+    osc.FASTEST_PERIOD = {process: args.slower * period for process, period in osc.FASTEST_PERIOD.items()}
     workdir = ngspice.ROOT / "build" / "dev" / "drift_dev" / f"{args.corner}{args.tag}"
     ctx = ngspice.from_environment(CELLS, __file__, ["--corner", args.corner, "--workdir", str(workdir)])
     if args.ring:
@@ -190,6 +237,11 @@ def main(argv=None):
             raise ngspice.SimulationError("the cell netlist does not hold spice/ring_vco.sp")
         ctx.netlist.write_text(text.replace(landed, open(args.ring).read()))
     start = time.time()
+    if args.osc:
+        for name, value in osc_figures(ctx).items():
+            print(f"{name} = {value:.4g}")
+        print(f"wall time = {time.time() - start:.0f} s")
+        return 0
     chosen, rooms = drift_rooms(ctx)
     lines = report(chosen, rooms)
     lines.append(f"wall time = {time.time() - start:.0f} s")

@@ -5,6 +5,7 @@ import numpy as np
 
 from benches import ngspice
 from benches import osc
+from benches import ring_noise
 from benches.clock_path import crossings, dc_pin, load_table, window
 
 CELLS = ["ring_vco", "bias_gen", "feedback_divider", "out_buffer"]
@@ -204,7 +205,10 @@ def main(argv=None):
     parser.add_argument("--ring", help="another ring_vco netlist in place of spice/ring_vco.sp")
     parser.add_argument("--tag", default="")
     parser.add_argument("--buffer", help="band:share points for the output buffer, e.g. 0:0.5,1:0.65")
+    parser.add_argument("--slower", type=float, default=1.0,
+                        help="osc's fastest-period guess times this, for a ring slower than the landed one")
     args = parser.parse_args(argv)
+    osc.FASTEST_PERIOD = {process: args.slower * period for process, period in osc.FASTEST_PERIOD.items()}
     workdir = ngspice.ROOT / "build" / "dev" / "ring_dev" / f"{args.corner}_k{args.scale or 'default'}{args.tag}"
     ctx = ngspice.from_environment(CELLS, __file__, ["--corner", args.corner, "--workdir", str(workdir)])
     if args.ring:
@@ -226,6 +230,18 @@ def main(argv=None):
             figures[f"b{band}"] = (round(low, 3), round(middle, 3), round(high, 3),
                                    f"span {100 * (high - low) / low:.1f}%",
                                    f"lower half {2 * (middle - low) / (high - low):.3f} of mean gain")
+    if "noise" in parts:
+        # the ring noise estimate at the band and control voltage of 4.8 GHz
+        point = figures.get("band_4g8") is not None and figures or power_at_target(ctx, args.scale)
+        vctrl = point["vctrl_4g8_vdd"] * ctx.vdd
+        offsets = np.unique(np.concatenate([ring_noise.OFFSETS, [1e6]]))
+        ring = ring_noise.ring_phase_noise(ctx, point["band_4g8"], vctrl, offsets)
+        figures["noise_band"] = point["band_4g8"]
+        figures["noise_vctrl_v"] = round(vctrl, 4)
+        figures["noise_freq_ghz"] = round(ring["frequency_hz"] / 1e9, 4)
+        figures["noise_power_uw"] = round(ring["power_w"] * 1e6, 1)
+        index = int(np.flatnonzero(np.asarray(ring["offsets_hz"]) == 1e6)[0])
+        figures["l_1mhz_dbc_hz"] = round(float(np.asarray(ring["l_dbc_hz"])[index]), 2)
     if "taps" in parts:
         top = ring_taps(ctx, 0, 0.65, 12, "taps_top", args.scale)
         for key, value in top.items():
