@@ -2,8 +2,8 @@
 
 * scale multiplies every ring device, degeneration conductance and bank capacitor, and so the
 * ring's power, while the frequencies hold, and the phase noise falls as 10 log(scale). At 24 the
-* ring draws 1.02 mW at 4.8 GHz (ring_dev, tt, schematic), and the ring noise estimate gives
-* L(1 MHz) of -83.5 dBc/Hz at ss_hot (band 0, 0.5 VDD, ring_noise, schematic) against the
+* ring draws 0.96 mW at 4.8 GHz (ring_dev, tt, schematic), and the ring noise estimate gives
+* L(1 MHz) of -83.5 dBc/Hz at ss_hot (band 0, 0.52 VDD, ring_dev noise, schematic) against the
 * -82 dBc/Hz of the ring's share of the jitter budget. The estimate reads transistors only. By
 * hand, the degeneration resistors add at most about 0.3 dB, since gm R is below 0.4 even at
 * the weak-inversion limit of gm.
@@ -12,7 +12,14 @@
 * vss, so no shared bias carries common noise into all four stages. The slvt control device is
 * in strong inversion from 0.35 VDD on, and its resistor takes out most of the upward bend there.
 * The curve still flattens at high stage current, whatever the header's size, so the local gain
-* runs from 0.75 to 1.14 of each band's mean (osc, tt, ss_hot and ff_cold, schematic).
+* runs from 0.75 to 1.14 of each band's mean (osc decks, tt, ss_hot and ff_cold, schematic).
+
+* The fixed footer is an eighth of a fin, because its gate is on vdd. A band chosen at one supply
+* end must hold its target at the other end and at both temperature ends, and a fixed current
+* that grows with the supply narrows every band as it moves it. The lvt footer on vctrl takes its
+* place at the bottom of the range, where it also offsets the control device's slowing when hot.
+* The target keeps 4.4, 8.7 and 0.55% of room at tt, ss_hot and ff_cold, against 3.1, 1.6 and
+* -4.5% with a quarter fin on vdd alone (drift_dev, schematic).
 
 * The two inverters of a stage share one header and one footer. With both nodes of a stage equal,
 * they split that current and lose to the cross-coupled pair, so the ring cannot rest in an
@@ -22,7 +29,8 @@
 Nh0 sp0 vss vdd vdd pmos_slvt l=20n nfin={5*scale}  ; slvt and 5 fins, so that the header stays out of the way at the top
 Nc0 sn0 vctrl sr0 vss nmos_slvt l=40n nfin={2*scale}  ; slvt stays in strong inversion at 0.35 VDD, 40 nm for flicker
 Rd0 sr0 vss {2e3*res_scale/scale}  ; degeneration straightens the bottom of the range
-Nf0 sn0 vdd vss vss nmos_lvt l=40n nfin={scale/4}  ; fixed part, more of it flattens the top further
+Nf0 sn0 vdd vss vss nmos_lvt l=40n nfin={scale/8}  ; fixed part, held small since it grows with the supply and narrows the band
+Ncl0 sn0 vctrl vss vss nmos_lvt l=40n nfin={scale/4}  ; lvt on vctrl widens the band downwards, with the bottom nearly flat in temperature
 Nmp0 ph0 ph3 sp0 vdd pmos_slvt l=40n nfin={2*scale}  ; slvt keeps the inverters fast against the footer, 40 nm for flicker
 Nmn0 ph0 ph3 sn0 vss nmos_slvt l=40n nfin={2*scale}
 Nxp0 ph0 ph4 vdd vdd pmos_slvt l=40n nfin={scale}  ; half the inverter, enough to split an equal-node state
@@ -40,7 +48,8 @@ Nldp4 vdd ph4 vdd vdd pmos_lvt l=40n nfin={scale}
 Nh1 sp1 vss vdd vdd pmos_slvt l=20n nfin={5*scale}
 Nc1 sn1 vctrl sr1 vss nmos_slvt l=40n nfin={2*scale}
 Rd1 sr1 vss {2e3*res_scale/scale}
-Nf1 sn1 vdd vss vss nmos_lvt l=40n nfin={scale/4}
+Nf1 sn1 vdd vss vss nmos_lvt l=40n nfin={scale/8}
+Ncl1 sn1 vctrl vss vss nmos_lvt l=40n nfin={scale/4}
 Nmp1 ph1 ph4 sp1 vdd pmos_slvt l=40n nfin={2*scale}
 Nmn1 ph1 ph4 sn1 vss nmos_slvt l=40n nfin={2*scale}
 Nxp1 ph1 ph5 vdd vdd pmos_slvt l=40n nfin={scale}
@@ -58,7 +67,8 @@ Nldp5 vdd ph5 vdd vdd pmos_lvt l=40n nfin={scale}
 Nh2 sp2 vss vdd vdd pmos_slvt l=20n nfin={5*scale}
 Nc2 sn2 vctrl sr2 vss nmos_slvt l=40n nfin={2*scale}
 Rd2 sr2 vss {2e3*res_scale/scale}
-Nf2 sn2 vdd vss vss nmos_lvt l=40n nfin={scale/4}
+Nf2 sn2 vdd vss vss nmos_lvt l=40n nfin={scale/8}
+Ncl2 sn2 vctrl vss vss nmos_lvt l=40n nfin={scale/4}
 Nmp2 ph2 ph5 sp2 vdd pmos_slvt l=40n nfin={2*scale}
 Nmn2 ph2 ph5 sn2 vss nmos_slvt l=40n nfin={2*scale}
 Nxp2 ph2 ph6 vdd vdd pmos_slvt l=40n nfin={scale}
@@ -76,7 +86,8 @@ Nldp6 vdd ph6 vdd vdd pmos_lvt l=40n nfin={scale}
 Nh3 sp3 vss vdd vdd pmos_slvt l=20n nfin={5*scale}
 Nc3 sn3 vctrl sr3 vss nmos_slvt l=40n nfin={2*scale}
 Rd3 sr3 vss {2e3*res_scale/scale}
-Nf3 sn3 vdd vss vss nmos_lvt l=40n nfin={scale/4}
+Nf3 sn3 vdd vss vss nmos_lvt l=40n nfin={scale/8}
+Ncl3 sn3 vctrl vss vss nmos_lvt l=40n nfin={scale/4}
 Nmp3 ph3 ph6 sp3 vdd pmos_slvt l=40n nfin={2*scale}
 Nmn3 ph3 ph6 sn3 vss nmos_slvt l=40n nfin={2*scale}
 Nxp3 ph3 ph7 vdd vdd pmos_slvt l=40n nfin={scale}

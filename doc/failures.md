@@ -211,6 +211,37 @@ The third ring's mean gain over 0.35 to 0.65 VDD is 8.4 GHz/V for N = 10 at tt, 
 
 With the pulse gain read in the loop bench's own windows, the pumps deliver 0.91, 0.82 and 0.89 of their DC current at tt, ss_hot and ff_cold instead of 0.91 to 0.97, and with the constant at code 27 the model's bandwidth would fall to 13.0 to 13.5 MHz at tt and 11.0 to 11.6 MHz at ss_hot, with 9.7 MHz at a window edge there (the fitted models of the sign-off run of 3178280 with their pulse ratios scaled to the loop bench's readings, model only). The constant is now code 30 at 8.4 GHz/V. The model bench then gives 14.6 to 15.0 MHz at tt, 12.2 to 13.5 MHz at ss_hot and 15.5 to 16.1 MHz at ff_cold at the natural points, and 10.8 to 16.1 MHz at the window edges (make fit on ed4aa01, model fitted to the schematic blocks). Code 31 or 32 would balance the margins to 10 and 20 MHz at the window edges, but would take tt further from 14 MHz. The trimmed codes are 28 to 31, all with bit 4 set, so the DAC-bit fault still takes 8 units from every one of them.
 
+### Band lost when the supply falls after calibration
+
+The band search calibrates once, and the supply can move anywhere in 0.665 to 0.735 V afterwards. The drift development bench (benches/dev/drift_dev.py) chooses each target's band at one supply end and the corner's temperature, by the most room to both ends as the band search does, and then reads the target's room in that band over 0.35 to 0.65 of the other supply end at -40 and at 125 C. It measures only the bands near the targets, from a straight-line guess in period between bands 0 and 15, and adds neighbours until the best band has both of its neighbours measured. On the landed ring it reads +3.13, +1.61 and -4.48% at tt, ss_hot and ff_cold (drift_dev, e7b9b3e, schematic, 2.4 minutes a corner). At ff_cold, band 6, taken for 4.8 GHz at 0.735 V and -40 C, spans 3.714 to 5.895 GHz there and only 3.099 to 4.585 GHz at 0.665 V and 125 C. Sweeps of band 6 alone (the same decks, ff_cold, schematic) show -12.1, -12.0 and -9.6% at 0.35, 0.5 and 0.65 VDD for the supply step at a fixed share of the supply and -40 C, and -16.5, -19.1 and -22.2% for the supply and temperature steps together. The fixed footer, whose gate is on vdd, holds the bottom of every band up, so a band's top is only 1.59 times its bottom, and the best band leaves 4.8 GHz 22.6% from either end, less than the 27% of the target that the top loses.
+
+### Thevenin pair on the degeneration resistor
+
+A resistor from vdd into each control device's source node, beside the 2 kOhm/scale resistor to vss, makes the source return a resistor to a share a of VDD, and so takes a*VDD off vctrl in the V-to-I. On paper it cannot hold the band at a fixed share s of the supply. The control current is then about ((s - a) VDD - Vgs)/R, and its change with the supply, (s - a) VDD / ((s - a) VDD - Vgs), grows with a at the same current. It also draws a*VDD across the small degeneration resistor, about 0.42 mA a stage at a = 0.05 and scale 24, which would more than double the ring's 1.02 mW. In simulation with a = 0.05 (38 kOhm/scale from vdd), band 6 at ff_cold lost -11.0, -12.6 and -10.5% at 0.35, 0.5 and 0.65 VDD for the supply step at -40 C, and the drift bench read -5.32% at ff_cold against -4.48% for the landed ring (drift_dev, ff_cold, schematic, 3.8 minutes). It was not kept.
+
+### Control footers alone, the fixed footer's gate on vctrl
+
+With the fixed lvt footer's gate moved from vdd to vctrl, nothing holds the bottom of a band up, and band 6 at ff_cold spans 2.78 to 5.59 GHz at 0.735 V and -40 C (top 2.0 times the bottom, against 1.59). The supply step at a fixed share moves it by more than before (-16.2, -14.9 and -10.9% at 0.35, 0.5 and 0.65 VDD), but the bottom now barely moves with temperature (+1% from -40 to 125 C at 0.665 V), and the wider band leaves far more room. The drift bench reads +10.35, +10.42 and +3.68% at tt, ss_hot and ff_cold (drift_dev, schematic, 2.7, 1.9 and 3.4 minutes). At ff_cold the osc figures hold (run one deck at a time by the drift bench's --osc, with osc's period guess widened 1.35 times): f_low 1.81 GHz, f_high 8.67 GHz, overlap 91.1%, local gain within 20.97% of each band's mean against 21.4%, tracking margin 13.9% against 4.5%, start 1 (schematic, 6.2 minutes). The gain of band 4 about 0.5 VDD is 16.3 GHz/V against 9.9, which the trim would follow with codes near 20. The ring draws 0.965 mW at 4.8 GHz at tt (ring_dev power, schematic). It was not kept, for two reasons:
+
+- Band 0 at 0.35 VDD runs at 4.33 GHz at ff_cold (231 ps), against the 205 ps at most that the osc bench's run length for that point measures, so the osc bench stops at ff_cold. At tt it runs about 283 ps against 268 ps (between the two supply ends), so it stops there too.
+- The ring noise estimate at ss_hot (band 0, vctrl 0.376 V for 4.8 GHz) stopped on its own check, a doubled kick 12% off twice the single kick against 10% (ring_dev noise, ss_hot, schematic, 4.1 minutes), so the phase noise has no figure.
+
+### Fixed footer halved beside an lvt footer on vctrl
+
+The ring kept here has a fixed lvt footer of an eighth of a fin per unit of scale on vdd, half of what it had, and a new lvt footer of a quarter fin on vctrl in every stage. The bottom of each band falls by about 12% (band 0 at 0.35 VDD at ff_cold runs at 5.08 GHz, inside the osc bench's run length by 4%), the top stays where it was, and the bottom now moves by only -1.7% from -40 to 125 C at 0.665 V at ff_cold (band 6). The drift bench reads +4.41, +8.74 and +0.55% at tt, ss_hot and ff_cold (drift_dev, schematic, 2.3, 2.4 and 2.9 minutes). At ff_cold the worst case is 3.2 GHz in band 13, chosen at 0.735 V and -40 C, which tops out at 3.218 GHz at 0.665 V and 125 C. The other rows hold, from the osc decks run one at a time through the drift bench's --osc with osc's own period guess (schematic, 4.3, 3.0 and 5.0 minutes):
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| f_low_ghz | 1.298 | 0.834 | 2.118 |
+| f_high_ghz | 7.400 | 5.799 | 9.101 |
+| overlap_min_pct | 82.7 | 73.9 | 88.7 |
+| slope_dev_max_pct (landed ring) | 18.5 (20.9) | 24.5 (25.4) | 18.0 (21.4) |
+| tracking_margin_min_pct (landed ring) | 21.0 (10.1) | 20.8 (13.2) | 11.3 (4.5) |
+| start_min | 1 | 1 | 1 |
+| gain of the 4.8 GHz band, 0.45 to 0.55 VDD | 15.57 GHz/V (band 1) | 13.78 GHz/V (band 0) | 14.31 GHz/V (band 5) |
+
+The ring draws 0.964 mW at 4.8 GHz at tt (band 1, 0.472 VDD, ring_dev power, schematic), and the ring noise estimate gives L(1 MHz) of -83.46 dBc/Hz at ss_hot (band 0, vctrl 0.346 V, 4.83 GHz, 648 uW, ring_dev noise, schematic, an estimate) against -83.5 for the landed ring. The gain of the band that holds 4.8 GHz rises from about 10 to 14 GHz/V, so the trimmed pump code should fall from about 30 to about 22 to 25 at N = 12 (by hand from each band's mean gain and the trim constant, not run through the logic), and the model's fitted band tables and the loop's figures must be measured again. The room at ff_cold is thin. A quarter fin of lvt on vctrl beside the full quarter fin on vdd raised the top instead, and would leave 4.8 GHz, centred in band 6 at 0.735 V and -40 C, 3.7% above the band at 0.665 V and 125 C. lvt cross-coupled pairs would leave it 5.2% above, and the landed ring 4.6% (development sweeps of band 6, ff_cold, schematic).
+
 ## charge_pump
 
 ### UP current collapses at the top of the range at ss_hot
