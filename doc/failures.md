@@ -215,6 +215,8 @@ With the pulse gain read in the loop bench's own windows, the pumps deliver 0.91
 
 The band search calibrates once, and the supply can move anywhere in 0.665 to 0.735 V afterwards. The drift development bench (benches/dev/drift_dev.py) chooses each target's band at one supply end and the corner's temperature, by the most room to both ends as the band search does, and then reads the target's room in that band over 0.35 to 0.65 of the other supply end at -40 and at 125 C. It measures only the bands near the targets, from a straight-line guess in period between bands 0 and 15, and adds neighbours until the best band has both of its neighbours measured. On the landed ring it reads +3.13, +1.61 and -4.48% at tt, ss_hot and ff_cold (drift_dev, e7b9b3e, schematic, 2.4 minutes a corner). At ff_cold, band 6, taken for 4.8 GHz at 0.735 V and -40 C, spans 3.714 to 5.895 GHz there and only 3.099 to 4.585 GHz at 0.665 V and 125 C. Sweeps of band 6 alone (the same decks, ff_cold, schematic) show -12.1, -12.0 and -9.6% at 0.35, 0.5 and 0.65 VDD for the supply step at a fixed share of the supply and -40 C, and -16.5, -19.1 and -22.2% for the supply and temperature steps together. The fixed footer, whose gate is on vdd, holds the bottom of every band up, so a band's top is only 1.59 times its bottom, and the best band leaves 4.8 GHz 22.6% from either end, less than the 27% of the target that the top loses.
 
+The bench's first version sized the runs of bands 0 and 15 from the osc bench's period guess, and on the ring of the control footers alone below it stopped at ff_cold with band 0's last crossing out of its run. Those two runs are now sized for a ring 1.5 times slower than the guess, and every later run from the bands already measured.
+
 ### Thevenin pair on the degeneration resistor
 
 A resistor from vdd into each control device's source node, beside the 2 kOhm/scale resistor to vss, makes the source return a resistor to a share a of VDD, and so takes a*VDD off vctrl in the V-to-I. On paper it cannot hold the band at a fixed share s of the supply. The control current is then about ((s - a) VDD - Vgs)/R, and its change with the supply, (s - a) VDD / ((s - a) VDD - Vgs), grows with a at the same current. It also draws a*VDD across the small degeneration resistor, about 0.42 mA a stage at a = 0.05 and scale 24, which would more than double the ring's 1.02 mW. In simulation with a = 0.05 (38 kOhm/scale from vdd), band 6 at ff_cold lost -11.0, -12.6 and -10.5% at 0.35, 0.5 and 0.65 VDD for the supply step at -40 C, and the drift bench read -5.32% at ff_cold against -4.48% for the landed ring (drift_dev, ff_cold, schematic, 3.8 minutes). It was not kept.
