@@ -1,4 +1,3 @@
-import concurrent.futures
 import csv
 import math
 import re
@@ -17,36 +16,52 @@ TARGET_LOW = 3.2
 TARGET_HIGH = 4.8
 TARGETS = (3.2, 4.0, 4.8)
 TEMPERATURE_ENDS = (-40.0, 125.0)
-PERIODS = 3                   # periods averaged per point
-SETTLE_PERIODS = 2
+# Every run starts from a running snapshot with vctrl driven through 50 Ohm, and its first period
+# after that came out within 0.03% of the 13th (osc decks of 14 periods, tt, schematic). With the
+# 1 kOhm source the footers' start-up kick on vctrl took 290 ps to die away, so that band 0 still
+# ran 0.9% slow in its first period and 0.28% slow after the 0.48 ns of settling that the bench
+# then waited, and every point carried about four periods of it.
+PERIODS = 2                   # periods averaged per point, from the first rising edge
+START_SLACK = 1.3             # the first rising edge comes within 1.2 periods of the start
+CONTROL_SOURCE = 50           # Ohm
 # From both equal-node states the ring swung rail to rail in every guess period from the first, at
-# bands 0 and 15 and both ends of the range (start deck with its waveforms, ss_hot, schematic). Six
-# periods leave two for a latched ring to fall still ahead of the four that the swing is read over.
-START_PERIODS = 6
+# bands 0 and 15 and both ends of the range (start deck with its waveforms, ss_hot, schematic). Two
+# guess periods let a latched ring fall still, and the swing is read over the third.
+START_PERIODS = 3
+START_STEPS = 40              # a swing is read, not a period
 IMBALANCE = 0.002             # V between the two nodes of a stage at the start
 
 # RUN LENGTH
-# The period guess sets only the run length and the time step. A guess far too short makes a
-# measure fail, which stops the bench, so a wrong guess can never pass silently.
+# A point's run is sized for the longest period it may have, and its step for the shortest. A
+# guess far too short makes a measure fail, which stops the bench, so a wrong guess can never
+# pass silently.
 FASTEST_PERIOD = {"ss": 0.24e-9, "tt": 0.17e-9, "ff": 0.13e-9}   # band 0 at 0.35 VDD
 BAND_STEP = {"ss": 0.20, "tt": 0.16, "ff": 0.12}                # period growth per band code
 MARGIN = 1.4
-# Once a band's ends are measured, its other points need a smaller margin: the middle levels lie
-# between the ends, and a temperature end moves a band by less than a quarter.
+# The guesses run 1.05 to 1.29 times the bottoms measured at the three corners (osc, e7b9b3e,
+# schematic).
+GUESS_SPREAD = 1.3
+# Once a band's ends are measured, its other points need a smaller margin. The middle levels lie
+# within 1% of the straight line between the ends, and a temperature end moves a band by less
+# than a quarter.
 KNOWN_MARGIN = 1.1
+LEVEL_MARGIN = 1.05
 TEMPERATURE_MARGIN = 1.25
 # A band's top runs 1.53 to 1.59 times its bottom at every corner (osc, sign-off run of 3178280,
-# schematic). The top's run is sized for a top 1.25 times its bottom, which still measures a top
-# as slow as its bottom, and a slower one fails a measure. Its time step stays sized by the bottom.
+# schematic). The top's run is sized for a top only 1.25 times its bottom, and a slower one fails
+# a measure. Its time step is sized for a top 1.6 times its bottom.
 TOP_RISE = 1.25
-# 50 steps a period gave 7% fewer points, since the limit below sets most of them, and moved
-# slope_dev_max_pct from 20.79 to 21.46% (osc, tt, schematic).
+TOP_RISE_MOST = 1.6
+# Every point gets at least 64 steps of its own period. A run of 14 periods moved by 0.04 to 0.06%
+# from 80 to 160 steps, and by 0.1 to 0.2% at 40, with 0.02% from one period to the next (osc
+# decks, tt, schematic). The slope figure needs nearly the same steps a period at every level,
+# since 0.2% at one level moves it by about 3 points.
+SWEEP_STEPS = 64
 STEPS_PER_PERIOD = 80
 # The BSIM-CMG devices stall the time step on vctrl above a limit that moves with the corner. With
 # 8 ps the bottom sweep stopped with "timestep too small" in bands 3 to 7 at tt (osc, schematic).
 # In the divider_count deck on band 15, 8 ps ran at ss_hot, 6 ps at tt, and only 4 ps at ff_cold
-# (schematic). The start check and other benches keep LONGEST_STEP. A sweep deck that stops so
-# runs again at the next limit of its process.
+# (schematic). A deck that stops so runs again at the next limit of its process.
 LONGEST_STEP = 4e-12
 SWEEP_LIMITS = {"ss": (8e-12, LONGEST_STEP), "tt": (6e-12, LONGEST_STEP), "ff": (LONGEST_STEP,)}
 
@@ -56,8 +71,8 @@ def period_guess(ctx, band):
     return FASTEST_PERIOD[process] * (1 + BAND_STEP[process] * band) * MARGIN
 
 
-def time_step(period, longest=LONGEST_STEP):
-    return min(period / STEPS_PER_PERIOD, longest)
+def time_step(period, longest=LONGEST_STEP, steps=STEPS_PER_PERIOD):
+    return min(period / steps, longest)
 
 
 def held_pins(vdd):
@@ -128,30 +143,53 @@ def check_temperature(log, temp, runs):
         raise ngspice.SimulationError(f"asked for {runs} runs at {temp} C, the log shows {seen}")
 
 
-def frequencies(ctx, name, points, temp=None, periods=None, rise=1.0):
+def run_limited(ctx, name, body, control):
+    """Log of a deck run at the first step limit of its process under which it runs through.
+
+    control gives the control text for a step limit."""
+    limits = SWEEP_LIMITS[ctx.corner["process"]]
+    for index, longest in enumerate(limits):
+        deck = name if index == 0 else f"{name}_{longest * 1e12:.0f}ps"
+        try:
+            return ngspice.run(ctx, deck, body, control(longest))
+        except ngspice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or index == len(limits) - 1:
+                raise
+            print(f"# {deck}: stopped with the time step too small at a {longest * 1e12:.0f} ps limit")
+    raise ngspice.SimulationError(f"{name}: no step limit to run at")
+
+
+def frequencies(ctx, name, points, temp=None, periods=None, rise=1.0, shortest=None, steps=SWEEP_STEPS):
     """Frequency in GHz at each (band, level) point, from one deck.
 
-    periods gives each point's expected period in seconds, margin included, and defaults to the
-    band's guess. The run holds the periods divided by rise, with the time step of the periods.
-    With temp, the deck runs at that temperature through option temp after the corner's header,
-    and the log must show it for every run."""
+    periods gives each point's longest expected period in seconds, margin included, and defaults
+    to the band's guess; the run holds the periods divided by rise. shortest gives each point's
+    shortest expected period, which sets the time step with steps to a period; it defaults to the
+    guess over its spread, or to periods where those are given. With temp, the deck runs at that
+    temperature through option temp after the corner's header, and the log must show it for every
+    run."""
     vdd = ctx.vdd
     half = vdd / 2
     # Every run skips the operating point (uic), which failed with the divider and the bias
     # generator in the deck. The ring starts from a snapshot of a running ring, and the filter
-    # capacitor's ic is altered with each level so that vctrl is settled from the first step.
+    # capacitor's ic is altered with each level so that vctrl starts at its level.
     body = circuit(ctx) + running_snapshot(vdd)
     names = [f"{edge}_{point_name(band, level)}" for band, level in points for edge in ("first", "last")]
 
     def control(longest):
         lines = [] if temp is None else [f"option temp={temp:g}"]
+        lines.append(f"alter rcontrol r={CONTROL_SOURCE}")
         current = None
         for band, level in points:
-            period = period_guess(ctx, band) if periods is None else periods[band, level]
-            # The settling time stays at the band's guess: a ring started from its snapshot needs
-            # it whatever its period.
-            settle = SETTLE_PERIODS * period_guess(ctx, band)
-            stop = settle + (PERIODS + 1.5) * period / rise
+            if periods is None:
+                period = period_guess(ctx, band)
+                fastest = period / GUESS_SPREAD
+            else:
+                period = periods[band, level]
+                fastest = period
+            if shortest is not None:
+                fastest = shortest[band, level]
+            stop = (PERIODS + START_SLACK) * period / rise
             if band != current:
                 lines += band_code(ctx, band)
                 current = band
@@ -159,22 +197,13 @@ def frequencies(ctx, name, points, temp=None, periods=None, rise=1.0):
             lines += [
                 f"alter vcontrol dc={level * vdd:.6f}",
                 f"alter cfilter ic={level * vdd:.6f}",
-                f"tran {time_step(period, longest):.4g} {stop:.4g} uic",
-                f"meas tran first_{point} when v(ph0)={half} rise=1 td={settle:.4g}",
-                f"meas tran last_{point} when v(ph0)={half} rise={PERIODS + 1} td={settle:.4g}",
+                f"tran {time_step(fastest, longest, steps):.4g} {stop:.4g} uic",
+                f"meas tran first_{point} when v(ph0)={half} rise=1",
+                f"meas tran last_{point} when v(ph0)={half} rise={PERIODS + 1}",
             ]
         return "\n".join(lines)
 
-    limits = SWEEP_LIMITS[ctx.corner["process"]]
-    for index, longest in enumerate(limits):
-        deck = name if index == 0 else f"{name}_{longest * 1e12:.0f}ps"
-        try:
-            log = ngspice.run(ctx, deck, body, control(longest))
-            break
-        except ngspice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or index == len(limits) - 1:
-                raise
-            print(f"# {deck}: stopped with the time step too small at a {longest * 1e12:.0f} ps limit")
+    log = run_limited(ctx, name, body, control)
     if temp is not None:
         check_temperature(log, temp, len(points))
     found = ngspice.measures(log, names)
@@ -188,29 +217,36 @@ def frequencies(ctx, name, points, temp=None, periods=None, rise=1.0):
     return table
 
 
+def end_table(ctx, prefix="osc", slower=1.0, steps=SWEEP_STEPS):
+    """Every band at both ends of the control range; slower stretches the bottom guesses."""
+    bottom, top = ENDS
+    points = [(band, bottom) for band in BANDS]
+    guesses = {(band, level): period_guess(ctx, band) for band, level in points}
+    table = frequencies(ctx, f"{prefix}_bottom", points, periods={point: slower * guess for point, guess in guesses.items()},
+                        shortest={point: guess / GUESS_SPREAD for point, guess in guesses.items()}, steps=steps)
+    periods = {(band, top): KNOWN_MARGIN / (table[band, bottom] * 1e9) for band in BANDS}
+    fastest = {(band, top): 1 / (TOP_RISE_MOST * table[band, bottom] * 1e9) for band in BANDS}
+    table.update(frequencies(ctx, f"{prefix}_top", list(periods), periods=periods, rise=TOP_RISE,
+                             shortest=fastest, steps=steps))
+    return table
+
+
 def sweep(ctx):
     """Every band at both ends of the control range, and the bands that reach 3.2 to 4.8 GHz
     at every level."""
     bottom, top = ENDS
-    table = frequencies(ctx, "osc_bottom", [(band, bottom) for band in BANDS])
-    periods = {(band, top): KNOWN_MARGIN / (table[band, bottom] * 1e9) for band in BANDS}
-    table.update(frequencies(ctx, "osc_top", list(periods), periods=periods, rise=TOP_RISE))
+    table = end_table(ctx)
     near = [band for band in BANDS if touches_target((table[band, bottom], table[band, top]))]
-    periods = {}
+    expected = {}
     for band in near:
         for level in LEVELS[1:-1]:
             share = (level - bottom) / (top - bottom)
-            expected = table[band, bottom] + share * (table[band, top] - table[band, bottom])
-            periods[band, level] = KNOWN_MARGIN / (expected * 1e9)
-    if periods:
-        # every point runs on its own from the snapshot, so the bands split over two decks side by side
-        points = list(periods)
-        middle = len(points) // 2
-        halves = [(tag, half) for tag, half in (("a", points[:middle]), ("b", points[middle:])) if half]
-        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            for part in pool.map(lambda item: frequencies(ctx, f"osc_slope_{item[0]}", item[1], periods=periods),
-                                 halves):
-                table.update(part)
+            frequency = table[band, bottom] + share * (table[band, top] - table[band, bottom])
+            expected[band, level] = 1 / (frequency * 1e9)
+    if expected:
+        table.update(frequencies(ctx, "osc_slope", list(expected),
+                                 periods={point: LEVEL_MARGIN * period for point, period in expected.items()},
+                                 shortest={point: period / LEVEL_MARGIN for point, period in expected.items()}))
     return table
 
 
@@ -227,24 +263,27 @@ def start_check(ctx):
             level += IMBALANCE / 2 if node < 4 else -IMBALANCE / 2
             values.append(f"v(ph{node})={level:.4f}")
         body = circuit(ctx) + ".ic " + " ".join(values) + "\n"
-        control = []
-        names = []
-        for band in START_BANDS:
-            period = period_guess(ctx, band)
-            stop = START_PERIODS * period
-            control += band_code(ctx, band)
-            for level in START_LEVELS:
-                name = f"s{state}_{point_name(band, level)}"
-                control += [
-                    f"alter vcontrol dc={level * vdd:.6f}",
-                    f"alter cfilter ic={level * vdd:.6f}",
-                    f"tran {time_step(period):.4g} {stop:.4g} uic",
-                ]
-                for node in (0, 5):
-                    control.append(f"meas tran swing{node}_{name} pp v(ph{node}) "
-                                   f"from={stop - 4 * period:.4g} to={stop:.4g}")
-                    names.append(f"swing{node}_{name}")
-        log = ngspice.run(ctx, f"osc_start{state}", body, "\n".join(control))
+        names = [f"swing{node}_s{state}_{point_name(band, level)}"
+                 for band in START_BANDS for level in START_LEVELS for node in (0, 5)]
+
+        def control(longest):
+            lines = []
+            for band in START_BANDS:
+                period = period_guess(ctx, band)
+                stop = START_PERIODS * period
+                lines += band_code(ctx, band)
+                for level in START_LEVELS:
+                    lines += [
+                        f"alter vcontrol dc={level * vdd:.6f}",
+                        f"alter cfilter ic={level * vdd:.6f}",
+                        f"tran {time_step(period / GUESS_SPREAD, longest, START_STEPS):.4g} {stop:.4g} uic",
+                    ]
+                    for node in (0, 5):
+                        lines.append(f"meas tran swing{node}_s{state}_{point_name(band, level)} pp v(ph{node}) "
+                                     f"from={stop - period:.4g} to={stop:.4g}")
+            return "\n".join(lines)
+
+        log = run_limited(ctx, f"osc_start{state}", body, control)
         swings = ngspice.measures(log, names)
         # A latched ring leaves its nodes still, a running one swings them nearly rail to rail.
         started = started and all(value > 0.75 * vdd for value in swings.values())
@@ -358,7 +397,8 @@ def tracking_run(ctx, table):
     for temp in moved_temperatures(float(ctx.corner["temp"])):
         tag = f"{temp:+.0f}".replace("+", "p").replace("-", "m")
         periods = {point: TEMPERATURE_MARGIN / (table[point] * 1e9) for point in points}
-        ends[temp] = frequencies(ctx, f"osc_temp_{tag}", points, temp, periods)
+        fastest = {point: 1 / (TEMPERATURE_MARGIN * table[point] * 1e9) for point in points}
+        ends[temp] = frequencies(ctx, f"osc_temp_{tag}", points, temp, periods, shortest=fastest)
     rooms, least = tracking(ends, bands)
     return bands, ends, rooms, least
 
@@ -387,11 +427,8 @@ def tracking_name(target, temp):
 
 
 def evaluate(ctx):
-    # the start check needs nothing of the sweep, so it runs beside it
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
-        start = side.submit(start_check, ctx)
-        result = swept(ctx)
-        result["start_min"] = start.result()
+    result = swept(ctx)
+    result["start_min"] = start_check(ctx)
     return result
 
 

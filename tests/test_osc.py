@@ -288,16 +288,16 @@ def fake_run(runs, frequency_ghz):
     return run
 
 
-def test_top_run_is_shorter_by_its_rise_and_keeps_its_step(monkeypatch):
+def test_top_run_is_shorter_by_its_rise_and_steps_by_the_shortest(monkeypatch):
     runs = []
     monkeypatch.setattr(osc.ngspice, "run", fake_run(runs, 7.0))
     period = 233e-12
-    table = osc.frequencies(Context(), "top", [(0, 0.65)], periods={(0, 0.65): period}, rise=1.25)
+    table = osc.frequencies(Context(), "top", [(0, 0.65)], periods={(0, 0.65): period}, rise=1.25,
+                            shortest={(0, 0.65): 140e-12})
     assert table[0, 0.65] == pytest.approx(7.0)
     tran = [line for line in runs[0].splitlines() if line.startswith("tran")][0].split()
-    settle = 2 * 0.17e-9 * 1.4
-    assert float(tran[1]) == pytest.approx(period / 80, rel=1e-3)
-    assert float(tran[2]) == pytest.approx(settle + 4.5 * period / 1.25, rel=1e-3)
+    assert float(tran[1]) == pytest.approx(140e-12 / 64, rel=1e-3)
+    assert float(tran[2]) == pytest.approx(3.3 * period / 1.25, rel=1e-3)
 
 
 def test_bottom_run_spans_its_guess(monkeypatch):
@@ -307,7 +307,68 @@ def test_bottom_run_spans_its_guess(monkeypatch):
     tran = [line for line in runs[0].splitlines() if line.startswith("tran")][0].split()
     guess = 0.17e-9 * (1 + 0.16 * 15) * 1.4
     assert float(tran[1]) == pytest.approx(6e-12)
-    assert float(tran[2]) == pytest.approx(6.5 * guess, rel=1e-3)
+    assert float(tran[2]) == pytest.approx(3.3 * guess, rel=1e-3)
+    osc.frequencies(Context(), "bottom", [(0, 0.35)])
+    tran = [line for line in runs[1].splitlines() if line.startswith("tran")][0].split()
+    assert float(tran[1]) == pytest.approx(0.17e-9 * 1.4 / 1.3 / 64, rel=1e-3)
+
+
+def test_periods_are_read_from_the_first_edge_with_the_low_source(monkeypatch):
+    runs = []
+    monkeypatch.setattr(osc.ngspice, "run", fake_run(runs, 4.0))
+    osc.frequencies(Context(), "bottom", [(3, 0.35), (3, 0.65)])
+    lines = runs[0].splitlines()
+    assert lines.index("alter rcontrol r=50") < min(index for index, line in enumerate(lines) if line.startswith("tran"))
+    assert "meas tran first_b03_l35 when v(ph0)=0.35 rise=1" in lines
+    assert "meas tran last_b03_l65 when v(ph0)=0.35 rise=3" in lines
+
+
+def test_end_table_sizes_the_tops_from_the_bottoms(monkeypatch):
+    runs = []
+
+    def run(ctx, name, body, control):
+        runs.append((name, control))
+        return fake_run([], 2.0 if name.endswith("bottom") else 3.1)(ctx, name, body, control)
+    monkeypatch.setattr(osc.ngspice, "run", run)
+    table = osc.end_table(Context(), "cal", slower=1.25)
+    assert [name for name, _ in runs] == ["cal_bottom", "cal_top"]
+    assert table[7, 0.35] == pytest.approx(2.0) and table[7, 0.65] == pytest.approx(3.1)
+    bottom = [line.split() for line in runs[0][1].splitlines() if line.startswith("tran")]
+    guess = 0.17e-9 * 1.4
+    assert float(bottom[0][2]) == pytest.approx(3.3 * 1.25 * guess, rel=1e-3)
+    top = [line.split() for line in runs[1][1].splitlines() if line.startswith("tran")]
+    assert float(top[0][1]) == pytest.approx(0.5e-9 / 1.6 / 64, rel=1e-3)
+    assert float(top[0][2]) == pytest.approx(3.3 * 1.1 * 0.5e-9 / 1.25, rel=1e-3)
+
+
+def test_start_check_reads_the_last_guess_period(monkeypatch):
+    runs = []
+
+    def run(ctx, name, body, control):
+        runs.append((name, body, control))
+        names = [line.split()[2] for line in control.splitlines() if line.startswith("meas")]
+        return "".join(f"{measure} = {0.7 if 'b15_l65' not in measure else 0.4}\n" for measure in names)
+    monkeypatch.setattr(osc.ngspice, "run", run)
+    assert osc.start_check(Context()) == 0
+    assert [name for name, _, _ in runs] == ["osc_start0", "osc_start1"]
+    guess = 0.17e-9 * 1.4
+    lines = runs[0][2].splitlines()
+    tran = [line.split() for line in lines if line.startswith("tran")]
+    assert float(tran[0][2]) == pytest.approx(3 * guess, rel=1e-3)
+    assert float(tran[0][1]) == pytest.approx(guess / 1.3 / 40, rel=1e-3)
+    assert f"meas tran swing0_s0_b00_l35 pp v(ph0) from={2 * guess:.4g} to={3 * guess:.4g}" in lines
+    assert ".ic v(ph0)=0.7010 v(ph1)=0.0010 v(ph2)=0.7010" in runs[0][1]
+    assert ".ic v(ph0)=0.0010 v(ph1)=0.7010" in runs[1][1]
+
+    monkeypatch.setattr(osc.ngspice, "run", lambda ctx, name, body, control: "".join(
+        f"{line.split()[2]} = 0.69\n" for line in control.splitlines() if line.startswith("meas")))
+    assert osc.start_check(Context()) == 1
+
+
+def test_start_check_with_a_missing_swing_fails(monkeypatch):
+    monkeypatch.setattr(osc.ngspice, "run", lambda ctx, name, body, control: "swing0_s0_b00_l35 = 0.7\n")
+    with pytest.raises(ngspice.SimulationError):
+        osc.start_check(Context())
 
 
 def stalling_run(runs, stalls, frequency_ghz=1.5):
