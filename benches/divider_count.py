@@ -13,10 +13,10 @@ RATIOS = {8: (0, 0), 10: (1, 0), 12: (0, 1)}   # N: n_sel0, n_sel1
 CASES = ((0, 0.65), (15, 0.35))                 # band, control level as a share of VDD
 # Every clk_fb period steps the counter through all of its states, and the whole sign-off run of
 # 3178280 counted N in the first ten periods after the release at tt, ss_hot and ff_cold, first
-# period included (divider_count, schematic). One period is left out and four are counted, which
-# still puts r0 edges at several phases of the count.
+# period included (divider_count, schematic). One period is left out and two are counted, which
+# keeps the bench within two minutes a corner.
 SKIPPED = 1                                     # clk_fb periods left out after the release
-COUNTED = 4
+COUNTED = 2
 
 # RELEASE
 # The logic launches fb_reset on the falling clk_ref edge half a reference

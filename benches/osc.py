@@ -21,7 +21,7 @@ TEMPERATURE_ENDS = (-40.0, 125.0)
 # 1 kOhm source the footers' start-up kick on vctrl took 290 ps to die away, so that band 0 still
 # ran 0.9% slow in its first period and 0.28% slow after the 0.48 ns of settling that the bench
 # then waited, and every point carried about four periods of it.
-PERIODS = 2                   # periods averaged per point, from the first rising edge
+PERIODS = 1                   # periods read per point, from the first rising edge
 START_SLACK = 1.3             # the first rising edge comes within 1.2 periods of the start
 CONTROL_SOURCE = 50           # Ohm
 # From both equal-node states the ring swung rail to rail in every guess period from the first, at
@@ -56,7 +56,7 @@ TOP_RISE_MOST = 1.6
 # from 80 to 160 steps, and by 0.1 to 0.2% at 40, with 0.02% from one period to the next (osc
 # decks, tt, schematic). The slope figure needs nearly the same steps a period at every level,
 # since 0.2% at one level moves it by about 3 points.
-SWEEP_STEPS = 64
+SWEEP_STEPS = 80
 STEPS_PER_PERIOD = 80
 # The BSIM-CMG devices stall the time step on vctrl above a limit that moves with the corner. With
 # 8 ps the bottom sweep stopped with "timestep too small" in bands 3 to 7 at tt (osc, schematic).

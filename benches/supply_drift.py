@@ -14,9 +14,11 @@ FASTER = 1.3
 # A ring about 9% slower at the low end than at the corner's own supply would leave the bottom
 # guesses of the fast corner short.
 LOW_END_SLOWER = 1.25
-# 40 steps a period read 0.1 to 0.2% slow against 160 (osc decks, tt, schematic), which moves a
-# room by at most 0.2 points, while 80 would double the bench's time.
-STEPS = 40
+# At 40 steps a period the ends of the bands read 0.0 to 0.33% lower than at 80 (ff_cold at 0.735 V,
+# schematic), which is enough to choose a band, and the moved runs, whose rooms are the figures,
+# take 64 steps.
+CALIBRATION_STEPS = 40
+MOVED_STEPS = 64
 VDD_PARAM = re.compile(r"^(\.param\b.*?\bvdd\s*=\s*)[-+0-9.eE]+", re.IGNORECASE | re.MULTILINE)
 
 
@@ -101,14 +103,14 @@ def moved_run(ctx, table, bands, vcal, temp):
     fastest = {point: 1 / (FASTER * table[point] * 1e9) for point in points}
     name = f"supply_cal_{supply_tag(vcal)}_{temperature_tag(temp)}"
     return osc.frequencies(at_supply(ctx, other_end(vcal)), name, points, temp, periods,
-                           shortest=fastest, steps=STEPS)
+                           shortest=fastest, steps=MOVED_STEPS)
 
 
 def evaluate(ctx):
     calibrations, moved = {}, {}
     for vcal in SUPPLY_ENDS:
         slower = LOW_END_SLOWER if vcal < ctx.vdd - 1e-9 else 1.0
-        table = osc.end_table(at_supply(ctx, vcal), f"supply_cal_{supply_tag(vcal)}", slower, STEPS)
+        table = osc.end_table(at_supply(ctx, vcal), f"supply_cal_{supply_tag(vcal)}", slower, CALIBRATION_STEPS)
         osc.write_table(table, ctx.workdir / f"tuning_{supply_tag(vcal)}.csv")
         calibrations[vcal] = table
         bands = osc.chosen_bands(table)

@@ -40,20 +40,20 @@ def test_a_divide_by_ten_read_as_twelve_miscounts_every_period():
 
 def test_one_missing_clk_fb_edge_is_one_long_period():
     ring = ring_edges(200)
-    # the fourth clk_fb edge is lost, so the third period holds 2 N cycles and the last one no longer comes
-    counts = divider_count.period_counts(ring, divided_edges(ring, 8, missing=(3,)), START,
+    # the third clk_fb edge is lost, so the second period holds 2 N cycles and the third no longer comes
+    counts = divider_count.period_counts(ring, divided_edges(ring, 8, missing=(2,)), START,
                                          divider_count.window_cycles(8))
-    assert counts == [8, 8, 16, 8]
+    assert counts == [8, 16]
     assert divider_count.miscounted(counts, 8) == 2
     assert divider_count.worst_error(counts, 8) == 8
 
 
 def test_one_extra_clk_fb_edge_splits_a_period():
     ring = ring_edges(200)
-    extra = divided_edges(ring, 10)[2] + 5 * RING_PERIOD
+    extra = divided_edges(ring, 10)[1] + 5 * RING_PERIOD
     counts = divider_count.period_counts(ring, divided_edges(ring, 10, extra=(extra,)), START,
                                          divider_count.window_cycles(10))
-    assert counts == [10, 10, 5, 5, 10, 10]
+    assert counts == [10, 5, 5, 10]
     assert divider_count.miscounted(counts, 10) == 2
     assert abs(divider_count.worst_error(counts, 10)) == 5
 
@@ -87,26 +87,26 @@ def test_a_dead_divider_is_every_period_miscounted_not_zero():
 def test_periods_beyond_the_window_are_left_out():
     ring = ring_edges(400)
     counts = divider_count.period_counts(ring, divided_edges(ring, 12), START, divider_count.window_cycles(12))
-    # 5.5 N cycles from the release, the first edge 3 cycles in, hold 5 whole periods
-    assert len(counts) == 5
+    # 3.5 N cycles from the release, the first edge 3 cycles in, hold 3 whole periods
+    assert len(counts) == 3
 
 
 # WORST ERROR, EITHER ORDER
 
 def test_worst_error_in_either_order():
-    before = [8, 8, 9, 8, 6, 8, 8, 8, 8, 8]
-    after = [8, 8, 6, 8, 9, 8, 8, 8, 8, 8]
+    before = [8, 9, 6, 8, 8]
+    after = [8, 6, 9, 8, 8]
     assert divider_count.worst_error(before, 8) == -2
     assert divider_count.worst_error(after, 8) == -2
-    assert divider_count.worst_error([8, 8, 11, 8, 7, 8, 8, 8, 8, 8], 8) == 3
-    assert divider_count.worst_error([8, 8, 7, 8, 11, 8, 8, 8, 8, 8], 8) == 3
+    assert divider_count.worst_error([8, 11, 7, 8, 8], 8) == 3
+    assert divider_count.worst_error([8, 7, 11, 8, 8], 8) == 3
     assert divider_count.miscounted(before, 8) == 2 and divider_count.miscounted(after, 8) == 2
 
 
 # BAD INPUT
 
 def test_too_few_ring_edges_fails():
-    ring = ring_edges(40)
+    ring = ring_edges(20)
     with pytest.raises(ValueError, match="ring edges"):
         divider_count.period_counts(ring, divided_edges(ring, 8), START, divider_count.window_cycles(8))
 

@@ -296,8 +296,8 @@ def test_top_run_is_shorter_by_its_rise_and_steps_by_the_shortest(monkeypatch):
                             shortest={(0, 0.65): 140e-12})
     assert table[0, 0.65] == pytest.approx(7.0)
     tran = [line for line in runs[0].splitlines() if line.startswith("tran")][0].split()
-    assert float(tran[1]) == pytest.approx(140e-12 / 64, rel=1e-3)
-    assert float(tran[2]) == pytest.approx(3.3 * period / 1.25, rel=1e-3)
+    assert float(tran[1]) == pytest.approx(140e-12 / 80, rel=1e-3)
+    assert float(tran[2]) == pytest.approx(2.3 * period / 1.25, rel=1e-3)
 
 
 def test_bottom_run_spans_its_guess(monkeypatch):
@@ -307,10 +307,10 @@ def test_bottom_run_spans_its_guess(monkeypatch):
     tran = [line for line in runs[0].splitlines() if line.startswith("tran")][0].split()
     guess = 0.17e-9 * (1 + 0.16 * 15) * 1.4
     assert float(tran[1]) == pytest.approx(6e-12)
-    assert float(tran[2]) == pytest.approx(3.3 * guess, rel=1e-3)
+    assert float(tran[2]) == pytest.approx(2.3 * guess, rel=1e-3)
     osc.frequencies(Context(), "bottom", [(0, 0.35)])
     tran = [line for line in runs[1].splitlines() if line.startswith("tran")][0].split()
-    assert float(tran[1]) == pytest.approx(0.17e-9 * 1.4 / 1.3 / 64, rel=1e-3)
+    assert float(tran[1]) == pytest.approx(0.17e-9 * 1.4 / 1.3 / 80, rel=1e-3)
 
 
 def test_periods_are_read_from_the_first_edge_with_the_low_source(monkeypatch):
@@ -320,7 +320,7 @@ def test_periods_are_read_from_the_first_edge_with_the_low_source(monkeypatch):
     lines = runs[0].splitlines()
     assert lines.index("alter rcontrol r=50") < min(index for index, line in enumerate(lines) if line.startswith("tran"))
     assert "meas tran first_b03_l35 when v(ph0)=0.35 rise=1" in lines
-    assert "meas tran last_b03_l65 when v(ph0)=0.35 rise=3" in lines
+    assert "meas tran last_b03_l65 when v(ph0)=0.35 rise=2" in lines
 
 
 def test_end_table_sizes_the_tops_from_the_bottoms(monkeypatch):
@@ -335,10 +335,10 @@ def test_end_table_sizes_the_tops_from_the_bottoms(monkeypatch):
     assert table[7, 0.35] == pytest.approx(2.0) and table[7, 0.65] == pytest.approx(3.1)
     bottom = [line.split() for line in runs[0][1].splitlines() if line.startswith("tran")]
     guess = 0.17e-9 * 1.4
-    assert float(bottom[0][2]) == pytest.approx(3.3 * 1.25 * guess, rel=1e-3)
+    assert float(bottom[0][2]) == pytest.approx(2.3 * 1.25 * guess, rel=1e-3)
     top = [line.split() for line in runs[1][1].splitlines() if line.startswith("tran")]
-    assert float(top[0][1]) == pytest.approx(0.5e-9 / 1.6 / 64, rel=1e-3)
-    assert float(top[0][2]) == pytest.approx(3.3 * 1.1 * 0.5e-9 / 1.25, rel=1e-3)
+    assert float(top[0][1]) == pytest.approx(0.5e-9 / 1.6 / 80, rel=1e-3)
+    assert float(top[0][2]) == pytest.approx(2.3 * 1.1 * 0.5e-9 / 1.25, rel=1e-3)
 
 
 def test_start_check_reads_the_last_guess_period(monkeypatch):

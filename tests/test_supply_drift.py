@@ -176,5 +176,68 @@ def test_moved_run_deck(tmp_path, monkeypatch):
     assert "alter vcontrol dc=0.232750" in control and "alter vcontrol dc=0.432250" in control
     tran = [line.split() for line in control.splitlines() if line.startswith("tran")]
     period = 1 / 4e9
-    assert float(tran[0][1]) == pytest.approx(period / 1.3 / 40, rel=1e-3)
+    assert float(tran[0][1]) == pytest.approx(period / 1.3 / 64, rel=1e-3)
     assert float(tran[0][2]) == pytest.approx((osc.PERIODS + osc.START_SLACK) * 1.4 * period, rel=1e-3)
+
+
+# WHOLE RUN ON A MODEL RING
+def model_ghz(band, level, vdd, temp):
+    """A ring 10% slower per band code, 1.55 times faster at the top, 1.8% faster per 1% of
+    supply and 0.05% slower per degree."""
+    bottom = 5.0 * 1.1 ** -band
+    share = (level - 0.35) / 0.3
+    return bottom * (1 + 0.55 * share) * (1 + 1.8 * (vdd - 0.7) / 0.7) * (1 - 5e-4 * (temp - 25))
+
+
+def model_run(runs, corner_temp):
+    def run(ctx, name, body, control):
+        vdd = float(body.split("Vsupply vdd 0 ")[1].split()[0])
+        temp = corner_temp
+        codes = [0, 0, 0, 0]
+        log = []
+        for line in control.splitlines():
+            words = line.split()
+            if line.startswith("option temp="):
+                temp = float(line.split("=")[1])
+            elif line.startswith("alter vband"):
+                codes[int(words[1][5:])] = 1 if float(words[2].split("=")[1]) > 0 else 0
+            elif line.startswith("alter vcontrol"):
+                level = round(float(words[2].split("=")[1]) / vdd, 4)
+            elif line.startswith("tran"):
+                log.append(f"Doing analysis at TEMP = {temp:f} and TNOM = 27.000000")
+                band = sum(bit << index for index, bit in enumerate(codes))
+                period = 1 / (model_ghz(band, level, vdd, temp) * 1e9)
+            elif line.startswith("meas"):
+                edge = 1e-10 + (0 if words[2].startswith("first") else osc.PERIODS * period)
+                log.append(f"{words[2]} = {edge:.12e}")
+        runs.append((name, vdd, temp))
+        return "\n".join(log) + "\n"
+    return run
+
+
+def test_whole_run_on_a_model_ring(tmp_path, monkeypatch):
+    runs = []
+    monkeypatch.setattr(osc.ngspice, "run", model_run(runs, 25.0))
+    ctx = Context(tmp_path, "* tt\n.temp 25\n.param vdd=0.7\n")
+    result = supply_drift.evaluate(ctx)
+
+    assert [(name, vdd) for name, vdd, _ in runs] == [
+        ("supply_cal_0p665v_bottom", 0.665), ("supply_cal_0p665v_top", 0.665),
+        ("supply_cal_0p665v_m40c", 0.735), ("supply_cal_0p665v_125c", 0.735),
+        ("supply_cal_0p735v_bottom", 0.735), ("supply_cal_0p735v_top", 0.735),
+        ("supply_cal_0p735v_m40c", 0.665), ("supply_cal_0p735v_125c", 0.665)]
+    assert [temp for _, _, temp in runs] == [25.0, 25.0, -40.0, 125.0, 25.0, 25.0, -40.0, 125.0]
+
+    # chosen at 0.735 V and 25 C, read at 0.665 V and 125 C
+    ends = [(model_ghz(band, 0.35, 0.735, 25), model_ghz(band, 0.65, 0.735, 25)) for band in osc.BANDS]
+    band = max(osc.BANDS, key=lambda code: min(4.8 - ends[code][0], ends[code][1] - 4.8))
+    assert result["supply_cal_0p735v_4p8ghz_band"] == band
+    bottom, top = model_ghz(band, 0.35, 0.665, 125), model_ghz(band, 0.65, 0.665, 125)
+    expected = 100 * min(4.8 - bottom, top - 4.8) / 4.8
+    assert result["supply_cal_0p735v_4p8ghz_125c_pct"] == pytest.approx(expected, abs=1e-3)
+
+    rooms = [value for name, value in result.items() if name.endswith("c_pct")]
+    assert len(rooms) == 12
+    assert result["supply_margin_min_pct"] == min(rooms)
+    assert len((tmp_path / "supply.csv").read_text().splitlines()) == 13
+    assert (tmp_path / "tuning_0p665v.csv").exists() and (tmp_path / "tuning_0p735v.csv").exists()
