@@ -35,8 +35,10 @@ RELEASE = R0_RISE - clock_path.REF_PERIOD / 2
 # (divider_count, schematic), so its guesses sit about 20% either side of those.
 FREQUENCY_FLOOR_GHZ = {"ss": (4.8, 0.8), "tt": (6.2, 1.2), "ff": (7.6, 1.8)}     # band 0, band 15
 FREQUENCY_CEILING_GHZ = {"ss": (7.0, 1.8), "tt": (9.0, 2.6), "ff": (11.0, 3.6)}
-STEPS_PER_CYCLE = 50
-LEAST_STEPS_PER_CYCLE = 40
+# The bench counts edges and reads no frequency to better than a percent, so 40 steps a ring cycle
+# do, and a run under 32 is run again.
+STEPS_PER_CYCLE = 40
+LEAST_STEPS_PER_CYCLE = 32
 LENGTH_MARGIN = 1.05
 
 # The step limit binds on the slow band only, where the BSIM-CMG devices stall the step on vctrl

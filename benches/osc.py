@@ -16,11 +16,12 @@ TARGET_LOW = 3.2
 TARGET_HIGH = 4.8
 TARGETS = (3.2, 4.0, 4.8)
 TEMPERATURE_ENDS = (-40.0, 125.0)
-# Every run starts from a running snapshot with vctrl driven through 50 Ohm, and its first period
-# after that came out within 0.03% of the 13th (osc decks of 14 periods, tt, schematic). With the
-# 1 kOhm source the footers' start-up kick on vctrl took 290 ps to die away, so that band 0 still
-# ran 0.9% slow in its first period and 0.28% slow after the 0.48 ns of settling that the bench
-# then waited, and every point carried about four periods of it.
+# Every run starts from a running snapshot with vctrl driven through 50 Ohm, and its first whole
+# period came out within 0.03% of its 13th (bands 0, 6 and 15, osc decks of 14 periods, tt,
+# schematic). With the 1 kOhm source the footers' start-up kick on vctrl took 290 ps to die away,
+# and band 0 at 0.65 VDD still ran 0.28% slow where the bench read it. Reading two periods instead
+# of one moved no frequency by more than 0.02% and slope_dev_max_pct by 0.21 points (osc, ff_cold,
+# schematic).
 PERIODS = 1                   # periods read per point, from the first rising edge
 START_SLACK = 1.3             # the first rising edge comes within 1.2 periods of the start
 CONTROL_SOURCE = 50           # Ohm
@@ -52,11 +53,10 @@ TEMPERATURE_MARGIN = 1.25
 # a measure. Its time step is sized for a top 1.6 times its bottom.
 TOP_RISE = 1.25
 TOP_RISE_MOST = 1.6
-# Every point gets at least 64 steps of its own period. A run of 14 periods moved by 0.04 to 0.06%
+# Every point gets at least 80 steps of its own period. A run of 14 periods moved by 0.04 to 0.06%
 # from 80 to 160 steps, and by 0.1 to 0.2% at 40, with 0.02% from one period to the next (osc
 # decks, tt, schematic). The slope figure needs nearly the same steps a period at every level,
 # since 0.2% at one level moves it by about 3 points.
-SWEEP_STEPS = 80
 STEPS_PER_PERIOD = 80
 # The BSIM-CMG devices stall the time step on vctrl above a limit that moves with the corner. With
 # 8 ps the bottom sweep stopped with "timestep too small" in bands 3 to 7 at tt (osc, schematic).
@@ -159,7 +159,7 @@ def run_limited(ctx, name, body, control):
     raise ngspice.SimulationError(f"{name}: no step limit to run at")
 
 
-def frequencies(ctx, name, points, temp=None, periods=None, rise=1.0, shortest=None, steps=SWEEP_STEPS):
+def frequencies(ctx, name, points, temp=None, periods=None, rise=1.0, shortest=None, steps=STEPS_PER_PERIOD):
     """Frequency in GHz at each (band, level) point, from one deck.
 
     periods gives each point's longest expected period in seconds, margin included, and defaults
@@ -217,7 +217,7 @@ def frequencies(ctx, name, points, temp=None, periods=None, rise=1.0, shortest=N
     return table
 
 
-def end_table(ctx, prefix="osc", slower=1.0, steps=SWEEP_STEPS):
+def end_table(ctx, prefix="osc", slower=1.0, steps=STEPS_PER_PERIOD):
     """Every band at both ends of the control range; slower stretches the bottom guesses."""
     bottom, top = ENDS
     points = [(band, bottom) for band in BANDS]

@@ -715,7 +715,29 @@ In the same run osc took 9.1, 8.9 and 9.4 minutes (schematic). Its 80 to 100 tra
 
 The sweep decks now take the step limits that ran the slow band of the divider_count deck, 8 ps at ss and 6 ps at tt, and run again at 4 ps when ngspice stops with the time step too small. The start check keeps 4 ps, and ff keeps 4 ps. At ss_hot every sweep deck ran at 8 ps, and the bench took 5.5 minutes with 36% fewer points than the whole run, with overlap_min_pct at 63.78 against 63.82%, slope_dev_max_pct at 25.38 against 25.35% and every tracking figure within 0.11 points. At tt every sweep deck ran at 6 ps, with 21% fewer points than the whole run, f_low_ghz at 1.490 against 1.491, slope_dev_max_pct at 20.85 against 20.79% and every tracking figure within 0.08 points, in 7.6 minutes (osc, signoff sim, schematic). Most of the tt time is the slope sweep of ten bands at five levels, whose fast points the limit does not set, so the bench stays over the 5 minutes a corner that we aim at. At ff_cold, at 4 ps, it gave every figure of the whole run to its printed digits with 6% fewer points, in 8.3 minutes, of which the slope sweep of thirteen bands took 5.2 (osc, signoff sim, schematic). Fewer steps a period on those fast points, or fewer measured periods, would move the slope figure, and neither was taken.
 
-A ring started from the snapshot is not fully settled when the sweep measures it. Band 0 at 0.65 VDD was still 0.1 to 0.2% off its settled period over the fourth to sixth periods, where the measurement falls, and band 15 at 0.35 VDD within 0.002% (a 12-period run from the snapshot, tt, schematic). The fastest bands' frequencies thus carry up to about 0.2% of start-up, and where adjacent levels carry different amounts, a local gain over 0.05 VDD can be off by a few percent. A longer settle costs time, and the bench keeps its settle as it was.
+A ring started from the snapshot is not fully settled when the sweep measures it. Band 0 at 0.65 VDD was still 0.1 to 0.2% off its settled period over the fourth to sixth periods, where the measurement falls, and band 15 at 0.35 VDD within 0.002% (a 12-period run from the snapshot, tt, schematic). The fastest bands' frequencies thus carry up to about 0.2% of start-up, and where adjacent levels carry different amounts, a local gain over 0.05 VDD can be off by a few percent. The cause was vctrl itself. The control footers' start-up kick moved it off its level, and the 1 kOhm source with the 0.29 pF filter capacitor took 290 ps to pull it back. In runs of 14 periods band 0 at 0.65 VDD ran 0.9% slow in its first period and 0.03% slow in its ninth, and the bench's reading of it (7.449 GHz) was 0.28% under its settled value (osc decks, tt, schematic). With the source altered to 50 Ohm in the same decks, the first whole period of bands 0, 6 and 15 came within 0.03% of the 13th, and the settled periods agreed with those of the 1 kOhm source within 0.02%. The sweep now drives vctrl through 50 Ohm and reads the first whole period.
+
+### Oscillator bench over three minutes with one run at a time
+
+The bench of e7b9b3e, with its slope decks and its start check made sequential, took 3.4, 2.9 and 4.7 CPU minutes at tt, ss_hot and ff_cold (osc, schematic, run alone on the shared machine). Its transients took 3.5 to 4.9 ms a time point and 500 to 900 points each. Every point waited two guess periods and then read three periods with 1.5 more in hand, so it ran 6.5 to 9 of its own periods. The step was sized from the period with its margin, so the tops of the bands got only about 47 steps a period and the middle levels about 73, against 57 to 110 at the bottoms. At ff_cold the slope decks of thirteen bands took 174 of the 282 s.
+
+Each point now runs for 2.3 of its longest expected periods with a step of 1/80 of its shortest, and reads its first whole period with vctrl through 50 Ohm (above). The bottoms come from the guess, the tops are run for 1.25 to 1.6 times the bottom, the middle levels for 5% either side of the straight line between the ends, and the temperature ends for 25% either side. The start check reads its swing over the last of three guess periods at 40 steps, under the sweep's step limits. Against two periods read with 1.5 in hand, one period moved every frequency by at most 0.02% and slope_dev_max_pct by 0.21 points (ff_cold). Against e7b9b3e the fast points lost their start-up error, so f_high_ghz rose by 0.2 to 0.45% and slope_dev_max_pct fell by 1.6 points at each corner (osc, this branch, schematic):
+
+| Figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| f_low_ghz | 1.490 | 1.490 | 0.953 | 0.953 | 2.411 | 2.411 |
+| f_high_ghz | 7.449 | 7.473 | 5.833 | 5.843 | 9.131 | 9.172 |
+| overlap_min_pct | 76.03 | 76.19 | 63.78 | 64.10 | 86.78 | 86.85 |
+| slope_dev_max_pct | 20.85 | 19.20 | 25.38 | 23.79 | 21.45 | 19.84 |
+| tracking_margin_min_pct | 10.09 | 10.18 | 13.25 | 13.28 | 4.53 | 4.62 |
+| start_min | 1 | 1 | 1 | 1 | 1 | 1 |
+| CPU minutes | 3.4 | 1.65 | 2.9 | 1.49 | 4.7 | 1.78 |
+
+Every chosen band stayed the same. The CPU minutes were read with /usr/bin/time with five to seven other runs on the machine, which raises the time a point by about 15%.
+
+### Band chosen at one supply end loses its target at the other
+
+The supply_drift bench chooses the band for 3.2, 4.0 and 4.8 GHz with osc.chosen_bands at 0.665 V and at 0.735 V, each at the corner's temperature, and then reads those bands at 0.35 and 0.65 of the other supply end at -40 and 125 C. At ff_cold the bands chosen at 0.735 V (14, 9 and 6) lose every target at 0.665 V and 125 C: band 6 spans 3.10 to 4.59 GHz there, so 4.8 GHz lies 4.4% above its top (supply_drift, ff_cold, this branch, schematic). The least rooms at tt and ss_hot are positive (table under the supply_drift bench's time below). The ring's frequency at a fixed share of VDD moves by about 20% over the supply range at ff_cold, and the band search calibrates only once, so the row fails until the ring's drive no longer follows the supply.
 
 ### Band ramp at 8 ps steps
 
