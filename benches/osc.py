@@ -159,7 +159,8 @@ def run_limited(ctx, name, body, control):
     raise ngspice.SimulationError(f"{name}: no step limit to run at")
 
 
-def frequencies(ctx, name, points, temp=None, periods=None, rise=1.0, shortest=None, steps=STEPS_PER_PERIOD):
+def frequencies(ctx, name, points, temp=None, periods=None, rise=1.0, shortest=None,
+                steps=STEPS_PER_PERIOD):
     """Frequency in GHz at each (band, level) point, from one deck.
 
     periods gives each point's longest expected period in seconds, margin included, and defaults
@@ -222,8 +223,9 @@ def end_table(ctx, prefix="osc", slower=1.0, steps=STEPS_PER_PERIOD):
     bottom, top = ENDS
     points = [(band, bottom) for band in BANDS]
     guesses = {(band, level): period_guess(ctx, band) for band, level in points}
-    table = frequencies(ctx, f"{prefix}_bottom", points, periods={point: slower * guess for point, guess in guesses.items()},
-                        shortest={point: guess / GUESS_SPREAD for point, guess in guesses.items()}, steps=steps)
+    longest = {point: slower * guess for point, guess in guesses.items()}
+    shortest = {point: guess / GUESS_SPREAD for point, guess in guesses.items()}
+    table = frequencies(ctx, f"{prefix}_bottom", points, periods=longest, shortest=shortest, steps=steps)
     periods = {(band, top): KNOWN_MARGIN / (table[band, bottom] * 1e9) for band in BANDS}
     fastest = {(band, top): 1 / (TOP_RISE_MOST * table[band, bottom] * 1e9) for band in BANDS}
     table.update(frequencies(ctx, f"{prefix}_top", list(periods), periods=periods, rise=TOP_RISE,

@@ -11,8 +11,8 @@ SUPPLY_ENDS = (0.665, 0.735)
 # and its time step is sized for one up to 1.3 times faster.
 SLOWER = 1.4
 FASTER = 1.3
-# A ring about 9% slower at the low end than at the corner's own supply would leave the bottom
-# guesses of the fast corner short.
+# The bottom guesses hold for the corner's own supply, and at ff_cold the ring runs up to 20%
+# slower at 0.665 V, so the bottom runs below the corner's supply are stretched.
 LOW_END_SLOWER = 1.25
 # At 40 steps a period the ends of the bands read 0.0 to 0.33% lower than at 80 (ff_cold at 0.735 V,
 # schematic), which is enough to choose a band, and the moved runs, whose rooms are the figures,
@@ -110,7 +110,8 @@ def evaluate(ctx):
     calibrations, moved = {}, {}
     for vcal in SUPPLY_ENDS:
         slower = LOW_END_SLOWER if vcal < ctx.vdd - 1e-9 else 1.0
-        table = osc.end_table(at_supply(ctx, vcal), f"supply_cal_{supply_tag(vcal)}", slower, CALIBRATION_STEPS)
+        table = osc.end_table(at_supply(ctx, vcal), f"supply_cal_{supply_tag(vcal)}", slower,
+                              CALIBRATION_STEPS)
         osc.write_table(table, ctx.workdir / f"tuning_{supply_tag(vcal)}.csv")
         calibrations[vcal] = table
         bands = osc.chosen_bands(table)
