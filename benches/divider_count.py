@@ -31,15 +31,16 @@ RELEASE = R0_RISE - clock_path.REF_PERIOD / 2
 # the ring frequency that it showed. They set only the run's length and step,
 # never a figure. A case whose run holds too few ring cycles or too few steps
 # a cycle runs once more, sized from its own frequency.
-# Band 0 ran at 5.84, 7.47 and 9.17 GHz at ss_hot, tt and ff_cold in the sign-off run of 3178280
-# (divider_count, schematic), so its guesses sit about 20% either side of those.
-FREQUENCY_FLOOR_GHZ = {"ss": (4.8, 0.8), "tt": (6.2, 1.2), "ff": (7.6, 1.8)}     # band 0, band 15
+# Band 0 ran at 5.84, 7.47 and 9.17 GHz and band 15 at 0.95, 1.49 and 2.41 GHz at ss_hot, tt and
+# ff_cold (divider_count, e7b9b3e, schematic). The floors sit about 12% under those and set the
+# length of the band's first run, the ceilings 20% over and set its step.
+FREQUENCY_FLOOR_GHZ = {"ss": (5.1, 0.84), "tt": (6.6, 1.31), "ff": (8.1, 2.12)}   # band 0, band 15
 FREQUENCY_CEILING_GHZ = {"ss": (7.0, 1.8), "tt": (9.0, 2.6), "ff": (11.0, 3.6)}
 # The bench counts edges and reads no frequency to better than a percent, so 40 steps a ring cycle
 # do, and a run under 32 is run again.
 STEPS_PER_CYCLE = 40
 LEAST_STEPS_PER_CYCLE = 32
-LENGTH_MARGIN = 1.05
+LENGTH_MARGIN = 1.02            # the later ratios of a band know its frequency
 
 # The step limit binds on the slow band only, where the BSIM-CMG devices stall the step on vctrl
 # at a limit that moves with the corner. On band 15, N = 8, 8 ps ran 30 ns at ss_hot and stopped

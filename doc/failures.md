@@ -737,7 +737,15 @@ Every chosen band stayed the same. The CPU minutes were read with /usr/bin/time 
 
 ### Band chosen at one supply end loses its target at the other
 
-The supply_drift bench chooses the band for 3.2, 4.0 and 4.8 GHz with osc.chosen_bands at 0.665 V and at 0.735 V, each at the corner's temperature, and then reads those bands at 0.35 and 0.65 of the other supply end at -40 and 125 C. At ff_cold the bands chosen at 0.735 V (14, 9 and 6) lose every target at 0.665 V and 125 C: band 6 spans 3.10 to 4.59 GHz there, so 4.8 GHz lies 4.4% above its top (supply_drift, ff_cold, this branch, schematic). The least rooms at tt and ss_hot are positive (table under the supply_drift bench's time below). The ring's frequency at a fixed share of VDD moves by about 20% over the supply range at ff_cold, and the band search calibrates only once, so the row fails until the ring's drive no longer follows the supply.
+The supply_drift bench chooses the band for 3.2, 4.0 and 4.8 GHz with osc.chosen_bands at 0.665 V and at 0.735 V, each at the corner's temperature, and then reads those bands at 0.35 and 0.65 of the other supply end at -40 and 125 C. At ff_cold the bands chosen at 0.735 V lose every target at 0.665 V and 125 C. Band 6, chosen for 4.8 GHz, spans 3.10 to 4.59 GHz there, so the target lies 4.36% of itself above the top. At tt and ss_hot the worst case is the other way round, where a band chosen at 0.665 V speeds up at 0.735 V and -40 C until its bottom nears the target (supply_drift, this branch, schematic):
+
+| Corner | Bands at 0.665 V | Least room after 0.665 V | Bands at 0.735 V | Least room after 0.735 V | supply_margin_min_pct |
+|---|---|---|---|---|---|
+| tt | 5, 3, 1 | 3.07% (4.8 GHz, -40 C) | 7, 4, 2 | 3.39% (3.2 GHz, 125 C) | 3.07 |
+| ss_hot | 3, 1, 0 | 1.59% (4.0 GHz, -40 C) | 3, 2, 1 | 2.38% (4.8 GHz, 125 C) | 1.59 |
+| ff_cold | 11, 7, 4 | 10.76% (3.2 GHz, -40 C) | 14, 9, 6 | -4.36% (4.8 GHz, 125 C) | -4.36 |
+
+The bands are listed for 3.2, 4.0 and 4.8 GHz, and every case is in supply.csv of the run folder. At a fixed share of VDD the ring runs about 20% slower at 0.665 V and 125 C than at 0.735 V and -40 C, and the band search calibrates once, so the row fails at ff_cold until the ring's drive no longer follows the supply. The calibration tables take 40 steps a period, which reads the band ends up to 0.33% low against 80 and only sets the choice, and the moved runs take 64, which moved no room by more than 0.11 points against 40. The bench took 1.34, 1.40 and 1.45 CPU minutes at tt, ss_hot and ff_cold with the machine shared.
 
 ### Band ramp at 8 ps steps
 
