@@ -40,7 +40,7 @@ FREQUENCY_CEILING_GHZ = {"ss": (7.0, 1.8), "tt": (9.0, 2.6), "ff": (11.0, 3.6)}
 # do, and a run under 32 is run again.
 STEPS_PER_CYCLE = 40
 LEAST_STEPS_PER_CYCLE = 32
-LENGTH_MARGIN = 1.02            # the later ratios of a band know its frequency
+LENGTH_MARGIN = 1.05
 
 # The step limit binds on the slow band only, where the BSIM-CMG devices stall the step on vctrl
 # at a limit that moves with the corner. On band 15, N = 8, 8 ps ran 30 ns at ss_hot and stopped

@@ -258,3 +258,10 @@ def test_stall_between_limits_skips_the_one_that_does_not_cut_the_step(monkeypat
     _, step, limits = divider_count.run_limited(None, 15, 0.35, 8, 30e-9, 5.56e-12, (8e-12, 6e-12, 4e-12))
     assert (step, limits) == (4e-12, (4e-12,))
     assert stalls.runs == [("b15_n08", 5.56e-12), ("b15_n08_4ps", 4e-12)]
+
+
+def test_known_frequency_run_holds_more_than_a_cycle_in_hand():
+    # the release falls 50 ps after the R0 edge and an edge may fall just outside the run, so a
+    # run sized from a known frequency needs more than one ring cycle over the window
+    for ratio in divider_count.RATIOS:
+        assert (divider_count.LENGTH_MARGIN - 1) * divider_count.window_cycles(ratio) > 1.2

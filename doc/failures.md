@@ -709,6 +709,12 @@ The slow band stalls the time step on vctrl at a limit that moves with the corne
 
 In the whole sign-off run of ec9471a, divider_count at tt stopped on band 15 at N = 8, whose 8 ps run stalled on vctrl at 4.0 ns as planned, but whose log held six "singular matrix" warnings of the failed steps before the "timestep too small" line. The runner named the run by the first warning, so the bench's fallback to 6 ps, which looks for the time step, never ran (schematic). The bias generator had left the deck after the bench's last tt run, which changed the warnings the failed steps print. The runner now names a run that stopped on its time step by that line whatever came before it, and the bench at tt then fell back to 6 ps on that band and counted right (divider_count, tt, schematic).
 
+### Divider count bench over two minutes with one run at a time
+
+Run alone, divider_count of e7b9b3e took 2.3 CPU minutes at tt (schematic, with the machine shared), 0.9 of them on the three band-0 runs and 1.3 on the three band-15 runs, whose 6 ps limit gives about 110 steps a ring cycle. Every run counted N in all five periods that it read, and the first clk_fb edge came one ring cycle after the release at tt and ff_cold. The bench now counts two periods after the one left out, which cuts each window from 5.5 N to 3.5 N ring cycles, and takes 40 steps a ring cycle where the step limit does not bind, since it counts edges and reads no frequency closely. The band-0 frequencies moved by 0.07% at tt with it. The first run of each band is sized from floors 12% under the frequencies measured on e7b9b3e instead of 20%.
+
+A length margin of 1.02 instead of 1.05 on the runs sized from a known frequency failed at tt: b00_n10 held too few ring cycles after the release even on its rerun, since the release falls 50 ps after the R0 edge and 2% of 35 cycles leaves less than one cycle in hand (divider_count, tt, schematic). The margin stays at 1.05, and a test holds it above 1.2 ring cycles for every N.
+
 ### Oscillator bench over its time
 
 In the same run osc took 9.1, 8.9 and 9.4 minutes (schematic). Its 80 to 100 transients each start from the running snapshot, and the 4 ps limit sets nearly all of their points, since 80 steps a period take a smaller step only on the fastest points. With 50 steps a period instead of 80, the bench had 7% fewer points and slope_dev_max_pct moved from 20.79 to 21.46% at tt, so the bench keeps 80. The bias generator, whose outputs reach nothing in the ring deck, is no longer in it. The start check reads its swing over the last four of six guess periods instead of ten, because from both equal-node states the ring swung rail to rail in every guess period from the first, at bands 0 and 15 and both ends of the range (the start decks with their waveforms, ss_hot, schematic). The top of each band is run for a top 1.25 times its bottom instead of as fast as its bottom, since the tops are 1.53 to 1.59 times the bottoms at every corner, and its step stays sized by the bottom. With these changes the bench gave every figure of the whole run to its printed digits at tt and ss_hot, with 8% and 11% fewer points, in 7.8 and 7.2 minutes with the machine shared (osc, signoff sim, schematic).
@@ -733,7 +739,7 @@ Each point now runs for 2.3 of its longest expected periods with a step of 1/80 
 | start_min | 1 | 1 | 1 | 1 | 1 | 1 |
 | CPU minutes | 3.4 | 1.65 | 2.9 | 1.49 | 4.7 | 1.78 |
 
-Every chosen band stayed the same. The CPU minutes were read with /usr/bin/time with five to seven other runs on the machine, which raises the time a point by about 15%.
+Every chosen band stayed the same. The CPU minutes were read with /usr/bin/time with five to seven other runs on the machine, which raises the time a point by about 15%, and signoff sim of the same code at ff_cold gave the same figures in 1.9 CPU minutes.
 
 ### Band chosen at one supply end loses its target at the other
 
