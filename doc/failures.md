@@ -711,13 +711,21 @@ In the whole sign-off run of ec9471a, divider_count at tt stopped on band 15 at 
 
 ### Divider count bench over two minutes with one run at a time
 
-Run alone, divider_count of e7b9b3e took 2.3 CPU minutes at tt (schematic, with the machine shared), 0.9 of them on the three band-0 runs and 1.3 on the three band-15 runs, whose 6 ps limit gives about 110 steps a ring cycle. Every run counted N in all five periods that it read, and the first clk_fb edge came one ring cycle after the release at tt and ff_cold. The bench now counts two periods after the one left out, which cuts each window from 5.5 N to 3.5 N ring cycles, and takes 40 steps a ring cycle where the step limit does not bind, since it counts edges and reads no frequency closely. The band-0 frequencies moved by 0.07% at tt with it. The first run of each band is sized from floors 12% under the frequencies measured on e7b9b3e instead of 20%.
+Run alone, divider_count of e7b9b3e took 2.3 CPU minutes at tt (schematic, with the machine shared), 0.9 of them on the three band-0 runs and 1.3 on the three band-15 runs, whose 6 ps limit gives about 110 steps a ring cycle. Every run counted N in all five periods that it read, and the first clk_fb edge came one ring cycle after the release at tt and ff_cold. The bench now counts two periods after the one left out, which cuts each window from 5.5 N to 3.5 N ring cycles, and takes 40 steps a ring cycle where the step limit does not bind, since it counts edges and reads no frequency closely. The band-0 frequencies moved by 0.07% at tt with it. The first run of each band is sized from floors 12% under the frequencies measured on e7b9b3e instead of 20%. miscounted_cycles stayed at 0 at every corner, with every case in one run (divider_count, this branch, schematic, CPU minutes with five to seven other runs on the machine):
+
+| Corner | Time points before | after | CPU minutes before | after |
+|---|---|---|---|---|
+| tt | 34271 | 20969 | 2.28 | 1.53 |
+| ss_hot | | 22239 | | 1.65 |
+| ff_cold | | 20606 | | 1.47 |
+
+The bench of e7b9b3e was run alone at tt only. At ss_hot the last three versions took 1.44 to 1.91 CPU minutes for 21840 to 22544 points as the load on the machine changed, so the time a point, not the count, sets how close the bench comes to two minutes there.
 
 A length margin of 1.02 instead of 1.05 on the runs sized from a known frequency failed at tt: b00_n10 held too few ring cycles after the release even on its rerun, since the release falls 50 ps after the R0 edge and 2% of 35 cycles leaves less than one cycle in hand (divider_count, tt, schematic). The margin stays at 1.05, and a test holds it above 1.2 ring cycles for every N.
 
 ### Oscillator bench over its time
 
-In the same run osc took 9.1, 8.9 and 9.4 minutes (schematic). Its 80 to 100 transients each start from the running snapshot, and the 4 ps limit sets nearly all of their points, since 80 steps a period take a smaller step only on the fastest points. With 50 steps a period instead of 80, the bench had 7% fewer points and slope_dev_max_pct moved from 20.79 to 21.46% at tt, so the bench keeps 80. The bias generator, whose outputs reach nothing in the ring deck, is no longer in it. The start check reads its swing over the last four of six guess periods instead of ten, because from both equal-node states the ring swung rail to rail in every guess period from the first, at bands 0 and 15 and both ends of the range (the start decks with their waveforms, ss_hot, schematic). The top of each band is run for a top 1.25 times its bottom instead of as fast as its bottom, since the tops are 1.53 to 1.59 times the bottoms at every corner, and its step stays sized by the bottom. With these changes the bench gave every figure of the whole run to its printed digits at tt and ss_hot, with 8% and 11% fewer points, in 7.8 and 7.2 minutes with the machine shared (osc, signoff sim, schematic).
+In the whole sign-off run of 3178280 osc took 9.1, 8.9 and 9.4 minutes (schematic). Its 80 to 100 transients each start from the running snapshot, and the 4 ps limit sets nearly all of their points, since 80 steps a period take a smaller step only on the fastest points. With 50 steps a period instead of 80, the bench had 7% fewer points and slope_dev_max_pct moved from 20.79 to 21.46% at tt, so the bench keeps 80. The bias generator, whose outputs reach nothing in the ring deck, is no longer in it. The start check reads its swing over the last four of six guess periods instead of ten, because from both equal-node states the ring swung rail to rail in every guess period from the first, at bands 0 and 15 and both ends of the range (the start decks with their waveforms, ss_hot, schematic). The top of each band is run for a top 1.25 times its bottom instead of as fast as its bottom, since the tops are 1.53 to 1.59 times the bottoms at every corner, and its step stays sized by the bottom. With these changes the bench gave every figure of the whole run to its printed digits at tt and ss_hot, with 8% and 11% fewer points, in 7.8 and 7.2 minutes with the machine shared (osc, signoff sim, schematic).
 
 The sweep decks now take the step limits that ran the slow band of the divider_count deck, 8 ps at ss and 6 ps at tt, and run again at 4 ps when ngspice stops with the time step too small. The start check keeps 4 ps, and ff keeps 4 ps. At ss_hot every sweep deck ran at 8 ps, and the bench took 5.5 minutes with 36% fewer points than the whole run, with overlap_min_pct at 63.78 against 63.82%, slope_dev_max_pct at 25.38 against 25.35% and every tracking figure within 0.11 points. At tt every sweep deck ran at 6 ps, with 21% fewer points than the whole run, f_low_ghz at 1.490 against 1.491, slope_dev_max_pct at 20.85 against 20.79% and every tracking figure within 0.08 points, in 7.6 minutes (osc, signoff sim, schematic). Most of the tt time is the slope sweep of ten bands at five levels, whose fast points the limit does not set, so the bench stays over the 5 minutes a corner that we aim at. At ff_cold, at 4 ps, it gave every figure of the whole run to its printed digits with 6% fewer points, in 8.3 minutes, of which the slope sweep of thirteen bands took 5.2 (osc, signoff sim, schematic). Fewer steps a period on those fast points, or fewer measured periods, would move the slope figure, and neither was taken.
 
@@ -737,7 +745,7 @@ Each point now runs for 2.3 of its longest expected periods with a step of 1/80 
 | slope_dev_max_pct | 20.85 | 19.20 | 25.38 | 23.79 | 21.45 | 19.84 |
 | tracking_margin_min_pct | 10.09 | 10.18 | 13.25 | 13.28 | 4.53 | 4.62 |
 | start_min | 1 | 1 | 1 | 1 | 1 | 1 |
-| CPU minutes | 3.4 | 1.65 | 2.9 | 1.49 | 4.7 | 1.78 |
+| CPU minutes | 3.4 | 1.52 | 2.9 | 1.20 | 4.7 | 1.78 |
 
 Every chosen band stayed the same. The CPU minutes were read with /usr/bin/time with five to seven other runs on the machine, which raises the time a point by about 15%, and signoff sim of the same code at ff_cold gave the same figures in 1.9 CPU minutes.
 
