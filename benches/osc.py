@@ -252,6 +252,53 @@ def sweep(ctx):
     return table
 
 
+# SETTLING
+# The sweep reads the first whole period after the snapshot. The extreme points are run on to
+# their fourth period, and the bench stops where the two differ by more than SETTLED_PCT, so a
+# ring that starts more slowly than this one can never give its first period as a figure.
+SETTLE_POINTS = ((0, 0.35), (0, 0.65), (15, 0.35), (15, 0.65))
+LATE_PERIOD = 4
+SETTLED_PCT = 0.1
+
+
+def first_period_error(ctx, table):
+    """Largest difference in percent between the first and the fourth period at the extreme points."""
+    vdd = ctx.vdd
+    edges = (1, 2, LATE_PERIOD, LATE_PERIOD + 1)
+    names = [f"edge{edge}_{point_name(band, level)}" for band, level in SETTLE_POINTS for edge in edges]
+
+    def control(longest):
+        lines = [f"alter rcontrol r={CONTROL_SOURCE}"]
+        for band, level in SETTLE_POINTS:
+            period = 1 / (table[band, level] * 1e9)
+            stop = (LATE_PERIOD + START_SLACK) * KNOWN_MARGIN * period
+            lines += band_code(ctx, band)
+            lines += [
+                f"alter vcontrol dc={level * vdd:.6f}",
+                f"alter cfilter ic={level * vdd:.6f}",
+                f"tran {time_step(period / KNOWN_MARGIN, longest):.4g} {stop:.4g} uic",
+            ]
+            lines += [f"meas tran edge{edge}_{point_name(band, level)} when v(ph0)={vdd / 2} rise={edge}"
+                      for edge in edges]
+        return "\n".join(lines)
+
+    log = run_limited(ctx, "osc_settle", circuit(ctx) + running_snapshot(vdd), control)
+    found = ngspice.measures(log, names)
+    worst = 0.0
+    for band, level in SETTLE_POINTS:
+        point = point_name(band, level)
+        first = found[f"edge2_{point}"] - found[f"edge1_{point}"]
+        late = found[f"edge{LATE_PERIOD + 1}_{point}"] - found[f"edge{LATE_PERIOD}_{point}"]
+        if not (first > 0 and late > 0):
+            raise ngspice.SimulationError(f"no period measured at {point} in the settling run")
+        error = 100 * abs(first - late) / late
+        if error > SETTLED_PCT:
+            raise ngspice.SimulationError(f"the first period at {point} is {error:.3f}% off the "
+                                          f"{LATE_PERIOD}th, over {SETTLED_PCT}%")
+        worst = max(worst, error)
+    return worst
+
+
 # START FROM EQUAL-NODE STATES
 def start_check(ctx):
     """1 when the ring starts from both equal-node states at the extreme bands and levels."""
@@ -438,6 +485,7 @@ def swept(ctx):
     table = sweep(ctx)
     write_table(table, ctx.workdir / "tuning.csv")
     result = figures(table, ctx.vdd)
+    result["first_period_error_max_pct"] = first_period_error(ctx, table)
     bands, ends, rooms, least = tracking_run(ctx, table)
     write_tracking(bands, ends, rooms, ctx.workdir / "tracking.csv")
     for target, band in bands.items():

@@ -429,3 +429,55 @@ def test_failed_measure_stops_the_sweep(monkeypatch):
     monkeypatch.setattr(osc.ngspice, "run", lambda ctx, name, body, control: "first_b00_l65 = 1e-09\nlast_b00_l65 = failed\n")
     with pytest.raises(ngspice.SimulationError):
         osc.frequencies(Context(), "top", [(0, 0.65)], periods={(0, 0.65): 233e-12}, rise=1.25)
+
+
+# SETTLING
+def settling_run(first_ps, late_ps, missing=None):
+    """ngspice.run stand-in whose first period is first_ps and later ones late_ps, at every point."""
+    def run(ctx, name, body, control):
+        log = []
+        for line in control.splitlines():
+            if line.startswith("meas"):
+                measure = line.split()[2]
+                edge = int(measure[4:measure.index("_")])
+                time = 100e-12 + (0 if edge == 1 else first_ps * 1e-12 + (edge - 2) * late_ps * 1e-12)
+                if measure != missing:
+                    log.append(f"{measure} = {time:.12e}")
+        return "\n".join(log) + "\n"
+    return run
+
+
+ENDS_TABLE = {(band, level): 5.0 if band == 0 else 1.5 for band in (0, 15) for level in (0.35, 0.65)}
+
+
+def test_settled_first_period_passes_with_its_error(monkeypatch):
+    monkeypatch.setattr(osc.ngspice, "run", settling_run(200.1, 200.0))
+    assert osc.first_period_error(Context(), ENDS_TABLE) == pytest.approx(0.05, rel=1e-3)
+
+
+def test_first_period_off_by_more_than_the_limit_fails(monkeypatch):
+    for first in (200.4, 199.6):
+        monkeypatch.setattr(osc.ngspice, "run", settling_run(first, 200.0))
+        with pytest.raises(ngspice.SimulationError, match="first period"):
+            osc.first_period_error(Context(), ENDS_TABLE)
+
+
+def test_settling_run_with_a_missing_edge_fails(monkeypatch):
+    monkeypatch.setattr(osc.ngspice, "run", settling_run(200.0, 200.0, missing="edge5_b15_l65"))
+    with pytest.raises(ngspice.SimulationError):
+        osc.first_period_error(Context(), ENDS_TABLE)
+
+
+def test_settling_run_length(monkeypatch):
+    runs = []
+
+    def run(ctx, name, body, control):
+        runs.append(control)
+        return settling_run(200.0, 200.0)(ctx, name, body, control)
+    monkeypatch.setattr(osc.ngspice, "run", run)
+    osc.first_period_error(Context(), ENDS_TABLE)
+    tran = [line.split() for line in runs[0].splitlines() if line.startswith("tran")]
+    assert len(tran) == 4
+    assert float(tran[0][2]) == pytest.approx(5.3 * 1.1 * 0.2e-9, rel=1e-3)
+    assert float(tran[0][1]) == pytest.approx(0.2e-9 / 1.1 / 80, rel=1e-3)
+    assert "meas tran edge5_b15_l65 when v(ph0)=0.35 rise=5" in runs[0]
