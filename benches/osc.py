@@ -16,14 +16,14 @@ TARGET_LOW = 3.2
 TARGET_HIGH = 4.8
 TARGETS = (3.2, 4.0, 4.8)
 TEMPERATURE_ENDS = (-40.0, 125.0)
-# Every run starts from a running snapshot with vctrl driven through 50 Ohm, and its first whole
-# period came out within 0.03% of its 13th (bands 0, 6 and 15, osc decks of 14 periods, tt,
-# schematic). With the 1 kOhm source the footers' start-up kick on vctrl took 290 ps to die away,
-# and band 0 at 0.65 VDD still ran 0.28% slow where the bench read it. Reading two periods instead
-# of one moved no frequency by more than 0.02% and slope_dev_max_pct by 0.21 points (osc, ff_cold,
-# schematic).
-PERIODS = 1                   # periods read per point, from the first rising edge
-START_SLACK = 1.3             # the first rising edge comes within 1.2 periods of the start
+# Every run starts from a running snapshot with vctrl driven through 50 Ohm. With the 1 kOhm
+# source the footers' start-up kick on vctrl took 290 ps to die away, and band 0 at 0.65 VDD still
+# ran 0.28% slow where the bench read it (osc decks of 14 periods, tt, schematic). Through 50 Ohm
+# the first whole period of band 0 at 0.35 VDD still came out 0.17% slow at ss_hot and the second
+# 0.06%, while band 15 was settled from the first (ss_hot), so the first period is left out.
+SKIPPED_PERIODS = 1
+PERIODS = 1                   # periods read per point
+START_SLACK = 1.4             # the first rising edge comes within 1.3 periods of the start
 CONTROL_SOURCE = 50           # Ohm
 # From both equal-node states the ring swung rail to rail in every guess period from the first, at
 # bands 0 and 15 and both ends of the range (start deck with its waveforms, ss_hot, schematic). Two
@@ -190,7 +190,7 @@ def frequencies(ctx, name, points, temp=None, periods=None, rise=1.0, shortest=N
                 fastest = period
             if shortest is not None:
                 fastest = shortest[band, level]
-            stop = (PERIODS + START_SLACK) * period / rise
+            stop = (SKIPPED_PERIODS + PERIODS + START_SLACK) * period / rise
             if band != current:
                 lines += band_code(ctx, band)
                 current = band
@@ -199,8 +199,8 @@ def frequencies(ctx, name, points, temp=None, periods=None, rise=1.0, shortest=N
                 f"alter vcontrol dc={level * vdd:.6f}",
                 f"alter cfilter ic={level * vdd:.6f}",
                 f"tran {time_step(fastest, longest, steps):.4g} {stop:.4g} uic",
-                f"meas tran first_{point} when v(ph0)={half} rise=1",
-                f"meas tran last_{point} when v(ph0)={half} rise={PERIODS + 1}",
+                f"meas tran first_{point} when v(ph0)={half} rise={SKIPPED_PERIODS + 1}",
+                f"meas tran last_{point} when v(ph0)={half} rise={SKIPPED_PERIODS + PERIODS + 1}",
             ]
         return "\n".join(lines)
 
@@ -253,18 +253,20 @@ def sweep(ctx):
 
 
 # SETTLING
-# The sweep reads the first whole period after the snapshot. The extreme points are run on to
-# their fourth period, and the bench stops where the two differ by more than SETTLED_PCT, so a
-# ring that starts more slowly than this one can never give its first period as a figure.
+# The sweep reads the second whole period after the snapshot. The extreme points are run on to
+# their fourth, and the bench stops where the two differ by more than SETTLED_PCT, so a ring
+# that starts more slowly than this one can never give an unsettled period as a figure.
 SETTLE_POINTS = ((0, 0.35), (0, 0.65), (15, 0.35), (15, 0.65))
 LATE_PERIOD = 4
 SETTLED_PCT = 0.1
 
 
-def first_period_error(ctx, table):
-    """Largest difference in percent between the first and the fourth period at the extreme points."""
+def settling_error(ctx, table):
+    """Largest difference in percent between the period that the sweep reads and a later one, at
+    the extreme points."""
     vdd = ctx.vdd
-    edges = (1, 2, LATE_PERIOD, LATE_PERIOD + 1)
+    read = SKIPPED_PERIODS + 1
+    edges = (read, read + 1, LATE_PERIOD, LATE_PERIOD + 1)
     names = [f"edge{edge}_{point_name(band, level)}" for band, level in SETTLE_POINTS for edge in edges]
 
     def control(longest):
@@ -287,13 +289,13 @@ def first_period_error(ctx, table):
     worst = 0.0
     for band, level in SETTLE_POINTS:
         point = point_name(band, level)
-        first = found[f"edge2_{point}"] - found[f"edge1_{point}"]
+        early = found[f"edge{read + 1}_{point}"] - found[f"edge{read}_{point}"]
         late = found[f"edge{LATE_PERIOD + 1}_{point}"] - found[f"edge{LATE_PERIOD}_{point}"]
-        if not (first > 0 and late > 0):
+        if not (early > 0 and late > 0):
             raise ngspice.SimulationError(f"no period measured at {point} in the settling run")
-        error = 100 * abs(first - late) / late
+        error = 100 * abs(early - late) / late
         if error > SETTLED_PCT:
-            raise ngspice.SimulationError(f"the first period at {point} is {error:.3f}% off the "
+            raise ngspice.SimulationError(f"the period read at {point} is {error:.3f}% off the "
                                           f"{LATE_PERIOD}th, over {SETTLED_PCT}%")
         worst = max(worst, error)
     return worst
@@ -485,7 +487,7 @@ def swept(ctx):
     table = sweep(ctx)
     write_table(table, ctx.workdir / "tuning.csv")
     result = figures(table, ctx.vdd)
-    result["first_period_error_max_pct"] = first_period_error(ctx, table)
+    result["settling_error_max_pct"] = settling_error(ctx, table)
     bands, ends, rooms, least = tracking_run(ctx, table)
     write_tracking(bands, ends, rooms, ctx.workdir / "tracking.csv")
     for target, band in bands.items():

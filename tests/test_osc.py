@@ -297,7 +297,7 @@ def test_top_run_is_shorter_by_its_rise_and_steps_by_the_shortest(monkeypatch):
     assert table[0, 0.65] == pytest.approx(7.0)
     tran = [line for line in runs[0].splitlines() if line.startswith("tran")][0].split()
     assert float(tran[1]) == pytest.approx(140e-12 / 80, rel=1e-3)
-    assert float(tran[2]) == pytest.approx(2.3 * period / 1.25, rel=1e-3)
+    assert float(tran[2]) == pytest.approx(3.4 * period / 1.25, rel=1e-3)
 
 
 def test_bottom_run_spans_its_guess(monkeypatch):
@@ -307,7 +307,7 @@ def test_bottom_run_spans_its_guess(monkeypatch):
     tran = [line for line in runs[0].splitlines() if line.startswith("tran")][0].split()
     guess = 0.17e-9 * (1 + 0.16 * 15) * 1.4
     assert float(tran[1]) == pytest.approx(6e-12)
-    assert float(tran[2]) == pytest.approx(2.3 * guess, rel=1e-3)
+    assert float(tran[2]) == pytest.approx(3.4 * guess, rel=1e-3)
     osc.frequencies(Context(), "bottom", [(0, 0.35)])
     tran = [line for line in runs[1].splitlines() if line.startswith("tran")][0].split()
     assert float(tran[1]) == pytest.approx(0.17e-9 * 1.4 / 1.3 / 80, rel=1e-3)
@@ -319,8 +319,8 @@ def test_periods_are_read_from_the_first_edge_with_the_low_source(monkeypatch):
     osc.frequencies(Context(), "bottom", [(3, 0.35), (3, 0.65)])
     lines = runs[0].splitlines()
     assert lines.index("alter rcontrol r=50") < min(index for index, line in enumerate(lines) if line.startswith("tran"))
-    assert "meas tran first_b03_l35 when v(ph0)=0.35 rise=1" in lines
-    assert "meas tran last_b03_l65 when v(ph0)=0.35 rise=2" in lines
+    assert "meas tran first_b03_l35 when v(ph0)=0.35 rise=2" in lines
+    assert "meas tran last_b03_l65 when v(ph0)=0.35 rise=3" in lines
 
 
 def test_end_table_sizes_the_tops_from_the_bottoms(monkeypatch):
@@ -335,10 +335,10 @@ def test_end_table_sizes_the_tops_from_the_bottoms(monkeypatch):
     assert table[7, 0.35] == pytest.approx(2.0) and table[7, 0.65] == pytest.approx(3.1)
     bottom = [line.split() for line in runs[0][1].splitlines() if line.startswith("tran")]
     guess = 0.17e-9 * 1.4
-    assert float(bottom[0][2]) == pytest.approx(2.3 * 1.25 * guess, rel=1e-3)
+    assert float(bottom[0][2]) == pytest.approx(3.4 * 1.25 * guess, rel=1e-3)
     top = [line.split() for line in runs[1][1].splitlines() if line.startswith("tran")]
     assert float(top[0][1]) == pytest.approx(0.5e-9 / 1.6 / 80, rel=1e-3)
-    assert float(top[0][2]) == pytest.approx(2.3 * 1.1 * 0.5e-9 / 1.25, rel=1e-3)
+    assert float(top[0][2]) == pytest.approx(3.4 * 1.1 * 0.5e-9 / 1.25, rel=1e-3)
 
 
 def test_start_check_reads_the_last_guess_period(monkeypatch):
@@ -432,15 +432,16 @@ def test_failed_measure_stops_the_sweep(monkeypatch):
 
 
 # SETTLING
-def settling_run(first_ps, late_ps, missing=None):
-    """ngspice.run stand-in whose first period is first_ps and later ones late_ps, at every point."""
+def settling_run(read_ps, late_ps, missing=None):
+    """ngspice.run stand-in whose first period is 300 ps, its second read_ps and later ones late_ps."""
     def run(ctx, name, body, control):
         log = []
         for line in control.splitlines():
             if line.startswith("meas"):
                 measure = line.split()[2]
                 edge = int(measure[4:measure.index("_")])
-                time = 100e-12 + (0 if edge == 1 else first_ps * 1e-12 + (edge - 2) * late_ps * 1e-12)
+                periods = [300.0, read_ps] + [late_ps] * 10
+                time = 100e-12 + sum(periods[:edge - 1]) * 1e-12
                 if measure != missing:
                     log.append(f"{measure} = {time:.12e}")
         return "\n".join(log) + "\n"
@@ -450,22 +451,22 @@ def settling_run(first_ps, late_ps, missing=None):
 ENDS_TABLE = {(band, level): 5.0 if band == 0 else 1.5 for band in (0, 15) for level in (0.35, 0.65)}
 
 
-def test_settled_first_period_passes_with_its_error(monkeypatch):
+def test_settled_period_passes_with_its_error(monkeypatch):
     monkeypatch.setattr(osc.ngspice, "run", settling_run(200.1, 200.0))
-    assert osc.first_period_error(Context(), ENDS_TABLE) == pytest.approx(0.05, rel=1e-3)
+    assert osc.settling_error(Context(), ENDS_TABLE) == pytest.approx(0.05, rel=1e-3)
 
 
-def test_first_period_off_by_more_than_the_limit_fails(monkeypatch):
-    for first in (200.4, 199.6):
-        monkeypatch.setattr(osc.ngspice, "run", settling_run(first, 200.0))
-        with pytest.raises(ngspice.SimulationError, match="first period"):
-            osc.first_period_error(Context(), ENDS_TABLE)
+def test_read_period_off_by_more_than_the_limit_fails(monkeypatch):
+    for read in (200.4, 199.6):
+        monkeypatch.setattr(osc.ngspice, "run", settling_run(read, 200.0))
+        with pytest.raises(ngspice.SimulationError, match="period read"):
+            osc.settling_error(Context(), ENDS_TABLE)
 
 
 def test_settling_run_with_a_missing_edge_fails(monkeypatch):
     monkeypatch.setattr(osc.ngspice, "run", settling_run(200.0, 200.0, missing="edge5_b15_l65"))
     with pytest.raises(ngspice.SimulationError):
-        osc.first_period_error(Context(), ENDS_TABLE)
+        osc.settling_error(Context(), ENDS_TABLE)
 
 
 def test_settling_run_length(monkeypatch):
@@ -475,9 +476,10 @@ def test_settling_run_length(monkeypatch):
         runs.append(control)
         return settling_run(200.0, 200.0)(ctx, name, body, control)
     monkeypatch.setattr(osc.ngspice, "run", run)
-    osc.first_period_error(Context(), ENDS_TABLE)
+    osc.settling_error(Context(), ENDS_TABLE)
     tran = [line.split() for line in runs[0].splitlines() if line.startswith("tran")]
     assert len(tran) == 4
-    assert float(tran[0][2]) == pytest.approx(5.3 * 1.1 * 0.2e-9, rel=1e-3)
+    assert float(tran[0][2]) == pytest.approx(5.4 * 1.1 * 0.2e-9, rel=1e-3)
     assert float(tran[0][1]) == pytest.approx(0.2e-9 / 1.1 / 80, rel=1e-3)
+    assert "meas tran edge2_b15_l65 when v(ph0)=0.35 rise=2" in runs[0]
     assert "meas tran edge5_b15_l65 when v(ph0)=0.35 rise=5" in runs[0]

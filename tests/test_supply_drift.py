@@ -177,7 +177,7 @@ def test_moved_run_deck(tmp_path, monkeypatch):
     tran = [line.split() for line in control.splitlines() if line.startswith("tran")]
     period = 1 / 4e9
     assert float(tran[0][1]) == pytest.approx(period / 1.3 / 64, rel=1e-3)
-    assert float(tran[0][2]) == pytest.approx((osc.PERIODS + osc.START_SLACK) * 1.4 * period, rel=1e-3)
+    assert float(tran[0][2]) == pytest.approx((osc.SKIPPED_PERIODS + osc.PERIODS + osc.START_SLACK) * 1.4 * period, rel=1e-3)
 
 
 # WHOLE RUN ON A MODEL RING

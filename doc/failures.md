@@ -735,7 +735,7 @@ A ring started from the snapshot is not fully settled when the sweep measures it
 
 The bench of e7b9b3e, with its slope decks and its start check made sequential, took 3.4, 2.9 and 4.7 CPU minutes at tt, ss_hot and ff_cold (osc, schematic, run alone on the shared machine). Its transients took 3.5 to 4.9 ms a time point and 500 to 900 points each. Every point waited two guess periods and then read three periods with 1.5 more in hand, so it ran 6.5 to 9 of its own periods. The step was sized from the period with its margin, so the tops of the bands got only about 47 steps a period and the middle levels about 73, against 57 to 110 at the bottoms. At ff_cold the slope decks of thirteen bands took 174 of the 282 s.
 
-Each point now runs for 2.3 of its longest expected periods with a step of 1/80 of its shortest, and reads its first whole period with vctrl through 50 Ohm (above). The bottoms come from the guess, the tops are run for 1.25 to 1.6 times the bottom, the middle levels for 5% either side of the straight line between the ends, and the temperature ends for 25% either side. The start check reads its swing over the last of three guess periods at 40 steps, under the sweep's step limits. Against two periods read with 1.5 in hand, one period moved every frequency by at most 0.02% and slope_dev_max_pct by 0.21 points (ff_cold). Against e7b9b3e the fast points lost their start-up error, so f_high_ghz rose by 0.2 to 0.45% and slope_dev_max_pct fell by 1.6 points at each corner (osc, this branch, schematic):
+Each point now runs for 2.3 of its longest expected periods with a step of 1/80 of its shortest, and reads its first whole period with vctrl through 50 Ohm (above). The bottoms come from the guess, the tops are run for 1.25 to 1.6 times the bottom, the middle levels for 5% either side of the straight line between the ends, and the temperature ends for 25% either side. The start check reads its swing over the last of three guess periods at 40 steps, under the sweep's step limits. Against two periods read with 1.5 in hand, one period moved every frequency by at most 0.02% and slope_dev_max_pct by 0.21 points (ff_cold). A reference sweep of two periods at 160 steps gave 1.491 and 7.476 GHz, 76.20%, 19.17% and 10.21% at tt, within 0.05% and 0.03 points of the bench (osc, tt, this branch, schematic). The bench also runs the four extreme points on to their fourth period and stops where the first differs from it by more than 0.1%, so that a ring which starts more slowly cannot give its first period as a figure. Against e7b9b3e the fast points lost their start-up error, so f_high_ghz rose by 0.2 to 0.45% and slope_dev_max_pct fell by 1.6 points at each corner (osc, this branch, schematic):
 
 | Figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
 |---|---|---|---|---|---|---|
