@@ -160,13 +160,14 @@ def run_limited(ctx, name, body, control):
 
 
 def frequencies(ctx, name, points, temp=None, periods=None, rise=1.0, shortest=None,
-                steps=STEPS_PER_PERIOD):
+                steps=STEPS_PER_PERIOD, skipped=SKIPPED_PERIODS):
     """Frequency in GHz at each (band, level) point, from one deck.
 
     periods gives each point's longest expected period in seconds, margin included, and defaults
     to the band's guess; the run holds the periods divided by rise. shortest gives each point's
     shortest expected period, which sets the time step with steps to a period; it defaults to the
-    guess over its spread, or to periods where those are given. With temp, the deck runs at that
+    guess over its spread, or to periods where those are given. The first skipped periods after
+    the snapshot are left out. With temp, the deck runs at that
     temperature through option temp after the corner's header, and the log must show it for every
     run."""
     vdd = ctx.vdd
@@ -190,7 +191,7 @@ def frequencies(ctx, name, points, temp=None, periods=None, rise=1.0, shortest=N
                 fastest = period
             if shortest is not None:
                 fastest = shortest[band, level]
-            stop = (SKIPPED_PERIODS + PERIODS + START_SLACK) * period / rise
+            stop = (skipped + PERIODS + START_SLACK) * period / rise
             if band != current:
                 lines += band_code(ctx, band)
                 current = band
@@ -199,8 +200,8 @@ def frequencies(ctx, name, points, temp=None, periods=None, rise=1.0, shortest=N
                 f"alter vcontrol dc={level * vdd:.6f}",
                 f"alter cfilter ic={level * vdd:.6f}",
                 f"tran {time_step(fastest, longest, steps):.4g} {stop:.4g} uic",
-                f"meas tran first_{point} when v(ph0)={half} rise={SKIPPED_PERIODS + 1}",
-                f"meas tran last_{point} when v(ph0)={half} rise={SKIPPED_PERIODS + PERIODS + 1}",
+                f"meas tran first_{point} when v(ph0)={half} rise={skipped + 1}",
+                f"meas tran last_{point} when v(ph0)={half} rise={skipped + PERIODS + 1}",
             ]
         return "\n".join(lines)
 
@@ -218,18 +219,19 @@ def frequencies(ctx, name, points, temp=None, periods=None, rise=1.0, shortest=N
     return table
 
 
-def end_table(ctx, prefix="osc", slower=1.0, steps=STEPS_PER_PERIOD):
+def end_table(ctx, prefix="osc", slower=1.0, steps=STEPS_PER_PERIOD, skipped=SKIPPED_PERIODS):
     """Every band at both ends of the control range; slower stretches the bottom guesses."""
     bottom, top = ENDS
     points = [(band, bottom) for band in BANDS]
     guesses = {(band, level): period_guess(ctx, band) for band, level in points}
     longest = {point: slower * guess for point, guess in guesses.items()}
     shortest = {point: guess / GUESS_SPREAD for point, guess in guesses.items()}
-    table = frequencies(ctx, f"{prefix}_bottom", points, periods=longest, shortest=shortest, steps=steps)
+    table = frequencies(ctx, f"{prefix}_bottom", points, periods=longest, shortest=shortest, steps=steps,
+                        skipped=skipped)
     periods = {(band, top): KNOWN_MARGIN / (table[band, bottom] * 1e9) for band in BANDS}
     fastest = {(band, top): 1 / (TOP_RISE_MOST * table[band, bottom] * 1e9) for band in BANDS}
     table.update(frequencies(ctx, f"{prefix}_top", list(periods), periods=periods, rise=TOP_RISE,
-                             shortest=fastest, steps=steps))
+                             shortest=fastest, steps=steps, skipped=skipped))
     return table
 
 

@@ -14,9 +14,10 @@ FASTER = 1.3
 # The bottom guesses hold for the corner's own supply, and at ff_cold the ring runs up to 20%
 # slower at 0.665 V, so the bottom runs below the corner's supply are stretched.
 LOW_END_SLOWER = 1.25
-# At 40 steps a period the ends of the bands read 0.0 to 0.33% lower than at 80 (ff_cold at 0.735 V,
-# schematic), which is enough to choose a band, and the moved runs, whose rooms are the figures,
-# take 64 steps.
+# The calibration tables only choose the bands. At 40 steps a period the band ends read 0.0 to
+# 0.33% lower than at 80 (ff_cold at 0.735 V, schematic), and their first period after the snapshot
+# is read, which runs up to 0.17% slow. The moved runs, whose rooms are the figures, take 64 steps
+# and leave the first period out as the osc bench does.
 CALIBRATION_STEPS = 40
 MOVED_STEPS = 64
 VDD_PARAM = re.compile(r"^(\.param\b.*?\bvdd\s*=\s*)[-+0-9.eE]+", re.IGNORECASE | re.MULTILINE)
@@ -111,7 +112,7 @@ def evaluate(ctx):
     for vcal in SUPPLY_ENDS:
         slower = LOW_END_SLOWER if vcal < ctx.vdd - 1e-9 else 1.0
         table = osc.end_table(at_supply(ctx, vcal), f"supply_cal_{supply_tag(vcal)}", slower,
-                              CALIBRATION_STEPS)
+                              CALIBRATION_STEPS, skipped=0)
         osc.write_table(table, ctx.workdir / f"tuning_{supply_tag(vcal)}.csv")
         calibrations[vcal] = table
         bands = osc.chosen_bands(table)

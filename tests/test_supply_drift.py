@@ -210,7 +210,8 @@ def model_run(runs, corner_temp):
             elif line.startswith("meas"):
                 edge = 1e-10 + (0 if words[2].startswith("first") else osc.PERIODS * period)
                 log.append(f"{words[2]} = {edge:.12e}")
-        runs.append((name, vdd, temp))
+        first = [line.split()[-1] for line in control.splitlines() if line.startswith("meas tran first")]
+        runs.append((name, vdd, temp, set(first)))
         return "\n".join(log) + "\n"
     return run
 
@@ -221,12 +222,14 @@ def test_whole_run_on_a_model_ring(tmp_path, monkeypatch):
     ctx = Context(tmp_path, "* tt\n.temp 25\n.param vdd=0.7\n")
     result = supply_drift.evaluate(ctx)
 
-    assert [(name, vdd) for name, vdd, _ in runs] == [
+    assert [(name, vdd) for name, vdd, _, _ in runs] == [
         ("supply_cal_0p665v_bottom", 0.665), ("supply_cal_0p665v_top", 0.665),
         ("supply_cal_0p665v_m40c", 0.735), ("supply_cal_0p665v_125c", 0.735),
         ("supply_cal_0p735v_bottom", 0.735), ("supply_cal_0p735v_top", 0.735),
         ("supply_cal_0p735v_m40c", 0.665), ("supply_cal_0p735v_125c", 0.665)]
-    assert [temp for _, _, temp in runs] == [25.0, 25.0, -40.0, 125.0, 25.0, 25.0, -40.0, 125.0]
+    assert [temp for _, _, temp, _ in runs] == [25.0, 25.0, -40.0, 125.0, 25.0, 25.0, -40.0, 125.0]
+    # the calibration reads the first period after the snapshot, the moved runs the second
+    assert [first for _, _, _, first in runs] == [{"rise=1"}, {"rise=1"}, {"rise=2"}, {"rise=2"}] * 2
 
     # chosen at 0.735 V and 25 C, read at 0.665 V and 125 C
     ends = [(model_ghz(band, 0.35, 0.735, 25), model_ghz(band, 0.65, 0.735, 25)) for band in osc.BANDS]
