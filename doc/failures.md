@@ -729,25 +729,30 @@ In the whole sign-off run of 3178280 osc took 9.1, 8.9 and 9.4 minutes (schemati
 
 The sweep decks now take the step limits that ran the slow band of the divider_count deck, 8 ps at ss and 6 ps at tt, and run again at 4 ps when ngspice stops with the time step too small. The start check keeps 4 ps, and ff keeps 4 ps. At ss_hot every sweep deck ran at 8 ps, and the bench took 5.5 minutes with 36% fewer points than the whole run, with overlap_min_pct at 63.78 against 63.82%, slope_dev_max_pct at 25.38 against 25.35% and every tracking figure within 0.11 points. At tt every sweep deck ran at 6 ps, with 21% fewer points than the whole run, f_low_ghz at 1.490 against 1.491, slope_dev_max_pct at 20.85 against 20.79% and every tracking figure within 0.08 points, in 7.6 minutes (osc, signoff sim, schematic). Most of the tt time is the slope sweep of ten bands at five levels, whose fast points the limit does not set, so the bench stays over the 5 minutes a corner that we aim at. At ff_cold, at 4 ps, it gave every figure of the whole run to its printed digits with 6% fewer points, in 8.3 minutes, of which the slope sweep of thirteen bands took 5.2 (osc, signoff sim, schematic). Fewer steps a period on those fast points, or fewer measured periods, would move the slope figure, and neither was taken.
 
-A ring started from the snapshot is not fully settled when the sweep measures it. Band 0 at 0.65 VDD was still 0.1 to 0.2% off its settled period over the fourth to sixth periods, where the measurement falls, and band 15 at 0.35 VDD within 0.002% (a 12-period run from the snapshot, tt, schematic). The fastest bands' frequencies thus carry up to about 0.2% of start-up, and where adjacent levels carry different amounts, a local gain over 0.05 VDD can be off by a few percent. The cause was vctrl itself. The control footers' start-up kick moved it off its level, and the 1 kOhm source with the 0.29 pF filter capacitor took 290 ps to pull it back. In runs of 14 periods band 0 at 0.65 VDD ran 0.9% slow in its first period and 0.03% slow in its ninth, and the bench's reading of it (7.449 GHz) was 0.28% under its settled value (osc decks, tt, schematic). With the source altered to 50 Ohm in the same decks, the first whole period of bands 0, 6 and 15 came within 0.03% of the 13th, and the settled periods agreed with those of the 1 kOhm source within 0.02%. The sweep now drives vctrl through 50 Ohm and reads the first whole period.
+A ring started from the snapshot is not fully settled when the sweep measures it. Band 0 at 0.65 VDD was still 0.1 to 0.2% off its settled period over the fourth to sixth periods, where the measurement falls, and band 15 at 0.35 VDD within 0.002% (a 12-period run from the snapshot, tt, schematic). The fastest bands' frequencies thus carry up to about 0.2% of start-up, and where adjacent levels carry different amounts, a local gain over 0.05 VDD can be off by a few percent. The cause was vctrl itself. The control footers' start-up kick moved it off its level, and the 1 kOhm source with the 0.29 pF filter capacitor took 290 ps to pull it back. In runs of 14 periods band 0 at 0.65 VDD ran 0.9% slow in its first period and 0.03% slow in its ninth, and the bench's reading of it (7.449 GHz) was 0.28% under its settled value (osc decks, tt, schematic). With the source altered to 50 Ohm in the same decks, the first whole period of bands 0, 6 and 15 came within 0.03% of the 13th, and the settled periods agreed with those of the 1 kOhm source within 0.02%. The sweep now drives vctrl through 50 Ohm, which takes the kick out, and reads the second whole period (below).
 
 ### Oscillator bench over three minutes with one run at a time
 
 The bench of e7b9b3e, with its slope decks and its start check made sequential, took 3.4, 2.9 and 4.7 CPU minutes at tt, ss_hot and ff_cold (osc, schematic, run alone on the shared machine). Its transients took 3.5 to 4.9 ms a time point and 500 to 900 points each. Every point waited two guess periods and then read three periods with 1.5 more in hand, so it ran 6.5 to 9 of its own periods. The step was sized from the period with its margin, so the tops of the bands got only about 47 steps a period and the middle levels about 73, against 57 to 110 at the bottoms. At ff_cold the slope decks of thirteen bands took 174 of the 282 s.
 
-Each point now runs for 2.3 of its longest expected periods with a step of 1/80 of its shortest, and reads its first whole period with vctrl through 50 Ohm (above). The bottoms come from the guess, the tops are run for 1.25 to 1.6 times the bottom, the middle levels for 5% either side of the straight line between the ends, and the temperature ends for 25% either side. The start check reads its swing over the last of three guess periods at 40 steps, under the sweep's step limits. Against two periods read with 1.5 in hand, one period moved every frequency by at most 0.02% and slope_dev_max_pct by 0.21 points (ff_cold). A reference sweep of two periods at 160 steps gave 1.491 and 7.476 GHz, 76.20%, 19.17% and 10.21% at tt, within 0.05% and 0.03 points of the bench (osc, tt, this branch, schematic). The bench also runs the four extreme points on to their fourth period and stops where the first differs from it by more than 0.1%, so that a ring which starts more slowly cannot give its first period as a figure. Against e7b9b3e the fast points lost their start-up error, so f_high_ghz rose by 0.2 to 0.45% and slope_dev_max_pct fell by 1.6 points at each corner (osc, this branch, schematic):
+Each point now runs from the snapshot with vctrl through 50 Ohm (above), leaves out its first whole period and reads the second. Its run holds 3.4 of its longest expected periods with a step of 1/80 of its shortest: the bottoms come from the guess, the tops are run for 1.25 to 1.6 times the bottom, the middle levels for 5% either side of the straight line between the ends, and the temperature ends for 25% either side. The start check reads its swing over the last of three guess periods at 40 steps, under the sweep's step limits.
+
+A first version read the first whole period, with 2.3 periods a run. Against two periods read from the same edge it moved every frequency by at most 0.02% and slope_dev_max_pct by 0.21 points at ff_cold, and a reference sweep of two periods at 160 steps at tt gave 1.491 and 7.476 GHz, 76.20%, 19.17% and 10.21%, within 0.05% and 0.03 points of it (osc, this branch, schematic). At ss_hot, however, a settling check that runs the four extreme points on to their fourth period stopped the bench: band 0 at 0.35 VDD ran 0.167% slow in its first period. A 14-period run there gave 0.17%, 0.06% and 0.03% for the first three periods, while band 15 was settled from the first (osc decks, ss_hot, schematic). Band 0 has every bank switch off, so the slow part is most likely the bank nodes behind the off switches, which start at 0 V. The bench therefore reads the second period, and the settling check, now between the second and the fourth, stays in the bench at 0.1% so that a ring which starts more slowly can never give an unsettled period as a figure. It costs 48% more time a point than the first version.
+
+Against e7b9b3e the fast points lost most of their start-up error, so f_high_ghz rose by 0.2 to 0.4% and slope_dev_max_pct fell by 1.5 points at each corner (osc, this branch, schematic):
 
 | Figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
 |---|---|---|---|---|---|---|
 | f_low_ghz | 1.490 | 1.490 | 0.953 | 0.953 | 2.411 | 2.411 |
-| f_high_ghz | 7.449 | 7.473 | 5.833 | 5.843 | 9.131 | 9.172 |
-| overlap_min_pct | 76.03 | 76.19 | 63.78 | 64.10 | 86.78 | 86.85 |
-| slope_dev_max_pct | 20.85 | 19.20 | 25.38 | 23.79 | 21.45 | 19.84 |
-| tracking_margin_min_pct | 10.09 | 10.18 | 13.25 | 13.28 | 4.53 | 4.62 |
+| f_high_ghz | 7.449 | 7.473 | 5.833 | 5.846 | 9.131 | 9.170 |
+| overlap_min_pct | 76.03 | 76.16 | 63.78 | 63.98 | 86.78 | 86.83 |
+| slope_dev_max_pct | 20.85 | 19.33 | 25.38 | 23.84 | 21.45 | 19.76 |
+| tracking_margin_min_pct | 10.09 | 10.18 | 13.25 | 13.24 | 4.53 | 4.62 |
 | start_min | 1 | 1 | 1 | 1 | 1 | 1 |
-| CPU minutes | 3.4 | 1.52 | 2.9 | 1.20 | 4.7 | 1.78 |
+| settling_error_max_pct | | 0.010 | | 0.042 | | 0.006 |
+| CPU minutes | 3.4 | 2.43 | 2.9 | 1.87 | 4.7 | 2.65 |
 
-Every chosen band stayed the same. The CPU minutes were read with /usr/bin/time with five to seven other runs on the machine, which raises the time a point by about 15%, and signoff sim of the same code at ff_cold gave the same figures in 1.9 CPU minutes.
+Every chosen band stayed the same. The CPU minutes were read with /usr/bin/time with three to seven other runs on the machine, which raised the time a point from 3.3 to between 3.7 and 4.9 ms in these runs. The first version took 1.52, 1.20 and 1.78 CPU minutes, and signoff sim of it at ff_cold gave the same figures as the bench.
 
 ### Band chosen at one supply end loses its target at the other
 
