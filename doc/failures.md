@@ -760,11 +760,11 @@ The supply_drift bench chooses the band for 3.2, 4.0 and 4.8 GHz with osc.chosen
 
 | Corner | Bands at 0.665 V | Least room after 0.665 V | Bands at 0.735 V | Least room after 0.735 V | supply_margin_min_pct |
 |---|---|---|---|---|---|
-| tt | 5, 3, 1 | 3.07% (4.8 GHz, -40 C) | 7, 4, 2 | 3.39% (3.2 GHz, 125 C) | 3.07 |
-| ss_hot | 3, 1, 0 | 1.59% (4.0 GHz, -40 C) | 3, 2, 1 | 2.38% (4.8 GHz, 125 C) | 1.59 |
-| ff_cold | 11, 7, 4 | 10.76% (3.2 GHz, -40 C) | 14, 9, 6 | -4.36% (4.8 GHz, 125 C) | -4.36 |
+| tt | 5, 3, 1 | 3.06% (4.8 GHz, -40 C) | 7, 4, 2 | 3.40% (3.2 GHz, 125 C) | 3.06 |
+| ss_hot | 3, 1, 0 | 1.57% (4.0 GHz, -40 C) | 3, 2, 1 | 2.42% (4.8 GHz, 125 C) | 1.57 |
+| ff_cold | 11, 7, 4 | 10.75% (3.2 GHz, -40 C) | 14, 9, 6 | -4.36% (4.8 GHz, 125 C) | -4.36 |
 
-The bands are listed for 3.2, 4.0 and 4.8 GHz, and every case is in supply.csv of the run folder. At a fixed share of VDD the ring runs about 20% slower at 0.665 V and 125 C than at 0.735 V and -40 C, and the band search calibrates once, so the row fails at ff_cold until the ring's drive no longer follows the supply. The calibration tables take 40 steps a period, which reads the band ends up to 0.33% low against 80 and only sets the choice, and the moved runs take 64, which moved no room by more than 0.11 points against 40. The bench took 1.34, 1.40 and 1.45 CPU minutes at tt, ss_hot and ff_cold with the machine shared.
+The bands are listed for 3.2, 4.0 and 4.8 GHz, and every case is in supply.csv of the run folder. At a fixed share of VDD the ring runs about 20% slower at 0.665 V and 125 C than at 0.735 V and -40 C, and the band search calibrates once, so the row fails at ff_cold until the ring's drive no longer follows the supply. The calibration tables only choose the bands, so they take 40 steps a period, which reads the band ends up to 0.33% low against 80, and read the first period after the snapshot. The moved runs take 64 steps and leave the first period out, as the osc bench does. Against 40 steps and the first period, no room moved by more than 0.22 points. The bench took 1.70, 1.51 and 1.54 CPU minutes at tt, ss_hot and ff_cold with three to seven other runs on the machine.
 
 ### Band ramp at 8 ps steps
 
