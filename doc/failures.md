@@ -784,13 +784,62 @@ The slow band stalls the time step on vctrl at a limit that moves with the corne
 
 In the whole sign-off run of ec9471a, divider_count at tt stopped on band 15 at N = 8, whose 8 ps run stalled on vctrl at 4.0 ns as planned, but whose log held six "singular matrix" warnings of the failed steps before the "timestep too small" line. The runner named the run by the first warning, so the bench's fallback to 6 ps, which looks for the time step, never ran (schematic). The bias generator had left the deck after the bench's last tt run, which changed the warnings the failed steps print. The runner now names a run that stopped on its time step by that line whatever came before it, and the bench at tt then fell back to 6 ps on that band and counted right (divider_count, tt, schematic).
 
+### Divider count bench over two minutes with one run at a time
+
+Run alone, divider_count of e7b9b3e took 2.3 CPU minutes at tt (schematic, with the machine shared), 0.9 of them on the three band-0 runs and 1.3 on the three band-15 runs, whose 6 ps limit gives about 110 steps a ring cycle. Every run counted N in all five periods that it read, and the first clk_fb edge came one ring cycle after the release at tt and ff_cold. The bench now counts two periods after the one left out, which cuts each window from 5.5 N to 3.5 N ring cycles, and takes 40 steps a ring cycle where the step limit does not bind, since it counts edges and reads no frequency closely. The band-0 frequencies moved by 0.07% at tt with it. The first run of each band is sized from floors 12% under the frequencies measured on e7b9b3e instead of 20%. miscounted_cycles stayed at 0 at every corner, with every case in one run (divider_count, this branch, schematic, CPU minutes with five to seven other runs on the machine):
+
+| Corner | Time points before | after | CPU minutes before | after |
+|---|---|---|---|---|
+| tt | 34271 | 20969 | 2.28 | 1.53 |
+| ss_hot | | 22239 | | 1.65 |
+| ff_cold | | 20606 | | 1.47 |
+
+The bench of e7b9b3e was run alone at tt only. At ss_hot the last three versions took 1.44 to 1.91 CPU minutes for 21840 to 22544 points as the load on the machine changed, so the time a point, not the count, sets how close the bench comes to two minutes there.
+
+A length margin of 1.02 instead of 1.05 on the runs sized from a known frequency failed at tt: b00_n10 held too few ring cycles after the release even on its rerun, since the release falls 50 ps after the R0 edge and 2% of 35 cycles leaves less than one cycle in hand (divider_count, tt, schematic). The margin stays at 1.05, and a test holds it above 1.2 ring cycles for every N.
+
 ### Oscillator bench over its time
 
-In the same run osc took 9.1, 8.9 and 9.4 minutes (schematic). Its 80 to 100 transients each start from the running snapshot, and the 4 ps limit sets nearly all of their points, since 80 steps a period take a smaller step only on the fastest points. With 50 steps a period instead of 80, the bench had 7% fewer points and slope_dev_max_pct moved from 20.79 to 21.46% at tt, so the bench keeps 80. The bias generator, whose outputs reach nothing in the ring deck, is no longer in it. The start check reads its swing over the last four of six guess periods instead of ten, because from both equal-node states the ring swung rail to rail in every guess period from the first, at bands 0 and 15 and both ends of the range (the start decks with their waveforms, ss_hot, schematic). The top of each band is run for a top 1.25 times its bottom instead of as fast as its bottom, since the tops are 1.53 to 1.59 times the bottoms at every corner, and its step stays sized by the bottom. With these changes the bench gave every figure of the whole run to its printed digits at tt and ss_hot, with 8% and 11% fewer points, in 7.8 and 7.2 minutes with the machine shared (osc, signoff sim, schematic).
+In the whole sign-off run of 3178280 osc took 9.1, 8.9 and 9.4 minutes (schematic). Its 80 to 100 transients each start from the running snapshot, and the 4 ps limit sets nearly all of their points, since 80 steps a period take a smaller step only on the fastest points. With 50 steps a period instead of 80, the bench had 7% fewer points and slope_dev_max_pct moved from 20.79 to 21.46% at tt, so the bench keeps 80. The bias generator, whose outputs reach nothing in the ring deck, is no longer in it. The start check reads its swing over the last four of six guess periods instead of ten, because from both equal-node states the ring swung rail to rail in every guess period from the first, at bands 0 and 15 and both ends of the range (the start decks with their waveforms, ss_hot, schematic). The top of each band is run for a top 1.25 times its bottom instead of as fast as its bottom, since the tops are 1.53 to 1.59 times the bottoms at every corner, and its step stays sized by the bottom. With these changes the bench gave every figure of the whole run to its printed digits at tt and ss_hot, with 8% and 11% fewer points, in 7.8 and 7.2 minutes with the machine shared (osc, signoff sim, schematic).
 
 The sweep decks now take the step limits that ran the slow band of the divider_count deck, 8 ps at ss and 6 ps at tt, and run again at 4 ps when ngspice stops with the time step too small. The start check keeps 4 ps, and ff keeps 4 ps. At ss_hot every sweep deck ran at 8 ps, and the bench took 5.5 minutes with 36% fewer points than the whole run, with overlap_min_pct at 63.78 against 63.82%, slope_dev_max_pct at 25.38 against 25.35% and every tracking figure within 0.11 points. At tt every sweep deck ran at 6 ps, with 21% fewer points than the whole run, f_low_ghz at 1.490 against 1.491, slope_dev_max_pct at 20.85 against 20.79% and every tracking figure within 0.08 points, in 7.6 minutes (osc, signoff sim, schematic). Most of the tt time is the slope sweep of ten bands at five levels, whose fast points the limit does not set, so the bench stays over the 5 minutes a corner that we aim at. At ff_cold, at 4 ps, it gave every figure of the whole run to its printed digits with 6% fewer points, in 8.3 minutes, of which the slope sweep of thirteen bands took 5.2 (osc, signoff sim, schematic). Fewer steps a period on those fast points, or fewer measured periods, would move the slope figure, and neither was taken.
 
-A ring started from the snapshot is not fully settled when the sweep measures it. Band 0 at 0.65 VDD was still 0.1 to 0.2% off its settled period over the fourth to sixth periods, where the measurement falls, and band 15 at 0.35 VDD within 0.002% (a 12-period run from the snapshot, tt, schematic). The fastest bands' frequencies thus carry up to about 0.2% of start-up, and where adjacent levels carry different amounts, a local gain over 0.05 VDD can be off by a few percent. A longer settle costs time, and the bench keeps its settle as it was.
+A ring started from the snapshot is not fully settled when the sweep measures it. Band 0 at 0.65 VDD was still 0.1 to 0.2% off its settled period over the fourth to sixth periods, where the measurement falls, and band 15 at 0.35 VDD within 0.002% (a 12-period run from the snapshot, tt, schematic). The fastest bands' frequencies thus carry up to about 0.2% of start-up, and where adjacent levels carry different amounts, a local gain over 0.05 VDD can be off by a few percent. The cause was vctrl itself. The control footers' start-up kick moved it off its level, and the 1 kOhm source with the 0.29 pF filter capacitor took 290 ps to pull it back. In runs of 14 periods band 0 at 0.65 VDD ran 0.9% slow in its first period and 0.03% slow in its ninth, and the bench's reading of it (7.449 GHz) was 0.28% under its settled value (osc decks, tt, schematic). With the source altered to 50 Ohm in the same decks, the first whole period of bands 0, 6 and 15 came within 0.03% of the 13th, and the settled periods agreed with those of the 1 kOhm source within 0.02%. The sweep now drives vctrl through 50 Ohm, which takes the kick out, and reads the second whole period (below).
+
+### Oscillator bench over three minutes with one run at a time
+
+The bench of e7b9b3e, with its slope decks and its start check made sequential, took 3.4, 2.9 and 4.7 CPU minutes at tt, ss_hot and ff_cold (osc, schematic, run alone on the shared machine). Its transients took 3.5 to 4.9 ms a time point and 500 to 900 points each. Every point waited two guess periods and then read three periods with 1.5 more in hand, so it ran 6.5 to 9 of its own periods. The step was sized from the period with its margin, so the tops of the bands got only about 47 steps a period and the middle levels about 73, against 57 to 110 at the bottoms. At ff_cold the slope decks of thirteen bands took 174 of the 282 s.
+
+Each point now runs from the snapshot with vctrl through 50 Ohm (above), leaves out its first whole period and reads the second. Its run holds 3.4 of its longest expected periods with a step of 1/80 of its shortest: the bottoms come from the guess, the tops are run for 1.25 to 1.6 times the bottom, the middle levels for 5% either side of the straight line between the ends, and the temperature ends for 25% either side. The start check reads its swing over the last of three guess periods at 40 steps, under the sweep's step limits.
+
+A first version read the first whole period, with 2.3 periods a run. Against two periods read from the same edge it moved every frequency by at most 0.02% and slope_dev_max_pct by 0.21 points at ff_cold, and a reference sweep of two periods at 160 steps at tt gave 1.491 and 7.476 GHz, 76.20%, 19.17% and 10.21%, within 0.05% and 0.03 points of it (osc, this branch, schematic). At ss_hot, however, a settling check that runs the four extreme points on to their fourth period stopped the bench: band 0 at 0.35 VDD ran 0.167% slow in its first period. A 14-period run there gave 0.17%, 0.06% and 0.03% for the first three periods, while band 15 was settled from the first (osc decks, ss_hot, schematic). Band 0 has every bank switch off, so the slow part is most likely the bank nodes behind the off switches, which start at 0 V. The bench therefore reads the second period, and the settling check, now between the second and the fourth, stays in the bench at 0.1% so that a ring which starts more slowly can never give an unsettled period as a figure. It costs 48% more time a point than the first version.
+
+Against e7b9b3e the fast points lost most of their start-up error, so f_high_ghz rose by 0.2 to 0.4% and slope_dev_max_pct fell by 1.5 points at each corner (osc, this branch, schematic):
+
+| Figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| f_low_ghz | 1.490 | 1.490 | 0.953 | 0.953 | 2.411 | 2.411 |
+| f_high_ghz | 7.449 | 7.473 | 5.833 | 5.846 | 9.131 | 9.170 |
+| overlap_min_pct | 76.03 | 76.16 | 63.78 | 63.98 | 86.78 | 86.83 |
+| slope_dev_max_pct | 20.85 | 19.33 | 25.38 | 23.84 | 21.45 | 19.76 |
+| tracking_margin_min_pct | 10.09 | 10.18 | 13.25 | 13.24 | 4.53 | 4.62 |
+| start_min | 1 | 1 | 1 | 1 | 1 | 1 |
+| settling_error_max_pct | | 0.010 | | 0.042 | | 0.006 |
+| CPU minutes | 3.4 | 2.43 | 2.9 | 1.87 | 4.7 | 2.65 |
+
+Every chosen band stayed the same. The CPU minutes were read with /usr/bin/time with three to seven other runs on the machine, which raised the time a point from 3.3 to between 3.7 and 4.9 ms in these runs. The first version took 1.52, 1.20 and 1.78 CPU minutes, and signoff sim of it at ff_cold gave the same figures as the bench.
+
+### Band chosen at one supply end loses its target at the other
+
+The supply_drift bench chooses the band for 3.2, 4.0 and 4.8 GHz with osc.chosen_bands at 0.665 V and at 0.735 V, each at the corner's temperature, and then reads those bands at 0.35 and 0.65 of the other supply end at -40 and 125 C. At ff_cold the bands chosen at 0.735 V lose every target at 0.665 V and 125 C. Band 6, chosen for 4.8 GHz, spans 3.10 to 4.59 GHz there, so the target lies 4.36% of itself above the top. At tt and ss_hot the worst case is the other way round, where a band chosen at 0.665 V speeds up at 0.735 V and -40 C until its bottom nears the target (supply_drift, this branch, schematic):
+
+| Corner | Bands at 0.665 V | Least room after 0.665 V | Bands at 0.735 V | Least room after 0.735 V | supply_margin_min_pct |
+|---|---|---|---|---|---|
+| tt | 5, 3, 1 | 3.06% (4.8 GHz, -40 C) | 7, 4, 2 | 3.40% (3.2 GHz, 125 C) | 3.06 |
+| ss_hot | 3, 1, 0 | 1.57% (4.0 GHz, -40 C) | 3, 2, 1 | 2.42% (4.8 GHz, 125 C) | 1.57 |
+| ff_cold | 11, 7, 4 | 10.75% (3.2 GHz, -40 C) | 14, 9, 6 | -4.36% (4.8 GHz, 125 C) | -4.36 |
+
+The bands are listed for 3.2, 4.0 and 4.8 GHz, and every case is in supply.csv of the run folder. At a fixed share of VDD the ring runs about 20% slower at 0.665 V and 125 C than at 0.735 V and -40 C, and the band search calibrates once, so the row fails at ff_cold until the ring's drive no longer follows the supply. The calibration tables only choose the bands, so they take 40 steps a period, which reads the band ends up to 0.33% low against 80, and read the first period after the snapshot. The moved runs take 64 steps and leave the first period out, as the osc bench does. Against 40 steps and the first period, no room moved by more than 0.22 points. The bench took 1.70, 1.51 and 1.54 CPU minutes at tt, ss_hot and ff_cold with three to seven other runs on the machine.
 
 ### Band ramp at 8 ps steps
 
