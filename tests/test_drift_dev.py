@@ -101,27 +101,3 @@ def test_moved_context_changes_the_supply_alone(tmp_path):
     assert ".temp 25.0" in low.header.read_text()
     assert low.netlist == base.netlist
     assert low.workdir == tmp_path / "low"
-
-
-def test_sweep_one_run_at_a_time_asks_what_the_osc_sweep_asks(monkeypatch):
-    ends = case_bands()
-
-    def fake_frequencies(ctx, name, points, temp=None, periods=None, rise=1.0):
-        asked.append((name, sorted(points)))
-        table = {}
-        for band, level in points:
-            bottom, top = ends[band]
-            table[band, level] = bottom + (top - bottom) * (level - osc.ENDS[0]) / (osc.ENDS[1] - osc.ENDS[0])
-        return table
-
-    monkeypatch.setattr(osc, "frequencies", fake_frequencies)
-    asked = []
-    alone = drift_dev.osc_sweep(None)
-    ours = sorted(point for _, points in asked for point in points)
-    asked = []
-    together = osc.sweep(None)
-    theirs = sorted(point for _, points in asked for point in points)
-    assert ours == theirs
-    assert alone == together
-    # bands 0 and 1 start above 4.8 GHz, so only the other 14 get the five middle levels
-    assert len(ours) == 2 * 16 + 14 * 5

@@ -178,46 +178,6 @@ def report(chosen, rooms):
     return lines
 
 
-# OSC FIGURES, ONE RUN AT A TIME
-def osc_sweep(ctx):
-    """osc.sweep with its slope decks run one after the other."""
-    table = osc.frequencies(ctx, "osc_bottom", [(band, BOTTOM) for band in osc.BANDS])
-    periods = {(band, TOP): osc.KNOWN_MARGIN / (table[band, BOTTOM] * 1e9) for band in osc.BANDS}
-    table.update(osc.frequencies(ctx, "osc_top", list(periods), periods=periods, rise=osc.TOP_RISE))
-    near = [band for band in osc.BANDS if osc.touches_target((table[band, BOTTOM], table[band, TOP]))]
-    periods = {}
-    for band in near:
-        for level in osc.LEVELS[1:-1]:
-            share = (level - BOTTOM) / (TOP - BOTTOM)
-            expected = table[band, BOTTOM] + share * (table[band, TOP] - table[band, BOTTOM])
-            periods[band, level] = osc.KNOWN_MARGIN / (expected * 1e9)
-    points = list(periods)
-    middle = len(points) // 2
-    for tag, half in (("a", points[:middle]), ("b", points[middle:])):
-        if half:
-            table.update(osc.frequencies(ctx, f"osc_slope_{tag}", half, periods=periods))
-    return table
-
-
-def osc_figures(ctx):
-    """The osc bench's figures from the same decks, with no two simulations at once."""
-    table = osc_sweep(ctx)
-    osc.write_table(table, ctx.workdir / "tuning.csv")
-    result = osc.figures(table, ctx.vdd)
-    bands, ends, rooms, least = osc.tracking_run(ctx, table)
-    osc.write_tracking(bands, ends, rooms, ctx.workdir / "tracking.csv")
-    result["tracking_margin_min_pct"] = least
-    result["start_min"] = osc.start_check(ctx)
-    for target, band in bands.items():
-        share = 0.5
-        result[f"band_{target:g}ghz"] = band
-        if target == osc.TARGET_HIGH:
-            gain = (table[band, 0.55] - table[band, 0.45]) / (0.1 * ctx.vdd)
-            result["gain_4g8_ghz_per_v"] = gain
-            result["band_4g8_middle_ghz"] = table[band, share]
-    return result
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
@@ -238,7 +198,7 @@ def main(argv=None):
         ctx.netlist.write_text(text.replace(landed, open(args.ring).read()))
     start = time.time()
     if args.osc:
-        for name, value in osc_figures(ctx).items():
+        for name, value in osc.evaluate(ctx).items():
             print(f"{name} = {value:.4g}")
         print(f"wall time = {time.time() - start:.0f} s")
         return 0
