@@ -3,7 +3,7 @@ CORNER ?= tt
 MODE ?= ds
 N ?= 12
 
-.PHONY: all test signoff check transistor-loop osc model fit logic model-loop noise tables plots dev-loop crossings bench-times clean
+.PHONY: all test signoff check transistor-loop osc supply-drift model fit logic model-loop noise tables plots dev-loop crossings bench-times clean
 
 all: test
 
@@ -25,6 +25,10 @@ transistor-loop:
 
 osc:
 	$(PYTHON) -m benches.osc --corner $(CORNER)
+
+# the band chosen at one supply end, read at the other end at both temperature ends
+supply-drift:
+	$(PYTHON) -m benches.supply_drift --corner $(CORNER)
 
 model:
 	$(PYTHON) -m benches.model_bench --corner $(CORNER)
