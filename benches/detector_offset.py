@@ -1,22 +1,134 @@
 """Static offset of the detector and pumps: the V delay at which the net pump charge is zero."""
 
-import concurrent.futures
 import math
 import sys
 
 from benches import blocks, ngspice
 
-CELLS = ["ref_buffer", "quad_divider", "pfd", "pump_logic", "charge_pump", "bias_gen", "loop_filter"]
+CELLS = ["pfd", "pump_logic", "charge_pump", "bias_gen", "loop_filter"]
 
-# The charge windows, clocks, start-up and reads are the pulse gain's own (blocks, PULSE GAIN), at
-# one code in double-sampling mode with the loop bench's gain windows.
-DELAYS = blocks.PULSE_GAIN_DELAYS
-SHARES = (0.35, 0.5, 0.65)        # held vctrl as a share of VDD, one run each
+DELAYS = blocks.PULSE_GAIN_DELAYS  # V against R, one window each, in this order
+SHARES = (0.35, 0.5, 0.65)         # held vctrl as a share of VDD, one run each
 CODE = 15
 X2 = 0
-# The offset is a small difference of UP and DN charge: 4 ps steps moved it at 0.5 VDD from -4.42 to
-# -3.58 ps against 2 ps, from the same start state (detector_offset, tt, schematic).
-MAX_STEP = 2e-12
+PHASES = blocks.PULSE_PHASES
+
+# COMPARISONS
+# Both clock paths are alike, so the eight phases come from one inverter each, driven by a source at
+# its gate, in place of the reference buffer and the quadrature dividers. Sources through a resistor
+# stopped the time step on r0 at 4 ps (ff_cold, 0.35 VDD). Every PFD is armed by one short R pulse
+# while its V input rests, compares once at the first delay and once more before each window, which
+# holds one comparison of every PFD.
+COMPARISON = 1.25e-9               # one reference edge to the next
+HALF_PERIOD = 2.5e-9               # 200 MHz phases, 50% duty
+EDGE = 15e-12
+ENABLE = 0.1e-9
+ARM = (0.2e-9, 0.5e-9)             # R pulse that retimes each enable
+FIRST_SLOT = 0.9e-9
+LEAD_SLOTS = 4                     # first comparison of each PFD, which reads low
+SPACING = 1                        # comparisons at the new delay before each window
+SLOTS = 4                          # comparisons a window
+WINDOW_LAG = 0.6e-9                # windows open and close between comparisons
+
+# STEP
+# At tt and 0.5 VDD a 4 ps limit read -2.88 ps against -3.27 ps at 2 ps. At ff_cold 4 ps stopped with
+# "timestep too small" on r0 at an R falling edge, where the enable flip-flops switch, and 3 ps ran
+# (detector_offset, schematic).
+MAX_STEP = {"ff": 3e-12, "tt": 4e-12, "ss": 4e-12}
+
+
+def slot_time(slot):
+    return FIRST_SLOT + slot * COMPARISON
+
+
+def slot_delay(slot, delays=DELAYS):
+    """V delay of comparison slot; the lead comparisons take the first delay."""
+    index = (slot - LEAD_SLOTS) // (SPACING + SLOTS)
+    return delays[min(len(delays) - 1, max(0, index))]
+
+
+def window(index):
+    """(start, stop) of the charge window of the index-th delay."""
+    first = LEAD_SLOTS + SPACING + index * (SPACING + SLOTS)
+    start = slot_time(first - 1) + WINDOW_LAG
+    return start, start + SLOTS * COMPARISON
+
+
+def stop_time(delays=DELAYS):
+    return window(len(delays) - 1)[1] + 50e-12
+
+
+def phase_source(side, phase, delays=DELAYS):
+    """PWL of one phase; R gets its arming pulse, and V rests until its first comparison."""
+    offset = PHASES.index(phase)
+    stop = stop_time(delays)
+    points = [(0.0, 0)]
+    if side == "r":
+        points += [(ARM[0], 0), (ARM[0] + EDGE, 1), (ARM[1], 1), (ARM[1] + EDGE, 0)]
+    slot = offset
+    while slot_time(slot) < stop:
+        rise = slot_time(slot) + (slot_delay(slot, delays) if side == "v" else 0.0)
+        for time, level in ((rise, 0), (rise + EDGE, 1), (rise + HALF_PERIOD, 1), (rise + HALF_PERIOD + EDGE, 0)):
+            if time < stop:
+                points.append((time, level))
+        slot += len(PHASES)
+    # the source drives the gate of an inverter, so it carries the phase inverted
+    text = " ".join(f"{time:.6e} {{{1 - level}*vdd}}" for time, level in points)
+    net = f"{side}{phase}"
+    return "\n".join([f"V{net} {net}_n 0 PWL({text})",
+                      f"Nd{net}p {net} {net}_n vdd vdd pmos_lvt l=20n nfin=2 ; as the divider's output keeper",
+                      f"Nd{net}n {net} {net}_n 0 0 nmos_lvt l=20n nfin=2",
+                      f"Cw_{net} {net} 0 {{wire_cap}}"])
+
+
+def body(vdd, hold_v, state, delays=DELAYS):
+    lines = [".options method=trap", "Vsupply vdd 0 {vdd}"]
+
+    # PHASES
+    lines += [phase_source(side, phase, delays) for side in "rv" for phase in PHASES]
+
+    # DETECTOR AND PUMPS
+    lines += [f"Vpfd_en pfd_en_src 0 PWL(0 0 {ENABLE:.4g} 0 {ENABLE + 40e-12:.4g} {{vdd}})",
+              "Rpfd_en pfd_en_src pfd_en 1k"]
+    for pin, level in blocks.pulse_pins(CODE, X2).items():
+        lines += [f"V{pin} {pin}_src 0 {vdd * level:.5f}", f"R{pin} {pin}_src {pin} 1k"]
+    lines += blocks.pulse_blocks(["pfd_en"] * len(PHASES))
+
+    # FILTER HELD
+    # The hold source takes the net charge at vctrl, and Cz starts at the held level. Charge that
+    # reaches Cz through R is added from the change of v(cz).
+    lines += [f"Vhold hold_src 0 {hold_v:.5f}", f"Rhold hold_src vctrl {blocks.HOLD_OHMS}"]
+
+    # START STATE
+    held = {**state, "vctrl": hold_v, "xfilter.cz": hold_v}
+    lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in held.items()))
+    return "\n".join(lines)
+
+
+def control(max_step, delays=DELAYS):
+    lines = [f"tran 1p {stop_time(delays):.6e} 0 {max_step:.3e}"]
+    for index in range(len(delays)):
+        start, stop = window(index)
+        span = f"from={start:.6e} to={stop:.6e}"
+        lines += [f"meas tran charge{index} integ i(Vhold) {span}",
+                  f"meas tran vctrl_mean{index} avg v(vctrl) {span}",
+                  f"meas tran vctrl_start{index} find v(vctrl) at={start:.6e}",
+                  f"meas tran vctrl_stop{index} find v(vctrl) at={stop:.6e}",
+                  f"meas tran cz_start{index} find v(xfilter.cz) at={start:.6e}",
+                  f"meas tran cz_stop{index} find v(xfilter.cz) at={stop:.6e}"]
+    lines += ["let filter_cz = @c.xfilter.c1[capacitance]",
+              "let filter_cp = @c.xfilter.c2[capacitance]",
+              'echo "filter_cz = $&filter_cz"',
+              'echo "filter_cp = $&filter_cp"']
+    return "\n".join(lines)
+
+
+def hold_charges(ctx, name, hold_v, state):
+    """Net charge per comparison (C) in each window of one run at hold_v (V)."""
+    step = MAX_STEP[ctx.corner["process"]]
+    log = ngspice.run(ctx, name, body(ctx.vdd, hold_v, state), control(step))
+    found = ngspice.measures(log, blocks.pulse_measure_names(DELAYS))
+    return blocks.pulse_charges(found, hold_v, ctx.vdd, SLOTS, DELAYS)
 
 
 def worst_offset(offsets):
@@ -77,17 +189,10 @@ def main():
     holds = [share * ctx.vdd for share in SHARES]
     states = blocks.pulse_states(ctx, holds, [(CODE, X2)] * len(SHARES))
 
-    labels = [f"{round(share * 100):03d}" for share in SHARES]
-
-    def hold_run(label, hold, state):
-        return blocks.pulse_run(ctx, f"detector_offset_{label}", hold, CODE, X2, state, DELAYS, max_step=MAX_STEP)
-
-    # each hold starts from its own state in its own deck, so the three runs go side by side
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(SHARES)) as pool:
-        charges = list(pool.map(hold_run, labels, holds, states))
-
     offsets = {}
-    for share, label, per_comparison in zip(SHARES, labels, charges):
+    for share, hold, state in zip(SHARES, holds, states):
+        label = f"{round(share * 100):03d}"
+        per_comparison = hold_charges(ctx, f"detector_offset_{label}", hold, state)
         offset, slope = zero_crossing([d * 1e12 for d in DELAYS], [q * 1e15 for q in per_comparison])
         offsets[share] = offset
         print(f"offset_at_{label}_ps = {offset:.2f}")

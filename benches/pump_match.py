@@ -25,6 +25,19 @@ KEPT = 1e-9                  # start-up kept at its end, for the node set
 STARTS = (100e-9, 200e-9)
 SETTLED = 0.02               # DC current at the first level against the end of the start-up
 
+# ONE START-UP FOR EVERY CASE
+# The start-up only has to bring each DC sweep into the right state, and SETTLED checks that, so one
+# transient a direction takes every code and x2 in turn and each sweep is set from the end of its own
+# segment. A step of x2 or code leaves the bias running, and SEGMENT after it every case met SETTLED
+# at tt, ss_hot and ff_cold. A case that misses it runs again with its own start-up over STARTS. A
+# step from UP to DN stopped the time step on node up0 at tt, so the directions do not share one.
+# Code 8 comes first, since its weak mirrors settle slowest: after a step from code 63, code 8 with x2
+# low missed SETTLED by 2.2% at ss_hot 40 ns later.
+ORDER = ((8, 0), (8, 1), (33, 1), (33, 0), (63, 0), (63, 1))   # (code, x2), one start-up a direction
+SEGMENT = 40e-9
+PIN_EDGE = 3e-9              # 1 ns code edges stopped the model bench's pump runs at ff_cold
+READ_GRID = 1e-9             # the start-up is read on this grid, at the end of each segment
+
 # The nodes between the two switches of an off DAC bit barely conduct at -40 C, and without a
 # shunt the DC sweep failed part-way at ff_cold (code 8, x2 low, UP on; 1 pS failed too).
 # 10 pS on every node moves under 8 pA a node, about 2e-6 of the pump current at code 8.
@@ -59,20 +72,52 @@ def ramp(level):
     return f"DC {level:.5f} PWL(0 0 {RAMP:.4e} {level:.5f})"
 
 
+def pin_levels(code, x2, direction):
+    """Logic level (0 or 1) of every input pin of one case."""
+    pins = {"up0": 0, "up90": 0, "up180": 0, "up270": 0,
+            "dn0": 0, "dn90": 0, "dn180": 0, "dn270": 0, "pump2_en": 1, "x2": x2}
+    pins[f"{direction}0"] = 1
+    pins[f"{direction}90"] = 1
+    pins.update({f"code{k}": bit for k, bit in enumerate(bits(code, 6))})
+    return pins
+
+
+def segment_ends(count):
+    """End (s) of each start-up segment: the first settles from the supply ramp, the rest from a step."""
+    return [STARTS[0] + SEGMENT * index for index in range(count)]
+
+
+def staged(levels, ends):
+    """PWL of a pin that takes levels[k] (V) in segment k, rising with the supply in the first."""
+    points = [f"0 0 {RAMP:.4e} {levels[0]:.5f}"]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            start = ends[index - 1]
+            points.append(f"{start:.4e} {levels[index - 1]:.5f} {start + PIN_EDGE:.4e} {levels[index]:.5f}")
+    return f"DC {levels[0]:.5f} PWL({' '.join(points)})"
+
+
 def body(vdd, code, x2, direction):
+    """Deck of one case, whose pins rise with the supply and then hold."""
+    return circuit(vdd, {pin: ramp(level * vdd) for pin, level in pin_levels(code, x2, direction).items()})
+
+
+def staged_body(vdd, direction, order=ORDER):
+    """Deck of the shared start-up of one direction, one segment a (code, x2) of order."""
+    ends = segment_ends(len(order))
+    cases = [pin_levels(code, x2, direction) for code, x2 in order]
+    return circuit(vdd, {pin: staged([case[pin] * vdd for case in cases], ends) for pin in cases[0]})
+
+
+def circuit(vdd, pin_sources):
     # In the start-up transient the supply and every input rise together from zero, because a
     # DC operating point with the supply up does not converge at ff_cold with both pumps in the
     # deck. The DC sweep takes the DC levels, with every node set from the end of that start-up.
     lines = []
 
     # LOGIC INPUTS AND CODES
-    pins = {"up0": 0, "up90": 0, "up180": 0, "up270": 0,
-            "dn0": 0, "dn90": 0, "dn180": 0, "dn270": 0, "pump2_en": 1, "x2": x2}
-    pins[f"{direction}0"] = 1
-    pins[f"{direction}90"] = 1
-    pins.update({f"code{k}": bit for k, bit in enumerate(bits(code, 6))})
-    for pin, level in pins.items():
-        lines.append(f"V{pin} {pin}_src 0 {ramp(level * vdd)}")
+    for pin, source in pin_sources.items():
+        lines.append(f"V{pin} {pin}_src 0 {source}")
         lines.append(f"R{pin} {pin}_src {pin} 1k")
 
     # CELLS
@@ -113,6 +158,16 @@ def start_control(name, stop):
     ])
 
 
+def staged_control(name, ends):
+    # the start-up is interpolated onto READ_GRID, whose points include every segment end
+    return "\n".join([
+        "set wr_singlescale", "set wr_vecnames",
+        f"tran {READ_GRID:.3e} {ends[-1]:.4e} 0 {MAX_STEP:.3e}",
+        "linearize",
+        f"wrdata {name}.txt allv i(vsense1) i(vsense2)",
+    ])
+
+
 def sweep_control(vdd, name):
     grid = levels(vdd)
     step = (grid[-1] - grid[0]) / (len(grid) - 1)
@@ -147,6 +202,29 @@ def read_state(path, stop):
     if not nodes:
         raise ngspice.SimulationError(f"{path} holds no node voltage")
     return nodes, tuple(currents)
+
+
+def read_states(path, ends):
+    """read_state at each segment end (s) of a start-up read on READ_GRID: [(nodes, currents)]."""
+    try:
+        data = measure.load_wrdata(path)
+    except ValueError as error:
+        raise ngspice.SimulationError(str(error)) from None
+    for source in ("i(vsense1)", "i(vsense2)"):
+        if source not in data:
+            raise ngspice.SimulationError(f"{path} has no {source}")
+    time = data["time"]
+    names = [name for name in data if name != "time" and not name.startswith("i(") and "#" not in name]
+    if not names:
+        raise ngspice.SimulationError(f"{path} holds no node voltage")
+    states = []
+    for end in ends:
+        row = int(np.argmin(np.abs(time - end)))
+        if abs(time[row] - end) > READ_GRID * 1e-3:
+            raise ngspice.SimulationError(f"start-up in {path} has no point at {end:.4e} s")
+        nodes = {name: float(data[name][row]) for name in names}
+        states.append((nodes, (float(data["i(vsense1)"][row]), float(data["i(vsense2)"][row]))))
+    return states
 
 
 def node_set(nodes):
@@ -204,6 +282,36 @@ def settled_error(start, swept, case):
     return None
 
 
+def sweep_from(ctx, case, nodes, start_currents, origin):
+    """Currents of one case from a DC sweep set from nodes, or None where SETTLED is missed."""
+    name = case_name(*case)
+    (ctx.workdir / f"{name}.txt").unlink(missing_ok=True)
+    sweep_deck = "\n".join([body(ctx.vdd, *case), sweep_options(), node_set(nodes)])
+    ngspice.run(ctx, name, sweep_deck, sweep_control(ctx.vdd, name))
+    _, result, swept = read_sweep(ctx.workdir / f"{name}.txt", ctx.vdd)
+    error = settled_error(start_currents, swept, f"{name} after {origin}")
+    if error is not None:
+        print(error, file=sys.stderr)
+        return None
+    return result
+
+
+def sweep_all(ctx, order=ORDER):
+    """{case: currents} of every case, from the shared start-ups and, where those miss, their own."""
+    ends = segment_ends(len(order))
+    results = {}
+    for direction in ("up", "dn"):
+        name = f"pump_match_start_{direction}"
+        (ctx.workdir / f"{name}.txt").unlink(missing_ok=True)
+        ngspice.run(ctx, name, staged_body(ctx.vdd, direction, order), staged_control(name, ends))
+        states = read_states(ctx.workdir / f"{name}.txt", ends)
+        for (code, x2), (nodes, currents), end in zip(order, states, ends):
+            case = (code, x2, direction)
+            result = sweep_from(ctx, case, nodes, currents, f"the shared start-up to {end * 1e9:.0f} ns")
+            results[case] = sweep_case(ctx, *case) if result is None else result
+    return results
+
+
 def sweep_case(ctx, code, x2, direction):
     """Currents of one case on the figure grid, {pump: array}, from the first start-up that settles."""
     name = case_name(code, x2, direction)
@@ -250,19 +358,20 @@ def figures(currents):
 def main():
     ctx = ngspice.from_environment(CELLS, __file__)
 
+    swept = sweep_all(ctx)
     currents = {}
     for code, x2, direction in cases():
-        result = sweep_case(ctx, code, x2, direction)
+        result = swept[(code, x2, direction)]
         currents[("p1", x2, code, direction)] = result["p1"]
         if x2 == 0:
             currents[("p2", 0, code, direction)] = result["p2"]
     worst, code_error = figures(currents)
 
     middle = POINTS // 2
-    icp = currents[("p1", 0, CODE_REFERENCE, "up")][middle]
     print(f"mismatch_max_pct = {float(np.max(worst)):.3f}")
     print(f"code_error_max_pct = {code_error:.3f}")
-    print(f"icp33_ua = {icp * 1e6:.3f}")
+    for code in CODES:
+        print(f"icp{code}_ua = {currents[('p1', 0, code, 'up')][middle] * 1e6:.3f}")
     print(f"mismatch_at_035_pct = {worst[0]:.3f}")
     print(f"mismatch_at_050_pct = {worst[middle]:.3f}")
     print(f"mismatch_at_065_pct = {worst[-1]:.3f}")

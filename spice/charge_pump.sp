@@ -136,13 +136,14 @@ Nm102 dn_c dn_db dump vdd pmos_lvt l=20n nfin=24
 * Two-stage follower of out. The second stage runs at the density of the first-stage load, so
 * the first-stage drains sit at the same voltage and the systematic offset stays well under
 * a millivolt. The slvt pair keeps the tail above ground at 0.35 VDD, and the tail and the
-* second-stage load are resistors, so that the buffer always has current.
+* second-stage load are resistors, so that the buffer always has current. The pmos run at a low
+* density, so that the pair keeps its drain voltage at 0.65 VDD, where the tail sits highest.
 Nm103 bx dump btail vss nmos_slvt l=40n nfin=8
 Nm104 by out btail vss nmos_slvt l=40n nfin=8
-Nm105 bx bx vdd vdd pmos_lvt l=40n nfin=4
-Nm106 by bx vdd vdd pmos_lvt l=40n nfin=4
+Nm105 bx bx vdd vdd pmos_lvt l=40n nfin=12 ; 4 fins left the pair 0.12 V at 0.65 VDD
+Nm106 by bx vdd vdd pmos_lvt l=40n nfin=12
 Rb btail vss {12k*res_scale}
-Nm107 dump by vdd vdd pmos_lvt l=40n nfin=8
+Nm107 dump by vdd vdd pmos_lvt l=40n nfin=24 ; density of Nm105
 Rl dump vss {24k*res_scale}
 Rz by bz {5k*res_scale}
 Cc bz dump {0.5p*cap_scale}
