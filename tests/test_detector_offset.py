@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from benches import blocks, ngspice
+from benches import blocks, detector_offset, ngspice
 from benches.detector_offset import CODE, DELAYS, SHARES, worst_offset, zero_crossing
 
 
@@ -104,3 +104,61 @@ def test_one_start_up_holds_each_share_in_its_own_segment():
 def test_a_start_up_without_a_hold_for_each_setting_fails():
     with pytest.raises(blocks.FitError, match="2 holds against 3"):
         blocks.pulse_states(None, [0.245, 0.35], [(CODE, 0)] * 3)
+
+
+def edge_times(source, level):
+    """Times where a PWL of phase_source reaches level (0 or 1) at the end of an edge."""
+    text = source.splitlines()[0]
+    fields = text[text.index("PWL(") + 4:text.rindex(")")].split()
+    points = [(float(fields[k]), fields[k + 1]) for k in range(0, len(fields), 2)]
+    # the source drives an inverter, so a high phase is a low source
+    low = "{0*vdd}" if level else "{1*vdd}"
+    return [time for (time, value), (_, before) in zip(points[1:], points) if value == low and before != low]
+
+
+def test_each_window_holds_one_comparison_of_every_pfd():
+    starts = []
+    for index in range(len(DELAYS)):
+        start, stop = detector_offset.window(index)
+        inside = [slot for slot in range(40) if start < detector_offset.slot_time(slot) < stop]
+        assert len(inside) == detector_offset.SLOTS == 4
+        assert sorted(slot % 4 for slot in inside) == [0, 1, 2, 3]
+        assert all(detector_offset.slot_delay(slot) == DELAYS[index] for slot in inside)
+        # one comparison at the window's delay before it opens
+        assert detector_offset.slot_delay(inside[0] - 1) == DELAYS[index]
+        starts.append(start)
+    assert starts == sorted(starts)
+    assert detector_offset.stop_time() > detector_offset.window(len(DELAYS) - 1)[1]
+
+
+def test_lead_comparisons_take_the_first_delay():
+    for slot in range(detector_offset.LEAD_SLOTS):
+        assert detector_offset.slot_delay(slot) == DELAYS[0]
+    assert detector_offset.slot_delay(999) == DELAYS[-1]
+
+
+def test_v_edges_follow_r_edges_by_the_delay():
+    r_rise = edge_times(detector_offset.phase_source("r", "90"), 1)
+    v_rise = edge_times(detector_offset.phase_source("v", "90"), 1)
+    # R has its arming pulse first, V does not
+    assert len(r_rise) == len(v_rise) + 1
+    assert r_rise[0] < detector_offset.FIRST_SLOT
+    for slot, (r, v) in enumerate(zip(r_rise[1:], v_rise)):
+        delay = detector_offset.slot_delay(1 + 4 * slot)
+        assert v - r == pytest.approx(delay, abs=1e-15)
+    assert r_rise[1] == pytest.approx(detector_offset.slot_time(1) + detector_offset.EDGE)
+
+
+def test_phases_are_high_for_half_a_period():
+    rise = edge_times(detector_offset.phase_source("v", "0"), 1)
+    fall = edge_times(detector_offset.phase_source("v", "0"), 0)
+    assert fall[0] - rise[0] == pytest.approx(detector_offset.HALF_PERIOD, abs=1e-15)
+    assert rise[1] - rise[0] == pytest.approx(4 * detector_offset.COMPARISON, abs=1e-15)
+
+
+def test_deck_holds_vctrl_and_starts_in_state():
+    deck = detector_offset.body(0.7, 0.35, {"xpump1.dump": 0.3499})
+    assert ".ic v(xpump1.dump)=0.34990 v(vctrl)=0.35000 v(xfilter.cz)=0.35000" in deck
+    assert "Vhold hold_src 0 0.35000" in deck
+    assert "Vcode3 code3_src 0 0.70000" in deck and "Vcode4 code4_src 0 0.00000" in deck
+    assert deck.count("vdd 0 pfd") == 4

@@ -194,3 +194,65 @@ def test_deck_integrates_with_gear_and_sweeps_after_the_start_up():
     sweep = pump_match.sweep_control(0.735, "run")
     assert "dc Vout 0.242550 0.499800 0.014700" in sweep
     assert pump_match.sweep_options() == ".option rshunt=1e+11 itl1=1000 itl2=1000"
+
+
+def test_shared_start_ups_hold_every_case_once():
+    order = [(code, x2, direction) for direction in ("up", "dn") for code, x2 in pump_match.ORDER]
+    assert sorted(order) == sorted(pump_match.cases())
+    ends = pump_match.segment_ends(len(pump_match.ORDER))
+    assert ends[0] == pytest.approx(pump_match.STARTS[0])
+    assert np.allclose(np.diff(ends), pump_match.SEGMENT)
+
+
+def test_staged_pin_steps_at_each_segment_end():
+    ends = [100e-9, 140e-9, 180e-9]
+    text = pump_match.staged([0.7, 0.0, 0.0], ends)
+    assert text == "DC 0.70000 PWL(0 0 2.0000e-08 0.70000 1.0000e-07 0.70000 1.0300e-07 0.00000)"
+    assert pump_match.staged([0.0, 0.0, 0.7], ends).endswith("1.4000e-07 0.00000 1.4300e-07 0.70000)")
+    assert pump_match.staged([0.7, 0.7, 0.7], ends) == "DC 0.70000 PWL(0 0 2.0000e-08 0.70000)"
+
+
+def test_staged_deck_holds_one_direction():
+    deck = pump_match.staged_body(0.7, "dn")
+    lines = {line.split()[0]: line for line in deck.splitlines() if line.startswith("V")}
+    assert lines["Vdn0"].startswith("Vdn0 dn0_src 0 DC 0.70000 ") and "PWL(0 0 2.0000e-08 0.70000)" in lines["Vdn0"]
+    assert lines["Vup0"].startswith("Vup0 up0_src 0 DC 0.00000 ")
+    # code 8 first, code 63 last
+    assert lines["Vcode3"].startswith("Vcode3 code3_src 0 DC 0.70000 ")
+    assert lines["Vcode0"].startswith("Vcode0 code0_src 0 DC 0.00000 ")
+
+
+def write_states(path, times, header="time out1 xcp1.gp i(vsense1) i(vsense2)"):
+    with open(path, "w") as handle:
+        handle.write(header + "\n")
+        for index, time in enumerate(times):
+            handle.write(f"{time:.6e} {0.2 + index * 0.01:.6e} 0.5 {-1e-6 * (index + 1):.6e} {-2e-6:.6e}\n")
+
+
+def test_states_are_read_at_each_segment_end(tmp_path):
+    path = tmp_path / "start.txt"
+    write_states(path, [98e-9, 99e-9, 100e-9, 139e-9, 140e-9])
+    states = pump_match.read_states(path, [100e-9, 140e-9])
+    assert states[0][0]["out1"] == pytest.approx(0.22)
+    assert states[1][0]["out1"] == pytest.approx(0.24)
+    assert states[0][1] == pytest.approx((-3e-6, -2e-6))
+    assert states[1][1] == pytest.approx((-5e-6, -2e-6))
+
+
+def test_states_without_a_segment_end_fail(tmp_path):
+    path = tmp_path / "start.txt"
+    write_states(path, [98e-9, 99e-9, 100e-9])
+    with pytest.raises(ngspice.SimulationError):
+        pump_match.read_states(path, [100e-9, 140e-9])
+
+
+def test_states_without_the_sense_currents_fail(tmp_path):
+    path = tmp_path / "start.txt"
+    write_states(path, [99e-9, 100e-9], header="time out1 xcp1.gp i(vsense1) i(vother)")
+    with pytest.raises(ngspice.SimulationError):
+        pump_match.read_states(path, [100e-9])
+
+
+def test_missing_states_fail(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        pump_match.read_states(tmp_path / "absent.txt", [100e-9])
