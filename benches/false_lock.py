@@ -6,7 +6,7 @@ import numpy as np
 
 from benches import ngspice
 
-CELLS = ["ref_buffer", "quad_divider", "pfd", "pump_logic"]
+CELLS = ["ref_buffer", "quad_divider", "pfd", "pump_logic", "charge_pump", "bias_gen", "loop_filter"]
 
 PERIOD = 2.5e-9           # 400 MHz reference
 FIRST_EDGE = 0.5e-9       # first rising edge of both sources
@@ -19,20 +19,11 @@ PRESET_END = 2.0e-9
 STOP = 16.5e-9
 MAX_STEP = 3e-12
 SETTLE = 1.5e-9           # start-up allowance after the first R0 edge
-SIGNALS = ["r0", "v0", "up1", "dn1", "overlap"]
-
-
-def pump_input(net):
-    """The first two inverters of a pump's steering drive on net."""
-    return [f"Nl_{net}1p {net}_s1 {net} vdd vdd pmos_lvt l=20n nfin=4",
-            f"Nl_{net}1n {net}_s1 {net} 0 0 nmos_lvt l=20n nfin=4",
-            f"Nl_{net}2p {net}_s2 {net}_s1 vdd vdd pmos_lvt l=20n nfin=8",
-            f"Nl_{net}2n {net}_s2 {net}_s1 0 0 nmos_lvt l=20n nfin=8",
-            f"Cw_{net}_s1 {net}_s1 0 {{wire_cap}}", f"Cw_{net}_s2 {net}_s2 0 {{wire_cap}}"]
+SIGNALS = ["r0", "v0", "up1", "dn1", "overlap", "vctrl"]
 
 
 def body(vdd, r_release, v_release):
-    """Two sources, two reference paths, the detector and pump_logic with the pumps' inputs."""
+    """Two sources, two reference paths, the detector, both pumps and the filter."""
     high = PERIOD / 2 - 40e-12
 
     def release(name, when):
@@ -69,16 +60,23 @@ def body(vdd, r_release, v_release):
             "Xlogic up0 up90 up180 up270 dn0 dn90 dn180 dn270 pump2_en up1 dn1 up2 dn2 overlap vdd 0 pump_logic",
             "Coverlap overlap 0 2f",
 
-            "* PUMP INPUTS",
-            # The pumps' bias takes about 100 ns to start, far longer than these runs, so the pumps act
-            # only as loads here. Each pump_logic output drives the first two inverters of a pump's
-            # steering drive, sized as in charge_pump.
-            *pump_input("up1"), *pump_input("dn1"), *pump_input("up2"), *pump_input("dn2"),
+            "* PUMPS AT CODE 33, FILTER FROM 0.5 VDD",
+            level("code_high", "{vdd}") + level("code_low", "0"),
+            "Xpump1 up1 dn1 code_low code_high code_low code_low code_low code_low code_high"
+            " pb0 pb1 pb2 pb3 vctrl vdd 0 charge_pump",
+            "Xpump2 up2 dn2 code_low code_high code_low code_low code_low code_low code_high"
+            " pb0 pb1 pb2 pb3 vctrl vdd 0 charge_pump",
+            "Xbias pb0 pb1 pb2 pb3 vdd 0 bias_gen",
+            "Xfilter vctrl preset_en code_low code_low vdd 0 loop_filter",
+            f"Vpreset preset_en_src 0 PWL(0 {{vdd}} {PRESET_END:.4g} {{vdd}} {PRESET_END + 30e-12:.4g} 0)",
+            "Rpreset preset_en_src preset_en 1k",
+            f".ic v(vctrl)={vdd / 2:.4g} v(xfilter.cz)={vdd / 2:.4g}",
 
             "* LOADS",
             "Cw_r0 r0 0 {wire_cap}", "Cw_v0 v0 0 {wire_cap}",
             "Cw_up1 up1 0 {wire_cap}", "Cw_dn1 dn1 0 {wire_cap}",
-            "Cw_up2 up2 0 {wire_cap}", "Cw_dn2 dn2 0 {wire_cap}"]
+            "Cw_up2 up2 0 {wire_cap}", "Cw_dn2 dn2 0 {wire_cap}",
+            "Cw_vctrl vctrl 0 {wire_cap}"]
     return "\n".join(text) + "\n"
 
 
@@ -92,8 +90,8 @@ def crossings(time, wave, level, rising):
 def simulate(ctx, name, r_release, v_release):
     wave_file = f"{name}.txt"
     vectors = " ".join(f"v({signal})" for signal in SIGNALS)
-    # uic starts every node at zero under the supply ramp, since the PFDs' reset loop has no
-    # operating point to hold on to
+    # uic starts every node at zero under the supply ramp, with the filter at its .ic level;
+    # an operating point with the filter held by .ic falls into gmin stepping at ss_hot
     control = f"tran 1p {STOP:.4g} 0 {MAX_STEP:.3g} uic\nwrdata {wave_file} {vectors}\n"
     ngspice.run(ctx, name, body(ctx.vdd, r_release, v_release), control)
     path = ctx.workdir / wave_file
