@@ -31,10 +31,11 @@ SLOTS = 4                          # comparisons a window
 WINDOW_LAG = 0.6e-9                # windows open and close between comparisons
 
 # STEP
-# At tt and 0.5 VDD a 4 ps limit read -2.88 ps against -3.27 ps at 2 ps. At ff_cold 4 ps stopped with
-# "timestep too small" on r0 at an R falling edge, where the enable flip-flops switch, and 3 ps ran
-# (detector_offset, schematic).
-MAX_STEP = {"ff": 3e-12, "tt": 4e-12, "ss": 4e-12}
+# The PFDs' enable flip-flops and reset races stall the time step at limits that move with the corner:
+# 5 ps stopped at tt and 4 ps at ff_cold with "timestep too small" on r0, and 2 ps at tt on the
+# sources of the phases, while 4 ps ran at tt and ss_hot and 3 ps at ff_cold. A run that stops so
+# runs again at the next limit of its corner.
+MAX_STEPS = {"ff": (3e-12, 2e-12), "tt": (4e-12, 3e-12), "ss": (4e-12, 3e-12)}
 
 
 def slot_time(slot):
@@ -125,8 +126,15 @@ def control(max_step, delays=DELAYS):
 
 def hold_charges(ctx, name, hold_v, state):
     """Net charge per comparison (C) in each window of one run at hold_v (V)."""
-    step = MAX_STEP[ctx.corner["process"]]
-    log = ngspice.run(ctx, name, body(ctx.vdd, hold_v, state), control(step))
+    steps = MAX_STEPS[ctx.corner["process"]]
+    for step in steps:
+        try:
+            log = ngspice.run(ctx, name, body(ctx.vdd, hold_v, state), control(step))
+            break
+        except ngspice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or step == steps[-1]:
+                raise
+            print(f"{name} stopped at a {step * 1e12:.0f} ps limit: {error}", file=sys.stderr)
     found = ngspice.measures(log, blocks.pulse_measure_names(DELAYS))
     return blocks.pulse_charges(found, hold_v, ctx.vdd, SLOTS, DELAYS)
 

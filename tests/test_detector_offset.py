@@ -162,3 +162,64 @@ def test_deck_holds_vctrl_and_starts_in_state():
     assert "Vhold hold_src 0 0.35000" in deck
     assert "Vcode3 code3_src 0 0.70000" in deck and "Vcode4 code4_src 0 0.00000" in deck
     assert deck.count("vdd 0 pfd") == 4
+
+
+class FakeContext:
+    corner = {"process": "tt"}
+    vdd = 0.7
+
+
+def fake_log(hold_v, charge_c):
+    values = {"filter_cz": 20.5e-12, "filter_cp": 1.08e-12}
+    for index in range(len(DELAYS)):
+        values.update({f"charge{index}": charge_c * (index + 1), f"vctrl_mean{index}": hold_v,
+                       f"vctrl_start{index}": hold_v, f"vctrl_stop{index}": hold_v,
+                       f"cz_start{index}": hold_v, f"cz_stop{index}": hold_v})
+    return "\n".join(f"{name} = {value:.6e}" for name, value in values.items())
+
+
+def test_a_run_stopped_on_its_time_step_runs_again_at_the_next_limit(monkeypatch):
+    steps = []
+
+    def run(ctx, name, body, control):
+        steps.append(float(control.split()[4]))
+        if len(steps) == 1:
+            raise ngspice.SimulationError("ngspice reported 'Timestep too small; trouble with node r0'")
+        return fake_log(0.35, 4e-16)
+
+    monkeypatch.setattr(detector_offset.ngspice, "run", run)
+    charges = detector_offset.hold_charges(FakeContext(), "run", 0.35, {})
+    assert steps == list(detector_offset.MAX_STEPS["tt"])
+    # four comparisons a window
+    assert charges == pytest.approx([1e-16, 2e-16, 3e-16])
+
+
+def test_other_failures_and_the_last_limit_are_not_retried(monkeypatch):
+    calls = []
+
+    def broken(ctx, name, body, control):
+        calls.append(control)
+        raise ngspice.SimulationError("ngspice exit 1")
+
+    monkeypatch.setattr(detector_offset.ngspice, "run", broken)
+    with pytest.raises(ngspice.SimulationError):
+        detector_offset.hold_charges(FakeContext(), "run", 0.35, {})
+    assert len(calls) == 1
+
+    calls.clear()
+
+    def stalled(ctx, name, body, control):
+        calls.append(control)
+        raise ngspice.SimulationError("timestep too small")
+
+    monkeypatch.setattr(detector_offset.ngspice, "run", stalled)
+    with pytest.raises(ngspice.SimulationError):
+        detector_offset.hold_charges(FakeContext(), "run", 0.35, {})
+    assert len(calls) == len(detector_offset.MAX_STEPS["tt"])
+
+
+def test_a_missing_measure_fails(monkeypatch):
+    monkeypatch.setattr(detector_offset.ngspice, "run",
+                        lambda ctx, name, body, control: fake_log(0.35, 4e-16).replace("charge1 =", "charge1 = failed #"))
+    with pytest.raises(ngspice.SimulationError):
+        detector_offset.hold_charges(FakeContext(), "run", 0.35, {})
