@@ -31,11 +31,13 @@ SLOTS = 4                          # comparisons a window
 WINDOW_LAG = 0.6e-9                # windows open and close between comparisons
 
 # STEP
-# The PFDs' enable flip-flops and reset races stall the time step at limits that move with the corner:
-# 5 ps stopped at tt and 4 ps at ff_cold with "timestep too small" on r0, and 2 ps at tt on the
-# sources of the phases, while 4 ps ran at tt and ss_hot and 3 ps at ff_cold. A run that stops so
-# runs again at the next limit of its corner.
-MAX_STEPS = {"ff": (3e-12, 2e-12), "tt": (4e-12, 3e-12), "ss": (4e-12, 3e-12)}
+# 3 ps reads the offset within 0.4 ps of the deck with both quadrature paths at 2 ps (-4.77 against
+# -5.13 ps at tt and 0.5 VDD), where 4 ps read it 1.0 ps smaller at tt and 1.4 ps smaller at the slow
+# and cold crossing, from a zero-delay charge 0.010 to 0.014 fC lower (detector_offset, schematic).
+# The PFDs' enable flip-flops and reset races stall the time step at limits that move with the
+# corner, 4 ps at ff_cold and 2 ps at tt among them, so a run that stops with "timestep too small"
+# runs again at the next limit.
+MAX_STEPS = {"ff": (3e-12, 2e-12), "tt": (3e-12, 2e-12), "ss": (3e-12, 2e-12)}
 
 
 def slot_time(slot):
