@@ -15,17 +15,16 @@ PHASES = blocks.PULSE_PHASES
 
 # COMPARISONS
 # Both clock paths are alike, so the eight phases come from one inverter each, driven by a source at
-# its gate, in place of the reference buffer and the quadrature dividers. Sources through a resistor
-# stopped the time step on r0 at 4 ps (ff_cold, 0.35 VDD). Every PFD is armed by one short R pulse
-# while its V input rests, compares once at the first delay and once more before each window, which
-# holds one comparison of every PFD.
+# its gate, in place of the reference buffers and the quadrature dividers. Every PFD is armed by one
+# short R pulse while its V input rests, compares once at the first delay and once more before each
+# window, which holds one comparison of every PFD.
 COMPARISON = 1.25e-9               # one reference edge to the next
 HALF_PERIOD = 2.5e-9               # 200 MHz phases, 50% duty
 EDGE = 15e-12
 ENABLE = 0.1e-9
 ARM = (0.2e-9, 0.5e-9)             # R pulse that retimes each enable
 FIRST_SLOT = 0.9e-9
-LEAD_SLOTS = 4                     # first comparison of each PFD, which reads low
+LEAD_SLOTS = 4                     # first comparison of each PFD, outside every window
 SPACING = 1                        # comparisons at the new delay before each window
 SLOTS = 4                          # comparisons a window
 WINDOW_LAG = 0.6e-9                # windows open and close between comparisons

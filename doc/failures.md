@@ -332,7 +332,21 @@ The loop-gain deck's operating point failed at ff_cold and at the slow and cold 
 
 ### Offset over 10 ps at the slow crossings
 
-With the compensated holds, detector_offset read -4.96, -10.56 and -4.48 ps at 0.35, 0.5 and 0.65 VDD at the slow and cold crossing (ss devices at -40 C), and +4.51, +3.68 and +20.42 ps at ss_hot with the passives 0.8 times their value, against 10 ps (make crossings, schematic). The three corners read 4.56, 3.02 and 3.85 ps at worst in the sign-off run of 32f6273. At 0.65 VDD with the passives low the charge at zero delay was -0.234 fC a comparison against -0.034 fC at ss_hot. No run has shown the cause yet; the holds' larger offset at low codes with their degenerated pairs, and the pumps' memory of the net charge (above), are the first things to look at. It stays open on signoff/pending.
+With the compensated holds, detector_offset read -4.96, -10.56 and -4.48 ps at 0.35, 0.5 and 0.65 VDD at the slow and cold crossing (ss devices at -40 C), and +4.51, +3.68 and +20.42 ps at ss_hot with the passives 0.8 times their value, against 10 ps (make crossings, schematic). The three corners read 4.56, 3.02 and 3.85 ps at worst in the sign-off run of 32f6273. At 0.65 VDD with the passives low the charge at zero delay was -0.234 fC a comparison against -0.034 fC at ss_hot. The two causes are in the next two notes.
+
+### Dump buffer pair out of saturation at 0.65 VDD with low passives
+
+We ran the offset deck at ss_hot with the passives 0.8 times their value, vctrl held at 0.65 VDD, and zero-volt sources in the four switch legs of pump 1 (a diagnostic copy of the cell). It read 20.67 ps, as make crossings had, with -0.238 fC a comparison at zero delay (detector_offset deck, 2 ps, e7b9b3e, schematic). The currents were not the cause. Both sources ran 13.0 to 13.4 uA into dump between pulses, and pump_match reads 1.58% at this crossing. The idle pump 2 showed it instead: dump sat 3.4 mV under out, and the idle cascode drains sat at dump plus the drop of their dump switches (up_c -1.0 mV and dn_c -9.8 mV from out). Every pulse moves both drains, about 35 fF each, from the dump level to the out level, so each comparison took about 70 fF times 3.4 mV from out. The UP side kept its current through the pulses as well, with up_m steady at 0.578 V and up_c within 14 mV of out.
+
+The offset came from the buffer's first stage. With the resistors 0.8 times their value the tail and the loads carry about 25% more current, the 4-fin pmos loads need more gate voltage, and at 0.65 VDD the slvt pair had only 0.116 V from drain to tail (bx at 0.318 V, btail at 0.202 V), so its gain fell to about 5. The second-stage pmos, with its drain at dump, has 0.235 V across it against 0.347 V on the load diode, and needed 16 mV more gate voltage, which that gain left as 3.4 mV at dump. At ss_hot with nominal passives the same run had 0.123 V across the pair, 1.8 mV between the first-stage drains and dump 0.23 mV under out (start-up states of the offset bench, schematic).
+
+The loads went from 4 to 12 fins and the second-stage pmos from 8 to 24, which keeps their densities equal and lifts the first-stage drains by about 90 mV. At the crossing the pair now has 0.198 V and dump sits 0.23 mV under out. The start-up states put dump within -0.82 to +0.19 mV of out at every hold at tt, ss_hot, ff_cold and both slow crossings, against -3.47 to -0.13 mV before. The dump loop keeps at least 81.9 degrees with crossovers of 12 to 150 MHz (pump_dev at codes 8 and 63, 0.35 and 0.65 VDD, at ss_hot and ff_cold and with the passives 0.8 times at ss_hot and 1.2 times at ff_cold, schematic), against at least 75 degrees before.
+
+The DC currents do not move. pump_match reads pump 1's UP current at 0.5 VDD, x2 low, as 6.155, 25.368 and 48.416 uA at codes 8, 33 and 63 at tt, 4.969, 20.238 and 38.548 uA at ss_hot and 8.077, 33.311 and 63.582 uA at ff_cold, within 0.001 uA of the old cell at ss_hot and ff_cold and at code 33 at tt, where the old cell was read only at code 33. The pulse gain moves a little, since the charge at zero delay moves with dump. At tt and 0.5 VDD the offset deck's charge slope went from 0.01065 to 0.01072 fC/ps (+0.7%) and its charge at zero delay from +0.018 to +0.032 fC (detector_offset deck at 4 ps, old and new cell, schematic). The model and loop benches were not run again with the new cell, so their fitted pulse gain is not checked.
+
+### UP charge ahead of DN at the slow and cold crossing
+
+With the ss devices at -40 C and 0.5 VDD, pump 1 delivers 0.467 fC of UP against 0.403 fC of DN per comparison at zero delay (+0.064 fC), while its DC currents agree within 0.05% (pump_match at that crossing) and dump sits 0.28 mV under out (detector_offset deck with the switch legs sensed, 4 ps, schematic). At ss_hot the same run gives 0.517 against 0.511 fC. During the pulses up_c rises up to 24.6 mV above out at -40 C against 15.2 mV at 125 C, while dn_c falls 22.0 and 16.1 mV under it. The steering edges are faster cold, and the most likely cause is their feedthrough through the unequal output gates (96-fin pmos and 24-fin nmos on UP, 48-fin nmos and 24-fin pmos on DN), which no longer cancels. It was not mended. Two trials at that crossing and 0.5 VDD moved it the wrong way: every output and dump gate at 96 pmos and 48 nmos fins read -30.3 ps (+0.242 fC at zero delay), and the DN gates' nmos at 96 fins read -10.0 ps (+0.091 fC), against -9.8 ps (+0.078 fC) with the cell as it is (detector_offset deck at 3 ps, schematic). The larger drains take more of the charge, so the cause lies in how each drain settles within a pulse and not in the gates' feedthrough alone. The charge slope there is the smallest of all runs (0.0088 fC/ps), so this charge becomes -5 to -10 ps, and the crossing reads 9.81 ps against 10 ps.
 
 ### Pump gain falls with the pulse width through the dump node
 
@@ -698,6 +712,30 @@ At 3 ps steps at ss_hot, UP and DN of pump 1 stayed high together from 1.84 to 3
 ### Pump start-up too short at the slow and cold crossing
 
 With the ss devices at -40 C, pump_match stopped on its settled check: at code 8 with x2 low and DN on, the DC sweep gave 4.739 uA at the first level where the 100 ns start-up had reached 5.122 uA (pump_match, ss_hot at -40 C, schematic). The bias starts later there, and a 300 ns transient of the same deck read 5.122 uA at 100 ns, 4.742 uA at 150 ns and 4.739 uA from 200 ns on, which is the DC current. A case that misses the check now starts again over 200 ns. At that crossing three cases at code 8 needed the second start-up, the bench gave a mismatch of 0.045% and a code error of 0.118%, and it took 5.2 minutes with the machine shared. At tt, ss_hot and ff_cold every case settles in the first start-up.
+
+### Offset bench over its time, one run at a time
+
+detector_offset ran its three holds side by side in threads, which the one-run-at-a-time rule forbids. In sequence, one hold's run (29 ns at 2 ps with both quadrature paths) took 93 to 110 s alone and the start-up 20 to 70 s, about 5 to 7 minutes a corner. Of the 29 ns, 11.6 went to the reference edges, the dividers' release and the first comparisons. The R and V phases now come from eight inverters whose gates are driven by sources, in place of the two reference buffers and quadrature dividers, since both paths are alike. Each PFD is armed by one short R pulse and compares from 0.9 ns. A run then holds the same 19 comparisons in 24 ns, with 512 transistors instead of 568.
+
+At tt and 0.5 VDD, with the new pump cell, this deck at 3 ps read -4.77 ps, with +0.0414 fC at zero delay and a slope of 0.01063 fC/ps, where the deck with both paths at 2 ps read -5.13 ps, +0.0412 fC and 0.01058 fC/ps (schematic). We take 0.4 ps as the bench's tolerance. At 4 ps the deck read 1.0 ps smaller at tt and 1.4 ps smaller at the slow and cold crossing, from a zero-delay charge 0.010 to 0.014 fC lower, so the bench keeps 3 ps. Sources through 200 ohm in place of the inverters stopped with "timestep too small" on r0 at 4 ps at ff_cold, the inverters stopped there too at 4 ps and at 5 ps at tt, and once at 2 ps at tt on a source, so a run that stops on its time step runs again at 2 ps.
+
+| Corner | Offset, e7b9b3e (ps) | Offset now (ps) | CPU (min) | Wall (min) |
+|---|---|---|---|---|
+| tt | 4.42 | TT_FIG | TT_CPU | TT_WALL |
+| ss_hot | 3.39 | SS_FIG | SS_CPU | SS_WALL |
+| ff_cold | 3.58 | 3.00 | 3.74 | 3.77 |
+| ss_hot, passives 0.8 | 20.68 | 3.37 | 3.37 | 3.39 |
+| ss_hot at -40 C | 10.42 | 9.81 | 4.01 | 4.03 |
+
+These are signoff sim runs of the bench alone on 3180f48 and later (one ngspice at a time, schematic), and the figures now include the dump buffer change (charge_pump). The start-up takes 20 s at tt and 67 s at ff_cold, where it keeps its 50 ps step, and each hold's run 50 to 70 s. The bench stays over the 2 minutes a corner that we aim at. Fewer windows or no pump 2 would cut it further and move the figure, and neither was taken.
+
+### Pump bench start-ups shared by its cases
+
+pump_match started each of its twelve cases with its own 100 ns transient, and those took nearly all of its time, since a DC sweep takes about a second. The start-up only has to bring each sweep into the right state, which the settled check confirms, so one transient a direction now steps through the six (code, x2) pairs, 100 ns for the first and 40 ns for each after it, and each sweep is set from the end of its own segment. A start-up that stepped from UP to DN as well stopped with "timestep too small" on node up0 at 101.4 ns at tt. With code 8 last, code 8 with x2 low missed the settled check by 2.2% at ss_hot after 40 ns and ran again alone, so code 8 now comes first. A case that misses the check still runs again over its own start-up. The bench then read 0.104% and 0.198% at tt, 0.605% and 1.534% at ss_hot and 0.039% and 0.069% at ff_cold with the old pump cell, within 0.001 points of the twelve start-ups' 0.104, 0.198, 0.605, 1.533, 0.039 and 0.069% (pump_match, schematic). With the new cell it read 0.104 and 0.198%, 0.607 and 1.533% and 0.039 and 0.069%, in 1.13, 0.74 and 0.76 minutes of CPU (1.14, 0.75 and 0.77 wall) at tt, ss_hot and ff_cold alone (signoff sim, schematic). With the mirror slip of tests/faults/pump_mirror_slip.patch on a copy, the bench read a mismatch of 9.92% at tt (schematic).
+
+### Overlap bench with the pumps as input loads
+
+The pumps in false_lock are not biased within its 16.5 ns runs, so we tried the first two inverters of each pump's steering drive as the load of pump_logic in place of both pumps, the bias generator and the filter. The aligned run stopped with "timestep too small" on node ref_a at 3.4 ns at tt (false_lock, schematic), and the bench keeps its whole deck. Alone it takes 1.60, 1.66 and 1.60 minutes of CPU at tt, ss_hot and ff_cold (1.59, 1.66 and 1.60 wall) and raises both flags at every corner (signoff sim and the bench, schematic).
 
 ### Divider count bench over its time
 
