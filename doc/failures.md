@@ -340,7 +340,7 @@ We ran the offset deck at ss_hot with the passives 0.8 times their value, vctrl 
 
 The offset came from the buffer's first stage. With the resistors 0.8 times their value the tail and the loads carry about 25% more current, the 4-fin pmos loads need more gate voltage, and at 0.65 VDD the slvt pair had only 0.116 V from drain to tail (bx at 0.318 V, btail at 0.202 V), so its gain fell to about 5. The second-stage pmos, with its drain at dump, has 0.235 V across it against 0.347 V on the load diode, and needed 16 mV more gate voltage, which that gain left as 3.4 mV at dump. At ss_hot with nominal passives the same run had 0.123 V across the pair, 1.8 mV between the first-stage drains and dump 0.23 mV under out (start-up states of the offset bench, schematic).
 
-The loads went from 4 to 12 fins and the second-stage pmos from 8 to 24, which keeps their densities equal and lifts the first-stage drains by about 90 mV. At the crossing the pair now has 0.198 V and dump sits 0.23 mV under out. The start-up states put dump within -0.82 to +0.19 mV of out at every hold at tt, ss_hot, ff_cold and both slow crossings, against -3.47 to -0.13 mV before. The dump loop keeps at least 81.9 degrees with crossovers of 12 to 150 MHz (pump_dev at codes 8 and 63, 0.35 and 0.65 VDD, at ss_hot and ff_cold and with the passives 0.8 times at ss_hot and 1.2 times at ff_cold, schematic), against at least 75 degrees before.
+The loads went from 4 to 12 fins and the second-stage pmos from 8 to 24, which keeps their densities equal and lifts the first-stage drains by about 90 mV. At the crossing the pair now has 0.198 V and dump sits 0.23 mV under out. The start-up states put dump within -0.82 to +0.19 mV of out at every hold at tt, ss_hot, ff_cold and both slow crossings, against -3.47 to -0.13 mV before. The dump loop keeps at least 81.9 degrees with crossovers of 12 to 150 MHz (pump_dev at codes 8 and 63, 0.35 and 0.65 VDD, at ss_hot and ff_cold and with the passives 0.8 times at ss_hot and 1.2 times at ff_cold, schematic), against at least 75 degrees before. detector_offset now reads +2.82, +1.87 and +3.37 ps at 0.35, 0.5 and 0.65 VDD at this crossing, and 4.77, 1.96 and 3.00 ps at worst at tt, ss_hot and ff_cold (detector_offset at 3 ps, the bench of the Measurement code note "Offset bench over its time, one run at a time", schematic).
 
 The DC currents do not move. pump_match reads pump 1's UP current at 0.5 VDD, x2 low, as 6.155, 25.368 and 48.416 uA at codes 8, 33 and 63 at tt, 4.969, 20.238 and 38.548 uA at ss_hot and 8.077, 33.311 and 63.582 uA at ff_cold, within 0.001 uA of the old cell at ss_hot and ff_cold and at code 33 at tt, where the old cell was read only at code 33. The pulse gain moves a little, since the charge at zero delay moves with dump. At tt and 0.5 VDD the offset deck's charge slope went from 0.01065 to 0.01072 fC/ps (+0.7%) and its charge at zero delay from +0.018 to +0.032 fC (detector_offset deck at 4 ps, old and new cell, schematic). The model and loop benches were not run again with the new cell, so their fitted pulse gain is not checked.
 
@@ -721,8 +721,8 @@ At tt and 0.5 VDD, with the new pump cell, this deck at 3 ps read -4.77 ps, with
 
 | Corner | Offset, e7b9b3e (ps) | Offset now (ps) | CPU (min) | Wall (min) |
 |---|---|---|---|---|
-| tt | 4.42 | TT_FIG | TT_CPU | TT_WALL |
-| ss_hot | 3.39 | SS_FIG | SS_CPU | SS_WALL |
+| tt | 4.42 | 4.77 | 3.39 | 3.40 |
+| ss_hot | 3.39 | 1.96 | 2.79 | 2.80 |
 | ff_cold | 3.58 | 3.00 | 3.74 | 3.77 |
 | ss_hot, passives 0.8 | 20.68 | 3.37 | 3.37 | 3.39 |
 | ss_hot at -40 C | 10.42 | 9.81 | 4.01 | 4.03 |
@@ -731,7 +731,7 @@ These are signoff sim runs of the bench alone on 3180f48 and later (one ngspice 
 
 ### Pump bench start-ups shared by its cases
 
-pump_match started each of its twelve cases with its own 100 ns transient, and those took nearly all of its time, since a DC sweep takes about a second. The start-up only has to bring each sweep into the right state, which the settled check confirms, so one transient a direction now steps through the six (code, x2) pairs, 100 ns for the first and 40 ns for each after it, and each sweep is set from the end of its own segment. A start-up that stepped from UP to DN as well stopped with "timestep too small" on node up0 at 101.4 ns at tt. With code 8 last, code 8 with x2 low missed the settled check by 2.2% at ss_hot after 40 ns and ran again alone, so code 8 now comes first. A case that misses the check still runs again over its own start-up. The bench then read 0.104% and 0.198% at tt, 0.605% and 1.534% at ss_hot and 0.039% and 0.069% at ff_cold with the old pump cell, within 0.001 points of the twelve start-ups' 0.104, 0.198, 0.605, 1.533, 0.039 and 0.069% (pump_match, schematic). With the new cell it read 0.104 and 0.198%, 0.607 and 1.533% and 0.039 and 0.069%, in 1.13, 0.74 and 0.76 minutes of CPU (1.14, 0.75 and 0.77 wall) at tt, ss_hot and ff_cold alone (signoff sim, schematic). With the mirror slip of tests/faults/pump_mirror_slip.patch on a copy, the bench read a mismatch of 9.92% at tt (schematic).
+pump_match started each of its twelve cases with its own 100 ns transient, and those took nearly all of its time, since a DC sweep takes about a second. The start-up only has to bring each sweep into the right state, which the settled check confirms, so one transient a direction now steps through the six (code, x2) pairs, 100 ns for the first and 40 ns for each after it, and each sweep is set from the end of its own segment. A start-up that stepped from UP to DN as well stopped with "timestep too small" on node up0 at 101.4 ns at tt. With code 8 last, code 8 with x2 low missed the settled check by 2.2% at ss_hot after 40 ns and ran again alone, so code 8 now comes first. A case that misses the check still runs again over its own start-up. The bench then read 0.104% and 0.198% at tt, 0.605% and 1.534% at ss_hot and 0.039% and 0.069% at ff_cold with the old pump cell, within 0.001 points of the twelve start-ups' 0.104, 0.198, 0.605, 1.533, 0.039 and 0.069% (pump_match, schematic). With the new cell it read 0.104 and 0.198%, 0.607 and 1.533% and 0.039 and 0.069%, in 1.13, 0.74 and 0.76 minutes of CPU (1.14, 0.75 and 0.77 wall) at tt, ss_hot and ff_cold alone (signoff sim, schematic). At the slow and cold crossing code 8 with x2 low and DN on missed the check after the shared start-up and after its own 100 ns, and passed after 200 ns, as before. The bench read 0.045% and 0.119% there in 1.65 minutes, and 1.580% and 1.876% with the passives 0.8 times in 0.79 minutes (signoff sim, schematic). With the mirror slip of tests/faults/pump_mirror_slip.patch on a copy, the bench read a mismatch of 9.92% at tt (schematic).
 
 ### Overlap bench with the pumps as input loads
 
