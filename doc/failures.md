@@ -342,7 +342,7 @@ The offset came from the buffer's first stage. With the resistors 0.8 times thei
 
 The loads went from 4 to 12 fins and the second-stage pmos from 8 to 24, which keeps their densities equal and lifts the first-stage drains by about 90 mV. At the crossing the pair now has 0.198 V and dump sits 0.23 mV under out. The start-up states put dump within -0.82 to +0.19 mV of out at every hold at tt, ss_hot, ff_cold and both slow crossings, against -3.47 to -0.13 mV before. The dump loop keeps at least 81.9 degrees with crossovers of 12 to 150 MHz (pump_dev at codes 8 and 63, 0.35 and 0.65 VDD, at ss_hot and ff_cold and with the passives 0.8 times at ss_hot and 1.2 times at ff_cold, schematic), against at least 75 degrees before. detector_offset now reads +2.82, +1.87 and +3.37 ps at 0.35, 0.5 and 0.65 VDD at this crossing, and 4.77, 1.96 and 3.00 ps at worst at tt, ss_hot and ff_cold (detector_offset at 3 ps, the bench of the Measurement code note "Offset bench over its time, one run at a time", schematic).
 
-The DC currents do not move. pump_match reads pump 1's UP current at 0.5 VDD, x2 low, as 6.155, 25.368 and 48.416 uA at codes 8, 33 and 63 at tt, 4.969, 20.238 and 38.548 uA at ss_hot and 8.077, 33.311 and 63.582 uA at ff_cold, within 0.001 uA of the old cell at ss_hot and ff_cold and at code 33 at tt, where the old cell was read only at code 33. The pulse gain moves a little, since the charge at zero delay moves with dump. At tt and 0.5 VDD the offset deck's charge slope went from 0.01065 to 0.01072 fC/ps (+0.7%) and its charge at zero delay from +0.018 to +0.032 fC (detector_offset deck at 4 ps, old and new cell, schematic). The model and loop benches were not run again with the new cell, so their fitted pulse gain is not checked.
+The DC currents do not move. pump_match reads pump 1's UP current at 0.5 VDD, x2 low, as 6.155, 25.368 and 48.416 uA at codes 8, 33 and 63 at tt, 4.969, 20.238 and 38.548 uA at ss_hot and 8.077, 33.311 and 63.582 uA at ff_cold, within 0.001 uA of the old cell at ss_hot and ff_cold and at code 33 at tt, where the old cell was read only at code 33. The pulse gain moves a little, since the charge at zero delay moves with dump. At tt and 0.5 VDD the deck with both quadrature paths at 2 ps read a charge slope of 0.01052 fC/ps with the old cell and 0.01058 fC/ps with the new one (+0.6%), and a charge at zero delay of +0.032 and +0.041 fC, so its offset there went from -4.42 to -5.13 ps (detector_offset deck of e7b9b3e, schematic). The model and loop benches were not run again with the new cell, so their fitted pulse gain is not checked.
 
 ### UP charge ahead of DN at the slow and cold crossing
 
