@@ -30,9 +30,10 @@ SLOTS = 4                          # comparisons a window
 WINDOW_LAG = 0.6e-9                # windows open and close between comparisons
 
 # STEP
-# 3 ps reads the offset within 0.4 ps of the deck with both quadrature paths at 2 ps (-4.77 against
-# -5.13 ps at tt and 0.5 VDD), where 4 ps read it 1.0 ps smaller at tt and 1.4 ps smaller at the slow
-# and cold crossing, from a zero-delay charge 0.010 to 0.014 fC lower (detector_offset, schematic).
+# 3 ps reads the offset 0.4 ps smaller than the deck with both quadrature paths at 2 ps at tt and
+# 1.1 ps smaller at the slow and cold crossing (-4.77 against -5.13 ps and -9.81 against -10.94 ps at
+# 0.5 VDD). 4 ps read it another 1.0 and 1.4 ps smaller there, from a zero-delay charge 0.010 to
+# 0.014 fC lower (detector_offset, schematic).
 # The PFDs' enable flip-flops and reset races stall the time step at limits that move with the
 # corner, 4 ps at ff_cold and 2 ps at tt among them, so a run that stops with "timestep too small"
 # runs again at the next limit.

@@ -346,7 +346,7 @@ The DC currents do not move. pump_match reads pump 1's UP current at 0.5 VDD, x2
 
 ### UP charge ahead of DN at the slow and cold crossing
 
-With the ss devices at -40 C and 0.5 VDD, pump 1 delivers 0.467 fC of UP against 0.403 fC of DN per comparison at zero delay (+0.064 fC), while its DC currents agree within 0.05% (pump_match at that crossing) and dump sits 0.28 mV under out (detector_offset deck with the switch legs sensed, 4 ps, schematic). At ss_hot the same run gives 0.517 against 0.511 fC. During the pulses up_c rises up to 24.6 mV above out at -40 C against 15.2 mV at 125 C, while dn_c falls 22.0 and 16.1 mV under it. The steering edges are faster cold, and the most likely cause is their feedthrough through the unequal output gates (96-fin pmos and 24-fin nmos on UP, 48-fin nmos and 24-fin pmos on DN), which no longer cancels. It was not mended. Two trials at that crossing and 0.5 VDD moved it the wrong way: every output and dump gate at 96 pmos and 48 nmos fins read -30.3 ps (+0.242 fC at zero delay), and the DN gates' nmos at 96 fins read -10.0 ps (+0.091 fC), against -9.8 ps (+0.078 fC) with the cell as it is (detector_offset deck at 3 ps, schematic). The larger drains take more of the charge, so the cause lies in how each drain settles within a pulse and not in the gates' feedthrough alone. The charge slope there is the smallest of all runs (0.0088 fC/ps), so this charge becomes -5 to -10 ps, and the crossing reads 9.81 ps against 10 ps.
+With the ss devices at -40 C and 0.5 VDD, pump 1 delivers 0.467 fC of UP against 0.403 fC of DN per comparison at zero delay (+0.064 fC), while its DC currents agree within 0.05% (pump_match at that crossing) and dump sits 0.28 mV under out (detector_offset deck with the switch legs sensed, 4 ps, schematic). At ss_hot the same run gives 0.517 against 0.511 fC. During the pulses up_c rises up to 24.6 mV above out at -40 C against 15.2 mV at 125 C, while dn_c falls 22.0 and 16.1 mV under it. The steering edges are faster cold, and the most likely cause is their feedthrough through the unequal output gates (96-fin pmos and 24-fin nmos on UP, 48-fin nmos and 24-fin pmos on DN), which no longer cancels. It was not mended. Two trials at that crossing and 0.5 VDD moved it the wrong way: every output and dump gate at 96 pmos and 48 nmos fins read -30.3 ps (+0.242 fC at zero delay), and the DN gates' nmos at 96 fins read -10.0 ps (+0.091 fC), against -9.8 ps (+0.078 fC) with the cell as it is (detector_offset deck at 3 ps, schematic). The larger drains take more of the charge, so the cause lies in how each drain settles within a pulse and not in the gates' feedthrough alone. The charge slope there is the smallest of all runs (0.0088 fC/ps), so this charge becomes -5 to -10 ps. The bench reads 9.81 ps there against 10 ps, but the deck with both quadrature paths at 2 ps reads -10.94 ps at 0.5 VDD with the new cell (10.42 ps with the old one), so the crossing is not met and stays listed with this cause.
 
 ### Pump gain falls with the pulse width through the dump node
 
@@ -717,7 +717,7 @@ With the ss devices at -40 C, pump_match stopped on its settled check: at code 8
 
 detector_offset ran its three holds side by side in threads, which the one-run-at-a-time rule forbids. In sequence, one hold's run (29 ns at 2 ps with both quadrature paths) took 93 to 110 s alone and the start-up 20 to 70 s, about 5 to 7 minutes a corner. Of the 29 ns, 11.6 went to the reference edges, the dividers' release and the first comparisons. The R and V phases now come from eight inverters whose gates are driven by sources, in place of the two reference buffers and quadrature dividers, since both paths are alike. Each PFD is armed by one short R pulse and compares from 0.9 ns. A run then holds the same 19 comparisons in 24 ns, with 512 transistors instead of 568.
 
-At tt and 0.5 VDD, with the new pump cell, this deck at 3 ps read -4.77 ps, with +0.0414 fC at zero delay and a slope of 0.01063 fC/ps, where the deck with both paths at 2 ps read -5.13 ps, +0.0412 fC and 0.01058 fC/ps (schematic). We take 0.4 ps as the bench's tolerance. At 4 ps the deck read 1.0 ps smaller at tt and 1.4 ps smaller at the slow and cold crossing, from a zero-delay charge 0.010 to 0.014 fC lower, so the bench keeps 3 ps. Sources through 200 ohm in place of the inverters stopped with "timestep too small" on r0 at 4 ps at ff_cold, the inverters stopped there too at 4 ps and at 5 ps at tt, and once at 2 ps at tt on a source, so a run that stops on its time step runs again at 2 ps.
+At tt and 0.5 VDD, with the new pump cell, this deck at 3 ps read -4.77 ps, with +0.0414 fC at zero delay and a slope of 0.01063 fC/ps, where the deck with both paths at 2 ps read -5.13 ps, +0.0412 fC and 0.01058 fC/ps (schematic). At the slow and cold crossing the two read -9.81 and -10.94 ps (+0.078 and +0.088 fC at zero delay), so the bench reads the offset up to 1.1 ps smaller than the deck with both paths, and that is its stated tolerance. At 4 ps the deck read another 1.0 ps smaller at tt and 1.4 ps smaller at the slow and cold crossing, from a zero-delay charge 0.010 to 0.014 fC lower, so the bench keeps 3 ps. Sources through 200 ohm in place of the inverters stopped with "timestep too small" on r0 at 4 ps at ff_cold, the inverters stopped there too at 4 ps and at 5 ps at tt, and once at 2 ps at tt on a source, so a run that stops on its time step runs again at 2 ps.
 
 | Corner | Offset, e7b9b3e (ps) | Offset now (ps) | CPU (min) | Wall (min) |
 |---|---|---|---|---|
