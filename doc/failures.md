@@ -731,7 +731,7 @@ These are signoff sim runs of the bench alone on 3180f48 and later (one ngspice 
 
 ### Pump bench start-ups shared by its cases
 
-pump_match started each of its twelve cases with its own 100 ns transient, and those took nearly all of its time, since a DC sweep takes about a second. The start-up only has to bring each sweep into the right state, which the settled check confirms, so one transient a direction now steps through the six (code, x2) pairs, 100 ns for the first and 40 ns for each after it, and each sweep is set from the end of its own segment. A start-up that stepped from UP to DN as well stopped with "timestep too small" on node up0 at 101.4 ns at tt. With code 8 last, code 8 with x2 low missed the settled check by 2.2% at ss_hot after 40 ns and ran again alone, so code 8 now comes first. A case that misses the check still runs again over its own start-up. The bench then read 0.104% and 0.198% at tt, 0.605% and 1.534% at ss_hot and 0.039% and 0.069% at ff_cold with the old pump cell, within 0.001 points of the twelve start-ups' 0.104, 0.198, 0.605, 1.533, 0.039 and 0.069% (pump_match, schematic). With the new cell it read 0.104 and 0.198%, 0.607 and 1.533% and 0.039 and 0.069%, in 1.13, 0.74 and 0.76 minutes of CPU (1.14, 0.75 and 0.77 wall) at tt, ss_hot and ff_cold alone (signoff sim, schematic). At the slow and cold crossing code 8 with x2 low and DN on missed the check after the shared start-up and after its own 100 ns, and passed after 200 ns, as before. The bench read 0.045% and 0.119% there in 1.65 minutes, and 1.580% and 1.876% with the passives 0.8 times in 0.79 minutes (signoff sim, schematic). With the mirror slip of tests/faults/pump_mirror_slip.patch on a copy, the bench read a mismatch of 9.92% at tt (schematic).
+pump_match started each of its twelve cases with its own 100 ns transient, and those took nearly all of its time, since a DC sweep takes about a second. The start-up only has to bring each sweep into the right state, which the settled check confirms, so one transient a direction now steps through the six (code, x2) pairs, 100 ns for the first and 40 ns for each after it, and each sweep is set from the end of its own segment. A start-up that stepped from UP to DN as well stopped with "timestep too small" on node up0 at 101.4 ns at tt. With code 8 last, code 8 with x2 low missed the settled check by 2.2% at ss_hot after 40 ns and ran again alone, so code 8 now comes first. A case that misses the check still runs again over its own start-up. The bench then read 0.104% and 0.198% at tt, 0.605% and 1.534% at ss_hot and 0.039% and 0.069% at ff_cold with the old pump cell, within 0.001 points of the twelve start-ups' 0.104, 0.198, 0.605, 1.533, 0.039 and 0.069% (pump_match, schematic). With the new cell it read 0.104 and 0.198%, 0.607 and 1.533% and 0.039 and 0.069%, in 1.13, 0.74 and 0.76 minutes of CPU (1.14, 0.75 and 0.77 wall) at tt, ss_hot and ff_cold alone (signoff sim, schematic), where the twelve start-ups of e7b9b3e took 1.71 minutes at tt alone. At the slow and cold crossing code 8 with x2 low and DN on missed the check after the shared start-up and after its own 100 ns, and passed after 200 ns, as before. The bench read 0.045% and 0.119% there in 1.65 minutes, and 1.580% and 1.876% with the passives 0.8 times in 0.79 minutes (signoff sim, schematic). With the mirror slip of tests/faults/pump_mirror_slip.patch on a copy, the bench read a mismatch of 9.92% at tt (schematic).
 
 ### Overlap bench with the pumps as input loads
 
