@@ -467,11 +467,50 @@ def pump_fit(reads):
     }
 
 
-def pump_currents(ctx, hold_v):
-    """Pump fit (see pump_fit) from three transients with vctrl held at hold_v (V)."""
+
+def pump_runs_at(code):
+    """The three pump runs at one code: the code with x2 and then without it, UP and DN, and the
+    leakage with both pumps off at the same code."""
+    runs = {f"pump_{direction}": [(code, 1, direction), (code, 0, direction)] for direction in ("up", "dn")}
+    runs["pump_off"] = [(code, 0, "off")]
+    return runs
+
+
+def pump_fit_at(reads, code):
+    """Pump fit (as pump_fit) from the reads of pump_runs_at, where every other code of the tables
+    holds zero, since the model then runs that code alone."""
+    missing = [key for run in pump_runs_at(code).values() for key in run if key not in reads]
+    if missing:
+        raise FitError(f"pump reads missing {missing[0]}")
+    tables = {}
+    for direction, sign in (("up", 1.0), ("dn", -1.0)):
+        for pump in (0, 1):
+            current = sign * reads[(code, 0, direction)][pump]
+            if not current > 0:
+                raise FitError(f"pump {pump + 1} {direction} has the wrong sign or none at code {code}")
+            table = [0.0] * parameters.CODES
+            table[code] = float(current)
+            tables[(pump, direction)] = table
+    plain = reads[(code, 0, "up")][0] - reads[(code, 0, "dn")][0]
+    doubled = reads[(code, 1, "up")][0] - reads[(code, 1, "dn")][0]
+    if not plain > 0 or not doubled > 0:
+        raise FitError(f"pump 1 UP and DN have the wrong sign at code {code}")
+    return {
+        "pump1_up_current_a": tables[(0, "up")], "pump1_dn_current_a": tables[(0, "dn")],
+        "pump2_up_current_a": tables[(1, "up")], "pump2_dn_current_a": tables[(1, "dn")],
+        "pump1_x2_ratio": doubled / plain,
+        "vctrl_leakage_a": sum(reads[(code, 0, "off")]),
+        "pump_unit_current_a": float(np.mean([tables[key][code] for key in tables]) / code),
+    }
+
+
+def pump_currents(ctx, hold_v, code=None):
+    """Pump fit (see pump_fit) from three transients with vctrl held at hold_v (V); with code, the
+    fit of pump_fit_at from the runs at that code alone."""
     reads = {}
     _, cz_f, _ = scaled_filter(ctx)
-    for name, segments in pump_runs().items():
+    runs = pump_runs() if code is None else pump_runs_at(code)
+    for name, segments in runs.items():
         leakage = name == "pump_off"
         (ctx.workdir / f"{name}.txt").unlink(missing_ok=True)
         ngspice.run(ctx, name, pump_body(ctx.vdd, hold_v, segments, leakage),
@@ -479,7 +518,7 @@ def pump_currents(ctx, hold_v):
         start = PUMP_LEAK_START if leakage else PUMP_START
         reads.update(read_pump_run(ctx.workdir / f"{name}.txt", hold_v, ctx.vdd, segments, start,
                                    cz_f if leakage else None))
-    return pump_fit(reads)
+    return pump_fit(reads) if code is None else pump_fit_at(reads, code)
 
 
 # DETECTOR RESET

@@ -2,7 +2,6 @@
 as behavioural blocks, then ten reference cycles with every block on transistors, both with one
 mismatch draw on the clock path and pumps, and the loop model against both."""
 
-import concurrent.futures
 import re
 import sys
 
@@ -15,6 +14,7 @@ from benches import mismatch
 from benches import ngspice
 from benches import osc
 from model import linear
+from model import loop as model_loop
 from benches.blocks import filter_values, ring_frequencies, ring_snapshot
 
 CELLS = ["ref_buffer", "quad_divider", "pfd", "pump_logic", "charge_pump",
@@ -34,9 +34,9 @@ PULSE_DELAYS = blocks.PULSE_GAIN_DELAYS
 LOAD = 40e-15
 
 # RING FIT
-# The loop settles within a few mV of the lock voltage near 0.5 VDD at every corner, and the trim's
-# gain fit counts at 0.35 and 0.65 VDD, so the table stops there.
-FIT_LEVELS = (0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65)   # shares of VDD
+# The trim's gain fit counts at 0.35 and 0.65 VDD, and the loop stays within a few mV of its lock
+# voltage near 0.5 VDD at every corner, so the table holds those two levels and three about the middle.
+FIT_LEVELS = (0.35, 0.45, 0.50, 0.55, 0.65)   # shares of VDD
 FIT_STEPS = 2
 FIT_RESOLUTION = 2e-6    # V; a secant step below this is within 0.005% of the target at 8 GHz/V
 GAIN_SPAN = 0.2          # share of VDD about the lock voltage over which the trim's gain is taken
@@ -48,20 +48,34 @@ BAND_PERIODS = 4         # periods of each band read at 0.5 VDD in the band sear
 # Both runs start with the supply up, the detector, pumps, filter and bias at their operating point
 # and vctrl and Cz at the ring's lock voltage, so the loop starts on frequency. The reference then steps once,
 # between the divider's release and the PFD enables, to set the phase error that the loop corrects.
+# The transistor run comes first, so that its balance point places the settling run's start error.
 FIRST_EDGE = 1e-9
 RELEASE = 2.25e-9        # a falling reference edge, half a period from the R0 edge that retimes it
 STEP_TIME = 6.5e-9       # after the R0 edge that retimes the release, at 3.5 or 6 ns
 STEP_SPREAD = 4          # edges, so that no reference half-period shrinks below 1 ns
 ENABLE = 12e-9           # each PFD takes it on its own R falling edge
-PRE_STOP = 16e-9
+PRE_STOP = 14e-9
 PRE_WINDOW = 7.5e-9      # every V phase has an edge between two R edges in it
-START_ERROR = 80e-12     # V late by this much at the enable
+START_ERROR = 30e-12     # V late by this much beyond the transistor run's balance point
 STEP_LIMIT = 1.25e-9
-# The R Cz tail sets the settling: 3.6 time constants hold 30 ppm after a 170 ps error at ss_hot,
-# so the 80 ps start needs ln(170/80) = 0.75 of a time constant less
+# The model's own settling runs three R Cz time constants (at least 120 ns) before its settled mean
 SETTLE_TAUS = 3.0
 SETTLE_MIN = 120e-9
 HOLD = 40e-9             # eight 200 MHz periods
+
+# SETTLING START
+# A phase step from the settled vctrl and Cz leaves a tail at the R Cz pole, which took the hold
+# to 3 R Cz after the enable. vctrl and Cz start off the lock voltage by the offset for which the
+# model, fitted in the same bench run, leaves that pole out of its response to the start error, so
+# the error decays at the fast poles alone. The share of the slow pole is the model's mean error
+# over periods 12 to 20 after the enable, which is linear in the offset.
+PERIOD = 2 / F_REF       # 200 MHz, one comparison of every detector
+SLOW_PERIODS = (12, 20)
+PROBE_OFFSET = 1e-3      # V
+MODEL_PERIODS = 80
+SETTLED_PERIODS = 8      # the model's settled mean, at the end of its run
+SETTLE_RESIDUAL = 0.2e-12
+SETTLE_MARGIN = 1        # period, for the enable's own spread over the detectors
 CYCLES = 10              # reference cycles of the transistor run after the enable
 TRANSISTOR_ERROR = 40e-12
 TRANSISTOR_STOP = ENABLE + 2.5e-9 + CYCLES / F_REF + 0.3e-9
@@ -630,18 +644,58 @@ def transistor_figures(data, vdd, capacitors, pulse_current, code_current):
     }
 
 
+# SETTLING START
+
+def model_errors(params, code, vctrl, offset, error, periods=MODEL_PERIODS):
+    """The model's phase error, averaged over each 200 MHz period, from vctrl and Cz at vctrl + offset
+    (V) and V late by error (s), the detectors enabled from the start."""
+    run = model_loop.simulate(params, 0, code, periods * PERIOD, vctrl + offset, vctrl + offset,
+                              phase_error_s=error, mode_code=MODE)
+    _, errors = run.step_response(0.0)
+    if errors.size < periods - 1:
+        raise ValueError(f"the model gives {errors.size} periods of {periods}")
+    return errors[:periods - 1]
+
+
+def slow_share(errors, settled):
+    return float(np.mean(errors[slice(*SLOW_PERIODS)]) - settled)
+
+
+def settled_period(errors, settled, residual=SETTLE_RESIDUAL):
+    """Number of periods after which every later period lies within residual of settled."""
+    outside = np.nonzero(np.abs(np.asarray(errors) - settled) > residual)[0]
+    return int(outside[-1]) + 1 if outside.size else 0
+
+
+def settling_start(params, code, vctrl, excursion=START_ERROR):
+    """Offset of vctrl and Cz (V) from vctrl that leaves the R Cz pole out of the model's response
+    to a start excursion (s) beyond its settled phase, and the periods until that response
+    lies within SETTLE_RESIDUAL."""
+    settled = float(np.mean(model_errors(params, code, vctrl, 0.0, 0.0)[-SETTLED_PERIODS:]))
+    error = settled + excursion
+    plain = slow_share(model_errors(params, code, vctrl, 0.0, error), settled)
+    probed = slow_share(model_errors(params, code, vctrl, PROBE_OFFSET, error), settled)
+    if probed == plain:
+        raise ValueError("the start offset does not move the model's slow response")
+    offset = -plain * PROBE_OFFSET / (probed - plain)
+    errors = model_errors(params, code, vctrl, offset, error)
+    periods = settled_period(errors, settled)
+    if periods > MODEL_PERIODS - 2 * SETTLED_PERIODS:
+        raise ValueError(f"the model from a {offset * 1e3:.3f} mV offset is still "
+                         f"{abs(errors[-1] - settled) * 1e12:.2f} ps off after {MODEL_PERIODS} periods")
+    return offset, periods + SETTLE_MARGIN
+
+
 # RUNS
 
-def run_loop(ctx, name, band, code, vctrl, state, target, fitted=None, seeded=None):
-    """Free-running run to read the release phase, then the run from the stepped reference."""
+def run_loop(ctx, name, band, code, vctrl, state, target, stop, fitted=None, seeded=None):
+    """Free-running run to read the release phase, then the run from the stepped reference to stop (s)."""
     pre = loop_body(ctx, band, code, vctrl, state, 0.0, None, PRE_STOP, fitted, seeded)
     max_step = SETTLE_MAX_STEP[ctx.corner["process"]] if fitted else TRANSISTOR_MAX_STEP
     ngspice.run(ctx, f"{name}_free", pre, loop_control(PRE_STOP, max_step, f"{name}_free.dat"))
     data = measure.load_wrdata(ctx.workdir / f"{name}_free.dat")
     free = free_error(data, ctx.vdd, PRE_STOP - PRE_WINDOW, PRE_STOP)
     step = reference_step(free, target)
-    stop = ENABLE + settle_time(ctx.netlist.read_text(), ctx.param("res_scale"), ctx.param("cap_scale")) + HOLD \
-        if fitted else TRANSISTOR_STOP
     extra = ["xcore.ck", "xcore.xvco.quad"] if fitted else ["clk_out"]
     body = loop_body(ctx, band, code, vctrl, state, step, ENABLE, stop, fitted, seeded)
     ngspice.run(ctx, name, body, loop_control(stop, max_step, f"{name}.dat", extra))
@@ -685,7 +739,7 @@ def free_spacings(ctx, name):
 def model_blocks(ctx, code, vctrl):
     """Pump currents, PFD reset delay and the pulse rows at the loop's code (x2 off), vctrl held at
     the lock voltage."""
-    pumps = blocks.pump_currents(ctx, vctrl)
+    pumps = blocks.pump_currents(ctx, vctrl, code)
     reset = blocks.reset_delay(ctx, vctrl)
     return pumps, reset, blocks.pulse_gain(ctx, vctrl, [(code, 0)], pumps, PULSE_DELAYS)
 
@@ -702,31 +756,34 @@ def main():
     mismatch.check_delvtrand(ctx)
     band, volts, freqs, vctrl, kvco = ring_fit(ctx)
     code = pump_code(volts, freqs, ctx.vdd)
-    state = operating_state(ctx, code, vctrl)
-
-    # The pump, reset and pulse runs need nothing of the settling run, so they run beside it
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
-        measured = side.submit(model_blocks, ctx, code, vctrl)
-        fitted = fitted_blocks(volts, freqs, ctx.vdd) + settling_core(ctx.netlist.read_text())
-        data, free, step = run_loop(ctx, "settling", band, code, vctrl, state, START_ERROR, fitted)
-        settling = settling_figures(data, ctx.vdd, volts, freqs)
-        pumps, reset, pulses = measured.result()
-    params = fitted_model(ctx, volts, freqs, pumps, reset, free_spacings(ctx, "settling"), pulses)
-    settling_cmp = model_comparison(ctx, "settling", data, step, params, code)
-
-    target = settling["spe_signed_ps"] * 1e-12 + TRANSISTOR_ERROR
-    # vctrl settles within 0.1 mV of the preset, so the quiet cells keep their first operating point
-    state.update(operating_state(ctx, code, settling["vctrl"], settling["cz"], band))
-    seeded = seeded_core(ctx.netlist.read_text())
-    data, free_tr, step_tr = run_loop(ctx, "transistor", band, code, settling["vctrl"], state, target, seeded=seeded)
-    spacings = free_spacings(ctx, "transistor")
-    params = fitted_model(ctx, volts, freqs, pumps, reset, spacings, pulses)
+    quiet = operating_state(ctx, code, vctrl)
+    pumps, reset, pulses = model_blocks(ctx, code, vctrl)
     _, cz, cp = filter_values(ctx.netlist.read_text())
     capacitors = (cz * ctx.param("cap_scale"), cp * ctx.param("cap_scale"))
+
+    # TRANSISTOR RUN
+    state = {**quiet, **operating_state(ctx, code, vctrl, vctrl, band)}
+    seeded = seeded_core(ctx.netlist.read_text())
+    data, free_tr, step_tr = run_loop(ctx, "transistor", band, code, vctrl, state, TRANSISTOR_ERROR,
+                                      TRANSISTOR_STOP, seeded=seeded)
+    spacings = free_spacings(ctx, "transistor")
+    params = fitted_model(ctx, volts, freqs, pumps, reset, spacings, pulses)
     transistor = transistor_figures(data, ctx.vdd, capacitors, model_pulse_current(params, code),
                                     code * unit_current(ctx))
     transistor_cmp = model_comparison(ctx, "transistor", data, step_tr, params, code,
                                       transistor["spe_signed_ps"] * 1e-12)
+
+    # SETTLING RUN
+    start_offset, periods = settling_start(params, code, vctrl)
+    start = vctrl + start_offset
+    state = {**quiet, "vctrl": start, "xcore.xfilter.cz": start}
+    target = transistor["spe_signed_ps"] * 1e-12 + START_ERROR
+    fitted = fitted_blocks(volts, freqs, ctx.vdd) + settling_core(ctx.netlist.read_text())
+    stop = ENABLE + periods * PERIOD + HOLD
+    data, free, step = run_loop(ctx, "settling", band, code, start, state, target, stop, fitted)
+    settling = settling_figures(data, ctx.vdd, volts, freqs)
+    params = fitted_model(ctx, volts, freqs, pumps, reset, free_spacings(ctx, "settling"), pulses)
+    settling_cmp = model_comparison(ctx, "settling", data, step, params, code)
 
     locked = settling["locked"] and transistor["count_ok"] and transistor["corrected"]
     spe = max(abs(settling["spe_signed_ps"]), abs(transistor["spe_signed_ps"]))
@@ -739,6 +796,7 @@ def main():
         "model_pump2_dn_ua": pumps["pump2_dn_current_a"][code] * 1e6,
         "model_pump1_pulse_ua": model_pulse_current(params, code) * 1e6,
         "model_leakage_na": pumps["vctrl_leakage_a"] * 1e9, "model_reset_delay_ps": reset * 1e12,
+        "settling_start_offset_mv": start_offset * 1e3, "settling_settle_ns": periods * PERIOD * 1e9,
         "settling_free_error_ps": free * 1e12, "settling_step_ps": step * 1e12,
         "settling_locked": settling["locked"], "settling_drift_ps": settling["drift_ps"],
         "settling_missing_cycles": settling["missing_cycles"],
