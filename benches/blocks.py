@@ -982,13 +982,13 @@ def pulse_run(ctx, name, hold_v, code, x2, state, delays=PULSE_DELAYS, sense=Fal
     return pulse_charges(found, hold_v, ctx.vdd, pulse_comparisons(x2), delays)
 
 
-def pulse_gain(ctx, hold_v, settings, pumps=None, delays=PULSE_DELAYS):
+def pulse_gain(ctx, hold_v, settings, pumps=None, delays=PULSE_DELAYS, extra=""):
     """Pulse fit of each (code, x2) in settings with vctrl held at hold_v (V).
 
     Returns one pulse_row a setting. pumps (a pump_fit) gives the DC current for the ratio; without
     it the DC current is measured here at the same hold. delays (s, V against R) must open with
     PULSE_GAIN_DELAYS, from which the gain is read; a setting with x2 other than PULSE_CURVE_X2 reads
-    those windows alone."""
+    those windows alone. extra is added to the control of every pulse run."""
     count = len(PULSE_GAIN_DELAYS)
     if len(delays) < count or not np.allclose(delays[:count], PULSE_GAIN_DELAYS, rtol=0, atol=1e-15):
         raise FitError(f"pulse delays {delays} do not open with the gain windows {PULSE_GAIN_DELAYS}")
@@ -999,7 +999,8 @@ def pulse_gain(ctx, hold_v, settings, pumps=None, delays=PULSE_DELAYS):
     def setting_row(setting, state):
         code, x2 = setting
         plan = delays if x2 == PULSE_CURVE_X2 else delays[:count]
-        charges = pulse_run(ctx, f"pulse_code{code:02d}_x2{x2}", hold_v, code, x2, state, plan)
+        options = {"extra": extra} if extra else {}
+        charges = pulse_run(ctx, f"pulse_code{code:02d}_x2{x2}", hold_v, code, x2, state, plan, **options)
         return pulse_row(code, x2, hold_v, plan, charges, dc_pump1_current(pumps, code, x2))
 
     # every setting starts from its own state in its own deck, so the runs go side by side

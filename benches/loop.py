@@ -736,12 +736,42 @@ def free_spacings(ctx, name):
     return loop_compare.quad_spacings(ref, *window), loop_compare.quad_spacings(fb, *window)
 
 
+def detector_reset(data, vdd, window):
+    """Mean UP and DN pulse width (s) of the four PFDs of the pulse run in a window at zero delay."""
+    time = data["time"]
+    widths = []
+    for side in ("up", "dn"):
+        for phase in blocks.PULSE_PHASES:
+            column = f"v({side}{phase})"
+            if column not in data:
+                raise ngspice.SimulationError(f"pulse run has no column {column}")
+            found = blocks.pulse_widths(time, data[column], vdd / 2, *window)
+            if found.size != 1:
+                raise ngspice.SimulationError(f"{side}{phase} has {found.size} pulses in the zero-delay window")
+            if not blocks.RESET_RANGE[0] <= found[0] <= blocks.RESET_RANGE[1]:
+                raise ngspice.SimulationError(f"{side}{phase} pulse of {found[0] * 1e12:.1f} ps is no reset")
+            widths.append(found[0])
+    return float(np.mean(widths))
+
+
 def model_blocks(ctx, code, vctrl):
-    """Pump currents, PFD reset delay and the pulse rows at the loop's code (x2 off), vctrl held at
-    the lock voltage."""
+    """Pump currents at the loop's code, PFD reset delay and the pulse rows at that code (x2 off),
+    vctrl held at the lock voltage.
+
+    The reset delay is read from the pulse run's window at zero delay, where R and V come from two
+    equal clock paths, as in the detector run of the model bench."""
     pumps = blocks.pump_currents(ctx, vctrl, code)
-    reset = blocks.reset_delay(ctx, vctrl)
-    return pumps, reset, blocks.pulse_gain(ctx, vctrl, [(code, 0)], pumps, PULSE_DELAYS)
+    name = "pulse_detector.txt"
+    nodes = " ".join(f"v({side}{phase})" for side in ("up", "dn") for phase in blocks.PULSE_PHASES)
+    (ctx.workdir / name).unlink(missing_ok=True)
+    pulses = blocks.pulse_gain(ctx, vctrl, [(code, 0)], pumps, PULSE_DELAYS,
+                               extra=f"set wr_singlescale\nset wr_vecnames\nwrdata {name} {nodes}")
+    try:
+        data = measure.load_wrdata(ctx.workdir / name)
+    except ValueError as error:
+        raise ngspice.SimulationError(str(error)) from None
+    reset = detector_reset(data, ctx.vdd, blocks.pulse_window(PULSE_DELAYS.index(0.0)))
+    return pumps, reset, pulses
 
 
 def fitted_model(ctx, volts, freqs, pumps, reset, spacings, pulses):
