@@ -49,12 +49,14 @@ BAND_PERIODS = 4         # periods of each band read at 0.5 VDD in the band sear
 # and vctrl and Cz at the ring's lock voltage, so the loop starts on frequency. The reference then steps once,
 # between the divider's release and the PFD enables, to set the phase error that the loop corrects.
 # The transistor run comes first, so that its balance point places the settling run's start error.
+# The divider leaves reset on the first R0 edge (1.06 ns), so that the step and the enable come
+# 5 ns earlier than after the second one, with fb_reset low 0.6 ns ahead of it.
 FIRST_EDGE = 1e-9
-RELEASE = 2.25e-9        # a falling reference edge, half a period from the R0 edge that retimes it
-STEP_TIME = 6.5e-9       # after the R0 edge that retimes the release, at 3.5 or 6 ns
+RELEASE = 0.4e-9
+STEP_TIME = 1.5e-9       # after the R0 edge that retimes the release
 STEP_SPREAD = 4          # edges, so that no reference half-period shrinks below 1 ns
-ENABLE = 12e-9           # each PFD takes it on its own R falling edge
-PRE_STOP = 14e-9
+ENABLE = 7e-9            # each PFD takes it on its own R falling edge
+PRE_STOP = 9e-9
 PRE_WINDOW = 7.5e-9      # every V phase has an edge between two R edges in it
 START_ERROR = 30e-12     # V late by this much beyond the transistor run's balance point
 STEP_LIMIT = 1.25e-9
@@ -74,7 +76,7 @@ SLOW_PERIODS = (12, 20)
 PROBE_OFFSET = 1e-3      # V
 MODEL_PERIODS = 80
 SETTLED_PERIODS = 8      # the model's settled mean, at the end of its run
-SETTLE_RESIDUAL = 0.2e-12
+SETTLE_RESIDUAL = 0.5e-12  # drift and bend in the hold then at most a few tenths of their limits
 SETTLE_MARGIN = 1        # period, for the enable's own spread over the detectors
 CYCLES = 10              # reference cycles of the transistor run after the enable
 TRANSISTOR_ERROR = 40e-12
