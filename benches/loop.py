@@ -41,7 +41,7 @@ FIT_STEPS = 2
 FIT_RESOLUTION = 2e-6    # V; a secant step below this is within 0.005% of the target at 8 GHz/V
 GAIN_SPAN = 0.2          # share of VDD about the lock voltage over which the trim's gain is taken
 LOCAL_SPAN = 0.05        # share of VDD about the hold's vctrl for the ripple's oscillator gain
-FIT_PERIODS = 10
+FIT_PERIODS = 6
 BAND_PERIODS = 4         # periods of each band read at 0.5 VDD in the band search
 
 # RUN PLAN
@@ -56,8 +56,8 @@ RELEASE = 0.4e-9
 STEP_TIME = 1.5e-9       # after the R0 edge that retimes the release
 STEP_SPREAD = 4          # edges, so that no reference half-period shrinks below 1 ns
 ENABLE = 7e-9            # each PFD takes it on its own R falling edge
-PRE_STOP = 9e-9
-PRE_WINDOW = 7.5e-9      # every V phase has an edge between two R edges in it
+PRE_STOP = 10.5e-9
+PRE_WINDOW = 9.5e-9      # two edges of every R and V phase, from the first R0 edge on
 START_ERROR = 30e-12     # V late by this much beyond the transistor run's balance point
 STEP_LIMIT = 1.25e-9
 # The model's own settling runs three R Cz time constants (at least 120 ns) before its settled mean

@@ -94,3 +94,38 @@ def test_settling_start_scales_with_the_excursion(typical):
     assert half == pytest.approx(offset / 2, rel=0.1)
     early, _ = loop.settling_start(params, code, vctrl, -30e-12)
     assert early == pytest.approx(-offset, rel=0.1)
+
+
+def detector_wave(widths, start=10e-9, vdd=0.7):
+    """One pulse a PFD output in a window from start, widths (s) in the order of the columns."""
+    time = np.arange(0.0, start + 6e-9, 1e-12)
+    data = {"time": time}
+    columns = [f"v({side}{phase})" for side in ("up", "dn") for phase in blocks.PULSE_PHASES]
+    for index, (column, width) in enumerate(zip(columns, widths)):
+        rise = start + 0.5e-9 + 1.25e-9 * (index % 4)
+        data[column] = np.where((time >= rise) & (time < rise + width), vdd, 0.0)
+    return data
+
+
+def test_detector_reset_is_the_mean_pulse_width():
+    widths = [30e-12, 32e-12, 34e-12, 36e-12, 40e-12, 42e-12, 44e-12, 46e-12]
+    reset = loop.detector_reset(detector_wave(widths), 0.7, (10e-9, 15e-9))
+    assert reset == pytest.approx(np.mean(widths), abs=2e-12)
+    assert loop.detector_reset(detector_wave(widths[::-1]), 0.7, (10e-9, 15e-9)) == pytest.approx(reset, abs=1e-12)
+    assert loop.detector_reset(detector_wave([2 * w for w in widths]), 0.7, (10e-9, 15e-9)) == pytest.approx(2 * reset,
+                                                                                                          abs=2e-12)
+
+
+def test_detector_reset_refuses_a_missing_column_a_second_pulse_or_no_reset():
+    data = detector_wave([40e-12] * 8)
+    del data["v(dn180)"]
+    with pytest.raises(Exception, match="dn180"):
+        loop.detector_reset(data, 0.7, (10e-9, 15e-9))
+    twice = detector_wave([40e-12] * 8)
+    twice["v(up90)"] = np.maximum(twice["v(up90)"], np.roll(twice["v(up90)"], 2000))
+    with pytest.raises(Exception, match="2 pulses"):
+        loop.detector_reset(twice, 0.7, (10e-9, 15e-9))
+    with pytest.raises(Exception, match="0 pulses"):
+        loop.detector_reset(detector_wave([40e-12] * 8), 0.7, (0.0, 10e-9))
+    with pytest.raises(Exception, match="no reset"):
+        loop.detector_reset(detector_wave([40e-12] * 7 + [400e-12]), 0.7, (10e-9, 15e-9))
