@@ -58,6 +58,7 @@ STEP_SPREAD = 4          # edges, so that no reference half-period shrinks below
 ENABLE = 7e-9            # each PFD takes it on its own R falling edge
 PRE_STOP = 10.5e-9
 PRE_WINDOW = 9.5e-9      # two edges of every R and V phase, from the first R0 edge on
+RING_WINDOW = 7.5e-9     # at the end of it, the ring frequency from clk_fb past its first edges
 START_ERROR = 30e-12     # V late by this much beyond the transistor run's balance point
 STEP_LIMIT = 1.25e-9
 # The model's own settling runs three R Cz time constants (at least 120 ns) before its settled mean
@@ -722,7 +723,7 @@ def model_comparison(ctx, name, data, step, params, code, run_settled=None):
     free = measure.load_wrdata(ctx.workdir / f"{name}_free.dat")
     stop = data["time"][-1]
     settle = settle_time(ctx.netlist.read_text(), ctx.param("res_scale"), ctx.param("cap_scale"))
-    result, rows = loop_compare.compare(edges(free), edges(data), (PRE_STOP - PRE_WINDOW, PRE_STOP), ENABLE, step,
+    result, rows = loop_compare.compare(edges(free), edges(data), (PRE_STOP - RING_WINDOW, PRE_STOP), ENABLE, step,
                                         params, code, N, max(stop, ENABLE + settle + MODEL_HOLD), MODEL_HOLD,
                                         run_settled, (stop - HOLD, stop))
     lines = ["time_ns,run_ps,model_ps"] + [f"{t * 1e9:.3f},{r * 1e12:.3f},{m * 1e12:.3f}" for t, r, m in rows]
