@@ -379,7 +379,8 @@ Bquad vss quad I = 1p * {omega} * v(ck)
 .ends ring_vco_fit
 
 * DIVIDED CLOCK AND RELEASE
-* The quadrature divider leaves reset on the first R0 rising edge after fb_reset has fallen.
+* The quadrature divider leaves reset on the first R0 rising edge after fb_reset has fallen, and
+* starts in reset, as the cell does with fb_reset high in the operating point.
 .subckt feedback_divider_fit ck n_sel0 n_sel1 fb_reset r0 fb fbb qrst vdd vss
 Bfb fb_drive vss V = {vdd / 2:.4f} * (1 + tanh({EDGE_GAIN} * v(ck)))
 Bfbb fbb_drive vss V = {vdd / 2:.4f} * (1 - tanh({EDGE_GAIN} * v(ck)))
@@ -395,7 +396,7 @@ Rsel1 n_sel1 vss 1meg
 .model input_bridge adc_bridge(in_low={0.49 * vdd:.4f} in_high={0.51 * vdd:.4f} rise_delay=1e-12 fall_delay=1e-12)
 .model output_bridge dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={0.5 * vdd:.4f} t_rise=15e-12 t_fall=15e-12)
 .model pulldown d_pulldown
-.model retime d_dff(clk_delay=10e-12 set_delay=10e-12 reset_delay=10e-12 rise_delay=10e-12 fall_delay=10e-12)
+.model retime d_dff(clk_delay=10e-12 set_delay=10e-12 reset_delay=10e-12 rise_delay=10e-12 fall_delay=10e-12 ic=1)
 .ends feedback_divider_fit
 """
 

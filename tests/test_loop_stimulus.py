@@ -117,6 +117,8 @@ def test_fitted_blocks_carry_the_table_and_the_ratio():
     for model in re.findall(r"^\.model \w+ (d_\w+|\w+_bridge)\((.*?)\)", text, re.MULTILINE | re.DOTALL):
         if model[0] != "d_pulldown":
             assert "delay" in model[1] or "t_rise" in model[1]
+    # the release flip-flop starts in reset, so V never runs before the first R0 edge
+    assert re.search(r"^\.model retime d_dff\(.*\bic=1\)", text, re.MULTILINE)
 
 
 # MEASUREMENT
