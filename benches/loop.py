@@ -1,5 +1,5 @@
-"""Loop at N = 12, double-sampling mode: a settling run with the ring and feedback divider fitted
-as behavioural blocks, then ten reference cycles with every block on transistors, both with one
+"""Loop at N = 12, double-sampling mode: ten reference cycles with every block on transistors, then
+a settling run with the ring and feedback divider fitted as behavioural blocks, both with one
 mismatch draw on the clock path and pumps, and the loop model against both."""
 
 import re
@@ -45,12 +45,13 @@ FIT_PERIODS = 6
 BAND_PERIODS = 4         # periods of each band read at 0.5 VDD in the band search
 
 # RUN PLAN
-# Both runs start with the supply up, the detector, pumps, filter and bias at their operating point
-# and vctrl and Cz at the ring's lock voltage, so the loop starts on frequency. The reference then steps once,
-# between the divider's release and the PFD enables, to set the phase error that the loop corrects.
-# The transistor run comes first, so that its balance point places the settling run's start error.
-# The divider leaves reset on the first R0 edge (1.06 ns), so that the step and the enable come
-# 5 ns earlier than after the second one, with fb_reset low 0.6 ns ahead of it.
+# Both runs start with the supply up and the detector, pumps, filter and bias at their operating
+# point. The transistor run starts with vctrl and Cz at the ring's lock voltage, so the loop starts on
+# frequency, and the settling run a fraction of a mV off it (SETTLING START). The reference then steps
+# once, between the divider's release and the PFD enables, to set the phase error that the loop
+# corrects. The transistor run comes first, so that its balance point places the settling run's start.
+# The divider leaves reset on the first R0 edge (1.06 ns), 0.6 ns after fb_reset falls, so that the
+# step and the enable come 5 ns earlier than after the second one.
 FIRST_EDGE = 1e-9
 RELEASE = 0.4e-9
 STEP_TIME = 1.5e-9       # after the R0 edge that retimes the release
