@@ -80,6 +80,10 @@ MODEL_PERIODS = 80
 SETTLED_PERIODS = 8      # the model's settled mean, at the end of its run
 SETTLE_RESIDUAL = 0.5e-12  # drift and bend in the hold then at most a few tenths of their limits
 SETTLE_MARGIN = 1        # period, for the enable's own spread over the detectors
+# The offset cancels the R Cz pole only as far as the model matches the transistors and the start
+# matches its estimate. At ss_hot the settling run fell 1.6 ps below its hold mean and the carrier
+# bent 0.44 ps after the model's settle alone, so the hold never starts before one R Cz.
+SETTLE_FLOOR_TAUS = 1.0
 CYCLES = 10              # reference cycles of the transistor run after the enable
 TRANSISTOR_ERROR = 40e-12
 TRANSISTOR_STOP = ENABLE + 2.5e-9 + CYCLES / F_REF + 0.3e-9
@@ -571,6 +575,13 @@ def settle_time(netlist, res_scale, cap_scale):
     return max(SETTLE_MIN, SETTLE_TAUS * resistance * cz * res_scale * cap_scale)
 
 
+def settle_periods(model_periods, netlist, res_scale, cap_scale):
+    """Periods from the enable to the hold: the model's, and at least SETTLE_FLOOR_TAUS R Cz."""
+    resistance, cz, _ = filter_values(netlist)
+    floor = int(SETTLE_FLOOR_TAUS * resistance * cz * res_scale * cap_scale / PERIOD)
+    return max(model_periods, floor)
+
+
 def filter_charge(data, cz, cp):
     """Charge on the loop filter, Cz at its node and Cp at vctrl, with their scale applied."""
     return cz * data["v(xcore.xfilter.cz)"] + cp * data["v(vctrl)"]
@@ -810,6 +821,7 @@ def main():
 
     # SETTLING RUN
     start_offset, periods = settling_start(params, code, vctrl)
+    periods = settle_periods(periods, ctx.netlist.read_text(), ctx.param("res_scale"), ctx.param("cap_scale"))
     start = vctrl + start_offset
     state = {**quiet, "vctrl": start, "xcore.xfilter.cz": start}
     target = transistor["spe_signed_ps"] * 1e-12 + START_ERROR

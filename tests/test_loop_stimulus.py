@@ -227,6 +227,14 @@ def test_filter_values_need_exactly_one_of_each():
         loop.filter_values(FILTER + "R2 vctrl cz {1k*res_scale}\n")
 
 
+def test_settle_periods_keep_one_r_cz_at_least():
+    # 51.15 ns of R Cz at nominal scales: ten whole periods
+    assert loop.settle_periods(4, FILTER, 1.0, 1.0) == 10
+    assert loop.settle_periods(14, FILTER, 1.0, 1.0) == 14
+    assert loop.settle_periods(4, FILTER, 1.2, 1.2) == 14
+    assert loop.settle_periods(4, FILTER, 0.8, 0.8) == 6
+
+
 def test_settle_time_follows_r_cz_with_a_floor():
     # 51.15 ns at nominal R and Cz
     assert loop.settle_time(FILTER, 1.0, 1.0) == pytest.approx(3.0 * 51.15e-9)
