@@ -121,27 +121,29 @@ The bench now works as follows:
 - The PFD reset delay is the mean UP and DN width in the pulse run's zero-delay window, where R and V come from two equal clock paths, so the detector run is gone (39.05 ps from the detector run and 39.29 ps from the pulse run at tt).
 - The ring table holds 0.35, 0.45, 0.50, 0.55 and 0.65 VDD, each read over six periods, beside the two secant points.
 - The divider leaves reset on the first R0 edge, so the reference step, the PFD enable (7 ns) and the end of the free-running runs (10.5 ns) come 5 ns earlier.
-- The ten transistor cycles start from the lock voltage with V 40 ps late. The settling run starts 30 ps beyond their balance point, with vctrl and Cz off the lock voltage by the offset that the model fitted in the same bench run gives for that excursion. It holds once the model's response lies within 0.5 ps of its settled phase, plus one period for the enable's spread over the detectors.
+- The ten transistor cycles start from the lock voltage with V 40 ps late. The settling run starts 30 ps beyond their balance point, with vctrl and Cz off the lock voltage by the offset that the model fitted in the same bench run gives for that excursion. It holds once the model's response lies within 0.5 ps of its settled phase, plus one period for the enable's spread over the detectors, and never before one R Cz after the enable.
 
 Two slips on the way are worth keeping. With the release moved before the first R0 edge, the fitted divider's retiming flip-flop started out of reset, so the V quadrature divider of the settling run ran free from the operating point, and at ff_cold the free-running error read -1650 ps and the bench refused the 1686 ps step. The flip-flop now starts in reset, as the cell does with fb_reset high in its operating point. A free-running window from 1.5 ns also held only one R270 edge, so the window now starts at the first R0 edge, and the comparison's ring frequency is read from 3 ns on, past the divider's first edges.
 
-The figures held (loop bench, schematic, e7b9b3e in the whole sign-off run against this branch alone):
+The first ss_hot run held after the model's settle alone (50 ns). The run fell from its 30 ps start to 9.9 ps, 1.6 ps under its hold mean of 11.5 ps, and came back over the next 30 ns, so the carrier bent 0.44 ps over the hold and the bench refused the spur (loop bench, ss_hot, schematic). The offset cancels the R Cz pole only as far as the model matches the transistors (the transistor correction is 0.97 of the model's pulse gain at ss_hot) and the start matches its estimate, which takes the transistor run's balance point for the settling run's own (10.01 against 11.44 ps at ss_hot). The hold now starts one R Cz after the enable at least, which moves it from 50 to 70 ns at ss_hot and leaves tt (50 ns) and ff_cold (65 ns) as they were.
+
+The figures held (loop bench, schematic, e7b9b3e in its whole sign-off run against this branch run alone, tt and ff_cold before the R Cz floor, which leaves their holds where they were):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Locked, drift over the hold | 1, 0.06 and 0.00 ps | 1, 0.20 and SSDRIFT ps | 1, 0.02 and 0.08 ps |
-| Static phase error | 7.17 and 7.28 ps | 10.95 and SSSPE ps | 6.03 and 5.98 ps |
-| Largest spur | -62.4 and -63.2 dBc | -62.6 and SSSPUR dBc | -65.6 and -63.7 dBc |
+| Locked, drift over the hold | 1, 0.06 and 0.00 ps | 1, 0.20 and 0.14 ps | 1, 0.02 and 0.08 ps |
+| Static phase error | 7.17 and 7.28 ps | 10.95 and 11.44 ps | 6.03 and 5.98 ps |
+| Largest spur | -62.4 and -63.2 dBc | -62.6 and -62.9 dBc | -65.6 and -63.7 dBc |
 | Power | 1.31 and 1.31 mW | | |
-| Model error | 4.3 and 5.3% | 7.0 and SSERR% | 3.2 and 3.1% |
+| Model error | 4.3 and 5.3% | 7.0 and 9.6% | 3.2 and 3.1% |
 
-We hold the static phase error to 0.5 ps, the spur to 3 dB and the model error to 3 points of the e7b9b3e values. The spur comes from one 40 ns hold of one mismatch draw, and the hold now falls at another time after another start, so its 200 MHz line moves by a dB or two. The model error at tt is now the transistor run's, whose excursion fell from 31 to 24 ps with the start taken from zero instead of from the settling run's static phase error, while the largest difference stayed near 1.3 ps. In every settling run the 10 ns means of the phase error over the hold lie within 0.1 ps of the hold's mean, and Cz moves by at most 0.02 mV over the hold (settling waveform and response CSV of each run folder).
+We hold the static phase error to 0.5 ps, the spur to 3 dB and the model error to 3 points of the e7b9b3e values. The spur comes from one 40 ns hold of one mismatch draw, and the hold now falls at another time after another start, so its 200 MHz line moves by a dB or two. The model error at tt is now the transistor run's, whose excursion fell from 31 to 24 ps with the start taken from zero instead of from the settling run's static phase error, while the largest difference stayed near 1.3 ps. At ss_hot the settling run still falls 1.6 ps under its settled phase 45 ns after the enable where the model does not, and that 2.8 ps difference on a 29 ps excursion gives 9.6%, against 7.0% on the 80 ps start. In every settling run the 10 ns means of the phase error over the hold lie within 0.1 ps of the hold's mean, and Cz moves by at most 0.02 mV over the hold (settling waveform and response CSV of each run folder).
 
 | CPU-minutes a corner | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | e7b9b3e, decks in sequence | 15.8 | | |
-| This branch | 11.2 | SSMIN | 14.0 |
-| Load of the machine during the run | 3 to 4 | SSLOAD | 6 |
+| This branch | 11.2 | 11.7 | 14.0 |
+| Load of the machine during the run | 3 to 4 | 1 to 4 | 6 |
 
 ff_cold misses the 12 minutes with the machine loaded. There its pulse run takes 2.2 minutes at 2 ps, since it must read the model bench's own gain windows, the ten transistor cycles with their free-running part take 4.9, and the settling run takes 4.7 for 112 ns at 3 ps, the step limit that the ff_cold settling deck needs. The bench has not been run with the machine idle.
 
