@@ -117,6 +117,8 @@ def test_fitted_blocks_carry_the_table_and_the_ratio():
     for model in re.findall(r"^\.model \w+ (d_\w+|\w+_bridge)\((.*?)\)", text, re.MULTILINE | re.DOTALL):
         if model[0] != "d_pulldown":
             assert "delay" in model[1] or "t_rise" in model[1]
+    # the release flip-flop starts in reset, so V never runs before the first R0 edge
+    assert re.search(r"^\.model retime d_dff\(.*\bic=1\)", text, re.MULTILINE)
 
 
 # MEASUREMENT
@@ -223,6 +225,14 @@ def test_filter_values_need_exactly_one_of_each():
         loop.filter_values(FILTER.replace("C2 vctrl", "* C2 vctrl"))
     with pytest.raises(loop.ngspice.SimulationError):
         loop.filter_values(FILTER + "R2 vctrl cz {1k*res_scale}\n")
+
+
+def test_settle_periods_keep_one_r_cz_at_least():
+    # 51.15 ns of R Cz at nominal scales: ten whole periods
+    assert loop.settle_periods(4, FILTER, 1.0, 1.0) == 10
+    assert loop.settle_periods(14, FILTER, 1.0, 1.0) == 14
+    assert loop.settle_periods(4, FILTER, 1.2, 1.2) == 14
+    assert loop.settle_periods(4, FILTER, 0.8, 0.8) == 6
 
 
 def test_settle_time_follows_r_cz_with_a_floor():
