@@ -85,10 +85,12 @@ yet, so its three rows stand on signoff/pending.
 The loop rows come from the loop bench, which runs the specification's two runs in place of
 the whole transistor loop (N = 12, double-sampling mode). The settling run has the ring and the
 feedback divider as behavioural blocks fitted to the transistor ring measured in the same bench
-run, with every other block on transistors. It starts on frequency with V 80 ps late, settles for
-3.0 R Cz time constants (at least 120 ns) and holds for 40 ns. The transistor run then takes ten
-reference cycles with every block on transistors, started from the settled vctrl, Cz and phase with
-a 40 ps error. Both runs carry one fixed draw of threshold mismatch with the quad_skew bench's sigma
+run, with every other block on transistors. The transistor run comes first and takes ten
+reference cycles with every block on transistors, started at the lock voltage with V 40 ps late.
+The settling run then starts 30 ps beyond the transistor run's balance point, with vctrl and Cz a
+fraction of a millivolt off the lock voltage so that the R Cz tail stays out of the response (the
+offset comes from the bench's own model), settles for as long as that model needs and at least one
+R Cz, and holds for 40 ns. Both runs carry one fixed draw of threshold mismatch with the quad_skew bench's sigma
 on the reference buffer, both quadrature dividers, the four PFDs and both pumps, and the transistor
 run on the feedback divider as well, so that the 200 and 400 MHz spurs are there to see. Lock needs
 both runs, and the static phase error is the worse of the two. The spur is read from the settling

@@ -186,21 +186,25 @@ The loop rows come from the loop bench, which runs the specification's two runs 
 in place of the whole transistor loop, because that loop took 40 to 60 minutes a corner.
 
 - The ring is measured first on transistors with its real loads (a binary search over the bands
-  at 0.5 VDD, then the band nearest 4.8 GHz at seven control voltages from 0.35 to 0.65 VDD and two secant points onto
-  4.8 GHz). The pump code follows from the band's mean gain between 0.35 and 0.65 VDD by the trim
+  at 0.5 VDD, then the band nearest 4.8 GHz at 0.35, 0.45, 0.5, 0.55 and 0.65 VDD and two secant
+  points onto 4.8 GHz). The pump code follows from the band's mean gain between 0.35 and 0.65 VDD by the trim
   rule of the logic (30 at 8.4 GHz/V, N = 10 and 0.7 V, scaled by N/10 and by 0.7 V over the supply). The pumps' DC currents, the PFD
   reset delay and their pulse gain at that code and lock voltage (-20, 0 and +20 ps) are measured
   for the bench's own model.
+- The transistor run has every block on transistors and runs first. It starts at the ring's lock
+  voltage with the reference stepped so that V lags by 40 ps at the PFD enable, and runs ten
+  reference cycles. It passes when the count is right and the filter's charge rate against the
+  phase error lies within 15% of the model's pulse gain at the code; its static phase error is the
+  error at which that charge rate crosses zero.
 - The settling run keeps the reference buffer, both quadrature dividers, the four PFDs,
   pump_logic, both pumps, the filter and the bias generator on transistors. The ring and the
-  divide-by-12 are one behavioural quadrature pair whose frequency is the fitted table. It starts
-  on frequency at the operating point, steps the reference so that V lags by 80 ps at the PFD
-  enable, settles for 3.0 R Cz time constants (at least 120 ns) and holds for 40 ns.
-- The transistor run has every block on transistors. It starts from the settled vctrl and Cz, with
-  the reference stepped so that V lags the settled phase by 40 ps, and runs ten reference cycles.
-  It passes when the count is right and the filter's charge rate against the phase error lies
-  within 15% of the model's pulse gain at the code; its static phase error is the error at which
-  that charge rate crosses zero.
+  divide-by-12 are one behavioural quadrature pair whose frequency is the fitted table. V starts
+  30 ps beyond the transistor run's balance point. A phase step from the settled vctrl and Cz
+  leaves a tail at the R Cz pole that would need three R Cz time constants to die away, so vctrl
+  and Cz start off the lock voltage by the offset for which the bench's own model leaves that pole
+  out of its response (a fraction of a millivolt). The run settles for as long as that model needs
+  to come within 0.5 ps of its settled phase, and never less than one R Cz, and then holds for
+  40 ns. A start that misses leaves its tail in the hold, where the drift and bend checks refuse it.
 - Both runs carry one fixed draw of threshold mismatch (15 mV/sqrt(nfin), seed 1) on the
   reference buffer, both quadrature dividers, the four PFDs and both pumps, and the transistor run
   on the feedback divider too.
