@@ -235,11 +235,17 @@ def end_table(ctx, prefix="osc", slower=1.0, steps=STEPS_PER_PERIOD, skipped=SKI
     return table
 
 
+# The ring with its footer on vctrl runs band 0 at 0.35 VDD at 197 ps at ff_cold against the 182 ps
+# guess, and slower fast and hot at the low supply, where the bottom deck ran out before its
+# last edge (make crossings, schematic). The bottom runs are stretched as the supply bench's are.
+BOTTOM_SLOWER = 1.4
+
+
 def sweep(ctx):
     """Every band at both ends of the control range, and the bands that reach 3.2 to 4.8 GHz
     at every level."""
     bottom, top = ENDS
-    table = end_table(ctx)
+    table = end_table(ctx, slower=BOTTOM_SLOWER)
     near = [band for band in BANDS if touches_target((table[band, bottom], table[band, top]))]
     expected = {}
     for band in near:

@@ -15,67 +15,67 @@ Cells since reads changed where a cell of the bench (its cell list in signoff/hu
 
 | Bench | Row | Crossing | Figure | Limit | Result | Commit | Cells since |
 |---|---|---|---|---|---|---|---|
-| osc | ring_start | slow_cold | 1.0 | >= 1 | met | 42a3631f587c | unchanged |
-| osc | ring_slope | slow_cold | 31.41 | <= 10 % | MISS | 42a3631f587c | unchanged |
-| osc | tracking_margin | slow_cold | 2.339 | >= 0 % | met | 42a3631f587c | unchanged |
-| osc | range_low | slow_cold | 1.005 | <= 3.2 GHz | met | 42a3631f587c | unchanged |
-| osc | range_high | slow_cold | 6.961 | >= 4.8 GHz | met | 42a3631f587c | unchanged |
-| osc | band_overlap | slow_cold | 70.13 | >= 25 % | met | 42a3631f587c | unchanged |
-| osc | ring_start | fast_hot_low_supply | 1.0 | >= 1 | met | 42a3631f587c | unchanged |
-| osc | ring_slope | fast_hot_low_supply | 28.41 | <= 10 % | MISS | 42a3631f587c | unchanged |
-| osc | tracking_margin | fast_hot_low_supply | 12.94 | >= 0 % | met | 42a3631f587c | unchanged |
-| osc | range_low | fast_hot_low_supply | 2.007 | <= 3.2 GHz | met | 42a3631f587c | unchanged |
-| osc | range_high | fast_hot_low_supply | 7.128 | >= 4.8 GHz | met | 42a3631f587c | unchanged |
-| osc | band_overlap | fast_hot_low_supply | 80.74 | >= 25 % | met | 42a3631f587c | unchanged |
-| osc | ring_start | slow_passives_low | 1.0 | >= 1 | met | 42a3631f587c | unchanged |
-| osc | ring_slope | slow_passives_low | 27.37 | <= 10 % | MISS | 42a3631f587c | unchanged |
-| osc | tracking_margin | slow_passives_low | 12.56 | >= 0 % | met | 42a3631f587c | unchanged |
-| osc | range_low | slow_passives_low | 1.305 | <= 3.2 GHz | met | 42a3631f587c | unchanged |
-| osc | range_high | slow_passives_low | 6.009 | >= 4.8 GHz | met | 42a3631f587c | unchanged |
-| osc | band_overlap | slow_passives_low | 77.53 | >= 25 % | met | 42a3631f587c | unchanged |
-| osc | ring_start | fast_passives_high | 1.0 | >= 1 | met | 42a3631f587c | unchanged |
-| osc | ring_slope | fast_passives_high | 16.99 | <= 10 % | MISS | 42a3631f587c | unchanged |
-| osc | tracking_margin | fast_passives_high | 1.581 | >= 0 % | met | 42a3631f587c | unchanged |
-| osc | range_low | fast_passives_high | 1.812 | <= 3.2 GHz | met | 42a3631f587c | unchanged |
-| osc | range_high | fast_passives_high | 8.69 | >= 4.8 GHz | met | 42a3631f587c | unchanged |
-| osc | band_overlap | fast_passives_high | 75.93 | >= 25 % | met | 42a3631f587c | unchanged |
-| divider_count | divider_count | slow_cold | 0.0 | <= 0 | met | 42a3631f587c | unchanged |
-| divider_count | divider_count | fast_hot_low_supply | 0.0 | <= 0 | met | 42a3631f587c | unchanged |
-| divider_count | divider_count | slow_passives_low | 0.0 | <= 0 | met | 42a3631f587c | unchanged |
-| divider_count | divider_count | fast_passives_high | 0.0 | <= 0 | met | 42a3631f587c | unchanged |
-| pump_match | pump_match | slow_cold | 0.045 | <= 5 % | met | 5e941647ac57 | unchanged |
-| pump_match | pump_code | slow_cold | 0.118 | <= 5 % | met | 5e941647ac57 | unchanged |
-| pump_match | pump_match | fast_hot_low_supply | 0.656 | <= 5 % | met | 5e941647ac57 | unchanged |
-| pump_match | pump_code | fast_hot_low_supply | 2.134 | <= 5 % | met | 5e941647ac57 | unchanged |
-| pump_match | pump_match | slow_passives_low | 1.582 | <= 5 % | met | 5e941647ac57 | unchanged |
-| pump_match | pump_code | slow_passives_low | 1.878 | <= 5 % | met | 5e941647ac57 | unchanged |
-| pump_match | pump_match | fast_passives_high | 0.039 | <= 5 % | met | 5e941647ac57 | unchanged |
-| pump_match | pump_code | fast_passives_high | 0.061 | <= 5 % | met | 5e941647ac57 | unchanged |
-| detector_offset | detector_offset | slow_cold | 10.42 | <= 10 ps | MISS | ec9471a103fa | unchanged |
-| detector_offset | detector_offset | fast_hot_low_supply | 4.71 | <= 10 ps | met | 5e941647ac57 | unchanged |
-| detector_offset | detector_offset | slow_passives_low | 20.68 | <= 10 ps | MISS | 5e941647ac57 | unchanged |
-| detector_offset | detector_offset | fast_passives_high | 8.56 | <= 10 ps | met | 5e941647ac57 | unchanged |
-| false_lock | false_lock_flag | slow_cold | 1.0 | >= 1 | met | 5e941647ac57 | unchanged |
-| false_lock | false_lock_quiet | slow_cold | 1.0 | >= 1 | met | 5e941647ac57 | unchanged |
-| false_lock | false_lock_flag | fast_hot_low_supply | 1.0 | >= 1 | met | 5e941647ac57 | unchanged |
-| false_lock | false_lock_quiet | fast_hot_low_supply | 1.0 | >= 1 | met | 5e941647ac57 | unchanged |
-| false_lock | false_lock_flag | slow_passives_low | 1.0 | >= 1 | met | 5e941647ac57 | unchanged |
-| false_lock | false_lock_quiet | slow_passives_low | 1.0 | >= 1 | met | 5e941647ac57 | unchanged |
-| false_lock | false_lock_flag | fast_passives_high | 1.0 | >= 1 | met | 5e941647ac57 | unchanged |
-| false_lock | false_lock_quiet | fast_passives_high | 1.0 | >= 1 | met | 5e941647ac57 | unchanged |
-| quad_skew | quad_skew | slow_cold | 8.0584 | <= 10 ps | met | 42a3631f587c | unchanged |
-| quad_skew | quad_skew | fast_hot_low_supply | 5.91115 | <= 10 ps | met | 42a3631f587c | unchanged |
-| quad_skew | quad_skew | slow_passives_low | 6.82671 | <= 10 ps | met | 42a3631f587c | unchanged |
-| quad_skew | quad_skew | fast_passives_high | 5.00817 | <= 10 ps | met | 42a3631f587c | unchanged |
-| release | release_aligned | slow_cold | 1.0 | >= 1 | met | 5e941647ac57 | unchanged |
-| release | release_aligned | fast_hot_low_supply | 1.0 | >= 1 | met | 5e941647ac57 | unchanged |
-| release | release_aligned | slow_passives_low | 1.0 | >= 1 | met | 5e941647ac57 | unchanged |
-| release | release_aligned | fast_passives_high | 1.0 | >= 1 | met | 5e941647ac57 | unchanged |
+| osc | ring_start | slow_cold | 1.0 | >= 1 | met | b7a79df3c37d | unchanged |
+| osc | ring_slope | slow_cold | 37.32 | <= 10 % | MISS | b7a79df3c37d | unchanged |
+| osc | tracking_margin | slow_cold | 15.21 | >= 0 % | met | b7a79df3c37d | unchanged |
+| osc | range_low | slow_cold | 0.8551 | <= 3.2 GHz | met | b7a79df3c37d | unchanged |
+| osc | range_high | slow_cold | 6.872 | >= 4.8 GHz | met | b7a79df3c37d | unchanged |
+| osc | band_overlap | slow_cold | 78.74 | >= 25 % | met | b7a79df3c37d | unchanged |
+| osc | ring_start | fast_hot_low_supply |  | >= 1 | missing (exit 1) | b7a79df3c37d | unchanged |
+| osc | ring_slope | fast_hot_low_supply |  | <= 10 % | missing (exit 1) | b7a79df3c37d | unchanged |
+| osc | tracking_margin | fast_hot_low_supply |  | >= 0 % | missing (exit 1) | b7a79df3c37d | unchanged |
+| osc | range_low | fast_hot_low_supply |  | <= 3.2 GHz | missing (exit 1) | b7a79df3c37d | unchanged |
+| osc | range_high | fast_hot_low_supply |  | >= 4.8 GHz | missing (exit 1) | b7a79df3c37d | unchanged |
+| osc | band_overlap | fast_hot_low_supply |  | >= 25 % | missing (exit 1) | b7a79df3c37d | unchanged |
+| osc | ring_start | slow_passives_low | 1.0 | >= 1 | met | b7a79df3c37d | unchanged |
+| osc | ring_slope | slow_passives_low | 24.79 | <= 10 % | MISS | b7a79df3c37d | unchanged |
+| osc | tracking_margin | slow_passives_low | 21.24 | >= 0 % | met | b7a79df3c37d | unchanged |
+| osc | range_low | slow_passives_low | 1.144 | <= 3.2 GHz | met | b7a79df3c37d | unchanged |
+| osc | range_high | slow_passives_low | 5.997 | >= 4.8 GHz | met | b7a79df3c37d | unchanged |
+| osc | band_overlap | slow_passives_low | 83.69 | >= 25 % | met | b7a79df3c37d | unchanged |
+| osc | ring_start | fast_passives_high |  | >= 1 | missing (exit 1) | b7a79df3c37d | unchanged |
+| osc | ring_slope | fast_passives_high |  | <= 10 % | missing (exit 1) | b7a79df3c37d | unchanged |
+| osc | tracking_margin | fast_passives_high |  | >= 0 % | missing (exit 1) | b7a79df3c37d | unchanged |
+| osc | range_low | fast_passives_high |  | <= 3.2 GHz | missing (exit 1) | b7a79df3c37d | unchanged |
+| osc | range_high | fast_passives_high |  | >= 4.8 GHz | missing (exit 1) | b7a79df3c37d | unchanged |
+| osc | band_overlap | fast_passives_high |  | >= 25 % | missing (exit 1) | b7a79df3c37d | unchanged |
+| divider_count | divider_count | slow_cold | 0.0 | <= 0 | met | b7a79df3c37d | unchanged |
+| divider_count | divider_count | fast_hot_low_supply | 0.0 | <= 0 | met | b7a79df3c37d | unchanged |
+| divider_count | divider_count | slow_passives_low | 0.0 | <= 0 | met | b7a79df3c37d | unchanged |
+| divider_count | divider_count | fast_passives_high | 0.0 | <= 0 | met | b7a79df3c37d | unchanged |
+| pump_match | pump_match | slow_cold | 0.045 | <= 5 % | met | b7a79df3c37d | unchanged |
+| pump_match | pump_code | slow_cold | 0.119 | <= 5 % | met | b7a79df3c37d | unchanged |
+| pump_match | pump_match | fast_hot_low_supply | 0.656 | <= 5 % | met | b7a79df3c37d | unchanged |
+| pump_match | pump_code | fast_hot_low_supply | 2.135 | <= 5 % | met | b7a79df3c37d | unchanged |
+| pump_match | pump_match | slow_passives_low | 1.58 | <= 5 % | met | b7a79df3c37d | unchanged |
+| pump_match | pump_code | slow_passives_low | 1.876 | <= 5 % | met | b7a79df3c37d | unchanged |
+| pump_match | pump_match | fast_passives_high | 0.039 | <= 5 % | met | b7a79df3c37d | unchanged |
+| pump_match | pump_code | fast_passives_high | 0.061 | <= 5 % | met | b7a79df3c37d | unchanged |
+| detector_offset | detector_offset | slow_cold | 9.81 | <= 10 ps | met | b7a79df3c37d | unchanged |
+| detector_offset | detector_offset | fast_hot_low_supply | 3.85 | <= 10 ps | met | b7a79df3c37d | unchanged |
+| detector_offset | detector_offset | slow_passives_low | 3.37 | <= 10 ps | met | b7a79df3c37d | unchanged |
+| detector_offset | detector_offset | fast_passives_high | 7.34 | <= 10 ps | met | b7a79df3c37d | unchanged |
+| false_lock | false_lock_flag | slow_cold | 1.0 | >= 1 | met | b7a79df3c37d | unchanged |
+| false_lock | false_lock_quiet | slow_cold | 1.0 | >= 1 | met | b7a79df3c37d | unchanged |
+| false_lock | false_lock_flag | fast_hot_low_supply | 1.0 | >= 1 | met | b7a79df3c37d | unchanged |
+| false_lock | false_lock_quiet | fast_hot_low_supply | 1.0 | >= 1 | met | b7a79df3c37d | unchanged |
+| false_lock | false_lock_flag | slow_passives_low | 1.0 | >= 1 | met | b7a79df3c37d | unchanged |
+| false_lock | false_lock_quiet | slow_passives_low | 1.0 | >= 1 | met | b7a79df3c37d | unchanged |
+| false_lock | false_lock_flag | fast_passives_high | 1.0 | >= 1 | met | b7a79df3c37d | unchanged |
+| false_lock | false_lock_quiet | fast_passives_high | 1.0 | >= 1 | met | b7a79df3c37d | unchanged |
+| quad_skew | quad_skew | slow_cold | 8.10098 | <= 10 ps | met | b7a79df3c37d | unchanged |
+| quad_skew | quad_skew | fast_hot_low_supply | 5.91559 | <= 10 ps | met | b7a79df3c37d | unchanged |
+| quad_skew | quad_skew | slow_passives_low | 6.76992 | <= 10 ps | met | b7a79df3c37d | unchanged |
+| quad_skew | quad_skew | fast_passives_high | 5.00107 | <= 10 ps | met | b7a79df3c37d | unchanged |
+| release | release_aligned | slow_cold | 1.0 | >= 1 | met | b7a79df3c37d | unchanged |
+| release | release_aligned | fast_hot_low_supply | 1.0 | >= 1 | met | b7a79df3c37d | unchanged |
+| release | release_aligned | slow_passives_low | 1.0 | >= 1 | met | b7a79df3c37d | unchanged |
+| release | release_aligned | fast_passives_high | 1.0 | >= 1 | met | b7a79df3c37d | unchanged |
 
 | Result | Count |
 |---|---|
-| met | 50 |
-| MISS | 6 |
-| missing | 0 |
+| met | 42 |
+| MISS | 2 |
+| missing | 12 |
 | not run | 0 |
 | stale (cells changed or unknown) | 0 |
