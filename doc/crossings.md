@@ -15,30 +15,30 @@ Cells since reads changed where a cell of the bench (its cell list in signoff/hu
 
 | Bench | Row | Crossing | Figure | Limit | Result | Commit | Cells since |
 |---|---|---|---|---|---|---|---|
-| osc | ring_start | slow_cold | 1.0 | >= 1 | met | b7a79df3c37d | unchanged |
-| osc | ring_slope | slow_cold | 37.32 | <= 10 % | MISS | b7a79df3c37d | unchanged |
-| osc | tracking_margin | slow_cold | 15.21 | >= 0 % | met | b7a79df3c37d | unchanged |
-| osc | range_low | slow_cold | 0.8551 | <= 3.2 GHz | met | b7a79df3c37d | unchanged |
-| osc | range_high | slow_cold | 6.872 | >= 4.8 GHz | met | b7a79df3c37d | unchanged |
-| osc | band_overlap | slow_cold | 78.74 | >= 25 % | met | b7a79df3c37d | unchanged |
-| osc | ring_start | fast_hot_low_supply |  | >= 1 | missing (exit 1) | b7a79df3c37d | unchanged |
-| osc | ring_slope | fast_hot_low_supply |  | <= 10 % | missing (exit 1) | b7a79df3c37d | unchanged |
-| osc | tracking_margin | fast_hot_low_supply |  | >= 0 % | missing (exit 1) | b7a79df3c37d | unchanged |
-| osc | range_low | fast_hot_low_supply |  | <= 3.2 GHz | missing (exit 1) | b7a79df3c37d | unchanged |
-| osc | range_high | fast_hot_low_supply |  | >= 4.8 GHz | missing (exit 1) | b7a79df3c37d | unchanged |
-| osc | band_overlap | fast_hot_low_supply |  | >= 25 % | missing (exit 1) | b7a79df3c37d | unchanged |
-| osc | ring_start | slow_passives_low | 1.0 | >= 1 | met | b7a79df3c37d | unchanged |
-| osc | ring_slope | slow_passives_low | 24.79 | <= 10 % | MISS | b7a79df3c37d | unchanged |
-| osc | tracking_margin | slow_passives_low | 21.24 | >= 0 % | met | b7a79df3c37d | unchanged |
-| osc | range_low | slow_passives_low | 1.144 | <= 3.2 GHz | met | b7a79df3c37d | unchanged |
-| osc | range_high | slow_passives_low | 5.997 | >= 4.8 GHz | met | b7a79df3c37d | unchanged |
-| osc | band_overlap | slow_passives_low | 83.69 | >= 25 % | met | b7a79df3c37d | unchanged |
-| osc | ring_start | fast_passives_high |  | >= 1 | missing (exit 1) | b7a79df3c37d | unchanged |
-| osc | ring_slope | fast_passives_high |  | <= 10 % | missing (exit 1) | b7a79df3c37d | unchanged |
-| osc | tracking_margin | fast_passives_high |  | >= 0 % | missing (exit 1) | b7a79df3c37d | unchanged |
-| osc | range_low | fast_passives_high |  | <= 3.2 GHz | missing (exit 1) | b7a79df3c37d | unchanged |
-| osc | range_high | fast_passives_high |  | >= 4.8 GHz | missing (exit 1) | b7a79df3c37d | unchanged |
-| osc | band_overlap | fast_passives_high |  | >= 25 % | missing (exit 1) | b7a79df3c37d | unchanged |
+| osc | ring_start | slow_cold | 1.0 | >= 1 | met | f98d6b281358 | unchanged |
+| osc | ring_slope | slow_cold | 37.32 | <= 10 % | MISS | f98d6b281358 | unchanged |
+| osc | tracking_margin | slow_cold | 15.21 | >= 0 % | met | f98d6b281358 | unchanged |
+| osc | range_low | slow_cold | 0.8551 | <= 3.2 GHz | met | f98d6b281358 | unchanged |
+| osc | range_high | slow_cold | 6.872 | >= 4.8 GHz | met | f98d6b281358 | unchanged |
+| osc | band_overlap | slow_cold | 78.74 | >= 25 % | met | f98d6b281358 | unchanged |
+| osc | ring_start | fast_hot_low_supply | 1.0 | >= 1 | met | f98d6b281358 | unchanged |
+| osc | ring_slope | fast_hot_low_supply | 26.03 | <= 10 % | MISS | f98d6b281358 | unchanged |
+| osc | tracking_margin | fast_hot_low_supply | 21.92 | >= 0 % | met | f98d6b281358 | unchanged |
+| osc | range_low | fast_hot_low_supply | 1.788 | <= 3.2 GHz | met | f98d6b281358 | unchanged |
+| osc | range_high | fast_hot_low_supply | 7.139 | >= 4.8 GHz | met | f98d6b281358 | unchanged |
+| osc | band_overlap | fast_hot_low_supply | 85.97 | >= 25 % | met | f98d6b281358 | unchanged |
+| osc | ring_start | slow_passives_low | 1.0 | >= 1 | met | f98d6b281358 | unchanged |
+| osc | ring_slope | slow_passives_low | 24.79 | <= 10 % | MISS | f98d6b281358 | unchanged |
+| osc | tracking_margin | slow_passives_low | 21.24 | >= 0 % | met | f98d6b281358 | unchanged |
+| osc | range_low | slow_passives_low | 1.144 | <= 3.2 GHz | met | f98d6b281358 | unchanged |
+| osc | range_high | slow_passives_low | 5.997 | >= 4.8 GHz | met | f98d6b281358 | unchanged |
+| osc | band_overlap | slow_passives_low | 83.69 | >= 25 % | met | f98d6b281358 | unchanged |
+| osc | ring_start | fast_passives_high | 1.0 | >= 1 | met | f98d6b281358 | unchanged |
+| osc | ring_slope | fast_passives_high | 18.32 | <= 10 % | MISS | f98d6b281358 | unchanged |
+| osc | tracking_margin | fast_passives_high | 10.19 | >= 0 % | met | f98d6b281358 | unchanged |
+| osc | range_low | fast_passives_high | 1.59 | <= 3.2 GHz | met | f98d6b281358 | unchanged |
+| osc | range_high | fast_passives_high | 8.708 | >= 4.8 GHz | met | f98d6b281358 | unchanged |
+| osc | band_overlap | fast_passives_high | 81.08 | >= 25 % | met | f98d6b281358 | unchanged |
 | divider_count | divider_count | slow_cold | 0.0 | <= 0 | met | b7a79df3c37d | unchanged |
 | divider_count | divider_count | fast_hot_low_supply | 0.0 | <= 0 | met | b7a79df3c37d | unchanged |
 | divider_count | divider_count | slow_passives_low | 0.0 | <= 0 | met | b7a79df3c37d | unchanged |
@@ -74,8 +74,8 @@ Cells since reads changed where a cell of the bench (its cell list in signoff/hu
 
 | Result | Count |
 |---|---|
-| met | 42 |
-| MISS | 2 |
-| missing | 12 |
+| met | 52 |
+| MISS | 4 |
+| missing | 0 |
 | not run | 0 |
 | stale (cells changed or unknown) | 0 |
