@@ -300,3 +300,91 @@ relies; the divider_count bench does so at N = 8, 10 and 12 at every corner. The
 pump benches had run on the pumps before their holds were compensated; the crossings table now
 marks every row whose cells changed after the commit it ran on. Conventional mode and N = 8 and
 10 have not yet run closed on transistors; they come with the comparison of both modes.
+
+Review of the corners and the sign-off time
+-------------------------------------------
+
+The built design was read again at its corners, with the supply moved after calibration, the
+offset run at the crossings, the wire loads doubled, and the CPU time of a whole sign-off run
+counted bench by bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR19
+     - The whole .ci/run of e7b9b3e took 27.6 minutes on one machine and 66 on another, 145
+       bench-minutes in all, and the model, loop, detector_offset and osc benches ran up to
+       three ngspice processes at once beside the benches that signoff already runs side by
+       side. On a 2-core machine that comes near CI's 120-minute cut.
+     - high
+     - Every bench runs one simulation at a time. Each bench simulates only what its figures
+       use: the model bench follows the logic's band search through the ring's bands and reads
+       its pulse gain and reset delay in one run; the loop bench runs its ten transistor cycles
+       first and starts the settling run off the lock voltage by the offset for which its own
+       model leaves the R Cz tail out, so that it settles in about a third of the time; osc,
+       divider_count, quad_skew, release and the pump benches take fewer or shorter decks and
+       longer steps where the figures hold within a stated tolerance (doc/failures.md, each
+       bench's note on its time). The whole .ci/run of 31150b9 on a fresh clone took 132.9 bench-minutes and 29.4 minutes on 8 cores, against 145 and 27.6 before; the model, quad_skew, detector_offset, osc (ff_cold) and loop (ff_cold) benches still run over their budgets a corner.
+     - whole .ci/run on a fresh clone; the datasheet's table of bench minutes (make
+       bench-times); signoff/pending ci_time while a bench misses its budget a corner.
+   * - DR20
+     - The static phase error is judged on one mismatch draw, and its 3 sigma is unknown.
+     - high
+     - A 30-seed charge-balance run at each corner, with the matching devices sized up if 3
+       sigma passes 30 ps.
+     - Not built yet: on signoff/pending as spe_3sigma.
+   * - DR21
+     - The detector and pump offset read 20.68 ps at ss_hot with the passives 0.8 times
+       (0.65 VDD) and 10.42 ps slow and cold, against the project row's 10 ps.
+     - medium
+     - The UP cascode was not the cause. With the resistors low, the pump's dump buffer runs
+       25% more current, its first-stage pair was left 0.116 V from drain to tail and its gain
+       fell to about 5, so dump sat 3.4 mV under vctrl and every pulse moved both cascode
+       drains (about 70 fF) by that much. The buffer's loads went from 4 to 12 fins (and the
+       second stage from 8 to 24), and the crossing reads 3.37 ps. Slow and cold the UP side
+       still delivers 0.064 fC more than DN at zero delay while the DC currents agree within
+       0.05%, from how the steered drains settle within a pulse on fast cold edges; it reads
+       9.81 ps on the bench and 10.94 ps with both clock paths on transistors, and is listed.
+     - detector_offset at the four crossings (make crossings); signoff/pending
+       crossing_detector_offset for the slow and cold case.
+   * - DR22
+     - A band chosen at one supply end can lose its target at the other: at ff_cold band 6,
+       chosen for 4.8 GHz at 0.735 V and -40 C, spans 3.10 to 4.59 GHz at 0.665 V and 125 C.
+     - high
+     - The supply_drift bench chooses each target's band at each supply end and reads its
+       room at the other end at both temperature ends. The ring's fixed footer, whose gate is
+       on vdd and whose current grows with the supply, went from a quarter fin to an eighth
+       of a fin a unit, and an lvt footer on vctrl took its place at the bottom of the range,
+       so each band is wider and its bottom nearly flat in temperature. A resistor from vdd
+       into the degeneration node, which the review suggested, made the current follow the
+       supply more and was not kept. The row holds with 4.5, 8.8 and 0.6% of room at tt, ss_hot and
+       ff_cold, thin at ff_cold.
+     - project row supply_margin (supply_drift bench) at every corner.
+   * - DR23
+     - Doubled wire loads slow band 0 by 2 to 3% and raise the quadrature skew by 8 to 12%, and
+       the loop has not run at 2x.
+     - medium
+     - Every bench at 3e-16 a net at the three corners, with the margins table in the
+       datasheet.
+     - Not built yet: on signoff/pending as wire_margins.
+   * - DR24
+     - A 200 ns settle after a 500 ps step was too short at ss_hot, and the band plan left
+       cap_scale off the slowest band.
+     - closed
+     - Closed by the built design. The settling run now starts with the R Cz tail left out and
+       still settles for at least one R Cz before its hold, and the ring covers 2.12 GHz at
+       ff_cold.
+     - loop bench drift over the hold (0.07, 0.08 and 0.02 ps in the run of 31150b9); osc range_low.
+
+The same reading found smaller faults. The README gave 45 minutes as the run's aim, where the
+specification aims at 30; it now gives 30. benches/ is still one flat room, and benches/blocks.py
+and benches/loop.py still import each other. The transistor run's comparison with the unscaled
+ring table, which read 20.7% at tt, is still not printed beside the scaled one, and the datasheet
+does not yet say which of the two the integration model's users get. These wait for the rework of
+the code's rooms and the whole datasheet.

@@ -27,10 +27,11 @@ bias_gen feeds the pumps; the loop filter makes its own preset levels.
 ## Results
 
 All figures come from schematic simulation in ngspice; nothing is drawn or extracted. Every
-figure below comes from one whole `signoff run signoff/hueds.toml`, the `.ci/run` of commit 6fdfd84
-on a fresh clone (8 cores), which ended SIGNOFF OPEN: the spec stage passed 31 of 35 items with every
-miss on signoff/pending in 40 minutes, the faults stage caught all three faults in 26, and the whole run
-took 66 minutes, over the 45 that we aim at (doc/failures.md, "Whole sign-off run over its time").
+figure below comes from one whole `signoff run signoff/hueds.toml`, the `.ci/run` of commit 31150b9
+on a fresh clone (8 cores), which ended SIGNOFF OPEN: the spec stage passed 32 of 36 items with every
+miss on signoff/pending in 15.3 minutes, the faults stage caught all three faults in 13.7, and the
+whole run took 29.4 minutes and 132.9 bench-minutes, within the 30 minutes that the specification
+aims at (the bench times are in doc/datasheet.md, "Sign-off run time").
 Later commits change documents only. Model rows come from the loop model fitted to the
 schematic block runs of the same corner, and random jitter is an estimate. The lock time and the
 mode switch come from the control logic in Icarus, closed around that model. The logic rows run
@@ -39,31 +40,32 @@ rows for the design review's cases.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| Lowest band, 0.35 VDD | at most 3.2 GHz | 1.49 GHz | 0.95 GHz | 2.41 GHz | osc |
-| Highest band, 0.65 VDD | at least 4.8 GHz | 7.45 GHz | 5.83 GHz | 9.13 GHz | osc |
-| Least band overlap | 25% | 76.0% | 63.8% | 86.8% | osc |
-| Quadrature skew, 3 sigma, drivers in the draw | 10 ps | 5.81 ps | 6.81 ps | 5.00 ps | quad_skew |
-| Bandwidth after trim, least over N and modes | at least 10 MHz | 14.64 MHz | 12.90 MHz | 14.58 MHz | model |
-| Bandwidth after trim, greatest | at most 20 MHz | 15.00 MHz | 14.08 MHz | 15.38 MHz | model |
-| Phase margin, least | at least 50 deg | 58.0 deg | 56.9 deg | 56.5 deg | model |
-| Random jitter, 100 kHz to 200 MHz (estimate) | at most 4 ps (3 ps stretch) | 1.18 ps | 1.70 ps | 0.89 ps | model |
-| Lock to 30 ppm from reset, band search and trim included, worst N and mode | at most 3 us | 2.57 us | 2.67 us | 2.46 us | model |
+| Lowest band, 0.35 VDD | at most 3.2 GHz | 1.30 GHz | 0.83 GHz | 2.12 GHz | osc |
+| Highest band, 0.65 VDD | at least 4.8 GHz | 7.43 GHz | 5.82 GHz | 9.15 GHz | osc |
+| Least band overlap | 25% | 82.8% | 74.0% | 88.7% | osc |
+| Quadrature skew, 3 sigma, drivers in the draw | 10 ps | 5.77 ps | 6.77 ps | 5.00 ps | quad_skew |
+| Bandwidth after trim, least over N and modes | at least 10 MHz | 15.22 MHz | 13.43 MHz | 14.92 MHz | model |
+| Bandwidth after trim, greatest | at most 20 MHz | 15.40 MHz | 14.04 MHz | 15.32 MHz | model |
+| Phase margin, least | at least 50 deg | 57.8 deg | 56.9 deg | 56.5 deg | model |
+| Random jitter, 100 kHz to 200 MHz (estimate) | at most 4 ps (3 ps stretch) | 1.47 ps | 1.81 ps | 1.05 ps | model |
+| Lock to 30 ppm from reset, band search and trim included, worst N and mode | at most 3 us | 2.59 us | 2.69 us | 2.46 us | model |
 | Lock held through a mode switch while locked | 1 | 1 | 1 | 1 | model |
 | Lock (30 ppm over the hold, count, correction) | 1 | 1 | 1 | 1 | loop |
-| Static phase error | at most 30 ps | 7.17 ps | 10.95 ps | 6.03 ps | loop |
-| Largest spur at 200, 400 or 800 MHz, settled hold | at most -32 dBc | -62.4 dBc | -62.6 dBc | -65.6 dBc | loop |
-| Spur from the vctrl ripple, Kvco Am/(2 fm), same hold (cross-check) |  | -63.0 dBc | -62.6 dBc | -65.7 dBc | loop |
-| Power at 4.8 GHz | at most 20 mW | 1.31 mW |  |  | loop |
-| Model against transistors | at most 20% | 4.3% | 7.0% | 3.2% | loop |
+| Static phase error | at most 30 ps | 7.79 ps | 12.50 ps | 7.76 ps | loop |
+| Largest spur at 200, 400 or 800 MHz, settled hold | at most -32 dBc | -66.7 dBc | -61.6 dBc | -56.4 dBc | loop |
+| Spur from the vctrl ripple, Kvco Am/(2 fm), same hold (cross-check) |  | -67.0 dBc | -62.0 dBc | -57.0 dBc | loop |
+| Power at 4.8 GHz | at most 20 mW | 1.23 mW | | | loop |
+| Model against transistors | at most 20% | 4.1% | 6.5% | 5.1% | loop |
 | Ring start from equal-node states (project) | 1 | 1 | 1 | 1 | osc |
-| Ring local gain between adjacent levels of seven, against the band mean (project) | 10% | 20.9% | 25.4% | 21.4% | osc |
-| Target inside the chosen band at both temperature ends (project) | at least 0% | 10.1% | 13.2% | 4.5% | osc |
-| Bandwidth with the lock point at the window edges, least (project) | at least 10 MHz | 14.54 MHz | 11.44 MHz | 14.23 MHz | model |
-| Bandwidth with the lock point at the window edges, greatest (project) | at most 20 MHz | 15.30 MHz | 14.22 MHz | 15.38 MHz | model |
-| Phase margin at the window edges, least (project) | at least 50 deg | 57.8 deg | 56.7 deg | 56.4 deg | model |
-| Pump UP against DN (project) | 5% | 0.10% | 0.60% | 0.04% | pump_match |
+| Ring local gain between adjacent levels of seven, against the band mean (project) | 10% | 16.6% | 22.6% | 16.9% | osc |
+| Target inside the chosen band at both temperature ends (project) | at least 0% | 16.9% | 21.2% | 11.3% | osc |
+| Target inside the band chosen at one supply end, at the other end and both temperature ends (project) | at least 0% | 4.5% | 8.8% | 0.6% | supply_drift |
+| Bandwidth with the lock point at the window edges, least (project) | at least 10 MHz | 14.10 MHz | 12.00 MHz | 14.92 MHz | model |
+| Bandwidth with the lock point at the window edges, greatest (project) | at most 20 MHz | 15.40 MHz | 14.43 MHz | 15.32 MHz | model |
+| Phase margin at the window edges, least (project) | at least 50 deg | 57.8 deg | 56.5 deg | 56.5 deg | model |
+| Pump UP against DN (project) | 5% | 0.10% | 0.61% | 0.04% | pump_match |
 | Pump current per code (project) | 5% | 0.20% | 1.53% | 0.07% | pump_match |
-| Detector and pump offset, 0.35/0.5/0.65 VDD (project) | 10 ps | 4.42 ps | 3.39 ps | 3.58 ps | detector_offset |
+| Detector and pump offset, 0.35/0.5/0.65 VDD (project) | 10 ps | 4.77 ps | 1.96 ps | 3.00 ps | detector_offset |
 | Overlap flag, second state (project) | 1 | 1 | 1 | 1 | false_lock |
 | Overlap flag silent in lock (project) | 1 | 1 | 1 | 1 | false_lock |
 | V0 within 1.25 ns of R0, release swept across R0 (project) | 1 | 1 | 1 | 1 | release |
@@ -72,15 +74,15 @@ rows for the design review's cases.
 | Failure flag where no band reaches the target | 1 | 1 |  |  | logic |
 | Outputs unknown after reset (Icarus) | 0 | 0 |  |  | logic |
 
-The ring's local gain still departs from its band mean by 21 to 25% (ring_slope), after three
+The ring's local gain still departs from its band mean by 17 to 23% (ring_slope), after three
 recorded attempts (doc/failures.md, ring_vco), and stands on signoff/pending with the crossings'
-misses. The model bench and the loop bench read the pumps' pulse gain in the same windows, and the
-trim constant (code 30 at 8.4 GHz/V) was set from that gain. The logic trims from a count
-difference taken at 0.35 and 0.65 of the actual supply, so the code carries the supply as well:
-against the sign-off run of 9026647 the codes at ss_hot rose from 31, 29, 30 to 33, 31, 31 (N = 8,
-10, 12) and those at ff_cold fell from 30, 30, 31 to 29, 28, 29, which lifts the least bandwidth at
-the window edges at ss_hot from 10.81 to 11.44 MHz. The OpenROAD flow of the logic is not built
-yet, so its three rows stand on signoff/pending.
+misses. The ring's fixed footer is now an eighth of a fin a unit with an lvt footer on vctrl beside
+it, so that a band chosen at one supply end still holds its target at the other end at both
+temperature ends (supply_drift). That widened every band and raised the ring's gain about the lock
+point from about 10 to 13 to 16 GHz/V, and the logic's trim follows with codes of 22 to 26 in place
+of 28 to 33. The model bench and the loop bench read the pumps' pulse gain in the same windows, and
+the trim constant (code 30 at 8.4 GHz/V) was set from that gain. The OpenROAD flow of the logic is
+not built yet, so its three rows stand on signoff/pending.
 
 The loop rows come from the loop bench, which runs the specification's two runs in place of
 the whole transistor loop (N = 12, double-sampling mode). The settling run has the ring and the
@@ -101,20 +103,22 @@ within 15% of the model's pulse gain at the same code, and the power comes from 
 The loop model runs from each run's own start, fitted from the bench's own measurements with the
 pumps' pulse gain, and model_error_pct is the larger of its two comparisons (doc/model.md).
 
-| Loop bench, sign-off run of 6fdfd84 | tt | ss_hot | ff_cold |
+| Loop bench, sign-off run of 31150b9 | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Band, trimmed pump code, gain over 0.35 to 0.65 VDD and about the lock point | 2, 30, 10.25 and 10.96 GHz/V | 0, 31, 10.11 and 10.78 GHz/V | 6, 29, 9.88 and 10.58 GHz/V |
-| Pump 1 at the code: DC and pulse current of the model | 23.06 and 20.99 uA | 18.99 and 15.59 uA | 29.27 and 25.91 uA |
-| Settling run: drift over the hold (1.2 ps allowed), static phase error | 0.06 ps, 7.17 ps | 0.20 ps, 10.95 ps | 0.02 ps, 6.03 ps |
-| Settling run's hold: spur at 200, 400, 800 MHz | -62.4, -74.6, -74.6 dBc | -62.6, -89.8, -74.1 dBc | -65.6, -70.1, -75.7 dBc |
-| Same hold, from the vctrl ripple: spur at 200, 400, 800 MHz | -63.0, -74.6, -75.0 dBc | -62.6, -89.7, -74.7 dBc | -65.7, -70.2, -76.1 dBc |
-| Transistor run: count, correction against the model's pulse gain (and against the DC current) | right, 0.931 (0.868) | right, 0.922 (0.780) | right, 0.970 (0.880) |
-| Transistor run: static phase error (charge balance) | 5.53 ps | 9.01 ps | 5.33 ps |
-| Model comparison: settling run, ten transistor cycles | 4.2%, 4.3% | 7.0%, 4.7% | 3.1%, 3.2% |
-| Bench time in the sign-off run (8 cores shared) | 32 min | 37 min | 34 min |
+| Band, trimmed pump code, gain over 0.35 to 0.65 VDD and about the lock point | 1, 22, 13.90 and 15.69 GHz/V | 0, 26, 12.33 and 13.57 GHz/V | 5, 23, 12.64 and 14.31 GHz/V |
+| Pump 1 at the code: DC and pulse current of the model | 16.88 and 15.67 uA | 15.93 and 13.90 uA | 23.21 and 20.37 uA |
+| Settling run: start offset of vctrl and Cz, settle before the hold | -0.25 mV, 50 ns | -0.17 mV, 70 ns | -0.63 mV, 65 ns |
+| Settling run: drift over the hold (1.2 ps allowed), static phase error | 0.07 ps, 7.79 ps | 0.08 ps, 12.50 ps | 0.02 ps, 7.76 ps |
+| Settling run's hold: spur at 200, 400, 800 MHz | -66.7, -79.9, -73.6 dBc | -61.6, -82.5, -71.1 dBc | -56.4, -70.2, -73.8 dBc |
+| Same hold, from the vctrl ripple: spur at 200, 400, 800 MHz | -67.0, -80.2, -73.2 dBc | -62.0, -83.3, -71.7 dBc | -57.0, -70.8, -74.3 dBc |
+| Transistor run: count, correction against the model's pulse gain (and against the DC current) | right, 0.946 (0.898) | right, 0.992 (0.894) | right, 0.969 (0.871) |
+| Transistor run: static phase error (charge balance) | 7.77 ps | 11.64 ps | 6.87 ps |
+| Model comparison: settling run, ten transistor cycles | 3.6%, 4.1% | 6.5%, 3.9% | 5.1%, 4.3% |
+| Bench time in the sign-off run, one core | 10.9 min | 11.2 min | 12.7 min |
 
-The lock transient of the settling run at tt is doc/plots/lock_transient.png: the phase error
-settles within about 40 ns and stays flat through the hold (sign-off run of 9026647). The slow wander of earlier runs (about
+The lock transient at tt, doc/plots/lock_transient.png, is the settling run of 9026647, with the
+80 ps start and the ring before its footer on vctrl: the phase error settles within about 40 ns and
+stays flat through the hold. The plots have not been made again on this ring. The slow wander of earlier runs (about
 0.5 mV of vctrl at tt and 5 ps of phase at ff_cold) was the pumps' reference holds ringing at 3 to
 6 GHz, which beat with the comparisons; the holds are compensated now (doc/failures.md). The
 jitter estimate by source at ss_hot, the worst corner, is doc/plots/phase_noise.png, and the
@@ -129,10 +133,10 @@ On a fresh machine of this kind (ngspice 45, the ASAP7 models under `$PDK_ROOT`,
 |---|---|
 | Main job: the loop model on the blocks fitted at tt, a 500 ps reference step from lock at N = 12 in double-sampling mode, printing lock, static phase error, bandwidth, margin and the lock transient (about 10 seconds) | `python3 -m pip install -r requirements.txt && make model-loop CORNER=tt MODE=ds N=12` |
 | Tests: pytest, then `signoff run signoff/hueds.toml` whole (what `.ci/run` calls) | `python3 -m pip install -r requirements.txt && make check` |
-| Model bench at one corner: the blocks measured, the model fitted, bandwidth, margin and lock after trim at every N and mode, the pulse gain, the window edges, the spur estimate and the jitter estimate by source (16 to 19 minutes in the sign-off run, the logic's cold starts included) | `make model CORNER=tt` |
+| Model bench at one corner: the blocks measured, the model fitted, bandwidth, margin and lock after trim at every N and mode, the pulse gain, the window edges, the spur estimate and the jitter estimate by source (7 to 10 minutes of one core in the sign-off run, the logic's cold starts included) | `make model CORNER=tt` |
 | The fitted parameter file of one corner, written into tests/cases/ | `make fit CORNER=tt` |
 | Logic bench: the control logic (rtl/) in Icarus under cocotb, closed around the loop model fitted at each corner (tests/cases/fitted_*.json), every listed case, and the Icarus reset test (about 3 minutes) | `make logic` |
-| The transistor loop bench at one corner: ring fit, pulse gain, settling run, ten transistor cycles and the model comparison (32 to 37 minutes in the sign-off run, over the 30 minutes a corner that we aim at) | `make transistor-loop CORNER=tt` |
+| The transistor loop bench at one corner: ring fit, pulse gain, settling run, ten transistor cycles and the model comparison (11 to 13 minutes of one core in the sign-off run) | `make transistor-loop CORNER=tt` |
 | Each block's shortest bench at the crossings, outside CI, into doc/crossings.md | `make crossings` |
 
 `signoff` is the machine's sign-off tool, and the project needs it. It runs every bench of
@@ -141,7 +145,7 @@ in `signoff/hueds.limits.toml`, a locked copy that is never edited here. Only a 
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
 `signoff/pending`, which lists every row not met and every part not built yet, with its reason.
 
-Other targets: `make osc CORNER=ss_hot` (one bench at one corner), `make noise CORNER=tt` (the
+Other targets: `make osc CORNER=ss_hot` (one bench at one corner), `make supply-drift CORNER=ff_cold` (the band chosen at one supply end, read at the other), `make bench-times RUN=...` (each bench's minutes of the last whole run, into the datasheet), `make noise CORNER=tt` (the
 noise estimate of the pumps, filter and clock path), `make tables` (gm/ID and delay tables in
 doc/tables/), `make plots` (tuning curves, lock transient and phase noise in doc/plots/), and
 `make dev-loop TRANSISTOR=pfd,pump_logic` (the development loop with behavioural blocks outside

@@ -72,15 +72,15 @@ set calibrates again.
 | Loop closed | 938 (2.35 us) |
 | Acquisition to 30 ppm, then four stable lock windows of 32 | from the loop |
 
-| Lock to 30 ppm from the reset release (model bench with the logic, sign-off run of 6fdfd84) | tt | ss_hot | ff_cold |
+| Lock to 30 ppm from the reset release (model bench with the logic, sign-off run of 31150b9) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| N = 8, double-sampling | 2.57 us | 2.66 us | 2.46 us |
-| N = 8, conventional | 2.57 us | 2.66 us | 2.46 us |
-| N = 10, double-sampling | 2.54 us | 2.67 us | 2.46 us |
-| N = 10, conventional | 2.54 us | 2.67 us | 2.46 us |
-| N = 12, double-sampling | 2.48 us | 2.65 us | 2.46 us |
-| N = 12, conventional | 2.47 us | 2.65 us | 2.46 us |
-| Band and trimmed code, N = 8, 10, 12 | 6/28, 4/30, 2/30 | 3/33, 1/31, 0/31 | 14/29, 9/28, 6/29 |
+| N = 8, double-sampling | 2.59 us | 2.69 us | 2.46 us |
+| N = 8, conventional | 2.59 us | 2.69 us | 2.46 us |
+| N = 10, double-sampling | 2.55 us | 2.65 us | 2.46 us |
+| N = 10, conventional | 2.55 us | 2.65 us | 2.46 us |
+| N = 12, double-sampling | 2.59 us | 2.66 us | 2.46 us |
+| N = 12, conventional | 2.59 us | 2.66 us | 2.46 us |
+| Band and trimmed code, N = 8, 10, 12 | 5/22, 3/23, 1/22 | 2/23, 1/25, 0/26 | 13/23, 8/23, 5/23 |
 | Lock held through a mode switch, N = 12 | 1 | 1 | 1 |
 
 The limit is 3 us. The logic runs in Icarus and the loop is the model fitted to the schematic blocks of the same corner in the same bench run; the lock point is the first reference edge after which every 40 ns window holds the divided clock within 30 ppm of the reference.
@@ -128,7 +128,7 @@ third rising clk_ref edge after the reset release.
 | pump_logic | 62 | OR of each side for pump 1, (U0+U180)(U90+U270) for pump 2, RC overlap detector with pulse stretcher |
 | charge_pump (x2) | 115 | 6-bit binary DAC into cascoded mirrors whose reference drains an amplifier each holds at out, both currents running all the time and steered at the cascode drains to out or to a dump node that a two-stage buffer holds at out |
 | loop_filter | 44 | R 2.5 kOhm, Cz 20.5 pF, Cp 1.08 pF, preset gates onto Cz from a divider for each level that runs only while selected, R bypass under 0.5 kOhm |
-| ring_vco | 100 | four pseudo-differential stages, each starved by its own slvt footer on vctrl over a degeneration resistor beside a fixed footer, under an slvt header, with gate loads and a 4-bit binary bank on all eight nodes, every device and capacitor scaled by 24 for phase noise |
+| ring_vco | 104 | four pseudo-differential stages, each starved by its own slvt footer on vctrl over a degeneration resistor beside a small fixed footer and an lvt footer on vctrl, under an slvt header, with gate loads and a 4-bit binary bank on all eight nodes, every device and capacitor scaled by 24 for phase noise |
 | feedback_divider | 99 | TSPC /4-/5-/6 Johnson counter, differential toggle, static master-slave retiming of the release on R0 |
 | bias_gen | 12 | 0.5 VDD over a resistor for the pump DAC unit and its cascode bias |
 | out_buffer | 8 | four tapered inverters into 40 fF |
@@ -138,8 +138,8 @@ The whole loop deck holds 755 transistors.
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/hueds.toml`, the `.ci/run` of commit
-6fdfd84 on a fresh clone, the same run as the README's table. The osc, quad_skew, divider_count,
-pump_match, detector_offset, false_lock, release and loop rows are schematic simulations at each
+31150b9 on a fresh clone, the same run as the README's table. The osc, supply_drift, quad_skew,
+divider_count, pump_match, detector_offset, false_lock, release and loop rows are schematic simulations at each
 corner. The model rows come from the loop model fitted to the schematic block runs of that corner,
 and the jitter is an estimate. The lock time and the mode switch come from the control logic in
 Icarus closed around that model, and the logic rows from the logic bench, which runs once against
@@ -147,31 +147,32 @@ the fitted files of all three corners.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| Lowest band, 0.35 VDD | at most 3.2 GHz | 1.49 GHz | 0.95 GHz | 2.41 GHz | osc |
-| Highest band, 0.65 VDD | at least 4.8 GHz | 7.45 GHz | 5.83 GHz | 9.13 GHz | osc |
-| Least band overlap | 25% | 76.0% | 63.8% | 86.8% | osc |
-| Quadrature skew, 3 sigma, drivers in the draw | 10 ps | 5.81 ps | 6.81 ps | 5.00 ps | quad_skew |
-| Bandwidth after trim, least over N and modes | at least 10 MHz | 14.64 MHz | 12.90 MHz | 14.58 MHz | model |
-| Bandwidth after trim, greatest | at most 20 MHz | 15.00 MHz | 14.08 MHz | 15.38 MHz | model |
-| Phase margin, least | at least 50 deg | 58.0 deg | 56.9 deg | 56.5 deg | model |
-| Random jitter, 100 kHz to 200 MHz (estimate) | at most 4 ps (3 ps stretch) | 1.18 ps | 1.70 ps | 0.89 ps | model |
-| Lock to 30 ppm from reset, band search and trim included, worst N and mode | at most 3 us | 2.57 us | 2.67 us | 2.46 us | model |
+| Lowest band, 0.35 VDD | at most 3.2 GHz | 1.30 GHz | 0.83 GHz | 2.12 GHz | osc |
+| Highest band, 0.65 VDD | at least 4.8 GHz | 7.43 GHz | 5.82 GHz | 9.15 GHz | osc |
+| Least band overlap | 25% | 82.8% | 74.0% | 88.7% | osc |
+| Quadrature skew, 3 sigma, drivers in the draw | 10 ps | 5.77 ps | 6.77 ps | 5.00 ps | quad_skew |
+| Bandwidth after trim, least over N and modes | at least 10 MHz | 15.22 MHz | 13.43 MHz | 14.92 MHz | model |
+| Bandwidth after trim, greatest | at most 20 MHz | 15.40 MHz | 14.04 MHz | 15.32 MHz | model |
+| Phase margin, least | at least 50 deg | 57.8 deg | 56.9 deg | 56.5 deg | model |
+| Random jitter, 100 kHz to 200 MHz (estimate) | at most 4 ps (3 ps stretch) | 1.47 ps | 1.81 ps | 1.05 ps | model |
+| Lock to 30 ppm from reset, band search and trim included, worst N and mode | at most 3 us | 2.59 us | 2.69 us | 2.46 us | model |
 | Lock held through a mode switch while locked | 1 | 1 | 1 | 1 | model |
 | Lock (30 ppm over the hold, count, correction) | 1 | 1 | 1 | 1 | loop |
-| Static phase error | at most 30 ps | 7.17 ps | 10.95 ps | 6.03 ps | loop |
-| Largest spur at 200, 400 or 800 MHz, settled hold | at most -32 dBc | -62.4 dBc | -62.6 dBc | -65.6 dBc | loop |
-| Spur from the vctrl ripple, Kvco Am/(2 fm), same hold (cross-check) |  | -63.0 dBc | -62.6 dBc | -65.7 dBc | loop |
-| Power at 4.8 GHz | at most 20 mW | 1.31 mW |  |  | loop |
-| Model against transistors | at most 20% | 4.3% | 7.0% | 3.2% | loop |
+| Static phase error | at most 30 ps | 7.79 ps | 12.50 ps | 7.76 ps | loop |
+| Largest spur at 200, 400 or 800 MHz, settled hold | at most -32 dBc | -66.7 dBc | -61.6 dBc | -56.4 dBc | loop |
+| Spur from the vctrl ripple, Kvco Am/(2 fm), same hold (cross-check) |  | -67.0 dBc | -62.0 dBc | -57.0 dBc | loop |
+| Power at 4.8 GHz | at most 20 mW | 1.23 mW | | | loop |
+| Model against transistors | at most 20% | 4.1% | 6.5% | 5.1% | loop |
 | Ring start from equal-node states (project) | 1 | 1 | 1 | 1 | osc |
-| Ring local gain between adjacent levels of seven, against the band mean (project) | 10% | 20.9% | 25.4% | 21.4% | osc |
-| Target inside the chosen band at both temperature ends (project) | at least 0% | 10.1% | 13.2% | 4.5% | osc |
-| Bandwidth with the lock point at the window edges, least (project) | at least 10 MHz | 14.54 MHz | 11.44 MHz | 14.23 MHz | model |
-| Bandwidth with the lock point at the window edges, greatest (project) | at most 20 MHz | 15.30 MHz | 14.22 MHz | 15.38 MHz | model |
-| Phase margin at the window edges, least (project) | at least 50 deg | 57.8 deg | 56.7 deg | 56.4 deg | model |
-| Pump UP against DN (project) | 5% | 0.10% | 0.60% | 0.04% | pump_match |
+| Ring local gain between adjacent levels of seven, against the band mean (project) | 10% | 16.6% | 22.6% | 16.9% | osc |
+| Target inside the chosen band at both temperature ends (project) | at least 0% | 16.9% | 21.2% | 11.3% | osc |
+| Target inside the band chosen at one supply end, at the other end and both temperature ends (project) | at least 0% | 4.5% | 8.8% | 0.6% | supply_drift |
+| Bandwidth with the lock point at the window edges, least (project) | at least 10 MHz | 14.10 MHz | 12.00 MHz | 14.92 MHz | model |
+| Bandwidth with the lock point at the window edges, greatest (project) | at most 20 MHz | 15.40 MHz | 14.43 MHz | 15.32 MHz | model |
+| Phase margin at the window edges, least (project) | at least 50 deg | 57.8 deg | 56.5 deg | 56.5 deg | model |
+| Pump UP against DN (project) | 5% | 0.10% | 0.61% | 0.04% | pump_match |
 | Pump current per code (project) | 5% | 0.20% | 1.53% | 0.07% | pump_match |
-| Detector and pump offset, 0.35/0.5/0.65 VDD (project) | 10 ps | 4.42 ps | 3.39 ps | 3.58 ps | detector_offset |
+| Detector and pump offset, 0.35/0.5/0.65 VDD (project) | 10 ps | 4.77 ps | 1.96 ps | 3.00 ps | detector_offset |
 | Overlap flag, second state (project) | 1 | 1 | 1 | 1 | false_lock |
 | Overlap flag silent in lock (project) | 1 | 1 | 1 | 1 | false_lock |
 | V0 within 1.25 ns of R0, release swept across R0 (project) | 1 | 1 | 1 | 1 | release |
@@ -216,17 +217,18 @@ in place of the whole transistor loop, because that loop took 40 to 60 minutes a
 - The loop model, fitted from the bench's own block runs, runs from each run's start; the model
   comparison is the larger of the two (doc/model.md).
 
-| Loop bench, sign-off run of 6fdfd84 | tt | ss_hot | ff_cold |
+| Loop bench, sign-off run of 31150b9 | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Band, trimmed pump code, gain over 0.35 to 0.65 VDD and about the lock point | 2, 30, 10.25 and 10.96 GHz/V | 0, 31, 10.11 and 10.78 GHz/V | 6, 29, 9.88 and 10.58 GHz/V |
-| Pump 1 at the code: DC and pulse current of the model | 23.06 and 20.99 uA | 18.99 and 15.59 uA | 29.27 and 25.91 uA |
-| Settling run: drift over the hold (1.2 ps allowed), static phase error | 0.06 ps, 7.17 ps | 0.20 ps, 10.95 ps | 0.02 ps, 6.03 ps |
-| Settling run's hold: spur at 200, 400, 800 MHz | -62.4, -74.6, -74.6 dBc | -62.6, -89.8, -74.1 dBc | -65.6, -70.1, -75.7 dBc |
-| Same hold, from the vctrl ripple: spur at 200, 400, 800 MHz | -63.0, -74.6, -75.0 dBc | -62.6, -89.7, -74.7 dBc | -65.7, -70.2, -76.1 dBc |
-| Transistor run: count, correction against the model's pulse gain (and against the DC current) | right, 0.931 (0.868) | right, 0.922 (0.780) | right, 0.970 (0.880) |
-| Transistor run: static phase error (charge balance) | 5.53 ps | 9.01 ps | 5.33 ps |
-| Model comparison: settling run, ten transistor cycles | 4.2%, 4.3% | 7.0%, 4.7% | 3.1%, 3.2% |
-| Bench time in the sign-off run (8 cores shared) | 32 min | 37 min | 34 min |
+| Band, trimmed pump code, gain over 0.35 to 0.65 VDD and about the lock point | 1, 22, 13.90 and 15.69 GHz/V | 0, 26, 12.33 and 13.57 GHz/V | 5, 23, 12.64 and 14.31 GHz/V |
+| Pump 1 at the code: DC and pulse current of the model | 16.88 and 15.67 uA | 15.93 and 13.90 uA | 23.21 and 20.37 uA |
+| Settling run: start offset of vctrl and Cz, settle before the hold | -0.25 mV, 50 ns | -0.17 mV, 70 ns | -0.63 mV, 65 ns |
+| Settling run: drift over the hold (1.2 ps allowed), static phase error | 0.07 ps, 7.79 ps | 0.08 ps, 12.50 ps | 0.02 ps, 7.76 ps |
+| Settling run's hold: spur at 200, 400, 800 MHz | -66.7, -79.9, -73.6 dBc | -61.6, -82.5, -71.1 dBc | -56.4, -70.2, -73.8 dBc |
+| Same hold, from the vctrl ripple: spur at 200, 400, 800 MHz | -67.0, -80.2, -73.2 dBc | -62.0, -83.3, -71.7 dBc | -57.0, -70.8, -74.3 dBc |
+| Transistor run: count, correction against the model's pulse gain (and against the DC current) | right, 0.946 (0.898) | right, 0.992 (0.894) | right, 0.969 (0.871) |
+| Transistor run: static phase error (charge balance) | 7.77 ps | 11.64 ps | 6.87 ps |
+| Model comparison: settling run, ten transistor cycles | 3.6%, 4.1% | 6.5%, 3.9% | 5.1%, 4.3% |
+| Bench time in the sign-off run, one core | 10.9 min | 11.2 min | 12.7 min |
 
 The settling runs are flat through their holds at every corner (doc/plots/lock_transient.png at
 tt). The spur and its ripple cross-check agree within 1 dB at every offset and corner. The static
@@ -249,19 +251,23 @@ half a band step either way to the edges of the window the band search can leave
 after a 500 ps step in the model. The spur estimate holds each divider's spacings 10 ps off in the
 worst pattern and the pumps 5% apart.
 
-| Model bench, sign-off run of 6fdfd84 | tt | ss_hot | ff_cold |
+| Model bench, sign-off run of 31150b9 | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Trimmed codes, N = 8, 10, 12 | 28, 30, 30 | 33, 31, 31 | 29, 28, 29 |
-| Pulse gain against DC current, x2 off; x2 on | 0.910; 0.919 | 0.823; 0.880 | 0.885; 0.863 |
-| Bandwidth, double-sampling | 14.6 to 14.9 MHz | 12.9 to 13.4 MHz | 14.9 to 15.4 MHz |
-| Bandwidth, conventional | 14.8 to 15.0 MHz | 13.6 to 14.1 MHz | 14.6 to 15.0 MHz |
-| Bandwidth with the lock point at the window edges | 14.5 to 15.3 MHz | 11.4 to 14.2 MHz | 14.2 to 15.4 MHz |
-| Least phase margin, natural point and window edges | 58.0, 57.8 deg | 56.9, 56.7 deg | 56.5, 56.4 deg |
-| Spur at 3 sigma skew and 5% pump mismatch (estimate) | -43.2 dBc | -47.0 dBc | -39.9 dBc |
-| Random jitter (estimate): ring, pumps, filter R, clock path, out_buffer | 0.75, 0.44, 0.79, 0.08, 0.02 ps | 1.17, 0.61, 1.06, 0.12, 0.04 ps | 0.52, 0.35, 0.63, 0.06, 0.01 ps |
-| Random jitter, total (estimate) | 1.18 ps | 1.70 ps | 0.89 ps |
-| Ring L(1 MHz), flicker corner, ring power | -86.1 dBc/Hz, 0.39 MHz, 1.02 mW | -83.4 dBc/Hz, 0.23 MHz, 0.65 mW | -88.6 dBc/Hz, 0.59 MHz, 1.64 mW |
-| Bench time in the sign-off run (8 cores shared) | 16 min | 17 min | 19 min |
+| Trimmed codes, N = 8, 10, 12 | 22, 23, 22 | 23, 25, 26 | 23, 23, 23 |
+| Pulse gain against DC current, x2 off; x2 on | 0.921; 0.916 | 0.873; 0.900 | 0.877; 0.861 |
+| Bandwidth, double-sampling | 15.3 to 15.4 MHz | 13.4 to 13.8 MHz | 15.2 to 15.3 MHz |
+| Bandwidth, conventional | 15.2 to 15.3 MHz | 13.7 to 14.0 MHz | 14.9 to 15.0 MHz |
+| Bandwidth with the lock point at the window edges | 14.1 to 15.4 MHz | 12.0 to 14.4 MHz | 14.9 to 15.3 MHz |
+| Least phase margin, natural point and window edges | 57.8, 57.8 deg | 56.9, 56.5 deg | 56.5, 56.5 deg |
+| Spur at 3 sigma skew and 5% pump mismatch (estimate) | -42.9 dBc | -46.6 dBc | -39.9 dBc |
+| Random jitter (estimate): ring, pumps, filter R, clock path, out_buffer | 0.83, 0.54, 1.08, 0.08, 0.02 ps | 1.16, 0.66, 1.22, 0.12, 0.04 ps | 0.54, 0.41, 0.80, 0.06, 0.02 ps |
+| Random jitter, total (estimate) | 1.47 ps | 1.81 ps | 1.05 ps |
+| Ring L(1 MHz), flicker corner, ring power | -85.2 dBc/Hz, 0.37 MHz, 0.96 mW | -83.5 dBc/Hz, 0.21 MHz, 0.65 mW | -88.4 dBc/Hz, 0.54 MHz, 1.59 mW |
+| Bench time in the sign-off run, one core | 7.6 min | 7.4 min | 9.6 min |
+
+The ring's higher gain about the lock point (13 to 16 GHz/V, against about 10 before its footer
+moved to vctrl) raises the filter resistor's share of the jitter estimate, since the same
+resistor noise on vctrl moves the ring further.
 
 The pulse gain is lower than the DC current because the pump's dump node, which its buffer cannot
 hold within one comparison, moves with the net charge of each pulse, so the loss grows with the
@@ -269,29 +275,71 @@ error (doc/failures.md, charge_pump). The ring noise estimate reads transistors 
 degeneration resistors of the ring are left out of it; by hand they add at most about 0.3 dB. The
 phase noise by source at ss_hot is doc/plots/phase_noise.png.
 
+## Sign-off run time
+
+Every bench runs one ngspice or Icarus process at a time, so its minutes are its CPU, and signoff
+runs as many bench corners side by side as the machine has cores. The whole `.ci/run` of 31150b9
+on a fresh clone took 29.4 minutes on 8 cores (pytest under a minute, spec stage 15.3, faults
+13.7). The budgets a corner are 12 minutes for loop, 5 for model, 3 for quad_skew and osc and 2
+for every other bench, and 150 bench-minutes for the whole run. The run stays within the 150
+bench-minutes. The model, quad_skew and detector_offset benches, and osc and loop at ff_cold, run
+over their budgets a corner, and signoff/pending lists them under ci_time.
+
+<!-- bench times: generated by benches/bench_times.py (make bench-times); do not edit -->
+
+Minutes of each command bench at each corner in the .ci/run of 31150b9 on a fresh clone (8 cores), from its command line to the last write of its log in the run folder. Every bench runs one ngspice or Icarus process at a time, so its minutes are its CPU.
+
+| Stage | Bench | tt | ss_hot | ff_cold | Sum |
+|---|---|---|---|---|---|
+| spec | detector_offset | 2.5 | 2.5 | 3.1 | 8.1 |
+| spec | divider_count | 1.7 | 1.7 | 1.7 | 5.0 |
+| spec | false_lock | 1.2 | 1.2 | 1.3 | 3.8 |
+| spec | logic | 1.0 |  |  | 1.0 |
+| spec | loop | 10.9 | 11.2 | 12.7 | 34.8 |
+| spec | model | 7.6 | 7.4 | 9.6 | 24.6 |
+| spec | osc | 2.9 | 2.6 | 3.4 | 8.8 |
+| spec | pump_match | 0.6 | 0.6 | 0.6 | 1.9 |
+| spec | quad_skew | 4.5 | 4.4 | 4.8 | 13.7 |
+| spec | release | 1.2 | 1.3 | 1.6 | 4.1 |
+| spec | supply_drift | 1.4 | 1.4 | 1.4 | 4.3 |
+| spec | all |  |  |  | 110.1 |
+| faults/lock_reference_follows/run | logic | 1.1 |  |  | 1.1 |
+| faults/lock_reference_follows/run | all |  |  |  | 1.1 |
+| faults/pump_mirror_slip/run | pump_match | 0.6 | 0.6 | 0.7 | 1.9 |
+| faults/pump_mirror_slip/run | all |  |  |  | 1.9 |
+| faults/pump_x2_gate_slip/run | model | 6.0 | 5.9 | 7.8 | 19.7 |
+| faults/pump_x2_gate_slip/run | all |  |  |  | 19.7 |
+
+The whole run took 132.9 bench-minutes.
+
+<!-- end of bench times -->
+
 ## Crossings
 
 `make crossings` runs each block's shortest bench outside CI at the four crossings of the
 specification's ranges and writes doc/crossings.md, where each row names the commit whose cells it
-ran on and says whether those cells have changed since (schematic). The osc, divider_count and
-quad_skew rows ran on 42a3631, and the pump_match, detector_offset, false_lock and release rows on
-5e94164 and ec9471a with the benches as they run in CI now. The cells of every row are the ones in
-this datasheet. Every bench ran at every crossing, and 50 of the 56 row results are met. The misses
-stand on signoff/pending:
+ran on and says whether those cells have changed since (schematic). Every row ran on the cells of
+this datasheet: osc on f98d6b2 and the other benches on b7a79df, with the benches as they run in
+CI now. Every bench ran at every crossing, and 52 of the 56 row results are met. The misses stand
+on signoff/pending:
 
 | Crossing | Bench | Result |
 |---|---|---|
-| every crossing | osc | local ring gain 17.0 to 31.4% from the band mean, against 10%, the worst slow and cold; range, overlap, start and tracking margin met |
-| slow and cold | detector_offset | 10.42 ps at 0.5 VDD, against 10 ps |
-| ss_hot with the passives 0.8 times | detector_offset | 20.68 ps at 0.65 VDD, against 10 ps |
+| every crossing | osc | local ring gain 18.3 to 37.3% from the band mean, against 10%, the worst slow and cold; range, overlap, start and tracking margin met |
 
-Elsewhere the worst figures were a tracking margin of 2.3% slow and cold, a quadrature skew of
-8.06 ps slow and cold with the drivers in the mismatch draw, a pump code error of 2.13% fast and hot
-at the low supply and a detector offset of 8.56 ps with the passives 1.2 times. The divider counted
-right at every crossing, and the release and the overlap flag held at every crossing.
+The detector and pump offset reads 9.81 ps slow and cold, within the project's 10 ps, but a deck
+with both quadrature paths on transistors at 2 ps reads 10.94 ps there, because the bench's source
+driven phases read up to 1.1 ps low; the case stays listed with its cause (doc/failures.md,
+charge_pump). With the passives 0.8 times at ss_hot it reads 3.37 ps, against 20.68 ps before the
+pump's dump buffer got its larger loads. Elsewhere the worst figures were a tracking margin of
+10.2% fast with the passives 1.2 times, a quadrature skew of 8.10 ps slow and cold with the
+drivers in the mismatch draw, a pump code error of 2.14% fast and hot at the low supply and a
+detector offset of 7.34 ps with the passives 1.2 times. The divider counted right at every
+crossing, and the release and the overlap flag held at every crossing.
 
 ## Not yet built
 
 The logic's OpenROAD flow is not built, so its setup, hold and route rows and the layout fault
-stand on signoff/pending. Only double-sampling mode has run on transistors, and the margins under
-doubled wire loads are not measured yet.
+stand on signoff/pending. Only double-sampling mode has run on transistors, the margins under
+doubled wire loads are not measured yet, and the static phase error has no 3 sigma figure from a
+seed sweep yet. Each stands on signoff/pending.

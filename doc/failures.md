@@ -151,6 +151,10 @@ ff_cold misses the 12 minutes with the machine loaded. There its pulse run takes
 
 The whole `.ci/run` of 3178280 took 103 minutes in CI: its spec stage ran 27 bench-corner jobs of about 518 CPU-minutes in 74 minutes, eight at a time in the order of the rows, and its faults stage ran the model bench again at three corners. Every bench was cut (the notes on each bench's time in this file), and the loop, model, detector_offset and osc benches run their independent decks side by side. In the whole run of 9026647 on a fresh clone the spec stage took 46.6 minutes, the faults stage 14.2 and the whole run 61 minutes (8 cores). The loop bench is the longest job at 41, 44 and 40 minutes at tt, ss_hot and ff_cold, because its settling run cannot take longer steps or a shorter span and its transistor runs need 2.5 ps, and its ff_cold run starts only when the first osc run ends, since the locked rows name osc first. Both of its runs must stay in one bench, because the locked rows lock, static_phase_error, power and model_match take their figures from both. The side-by-side decks do not lower the CPU time, and with eight jobs running the load reached 15 on 8 cores. The run misses the 45 minutes that we aim at and the specification's 30. With the logic, the whole run of 6fdfd84 took 66 minutes: the spec stage 39.6 (loop bench 32, 37 and 34 minutes, model bench 16, 17 and 19 with the logic's cold starts beside its noise runs, logic bench 2), and the faults stage 26.0, most of it the model bench again at three corners for the bandwidth fault.
 
+In the whole `.ci/run` of 31150b9 on a fresh clone, with every bench running one simulation at a time, the spec stage took 15.3 minutes, the faults stage 13.7 and the whole run 29.4 minutes on 8 cores, 132.9 bench-minutes in all (the table in doc/datasheet.md, "Sign-off run time"). The faults stage is the bandwidth fault's model bench at three corners (6.0 to 7.8 minutes each). The model bench (7.4 to 9.6 minutes a corner), quad_skew (4.4 to 4.8), detector_offset (2.5 to 3.1), osc at ff_cold (3.4) and loop at ff_cold (12.7) stay over their budgets a corner, so ci_time stays on signoff/pending.
+
+The first whole run of that work, on f98d6b2, stopped in pytest: two plant tests drove the fitted tt file at pump code 30, and the file written by `make fit` on the ring with its footer on vctrl holds the pulse gain at code 23 alone, which the model refuses more than four codes away; the rate-ratio test held a known answer to 1e-9 while the leakage moves vctrl in both runs. The tests now take the code from the file and hold the ratio to 1e-7.
+
 ### DAC-bit fault no longer caught with the supply in the trim
 
 The planted fault that drew bit 4 of the pump DAC (16 units) with half its fins was not caught in the whole run of 282a79e: with the trim taken from counts at shares of the actual supply, the codes moved to 33, 31, 31 at ss_hot and 29, 28, 29 at ff_cold, code 33 holds no bit 4, and the least bandwidth with the fault was 11.09, 10.58 and 11.26 MHz at tt, ss_hot and ff_cold against the 10 MHz limit (faults stage, model bench, schematic). A fault on one DAC bit moves with every change of the trimmed codes, which this one had already done once. The fault is now a copy slip on the x2 switch of pump 1's UP reference (its gate on vss, as on the dummy above it), which leaves x2 without effect: the model bench read an x2 ratio of 1.00 and a least bandwidth of 7.96 MHz at tt and 7.34 MHz at ss_hot, all in conventional mode (model bench with the patch, standalone), and 7.96, 7.34 and 8.15 MHz at tt, ss_hot and ff_cold in the faults stage of the whole run of 6fdfd84. A slip that halved the DAC unit reference in bias_gen was tried first and stopped the model bench's pump run, whose current at code 8 was still moving after its settle at ss_hot.
@@ -916,6 +920,10 @@ The supply_drift bench chooses the band for 3.2, 4.0 and 4.8 GHz with osc.chosen
 | ff_cold | 11, 7, 4 | 10.75% (3.2 GHz, -40 C) | 14, 9, 6 | -4.36% (4.8 GHz, 125 C) | -4.36 |
 
 The bands are listed for 3.2, 4.0 and 4.8 GHz, and every case is in supply.csv of the run folder. At a fixed share of VDD the ring runs about 20% slower at 0.665 V and 125 C than at 0.735 V and -40 C, and the band search calibrates once, so the row fails at ff_cold until the ring's drive no longer follows the supply. The calibration tables only choose the bands, so they take 40 steps a period, which reads the band ends up to 0.33% low against 80, and read the first period after the snapshot. The moved runs take 64 steps and leave the first period out, as the osc bench does. Against 40 steps and the first period, no room moved by more than 0.22 points. The bench took 1.70, 1.51 and 1.54 CPU minutes at tt, ss_hot and ff_cold with three to seven other runs on the machine.
+
+### Oscillator bottom deck too short at the fast crossings
+
+With the lvt footer on vctrl, band 0 at 0.35 VDD runs at 197 ps at ff_cold against the 182 ps of the ff guess, and slower still fast and hot at the low supply and with the passives 1.2 times, where the bottom deck ran out before its last edge and the osc bench stopped ("measure last_b00_l35 out of interval", make crossings on b7a79df). The bottom runs of the osc bench are now 1.4 times the guess, as the supply bench's are; osc at ff_cold took 3.1 minutes alone against 2.9, and every crossing ran (make crossings on f98d6b2).
 
 ### Band ramp at 8 ps steps
 
