@@ -848,10 +848,10 @@ def pulse_body(vdd, hold_v, code, x2, state, delays=PULSE_DELAYS, sense=False):
     return "\n".join(lines)
 
 
-def pulse_control(max_step, delays=PULSE_DELAYS):
-    lines = [f"tran 1p {pulse_stop(delays):.6e} 0 {max_step:.3e}"]
-    for index in range(len(delays)):
-        start, stop = pulse_window(index)
+def charge_control(max_step, stop_s, windows):
+    """tran to stop_s, then the hold source's charge and the vctrl and Cz readings of each window."""
+    lines = [f"tran 1p {stop_s:.6e} 0 {max_step:.3e}"]
+    for index, (start, stop) in enumerate(windows):
         span = f"from={start:.6e} to={stop:.6e}"
         lines += [f"meas tran charge{index} integ i(Vhold) {span}",
                   f"meas tran vctrl_mean{index} avg v(vctrl) {span}",
@@ -864,6 +864,10 @@ def pulse_control(max_step, delays=PULSE_DELAYS):
               'echo "filter_cz = $&filter_cz"',
               'echo "filter_cp = $&filter_cp"']
     return "\n".join(lines)
+
+
+def pulse_control(max_step, delays=PULSE_DELAYS):
+    return charge_control(max_step, pulse_stop(delays), [pulse_window(index) for index in range(len(delays))])
 
 
 def pulse_measure_names(delays=PULSE_DELAYS):

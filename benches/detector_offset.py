@@ -45,7 +45,7 @@ def slot_time(slot):
 
 
 def slot_delay(slot, delays=DELAYS):
-    """V delay of comparison slot; the lead comparisons take the first delay."""
+    """V delay of comparison slot; the leading comparisons take the first delay."""
     index = (slot - LEAD_SLOTS) // (SPACING + SLOTS)
     return delays[min(len(delays) - 1, max(0, index))]
 
@@ -109,21 +109,7 @@ def body(vdd, hold_v, state, delays=DELAYS):
 
 
 def control(max_step, delays=DELAYS):
-    lines = [f"tran 1p {stop_time(delays):.6e} 0 {max_step:.3e}"]
-    for index in range(len(delays)):
-        start, stop = window(index)
-        span = f"from={start:.6e} to={stop:.6e}"
-        lines += [f"meas tran charge{index} integ i(Vhold) {span}",
-                  f"meas tran vctrl_mean{index} avg v(vctrl) {span}",
-                  f"meas tran vctrl_start{index} find v(vctrl) at={start:.6e}",
-                  f"meas tran vctrl_stop{index} find v(vctrl) at={stop:.6e}",
-                  f"meas tran cz_start{index} find v(xfilter.cz) at={start:.6e}",
-                  f"meas tran cz_stop{index} find v(xfilter.cz) at={stop:.6e}"]
-    lines += ["let filter_cz = @c.xfilter.c1[capacitance]",
-              "let filter_cp = @c.xfilter.c2[capacitance]",
-              'echo "filter_cz = $&filter_cz"',
-              'echo "filter_cp = $&filter_cp"']
-    return "\n".join(lines)
+    return blocks.charge_control(max_step, stop_time(delays), [window(index) for index in range(len(delays))])
 
 
 def hold_charges(ctx, name, hold_v, state):
