@@ -9,9 +9,10 @@ CELLS = ["ref_buffer", "quad_divider", "feedback_divider", "pfd"]
 
 SEEDS = range(1, 31)
 FB_CLOCK = 3.2e9           # N = 8
-# Seeds can share a deck, but on this machine six seeds in one deck took 1.3
-# times as long per seed as six decks of one (tt, two runs side by side), and
-# three took 1.05 times, so each deck holds one seed.
+# Seeds can share a deck, but a batch takes the same time points as one seed,
+# every device still runs at each Newton iteration, and a run starts in about
+# 0.02 s. Three seeds in one deck took 33.2 s against 32.2 s for three decks of
+# one (ff_cold, alone), so each deck holds one seed.
 BATCH = 1
 
 # The supply ramp leaves one spurious edge on each phase near 0.15 ns. Over
@@ -28,8 +29,8 @@ STOP = 5.3e-9
 # The model bench's nominal deck of the same path keeps 2 ps steps. The seed
 # decks take 3 ps at the tt and ss processes, where every spacing of seed 1
 # stayed within 0.08 ps of a 2 ps run (tt and ss_hot, schematic). At ff_cold
-# 3 ps stops with a timestep too small on the reference buffer's regenerative
-# edge, and 2.5 ps moved the spacings by up to 0.27 ps against a 1 ps run, so
+# 3 ps and 2.7 ps stop with a timestep too small on ref_in during a reference
+# edge, and 2.5 ps moved the spacings by up to 0.30 ps against a 1 ps run, so
 # the fast process keeps 2 ps.
 MAX_STEP = 2e-12
 SEED_STEP = {"tt": 3e-12, "ss": 3e-12, "ff": 2e-12}

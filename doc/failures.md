@@ -583,6 +583,19 @@ What did not help:
 - reltol of 1e-2, with 7% fewer iterations and spacings moved by up to 0.03 ps, too little to be worth the looser solution.
 - Steps of 4 ps, which stalled at tt on ref_in and at ss_hot ran but moved the reference spacings by 0.2 ps.
 
+### Mismatch bench at 3.5 to 5 minutes a corner run alone
+
+Run alone with its own `--corner` (one ngspice at a time, schematic, fdbe222), the bench took 3.47 minutes of CPU at tt, 3.65 at ss_hot and 5.05 at ff_cold, with wall time within a second of CPU, and read 5.768, 6.770 and 5.001 ps, the figures of the sign-off run of fdbe222. Other users' runs kept the load average near 6 during the tt and ss_hot runs and between 1.5 and 6 during the ff_cold run. The 3-minute budget is missed at every corner, and the 2.2 minutes aimed at for ff_cold are out of reach of the deck.
+
+The time is device evaluation. The deck of seed 1 at ff_cold (5.3 ns at 2 ps) took 2873 time points, 7636 Newton iterations and 10.5 s, and 91% of it went into the matrix load of the 303 BSIM-CMG devices, about 1.3 ms an iteration. Parsing and loading the models took 0.02 s, and factor and solve 0.5 s, with KLU as with the default solver. We tried the levers below on that deck (quad_skew deck of seed 1, schematic, branch h19-skew), and none is in the bench:
+
+- Several seeds in one deck. Seeds 1 to 3 in one deck took 33.2 s against 32.2 s for their three decks (ff_cold), with the same 2873 points and 7721 iterations, and every spacing agreed within 0.002 ps. The step limit sets every point, every device runs at each iteration, and a run costs nothing to start, so a batch cannot win.
+- Longer steps at ff_cold. Steps of 3 ps stopped with "timestep too small" on ref_in at 2.5365 ns, during a reference edge, with the default tolerances, trtol=50, itl4=100 and KLU alike, and with gear at 1.2865 ns. Steps of 2.7 ps stopped at 5.0522 ns. Steps of 2.5 ps ran but moved the spacings by up to 0.30 ps against a 1 ps run, where 2 ps stays within 0.11 ps.
+- The step left to the truncation error under a 10 ps limit. It stopped on ref_in at 0.66 ns at tt and on the reference buffer's input stage at 0.105 ns at ff_cold, in the supply ramp, and at 0.135 ns at tt with gear or xmu=0.4.
+- reltol of 1e-2 saved 6.5% of the iterations and gear none.
+
+The window cannot shrink either. The first settled rising edges follow the reference edges at 1.25, 2.5, 3.75 and 5 ns (1.298, 2.548, 3.798 and 5.049 ns on the reference side of seed 1 at ff_cold), since the edges of the supply ramp near 0.15 ns are off, and the four spacings need one rising edge of every phase. A seed therefore needs about 2000 points at tt and ss_hot and 2650 at ff_cold at the steps that resolve its edges, and at about 1.3 ms an iteration 30 seeds of 303 devices cost about 5 minutes at ff_cold on this machine. The budget needs fewer devices a seed or models that take a longer step through the reference edges.
+
 ## feedback_divider
 
 ### Divide by 10 and 12 counted 8 and 10 at 11 GHz
