@@ -12,7 +12,7 @@ FB_CLOCK = 3.2e9           # N = 8
 # Seeds can share a deck, but a batch takes the same time points as one seed,
 # every device still runs at each Newton iteration, and a run starts in about
 # 0.02 s. Three seeds in one deck took 33.2 s against 32.2 s for three decks of
-# one (ff_cold, alone), so each deck holds one seed.
+# one (ff_cold, schematic, run alone), so each deck holds one seed.
 BATCH = 1
 
 # The supply ramp leaves one spurious edge on each phase near 0.15 ns. Over
