@@ -974,7 +974,7 @@ We also started the operating points of the four pump noise states from the firs
 
 ### Model bench still over 5 minutes a corner alone
 
-Run alone on this branch at fdbe222 with one ngspice at a time, the model bench took 6.1, 5.9 and 8.8 CPU minutes at tt, ss_hot and ff_cold (364, 357 and 528 s of user time, 367, 359 and 531 s of wall), with two to six runs of other benches on the machine. Its figures were those of the sign-off run of fdbe222 to their printed digits (model fitted to the schematic blocks, rj_ps an estimate):
+Run alone on this branch at fdbe222 with one ngspice at a time, the model bench took 6.1, 5.9 and 8.8 CPU minutes at tt, ss_hot and ff_cold (364, 357 and 528 s of user time, 367, 359 and 531 s of wall), with three to seven runs of other benches on the machine. Its figures were those of the sign-off run of fdbe222 to their printed digits (model fitted to the schematic blocks, rj_ps an estimate):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -1003,11 +1003,13 @@ The time went as follows (seconds, from the bench's own timers and the run folde
 
 At ff_cold the band search visits 14 of the 16 bands, and the pulse pair and its start-up take 214 s, so the bench would need to lose about half of its time to reach 4 minutes there.
 
-We tried a larger step on a copy of the ff_cold pulse deck (code 23, x2 off, hold 0.364 V). With a 4 ps limit it stopped with "timestep too small" on node ref_r at 3.53 ns, with gear at 4 ps at 2.28 ns, and with trap and xmu=0.3 at 1.01 ns, as in the note on pulse runs at ff_cold above. At 2.5 ps it ran in 89 s against 90 s at 2 ps, so the step at ff_cold is set by the edges rather than by the limit. It read a slope of 20.86 uA against 20.37 uA (2.4% higher) and a reset delay of 29.90 against 29.74 ps. The ff_cold pulse gain therefore moves by 2.4% between 2 and 2.5 ps, and it has not been compared with a finer step.
+We tried a larger step on a copy of the ff_cold pulse deck (code 23, x2 off, hold 0.364 V). With a 4 ps limit it stopped with "timestep too small" on node ref_r at 3.53 ns, with gear at 4 ps at 2.28 ns, and with trap and xmu=0.3 at 1.01 ns, as in the note on pulse runs at ff_cold above. At 2.5 ps it ran in 89 s against 90 s at 2 ps, so above 2 ps the step at ff_cold is set by the edges rather than by the limit. It read a slope of 20.86 uA against 20.37 uA (2.4% higher) and a reset delay of 29.90 against 29.74 ps. At 1.5 ps it took 130 s and read 20.35 uA and 29.63 ps, so the 2 ps slope is within 0.1% of a finer step, while 2.5 ps is too coarse by 2.4%. Each window's charge moved by up to 1.8% between 1.5 and 2 ps, and the slope holds because the error is common to the three windows.
 
 We also ran the band ramp over 8 guessed periods instead of 12 at ff_cold for bands 0, 8 and 15. Three bands took 14.5 s against about 20 s, but every band read 0.44 to 0.53% high at 0.35 VDD and its gain over 0.45 to 0.55 VDD moved by 0.7 to 1.2%, which goes straight into the bandwidth. For about 25 s of 530 this was not kept.
 
-Nothing was cut. The pulse plan, its lead and the start-up are shared with the loop bench, whose gain must stay equal to the model bench's, and the kicked ring run keeps its 32 kicks and 100 steps a period (the notes above). The model's conversion-mode rows take their own x2 pulse ratio (0.8606 against 0.8774 with x2 off at ff_cold), so the x2 run stays too. Reaching 5 minutes at ff_cold needs the ref_r convergence at 4 ps mended, or a shorter pulse lead adopted by both benches at once.
+Nothing was cut. The pulse plan, its lead and the start-up are shared with the loop bench, whose gain must stay equal to the model bench's, and the kicked ring run keeps its 32 kicks and 100 steps a period (the notes above). The conventional-mode rows take their own x2 pulse ratio (0.8606 against 0.8774 with x2 off at ff_cold), so the x2 run stays too. Reaching 5 minutes at ff_cold needs the ref_r convergence at 4 ps mended, or a shorter pulse lead adopted by both benches at once.
+
+With tests/faults/pump_x2_gate_slip.patch applied to a clone of this branch, the bench read an x2 ratio of 1.0001 and bw_min_mhz of 8.22 at tt (7.65 at the window edges) against the specification's 10 MHz, in 367 s of CPU (model bench, tt, schematic).
 
 ### Ring noise bias point four orders high with a coarser free run
 
