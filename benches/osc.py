@@ -240,12 +240,74 @@ def end_table(ctx, prefix="osc", slower=1.0, steps=STEPS_PER_PERIOD, skipped=SKI
 # last edge (make crossings, schematic). The bottom runs are stretched as the supply bench's are.
 BOTTOM_SLOWER = 1.4
 
+# SHORT RUNS
+# The sweep runs each deck first for the edges it is expected to need, and runs it again at the
+# lengths above when an edge falls past a run's end. Every point keeps its step, and a run's
+# length does not move its time points, so both give the same frequencies. From the snapshot the
+# first rising edge of ph0 came 0.93 to 1.23 periods in, and every read ended within 3.23 periods
+# (osc, tt and ff_cold, fdbe222, schematic).
+# The bottoms of bands 0 and 15 run at full length, and the bands between are run for the
+# straight line between them, which they followed within 0.6% (same runs).
+END_BANDS = (BANDS[0], BANDS[-1])
+# The tops ran 1.80 to 1.82 times their bottoms (same runs), so a top is run for 1.7 times.
+TOP_RUN_RISE = 1.7
+# A middle level is run for the straight line between its band's ends, without LEVEL_MARGIN.
+# Its last edge came at most 3.27 of those periods in (same runs).
+ENDED_EARLY = re.compile(r"out of interval|failed or missing", re.IGNORECASE)
+
+
+def short_first(name, short, full):
+    """short(), or full() where an edge of short() fell past the end of its run."""
+    try:
+        return short()
+    except ngspice.SimulationError as error:
+        if not ENDED_EARLY.search(str(error)):
+            raise
+        print(f"# {name}: an edge fell past the end of a short run, so the deck runs again at full length")
+        return full()
+
+
+def bottoms(ctx):
+    """Every band at the bottom of the control range."""
+    bottom = ENDS[0]
+    guesses = {(band, bottom): period_guess(ctx, band) for band in BANDS}
+    longest = {point: BOTTOM_SLOWER * guess for point, guess in guesses.items()}
+    shortest = {point: guess / GUESS_SPREAD for point, guess in guesses.items()}
+
+    def run(name, points, periods):
+        return frequencies(ctx, name, points, periods={point: periods[point] for point in points},
+                           shortest={point: shortest[point] for point in points})
+
+    ends = [(band, bottom) for band in END_BANDS]
+    table = run("osc_bottom_ends", ends, longest)
+    first, last = (1 / (table[point] * 1e9) for point in ends)
+    inner = [(band, bottom) for band in BANDS if band not in END_BANDS]
+    line = {(band, level): first + (last - first) * (band - END_BANDS[0]) / (END_BANDS[1] - END_BANDS[0])
+            for band, level in inner}
+    expected = {point: KNOWN_MARGIN * period for point, period in line.items()}
+    table.update(short_first("osc_bottom", lambda: run("osc_bottom", inner, expected),
+                             lambda: run("osc_bottom_full", inner, longest)))
+    return table
+
+
+def tops(ctx, table):
+    """Every band at the top of the control range, from its bottom in table."""
+    bottom, top = ENDS
+    periods = {(band, top): KNOWN_MARGIN / (table[band, bottom] * 1e9) for band in BANDS}
+    fastest = {(band, top): 1 / (TOP_RISE_MOST * table[band, bottom] * 1e9) for band in BANDS}
+
+    def run(name, rise):
+        return frequencies(ctx, name, list(periods), periods=periods, rise=rise, shortest=fastest)
+
+    return short_first("osc_top", lambda: run("osc_top", TOP_RUN_RISE), lambda: run("osc_top_full", TOP_RISE))
+
 
 def sweep(ctx):
     """Every band at both ends of the control range, and the bands that reach 3.2 to 4.8 GHz
     at every level."""
     bottom, top = ENDS
-    table = end_table(ctx, slower=BOTTOM_SLOWER)
+    table = bottoms(ctx)
+    table.update(tops(ctx, table))
     near = [band for band in BANDS if touches_target((table[band, bottom], table[band, top]))]
     expected = {}
     for band in near:
@@ -254,9 +316,14 @@ def sweep(ctx):
             frequency = table[band, bottom] + share * (table[band, top] - table[band, bottom])
             expected[band, level] = 1 / (frequency * 1e9)
     if expected:
-        table.update(frequencies(ctx, "osc_slope", list(expected),
-                                 periods={point: LEVEL_MARGIN * period for point, period in expected.items()},
-                                 shortest={point: period / LEVEL_MARGIN for point, period in expected.items()}))
+        shortest = {point: period / LEVEL_MARGIN for point, period in expected.items()}
+
+        def run(name, periods):
+            return frequencies(ctx, name, list(expected), periods=periods, shortest=shortest)
+
+        table.update(short_first(
+            "osc_slope", lambda: run("osc_slope", expected),
+            lambda: run("osc_slope_full", {point: LEVEL_MARGIN * period for point, period in expected.items()})))
     return table
 
 

@@ -483,3 +483,117 @@ def test_settling_run_length(monkeypatch):
     assert float(tran[0][1]) == pytest.approx(0.2e-9 / 1.1 / 80, rel=1e-3)
     assert "meas tran edge2_b15_l65 when v(ph0)=0.35 rise=2" in runs[0]
     assert "meas tran edge5_b15_l65 when v(ph0)=0.35 rise=5" in runs[0]
+
+
+# SHORT RUNS
+def edge_run(runs, frequency_of):
+    """ngspice.run stand-in whose ring at (band, level) runs at frequency_of(band, level) GHz, with
+    the first rising edge one period in; a run that ends before an edge reports it out of interval."""
+    def run(ctx, name, body, control):
+        runs.append((name, control))
+        log, stop, band = [], None, None
+        for line in control.splitlines():
+            words = line.split()
+            if line.startswith("alter vband"):
+                bit = int(words[1][5:])
+                band = (band or 0) & ~(1 << bit) | (int(float(words[2][3:]) > 0) << bit)
+            elif line.startswith("alter vcontrol"):
+                level = round(float(words[2][3:]) / Context.vdd, 2)
+            elif line.startswith("tran"):
+                stop = float(words[2])
+            elif line.startswith("meas"):
+                period = 1 / (frequency_of(band, level) * 1e9)
+                edge = int(words[-1].split("=")[1])
+                if edge * period > stop:
+                    raise ngspice.SimulationError(f"ngspice reported 'Error: measure  {words[2]}  (WHEN) : "
+                                                  f"out of interval' in {name}.log")
+                log.append(f"{words[2]} = {edge * period:.12e}")
+        return "\n".join(log) + "\n"
+    return run
+
+
+def tran_lines(control):
+    return [line.split() for line in control.splitlines() if line.startswith("tran")]
+
+
+def ring(band, level):
+    """GHz of a ring whose bottoms lie on a line over the band code and whose tops are 1.8 times them."""
+    bottom = 1 / (0.2 + 0.018 * band)
+    return bottom * (1 + 0.8 * (level - 0.35) / 0.3)
+
+
+def test_bottoms_run_the_end_bands_in_full_and_the_others_from_their_line(monkeypatch):
+    runs = []
+    monkeypatch.setattr(osc.ngspice, "run", edge_run(runs, ring))
+    table = osc.bottoms(Context())
+    assert [name for name, _ in runs] == ["osc_bottom_ends", "osc_bottom"]
+    assert all(table[band, 0.35] == pytest.approx(ring(band, 0.35)) for band in osc.BANDS)
+    ends, inner = (tran_lines(control) for _, control in runs)
+    assert float(ends[1][2]) == pytest.approx(3.4 * 1.4 * osc.period_guess(Context(), 15), rel=1e-3)
+    assert float(inner[6][2]) == pytest.approx(3.4 * 1.1 * (0.2 + 0.018 * 7) * 1e-9, rel=1e-3)
+    assert float(inner[6][1]) == pytest.approx(osc.period_guess(Context(), 7) / 1.3 / 80, rel=1e-3)
+
+
+def test_bottom_deck_runs_again_in_full_when_a_band_is_off_its_line(monkeypatch):
+    runs = []
+    monkeypatch.setattr(osc.ngspice, "run", edge_run(runs, lambda band, level: ring(band, level) / (1.25 if band == 7 else 1)))
+    table = osc.bottoms(Context())
+    assert [name for name, _ in runs] == ["osc_bottom_ends", "osc_bottom", "osc_bottom_full"]
+    assert table[7, 0.35] == pytest.approx(ring(7, 0.35) / 1.25)
+    assert float(tran_lines(runs[2][1])[6][2]) == pytest.approx(3.4 * 1.4 * osc.period_guess(Context(), 7), rel=1e-3)
+
+
+def test_tops_run_for_their_rise_and_again_for_the_least_rise(monkeypatch):
+    bottoms = {(band, 0.35): ring(band, 0.35) for band in osc.BANDS}
+    runs = []
+    monkeypatch.setattr(osc.ngspice, "run", edge_run(runs, ring))
+    table = osc.tops(Context(), bottoms)
+    assert [name for name, _ in runs] == ["osc_top"]
+    assert table[15, 0.65] == pytest.approx(ring(15, 0.65))
+    assert float(tran_lines(runs[0][1])[15][2]) == pytest.approx(3.4 * 1.1 / 1.7 / (bottoms[15, 0.35] * 1e9), rel=1e-3)
+
+    runs.clear()
+    monkeypatch.setattr(osc.ngspice, "run", edge_run(runs, lambda band, level: ring(band, level) / 1.4))
+    osc.tops(Context(), bottoms)
+    assert [name for name, _ in runs] == ["osc_top", "osc_top_full"]
+    assert float(tran_lines(runs[1][1])[15][2]) == pytest.approx(3.4 * 1.1 / 1.25 / (bottoms[15, 0.35] * 1e9), rel=1e-3)
+
+
+def test_slope_points_run_for_the_line_and_keep_their_step(monkeypatch):
+    runs = []
+    monkeypatch.setattr(osc.ngspice, "run", edge_run(runs, ring))
+    table = osc.sweep(Context())
+    assert [name for name, _ in runs] == ["osc_bottom_ends", "osc_bottom", "osc_top", "osc_slope"]
+    assert table[3, 0.5] == pytest.approx(ring(3, 0.5))
+    slope = tran_lines(runs[3][1])
+    period = 1 / (ring(3, 0.5) * 1e9)
+    first = [band for band in osc.BANDS if osc.touches_target((ring(band, 0.35), ring(band, 0.65)))][0]
+    index = 5 * (3 - first) + 2
+    assert float(slope[index][2]) == pytest.approx(3.4 * period, rel=1e-3)
+    assert float(slope[index][1]) == pytest.approx(period / 1.05 / 80, rel=1e-3)
+
+
+def test_slope_deck_runs_again_in_full_when_a_level_is_slow(monkeypatch):
+    runs = []
+    monkeypatch.setattr(osc.ngspice, "run", edge_run(runs, lambda band, level: ring(band, level) / (1.16 if level == 0.5 else 1)))
+    table = osc.sweep(Context())
+    assert [name for name, _ in runs][-2:] == ["osc_slope", "osc_slope_full"]
+    assert table[3, 0.5] == pytest.approx(ring(3, 0.5) / 1.16)
+
+
+def test_only_an_early_end_runs_a_deck_again():
+    calls = []
+
+    def failing():
+        calls.append("short")
+        raise ngspice.SimulationError("ngspice reported 'Error: no such vector' in osc_top.log")
+    with pytest.raises(ngspice.SimulationError, match="no such vector"):
+        osc.short_first("osc_top", failing, lambda: calls.append("full"))
+    assert calls == ["short"]
+
+
+def test_full_run_failure_stops_the_bench():
+    def ended():
+        raise ngspice.SimulationError("measure last_b03_l35 failed or missing")
+    with pytest.raises(ngspice.SimulationError, match="failed or missing"):
+        osc.short_first("osc_bottom", ended, ended)
