@@ -244,15 +244,15 @@ BOTTOM_SLOWER = 1.4
 # The sweep runs each deck first for the edges it is expected to need, and runs it again at the
 # lengths above when an edge falls past a run's end. Every point keeps its step, and a run's
 # length does not move its time points, so both give the same frequencies. From the snapshot the
-# first rising edge of ph0 came 0.93 to 1.23 periods in, and every read ended within 3.23 periods
-# (osc, tt and ff_cold, fdbe222, schematic).
+# first rising edge of ph0 came 0.93 to 1.32 periods in, and every read ended within 3.32 periods
+# (osc at tt, ss_hot and ff_cold, fdbe222, schematic).
 # The bottoms of bands 0 and 15 run at full length, and the bands between are run for the
-# straight line between them, which they followed within 0.6% (same runs).
+# straight line between them, which they followed within 0.8% (same runs).
 END_BANDS = (BANDS[0], BANDS[-1])
-# The tops ran 1.80 to 1.82 times their bottoms (same runs), so a top is run for 1.7 times.
+# The tops ran 1.74 to 1.82 times their bottoms (same runs), so a top is run for 1.7 times.
 TOP_RUN_RISE = 1.7
 # A middle level is run for the straight line between its band's ends, without LEVEL_MARGIN.
-# Its last edge came at most 3.27 of those periods in (same runs).
+# Its last edge came at most 3.31 of those periods in (same runs).
 ENDED_EARLY = re.compile(r"out of interval|failed or missing", re.IGNORECASE)
 
 
