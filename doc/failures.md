@@ -846,6 +846,14 @@ At tt and 0.5 VDD, with the new pump cell, this deck at 3 ps read -4.77 ps, with
 
 These are signoff sim runs of the bench alone on 3180f48 and later (one ngspice at a time, schematic), and the figures now include the dump buffer change (charge_pump). The start-up takes 20 s at tt and 67 s at ff_cold, where it keeps its 50 ps step, and each hold's run 50 to 70 s. The bench stays over the 2 minutes a corner that we aim at. Fewer windows or no pump 2 would cut it further and move the figure, and neither was taken.
 
+### Offset bench still over two minutes alone
+
+In the sign-off run of fdbe222 detector_offset took 2.5, 2.5 and 3.1 minutes at tt, ss_hot and ff_cold. Alone, one ngspice at a time, it took 2.89, 2.60 and 3.30 CPU minutes, the same in wall time. At ff_cold the start-up took 57 s and the three holds' runs 46, 53 and 40 s, and at tt 17 s and 45 to 60 s (detector_offset, fdbe222, schematic). Every run is 24 ns at the 3 ps limit, so the runs alone take more than the 2 minutes a corner that we aim at.
+
+A larger limit does not run. At ff_cold and 0.5 VDD the offset deck stopped with "timestep too small" on node r0 at 0.53 to 0.95 ns, the first R edges, with a 6, 10 and 20 ps limit and trtol=1, and with 10 ps alone (detector_offset deck of fdbe222, schematic).
+
+The start-up can be shorter at ff_cold. It gives each hold 200 ns, because a hold step at ss_hot takes as long as the first segment. With 120 ns segments at ff_cold it took 34 s against 57 s, every watched pump and bias node ended within 0.001 mV of the 200 ns state, and the offsets read +1.196, -2.997 and -2.235 ps at 0.35, 0.5 and 0.65 VDD against +1.196, -2.998 and -2.235 ps (detector_offset at ff_cold with the shared start-up's segments set to 120 ns for the run, fdbe222, schematic). The same start-up at a 100 ps step with 120 ns segments ran through in 20 to 22 s at ff_cold, with the holds in the bench's order and with 0.5 VDD first, and every watched node ended within 0.0023 mV of the 200 ns state at 50 ps, so the stop at 100 ps in the note above no longer occurs with the present pump cell (start-up runs of the bench at ff_cold with the step and segments set for the run, fdbe222, schematic). The segment length and the step belong to the start-up that the model and loop benches share, so neither was changed here. With both the bench would still take about 2.7 minutes at ff_cold. The three windows, their lead and spacing comparisons and the three holds were kept, since each of them moves the figure.
+
 ### Pump bench start-ups shared by its cases
 
 pump_match started each of its twelve cases with its own 100 ns transient, and those took nearly all of its time, since a DC sweep takes about a second. The start-up only has to bring each sweep into the right state, which the settled check confirms, so one transient a direction now steps through the six (code, x2) pairs, 100 ns for the first and 40 ns for each after it, and each sweep is set from the end of its own segment. A start-up that stepped from UP to DN as well stopped with "timestep too small" on node up0 at 101.4 ns at tt. With code 8 last, code 8 with x2 low missed the settled check by 2.2% at ss_hot after 40 ns and ran again alone, so code 8 now comes first. A case that misses the check still runs again over its own start-up. The bench then read 0.104% and 0.198% at tt, 0.605% and 1.534% at ss_hot and 0.039% and 0.069% at ff_cold with the old pump cell, within 0.001 points of the twelve start-ups' 0.104, 0.198, 0.605, 1.533, 0.039 and 0.069% (pump_match, schematic). With the new cell it read 0.104 and 0.198%, 0.607 and 1.533% and 0.039 and 0.069%, in 1.13, 0.74 and 0.76 minutes of CPU (1.14, 0.75 and 0.77 wall) at tt, ss_hot and ff_cold alone (signoff sim, schematic), where the twelve start-ups of e7b9b3e took 1.71 minutes at tt alone. At the slow and cold crossing code 8 with x2 low and DN on missed the check after the shared start-up and after its own 100 ns, and passed after 200 ns, as before. The bench read 0.045% and 0.119% there in 1.65 minutes, and 1.580% and 1.876% with the passives 0.8 times in 0.79 minutes (signoff sim, schematic). With the mirror slip of tests/faults/pump_mirror_slip.patch on a copy, the bench read a mismatch of 9.92% at tt (schematic).
@@ -924,6 +932,20 @@ The bands are listed for 3.2, 4.0 and 4.8 GHz, and every case is in supply.csv o
 ### Oscillator bottom deck too short at the fast crossings
 
 With the lvt footer on vctrl, band 0 at 0.35 VDD runs at 197 ps at ff_cold against the 182 ps of the ff guess, and slower still fast and hot at the low supply and with the passives 1.2 times, where the bottom deck ran out before its last edge and the osc bench stopped ("measure last_b00_l35 out of interval", make crossings on b7a79df). The bottom runs of the osc bench are now 1.4 times the guess, as the supply bench's are; osc at ff_cold took 3.1 minutes alone against 2.9, and every crossing ran (make crossings on f98d6b2).
+
+### Oscillator runs longer than their reads
+
+In the sign-off run of fdbe222, with eight benches at once, osc took 2.9, 2.6 and 3.4 minutes at tt, ss_hot and ff_cold, against the 3 minutes a corner that we aim at. Run alone it took 2.28, 1.73 and 2.65 CPU minutes, and at ff_cold the slope deck took 83 s, the bottoms 26 s and the tops 21 s. Most runs went on well past their last edge. From the snapshot the first rising edge of ph0 came 0.93 to 1.32 periods in, so every read ended within 3.32 periods, while the bottoms ran 4.4 to 5.4 of their periods (1.4 times the guess), the tops 5.2 to 5.4 (sized for a top 1.25 times its bottom, where the tops ran 1.74 to 1.82 times it) and the middle levels 3.5 to 3.6 (osc at the three corners, fdbe222, schematic).
+
+Each sweep deck now runs first for the edges it is expected to need. Bands 0 and 15 run at the bottom as before, the bands between are run for the straight line between those two periods (they lie within 0.8% of it) with the 1.1 margin, the tops for 1.7 times their bottoms, and the middle levels for the straight line between their band's ends without the 5% margin. A deck in which an edge falls past the end of a run runs again at the old lengths, so a slow crossing costs time and never a figure. Every point keeps its step, and a run's length does not move its time points, so the figures stay the same. tuning.csv and tracking.csv came out byte for byte the same as before at all three corners, and no deck ran twice. The middle levels keep the least margin, 2.7% at ss_hot.
+
+| Corner | CPU before (min) | CPU after (min) | Wall after (min) |
+|---|---|---|---|
+| tt | 2.28 | 1.88 | 1.89 |
+| ss_hot | 1.73 | 1.42 | 1.42 |
+| ff_cold | 2.65 | 2.39 | 2.39 |
+
+These are runs of the bench alone at one ngspice at a time, the before runs with a load near 1 and the after runs with three other engineers' runs on the machine (load 6 to 7 on 8 cores), which slows a time point. At ff_cold the slope deck is still 82 s of the 143 s. Sharing one run between the levels of a band, or fewer steps a period, would move the slope figure, and neither was tried.
 
 ### Band ramp at 8 ps steps
 
