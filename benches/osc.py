@@ -251,8 +251,6 @@ BOTTOM_SLOWER = 1.4
 END_BANDS = (BANDS[0], BANDS[-1])
 # The tops ran 1.74 to 1.82 times their bottoms (same runs), so a top is run for 1.7 times.
 TOP_RUN_RISE = 1.7
-# A middle level is run for the straight line between its band's ends, without LEVEL_MARGIN.
-# Its last edge came at most 3.31 of those periods in (same runs).
 ENDED_EARLY = re.compile(r"out of interval|failed or missing", re.IGNORECASE)
 
 
@@ -316,6 +314,8 @@ def sweep(ctx):
             frequency = table[band, bottom] + share * (table[band, top] - table[band, bottom])
             expected[band, level] = 1 / (frequency * 1e9)
     if expected:
+        # A middle level is run for the straight line between its band's ends, without
+        # LEVEL_MARGIN. Its last edge came at most 3.31 of those periods in (same runs).
         shortest = {point: period / LEVEL_MARGIN for point, period in expected.items()}
 
         def run(name, periods):
