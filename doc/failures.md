@@ -935,7 +935,7 @@ With the lvt footer on vctrl, band 0 at 0.35 VDD runs at 197 ps at ff_cold again
 
 ### Oscillator runs longer than their reads
 
-In the sign-off run of fdbe222, with eight benches at once, osc took 2.9, 2.6 and 3.4 minutes at tt, ss_hot and ff_cold, against the 3 minutes a corner that we aim at. Run alone it took 2.28, 1.73 and 2.65 CPU minutes, and at ff_cold the slope deck took 83 s, the bottoms 26 s and the tops 21 s. Most runs went on well past their last edge. From the snapshot the first rising edge of ph0 came 0.93 to 1.32 periods in, so every read ended within 3.32 periods, while the bottoms ran 4.4 to 5.4 of their periods (1.4 times the guess), the tops 5.2 to 5.4 (sized for a top 1.25 times its bottom, where the tops ran 1.74 to 1.82 times it) and the middle levels 3.5 to 3.6 (osc at the three corners, fdbe222, schematic).
+In the sign-off run of fdbe222, with eight benches at once, osc took 2.9, 2.6 and 3.4 minutes at tt, ss_hot and ff_cold, against the 3 minutes a corner that we aim at. Run alone it took 2.28, 1.73 and 2.65 CPU minutes, and at ff_cold the slope deck took 83 s, the bottoms 26 s and the tops 21 s. Most runs went on well past their last edge. From the snapshot the first rising edge of ph0 came 0.93 to 1.32 periods in, so every read ended within 3.32 periods, while the bottoms ran 4.4 to 5.4 of their periods (1.4 times the guess), the tops 5.2 to 5.5 (sized for a top 1.25 times its bottom, where the tops ran 1.74 to 1.82 times it) and the middle levels 3.5 to 3.65 (osc at the three corners, fdbe222, schematic).
 
 Each sweep deck now runs first for the edges it is expected to need. Bands 0 and 15 run at the bottom as before, the bands between are run for the straight line between those two periods (they lie within 0.8% of it) with the 1.1 margin, the tops for 1.7 times their bottoms, and the middle levels for the straight line between their band's ends without the 5% margin. A deck in which an edge falls past the end of a run runs again at the old lengths, so a slow crossing costs time and never a figure. Every point keeps its step, and a run's length does not move its time points, so the figures stay the same. tuning.csv and tracking.csv came out byte for byte the same as before at all three corners, and no deck ran twice. At ff_cold with 0.665 V and 125 C, where the bottom deck once ran out, the figures and tuning.csv were the same as before too, in 2.13 against 2.23 CPU minutes, with no deck run twice (osc with --vdd and --temp, schematic). The middle levels keep the least margin, 2.7% at ss_hot.
 
@@ -945,7 +945,7 @@ Each sweep deck now runs first for the edges it is expected to need. Bands 0 and
 | ss_hot | 1.73 | 1.42 | 1.42 |
 | ff_cold | 2.65 | 2.39 | 2.39 |
 
-These are runs of the bench alone at one ngspice at a time, the before runs with a load near 1 and the after runs with three other engineers' runs on the machine (load 6 to 7 on 8 cores), which slows a time point. At ff_cold the slope deck is still 82 s of the 143 s. Sharing one run between the levels of a band, or fewer steps a period, would move the slope figure, and neither was tried.
+These are runs of the bench alone at one ngspice at a time. Other runs shared the machine for all but the first (ff_cold before, at a load near 1), at loads up to 6 to 7 on 8 cores, which slows a time point. signoff sim of the bench at ff_cold gave the same rows in 2.51 CPU minutes. At ff_cold the slope deck is still 82 s of the 143 s. Sharing one run between the levels of a band, or fewer steps a period, would move the slope figure, and neither was tried.
 
 ### Band ramp at 8 ps steps
 
