@@ -945,7 +945,7 @@ Each sweep deck now runs first for the edges it is expected to need. Bands 0 and
 | ss_hot | 1.73 | 1.42 | 1.42 |
 | ff_cold | 2.65 | 2.39 | 2.39 |
 
-These are runs of the bench alone at one ngspice at a time. Other runs shared the machine for all but the first (ff_cold before, at a load near 1), at loads up to 6 to 7 on 8 cores, which slows a time point. signoff sim of the bench at ff_cold gave the same rows in 2.51 CPU minutes. At ff_cold the slope deck is still 82 s of the 143 s. Sharing one run between the levels of a band, or fewer steps a period, would move the slope figure, and neither was tried.
+These are runs of the bench alone at one ngspice at a time. Other runs shared the machine for all but the first (ff_cold before, at a load near 1), at loads up to 6 to 7 on 8 cores, which slows a time point. A second run at ff_cold took 2.54 CPU minutes at a load near 5 with the same figures, and signoff sim of the bench there gave the same rows in 2.51. The time points the run lengths allow fell by 10% at ff_cold (39751 against 44121), so the bench sits at the 2.4 minutes that keep it under 3 on a loaded machine only when the machine is quiet. At ff_cold the slope deck is still 82 s of the 143 s. Sharing one run between the levels of a band, or fewer steps a period, would move the slope figure, and neither was tried.
 
 ### Band ramp at 8 ps steps
 
