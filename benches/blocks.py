@@ -631,12 +631,15 @@ PULSE_MAX_STEP = {"ff": 2e-12, "tt": 4e-12, "ss": 4e-12}
 # (DN holds about 100 ns at ss_hot), the later ones from a code or x2 step. A step of the hold
 # takes as long as the first: rd_dn still moved by 0.33 mV over the last 40 ns of a 100 ns segment
 # after 0.5 to 0.65 VDD (detector_offset, ss_hot, schematic).
-PULSE_STARTUP_FIRST = 200e-9
+# At ff_cold 120 ns segments left every watched node within 0.001 mV of the 200 ns state, and the
+# offsets within 0.001 ps (detector_offset, schematic).
+PULSE_STARTUP_FIRST = {"ff": 120e-9, "tt": 200e-9, "ss": 200e-9}
 PULSE_STARTUP_NEXT = 100e-9
 PULSE_STARTUP_CHECK = 40e-9      # before the end of a segment, against its end
-# 200 ps left every pump node within 0.03 mV of a start-up at 50 ps (tt). At ff_cold the offset
-# bench's start-up stopped with "timestep too small" at 100 ps, so ff keeps 50 ps.
-PULSE_STARTUP_STEP = {"ff": 50e-12, "tt": 200e-12, "ss": 200e-12}
+# 200 ps left every pump node within 0.03 mV of a start-up at 50 ps (tt). At ff_cold 100 ps ran
+# through with the present pump cell and left the nodes within 0.0023 mV of 50 ps (detector_offset,
+# schematic); an earlier pump cell stopped there, so the fallback stays.
+PULSE_STARTUP_STEP = {"ff": 100e-12, "tt": 200e-12, "ss": 200e-12}
 # With the ss devices at -40 C the start-up stopped with "timestep too small" on node code0 at 8.6 ns
 # at 200 ps (detector_offset, slow and cold crossing, schematic), so a start-up that stops so runs
 # again at the fast corner's step.
@@ -731,16 +734,16 @@ def pulse_held_nodes(netlist, sense=False):
     return nodes
 
 
-def pulse_segment_ends(holds_v):
+def pulse_segment_ends(holds_v, first=PULSE_STARTUP_FIRST["tt"]):
     """End (s) of each start-up segment; a segment that moves the hold settles as long as the first."""
-    spans = [PULSE_STARTUP_FIRST if index == 0 or hold != holds_v[index - 1] else PULSE_STARTUP_NEXT
+    spans = [first if index == 0 or hold != holds_v[index - 1] else PULSE_STARTUP_NEXT
              for index, hold in enumerate(holds_v)]
     return np.cumsum(spans)
 
 
-def pulse_startup_body(vdd, holds_v, settings, sense=False):
+def pulse_startup_body(vdd, holds_v, settings, sense=False, first=PULSE_STARTUP_FIRST["tt"]):
     """The quiet blocks with the PFDs off, each setting's pins and hold (V) in its own segment."""
-    ends = pulse_segment_ends(holds_v)
+    ends = pulse_segment_ends(holds_v, first)
     lines = [".options method=gear",
              "Vsupply vdd 0 PWL(0 0 20n {vdd})",
              "Vpfd_en pfd_en 0 0"]
@@ -772,8 +775,8 @@ def pulse_probe(node, segment, at):
     return f"{at}{segment}_" + re.sub(r"\W", "_", node)
 
 
-def pulse_startup_control(nodes, holds_v, step):
-    ends = pulse_segment_ends(holds_v)
+def pulse_startup_control(nodes, holds_v, step, first=PULSE_STARTUP_FIRST["tt"]):
+    ends = pulse_segment_ends(holds_v, first)
     lines = [f"tran {step:.3e} {ends[-1]:.6e} 0 {step:.3e} uic"]
     for segment, end in enumerate(ends):
         for node in nodes:
@@ -994,15 +997,16 @@ def pulse_states(ctx, holds_v, settings, sense=False):
     if len(holds_v) != len(settings) or not settings:
         raise FitError(f"{len(holds_v)} holds against {len(settings)} pulse settings")
     nodes = pulse_held_nodes(ctx.netlist.read_text(), sense)
-    body = pulse_startup_body(ctx.vdd, holds_v, settings, sense)
+    first = PULSE_STARTUP_FIRST[ctx.corner["process"]]
+    body = pulse_startup_body(ctx.vdd, holds_v, settings, sense, first)
     step = PULSE_STARTUP_STEP[ctx.corner["process"]]
     try:
-        log = ngspice.run(ctx, "pulse_startup", body, pulse_startup_control(nodes, holds_v, step))
+        log = ngspice.run(ctx, "pulse_startup", body, pulse_startup_control(nodes, holds_v, step, first))
     except ngspice.SimulationError as error:
         if "timestep too small" not in str(error).lower() or step <= PULSE_STARTUP_FALLBACK:
             raise
         log = ngspice.run(ctx, "pulse_startup_fallback", body,
-                          pulse_startup_control(nodes, holds_v, PULSE_STARTUP_FALLBACK))
+                          pulse_startup_control(nodes, holds_v, PULSE_STARTUP_FALLBACK, first))
     names = [pulse_probe(node, segment, at) for segment in range(len(settings)) for node in nodes
              for at in ("end", "check")]
     return pulse_settled_states(ngspice.measures(log, names), nodes, len(settings))

@@ -48,9 +48,10 @@ GUESS_SPREAD = 1.3
 KNOWN_MARGIN = 1.1
 LEVEL_MARGIN = 1.05
 TEMPERATURE_MARGIN = 1.25
-# A band's top runs 1.53 to 1.59 times its bottom at every corner (osc, sign-off run of 3178280,
-# schematic). The top's run is sized for a top only 1.25 times its bottom, and a slower one fails
-# a measure. Its time step is sized for a top 1.6 times its bottom.
+# A band's top ran 1.53 to 1.59 times its bottom with the first footer (osc, sign-off run of 3178280,
+# schematic), and runs 1.74 to 1.82 times with the footer on vctrl (osc, fdbe222). The top's run is
+# sized for a top only 1.25 times its bottom, and a slower one fails a measure. Its time step is
+# sized for a top 1.6 times its bottom, so the fastest tops now get about 71 steps a period.
 TOP_RISE = 1.25
 TOP_RISE_MOST = 1.6
 # Every point gets at least 80 steps of its own period. A run of 14 periods moved by 0.04 to 0.06%

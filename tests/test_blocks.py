@@ -622,6 +622,15 @@ def test_pulse_start_up_segments_settle_longer_after_a_hold_step():
     assert "meas tran check1_pb0 find v(pb0) at=3.600000e-07" in control
 
 
+def test_pulse_start_up_at_ff_takes_its_own_first_segment():
+    first = blocks.PULSE_STARTUP_FIRST["ff"]
+    assert first < blocks.PULSE_STARTUP_FIRST["ss"]
+    assert list(blocks.pulse_segment_ends([0.35, 0.5, 0.5], first)) == pytest.approx(
+        [first, 2 * first, 2 * first + 100e-9])
+    control = blocks.pulse_startup_control(["pb0"], [0.35, 0.5], 100e-12, first)
+    assert control.startswith(f"tran 1.000e-10 {2 * first:.6e} ")
+
+
 def start_up_context(process):
     import pathlib
     import types
@@ -660,4 +669,4 @@ def test_pulse_start_up_stops_on_other_failures_and_at_the_fallback_step(monkeyp
     message = "Timestep too small"
     with pytest.raises(ngspice.SimulationError, match="too small"):
         blocks.pulse_states(start_up_context("ff"), [0.35], [(27, 0)])
-    assert calls == ["pulse_startup", "pulse_startup"]
+    assert calls == ["pulse_startup", "pulse_startup", "pulse_startup_fallback"]
