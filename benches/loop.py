@@ -104,6 +104,13 @@ SEEDED = (("Xrefbuf", "ref_buffer"), ("Xqref", "quad_divider"), ("Xqfb", "quad_d
           ("Xpfd0", "pfd"), ("Xpfd90", "pfd"), ("Xpfd180", "pfd"), ("Xpfd270", "pfd"),
           ("Xcp1", "charge_pump"), ("Xcp2", "charge_pump"), ("Xfbdiv", "feedback_divider"))
 BEHAVIOURAL = ("Xvco", "Xfbdiv")
+# With the PFDs off the pumps carry only their leakage into vctrl, which moved vctrl by under 1 uV
+# over the settling run's free-running part (sign-off run of fdbe222, every corner). The free-running
+# runs leave the pumps and their bias out, which takes 242 of 759 devices off the transistor deck.
+# The pump logic stays, so the PFD outputs keep their loads.
+FREE_LEFT_OUT = r"^(Xcp1|Xcp2|Xbias|Cw_pb\d)\s"
+FREE_LEFT_OUT_NODES = r"^xcore\.(xcp1\.|xcp2\.|xbias\.|pb\d$)"
+FREE_DROPPED = 7          # three instances and the wire loads of pb0 to pb3
 SPUR_OFFSETS = (200e6, 400e6, 800e6)
 MODEL_HOLD = 40e-9       # the model's settled window after a settling time of its own
 
@@ -453,6 +460,21 @@ def settling_core(netlist, seed=SEED):
     return with_seeded(text, netlist, seeded, seed) + "\n"
 
 
+def free_core(text):
+    """Core text of a loop run without the pumps and their bias, for its free-running part."""
+    kept, dropped = [], []
+    for line in text.splitlines():
+        (dropped if re.match(FREE_LEFT_OUT, line) else kept).append(line)
+    if len(dropped) != FREE_DROPPED:
+        raise ngspice.SimulationError(f"the free-running core drops {len(dropped)} lines, not {FREE_DROPPED}")
+    return "\n".join(kept) + "\n"
+
+
+def free_state(state):
+    """Start state without the nodes of the cells that free_core leaves out."""
+    return {node: value for node, value in state.items() if not re.match(FREE_LEFT_OUT_NODES, node)}
+
+
 def seeded_core(netlist, seed=SEED):
     """hueds_core with every seeded cell replaced by its copy with the mismatch draw."""
     text = core_text()
@@ -706,7 +728,8 @@ def settling_start(params, code, vctrl, excursion=START_ERROR):
 
 def run_loop(ctx, name, band, code, vctrl, state, target, stop, fitted=None, seeded=None):
     """Free-running run to read the release phase, then the run from the stepped reference to stop (s)."""
-    pre = loop_body(ctx, band, code, vctrl, state, 0.0, None, PRE_STOP, fitted, seeded)
+    pre = loop_body(ctx, band, code, vctrl, free_state(state), 0.0, None, PRE_STOP,
+                    fitted and free_core(fitted), seeded and free_core(seeded))
     max_step = SETTLE_MAX_STEP[ctx.corner["process"]] if fitted else TRANSISTOR_MAX_STEP
     ngspice.run(ctx, f"{name}_free", pre, loop_control(PRE_STOP, max_step, f"{name}_free.dat"))
     data = measure.load_wrdata(ctx.workdir / f"{name}_free.dat")

@@ -109,6 +109,30 @@ def test_settling_core_swaps_ring_and_divider_and_drops_the_buffer():
     assert re.search(r"^Xcp1 .* vctrl vdd vss charge_pump_cp1_seed1$", text, re.MULTILINE)
 
 
+def test_free_core_leaves_out_the_pumps_and_their_bias_alone():
+    for text in (loop.seeded_core(cells()), loop.settling_core(cells())):
+        free = loop.free_core(text)
+        assert not re.search(r"^(Xcp1|Xcp2|Xbias|Cw_pb\d) ", free, re.MULTILINE)
+        for kept in ("Xlogic", "Xfilter", "Xvco", "Xqfb", "Xpfd270", "Cw_vctrl", "Cw_up1"):
+            assert re.search(rf"^{kept} ", free, re.MULTILINE)
+        assert len(free.splitlines()) == len(text.splitlines()) - 7
+
+
+def test_free_core_refuses_a_core_without_its_pumps():
+    free = loop.free_core(loop.seeded_core(cells()))
+    with pytest.raises(Exception, match="drops 0 lines"):
+        loop.free_core(free)
+    with pytest.raises(Exception, match="drops 8 lines"):
+        loop.free_core(loop.seeded_core(cells()) + "Xcp1 a b charge_pump\n")
+
+
+def test_free_state_drops_only_the_nodes_left_out():
+    state = {"vctrl": 0.35, "xcore.xfilter.cz": 0.35, "xcore.xcp1.nm3#d": 0.1, "xcore.xcp2.x": 0.2,
+             "xcore.xbias.n1": 0.3, "xcore.pb2": 0.4, "xcore.pb20": 0.5, "xcore.xcp10.y": 0.6, "xcore.up1": 0.0}
+    assert loop.free_state(state) == {"vctrl": 0.35, "xcore.xfilter.cz": 0.35, "xcore.pb20": 0.5,
+                                      "xcore.xcp10.y": 0.6, "xcore.up1": 0.0}
+
+
 def test_fitted_blocks_carry_the_table_and_the_ratio():
     text = loop.fitted_blocks([0.3, 0.4], [4.5e9, 5.1e9], 0.7, n=10)
     assert "pwl(v(vctrl), 0.300000, 4.500000e+09, 0.400000, 5.100000e+09)" in text
