@@ -147,6 +147,42 @@ We hold the static phase error to 0.5 ps, the spur to 3 dB and the model error t
 
 ff_cold misses the 12 minutes with the machine loaded. There its pulse run takes 2.2 minutes at 2 ps, since it must read the model bench's own gain windows, the ten transistor cycles with their free-running part take 4.9, and the settling run takes 4.7 for 112 ns at 3 ps, the step limit that the ff_cold settling deck needs. The bench has not been run with the machine idle.
 
+### Loop bench over 12 minutes at ff_cold run alone
+
+Run alone with its decks in sequence, the loop bench of fdbe222 took 12.6 CPU-minutes at ff_cold (755 s user, 758 s wall, schematic, machine shared with other runs at a load of about 6), with the same figures as the sign-off run of fdbe222 to the last printed digit. Its decks took: settling 240 s, transistor 213 s, pulse_code23_x20 97 s, transistor_free 67 s, settling_free 23 s, pulse_startup 20 s, ring search, secants and table 34 s, the two operating points 30 s, the pump runs 25 s.
+
+The two free-running runs now leave out both pumps and the bias generator (242 of the transistor deck's 759 devices). With the PFDs off the pumps carry only their leakage into vctrl, which moved vctrl by under 1 uV over the settling run's free-running part at every corner (sign-off run of fdbe222). The pump logic stays, so the PFD outputs keep their loads, and so does the filter, so vctrl keeps its own capacitance and the ring's kickback onto it. At ff_cold transistor_free went from 67 to 40 s and settling_free from 23 to 11 s. The transistor run's free-running error moved by 0.008 ps, its ring frequency by 1 ppm and the eight quadrature spacings by at most 0.002 ps (loop bench, ff_cold, schematic, this branch against fdbe222, both run alone).
+
+Three other cuts were tried and not kept:
+- A 4 ps step limit on the ff_cold settling deck of this branch stopped with "timestep too small" at 8.16 ns, so ff_cold keeps 3 ps.
+- The ring's operating point read earlier than 150 ns moves the feedback divider's leakage-held nodes by 45, 32, 20 and 8 mV at 30, 40, 60 and 100 ns (ff_cold), so the run keeps its 150 ns.
+- The comparison reads the ring frequency from three divided-clock edges after 3 ns, and the third falls at 9.39 ns in the settling run's free-running part at every corner, so the free-running runs keep their 10.5 ns.
+
+The settling run's span, its 40 ns hold, its start and the settled check, and the ten transistor cycles at 2.5 ps are unchanged. Both loop runs hold their step limits at nearly every point, so they set the bench's time: 222 s and 198 s of the 689 s at ff_cold. The pulse runs of the pump and detector characterisation take another 125 s there.
+
+We hold every figure to 0.1% of its fdbe222 value, and the model comparisons to 0.05 points. The largest move was the settling comparison at tt, from 3.57 to 3.53%. The figures held (loop bench, schematic, sign-off run of fdbe222 against this branch run alone):
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Locked, drift over the hold | 1 and 1, 0.065 and 0.066 ps | 1 and 1, 0.076 and 0.076 ps | 1 and 1, 0.016 and 0.016 ps |
+| Static phase error | 7.79 and 7.79 ps | 12.50 and 12.50 ps | 7.76 and 7.76 ps |
+| Largest spur | -66.69 and -66.69 dBc | -61.55 and -61.55 dBc | -56.41 and -56.41 dBc |
+| Power | 1.23 and 1.23 mW | | |
+| Model error | 4.13 and 4.12% | 6.48 and 6.48% | 5.08 and 5.08% |
+| Transistor correction against the pulse gain | 0.946 and 0.946 | 0.992 and 0.992 | 0.969 and 0.969 |
+| Transistor run's free-running error | 253.664 and 253.661 ps | 328.885 and 328.882 ps | 245.598 and 245.590 ps |
+
+In every settling run of this branch the 10 ns means of the phase error over the hold and the response CSV match those of fdbe222 to 0.01 ps (at ff_cold 7.735, 7.758, 7.779 and 7.784 ps over a 7.764 ps hold mean, and Cz moves by -0.003 mV over the hold).
+
+| CPU-minutes a corner, run alone | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| fdbe222 | | | 12.6 (12.6 wall) |
+| This branch | 9.9 (9.9 wall) | 9.4 (9.4 wall) | 11.4 (11.5 wall) |
+
+fdbe222 was run alone at ff_cold only. In its sign-off run, eight benches at once, it took 10.9, 11.2 and 12.7 minutes. The runs of this branch shared the machine with other runs at a load of 5 to 7.
+
+The bench misses the 10 minutes that we aim at for ff_cold run alone. The rest of the cut has to come from the pulse runs, or from a settling or transistor run that takes longer steps without stalling.
+
 ### Whole sign-off run over its time
 
 The whole `.ci/run` of 3178280 took 103 minutes in CI: its spec stage ran 27 bench-corner jobs of about 518 CPU-minutes in 74 minutes, eight at a time in the order of the rows, and its faults stage ran the model bench again at three corners. Every bench was cut (the notes on each bench's time in this file), and the loop, model, detector_offset and osc benches run their independent decks side by side. In the whole run of 9026647 on a fresh clone the spec stage took 46.6 minutes, the faults stage 14.2 and the whole run 61 minutes (8 cores). The loop bench is the longest job at 41, 44 and 40 minutes at tt, ss_hot and ff_cold, because its settling run cannot take longer steps or a shorter span and its transistor runs need 2.5 ps, and its ff_cold run starts only when the first osc run ends, since the locked rows name osc first. Both of its runs must stay in one bench, because the locked rows lock, static_phase_error, power and model_match take their figures from both. The side-by-side decks do not lower the CPU time, and with eight jobs running the load reached 15 on 8 cores. The run misses the 45 minutes that we aim at and the specification's 30. With the logic, the whole run of 6fdfd84 took 66 minutes: the spec stage 39.6 (loop bench 32, 37 and 34 minutes, model bench 16, 17 and 19 with the logic's cold starts beside its noise runs, logic bench 2), and the faults stage 26.0, most of it the model bench again at three corners for the bandwidth fault.
