@@ -153,8 +153,9 @@ Run alone with its decks in sequence, the loop bench of fdbe222 took 12.6 CPU-mi
 
 The two free-running runs now leave out both pumps and the bias generator (242 of the transistor deck's 759 devices). With the PFDs off the pumps carry only their leakage into vctrl, which moved vctrl by under 1 uV over the settling run's free-running part at every corner (sign-off run of fdbe222). The pump logic stays, so the PFD outputs keep their loads, and so does the filter, so vctrl keeps its own capacitance and the ring's kickback onto it. At ff_cold transistor_free went from 67 to 40 s and settling_free from 23 to 11 s. The transistor run's free-running error moved by 0.008 ps, its ring frequency by 1 ppm and the eight quadrature spacings by at most 0.002 ps (loop bench, ff_cold, schematic, this branch against fdbe222, both run alone).
 
-Three other cuts were tried and not kept:
+Four other cuts were tried and not kept:
 - A 4 ps step limit on the ff_cold settling deck of this branch stopped with "timestep too small" at 8.16 ns, so ff_cold keeps 3 ps.
+- A 3 ps step limit on the ff_cold transistor deck of this branch stopped with "timestep too small" on node ref_in at 1.28 ns, on the first reference edge, so the transistor runs keep 2.5 ps.
 - The ring's operating point read earlier than 150 ns moves the feedback divider's leakage-held nodes by 45, 32, 20 and 8 mV at 30, 40, 60 and 100 ns (ff_cold), so the run keeps its 150 ns.
 - The comparison reads the ring frequency from three divided-clock edges after 3 ns, and the third falls at 9.39 ns in the settling run's free-running part at every corner, so the free-running runs keep their 10.5 ns.
 
