@@ -3,7 +3,7 @@ CORNER ?= tt
 MODE ?= ds
 N ?= 12
 
-.PHONY: all test signoff check transistor-loop osc supply-drift model fit logic model-loop noise tables plots dev-loop crossings bench-times clean
+.PHONY: all test signoff check transistor-loop osc supply-drift model fit logic model-loop noise tables plots dev-loop crossings wires wires-table bench-times clean
 
 all: test
 
@@ -67,6 +67,15 @@ dev-loop:
 # shortest benches at the crossings, outside CI; a part: make crossings BENCHES=release CROSSINGS=slow_cold
 crossings:
 	$(PYTHON) -m benches.crossings $(if $(BENCHES),--benches $(BENCHES)) $(if $(CROSSINGS),--crossings $(CROSSINGS))
+
+# every corner bench at 1x and 2x wire loads, outside CI, and the margins table in the datasheet;
+# a part: make wires LOADS=2x; the table alone from build/wires: make wires-table
+JOBS ?= 2
+wires:
+	$(PYTHON) -m benches.margins --jobs $(JOBS) $(if $(LOADS),--loads $(LOADS))
+
+wires-table:
+	$(PYTHON) -m benches.margins --table-only
 
 # each bench's minutes in the last whole sign-off run, into the datasheet; RUN names the run
 RUN ?= the last whole sign-off run

@@ -1,0 +1,110 @@
+import pytest
+
+from benches import margins
+
+TABLES = [{"bench": [{"name": "osc"}, {"name": "quad_skew"}, {"name": "logic", "no_corners": "RTL"}],
+           "spec": [
+               {"name": "range_high", "figure": "osc.f_high_ghz", "min": 4.8, "unit": "GHz"},
+               {"name": "quad_skew", "figure": "quad_skew.skew_3sigma_ps", "max": 10, "unit": "ps"},
+               {"name": "power", "figure": "osc.power_mw", "max": 20, "corners": ["tt"]},
+               {"name": "logic_bench", "figure": "logic.failures", "max": 0},
+           ]}]
+BENCHES = ["osc", "quad_skew"]
+
+
+def cells(text, row, corner):
+    found = [line for line in text.splitlines() if line.startswith(f"| {row} | ") and f"| {corner} |" in line]
+    assert len(found) == 1, text
+    return [cell.strip() for cell in found[0].strip("|").split("|")]
+
+
+def write_values(folder, lines):
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(
+        f"{row},{corner},{value},,schematic\n" for row, corner, value in lines))
+
+
+def test_benches_without_corners_are_left_out():
+    assert margins.corner_benches(TABLES[0]) == BENCHES
+
+
+def test_no_corner_bench_fails():
+    with pytest.raises(ValueError):
+        margins.corner_benches({"bench": [{"name": "logic", "no_corners": "RTL"}]})
+
+
+def test_moved_is_doubled_less_base():
+    assert margins.moved_text(5.0, 5.5) == "+0.5 (+10.0%)"
+    assert margins.moved_text(5.5, 5.0) == "-0.5 (-9.1%)"
+    assert margins.moved_text(0.0, 1.0) == "+1"
+    assert margins.moved_text(None, 1.0) == ""
+
+
+def test_a_row_that_falls_under_its_limit_at_2x_is_a_miss():
+    rows = margins.table_rows(BENCHES, TABLES)
+    base = {("range_high", "tt"): "5.0", ("range_high", "ss_hot"): "5.83", ("quad_skew", "ss_hot"): "6.81"}
+    doubled = {("range_high", "tt"): "4.9", ("range_high", "ss_hot"): "4.7", ("quad_skew", "ss_hot"): "7.63"}
+    text = margins.table_text(rows, base, doubled, "run one", "run two")
+    assert cells(text, "range_high", "tt")[-1] == "met"
+    assert cells(text, "range_high", "ss_hot")[-1] == "MISS"
+    assert cells(text, "range_high", "ss_hot")[-2] == "-1.13 (-19.4%)"
+    assert cells(text, "quad_skew", "ss_hot")[-1] == "met"
+    assert cells(text, "quad_skew", "ss_hot")[-2] == "+0.82 (+12.0%)"
+
+
+def test_a_max_row_over_its_limit_at_2x_is_a_miss():
+    rows = margins.table_rows(BENCHES, TABLES)
+    text = margins.table_text(rows, {("quad_skew", "tt"): "9.5"}, {("quad_skew", "tt"): "10.5"}, "a", "b")
+    assert cells(text, "quad_skew", "tt")[-1] == "MISS"
+
+
+def test_missing_or_garbled_figure_is_missing_not_met():
+    rows = margins.table_rows(BENCHES, TABLES)
+    text = margins.table_text(rows, {("quad_skew", "tt"): "6"}, {("quad_skew", "tt"): "nan"}, "a", "b")
+    assert cells(text, "quad_skew", "tt")[-1] == "missing"
+    assert cells(text, "quad_skew", "ff_cold")[-1] == "missing"
+    assert cells(text, "quad_skew", "ff_cold")[3] == "missing"
+
+
+def test_rows_keep_their_own_corners():
+    rows = margins.table_rows(BENCHES, TABLES)
+    text = margins.table_text(rows, {}, {}, "a", "b")
+    assert sum(line.startswith("| power |") for line in text.splitlines()) == 1
+    assert "logic_bench" not in text
+
+
+def test_both_runs_are_named():
+    text = margins.table_text([], {}, {}, "signoff sim on abc at 1x", "signoff sim on abc at 2x")
+    assert "1x: signoff sim on abc at 1x." in text and "2x: signoff sim on abc at 2x." in text
+
+
+def test_values_file_is_read(tmp_path):
+    write_values(tmp_path, [("quad_skew", "tt", "5.77"), ("quad_skew", "ss_hot", "6.77")])
+    assert margins.read_values(tmp_path) == {("quad_skew", "tt"): "5.77", ("quad_skew", "ss_hot"): "6.77"}
+
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(ValueError):
+        margins.read_values(tmp_path)
+
+
+def test_garbled_values_file_fails(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text("this is not,a values file\n1,2\n")
+    with pytest.raises(ValueError):
+        margins.read_values(tmp_path)
+
+
+def test_unnamed_run_fails(tmp_path):
+    with pytest.raises(ValueError):
+        margins.read_run(tmp_path)
+    (tmp_path / margins.RUN_NOTE).write_text("\n")
+    with pytest.raises(ValueError):
+        margins.read_run(tmp_path)
+
+
+def test_block_replaced_between_marks():
+    text = f"head\n{margins.BEGIN_MARK}\nold\n{margins.END_MARK}\ntail\n"
+    assert margins.replace_block(text, "new") == "head\nnew\ntail\n"
+    with pytest.raises(ValueError):
+        margins.replace_block("no marks", "new")
