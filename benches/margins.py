@@ -42,7 +42,8 @@ def table_rows(benches, tables):
 def read_values(folder):
     """{(row, corner): value text} from the spec/values.csv of one signoff sim folder.
 
-    A folder without the file, or a file without its columns, raises ValueError."""
+    A folder without the file, a file without its columns, or a row twice at one corner raises
+    ValueError."""
     path = pathlib.Path(folder) / "spec" / "values.csv"
     if not path.is_file():
         raise ValueError(f"no {path}")
@@ -52,7 +53,14 @@ def read_values(folder):
         if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise ValueError(f"{path}: not a signoff values file")
         for line in reader:
-            values[line["row"], line["where"]] = line["value"]
+            # a run with --at names its settings after the corner ("tt wire_cap=3e-16")
+            where = line["where"].split()
+            if not where:
+                raise ValueError(f"{path}: row {line['row']} has no corner")
+            key = (line["row"], where[0])
+            if key in values:
+                raise ValueError(f"{path}: row {line['row']} twice at {where[0]}")
+            values[key] = line["value"]
     return values
 
 

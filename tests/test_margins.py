@@ -83,6 +83,17 @@ def test_values_file_is_read(tmp_path):
     assert margins.read_values(tmp_path) == {("quad_skew", "tt"): "5.77", ("quad_skew", "ss_hot"): "6.77"}
 
 
+def test_corner_is_read_before_the_settings(tmp_path):
+    write_values(tmp_path, [("quad_skew", "tt wire_cap=3e-16", "6.1"), ("quad_skew", "ff_cold wire_cap=3e-16", "5.4")])
+    assert margins.read_values(tmp_path) == {("quad_skew", "tt"): "6.1", ("quad_skew", "ff_cold"): "5.4"}
+
+
+def test_row_twice_at_a_corner_fails(tmp_path):
+    write_values(tmp_path, [("quad_skew", "tt", "6.1"), ("quad_skew", "tt wire_cap=3e-16", "5.4")])
+    with pytest.raises(ValueError):
+        margins.read_values(tmp_path)
+
+
 def test_missing_values_file_fails(tmp_path):
     with pytest.raises(ValueError):
         margins.read_values(tmp_path)
