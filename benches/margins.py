@@ -83,12 +83,16 @@ def number(text):
     return value if math.isfinite(value) else None
 
 
-def moved_text(base, doubled):
-    """2x less 1x, and its share of the 1x figure where that is not zero."""
+# a share of the 1x figure means something only for a figure on a scale from zero
+SCALED_UNITS = ("ps", "ns", "us", "GHz", "MHz", "mW")
+
+
+def moved_text(base, doubled, unit=""):
+    """2x less 1x, with its share of the 1x figure for a figure on a scale from zero."""
     if base is None or doubled is None:
         return ""
     change = doubled - base
-    if base == 0:
+    if base == 0 or unit not in SCALED_UNITS:
         return f"{change:+.4g}"
     return f"{change:+.4g} ({100 * change / abs(base):+.1f}%)"
 
@@ -108,7 +112,7 @@ def margin_lines(rows, base, doubled, corners=CORNERS):
             shown_first = first if number(first) is not None else "missing"
             shown_second = second if number(second) is not None else "missing"
             lines.append(f"| {row['name']} | {crossings.limit_text(row)} | {corner} | {shown_first} | "
-                         f"{shown_second} | {moved_text(number(first), number(second))} | {result} |")
+                         f"{shown_second} | {moved_text(number(first), number(second), row.get("unit", ""))} | {result} |")
     return lines, counts
 
 
@@ -117,8 +121,9 @@ def table_text(rows, base, doubled, base_run, doubled_run, corners=CORNERS):
     block = [BEGIN_MARK, "",
              f"1x: {base_run}.", f"2x: {doubled_run}.", "",
              "Every figure comes from the schematic, and the model bench's rows from the model fitted to it at "
-             "the same load. Moved is the 2x figure less the 1x figure, and the result judges the 2x figure "
-             "against the row's limit.", "",
+             "the same load. Moved is the 2x figure less the 1x figure, in the row's unit, with its share of "
+             "the 1x figure where the unit is a scale from zero. The result judges the 2x figure against the "
+             "row's limit.", "",
              "| Row | Limit | Corner | 1x | 2x | Moved | Result at 2x |",
              "|---|---|---|---|---|---|---|", *lines, "",
              "| Result at 2x | Count |", "|---|---|",

@@ -34,10 +34,15 @@ def test_no_corner_bench_fails():
 
 
 def test_moved_is_doubled_less_base():
-    assert margins.moved_text(5.0, 5.5) == "+0.5 (+10.0%)"
-    assert margins.moved_text(5.5, 5.0) == "-0.5 (-9.1%)"
-    assert margins.moved_text(0.0, 1.0) == "+1"
-    assert margins.moved_text(None, 1.0) == ""
+    assert margins.moved_text(5.0, 5.5, "ps") == "+0.5 (+10.0%)"
+    assert margins.moved_text(5.5, 5.0, "ps") == "-0.5 (-9.1%)"
+    assert margins.moved_text(0.0, 1.0, "ps") == "+1"
+    assert margins.moved_text(None, 1.0, "ps") == ""
+
+
+def test_no_share_for_decibels_or_percent():
+    assert margins.moved_text(-66.7, -58.9, "dBc") == "+7.8"
+    assert margins.moved_text(4.1, 7.5, "%") == "+3.4"
 
 
 def test_a_row_that_falls_under_its_limit_at_2x_is_a_miss():
