@@ -112,7 +112,7 @@ def margin_lines(rows, base, doubled, corners=CORNERS):
             shown_first = first if number(first) is not None else "missing"
             shown_second = second if number(second) is not None else "missing"
             lines.append(f"| {row['name']} | {crossings.limit_text(row)} | {corner} | {shown_first} | "
-                         f"{shown_second} | {moved_text(number(first), number(second), row.get("unit", ""))} | {result} |")
+                         f"{shown_second} | {moved_text(number(first), number(second), row.get('unit', ''))} | {result} |")
     return lines, counts
 
 
