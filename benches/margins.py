@@ -116,10 +116,13 @@ def margin_lines(rows, base, doubled, corners=CORNERS):
     return lines, counts
 
 
-def table_text(rows, base, doubled, base_run, doubled_run, corners=CORNERS):
+def table_text(rows, base, doubled, runs, corners=CORNERS):
+    """The margins block; runs maps each bench to the names of its (1x, 2x) runs, None where not run."""
     lines, counts = margin_lines(rows, base, doubled, corners)
+    run_lines = [f"| {bench} | {first or 'not run'} | {second or 'not run'} |"
+                 for bench, (first, second) in runs.items()]
     block = [BEGIN_MARK, "",
-             f"1x: {base_run}.", f"2x: {doubled_run}.", "",
+             "| Bench | Run at 1x | Run at 2x |", "|---|---|---|", *run_lines, "",
              "Every figure comes from the schematic, and the model bench's rows from the model fitted to it at "
              "the same load. Moved is the 2x figure less the 1x figure, in the row's unit, with its share of "
              "the 1x figure where the unit is a scale from zero. The result judges the 2x figure against the "
@@ -129,6 +132,19 @@ def table_text(rows, base, doubled, base_run, doubled_run, corners=CORNERS):
              "| Result at 2x | Count |", "|---|---|",
              *[f"| {key} | {value} |" for key, value in counts.items()], "", END_MARK]
     return "\n".join(block)
+
+
+def read_load(load, benches, out=OUT):
+    """Figures and run names of every bench run so far at one load; a bench not run has no entry."""
+    values, runs = {}, {}
+    for bench in benches:
+        folder = pathlib.Path(out) / load / bench
+        if not folder.is_dir():
+            continue
+        runs[bench] = read_run(folder)
+        found = read_values(folder)
+        values.update(found)
+    return values, runs
 
 
 def replace_block(text, block):
@@ -141,8 +157,8 @@ def replace_block(text, block):
 
 # RUNS
 
-def command(benches, load, out, jobs):
-    args = ["signoff", "sim", CONFIG, *benches, "-j", str(jobs), "--corner", ",".join(CORNERS), "--out", str(out)]
+def command(bench, load, out, jobs):
+    args = ["signoff", "sim", CONFIG, bench, "-j", str(jobs), "--corner", ",".join(CORNERS), "--out", str(out)]
     for key, value in LOADS[load].items():
         args += ["--at", f"{key}={value}"]
     return args
@@ -158,50 +174,59 @@ def commit_name():
     return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
-def run_load(benches, load, jobs, commit):
-    out = OUT / load
-    args = command(benches, load, out, jobs)
+def run_bench(bench, load, jobs, commit):
+    out = OUT / load / bench
+    args = command(bench, load, out, jobs)
     print("wires: " + " ".join(args), flush=True)
     code = subprocess.run(args, cwd=ROOT, stdin=subprocess.DEVNULL).returncode
-    settings = ", ".join(f"{key} = {value}" for key, value in LOADS[load].items()) or "the corners' own wire_cap"
+    settings = " with " + ", ".join(f"{key} = {value}" for key, value in LOADS[load].items()) if LOADS[load] else ""
     # signoff sim empties its folder first, so the note is written after it
-    (out / RUN_NOTE).write_text(f"signoff sim of every corner bench on {commit}, {settings} (make wires)\n")
+    out.mkdir(parents=True, exist_ok=True)
+    (out / RUN_NOTE).write_text(f"signoff sim on {commit}{settings}\n")
     return code
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="every corner bench at 1x and 2x wire loads, and the margins table")
     parser.add_argument("--loads", default=",".join(LOADS))
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--benches", help="some of the corner benches, with commas between them")
+    parser.add_argument("--jobs", type=int, default=3, help="cores for each bench's three corners")
     parser.add_argument("--table-only", action="store_true", help="write the table from build/wires, running nothing")
     parser.add_argument("--datasheet", default=str(ROOT / "doc" / "datasheet.md"))
     args = parser.parse_args(argv)
     loads = [name for name in args.loads.split(",") if name]
     unknown = [name for name in loads if name not in LOADS]
+    tables = [tomllib.loads((ROOT / name).read_text()) for name in (CONFIG, LIMITS)]
+    benches = corner_benches(tables[0])
+    chosen = [name for name in args.benches.split(",") if name] if args.benches else benches
+    unknown += [name for name in chosen if name not in benches]
     if unknown:
-        parser.error(f"unknown load: {', '.join(unknown)}")
+        parser.error(f"unknown load or bench: {', '.join(unknown)}")
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
 
-    tables = [tomllib.loads((ROOT / name).read_text()) for name in (CONFIG, LIMITS)]
-    benches = corner_benches(tables[0])
     codes = {}
     if not args.table_only:
         commit = commit_name()
         for load in loads:
-            codes[load] = run_load(benches, load, args.jobs, commit)
+            for bench in chosen:
+                codes[load, bench] = run_bench(bench, load, args.jobs, commit)
     try:
-        block = table_text(table_rows(benches, tables), read_values(OUT / "1x"), read_values(OUT / "2x"),
-                           read_run(OUT / "1x"), read_run(OUT / "2x"))
+        base, base_runs = read_load("1x", benches)
+        doubled, doubled_runs = read_load("2x", benches)
+        if not base_runs and not doubled_runs:
+            raise ValueError(f"no run under {OUT}")
+        runs = {bench: (base_runs.get(bench), doubled_runs.get(bench)) for bench in benches}
+        block = table_text(table_rows(benches, tables), base, doubled, runs)
         path = pathlib.Path(args.datasheet)
         path.write_text(replace_block(path.read_text(), block))
     except (OSError, ValueError) as error:
         print(f"wires: {error}", file=sys.stderr)
         return 1
     print(block)
-    # signoff sim exits non-zero on a missed row too, which the table shows; a run that wrote no figures fails above
-    for load, code in codes.items():
-        print(f"wires: signoff sim at {load} exit {code}")
+    # signoff sim also exits non-zero on a missed row, which the table shows
+    for (load, bench), code in codes.items():
+        print(f"wires: {bench} at {load} exit {code}")
     return 0
 
 

@@ -49,7 +49,7 @@ def test_a_row_that_falls_under_its_limit_at_2x_is_a_miss():
     rows = margins.table_rows(BENCHES, TABLES)
     base = {("range_high", "tt"): "5.0", ("range_high", "ss_hot"): "5.83", ("quad_skew", "ss_hot"): "6.81"}
     doubled = {("range_high", "tt"): "4.9", ("range_high", "ss_hot"): "4.7", ("quad_skew", "ss_hot"): "7.63"}
-    text = margins.table_text(rows, base, doubled, "run one", "run two")
+    text = margins.table_text(rows, base, doubled, {})
     assert cells(text, "range_high", "tt")[-1] == "met"
     assert cells(text, "range_high", "ss_hot")[-1] == "MISS"
     assert cells(text, "range_high", "ss_hot")[-2] == "-1.13 (-19.4%)"
@@ -59,13 +59,13 @@ def test_a_row_that_falls_under_its_limit_at_2x_is_a_miss():
 
 def test_a_max_row_over_its_limit_at_2x_is_a_miss():
     rows = margins.table_rows(BENCHES, TABLES)
-    text = margins.table_text(rows, {("quad_skew", "tt"): "9.5"}, {("quad_skew", "tt"): "10.5"}, "a", "b")
+    text = margins.table_text(rows, {("quad_skew", "tt"): "9.5"}, {("quad_skew", "tt"): "10.5"}, {})
     assert cells(text, "quad_skew", "tt")[-1] == "MISS"
 
 
 def test_missing_or_garbled_figure_is_missing_not_met():
     rows = margins.table_rows(BENCHES, TABLES)
-    text = margins.table_text(rows, {("quad_skew", "tt"): "6"}, {("quad_skew", "tt"): "nan"}, "a", "b")
+    text = margins.table_text(rows, {("quad_skew", "tt"): "6"}, {("quad_skew", "tt"): "nan"}, {})
     assert cells(text, "quad_skew", "tt")[-1] == "missing"
     assert cells(text, "quad_skew", "ff_cold")[-1] == "missing"
     assert cells(text, "quad_skew", "ff_cold")[3] == "missing"
@@ -73,14 +73,29 @@ def test_missing_or_garbled_figure_is_missing_not_met():
 
 def test_rows_keep_their_own_corners():
     rows = margins.table_rows(BENCHES, TABLES)
-    text = margins.table_text(rows, {}, {}, "a", "b")
+    text = margins.table_text(rows, {}, {}, {})
     assert sum(line.startswith("| power |") for line in text.splitlines()) == 1
     assert "logic_bench" not in text
 
 
 def test_both_runs_are_named():
-    text = margins.table_text([], {}, {}, "signoff sim on abc at 1x", "signoff sim on abc at 2x")
-    assert "1x: signoff sim on abc at 1x." in text and "2x: signoff sim on abc at 2x." in text
+    text = margins.table_text([], {}, {}, {"osc": ("signoff sim on abc", None)})
+    assert "| osc | signoff sim on abc | not run |" in text
+
+
+def test_load_reads_each_bench_run(tmp_path):
+    write_values(tmp_path / "2x" / "osc", [("range_high", "tt wire_cap=3e-16", "7.2")])
+    (tmp_path / "2x" / "osc" / margins.RUN_NOTE).write_text("signoff sim on abc with wire_cap = 3e-16\n")
+    values, runs = margins.read_load("2x", BENCHES, tmp_path)
+    assert values == {("range_high", "tt"): "7.2"}
+    assert runs == {"osc": "signoff sim on abc with wire_cap = 3e-16"}
+
+
+def test_load_with_a_bench_folder_but_no_figures_fails(tmp_path):
+    (tmp_path / "2x" / "osc").mkdir(parents=True)
+    (tmp_path / "2x" / "osc" / margins.RUN_NOTE).write_text("signoff sim on abc\n")
+    with pytest.raises(ValueError):
+        margins.read_load("2x", BENCHES, tmp_path)
 
 
 def test_values_file_is_read(tmp_path):
