@@ -69,10 +69,10 @@ crossings:
 	$(PYTHON) -m benches.crossings $(if $(BENCHES),--benches $(BENCHES)) $(if $(CROSSINGS),--crossings $(CROSSINGS))
 
 # every corner bench at 1x and 2x wire loads, outside CI, and the margins table in the datasheet;
-# a part: make wires LOADS=2x; the table alone from build/wires: make wires-table
-JOBS ?= 2
+# one bench after another, its three corners at once; a part: make wires LOADS=2x BENCHES=model;
+# the table alone from build/wires: make wires-table
 wires:
-	$(PYTHON) -m benches.margins --jobs $(JOBS) $(if $(LOADS),--loads $(LOADS))
+	$(PYTHON) -m benches.margins $(if $(LOADS),--loads $(LOADS)) $(if $(BENCHES),--benches $(BENCHES))
 
 wires-table:
 	$(PYTHON) -m benches.margins --table-only
