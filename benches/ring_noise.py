@@ -4,6 +4,7 @@ import argparse
 import json
 import math
 import os
+import pathlib
 import re
 import sys
 import time
@@ -46,6 +47,13 @@ NOISE_PER_DECADE = 10
 CAP_FREQUENCY = 1e9          # node capacitance read from the admittance at this frequency
 CHUNK = 40                   # vectors per wrdata line
 
+# OPERATING POINT CHECKS
+RAIL_MARGIN = 0.1            # V beyond either rail that no node of the held ring may reach
+SUPPLY_MARGIN = 2.0          # held ring's supply current against the free run's peak
+STATE_TOLERANCE = 0.05       # V between a stage node at DC and in the free run
+TAP_STEPS = 49               # DC sweep of each clock tap chain over the supply
+NODE_SPREAD = 2.0            # a node's white noise against the median of every node and point
+
 OFFSETS = np.logspace(5, math.log10(2e8), 34)
 FOM_OFFSET = 1e6
 
@@ -70,7 +78,7 @@ def ring_devices(text, name="ring_vco"):
         raise ngspice.SimulationError(f"{name} has {len(ports)} ports, expected 17")
     control, bands, phases, supplies = ports[0], ports[1:5], ports[7:15], ports[15:17]
 
-    groups = {}
+    groups, tapped, drives = {}, set(), {}
     for line in match.group(2).splitlines():
         fields = line.split(";")[0].split()
         if not fields or not fields[0][0] in "Nn":
@@ -88,13 +96,39 @@ def ring_devices(text, name="ring_vco"):
             group = "supply"
         else:
             group = "taps"
+            tapped.update(fields[1:4])
+            drives[drain] = gate
         groups[fields[0].lower()] = group
     if not groups:
         raise ngspice.SimulationError(f"{name} has no devices")
     missing = [g for g in ("stage", "control") if g not in groups.values()]
     if missing:
         raise ngspice.SimulationError(f"{name} has no {missing[0]} devices")
-    return {"phases": phases, "groups": groups}
+    internal = internal_nodes(match.group(2), ports)
+    return {"phases": phases, "ports": ports, "groups": groups, "taps": drives,
+            "stage_nodes": [n for n in internal if n not in tapped]}
+
+
+def internal_nodes(body, ports):
+    """Internal nodes of the ring that a device or resistor sets at DC.
+
+    Nodes on a capacitor to anything but a supply are left out: the bank nodes behind an off
+    switch follow their phase node in a transient and have no DC level of their own.
+    """
+    supplies = set(ports[15:17])
+    found, capacitive = set(), set()
+    for line in body.splitlines():
+        fields = line.split(";")[0].split()
+        if not fields:
+            continue
+        kind = fields[0][0].upper()
+        if kind == "N":
+            found.update(fields[1:5])
+        elif kind == "R":
+            found.update(fields[1:3])
+        elif kind == "C" and not supplies & set(fields[1:3]):
+            capacitive.update(fields[1:3])
+    return sorted(found - capacitive - set(ports) - {"0"})
 
 
 # DECKS
@@ -116,9 +150,9 @@ def snapshot(vdd):
     return " ".join(f"v({node})={level}" for node, level in blocks.ring_snapshot(vdd).items())
 
 
-def transient(ctx, name, band, vctrl, period, stop, extra=""):
+def transient(ctx, name, band, vctrl, period, stop, extra="", nodes=()):
     step = period / STEPS_PER_PERIOD
-    vectors = " ".join(f"v(ph{m})" for m in range(8)) + " i(vring)"
+    vectors = " ".join([f"v(ph{m})" for m in range(8)] + ["i(vring)"] + [f"v({node})" for node in nodes])
     body = circuit(ctx) + extra + f".ic {snapshot(ctx.vdd)}\n"
     control = settings(ctx, band, vctrl) + [
         f"save {vectors}",
@@ -137,11 +171,100 @@ def rising_edges(data, vdd):
     return [measure.crossings(data["time"], data[f"v(ph{m})"], vdd / 2, "rise") for m in range(8)]
 
 
-def free_run(ctx, band, vctrl):
+def deck_node(ring, node):
+    """Name in the noise deck of a ring node, whose ports keep their own names there."""
+    return node if node in ring["ports"] else f"xring.{node}"
+
+
+def stage_levels(ring, data, at):
+    """Stage nodes of the ring (headers, footers, degeneration) in a run, at the given time."""
+    return {deck_node(ring, node): float(np.interp(at, data["time"], data[f"v({deck_node(ring, node)})"]))
+            for node in ring["stage_nodes"]}
+
+
+def tap_roots(ring):
+    """Phase node at the head of each clock tap's chain of inverters."""
+    roots = {}
+    for node in ring["taps"]:
+        gate, seen = node, set()
+        while gate in ring["taps"]:
+            if gate in seen:
+                raise ngspice.SimulationError(f"clock tap {node} is in a loop")
+            seen.add(gate)
+            gate = ring["taps"][gate]
+        if gate not in ring["phases"]:
+            raise ngspice.SimulationError(f"clock tap {node} is not driven from a phase node")
+        roots[node] = gate
+    return roots
+
+
+def tap_logic(ring, levels, vdd):
+    """Logic levels of the clock taps, each inverter switching at mid-rail."""
+    known = dict(zip(ring["phases"], levels))
+    for node in sorted(ring["taps"], key=lambda n: len(chain(ring, n))):
+        known[node] = 0.0 if known[ring["taps"][node]] > vdd / 2 else vdd
+    return {deck_node(ring, node): known[node] for node in ring["taps"]}
+
+
+def chain(ring, node):
+    found = [node]
+    while found[-1] in ring["taps"]:
+        found.append(ring["taps"][found[-1]])
+    return found
+
+
+def tap_transfer(ctx, band, vctrl, ring, levels, stages):
+    """DC transfer of every clock tap from the phase node that heads its chain.
+
+    The free run's taps lag the ring by a gate delay, and a tap whose input sits near its
+    threshold has no logic level, which left Newton 150 to 400 iterations from the held ring's
+    operating point at a bias point on the ph0 edge (ff_cold, wire loads doubled). Each chain
+    is swept from the bias point at which its phase node is lowest, where every tap is at a rail.
+    Returns {phase node: (levels, {tap deck name: voltages})}.
+    """
+    roots = tap_roots(ring)
+    curves = {}
+    for phase in sorted(set(roots.values())):
+        m = ring["phases"].index(phase)
+        b = int(np.argmin([point[m] for point in levels]))
+        held = list(levels[b])
+        held[m] = 0.0
+        taps = [deck_node(ring, node) for node, root in roots.items() if root == phase]
+        name = f"ring_taps_{phase}"
+        state = {**stages[b], **tap_logic(ring, held, ctx.vdd)}
+        step = ctx.vdd / TAP_STEPS
+        control = settings(ctx, band, vctrl) + [
+            "set wr_singlescale", "set wr_vecnames",
+            f"dc vhold{m} 0 {ctx.vdd + step / 2:.6f} {step:.6f}",
+            f"wrdata {name}.txt " + " ".join(f"v({node})" for node in taps)]
+        ngspice.run(ctx, name, noise_deck(ctx, held, [0.0] * len(held), state), "\n".join(control))
+        try:
+            data = measure.load_wrdata(ctx.workdir / f"{name}.txt")
+            sweep = data[next(iter(data))]
+            curves[phase] = (sweep, {node: data[f"v({node})"] for node in taps})
+        except (ValueError, KeyError) as error:
+            raise ngspice.SimulationError(f"{name}: {error}") from None
+        if sweep.size != TAP_STEPS + 1:
+            raise ngspice.SimulationError(f"{name}: {sweep.size} sweep points, expected {TAP_STEPS + 1}")
+    return curves
+
+
+def tap_levels(ring, curves, levels):
+    """DC levels of the clock taps at one bias point, from their transfer curves."""
+    held = dict(zip(ring["phases"], levels))
+    found = {}
+    for phase, (sweep, taps) in curves.items():
+        for node, voltages in taps.items():
+            found[node] = float(np.interp(held[phase], sweep, voltages))
+    return found
+
+
+def free_run(ctx, band, vctrl, ring):
     """Period, node phases, swing and ring power of the free-running ring."""
     guess = osc.period_guess(ctx, band)
     stop = (START_PERIODS + FREE_PERIODS + 1) * guess
-    data = transient(ctx, "ring_free", band, vctrl, guess / osc.MARGIN, stop)
+    nodes = [deck_node(ring, node) for node in ring["stage_nodes"]]
+    data = transient(ctx, "ring_free", band, vctrl, guess / osc.MARGIN, stop, nodes=nodes)
     edges = rising_edges(data, ctx.vdd)
     start = START_PERIODS * guess
     late = [e[e > start] for e in edges]
@@ -154,8 +277,9 @@ def free_run(ctx, band, vctrl):
     window = (data["time"] >= first) & (data["time"] <= last)
     swing = float(np.ptp(data["v(ph0)"][window]))
     power = measure.mean_power(data["time"], data["i(vring)"], ctx.vdd, first, last)
+    peak = float(np.max(np.abs(data["i(vring)"][window])))
     return {"data": data, "period": period, "first_edge": first, "lags": lags,
-            "swing": swing, "power": power}
+            "swing": swing, "power": power, "peak_current": peak}
 
 
 # IMPULSE SENSITIVITY
@@ -393,11 +517,16 @@ def check_noise(name, values):
     return values
 
 
+def bias_times(free, phases):
+    """Bias points spread evenly over one cycle from a ph0 rising edge of the free run."""
+    return free["first_edge"] + free["period"] * np.asarray(phases) / (2 * np.pi)
+
+
 def bias_levels(free, phases):
-    """Ring node voltages at each bias point, spread evenly over one cycle from a ph0 rising edge."""
+    """Ring node voltages at each bias point."""
     data = free["data"]
-    times = free["first_edge"] + free["period"] * np.asarray(phases) / (2 * np.pi)
-    return [[float(np.interp(t, data["time"], data[f"v(ph{m})"])) for m in range(8)] for t in times]
+    return [[float(np.interp(t, data["time"], data[f"v(ph{m})"])) for m in range(8)]
+            for t in bias_times(free, phases)]
 
 
 def noise_circuit(ctx):
@@ -422,13 +551,21 @@ def noise_circuit(ctx):
     return "\n".join(lines) + "\n"
 
 
-def noise_deck(ctx, levels, gains):
-    """Ring nodes held at levels; sum = sum of gain times the current into each node."""
+def noise_deck(ctx, levels, gains, state):
+    """Ring nodes held at levels; sum = sum of gain times the current into each node.
+
+    The other ring nodes start from state, the stage nodes as in the free run and the taps at
+    their logic levels. From every node at zero the first Newton step at -40 C meets a singular
+    matrix, and the gmin stepping that follows once ended with an internal drain node at -4.7 kV
+    (model bench, ff_cold, wire loads doubled, schematic).
+    """
     lines = [noise_circuit(ctx), "* HOLDING SOURCES AND READOUT"]
     for m, (level, gain) in enumerate(zip(levels, gains)):
         lines.append(f"Vhold{m} ph{m} 0 {level:.6f}" + (" ac 1" if m == 0 else ""))
         lines.append(f"Hnode{m} node{m} 0 Vhold{m} 1")
         lines.append(f"Hweight{m} sum{m + 1} {f'sum{m}' if m else 0} Vhold{m} {gain:.6e}")
+    lines += ["", "* STARTING POINT"]
+    lines += [f".nodeset v({node})={level:.6f}" for node, level in state.items()]
     return "\n".join(lines) + "\n"
 
 
@@ -443,6 +580,7 @@ def noise_control(ctx, band, vctrl, devices, name):
     sweep = f"dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}"
     control = settings(ctx, band, vctrl) + [
         "set sqrnoise", "set wr_singlescale", "set wr_vecnames",
+        "op", f"print all > {name}_op.txt",
         f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
         f"let cnode = abs(imag(i(vhold0))) / (2 * pi * {CAP_FREQUENCY:g})",
         "print cnode",
@@ -458,12 +596,102 @@ def noise_control(ctx, band, vctrl, devices, name):
     return "\n".join(control)
 
 
-def read_noise(ctx, name, chunks):
-    table = {}
-    for k in range(chunks):
-        table.update(measure.load_wrdata(ctx.workdir / f"{name}_w{k}.txt"))
-    nodes = [measure.load_wrdata(ctx.workdir / f"{name}_n{m}.txt")["onoise_spectrum"] for m in range(8)]
+def read_noise(folder, name, chunks):
+    try:
+        table = {}
+        for k in range(chunks):
+            table.update(measure.load_wrdata(folder / f"{name}_w{k}.txt"))
+        nodes = [measure.load_wrdata(folder / f"{name}_n{m}.txt")["onoise_spectrum"] for m in range(8)]
+    except (ValueError, KeyError) as error:
+        raise ngspice.SimulationError(f"{name}: {error}") from None
     return table, np.array(nodes)
+
+
+# OPERATING POINT
+
+OP_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+
+
+def read_operating_point(path):
+    """Node voltages and branch currents that 'print all' wrote after an op."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ngspice.SimulationError(f"no operating point file {path}")
+    values = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = OP_LINE.match(line)
+        try:
+            value = float(match.group(2)) if match else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise ngspice.SimulationError(f"{path} line {number}: not a name = value line")
+        values[match.group(1).lower()] = value
+    if not values:
+        raise ngspice.SimulationError(f"{path} is empty")
+    return values
+
+
+def check_operating_point(name, values, levels, stages, vdd, peak_current):
+    """Fail unless the held ring's operating point is the free run's state at that instant.
+
+    Every node must lie within RAIL_MARGIN of the rails, the held nodes at their levels, the
+    ring's supply current within SUPPLY_MARGIN of the free run's peak, and every stage node
+    within STATE_TOLERANCE of the free run (stages). The clock taps are held to the rails only,
+    since in the free run they lag the ring by a gate delay.
+    """
+    for m, level in enumerate(levels):
+        found = values.get(f"ph{m}")
+        if found is None or abs(found - level) > 1e-3:
+            raise ngspice.SimulationError(f"{name}: ph{m} at {found} V in the operating point, held at {level:.4f} V")
+    for node, value in values.items():
+        # the readout nodes carry currents, and the BSIM-CMG thermal nodes are unused with SHMOD = 0
+        if node.endswith("#branch") or node.endswith("#t") or re.fullmatch(r"(node|sum)\d+", node):
+            continue
+        if not -RAIL_MARGIN <= value <= vdd + RAIL_MARGIN:
+            raise ngspice.SimulationError(f"{name}: node {node} at {value:.4g} V in the operating point, "
+                                          f"outside the rails")
+    supply = values.get("vring#branch")
+    if supply is None:
+        raise ngspice.SimulationError(f"{name}: no ring supply current in the operating point")
+    if abs(supply) > SUPPLY_MARGIN * peak_current:
+        raise ngspice.SimulationError(f"{name}: ring supply current {abs(supply):.4g} A in the operating "
+                                      f"point, against {peak_current:.4g} A at most in the free run")
+    worst = 0.0
+    for node, level in stages.items():
+        found = values.get(node)
+        if found is None:
+            raise ngspice.SimulationError(f"{name}: no {node} in the operating point")
+        if abs(found - level) > STATE_TOLERANCE:
+            raise ngspice.SimulationError(f"{name}: {node} at {found:.4f} V in the operating point, "
+                                          f"{level:.4f} V in the free run")
+        worst = max(worst, abs(found - level))
+    return worst
+
+
+def check_points(weighted, node_psd, gains):
+    """Fail on a bias point whose noise departs from the others or from its own node currents.
+
+    Each node's white noise (the top of the analysis) must lie within a factor NODE_SPREAD of
+    the median over every node and point, and each point's weighted sum can never exceed the
+    node currents added in phase, (sum of |gain| sqrt(S))^2.
+    """
+    node_psd = np.asarray(node_psd, dtype=float)
+    white = node_psd[:, :, -1]
+    median = float(np.median(white))
+    if not median > 0:
+        raise ngspice.SimulationError("node noise currents are zero")
+    for b, m in zip(*np.nonzero((white > NODE_SPREAD * median) | (white < median / NODE_SPREAD))):
+        raise ngspice.SimulationError(f"bias point {b}: white noise into node {m} {white[b, m]:.3g} A^2/Hz, "
+                                      f"against a median of {median:.3g} over every point")
+    for b, (table, nodes, point_gains) in enumerate(zip(weighted, node_psd, gains)):
+        bound = np.square(np.abs(np.asarray(point_gains)) @ np.sqrt(nodes))
+        excess = np.asarray(table["onoise_spectrum"], dtype=float) / bound
+        if np.max(excess) > 1.001:
+            raise ngspice.SimulationError(f"bias point {b}: weighted noise {np.max(excess):.3g} times its "
+                                          f"node currents added in phase")
 
 
 def device_noise(ctx, band, vctrl, free, kicks, ring):
@@ -477,23 +705,31 @@ def device_noise(ctx, band, vctrl, free, kicks, ring):
     """
     phases = 2 * np.pi * np.arange(BIAS_POINTS) / BIAS_POINTS
     levels = bias_levels(free, phases)
+    stages = [stage_levels(ring, free["data"], t) for t in bias_times(free, phases)]
+    curves = tap_transfer(ctx, band, vctrl, ring, levels, stages)
     devices = sorted(ring["groups"])
     vectors = ["onoise_spectrum"] + device_vectors(devices)
     chunks = -(-len(vectors) // CHUNK)
-    weighted, node_psd, capacitance = [], [], []
+    weighted, node_psd, capacitance, all_gains, stage_error = [], [], [], [], 0.0
     for b, x in enumerate(phases):
         gains = [float(isf_at(kicks["phase"], kicks["isf"], x - 2 * np.pi * lag)) for lag in free["lags"]]
         name = f"ring_noise_b{b:02d}"
-        log = ngspice.run(ctx, name, noise_deck(ctx, levels[b], gains),
+        state = {**stages[b], **tap_levels(ring, curves, levels[b])}
+        log = ngspice.run(ctx, name, noise_deck(ctx, levels[b], gains, state),
                           noise_control(ctx, band, vctrl, devices, name))
+        point = read_operating_point(ctx.workdir / f"{name}_op.txt")
+        error = check_operating_point(name, point, levels[b], stages[b], ctx.vdd, free["peak_current"])
+        stage_error = max(stage_error, error)
         capacitance.append(ngspice.measures(log, ["cnode"])["cnode"])
-        table, nodes = read_noise(ctx, name, chunks)
+        table, nodes = read_noise(ctx.workdir, name, chunks)
         for key in vectors:
             check_noise(f"{name} {key}", table[key])
         check_noise(f"{name} node currents", nodes)
         weighted.append(table)
         node_psd.append(nodes)
-    return phases, weighted, np.array(node_psd), np.array(capacitance), table["frequency"]
+        all_gains.append(gains)
+    check_points(weighted, node_psd, all_gains)
+    return phases, weighted, np.array(node_psd), np.array(capacitance), table["frequency"], stage_error
 
 
 # LINEAR TIME-VARIANT COMBINATION
@@ -601,6 +837,7 @@ def ring_phase_noise(ctx, band, vctrl_v, offsets_hz=OFFSETS):
     isf_phase_rad, isf                  sampled ISF of ph0, phase after its rising mid-rail edge
     isf_rms, isf_dc                     of that ISF
     bias_phase_rad                      phases of the .noise bias points
+    stage_error_v                       largest step of a stage node from the free run to its bias point
     node_current_a2_hz                  short-circuit noise current into each node [point, node, frequency]
     noise_frequency_hz                  frequencies of that array
     offsets_hz                          the offsets asked for, within 100 kHz to 1 GHz
@@ -611,12 +848,13 @@ def ring_phase_noise(ctx, band, vctrl_v, offsets_hz=OFFSETS):
     """
     offsets = np.asarray(offsets_hz, dtype=float)
     ring = ring_devices(ctx.netlist.read_text())
-    free = free_run(ctx, band, vctrl_v)
+    free = free_run(ctx, band, vctrl_v, ring)
 
     # q_max only scales the ISF that is reported: L depends on the shift per unit charge
     provisional = free["swing"] * 1e-15
     kicks = impulse_sensitivity(ctx, band, vctrl_v, free, provisional)
-    phases, weighted, node_psd, capacitance, frequency = device_noise(ctx, band, vctrl_v, free, kicks, ring)
+    phases, weighted, node_psd, capacitance, frequency, stage_error = device_noise(ctx, band, vctrl_v, free,
+                                                                                  kicks, ring)
     q_max = float(np.mean(capacitance)) * free["swing"]
     scale = q_max / provisional
 
@@ -637,6 +875,7 @@ def ring_phase_noise(ctx, band, vctrl_v, offsets_hz=OFFSETS):
         "isf_phase_rad": kicks["phase"], "isf": kicks["isf"] * scale,
         "isf_rms": kicks["rms"] * scale, "isf_dc": kicks["dc"] * scale,
         "bias_phase_rad": phases, "node_current_a2_hz": node_psd, "noise_frequency_hz": frequency,
+        "stage_error_v": stage_error,
         "offsets_hz": offsets,
         "l_dbc_hz": dbc(total[pick]), "l_thermal_dbc_hz": dbc(thermal[pick]),
         "l_flicker_dbc_hz": dbc(flicker[pick]),
@@ -709,7 +948,8 @@ def report(result, band, vctrl, seconds, cpu):
     for tag, column in (("white", -1), ("1mhz", int(np.argmin(np.abs(result["noise_frequency_hz"] - 1e6))))):
         mean = result["node_current_a2_hz"][:, :, column].mean(axis=0)
         lines.append(f"node_{tag}_spread_pct = {100 * np.ptp(mean) / mean.mean():.2f}")
-    lines += [f"flicker_corner_mhz = {result['flicker_corner_hz'] / 1e6:.3f}",
+    lines += [f"stage_error_mv = {result['stage_error_v'] * 1e3:.2f}",
+              f"flicker_corner_mhz = {result['flicker_corner_hz'] / 1e6:.3f}",
               f"fom_dbc_hz = {result['fom_dbc_hz']:.2f}",
               f"fom_thermal_dbc_hz = {result['fom_thermal_dbc_hz']:.2f}",
               f"run_time_s = {seconds:.1f}", f"cpu_time_s = {cpu:.1f}"]
