@@ -220,7 +220,7 @@ def tap_transfer(ctx, band, vctrl, ring, levels, stages):
     threshold has no logic level, which left Newton 150 to 400 iterations from the held ring's
     operating point at a bias point on the ph0 edge (ff_cold, wire loads doubled). Each chain
     is swept from the bias point at which its phase node is lowest, where every tap is at a rail.
-    Returns {phase node: (levels, {tap deck name: voltages})}.
+    Returns {phase node: (its swept levels, {tap deck name: voltages})}.
     """
     roots = tap_roots(ring)
     curves = {}
@@ -554,8 +554,8 @@ def noise_circuit(ctx):
 def noise_deck(ctx, levels, gains, state):
     """Ring nodes held at levels; sum = sum of gain times the current into each node.
 
-    The other ring nodes start from state, the stage nodes as in the free run and the taps at
-    their logic levels. From every node at zero the first Newton step at -40 C meets a singular
+    The other ring nodes start from state, the stage nodes as in the free run and the taps on
+    their DC transfer. From every node at zero the first Newton step at -40 C meets a singular
     matrix, and the gmin stepping that follows once ended with an internal drain node at -4.7 kV
     (model bench, ff_cold, wire loads doubled, schematic).
     """
@@ -580,6 +580,7 @@ def noise_control(ctx, band, vctrl, devices, name):
     sweep = f"dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}"
     control = settings(ctx, band, vctrl) + [
         "set sqrnoise", "set wr_singlescale", "set wr_vecnames",
+        # every analysis below finds its operating point again from the same nodesets
         "op", f"print all > {name}_op.txt",
         f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
         f"let cnode = abs(imag(i(vhold0))) / (2 * pi * {CAP_FREQUENCY:g})",
@@ -683,7 +684,9 @@ def check_points(weighted, node_psd, gains):
     median = float(np.median(white))
     if not median > 0:
         raise ngspice.SimulationError("node noise currents are zero")
-    for b, m in zip(*np.nonzero((white > NODE_SPREAD * median) | (white < median / NODE_SPREAD))):
+    outside = np.argwhere((white > NODE_SPREAD * median) | (white < median / NODE_SPREAD))
+    if outside.size:
+        b, m = outside[0]
         raise ngspice.SimulationError(f"bias point {b}: white noise into node {m} {white[b, m]:.3g} A^2/Hz, "
                                       f"against a median of {median:.3g} over every point")
     for b, (table, nodes, point_gains) in enumerate(zip(weighted, node_psd, gains)):

@@ -1,4 +1,5 @@
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -285,3 +286,160 @@ def test_band_nearest_target(monkeypatch, table, band):
     monkeypatch.setattr(blocks, "ring_frequencies", fake)
     assert rn.pick_band(FakeContext()) == band
     assert len(set(calls)) <= 6
+
+
+# OPERATING POINT OF A BIAS POINT
+
+CASES = pathlib.Path(__file__).parent / "cases"
+VDD = 0.735
+# b06 of the ring noise at ff_cold with the wire loads doubled: held levels, free-run stage nodes
+B06_LEVELS = [0.671589, 0.734716, 0.726714, 0.487138, 0.030302, -0.004114, 0.011741, 0.388170]
+B06_STAGES = {"xring.sn0": 0.095037, "xring.sn1": -0.004614, "xring.sn2": 0.008136, "xring.sn3": 0.301243,
+              "xring.sp0": 0.723890, "xring.sp1": 0.735294, "xring.sp2": 0.732834, "xring.sp3": 0.682386,
+              "xring.sr0": 0.019652, "xring.sr1": -0.001267, "xring.sr2": 0.002329, "xring.sr3": 0.029187}
+B06_PEAK = 2.51e-3
+
+
+def good_point():
+    return rn.read_operating_point(CASES / "ring_op_good_b06.txt")
+
+
+def test_held_ring_operating_point_passes():
+    error = rn.check_operating_point("b06", good_point(), B06_LEVELS, B06_STAGES, VDD, B06_PEAK)
+    assert error == pytest.approx(0.0090, abs=0.0002)     # sn3, 0.2922 against 0.3012 V
+
+
+def test_drain_node_at_kilovolts_fails():
+    # gmin stepping's point: stage nodes within 8 mV of the free run, a tap's drain at -4.7 kV
+    bad = rn.read_operating_point(CASES / "ring_op_bad_b06.txt")
+    assert bad["n.xring.ntckb1p#di"] == pytest.approx(-4726.18, rel=1e-5)
+    with pytest.raises(ngspice.SimulationError, match="ntckb1p#di.*outside the rails"):
+        rn.check_operating_point("b06", bad, B06_LEVELS, B06_STAGES, VDD, B06_PEAK)
+    bad["n.xring.ntckb1p#di"] = 0.735
+    with pytest.raises(ngspice.SimulationError, match="supply current"):
+        rn.check_operating_point("b06", bad, B06_LEVELS, B06_STAGES, VDD, B06_PEAK)
+
+
+@pytest.mark.parametrize("node, value, message", [
+    ("xring.sn0", 0.1032 + 0.06, "sn0 at"),               # a stage node 60 mV off the free run
+    ("xring.sp3", 0.6834 - 0.06, "sp3 at"),
+    ("xring.ckb_mid", -0.11, "outside the rails"),
+    ("ck", VDD + 0.11, "outside the rails"),
+    ("ph4", 0.0403, "ph4 at"),                             # not the held level
+])
+def test_operating_point_off_the_held_state_fails(node, value, message):
+    point = good_point()
+    point[node] = value
+    with pytest.raises(ngspice.SimulationError, match=message):
+        rn.check_operating_point("b06", point, B06_LEVELS, B06_STAGES, VDD, B06_PEAK)
+
+
+def test_supply_current_against_the_free_run():
+    point = good_point()
+    point["vring#branch"] = -2.1 * B06_PEAK
+    with pytest.raises(ngspice.SimulationError, match="supply current"):
+        rn.check_operating_point("b06", point, B06_LEVELS, B06_STAGES, VDD, B06_PEAK)
+    point["vring#branch"] = -1.9 * B06_PEAK
+    rn.check_operating_point("b06", point, B06_LEVELS, B06_STAGES, VDD, B06_PEAK)
+
+
+def test_operating_point_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="no operating point file"):
+        rn.read_operating_point(tmp_path / "ring_noise_b06_op.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("ph0 = 6.7e-01\nph1 = nan\n")
+    with pytest.raises(ngspice.SimulationError, match="line 2"):
+        rn.read_operating_point(garbled)
+    garbled.write_text("ph0 = 6.7e-01\nvring#branch -2.0e-03\n")
+    with pytest.raises(ngspice.SimulationError, match="line 2"):
+        rn.read_operating_point(garbled)
+    empty = tmp_path / "empty.txt"
+    empty.write_text("\n")
+    with pytest.raises(ngspice.SimulationError, match="empty"):
+        rn.read_operating_point(empty)
+    point = good_point()
+    del point["xring.sr2"]
+    with pytest.raises(ngspice.SimulationError, match="no xring.sr2"):
+        rn.check_operating_point("b06", point, B06_LEVELS, B06_STAGES, VDD, B06_PEAK)
+
+
+# NOISE OF THE BIAS POINTS
+
+def point_set(points=15, nodes=8):
+    """Node currents of a good set: white 1.2e-22 to 1.6e-22 A^2/Hz, flicker below 1 MHz."""
+    frequency = np.logspace(5, 9, 41)
+    white = 1.2e-22 + 0.4e-22 * np.random.default_rng(7).random((points, nodes))
+    node_psd = white[:, :, None] * (1 + 3e5 / frequency)
+    gains = np.random.default_rng(8).normal(0, 5e-3, (points, nodes))
+    # incoherent nodes: the weighted sum is the gain-squared sum, under the in-phase bound
+    weighted = [{"onoise_spectrum": np.square(g) @ psd} for g, psd in zip(gains, node_psd)]
+    return weighted, node_psd, gains
+
+
+def test_good_point_set_passes():
+    rn.check_points(*point_set())
+
+
+@pytest.mark.parametrize("point, node", [(6, 4), (0, 0), (14, 7)])
+def test_garbled_point_fails_wherever_it_is(point, node):
+    weighted, node_psd, gains = point_set()
+    node_psd[point, node, :] = 2.28e-3                    # flat, as b06 at ff_cold with doubled loads
+    with pytest.raises(ngspice.SimulationError, match=f"bias point {point}: white noise into node {node}"):
+        rn.check_points(weighted, node_psd, gains)
+
+
+@pytest.mark.parametrize("factor, fails", [(2.2, True), (1 / 2.2, True), (1.5, False)])
+def test_point_against_the_median_in_both_directions(factor, fails):
+    weighted, node_psd, gains = point_set()
+    node_psd[3, 2, :] = factor * 1.4e-22
+    if fails:
+        with pytest.raises(ngspice.SimulationError, match="bias point 3: white noise into node 2"):
+            rn.check_points(weighted, node_psd, gains)
+    else:
+        rn.check_points(weighted, node_psd, gains)
+
+
+@pytest.mark.parametrize("point", [0, 14])
+def test_weighted_sum_over_its_node_currents_fails(point):
+    weighted, node_psd, gains = point_set()
+    bound = np.square(np.abs(gains[point]) @ np.sqrt(node_psd[point]))
+    weighted[point]["onoise_spectrum"] = bound.copy()
+    rn.check_points(weighted, node_psd, gains)
+    weighted[point]["onoise_spectrum"][20] = 1.01 * bound[20]
+    with pytest.raises(ngspice.SimulationError, match=f"bias point {point}: weighted noise"):
+        rn.check_points(weighted, node_psd, gains)
+
+
+def test_missing_noise_file_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="ring_noise_b06.*no waveform file"):
+        rn.read_noise(tmp_path, "ring_noise_b06", 1)
+
+
+# CLOCK TAPS AND STAGE NODES
+
+def test_stage_nodes_and_taps_from_the_netlist():
+    ring = rn.ring_devices(RING)
+    assert ring["stage_nodes"] == ["sn0", "sp0"]
+    assert ring["taps"] == {"ck_mid": "ph0", "ck": "ck_mid"}
+    assert rn.tap_roots(ring) == {"ck_mid": "ph0", "ck": "ph0"}
+    assert rn.deck_node(ring, "ck_mid") == "xring.ck_mid"
+    assert rn.deck_node(ring, "ck") == "ck"
+
+
+def test_tap_logic_and_transfer_known():
+    ring = rn.ring_devices(RING)
+    levels = [0.6, 0, 0, 0, 0.1, 0.7, 0.7, 0.7]
+    assert rn.tap_logic(ring, levels, 0.7) == {"xring.ck_mid": 0.0, "ck": 0.7}
+    levels[0] = 0.1
+    assert rn.tap_logic(ring, levels, 0.7) == {"xring.ck_mid": 0.7, "ck": 0.0}
+    # an inverter switching at 0.3 V, read at mid-rail where the logic guess is wrong
+    sweep = np.linspace(0, 0.7, 8)
+    curves = {"ph0": (sweep, {"xring.ck_mid": np.where(sweep < 0.3, 0.7, 0.0), "ck": np.where(sweep < 0.3, 0.0, 0.7)})}
+    levels[0] = 0.35
+    assert rn.tap_levels(ring, curves, levels) == {"xring.ck_mid": 0.0, "ck": 0.7}
+
+
+def test_tap_not_driven_from_a_phase_fails():
+    ring = rn.ring_devices(RING.replace("Ntck1p ck_mid ph0", "Ntck1p ck_mid ck"))
+    with pytest.raises(ngspice.SimulationError, match="loop|not driven"):
+        rn.tap_roots(ring)
