@@ -1085,4 +1085,22 @@ With tests/faults/pump_x2_gate_slip.patch applied to a clone of this branch, the
 
 ### Ring noise bias point four orders high with a coarser free run
 
-With the ring's transients at 70 steps a period instead of 100, the .noise run at bias point 2 gave a flat 1e-20 V^2/Hz, four orders over its neighbours, and L(1 MHz) read -47.7 dBc/Hz against -86.1 dBc/Hz (model bench ring noise, tt, schematic). check_noise passes such a point. The ring noise keeps 100 steps a period, and no check yet compares a bias point with its neighbours.
+With the ring's transients at 70 steps a period instead of 100, the .noise run at bias point 2 gave a flat 1e-20 V^2/Hz, four orders over its neighbours, and L(1 MHz) read -47.7 dBc/Hz against -86.1 dBc/Hz (model bench ring noise, tt, schematic). check_noise passed such a point. The ring noise keeps 100 steps a period. That run was not repeated with the operating point checks of the next note, which would now stop it.
+
+### Ring noise bias point on a false operating point with the wire loads doubled
+
+The model bench with every wire load doubled (ff_cold, wire_cap 3e-16, schematic) printed rj_ps of 139598224 ps and a ring L(1 MHz) of +78.15 dBc/Hz, against 1.05 ps and -88.39 dBc/Hz at 1x. Bias point b06 alone was wrong. Its weighted spectrum read 4.3e-8 against 6e-25 to 2e-24 at every other point, and the current into ph4 was flat at 2.3e-3 A^2/Hz. The same deck with its operating point printed showed the internal drain node of Ntckb1p (the p device of the first ckb tap) at -4726 V, ckb_mid at 0.080 V where ph4 at 0.030 V puts it at VDD, and 4.7 MA from the ring supply. The stage nodes were within 9 mV of the free run.
+
+Every noise deck started from all nodes at zero. At -40 C every device is then off, so the first Newton step met a singular matrix, named on the thermal node of Ntck2p. That node is the unconnected fifth terminal of the BSIM-CMG device, which with SHMOD = 0 has no conductance of its own. The dynamic gmin stepping that followed ended on a false solution, which ngspice took as converged. At 1x the same warning was in 9 of the 15 decks at ff_cold and 4 at tt (ring_noise alone, schematic), and those points happened to land on the ring's state. We first tried 1 pS from every node to ground (.option rshunt). The warning then moved to ckb_mid and gmin stepping still ran, so the shunt was not kept.
+
+Each noise deck now starts from a .nodeset. The stage nodes (sp, sn, sr) take their levels in the free run at that instant, and the clock taps take their DC transfer, read once a run by a DC sweep of each tap chain. The free run's tap levels lag the ring by a gate delay and are no starting point. At b00, where ph0 sits at mid-rail, logic levels for the taps left Newton 300 to 400 iterations and no nodeset at all 150 to 200, both over ngspice's 100, so gmin stepping came back there (ff_cold, wire loads doubled). With the transfer, no ring noise deck shows a singular matrix or gmin stepping at tt and ff_cold at 1x or at ff_cold at 2x.
+
+The bench now fails on a point whose operating point is not the held ring's state:
+
+- every node within 0.1 V of the rails (the thermal nodes and the readout nodes aside),
+- the ring's supply current under twice the free run's peak (2.5 mA at ff_cold),
+- every stage node within 50 mV of the free run (at most 22.7 mV at 1x and 22.9 mV at 2x, ff_cold),
+- each node's white noise within a factor of 2 of the median over every node and point (1.15e-22 to 1.62e-22 A^2/Hz at ff_cold),
+- each point's weighted spectrum under its node currents added in phase.
+
+The false b06 point fails on the rails and then on the supply current. Run alone with the band and control voltage of the model bench, the ring's estimate at 1x did not move: every part at every offset agrees within 0.0002 dB at ff_cold (band 5, 0.363 V, L(1 MHz) -88.40 dBc/Hz) and 0.0001 dB at tt (band 1, 0.35 V, -85.27 dBc/Hz), against the same runs on 5cda913. At 2x the ring gives -88.48 dBc/Hz at ff_cold (ring_noise alone, schematic, an estimate).
