@@ -1103,4 +1103,4 @@ The bench now fails on a point whose operating point is not the held ring's stat
 - each node's white noise within a factor of 2 of the median over every node and point (1.15e-22 to 1.62e-22 A^2/Hz at ff_cold),
 - each point's weighted spectrum under its node currents added in phase.
 
-The false b06 point fails on the rails and then on the supply current. Run alone with the band and control voltage of the model bench, the ring's estimate at 1x did not move: every part at every offset agrees within 0.0002 dB at ff_cold (band 5, 0.363 V, L(1 MHz) -88.40 dBc/Hz) and 0.0001 dB at tt (band 1, 0.35 V, -85.27 dBc/Hz), against the same runs on 5cda913. At 2x the ring gives -88.48 dBc/Hz at ff_cold (ring_noise alone, schematic, an estimate).
+The false b06 point fails on the rails and then on the supply current. The ring's estimate at 1x did not move. Every part at every offset agrees within 0.0002 dB at ff_cold (band 5 at 0.363 V, the model bench's lock point, L(1 MHz) -88.40 dBc/Hz) and within 0.0001 dB at tt (band 1 at 0.35 V, -85.27 dBc/Hz) with the same runs on 5cda913 (ring_noise alone, schematic, an estimate). At ss_hot the new decks ran without gmin stepping as well (band 0 at 0.3325 V, -83.40 dBc/Hz). At 2x the ring gives -88.48 dBc/Hz at ff_cold (ring_noise alone, band 5 at 0.366 V, schematic, an estimate).
