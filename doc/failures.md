@@ -1104,3 +1104,18 @@ The bench now fails on a point whose operating point is not the held ring's stat
 - each point's weighted spectrum under its node currents added in phase.
 
 The false b06 point fails on the rails and then on the supply current. The ring's estimate at 1x did not move. Every part at every offset agrees within 0.0002 dB at ff_cold (band 5 at 0.363 V, the model bench's lock point, L(1 MHz) -88.40 dBc/Hz) and within 0.0001 dB at tt (band 1 at 0.35 V, -85.27 dBc/Hz) with the same runs on 5cda913 (ring_noise alone, schematic, an estimate). At ss_hot the new decks ran without gmin stepping as well (band 0 at 0.3325 V, -83.40 dBc/Hz). At 2x the ring gives -88.48 dBc/Hz at ff_cold (ring_noise alone, band 5 at 0.366 V, schematic, an estimate).
+
+The whole model bench on 7799617 gives the same figures at 1x as before, to their printed digits, and a sane estimate at 2x (model with schematic .noise, rj an estimate):
+
+| Figure | ff_cold, before | ff_cold, after | tt, before | tt, after | ff_cold 2x, before | ff_cold 2x, after |
+|---|---|---|---|---|---|---|
+| ring_l_1mhz_dbc_hz | -88.39 | -88.39 | -85.24 | -85.24 | +78.15 | -88.47 |
+| rj_ring_ps | 0.5385 | 0.5385 | 0.8309 | 0.8309 | 139598224 | 0.5356 |
+| rj_pumps_ps | 0.4138 | 0.4138 | 0.5422 | 0.5422 | 0.4659 | 0.4659 |
+| rj_filter_r_ps | 0.7994 | 0.7994 | 1.0821 | 1.0821 | 0.7974 | 0.7974 |
+| rj_clock_path_ps | 0.0578 | 0.0578 | 0.0810 | 0.0810 | 0.0589 | 0.0589 |
+| rj_out_buffer_ps | 0.0151 | 0.0151 | 0.0234 | 0.0234 | 0.0156 | 0.0156 |
+| rj_ps | 1.0506 | 1.0506 | 1.4706 | 1.4706 | 139598224 | 1.0693 |
+| ring_noise_seconds | 111.6 | 63.9 | 95.8 | 64.9 | 92.0 | 63.8 |
+
+The runs before are those of 5cda913, at ff_cold from the run folders of the wire-load study and at tt run here. The bench took 7.6, 5.6 and 7.4 CPU minutes at ff_cold, tt and ff_cold 2x, one run at a time on a lightly loaded machine. The ring noise took 64 to 65 s a corner. At tt, where both runs had the machine to themselves, it took 95.8 s before, and the bench 6.7 CPU minutes, so the decks save about 30 s now that they need no gmin stepping.
