@@ -1091,7 +1091,7 @@ With the ring's transients at 70 steps a period instead of 100, the .noise run a
 
 The model bench with every wire load doubled (ff_cold, wire_cap 3e-16, schematic) printed rj_ps of 139598224 ps and a ring L(1 MHz) of +78.15 dBc/Hz, against 1.05 ps and -88.39 dBc/Hz at 1x. Bias point b06 alone was wrong. Its weighted spectrum read 4.3e-8 against 6e-25 to 2e-24 at every other point, and the current into ph4 was flat at 2.3e-3 A^2/Hz. The same deck with its operating point printed showed the internal drain node of Ntckb1p (the p device of the first ckb tap) at -4726 V, ckb_mid at 0.080 V where ph4 at 0.030 V puts it at VDD, and 4.7 MA from the ring supply. The stage nodes were within 9 mV of the free run.
 
-Every noise deck started from all nodes at zero. At -40 C every device is then off, so the first Newton step met a singular matrix, named on the thermal node of Ntck2p. That node is the unconnected fifth terminal of the BSIM-CMG device, which with SHMOD = 0 has no conductance of its own. The dynamic gmin stepping that followed ended on a false solution, which ngspice took as converged. The same warning was in 7 of the 15 decks at 2x and in 9 at 1x (model bench, ff_cold), and in 4 at tt and 8 in the model bench's tt run (schematic). Those other points happened to land on the ring's state. We first tried 1 pS from every node to ground (.option rshunt). The warning then moved to ckb_mid and gmin stepping still ran, so the shunt was not kept.
+Every noise deck started from all nodes at zero. At -40 C every device is then off, so the first Newton step met a singular matrix, named on the thermal node of Ntck2p. That node is the unconnected fifth terminal of the BSIM-CMG device, which with SHMOD = 0 has no conductance of its own. The dynamic gmin stepping that followed ended on a false solution, which ngspice took as converged. The same warning was in 7 of the 15 decks at 2x and in 9 at 1x (model bench, ff_cold), and at tt in 4 decks of the ring alone (band 1 at 0.35 V) and 8 of the model bench (schematic). Those other points happened to land on the ring's state. We first tried 1 pS from every node to ground (.option rshunt). The warning then moved to ckb_mid and gmin stepping still ran, so the shunt was not kept.
 
 Each noise deck now starts from a .nodeset. The stage nodes (sp, sn, sr) take their levels in the free run at that instant, and the clock taps take their DC transfer, read once a run by a DC sweep of each tap chain. The free run's tap levels lag the ring by a gate delay and are no starting point. At b00, where ph0 sits at mid-rail, logic levels for the taps left Newton 300 to 400 iterations and no nodeset at all 150 to 200, both over ngspice's 100, so gmin stepping came back there (ff_cold, wire loads doubled). With the transfer, no ring noise deck shows a singular matrix or gmin stepping at tt and ff_cold at 1x or at ff_cold at 2x.
 
