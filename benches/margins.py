@@ -2,6 +2,7 @@ import argparse
 import csv
 import math
 import pathlib
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -174,16 +175,25 @@ def commit_name():
     return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
-def run_bench(bench, load, jobs, commit):
-    out = OUT / load / bench
-    args = command(bench, load, out, jobs)
+def run_bench(bench, load, jobs, commit, out=OUT):
+    """Runs one bench at one load into its own folder; True when it wrote figures.
+
+    The folder is removed first, since signoff sim refuses a folder it did not write and an old
+    run's figures must never stand under a new run's name. The run's name is written only beside
+    figures that the run wrote."""
+    folder = pathlib.Path(out) / load / bench
+    if folder.exists():
+        shutil.rmtree(folder)
+    args = command(bench, load, folder, jobs)
     print("wires: " + " ".join(args), flush=True)
     code = subprocess.run(args, cwd=ROOT, stdin=subprocess.DEVNULL).returncode
+    # signoff sim also exits 1 on a missed row, which the table shows
+    if code not in (0, 1) or not (folder / "spec" / "values.csv").is_file():
+        print(f"wires: {bench} at {load} wrote no figures (exit {code})", file=sys.stderr)
+        return False
     settings = " with " + ", ".join(f"{key} = {value}" for key, value in LOADS[load].items()) if LOADS[load] else ""
-    # signoff sim empties its folder first, so the note is written after it
-    out.mkdir(parents=True, exist_ok=True)
-    (out / RUN_NOTE).write_text(f"signoff sim on {commit}{settings}\n")
-    return code
+    (folder / RUN_NOTE).write_text(f"signoff sim on {commit}{settings}\n")
+    return True
 
 
 def main(argv=None):
@@ -205,12 +215,13 @@ def main(argv=None):
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
 
-    codes = {}
+    failed = []
     if not args.table_only:
         commit = commit_name()
         for load in loads:
             for bench in chosen:
-                codes[load, bench] = run_bench(bench, load, args.jobs, commit)
+                if not run_bench(bench, load, args.jobs, commit):
+                    failed.append(f"{bench} at {load}")
     try:
         base, base_runs = read_load("1x", benches)
         doubled, doubled_runs = read_load("2x", benches)
@@ -224,9 +235,9 @@ def main(argv=None):
         print(f"wires: {error}", file=sys.stderr)
         return 1
     print(block)
-    # signoff sim also exits non-zero on a missed row, which the table shows
-    for (load, bench), code in codes.items():
-        print(f"wires: {bench} at {load} exit {code}")
+    if failed:
+        print(f"wires: no figures from {', '.join(failed)}", file=sys.stderr)
+        return 1
     return 0
 
 

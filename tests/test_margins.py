@@ -1,3 +1,5 @@
+import pathlib
+
 import pytest
 
 from benches import margins
@@ -139,3 +141,27 @@ def test_block_replaced_between_marks():
     assert margins.replace_block(text, "new") == "head\nnew\ntail\n"
     with pytest.raises(ValueError):
         margins.replace_block("no marks", "new")
+
+
+class Finished:
+    def __init__(self, code):
+        self.returncode = code
+
+
+def test_a_run_without_figures_leaves_no_name(tmp_path, monkeypatch):
+    old = tmp_path / "2x" / "model"
+    write_values(old, [("jitter", "tt", "1.4")])
+    (old / margins.RUN_NOTE).write_text("signoff sim on an older commit\n")
+    monkeypatch.setattr(margins.subprocess, "run", lambda *args, **kwargs: Finished(2))
+    assert not margins.run_bench("model", "2x", 3, "abc", tmp_path)
+    assert not old.exists()
+
+
+def test_a_run_with_a_missed_row_is_named(tmp_path, monkeypatch):
+    def run(args, **kwargs):
+        write_values(pathlib.Path(args[args.index("--out") + 1]), [("jitter", "tt wire_cap=3e-16", "5")])
+        return Finished(1)
+
+    monkeypatch.setattr(margins.subprocess, "run", run)
+    assert margins.run_bench("model", "2x", 3, "abc", tmp_path)
+    assert margins.read_run(tmp_path / "2x" / "model") == "signoff sim on abc with wire_cap = 3e-16"

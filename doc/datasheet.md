@@ -356,7 +356,7 @@ MARGINS_TEXT
 | Bench | Run at 1x | Run at 2x |
 |---|---|---|
 | loop | signoff sim on 68c1e37 | signoff sim on 68c1e37 with wire_cap = 3e-16 |
-| model | signoff sim on 68c1e37 | signoff sim on 68c1e37 with wire_cap = 3e-16 |
+| model | signoff sim on 01984480c4c4 | signoff sim on 01984480c4c4 with wire_cap = 3e-16 |
 | quad_skew | signoff sim on 68c1e37 | signoff sim on 68c1e37 with wire_cap = 3e-16 |
 | detector_offset | signoff sim on 68c1e37 | signoff sim on 68c1e37 with wire_cap = 3e-16 |
 | pump_match | signoff sim on 68c1e37 | signoff sim on 68c1e37 with wire_cap = 3e-16 |
