@@ -1122,4 +1122,4 @@ The whole model bench on 7799617 gives the same figures at 1x as before, to thei
 
 The runs before are those of 5cda913, at ff_cold from the run folders of the wire-load study and at tt run here. The bench took 7.6, 5.6 and 7.4 CPU minutes at ff_cold, tt and ff_cold 2x, one run at a time on a lightly loaded machine. The ring noise took 64 to 65 s a corner. At tt, where both runs were made here one after the other, it took 95.8 s before, and the bench 6.7 CPU minutes, so the decks save about 30 s now that they need no gmin stepping.
 
-The runner (benches/ngspice.py) accepts a singular matrix that gmin or source stepping later resolves, and b06 shows that a resolved stepping can still end on a false operating point. The other decks that lean on that recovery at -40 C (the loop noise's pump decks, detector_offset, divider_count) have no check of their operating point yet. Their figures agree with their neighbours and across corners in every run so far, but nothing would stop a false point in them.
+The runner (benches/ngspice.py) accepts a singular matrix that gmin or source stepping later resolves, and b06 shows that a resolved stepping can still end on a false operating point. The other decks that lean on that recovery at -40 C (the loop noise's pump decks, detector_offset, divider_count) have no check of their operating point yet, so nothing in those benches would stop a false point.
