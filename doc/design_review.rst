@@ -371,8 +371,12 @@ counted bench by bench.
        the loop has not run at 2x.
      - medium
      - Every bench at 3e-16 a net at the three corners, with the margins table in the
-       datasheet.
-     - Not built yet: on signoff/pending as wire_margins.
+       datasheet. Every row met at 1x holds at 2x, so no block was resized; the largest moves are
+       the static phase error (+1.3 to +2.8 ps), the quadrature skew (+8 to +13%), the spur at tt
+       (+7.8 dB) and band 0's top (-2 to -3%). The 2x run found a false operating point in the ring
+       noise decks, mended by starting each deck from the free run's state and failing a point off
+       it.
+     - make wires (doc/datasheet.md, "Margins"; model bench on 3bfa4fe, the others on 68c1e37).
    * - DR24
      - A 200 ns settle after a 500 ps step was too short at ss_hot, and the band plan left
        cap_scale off the slowest band.

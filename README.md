@@ -139,6 +139,7 @@ On a fresh machine of this kind (ngspice 45, the ASAP7 models under `$PDK_ROOT`,
 | Logic bench: the control logic (rtl/) in Icarus under cocotb, closed around the loop model fitted at each corner (tests/cases/fitted_*.json), every listed case, and the Icarus reset test (about 3 minutes) | `make logic` |
 | The transistor loop bench at one corner: ring fit, pulse gain, settling run, ten transistor cycles and the model comparison (11 to 13 minutes of one core in the sign-off run) | `make transistor-loop CORNER=tt` |
 | Each block's shortest bench at the crossings, outside CI, into doc/crossings.md | `make crossings` |
+| Every corner bench at 1x and 2x wire loads, outside CI, into the datasheet's margins table (about 80 minutes, three cores) | `make wires` |
 
 `signoff` is the machine's sign-off tool, and the project needs it. It runs every bench of
 `signoff/hueds.toml` at the three corners and holds each figure to the specification's limits

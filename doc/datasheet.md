@@ -485,6 +485,5 @@ Every figure comes from the schematic, and the model bench's rows from the model
 ## Not yet built
 
 The logic's OpenROAD flow is not built, so its setup, hold and route rows and the layout fault
-stand on signoff/pending. Only double-sampling mode has run on transistors, the margins under
-doubled wire loads are not measured yet, and the static phase error has no 3 sigma figure from a
-seed sweep yet. Each stands on signoff/pending.
+stand on signoff/pending. Only double-sampling mode has run on transistors, and the static phase
+error has no 3 sigma figure from a seed sweep yet. Each stands on signoff/pending.
