@@ -3,7 +3,7 @@ CORNER ?= tt
 MODE ?= ds
 N ?= 12
 
-.PHONY: all test signoff check transistor-loop osc supply-drift model fit logic model-loop noise tables plots dev-loop crossings bench-times clean
+.PHONY: all test signoff check transistor-loop osc supply-drift model fit logic model-loop noise tables plots dev-loop crossings seeds bench-times clean
 
 all: test
 
@@ -67,6 +67,13 @@ dev-loop:
 # shortest benches at the crossings, outside CI; a part: make crossings BENCHES=release CROSSINGS=slow_cold
 crossings:
 	$(PYTHON) -m benches.crossings $(if $(BENCHES),--benches $(BENCHES)) $(if $(CROSSINGS),--crossings $(CROSSINGS))
+
+# static phase error and spur over 30 mismatch seeds, outside CI; about 35 minutes a corner
+SEED_CORNERS ?= tt ss_hot ff_cold
+
+seeds:
+	@set -e; for corner in $(SEED_CORNERS); do \
+	    $(PYTHON) -m benches.seeds --corner $$corner --workdir build/seeds/$$corner; done
 
 # each bench's minutes in the last whole sign-off run, into the datasheet; RUN names the run
 RUN ?= the last whole sign-off run

@@ -1,0 +1,367 @@
+"""Static phase error and reference spur over fixed mismatch seeds, both clock paths on transistors."""
+
+import argparse
+import csv
+import resource
+import re
+import sys
+
+import numpy as np
+
+from benches import blocks, detector_offset, mismatch, model_bench, ngspice, quad_skew
+from model import parameters
+
+CELLS = ["ref_buffer", "quad_divider", "pfd", "pump_logic", "charge_pump", "bias_gen", "loop_filter"]
+
+SEEDS = tuple(range(1, 31))
+SHARE = 0.5                        # held vctrl as a share of VDD
+CODE = detector_offset.CODE        # offset in ps is the charge offset over the pulse gain, both set by the code alike
+X2 = 0
+DELAYS = blocks.PULSE_GAIN_DELAYS  # source delay of V against R, one window each
+PHASES = blocks.PULSE_PHASES
+LIMIT_PS = 30.0
+SPUR_RATIO = 12                    # the loop bench's N
+# An offset in ps is a small difference of UP and DN charge. The pulse deck keeps 2 ps at ff, where
+# 3 ps stopped on a reference edge, and a stalled run goes again at the next limit.
+MAX_STEPS = {"ff": (2e-12,), "tt": (3e-12, 2e-12), "ss": (3e-12, 2e-12)}
+SLOPE_RANGE = (0.005, 0.02)        # fC/ps at code 15, about 0.01 from the pulse runs of every corner
+
+# DRAWN INSTANCES
+# Every instance takes its own generator, default_rng([seed, key]). The keys of the cells that the
+# loop bench also draws are its own, so seed 1 carries the loop bench's draw on them. The V side's
+# ref_buffer stands in for the feedback divider's output stage and is drawn as well, so that the
+# feedback quadrature divider sees an input duty and clk/clkb skew of the same kind as the reference one.
+DRAWN = {"Xbuf_r": ("ref_buffer", 0), "Xquad_r": ("quad_divider", 1), "Xquad_v": ("quad_divider", 2),
+         "Xpfd0": ("pfd", 3), "Xpfd90": ("pfd", 4), "Xpfd180": ("pfd", 5), "Xpfd270": ("pfd", 6),
+         "Xpump1": ("charge_pump", 7), "Xpump2": ("charge_pump", 8),
+         "Xlogic": ("pump_logic", 10), "Xbuf_v": ("ref_buffer", 11)}
+GROUPS = {"reference_path": ("Xbuf_r", "Xquad_r"), "feedback_path": ("Xbuf_v", "Xquad_v"),
+          "pfds": ("Xpfd0", "Xpfd90", "Xpfd180", "Xpfd270"), "pump_logic": ("Xlogic",),
+          "pumps": ("Xpump1", "Xpump2")}
+
+COLUMNS = (["seed", "spe_ps", "slope_fc_per_ps", "charge_zero_fc", "source_crossing_ps"]
+           + [f"delay_w{w}_{p}_ps" for w in range(len(DELAYS)) for p in PHASES]
+           + [f"ref_spacing_{p}_ps" for p in PHASES] + [f"fb_spacing_{p}_ps" for p in PHASES]
+           + ["pump1_charge_zero_fc", "pump2_charge_zero_fc", "pump1_charge_share_pct", "spur_dbc", "minutes"])
+
+
+# DRAWS
+
+def copies(netlist, seed, instances=tuple(DRAWN)):
+    """{instance: (name of its copy, copy text)} with the seed's draw; seed 0 is the nominal cell."""
+    result = {}
+    for instance in instances:
+        cell, key = DRAWN[instance]
+        if seed == 0:
+            continue
+        name = f"{cell}_{instance[1:].lower()}_s{seed}"
+        text, _ = mismatch.mismatched(mismatch.subckt_text(netlist, cell), name, np.random.default_rng([seed, key]))
+        result[instance] = (name, text)
+    return result
+
+
+def with_copies(body, drawn, expected):
+    """body with each drawn instance on its copy; every instance of expected must be in body."""
+    texts = []
+    for instance in expected:
+        cell, _ = DRAWN[instance]
+        pattern = rf"^({instance}\s.*\s){cell}$"
+        count = len(re.findall(pattern, body, flags=re.MULTILINE))
+        if count != 1:
+            raise ngspice.SimulationError(f"deck has {count} instances {instance} of {cell}")
+        if instance in drawn:
+            name, text = drawn[instance]
+            body = re.sub(pattern, rf"\g<1>{name}", body, flags=re.MULTILINE)
+            texts.append(text)
+    return "".join(texts) + body
+
+
+# START STATE
+
+STARTUP_INSTANCES = ("Xpfd0", "Xpfd90", "Xpfd180", "Xpfd270", "Xlogic", "Xpump1", "Xpump2")
+
+
+def start_state(ctx, name, drawn, hold_v):
+    """Settled node levels of the detector and pumps with the PFDs off, the seed's draw in place."""
+    nodes = blocks.pulse_held_nodes(ctx.netlist.read_text(), sense=True)
+    first = blocks.PULSE_STARTUP_FIRST[ctx.corner["process"]]
+    body = with_copies(blocks.pulse_startup_body(ctx.vdd, [hold_v], [(CODE, X2)], sense=True, first=first),
+                       drawn, STARTUP_INSTANCES)
+    step = blocks.PULSE_STARTUP_STEP[ctx.corner["process"]]
+    try:
+        log = ngspice.run(ctx, name, body, blocks.pulse_startup_control(nodes, [hold_v], step, first))
+    except ngspice.SimulationError as error:
+        if "timestep too small" not in str(error).lower() or step <= blocks.PULSE_STARTUP_FALLBACK:
+            raise
+        log = ngspice.run(ctx, f"{name}_fallback", body,
+                          blocks.pulse_startup_control(nodes, [hold_v], blocks.PULSE_STARTUP_FALLBACK, first))
+    probes = [blocks.pulse_probe(node, 0, at) for node in nodes for at in ("end", "check")]
+    return blocks.pulse_settled_states(ngspice.measures(log, probes), nodes, 1)[0]
+
+
+# CHARGE BALANCE
+
+def edge_names(window, side, phase, rise=1):
+    return f"t{side}{phase}_w{window}" + ("" if rise == 1 else f"_{rise}")
+
+
+def edge_control(vdd):
+    """meas lines of the first rising edge of every phase after each window opens, R and V, and of the
+    second R edge in the first window; and their names."""
+    lines, names = [], []
+    for window in range(len(DELAYS)):
+        start, _ = blocks.pulse_window(window)
+        for side in "rv":
+            rises = (1, 2) if side == "r" and window == 0 else (1,)
+            for phase in PHASES:
+                for rise in rises:
+                    name = edge_names(window, side, phase, rise)
+                    lines.append(f"meas tran {name} when v({side}{phase})={vdd / 2:.5f} rise={rise} td={start:.6e}")
+                    names.append(name)
+    return "\n".join(lines), names
+
+
+def pfd_delays(found, windows=len(DELAYS)):
+    """t(Vk) - t(Rk) (s) of each PFD in each window, one row a window."""
+    rows = []
+    for window in range(windows):
+        row = []
+        for phase in PHASES:
+            delay = found[edge_names(window, "v", phase)] - found[edge_names(window, "r", phase)]
+            if abs(delay) > blocks.PULSE_COMPARISON / 2:
+                raise ngspice.SimulationError(f"V{phase} lies {delay * 1e12:.0f} ps from R{phase} in window {window}")
+            row.append(delay)
+        rows.append(row)
+    return np.array(rows)
+
+
+def ring_spacings(firsts, seconds):
+    """Spacings (s) 0-90, 90-180, 180-270 and 270-0 from the first rising edge of each phase and the
+    second edge of each, in phase order; each spacing runs to the next phase's first later edge."""
+    spacings = []
+    for k in range(4):
+        following = (k + 1) % 4
+        later = firsts[following] if firsts[following] > firsts[k] else seconds[following]
+        spacing = later - firsts[k]
+        if not 0 < spacing < 2 * quad_skew.NOMINAL:
+            raise ngspice.SimulationError(f"phase {PHASES[following]} does not follow phase {PHASES[k]}")
+        spacings.append(spacing)
+    return np.array(spacings)
+
+
+def feedback_spacings(reference, delays):
+    """V spacings (s) from the R spacings and one window's V-R delays of the four PFDs."""
+    delays = np.asarray(delays, dtype=float)
+    return np.asarray(reference, dtype=float) + np.roll(delays, -1) - delays
+
+
+def balance(delays_ps, charges_fc):
+    """(crossing, slope) of charge per comparison against the mean V-R delay at the PFD inputs, ps and fC/ps."""
+    return detector_offset.zero_crossing(list(delays_ps), list(charges_fc))
+
+
+def charge_run(ctx, name, drawn, hold_v, state, waves=False):
+    """Charges per comparison (C) of both pumps and of pump 1, the PFD delays (s) and the R
+    spacings (s) of one seed."""
+    body = with_copies(blocks.pulse_body(ctx.vdd, hold_v, CODE, X2, state, DELAYS, sense=True), drawn, tuple(DRAWN))
+    extra, names = edge_control(ctx.vdd)
+    pump_lines, pump_names = pump_control()
+    extra += "\n" + pump_lines
+    names += pump_names
+    if waves:
+        nets = [f"{side}{phase}" for side in "rv" for phase in PHASES] + ["up1", "dn1", "vctrl", "rclk", "rclkb",
+                                                                           "vclk", "vclkb"]
+        extra += "\nset wr_singlescale\nset wr_vecnames\nwrdata " + f"{name}.txt " + " ".join(f"v({n})" for n in nets)
+    steps = MAX_STEPS[ctx.corner["process"]]
+    for step in steps:
+        try:
+            log = ngspice.run(ctx, name, body, blocks.pulse_control(step, DELAYS) + "\n" + extra)
+            break
+        except ngspice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or step == steps[-1]:
+                raise
+            print(f"# {name} stopped at a {step * 1e12:g} ps limit, run again", file=sys.stderr)
+    found = ngspice.measures(log, blocks.pulse_measure_names(DELAYS) + names)
+    comparisons = blocks.pulse_comparisons(X2)
+    charges = blocks.pulse_charges(found, hold_v, ctx.vdd, comparisons, DELAYS)
+    pump1 = [found[name] / comparisons for name in pump_names]
+    delays = pfd_delays(found)
+    firsts = [found[edge_names(0, "r", phase)] for phase in PHASES]
+    seconds = [found[edge_names(0, "r", phase, 2)] for phase in PHASES]
+    return charges, pump1, delays, ring_spacings(firsts, seconds)
+
+
+# PUMP CHARGE
+# Pump 2 acts only where two PFDs overlap, so in lock pump 1 carries the whole offset. The model
+# takes the seed's offset as pump 1's UP and DN charge mismatch: with UP at (1 + m/2) and DN at
+# (1 - m/2) of the mean for the reset pulse t, the net charge of a comparison is zero at a delay of
+# -m t, so m = -spe / t places the model's lock where the seed's charge balance lies.
+
+def charge_share(spe_s, reset_delay_s):
+    if not reset_delay_s > 0:
+        raise ValueError(f"reset delay {reset_delay_s!r} s")
+    return -spe_s / reset_delay_s
+
+
+def pump_control():
+    lines, names = [], []
+    for window, (start, stop) in enumerate(blocks.pulse_window(index) for index in range(len(DELAYS))):
+        lines.append(f"meas tran pump1_charge{window} integ i(Vsense1) from={start:.6e} to={stop:.6e}")
+        names.append(f"pump1_charge{window}")
+    return "\n".join(lines), names
+
+
+# SPUR BY THE MODEL
+
+def seeded_params(params, reference_s, feedback_s, shares):
+    """Fitted parameters with the seed's spacings, and each pump of shares with UP and DN at
+    (1 +- share/2) of its mean."""
+    changes = {"reference_quad_spacings_s": [float(s) for s in reference_s],
+               "feedback_quad_spacings_s": [float(s) for s in feedback_s]}
+    for pump, share in shares.items():
+        up = np.array(getattr(params, f"{pump}_up_current_a"))
+        dn = np.array(getattr(params, f"{pump}_dn_current_a"))
+        mean = (up + dn) / 2
+        changes[f"{pump}_up_current_a"] = list(mean * (1 + share / 2))
+        changes[f"{pump}_dn_current_a"] = list(mean * (1 - share / 2))
+    return params.replace(**changes)
+
+
+# STATISTICS
+
+def spread(values):
+    """(mean, sigma, abs(mean) + 3 sigma) over seeds; sigma is the sample deviation."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise ValueError(f"{values.size} seeds, or a seed without a figure")
+    mean, sigma = float(values.mean()), float(values.std(ddof=1))
+    return mean, sigma, abs(mean) + 3 * sigma
+
+
+def worst_seed(seeds, values):
+    """(seed, value) of the largest magnitude."""
+    if len(seeds) != len(values) or not seeds:
+        raise ValueError(f"{len(seeds)} seeds against {len(values)} values")
+    index = int(np.argmax(np.abs(np.asarray(values, dtype=float))))
+    return seeds[index], values[index]
+
+
+# ONE SEED
+
+def seed_row(ctx, seed, hold_v, params, instances=tuple(DRAWN), tag=None, waves=False):
+    started = cpu_seconds()
+    netlist = ctx.netlist.read_text()
+    drawn = copies(netlist, seed, instances)
+    label = tag or f"seed{seed:02d}"
+    state = start_state(ctx, f"{label}_startup", drawn, hold_v)
+    charges, pump1, delays, reference = charge_run(ctx, f"{label}_balance", drawn, hold_v, state, waves)
+
+    mean_delays_ps = delays.mean(axis=1) * 1e12
+    charges_fc = [q * 1e15 for q in charges]
+    spe, slope = balance(mean_delays_ps, charges_fc)
+    source, _ = detector_offset.zero_crossing([d * 1e12 for d in DELAYS], charges_fc)
+    if not SLOPE_RANGE[0] <= slope <= SLOPE_RANGE[1]:
+        raise ngspice.SimulationError(f"{label}: charge slope {slope:.5f} fC/ps outside {SLOPE_RANGE}")
+    feedback = feedback_spacings(reference, delays[DELAYS.index(0.0)])
+    shares = {"pump1": charge_share(spe * 1e-12, params.pfd_reset_delay_s)}
+    spur = model_bench.spur_in_lock(seeded_params(params, reference, feedback, shares), SPUR_RATIO)
+
+    row = {"seed": seed, "spe_ps": spe, "slope_fc_per_ps": slope,
+           "charge_zero_fc": charges_fc[DELAYS.index(0.0)], "source_crossing_ps": source}
+    for window in range(len(DELAYS)):
+        for index, phase in enumerate(PHASES):
+            row[f"delay_w{window}_{phase}_ps"] = delays[window][index] * 1e12
+    for index, phase in enumerate(PHASES):
+        row[f"ref_spacing_{phase}_ps"] = reference[index] * 1e12
+        row[f"fb_spacing_{phase}_ps"] = feedback[index] * 1e12
+    zero = DELAYS.index(0.0)
+    row["pump1_charge_zero_fc"] = pump1[zero] * 1e15
+    row["pump2_charge_zero_fc"] = (charges[zero] - pump1[zero]) * 1e15
+    row["pump1_charge_share_pct"] = 100 * shares["pump1"]
+    row["spur_dbc"] = spur
+    row["minutes"] = (cpu_seconds() - started) / 60
+    return row
+
+
+def write_csv(path, rows):
+    with open(path, "w", newline="") as out:
+        writer = csv.DictWriter(out, fieldnames=COLUMNS)
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value) for key, value in row.items()})
+
+
+def cpu_seconds():
+    """User and system time of this process and its finished ngspice runs."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(add_help=False)
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first seeds only, for a trial")
+    parser.add_argument("--params", help="fitted parameters of the corner (default tests/cases/fitted_CORNER.json)")
+    parser.add_argument("--blocks", action="store_true", help="then the worst seed once a block group alone")
+    parser.add_argument("--loop-spe-ps", type=float, help="the loop bench's one draw, printed beside")
+    return parser.parse_known_args(argv)
+
+
+def main(argv=None):
+    own, rest = arguments(argv)
+    ctx = ngspice.from_environment(CELLS, __file__, rest)
+    mismatch.check_delvtrand(ctx)
+    params = parameters.load(own.params or ngspice.ROOT / "tests" / "cases" / f"fitted_{ctx.corner['name']}.json")
+    hold_v = SHARE * ctx.vdd
+    seeds = SEEDS[:own.seeds]
+    nominal = seed_row(ctx, 0, hold_v, params, waves=True)
+    print(f"spe_nominal_ps = {nominal['spe_ps']:.2f}")
+    print(f"spur_nominal_dbc = {nominal['spur_dbc']:.2f}")
+    rows = []
+    for seed in seeds:
+        row = seed_row(ctx, seed, hold_v, params, waves=seed == seeds[0])
+        rows.append(row)
+        print(f"# seed {seed}: {row['spe_ps']:+.2f} ps, slope {row['slope_fc_per_ps']:.5f} fC/ps, "
+              f"spur {row['spur_dbc']:.1f} dBc, {row['minutes']:.2f} min", flush=True)
+        write_csv(ctx.workdir / "seeds.csv", [nominal] + rows)
+
+    figures = {}
+    for key in ("spe_ps", "spur_dbc", "pump2_charge_zero_fc"):
+        figures[key] = spread([row[key] for row in rows])
+    worst, worst_spe = worst_seed([row["seed"] for row in rows], [row["spe_ps"] for row in rows])
+    spurs = [row["spur_dbc"] for row in rows]
+    mean, sigma, three = figures["spe_ps"]
+    print(f"spe_mean_ps = {mean:.2f}")
+    print(f"spe_sigma_ps = {sigma:.2f}")
+    print(f"spe_3sigma_ps = {three:.2f}")
+    print(f"spe_worst_seed = {worst}")
+    print(f"spe_worst_ps = {worst_spe:.2f}")
+    if own.loop_spe_ps is not None:
+        print(f"spe_loop_one_draw_ps = {own.loop_spe_ps:.2f}")
+    mean, sigma, _ = figures["spur_dbc"]
+    print(f"spur_mean_dbc = {mean:.2f}")
+    print(f"spur_sigma_db = {sigma:.2f}")
+    # a spur in dBc grows upwards, so its 3 sigma is mean + 3 sigma
+    print(f"spur_3sigma_dbc = {mean + 3 * sigma:.2f}")
+    print(f"spur_worst_dbc = {max(spurs):.2f}")
+    print(f"spur_worst_seed = {rows[int(np.argmax(spurs))]['seed']}")
+    mean, sigma, three = figures["pump2_charge_zero_fc"]
+    print(f"pump2_charge_zero_mean_fc = {mean:.5f}")
+    print(f"pump2_charge_zero_3sigma_fc = {three:.5f}")
+    print(f"spe_pass = {int(figures['spe_ps'][2] <= LIMIT_PS)}")
+
+    if own.blocks:
+        for group, instances in GROUPS.items():
+            row = seed_row(ctx, worst, hold_v, params, instances, tag=f"seed{worst:02d}_{group}")
+            print(f"spe_seed{worst:02d}_{group}_ps = {row['spe_ps']:.2f}")
+            print(f"spur_seed{worst:02d}_{group}_dbc = {row['spur_dbc']:.2f}")
+    print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, ValueError) as error:
+        print(f"seeds failed: {error}", file=sys.stderr)
+        sys.exit(1)
