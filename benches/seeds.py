@@ -39,10 +39,10 @@ GROUPS = {"reference_path": ("Xbuf_r", "Xquad_r"), "feedback_path": ("Xbuf_v", "
           "pfds": ("Xpfd0", "Xpfd90", "Xpfd180", "Xpfd270"), "pump_logic": ("Xlogic",),
           "pumps": ("Xpump1", "Xpump2")}
 
-COLUMNS = (["seed", "spe_ps", "slope_fc_per_ps", "charge_zero_fc", "source_crossing_ps"]
+COLUMNS = (["seed", "spe_ps", "slope_fc_per_ps", "centre_ps", "charge_middle_fc", "source_crossing_ps"]
            + [f"delay_w{w}_{p}_ps" for w in range(len(DELAYS)) for p in PHASES]
            + [f"ref_spacing_{p}_ps" for p in PHASES] + [f"fb_spacing_{p}_ps" for p in PHASES]
-           + ["pump1_charge_zero_fc", "pump2_charge_zero_fc", "pump1_charge_share_pct", "spur_dbc", "minutes"])
+           + ["pump1_charge_middle_fc", "pump2_charge_middle_fc", "pump1_charge_share_pct", "spur_dbc", "minutes"])
 
 
 # DRAWS
@@ -160,10 +160,18 @@ def balance(delays_ps, charges_fc):
     return detector_offset.zero_crossing(list(delays_ps), list(charges_fc))
 
 
-def charge_run(ctx, name, drawn, hold_v, state, waves=False):
+def rough_crossing(delays, charges):
+    """Zero of the least-squares line through the points, wherever it lies; the charge must rise."""
+    slope, intercept = np.polyfit(np.asarray(delays, dtype=float), np.asarray(charges, dtype=float), 1)
+    if not slope > 0:
+        raise ValueError(f"charge falls as V is delayed (slope {slope:.3e}); UP and DN are swapped")
+    return -intercept / slope
+
+
+def charge_run(ctx, name, drawn, hold_v, state, waves=False, delays=DELAYS):
     """Charges per comparison (C) of both pumps and of pump 1, the PFD delays (s) and the R
     spacings (s) of one seed."""
-    body = with_copies(blocks.pulse_body(ctx.vdd, hold_v, CODE, X2, state, DELAYS, sense=True), drawn, tuple(DRAWN))
+    body = with_copies(blocks.pulse_body(ctx.vdd, hold_v, CODE, X2, state, delays, sense=True), drawn, tuple(DRAWN))
     extra, names = edge_control(ctx.vdd)
     pump_lines, pump_names = pump_control()
     extra += "\n" + pump_lines
@@ -175,20 +183,20 @@ def charge_run(ctx, name, drawn, hold_v, state, waves=False):
     steps = MAX_STEPS[ctx.corner["process"]]
     for step in steps:
         try:
-            log = ngspice.run(ctx, name, body, blocks.pulse_control(step, DELAYS) + "\n" + extra)
+            log = ngspice.run(ctx, name, body, blocks.pulse_control(step, delays) + "\n" + extra)
             break
         except ngspice.SimulationError as error:
             if "timestep too small" not in str(error).lower() or step == steps[-1]:
                 raise
             print(f"# {name} stopped at a {step * 1e12:g} ps limit, run again", file=sys.stderr)
-    found = ngspice.measures(log, blocks.pulse_measure_names(DELAYS) + names)
+    found = ngspice.measures(log, blocks.pulse_measure_names(delays) + names)
     comparisons = blocks.pulse_comparisons(X2)
-    charges = blocks.pulse_charges(found, hold_v, ctx.vdd, comparisons, DELAYS)
+    charges = blocks.pulse_charges(found, hold_v, ctx.vdd, comparisons, delays)
     pump1 = [found[name] / comparisons for name in pump_names]
-    delays = pfd_delays(found)
+    measured = pfd_delays(found)
     firsts = [found[edge_names(0, "r", phase)] for phase in PHASES]
     seconds = [found[edge_names(0, "r", phase, 2)] for phase in PHASES]
-    return charges, pump1, delays, ring_spacings(firsts, seconds)
+    return charges, pump1, measured, ring_spacings(firsts, seconds)
 
 
 # PUMP CHARGE
@@ -254,33 +262,56 @@ def seed_row(ctx, seed, hold_v, params, instances=tuple(DRAWN), tag=None, waves=
     drawn = copies(netlist, seed, instances)
     label = tag or f"seed{seed:02d}"
     state = start_state(ctx, f"{label}_startup", drawn, hold_v)
-    charges, pump1, delays, reference = charge_run(ctx, f"{label}_balance", drawn, hold_v, state, waves)
-
-    mean_delays_ps = delays.mean(axis=1) * 1e12
-    charges_fc = [q * 1e15 for q in charges]
-    spe, slope = balance(mean_delays_ps, charges_fc)
-    source, _ = detector_offset.zero_crossing([d * 1e12 for d in DELAYS], charges_fc)
+    # A balance beyond the windows is read again with the windows centred on its first estimate.
+    centre = 0.0
+    for attempt in (0, 1):
+        sources = [centre + delay for delay in DELAYS]
+        name = f"{label}_balance" + ("_centred" if attempt else "")
+        charges, pump1, delays, reference = charge_run(ctx, name, drawn, hold_v, state, waves, sources)
+        mean_delays_ps = delays.mean(axis=1) * 1e12
+        charges_fc = [q * 1e15 for q in charges]
+        try:
+            spe, slope = balance(mean_delays_ps, charges_fc)
+            break
+        except ValueError as error:
+            if attempt or "far outside" not in str(error):
+                raise
+            centre = round(rough_crossing([d * 1e12 for d in sources], charges_fc)) * 1e-12
+            print(f"# {label}: balance beyond the windows, read again about {centre * 1e12:+.0f} ps", flush=True)
+    source, _ = detector_offset.zero_crossing([d * 1e12 for d in sources], charges_fc)
     if not SLOPE_RANGE[0] <= slope <= SLOPE_RANGE[1]:
         raise ngspice.SimulationError(f"{label}: charge slope {slope:.5f} fC/ps outside {SLOPE_RANGE}")
-    feedback = feedback_spacings(reference, delays[DELAYS.index(0.0)])
+    middle = len(DELAYS) // 2
+    feedback = feedback_spacings(reference, delays[middle])
     shares = {"pump1": charge_share(spe * 1e-12, params.pfd_reset_delay_s)}
     spur = model_bench.spur_in_lock(seeded_params(params, reference, feedback, shares), SPUR_RATIO)
 
-    row = {"seed": seed, "spe_ps": spe, "slope_fc_per_ps": slope,
-           "charge_zero_fc": charges_fc[DELAYS.index(0.0)], "source_crossing_ps": source}
+    row = {"seed": seed, "spe_ps": spe, "slope_fc_per_ps": slope, "centre_ps": centre * 1e12,
+           "charge_middle_fc": charges_fc[middle], "source_crossing_ps": source}
     for window in range(len(DELAYS)):
         for index, phase in enumerate(PHASES):
             row[f"delay_w{window}_{phase}_ps"] = delays[window][index] * 1e12
     for index, phase in enumerate(PHASES):
         row[f"ref_spacing_{phase}_ps"] = reference[index] * 1e12
         row[f"fb_spacing_{phase}_ps"] = feedback[index] * 1e12
-    zero = DELAYS.index(0.0)
-    row["pump1_charge_zero_fc"] = pump1[zero] * 1e15
-    row["pump2_charge_zero_fc"] = (charges[zero] - pump1[zero]) * 1e15
+    row["pump1_charge_middle_fc"] = pump1[middle] * 1e15
+    row["pump2_charge_middle_fc"] = (charges[middle] - pump1[middle]) * 1e15
     row["pump1_charge_share_pct"] = 100 * shares["pump1"]
     row["spur_dbc"] = spur
     row["minutes"] = (cpu_seconds() - started) / 60
     return row
+
+
+def block_rows(ctx, seed, hold_v, params):
+    """The seed once with each block group alone drawn, into blocks.csv."""
+    rows = []
+    for group, instances in GROUPS.items():
+        row = seed_row(ctx, seed, hold_v, params, instances, tag=f"seed{seed:02d}_{group}")
+        rows.append(row)
+        print(f"spe_seed{seed:02d}_{group}_ps = {row['spe_ps']:.2f}")
+        print(f"spur_seed{seed:02d}_{group}_dbc = {row['spur_dbc']:.2f}", flush=True)
+        write_csv(ctx.workdir / f"blocks_seed{seed:02d}.csv", rows)
+    return rows
 
 
 def write_csv(path, rows):
@@ -303,6 +334,8 @@ def arguments(argv):
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first seeds only, for a trial")
     parser.add_argument("--params", help="fitted parameters of the corner (default tests/cases/fitted_CORNER.json)")
     parser.add_argument("--blocks", action="store_true", help="then the worst seed once a block group alone")
+    parser.add_argument("--block-seed", type=int, help="this seed once a block group alone, and no other run")
+    parser.add_argument("--only", type=int, help="this seed alone, its waveforms written")
     parser.add_argument("--loop-spe-ps", type=float, help="the loop bench's one draw, printed beside")
     return parser.parse_known_args(argv)
 
@@ -314,9 +347,18 @@ def main(argv=None):
     params = parameters.load(own.params or ngspice.ROOT / "tests" / "cases" / f"fitted_{ctx.corner['name']}.json")
     hold_v = SHARE * ctx.vdd
     seeds = SEEDS[:own.seeds]
+    if own.only is not None:
+        row = seed_row(ctx, own.only, hold_v, params, waves=True)
+        for key in COLUMNS:
+            print(f"{key} = {row[key]:.6g}")
+        return 0
+    if own.block_seed is not None:
+        block_rows(ctx, own.block_seed, hold_v, params)
+        print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
+        return 0
     nominal = seed_row(ctx, 0, hold_v, params, waves=True)
     print(f"spe_nominal_ps = {nominal['spe_ps']:.2f}")
-    print(f"spur_nominal_dbc = {nominal['spur_dbc']:.2f}")
+    print(f"spur_nominal_dbc = {nominal['spur_dbc']:.2f}", flush=True)
     rows = []
     for seed in seeds:
         row = seed_row(ctx, seed, hold_v, params, waves=seed == seeds[0])
@@ -326,7 +368,7 @@ def main(argv=None):
         write_csv(ctx.workdir / "seeds.csv", [nominal] + rows)
 
     figures = {}
-    for key in ("spe_ps", "spur_dbc", "pump2_charge_zero_fc"):
+    for key in ("spe_ps", "spur_dbc", "pump2_charge_middle_fc"):
         figures[key] = spread([row[key] for row in rows])
     worst, worst_spe = worst_seed([row["seed"] for row in rows], [row["spe_ps"] for row in rows])
     spurs = [row["spur_dbc"] for row in rows]
@@ -345,16 +387,13 @@ def main(argv=None):
     print(f"spur_3sigma_dbc = {mean + 3 * sigma:.2f}")
     print(f"spur_worst_dbc = {max(spurs):.2f}")
     print(f"spur_worst_seed = {rows[int(np.argmax(spurs))]['seed']}")
-    mean, sigma, three = figures["pump2_charge_zero_fc"]
-    print(f"pump2_charge_zero_mean_fc = {mean:.5f}")
-    print(f"pump2_charge_zero_3sigma_fc = {three:.5f}")
+    mean, sigma, three = figures["pump2_charge_middle_fc"]
+    print(f"pump2_charge_mean_fc = {mean:.5f}")
+    print(f"pump2_charge_3sigma_fc = {three:.5f}")
     print(f"spe_pass = {int(figures['spe_ps'][2] <= LIMIT_PS)}")
 
     if own.blocks:
-        for group, instances in GROUPS.items():
-            row = seed_row(ctx, worst, hold_v, params, instances, tag=f"seed{worst:02d}_{group}")
-            print(f"spe_seed{worst:02d}_{group}_ps = {row['spe_ps']:.2f}")
-            print(f"spur_seed{worst:02d}_{group}_dbc = {row['spur_dbc']:.2f}")
+        block_rows(ctx, worst, hold_v, params)
     print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
     return 0
 
