@@ -201,14 +201,15 @@ def charge_run(ctx, name, drawn, hold_v, state, waves=False, delays=DELAYS):
 
 # PUMP CHARGE
 # Pump 2 acts only where two PFDs overlap, so in lock pump 1 carries the whole offset. The model
-# takes the seed's offset as pump 1's UP and DN charge mismatch: with UP at (1 + m/2) and DN at
-# (1 - m/2) of the mean for the reset pulse t, the net charge of a comparison is zero at a delay of
-# -m t, so m = -spe / t places the model's lock where the seed's charge balance lies.
+# takes the seed's offset as pump 1's UP and DN charge mismatch, with UP at (1 + m/2) and DN at
+# (1 - m/2) of the mean. With the reset pulse t the wider pulse is t + |d|, so the net charge of a
+# comparison is zero at a delay d when m = -d / (t + |d|/2), which places the model's lock where the
+# seed's charge balance lies at any offset.
 
 def charge_share(spe_s, reset_delay_s):
     if not reset_delay_s > 0:
         raise ValueError(f"reset delay {reset_delay_s!r} s")
-    return -spe_s / reset_delay_s
+    return -spe_s / (reset_delay_s + abs(spe_s) / 2)
 
 
 def pump_control():

@@ -102,10 +102,17 @@ def test_worst_seed_both_orders():
 
 def test_charge_share_sign():
     # V late at the balance means DN wins, so UP must be the smaller
-    assert seeds.charge_share(4e-12, 40e-12) == pytest.approx(-0.1)
-    assert seeds.charge_share(-2e-12, 40e-12) == pytest.approx(0.05)
+    assert seeds.charge_share(4e-12, 40e-12) == pytest.approx(-4 / 42)
+    assert seeds.charge_share(-2e-12, 40e-12) == pytest.approx(2 / 41)
     with pytest.raises(ValueError):
         seeds.charge_share(1e-12, 0.0)
+
+
+def test_charge_share_balances_a_large_offset():
+    # V 66 ps early against a 30 ps reset: UP for 30 ps and DN for 96 ps carry equal charge
+    share = seeds.charge_share(-66e-12, 30e-12)
+    assert abs(share) < 2
+    assert (1 + share / 2) * 30 == pytest.approx((1 - share / 2) * 96)
 
 
 def test_seeded_params_move_pump_and_spacings():
