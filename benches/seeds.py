@@ -303,10 +303,14 @@ def seed_row(ctx, seed, hold_v, params, instances=tuple(DRAWN), tag=None, waves=
     return row
 
 
-def block_rows(ctx, seed, hold_v, params):
-    """The seed once with each block group alone drawn, into blocks.csv."""
+def block_rows(ctx, seed, hold_v, params, groups=tuple(GROUPS)):
+    """The seed once with each block group of groups alone drawn, into blocks_seedNN.csv."""
+    unknown = [group for group in groups if group not in GROUPS]
+    if unknown:
+        raise ValueError(f"no block group {unknown[0]}; the groups are {', '.join(GROUPS)}")
     rows = []
-    for group, instances in GROUPS.items():
+    for group in groups:
+        instances = GROUPS[group]
         row = seed_row(ctx, seed, hold_v, params, instances, tag=f"seed{seed:02d}_{group}")
         rows.append(row)
         print(f"spe_seed{seed:02d}_{group}_ps = {row['spe_ps']:.2f}")
@@ -336,6 +340,7 @@ def arguments(argv):
     parser.add_argument("--params", help="fitted parameters of the corner (default tests/cases/fitted_CORNER.json)")
     parser.add_argument("--blocks", action="store_true", help="then the worst seed once a block group alone")
     parser.add_argument("--block-seed", type=int, help="this seed once a block group alone, and no other run")
+    parser.add_argument("--groups", default=",".join(GROUPS), help="block groups of --blocks and --block-seed")
     parser.add_argument("--only", type=int, help="this seed alone, its waveforms written")
     parser.add_argument("--loop-spe-ps", type=float, help="the loop bench's one draw, printed beside")
     return parser.parse_known_args(argv)
@@ -354,7 +359,7 @@ def main(argv=None):
             print(f"{key} = {row[key]:.6g}")
         return 0
     if own.block_seed is not None:
-        block_rows(ctx, own.block_seed, hold_v, params)
+        block_rows(ctx, own.block_seed, hold_v, params, own.groups.split(","))
         print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
         return 0
     nominal = seed_row(ctx, 0, hold_v, params, waves=True)
@@ -394,7 +399,7 @@ def main(argv=None):
     print(f"spe_pass = {int(figures['spe_ps'][2] <= LIMIT_PS)}")
 
     if own.blocks:
-        block_rows(ctx, worst, hold_v, params)
+        block_rows(ctx, worst, hold_v, params, own.groups.split(","))
     print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
     return 0
 
