@@ -78,6 +78,7 @@ def with_copies(body, drawn, expected):
 
 # START STATE
 
+STARTUP_FALLBACKS = (20e-12, 10e-12)
 STARTUP_INSTANCES = ("Xpfd0", "Xpfd90", "Xpfd180", "Xpfd270", "Xlogic", "Xpump1", "Xpump2")
 
 
@@ -87,14 +88,17 @@ def start_state(ctx, name, drawn, hold_v):
     first = blocks.PULSE_STARTUP_FIRST[ctx.corner["process"]]
     body = with_copies(blocks.pulse_startup_body(ctx.vdd, [hold_v], [(CODE, X2)], sense=True, first=first),
                        drawn, STARTUP_INSTANCES)
-    step = blocks.PULSE_STARTUP_STEP[ctx.corner["process"]]
-    try:
-        log = ngspice.run(ctx, name, body, blocks.pulse_startup_control(nodes, [hold_v], step, first))
-    except ngspice.SimulationError as error:
-        if "timestep too small" not in str(error).lower() or step <= blocks.PULSE_STARTUP_FALLBACK:
-            raise
-        log = ngspice.run(ctx, f"{name}_fallback", body,
-                          blocks.pulse_startup_control(nodes, [hold_v], blocks.PULSE_STARTUP_FALLBACK, first))
+    # With some draws the supply ramp stalls on node code0 at 200 ps and at 50 ps as well (seed 5, ss_hot)
+    steps = [blocks.PULSE_STARTUP_STEP[ctx.corner["process"]]]
+    steps += [step for step in (blocks.PULSE_STARTUP_FALLBACK,) + STARTUP_FALLBACKS if step < steps[0]]
+    for index, step in enumerate(steps):
+        try:
+            log = ngspice.run(ctx, name if index == 0 else f"{name}_{step * 1e12:.0f}ps", body,
+                              blocks.pulse_startup_control(nodes, [hold_v], step, first))
+            break
+        except ngspice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or step == steps[-1]:
+                raise
     probes = [blocks.pulse_probe(node, 0, at) for node in nodes for at in ("end", "check")]
     return blocks.pulse_settled_states(ngspice.measures(log, probes), nodes, 1)[0]
 
