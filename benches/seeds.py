@@ -323,6 +323,20 @@ def block_rows(ctx, seed, hold_v, params, groups=tuple(GROUPS)):
     return rows
 
 
+def read_csv(path):
+    """{seed: row} of a seeds.csv, every column of COLUMNS a number."""
+    rows = {}
+    with open(path, newline="") as source:
+        for line in csv.DictReader(source):
+            try:
+                row = {key: float(line[key]) for key in COLUMNS}
+            except (KeyError, TypeError, ValueError):
+                raise ValueError(f"{path}: a row without every column as a number") from None
+            row["seed"] = int(row["seed"])
+            rows[row["seed"]] = row
+    return rows
+
+
 def write_csv(path, rows):
     with open(path, "w", newline="") as out:
         writer = csv.DictWriter(out, fieldnames=COLUMNS)
@@ -345,6 +359,7 @@ def arguments(argv):
     parser.add_argument("--blocks", action="store_true", help="then the worst seed once a block group alone")
     parser.add_argument("--block-seed", type=int, help="this seed once a block group alone, and no other run")
     parser.add_argument("--groups", default=",".join(GROUPS), help="block groups of --blocks and --block-seed")
+    parser.add_argument("--resume", action="store_true", help="keep the seeds already in the run folder's seeds.csv")
     parser.add_argument("--only", type=int, help="this seed alone, its waveforms written")
     parser.add_argument("--loop-spe-ps", type=float, help="the loop bench's one draw, printed beside")
     return parser.parse_known_args(argv)
@@ -366,12 +381,17 @@ def main(argv=None):
         block_rows(ctx, own.block_seed, hold_v, params, own.groups.split(","))
         print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
         return 0
-    nominal = seed_row(ctx, 0, hold_v, params, waves=True)
+    earlier = read_csv(ctx.workdir / "seeds.csv") if own.resume and (ctx.workdir / "seeds.csv").exists() else {}
+    nominal = earlier.get(0) or seed_row(ctx, 0, hold_v, params, waves=True)
     print(f"spe_nominal_ps = {nominal['spe_ps']:.2f}")
     print(f"spur_nominal_dbc = {nominal['spur_dbc']:.2f}", flush=True)
     rows = []
     for seed in seeds:
-        row = seed_row(ctx, seed, hold_v, params, waves=seed == seeds[0])
+        if seed in earlier:
+            row = earlier[seed]
+            print(f"# seed {seed}: from the earlier run in this folder")
+        else:
+            row = seed_row(ctx, seed, hold_v, params, waves=seed == seeds[0])
         rows.append(row)
         print(f"# seed {seed}: {row['spe_ps']:+.2f} ps, slope {row['slope_fc_per_ps']:.5f} fC/ps, "
               f"spur {row['spur_dbc']:.1f} dBc, {row['minutes']:.2f} min", flush=True)
