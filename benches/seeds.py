@@ -355,6 +355,7 @@ def cpu_seconds():
 def arguments(argv):
     parser = argparse.ArgumentParser(add_help=False)
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first seeds only, for a trial")
+    parser.add_argument("--from-seed", type=int, default=SEEDS[0], help="seeds from this one on, in a run folder of their own")
     parser.add_argument("--params", help="fitted parameters of the corner (default tests/cases/fitted_CORNER.json)")
     parser.add_argument("--blocks", action="store_true", help="then the worst seed once a block group alone")
     parser.add_argument("--block-seed", type=int, help="this seed once a block group alone, and no other run")
@@ -371,7 +372,7 @@ def main(argv=None):
     mismatch.check_delvtrand(ctx)
     params = parameters.load(own.params or ngspice.ROOT / "tests" / "cases" / f"fitted_{ctx.corner['name']}.json")
     hold_v = SHARE * ctx.vdd
-    seeds = SEEDS[:own.seeds]
+    seeds = tuple(seed for seed in SEEDS if seed >= own.from_seed)[:own.seeds]
     if own.only is not None:
         row = seed_row(ctx, own.only, hold_v, params, waves=True)
         for key in COLUMNS:
@@ -382,9 +383,15 @@ def main(argv=None):
         print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
         return 0
     earlier = read_csv(ctx.workdir / "seeds.csv") if own.resume and (ctx.workdir / "seeds.csv").exists() else {}
-    nominal = earlier.get(0) or seed_row(ctx, 0, hold_v, params, waves=True)
-    print(f"spe_nominal_ps = {nominal['spe_ps']:.2f}")
-    print(f"spur_nominal_dbc = {nominal['spur_dbc']:.2f}", flush=True)
+    if 0 in earlier:
+        nominal = earlier[0]
+    elif own.from_seed > SEEDS[0]:
+        nominal = None
+    else:
+        nominal = seed_row(ctx, 0, hold_v, params, waves=True)
+    if nominal:
+        print(f"spe_nominal_ps = {nominal['spe_ps']:.2f}")
+        print(f"spur_nominal_dbc = {nominal['spur_dbc']:.2f}", flush=True)
     rows = []
     for seed in seeds:
         if seed in earlier:
@@ -395,7 +402,7 @@ def main(argv=None):
         rows.append(row)
         print(f"# seed {seed}: {row['spe_ps']:+.2f} ps, slope {row['slope_fc_per_ps']:.5f} fC/ps, "
               f"spur {row['spur_dbc']:.1f} dBc, {row['minutes']:.2f} min", flush=True)
-        write_csv(ctx.workdir / "seeds.csv", [nominal] + rows)
+        write_csv(ctx.workdir / "seeds.csv", ([nominal] if nominal else []) + rows)
 
     figures = {}
     for key in ("spe_ps", "spur_dbc", "pump2_charge_middle_fc"):

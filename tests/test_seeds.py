@@ -171,3 +171,25 @@ def test_groups_cover_every_drawn_instance_once():
     assert sorted(grouped) == sorted(seeds.DRAWN)
     keys = [key for _, key in seeds.DRAWN.values()]
     assert len(set(keys)) == len(keys)
+
+
+def test_csv_round_trip(tmp_path):
+    row = {key: 1.5 for key in seeds.COLUMNS}
+    row["seed"] = 7
+    path = tmp_path / "seeds.csv"
+    seeds.write_csv(path, [row])
+    back = seeds.read_csv(path)
+    assert list(back) == [7]
+    assert back[7]["spe_ps"] == pytest.approx(1.5)
+
+
+def test_garbled_csv_raises(tmp_path):
+    path = tmp_path / "seeds.csv"
+    path.write_text("seed,spe_ps\n1,2.0\n")
+    with pytest.raises(ValueError):
+        seeds.read_csv(path)
+    row = {key: 1.5 for key in seeds.COLUMNS}
+    row["spe_ps"] = "nan?"
+    seeds.write_csv(path, [row])
+    with pytest.raises(ValueError):
+        seeds.read_csv(path)
