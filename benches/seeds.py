@@ -20,6 +20,9 @@ X2 = 0
 DELAYS = blocks.PULSE_GAIN_DELAYS  # source delay of V against R, one window each
 PHASES = blocks.PULSE_PHASES
 LIMIT_PS = 30.0
+# static phase error of the loop bench's settling run (one draw) and the model bench's spur at 10 ps
+# skew and 5% pump mismatch, both from the sign-off run of 31150b9
+ONE_DRAW = {"tt": (7.79, -42.9), "ss_hot": (12.50, -46.6), "ff_cold": (7.76, -39.9)}
 SPUR_RATIO = 12                    # the loop bench's N
 # An offset in ps is a small difference of UP and DN charge. The pulse deck keeps 2 ps at ff, where
 # 3 ps stopped on a reference edge, and a stalled run goes again at the next limit.
@@ -345,6 +348,38 @@ def write_csv(path, rows):
             writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value) for key, value in row.items()})
 
 
+def summary(rows, corner):
+    """Printed figures over the seeds of rows, beside the one draw and the limit-skew estimate."""
+    spe_mean, spe_sigma, spe_three = spread([row["spe_ps"] for row in rows])
+    spur_mean, spur_sigma, _ = spread([row["spur_dbc"] for row in rows])
+    pump2_mean, _, pump2_three = spread([row["pump2_charge_middle_fc"] for row in rows])
+    seeds = [row["seed"] for row in rows]
+    worst, worst_spe = worst_seed(seeds, [row["spe_ps"] for row in rows])
+    spurs = [row["spur_dbc"] for row in rows]
+    lines = [f"seeds = {len(rows)}",
+             f"spe_mean_ps = {spe_mean:.2f}",
+             f"spe_sigma_ps = {spe_sigma:.2f}",
+             f"spe_3sigma_ps = {spe_three:.2f}",
+             f"spe_worst_seed = {worst}",
+             f"spe_worst_ps = {worst_spe:.2f}",
+             f"spe_over_limit_seeds = {sum(abs(row['spe_ps']) > LIMIT_PS for row in rows)}",
+             # a spur in dBc grows upwards, so its 3 sigma is the mean plus 3 sigma
+             f"spur_mean_dbc = {spur_mean:.2f}",
+             f"spur_sigma_db = {spur_sigma:.2f}",
+             f"spur_3sigma_dbc = {spur_mean + 3 * spur_sigma:.2f}",
+             f"spur_worst_dbc = {max(spurs):.2f}",
+             f"spur_worst_seed = {seeds[int(np.argmax(spurs))]}",
+             f"pump2_charge_mean_fc = {pump2_mean:.5f}",
+             f"pump2_charge_3sigma_fc = {pump2_three:.5f}",
+             f"minutes_of_seeds = {sum(row['minutes'] for row in rows):.1f}",
+             f"spe_pass = {int(spe_three <= LIMIT_PS)}"]
+    if corner in ONE_DRAW:
+        spe, spur = ONE_DRAW[corner]
+        lines += [f"# loop bench's one draw and the model bench's limit-skew spur, sign-off run of 31150b9",
+                  f"spe_one_draw_ps = {spe:.2f}", f"spur_limit_skew_dbc = {spur:.1f}"]
+    return lines
+
+
 def cpu_seconds():
     """User and system time of this process and its finished ngspice runs."""
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -362,7 +397,6 @@ def arguments(argv):
     parser.add_argument("--groups", default=",".join(GROUPS), help="block groups of --blocks and --block-seed")
     parser.add_argument("--resume", action="store_true", help="keep the seeds already in the run folder's seeds.csv")
     parser.add_argument("--only", type=int, help="this seed alone, its waveforms written")
-    parser.add_argument("--loop-spe-ps", type=float, help="the loop bench's one draw, printed beside")
     return parser.parse_known_args(argv)
 
 
@@ -404,32 +438,13 @@ def main(argv=None):
               f"spur {row['spur_dbc']:.1f} dBc, {row['minutes']:.2f} min", flush=True)
         write_csv(ctx.workdir / "seeds.csv", ([nominal] if nominal else []) + rows)
 
-    figures = {}
-    for key in ("spe_ps", "spur_dbc", "pump2_charge_middle_fc"):
-        figures[key] = spread([row[key] for row in rows])
-    worst, worst_spe = worst_seed([row["seed"] for row in rows], [row["spe_ps"] for row in rows])
-    spurs = [row["spur_dbc"] for row in rows]
-    mean, sigma, three = figures["spe_ps"]
-    print(f"spe_mean_ps = {mean:.2f}")
-    print(f"spe_sigma_ps = {sigma:.2f}")
-    print(f"spe_3sigma_ps = {three:.2f}")
-    print(f"spe_worst_seed = {worst}")
-    print(f"spe_worst_ps = {worst_spe:.2f}")
-    if own.loop_spe_ps is not None:
-        print(f"spe_loop_one_draw_ps = {own.loop_spe_ps:.2f}")
-    mean, sigma, _ = figures["spur_dbc"]
-    print(f"spur_mean_dbc = {mean:.2f}")
-    print(f"spur_sigma_db = {sigma:.2f}")
-    # a spur in dBc grows upwards, so its 3 sigma is mean + 3 sigma
-    print(f"spur_3sigma_dbc = {mean + 3 * sigma:.2f}")
-    print(f"spur_worst_dbc = {max(spurs):.2f}")
-    print(f"spur_worst_seed = {rows[int(np.argmax(spurs))]['seed']}")
-    mean, sigma, three = figures["pump2_charge_middle_fc"]
-    print(f"pump2_charge_mean_fc = {mean:.5f}")
-    print(f"pump2_charge_3sigma_fc = {three:.5f}")
-    print(f"spe_pass = {int(figures['spe_ps'][2] <= LIMIT_PS)}")
+    lines = summary(rows, ctx.corner["name"])
+    (ctx.workdir / "figures.txt").write_text("\n".join(lines) + "\n")
+    for line in lines:
+        print(line)
 
     if own.blocks:
+        worst, _ = worst_seed([row["seed"] for row in rows], [row["spe_ps"] for row in rows])
         block_rows(ctx, worst, hold_v, params, own.groups.split(","))
     print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
     return 0

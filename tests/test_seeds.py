@@ -193,3 +193,21 @@ def test_garbled_csv_raises(tmp_path):
     seeds.write_csv(path, [row])
     with pytest.raises(ValueError):
         seeds.read_csv(path)
+
+
+def test_summary_known_answer():
+    rows = []
+    for seed, spe, spur in ((1, 10.0, -80.0), (2, -50.0, -60.0), (3, 20.0, -70.0)):
+        row = {key: 0.0 for key in seeds.COLUMNS}
+        row.update(seed=seed, spe_ps=spe, spur_dbc=spur, minutes=1.5)
+        rows.append(row)
+    lines = dict(line.split(" = ") for line in seeds.summary(rows, "tt") if not line.startswith("#"))
+    assert float(lines["spe_mean_ps"]) == pytest.approx(-6.67, abs=0.01)
+    assert float(lines["spe_sigma_ps"]) == pytest.approx(37.86, abs=0.01)
+    assert float(lines["spe_3sigma_ps"]) == pytest.approx(6.67 + 3 * 37.86, abs=0.05)
+    assert lines["spe_worst_seed"] == "2"
+    assert lines["spe_over_limit_seeds"] == "1"
+    assert float(lines["spur_3sigma_dbc"]) == pytest.approx(-70.0 + 30.0)
+    assert lines["spur_worst_seed"] == "2"
+    assert lines["spe_pass"] == "0"
+    assert float(lines["spe_one_draw_ps"]) == pytest.approx(7.79)
