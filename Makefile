@@ -68,7 +68,7 @@ dev-loop:
 crossings:
 	$(PYTHON) -m benches.crossings $(if $(BENCHES),--benches $(BENCHES)) $(if $(CROSSINGS),--crossings $(CROSSINGS))
 
-# static phase error and spur over 30 mismatch seeds, outside CI; about 35 minutes a corner
+# static phase error and spur over 30 mismatch seeds, outside CI; 45 to 60 minutes of one core a corner
 SEED_CORNERS ?= tt ss_hot ff_cold
 
 seeds:

@@ -701,6 +701,46 @@ The mode switch case read the plant as unlocked 600 cycles after the switch, wit
 
 With the target a quarter of the step above the slower band's centre, the two bands' room at ff_cold differed by less than the count slack, and the logic kept the faster band, which the headroom rule allows there (logic bench, ff_cold). The case now puts the target where the slower band is ahead by most, 3.0 to 25.7 counts over the corners and N, and fails where that margin is within the slack.
 
+## Static phase error over mismatch seeds
+
+make seeds repeats the detector_offset bench's charge balance over seeds 1 to 30 at tt, ss_hot and ff_cold, at code 15 (the bench's code, since the offset in picoseconds is the charge offset over the pulse gain and both scale with the code) and 0.5 VDD held. Both clock paths are on transistors as in the pulse-gain deck: a ref_buffer and a quad_divider on each side, the V side's ref_buffer standing in for the feedback divider's output stage. Every device of both ref_buffers, both quad_dividers, the four PFDs, pump_logic and both pumps carries threshold mismatch of 15 mV over the square root of its fins, each instance from its own generator, so that seed 1 carries the loop bench's draw on the cells both draw. The static phase error is the zero crossing of the net charge per comparison against t(Vk) - t(Rk) at the PFD inputs, averaged over the four PFDs of each window, which is the loop bench's definition. Its 3 sigma is |mean| + 3 sigma over the 30 seeds. A seed whose balance lies beyond the three windows is read once more with the windows centred on its first estimate.
+
+### Pump currents from an operating point
+
+Each seed first read both pumps' UP and DN currents from two operating points of pump_logic, both pumps and bias_gen at code 15. With nominal devices at tt they read 3.86 uA UP against 11.54 uA DN on pump 1 and 0.97 uA UP on pump 2 (seeds bench, tt, schematic), where pump_match reads the two sides within 0.1%. The operating point most likely lands in the cascode bias's second stable state (charge_pump, "CASCODE BIAS" in the cell). The transient pump runs of the model bench would add about a quarter of a minute a seed, so the model now takes each seed's whole offset as pump 1's UP and DN charge mismatch, m = -d / (t + |d|/2) for an offset d and the fitted reset pulse t, which places the model's lock at the seed's balance. Pump 2 stays at its fitted currents, since it acts only where two PFDs overlap, and the pulse run reads its charge apart.
+
+### Start-up stalls at 50 ps with some draws
+
+With seed 5 at ss_hot and seed 7 at ff_cold the start-up of the detector and pumps stopped with "timestep too small" on node code0 during the supply ramp (9.87 and 10.97 ns) at the corner's step and at the 50 ps fallback, which the detector_offset bench does not meet with nominal devices (seeds bench, schematic). At 20 ps the ff_cold start-up of seed 7 ran through in 31 s. The seeds bench falls back to 20 and then 10 ps.
+
+### Pump 1 sinks charge at every delay with seed 24 at ss_hot
+
+With seed 24 at ss_hot, pump 1 took -5.3 fC a comparison at all three delays (-5.24, -5.53 and -5.59 fC at -20, 0 and +20 ps), about 4.2 uA on average, while the PFD inputs compared at the expected delays and dump sat 3.5 mV above vctrl in the start-up (seeds bench, ss_hot, schematic). The charge even falls with the delay, so the bench stopped with "UP and DN are swapped" and the ss_hot run ended there. The pump's draw holds a DN path that stays on through the pulses, which was not traced further. It is a failure of the seed and of the make target, and the statistic at ss_hot below covers seeds 1 to 23 and 25 to 30 with seed 24 counted as failed.
+
+### Static phase error far over 30 ps at 3 sigma
+
+The figures below come from make seeds on branch h20-seeds (schematic). The ff_cold run is whole. At ss_hot the run stopped at seed 24 (above), and seeds 25 on ran in a folder of their own; at tt the run was cut at the seeds it had reached by the time the branch closed, so both are partial. The spur is the loop model's at N = 12 on the corner's fitted file, with each seed's spacings of both quadrature dividers and its offset as pump 1's charge mismatch.
+
+| Seeds bench, schematic, branch h20-seeds | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Seeds read | 13 | 29 | 30 |
+| Static phase error, nominal devices | -4.46 ps | -1.60 ps | -3.26 ps |
+| Static phase error, mean and sigma | 8.2 and 44.7 ps | 13.7 and 44.9 ps | 4.6 and 29.5 ps |
+| Static phase error, abs(mean) + 3 sigma (30 ps) | 142.3 ps | 148.4 ps | 93.0 ps |
+| Worst seed | -84.6 ps (seed 2) | -102.3 ps (seed 2) | -77.1 ps (seed 2) |
+| Seeds beyond 30 ps | 7 | 15 | 8 |
+| Loop bench, one draw (31150b9) | 7.79 ps | 12.50 ps | 7.76 ps |
+| Spur by the model, N = 12, mean and mean + 3 sigma | -73.0 and -57.0 dBc | -74.6 and -58.1 dBc | -73.5 and -61.3 dBc |
+| Spur by the model, worst seed | -64.6 dBc (seed 2) | -64.2 dBc (seed 2) | -64.2 dBc (seed 2) |
+| Model bench at 10 ps skew and 5% pumps (31150b9) | -42.9 dBc | -46.6 dBc | -39.9 dBc |
+| Charge slope over the seeds | 0.0079 to 0.0134 fC/ps | 0.0064 to 0.0103 fC/ps | 0.0095 to 0.0177 fC/ps |
+
+The spread is set by pump 1 alone. With seed 2 at tt, each block group drawn alone reads -83.15 ps with the pumps, -5.01 ps with the four PFDs and -4.89 ps with pump_logic, against -4.46 ps with nominal devices (seeds bench, --block-seed 2, tt, schematic). In that seed's start-up, pump 1's dump sits 13.5 mV above vctrl, against -0.2 mV with nominal devices and -5.7 mV in seed 1. With pump 1's dump buffer (Nm103 to Nm107) back to nominal and the rest of the seed's pump draw kept, the charge a comparison in the middle window fell from +0.64 to +0.10 fC and the crossing moved from about -71 to about -14 ps (a copy of the pumps-alone deck, first windows only, Cz not counted, tt). This is the charge of the charge_pump note on the dump buffer's first stage: every pulse moves each idle cascode drain, about 35 fF, from the dump level to out, on both sides with the same sign. Here 13.5 mV moved the balance by about 57 ps, some 4 ps a millivolt at code 15 at tt. The buffer's systematic offset is under a millivolt, but its pair has 8 fins and its loads 12, so its random offset is several millivolts at one sigma, and that alone gives tens of picoseconds.
+
+A copy of the same deck with every device of both pumps' dump buffers at nine times its fins and current (Rb, Rl and Rz a ninth, Cc and Cd nine times, and each device's draw a third, as nine times the area gives) put dump 4.4 mV above vctrl in the middle window and the crossing at about -37 ps (first windows only, from the present cell's start state, tt). Nine times the area removes about two thirds of the buffer's share, as the square root of the area says, and leaves the seed beyond 30 ps.
+
+Sizing the pumps' and PFDs' matching devices up does not meet 30 ps. The PFDs and pump_logic add under a picosecond at the worst seed, and the dump buffer's offset falls only as the square root of its area, so cutting the spread four to six times for a 3 sigma of 30 ps needs twenty times the buffer's area and current or more, and the rest of the pump's draw still moved seed 2 by about 10 ps. The pump needs an idle drain level that does not come from an open-loop follower (for example the drain returned to out through its own switch, or an offset-cancelled buffer), and that is a change of the cell's structure. The cell was not changed, and pump_match, detector_offset and the loop bench were not run again.
+
 ## Measurement code and tables
 
 ### Clock path noise deck frozen whole had no operating point
