@@ -3,7 +3,7 @@ CORNER ?= tt
 MODE ?= ds
 N ?= 12
 
-.PHONY: all test signoff check transistor-loop osc supply-drift model fit logic model-loop noise tables plots dev-loop crossings wires wires-table bench-times clean
+.PHONY: all test signoff check transistor-loop osc supply-drift model fit logic model-loop noise tables plots dev-loop crossings wires wires-table seeds bench-times clean
 
 all: test
 
@@ -76,6 +76,13 @@ wires:
 
 wires-table:
 	$(PYTHON) -m benches.margins --table-only
+
+# static phase error and spur over 30 mismatch seeds, outside CI; 45 to 60 minutes of one core a corner
+SEED_CORNERS ?= tt ss_hot ff_cold
+
+seeds:
+	@set -e; for corner in $(SEED_CORNERS); do \
+	    $(PYTHON) -m benches.seeds --corner $$corner --workdir build/seeds/$$corner; done
 
 # each bench's minutes in the last whole sign-off run, into the datasheet; RUN names the run
 RUN ?= the last whole sign-off run
