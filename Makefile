@@ -3,7 +3,7 @@ CORNER ?= tt
 MODE ?= ds
 N ?= 12
 
-.PHONY: all test signoff check transistor-loop osc supply-drift model fit logic model-loop noise tables plots dev-loop crossings wires wires-table bench-times clean
+.PHONY: all test signoff check transistor-loop osc supply-drift model fit logic flow layout-plot model-loop noise tables plots dev-loop crossings wires wires-table bench-times clean
 
 all: test
 
@@ -40,6 +40,14 @@ fit:
 # the logic in Icarus closed around the fitted model of every corner, and its reset test
 logic:
 	$(PYTHON) -m benches.logic
+
+# the logic through the stock OpenROAD flow for asap7, one thread, into build/flow
+flow:
+	$(PYTHON) -m benches.flow --workdir build/flow
+
+# doc/plots/logic_layout.png from the GDS of `make flow`, drawn by KLayout
+layout-plot:
+	$${PYTHON_EXE:-python3} benches/plot_layout.py
 
 # the loop model alone on a fitted file: figures and the lock transient after the step
 model-loop:
