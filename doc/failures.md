@@ -1123,3 +1123,17 @@ The whole model bench on 7799617 gives the same figures at 1x as before, to thei
 The runs before are those of 5cda913, at ff_cold from the run folders of the wire-load study and at tt run here. The bench took 7.6, 5.6 and 7.4 CPU minutes at ff_cold, tt and ff_cold 2x, one run at a time on a lightly loaded machine. The ring noise took 64 to 65 s a corner. At tt, where both runs were made here one after the other, it took 95.8 s before, and the bench 6.7 CPU minutes, so the decks save about 30 s now that they need no gmin stepping.
 
 The runner (benches/ngspice.py) accepts a singular matrix that gmin or source stepping later resolves, and b06 shows that a resolved stepping can still end on a false operating point. The other decks that lean on that recovery at -40 C (the loop noise's pump decks, detector_offset, divider_count) have no check of their operating point yet, so nothing in those benches would stop a false point.
+
+## Logic flow
+
+### Detailed routing over the flow's ten minutes
+
+The first run of flow/, before it was committed, had the core at 40% utilisation and a placement density of 0.6. It routed
+clean with positive slack, but the whole flow took 11.5 minutes (690 s wall, 647 s user) on one
+thread, and the detailed router took 8 of them. The router left 438 violations after its first
+pass (mostly end-of-line keep-out and spacing on M2 and M3 between dense pins), 61 after the
+second and 24 after the third, and its last violation took a stubborn-tile pass of 86 s. Pin
+access alone takes about a minute in both the global and the detailed router. At 30%
+utilisation and a density of 0.5 the cells spread, the second pass left 29 violations and the
+third 8, and the detailed router took 4.5 minutes. The flow bench then took 8.9 minutes of CPU
+on one thread (commit c130748, build/trial2 run), and that setting is kept.

@@ -348,3 +348,63 @@ tb/reset_tb.sv holds rst_ni low for 5 cycles, releases it between edges and then
 output with $isunknown on both clk_ref edges for 3000 cycles, with one copy of the logic on a
 3.3 ns clk_fb and one whose clk_fb never toggles. benches/reset_test.py compiles and runs it
 and returns reset_unknown, which is 0.
+
+## Layout
+
+The logic goes through the stock OpenROAD flow scripts for asap7 ($FLOW_HOME) by flow/run.sh,
+with its settings in flow/config.mk and its constraints in flow/constraint.sdc. Yosys reads the
+files of rtl/files.f with read_slang and maps them to the slow library (CORNER = WC). Placement,
+clock tree, repair and the final report time the slow and the fast library together (CORNERS =
+slow fast), with a 20 ps setup and hold margin for the repair. The core is square at 30%
+utilisation with a placement density of 0.5. OpenROAD runs on one thread, and everything it
+writes stays under build/flow (or the sign-off run's own folder).
+
+| Clock | Port | Period | Group |
+|---|---|---|---|
+| clk_ref | clk_ref_i | 2500 ps | with clk_fb, see below |
+| clk_fb | clk_fb_i | 800 ps | with clk_ref, see below |
+| overlap | overlap_i | 5000 ps | asynchronous to both |
+
+clk_fb is faster than the fastest divided clock the logic counts (876 ps, band 0 at 0.65 VDD,
+ff_cold, N = 8). Paths between a rising-edge and a falling-edge register of one clock, such as
+fb_reset_o and the first synchroniser stage, are timed as half-period paths by the clock
+definitions alone. The overlap pulse clocks the toggle flop of the overlap catcher, so it has a
+clock of its own in an asynchronous group, and the toggle flop is timed like any other register.
+
+clk_ref and clk_fb are asynchronous, but they are kept out of a clock group because a group would
+override the max delay on the crossing. The only paths from clk_fb to clk_ref are the Gray counts
+into the first synchroniser stage, and they have a max delay of 800 ps (one clk_fb period) of data
+path. The one path the other way, rst_ni into the clk_fb reset synchroniser, is a false path. The
+register bus and rst_ni have an input delay of 500 ps on clk_ref, and every output has an output
+delay of 500 ps and a load of 2 fF. A derate of 0.95 early and 1.05 late applies at both corners.
+There is no generated clock. check_setup in the final report lists no unconstrained endpoint,
+no missing delay and no loop, and the flow bench fails when it lists anything.
+
+### Results
+
+All figures come from the routed logic, from the flow bench (`make flow`) on commit 353f973.
+The slack is the flow's own figure after detailed routing and extraction, with the derate.
+
+| Figure | slow | fast | Bench prints |
+|---|---|---|---|
+| Worst setup slack | 0.137 ns | 0.304 ns | setup_slack_ns = 0.137 |
+| Worst hold slack | 0.035 ns | 0.025 ns | hold_slack_ns = 0.025 |
+| Violations after detailed routing | | | route_violations = 0 |
+| Cells, fill and tap cells left out | | | cells = 2503 (340 flops, 342 tie cells) |
+| Cell area, fill and tap cells left out | | | area_um2 = 318.3 |
+| Core and die | | | 954 and 1229 um2 |
+| Power at the typical library | | | 0.676 mW |
+
+The power is OpenSTA's estimate with its default input activity on the constrained clocks, on
+the parasitics that the flow extracted. It takes clk_fb at 1.25 GHz, while in lock clk_fb runs at
+400 MHz. The bench took 8.9 minutes of CPU (8.8 wall) alone on one thread, 4.5 of them in the detailed
+router.
+
+doc/plots/logic_layout.png shows the routed block, M1 to M7, drawn by KLayout from the final GDS
+by benches/plot_layout.py (`make layout-plot` after `make flow`).
+
+The flow's `make lvs` fails as installed. Nothing here depends on it, and the layout is not
+compared with the netlist.
+
+The planted fault tests/faults/flow_route_one_pass.patch stops the detailed router after its
+first pass, which leaves violations, so the route row fails.
