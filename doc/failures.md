@@ -1136,4 +1136,4 @@ second and 24 after the third, and its last violation took a stubborn-tile pass 
 access alone takes about a minute in both the global and the detailed router. At 30%
 utilisation and a density of 0.5 the cells spread, the second pass left 29 violations and the
 third 8, and the detailed router took 4.5 minutes. The flow bench then took 8.9 minutes of CPU
-on one thread (commit c130748, build/trial2 run), and that setting is kept.
+on one thread (flow bench on c130748), and that setting is kept.
