@@ -3,7 +3,8 @@
 # CLOCKS
 create_clock -name clk_ref -period 2500 [get_ports clk_ref_i]
 
-# The fastest divided clock the logic counts is 876 ps (band 0 at 0.65 VDD, ff_cold, N = 8).
+# The fastest divided clock the logic counts is 876 ps (band 0 at 0.65 VDD, ff_cold, N = 8), so
+# 800 ps leaves margin.
 create_clock -name clk_fb -period 800 [get_ports clk_fb_i]
 
 # The overlap pulse from pump_logic clocks the toggle flop of the overlap catcher. It comes at
@@ -16,8 +17,8 @@ create_clock -name overlap -period 5000 [get_ports overlap_i]
 set_clock_groups -asynchronous -group {clk_ref clk_fb} -group {overlap}
 
 # clk_ref and clk_fb are asynchronous too. The only paths from clk_fb to clk_ref are the Gray
-# counts into the first synchroniser stage, and they keep one clk_fb period of data path, so that
-# a sample never sees two of their bits in flight. They are not in a clock group, which would
+# counts into the first synchroniser stage. One clk_fb period of data path keeps the bits of a
+# count within one code of each other. The two clocks are not in a clock group, which would
 # override the max delay. The way back (the reset input into the clk_fb reset synchroniser) is cut.
 set_max_delay 800 -ignore_clock_latency -from [get_clocks clk_fb] -to [get_clocks clk_ref]
 set_false_path -from [get_clocks clk_ref] -to [get_clocks clk_fb]

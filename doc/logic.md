@@ -374,7 +374,8 @@ clock of its own in an asynchronous group, and the toggle flop is timed like any
 clk_ref and clk_fb are asynchronous, but they are kept out of a clock group because a group would
 override the max delay on the crossing. The only paths from clk_fb to clk_ref are the Gray counts
 into the first synchroniser stage, and they have a max delay of 800 ps (one clk_fb period) of data
-path. The one path the other way, rst_ni into the clk_fb reset synchroniser, is a false path. The
+path. All 20 of their endpoints are first-stage flops (rise_meta_q and fall_meta_q), as a
+report_checks from clk_fb to clk_ref on the final database lists them. The one path the other way, rst_ni into the clk_fb reset synchroniser, is a false path. The
 register bus and rst_ni have an input delay of 500 ps on clk_ref, and every output has an output
 delay of 500 ps and a load of 2 fF. A derate of 0.95 early and 1.05 late applies at both corners.
 There is no generated clock. check_setup in the final report lists no unconstrained endpoint,
@@ -382,23 +383,25 @@ no missing delay and no loop, and the flow bench fails when it lists anything.
 
 ### Results
 
-All figures come from the routed logic, from the flow bench (`make flow`) on commit 353f973.
+All figures come from the routed logic, from the flow bench (`make flow`) on commit 3f3a79f.
 The slack is the flow's own figure after detailed routing and extraction, with the derate.
 
-| Figure | slow | fast | Bench prints |
+| Figure | slow | fast | Flow bench |
 |---|---|---|---|
 | Worst setup slack | 0.137 ns | 0.304 ns | setup_slack_ns = 0.137 |
 | Worst hold slack | 0.035 ns | 0.025 ns | hold_slack_ns = 0.025 |
 | Violations after detailed routing | | | route_violations = 0 |
-| Cells, fill and tap cells left out | | | cells = 2503 (340 flops, 342 tie cells) |
+| Cells, fill and tap cells left out | | | cells = 2503 |
 | Cell area, fill and tap cells left out | | | area_um2 = 318.3 |
-| Core and die | | | 954 and 1229 um2 |
-| Power at the typical library | | | 0.676 mW |
+| Power at the typical library | | | power_typical_uw = 676 |
+
+The cells include 340 flops and 342 tie cells. The core is 954 um2 and the die 1229 um2, from the
+flow's final metrics of the same run.
 
 The power is OpenSTA's estimate with its default input activity on the constrained clocks, on
 the parasitics that the flow extracted. It takes clk_fb at 1.25 GHz, while in lock clk_fb runs at
-400 MHz. The bench took 8.9 minutes of CPU (8.8 wall) alone on one thread, 4.5 of them in the detailed
-router.
+400 MHz. The bench took 8.9 minutes of CPU and 8.9 of wall time on one thread, 4.5 of them in the
+detailed router.
 
 doc/plots/logic_layout.png shows the routed block, M1 to M7, drawn by KLayout from the final GDS
 by benches/plot_layout.py (`make layout-plot` after `make flow`).
@@ -409,4 +412,4 @@ compared with the netlist.
 The planted fault tests/faults/flow_route_cut_short.patch ends detailed routing at iteration 1,
 which leaves 29 violations, so the route row fails (`signoff sim signoff/hueds.toml flow` on a
 patched copy of 353f973). The flow's first two passes are its longest, so the fault still takes
-8.1 minutes, against 8.8 for the clean flow.
+8.1 minutes, against 8.9 for the clean flow.
