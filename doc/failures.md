@@ -1137,3 +1137,12 @@ access alone takes about a minute in both the global and the detailed router. At
 utilisation and a density of 0.5 the cells spread, the second pass left 29 violations and the
 third 8, and the detailed router took 4.5 minutes. The flow bench then took 8.9 minutes of CPU
 on one thread (flow bench on c130748), and that setting is kept.
+
+### Layout fault nearly as long as the clean flow
+
+The first layout fault ended detailed routing at iteration 1. On a patched copy of 353f973 the
+flow bench read 29 violations and the route row failed, but the run took 8.1 minutes against 8.9
+for the clean flow, because the router's first two passes are its longest (about 2 minutes each
+on one thread). The fault now ends routing after iteration 0, which leaves 471 violations and
+takes 6.1 minutes (patched copy of c4a62c1). It still runs the whole flow, since the route figure
+exists only after detailed routing.

@@ -409,7 +409,8 @@ by benches/plot_layout.py (`make layout-plot` after `make flow`).
 The flow's `make lvs` fails as installed. Nothing here depends on it, and the layout is not
 compared with the netlist.
 
-The planted fault tests/faults/flow_route_cut_short.patch ends detailed routing at iteration 1,
-which leaves 29 violations, so the route row fails (`signoff sim signoff/hueds.toml flow` on a
-patched copy of 353f973). The flow's first two passes are its longest, so the fault still takes
-8.1 minutes, against 8.9 for the clean flow.
+The planted fault tests/faults/flow_route_one_pass.patch ends detailed routing after its first
+pass (iteration 0), which leaves 471 violations, so the route row fails (`signoff sim
+signoff/hueds.toml flow` on a patched copy of c4a62c1). The fault still goes through the whole
+flow and takes 6.1 minutes, against 8.9 for the clean flow, because the route figure exists only
+once the detailed router has run.
