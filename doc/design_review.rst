@@ -337,8 +337,12 @@ counted bench by bench.
      - The static phase error is judged on one mismatch draw, and its 3 sigma is unknown.
      - high
      - A 30-seed charge-balance run at each corner, with the matching devices sized up if 3
-       sigma passes 30 ps.
-     - Not built yet: on signoff/pending as spe_3sigma.
+       sigma passes 30 ps. It does, by three to five times: the random offset of pump 1's dump
+       buffer sets the spread, the PFDs and pump_logic add under 1 ps, and nine times the
+       buffer's area leaves the worst seed near -37 ps, so the pump needs another way of holding
+       its idle drains. Not mended.
+     - make seeds (doc/datasheet.md, "Static phase error over mismatch seeds"); on
+       signoff/pending as spe_3sigma with its figures and cause.
    * - DR21
      - The detector and pump offset read 20.68 ps at ss_hot with the passives 0.8 times
        (0.65 VDD) and 10.42 ps slow and cold, against the project row's 10 ps.

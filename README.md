@@ -26,7 +26,8 @@ bias_gen feeds the pumps; the loop filter makes its own preset levels.
 
 ## Results
 
-All figures come from schematic simulation in ngspice; nothing is drawn or extracted. Every
+The analog figures come from schematic simulation in ngspice; nothing analog is drawn or
+extracted. The logic's slack and route rows come from its routed layout (flow). Every
 figure below comes from one whole `signoff run signoff/hueds.toml`, the `.ci/run` of commit 5cda913
 on a fresh clone (8 cores), which ended SIGNOFF OPEN: the spec stage passed 32 of 36 items with every
 miss on signoff/pending in 15.0 minutes, the faults stage caught all three faults in 14.8, and the
@@ -74,6 +75,9 @@ rows for the design review's cases.
 | Failed cases of the logic bench (51 cases, three fitted corners) | 0 | 0 |  |  | logic |
 | Failure flag where no band reaches the target | 1 | 1 |  |  | logic |
 | Outputs unknown after reset (Icarus) | 0 | 0 |  |  | logic |
+| Worst setup slack, slow and fast libraries, 5% derate | at least 0 ns | 0.137 ns |  |  | flow |
+| Worst hold slack, slow and fast libraries, 5% derate | at least 0 ns | 0.025 ns |  |  | flow |
+| Violations after detailed routing | 0 | 0 |  |  | flow |
 
 The ring's local gain still departs from its band mean by 17 to 23% (ring_slope), after three
 recorded attempts (doc/failures.md, ring_vco), and stands on signoff/pending with the crossings'
@@ -82,8 +86,15 @@ it, so that a band chosen at one supply end still holds its target at the other 
 temperature ends (supply_drift). That widened every band and raised the ring's gain about the lock
 point from about 10 to 13 to 16 GHz/V, and the logic's trim follows with codes of 22 to 26 in place
 of 28 to 33. The model bench and the loop bench read the pumps' pulse gain in the same windows, and
-the trim constant (code 30 at 8.4 GHz/V) was set from that gain. The OpenROAD flow of the logic is
-not built yet, so its three rows stand on signoff/pending.
+the trim constant (code 30 at 8.4 GHz/V) was set from that gain. The logic goes through the kit's
+stock OpenROAD flow by flow/run.sh and routes clean in 1229 um2 with 2503 cells (doc/logic.md,
+"Layout"; the routed block is doc/plots/logic_layout.png).
+
+Two studies run outside CI, and their results are in doc/datasheet.md, "Margins". With every wire
+load doubled (`make wires`), every row met at 1x is met at 2x at the three corners. Over 30
+threshold-mismatch seeds (`make seeds`), the static phase error reaches 93 to 148 ps at 3 sigma
+against 30 ps, set by the random offset of the pump's dump buffer, and stands on signoff/pending
+(spe_3sigma) with its cause.
 
 The loop rows come from the loop bench, which runs the specification's two runs in place of
 the whole transistor loop (N = 12, double-sampling mode). The settling run has the ring and the
@@ -140,6 +151,8 @@ On a fresh machine of this kind (ngspice 45, the ASAP7 models under `$PDK_ROOT`,
 | The transistor loop bench at one corner: ring fit, pulse gain, settling run, ten transistor cycles and the model comparison (11 to 13 minutes of one core in the sign-off run) | `make transistor-loop CORNER=tt` |
 | Each block's shortest bench at the crossings, outside CI, into doc/crossings.md | `make crossings` |
 | Every corner bench at 1x and 2x wire loads, outside CI, into the datasheet's margins table (about 80 minutes, three cores) | `make wires` |
+| The static phase error and the spur over 30 mismatch seeds at each corner, outside CI (45 to 60 minutes of one core a corner) | `make seeds` |
+| The logic through the stock OpenROAD flow, with slack, violations, area, cells and power (about 9 minutes of one core), then the layout plot | `make flow`, `make layout-plot` |
 
 `signoff` is the machine's sign-off tool, and the project needs it. It runs every bench of
 `signoff/hueds.toml` at the three corners and holds each figure to the specification's limits

@@ -180,6 +180,14 @@ the fitted files of all three corners.
 | Failed cases of the logic bench (51 cases, three fitted corners) | 0 | 0 |  |  | logic |
 | Failure flag where no band reaches the target | 1 | 1 |  |  | logic |
 | Outputs unknown after reset (Icarus) | 0 | 0 |  |  | logic |
+| Worst setup slack, slow and fast libraries, 5% derate | at least 0 ns | 0.137 ns |  |  | flow |
+| Worst hold slack, slow and fast libraries, 5% derate | at least 0 ns | 0.025 ns |  |  | flow |
+| Violations after detailed routing | 0 | 0 |  |  | flow |
+
+The flow rows come from the logic routed by the kit's stock OpenROAD flow (flow/run.sh), timed at
+the slow and the fast library with the derate. The routed logic has 2503 cells in 318 um2 of cell
+area (a 1229 um2 block at 30% utilisation) and draws about 0.68 mW at the typical library with the
+tool's default activity and clk_fb at 1.25 GHz (doc/logic.md, "Layout").
 
 ### Closed loop
 
@@ -342,6 +350,8 @@ crossing, and the release and the overlap flag held at every crossing.
 
 ## Margins
 
+### Wire loads
+
 Nothing analog is drawn on ASAP7, so doubled wire loads stand in for layout: `make wires` runs every
 corner bench of the sign-off configuration at tt, ss_hot and ff_cold with each net's wire_cap at
 3e-16 F, twice the corners' 1.5e-16, beside the same benches at the corners' own loads, and writes
@@ -482,8 +492,32 @@ Every figure comes from the schematic, and the model bench's rows from the model
 
 <!-- end of margins -->
 
+### Static phase error over mismatch seeds
+
+`make seeds` repeats the detector_offset bench's charge balance over 30 fixed seeds at each
+corner, at code 15 and 0.5 VDD held, with both clock paths on transistors and threshold mismatch
+(15 mV over the square root of the fins) on every device of both reference buffers, both
+quadrature dividers, the four PFDs, pump_logic and both pumps. The static phase error is the
+delay at which the net charge per comparison is zero, as the loop bench defines it, and its 3 sigma
+is the mean's magnitude plus three sample sigma. The spur comes from the loop model at N = 12 on
+the corner's fitted file, with each seed's spacings of both quadrature dividers and its offset as
+pump 1's charge mismatch (schematic and model, seeds bench between 671153a and 6f49987).
+
+SEEDS_TABLE
+
+The spread comes from the charge pumps, not from the clock paths or the detector. With the worst
+seed (seed 2 at tt), the pumps alone give -83 ps, while the PFDs and pump_logic each add under a
+picosecond. The cause is the random offset of pump 1's dump buffer, which sets the level of the
+idle cascode drains: each pulse moves them from the dump level to vctrl, about 4 ps per mV at code
+15, and that seed's dump sits 13.5 mV above vctrl. Nine times the buffer's area left the seed at
+about -37 ps, so sizing up does not reach 30 ps; the pump needs an idle drain level that does not
+come from an open-loop follower. The static phase error at 3 sigma therefore misses the
+specification's 30 ps and stands on signoff/pending (spe_3sigma) with this cause, and the loop
+bench's one draw (7.8 to 12.5 ps) sat well inside the spread. With seed 24 at ss_hot pump 1 sinks
+about 4.2 uA at every delay, a failure that is not traced yet (seeds_pump_fault on
+signoff/pending). The reference spur stays far inside -32 dBc at 3 sigma.
+
 ## Not yet built
 
-The logic's OpenROAD flow is not built, so its setup, hold and route rows and the layout fault
-stand on signoff/pending. Only double-sampling mode has run on transistors, and the static phase
-error has no 3 sigma figure from a seed sweep yet. Each stands on signoff/pending.
+Only double-sampling mode has run on transistors, and the mode switch while locked has run only
+in the model. It stands on signoff/pending (both_modes).
