@@ -503,7 +503,18 @@ is the mean's magnitude plus three sample sigma. The spur comes from the loop mo
 the corner's fitted file, with each seed's spacings of both quadrature dividers and its offset as
 pump 1's charge mismatch (schematic and model, seeds bench between 671153a and 6f49987).
 
-SEEDS_TABLE
+| Seeds bench (schematic) and loop model | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Seeds read | 30 | 29 (seed 24 failed) | 30 |
+| Static phase error, nominal devices | -4.46 ps | -1.60 ps | -3.26 ps |
+| Static phase error, mean and sigma | 5.3 and 33.9 ps | 13.7 and 44.9 ps | 4.6 and 29.5 ps |
+| Static phase error, abs(mean) + 3 sigma (30 ps) | 107.0 ps | 148.4 ps | 93.0 ps |
+| Worst seed | -84.6 ps (seed 2) | -102.3 ps (seed 2) | -77.1 ps (seed 2) |
+| Seeds beyond 30 ps | 12 | 15 | 8 |
+| Loop bench, one draw (sign-off run of 5cda913) | 7.79 ps | 12.50 ps | 7.76 ps |
+| Spur by the model, N = 12, mean and mean + 3 sigma | -74.3 and -61.1 dBc | -74.6 and -58.1 dBc | -73.5 and -61.3 dBc |
+| Spur by the model, worst seed | -64.6 dBc | -64.3 dBc | -64.2 dBc |
+| Model bench spur at 10 ps skew and 5% pumps, worst N | -42.9 dBc | -46.6 dBc | -39.9 dBc |
 
 The spread comes from the charge pumps, not from the clock paths or the detector. With the worst
 seed (seed 2 at tt), the pumps alone give -83 ps, while the PFDs and pump_logic each add under a

@@ -758,19 +758,19 @@ With seed 24 at ss_hot, pump 1 took -5.3 fC a comparison at all three delays (-5
 
 ### Static phase error far over 30 ps at 3 sigma
 
-The figures below come from make seeds on branch h20-seeds (schematic). The ff_cold run is whole. At ss_hot the run stopped at seed 24 (above), and seeds 25 on ran in a folder of their own; at tt the run was cut at the seeds it had reached by the time the branch closed, so both are partial. The spur is the loop model's at N = 12 on the corner's fitted file, with each seed's spacings of both quadrature dividers and its offset as pump 1's charge mismatch.
+The figures below come from make seeds with the seeds bench between 671153a and 6f49987, whose later commits add the start-up fallbacks and the resumption of a run but leave the reading as it was (schematic). The ff_cold run is whole. At ss_hot the run stopped at seed 24 (above), and seeds 25 on ran in a folder of their own, so it has 29 seeds. At tt the run was resumed from seed 14 after a first run reached seed 13. The spur is the loop model's at N = 12 on the corner's fitted file, with each seed's spacings of both quadrature dividers and its offset as pump 1's charge mismatch.
 
-| Seeds bench, schematic, branch h20-seeds | tt | ss_hot | ff_cold |
+| Seeds bench, schematic | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Seeds read | 13 | 29 | 30 |
+| Seeds read | 30 | 29 | 30 |
 | Static phase error, nominal devices | -4.46 ps | -1.60 ps | -3.26 ps |
-| Static phase error, mean and sigma | 8.2 and 44.7 ps | 13.7 and 44.9 ps | 4.6 and 29.5 ps |
-| Static phase error, abs(mean) + 3 sigma (30 ps) | 142.3 ps | 148.4 ps | 93.0 ps |
+| Static phase error, mean and sigma | 5.3 and 33.9 ps | 13.7 and 44.9 ps | 4.6 and 29.5 ps |
+| Static phase error, abs(mean) + 3 sigma (30 ps) | 107.0 ps | 148.4 ps | 93.0 ps |
 | Worst seed | -84.6 ps (seed 2) | -102.3 ps (seed 2) | -77.1 ps (seed 2) |
-| Seeds beyond 30 ps | 7 | 15 | 8 |
+| Seeds beyond 30 ps | 12 | 15 | 8 |
 | Loop bench, one draw (31150b9) | 7.79 ps | 12.50 ps | 7.76 ps |
-| Spur by the model, N = 12, mean and mean + 3 sigma | -73.0 and -57.0 dBc | -74.6 and -58.1 dBc | -73.5 and -61.3 dBc |
-| Spur by the model, worst seed | -64.6 dBc (seed 2) | -64.2 dBc (seed 2) | -64.2 dBc (seed 2) |
+| Spur by the model, N = 12, mean and mean + 3 sigma | -74.3 and -61.1 dBc | -74.6 and -58.1 dBc | -73.5 and -61.3 dBc |
+| Spur by the model, worst seed | -64.6 dBc (seed 2) | -64.3 dBc (seed 2) | -64.2 dBc (seed 2) |
 | Model bench at 10 ps skew and 5% pumps (31150b9) | -42.9 dBc | -46.6 dBc | -39.9 dBc |
 | Charge slope over the seeds | 0.0079 to 0.0134 fC/ps | 0.0064 to 0.0103 fC/ps | 0.0095 to 0.0177 fC/ps |
 
