@@ -330,7 +330,7 @@ counted bench by bench.
        model leaves the R Cz tail out, so that it settles in about a third of the time; osc,
        divider_count, quad_skew, release and the pump benches take fewer or shorter decks and
        longer steps where the figures hold within a stated tolerance (doc/failures.md, each
-       bench's note on its time). The whole .ci/run of 5cda913 on a fresh clone took 136.7 bench-minutes and 30.2 minutes on 8 cores, against 145 and 27.6 before; the model, quad_skew and detector_offset benches run over their budgets a corner even alone, and loop and osc at ff_cold in the run.
+       bench's note on its time). The whole .ci/run of 54ccbef on a fresh clone, with the flow and its fault, took 140.6 bench-minutes and 29.5 minutes on 8 cores, against 145 and 27.6 before without them; the model, quad_skew and detector_offset benches run over their budgets a corner even alone, and the loop at ff_cold in the run.
      - whole .ci/run on a fresh clone; the datasheet's table of bench minutes (make
        bench-times); signoff/pending ci_time while a bench misses its budget a corner.
    * - DR20

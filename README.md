@@ -28,11 +28,11 @@ bias_gen feeds the pumps; the loop filter makes its own preset levels.
 
 The analog figures come from schematic simulation in ngspice; nothing analog is drawn or
 extracted. The logic's slack and route rows come from its routed layout (flow). Every
-figure below comes from one whole `signoff run signoff/hueds.toml`, the `.ci/run` of commit 5cda913
-on a fresh clone (8 cores), which ended SIGNOFF OPEN: the spec stage passed 32 of 36 items with every
-miss on signoff/pending in 15.0 minutes, the faults stage caught all three faults in 14.8, and the
-whole run took 30.2 minutes and 136.7 bench-minutes, just over the 30 minutes that the specification
-aims at and over the 25 that its budget gives an 8-core machine (the bench times are in
+figure below comes from one whole `signoff run signoff/hueds.toml`, the `.ci/run` of commit 54ccbef
+on a fresh clone (8 cores), which ended SIGNOFF OPEN: the spec stage passed 35 of 36 items with the
+miss on signoff/pending in 16.0 minutes, the faults stage caught all four faults in 13.1, and the
+whole run took 29.5 minutes and 140.6 bench-minutes, within the 30 minutes that the specification
+aims at but over the 25 that its budget gives an 8-core machine (the bench times are in
 doc/datasheet.md, "Sign-off run time").
 Later commits change documents only. Model rows come from the loop model fitted to the
 schematic block runs of the same corner, and random jitter is an estimate. The lock time and the
@@ -115,7 +115,7 @@ within 15% of the model's pulse gain at the same code, and the power comes from 
 The loop model runs from each run's own start, fitted from the bench's own measurements with the
 pumps' pulse gain, and model_error_pct is the larger of its two comparisons (doc/model.md).
 
-| Loop bench, sign-off run of 5cda913 | tt | ss_hot | ff_cold |
+| Loop bench, sign-off run of 54ccbef | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Band, trimmed pump code, gain over 0.35 to 0.65 VDD and about the lock point | 1, 22, 13.90 and 15.69 GHz/V | 0, 26, 12.33 and 13.57 GHz/V | 5, 23, 12.64 and 14.31 GHz/V |
 | Pump 1 at the code: DC and pulse current of the model | 16.88 and 15.67 uA | 15.93 and 13.90 uA | 23.21 and 20.37 uA |

@@ -192,6 +192,8 @@ In the whole `.ci/run` of 31150b9 on a fresh clone, with every bench running one
 
 After a further round of cuts, each bench was timed alone at every corner (the notes on the model, loop, quad_skew, osc and detector_offset benches): loop 9.9, 9.4 and 11.4 minutes, model 6.1, 5.9 and 8.3, quad_skew 3.5, 3.7 and 5.1, osc 1.9, 1.4 and 2.4, detector_offset 2.9, 2.6 and 2.7 at tt, ss_hot and ff_cold. The whole `.ci/run` of 5cda913 on a fresh clone then took 30.2 minutes on 8 cores (spec stage 15.0, faults 14.8) and 136.7 bench-minutes, about as before, because with eight benches at once every bench runs 10 to 25% longer than alone (loop at ff_cold 12.8 minutes, model 9.7). The spec stage is bound by its 112 bench-minutes over 8 cores and by the loop bench at ff_cold, and the faults stage by two model runs. What is left is held by the step limits at which the ASAP7 devices run through the reference edges (2 ps at ff in the pulse, transistor and quadrature decks) and by the device count of each deck, and ci_time stays on signoff/pending.
 
+With the ring noise decks started from the free run's state (about 30 s less a corner in the model bench) and the flow and its layout fault added, the whole `.ci/run` of 54ccbef on a fresh clone took 29.5 minutes on 8 cores (spec stage 16.0, faults 13.1) and 140.6 bench-minutes, of which the flow took 9.3 and its fault 5.7.
+
 The first whole run of that work, on f98d6b2, stopped in pytest: two plant tests drove the fitted tt file at pump code 30, and the file written by `make fit` on the ring with its footer on vctrl holds the pulse gain at code 23 alone, which the model refuses more than four codes away; the rate-ratio test held a known answer to 1e-9 while the leakage moves vctrl in both runs. The tests now take the code from the file and hold the ratio to 1e-7.
 
 ### DAC-bit fault no longer caught with the supply in the trim

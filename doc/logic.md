@@ -383,7 +383,9 @@ no missing delay and no loop, and the flow bench fails when it lists anything.
 
 ### Results
 
-All figures come from the routed logic, from the flow bench (`make flow`) on commit 3f3a79f.
+All figures come from the routed logic, from the flow bench (`make flow`) on commit 3f3a79f. The
+whole `.ci/run` of 54ccbef on a fresh clone printed the same slack, violations, area, cells and
+power, and its layout fault left 471 violations.
 The slack is the flow's own figure after detailed routing and extraction, with the derate.
 
 | Figure | slow | fast | Flow bench |
