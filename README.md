@@ -34,7 +34,7 @@ miss on signoff/pending in 16.0 minutes, the faults stage caught all four faults
 whole run took 29.5 minutes and 140.6 bench-minutes, within the 30 minutes that the specification
 aims at but over the 25 that its budget gives an 8-core machine (the bench times are in
 doc/datasheet.md, "Sign-off run time").
-Later commits change documents only. Model rows come from the loop model fitted to the
+Later commits change documents and the reasons in signoff/pending only. Model rows come from the loop model fitted to the
 schematic block runs of the same corner, and random jitter is an estimate. The lock time and the
 mode switch come from the control logic in Icarus, closed around that model. The logic rows run
 once, against the fitted files of all three corners. Rows marked "(project)" are the project's own
