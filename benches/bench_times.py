@@ -71,12 +71,12 @@ def table_text(minutes, run):
     return "\n".join(lines)
 
 
-def replace_block(text, block):
+def replace_block(text, block, begin=BEGIN_MARK, end=END_MARK):
     """text with the part between the two marks, marks included, replaced by block."""
-    if text.count(BEGIN_MARK) != 1 or text.count(END_MARK) != 1:
-        raise ValueError("the datasheet must hold each bench-times mark exactly once")
-    head, rest = text.split(BEGIN_MARK)
-    _, tail = rest.split(END_MARK)
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise ValueError(f"the datasheet must hold each of the marks {begin!r} and {end!r} exactly once")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
     return head + block + tail
 
 

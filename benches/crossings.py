@@ -234,13 +234,13 @@ def run_all(pairs, commit):
     return results
 
 
-def commit_name():
+def commit_name(written="doc/crossings.md"):
     head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if head.returncode != 0:
         raise RuntimeError("git rev-parse failed")
     # the table this command writes is not part of what it runs
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
-                            ":(exclude)doc/crossings.md"], cwd=ROOT,
+                            f":(exclude){written}"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
 

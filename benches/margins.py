@@ -7,7 +7,7 @@ import subprocess
 import sys
 import tomllib
 
-from benches import crossings
+from benches import bench_times, crossings
 
 ROOT = crossings.ROOT
 CONFIG = crossings.CONFIG
@@ -148,14 +148,6 @@ def read_load(load, benches, out=OUT):
     return values, runs
 
 
-def replace_block(text, block):
-    if text.count(BEGIN_MARK) != 1 or text.count(END_MARK) != 1:
-        raise ValueError("the datasheet must hold each margins mark exactly once")
-    head, rest = text.split(BEGIN_MARK)
-    _, tail = rest.split(END_MARK)
-    return head + block + tail
-
-
 # RUNS
 
 def command(bench, load, out, jobs):
@@ -163,16 +155,6 @@ def command(bench, load, out, jobs):
     for key, value in LOADS[load].items():
         args += ["--at", f"{key}={value}"]
     return args
-
-
-def commit_name():
-    head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode != 0:
-        raise RuntimeError("git rev-parse failed")
-    # the datasheet this command writes is not part of what it runs
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
-                            ":(exclude)doc/datasheet.md"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
 def run_bench(bench, load, jobs, commit, out=OUT):
@@ -217,7 +199,7 @@ def main(argv=None):
 
     failed = []
     if not args.table_only:
-        commit = commit_name()
+        commit = crossings.commit_name("doc/datasheet.md")
         for load in loads:
             for bench in chosen:
                 if not run_bench(bench, load, args.jobs, commit):
@@ -230,7 +212,7 @@ def main(argv=None):
         runs = {bench: (base_runs.get(bench), doubled_runs.get(bench)) for bench in benches}
         block = table_text(table_rows(benches, tables), base, doubled, runs)
         path = pathlib.Path(args.datasheet)
-        path.write_text(replace_block(path.read_text(), block))
+        path.write_text(bench_times.replace_block(path.read_text(), block, BEGIN_MARK, END_MARK))
     except (OSError, ValueError) as error:
         print(f"wires: {error}", file=sys.stderr)
         return 1

@@ -276,16 +276,21 @@ def skew_patterns(skew_s=SKEW_S):
     return patterns
 
 
-def mismatched(params, share):
-    """Both pumps with UP at (1 + share / 2) and DN at (1 - share / 2) of their mean, at every code."""
+def pump_split(params, shares):
+    """Changes that put each pump of shares at UP (1 + share / 2) and DN (1 - share / 2) of its mean."""
     changes = {}
-    for pump in ("pump1", "pump2"):
+    for pump, share in shares.items():
         up = np.array(getattr(params, f"{pump}_up_current_a"))
         dn = np.array(getattr(params, f"{pump}_dn_current_a"))
         mean = (up + dn) / 2
         changes[f"{pump}_up_current_a"] = list(mean * (1 + share / 2))
         changes[f"{pump}_dn_current_a"] = list(mean * (1 - share / 2))
-    return params.replace(**changes)
+    return changes
+
+
+def mismatched(params, share):
+    """Both pumps with UP at (1 + share / 2) and DN at (1 - share / 2) of their mean, at every code."""
+    return params.replace(**pump_split(params, {"pump1": share, "pump2": share}))
 
 
 def spur_in_lock(params, ratio, mode_code=DS):

@@ -234,12 +234,7 @@ def seeded_params(params, reference_s, feedback_s, shares):
     (1 +- share/2) of its mean."""
     changes = {"reference_quad_spacings_s": [float(s) for s in reference_s],
                "feedback_quad_spacings_s": [float(s) for s in feedback_s]}
-    for pump, share in shares.items():
-        up = np.array(getattr(params, f"{pump}_up_current_a"))
-        dn = np.array(getattr(params, f"{pump}_dn_current_a"))
-        mean = (up + dn) / 2
-        changes[f"{pump}_up_current_a"] = list(mean * (1 + share / 2))
-        changes[f"{pump}_dn_current_a"] = list(mean * (1 - share / 2))
+    changes.update(model_bench.pump_split(params, shares))
     return params.replace(**changes)
 
 

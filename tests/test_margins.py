@@ -2,7 +2,7 @@ import pathlib
 
 import pytest
 
-from benches import margins
+from benches import bench_times, margins
 
 TABLES = [{"bench": [{"name": "osc"}, {"name": "quad_skew"}, {"name": "logic", "no_corners": "RTL"}],
            "spec": [
@@ -138,9 +138,9 @@ def test_unnamed_run_fails(tmp_path):
 
 def test_block_replaced_between_marks():
     text = f"head\n{margins.BEGIN_MARK}\nold\n{margins.END_MARK}\ntail\n"
-    assert margins.replace_block(text, "new") == "head\nnew\ntail\n"
+    assert bench_times.replace_block(text, "new", margins.BEGIN_MARK, margins.END_MARK) == "head\nnew\ntail\n"
     with pytest.raises(ValueError):
-        margins.replace_block("no marks", "new")
+        bench_times.replace_block("no marks", "new", margins.BEGIN_MARK, margins.END_MARK)
 
 
 class Finished:
